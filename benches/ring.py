@@ -1,0 +1,429 @@
+#!/usr/bin/env python3
+"""Ring bench: the oscillator core (ring + DAC + bias) on transistors at one corner and wire setting.
+
+Each band is run at DAC code 0 and 255; the band and code nearest 5.0 GHz is then run with vprop
+fed from vbref through the pump's resistor (2 kohm*rfac, with the pump's ripple capacitor
+150 fF*cfac), at codes 127 and 128 (the DAC's largest carry), and with vprop moved through the
+same resistor to vbref +-10 mV (Kvp) and vbref +-0.1 V (the +-Icp/2 trim chord). Band and DAC
+bits are tied to the rails. ck and ckb are each loaded by an inverter like the next stage's input
+(4+4 fins, ~1 fF; the divide-by-2 presents 7 fins) and 0.5 fF*wire*cfac of wire.
+
+Frequency: rising crossings of ck at vdd/2, linearly interpolated, over 10 periods after the
+first 2 (the ring is kicked by .ic, with iint started at the previous run's mean, so nbias and
+vprop get no start-up kick: at band 15, tt, the second and later periods then agree within
+0.01 %). Max step min(3 ps, T/60); >= 50 steps a measured period is checked.
+Ring current: the ring's own supply, averaged over the same 10 periods.
+
+Prints only 'name = number' figures on stdout; the log goes to stderr. Exits non-zero when a run
+fails or a measurement is missing, before printing any figure.
+Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, PDK_ROOT.
+`python3 benches/ring.py --selftest` checks the measurements on signals with known answers.
+"""
+import math
+import os
+import resource
+import subprocess
+import sys
+
+T_START = 0.05e-9     # s of start-up after the kick, before the first period counted below
+SKIP = 2              # rising edges of ck dropped after the kick
+NPER = 10             # periods measured
+F_TARGET = 5.0        # GHz: the half-rate clock at ratio 16
+DV_KVP = 0.010        # V: vprop step each side for Kvp
+DV_CHORD = 0.100      # V: vprop step each side for the trim chord
+
+
+def log(*a):
+    print(*a, file=sys.stderr, flush=True)
+
+
+class BenchError(Exception):
+    pass
+
+
+class StepTooSmall(BenchError):
+    pass
+
+
+class ShortRun(BenchError):
+    """The ring ran, but slower or faster than the run was set up for: f_seen [GHz] to rerun at."""
+    def __init__(self, msg, f_seen):
+        super().__init__(msg)
+        self.f_seen = f_seen
+
+
+# --- measurements (pure functions, tested by --selftest) --------------------------------------
+
+def crossings(t, v, level):
+    """Rising and falling crossings of v through level, linearly interpolated."""
+    rise, fall = [], []
+    for k in range(1, len(t)):
+        v0, v1 = v[k - 1], v[k]
+        if v0 < level <= v1 or v0 >= level > v1:
+            tc = t[k - 1] + (level - v0) * (t[k] - t[k - 1]) / (v1 - v0)
+            (rise if v1 > v0 else fall).append(tc)
+    return rise, fall
+
+
+def mean_over(t, y, ta, tb):
+    """Time average of the piecewise-linear y(t) over [ta, tb]."""
+    if not (t[0] <= ta < tb <= t[-1]):
+        raise BenchError("averaging window %.4g-%.4g s outside the data" % (ta, tb))
+    acc = 0.0
+    for k in range(1, len(t)):
+        lo, hi = max(t[k - 1], ta), min(t[k], tb)
+        if hi <= lo:
+            continue
+        s = (y[k] - y[k - 1]) / (t[k] - t[k - 1])
+        ylo = y[k - 1] + s * (lo - t[k - 1])
+        yhi = y[k - 1] + s * (hi - t[k - 1])
+        acc += (ylo + yhi) / 2 * (hi - lo)
+    return acc / (tb - ta)
+
+
+def measure(t, v, level, skip=SKIP, nper=NPER):
+    """Period, duty and window of the clock v(t): NPER periods after SKIP rising edges.
+    Returns (period_s, duty_pct, ta, tb). Raises ShortRun when the clock runs but too few
+    edges came, BenchError when it does not run."""
+    rise, fall = crossings(t, v, level)
+    need = skip + nper + 1
+    if len(rise) < need:
+        msg = "%d rising edges, %d needed" % (len(rise), need)
+        if len(rise) >= skip + 2:
+            f_seen = 1e-9 * (len(rise) - skip - 1) / (rise[-1] - rise[skip])
+            raise ShortRun(msg, 0.9 * f_seen)
+        raise BenchError(msg)
+    ta, tb = rise[skip], rise[skip + nper]
+    high = 0.0
+    for k in range(skip, skip + nper):
+        fl = [x for x in fall if rise[k] < x < rise[k + 1]]
+        if len(fl) != 1:
+            raise BenchError("%d falling edges in period %d" % (len(fl), k))
+        high += fl[0] - rise[k]
+    return (tb - ta) / nper, 100 * high / (tb - ta), ta, tb
+
+
+def least_overlap(f0, f255):
+    """Least overlap of adjacent bands as a share of the band step, in %:
+    min over k of (f_k(255) - f_k+1(0)) / (f_k+1(0) - f_k(0))."""
+    if len(f0) != len(f255) or len(f0) < 2:
+        raise BenchError("band lists of lengths %d and %d" % (len(f0), len(f255)))
+    worst = None
+    for k in range(len(f0) - 1):
+        step = f0[k + 1] - f0[k]
+        if step <= 0:
+            raise BenchError("band %d at DAC 0 is not above band %d" % (k + 1, k))
+        o = 100 * (f255[k] - f0[k + 1]) / step
+        worst = o if worst is None else min(worst, o)
+    return worst
+
+
+def read_wrdata(path, ncols):
+    """ngspice wrdata text: (x, y) pairs for each vector; returns t and the y columns."""
+    t, cols = [], [[] for _ in range(ncols)]
+    with open(path) as f:
+        for line in f:
+            c = line.split()
+            if not c:
+                continue
+            try:
+                v = [float(x) for x in c]
+            except ValueError:
+                raise BenchError("%s: unparsed line %r" % (path, line[:80]))
+            if not all(math.isfinite(x) for x in v):
+                raise BenchError("%s: non-finite value in %r" % (path, line[:80]))
+            if len(v) != 2 * ncols:
+                raise BenchError("%s: line with %d columns, %d expected" % (path, len(v), 2 * ncols))
+            t.append(v[0])
+            for j in range(ncols):
+                cols[j].append(v[2 * j + 1])
+    if len(t) < 2:
+        raise BenchError("%s: no data" % path)
+    return t, cols
+
+
+# --- the bench ---------------------------------------------------------------------------------
+
+DECK = """* ring bench run {name}: ring + dac + bias at band {band}, DAC code {code}
+.include {header}
+.include {netlist}
+* supplies: the ring alone on vddr, so its current is measured; bias and DAC on vdd
+vdd  vdd  0 {{vdd}}
+vddr vddr 0 {{vdd}}
+* bias, enabled
+xbias vdd 0 vdd nbias pbias vbref bias
+* vprop: from {vsrc} through the pump's resistor, with its ripple capacitor
+rprop {vsrc} vprop {{2k*rfac}}
+cprop vprop 0 {{150f*cfac}}
+{vset}
+* the oscillator core; band and DAC bits tied to the rails
+xring vddr 0 {bands} iint vprop nbias ck ckb ring
+xdac  vdd 0 nbias {dbits} iint dac
+* next stages: ck -> buffer input, ckb -> divide-by-2 clock input
+nlp1 ckl  ck  vdd vdd pmos_lvt nfin=4 l=20n
+nln1 ckl  ck  0   0   nmos_lvt nfin=4 l=20n
+nlp2 ckbl ckb vdd vdd pmos_lvt nfin=4 l=20n
+nln2 ckbl ckb 0   0   nmos_lvt nfin=4 l=20n
+* wire loads of the nets between blocks, as in the top level
+cwck   ck    0 {{0.5f*wire*cfac}}
+cwckb  ckb   0 {{0.5f*wire*cfac}}
+cwiint iint  0 {{0.5f*wire*cfac}}
+cwvp   vprop 0 {{0.5f*wire*cfac}}
+cwnb   nbias 0 {{0.5f*wire*cfac}}
+cwvb   vbref 0 {{0.5f*wire*cfac}}
+cwl1   ckl   0 {{0.15f*wire*cfac}}
+cwl2   ckbl  0 {{0.15f*wire*cfac}}
+* what the load inverters drive in turn (~1 fF): unloaded, their sub-ps edges stopped ff runs
+cll1   ckl   0 {{1f*cfac}}
+cll2   ckbl  0 {{1f*cfac}}
+* kick: an odd ring has no consistent state with these levels; iint starts near its running mean
+* (from the previous run), or its jump would couple into nbias and vprop and settle for ~1 ns
+.ic v(xring.n1)=0 v(xring.n2)={{vdd}} v(xring.n3)={{vdd}} v(iint)={vi0:.4f}
+.control
+tran {tmax} {tstop} 0 {tmax}
+wrdata {name}.dat v(ck) i(vddr) v(vbref) v(iint)
+.endc
+.end
+"""
+
+
+def bits(code, n):
+    return " ".join("vdd" if (code >> i) & 1 else "0" for i in range(n))
+
+
+class Bench:
+    def __init__(self):
+        self.dir = os.environ["SIGNOFF_DIR"]
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
+
+    def run(self, name, band, code, f_est, vi0, vprop_v=None):
+        """One operating point; f_est [GHz] sets stop time and step, vi0 [V] is iint's start.
+        Returns
+        (f_GHz, ring_mA, vbref_V, duty_pct, viint_V). One rerun, set up from what was seen,
+        when the ring ran at another speed than guessed or the step was too small."""
+        try:
+            return self.run_once(name, band, code, f_est, vi0, vprop_v)
+        except ShortRun as e:
+            log("%s: %s; rerun at %.3g GHz" % (name, e, e.f_seen))
+            return self.run_once(name, band, code, e.f_seen, vi0, vprop_v)
+        except StepTooSmall:
+            log("%s: no convergence at a time point (see %s.log); rerun with half the max step"
+                % (name, name))
+            return self.run_once(name, band, code, f_est, vi0, vprop_v, 0.5)
+
+    def run_once(self, name, band, code, f_est, vi0, vprop_v, step_scale=1.0):
+        # start-up, the first edge (within a period), SKIP dropped and NPER measured periods, at
+        # a frequency no higher than f_est (a run that comes out short is rerun)
+        tstop = T_START + (SKIP + NPER + 1) / (f_est * 1e9)
+        # >= 60 steps a period at f_est, never over 3 ps (>= 50 a measured period is checked)
+        tmax = step_scale * min(3e-12, 1 / (60 * f_est * 1e9))
+        if vprop_v is None:
+            vsrc, vset = "vbref", ""
+        else:
+            vsrc, vset = "vpset", "vpset vpset 0 %.6f" % vprop_v
+        deck = DECK.format(name=name, band=band, code=code, header=self.header,
+                           netlist=self.netlist, vsrc=vsrc, vset=vset, bands=bits(band, 4),
+                           dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
+                           tstop="%.4gn" % (tstop * 1e9))
+        with open(os.path.join(self.dir, name + ".cir"), "w") as f:
+            f.write(deck)
+        dat = os.path.join(self.dir, name + ".dat")
+        if os.path.exists(dat):
+            os.remove(dat)
+        p = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=self.dir,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        with open(os.path.join(self.dir, name + ".log"), "w") as f:
+            f.write(p.stdout)
+        bad = [l for l in p.stdout.splitlines()
+               if l.lower().startswith("error") or "timestep too small" in l.lower()
+               or "simulation(s) aborted" in l.lower()]
+        if step_scale == 1.0 and any("timestep too small" in l.lower() for l in bad):
+            raise StepTooSmall("ngspice: " + "; ".join(bad[:2]))
+        if p.returncode != 0 or bad:
+            raise BenchError("%s: ngspice rc=%d %s" % (name, p.returncode, "; ".join(bad[:3])))
+        if not os.path.exists(dat):
+            raise BenchError("%s: no data written" % name)
+        t, (ck, iv, vb, vi) = read_wrdata(dat, 4)
+        if t[-1] < 0.99 * tstop:
+            raise BenchError("%s: transient stopped at %.4g s of %.4g s" % (name, t[-1], tstop))
+        try:
+            period, duty, ta, tb = measure(t, ck, self.vdd / 2)
+        except ShortRun:
+            raise
+        except BenchError as e:
+            raise BenchError("%s: ck: %s" % (name, e))
+        if period < 50 * tmax:                       # faster than guessed: finer steps
+            raise ShortRun("period %.4g ps under 50 steps of %.3g ps"
+                           % (period * 1e12, tmax * 1e12), 1e-9 / period)
+        f = 1e-9 / period
+        ring_ma = -1e3 * mean_over(t, iv, ta, tb)
+        vbref = mean_over(t, vb, ta, tb)
+        viint = mean_over(t, vi, ta, tb)
+        log("%-10s band %2d code %3d vprop %-7s f = %.4f GHz  ring %.3f mA  vbref %.4f V  "
+            "iint %.3f V  duty %.1f %%" % (name, band, code,
+                                           "vbref" if vprop_v is None else "%.4f" % vprop_v,
+                                           f, ring_ma, vbref, viint, duty))
+        return f, ring_ma, vbref, duty, viint
+
+
+def main():
+    b = Bench()
+    figs = []
+    f0, f255, v0, v255 = [], [], [], []
+    f_prev = 2.2                                     # GHz: a first guess; a short run is rerun
+    vi = 0.30                                        # V: iint's first guess (0.31 V at tt, band 0)
+    for k in range(16):
+        fa, _, _, _, va = b.run("b%02d_d000" % k, k, 0, f_prev, vi)
+        fb, _, _, _, vi = b.run("b%02d_d255" % k, k, 255, fa, va)
+        f0.append(fa)
+        f255.append(fb)
+        v0.append(va)
+        v255.append(vi)
+        f_prev = fa
+        figs.append(("f_b%02d_d000_ghz" % k, fa))
+        figs.append(("f_b%02d_d255_ghz" % k, fb))
+    overlap = least_overlap(f0, f255)
+
+    # the band whose DAC range holds 5 GHz nearest its middle (else the nearest range), and the
+    # code that a straight line through its two ends gives
+    def miss(k):
+        lo, hi = f0[k], f255[k]
+        if lo <= F_TARGET <= hi:
+            return abs((F_TARGET - lo) / (hi - lo) - 0.5)
+        return 1 + min(abs(F_TARGET - lo), abs(F_TARGET - hi))
+    b5 = min(range(16), key=miss)
+    c5 = max(0, min(255, round(255 * (F_TARGET - f0[b5]) / (f255[b5] - f0[b5]))))
+    vmid = (v0[b5] + v255[b5]) / 2
+    f5, ma5, vbref, duty, viint = b.run("at5g", b5, c5, f0[b5], vmid)
+    lsb = 1e3 * (f255[b5] - f0[b5]) / 255
+    fm = b.run("at5g_d127", b5, 127, f0[b5], vmid)[0]
+    fp = b.run("at5g_d128", b5, 128, f0[b5], vmid)[0]
+    kp = b.run("kvp_p", b5, c5, f5, viint, vbref + DV_KVP)[0]
+    km = b.run("kvp_m", b5, c5, 0.98 * f5, viint, vbref - DV_KVP)[0]
+    cp = b.run("chord_p", b5, c5, f5, viint, vbref + DV_CHORD)[0]
+    cm = b.run("chord_m", b5, c5, 0.9 * f5, viint, vbref - DV_CHORD)[0]
+    figs += [
+        ("f_low_ghz", f0[0]),
+        ("f_high_ghz", f255[15]),
+        ("overlap_pct", overlap),
+        ("kvp_ghz_v", (kp - km) / (2 * DV_KVP)),
+        ("chord_ghz_v", (cp - cm) / (2 * DV_CHORD)),
+        ("dac_lsb_mhz", lsb),
+        ("dac_mid_step_lsb", 1e3 * (fp - fm) / lsb),
+        ("ring_ma", ma5),
+        ("band_5g", b5),
+        ("code_5g", c5),
+        ("f_5g_ghz", f5),
+        ("ck_duty_pct", duty),
+        ("vbref_v", vbref),
+        ("viint_5g_v", viint),
+    ]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log("ngspice CPU: %.1f s" % (cpu.ru_utime + cpu.ru_stime))
+    for k, v in figs:
+        print("%s = %.6g" % (k, v))
+
+
+# --- self-test of the measurements ----------------------------------------------------------------
+
+def selftest():
+    """Known answers: a trapezoid clock of 200 ps, 40 % high, 20 ps edges, from 0 to 0.7 V,
+    sampled every 1 ps; its inverse must read 60 %; a 2x slower one must read half the frequency;
+    too few edges and a flat line must fail; the least overlap is found in either order; a
+    garbled data file must fail."""
+    fails = []
+
+    def check(name, ok):
+        if not ok:
+            fails.append(name)
+        log("selftest %-34s %s" % (name, "ok" if ok else "FAIL"))
+
+    def clock(period, high, edge, n, invert=False):
+        t, v = [], []
+        for i in range(n):
+            x = i * 1e-12
+            ph = math.fmod(x + 37e-12, period)       # offset: edges off the sample grid
+            if ph < edge:
+                y = ph / edge
+            elif ph < high:
+                y = 1.0
+            elif ph < high + edge:
+                y = 1.0 - (ph - high) / edge
+            else:
+                y = 0.0
+            t.append(x)
+            v.append(0.7 * (1 - y if invert else y))
+        return t, v
+
+    t, v = clock(200e-12, 80e-12, 20e-12, 3000)          # mid-swing crossings 10 and 90 ps: 40 %
+    per, duty, ta, tb = measure(t, v, 0.35)
+    check("period 200 ps", abs(per - 200e-12) < 1e-16)
+    check("duty 40 %", abs(duty - 40.0) < 0.01)
+    t, v = clock(200e-12, 80e-12, 20e-12, 3000, invert=True)
+    check("inverted clock: duty 60 %", abs(measure(t, v, 0.35)[1] - 60.0) < 0.01)
+    t, v = clock(400e-12, 160e-12, 40e-12, 6000)
+    check("2x slower: period 400 ps", abs(measure(t, v, 0.35)[0] - 400e-12) < 1e-16)
+    check("mean of the clock = 0.7*duty", abs(mean_over(t, v, ta, tb) - 0.7 * 0.40) < 1e-3)
+    t, v = clock(200e-12, 80e-12, 20e-12, 1500)          # 7 edges: runs, too short
+    try:
+        measure(t, v, 0.35)
+        check("too few edges: ShortRun", False)
+    except ShortRun as e:
+        check("too few edges: ShortRun", 4.0 < e.f_seen < 5.0)
+    try:
+        measure([i * 1e-12 for i in range(3000)], [0.1] * 3000, 0.35)
+        check("flat line fails", False)
+    except ShortRun:
+        check("flat line fails", False)
+    except BenchError:
+        check("flat line fails", True)
+    f0 = [1.0, 2.0, 3.0, 4.0]
+    check("least overlap 50 % (first of 50, 80, 60)",
+          abs(least_overlap(f0, [2.5, 3.8, 4.6, 5.0]) - 50.0) < 1e-9)
+    check("least overlap 50 % (last of 80, 60, 50)",
+          abs(least_overlap(f0, [2.8, 3.6, 4.5, 5.0]) - 50.0) < 1e-9)
+    try:
+        least_overlap([1.0, 0.9], [1.2, 1.0])
+        check("bands out of order fail", False)
+    except BenchError:
+        check("bands out of order fail", True)
+    path = os.path.join(os.environ.get("TMPDIR", "/tmp"), "ring_selftest_%d.dat" % os.getpid())
+    with open(path, "w") as f:
+        f.write("0 0.1 0 0.2\n1e-12 0.2 1e-12 nan?\n")
+    try:
+        read_wrdata(path, 2)
+        check("garbled data fails", False)
+    except BenchError:
+        check("garbled data fails", True)
+    with open(path, "w") as f:
+        f.write("0 0.1 0 0.2\n1e-12 0.2 1e-12 nan\n")
+    try:
+        read_wrdata(path, 2)
+        check("nan in data fails", False)
+    except BenchError:
+        check("nan in data fails", True)
+    with open(path, "w") as f:
+        f.write("0 0.1 0 0.2\n1e-12 0.2\n")
+    try:
+        read_wrdata(path, 2)
+        check("short data line fails", False)
+    except BenchError:
+        check("short data line fails", True)
+    os.remove(path)
+    log("selftest: %d failed" % len(fails))
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--selftest"]:
+        sys.exit(selftest())
+    try:
+        main()
+    except BenchError as e:
+        log("ring bench failed: %s" % e)
+        sys.exit(1)

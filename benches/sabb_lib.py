@@ -1,0 +1,364 @@
+"""StrongARM bang-bang detector (sabb): flip point, decision time and mismatch offset, as time.
+
+Importable: the loop bench can call offsets() (with a Runner at its own corner) for the StrongARM's
+mismatch offset.
+
+Definitions (all at the sabb's pins, crossings at vdd/2):
+  skew      = t(fb = fbb, fb rising) - t(clk rises through vdd/2); fb early is negative. The fb/fbb
+              crossing is the differential input's zero, so the bench's own fb/fbb skew (its
+              drivers' rise against fall) stays out of the aperture; it is printed on its own, and
+              the loop adds half the divider's fb/fbb skew.
+  flip skew = the skew at which the decision flips: q = 1 below it, q = 0 above it (t50, the
+              aperture delay). Found by testing several skews in one transient, one clk cycle each,
+              and narrowing the bracket (a k-ary bisection), not by a full sweep.
+  decision  = clk rising to the first of q, qb crossing vdd/2 in that cycle.
+
+Bench circuit (one copy of the sabb for each mismatch draw in a deck):
+  clk       kit INVx1 driven by an 18 ps source edge, 0.5 fF of wire between blocks;
+  fb, fbb   each from a weak kit inverter (INVxp33) driven by complementary 30 ps source edges,
+            0.5 fF of wire each, for edges as slow as a divider's (the bench prints fb's 20-80 %
+            time, fb_edge_ps);
+  q, qb     each loads a kit DFFHQNx1's D pin (the retiming flop), or a kit INVx1 (light), and
+            0.5 fF of wire.
+The kit cells are read from the kit's SPICE (with its parasitics) and their devices renamed for
+the BSIM-CMG OSDI model. Mismatch: threshold offsets delvtrand drawn with sigma = 10 mV/sqrt(nfin)
+for the input pair, both latch pairs and the two input inverters, from fixed seeds.
+"""
+import bisect
+import math
+import os
+import random
+import re
+import subprocess
+
+SIGMA_1FIN = 0.010                     # V: threshold sigma of a one-fin device (the specification's)
+# mismatch parameters of the sabb subcircuit and the fin count of the device each one shifts
+MISMATCH_NFIN = {"dvn1": 4, "dvn2": 4, "dvn3": 2, "dvn4": 2, "dvp5": 2, "dvp6": 2,
+                 "dvp7": 2, "dvn8": 2, "dvp9": 2, "dvn10": 2}
+SEEDS = list(range(1, 33))              # the 32 fixed seeds of the mismatch loop
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVxp33_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+# q/qb loads: "flop" = a kit DFFHQNx1 D pin each (the retiming flop); "light" = a kit INVx1 each,
+# whose input is the same 3 + 3 fins of rvt gate as the flop's D pin, with 2 devices against 24
+# (for the flips and the mismatch loop; the bench prints the flip skew's shift between the two)
+
+PERIOD = 260e-12        # one test a cycle: clk high 160 ps (decision), low 100 ps (precharge)
+CLK_HIGH = 160e-12
+T0 = 150e-12            # first clk source edge
+TR_CLK = 18e-12         # source edges
+TR_FB = 30e-12
+FB_FALL = 185e-12       # fb source falls this long after its cycle's clk source edge (clk low)
+MISMATCH_TSTEP = "2p"    # the mismatch loop's time step (the bench's step_shift_ps checks it)
+PRESET = 12e-12         # a preset cycle's skew lies this far outside the bracket
+SAMPLE = 150e-12        # q is read this long after the clk pin edge (clk still high): the
+                        # decision limit, so an undecided cycle is a decision over 150 ps
+
+
+class BenchError(Exception):
+    """A simulation failed, or a crossing or measure that the bench needs is missing."""
+
+
+def kit_text(names, pdk_root):
+    """Subcircuits of the kit cells `names` (with their parasitic subcircuits), M -> N devices."""
+    src = os.path.join(pdk_root, "asap7", "netlist", "asap7sc7p5t_28_R.sp")
+    out, keep, found = [], False, set()
+    with open(src) as f:
+        for line in f:
+            m = re.match(r"\.subckt\s+(\S+)", line, re.I)
+            if m:
+                name = m.group(1)
+                base = name[3:].split("%")[0] if name.startswith("PM_") else name
+                keep = base in names
+                if keep and not name.startswith("PM_"):
+                    found.add(name)
+            if keep:
+                if re.match(r"M\d", line):
+                    line = "N" + re.sub(r"\sW=\S+", "", line).replace(" L=", " l=")
+                out.append(line)
+            if re.match(r"\.ends", line, re.I):
+                keep = False
+    missing = set(names) - found
+    if missing:
+        raise BenchError("kit cells not found in %s: %s" % (src, sorted(missing)))
+    return "".join(out)
+
+
+def write_spiceinit(workdir, pdk_root):
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\n")
+        f.write("osdi %s\n" % os.path.join(pdk_root, "asap7", "models", "osdi", "bsimcmg.osdi"))
+
+
+def draw(seed):
+    """Mismatch of one seed: {param: volts}, sigma = 10 mV/sqrt(nfin)."""
+    rng = random.Random(seed)
+    return {p: rng.gauss(0.0, SIGMA_1FIN / math.sqrt(n)) for p, n in sorted(MISMATCH_NFIN.items())}
+
+
+def _pwl(points):
+    return " ".join("%.4fp %.6g" % (t * 1e12, v) for t, v in points)
+
+
+def deck(header, netlist, kitfile, copies, vdd, stop, datafile, load="flop", tstep="1p"):
+    """A deck with one bench copy for each entry of `copies`: (dv dict, list of source offsets)."""
+    lines = ["* sabb bench (generated by benches/sabb_lib.py)",
+             ".include %s" % header, ".include %s" % netlist, ".include %s" % kitfile,
+             "Vdd vdd 0 {vdd}"]
+    ncyc = max(len(c[1]) for c in copies)
+    # clk source (inverted: a kit inverter drives the pin)
+    pts = [(0, vdd)]
+    for k in range(ncyc):
+        t = T0 + k * PERIOD
+        pts += [(t, vdd), (t + TR_CLK, 0), (t + CLK_HIGH, 0), (t + CLK_HIGH + TR_CLK, vdd)]
+    lines.append("Vcs cs 0 pwl(%s)" % _pwl(pts))
+    save = []
+    for i, (dv, offs) in enumerate(copies):
+        # fb source (inverted) and fbb source (its complement); offset d: fb edge d after clk's
+        fp, gp = [(0, vdd)], [(0, 0)]
+        for k, d in enumerate(offs):
+            t = T0 + k * PERIOD + d + (TR_CLK - TR_FB) / 2
+            tf = T0 + k * PERIOD + FB_FALL
+            fp += [(t, vdd), (t + TR_FB, 0), (tf, 0), (tf + TR_FB, vdd)]
+            gp += [(t, 0), (t + TR_FB, vdd), (tf, vdd), (tf + TR_FB, 0)]
+        lines += ["Vfs%d fs%d 0 pwl(%s)" % (i, i, _pwl(fp)),
+                  "Vgs%d gs%d 0 pwl(%s)" % (i, i, _pwl(gp)),
+                  "Xdc%d 0 vdd cs clk%d INVx1_ASAP7_75t_R" % (i, i),
+                  "Xdf%d 0 vdd fs%d fb%d INVxp33_ASAP7_75t_R" % (i, i, i),
+                  "Xdg%d 0 vdd gs%d fbb%d INVxp33_ASAP7_75t_R" % (i, i, i)]
+        for n in ("clk", "fb", "fbb", "q", "qb"):
+            lines.append("Cw%s%d %s%d 0 {0.5f*wire*cfac}" % (n, i, n, i))
+        par = " ".join("%s=%.6g" % (p, v) for p, v in sorted(dv.items()))
+        lines.append("Xsa%d vdd 0 clk%d fb%d fbb%d q%d qb%d sabb %s" % (i, i, i, i, i, i, par))
+        # loads: the retiming flop's D pin on q, the same on qb; their clocks held low
+        if load == "flop":
+            lines += ["Xlq%d 0 vdd 0 q%d nq%d DFFHQNx1_ASAP7_75t_R" % (i, i, i),
+                      "Xlb%d 0 vdd 0 qb%d nb%d DFFHQNx1_ASAP7_75t_R" % (i, i, i)]
+        elif load == "light":
+            lines += ["Xlq%d 0 vdd q%d nq%d INVx1_ASAP7_75t_R" % (i, i, i),
+                      "Xlb%d 0 vdd qb%d nb%d INVx1_ASAP7_75t_R" % (i, i, i)]
+        else:
+            raise BenchError("unknown load %r" % load)
+        save += ["v(clk%d)" % i, "v(fb%d)" % i, "v(fbb%d)" % i, "v(q%d)" % i, "v(qb%d)" % i]
+    # rshunt: the operating point at ff (-40 C) fails without it ("timestep too small" at the clk
+    # driver's drain); 10 Gohm to ground draws 70 pA at most, nothing beside these nodes' currents
+    lines += [".options method=trap rshunt=1e10",
+              ".control",
+              "tran %s %.4gp" % (tstep, stop * 1e12),
+              "wrdata %s %s" % (datafile, " ".join(save)),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", save
+
+
+def _read(datafile, nsig):
+    """wrdata columns: (time, value) pairs for each vector."""
+    t, cols = [], [[] for _ in range(nsig)]
+    with open(datafile) as f:
+        for line in f:
+            w = line.split()
+            if not w:
+                continue
+            try:
+                vals = [float(x) for x in w]
+            except ValueError:
+                raise BenchError("unparsed line in %s: %r" % (datafile, line))
+            if len(vals) != 2 * nsig:
+                raise BenchError("short line in %s: %r" % (datafile, line))
+            t.append(vals[0])
+            for j in range(nsig):
+                cols[j].append(vals[2 * j + 1])
+    if len(t) < 10:
+        raise BenchError("no waveform in %s" % datafile)
+    return t, cols
+
+
+def crossing(t, v, level, rising, t_from, t_to):
+    """First crossing of `level` in the given direction within [t_from, t_to], interpolated."""
+    for j in range(max(1, bisect.bisect_left(t, t_from)), len(t)):
+        if t[j - 1] > t_to:
+            break
+        a, b = v[j - 1] - level, v[j] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            return t[j - 1] + (t[j] - t[j - 1]) * a / (a - b)
+    return None
+
+
+def value_at(t, v, tx):
+    for j in range(max(1, bisect.bisect_left(t, tx)), len(t)):
+        if t[j] >= tx:
+            return v[j - 1] + (v[j] - v[j - 1]) * (tx - t[j - 1]) / (t[j] - t[j - 1])
+    raise BenchError("time %.3g beyond the run" % tx)
+
+
+class Runner:
+    """Runs the bench decks in `workdir` at the corner that `header` sets."""
+
+    def __init__(self, workdir, header, netlist, vdd, pdk_root, log=None):
+        self.workdir, self.header, self.netlist, self.vdd = workdir, header, netlist, vdd
+        self.log = log
+        self.kitfile = os.path.join(workdir, "sabb_kit.spice")
+        with open(self.kitfile, "w") as f:
+            f.write("* kit cells for the sabb bench, from the kit's SPICE, devices renamed M -> N\n")
+            f.write(kit_text(KIT_CELLS, pdk_root))
+        write_spiceinit(workdir, pdk_root)
+        self.nrun = 0
+        self.cpu = 0.0
+
+    def run(self, copies, load="flop", tstep="1p"):
+        """copies: [(dv, [source offsets])]. Returns, per copy, a list of cycle results
+        (skew_s, q, decision_s or None, fb 20-80 % edge_s, fbb 80-20 % edge_s,
+        fb - fbb vdd/2 crossing skew_s, fb's own vdd/2 crossing - clk's_s), where skew is the
+        fb/fbb crossing point (fb = fbb) less clk's vdd/2 crossing."""
+        self.nrun += 1
+        name = "sabb_run%03d" % self.nrun
+        ncyc = max(len(c[1]) for c in copies)
+        stop = T0 + ncyc * PERIOD
+        datafile = os.path.join(self.workdir, name + ".data")
+        text, save = deck(self.header, self.netlist, self.kitfile, copies, self.vdd, stop, datafile,
+                          load, tstep)
+        deckfile = os.path.join(self.workdir, name + ".sp")
+        with open(deckfile, "w") as f:
+            f.write(text)
+        if os.path.exists(datafile):
+            os.remove(datafile)
+        logfile = os.path.join(self.workdir, name + ".log")
+        r0 = os.times()
+        with open(logfile, "w") as lf:
+            rc = subprocess.call(["ngspice", "-b", deckfile], cwd=self.workdir, stdout=lf,
+                                 stderr=subprocess.STDOUT)
+        r1 = os.times()
+        self.cpu += r1.children_user - r0.children_user + r1.children_system - r0.children_system
+        logtxt = open(logfile).read()
+        bad = [l for l in logtxt.splitlines()
+               if re.search(r"\berror\b|abort|singular|timestep too small", l, re.I)]
+        if rc != 0 or bad or not os.path.exists(datafile):
+            raise BenchError("ngspice failed on %s (rc %d): %s" % (deckfile, rc, bad[:3]))
+        t, cols = _read(datafile, len(save))
+        os.remove(datafile)     # waveforms are not kept
+        vdd, half = self.vdd, self.vdd / 2
+        results = []
+        for i, (dv, offs) in enumerate(copies):
+            clk, fb, fbb, q, qb = cols[5 * i:5 * i + 5]
+            dif = [x - y for x, y in zip(fb, fbb)]
+            cyc = []
+            for k in range(len(offs)):
+                ts = T0 + k * PERIOD
+                tc = crossing(t, clk, half, True, ts, ts + PERIOD / 2)
+                tf = crossing(t, fb, half, True, ts - PERIOD / 4, ts + PERIOD / 2)
+                tx = crossing(t, dif, 0.0, True, ts - PERIOD / 4, ts + PERIOD / 2)
+                tg = crossing(t, fbb, half, False, ts - PERIOD / 4, ts + PERIOD / 2)
+                f2 = crossing(t, fb, 0.2 * vdd, True, ts - PERIOD / 4, ts + PERIOD / 2)
+                f8 = crossing(t, fb, 0.8 * vdd, True, ts - PERIOD / 4, ts + PERIOD / 2)
+                g8 = crossing(t, fbb, 0.8 * vdd, False, ts - PERIOD / 4, ts + PERIOD / 2)
+                g2 = crossing(t, fbb, 0.2 * vdd, False, ts - PERIOD / 4, ts + PERIOD / 2)
+                if None in (tc, tf, tx, tg, f2, f8, g8, g2):
+                    raise BenchError("%s copy %d cycle %d: a clk or fb/fbb crossing is missing"
+                                     % (name, i, k))
+                vq = value_at(t, q, tc + SAMPLE)
+                vb = value_at(t, qb, tc + SAMPLE)
+                if not ((vq > 0.7 * vdd and vb < 0.3 * vdd) or (vq < 0.3 * vdd and vb > 0.7 * vdd)):
+                    raise BenchError("%s copy %d cycle %d: q/qb undecided %.0f ps after clk "
+                                     "(q %.3f V, qb %.3f V)" % (name, i, k, SAMPLE * 1e12, vq, vb))
+                d = [x for x in (crossing(t, q, half, vq > half, tc, tc + SAMPLE),
+                                 crossing(t, qb, half, vb > half, tc, tc + SAMPLE)) if x is not None]
+                dec = min(d) - tc if d else None
+                cyc.append((tx - tc, 1 if vq > half else 0, dec, f8 - f2, g2 - g8, tf - tg, tf - tc))
+            results.append(cyc)
+        if self.log:
+            self.log("%s: %d copies x %d cycles, cpu so far %.1f s"
+                     % (name, len(copies), ncyc, self.cpu))
+        return results
+
+
+def flip_points(runner, dvs, lo, hi, k=6, tol=0.06e-12, step=None, load="flop", history=0,
+                tstep="1p"):
+    """Flip skew of each mismatch draw in `dvs`, all copies in one deck per round.
+
+    The bracket [lo, hi] of source offsets must hold the flip: q = 1 at lo, 0 at hi (checked).
+    Each round tests k offsets (k: a number, or one for each round) inside every copy's bracket and keeps the sub-bracket where q
+    changes; stops when the bracket is narrower than tol (in skew at the pins). With step given,
+    one round tests a full sweep lo, lo+step, ... hi instead (the 0.5 ps sweep).
+    The decision depends a little on the one before it (hysteresis): history = 0 or 1 gives the
+    flip after a decision q = history (tests ordered so, after one preset cycle far outside the
+    bracket); with history = "opposite", each test follows a preset to the side opposite the one
+    that it is expected on (from the bracket's middle), so that q changes and gives a decision time.
+    Returns per copy: (flip skew at the pins, the list of all cycles run, in order)."""
+    n = len(dvs)
+    br = [[lo, hi, None, None] for _ in range(n)]     # offsets, and their measured skews
+    allcyc = [[] for _ in range(n)]
+    first = True
+    for rnd in range(12):
+        plans = []
+        for b in br:
+            if step is not None and first:
+                m = int(round((b[1] - b[0]) / step))
+                offs = [b[0] + j * step for j in range(m + 1)]
+            else:
+                kr = k if isinstance(k, int) else k[min(rnd, len(k) - 1)]
+                offs = [b[0] + (b[1] - b[0]) * (j + 1) / (kr + 1) for j in range(kr)]
+                if first:
+                    offs = [b[0]] + offs + [b[1]]
+            plans.append(offs)
+        runs, tests = [], []
+        for b, offs in zip(br, plans):
+            if history == "opposite":
+                mid = (b[0] + b[1]) / 2
+                seq = []
+                for off in offs:
+                    seq += [b[1] + PRESET if off < mid else b[0] - PRESET, off]
+                tests.append((seq[1::2], 2))
+            else:
+                # history 0: one preset q = 0, then the tests from the highest skew down. Every
+                # test above the flip follows a q = 0; every one below it gives q = 1 whatever came
+                # before, since a q = 1 before only moves the flip later (hysteresis). History 1
+                # is the mirror image.
+                order = sorted(offs, reverse=(history == 0))
+                seq = [b[1] + PRESET if history == 0 else b[0] - PRESET] + order
+                tests.append((order, 1))
+            runs.append(seq)
+        res = runner.run([(dv, seq) for dv, seq in zip(dvs, runs)], load, tstep)
+        for i, ((offs, every), cyc) in enumerate(zip(tests, res)):
+            cyc = cyc[1::2] if every == 2 else cyc[1:]
+            allcyc[i] += cyc
+            pts = sorted(zip(offs, cyc), key=lambda p: p[0])
+            if first:
+                if pts[0][1][1] != 1 or pts[-1][1][1] != 0:
+                    raise BenchError("copy %d: flip not inside the bracket (q = %d at %.1f ps, "
+                                     "%d at %.1f ps)" % (i, pts[0][1][1], pts[0][0] * 1e12,
+                                                         pts[-1][1][1], pts[-1][0] * 1e12))
+                br[i][2], br[i][3] = pts[0][1][0], pts[-1][1][0]
+            # new bracket: last q = 1 before the first q = 0 (the decision is monotonic in skew)
+            prev = (br[i][0], br[i][2])
+            for off, c in pts:
+                if c[1] == 0:
+                    if off < br[i][1]:
+                        br[i][1], br[i][3] = off, c[0]
+                    break
+                prev = (off, c[0])
+            if prev[0] > br[i][0]:
+                br[i][0], br[i][2] = prev
+        first = False
+        if step is not None or all(b[3] - b[2] <= tol for b in br):
+            break
+    else:
+        raise BenchError("flip points did not converge in 12 rounds: %s" % br)
+    return [((b[2] + b[3]) / 2, allcyc[i], b) for i, b in enumerate(br)]
+
+
+def offsets(runner, center, half_span=2e-12, seeds=SEEDS, per_deck=8, tol=0.15e-12,
+            history=0, tstep=MISMATCH_TSTEP):
+    """Flip skew of each seed's mismatch draw (light q/qb loads, tstep), bracket = center (a source
+    offset near the nominal flip) +- half_span; k-ary bisection to tol (4 tests, then 5: two
+    rounds from +-2 ps to 0.13 ps). Returns [(seed, skew_s)].
+    Compare with a nominal flip_points run of the same load, history and tstep."""
+    out = []
+    for j in range(0, len(seeds), per_deck):
+        group = seeds[j:j + per_deck]
+        fl = flip_points(runner, [draw(s) for s in group], center - half_span, center + half_span,
+                         k=[4, 5], tol=tol, load="light", history=history, tstep=tstep)
+        out += [(s, f[0]) for s, f in zip(group, fl)]
+    return out
+
+
+def stats(xs):
+    m = sum(xs) / len(xs)
+    s = math.sqrt(sum((x - m) ** 2 for x in xs) / (len(xs) - 1))
+    return m, s

@@ -1,0 +1,51 @@
+// luce_ipath: the integral path, as the control top instantiates it.
+//
+// StrongARM decision bb -> luce_accum (falling-edge retime, 8.8 accumulator with gear shift,
+// saturation, preset and hold) -> luce_dsm (first-order delta-sigma of the fraction) -> the 8-bit
+// current DAC's code. The DSM takes the accumulator's next value, so dac and acc change on the
+// same rising edge of ref: a decision sampled at rising edge k reaches the DAC at edge k+1.
+
+`timescale 1ps/1ps
+
+module luce_ipath (
+    input  logic        clk,       // ref, 312.5 MHz
+    input  logic        rst_n,     // asynchronous reset, active low
+    input  logic        bb,        // StrongARM q: 1 = fb early = ring fast, step down
+    input  logic        hold,      // 1: freeze the accumulator (loop open)
+    input  logic        load,      // 1: load preset, F back to 2
+    input  logic [15:0] preset,    // 8.8 DAC preset
+    input  logic [2:0]  f_lock,    // F after the gear shift (register, 7 by default)
+    output logic [7:0]  dac,       // DAC code d7..d0
+    output logic [15:0] acc,       // 8.8 accumulator (status, lock detection)
+    output logic        bb_q,      // retimed decision (lock detection: reversals, run length)
+    output logic        gear,      // 1 once F = f_lock
+    output logic        rail_lo,   // accumulator at 0
+    output logic        rail_hi    // accumulator at 255.996
+);
+
+    logic [15:0] acc_nxt;
+
+    luce_accum u_acc (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .bb      (bb),
+        .hold    (hold),
+        .load    (load),
+        .preset  (preset),
+        .f_lock  (f_lock),
+        .acc     (acc),
+        .acc_nxt (acc_nxt),
+        .bb_q    (bb_q),
+        .gear    (gear),
+        .rail_lo (rail_lo),
+        .rail_hi (rail_hi)
+    );
+
+    luce_dsm u_dsm (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .acc   (acc_nxt),
+        .dac   (dac)
+    );
+
+endmodule

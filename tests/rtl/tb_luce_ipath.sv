@@ -1,0 +1,336 @@
+// Self-checking Icarus bench of the integral path (luce_ipath = luce_accum + luce_dsm).
+//
+// The reference runs at 312.5 MHz (3200 ps). Like the StrongARM, the bench moves bb, and the
+// sequencer's hold, load and preset, DLY ps after ref's rising edge (100 ps unless a case sets
+// it). A decision driven after rising edge k is retimed at the falling edge k and applied at
+// rising edge k+1.
+//
+// Cases: reset state (no unknown output, async reset mid-run), step sizes at F = 2, 5 and 7,
+// gear shift after exactly four reversals (held cycles count none, a load restarts the count),
+// saturation at both rails, load and hold, delta-sigma mean = acc over 256 cycles at fractions
+// 0.1, 0.5 and 0.9 LSB, the StrongARM delay swept 20-200 ps around 128.0 with bb toggling (design
+// review R6: DAC steps of at most one LSB, and the adder's result never moving between a rising
+// edge and the next falling edge), and 3000 cycles of fixed-seed random decisions, holds and
+// loads against a cycle model.
+//
+// Prints "FAIL: ..." for each failed check, "unknown outputs after reset: N" and, last,
+// "N passed, N failed".
+
+`timescale 1ps/1ps
+
+module tb_luce_ipath;
+
+    localparam int T = 3200;              // ref period, ps
+
+    logic        clk = 1'b0;
+    logic        rst_n;                   // unknown at power-up, driven low at 1 ps
+    logic        bb = 1'bx;               // the StrongARM has not decided yet
+    logic        hold = 1'b1;
+    logic        load = 1'b0;
+    logic [15:0] preset = 16'h0000;
+    logic [2:0]  f_lock = 3'd7;
+    wire  [7:0]  dac;
+    wire  [15:0] acc;
+    wire         bb_q, gear, rail_lo, rail_hi;
+
+    luce_ipath dut (
+        .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .preset(preset),
+        .f_lock(f_lock), .dac(dac), .acc(acc), .bb_q(bb_q), .gear(gear),
+        .rail_lo(rail_lo), .rail_hi(rail_hi)
+    );
+
+    always #(T/2) clk = ~clk;
+
+    // delta-sigma cases: integer codes and fractions in 1/256 LSB
+    int lo_list[3] = '{0, 100, 254};
+    int fr_list[3] = '{26, 128, 230};     // 0.1, 0.5, 0.9 LSB (26/256 = 0.102, 230/256 = 0.898)
+    int npass = 0, nfail = 0, unknown_outputs = 0;
+    int dly = 100;                        // StrongARM and sequencer output delay, ps
+
+    task automatic check(input bit ok, input string what);
+        if (ok) npass++;
+        else begin
+            nfail++;
+            $display("FAIL: %s (t = %0t ps)", what, $time);
+        end
+    endtask
+
+    function automatic int outputs_unknown();
+        return $isunknown(dac) + $isunknown(acc) + $isunknown(bb_q) + $isunknown(gear)
+             + $isunknown(rail_lo) + $isunknown(rail_hi);
+    endfunction
+
+    // Wait for the next rising edge of ref, then the StrongARM's delay.
+    task automatic tick();
+        @(posedge clk);
+        #(dly);
+    endtask
+
+    // Drive one decision and let it be applied: returns just after the edge that applies it.
+    task automatic decide(input logic b);
+        bb = b;
+        tick();
+    endtask
+
+    // Load a preset (taking effect at the next edge), then leave load low and hold as given.
+    task automatic do_load(input logic [15:0] v, input logic hold_after);
+        preset = v;
+        load = 1'b1;
+        tick();
+        load = 1'b0;
+        hold = hold_after;
+    endtask
+
+    // ---- R6 monitor: the adder's result may move only at a rising edge (acc) or a falling edge
+    // (bb_q), never while the StrongARM's output is moving after the rising edge. ----
+    bit   r6_watch = 0;
+    int   r6_moves = 0;
+    time  t_rise = 0;
+    always @(posedge clk) t_rise = $time;
+    always @(dut.u_acc.acc_nxt) begin
+        if (r6_watch && ($time - t_rise) > 0 && ($time - t_rise) < T/2) begin
+            r6_moves++;
+            $display("FAIL: adder input moved %0t ps after the rising edge", $time - t_rise);
+        end
+    end
+
+    // ---- cycle model for the random run ----
+    int m_acc, m_err, m_dac, m_rev, m_gear, m_seen, m_last;
+
+    task automatic model_reset();
+        m_acc = 32768; m_err = 128; m_dac = 128; m_rev = 0; m_gear = 0; m_seen = 0; m_last = 0;
+    endtask
+
+    // One rising edge with the inputs (retimed decision d, hold h, load l) as the RTL sees them.
+    task automatic model_edge(input int d, input int h, input int l, input int p, input int fl);
+        int f, s, c;
+        if (l) begin
+            m_acc = p; m_seen = 0; m_last = 0; m_rev = 0; m_gear = 0;
+        end else if (!h) begin
+            f = m_gear ? fl : 2;
+            s = 256 >> f;
+            m_acc = d ? ((m_acc - s < 0) ? 0 : m_acc - s) : ((m_acc + s > 65535) ? 65535 : m_acc + s);
+            if (m_seen && d != m_last) begin
+                if (m_rev == 3) m_gear = 1;
+                if (m_rev < 4) m_rev++;
+            end
+            m_seen = 1; m_last = d;
+        end
+        c = (m_err + (m_acc & 255)) >> 8;
+        m_err = (m_err + (m_acc & 255)) & 255;
+        m_dac = (m_acc >> 8) + c;
+        if (m_dac > 255) m_dac = 255;
+    endtask
+
+    initial begin : run
+        int prev, sum, ok, d_ps, lo, hi, codes[$];
+        string line;
+        logic [15:0] a0;
+
+        // ================= reset =================
+        #1 rst_n = 1'b0;
+        #9;
+        unknown_outputs += outputs_unknown();
+        check(outputs_unknown() == 0, "output unknown during reset, before any clock");
+        check(acc == 16'h8000 && dac == 8'd128 && gear == 0 && !rail_lo && !rail_hi && bb_q == 0,
+              $sformatf("reset state acc=%h dac=%0d gear=%b", acc, dac, gear));
+        bb = 1'b0;
+        repeat (2) @(posedge clk);
+        #(dly) rst_n = 1'b1;
+        repeat (3) tick();
+        unknown_outputs += outputs_unknown();
+        check(outputs_unknown() == 0, "output unknown after reset, held");
+        check(acc == 16'h8000 && dac == 8'd128, "held after reset: acc stays 128.0, dac 128");
+        // asynchronous reset between edges
+        hold = 1'b0; decide(1'b0); decide(1'b0);
+        check(acc == 16'h8080, $sformatf("two up steps at F = 2 from 128.0: acc=%h", acc));
+        #(T/4) rst_n = 1'b0;
+        #1;
+        check(acc == 16'h8000 && dac == 8'd128 && gear == 0 && bb_q == 0,
+              "asynchronous reset between edges restores the reset state");
+        unknown_outputs += outputs_unknown();
+        #(T/4) rst_n = 1'b1;
+        tick();
+        $display("unknown outputs after reset: %0d", unknown_outputs);
+
+        // ================= step sizes at F = 2 =================
+        f_lock = 3'd7;
+        do_load(16'h4000, 1'b0);
+        a0 = acc;
+        check(a0 == 16'h4000, $sformatf("load 64.0: acc=%h", a0));
+        decide(1'b0); check(acc == a0 + 16'd64, $sformatf("F=2 up step +64 counts: %h", acc));
+        decide(1'b0); check(acc == a0 + 16'd128, $sformatf("F=2 up step: %h", acc));
+        decide(1'b1); check(acc == a0 + 16'd64, $sformatf("F=2 down step -64 counts: %h", acc));
+        check(gear == 0, "one reversal: still F = 2");
+
+        // ================= gear shift after exactly four reversals =================
+        // so far: 0 0 1 (one reversal). Holds with bb toggling must not count.
+        hold = 1'b1;
+        repeat (6) begin decide(~bb); end
+        hold = 1'b0;
+        bb = 1'b1; tick();            // the decision already applied before the hold was 1
+        check(gear == 0, "held cycles with bb toggling count no reversal");
+        decide(1'b1);
+        decide(1'b0);                 // reversal 2
+        decide(1'b0);
+        decide(1'b0);
+        a0 = acc;
+        decide(1'b1);                 // reversal 3
+        check(gear == 0 && acc == a0 - 16'd64, $sformatf("three reversals: gear=%b step=%0d",
+              gear, int'(a0) - int'(acc)));
+        repeat (10) decide(1'b1);     // a long run: no more reversals
+        check(gear == 0, "three reversals and a run of 10: still F = 2");
+        a0 = acc;
+        decide(1'b0);                 // reversal 4: this step is still at F = 2
+        check(acc == a0 + 16'd64, $sformatf("the fourth reversal steps at F = 2: %0d",
+              int'(acc) - int'(a0)));
+        check(gear == 1, "gear shifts after the fourth reversal");
+
+        // ================= step sizes at F = f_lock =================
+        a0 = acc;
+        decide(1'b0); check(acc == a0 + 16'd2, $sformatf("F=7 up step +2 counts: %0d", int'(acc) - int'(a0)));
+        decide(1'b1); check(acc == a0, $sformatf("F=7 down step -2 counts: %h", acc));
+        f_lock = 3'd5;
+        a0 = acc;
+        decide(1'b1); check(acc == a0 - 16'd8, $sformatf("F=5 down step -8 counts: %0d", int'(a0) - int'(acc)));
+        f_lock = 3'd7;
+        a0 = acc;
+        decide(1'b1); check(acc == a0 - 16'd2, "back at F=7: -2 counts");
+
+        // ================= load restarts the gear count; load wins over hold =================
+        hold = 1'b1;
+        do_load(16'h2345, 1'b1);
+        check(acc == 16'h2345 && gear == 0, "load during hold loads and restarts the gear count");
+        repeat (20) decide(~bb);
+        check(acc == 16'h2345 && gear == 0, "hold freezes acc and gear for 20 cycles of toggling bb");
+        hold = 1'b0;
+        bb = 1'b0; tick();
+        a0 = acc;
+        decide(1'b0);
+        check(acc == a0 + 16'd64, "after load the step is F = 2 again");
+
+        // ================= saturation =================
+        do_load(16'h0050, 1'b0);      // 0.3125
+        decide(1'b1);
+        check(acc == 16'h0010, $sformatf("down step near 0: acc=%h", acc));
+        decide(1'b1);
+        check(acc == 16'h0000 && rail_lo && !rail_hi, "saturates at 0 with rail_lo");
+        repeat (5) decide(1'b1);
+        check(acc == 16'h0000 && dac == 8'd0 && rail_lo, "stays at 0, dac 0");
+        decide(1'b0);
+        check(acc == 16'h0040 && !rail_lo, "steps up off the lower rail");
+
+        do_load(16'hFFB0, 1'b0);
+        decide(1'b0);
+        check(acc == 16'hFFF0, $sformatf("up step near the top: acc=%h", acc));
+        decide(1'b0);
+        check(acc == 16'hFFFF && rail_hi && !rail_lo, "saturates at 255.996 with rail_hi");
+        repeat (5) decide(1'b0);
+        check(acc == 16'hFFFF && dac == 8'd255 && rail_hi, "stays at 255.996, dac 255");
+        decide(1'b1);
+        check(acc == 16'hFFBF && !rail_hi, "steps down off the upper rail");
+
+        // saturation at F = 7 too: bring the gear up near the top
+        do_load(16'hFFF8, 1'b0);
+        decide(1'b0); decide(1'b1); decide(1'b0); decide(1'b1); decide(1'b0);
+        check(gear == 1 && acc == 16'hFFFF, $sformatf("gear up at the top rail: acc=%h", acc));
+        decide(1'b1);
+        check(acc == 16'hFFFD, $sformatf("F=7 step down from the top: acc=%h", acc));
+        decide(1'b0); decide(1'b0);
+        check(acc == 16'hFFFF && rail_hi, $sformatf("F=7 saturates at the top: acc=%h", acc));
+
+        // ================= delta-sigma mean over 256 cycles =================
+        foreach (lo_list[i]) begin
+            foreach (fr_list[j]) begin
+                int v, s256, bad;
+                v = lo_list[i] * 256 + fr_list[j];
+                do_load(16'(v), 1'b1);
+                tick();
+                sum = 0; bad = 0;
+                repeat (256) begin
+                    sum += dac;
+                    if (dac != lo_list[i] && dac != lo_list[i] + 1) bad++;
+                    tick();
+                end
+                check(bad == 0, $sformatf("DSM at %0d+%0d/256: %0d codes outside {int, int+1}",
+                      lo_list[i], fr_list[j], bad));
+                check(sum == v, $sformatf("DSM mean over 256 cycles at %0d+%0d/256: sum %0d, want %0d",
+                      lo_list[i], fr_list[j], sum, v));
+            end
+        end
+        // above 255.0 the DAC is at its rail: 255, never more, never wrapped
+        do_load(16'hFFE6, 1'b1);
+        tick();
+        ok = 1;
+        repeat (64) begin if (dac != 8'd255) ok = 0; tick(); end
+        check(ok == 1, "DSM at 255.9: dac stays 255 (rail)");
+
+        // ================= R6: StrongARM delay 20-200 ps around 128.0, bb toggling =================
+        f_lock = 3'd7;
+        for (d_ps = 20; d_ps <= 200; d_ps += 20) begin
+            dly = d_ps;
+            // from 127.75, decisions 0 1 0 1 0 end at 128.0 with the gear shifted; then the
+            // accumulator toggles 128.0 <-> 127.992 and every DAC bit flips (127 <-> 128)
+            do_load(16'h7FC0, 1'b0);
+            bb = 1'b0;
+            #1 r6_watch = 1;          // after load fell (that moves the adder's input legally)
+            codes.delete();
+            prev = dac;
+            repeat (24) begin
+                tick();
+                bb = ~bb;
+                codes.push_back(dac);
+                check((dac > prev ? dac - prev : prev - dac) <= 1,
+                      $sformatf("R6 delay %0d ps: DAC stepped %0d -> %0d", d_ps, prev, dac));
+                prev = dac;
+            end
+            r6_watch = 0;
+            line = $sformatf("R6 StrongARM delay %3d ps, DAC each cycle:", d_ps);
+            foreach (codes[k]) line = {line, $sformatf(" %0d", codes[k])};
+            $display("%s", line);
+            check(gear == 1, $sformatf("R6 delay %0d ps: gear shifted", d_ps));
+        end
+        check(r6_moves == 0, $sformatf("R6: adder input moved %0d times after a rising edge", r6_moves));
+        dly = 100;
+
+        // ================= random decisions, holds and loads against the cycle model =================
+        begin
+            int seed, mism, nd, nh, nl, np, nf;
+            seed = 20261221;
+            mism = 0;
+            rst_n = 1'b0; hold = 1'b0; load = 1'b0; bb = 1'b0; f_lock = 3'd7;
+            tick();
+            rst_n = 1'b1;
+            model_reset();
+            repeat (3000) begin
+                nd = $urandom(seed) % 2;  seed = seed + 1;
+                nh = ($urandom(seed) % 16) == 0; seed = seed + 1;
+                nl = ($urandom(seed) % 64) == 0; seed = seed + 1;
+                np = $urandom(seed) % 65536; seed = seed + 1;
+                nf = 4 + $urandom(seed) % 4; seed = seed + 1;
+                bb = nd[0]; hold = nh[0]; load = nl[0]; preset = 16'(np); f_lock = 3'(nf);
+                tick();
+                // the edge just passed used this cycle's inputs, bb retimed on the falling edge
+                model_edge(nd, nh, nl, np, nf);
+                if (acc != 16'(m_acc) || dac != 8'(m_dac) || gear != m_gear[0]) begin
+                    mism++;
+                    if (mism <= 5)
+                        $display("FAIL: random run: acc=%h dac=%0d gear=%b, model %h %0d %0d",
+                                 acc, dac, gear, 16'(m_acc), m_dac, m_gear);
+                end
+            end
+            check(mism == 0, $sformatf("random run: %0d cycles differ from the cycle model", mism));
+        end
+
+        $display("%0d passed, %0d failed", npass, nfail);
+        $finish;
+    end
+
+    initial begin : watchdog
+        #(T * 20000);
+        $display("FAIL: watchdog, bench did not finish");
+        $display("%0d passed, %0d failed", npass, nfail + 1);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,48 @@
+#!/usr/bin/env bash
+# Luce's unit tests: the measurement library, the tables tool and the integral path's logic bench.
+# Each group runs whole; a group that can't build or run counts as failed, never as skipped.
+# Closes with one line of counts: "N passed, N failed".
+set -uo pipefail
+cd "$(dirname "$0")/.."
+passed=0; failed=0; missed=()
+
+ctest_group() {  # name, build folder
+    local out
+    if out=$(ctest --test-dir "$2" --output-on-failure 2>&1); then :; fi
+    echo "$out" | tail -n 30 >&2
+    local line tot bad
+    line=$(grep -E 'tests passed, [0-9]+ tests failed out of [0-9]+' <<<"$out" | tail -n 1)
+    if [[ -z $line ]]; then
+        echo "tests: $1 did not run" >&2; failed=$((failed + 1)); missed+=("$1"); return
+    fi
+    tot=$(sed -E 's/.*out of ([0-9]+).*/\1/' <<<"$line")
+    bad=$(sed -E 's/.*tests passed, ([0-9]+) tests failed.*/\1/' <<<"$line")
+    [[ $tot -gt 0 ]] || { echo "tests: $1 ran no test" >&2; failed=$((failed + 1)); missed+=("$1"); return; }
+    passed=$((passed + tot - bad)); failed=$((failed + bad))
+    [[ $bad -eq 0 ]] || missed+=("$1")
+}
+
+ctest_group meas build/meas
+ctest_group lut build/lut-tool
+
+# the integral path's self-checking bench (Icarus): its own "N passed, N failed" line is read
+rtl_out=$(RTL_BUILD=build/rtl bash tests/rtl/run.sh 2>&1); rtl_rc=$?
+line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' <<<"$rtl_out" | tail -n 1)
+if [[ -z $line ]]; then
+    echo "$rtl_out" | tail -n 20 >&2; echo "tests: rtl bench did not finish" >&2
+    failed=$((failed + 1)); missed+=("rtl")
+else
+    p=$(awk '{print $1}' <<<"$line"); f=$(awk '{print $3}' <<<"$line")
+    passed=$((passed + p)); failed=$((failed + f))
+    [[ $rtl_rc -eq 0 && $f -eq 0 ]] || { missed+=("rtl"); [[ $f -gt 0 ]] || failed=$((failed + 1)); }
+fi
+
+# the bench scripts' own measurement self-tests (signals with known answers, bad input)
+for t in benches/ring.py; do
+    if out=$(python3 "$t" --selftest 2>&1); then passed=$((passed + 1))
+    else echo "$out" | tail -n 20 >&2; failed=$((failed + 1)); missed+=("$t --selftest"); fi
+done
+
+[[ ${#missed[@]} -eq 0 ]] || echo "tests: failing groups: ${missed[*]}" >&2
+echo "$passed passed, $failed failed"
+[[ $failed -eq 0 ]]

@@ -1,0 +1,44 @@
+# Luce blocks: ports, levels and conventions
+
+One block a file in `ip/`, a hand-written ngspice subcircuit named as its file. `ip/luce.sp` wires
+them for benches and is included by decks; it is not a cell of `signoff/luce.toml`.
+
+## Conventions every block keeps
+
+- Supply ports `vdd vss`; logic levels are rail to rail (0 and vdd) unless a port says otherwise.
+- Devices are BSIM-CMG instances whose names start with `N` (`Nn1 d g s b nmos_lvt nfin=4 l=42n`),
+  from the kit's `nmos_lvt/pmos_lvt` (or `_rvt/_slvt` where a comment says why).
+- Every resistor is `{R*rfac}`, every capacitor `{C*cfac}`; corner parameters `vdd rfac cfac wire`
+  come from the corner's header.
+- Wire loads: each internal net of a block gets `{0.15f*wire*cfac}` to vss at the end of its file.
+  The 0.5 fF of a net between blocks is placed once, in `ip/luce.sp` (and in a block's own bench on
+  the block's ports), never inside a block.
+- No ideal source, switch, delay or amplifier inside or between blocks; no `m=` on a subcircuit of
+  our own (repeat the instance); kit standard cells are used by their kit names
+  (`DFFASRHQNx1_ASAP7_75t_R` etc.; port order VSS VDD first, as in the kit's SPICE).
+- Mismatch: where a block's matching matters its subcircuit takes instance parameters `dv...=0`
+  that are passed to `delvtrand` of the devices concerned; benches draw them with fixed seeds,
+  σ = 10 mV/√nfin.
+
+## Bias currents shared between blocks
+
+- `nbias`: gate of a diode-connected `nmos_lvt nfin=2 l=42n` carrying I_u = 10 µA at tt. A mirror
+  `nmos_lvt l=42n nfin=2k` with vds ≥ 0.15 V sinks k·10 µA.
+- `pbias`: gate of a diode-connected `pmos_lvt nfin=2 l=42n` carrying 10 µA from vdd; mirrors alike.
+- `vbref`: ≈ vdd/2, output resistance Rref ≤ 200 Ω up to 100 MHz (R/10), no large decoupling.
+
+## Ports (in order)
+
+| block | ports | notes |
+|---|---|---|
+| bias | vdd vss en nbias pbias vbref | en high: running; low: off, nbias low, pbias high |
+| ring | vdd vss band0 band1 band2 band3 iint vprop nbias ck ckb | band code static logic; `iint` is the ring's starved source node, into which the DAC sinks; vprop ≈ vbref in lock; ck, ckb rail-to-rail clock outputs (ck → buf, ckb → div2) |
+| dac | vdd vss nbias d0 d1 d2 d3 d4 d5 d6 d7 iint | sinks code·I_lsb from iint (0.05–0.35 V); d0 is the LSB |
+| pfd | vdd vss ref fb open up upb dn dnb | tri-state PFD of kit flip-flops; open high holds both flops reset (up = dn = 0) |
+| cp | vdd vss up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop vbref | current-steering pump into R to vbref and Cr; fup/fdn force the pump up or down (loop open, trim windows); half halves Icp |
+| sabb | vdd vss clk inp inn q qb | StrongARM + SR latch; clk = ref, inp = fb, inn = fbb; q high: fb was high at ref's rising edge (fb early) |
+| div2 | vdd vss ck q qb | TSPC ÷2 |
+| div678 | vdd vss ck sel0 sel1 fb fbb | TSPC ÷6/7/8: sel1 sel0 = 00 ÷6, 01 ÷7, 10 ÷8; fb and fbb from one latch |
+| buf | vdd vss in out | CMOS buffer into the serializer's 30 fF |
+
+Overall ratio N = 2 × (6, 7, 8) = 12, 14, 16.
