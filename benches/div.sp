@@ -1,4 +1,4 @@
-* div bench: div2 then div678 from a 5 GHz ring clock; fb period at N = 16, 14, 12, fb/fbb edges and skew, delay from the clock edge, divider current, and the highest input frequency still divided right
+* div bench: div2 then div678 from a 5 GHz ring clock: fb periods at N = 16, 14, 12, fb/fbb edges and skew, and the highest input frequency
 *
 * Operating point: fin = 5 GHz at div2's ck, N = 16 gives fb at 312.5 MHz (3.2 ns).
 * The ring's ckb is stood in for by a pulse with real edges through two kit inverters (the ring's
@@ -13,7 +13,8 @@
 * fb's rise at vdd/2, on fb's rising edge), fb_fbb_skew_fall_ps (fbb's rise minus fb's fall),
 * fb_delay_ps (div2's ck rise to fb's rise, at vdd/2), i_div_ua (div2 + div678 supply current),
 * f_max_ghz (highest of 8, 10 ... 16 GHz, up to the first failure, at which two fb periods at
-* N = 14, after 1.2 periods of start-up, are each within 0.5 % of 14/fin; 0 if 8 GHz already fails; 16 means at least 16),
+* N = 14, after 1.2 periods of start-up, are each within 0.5 % of 14/fin; 0 if 8 GHz already
+* fails; 16 means at least 16),
 * low_ok (1 if N = 12 divides right at 2 GHz, where the dynamic nodes hold longest).
 .param fin=5e9 s1=1 s0=0
 .csparam vddc={vdd}

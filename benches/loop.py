@@ -42,7 +42,7 @@ RATIO = 16                               # sel1 sel0 = 10: /2 then /8
 F_TARGET = RATIO * F_REF                 # 5.0 GHz
 PHASE_ERR = 50e-12                       # fb lags ref by this when the loop closes
 N_OPEN = 3                               # reference cycles held open before closing
-N_SETTLE = 30                            # cycles to settle: 0.84^30 of 50 ps is 0.3 ps at G = 0.16
+N_SETTLE = 20                            # cycles to settle: 0.84^20 of 50 ps is 1.5 ps at G = 0.16
 N_HOLD = 16                              # cycles measured
 ICP = 100e-6                             # pump current at trim 8 (ip/cp.sp)
 R_PROP = 2e3 * RFAC                      # pump resistor, vprop to vbref (ip/cp.sp)
@@ -142,10 +142,12 @@ Xdac vdd 0 nbias {dnodes} iint dac
 Xbuf vdd 0 ck out buf
 Cload out 0 {{30f*cfac}}
 Xdiv2 vdd 0 ckb c2 c2b div2
-.tran 1p 4n 0 {maxstep} uic
-.meas tran ta when v(ck)={{vdd/2}} rise=6
-.meas tran tb when v(ck)={{vdd/2}} rise=16
-.meas tran fghz param='10/(tb-ta)/1e9'
+.options method=trap klu
+.tran 1p 6.5n 0 {maxstep} uic
+* measured after the bias and iint have settled from power-up (3 ns), over 15 periods
+.meas tran ta when v(ck)={{vdd/2}} td=3n rise=1
+.meas tran tb when v(ck)={{vdd/2}} td=3n rise=16
+.meas tran fghz param='15/(tb-ta)/1e9'
 .end
 """
 
@@ -171,7 +173,7 @@ def core_freq(band, code):
 
 def find_presets():
     """Nearby bands at DAC 0 and 255: the band whose reach holds the target nearest mid-code."""
-    target = F_TARGET / 2 if False else F_TARGET
+    target = F_TARGET
     band, seen, tried = BAND_GUESS, {}, 0
     while tried < 6:
         tried += 1
@@ -179,8 +181,9 @@ def find_presets():
         seen[band] = (lo, hi)
         if lo < target < hi:
             break
-        step = max(1, round((target - (lo + hi) / 2) / (hi - lo) * 0.8)) if target > hi else \
-            min(-1, round((target - (lo + hi) / 2) / (hi - lo) * 0.8))
+        # the DAC spans about 1.7 band steps (ip/ring.sp): estimate the bands to move
+        steps = (target - (lo + hi) / 2) / ((hi - lo) / 1.7)
+        step = max(1, round(steps)) if target > hi else min(-1, round(steps))
         band = min(15, max(0, band + step))
         if band in seen:
             raise BenchError(f"no band reaches {target/1e9} GHz: seen {seen}")
@@ -188,6 +191,16 @@ def find_presets():
         raise BenchError(f"preset sweep found no band for {target/1e9} GHz: {seen}")
     lo, hi = seen[band]
     code = round(255 * (target - lo) / (hi - lo))
+    # bands overlap: where the code lies in the outer quarter, the neighbour may hold the target
+    # nearer mid-code, leaving the integral path room both ways
+    nb = band + 1 if code > 191 else band - 1 if code < 64 else None
+    if nb is not None and 0 <= nb <= 15:
+        lo2, hi2 = seen.get(nb) or (core_freq(nb, 0), core_freq(nb, 255))
+        seen[nb] = (lo2, hi2)
+        if lo2 < target < hi2:
+            code2 = round(255 * (target - lo2) / (hi2 - lo2))
+            if abs(code2 - 128) < abs(code - 128):
+                band, code, lo, hi = nb, code2, lo2, hi2
     f = core_freq(band, code)
     # one secant step from the checked point
     slope = (hi - lo) / 255
@@ -210,8 +223,9 @@ Vdd vdd 0 {{vdd}}
 * the bench's own drivers (reference source, logic controls) run on vddb, outside the IP's power
 Vddb vddb 0 {{vdd}}
 
-* reference: 20 ps edges through 100 ohm into two kit inverters (a real source impedance and edge)
-Vrefs refs 0 pulse(0 {{vdd}} {tdref} {{tedge}} {{tedge}} {{tref/2-tedge}} {{tref}})
+* reference: 20 ps edges through 100 ohm into two kit inverters (a real source impedance and edge);
+* its rising edges from number {kshift} on are moved by {shift_ps} ps (the phase error placed at closing)
+Vrefs refs 0 pwl({refpwl})
 Rrefs refs refa 100
 Xref1 0 vddb refa refb INVx2_ASAP7_75t_R
 Xref2 0 vddb refb ref INVx2_ASAP7_75t_R
@@ -240,9 +254,11 @@ Aipath [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig}]
 Aout [q0 q1 q2 q3 q4 q5 q6 q7] [a0 a1 a2 a3 a4 a5 a6 a7] dacb
 {dacdrv}
 {consts}
+.options method=trap klu
 {meas}
 .control
 set filetype=binary
+save v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) {dsave} {asave} i(vdd)
 tran 1p {tstop} 0 {maxstep} uic
 let ir = (v(vprop) - v(xl.vbref)) / {rprop}
 write {raw} v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) ir {dsave} {asave} i(vdd)
@@ -252,7 +268,21 @@ rusage all
 """
 
 
-def loop_deck(band, code, what, tdref, tclose, tstop, raw, meas=""):
+def ref_pwl(tstop, kshift, shift):
+    """A 312.5 MHz reference with 20 ps edges, its rising edges k >= kshift moved by shift."""
+    pts, k, edge = ["0 0"], 0, 20e-12
+    while True:
+        t0 = k * T_REF + (shift if k >= kshift else 0.0)
+        if t0 > tstop:
+            break
+        pts += [f"{t0:.6e} 0", f"{t0 + edge:.6e} {{vdd}}", f"{t0 + T_REF / 2:.6e} {{vdd}}",
+                f"{t0 + T_REF / 2 + edge:.6e} 0"]
+        k += 1
+    pts = pts[1:] if pts[1].startswith("0.000000e+00") else pts
+    return "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
+
+
+def loop_deck(band, code, what, kshift, shift, tclose, tstop, raw, meas=""):
     pre = code << 8
     pbits, fbits = bits(pre, 16), bits(F_LOCK, 3)
     consts = []
@@ -263,7 +293,8 @@ def loop_deck(band, code, what, tdref, tclose, tstop, raw, meas=""):
     dacdrv = "\n".join(f"Xdrv{k} 0 vdd a{k} d{k} INVx1_ASAP7_75t_R" for k in range(8))
     return LOOP.format(
         corner=CORNER, band=band, code=code, what=what, header=HEADER, netlist=NETLIST, root=ROOT, kit=KIT,
-        tref=T_REF, tclose=tclose, tdref=tdref, trim=TRIM, tstop=tstop, maxstep=MAX_STEP, raw=raw,
+        tref=T_REF, tclose=tclose, trim=TRIM, tstop=f"{tstop*1e9:.4f}n", maxstep=MAX_STEP, raw=raw,
+        refpwl=ref_pwl(tstop, kshift, shift), kshift=kshift, shift_ps=f"{shift*1e12:.2f}",
         trims=" ".join("vdd" if b else "0" for b in bits(TRIM, 4)),
         bands=" ".join("vdd" if b else "0" for b in bits(band, 4)),
         pnodes=" ".join(f"p{k}" for k in range(16)), fnodes=" ".join(f"f{k}" for k in range(3)),
@@ -312,23 +343,28 @@ def main():
     band, code, f_pre, slope = find_presets()
     log(f"presets: band {band}, code {code}: {f_pre/1e9:.5f} GHz; DAC LSB {slope/1e6:.3f} MHz")
 
-    # phase run: open throughout, the reference's source at zero delay
-    t_open = N_OPEN * T_REF + 4.4e-9
-    text = ngspice("phase", loop_deck(band, code, "phase run: held open", 0.0, 1.0, f"{t_open*1e9:.3f}n",
-                                      "phase.raw", meas=".meas tran tfb when v(fb)={vdd/2} rise=last\n"
+    # phase run: the loop held open throughout, the reference unshifted
+    t_open = 10e-9
+    text = ngspice("phase", loop_deck(band, code, "phase run: held open", 0, 0.0, 1.0, t_open, "phase.raw",
+                                      meas=".meas tran tfb when v(fb)={vdd/2} rise=last\n"
                                       ".meas tran tref when v(ref)={vdd/2} rise=2"))
     t_fb = meas_value(text, "tfb")       # the latest fb edge of the open run
-    # where a source with zero delay puts ref's rising edge at the detector inputs, within a
-    # cycle (its second edge, clear of the power-up at t = 0)
+    # ref's delay from its source's rising edge to the detector input (second edge, clear of t = 0)
     d_ref = meas_value(text, "tref") - T_REF
-    # close the loop half a reference cycle before that fb edge; place ref 50 ps ahead of it
+    # the closed run repeats the phase run up to the loop's closing, half a cycle before that fb
+    # edge; from the source edge that the detectors compare with it on, ref moves so that fb
+    # lags it by PHASE_ERR there
     t_close = t_fb - T_REF / 2
-    tdref = (t_fb - PHASE_ERR - d_ref) % T_REF
-    log(f"phase run: fb edge {t_fb*1e9:.4f} ns; ref edge {d_ref*1e12:.2f} ps after its source starts; "
-        f"ref source delay {tdref*1e12:.2f} ps")
+    s_target = t_fb - PHASE_ERR - d_ref
+    kshift = round(s_target / T_REF)
+    shift = s_target - kshift * T_REF
+    if shift < -T_REF / 2 + 50e-12:      # keep the shortened cycle longer than half a period
+        kshift, shift = kshift - 1, shift + T_REF
+    log(f"phase run: fb edge {t_fb*1e9:.4f} ns, ref delay {d_ref*1e12:.2f} ps; ref edges from "
+        f"number {kshift} moved by {shift*1e12:.2f} ps; loop closes at {t_close*1e9:.4f} ns")
 
     t_stop = t_fb + (N_SETTLE + N_HOLD) * T_REF + 0.5e-9
-    text = ngspice("loop", loop_deck(band, code, "closed-loop run", tdref, t_close, f"{t_stop*1e9:.3f}n",
+    text = ngspice("loop", loop_deck(band, code, "closed-loop run", kshift, shift, t_close, t_stop,
                                      "loop.raw"))
     ru = rusage(text)
     raw = os.path.join(DIR, "loop.raw")

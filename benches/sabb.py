@@ -9,8 +9,9 @@ Prints on stdout, one `name = number` a line (nothing else; progress goes to std
   t50_after1_ps, t50_after0_ps, hysteresis_ps
                            the two flips and their difference (the decision before shifts it)
   t50_fb_ps                the same flip, read at fb's own vdd/2 crossing
-  fbskew_ps                the bench's fb - fbb vdd/2 crossing skew at the flip (driver rise vs fall)
-  fb_edge_ps               fb's 20-80 % rise time at the pin (realistic divider edge: 20-30 ps 0-100)
+  fbskew_ps                the bench's fb - fbb vdd/2 crossing skew at the flip (rise vs fall of
+                           its drivers)
+  fb_edge_ps               fb's 20-80 % rise time at the pin
   decision_ps              worst clk-to-q (or qb) over the 0.5 ps sweep, the cycles nearest the flip
   load_shift_ps            flip after q = 0 with the flops' D pins as q/qb loads less that with the
                            light loads (a kit INVx1 each) that the flips above and the loop use
@@ -18,16 +19,18 @@ Prints on stdout, one `name = number` a line (nothing else; progress goes to std
                            (the loop's seeds are read against the former)
   sigma_mv_1fin            threshold sigma of a one-fin device used for the draws (10 mV)
   offset_mean_ps, offset_sigma_ps, offset_3sigma_ps
-                           flip skew of each of 32 fixed seeds less the nominal (light loads), as time
+                           flip skew of each of 32 fixed seeds less the nominal (light loads),
+                           as time
   aperture_plus_3sigma_ps  worst |t50 + offset mean +- 3 sigma| + half the hysteresis: what the
                            loop's static phase error gets from this block (half the divider's
                            fb/fbb skew comes on top)
 Search: one transient tests several skews, one clk cycle each (sabb_lib.flip_points): a coarse
-bracket, then the 0.5 ps sweep around the flip (each point after a preset of the opposite decision, so q changes
-and gives a decision time), then a k-ary bisection to 0.05 ps, not a full sweep.
-The decision depends a little on the one before (hysteresis), so the flips after q = 1 and after
-q = 0 are found apart (tests ordered so that each follows the decision wanted). The mismatch loop bisects all 32 seeds, 8 bench copies a deck, to 0.15 ps,
-at a 2 ps time step, with light loads (each shortcut checked: load_shift_ps, step_shift_ps).
+bracket; the 0.5 ps sweep around the flip (each point after a preset cycle of the opposite
+decision, so that q changes and gives a decision time); then a k-ary bisection to 0.05 ps, not a
+full sweep. The decision depends a little on the one before (hysteresis), so the flips after q = 1
+and after q = 0 are found apart (tests ordered so that each follows the decision wanted). The
+mismatch loop bisects all 32 seeds, 8 bench copies a deck, to 0.15 ps, at a 2 ps time step and
+with light loads (each shortcut checked: load_shift_ps, step_shift_ps).
 Exits non-zero when a simulation fails or a crossing, decision or measure is missing.
 """
 import os
@@ -93,7 +96,8 @@ def main():
     out = [("t50_ps", t50 / ps), ("t50_after1_ps", t1 / ps), ("t50_after0_ps", t0 / ps),
            ("hysteresis_ps", (t1 - t0) / ps), ("t50_fb_ps", at[6] / ps), ("fbskew_ps", at[5] / ps),
            ("fb_edge_ps", at[3] / ps), ("decision_ps", max(decs) / ps),
-           ("load_shift_ps", (t0f - t0) / ps), ("step_shift_ps", (t0l - t0) / ps), ("sigma_mv_1fin", L.SIGMA_1FIN * 1e3),
+           ("load_shift_ps", (t0f - t0) / ps), ("step_shift_ps", (t0l - t0) / ps),
+           ("sigma_mv_1fin", L.SIGMA_1FIN * 1e3),
            ("offset_mean_ps", m / ps), ("offset_sigma_ps", sd / ps),
            ("offset_3sigma_ps", 3 * sd / ps), ("aperture_plus_3sigma_ps", worst / ps)]
     for name, v in out:

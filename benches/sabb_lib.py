@@ -41,12 +41,13 @@ KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVxp33_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 # whose input is the same 3 + 3 fins of rvt gate as the flop's D pin, with 2 devices against 24
 # (for the flips and the mismatch loop; the bench prints the flip skew's shift between the two)
 
-PERIOD = 260e-12        # one test a cycle: clk high 160 ps (decision), low 100 ps (precharge)
+PERIOD = 290e-12        # one test a cycle: clk high 160 ps (decision), low 130 ps (precharge)
 CLK_HIGH = 160e-12
 T0 = 150e-12            # first clk source edge
 TR_CLK = 18e-12         # source edges
 TR_FB = 30e-12
-FB_FALL = 185e-12       # fb source falls this long after its cycle's clk source edge (clk low)
+FB_FALL = 180e-12       # fb source falls this long after its cycle's clk source edge (clk low);
+                        # fb is then low for 45 ps or more before the next cycle's rise (ss edges)
 MISMATCH_TSTEP = "2p"    # the mismatch loop's time step (the bench's step_shift_ps checks it)
 PRESET = 12e-12         # a preset cycle's skew lies this far outside the bracket
 SAMPLE = 150e-12        # q is read this long after the clk pin edge (clk still high): the
@@ -258,9 +259,11 @@ class Runner:
                     raise BenchError("%s copy %d cycle %d: q/qb undecided %.0f ps after clk "
                                      "(q %.3f V, qb %.3f V)" % (name, i, k, SAMPLE * 1e12, vq, vb))
                 d = [x for x in (crossing(t, q, half, vq > half, tc, tc + SAMPLE),
-                                 crossing(t, qb, half, vb > half, tc, tc + SAMPLE)) if x is not None]
+                                 crossing(t, qb, half, vb > half, tc, tc + SAMPLE))
+                     if x is not None]
                 dec = min(d) - tc if d else None
-                cyc.append((tx - tc, 1 if vq > half else 0, dec, f8 - f2, g2 - g8, tf - tg, tf - tc))
+                cyc.append((tx - tc, 1 if vq > half else 0, dec, f8 - f2, g2 - g8, tf - tg,
+                            tf - tc))
             results.append(cyc)
         if self.log:
             self.log("%s: %d copies x %d cycles, cpu so far %.1f s"
@@ -273,8 +276,9 @@ def flip_points(runner, dvs, lo, hi, k=6, tol=0.06e-12, step=None, load="flop", 
     """Flip skew of each mismatch draw in `dvs`, all copies in one deck per round.
 
     The bracket [lo, hi] of source offsets must hold the flip: q = 1 at lo, 0 at hi (checked).
-    Each round tests k offsets (k: a number, or one for each round) inside every copy's bracket and keeps the sub-bracket where q
-    changes; stops when the bracket is narrower than tol (in skew at the pins). With step given,
+    Each round tests k offsets (k: a number, or one for each round) inside every copy's bracket
+    and keeps the sub-bracket where q changes; stops when the bracket is narrower than tol (in
+    skew at the pins). With step given,
     one round tests a full sweep lo, lo+step, ... hi instead (the 0.5 ps sweep).
     The decision depends a little on the one before it (hysteresis): history = 0 or 1 gives the
     flip after a decision q = history (tests ordered so, after one preset cycle far outside the
@@ -362,3 +366,20 @@ def stats(xs):
     m = sum(xs) / len(xs)
     s = math.sqrt(sum((x - m) ** 2 for x in xs) / (len(xs) - 1))
     return m, s
+
+
+def offset_at_corner(workdir, header, netlist, vdd, pdk_root=None, log=None):
+    """The StrongARM's mismatch offset at the corner that `header` sets, for the loop bench: in ps,
+    |mean| + 3 sigma of the 32 seeds' flips less the nominal flip (after q = 0, light loads, at the
+    mismatch step). The nominal flip itself and the hysteresis are left out: the loop's own
+    transistor run already holds them. Works in workdir/sabb_offset (its own .spiceinit)."""
+    sub = os.path.join(workdir, "sabb_offset")
+    os.makedirs(sub, exist_ok=True)
+    r = Runner(sub, header, netlist, vdd, pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), log)
+    ps = 1e-12
+    (_, _, b0), = flip_points(r, [{}], -15 * ps, 25 * ps, k=8, tol=6 * ps, load="light")
+    (t0, _, b1), = flip_points(r, [{}], b0[0], b0[1], k=[8, 6], tol=0.05 * ps, load="light",
+                               history=0, tstep=MISMATCH_TSTEP)
+    offs = offsets(r, (b1[0] + b1[1]) / 2, history=0)
+    m, sd = stats([x - t0 for _, x in offs])
+    return (abs(m) + 3 * sd) / ps

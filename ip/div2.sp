@@ -11,7 +11,7 @@
 *   Positive-edge TSPC flip-flop whose stage-3 node x is its own D, so x inverts at every rising
 *   ck edge. Stage 1 (a = !x, only while ck is low), stage 2 (b precharged high while ck is low,
 *   pulled low at ck's rise if a is high), stage 3 (x = !b while ck is high, held while ck is low).
-*   A ÷2 has one bit of state, so there is no state it can stick in at power-up.
+*   A /2 has one bit of state, so there is no state it can stick in at power-up.
 *   The toggle limit is set by the ck-high phase: b must fall (one nfin=2 stack into ~0.3 fF)
 *   before x's own change pulls a low; and by the ck-low phase: a must rise through two
 *   series pmos and b must precharge. With 1-2 fins those nodes stay near 0.3 fF and each phase

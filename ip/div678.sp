@@ -3,22 +3,25 @@
 * Ports
 *   vdd vss    supply
 *   ck         in   div2's q: ring/2, up to ~5 GHz at ff + 20 %
-*   sel0 sel1  in   static ratio code: sel1 sel0 = 00 ÷6, 01 ÷7, 10 ÷8 (11 acts as ÷8)
+*   sel0 sel1  in   static ratio code: sel1 sel0 = 00 /6, 01 /7, 10 /8 (11 acts as /8)
 *   fb         out  ck/N feedback clock; its rising edge is the loop's feedback edge
-*   fbb        out  complement of fb from the same latch; fb and fbb each drive the StrongARM
-*                   input and the PFD's fb input (about 1-2 fF + 0.5 fF wire)
+*   fbb        out  complement of fb from the same latch. fb drives the StrongARM's inp and the
+*                   PFD's fb flop, fbb the StrongARM's inn (each about 1-2 fF + 0.5 fF wire); the
+*                   output sizes below assume that uneven load
 *
 * Structure (a pulse-swallow counter, N = 2*3 + S):
-*   A ÷3/4 prescaler of two TSPC flops (A, B) on ck: qA+ = !(qB | qA*w), qB+ = qA.
-*   w = 0 gives the 2-bit twisted ring 00 10 11 01 (÷4), w = 1 the NOR ring 00 10 01 (÷3).
+*   A /3/4 prescaler of two TSPC flops (A, B) on ck: qA+ = !(qB | qA*w), qB+ = qA.
+*   w = 0 gives the 2-bit twisted ring 00 10 11 01 (/4), w = 1 the NOR ring 00 10 01 (/3).
 *   A TSPC toggle T, clocked by qB's rise, flips once per prescaler cycle, so T's period is two
 *   prescaler cycles: 4+4 = 8, 3+3 = 6, or, with w = !T, 4+3 = 7.
-*   w = !(sel1 | sel0*T) (AOI21): 10 -> w = 0 (÷8); 00 -> w = 1 (÷6); 01 -> w = !T (÷7).
+*   w = !(sel1 | sel0*T) (AOI21): 10 -> w = 0 (/8); 00 -> w = 1 (/6); 01 -> w = !T (/7).
 *   w is read only in state 10, at least two ck cycles after T last moved, so T's ripple delay
 *   (one TSPC clock-to-output after qB) never races the prescaler.
 * Start-up: no stuck state. At w = 0 the four prescaler states form one cycle; at w = 1 the fourth
-*   state (11) goes to 01, which is on the ÷3 cycle; T is a single toggling bit, so any power-up
-*   state reaches the right cycle within four ck cycles, and a change of sel likewise.
+*   state (11) goes to 01, which is on the /3 cycle; T is a single toggling bit. So from any of the
+*   8 states of (qA, qB, T) the prescaler is on its cycle after one ck cycle and fb's period is
+*   right from T's next toggle on, and likewise after a change of sel. The div bench starts every
+*   run from 0 V on all nodes.
 * fb and fbb: T's stored node xt is the one latch; fbb = !xt through one inverter, fb = xt through
 *   two faster ones, sized so both arrive together; a 1-fin cross-coupled pair on fb/fbb latches
 *   them and pulls their crossing together. fb rises one TSPC
@@ -26,8 +29,9 @@
 *   the same path every cycle, so the feedback delay is steady.
 * Sizes (tt 0.70 V: I_on 43 uA/fin nmos_lvt, 38 uA/fin pmos_lvt; gate 0.06 fF/fin): the counter's
 *   dynamic nodes are ~0.3 fF; 1-2 fins switch them in ~10 ps, far inside ck's 100 ps half period
-*   at 5 GHz. Outputs: 2.5 fF at 20-80 % in <= 30 ps needs I >= 2.5f*0.42/30p = 35 uA: 2 fins
-*   give 76 uA (edge ~14 ps), leaving margin for ss.
+*   at 5 GHz. Outputs: ~2.5 fF at 20-80 % in <= 30 ps needs I >= 2.5f*0.42/30p = 35 uA; the
+*   2-4 fin drivers below give 76-150 uA: the div bench reads fb rise 6.1 ps, fbb fall 8.8 ps at
+*   tt (9.3 and 12.8 ps at ss).
 *
 .subckt div678 vdd vss ck sel0 sel1 fb fbb
 * --- flop A: stage 1 computes a1 = !(qb_ | oa*w) while ck is low (qA = oa, qB = qb_)

@@ -20,11 +20,12 @@
 * polarity holds (inp -> inverter -> the inn-side device); its delay moves fb's edge later inside
 * the block and the flip earlier, and it tracks the StrongARM's own delay over the corners. The
 * inverters also shield fb/fbb from the pair's kickback at clk's edge. The sabb bench prints the
-* flip (t50_ps, from the fb/fbb crossing): 0.12 ps at tt.
+* flip (t50_ps, from the fb/fbb crossing): -0.07 ps at tt, -0.85 ps at ss, 0.19 ps at ff.
 *   Input inverters nfin=2: nfin=1 gave a later flip (3.9 against 3.6 ps at fb's crossing, scratch)
 *   Input pair nfin=4: offset sigma 10 mV/sqrt(4) = 5 mV each; the bench's 32 seeds give
-*   offset_sigma_ps = 0.25 at tt (all ten devices of the pairs and inverters drawn).
-*   Tail nfin=4, as the pair: clk to q 34 ps at tt nearest the flip (limit 150 ps).
+*   offset_sigma_ps = 0.24 at tt, 0.36 at ss (all ten devices of the pairs and inverters drawn).
+*   Tail nfin=4, as the pair: clk to q 42 ps at tt, 49 ps at ss, at most, over the bench's 0.5 ps
+*   sweep around the flip (limit 150 ps).
 *   Latch pairs nfin=2: their offset is divided by the pair's gain when referred to the input.
 *   x1-x2 bridge (Nbr, on while clk is high): the data edge coincides with the clock edge in lock,
 *   so the input often reverses during regeneration; without the bridge the side whose input device

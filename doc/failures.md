@@ -62,3 +62,44 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
 - **Top bands read 0.3 % high.** The start-up kick let iint jump 65 mV and upset nbias for about
   1 ns. Fix: iint starts at its running mean; the period settles within a cycle.
 - **ck duty 36 %.** 4:4 output inverters after a slow starved fall. Fix: 14:2 sizing, 45–52 %.
+
+## pfd
+
+- **Reset pulse 95 ps at tt** with the reset on RESETN (D high, up = QN) and rvt cells: with CLK
+  high, RESETN reaches QN only through the master's clocked keeper (79 ps). Fix: flops idle set
+  with D low, SETN as the reset, QN as up/dn directly, slvt cells and one AOI21xp5: 51.5 ps at
+  tt, 38 ps at ff; 72 ps at ss, still over the 60 ps budget (listed in the README's open budgets).
+
+## sabb
+
+- **Outputs stuck half-way** (0.60 V and 0.33 V, undecided after 190 ps) when the input reversed
+  during regeneration: the side whose input device had turned off could not discharge. Fix: an
+  nmos between the pair's drains, gated by clk.
+- **Aperture 10.6 ps after ref at tt** with fb/fbb straight on the pair. Fix: crossed input
+  inverters; the flip now lies within ±0.9 ps at every corner.
+- **The bench's bisection assumed no memory,** but the latch has about 0.44 ps of hysteresis.
+  Fix: the flips after q = 1 and after q = 0 are found separately.
+- **The bisection never converged:** PWL times written with 4 significant digits lost
+  sub-picosecond offsets after 1 ns. Fix: times in ps with four decimals, and a 12-round limit
+  that fails the bench.
+- **Operating point failed at ff, −40 °C** ("timestep too small" at the clock driver). Fix:
+  `rshunt=1e10` in the bench (at most 70 pA).
+- **A crossing was missing at ss** with a 260 ps test cycle: fb never fell below 20 %. Fix: a
+  290 ps cycle.
+- **q still moving when read at ss** 120 ps after clk. Fix: clk high for 160 ps, q read at 150 ps
+  (the decision limit) with 30/70 % levels.
+
+## div678, div2 and buf
+
+- **A Johnson-counter ÷6/7/8 had stuck cycles** (a 2-state cycle at ÷6, a second 8-state cycle at
+  ÷8). No self-starting feedback of up to 7 devices existed; the corrections that worked needed
+  about 58 devices. Fix: a ÷3/4 prescaler and a toggle, which has no stuck state, in 49 devices.
+- **fb/fbb skew −5 to −6 ps at first sizing:** fbb was one inverter from the latch and fb two, and
+  the PFD's flop clock loads fb only. Fix: output inverters resized: +0.2 ps at tt, +0.7 at ss,
+  −0.1 at ff.
+- **Buffer rise 55 ps at ss** with 18/16 output fins (the pmos weakens most when hot). Fix: 28/20
+  fins; first stage 6/4 to keep the duty within 0.3 points.
+- **Divider decks failed their operating point at ss.** Fix: runs start from 0 V with a 100 ps
+  supply ramp, which also tests power-up.
+- **Bench: a false f_max = 0 at ss** (the edge counter counted the window's start as an edge), and
+  a "timestep too small" at ff with a 4 ps step. Fix: only real transitions count; 2 ps step.
