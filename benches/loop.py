@@ -8,7 +8,8 @@ reach the DAC through kit inverters at transistor level. Ratio 16: 5.0 GHz from 
 1. Presets: an open-loop sweep of nearby bands on a deck of bias, ring, DAC, buffer and the /2
    (its next stages) at DAC 0 and 255, then the DAC code interpolated and checked.
 2. Phase run: the whole loop held open (PFD reset, accumulator held at the preset) for a few
-   reference cycles, to read where fb's rising edges fall.
+   reference cycles, to read where fb's rising edges fall; then the pump forced up and down at
+   Icp/2 by fup, fdn and half (the trim windows), whose frequencies give G on transistors.
 3. Closed-loop run: the same start, with the reference placed so that fb lags it by 50 ps when
    the loop closes; settles, then holds 16 reference cycles that are measured with meas/.
 4. The StrongARM's offset from its own mismatch loop over 32 fixed seeds at this corner
@@ -42,7 +43,7 @@ RATIO = 16                               # sel1 sel0 = 10: /2 then /8
 F_TARGET = RATIO * F_REF                 # 5.0 GHz
 PHASE_ERR = 50e-12                       # fb lags ref by this when the loop closes
 N_OPEN = 3                               # reference cycles held open before closing
-N_SETTLE = 20                            # cycles to settle: 0.84^20 of 50 ps is 1.5 ps at G = 0.16
+N_SETTLE = 16                            # cycles to settle: 0.84^16 of 50 ps is 3.1 ps at G = 0.16
 N_HOLD = 16                              # cycles measured
 ICP = 100e-6                             # pump current at trim 8 (ip/cp.sp)
 R_PROP = 2e3 * RFAC                      # pump resistor, vprop to vbref (ip/cp.sp)
@@ -143,11 +144,11 @@ Xbuf vdd 0 ck out buf
 Cload out 0 {{30f*cfac}}
 Xdiv2 vdd 0 ckb c2 c2b div2
 .options method=trap klu
-.tran 1p 6.5n 0 {maxstep} uic
-* measured after the bias and iint have settled from power-up (3 ns), over 15 periods
+.tran 1p 7.5n 0 {maxstep} uic
+* measured after the bias and iint have settled from power-up (3 ns), over 12 periods
 .meas tran ta when v(ck)={{vdd/2}} td=3n rise=1
-.meas tran tb when v(ck)={{vdd/2}} td=3n rise=16
-.meas tran fghz param='15/(tb-ta)/1e9'
+.meas tran tb when v(ck)={{vdd/2}} td=3n rise=13
+.meas tran fghz param='12/(tb-ta)/1e9'
 .end
 """
 
@@ -230,13 +231,23 @@ Rrefs refs refa 100
 Xref1 0 vddb refa refb INVx2_ASAP7_75t_R
 Xref2 0 vddb refb ref INVx2_ASAP7_75t_R
 
-* loop controls from the logic (kit inverter pairs): open until tclose, then closed
+* loop controls from the logic (kit inverter pairs): open until tclose, then closed; fup, fdn and
+* half force the pump up and down at Icp/2 while the loop is open (the trim windows)
 Vopens opens 0 pwl(0 {{vdd}} {{tclose}} {{vdd}} {{tclose+20p}} 0)
 Xop1 0 vddb opens opena INVx1_ASAP7_75t_R
 Xop2 0 vddb opena open INVx1_ASAP7_75t_R
+Vfups fups 0 pwl({fuppwl})
+Xfu1 0 vddb fups fupa INVx1_ASAP7_75t_R
+Xfu2 0 vddb fupa fup INVx1_ASAP7_75t_R
+Vfdns fdns 0 pwl({fdnpwl})
+Xfd1 0 vddb fdns fdna INVx1_ASAP7_75t_R
+Xfd2 0 vddb fdna fdn INVx1_ASAP7_75t_R
+Vhalfs halfs 0 pwl({halfpwl})
+Xha1 0 vddb halfs halfa INVx1_ASAP7_75t_R
+Xha2 0 vddb halfa half INVx1_ASAP7_75t_R
 
 * the IP: pump at trim {trim}, not forced, full current; band {band}; ratio 16 (sel1 sel0 = 10)
-Xl vdd 0 vdd ref open 0 0 0 {trims} {bands} d0 d1 d2 d3 d4 d5 d6 d7 0 vdd out fb fbb bb bbb vprop luce
+Xl vdd 0 vdd ref open fup fdn half {trims} {bands} d0 d1 d2 d3 d4 d5 d6 d7 0 vdd out fb fbb bb bbb vprop luce
 Cload out 0 {{30f*cfac}}
 
 * integral path logic (rtl/luce_ipath.sv) in Icarus: preset loaded under reset, held until tclose
@@ -282,7 +293,16 @@ def ref_pwl(tstop, kshift, shift):
     return "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
 
 
-def loop_deck(band, code, what, kshift, shift, tclose, tstop, raw, meas=""):
+def window_pwl(windows):
+    """A logic control high over each (start, end) window, 20 ps edges; low otherwise."""
+    pts = ["0 0"]
+    for a, b in windows:
+        pts += [f"{a:.6e} 0", f"{a + 20e-12:.6e} {{vdd}}", f"{b:.6e} {{vdd}}", f"{b + 20e-12:.6e} 0"]
+    return " ".join(pts)
+
+
+def loop_deck(band, code, what, kshift, shift, tclose, tstop, raw, meas="", trim=()):
+    """trim: ((up_from, up_to), (down_from, down_to)) windows forcing the pump at Icp/2."""
     pre = code << 8
     pbits, fbits = bits(pre, 16), bits(F_LOCK, 3)
     consts = []
@@ -295,6 +315,8 @@ def loop_deck(band, code, what, kshift, shift, tclose, tstop, raw, meas=""):
         corner=CORNER, band=band, code=code, what=what, header=HEADER, netlist=NETLIST, root=ROOT, kit=KIT,
         tref=T_REF, tclose=tclose, trim=TRIM, tstop=f"{tstop*1e9:.4f}n", maxstep=MAX_STEP, raw=raw,
         refpwl=ref_pwl(tstop, kshift, shift), kshift=kshift, shift_ps=f"{shift*1e12:.2f}",
+        fuppwl=window_pwl(trim[:1]), fdnpwl=window_pwl(trim[1:2]),
+        halfpwl=window_pwl([(trim[0][0] - 0.1e-9, trim[1][1] + 0.1e-9)] if trim else []),
         trims=" ".join("vdd" if b else "0" for b in bits(TRIM, 4)),
         bands=" ".join("vdd" if b else "0" for b in bits(band, 4)),
         pnodes=" ".join(f"p{k}" for k in range(16)), fnodes=" ".join(f"f{k}" for k in range(3)),
@@ -343,12 +365,25 @@ def main():
     band, code, f_pre, slope = find_presets()
     log(f"presets: band {band}, code {code}: {f_pre/1e9:.5f} GHz; DAC LSB {slope/1e6:.3f} MHz")
 
-    # phase run: the loop held open throughout, the reference unshifted
-    t_open = 10e-9
-    text = ngspice("phase", loop_deck(band, code, "phase run: held open", 0, 0.0, 1.0, t_open, "phase.raw",
-                                      meas=".meas tran tfb when v(fb)={vdd/2} rise=last\n"
-                                      ".meas tran tref when v(ref)={vdd/2} rise=2"))
-    t_fb = meas_value(text, "tfb")       # the latest fb edge of the open run
+    # phase run: the loop held open throughout, the reference unshifted. After the fb edge that
+    # places the closed run (the first after 2 cycles), the pump is forced up, then down, at
+    # Icp/2 (the trim windows): the ring's frequency each way gives the proportional gain
+    # G = (f+ - f-)/f that the trim sets, on transistors
+    t_up, t_dn, t_end = 10e-9, 15e-9, 20e-9     # vprop: 5 R*Cr = 1.5 ns; the pump replica ~2 ns
+    text = ngspice("phase", loop_deck(band, code, "phase run: held open, pump forced up then down", 0, 0.0,
+                                      1.0, t_end, "phase.raw",
+                                      meas=".meas tran tfb when v(fb)={vdd/2} td=6.4n rise=1\n"
+                                      ".meas tran tref when v(ref)={vdd/2} rise=2",
+                                      trim=((t_up, t_dn), (t_dn, t_end))))
+    t_fb = meas_value(text, "tfb")       # an fb edge of the open run, before the trim windows
+    if not 6.4e-9 < t_fb < t_up - 0.2e-9:
+        raise BenchError(f"phase run: fb edge at {t_fb*1e9:.3f} ns is not before the trim windows")
+    fwd = os.path.join(DIR, "phase.raw")
+    f_up = run_meas("period", fwd, "v(out)", "--thr", f"{VDD/2}", "--from", f"{t_up + 2e-9:.6g}",
+                    "--to", f"{t_dn:.6g}")["freq_ghz"]
+    f_dn = run_meas("period", fwd, "v(out)", "--thr", f"{VDD/2}", "--from", f"{t_dn + 2e-9:.6g}",
+                    "--to", f"{t_end:.6g}")["freq_ghz"]
+    log(f"trim windows: pump forced up {f_up:.4f} GHz, down {f_dn:.4f} GHz")
     # ref's delay from its source's rising edge to the detector input (second edge, clear of t = 0)
     d_ref = meas_value(text, "tref") - T_REF
     # the closed run repeats the phase run up to the loop's closing, half a cycle before that fb
@@ -402,6 +437,9 @@ def main():
         "qnet_over_icp_ps": qn["e_mean_ps"],
         "power_mw": -pwr["avg"] * VDD * 1e3,
         "tie_pp_ps": tie["tie_pp_ps"],
+        "trim_up_ghz": f_up,
+        "trim_dn_ghz": f_dn,
+        "g_trim": (f_up - f_dn) * 1e9 / F_TARGET,
         "preset_band": band,
         "preset_code": code,
         "preset_ghz": f_pre / 1e9,

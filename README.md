@@ -32,7 +32,45 @@ Blocks, ports and conventions: [doc/blocks.md](doc/blocks.md). Design review:
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistors, pre-layout, estimated wire loads), made by
+`signoff sim signoff/luce.toml BENCH --corner C` on 2026-12-21 (ring: `ring`; loop: `loop`). The
+loop bench's own CPU and points are printed with its figures. No figure here comes from the model
+(not built yet) or from an extracted layout (ASAP7 draws nothing analog here).
+
+| row (limit) | tt | ss | ff | run |
+|---|---|---|---|---|
+| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.726 / 2.723 | 3.056 / 3.051 | 2.367 / 2.365 | ring |
+| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.417 / 6.408 | 6.399 / 6.386 | 5.625 / 5.620 | ring |
+| band_overlap ≥ 20 % of a step (wire 1× / 2×) | 65.2 / 65.1 | 65.1 / 65.2 | 66.6 / 66.4 | ring |
+| lock_tt, lock_corners: peak \|fb − ref\|, last 16 cycles ≤ 20 ps | 4.30 | 5.93 | 4.33 | loop |
+| static_phase_error ≤ 10 ps (16-cycle mean + StrongARM 3σ offset, 32 seeds) | 1.96 (1.22 + 0.74) | 4.05 (2.96 + 1.08) | 1.22 (0.75 + 0.47) | loop |
+| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −48.6 | −47.1 | −62.0 | loop |
+| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 1.69 mW | 1.33 mW | 2.26 mW | loop |
+| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 5.61 (missed) | 3.23 | 2.67 | loop |
+| bandwidth, peaking, jitter, lock_time, relock_time | not built (model) | | | — |
+| model_peak, model_settle | not built (agree) | | | — |
+| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | not built (logic, flow) | | | — |
+
+Other figures of the same runs (schematic):
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| Kvp at vbref ± 10 mV / ±0.1 V chord (GHz/V) | 4.74 / 4.36 | 3.66 / 3.30 | 5.15 / 4.84 | ring |
+| G from the trim windows, (f+ − f−)/f with the pump forced ±Icp/2 | 0.176 | 0.144 | 0.171 | loop |
+| DAC LSB at 5 GHz (MHz) | 1.42 | 1.32 | 1.23 | loop |
+| presets found: band, DAC code | 9, 101 | 8, 55 | 12, 188 | loop |
+| net pump charge a cycle over Icp (ps) | 5.5 | 5.4 | 1.8 | loop |
+| ngspice CPU of the closed-loop run (s) / points / 20 ns slice (s) | 930 / 55698 / 168 | 876 / 55727 / 159 | 954 / 55659 / 173 | loop |
+
+The loop starts from the presets that its own open-loop sweep finds, with fb 50 ps behind ref when
+it closes; it settles and holds 16 reference cycles (110 ns simulated). In those 16 cycles the
+integral path is still at F = 2 (the gear shift needs four reversals), so the phase wanders by a
+few ps: that is the TIE of the noiseless run, and the reason tie_stretch is missed at tt.
+
+Open budgets of the plan (not rows; on `signoff/pending`): the binary DAC is monotonic only without
+mismatch; the PFD's reset pulse is 72 ps at ss (30–60 ps budget); the pump's trim tops out at
+1.41× at ss (1.5× planned); the loop bench takes about 23 CPU-minutes a corner (20 planned).
+
 
 ## Using it
 
