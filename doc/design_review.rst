@@ -88,8 +88,11 @@ First round
        ≤ 5 µs per device evaluation.
      - blocks the CI time
      - Budgets ring 2, loop 20, model 6, agree 15 CPU-minutes a corner.
-     - The loop bench prints ngspice's CPU time, points and iterations of its run, and the CPU of a
-       20 ns slice scaled from it (``cpu_s``, ``points``, ``iterations``, ``slice20_cpu_s``).
+     - The loop bench prints ngspice's CPU time, points and iterations of its closed-loop run, and
+       the CPU of a 20 ns slice scaled from it (``cpu_s``, ``points``, ``iterations``,
+       ``slice20_cpu_s``): 876–954 s for 110 ns, 159–173 s a slice, at the three corners. With its
+       preset sweep, phase run and the StrongARM's 32 seeds the bench takes about 23 CPU-minutes a
+       corner, over the 20 planned (open, on ``signoff/pending``).
    * - R10
      - The agreement bench's phase step checks little: its peak is the step itself in both runs.
      - costs model agreement
@@ -131,6 +134,9 @@ Second round
      - blocks calibration
      - New ports: ``open`` on the PFD holds both flip-flops reset; ``fup`` and ``fdn`` on the pump
        force it up or down, with ``half`` for the trim windows. Present in every loop run.
-     - pfd bench: pulse widths with open high; cp bench: forced currents; loop bench: the loop
-       held open by ``open`` until it closes. A transistor bench that opens, forces both ways and
-       closes: not yet built.
+     - pfd bench: pulse widths with open high (0.02 ps at tt); cp bench: forced currents at
+       ±Icp/2; loop bench, every corner, on transistors: the loop held open by ``open``, the pump
+       forced up and then down at Icp/2 by ``fup``, ``fdn`` and ``half`` (``trim_up_ghz``,
+       ``trim_dn_ghz``, ``g_trim`` = 0.176 tt, 0.144 ss, 0.171 ff), and, from the same start, the
+       loop closed and locked. Counting the reach at DAC 0 and 255 with the loop open is the
+       logic's (not yet built).

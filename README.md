@@ -51,6 +51,12 @@ loop bench's own CPU and points are printed with its figures. No figure here com
 | model_peak, model_settle | not built (agree) | | | — |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | not built (logic, flow) | | | — |
 
+![tuning curves](doc/plots/tuning.png)
+
+![lock transient at tt](doc/plots/lock_tt.png)
+
+(Plots by `tools/plots.py` from the runs named in [doc/plots/README.md](doc/plots/README.md).)
+
 Other figures of the same runs (schematic):
 
 | figure | tt | ss | ff | run |

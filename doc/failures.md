@@ -103,3 +103,29 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   supply ramp, which also tests power-up.
 - **Bench: a false f_max = 0 at ss** (the edge counter counted the window's start as an edge), and
   a "timestep too small" at ff with a 4 ps step. Fix: only real transitions count; 2 ps step.
+
+## The loop bench
+
+- **The first closed loop ran away to −48 ps and crawled back.** The preset sweep measured the
+  ring 1–3 ns after power-up, before the bias and iint had settled: the ring ran 0.57 % (about 20
+  LSB) faster in the loop than the preset said, and the integral path at F = 2 needed 40 cycles to
+  take it back. Fix: presets are measured after 3 ns, over 12 periods.
+- **The phase error at closing was 98 ps, not 50.** The phase run and the closed run loaded the
+  DAC preset on different reference edges (the reference's delay differed between them), so the
+  ring's phase had drifted differently by the time the loop closed. Fix: both runs share one
+  reference up to the closing; from there on its edges are moved (a reference phase step), so
+  the runs are identical until the loop closes.
+- **A preset at DAC code 251 of 255**: the first band whose reach held 5 GHz was taken, leaving
+  the integral path no room above. Fix: where the code lies in the outer quarter, the neighbour
+  band is tried and the code nearer mid-scale kept (tt: band 9, code 101).
+- **A preset measure failed at ff** (too few ring periods in the window at 4 GHz). Fix: 12
+  periods in a 4.5 ns window.
+- **Each deck ran its transient twice** (a `.tran` line and `run` in the control block), and a
+  `let` after the second run read measures that had failed. Fix: the transient is started in the
+  control block only, and the preset frequency is a `.meas ... param`.
+- **The bench's own drivers were missing in the simulation**: signoff's netlist brings only the
+  kit cells that the blocks use. Fix: the bench writes its driver cells (kit inverters) with
+  tools/kitcells.py into its run folder.
+- **The first closed-loop run took 30 minutes:** every node of the kit cells' parasitic networks
+  was stored, and the default sparse solver factored the matrix. Fix: only the measured vectors
+  are saved, KLU is used, the step limit is 3 ps (66 a cycle) and 16 cycles settle: 876–954 s.
