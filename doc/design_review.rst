@@ -90,7 +90,7 @@ First round
      - Budgets ring 2, loop 20, model 6, agree 15 CPU-minutes a corner.
      - The loop bench prints ngspice's CPU time, points and iterations of its closed-loop run, and
        the CPU of a 20 ns slice scaled from it (``cpu_s``, ``points``, ``iterations``,
-       ``slice20_cpu_s``): 876–954 s for 110 ns, 159–173 s a slice, at the three corners. With its
+       ``slice20_cpu_s``): 837–938 s for 110 ns, 151–170 s a slice, at the three corners. With its
        preset sweep, phase run and the StrongARM's 32 seeds the bench takes about 23 CPU-minutes a
        corner, over the 20 planned (open, on ``signoff/pending``).
    * - R10

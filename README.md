@@ -32,9 +32,11 @@ Blocks, ports and conventions: [doc/blocks.md](doc/blocks.md). Design review:
 
 ## Results
 
-All figures are from the schematic (transistors, pre-layout, estimated wire loads), made by
-`signoff sim signoff/luce.toml BENCH --corner C` on 2026-12-21 (ring: `ring`; loop: `loop`). The
-loop bench's own CPU and points are printed with its figures. No figure here comes from the model
+All figures are from the schematic (transistors, pre-layout, estimated wire loads), made by the
+whole `signoff run signoff/luce.toml` of `.ci/run` in a clean clone on 2026-12-21 (benches `ring`
+and `loop`; `signoff sim` runs of the same benches gave the same figures). That sign-off ran 22.5
+minutes on 8 cores (its spec check: 1350 s), and the whole `.ci/run` about 30 minutes; it ended
+SIGNOFF OPEN, with 8 of the 20 rows met and the other 12 on `signoff/pending` (not built yet). No figure here comes from the model
 (not built yet) or from an extracted layout (ASAP7 draws nothing analog here).
 
 | row (limit) | tt | ss | ff | run |
@@ -66,7 +68,7 @@ Other figures of the same runs (schematic):
 | DAC LSB at 5 GHz (MHz) | 1.42 | 1.32 | 1.23 | loop |
 | presets found: band, DAC code | 9, 101 | 8, 55 | 12, 188 | loop |
 | net pump charge a cycle over Icp (ps) | 5.5 | 5.4 | 1.8 | loop |
-| ngspice CPU of the closed-loop run (s) / points / 20 ns slice (s) | 930 / 55698 / 168 | 876 / 55727 / 159 | 954 / 55659 / 173 | loop |
+| ngspice CPU of the closed-loop run (s) / points / 20 ns slice (s) | 926 / 55698 / 168 | 837 / 55727 / 151 | 938 / 55659 / 170 | loop |
 
 The loop starts from the presets that its own open-loop sweep finds, with fb 50 ps behind ref when
 it closes; it settles and holds 16 reference cycles (110 ns simulated). In those 16 cycles the
