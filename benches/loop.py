@@ -42,7 +42,6 @@ T_REF = 1.0 / F_REF
 RATIO = 16                               # sel1 sel0 = 10: /2 then /8
 F_TARGET = RATIO * F_REF                 # 5.0 GHz
 PHASE_ERR = 50e-12                       # fb lags ref by this when the loop closes
-N_OPEN = 3                               # reference cycles held open before closing
 N_SETTLE = 16                            # cycles to settle: 0.84^16 of 50 ps is 3.1 ps at G = 0.16
 N_HOLD = 16                              # cycles measured
 ICP = 100e-6                             # pump current at trim 8 (ip/cp.sp)
@@ -50,8 +49,8 @@ R_PROP = 2e3 * RFAC                      # pump resistor, vprop to vbref (ip/cp.
 TRIM = 8                                 # pump trim code, 1.0 x Icp
 F_LOCK = 7                               # F after the gear shift
 BAND_GUESS = 8                           # first band tried by the preset sweep
-MAX_STEP = "2p"
-KIT = None                               # the bench's kit cells, written into DIR by main()                          # 100 steps a cycle at 5 GHz
+MAX_STEP = "2p"                          # 100 steps a cycle at 5 GHz
+KIT = None                               # the bench's kit cells, written into DIR by main()
 
 
 def log(*a):
@@ -246,7 +245,7 @@ Vhalfs halfs 0 pwl({halfpwl})
 Xha1 0 vddb halfs halfa INVx1_ASAP7_75t_R
 Xha2 0 vddb halfa half INVx1_ASAP7_75t_R
 
-* the IP: pump at trim {trim}, not forced, full current; band {band}; ratio 16 (sel1 sel0 = 10)
+* the IP: pump at trim {trim} (forced and halved only in the trim windows); band {band}; ratio 16 (sel1 sel0 = 10)
 Xl vdd 0 vdd ref open fup fdn half {trims} {bands} d0 d1 d2 d3 d4 d5 d6 d7 0 vdd out fb fbb bb bbb vprop luce
 Cload out 0 {{30f*cfac}}
 

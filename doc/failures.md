@@ -128,4 +128,4 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   tools/kitcells.py into its run folder.
 - **The first closed-loop run took 30 minutes:** every node of the kit cells' parasitic networks
   was stored, and the default sparse solver factored the matrix. Fix: only the measured vectors
-  are saved, KLU is used, the step limit is 3 ps (66 a cycle) and 16 cycles settle: 837–938 s.
+  are saved, KLU is used, and 16 cycles settle (step limit 2 ps, 100 a cycle): 837–938 s.
