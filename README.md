@@ -78,6 +78,8 @@ few ps: that is the TIE of the noiseless run, and the reason tie_stretch is miss
 Open budgets of the plan (not rows; on `signoff/pending`): the binary DAC is monotonic only without
 mismatch; the PFD's reset pulse is 72 ps at ss (30–60 ps budget); the pump's trim tops out at
 1.41× at ss (1.5× planned); the loop bench takes about 23 CPU-minutes a corner (20 planned).
+Block benches run once at the crossings of the ranges (slow-cold, fast-hot at low supply):
+[doc/crossings.md](doc/crossings.md).
 
 
 ## Using it
