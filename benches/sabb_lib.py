@@ -30,6 +30,10 @@ import os
 import random
 import re
 import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+import kitcells  # noqa: E402
 
 SIGMA_1FIN = 0.010                     # V: threshold sigma of a one-fin device (the specification's)
 # mismatch parameters of the sabb subcircuit and the fin count of the device each one shifts
@@ -59,28 +63,13 @@ class BenchError(Exception):
 
 
 def kit_text(names, pdk_root):
-    """Subcircuits of the kit cells `names` (with their parasitic subcircuits), M -> N devices."""
+    """Subcircuits of the kit cells `names` (with their parasitic subcircuits), M -> N devices,
+    by tools/kitcells.py, the project's one reader of the kit's cell netlist."""
     src = os.path.join(pdk_root, "asap7", "netlist", "asap7sc7p5t_28_R.sp")
-    out, keep, found = [], False, set()
-    with open(src) as f:
-        for line in f:
-            m = re.match(r"\.subckt\s+(\S+)", line, re.I)
-            if m:
-                name = m.group(1)
-                base = name[3:].split("%")[0] if name.startswith("PM_") else name
-                keep = base in names
-                if keep and not name.startswith("PM_"):
-                    found.add(name)
-            if keep:
-                if re.match(r"M\d", line):
-                    line = "N" + re.sub(r"\sW=\S+", "", line).replace(" L=", " l=")
-                out.append(line)
-            if re.match(r"\.ends", line, re.I):
-                keep = False
-    missing = set(names) - found
-    if missing:
-        raise BenchError("kit cells not found in %s: %s" % (src, sorted(missing)))
-    return "".join(out)
+    try:
+        return "\n".join(kitcells.extract(src, names)) + "\n"
+    except (OSError, ValueError, KeyError) as err:
+        raise BenchError("kit cells from %s: %s" % (src, err))
 
 
 def write_spiceinit(workdir, pdk_root):
