@@ -254,10 +254,10 @@ Vrst rst 0 pwl(0 0 1n 0 {{1n+20p}} {{vdd}})
 Vhold hold 0 pwl(0 {{vdd}} {{tclose}} {{vdd}} {{tclose+20p}} 0)
 Vld ld 0 pwl(0 {{vdd}} 4.4n {{vdd}} {{4.4n+20p}} 0)
 .model adcb adc_bridge(in_low={{0.5*vdd-1m}} in_high={{0.5*vdd+1m}} rise_delay=1p fall_delay=1p)
-Ain [ref rst bb hold ld {pnodes} {fnodes}]
-+   [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig}] adcb
+Ain [ref rst bb hold ld {pnodes} {fnodes} pg]
++   [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig} pg_d] adcb
 .model luce_ipath d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=5e-12
-Aipath [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig}]
+Aipath [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig} pg_d]
 +      [q0 q1 q2 q3 q4 q5 q6 q7 qgear qbbq] luce_ipath
 * the logic's output flops, inverted into the bridge and restored by one kit inverter a bit
 .model dacb dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=2p t_fall=2p)
@@ -309,6 +309,7 @@ def loop_deck(band, code, what, kshift, shift, tclose, tstop, raw, meas="", trim
         consts.append(f"Vp{k} p{k} 0 {'{vdd}' if b else '0'}")
     for k, b in enumerate(fbits):
         consts.append(f"Vf{k} f{k} 0 {'{vdd}' if b else '0'}")
+    consts.append("Vpg pg 0 0")
     dacdrv = "\n".join(f"Xdrv{k} 0 vdd a{k} d{k} INVx1_ASAP7_75t_R" for k in range(8))
     return LOOP.format(
         corner=CORNER, band=band, code=code, what=what, header=HEADER, netlist=NETLIST, root=ROOT, kit=KIT,

@@ -14,8 +14,10 @@
 // decision, F = f_lock (the register's value, 7 by default) and gear is 1. The cycle that
 // applies the fourth reversal still steps at F = 2; gear is 1 from the next cycle on.
 //
-// Priorities at each rising edge: load (acc <= preset, gear count restarts at F = 2) over
-// hold (acc, gear and the reversal count frozen) over a step. rst_n is an asynchronous,
+// Priorities at each rising edge: load (acc <= preset, gear <= preset_gear, the reversal count
+// restarts) over regear (acc kept, F back to 2, the reversal count restarts: loss of lock) over
+// hold (acc, gear and the reversal count frozen) over a step. Loading the gear with the preset
+// lets a run start in lock at F = f_lock (design review B2). rst_n is an asynchronous,
 // active-low reset to acc = 128.0 (the DAC's mid-code), F = 2, no decision seen.
 //
 // acc_nxt is the value that the next rising edge stores; luce_ipath feeds it to luce_dsm so
@@ -28,8 +30,10 @@ module luce_accum (
     input  logic        rst_n,     // asynchronous reset, active low
     input  logic        bb,        // StrongARM decision, valid 150 ps after clk rises
     input  logic        hold,      // 1: freeze acc, gear and the reversal count
-    input  logic        load,      // 1: acc <= preset at the next rising edge, F back to 2
+    input  logic        load,      // 1: acc <= preset, gear <= preset_gear at the next rising edge
     input  logic [15:0] preset,    // 8.8 value loaded by load
+    input  logic        preset_gear, // gear loaded by load (0: F = 2, 1: F = f_lock)
+    input  logic        regear,    // 1: F back to 2 at the next rising edge, acc kept
     input  logic [2:0]  f_lock,    // F after the gear shift: step 2^-f_lock LSB
     output logic [15:0] acc,       // 8.8 accumulator
     output logic [15:0] acc_nxt,   // what the next rising edge stores (for luce_dsm)
@@ -90,6 +94,11 @@ module luce_accum (
         end else begin
             acc <= acc_nxt;
             if (load) begin
+                seen <= 1'b0;
+                last <= 1'b0;
+                rev  <= 3'd0;
+                gear <= preset_gear;
+            end else if (regear) begin
                 seen <= 1'b0;
                 last <= 1'b0;
                 rev  <= 3'd0;

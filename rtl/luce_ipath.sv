@@ -14,6 +14,8 @@ module luce_ipath (
     input  logic        hold,      // 1: freeze the accumulator (loop open)
     input  logic        load,      // 1: load preset, F back to 2
     input  logic [15:0] preset,    // 8.8 DAC preset
+    input  logic        preset_gear, // gear loaded with the preset (1: start at F = f_lock)
+    input  logic        regear,    // 1: F back to 2, accumulator kept (loss of lock)
     input  logic [2:0]  f_lock,    // F after the gear shift (register, 7 by default)
     output logic [7:0]  dac,       // DAC code d7..d0
     output logic [15:0] acc,       // 8.8 accumulator (status, lock detection)
@@ -32,6 +34,8 @@ module luce_ipath (
         .hold    (hold),
         .load    (load),
         .preset  (preset),
+        .preset_gear (preset_gear),
+        .regear  (regear),
         .f_lock  (f_lock),
         .acc     (acc),
         .acc_nxt (acc_nxt),

@@ -11,7 +11,7 @@
 // din[1]      rst_n              din[21+i]  f_lock[i], i = 0..2
 // din[2]      bb (StrongARM q)
 // din[3]      hold
-// din[4]      load
+// din[4]      load                din[24]    preset_gear (load also sets the gear: F = f_lock)
 // dout[i]     ~dac[i], i = 0..7 (d0 = LSB, the DAC's port order)
 // dout[8]     ~gear
 // dout[9]     ~bb_q (the decision retimed on ref's falling edge)
@@ -24,7 +24,7 @@
 module luce_ipath_cosim #(
     parameter bit DRIVE_INVERTED = 1'b1
 ) (
-    input  wire [0:23] din,
+    input  wire [0:24] din,
     output wire [0:9]  dout
 );
 
@@ -58,6 +58,8 @@ module luce_ipath_cosim #(
         .hold    (din[3]),
         .load    (din[4]),
         .preset  (preset),
+        .preset_gear (din[24]),
+        .regear  (1'b0),
         .f_lock  (f_lock),
         .dac     (dac),
         .acc     (acc),

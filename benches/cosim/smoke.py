@@ -32,8 +32,9 @@ REF_TB = os.path.join(ROOT, "benches", "cosim", "tb_smoke_ref.sv")
 RTL = [os.path.join(ROOT, "rtl", f) for f in ("luce_accum.sv", "luce_dsm.sv", "luce_ipath.sv")]
 IMAGE = "luce_ipath_cosim.vvp"
 VEC = os.path.join(ROOT, "tests", "cases", "cosim", "smoke.vec")
-# din[1:23] in order: the stimulus sources' node names in the deck
-INPUTS = ["rst", "bb", "hold", "ld"] + [f"p{i}" for i in range(16)] + [f"f{i}" for i in range(3)]
+# din[1:24] in order: the stimulus sources' node names in the deck (pg, the gear loaded with the
+# preset, stays 0 here)
+INPUTS = ["rst", "bb", "hold", "ld"] + [f"p{i}" for i in range(16)] + [f"f{i}" for i in range(3)] + ["pg"]
 
 # The specification's corners: process, vdd, temperature, rfac = cfac; wire = 1.
 CORNERS = {
@@ -103,7 +104,7 @@ def read_rows(path):
                     or not 0 <= flock < 8:
                 raise SmokeError(f"{path}:{n}: value out of range: {raw.strip()}")
             rows.append([rst, bb, hold, load] + [(preset >> i) & 1 for i in range(16)]
-                        + [(flock >> i) & 1 for i in range(3)])
+                        + [(flock >> i) & 1 for i in range(3)] + [0])
     if not rows or rows[0][0] != 0:
         raise SmokeError(f"{path}: no rows, or row 0 does not hold rst_n low")
     return rows

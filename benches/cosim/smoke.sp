@@ -25,15 +25,15 @@ Vref ref 0 pulse(0 {vdd} {tper/2} {tedge} {tedge} {tper/2-tedge} {tper})
 
 * analog -> digital: thresholds at vdd/2, 1 ps delays (the 1 ns default is a third of a cycle)
 .model adcb adc_bridge(in_low={0.5*vdd-1m} in_high={0.5*vdd+1m} rise_delay=1p fall_delay=1p)
-Ain [ref rst bb hold ld p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 f0 f1 f2]
+Ain [ref rst bb hold ld p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 f0 f1 f2 pg]
 +   [ref_d rst_d bb_d hold_d ld_d p0_d p1_d p2_d p3_d p4_d p5_d p6_d p7_d p8_d p9_d p10_d
-+    p11_d p12_d p13_d p14_d p15_d f0_d f1_d f2_d] adcb
++    p11_d p12_d p13_d p14_d p15_d f0_d f1_d f2_d pg_d] adcb
 
-* the integral path: din[0:23] = ref rst_n bb hold load preset[0..15] f_lock[0..2]
+* the integral path: din[0:24] = ref rst_n bb hold load preset[0..15] f_lock[0..2] preset_gear
 *                    dout[0:9] = ~dac[0..7] ~gear ~bb_q (inverted: one kit inverter restores each)
 .model luce_ipath d_cosim simulation="ivlng" sim_args=["luce_ipath_cosim.vvp"] delay=5e-12
 Aipath [ref_d rst_d bb_d hold_d ld_d p0_d p1_d p2_d p3_d p4_d p5_d p6_d p7_d p8_d p9_d p10_d
-+       p11_d p12_d p13_d p14_d p15_d f0_d f1_d f2_d]
++       p11_d p12_d p13_d p14_d p15_d f0_d f1_d f2_d pg_d]
 +      [q0 q1 q2 q3 q4 q5 q6 q7 qgear qbbq] luce_ipath
 
 * digital -> analog: 2 ps edges (5 ps or more at a 2 ps step was seen never to appear)

@@ -14,7 +14,7 @@
 
 module tb_smoke_ref;
 
-    logic [0:23] din;             // unknown at power-up, as the flops are
+    logic [0:24] din;             // unknown at power-up, as the flops are
     wire  [0:9]  dout;
 
     luce_ipath_cosim dut (.din(din), .dout(dout));
@@ -24,8 +24,8 @@ module tb_smoke_ref;
 
     longint tper, tref0, tin, nrow;
     string  rows_file;
-    logic [0:23] rows [0:1023];
-    logic [0:23] last;
+    logic [0:24] rows [0:1023];
+    logic [0:24] last;
 
     function automatic longint need(input string name);
         longint v;
@@ -75,7 +75,7 @@ module tb_smoke_ref;
         #2;
         #(tref0 + tper + tin - 2);
         for (longint k = 1; k < nrow; k++) begin
-            din[1:23] = rows[k][1:23];
+            din[1:24] = rows[k][1:24];
             #(tper);
         end
     end

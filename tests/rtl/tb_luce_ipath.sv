@@ -29,13 +29,15 @@ module tb_luce_ipath;
     logic        load = 1'b0;
     logic [15:0] preset = 16'h0000;
     logic [2:0]  f_lock = 3'd7;
+    logic        preset_gear = 1'b0;
+    logic        regear = 1'b0;
     wire  [7:0]  dac;
     wire  [15:0] acc;
     wire         bb_q, gear, rail_lo, rail_hi;
 
     luce_ipath dut (
         .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .preset(preset),
-        .f_lock(f_lock), .dac(dac), .acc(acc), .bb_q(bb_q), .gear(gear),
+        .preset_gear(preset_gear), .regear(regear), .f_lock(f_lock), .dac(dac), .acc(acc), .bb_q(bb_q), .gear(gear),
         .rail_lo(rail_lo), .rail_hi(rail_hi)
     );
 
