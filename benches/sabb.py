@@ -12,7 +12,16 @@ Prints on stdout, one `name = number` a line (nothing else; progress goes to std
   fbskew_ps                the bench's fb - fbb vdd/2 crossing skew at the flip (rise vs fall of
                            its drivers)
   fb_edge_ps               fb's 20-80 % rise time at the pin
-  decision_ps              worst clk-to-q (or qb) over the 0.5 ps sweep, the cycles nearest the flip
+  decision_ps              worst clk-to-q (or qb) over every cycle of the 0.5 ps sweep, the cycles
+                           nearest the flip. A cycle whose decision equals the one the SR latch
+                           held moves neither q nor qb; it is timed at the StrongARM's outputs
+                           a, b before the latch (a - b reaching vdd/2 on the decision's side)
+                           plus latch_ps
+  decision_sa_ps           worst clk to a - b reaching vdd/2 over every cycle of the sweep
+  latch_ps                 the SR latch's delay: the largest clk-to-q less clk-to-a/b over the
+                           sweep's cycles whose q changed
+  held_cycles, sweep_cycles
+                           sweep cycles whose q held (timed through a, b), and all sweep cycles
   load_shift_ps            flip after q = 0 with the flops' D pins as q/qb loads less that with the
                            light loads (a kit INVx1 each) that the flips above and the loop use
   step_shift_ps            the light-load flip at the mismatch loop's 2 ps step less that at 1 ps
@@ -25,13 +34,14 @@ Prints on stdout, one `name = number` a line (nothing else; progress goes to std
                            loop's static phase error gets from this block (half the divider's
                            fb/fbb skew comes on top)
 Search: one transient tests several skews, one clk cycle each (sabb_lib.flip_points): a coarse
-bracket; the 0.5 ps sweep around the flip (each point after a preset cycle of the opposite
-decision, so that q changes and gives a decision time); then a k-ary bisection to 0.05 ps, not a
-full sweep. The decision depends a little on the one before (hysteresis), so the flips after q = 1
+bracket; the 0.5 ps sweep around the flip (each point after a preset cycle of the decision
+opposite the one expected, so that q changes in most cycles; those where it does not are timed
+at a, b); then a k-ary bisection to 0.05 ps, not a full sweep. The decision depends a little on the one before (hysteresis), so the flips after q = 1
 and after q = 0 are found apart (tests ordered so that each follows the decision wanted). The
 mismatch loop bisects all 32 seeds, 8 bench copies a deck, to 0.15 ps, at a 2 ps time step and
 with light loads (each shortcut checked: load_shift_ps, step_shift_ps).
-Exits non-zero when a simulation fails or a crossing, decision or measure is missing.
+Exits non-zero when a simulation fails or a crossing, decision or measure is missing, when q/qb
+or the StrongARM's a/b are undecided at the 150 ps sample, or a/b disagree with q.
 """
 import os
 import sys
@@ -63,16 +73,17 @@ def main():
     # 1. coarse bracket of the flip, in source offsets
     (f0, cyc0, b0), = L.flip_points(r, [{}], -15 * ps, 25 * ps, k=8, tol=6 * ps, load="light")
     # 2. the 0.5 ps sweep around it (1 ps margin each side); each point follows a preset cycle
-    #    of the opposite decision, so that q changes and gives a decision time
+    #    of the decision opposite the one expected; a cycle whose q holds anyway (near the flip)
+    #    is timed at a, b plus the latch's delay (sabb_lib.decision_times)
     lo, hi = b0[0] - 1 * ps, b0[1] + 1 * ps
     (f1, cyc1, b1), = L.flip_points(r, [{}], lo, hi, step=0.5 * ps, history="opposite")
-    decs = [c[2] for c in cyc1 if c[2] is not None]
-    if len(decs) < len(cyc1) // 2:
-        log("too few decisions in the sweep: %d of %d cycles" % (len(decs), len(cyc1)))
-        return 1
-    for c in sorted(cyc1):
-        log("sweep skew %+7.2f ps  q=%d  decision %s" % (
-            c[0] / ps, c[1], "%.1f ps" % (c[2] / ps) if c[2] is not None else "-"))
+    decs, latch, held = L.decision_times(cyc1)
+    for c, dec in sorted(zip(cyc1, decs)):
+        log("sweep skew %+7.2f ps  q=%d  clk-to-q %s  clk-to-a/b %.1f ps  decision %.1f ps" % (
+            c[0] / ps, c[1], "%.1f ps" % (c[2] / ps) if c[2] is not None else "held",
+            c[7] / ps, dec / ps))
+    log("decision: %d of %d sweep cycles held q, timed at a/b + the latch's %.1f ps"
+        % (held, len(cyc1), latch / ps))
     # 3. bisect after each decision (hysteresis), light loads at 1 ps; after q = 0 also with the
     #    flops (the load check) and light at the mismatch loop's 2 ps step (its reference)
     lo, hi = b1[0] - 0.5 * ps, b1[1] + 0.5 * ps
@@ -96,6 +107,8 @@ def main():
     out = [("t50_ps", t50 / ps), ("t50_after1_ps", t1 / ps), ("t50_after0_ps", t0 / ps),
            ("hysteresis_ps", (t1 - t0) / ps), ("t50_fb_ps", at[6] / ps), ("fbskew_ps", at[5] / ps),
            ("fb_edge_ps", at[3] / ps), ("decision_ps", max(decs) / ps),
+           ("decision_sa_ps", max(c[7] for c in cyc1) / ps), ("latch_ps", latch / ps),
+           ("held_cycles", held), ("sweep_cycles", len(cyc1)),
            ("load_shift_ps", (t0f - t0) / ps), ("step_shift_ps", (t0l - t0) / ps),
            ("sigma_mv_1fin", L.SIGMA_1FIN * 1e3),
            ("offset_mean_ps", m / ps), ("offset_sigma_ps", sd / ps),

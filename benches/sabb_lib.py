@@ -11,7 +11,11 @@ Definitions (all at the sabb's pins, crossings at vdd/2):
   flip skew = the skew at which the decision flips: q = 1 below it, q = 0 above it (t50, the
               aperture delay). Found by testing several skews in one transient, one clk cycle each,
               and narrowing the bracket (a k-ary bisection), not by a full sweep.
-  decision  = clk rising to the first of q, qb crossing vdd/2 in that cycle.
+  decision  = clk rising to the first of q, qb crossing vdd/2 towards its new value in that cycle.
+              A cycle whose decision equals the one the SR latch held moves neither q nor qb;
+              every cycle is also timed at the StrongARM's outputs a, b before the latch
+              (sa decision: a - b reaching -vdd/2 for q = 1, +vdd/2 for q = 0), and the bench
+              gives such a cycle the sa decision plus the latch's delay (see benches/sabb.py).
 
 Bench circuit (one copy of the sabb for each mismatch draw in a deck):
   clk       kit INVx1 driven by an 18 ps source edge, 0.5 fF of wire between blocks;
@@ -25,7 +29,9 @@ the BSIM-CMG OSDI model. Mismatch: threshold offsets delvtrand drawn with sigma 
 for the input pair, both latch pairs and the two input inverters, from fixed seeds.
 """
 import bisect
+import itertools
 import math
+import operator
 import os
 import random
 import re
@@ -127,7 +133,9 @@ def deck(header, netlist, kitfile, copies, vdd, stop, datafile, load="flop", tst
                       "Xlb%d 0 vdd qb%d nb%d INVx1_ASAP7_75t_R" % (i, i, i)]
         else:
             raise BenchError("unknown load %r" % load)
-        save += ["v(clk%d)" % i, "v(fb%d)" % i, "v(fbb%d)" % i, "v(q%d)" % i, "v(qb%d)" % i]
+        # a, b: the StrongARM's outputs before the SR latch (time every decision, q changing or not)
+        save += ["v(clk%d)" % i, "v(fb%d)" % i, "v(fbb%d)" % i, "v(q%d)" % i, "v(qb%d)" % i,
+                 "v(xsa%d.a)" % i, "v(xsa%d.b)" % i]
     # rshunt: the operating point at ff (-40 C) fails without it ("timestep too small" at the clk
     # driver's drain); 10 Gohm to ground draws 70 pA at most, nothing beside these nodes' currents
     lines += [".options method=trap rshunt=1e10",
@@ -139,19 +147,28 @@ def deck(header, netlist, kitfile, copies, vdd, stop, datafile, load="flop", tst
 
 
 def _read(datafile, nsig):
-    """wrdata columns: (time, value) pairs for each vector."""
+    """wrdata columns: (time, value) pairs for each vector. Every number must be finite, every
+    pair's time the same, and time must never run backwards (equal times are allowed)."""
     t, cols = [], [[] for _ in range(nsig)]
     with open(datafile) as f:
-        for line in f:
+        for n, line in enumerate(f, 1):
             w = line.split()
             if not w:
                 continue
             try:
                 vals = [float(x) for x in w]
             except ValueError:
-                raise BenchError("unparsed line in %s: %r" % (datafile, line))
+                raise BenchError("unparsed line %d in %s: %r" % (n, datafile, line))
             if len(vals) != 2 * nsig:
-                raise BenchError("short line in %s: %r" % (datafile, line))
+                raise BenchError("line %d in %s has %d numbers, not %d: %r"
+                                 % (n, datafile, len(vals), 2 * nsig, line))
+            if not all(math.isfinite(x) for x in vals):
+                raise BenchError("non-finite number at line %d in %s: %r" % (n, datafile, line))
+            if any(vals[2 * j] != vals[0] for j in range(nsig)):
+                raise BenchError("time columns differ at line %d in %s: %r" % (n, datafile, line))
+            if t and vals[0] < t[-1]:
+                raise BenchError("time runs backwards at line %d in %s (%.6g after %.6g)"
+                                 % (n, datafile, vals[0], t[-1]))
             t.append(vals[0])
             for j in range(nsig):
                 cols[j].append(vals[2 * j + 1])
@@ -160,8 +177,27 @@ def _read(datafile, nsig):
     return t, cols
 
 
+def _check_samples(t, v):
+    """Whole vectors, as crossing() and value_at() read them: the same length (2 or more), every
+    sample finite, time never running backwards (the searches bisect it). Fast: sums and
+    comparisons in C; the loop that names the point runs only on a failure."""
+    if len(t) != len(v) or len(t) < 2:
+        raise BenchError("time and vector differ in length or hold under 2 samples")
+    if not (math.isfinite(sum(t)) and math.isfinite(sum(v))):
+        k = next(k for k in range(len(t)) if not (math.isfinite(t[k]) and math.isfinite(v[k])))
+        raise BenchError("non-finite sample at point %d (time %r, value %r)" % (k, t[k], v[k]))
+    if any(map(operator.gt, t, itertools.islice(t, 1, None))):
+        k = next(k for k in range(1, len(t)) if t[k] < t[k - 1])
+        raise BenchError("time runs backwards at point %d (%.6g after %.6g)" % (k, t[k], t[k - 1]))
+
+
 def crossing(t, v, level, rising, t_from, t_to):
-    """First crossing of `level` in the given direction within [t_from, t_to], interpolated."""
+    """First crossing of `level` in the given direction within [t_from, t_to], interpolated.
+    None when there is none; a non-finite sample, level or bound, or time running backwards,
+    raises BenchError."""
+    _check_samples(t, v)
+    if not all(math.isfinite(x) for x in (level, t_from, t_to)):
+        raise BenchError("crossing: a non-finite level or window")
     for j in range(max(1, bisect.bisect_left(t, t_from)), len(t)):
         if t[j - 1] > t_to:
             break
@@ -172,10 +208,64 @@ def crossing(t, v, level, rising, t_from, t_to):
 
 
 def value_at(t, v, tx):
+    """v at time tx, interpolated; tx must lie within the run."""
+    _check_samples(t, v)
+    if not math.isfinite(tx):
+        raise BenchError("value_at: time is not finite")
+    if tx < t[0]:
+        raise BenchError("time %.3g before the run" % tx)
     for j in range(max(1, bisect.bisect_left(t, tx)), len(t)):
         if t[j] >= tx:
+            if t[j] == t[j - 1]:
+                return v[j]
             return v[j - 1] + (v[j] - v[j - 1]) * (tx - t[j - 1]) / (t[j] - t[j - 1])
     raise BenchError("time %.3g beyond the run" % tx)
+
+
+def cycles_of(t, sigs, ncycles, vdd, label):
+    """The cycle results of one bench copy (see Runner.run) from its waveforms
+    sigs = (clk, fb, fbb, q, qb, a, b), cycle k's clk source edge at T0 + k * PERIOD."""
+    clk, fb, fbb, q, qb, a, b = sigs
+    half = vdd / 2
+    dif = [x - y for x, y in zip(fb, fbb)]
+    dab = [x - y for x, y in zip(a, b)]
+    cyc = []
+    for k in range(ncycles):
+        ts = T0 + k * PERIOD
+        tc = crossing(t, clk, half, True, ts, ts + PERIOD / 2)
+        tf = crossing(t, fb, half, True, ts - PERIOD / 4, ts + PERIOD / 2)
+        tx = crossing(t, dif, 0.0, True, ts - PERIOD / 4, ts + PERIOD / 2)
+        tg = crossing(t, fbb, half, False, ts - PERIOD / 4, ts + PERIOD / 2)
+        f2 = crossing(t, fb, 0.2 * vdd, True, ts - PERIOD / 4, ts + PERIOD / 2)
+        f8 = crossing(t, fb, 0.8 * vdd, True, ts - PERIOD / 4, ts + PERIOD / 2)
+        g8 = crossing(t, fbb, 0.8 * vdd, False, ts - PERIOD / 4, ts + PERIOD / 2)
+        g2 = crossing(t, fbb, 0.2 * vdd, False, ts - PERIOD / 4, ts + PERIOD / 2)
+        if None in (tc, tf, tx, tg, f2, f8, g8, g2):
+            raise BenchError("%s cycle %d: a clk or fb/fbb crossing is missing" % (label, k))
+        vq = value_at(t, q, tc + SAMPLE)
+        vb = value_at(t, qb, tc + SAMPLE)
+        if not ((vq > 0.7 * vdd and vb < 0.3 * vdd) or (vq < 0.3 * vdd and vb > 0.7 * vdd)):
+            raise BenchError("%s cycle %d: q/qb undecided %.0f ps after clk (q %.3f V, qb %.3f V)"
+                             % (label, k, SAMPLE * 1e12, vq, vb))
+        d = [x for x in (crossing(t, q, half, vq > half, tc, tc + SAMPLE),
+                         crossing(t, qb, half, vb > half, tc, tc + SAMPLE))
+             if x is not None]
+        dec = min(d) - tc if d else None
+        # the StrongARM's decision: a - b reaches -vdd/2 (q = 1) or +vdd/2 (q = 0); at SAMPLE it
+        # must stand beyond that on the side of q
+        qhigh = vq > half
+        vab = value_at(t, dab, tc + SAMPLE)
+        if not (vab < -half if qhigh else vab > half):
+            raise BenchError("%s cycle %d: StrongARM outputs a - b = %.3f V %.0f ps after clk, "
+                             "undecided or against q = %d"
+                             % (label, k, vab, SAMPLE * 1e12, 1 if qhigh else 0))
+        tsa = crossing(t, dab, -half if qhigh else half, not qhigh, tc, tc + SAMPLE)
+        if tsa is None:
+            raise BenchError("%s cycle %d: a - b already %.3f V at clk (not precharged)"
+                             % (label, k, value_at(t, dab, tc)))
+        cyc.append((tx - tc, 1 if qhigh else 0, dec, f8 - f2, g2 - g8, tf - tg, tf - tc,
+                    tsa - tc))
+    return cyc
 
 
 class Runner:
@@ -195,8 +285,12 @@ class Runner:
     def run(self, copies, load="flop", tstep="1p"):
         """copies: [(dv, [source offsets])]. Returns, per copy, a list of cycle results
         (skew_s, q, decision_s or None, fb 20-80 % edge_s, fbb 80-20 % edge_s,
-        fb - fbb vdd/2 crossing skew_s, fb's own vdd/2 crossing - clk's_s), where skew is the
-        fb/fbb crossing point (fb = fbb) less clk's vdd/2 crossing."""
+        fb - fbb vdd/2 crossing skew_s, fb's own vdd/2 crossing - clk's_s, sa_decision_s), where
+        skew is the fb/fbb crossing point (fb = fbb) less clk's vdd/2 crossing; decision_s is clk
+        to q or qb crossing vdd/2 towards its new value, None when q held the previous decision;
+        sa_decision_s, in every cycle, is clk to the StrongARM's outputs a, b (before the SR
+        latch) standing vdd/2 apart on the side of the decision (a low: q = 1).
+        A cycle fails when q/qb or a/b are undecided at SAMPLE, or a/b disagree with q."""
         self.nrun += 1
         name = "sabb_run%03d" % self.nrun
         ncyc = max(len(c[1]) for c in copies)
@@ -223,41 +317,25 @@ class Runner:
             raise BenchError("ngspice failed on %s (rc %d): %s" % (deckfile, rc, bad[:3]))
         t, cols = _read(datafile, len(save))
         os.remove(datafile)     # waveforms are not kept
-        vdd, half = self.vdd, self.vdd / 2
-        results = []
-        for i, (dv, offs) in enumerate(copies):
-            clk, fb, fbb, q, qb = cols[5 * i:5 * i + 5]
-            dif = [x - y for x, y in zip(fb, fbb)]
-            cyc = []
-            for k in range(len(offs)):
-                ts = T0 + k * PERIOD
-                tc = crossing(t, clk, half, True, ts, ts + PERIOD / 2)
-                tf = crossing(t, fb, half, True, ts - PERIOD / 4, ts + PERIOD / 2)
-                tx = crossing(t, dif, 0.0, True, ts - PERIOD / 4, ts + PERIOD / 2)
-                tg = crossing(t, fbb, half, False, ts - PERIOD / 4, ts + PERIOD / 2)
-                f2 = crossing(t, fb, 0.2 * vdd, True, ts - PERIOD / 4, ts + PERIOD / 2)
-                f8 = crossing(t, fb, 0.8 * vdd, True, ts - PERIOD / 4, ts + PERIOD / 2)
-                g8 = crossing(t, fbb, 0.8 * vdd, False, ts - PERIOD / 4, ts + PERIOD / 2)
-                g2 = crossing(t, fbb, 0.2 * vdd, False, ts - PERIOD / 4, ts + PERIOD / 2)
-                if None in (tc, tf, tx, tg, f2, f8, g8, g2):
-                    raise BenchError("%s copy %d cycle %d: a clk or fb/fbb crossing is missing"
-                                     % (name, i, k))
-                vq = value_at(t, q, tc + SAMPLE)
-                vb = value_at(t, qb, tc + SAMPLE)
-                if not ((vq > 0.7 * vdd and vb < 0.3 * vdd) or (vq < 0.3 * vdd and vb > 0.7 * vdd)):
-                    raise BenchError("%s copy %d cycle %d: q/qb undecided %.0f ps after clk "
-                                     "(q %.3f V, qb %.3f V)" % (name, i, k, SAMPLE * 1e12, vq, vb))
-                d = [x for x in (crossing(t, q, half, vq > half, tc, tc + SAMPLE),
-                                 crossing(t, qb, half, vb > half, tc, tc + SAMPLE))
-                     if x is not None]
-                dec = min(d) - tc if d else None
-                cyc.append((tx - tc, 1 if vq > half else 0, dec, f8 - f2, g2 - g8, tf - tg,
-                            tf - tc))
-            results.append(cyc)
+        results = [cycles_of(t, cols[7 * i:7 * i + 7], len(offs), self.vdd,
+                             "%s copy %d" % (name, i)) for i, (_, offs) in enumerate(copies)]
         if self.log:
             self.log("%s: %d copies x %d cycles, cpu so far %.1f s"
                      % (name, len(copies), ncyc, self.cpu))
         return results
+
+
+def decision_times(cycles):
+    """Decision time of every cycle (Runner.run's tuples): clk-to-q where q changed;
+    where it held, clk to the StrongARM's outputs a, b (index 7) plus the SR latch's delay, the
+    largest clk-to-q less clk-to-a/b over the cycles whose q changed. Returns (times, latch delay,
+    number held). Fails when no cycle changed q (no latch delay to add)."""
+    moved = [c for c in cycles if c[2] is not None]
+    if not moved:
+        raise BenchError("no sweep cycle changed q: the latch's delay is unknown")
+    latch = max(c[2] - c[7] for c in moved)
+    decs = [c[2] if c[2] is not None else c[7] + latch for c in cycles]
+    return decs, latch, len(cycles) - len(moved)
 
 
 def flip_points(runner, dvs, lo, hi, k=6, tol=0.06e-12, step=None, load="flop", history=0,

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Luce's unit tests: the measurement library, the tables tool and the integral path's logic bench.
+# Luce's unit tests: the measurement library, the tables tool, the integral path's logic bench and
+# the bench libraries' python tests (tests/py).
 # Each group runs whole; a group that can't build or run counts as failed, never as skipped.
 # Closes with one line of counts: "N passed, N failed".
 set -uo pipefail
@@ -41,6 +42,28 @@ fi
 for t in benches/ring.py; do
     if out=$(python3 "$t" --selftest 2>&1); then passed=$((passed + 1))
     else echo "$out" | tail -n 20 >&2; failed=$((failed + 1)); missed+=("$t --selftest"); fi
+done
+
+# the bench libraries' python tests (plain unittest): each file's "Ran N tests" and its failures,
+# errors and skips (a skip counts as failed); a file that doesn't finish, or no file, fails
+pyfiles=(tests/py/*.py)
+[[ -e ${pyfiles[0]} ]] || { echo "tests: no python tests in tests/py" >&2; failed=$((failed + 1)); missed+=("tests/py"); pyfiles=(); }
+for t in "${pyfiles[@]}"; do
+    out=$(python3 "$t" 2>&1); rc=$?
+    ran=$(grep -E '^Ran [0-9]+ tests? in ' <<<"$out" | tail -n 1 | awk '{print $2}')
+    if [[ -z $ran || $ran -eq 0 ]]; then
+        echo "$out" | tail -n 20 >&2; echo "tests: $t did not run" >&2
+        failed=$((failed + 1)); missed+=("$t"); continue
+    fi
+    bad=0
+    for k in failures errors skipped 'expected failures' 'unexpected successes'; do
+        n=$(grep -oE "[(,] ?$k=[0-9]+" <<<"$(tail -n 1 <<<"$out")" | tail -n 1 | cut -d= -f2)
+        bad=$((bad + ${n:-0}))
+    done
+    [[ $rc -eq 0 || $bad -gt 0 ]] || bad=1  # a non-zero exit with no count still fails
+    [[ $bad -le $ran ]] || bad=$ran
+    passed=$((passed + ran - bad)); failed=$((failed + bad))
+    [[ $bad -eq 0 ]] || { echo "$out" | tail -n 30 >&2; missed+=("$t"); }
 done
 
 [[ ${#missed[@]} -eq 0 ]] || echo "tests: failing groups: ${missed[*]}" >&2

@@ -15,6 +15,23 @@ void check_pair(const std::vector<double>& t, const std::vector<double>& v) {
     if (t.size() < 2) throw Error("fewer than two samples");
 }
 
+// check_pair, and every sample finite with time never running backwards (equal times, as at a
+// breakpoint, are allowed). The readers check this too; these checks hold for data from elsewhere.
+void check_samples(const std::vector<double>& t, const std::vector<double>& v) {
+    check_pair(t, v);
+    for (std::size_t k = 0; k < t.size(); ++k) {
+        if (!std::isfinite(t[k]) || !std::isfinite(v[k]))
+            throw Error("non-finite sample at point " + std::to_string(k) + " (time " + std::to_string(t[k]) +
+                        ", value " + std::to_string(v[k]) + ")");
+        if (k > 0 && t[k] < t[k - 1])
+            throw Error("time runs backwards at point " + std::to_string(k) + " (" + std::to_string(t[k - 1]) +
+                        " then " + std::to_string(t[k]) + ")");
+    }
+}
+
+// Integral of v over [a, b] on checked samples; see integral().
+double integral_of(const std::vector<double>& t, const std::vector<double>& v, double a, double b);
+
 // v at time x (linear interpolation), x within [t.front(), t.back()].
 double interp(const std::vector<double>& t, const std::vector<double>& v, double x) {
     auto it = std::upper_bound(t.begin(), t.end(), x);
@@ -30,7 +47,9 @@ double interp(const std::vector<double>& t, const std::vector<double>& v, double
 
 std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v, double thr,
                               Slope slope, double from, double to) {
-    check_pair(t, v);
+    check_samples(t, v);
+    if (!std::isfinite(thr)) throw Error("crossings: the threshold is not a finite number");
+    if (std::isnan(from) || std::isnan(to)) throw Error("crossings: the window is not a number");
     std::vector<double> out;
     for (std::size_t k = 1; k < t.size(); ++k) {
         double a = v[k - 1], b = v[k];
@@ -43,7 +62,7 @@ std::vector<double> crossings(const std::vector<double>& t, const std::vector<do
 }
 
 double midlevel(const std::vector<double>& t, const std::vector<double>& v, double from, double to) {
-    check_pair(t, v);
+    check_samples(t, v);
     double lo = kInf, hi = -kInf;
     for (std::size_t k = 0; k < t.size(); ++k)
         if (t[k] >= from && t[k] <= to) {
@@ -112,13 +131,31 @@ Phase phase(const std::vector<double>& ref, const std::vector<double>& fb, doubl
     if (last == 0) throw Error("phase: --last must be at least 1");
     const double tref = (ref.back() - ref.front()) / static_cast<double>(ref.size() - 1);
     if (!(tref > 0)) throw Error("reference edges do not advance in time");
+    for (std::size_t k = 1; k < ref.size(); ++k)
+        if (!(ref[k] > ref[k - 1])) throw Error("reference edges do not advance in time");
+    for (std::size_t k = 1; k < fb.size(); ++k)
+        if (!(fb[k] > fb[k - 1])) throw Error("feedback edges do not advance in time");
     Phase p;
-    for (double r : ref) {
+    for (std::size_t i = 0; i < ref.size(); ++i) {
+        const double r = ref[i];
         if (r - 0.5 * tref < t_begin || r + 0.5 * tref > t_end) continue;
         auto it = std::lower_bound(fb.begin(), fb.end(), r);
         double best = kInf;
         if (it != fb.end()) best = *it - r;  // fb at or after r
         if (it != fb.begin() && r - *(it - 1) < std::fabs(best)) best = *(it - 1) - r;  // earlier fb nearer
+        // This reference edge's period: (lo, hi], from the midpoint to the previous reference edge
+        // to the midpoint to the next (half the mean period where there is none). It must hold
+        // exactly one fb edge, the one paired: else fb runs at another rate or missed an edge, and
+        // the nearest edge would read a phase error that is not there.
+        const double lo = i > 0 ? 0.5 * (ref[i - 1] + r) : r - 0.5 * tref;
+        const double hi = i + 1 < ref.size() ? 0.5 * (r + ref[i + 1]) : r + 0.5 * tref;
+        const auto first = std::upper_bound(fb.begin(), fb.end(), lo);
+        const auto last = std::upper_bound(fb.begin(), fb.end(), hi);
+        const long n = static_cast<long>(last - first);
+        if (n != 1 || !(r + best > lo && r + best <= hi))
+            throw Error("phase: " + std::to_string(n) + " feedback edges in the reference period around the " +
+                        "reference edge at " + std::to_string(r * 1e9) + " ns, need exactly 1 (feedback at " +
+                        "another rate than the reference, a missing edge, or a cycle slip)");
         p.ref.push_back(r);
         p.error.push_back(best);
     }
@@ -156,7 +193,13 @@ double settle_time(const Phase& p, double tol, double t0) {
 }
 
 double integral(const std::vector<double>& t, const std::vector<double>& v, double a, double b) {
-    check_pair(t, v);
+    check_samples(t, v);
+    return integral_of(t, v, a, b);
+}
+
+namespace {
+
+double integral_of(const std::vector<double>& t, const std::vector<double>& v, double a, double b) {
     if (!(a <= b) || a < t.front() || b > t.back()) throw Error("integral: window outside the data");
     // First sample strictly after a, last sample strictly before b.
     std::size_t i = static_cast<std::size_t>(std::upper_bound(t.begin(), t.end(), a) - t.begin());
@@ -171,22 +214,24 @@ double integral(const std::vector<double>& t, const std::vector<double>& v, doub
     return s;
 }
 
+}  // namespace
+
 double average(const std::vector<double>& t, const std::vector<double>& v, double from, double to) {
-    check_pair(t, v);
+    check_samples(t, v);
     double a = std::max(from, t.front()), b = std::min(to, t.back());
     if (!(b > a)) throw Error("average: empty window");
-    return integral(t, v, a, b) / (b - a);
+    return integral_of(t, v, a, b) / (b - a);
 }
 
 Charge charge_per_cycle(const std::vector<double>& t, const std::vector<double>& i,
                         const std::vector<double>& ref, double from, double to) {
-    check_pair(t, i);
+    check_samples(t, i);
     double a = std::max(from, t.front()), b = std::min(to, t.back());
     Charge c;
     for (std::size_t k = 0; k + 1 < ref.size(); ++k) {
         if (ref[k] < a || ref[k + 1] > b) continue;
         c.start.push_back(ref[k]);
-        c.q.push_back(integral(t, i, ref[k], ref[k + 1]));
+        c.q.push_back(integral_of(t, i, ref[k], ref[k + 1]));
     }
     if (c.q.empty())
         throw Error("no whole reference cycle in the window (" + std::to_string(ref.size()) + " reference edges)");

@@ -77,7 +77,145 @@ synth::Data clocks(double lag) {
     return d;
 }
 
+// The same 20 reference cycles as clocks(), with every figure different. One variant of four
+// (v = 0..3) swaps the order or the sign of the unequal values that a worst is picked from.
+//   v(xdut.ck): 320 edges; of the last 11 (`--last 10`), edge 3 and 7 are 5·s ps late and edge 5
+//     10·s ps early (s = +1, −1 by variant; zero sum and zero moment about the middle, so the fitted
+//     grid stays the ideal one): tie_pp 15 ps, tie_rms sqrt(150/11) ps, period 200 ps.
+//   v(xdut.fb): lag 2 ps, except head lags at ref edges 1..3 and lags a, b at ref edges 7 and 15.
+//   i(vcp): in each reference cycle k an up pulse (+100 µA) then a down pulse (−100 µA), of net
+//     0.3 fC, except qa at k = 3 and qb at k = 6.
+struct Variant {
+    double s, head[3], a, b;  // TIE sign; phase errors (ps)
+    double qa, qb;            // charges (fC)
+};
+const Variant kVariants[4] = {{1, {-50, 30, -8}, 9, -12, 0.9, -1.2},
+                              {-1, {30, -50, 8}, -12, 9, -1.2, 0.9},
+                              {1, {-30, 50, -8}, 12, -9, 1.2, -0.9},
+                              {-1, {50, -30, 8}, -9, 12, -0.9, 1.2}};
+
+synth::Data patterned(const Variant& v) {
+    const double tref = 3.2e-9;
+    synth::Data d;
+    d.names = {"v(xdut.ck)", "v(ref)", "v(xdut.fb)", "i(vcp)"};
+    d.time = synth::grid(20 * tref, 1 * ps);
+    std::vector<double> extra(320, 0.0);
+    extra[309 + 3] = 5 * ps * v.s;
+    extra[309 + 7] = 5 * ps * v.s;
+    extra[309 + 5] = -10 * ps * v.s;
+    d.cols.push_back(synth::clock(d.time, synth::edges(320, 200 * ps, 60 * ps, extra), 100 * ps, 20 * ps));
+    std::vector<double> ref = synth::edges(20, tref, 100 * ps), lag(20, 2 * ps);
+    for (int k = 0; k < 3; ++k) lag[1 + k] = v.head[k] * ps;
+    lag[7] = v.a * ps;
+    lag[15] = v.b * ps;
+    d.cols.push_back(synth::clock(d.time, ref, tref / 2, 20 * ps));
+    d.cols.push_back(synth::clock(d.time, synth::edges(20, tref, 100 * ps, lag), tref / 2, 20 * ps));
+    // Pulses with 2 ps ramps and whole-picosecond flats (0.1 fC at 100 µA is 1 ps), on the 1 ps
+    // grid: the trapezoids integrate them exactly.
+    std::vector<std::pair<double, double>> bp{{-1, 0}};
+    auto pulse = [&](double at, double amp, double area_fc) {
+        double flat = std::round(std::fabs(area_fc) * 10) * ps - 2 * ps;
+        bp.push_back({at, 0});
+        bp.push_back({at + 2 * ps, amp});
+        bp.push_back({at + 2 * ps + flat, amp});
+        bp.push_back({at + 4 * ps + flat, 0});
+    };
+    for (int k = 0; k < 20; ++k) {
+        double net = k == 3 ? v.qa : k == 6 ? v.qb : 0.3;
+        double up = std::max(1.0, 0.7 + net), dn = up - net;
+        pulse(ref[k] + 200 * ps, 100e-6, up);
+        pulse(ref[k] + 400 * ps, -100e-6, dn);
+    }
+    bp.push_back({1, 0});
+    std::vector<double> i(d.time.size());
+    std::size_t j = 1;
+    for (std::size_t k = 0; k < d.time.size(); ++k) {
+        while (bp[j].first < d.time[k]) ++j;
+        auto a = bp[j - 1], b = bp[j];
+        i[k] = a.second + (b.second - a.second) * (d.time[k] - a.first) / (b.first - a.first);
+    }
+    d.cols.push_back(i);
+    return d;
+}
+
 }  // namespace
+
+TEST_CASE(cli_figures_differ_both_orders) {
+    // Every figure of tie, phase (with --settle) and charge (with --icp) differs from the others,
+    // so that a factor of 2, a swapped figure, edge or sign shows; each worst is picked from
+    // unequal values in both orders and both signs.
+    synth::Scratch sc("cli_differ");
+    for (int n = 0; n < 4; ++n) {
+        const Variant& v = kVariants[n];
+        const std::string f = sc.file("p.raw");
+        synth::write(f, n % 2 ? synth::raw_ascii(patterned(v)) : synth::raw_binary(patterned(v)));
+        Run r = meas(sc, "tie " + f + " xdut.ck --last 10");
+        CHECK(r.code == 0 && r.fig.size() == 4);
+        CHECK_NEAR(fig(r, "tie_pp_ps"), 15, 1e-6);
+        CHECK_NEAR(fig(r, "tie_rms_ps"), std::sqrt(150.0 / 11), 1e-6);  // 3.693 ps
+        CHECK_NEAR(fig(r, "period_ps"), 200, 1e-6);
+        CHECK_NEAR(fig(r, "cycles"), 10, 0);
+        // Falling edges are the rising ones 100 ps later, displaced alike.
+        r = meas(sc, "tie " + f + " xdut.ck --last 10 --falling");
+        CHECK_NEAR(fig(r, "tie_pp_ps"), 15, 1e-6);
+        // Phase: 19 pairs (ref edges 1..19); the last 16 are ref edges 4..19: fourteen of 2 ps, a and b.
+        r = meas(sc, "phase " + f + " ref xdut.fb --settle 10p --list");
+        CHECK(r.code == 0 && r.fig.size() == 5 + 19);
+        const double spe = (14 * 2 + v.a + v.b) / 16;  // 1.5625 or 1.9375 ps
+        CHECK_NEAR(fig(r, "spe_ps"), spe, 1e-6);
+        CHECK_NEAR(fig(r, "lock_err_ps"), 12, 1e-6);
+        CHECK_NEAR(fig(r, "cycles"), 19, 0);
+        CHECK_NEAR(fig(r, "err_peak_ps"), n < 2 ? -50 : 50, 1e-6);
+        // Settled (within 10 ps) from the pair after the last error beyond it: b at ref edge 15
+        // (ref edge 16, 51.3 ns) when |b| = 12, else a at ref edge 7 (ref edge 8, 25.7 ns).
+        CHECK_NEAR(fig(r, "settle_ns"), std::fabs(v.b) > 10 ? 51.3 : 25.7, 1e-9);
+        CHECK_NEAR(fig(r, "err_ps_0"), v.head[0], 1e-6);  // ref edge 1
+        CHECK_NEAR(fig(r, "err_ps_6"), v.a, 1e-6);        // ref edge 7
+        // Swapped inputs: every error changes sign.
+        r = meas(sc, "phase " + f + " xdut.fb ref --settle 10p");
+        CHECK_NEAR(fig(r, "spe_ps"), -spe, 1e-6);
+        CHECK_NEAR(fig(r, "lock_err_ps"), 12, 1e-6);
+        CHECK_NEAR(fig(r, "err_peak_ps"), n < 2 ? 50 : -50, 1e-6);
+        // Charge: 19 whole cycles (ref edges 0..19), seventeen of 0.3 fC, qa and qb.
+        r = meas(sc, "charge " + f + " i(vcp) ref --icp 100u");
+        CHECK(r.code == 0 && r.fig.size() == 5);
+        const double qmean = (17 * 0.3 + v.qa + v.qb) / 19;  // 0.2526 or 0.2842 fC
+        const double qpeak = n < 2 ? -1.2 : 1.2;
+        CHECK_NEAR(fig(r, "q_mean_fc"), qmean, 1e-9);
+        CHECK_NEAR(fig(r, "q_peak_fc"), qpeak, 1e-9);
+        CHECK_NEAR(fig(r, "e_mean_ps"), qmean * 10, 1e-6);  // q / 100 µA: 1 fC is 10 ps
+        CHECK_NEAR(fig(r, "e_peak_ps"), qpeak * 10, 1e-6);
+        CHECK_NEAR(fig(r, "cycles"), 19, 0);
+        // From the fifth ref edge (12.9 ns): cycles 4..18, where only qb (cycle 6) stands out.
+        r = meas(sc, "charge " + f + " i(vcp) ref --icp 100u --from 12.8n");
+        CHECK_NEAR(fig(r, "e_peak_ps"), v.qb * 10, 1e-6);
+        CHECK_NEAR(fig(r, "e_mean_ps"), (14 * 0.3 + v.qb) / 15 * 10, 1e-6);
+    }
+}
+
+TEST_CASE(cli_phase_fb_rate_fails) {
+    // fb at twice the reference rate read the lag of every other edge (here 5 ps; 0 in phase) by the
+    // nearest edge alone; at half the rate, or with a missing edge, a ref edge paired with a
+    // neighbour's fb edge.
+    synth::Scratch sc("cli_rate");
+    const double tref = 3.2e-9;
+    for (int c = 0; c < 3; ++c) {
+        synth::Data d;
+        d.names = {"v(ref)", "v(fb)"};
+        d.time = synth::grid(20 * tref, 1 * ps);
+        d.cols.push_back(synth::clock(d.time, synth::edges(20, tref, 100 * ps), tref / 2, 20 * ps));
+        std::vector<double> fb = c == 0 ? synth::edges(40, tref / 2, 105 * ps)
+                                 : c == 1 ? synth::edges(10, 2 * tref, 100 * ps)
+                                          : synth::edges(20, tref, 100 * ps);
+        if (c == 2) fb.erase(fb.begin() + 12);
+        d.cols.push_back(synth::clock(d.time, fb, c == 0 ? tref / 4 : tref / 2, 20 * ps));
+        synth::write(sc.file("f.raw"), synth::raw_binary(d));
+        expect_fail(meas(sc, "phase " + sc.file("f.raw") + " ref fb"), 1,
+                    c == 0 ? "2 feedback edges in the reference period around the reference edge at 3.3"
+                    : c == 1 ? "0 feedback edges in the reference period around the reference edge at 3.3"
+                             : "0 feedback edges in the reference period around the reference edge at 38.5");
+    }
+}
 
 TEST_CASE(cli_period_and_tie) {
     synth::Scratch sc("cli_period");

@@ -1,6 +1,7 @@
 // Measurements on signals with known answers, tight enough to catch a factor of 2, a swapped edge or
 // a swapped sign; picks of a worst or a peak are tried with unequal values in both orders.
 #include <cmath>
+#include <limits>
 
 #include "check.hpp"
 #include "luce/meas.hpp"
@@ -347,4 +348,72 @@ TEST_CASE(phase_step_settle_and_peak_both_orders) {
     std::vector<double> fb;
     for (int k = 0; k < 30; ++k) fb.push_back(ref[k] + (k == 29 ? 9 : 1) * ps);
     CHECK_THROWS(settle_time(phase(ref, fb, t0, 31 * tref), 5 * ps, t0), "not settled");
+}
+
+TEST_CASE(crossings_reject_nonfinite_and_backward_time) {
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    std::vector<double> t{0, 10 * ps, 20 * ps, 30 * ps, 40 * ps};
+    std::vector<double> v{0, 0.5, 1.0, 0.5, 0};
+    // Equal times (a breakpoint) are allowed: the crossing lies at the repeated time.
+    std::vector<double> te{0, 10 * ps, 10 * ps, 30 * ps, 40 * ps};
+    std::vector<double> ve{0, 0.2, 0.6, 1.0, 0};
+    CHECK_NEAR(crossings(te, ve, 0.3, Slope::rising).at(0), 10 * ps, 1e-18);
+    // A NaN in the vector: before, the NaN sample silently hid the crossing (6 ps) next to it.
+    std::vector<double> vn = v;
+    vn[1] = nan;
+    CHECK_THROWS(crossings(t, vn, 0.3, Slope::rising), "non-finite sample at point 1");
+    std::vector<double> vi = v;
+    vi[3] = std::numeric_limits<double>::infinity();
+    CHECK_THROWS(crossings(t, vi, 0.3, Slope::falling), "non-finite sample at point 3");
+    std::vector<double> tn = t;
+    tn[2] = nan;
+    CHECK_THROWS(crossings(tn, v, 0.3, Slope::rising), "non-finite sample at point 2");
+    // Time running backwards (two samples swapped): before, it read a crossing at 14 ps.
+    std::vector<double> tb{0, 20 * ps, 10 * ps, 30 * ps, 40 * ps};
+    CHECK_THROWS(crossings(tb, v, 0.3, Slope::rising), "time runs backwards at point 2");
+    CHECK_THROWS(crossings(t, v, nan, Slope::rising), "threshold is not a finite number");
+    CHECK_THROWS(crossings(t, v, 0.3, Slope::rising, nan), "window is not a number");
+    // The functions that read samples beside crossings() check them alike.
+    CHECK_THROWS(midlevel(t, vn), "non-finite sample");
+    CHECK_THROWS(midlevel(tb, v), "time runs backwards");
+    CHECK_THROWS(average(t, vn), "non-finite sample");
+    CHECK_THROWS(integral(tb, v, 0, 40 * ps), "time runs backwards");
+    CHECK_THROWS(charge_per_cycle(t, vn, {0, 20 * ps}), "non-finite sample");
+    CHECK_NEAR(charge_per_cycle(t, v, {0, 20 * ps}).q.at(0), 10 * ps, 1e-24);  // 0..1 V over 20 ps: 10 V·ps
+}
+
+TEST_CASE(phase_fb_at_other_rate_fails) {
+    // The nearest-edge pairing alone reads fb at twice the reference rate, in phase, as a perfect
+    // lock (spe 0, lock_err 0). Each reference period must hold exactly one fb edge.
+    const double tref = 3.2e-9;
+    std::vector<double> ref = synth::edges(24, tref, 0.5e-9);
+    const double t_end = 24 * tref + 0.5e-9;
+    std::vector<double> twice = synth::edges(48, tref / 2, 0.5e-9);  // on the ref edges and midway
+    CHECK_THROWS(phase(ref, twice, -tref, t_end), "feedback edges in the reference period");
+    twice = synth::edges(48, tref / 2, 0.5e-9 + 5 * ps);
+    CHECK_THROWS(phase(ref, twice, -tref, t_end), "2 feedback edges in the reference period");
+    std::vector<double> half = synth::edges(12, 2 * tref, 0.5e-9 + 3 * ps);
+    CHECK_THROWS(phase(ref, half, -tref, t_end), "0 feedback edges in the reference period");
+    // One fb edge missing (the 10th): its reference edge would pair with a neighbour, 3.2 ns off.
+    std::vector<double> fb = synth::edges(24, tref, 0.5e-9 + 7 * ps);
+    std::vector<double> missing = fb;
+    missing.erase(missing.begin() + 9);
+    CHECK_THROWS(phase(ref, missing, -tref, t_end), "reference edge at 29.3");
+    // An extra fb edge (a glitch) 1 ns after the 5th.
+    std::vector<double> extra = fb;
+    extra.insert(extra.begin() + 5, fb[4] + 1e-9);
+    CHECK_THROWS(phase(ref, extra, -tref, t_end), "2 feedback edges");
+    // A cycle slip: fb drifts 200 ps a cycle, through half a period and on.
+    std::vector<double> slip;
+    for (int k = 0; k < 24; ++k) slip.push_back(ref[k] + 200 * ps * k);
+    CHECK_THROWS(phase(ref, slip, -tref, t_end), "feedback edges");
+    // Known answers still read: the clean pair, and lags of nearly half a period either way.
+    CHECK_NEAR(phase(ref, fb, -tref, t_end).spe, 7 * ps, 1e-18);
+    for (double lag : {1.59e-9, -1.59e-9}) {
+        std::vector<double> f = synth::edges(26, tref, 0.5e-9 + lag - tref);
+        Phase p = phase(ref, f, -tref, t_end);
+        CHECK_NEAR(p.spe, lag, 1e-18);
+        CHECK_NEAR(p.peak, std::fabs(lag), 1e-18);
+    }
+    CHECK_THROWS(phase(ref, {1e-9, 1e-9}, -tref, t_end), "feedback edges do not advance");
 }

@@ -58,11 +58,12 @@ enum class Slope { rising, falling };
 
 // Times at which v crosses thr in the direction `slope`, by linear interpolation between the two
 // samples around the crossing, within [from, to]. A rising crossing is a sample below thr followed
-// by one at or above it.
+// by one at or above it. A non-finite sample or threshold, or time running backwards, throws.
 std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v, double thr,
                               Slope slope, double from = -kInf, double to = kInf);
 
-// (min + max) / 2 of v over the samples in [from, to]: the default threshold.
+// (min + max) / 2 of v over the samples in [from, to]: the default threshold. Samples checked as
+// by crossings(); so are they by integral(), average() and charge_per_cycle().
 double midlevel(const std::vector<double>& t, const std::vector<double>& v, double from = -kInf,
                 double to = kInf);
 
@@ -89,7 +90,10 @@ Tie tie_fit(const std::vector<double>& edges, std::size_t last = 0);
 // nearest feedback edge (the later one on a tie); error = t_fb − t_ref, positive when fb lags ref.
 // A reference edge is paired only when the data span [t_begin, t_end] holds half a reference
 // period (the mean over ref_edges) on both its sides, else its nearest fb edge may lie outside the
-// data. spe is the mean of the last `last` errors, peak the largest |error| among them.
+// data. Each paired reference edge's period, (lo, hi] from the midpoint to the previous reference
+// edge to the midpoint to the next (half the mean period where there is none), must hold exactly
+// one fb edge, the one paired; else (fb at twice or half the rate, a missing fb edge, a cycle slip)
+// it throws. spe is the mean of the last `last` errors, peak the largest |error| among them.
 struct Phase {
     std::vector<double> ref;    // paired reference edges
     std::vector<double> error;  // fb − ref, s

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <string>
 
 #include "spice.hpp"
 
@@ -10,8 +11,12 @@ namespace lut {
 
 namespace {
 
+// Two or more samples, each finite, time strictly increasing (a NaN time fails the comparison).
 void check(const std::vector<double>& t, const std::vector<double>& v) {
     if (t.size() != v.size() || t.size() < 2) throw Error("waveform: fewer than two samples");
+    for (std::size_t i = 0; i < t.size(); ++i)
+        if (!std::isfinite(t[i]) || !std::isfinite(v[i]))
+            throw Error("waveform: non-finite sample at point " + std::to_string(i));
     for (std::size_t i = 1; i < t.size(); ++i)
         if (!(t[i] > t[i - 1])) throw Error("waveform: time not strictly increasing");
 }
@@ -30,6 +35,7 @@ double at(const std::vector<double>& t, const std::vector<double>& y, double x) 
 std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v,
                               double level, Edge edge) {
     check(t, v);
+    if (!std::isfinite(level)) throw Error("waveform: crossing level is not a finite number");
     std::vector<double> out;
     for (std::size_t i = 1; i < t.size(); ++i) {
         double a = v[i - 1] - level, b = v[i] - level;

@@ -82,6 +82,26 @@ static void waves() {
     CHECK_THROWS(integral(t, ramp, 2e-9, 1e-9));
     std::vector<double> bad_t = {0, 1e-12, 1e-12}, bad_v = {0, 1, 0};
     CHECK_THROWS(crossings(bad_t, bad_v, 0.5, Edge::rise));
+    // NaN or infinite samples and time running backwards fail (a NaN value used to hide the
+    // crossing beside it: 0, NaN, 1 read no rising edge at 0.5).
+    const double nan = std::nan("");
+    std::vector<double> t4 = {0, 1e-12, 2e-12, 3e-12}, v4 = {0, 0.4, 0.8, 1.0};
+    CHECK(crossings(t4, v4, 0.5, Edge::rise).size() == 1);
+    CHECK_NEAR(crossings(t4, v4, 0.5, Edge::rise).at(0), 1.25e-12, 1e-24);
+    std::vector<double> vn = v4;
+    vn[1] = nan;
+    CHECK_THROWS(crossings(t4, vn, 0.5, Edge::rise));
+    vn[1] = HUGE_VAL;
+    CHECK_THROWS(crossings(t4, vn, 0.5, Edge::rise));
+    std::vector<double> tn = t4;
+    tn[2] = nan;
+    CHECK_THROWS(crossings(tn, v4, 0.5, Edge::rise));
+    std::vector<double> tb = {0, 2e-12, 1e-12, 3e-12};
+    CHECK_THROWS(crossings(tb, v4, 0.5, Edge::rise));
+    CHECK_THROWS(crossings(t4, v4, nan, Edge::rise));
+    vn[1] = nan;
+    CHECK_THROWS(mean(t4, vn, 0, 3e-12));
+    CHECK_THROWS(peak(t4, vn, 0, 3e-12));
 }
 
 int main() {

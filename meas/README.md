@@ -28,8 +28,12 @@ The command is `build/meas/meas`. Every build type compiles with `-O2` (no `-mar
   `v(xdut.fb)`; `i(vdd)` and `vdd#branch` find each other.
 
 A missing file or vector, a garbled or truncated file (header, point count, number, point index,
-a non-finite value, time running backwards), complex data, too few edges or cycles, or a constant
-vector ends the command with a message on stderr and exit 1; a command-line mistake with exit 2.
+a non-finite value, time running backwards), complex data, too few edges or cycles, a constant
+vector, or a reference period without exactly one feedback edge (`phase`, below) ends the command
+with a message on stderr and exit 1; a command-line mistake with exit 2. The library's functions
+that read samples (`crossings`, `midlevel`, `integral`, `average`, `charge_per_cycle`) check them
+again, for data that does not come through the readers: a non-finite sample, threshold or time, or
+time running backwards, throws (equal times, as at a breakpoint, are allowed).
 Nothing else is printed on stdout than `name = number` lines.
 
 ## Command
@@ -52,6 +56,11 @@ unless `--falling`, each found by linear interpolation between the two samples a
 **Phase.** Each REF rising edge is paired with the nearest FB rising edge; the error is
 t_FB − t_REF, positive when FB lags REF. A REF edge less than half a reference period from either
 end of the data (or window) is left unpaired, since its nearest FB edge could lie outside it.
+Each paired REF edge's period, from the midpoint to the REF edge before it to the midpoint to the
+one after (half the mean period where there is none; open at the start, closed at the end), must
+hold exactly one FB edge, the one paired; otherwise the command fails, naming the REF edge. The
+nearest edge alone would read FB at twice the reference rate, in phase, as spe 0 and lock_err 0,
+and FB at half the rate, a missing FB edge or a cycle slip as a neighbour's error.
 `spe_ps` is the mean of the last N errors (N = 16 by default: the specification's static phase
 error over the last 16 reference cycles), `lock_err_ps` the largest |error| among them, `cycles` the
 number of pairs found. Fewer than N pairs is an error. For a phase-step response, `--settle TOL`
@@ -84,8 +93,12 @@ fails when the case list in `CMakeLists.txt` and the cases in the sources differ
 their own raw (both layouts) and wrdata files into a temporary folder, and read three files that
 ngspice wrote from `tests/cases/meas/clocks.cir` (regenerate there with `ngspice -b clocks.cir`).
 They check known answers tight enough to catch a factor of 2, a swapped edge or sign: a 5 GHz
-clock reads 200 ps; fb 7 ps after ref reads +7 ps and the swapped pair −7 ps; a phase-modulated
+clock reads 200 ps; fb 7 ps after ref reads +7 ps and the swapped pair −7 ps; through the
+command, one file of four variants whose figures all differ (TIE 15 ps peak-to-peak and
+sqrt(150/11) ps rms; spe 25/16 or 31/16 ps beside a 12 ps lock_err and a ±50 ps err_peak;
+charge e_mean 2.53 or 2.84 ps beside a ±12 ps e_peak), the worsts in both orders and signs; a phase-modulated
 5 GHz clock with a −40 dBc (also −30, −52) sideband reads within 0.05 dB by the TIE method and
 0.1 dB by the FFT; a 16-periodic edge pattern reads its hand-computed spur by both methods. Peaks
 and worsts (TIE, phase, charge, FFT sideband) are tried with unequal values in both orders; every
-unusable input above is tried and must fail.
+unusable input above is tried and must fail, among them fb at twice and half the reference rate,
+a missing or extra fb edge, a cycle slip, and NaN, infinite or backward-running samples.
