@@ -9,7 +9,8 @@ namespace lut {
 enum class Edge { rise, fall };
 
 // Times at which v crosses level in the given direction, linearly interpolated between the
-// two samples that straddle it. A sample exactly on the level counts once.
+// two samples that straddle it. A sample exactly on the level counts once. Throws lut::Error on
+// a non-finite sample or level, or on time running backwards.
 std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v,
                               double level, Edge edge);
 
