@@ -1,0 +1,386 @@
+// luce_seq: calibration and lock sequencer, clocked by ref (states in doc/registers.md).
+//
+// bias settle -> band search at DAC 128 -> reach at DAC 0 and 255 (neighbour steps, twice at
+// most, one way) -> preset by interpolation -> two-sided trim at +-Icp/2 at the preset ->
+// loop closed at F = 2 -> lock. Loss regears; no lock within N_RELOCK recalibrates; a rail for
+// 64 cycles while closed steps the band toward it. Every output to the analog blocks is a flop.
+
+`timescale 1ps/1ps
+
+module luce_seq #(
+    parameter int W_SEARCH = 64,    // band search window, ref cycles
+    parameter int W_REACH  = 128,   // reach window (<= 255: 24-bit dividend)
+    parameter int W_TRIM   = 256,   // each trim window
+    parameter int N_SETTLE = 16,    // settle before each window
+    parameter int N_BIAS   = 32,    // bias settle after reset
+    parameter int N_RELOCK = 1024   // cycles allowed for (re)lock
+) (
+    input  logic        clk,         // ref
+    input  logic        rst_n,       // asynchronous reset, active low
+    // registers
+    input  logic        restart,     // accepted write to 0x0..0x5
+    input  logic        band_ovr_en,
+    input  logic [3:0]  band_ovr,
+    input  logic        trim_ovr_en,
+    input  logic [3:0]  trim_ovr,
+    input  logic        dac_ovr_en,
+    input  logic [7:0]  dac_ovr,
+    // fb counter
+    output logic        cnt_start,   // begin a window
+    output logic [8:0]  cnt_win,     // its length
+    output logic        closed,      // loop closed: free windows, lock detection
+    input  logic        cnt_done,
+    input  logic [15:0] cnt,
+    // lock detector
+    input  logic        lock,
+    input  logic        loss,
+    // integral path
+    input  logic        rail_lo,
+    input  logic        rail_hi,
+    output logic        hold,
+    output logic        load,
+    output logic [15:0] preset,
+    output logic        regear,
+    // analog controls
+    output logic        bias_en,
+    output logic        open,
+    output logic        fup,
+    output logic        fdn,
+    output logic        half,
+    output logic [3:0]  trim,
+    output logic [3:0]  band,
+    // status
+    output logic        cal_fail,
+    output logic [3:0]  state,
+    output logic [7:0]  reach0,      // count at DAC 0, saturating
+    output logic [7:0]  reach255,    // count at DAC 255, saturating
+    output logic [15:0] trim_diff    // count up - count down
+);
+
+    localparam logic [3:0] S_BIAS = 4'd0, S_SEARCH = 4'd1, S_REACH = 4'd2, S_PRESET = 4'd3,
+                           S_TRIM_UP = 4'd4, S_TRIM_DN = 4'd5, S_TRIM_SET = 4'd6,
+                           S_CLOSED = 4'd7, S_LOCKED = 4'd8, S_RELOCK = 4'd9, S_FAIL = 4'd15;
+
+    localparam int TRIM_TGT = (16 * W_TRIM + 50) / 100;     // round(0.16 W_TRIM): 41 at 256
+    localparam int T_MAX    = (N_RELOCK > N_BIAS) ? N_RELOCK : N_BIAS;
+    localparam int TW       = $clog2(T_MAX + 1);
+    localparam logic [15:0] W_S = 16'(W_SEARCH), W_R = 16'(W_REACH);
+    localparam logic [15:0] DAC_LO = 16'h0000, DAC_MID = 16'h8000, DAC_HI = 16'hFF00;
+
+    // ---- working registers ----
+    logic [TW-1:0] timer;
+    logic          counting;       // settle done, window running
+    logic [1:0]    sbit;           // search: band bit on trial
+    logic          rsub;           // reach: 0 DAC 0, 1 DAC 255
+    logic [1:0]    steps;          // neighbour steps taken
+    logic          dir_set;        // a step was taken: no turning back
+    logic          dir_up;
+    logic          rail_mode;      // band stepped by a rail: no trim
+    logic [15:0]   c0;             // count at DAC 0
+    logic [15:0]   c255;
+    logic [15:0]   cup;            // count with the pump forced up
+    logic [15:0]   dac_pre;        // 8.8 preset for trim and close
+    logic [6:0]    rail_cnt;
+
+    // ---- sequential divider: 24-bit dividend, 16-bit divisor, one quotient bit a cycle ----
+    logic [23:0] dv_n, dv_q;
+    logic [15:0] dv_r;             // remainder < divisor
+    logic [16:0] dv_sh;
+    logic [15:0] dv_d;
+    logic [4:0]  dv_i;
+    logic        dv_busy, dv_ge;
+    logic [15:0] dv_q16;           // quotient saturated to 16 bits
+
+    assign dv_sh  = {dv_r, dv_n[23]};
+    assign dv_ge  = (dv_sh >= {1'b0, dv_d});
+    assign dv_q16 = (|dv_q[23:16]) ? 16'hFFFF : dv_q[15:0];
+
+    // ---- search: keep the band bit while the count is <= W (band not too fast) ----
+    logic [3:0] bit_m, band_kept, band_try;
+    assign bit_m     = 4'b0001 << sbit;
+    assign band_kept = (cnt > W_S) ? (band & ~bit_m) : band;
+    assign band_try  = band_kept | (bit_m >> 1);
+
+    // ---- reach: the target must lie in [c0 + 1, c255 - 1] ----
+    logic need_dn, need_up;
+    assign need_dn = (c0 >= W_R);       // too fast at DAC 0
+    assign need_up = (cnt <= W_R);      // (cnt = c255 at the decision) too slow at DAC 255
+
+    // ---- trim: (6 + new) = (6 + cur) * TRIM_TGT / diff, rounded ----
+    logic [15:0] diff;
+    logic        diff_pos;
+    logic [15:0] trim_num;
+    logic [3:0]  trim_new;
+    assign diff     = cup - cnt;
+    assign diff_pos = !diff[15] && (diff != 16'd0);
+    assign trim_num = (16'd6 + 16'(trim)) * 16'(TRIM_TGT) + {1'b0, diff[15:1]};
+    assign trim_new = (dv_q < 24'd6) ? 4'd0 : (dv_q > 24'd21) ? 4'd15 : 4'(dv_q - 24'd6);
+
+    // ---- interpolation: 255 * 256 * (W - c0) / (c255 - c0) ----
+    logic [23:0] pre_num;
+    assign pre_num = ({8'd0, W_R - c0} << 16) - ({8'd0, W_R - c0} << 8);
+
+    assign cnt_win = (state == S_SEARCH) ? 9'(W_SEARCH) : (state == S_REACH) ? 9'(W_REACH)
+                                                                            : 9'(W_TRIM);
+    assign reach0    = (|c0[15:8])   ? 8'hFF : c0[7:0];
+    assign reach255  = (|c255[15:8]) ? 8'hFF : c255[7:0];
+
+    // ---- entries ----
+    task automatic measure(input logic [3:0] s, input logic [15:0] code);
+        state    <= s;
+        timer    <= '0;
+        counting <= 1'b0;
+        load     <= 1'b1;
+        preset   <= code;
+        hold     <= 1'b1;
+        open     <= 1'b1;
+        closed   <= 1'b0;
+        fup      <= (s == S_TRIM_UP);
+        fdn      <= (s == S_TRIM_DN);
+        half     <= (s == S_TRIM_UP) || (s == S_TRIM_DN);
+    endtask
+
+    task automatic idle(input logic [3:0] s);     // loop open, nothing forced
+        state  <= s;
+        hold   <= 1'b1;
+        open   <= 1'b1;
+        closed <= 1'b0;
+        fup    <= 1'b0;
+        fdn    <= 1'b0;
+        half   <= 1'b0;
+    endtask
+
+    task automatic divide(input logic [23:0] num, input logic [15:0] den);
+        dv_n    <= num;
+        dv_d    <= den;
+        dv_r    <= '0;
+        dv_q    <= '0;
+        dv_i    <= '0;
+        dv_busy <= 1'b1;
+    endtask
+
+    task automatic close_loop(input logic [15:0] code);
+        state    <= S_CLOSED;
+        timer    <= '0;
+        load     <= 1'b1;
+        preset   <= code;
+        hold     <= 1'b0;
+        open     <= 1'b0;
+        closed   <= 1'b1;
+        fup      <= 1'b0;
+        fdn      <= 1'b0;
+        half     <= 1'b0;
+        rail_cnt <= '0;
+    endtask
+
+    task automatic fail();
+        idle(S_FAIL);
+        cal_fail <= 1'b1;
+    endtask
+
+    task automatic trim_or_close(input logic [15:0] code);
+        dac_pre <= code;
+        if (rail_mode || trim_ovr_en) close_loop(code);
+        else                          measure(S_TRIM_UP, code);
+    endtask
+
+    // overrides divide by 1: every path holds the loop open for the divider's 24 cycles
+    task automatic after_reach(input logic [15:0] c255v);
+        idle(S_PRESET);
+        if (dac_ovr_en)       divide({8'd0, dac_ovr, 8'h00}, 16'd1);
+        else if (band_ovr_en) divide({8'd0, DAC_MID}, 16'd1);
+        else                  divide(pre_num, c255v - c0);
+    endtask
+
+    task automatic start_cal();
+        rail_mode <= 1'b0;
+        steps     <= 2'd0;
+        dir_set   <= 1'b0;
+        cal_fail  <= 1'b0;
+        if (trim_ovr_en) trim <= trim_ovr;
+        if (band_ovr_en) begin
+            band <= band_ovr;
+            after_reach(16'd0);
+        end else begin
+            band <= 4'b1000;
+            sbit <= 2'd3;
+            measure(S_SEARCH, DAC_MID);
+        end
+    endtask
+
+    task automatic step_band(input logic up);
+        band    <= up ? band + 4'd1 : band - 4'd1;
+        dir_set <= 1'b1;
+        dir_up  <= up;
+        rsub    <= 1'b0;
+        measure(S_REACH, DAC_LO);
+    endtask
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state     <= S_BIAS;
+            timer     <= '0;
+            counting  <= 1'b0;
+            sbit      <= 2'd3;
+            rsub      <= 1'b0;
+            steps     <= 2'd0;
+            dir_set   <= 1'b0;
+            dir_up    <= 1'b0;
+            rail_mode <= 1'b0;
+            c0        <= '0;
+            c255      <= '0;
+            cup       <= '0;
+            dac_pre   <= DAC_MID;
+            rail_cnt  <= '0;
+            dv_n      <= '0;
+            dv_q      <= '0;
+            dv_r      <= '0;
+            dv_d      <= '0;
+            dv_i      <= '0;
+            dv_busy   <= 1'b0;
+            cnt_start <= 1'b0;
+            closed    <= 1'b0;
+            hold      <= 1'b1;
+            load      <= 1'b0;
+            preset    <= DAC_MID;
+            regear    <= 1'b0;
+            bias_en   <= 1'b0;
+            open      <= 1'b1;
+            fup       <= 1'b0;
+            fdn       <= 1'b0;
+            half      <= 1'b0;
+            trim      <= 4'd8;
+            band      <= 4'b1000;
+            cal_fail  <= 1'b0;
+            trim_diff <= '0;
+        end else begin
+            bias_en   <= 1'b1;
+            load      <= 1'b0;
+            regear    <= 1'b0;
+            cnt_start <= 1'b0;
+
+            // divider step
+            if (dv_busy) begin
+                dv_r    <= dv_ge ? 16'(dv_sh - {1'b0, dv_d}) : dv_sh[15:0];
+                dv_q    <= {dv_q[22:0], dv_ge};
+                dv_n    <= dv_n << 1;
+                dv_i    <= dv_i + 5'd1;
+                dv_busy <= (dv_i != 5'd23);
+            end
+
+            // rail watch while closed
+            if (closed && (rail_lo || rail_hi)) begin
+                if (rail_cnt != 7'd64) rail_cnt <= rail_cnt + 7'd1;
+            end else begin
+                rail_cnt <= '0;
+            end
+
+            if (restart && state != S_BIAS) begin
+                start_cal();
+            end else begin
+                case (state)
+                    S_BIAS: begin
+                        if (timer == TW'(N_BIAS - 1)) start_cal();
+                        else                          timer <= timer + 1'b1;
+                    end
+
+                    S_SEARCH, S_REACH, S_TRIM_UP, S_TRIM_DN: begin
+                        if (!counting) begin
+                            if (timer == TW'(N_SETTLE - 1)) begin
+                                counting  <= 1'b1;
+                                cnt_start <= 1'b1;
+                            end else begin
+                                timer <= timer + 1'b1;
+                            end
+                        end else if (cnt_done) begin
+                            case (state)
+                                S_SEARCH: begin
+                                    if (sbit == 2'd0) begin
+                                        band <= band_kept;
+                                        rsub <= 1'b0;
+                                        measure(S_REACH, DAC_LO);
+                                    end else begin
+                                        band <= band_try;
+                                        sbit <= sbit - 2'd1;
+                                        measure(S_SEARCH, DAC_MID);
+                                    end
+                                end
+                                S_REACH: begin
+                                    if (!rsub) begin
+                                        c0   <= cnt;
+                                        rsub <= 1'b1;
+                                        measure(S_REACH, DAC_HI);
+                                    end else begin
+                                        c255 <= cnt;
+                                        if (need_up && need_dn) fail();
+                                        else if (need_up) begin
+                                            if (band == 4'd15 || steps == 2'd2 || (dir_set && !dir_up)) fail();
+                                            else begin steps <= steps + 2'd1; step_band(1'b1); end
+                                        end else if (need_dn) begin
+                                            if (band == 4'd0 || steps == 2'd2 || (dir_set && dir_up)) fail();
+                                            else begin steps <= steps + 2'd1; step_band(1'b0); end
+                                        end else begin
+                                            after_reach(cnt);
+                                        end
+                                    end
+                                end
+                                S_TRIM_UP: begin
+                                    cup <= cnt;
+                                    measure(S_TRIM_DN, dac_pre);
+                                end
+                                default: begin                  // S_TRIM_DN
+                                    trim_diff <= diff;
+                                    if (diff_pos) begin
+                                        idle(S_TRIM_SET);
+                                        divide({8'd0, trim_num}, diff);
+                                    end else begin
+                                        trim <= 4'd15;          // no gain seen: the most current
+                                        close_loop(dac_pre);
+                                    end
+                                end
+                            endcase
+                        end
+                    end
+
+                    S_PRESET: if (!dv_busy) trim_or_close(dv_q16);
+
+                    S_TRIM_SET: if (!dv_busy) begin
+                        trim <= trim_new;
+                        close_loop(dac_pre);
+                    end
+
+                    S_CLOSED, S_LOCKED, S_RELOCK: begin
+                        if (rail_cnt == 7'd63 && (rail_lo || rail_hi)) begin
+                            // 64th cycle at a rail: one band toward it, its reach, preset again
+                            if (band_ovr_en || (rail_hi && band == 4'd15) || (rail_lo && band == 4'd0))
+                                fail();
+                            else begin
+                                rail_mode <= 1'b1;
+                                steps     <= 2'd0;
+                                step_band(rail_hi);
+                            end
+                        end else begin
+                            case (state)
+                                S_CLOSED, S_RELOCK: begin
+                                    if (lock) state <= S_LOCKED;
+                                    else if (timer == TW'(N_RELOCK - 1)) start_cal();
+                                    else timer <= timer + 1'b1;
+                                end
+                                default: begin                  // S_LOCKED
+                                    if (loss) begin
+                                        regear <= 1'b1;
+                                        state  <= S_RELOCK;
+                                        timer  <= '0;
+                                    end
+                                end
+                            endcase
+                        end
+                    end
+
+                    default: fail();                            // S_FAIL: until a write or reset
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,744 @@
+// Self-checking Icarus bench of Luce's control logic (luce_fcount, luce_lockdet, luce_ctrl).
+//
+// The reference runs at 312.5 MHz (3200 ps); inputs move 100 ps after its rising edge. The
+// ring and divider are a made-up monotonic f(band, code) in the bench: fb = ref x
+// step^(band - pos) x span^(dac/255 - 0.5), times 1 +- kp (6 + trim)/14 x 1/2 while the pump is
+// forced. With the loop closed the bench stands in for the loop: fb = ref x (1 + err) and bb
+// toggles each cycle (or stays at 0 or 1 to drive the accumulator to a rail). No loop dynamics
+// are simulated here.
+//
+// Cases: Gray counter across domains at seven unrelated fb frequencies, windows of 64/128/256
+// and free-running (the counter wraps), with fb stopped and across an asynchronous reset; lock
+// detector rules one by one at their limits; band search over nine targets (one exactly at a
+// band's mid-code); neighbour step; cal_fail at the top, at the bottom, in a band gap, after two
+// rail steps and after a rail into a gap, each in a bounded number of cycles; trim arithmetic
+// over seven pump gains; preset interpolation; window lengths and the settle before each; state
+// order and the controls in each state; overrides; register writes restarting with the loop open
+// (R8), also with every override on; a refused ratio write; loss, regear and relock without
+// calibration; recalibration after N_RELOCK; rail steps both ways, 64 cycles after the rail.
+// Prints "FAIL: ..." for each failed check and, last, "N passed, N failed".
+
+`timescale 1ps/1fs
+
+module tb_luce_ctrl;
+
+    localparam int T = 3200;               // ref period, ps
+    localparam int D = 100;                // input delay after ref's rising edge, ps
+
+    logic clk = 1'b0;
+    always #(T/2) clk = ~clk;
+
+    int npass = 0, nfail = 0;
+    longint cyc = 0;                       // rising edges of ref since time 0
+    always @(posedge clk) cyc++;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) npass++;
+        else begin
+            nfail++;
+            $display("FAIL: %s (t = %0t ps)", what, $time);
+        end
+    endtask
+
+    task automatic tick();
+        @(posedge clk);
+        #(D);
+    endtask
+
+    // =====================================================================================
+    // luce_fcount alone
+    // =====================================================================================
+    logic        fc_rst_n, fc_fb = 1'b0, fc_start = 1'b0, fc_free = 1'b0;
+    logic [8:0]  fc_win = 9'd64;
+    wire         fc_done;
+    wire  [15:0] fc_count;
+    real         fc_tfb = 3000.0;          // fb period, ps
+    bit          fc_run = 1'b1;
+    longint      fc_edges = 0;             // fb rising edges generated
+
+    luce_fcount u_fc (
+        .clk(clk), .rst_n(fc_rst_n), .fb(fc_fb), .start(fc_start), .win(fc_win), .free(fc_free),
+        .done(fc_done), .count(fc_count)
+    );
+
+    always begin
+        if (fc_run) begin
+            #(fc_tfb / 2.0) fc_fb = ~fc_fb;
+            if (fc_fb) fc_edges++;
+        end else #(T);
+    end
+
+    // wait for the next done pulse; returns 0 after maxc cycles without one
+    task automatic fc_wait(input int maxc, output bit got);
+        got = 0;
+        repeat (maxc) begin
+            tick();
+            if (fc_done) begin got = 1; break; end
+        end
+    endtask
+
+    task automatic fc_window(input int w, output int n, output bit got);
+        fc_win = 9'(w);
+        fc_start = 1'b1;
+        tick();
+        fc_start = 1'b0;
+        fc_wait(w + 8, got);
+        n = fc_count;
+    endtask
+
+    function automatic real rabs(input real x);
+        return (x < 0.0) ? -x : x;
+    endfunction
+
+    function automatic bit in_q(input int n, input real ideal);
+        return (n == $floor(ideal)) || (n == $ceil(ideal));
+    endfunction
+
+    task automatic test_fcount();
+        real tfbs[7] = '{3000.0, 3333.3, 2717.1, 1431.7, 5123.9, 8191.3, 977.3};
+        int  wins[3] = '{64, 128, 256};
+        int  n, sum, bad;
+        bit  got;
+        real ideal;
+
+        fc_rst_n = 1'b0;
+        tick();
+        fc_rst_n = 1'b1;
+        tick();
+        foreach (tfbs[i]) begin
+            fc_tfb = tfbs[i];
+            repeat (4) tick();
+            // single windows
+            foreach (wins[j]) begin
+                repeat (2) begin
+                    fc_window(wins[j], n, got);
+                    ideal = wins[j] * real'(T) / fc_tfb;
+                    check(got && in_q(n, ideal), $sformatf(
+                          "fcount: fb %.1f ps, W = %0d: count %0d, ideal %.2f", fc_tfb, wins[j], n, ideal));
+                end
+            end
+            // free-running: 40 windows back to back, the sum telescopes to the fb edges
+            fc_free = 1'b1;
+            sum = 0; bad = 0;
+            ideal = 64.0 * real'(T) / fc_tfb;
+            for (int k = 0; k < 40; k++) begin
+                fc_wait(80, got);
+                if (!got) bad++;
+                else if (k > 0) begin      // the first window starts at free's rising edge
+                    sum += fc_count;
+                    if (!in_q(fc_count, ideal)) bad++;
+                end
+            end
+            fc_free = 1'b0;
+            check(bad == 0, $sformatf("fcount free: fb %.1f ps: %0d windows off {floor, ceil} of %.2f",
+                  fc_tfb, bad, ideal));
+            check(rabs(real'(sum) - 39.0 * ideal) <= 1.0, $sformatf(
+                  "fcount free: fb %.1f ps: 39 windows sum %0d, ideal %.2f (no edge lost or added)",
+                  fc_tfb, sum, 39.0 * ideal));
+            tick();
+        end
+
+        // fb stopped: zero
+        fc_run = 1'b0;
+        repeat (8) tick();
+        fc_window(128, n, got);
+        check(got && n == 0, $sformatf("fcount: fb stopped counts %0d", n));
+        fc_run = 1'b1;
+
+        // asynchronous reset between edges with fb running fast, released at an odd time
+        fc_tfb = 1431.7;
+        repeat (5) tick();
+        #(777) fc_rst_n = 1'b0;
+        #(1) check(fc_count == 16'd0 && fc_done == 1'b0 && u_fc.bin_fb == '0,
+                   "fcount: asynchronous reset clears both domains");
+        #(2345) fc_rst_n = 1'b1;
+        repeat (3) tick();
+        bad = 0;
+        repeat (3) begin
+            fc_window(256, n, got);
+            if (!got || !in_q(n, 256.0 * T / fc_tfb)) bad++;
+        end
+        check(bad == 0, "fcount: windows after an asynchronous reset count right");
+    endtask
+
+    // =====================================================================================
+    // luce_lockdet alone
+    // =====================================================================================
+    logic        ld_en = 1'b0, ld_bbq = 1'b0, ld_rail = 1'b0, ld_gear = 1'b0, ld_done = 1'b0;
+    logic [7:0]  ld_code = 8'd100;
+    logic [2:0]  ld_f = 3'd7;
+    logic [15:0] ld_count = 16'd64;
+    wire         ld_lock, ld_loss;
+    int          ld_losses = 0;
+
+    luce_lockdet #(.N_LOCKWIN(64)) u_ld (
+        .clk(clk), .rst_n(fc_rst_n), .en(ld_en), .code(ld_code), .bb_q(ld_bbq), .rail(ld_rail),
+        .gear(ld_gear), .f_lock(ld_f), .win_done(ld_done), .win_count(ld_count),
+        .lock(ld_lock), .loss(ld_loss)
+    );
+
+    always @(posedge clk) if (ld_loss) ld_losses++;
+
+    // One window of 64 cycles: the code spans 'span' (base, base + span alternately at the
+    // window's middle), 'nrev' reversals of bb_q, a rail in one cycle if asked, and the count.
+    task automatic ld_window(input int span, input int nrev, input bit rail, input int count);
+        for (int k = 0; k < 64; k++) begin
+            ld_code = 8'(100 + ((k == 30) ? span : 0));
+            if (k >= 56 && k < 56 + nrev) ld_bbq = ~ld_bbq;       // one reversal a cycle
+            ld_rail = rail && (k == 20);
+            ld_done = (k == 63);
+            ld_count = 16'(count);
+            tick();
+        end
+        ld_done = 1'b0;
+        ld_rail = 1'b0;
+        tick();
+    endtask
+
+    // From a fresh start: a good window locks; then a test window; returns lock after it.
+    task automatic ld_fresh();
+        ld_en = 1'b0; tick(); tick();
+        ld_en = 1'b1;
+        ld_window(0, 4, 0, 64);        // fills the statistics from a clean start
+    endtask
+
+    task automatic ld_try(input int span, input int nrev, input bit rail, input int count,
+                          input bit want, input string what);
+        ld_en = 1'b0; tick(); tick();
+        ld_en = 1'b1;
+        ld_window(span, nrev, rail, count);
+        check(ld_lock == want, $sformatf("lockdet: %s -> lock %b, want %b", what, ld_lock, want));
+    endtask
+
+    // a run of L cycles of one sign after a reversal, then a flip; loss iff L > limit
+    task automatic ld_run(input int L, input bit want_loss, input string what);
+        int n0;
+        ld_fresh();
+        check(ld_lock == 1'b1, $sformatf("lockdet: locked n0 the run test (%s)", what));
+        n0 = ld_losses;
+        ld_bbq = ~ld_bbq;              // reversal: run = 1
+        tick();
+        repeat (L - 1) tick();
+        ld_bbq = ~ld_bbq;
+        repeat (3) tick();
+        check((ld_losses > n0) == want_loss && ld_lock == !want_loss,
+              $sformatf("lockdet: %s: loss %0d, lock %b", what, ld_losses - n0, ld_lock));
+    endtask
+
+    task automatic test_lockdet();
+        int n0;
+        ld_gear = 1'b1; ld_f = 3'd7;   // window rules at F = 7: runs of a window stay legal
+        ld_try(3, 4, 0, 64, 1, "span 3, 4 reversals, count 64");
+        ld_try(4, 4, 0, 64, 0, "span 4");
+        ld_try(0, 1, 0, 64, 0, "one reversal");
+        ld_try(0, 2, 0, 64, 1, "two reversals");
+        ld_try(0, 4, 1, 64, 0, "a rail in one cycle");
+        ld_try(0, 4, 0, 65, 1, "count 65");
+        ld_try(0, 4, 0, 63, 1, "count 63");
+        ld_try(0, 4, 0, 66, 0, "count 66");
+        ld_try(0, 4, 0, 62, 0, "count 62");
+        // loss by count, while locked
+        ld_fresh();
+        n0 = ld_losses;
+        ld_window(0, 4, 0, 66);
+        check(ld_lock && ld_losses == n0, "lockdet: locked, count 66 (off by 2): no loss");
+        ld_window(9, 0, 1, 64);
+        check(ld_lock && ld_losses == n0, "lockdet: locked, span 9, no reversal, rail: no loss");
+        ld_window(0, 4, 0, 67);
+        check(!ld_lock && ld_losses == n0 + 1, "lockdet: locked, count 67 (off by 3): loss");
+        ld_fresh();
+        n0 = ld_losses;
+        ld_window(0, 4, 0, 61);
+        check(!ld_lock && ld_losses == n0 + 1, "lockdet: locked, count 61: loss");
+        ld_en = 1'b0; tick(); tick();
+        check(!ld_lock, "lockdet: en low clears lock");
+        // loss by run: 2^(F+2) + 32
+        ld_gear = 1'b0;
+        ld_run(48, 0, "F = 2, run 48");
+        ld_run(49, 1, "F = 2, run 49");
+        ld_gear = 1'b1; ld_f = 3'd7;
+        ld_run(544, 0, "F = 7, run 544");
+        ld_run(545, 1, "F = 7, run 545");
+        ld_f = 3'd5;
+        ld_run(160, 0, "F = 5, run 160");
+        ld_run(161, 1, "F = 5, run 161");
+        ld_f = 3'd7; ld_gear = 1'b0; ld_en = 1'b0;
+    endtask
+
+    // =====================================================================================
+    // luce_ctrl with a behavioural ring and divider
+    // =====================================================================================
+    logic        rst_n, fb = 1'b0, bb = 1'b0, reg_we = 1'b0;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    wire  [15:0] reg_rdata;
+    wire         bias_en, open, fup, fdn, half, lock, cal_fail;
+    wire  [3:0]  trim, band;
+    wire  [1:0]  sel;
+    wire  [7:0]  dac;
+
+    luce_ctrl dut (
+        .clk(clk), .rst_n(rst_n), .fb(fb), .bb(bb), .reg_we(reg_we), .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .bias_en(bias_en), .open(open), .fup(fup),
+        .fdn(fdn), .half(half), .trim(trim), .band(band), .sel(sel), .dac(dac), .lock(lock),
+        .cal_fail(cal_fail)
+    );
+
+    localparam logic [3:0] S_BIAS = 0, S_SEARCH = 1, S_REACH = 2, S_PRESET = 3, S_TRIM_UP = 4,
+                           S_TRIM_DN = 5, S_TRIM_SET = 6, S_CLOSED = 7, S_LOCKED = 8,
+                           S_RELOCK = 9, S_FAIL = 15;
+
+    // ---- the made-up ring ----
+    real step_b = 1.057;    // a band step
+    real span   = 1.0748;   // the DAC's span: 1.3 band steps
+    real pos    = 8.3;      // the target's place among the bands
+    real kp     = 0.234;    // forced-pump gain: diff = 256 kp (6 + trim)/14 counts
+    real err    = 0.0;      // loop closed: fb's frequency error
+    int  bb_mode = 0;       // loop closed: 0 toggle, 1 stay 0 (ring slow), 2 stay 1 (ring fast)
+
+    function automatic real ratio_now();
+        real m;
+        if (!open) return 1.0 + err;
+        m = (step_b ** (real'(band) - pos)) * (span ** (real'(dac) / 255.0 - 0.5));
+        if (fup) m = m * (1.0 + kp * (6.0 + real'(trim)) / 14.0 * (half ? 0.5 : 1.0));
+        if (fdn) m = m * (1.0 - kp * (6.0 + real'(trim)) / 14.0 * (half ? 0.5 : 1.0));
+        return m;
+    endfunction
+
+    function automatic real m_at(input int b, input int d);
+        return (step_b ** (real'(b) - pos)) * (span ** (real'(d) / 255.0 - 0.5));
+    endfunction
+
+    always begin
+        #(real'(T) / (2.0 * ratio_now())) fb = ~fb;
+    end
+
+    always @(posedge clk) begin
+        #(D);
+        case (bb_mode)
+            0:       bb = ~bb;
+            1:       bb = 1'b0;
+            default: bb = 1'b1;
+        endcase
+    end
+
+    // ---- registers ----
+    task automatic wr(input logic [3:0] a, input logic [15:0] d);
+        reg_we = 1'b1; reg_addr = a; reg_wdata = d;
+        tick();
+        reg_we = 1'b0; reg_addr = 4'd0; reg_wdata = 16'd0;
+    endtask
+
+    task automatic rd(input logic [3:0] a, output logic [15:0] v);
+        reg_addr = a;
+        #1 v = reg_rdata;
+        reg_addr = 4'd0;
+    endtask
+
+    function automatic logic [3:0] st();
+        return dut.u_seq.state;
+    endfunction
+
+    task automatic wait_state(input logic [3:0] s, input int maxc, output bit ok);
+        ok = 0;
+        for (int k = 0; k < maxc; k++) begin
+            if (st() == s) begin ok = 1; break; end
+            tick();
+        end
+    endtask
+
+    // ---- monitors ----
+    logic [3:0] trace[$];               // states entered
+    logic [3:0] bands[$];               // bands set while searching and reaching
+    longint     trace_cyc[$];           // the edge of each entry
+    always @(dut.u_seq.state) begin
+        trace.push_back(dut.u_seq.state);
+        trace_cyc.push_back(cyc);
+    end
+    always @(band) bands.push_back(band);
+
+    int   viol_mode = 0, viol_hold = 0, viol_win = 0, viol_settle = 0;
+    logic [15:0] acc_prev, loaded_acc;
+    logic [3:0]  st_prev;
+    logic        load_prev = 1'b0, mon = 1'b0;
+    longint      load_cyc = 0;
+    always @(posedge clk) begin : monitor
+        logic ld, cs;
+        logic [8:0] w;
+        logic [3:0] s_before;
+        ld = dut.load; cs = dut.cnt_start; w = dut.cnt_win; s_before = dut.u_seq.state;
+        #1;
+        if (ld) begin loaded_acc = dut.acc; load_cyc = cyc; end
+        if (mon) begin
+            // analog controls follow the state exactly
+            if (open != !(st() == S_CLOSED || st() == S_LOCKED || st() == S_RELOCK)
+                || fup != (st() == S_TRIM_UP) || fdn != (st() == S_TRIM_DN)
+                || half != (st() == S_TRIM_UP || st() == S_TRIM_DN)
+                || dut.hold != open || cal_fail != (st() == S_FAIL) || !bias_en) begin
+                viol_mode++;
+                if (viol_mode < 5) $display("FAIL: controls in state %0d: open %b fup %b fdn %b half %b",
+                                            st(), open, fup, fdn, half);
+            end
+            // the accumulator holds a loaded code while the loop is open
+            if (st_prev >= S_SEARCH && st_prev <= S_TRIM_SET && st() >= S_SEARCH && st() <= S_TRIM_SET
+                && !load_prev && dut.acc != acc_prev) viol_hold++;
+            // windows: length by state, settle after the load
+            if (cs) begin
+                if (w != ((s_before == S_SEARCH) ? 9'd64 : (s_before == S_REACH) ? 9'd128 : 9'd256))
+                    viol_win++;
+                if (cyc - load_cyc != 16) viol_settle++;
+            end
+        end
+        acc_prev = dut.acc; st_prev = st(); load_prev = dut.load;
+    end
+
+    function automatic bit seen(input logic [3:0] s);
+        foreach (trace[k]) if (trace[k] == s) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // ---- one calibration, from the sequencer's start to the closed loop, checked ----
+    // Expects search band sb, final band fbnd (-1: cal_fail); checks reach, preset and trim.
+    task automatic calibrate(input string name, input int sb, input int fbnd, input int maxc,
+                             input int pre_ovr, output bit ok);
+        logic [15:0] v, rch, tdiff;
+        int c0, c255, cur, want_pre, want_trim, d, q;
+        longint t0;
+        bit got;
+        t0 = cyc;
+        ok = 0;
+        wait_state(S_REACH, maxc, got);
+        check(got && band == 4'(sb), $sformatf("%s: search lands on band %0d, want %0d", name, band, sb));
+        if (!got) return;
+        // to the end of reach: preset, trim or fail
+        for (int k = 0; k < maxc; k++) begin
+            if (st() != S_REACH) break;
+            tick();
+        end
+        if (fbnd < 0) begin
+            check(st() == S_FAIL && cal_fail && open, $sformatf("%s: cal_fail, state %0d", name, st()));
+            check(cyc - t0 < maxc, $sformatf("%s: ends in %0d cycles", name, cyc - t0));
+            ok = 1;
+            return;
+        end
+        check(band == 4'(fbnd) && (st() == S_PRESET || pre_ovr >= 0 && st() == S_TRIM_UP), $sformatf("%s: reach keeps band %0d (want %0d), state %0d",
+              name, band, fbnd, st()));
+        rd(4'hC, rch);
+        c0 = rch[7:0]; c255 = rch[15:8];
+        check(rabs(real'(c0) - 128.0 * m_at(fbnd, 0)) <= 1.0 && rabs(real'(c255) - 128.0 * m_at(fbnd, 255)) <= 1.0,
+              $sformatf("%s: reach counts %0d %0d, model %.2f %.2f", name, c0, c255,
+                        128.0 * m_at(fbnd, 0), 128.0 * m_at(fbnd, 255)));
+        // preset: 255 * 256 * (128 - c0) / (c255 - c0)
+        wait_state(S_TRIM_UP, 64, got);
+        check(got, $sformatf("%s: trim follows the preset", name));
+        rd(4'h9, v);
+        cur = v[7:4];
+        tick();
+        want_pre = (pre_ovr >= 0) ? pre_ovr * 256 : (65280 * (128 - c0)) / (c255 - c0);
+        check(dut.acc == 16'(want_pre) && loaded_acc == 16'(want_pre),
+              $sformatf("%s: preset %h, want %h from the reach counts", name, dut.acc, 16'(want_pre)));
+        // trim: (6 + new) = round((6 + cur) * 41 / diff)
+        wait_state(S_CLOSED, 2 * (16 + 256) + 64, got);
+        check(got, $sformatf("%s: loop closes after the trim", name));
+        rd(4'hD, tdiff);
+        d = $signed(tdiff);
+        if (d <= 0) want_trim = 15;
+        else begin
+            q = ((6 + cur) * 41 + d / 2) / d;
+            want_trim = (q < 6) ? 0 : (q > 21) ? 15 : q - 6;
+        end
+        check(trim == 4'(want_trim), $sformatf("%s: trim %0d -> %0d with diff %0d, want %0d",
+              name, cur, trim, d, want_trim));
+        check(rabs(real'(d) - 256.0 * kp * (6.0 + cur) / 14.0 * m_at(fbnd, want_pre / 256))
+              <= 3.0 + 0.02 * rabs(real'(d)), $sformatf("%s: trim difference %0d, model %.1f", name, d,
+              256.0 * kp * (6.0 + cur) / 14.0 * m_at(fbnd, want_pre / 256)));
+        tick();
+        check(!open && loaded_acc == 16'(want_pre), $sformatf("%s: loop closed from the preset %h",
+              name, loaded_acc));
+        ok = 1;
+    endtask
+
+    task automatic restart_cmd();
+        wr(4'h5, 16'h0001);
+        tick();
+    endtask
+
+    task automatic wait_lock(input int maxc, output bit got);
+        wait_state(S_LOCKED, maxc, got);
+    endtask
+
+    // =====================================================================================
+    // main
+    // =====================================================================================
+    initial begin : run
+        bit ok, got;
+        logic [15:0] v;
+        longint t0;
+        logic [3:0] b0, mn;
+        // 8.00255: band 8 at code 128 runs exactly at the target (count = W keeps the band)
+        static real poss[9] = '{0.3, 3.4, 5.7, 8.3, 8.00255, 11.45, 14.3, 15.4, 15.7};
+        static int  sbs[9]  = '{0,   3,   5,   8,   8,       11,    14,   15,   15};
+        static int  fbs[9]  = '{0,   3,   6,   8,   8,       11,    14,   15,   -1};
+        longint t_rail;
+        static real kps[7]  = '{0.234, 0.16, 0.11, 0.06, 0.9, -0.1, 0.0};
+
+        // ---------------- blocks alone ----------------
+        test_fcount();
+        test_lockdet();
+
+        // ---------------- reset and the first calibration ----------------
+        #1 rst_n = 1'b0;
+        #9;
+        check(open && !fup && !fdn && !half && !bias_en && !lock && !cal_fail && trim == 4'd8
+              && sel == 2'd2 && dac == 8'd128, "reset: loop open, bias off, trim 8, N = 16, DAC 128");
+        repeat (2) @(posedge clk);
+        #(D) rst_n = 1'b1;
+        t0 = cyc;
+        trace.delete();
+        trace_cyc.delete();
+        repeat (3) tick();
+        mon = 1'b1;
+        calibrate("first calibration", 8, 8, 3000, -1, ok);
+        wait_lock(1000, got);
+        check(got && lock, "first calibration: lock with the loop closed");
+        $display("first lock %0d cycles after reset's release (%.2f us; logic alone, ideal loop)",
+                 cyc - t0, real'(cyc - t0) * T * 1e-6);
+        check(trace.size() == 8 && trace[0] == S_SEARCH && trace[1] == S_REACH && trace[2] == S_PRESET
+              && trace[3] == S_TRIM_UP && trace[4] == S_TRIM_DN && trace[5] == S_TRIM_SET
+              && trace[6] == S_CLOSED && trace[7] == S_LOCKED,
+              $sformatf("first calibration: state order (%0d states entered)", trace.size()));
+        foreach (trace[k]) $display("first calibration: state %0d entered %0d cycles after release",
+                                    trace[k], trace_cyc[k] - t0);
+        rd(4'hB, v);
+        check(v >= 16'd63 && v <= 16'd65, $sformatf("free window count in lock %0d", v));
+        repeat (300) tick();
+        check(dut.gear && lock, "locked at F = f_lock");
+
+        // ---------------- band search over eight targets ----------------
+        foreach (poss[i]) begin
+            pos = poss[i];
+            restart_cmd();
+            calibrate($sformatf("target at band %.2f", pos), sbs[i], fbs[i], 3000, -1, ok);
+            if (fbs[i] >= 0) begin
+                wait_lock(1000, got);
+                check(got, $sformatf("target at band %.2f: lock", pos));
+            end else begin
+                repeat (3000) tick();
+                check(st() == S_FAIL && cal_fail, "cal_fail stays until a write");
+            end
+        end
+
+        // ---------------- neighbour step and cal_fail ----------------
+        step_b = 1.10; span = 1.1318; pos = 8.8;          // band 8 short of it, band 9 reaches
+        restart_cmd();
+        bands.delete();
+        calibrate("step up", 8, 9, 3000, -1, ok);
+        wait_lock(1000, got);
+        check(got, "step up: lock");
+        step_b = 1.10; span = 1.05; pos = 8.6;            // band gap: 8 too slow, 9 too fast
+        restart_cmd();
+        calibrate("band gap", 8, -1, 3000, -1, ok);
+        check(band == 4'd9, $sformatf("band gap: fails at band 9 (%0d), no turning back", band));
+        step_b = 1.057; span = 1.0748; pos = -2.0;        // every band too fast
+        restart_cmd();
+        calibrate("below band 0", 0, -1, 3000, -1, ok);
+        pos = 17.0;                                       // every band too slow
+        restart_cmd();
+        calibrate("above band 15", 15, -1, 3000, -1, ok);
+        repeat (2000) tick();
+        check(st() == S_FAIL && cal_fail && open, "cal_fail holds, loop open");
+
+        // ---------------- trim arithmetic ----------------
+        pos = 8.3;
+        foreach (kps[i]) begin
+            kp = kps[i];
+            restart_cmd();
+            calibrate($sformatf("trim at kp %.3f", kp), 8, 8, 3000, -1, ok);
+        end
+        kp = 0.234;
+
+        // ---------------- R8: writes restart with the loop open ----------------
+        restart_cmd();
+        wait_lock(3000, got);
+        check(got, "locked n0 the ratio write");
+        wr(4'h0, 16'h0000);                                // N = 12
+        check(sel == 2'd0, "ratio write: sel = 00 at once");
+        tick();
+        check(open && dut.hold && !lock && st() == S_SEARCH,
+              $sformatf("ratio write: restart with the loop open (open %b, lock %b, state %0d)", open, lock, st()));
+        wait_lock(3000, got);
+        check(got && sel == 2'd0, "relocked at N = 12");
+        for (int a = 1; a <= 5; a++) begin
+            wait_lock(3000, got);
+            if (a == 1) wr(4'(a), 16'h0000);
+            else if (a == 2) wr(4'(a), 16'h0000);
+            else if (a == 3) wr(4'(a), 16'h0000);
+            else if (a == 4) wr(4'(a), 16'h0007);
+            else wr(4'(a), 16'h0001);
+            tick();
+            check(open && !lock && st() == S_SEARCH, $sformatf("write to 0x%0h restarts with the loop open", a));
+        end
+
+        // ---------------- refused ratio write ----------------
+        wait_lock(3000, got);
+        wr(4'h0, 16'h0003);
+        repeat (100) tick();
+        rd(4'h8, v);
+        check(sel == 2'd0 && v[8] && st() == S_LOCKED && lock,
+              $sformatf("ratio 3 refused: sel %b, bad_write %b, state %0d", sel, v[8], st()));
+        rd(4'h0, v);
+        check(v == 16'd0, "ratio 3 refused: RATIO reads 0");
+        wr(4'h0, 16'h0002);
+        rd(4'h8, v);
+        check(!v[8] && sel == 2'd2, "a valid ratio write clears bad_write");
+        wr(4'h8, 16'hFFFF);                                // read only: no effect, no restart
+        tick();
+        check(st() == S_SEARCH, "sequencer restarted by the valid write");
+        wait_lock(3000, got);
+        wr(4'hB, 16'h1234);
+        repeat (4) tick();
+        check(st() == S_LOCKED, "a write to a read-only register does not restart");
+
+        // ---------------- register read-back ----------------
+        wr(4'h4, 16'hFFF5);
+        rd(4'h4, v);
+        check(v == 16'h0005, $sformatf("F_LOCK reads %h", v));
+        wr(4'h4, 16'h0007);
+        rd(4'h5, v);
+        check(v == 16'h0000, "CMD reads 0");
+
+        // ---------------- loss, regear, relock without calibration ----------------
+        wait_lock(3000, got);
+        repeat (200) tick();
+        check(dut.gear, "gear shifted n0 the loss test");
+        mn = 4'd15;
+        err = 0.05;                                        // count 67: off by 3
+        for (int k = 0; k < 200 && st() != S_RELOCK; k++) tick();
+        check(st() == S_RELOCK && !lock, "count off by 3: loss");
+        tick();
+        check(!dut.gear, "loss regears: F = 2");
+        err = 0.0;
+        for (int k = 0; k < 400 && st() != S_LOCKED; k++) begin
+            if (st() < mn) mn = st();
+            tick();
+        end
+        check(st() == S_LOCKED && mn >= S_CLOSED, $sformatf("relock without calibration (lowest state %0d)", mn));
+        // no lock within N_RELOCK: recalibration
+        err = 0.05;
+        t0 = cyc;
+        for (int k = 0; k < 1400 && st() != S_SEARCH; k++) tick();
+        check(st() == S_SEARCH && cyc - t0 > 1024 && cyc - t0 < 1024 + 200,
+              $sformatf("no lock within N_RELOCK: recalibration after %0d cycles", cyc - t0));
+        err = 0.0;
+        wait_lock(3000, got);
+        check(got, "locked after the recalibration");
+
+        // ---------------- rail steps ----------------
+        b0 = band;
+        pos = 9.3;                                         // the ring drifts slow
+        bb_mode = 1;                                       // the accumulator climbs to 0xFFFF
+        trace.delete();
+        t_rail = 0;
+        for (int k = 0; k < 3000 && st() != S_REACH; k++) begin
+            tick();
+            if (dut.acc != 16'hFFFF) t_rail = 0;
+            else if (t_rail == 0) t_rail = cyc;
+        end
+        check(st() == S_REACH && band == b0 + 4'd1, $sformatf("rail high: band %0d -> %0d", b0, band));
+        check(cyc - t_rail == 64, $sformatf("rail high: band step %0d cycles after the rail", cyc - t_rail));
+        bb_mode = 0;
+        wait_lock(3000, got);
+        check(got && band == b0 + 4'd1, "rail high: relocked one band up");
+        check(!seen(S_TRIM_UP) && !seen(S_SEARCH),
+              "rail high: reach and preset only, no search, no trim");
+        b0 = band;
+        pos = 8.3;                                         // drifts fast again
+        bb_mode = 2;
+        for (int k = 0; k < 3000 && st() != S_REACH; k++) tick();
+        check(st() == S_REACH && band == b0 - 4'd1, $sformatf("rail low: band %0d -> %0d", b0, band));
+        bb_mode = 0;
+        wait_lock(3000, got);
+        check(got, "rail low: relocked one band down");
+        // a rail with no band that reaches within two more steps: cal_fail
+        pos = 12.0;
+        bb_mode = 1;
+        t0 = cyc;
+        for (int k = 0; k < 5000 && st() != S_FAIL; k++) tick();
+        check(st() == S_FAIL && band == 4'd11, $sformatf("rail high, target at band 12: fails at band %0d after %0d cycles",
+              band, cyc - t0));
+        bb_mode = 0;
+        // a rail low into a band gap: no turning back to the band that railed
+        step_b = 1.10; span = 1.05; pos = 8.1;
+        restart_cmd();
+        wait_lock(3000, got);
+        check(got && band == 4'd8, $sformatf("gap case: locked in band %0d", band));
+        pos = 7.6;                                         // band 8 bottoms at 7.75, band 7 tops at 7.25
+        bb_mode = 2;
+        for (int k = 0; k < 5000 && st() != S_FAIL; k++) tick();
+        check(st() == S_FAIL && band == 4'd7, $sformatf("rail low into a gap: fails at band %0d", band));
+        bb_mode = 0; step_b = 1.057; span = 1.0748;
+        // rail at the top band
+        pos = 15.3;
+        restart_cmd();
+        wait_lock(3000, got);
+        check(got && band == 4'd15, "locked in band 15");
+        bb_mode = 1;
+        for (int k = 0; k < 3000 && st() != S_FAIL; k++) tick();
+        check(st() == S_FAIL && band == 4'd15, "rail high at band 15: cal_fail");
+        bb_mode = 0;
+
+        // ---------------- overrides ----------------
+        pos = 5.4;
+        trace.delete();
+        wr(4'h1, 16'h0015);                                // band 5
+        tick();
+        wait_state(S_TRIM_UP, 100, got);
+        tick();
+        check(got && band == 4'd5 && dut.acc == 16'h8000 && !seen(S_SEARCH) && !seen(S_REACH),
+              "band override: no search or reach, band 5, preset 128.0");
+        wait_lock(3000, got);
+        check(got, "band override: lock");
+        trace.delete();
+        wr(4'h2, 16'h001B);                                // trim 11
+        tick();
+        wait_state(S_CLOSED, 100, got);
+        check(got && trim == 4'd11 && !seen(S_TRIM_UP), "trim override: no trim windows, trim 11");
+        wr(4'h3, 16'h014D);                                // DAC 77
+        tick();
+        wait_state(S_CLOSED, 100, got);
+        tick();
+        check(got && loaded_acc == 16'h4D00, $sformatf("DAC override: preset %h", loaded_acc));
+        wait_lock(1000, got);
+        check(got, "all three overrides: lock");
+        wr(4'h0, 16'h0001);                                // N = 14 with nothing left to measure
+        tick();
+        check(open && !lock && st() == S_PRESET, "all overrides: a ratio write still opens the loop");
+        wait_lock(1000, got);
+        check(got && sel == 2'd1, "all overrides: relocked at N = 14");
+        wr(4'h0, 16'h0002);
+        wr(4'h1, 16'h0000);
+        wr(4'h2, 16'h0000);
+        calibrate("DAC override with search", 5, 5, 3000, 77, ok);
+        wr(4'h3, 16'h0000);
+        calibrate("overrides off", 5, 5, 3000, -1, ok);
+        wait_lock(1000, got);
+        check(got, "overrides off: lock");
+
+        // ---------------- monitors ----------------
+        check(viol_mode == 0, $sformatf("controls follow the state: %0d cycles wrong", viol_mode));
+        check(viol_hold == 0, $sformatf("accumulator held while open: %0d cycles moved", viol_hold));
+        check(viol_win == 0, $sformatf("window length by state: %0d wrong", viol_win));
+        check(viol_settle == 0, $sformatf("settle of 16 cycles n0 each window: %0d wrong", viol_settle));
+
+        $display("%0d passed, %0d failed", npass, nfail);
+        $finish;
+    end
+
+    initial begin : watchdog
+        #(longint'(T) * 400000);
+        $display("FAIL: watchdog, bench did not finish");
+        $display("%0d passed, %0d failed", npass, nfail + 1);
+        $finish;
+    end
+
+endmodule

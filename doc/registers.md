@@ -1,0 +1,164 @@
+# Luce control logic: registers, states and calibration sequence
+
+`luce_ctrl` (rtl/) runs Luce from reset to lock. It counts fb against ref to choose the ring's
+band, checks that the DAC can reach the target from that band, trims the pump for the loop's gain,
+presets the DAC, closes the loop and watches lock. You drive it through sixteen 16-bit
+registers. Everything runs on ref (312.5 MHz) except the fb edge counter, which runs on fb and
+crosses into ref as a Gray code.
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | ref, 312.5 MHz |
+| rst_n | in | 1 | asynchronous reset, active low; released inside on ref's edge (two flops) |
+| fb | in | 1 | divided clock; its rising edges are counted in its own domain |
+| bb | in | 1 | StrongARM decision, 1 = fb early (ring fast); retimed on ref's falling edge before use |
+| reg_we, reg_addr, reg_wdata | in | 1, 4, 16 | register write, taken at clk's rising edge |
+| reg_rdata | out | 16 | register at reg_addr (combinational read) |
+| bias_en | out | 1 | bias enable: 0 in reset, 1 from the first cycle after |
+| open | out | 1 | 1: PFD held reset (loop open) |
+| fup, fdn, half | out | 1 each | pump forced up / down, at half current, in the trim windows |
+| trim | out | 4 | pump trim: Icp = Icp8·(6 + trim)/14 |
+| band | out | 4 | ring band, higher is faster |
+| sel | out | 2 | divider: 00 N = 12, 01 N = 14, 10 N = 16 (the RATIO register) |
+| dac | out | 8 | DAC code from the integral path's delta-sigma |
+| lock | out | 1 | locked (only while the loop is closed) |
+| cal_fail | out | 1 | calibration found no band that reaches the target |
+
+Every output to the analog blocks (bias_en, open, fup, fdn, half, trim, band, sel, dac) is a flop
+output. The parameters (window lengths and times below) are those of the table in
+[Sequence](#sequence); `luce_ctrl` takes them as parameters with these defaults.
+
+## Register map
+
+Writes land at clk's rising edge when reg_we is 1. Bits outside a field are ignored on write and
+read as 0.
+
+| addr | name | field | bits | reset | meaning |
+|---|---|---|---|---|---|
+| 0x0 | RATIO | ratio | [1:0] | 2 | 0: N = 12 (3.75 GHz), 1: N = 14 (4.375 GHz), 2: N = 16 (5.0 GHz). A write of 3 is refused: the ratio is kept, nothing restarts, STATUS.bad_write is set |
+| 0x1 | BAND_OVR | en | [4] | 0 | 1: skip band search and reach, use `band` |
+| | | band | [3:0] | 0 | band used when en = 1 |
+| 0x2 | TRIM_OVR | en | [4] | 0 | 1: skip the trim windows, use `trim` |
+| | | trim | [3:0] | 0 | trim code used when en = 1 |
+| 0x3 | DAC_OVR | en | [8] | 0 | 1: preset the DAC to `code` instead of interpolating |
+| | | code | [7:0] | 0 | DAC preset (integer, fraction 0) |
+| 0x4 | F_LOCK | f | [2:0] | 7 | integral step after the gear shift: 2^−f LSB |
+| 0x5 | CMD | restart | [0] | 0 | a write restarts calibration; reads 0 |
+| 0x8 | STATUS | state | [3:0] | 0 | sequencer state (table below) |
+| | | lock | [4] | 0 | as the lock port |
+| | | cal_fail | [5] | 0 | as the cal_fail port |
+| | | gear | [6] | 0 | 1: integral step at F = f, 0: F = 2 |
+| | | rail | [7] | 0 | accumulator at 0 or 0xFFFF |
+| | | bad_write | [8] | 0 | a RATIO write of 3 was refused; cleared by the next accepted write to 0x0–0x5 |
+| 0x9 | BAND_TRIM | band | [3:0] | 8 | band in use |
+| | | trim | [7:4] | 8 | trim code in use |
+| 0xA | ACC | acc | [15:0] | 0x8000 | integral accumulator, 8.8 in DAC LSB (DAC code in [15:8]) |
+| 0xB | COUNT | count | [15:0] | 0 | fb edges in the last complete window (any window: search, reach, trim or lock) |
+| 0xC | REACH | c0 | [7:0] | 0 | count of the chosen band at DAC 0, W = 128, saturating at 255 |
+| | | c255 | [15:8] | 0 | count of the chosen band at DAC 255, W = 128, saturating at 255 |
+| 0xD | TRIM_DIFF | diff | [15:0] | 0 | count with the pump forced up minus count forced down, W = 256 (signed) |
+
+Addresses 0x6, 0x7, 0xE and 0xF read 0. Writes to 0x6–0xF change nothing and restart nothing.
+
+**Restart.** Any accepted write to 0x0–0x5 restarts the sequencer in the next cycle, with the
+new value in force, the loop open (open = 1, the accumulator held) and lock low, from state 1
+(or, with BAND_OVR on, from state 3). This is what a ratio change needs: at the new ratio the
+ring is off by up to 12 %, and a loop left closed would beat in short bang-bang runs that never
+trip the run-length loss. A write during bias settle (state 0) takes effect when calibration
+starts. A refused RATIO write (3) does not restart: nothing has changed.
+
+## States
+
+| # | state | loop | what happens | leaves to |
+|---|---|---|---|---|
+| 0 | BIAS | open | bias settles for N_BIAS = 32 cycles (100 ns) | 1, or 3 with BAND_OVR |
+| 1 | SEARCH | open | binary band search at DAC 128, 4 windows of W = 64 | 2 |
+| 2 | REACH | open | the band at DAC 0, then DAC 255, W = 128 each; neighbour steps | 3 or 15 |
+| 3 | PRESET | open | DAC preset by interpolation (24-cycle divider) | 4 or 7 |
+| 4 | TRIM_UP | open | pump forced up at Icp/2, one window of W = 256 | 5 |
+| 5 | TRIM_DN | open | pump forced down at Icp/2, one window of W = 256 | 6 or 7 |
+| 6 | TRIM_SET | open | new trim code (24-cycle divider) | 7 |
+| 7 | CLOSED | closed | loop closed at F = 2 from the preset; waits for lock | 8; 1 (no lock); 2 or 15 (rail) |
+| 8 | LOCKED | closed | locked | 9; 2 or 15 (rail) |
+| 9 | RELOCK | closed | lock lost: F back to 2, waiting for lock again | 8; 1 (no lock); 2 or 15 (rail) |
+| 15 | FAIL | open | cal_fail = 1, until a register write or reset | 1 |
+
+States 10–14 are not used; the sequencer treats them as FAIL. In states 1–6 the PFD is held
+(open = 1) and the accumulator holds a loaded code; fup and fdn are 1 only in states 4 and 5, and
+half in both.
+
+## Sequence
+
+Each window waits N_SETTLE = 16 cycles (50 ns) after the last change of band or DAC code, then
+counts fb's rising edges over W ref cycles. At the target the count is W (fb = ref).
+
+1. **Band search** (state 1): at DAC 128, bands are tried MSB first from 1000. A band bit is kept
+   when the count is ≤ W = 64 (the band is not faster than the target), cleared when it is more.
+   Four windows give the fastest band not faster than the target at mid-code. One count is
+   1/64 = 1.6 %, about a quarter of a band step.
+2. **Reach** (state 2): the chosen band is counted at DAC 0 (c0) and DAC 255 (c255), W = 128. The
+   target W = 128 must lie in [c0 + 1, c255 − 1]. If c255 ≤ 128 the band is stepped up, if
+   c0 ≥ 128 it is stepped down, and the new band's reach is counted. At most two steps, always in
+   the direction of the first; a third, a step back, a step past band 0 or 15, or a band whose
+   c0 ≥ 128 ≥ c255 ends in FAIL. The search thus ends in a bounded time, never in a loop.
+3. **Preset** (state 3): the DAC code that meets the target, from the reach counts by linear
+   interpolation, in 8.8:
+   preset = 255·256·(128 − c0)/(c255 − c0), by a shift-and-subtract divider (one quotient bit a
+   cycle, no combinational divider). DAC_OVR replaces it with code·256; BAND_OVR without DAC_OVR
+   gives 128.0. Overrides pass through the same divider, divided by 1, so that even with every
+   override on a restart holds the loop open for 25 cycles and lock must be declared anew.
+4. **Trim** (states 4–6): at the preset, with half = 1, the pump is forced up for one window and
+   down for the next (W = 256 each). The difference f(+) − f(−) = Kvp·Icp·(R + Rref) is the
+   loop's proportional gain at vbref, and the loop's bandwidth of 8 MHz needs G = 0.16 of f_target: 0.16·256 =
+   41 counts (round(0.16·W)). Icp, and with it the difference, is proportional to (6 + trim), so
+   the new code is
+   (6 + new) = round((6 + cur)·41/diff), new clamped to 0..15,
+   computed as ((6 + cur)·41 + ⌊diff/2⌋) div diff on the same divider. A difference ≤ 0 (the
+   pump moved nothing) sets trim 15. The trim runs at the preset rather than at mid-code so that
+   Kvp is measured at the loop's own operating point.
+5. **Close** (state 7): the accumulator is loaded with the preset at F = 2 (gear 0), hold and open
+   go low. luce_ipath shifts to F = f after four bang-bang reversals.
+6. **Lock** (luce_lockdet, states 7–9): the counter runs back-to-back windows of N_LOCKWIN = 64
+   cycles. At the end of a window, lock is declared when over that window the accumulator's
+   integer code spanned ≤ 3, there were at least two reversals of the retimed decision, the
+   accumulator never sat at a rail, the count was 64 ± 1, and the current run of one sign is
+   within the loss limit below (so lock is never declared while loss holds).
+7. **Loss** (while locked): a window count off by ≥ 3 (|count − 64| ≥ 3), or a run of one sign
+   longer than 2^(F+2) + 32 cycles (48 at F = 2, 544 at F = 7), F being the step in use. Loss
+   returns F to 2 (regear, the accumulator kept) and the loop relocks without a new calibration
+   (state 9). Only when lock does not come within N_RELOCK = 1024 cycles (3.3 µs) of closing
+   or of a loss does calibration restart from state 1.
+8. **Rail** (states 7–9, locked or not): the accumulator at 0 or 0xFFFF for 64 cycles steps the
+   band one toward the rail (0xFFFF: band + 1), counts its reach, presets and closes again,
+   without a new search or trim. Its neighbour steps go only the same way (at most two more).
+   No band that way, or BAND_OVR on: FAIL.
+
+The decision bb changes 30–150 ps after ref's rising edge; only the integral path's falling-edge
+retime flop reads it. The lock detector uses that flop's output.
+
+## Lock-time budget
+
+From the logic bench (`make ctrl-test`, tests/rtl/tb_luce_ctrl.sv, RTL under Icarus, made-up ring
+and an ideal stand-in for the closed loop), first calibration at N = 16, cycles of ref after
+reset's release:
+
+| step | cycles | time at 312.5 MHz |
+|---|---|---|
+| reset release + bias settle | 34 | 0.11 µs |
+| band search, 4 × (16 + 64 + 2) | 328 | 1.05 µs |
+| reach, 2 × (16 + 128 + 2) | 292 | 0.93 µs |
+| preset divider | 25 | 0.08 µs |
+| trim, 2 × (16 + 256 + 2) | 548 | 1.75 µs |
+| trim divider | 25 | 0.08 µs |
+| **loop closed** | **1252** | **4.01 µs** |
+| lock declared (stand-in loop: first window of 64) | 67 | 0.21 µs |
+
+The logic's own share is 4.01 µs to closing the loop. The architecture's lock-time budget
+(Luce — architecture and budgets, Lock-time budget; about 4.3 µs) adds to the windows the integral
+path's acquisition at F = 2 (≤ 28 LSB, ≤ 0.4 µs, not simulated here) and the gear shift
+and lock detection (about 0.3 µs), giving about 4.7 µs from reset, within the design's 5 µs. A
+ratio change restarts from state 1 and skips the bias settle: 0.11 µs less. A band step at a
+rail costs one reach and a preset, 317 cycles (1.01 µs), before the loop closes again. The closed-loop lock
+and relock times of the real loop come from the model bench, not from this table.
