@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Luce's unit tests: the measurement library, the tables tool, the integral path's logic bench and
-# the bench libraries' python tests (tests/py).
+# Luce's unit tests: the measurement library, the tables tool, the logic's Icarus benches, the loop
+# model's tests and the bench libraries' python tests (tests/py).
 # Each group runs whole; a group that can't build or run counts as failed, never as skipped.
 # Closes with one line of counts: "N passed, N failed".
 set -uo pipefail
@@ -26,17 +26,22 @@ ctest_group() {  # name, build folder
 ctest_group meas build/meas
 ctest_group lut build/lut-tool
 
-# the integral path's self-checking bench (Icarus): its own "N passed, N failed" line is read
-rtl_out=$(RTL_BUILD=build/rtl bash tests/rtl/run.sh 2>&1); rtl_rc=$?
-line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' <<<"$rtl_out" | tail -n 1)
-if [[ -z $line ]]; then
-    echo "$rtl_out" | tail -n 20 >&2; echo "tests: rtl bench did not finish" >&2
-    failed=$((failed + 1)); missed+=("rtl")
-else
+# the logic's self-checking Icarus benches: each bench's own "N passed, N failed" line is read
+icarus_group() {  # name, runner
+    local out rc line p f
+    out=$(RTL_BUILD=build/rtl bash "$2" 2>&1); rc=$?
+    line=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' <<<"$out" | tail -n 1)
+    if [[ -z $line ]]; then
+        echo "$out" | tail -n 20 >&2; echo "tests: $1 bench did not finish" >&2
+        failed=$((failed + 1)); missed+=("$1"); return
+    fi
     p=$(awk '{print $1}' <<<"$line"); f=$(awk '{print $3}' <<<"$line")
     passed=$((passed + p)); failed=$((failed + f))
-    [[ $rtl_rc -eq 0 && $f -eq 0 ]] || { missed+=("rtl"); [[ $f -gt 0 ]] || failed=$((failed + 1)); }
-fi
+    [[ $rc -eq 0 && $f -eq 0 ]] || { missed+=("$1"); [[ $f -gt 0 ]] || failed=$((failed + 1)); }
+}
+
+icarus_group ipath tests/rtl/run.sh
+icarus_group ctrl tests/rtl/ctrl.sh
 
 # the bench scripts' own measurement self-tests (signals with known answers, bad input)
 for t in benches/ring.py; do
