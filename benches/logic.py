@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""logic: the control logic's benches (no corners).
+
+1. The self-checking logic bench around the loop model (model/logic_bench.cpp), with the
+   parameters fitted at tt, ss and ff (tests/cases/model/params_CORNER.txt): cold starts, a target
+   no band reaches, targets between DAC codes, the top band at ss, a ratio change while running,
+   supply steps and a temperature drift through a rail, the worst DAC fold, random starts.
+2. The logic's Icarus reset test (tests/rtl/reset.sh).
+
+Prints `failures = N` (failed checks of the logic bench) and `unknown_outputs = N` (outputs left
+unknown after reset). Exits non-zero when either could not run (a build that fails, a crash, a
+missing file or a missing figure), never with a figure of zero in its place.
+  python3 benches/logic.py [--params-dir DIR]
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build", "model")
+
+
+def step(msg):
+    print(f"logic: {msg}", file=sys.stderr, flush=True)
+
+
+def run(cmd, **kw):
+    """Runs cmd; returns (exit status, stdout); its stderr goes to ours."""
+    p = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=sys.stderr, text=True, **kw)
+    return p.returncode, p.stdout
+
+
+def figure(text, name):
+    """The value of `name = N` in text, or None."""
+    m = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.M)
+    return int(m[-1]) if m else None
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--params-dir", help="folder of params_{tt,ss,ff}.txt (default tests/cases/model)")
+    args = ap.parse_args()
+    ok = True
+
+    step("building the loop model and the logic bench (Verilator, cmake)")
+    rc, _ = run(["cmake", "-DCMAKE_BUILD_TYPE=Release", "-DCMAKE_CXX_FLAGS_RELEASE=-O2",
+                 "-S", "model", "-B", BUILD])
+    if rc == 0:
+        rc, _ = run(["cmake", "--build", BUILD, "--target", "logic_bench", "-j", "2"])
+    failures = None
+    if rc != 0:
+        step("the build failed")
+    else:
+        step("running the logic bench around the model")
+        cmd = [os.path.join(BUILD, "logic_bench")]
+        if args.params_dir:
+            cmd += ["--params-dir", args.params_dir]
+        rc, out = run(cmd)
+        failures = figure(out, "failures")
+        if rc != 0 or failures is None:
+            step(f"the logic bench could not run (exit {rc})")
+            failures = None
+
+    step("running the logic's Icarus reset test")
+    env = dict(os.environ)
+    if os.environ.get("SIGNOFF_DIR"):
+        env["RTL_BUILD"] = os.path.join(os.environ["SIGNOFF_DIR"], "rtl")
+    rc_reset, out = run(["bash", "tests/rtl/reset.sh"], env=env)
+    unknown = figure(out, "unknown_outputs")
+    if unknown is None:
+        step(f"the reset test could not run (exit {rc_reset})")
+
+    if failures is None or unknown is None:
+        ok = False
+    if failures is not None:
+        print(f"failures = {failures}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

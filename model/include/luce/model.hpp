@@ -1,0 +1,144 @@
+// Luce loop model: the clock multiplier simulated edge by edge. Reference and feedback edges are
+// the events; the ring's phase is integrated exactly between them; the pump, the detectors, the
+// divider and the DAC are the numbers of a parameter file measured on the corner's transistors;
+// the logic is the product RTL compiled by Verilator. Times in s, frequencies in Hz, SI units.
+// Every function throws luce::model::Error on input it cannot use.
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <functional>
+#include <memory>
+#include <stdexcept>
+#include <string>
+
+namespace luce::model {
+
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+constexpr int kBands = 16;
+constexpr int kTrims = 16;
+constexpr int kCodes = 256;
+using BandArray = std::array<double, kBands>;
+using DacTable = std::array<double, kCodes>;
+
+// ---- Parameter file (doc/model.md: the keys, their counts and units) ----------------------------
+
+struct Params {
+    std::string file;  // where it was read, for messages
+    std::string corner;
+    double vdd_v = 0, temp_c = 0, f_ref_hz = 0;
+    BandArray ring_f0_hz{}, ring_f128_hz{}, ring_f255_hz{};
+    DacTable dac_table{};
+    BandArray kvp_hz_per_v{}, kvp2_hz_per_v2{};
+    double push_hz_per_v = 0, drift_hz_per_c = 0, div_delay_s = 0;
+    std::array<double, kTrims> icp_up_a{}, icp_dn_a{};
+    double half_ratio = 0, pfd_delay_s = 0, pfd_reset_s = 0, pfd_skew_s = 0;
+    double r_ohm = 0, cr_f = 0, rref_ohm = 0;
+    double sabb_flip_s = 0, sabb_sigma_s = 0;
+    double ring_l1m_dbc = 0, ring_fc_hz = 0, vprop_noise_v2_hz = 0, cp_noise_a2_hz = 0;
+};
+
+// Reads a parameter file. A missing file, a missing, repeated or unknown key, a wrong count or a
+// value that is not a finite number throws Error naming the file, the line and the key.
+Params read_params(const std::string& path);
+
+// Reads a DAC table alone: the `dac_table = ...` line of a file (its other keys ignored), or a
+// file of exactly 256 numbers. A wrong count or a value that is not a number throws Error.
+DacTable read_dac_table(const std::string& path);
+
+// Ring frequency at band b, DAC current x (the table's value, 0..1) and dv = vprop − vbref:
+// the parabola through (0, f0), (x128, f128), (1, f255) in x, x128 = dac_table[128], plus
+// kvp·dv + kvp2·dv².
+double ring_hz(const Params& p, int band, double x, double dv = 0);
+
+// Mean ring frequency at band b with the accumulator at acc (8.8): the delta-sigma dithers between
+// codes acc>>8 and acc>>8 + 1 with the fraction's density.
+double ring_mean_hz(const Params& p, const DacTable& table, int band, double acc_lsb);
+
+// ---- The loop ------------------------------------------------------------------------------------
+
+enum class Logic {
+    ctrl,   // luce_ctrl: calibration from reset, lock detection, registers
+    ipath,  // luce_ipath alone: started in lock by start_in_lock, band and trim fixed
+};
+
+struct Noise {
+    bool ring = false;   // ring phase noise: white FM from ring_l1m_dbc, flicker FM below ring_fc_hz
+    bool vprop = false;  // vprop_noise_v2_hz through kvp
+    bool cp = false;     // cp_noise_a2_hz while the pump is on
+    std::uint64_t seed = 1;
+};
+
+// One reference cycle, reported half a period after its rising edge.
+struct Cycle {
+    long k = 0;             // reference edge index from the run's start
+    double t = 0;           // rising edge time
+    double ref_adv_s = 0;   // the reference's phase advance at this edge (modulation and steps)
+    double err_s = 0;       // fb − ref at the detector, nearest fb edge (positive: fb lags); NaN if none
+    double ring_cycles = 0; // ring (ck) cycles from t = 0 to t: the output's phase
+    bool bb = false;        // the StrongARM's decision at this edge (1: fb early)
+    int ratio = 16;         // divider modulus N used now
+    int band = 0, trim = 0, dac = 0;
+    bool open = true, lock = false, cal_fail = false, gear = false;
+    std::uint16_t acc = 0;  // accumulator (luce_ipath: its port; luce_ctrl: when watch_regs)
+    std::uint16_t status = 0, count = 0;  // luce_ctrl's STATUS and COUNT, when watch_regs
+};
+
+// Start in lock for the step command (Logic::ipath): luce_ipath loaded with acc and its gear at
+// F = f_lock, loop closed, vprop = vbref, fb's edge on the StrongARM's flip point at t = 0.
+// f_hz > 0 shifts the ring curve so that the mean frequency at (band, acc) is f_hz.
+struct LockStart {
+    int band = 0, trim = 8, ratio = 16;
+    std::uint16_t acc = 0x8000;
+    int f_lock = 7;
+    double f_hz = 0;
+    bool hold = false;  // accumulator frozen after the load: the proportional path alone
+};
+
+class Loop {
+public:
+    Loop(const Params& p, Logic logic, Noise noise = {});
+    ~Loop();
+    Loop(const Loop&) = delete;
+    Loop& operator=(const Loop&) = delete;
+
+    // ---- knobs: times are from the run's start --------------------------------------------------
+    // Ring frequency offset, piecewise linear: `hz` reached at t, linear from the previous point
+    // of the same call series, held after the last. Several series add.
+    void add_offset_ramp(double t0, double t1, double hz);       // 0 before t0, hz from t1 on
+    void supply_step(double t, double dv_v, double rise_s = 1e-9);   // push_hz_per_v · dv
+    void temperature_ramp(double t0, double t1, double dt_c);        // drift_hz_per_c · dT
+    void set_offset_hz(double hz);                                   // a constant offset
+    void set_dac_table(const DacTable& t);                           // replaces the DAC's table
+    void set_dac_scale(double scale, int pivot_code);                // DAC LSB × scale about a code
+    void set_sabb_offset(double s);                                  // added to sabb_flip_s
+    void write_reg(double t, int addr, std::uint16_t data);          // at the first rising edge ≥ t
+    void set_ref_pm(double amp_s, double f_hz);  // ref edges advanced by a·sin(2πf(t − t1)), t1 the next edge
+    void ref_phase_step(double t, double s);                         // ref edges from t on S earlier
+    void ref_freq_step(double t, double x);                          // f_ref·(1 + x) from t on
+
+    void start_in_lock(const LockStart& s);                          // Logic::ipath only
+
+    // ---- running ----------------------------------------------------------------------------------
+    using Watch = std::function<void(const Cycle&)>;
+    void run_until(double t_end, const Watch& watch = {});
+    void run_cycles(long n, const Watch& watch = {});
+    double now() const;
+    long ref_count() const;                    // reference rising edges so far
+    std::uint16_t read_reg(int addr);          // luce_ctrl's register (Logic::ctrl)
+    void watch_regs(bool on);                  // fill Cycle::acc, status, count, gear each cycle (ctrl)
+    const Params& params() const;
+
+private:
+    struct Impl;
+    std::unique_ptr<Impl> impl_;
+};
+
+// The frequency offset that puts the target f_target at `frac` LSB above DAC code `code` of
+// band b (frac in [0, 1)): what the logic bench adds to place a target between codes.
+double offset_for_target(const Params& p, int band, int code, double frac, double f_target);
+
+}  // namespace luce::model

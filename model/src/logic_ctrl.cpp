@@ -1,0 +1,86 @@
+// luce_ctrl, Verilated with its default parameters: the whole control logic of the IP.
+#include <verilated.h>
+
+#include "Vluce_ctrl.h"
+#include "logic.hpp"
+#include "luce/model.hpp"
+
+namespace luce::model {
+namespace {
+
+constexpr int kRegAcc = 0xA;
+
+class Ctrl final : public LogicPort {
+public:
+    Ctrl() : ctx_(new VerilatedContext), top_(new Vluce_ctrl(ctx_.get())) {}
+    ~Ctrl() override { top_->final(); }
+
+    void reset() override {
+        top_->clk = 0;
+        top_->fb = 0;
+        top_->bb = 0;
+        top_->reg_we = 0;
+        top_->reg_addr = 0;
+        top_->reg_wdata = 0;
+        top_->rst_n = 0;
+        top_->eval();
+        top_->rst_n = 1;
+        top_->eval();
+    }
+    void clk(bool level) override {
+        top_->clk = level;
+        top_->eval();
+    }
+    void fb(bool level) override {
+        top_->fb = level;
+        top_->eval();
+    }
+    void bb(bool level) override {
+        top_->bb = level;
+        top_->eval();
+    }
+    void write(bool we, int addr, std::uint16_t data) override {
+        top_->reg_we = we;
+        if (we) {
+            top_->reg_addr = addr;
+            top_->reg_wdata = data;
+        }
+        top_->eval();
+    }
+    LogicOut out() const override {
+        LogicOut o;
+        o.bias_en = top_->bias_en;
+        o.open = top_->open;
+        o.fup = top_->fup;
+        o.fdn = top_->fdn;
+        o.half = top_->half;
+        o.trim = top_->trim;
+        o.band = top_->band;
+        o.sel = top_->sel;
+        o.dac = top_->dac;
+        o.lock = top_->lock;
+        o.cal_fail = top_->cal_fail;
+        return o;
+    }
+    std::uint16_t read(int addr) override {
+        const auto keep = top_->reg_addr;
+        top_->reg_addr = addr;
+        top_->eval();
+        const std::uint16_t v = top_->reg_rdata;
+        top_->reg_addr = keep;
+        top_->eval();
+        return v;
+    }
+    std::uint16_t acc() override { return read(kRegAcc); }
+    void load(std::uint16_t, bool, int, bool) override { throw Error("luce_ctrl loads its accumulator itself"); }
+
+private:
+    std::unique_ptr<VerilatedContext> ctx_;
+    std::unique_ptr<Vluce_ctrl> top_;
+};
+
+}  // namespace
+
+std::unique_ptr<LogicPort> make_ctrl() { return std::make_unique<Ctrl>(); }
+
+}  // namespace luce::model

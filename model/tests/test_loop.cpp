@@ -1,0 +1,169 @@
+// The model's own pieces against numbers worked by hand: the ring curve, the proportional path
+// against G = Kvp·Icp·(R + Rref)/f, the ring noise against its PSD, and the spectra.
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <random>
+#include <vector>
+
+#include "check.hpp"
+#include "luce/model.hpp"
+#include "runs.hpp"
+#include "spectrum.hpp"
+
+TEST_CASE(ring_curve_meets_its_three_points) {
+    const auto p = luce::model::read_params(std::string(MODEL_CASES_DIR) + "/made_up.txt");
+    for (int b : {0, 9, 15}) {
+        CHECK_NEAR(luce::model::ring_hz(p, b, 0.0), p.ring_f0_hz[b], 1e-3);
+        CHECK_NEAR(luce::model::ring_hz(p, b, p.dac_table[128]), p.ring_f128_hz[b], 1e-3);
+        CHECK_NEAR(luce::model::ring_hz(p, b, 1.0), p.ring_f255_hz[b], 1e-3);
+        CHECK_NEAR(luce::model::ring_hz(p, b, 1.0, 0.01) - p.ring_f255_hz[b],
+                   p.kvp_hz_per_v[b] * 0.01 + p.kvp2_hz_per_v2[b] * 1e-4, 1e-3);
+    }
+}
+
+// ---- the proportional path against G = Kvp·Icp·(R + Rref)/f ---------------------------------------
+
+namespace {
+
+using namespace luce::model;  // NOLINT
+
+Params made_up() { return read_params(std::string(MODEL_CASES_DIR) + "/made_up.txt"); }
+
+constexpr int kStartBand = 9, kStartTrim = 5;
+constexpr std::uint16_t kStartAcc = 0x6500;
+
+double g_of(const Params& p) {
+    return p.kvp_hz_per_v[kStartBand] * p.icp_up_a[kStartTrim] * (p.r_ohm + p.rref_ohm) / (16 * p.f_ref_hz);
+}
+
+// A loop started in lock with its ring on target at (band, acc), the reference stepped from edge 1.
+std::vector<double> step_errors(const Params& p, bool phase, double size, int n) {
+    Loop loop(p, Logic::ipath);
+    LockStart s;
+    s.band = kStartBand;
+    s.trim = kStartTrim;
+    s.acc = kStartAcc;
+    s.f_hz = 16 * p.f_ref_hz;
+    loop.start_in_lock(s);
+    if (phase)
+        loop.ref_phase_step(0.5 / p.f_ref_hz, size);
+    else
+        loop.ref_freq_step(0.5 / p.f_ref_hz, size);
+    std::vector<double> e;
+    loop.run_cycles(n + 1, [&](const Cycle& c) {
+        if (c.k > 0) e.push_back(c.err_s);
+    });
+    return e;
+}
+
+}  // namespace
+
+// One cycle after a phase step the error shrinks by G·e: the difference of two step sizes
+// cancels every constant (flip point, pump mismatch, DAC dither).
+TEST_CASE(phase_step_first_kick_is_g) {
+    const Params p = made_up();
+    const auto a = step_errors(p, true, 50e-12, 4), b = step_errors(p, true, 30e-12, 4);
+    const double g = -((a[1] - a[0]) - (b[1] - b[0])) / (a[0] - b[0]);
+    std::fprintf(stderr, "G from the step %.4f, from the parameters %.4f\n", g, g_of(p));
+    CHECK_NEAR(a[0] - b[0], 20e-12, 0.05e-12);
+    CHECK_NEAR(g, g_of(p), 0.02 * g_of(p));
+}
+
+// A reference frequency step X is held by the proportional path at e = X·T/G before the integral
+// path (F = 7, 1/128 LSB a cycle) takes it back: the peak lies a few % under X·T/G.
+TEST_CASE(freq_step_peak_is_set_by_g) {
+    const Params p = made_up();
+    const double x = 1e-3;
+    const auto e = step_errors(p, false, x, 200);
+    double peak = 0;
+    for (double v : e) peak = std::max(peak, v);
+    const double held = x / (1 + x) / p.f_ref_hz / g_of(p);
+    std::fprintf(stderr, "peak %.3f ps, X·T/G %.3f ps\n", peak * 1e12, held * 1e12);
+    CHECK(peak < held * 1.01);
+    CHECK(peak > held * 0.90);
+}
+
+// With the accumulator held (code 101, fraction 0: no dither) the loop is its proportional path
+// alone, whose jitter transfer is H(z) = G·z⁻¹/(1 − (1 − G)·z⁻¹) at every frequency.
+TEST_CASE(transfer_matches_proportional_path) {
+    const Params p = made_up();
+    Loop loop(p, Logic::ipath);
+    LockStart s;
+    s.band = kStartBand;
+    s.trim = kStartTrim;
+    s.acc = kStartAcc;
+    s.f_hz = 16 * p.f_ref_hz;
+    s.hold = true;
+    loop.start_in_lock(s);
+    loop.run_cycles(1000);
+    const Transfer tr = jitter_transfer(loop, 2e-12, 0.5e6, 50e6, 5);
+    const double g = g_of(p);
+    for (std::size_t k = 0; k < tr.f_hz.size(); ++k) {
+        const std::complex<double> z1 = std::polar(1.0, -2 * 3.14159265358979 * tr.f_hz[k] / p.f_ref_hz);
+        const double want = 20 * std::log10(std::abs(g * z1 / (1.0 - (1 - g) * z1)));
+        std::fprintf(stderr, "%.2f MHz: %.3f dB, H(z) %.3f dB\n", tr.f_hz[k] * 1e-6, tr.mag_db[k], want);
+        CHECK_NEAR(tr.mag_db[k], want, 0.1);
+    }
+}
+
+// The ring's white FM, held a reference cycle with σ² = S/(2T), is sampled like a Wiener process:
+// PSD of the output phase S·T²/(4·sin²(πfT))/f0² · |1 − H|². Checked over 60–100 MHz.
+TEST_CASE(ring_noise_matches_its_psd) {
+    Params p = made_up();
+    p.ring_fc_hz = 0;  // white FM alone
+    const double f1 = 60e6, f2 = 100e6, t = 1 / p.f_ref_hz, f0 = 16 * p.f_ref_hz, g = g_of(p);
+    auto rms = [&](bool noisy) {
+        Noise n;
+        n.ring = noisy;
+        n.seed = 7;
+        Loop loop(p, Logic::ipath, n);
+        LockStart s;
+        s.band = kStartBand;
+        s.trim = kStartTrim;
+        s.acc = kStartAcc;
+        s.f_hz = f0;
+        loop.start_in_lock(s);
+        loop.run_cycles(2000);
+        return output_jitter(loop, 1L << 16, f1, f2);
+    };
+    const double measured = std::sqrt(std::pow(rms(true), 2) - std::pow(rms(false), 2));
+    const double s_f = 2 * std::pow(10.0, p.ring_l1m_dbc / 10) * 1e12;
+    double var = 0;
+    const int steps = 4000;
+    for (int i = 0; i < steps; ++i) {
+        const double f = f1 + (i + 0.5) * (f2 - f1) / steps;
+        const std::complex<double> z1 = std::polar(1.0, -2 * 3.14159265358979 * f * t);
+        const double hp = std::norm((1.0 - z1) / (1.0 - (1 - g) * z1));
+        const double sn = std::sin(3.14159265358979 * f * t);
+        var += s_f * t * t / (4 * sn * sn) / (f0 * f0) * hp * (f2 - f1) / steps;
+    }
+    std::fprintf(stderr, "ring noise 60-100 MHz: %.4f ps, expected %.4f ps\n", measured * 1e12, std::sqrt(var) * 1e12);
+    CHECK_NEAR(measured, std::sqrt(var), 0.08 * std::sqrt(var));
+}
+
+// ---- spectra ---------------------------------------------------------------------------------------
+
+TEST_CASE(tone_reads_amplitude_and_phase) {
+    std::vector<double> x, t;
+    const double f = 3e6;
+    for (int k = 0; k < 1000; ++k) {
+        t.push_back(k * 3.2e-9);
+        x.push_back(1e-12 + 5e-15 * k + 2e-12 * std::cos(2 * 3.14159265358979 * f * t.back() + 0.7));
+    }
+    const auto a = tone(x, t, f);
+    CHECK_NEAR(std::abs(a), 2e-12, 1e-15);
+    CHECK_NEAR(std::arg(a), 0.7, 1e-3);
+}
+
+TEST_CASE(integrated_rms_of_a_tone_and_white_noise) {
+    const double fs = 312.5e6;
+    std::vector<double> x(1 << 16);
+    for (std::size_t k = 0; k < x.size(); ++k) x[k] = 3e-12 * std::sin(2 * 3.14159265358979 * 10e6 * k / fs);
+    CHECK_NEAR(integrated_rms(x, fs, 1e6, 100e6, 1 << 15), 3e-12 / std::sqrt(2.0), 0.02e-12);
+    CHECK(integrated_rms(x, fs, 20e6, 100e6, 1 << 15) < 0.01e-12);  // the tone lies outside
+    std::mt19937_64 rng(3);
+    std::normal_distribution<double> gauss;
+    for (auto& v : x) v = 1e-12 * gauss(rng);  // white: variance spread evenly to fs/2
+    CHECK_NEAR(integrated_rms(x, fs, 0, fs / 4, 1 << 15), 1e-12 / std::sqrt(2.0), 0.03e-12);
+}

@@ -1,0 +1,162 @@
+# Luce loop model: parameters and commands
+
+The loop model (`model/`, C++) simulates Luce event by event: reference and feedback edges are the
+events, the logic is `luce_ctrl` compiled by Verilator, and every analog block is a few numbers
+measured on its transistors at one corner. `benches/model.py` measures them through the corner's
+netlist and writes them to a parameter file; the model reads only that file.
+
+## Parameter file
+
+Plain text, one `key = value ...` a line; `#` starts a comment; a list is values separated by
+spaces. Every key below is required, each with exactly the number of values given; an unknown
+key, a missing key, a wrong count or a value that is not a finite number stops the model with a
+message that names the file, the line and the key. Units are SI (Hz, s, V, A, Ω, F).
+
+| key | values | meaning |
+|---|---|---|
+| `corner` | 1 word | corner name (tt, ss, ff, or a crossing's name) |
+| `vdd_v`, `temp_c` | 1 each | supply and temperature of the runs |
+| `f_ref_hz` | 1 | reference frequency (312.5e6) |
+| `ring_f0_hz` | 16 | ring frequency (at the buffer's input, ck) for band b at DAC code 0, vprop = vbref |
+| `ring_f128_hz` | 16 | the same at DAC code 128 |
+| `ring_f255_hz` | 16 | the same at DAC code 255 |
+| `dac_table` | 256 | DAC output current at each code over its current at code 255 (0 at code 0, 1 at 255), from the DAC's own run at the ring's iint bias |
+| `kvp_hz_per_v` | 16 | ring frequency slope with vprop at vbref (±10 mV), each band (bands not run are interpolated by the writer) |
+| `kvp2_hz_per_v2` | 16 | curvature: f(vbref + dv) = f + kvp·dv + kvp2·dv² from vbref ± 0.1 V |
+| `push_hz_per_v` | 1 | supply pushing at the 5 GHz point (vdd to vdd + 35 mV) |
+| `drift_hz_per_c` | 1 | temperature drift at the 5 GHz point (over 10 °C) |
+| `div_delay_s` | 1 | delay from the ring's ck rising edge that completes N cycles to fb's rising edge at the detector |
+| `icp_up_a`, `icp_dn_a` | 16 each | pump up and down currents for trim codes 0..15, at vprop = vbref, half = 0 |
+| `half_ratio` | 1 | pump current with half = 1 over the current with half = 0 (code 8) |
+| `pfd_delay_s` | 1 | ref's rising edge at the PFD to up's rising edge (fb to dn alike) |
+| `pfd_reset_s` | 1 | width of the up and dn overlap when both edges arrive together (reset delay) |
+| `pfd_skew_s` | 1 | dn's rising edge minus up's for edges that arrive together |
+| `r_ohm`, `cr_f`, `rref_ohm` | 1 each | pump resistor, ripple capacitor (corner's rfac and cfac applied), vbref's output resistance |
+| `sabb_flip_s` | 1 | fb − ref skew at which the StrongARM decides 50/50 (positive: fb later) |
+| `sabb_sigma_s` | 1 | σ of that flip point over the mismatch seeds |
+| `ring_l1m_dbc` | 1 | ring phase noise at 1 MHz offset from the 1/f² region at the 5 GHz point (ISF and .noise; an estimate) |
+| `ring_fc_hz` | 1 | 1/f³ corner of the ring's phase noise (flicker; an estimate) |
+| `vprop_noise_v2_hz` | 1 | one-sided noise PSD at vprop with the pump idle (R, vbref and the idle pump), white below R·Cr's pole |
+| `cp_noise_a2_hz` | 1 | one-sided noise current PSD of the pump's output while it is on (trim 8) |
+
+The parameter files of the logic bench (`tests/cases/model/params_CORNER.txt`) were written by
+`benches/model.py --write-params` at each corner; their first lines say so and name the run.
+
+## Commands
+
+`build/model/luce_model` (built by `make`):
+
+| command | prints |
+|---|---|
+| `luce_model bench PARAMS` | for each ratio 12, 14, 16 after calibration from reset: `bw_mhz`, `peaking_db`, `lock_us`; `relock_us` of the worst of the writes 16 → 12 → 14 → 16; `jitter_ps` at 5 GHz and each source's term (`jitter_ring_ps`, `jitter_vprop_ps`, `jitter_cp_ps`, `jitter_dac_ps`), all estimates |
+| `luce_model step PARAMS --start STATE --phase-step S \| --freq-step X --cycles N` | the phase error fb − ref at the detector for each reference cycle after the step, `err_ps_K = value` |
+
+Figures are printed as `name = number`, one a line, on stdout; anything else goes to stderr.
+
+The step command also prints `peak_ps` (the error of largest magnitude, signed), `settle_ns` and,
+when reached, `settle2_ns`;
+with `--lsb-vary` it adds `settle_ns_lsb_m5` and `settle_ns_lsb_p5` (see below). The bench prints
+`bw_mhz`, `peaking_db` and `lock_us` once for each ratio, in the order 12, 14, 16.
+
+## How the model works
+
+The model is a C++17 library (`model/include/luce/model.hpp`, class `luce::model::Loop`) and the
+command `luce_model` on it. Reference and feedback edges are its events; between two events every
+input of the ring is constant or an exponential, so the ring's phase is integrated in closed form
+and no time step is taken. The equations, once each (`model/src/loop.cpp` states them again beside
+the code):
+
+| block | model |
+|---|---|
+| ring | f = f_s(band, x) + kvp·v + kvp2·v² + f_off(t) + f_n, where x = `dac_table[code]` and f_s is the parabola in x through (0, `ring_f0_hz`), (x128, `ring_f128_hz`), (1, `ring_f255_hz`) of the band; v = vprop − vbref; f_off a piecewise-linear offset (supply, temperature, target placement); f_n the injected noise |
+| vprop | Cr·dv/dt = i − v/(R + Rref): v(s) = v∞ + (v0 − v∞)·e^(−s/τ), v∞ = i·(R + Rref), τ = (R + Rref)·Cr |
+| phase | θ(s) = θ0 + (f_s + f_n)·s + ∫f_off + kvp·∫v + kvp2·∫v², each integral exact for the exponential |
+| divider | a counter of ring cycles: fb rises `div_delay_s` after the ck edge at which θ completes N cycles and falls `div_delay_s` after the one at 2·⌊N/4⌋ (÷2 then ÷6/7/8); N follows `sel` from the next count on; a divider threshold between two events is found by Newton's method on θ |
+| PFD | tri-state: up rises `pfd_delay_s` after ref, dn `pfd_delay_s` + `pfd_skew_s` after fb; both fall `pfd_reset_s` after the later of the two; an edge during the reset is lost; `open` holds both low |
+| pump | i = `icp_up_a[trim]`·(up or fup) − `icp_dn_a[trim]`·(dn or fdn), × `half_ratio` when half; zero while `bias_en` is low (the ring then stands still) |
+| StrongARM | bb = fb's level at t_ref + `sabb_flip_s` + offset (the level, so a far-off fb samples as the divider's duty gives it), reaching the logic 50 ps after ref (its clock to q), where luce_accum retimes it on ref's falling edge |
+| DAC and logic | the Verilated RTL: `luce_ctrl` with its default parameters (all of `rtl/`), or `luce_ipath` alone for the step command; the DAC code acts on the ring at ref's rising edge through the table |
+
+A proportional pulse of charge Q moves the ring by kvp·Q·(R + Rref) cycles, so one cycle's error
+e is corrected by G·e with G = kvp·Icp·(R + Rref)/f: the model's own test
+(`transfer_matches_proportional_path`, accumulator held) holds the jitter transfer to
+H(z) = G·z⁻¹/(1 − (1 − G)·z⁻¹) within 0.1 dB from 0.5 to 50 MHz, and `phase_step_first_kick_is_g`
+holds G after a phase step within 2 % of that formula (both on the made-up test parameters).
+
+**Noise** (estimates from simulated sensitivities and device noise, never a transistor noise
+simulation). The ring's phase noise L(f) = `ring_l1m_dbc`·(1 MHz/f)²·(1 + `ring_fc_hz`/f) is
+injected as white frequency noise S_f = 2·10^(L/10)·(1 MHz)² Hz²/Hz, held over each reference
+cycle with σ² = S_f/(2T) (its phase, sampled each cycle, is then the sampled Wiener process:
+`ring_noise_matches_its_psd` checks the output PSD over 60–100 MHz within 8 %), plus flicker
+frequency noise S_f·fc/f from a bank of first-order low-passes, two a decade from 300 Hz; vprop
+noise as white frequency noise kvp²·`vprop_noise_v2_hz`; the pump's noise as a charge of variance
+`cp_noise_a2_hz`/2 × (source-on time) a cycle into Cr, scaled with the trim's current. Each source
+has its own fixed seed. The output phase is sampled once a reference cycle, so the ring's noise
+above f_ref/2 folds into the band (a few % high at 100 MHz).
+
+**Bench.** For each ratio the IP starts from reset (t = 0; the ratio written 10 ns later, after
+the logic's reset synchroniser) and runs noiseless: `lock_us` is when the lock flag rises (band
+search, reach, trim, acquisition and the lock detector included). Two microseconds later the
+reference is phase-modulated by 2 ps at 25 frequencies log-spaced over 0.5–50 MHz, each a whole
+number of periods in a whole number of reference cycles (at least 100, 400 cycles settled, at
+least 1200 read); the output's phase (ring cycles/(N·f_ref) − t at each reference edge) and the
+reference's are each fitted by least squares to a line plus the tone, and H is their ratio.
+`bw_mhz` is the first −3 dB crossing (interpolated in log f), `peaking_db` the largest |H| in dB.
+Being noiseless, the bang-bang detector sees the smallest errors and its integral path its highest
+gain: the peaking is the worst case. For comparison only, stderr shows the same measurement with
+every noise source on. `relock_us` is the longest of the three relocks after the
+writes 16 → 12 → 14 → 16, each written 2 µs after lock. Jitter: five runs at ratio 16 from reset,
+each 2 µs after lock recording 2^17 reference cycles (419 µs) of the output phase, whose Welch PSD
+(Hann, 2^16-sample segments, half overlap, line removed) is integrated over 10 kHz–100 MHz:
+`jitter_dac_ps` noiseless (the delta-sigma's and bang-bang's dither), `jitter_ring_ps`,
+`jitter_vprop_ps` and `jitter_cp_ps` each with that source alone (the whole output jitter of that
+run, the loop's dither included as that source leaves it; stderr also shows the excess over the
+noiseless run in quadrature), `jitter_ps` with every source at once. A run that does not lock
+within 20 µs fails the command.
+
+**Step.** The loop starts in lock at F = 7 as the transistor runs start: `luce_ipath` loaded with
+acc and its gear (`preset_gear` = 1), band, trim and ratio fixed, the loop closed, vprop = vbref,
+fb's rising edge on the StrongARM's flip point after reference edge 0 at t = 0. `f_hz=F` shifts
+the ring curve by a constant so that the mean frequency at (band, acc) is F, the transistor ring's
+measured frequency there. The step acts from reference edge 1 on, printed as K = 0:
+`--phase-step S` moves the reference's edges S earlier (fb then lags: `err_ps_0` ≈ S), and
+`--freq-step X` multiplies the reference frequency by 1 + X (X a fraction, or `0.1%`). `settle_ns`
+runs from edge K = 0 to the first edge after which every |err − m| ≤ 5 ps, m the mean of the run's
+last 16 errors (design review B2); `settle2_ns`, the same into ±2 ps, is printed when the run
+gets there. `--lsb-scale K` scales the DAC's LSB about the start code;
+`--lsb-vary` runs the step again with the LSB at 0.95 and 1.05 and prints their `settle_ns`.
+
+**Gears** (design review R2). `luce_model gears PARAMS` runs ratios 12 and 16 from reset with
+F_LOCK = 2 … 7 and the DAC preset (DAC_OVR) ½ and 1 reach count (W = 128) above the code the loop
+settles at, and prints `lock_us_nN_fF_half`, `lock_us_nN_fF_one`, `bw_mhz_nN_fF` and
+`peaking_db_nN_fF` (the last two after the ½-count lock, noiseless, 15 frequencies).
+
+**Library knobs** (`Loop`): a ring offset as a function of time (`add_offset_ramp`,
+`supply_step` through `push_hz_per_v`, `temperature_ramp` through `drift_hz_per_c`,
+`set_offset_hz`, and `offset_for_target` to place the target a fraction of an LSB above a code),
+a replacement DAC table (`set_dac_table`, `read_dac_table`), the DAC's LSB scaled
+(`set_dac_scale`), a StrongARM offset (`set_sabb_offset`), register writes at given times
+(`write_reg`), reference phase modulation (`set_ref_pm`), phase and frequency steps
+(`ref_phase_step`, `ref_freq_step`), noise sources and seeds (`Noise`), and a watch called each
+reference cycle with its error, decision, output phase and the logic's outputs and registers.
+
+## The logic bench
+
+`python3 benches/logic.py` builds `build/model/logic_bench` (`model/logic_bench.cpp`) and runs it
+around the model with the parameters fitted at tt, ss and ff, then the logic's Icarus reset test
+(`tests/rtl/reset.sh`); it prints `failures` (failed checks) and `unknown_outputs`, and exits
+non-zero when either could not run. Every run is noiseless; the random starts use fixed seeds. A
+check that fails is a listed miss, named on stderr; no case is left out for failing.
+
+| case | what is checked | review |
+|---|---|---|
+| cold start, each corner and ratio | lock within 8 µs at the right ratio, held 10 µs | — |
+| no band reaches (ring 200 MHz below band 15 at 255, or above band 0 at 0) | cal_fail, held 5 µs without a write, and a restart written after the cause is gone locks | R4 |
+| target 0.1 and 0.5 LSB above a code, each corner and ratio; 0, 0.002, 0.05, 0.17, 0.25, 0.9 at tt, 16 | lock declared within 8 µs, no loss in 100 µs after lock; the longest run of one sign printed (the offset is found by up to three trial runs so that the locked accumulator's mean sits there) | R1 |
+| top band at ss, reaching 5.10 GHz at code 255 | no cal_fail, lock in band 15; the search and reach counts printed | R4 |
+| ratio 16 → 12 while locked, tt | lock drops within 20 ns, returns within 8 µs at N = 12 with the window count 64 ± 1; each window's count, state, lock and DAC printed for 20 µs | R8 |
+| supply step that drives the DAC 20 LSB past the nearer rail, each corner | one band step toward the rail, lock at the end, no cal_fail, no band search | S1 |
+| supply steps ±5 and ±35 mV at `push_hz_per_v`, each corner | lock at the end, no cal_fail, no band search (and no reach unless a rail was met) | B3 |
+| temperature drift of 2 LSB/µs through a rail and 60 LSB on, each corner | band step, lock at the end, no cal_fail, no band search | B4 |
+| the worst mismatch seed's DAC table (`tests/cases/model/dac_worst_seed.txt`; while absent, a binary table with bit 7 short by 4.6 LSB, B5's worst figure), tt, locked 3 LSB below the largest fold's shadow, then the ring slowed at 0.5 LSB/µs by the fold's depth and 8 LSB more, through the fold at F = 7 | the fold crossed, no loss of lock, lock at the end | B5 |
+| 12 random starts: corner, ratio, ring offset ±100 MHz, StrongARM offset from `sabb_sigma_s`, first write 10–110 ns | lock within 8 µs of the write, held 5 µs | — |
