@@ -25,6 +25,7 @@ ctest_group() {  # name, build folder
 
 ctest_group meas build/meas
 ctest_group lut build/lut-tool
+ctest_group model build/model
 
 # the logic's self-checking Icarus benches: each bench's own "N passed, N failed" line is read
 icarus_group() {  # name, runner
