@@ -1,0 +1,1388 @@
+#!/usr/bin/env python3
+"""Model bench: Luce's blocks measured on transistors at one corner, written to the loop model's
+parameter file (doc/model.md), and the loop model run on it (a signoff command bench).
+
+At the corner that $SIGNOFF_HEADER sets, through the cells of $SIGNOFF_NETLIST (every figure from
+the schematic; each block loaded by its next stage; static logic inputs tied to the rails or set
+by bench sources, as the ring bench does):
+
+1. Blocks
+   - Ring core (bias, ring, DAC, buffer into 30 fF, /2 whose output drives an inverter like the
+     counter's clock input; vprop fed from vbref through the pump's resistor with its ripple
+     capacitor, the pump idle): the frequency at ck of every band at DAC codes 0 and 255, and at
+     128 for bands 0, 15 and the 5 GHz point's band; the other bands' code-128 frequency is the
+     mean of their codes 0 and 255 plus the bow (f128 - (f0 + f255)/2) interpolated linearly in
+     band. Each run: SKIP + NPER ck periods after a kick-start (.ic) with iint started near its
+     mean, max step T/50 and at most 2 ps.
+   - The 5 GHz point (the band whose DAC reach holds 5 GHz nearest mid-code, the code from the
+     quadratic through its three points): Kvp (vprop at vbref +-10 mV through the pump's
+     resistor) and its curvature (+-0.1 V); bands 0 and 15 at code 128 from +-0.1 V alone, their
+     Kvp the chord times the 5 GHz point's Kvp/chord; Kvp and curvature of the other bands linear
+     in band between those three. Supply pushing (vdd + 35 mV) and temperature drift (+10 C).
+   - Dividers: /2 and /6/7/8 at N = 12 clocked from a pulse through two inverters (the second as
+     the ring's output stage), fb and fbb loading the StrongARM (clock low) and the PFD (held
+     open): the delay
+     from the /2's clock rising to fb rising, plus the ring's ck-rise-to-ckb-rise delay at the
+     5 GHz point: the delay from the ck rise that starts the chain (ck rise -> ckb rise -> /2
+     output rise -> fb rise) to fb's rise.
+   - DAC: its output current at each of the 256 codes from the bias block, iint held at the
+     ring's mean iint at the 5 GHz point (a held bias point: bench instrument), by a DC sweep of
+     the code.
+   - Pump: up and down currents for trim codes 0..15 and half's ratio at code 8, vprop held at
+     the idle vbref by a source through 10 ohm (bench instrument, as in the cp bench).
+   - PFD: ref and fb from kit inverters together, up/upb/dn/dnb loading the pump: delay, reset
+     overlap, skew.
+   - StrongARM: flip skew (mean of the flips after q = 1 and after q = 0) and the sigma of the
+     flip over the fixed seeds SABB_SEEDS (benches/sabb_lib.py, sigma 10 mV/sqrt(nfin)), at the
+     mismatch loop's 2 ps step and light loads.
+   - R and Cr from the pump's subcircuit (the corner's rfac, cfac); Rref from an AC run of vbref.
+2. Noise at the 5 GHz point (estimates from simulated sensitivities and device noise: ngspice
+   has no periodic noise analysis and its devices are silent in transient):
+   - ISF: one transient of three copies of the ring core: a reference copy, one kicked at stage
+     node n1 and one kicked at iint, ISF_K kicks each at phases spread over the cycle, one every
+     ISF_M cycles, ISF_Q and 2*ISF_Q alternately (linearity: the two sets' mean and rms compared).
+     Each kick's phase shift is the change of the kicked copy's ck edges against the reference
+     copy's. The kick is a current source into the node (a bench instrument). n2 and n3 take
+     n1's ISF shifted by 2/3 and 1/3 of a cycle (the three stages are alike).
+   - .noise of the ring core (bias, ring, DAC) frozen at NOISE_J bias points of the cycle (n1, n2,
+     n3 and iint held at the reference copy's voltages by sources through 0 V ammeters, ck and ckb
+     held too, vprop held at vbref: bench instruments); the ammeters' currents, weighted by each
+     node's ISF through noiseless CCVSs, sum to the phase drive dphi/dt. White: the cycle mean of
+     its PSD at 1 MHz less the flicker parts; flicker: per device, the cycle mean of its signed
+     flicker amplitude (the ISF's DC), squared. ring_l1m_dbc is the 1/f^2 part at 1 MHz,
+     ring_fc_hz the flicker over the white. No KLU in .noise.
+   - vprop with the pump idle (R, vbref and the idle pump; vprop loading the ring's proportional
+     device, the ring frozen), and the pump's output current noise with up and dn both on (trim
+     8) less that of the idle pump (the resistor's and vbref's current into the held vprop), at
+     1 MHz.
+3. Writes the parameter file in $SIGNOFF_DIR, runs `build/model/luce_model bench` on it and
+   prints its figures (bw_mhz, peaking_db and lock_us once for each ratio 12, 14, 16) and the
+   block figures as `name = number`; cpu_s is the CPU of every process the bench started
+   (ngspice, and the few meas and kit-cell calls).
+
+`python3 benches/model.py --write-params OUT` does 1 and 2 and writes OUT only.
+`measure_and_run(env)` (env: luce_bench.Env) does 1 to 3 without printing and returns
+(figures, params_path).
+ngspice runs through benches/luce_bench.py; a run that fails on singular-matrix warnings on the
+way to its operating point, or on 'timestep too small', runs once more with half the max step or
+the other option set (Bench.run says which and why).
+Exits non-zero when a simulation or a measurement fails, before printing any figure.
+`python3 benches/model.py --selftest` checks the bench's own arithmetic on known answers.
+"""
+import bisect
+import concurrent.futures
+import datetime
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import threading
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import luce_bench as LB  # noqa: E402
+
+BenchError = LB.BenchError
+ROOT = LB.ROOT
+MODEL = os.path.join(ROOT, "build", "model", "luce_model")
+
+F_REF = 312.5e6
+F_TARGET = 16 * F_REF           # 5.0 GHz
+PAR = 2                          # ngspice runs in parallel (one thread each)
+CODES = (0, 128, 255)            # DAC codes of the tables
+MID_BANDS = (0, 15)              # bands run at code 128 besides the 5 GHz point's; the others'
+                                 # code-128 frequency is the mean of codes 0 and 255 plus a bow
+                                 # interpolated linearly in band from the bands run
+CHORD_BANDS = (0, 15)            # bands whose Kvp and curvature come from vbref +-0.1 V alone
+DV_KVP = 0.010                   # V: vprop step each side for Kvp
+DV_CURV = 0.100                  # V: vprop step each side for the curvature
+DVDD_PUSH = 0.035                # V: supply step for pushing
+DT_DRIFT = 10.0                  # C: temperature step for drift
+SKIP = 2                         # ck periods dropped after the kick-start of a frequency run
+NPER = 3                         # ck periods measured (6 for the 5 GHz point's Kvp runs)
+STEPS = 50                       # time steps a ck period at least (max step T/50) ...
+TMAX = 2e-12                     # ... and never over 2 ps: at 3-9 ps the runs stopped at random
+                                 # on 'timestep too small' at the bias block's enb node (at ff,
+                                 # 3 ps: 14 of 35 runs; 2 ps: none of 16)
+VI_TOL = 0.005                   # V: iint's start guess this far off its mean reruns the run
+DVI_DV = -0.15                   # iint's move with vprop (V/V), for the start guess of a run
+SABB_SEEDS = list(range(1, 17))  # 16 fixed seeds (the loop bench uses 32): the budget
+ISF_K = 20                       # kicks a copy: ISF_Q and 2*ISF_Q alternately
+ISF_M = 2                        # cycles between kicks
+ISF_Q = 1e-15                    # C: kick charge (n1 and iint)
+ISF_W = 2e-12                    # s: kick width (1 ps ramps, 1 ps flat: charge = I * 2 ps)
+ISF_STEP = 1e-12                 # s: max step of the ISF run (200 steps a cycle)
+ISF_SPREAD = 1.15                # cycles over which the kicks' phases are spread: the kicked copies
+                                 # drift by up to ~0.13 cycle as the kicks add up
+DAC_SEG = 256                    # DAC codes a DC sweep run
+DAC_SUB = 8                      # DC sweep points a DAC code when a run is done again finer
+NOISE_J = 16                     # bias points of the cycle for .noise
+F_WHITE = 1e6                    # Hz: frequency at which the white parts are read
+F_FLICK = 1e3                    # Hz: frequency at which the flicker parts are read
+
+
+def log(*a):
+    LB.log("model:", *a)
+
+
+# --- small measurements of the bench's own (checked by --selftest) ---------------------------
+
+def crossings(t, v, level, rising=True):
+    """Crossings of v through level in one direction, linearly interpolated."""
+    out = []
+    for k in range(1, len(t)):
+        a, b = v[k - 1] - level, v[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            out.append(t[k - 1] + (t[k] - t[k - 1]) * a / (a - b))
+    return out
+
+
+def interp(t, v, x):
+    """v(t) at x, linear; t ascending."""
+    j = bisect.bisect_left(t, x)
+    if j <= 0 or j >= len(t):
+        raise BenchError("time %.4g outside the data" % x)
+    return v[j - 1] + (v[j] - v[j - 1]) * (x - t[j - 1]) / (t[j] - t[j - 1])
+
+
+def periodic_interp(xs, ys, x):
+    """y at phase x (cycles) from samples at phases xs in [0, 1), linear and periodic."""
+    pts = sorted(zip(xs, ys))
+    px = [p[0] for p in pts]
+    py = [p[1] for p in pts]
+    x = x % 1.0
+    j = bisect.bisect_right(px, x)
+    if j == 0 or j == len(px):
+        x0, y0 = px[-1] - (1.0 if j == 0 else 0.0), py[-1]
+        x1, y1 = px[0] + (0.0 if j == 0 else 1.0), py[0]
+    else:
+        x0, y0, x1, y1 = px[j - 1], py[j - 1], px[j], py[j]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def kick_responses(tr, tk, kicks):
+    """Edge shift of a kicked copy against the reference copy at each kick.
+
+    tr, tk: rising ck edges of the reference and the kicked copy; kicks: kick times, ascending.
+    Each kicked edge is paired with the nearest reference edge. The shift before a kick is read
+    at the last pair whose kicked edge comes before it (an edge before the kick cannot have felt
+    it), the shift after it at the last pair whose kicked edge comes before the next kick (or the
+    last pair). The kick's phase is taken in the kicked copy's own cycle, which drifts from the
+    reference's as the kicks add up. Returns [(kick time, phase (0..1), edge shift s)], s positive
+    when the kick made the copy's edges later."""
+    if len(tr) < 3 or len(tk) < 3:
+        raise BenchError("too few edges")
+    pairs = []
+    for t in tk:
+        j = bisect.bisect_left(tr, t)
+        c = [tr[i] for i in (j - 1, j) if 0 <= i < len(tr)]
+        pairs.append((t, t - min(c, key=lambda u: abs(u - t))))
+    out = []
+    for n, t0 in enumerate(kicks):
+        t1 = kicks[n + 1] if n + 1 < len(kicks) else float("inf")
+        before = [p for p in pairs if p[0] < t0]
+        after = [p for p in pairs if t0 < p[0] < t1]
+        if len(before) < 1 or len(after) < 2:
+            raise BenchError("kick %d at %.4g s: too few edges around it" % (n, t0))
+        e, nxt = before[-1][0], after[0][0]
+        out.append((t0, (t0 - e) / (nxt - e), after[-1][1] - before[-1][1]))
+    return out
+
+
+def noise_terms(points, f_white, f_flick):
+    """Phase drive PSDs from the frozen bias points.
+
+    points: one dict per bias point (equally spaced over the cycle) with 'total_w' (the summed
+    output PSD at f_white less the flicker parts), and 'dev': {device: (flicker PSD at f_flick,
+    sign of its ISF weighting at that point)}. Returns (W, F): white PSD of dphi/dt
+    ((rad/s)^2/Hz) and flicker coefficient F ((rad/s)^2, PSD = F/f), F summed over devices of
+    (cycle mean of the signed amplitude)^2."""
+    n = len(points)
+    if n < 2:
+        raise BenchError("too few bias points")
+    w = sum(p["total_w"] for p in points) / n
+    devs = set()
+    for p in points:
+        devs |= set(p["dev"])
+    f = 0.0
+    for d in devs:
+        a = 0.0
+        for p in points:
+            s, sign = p["dev"].get(d, (0.0, 0.0))
+            a += sign * math.sqrt(max(s, 0.0) * f_flick)
+        f += (a / n) ** 2
+    return w, f
+
+
+# --- the corner --------------------------------------------------------------------------------
+
+EXPR = re.compile(r"^\{?\s*([0-9.]+(?:e[-+]?\d+)?)\s*(meg|[fpnumkg])?\s*(?:\*\s*(rfac|cfac))?\s*\}?$",
+                  re.I)
+SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+         "meg": 1e6, "g": 1e9}
+
+
+def subckt_lines(netlist, name):
+    """Body lines of subcircuit `name` in the netlist (continuations joined)."""
+    with open(netlist) as f:
+        text = f.read()
+    lines, inside = [], False
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and inside:
+            lines[-1] += " " + s[1:]
+            continue
+        w = s.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == name.lower():
+            inside = True
+            lines.append(s)
+            continue
+        if inside and w[0].lower() == ".ends":
+            return lines
+        if inside and not s.startswith("*"):
+            lines.append(s.split("$")[0].strip())
+    raise BenchError("subcircuit %s not in %s" % (name, netlist))
+
+
+def element_value(netlist, sub, kind, a, b, fac):
+    """Value (with the corner's factor) and expression of the one element of kind R or C
+    between nodes a and b in subcircuit sub."""
+    found = []
+    for l in subckt_lines(netlist, sub)[1:]:
+        w = l.split()
+        if w[0][:1].upper() == kind and len(w) >= 4 and {w[1].lower(), w[2].lower()} == {a, b}:
+            found.append(w[3])
+    if len(found) != 1:
+        raise BenchError("%s: %d elements %s between %s and %s" % (sub, len(found), kind, a, b))
+    m = EXPR.match(found[0])
+    if not m:
+        raise BenchError("%s: value %s not of the form {NUMBER*%s}" % (sub, found[0], kind))
+    v = float(m.group(1)) * SCALE[(m.group(2) or "").lower() or None]
+    if m.group(3):
+        v *= fac[m.group(3).lower()]
+    return v, found[0]
+
+
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.dir = env.dir
+        self.vdd = env.vdd
+        LB.spiceinit(self.dir)
+        self.kit = LB.kit_cells(self.dir, env.netlist, ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
+        fac = {"rfac": env.rfac, "cfac": env.cfac}
+        self.r_ohm, self.r_expr = element_value(env.netlist, "cp", "R", "vprop", "vbref", fac)
+        self.cr_f, self.cr_expr = element_value(env.netlist, "cp", "C", "vprop", "vss", fac)
+        self.lock = threading.Lock()
+        self.nruns = 0
+        self.fig = {}            # block figures printed by the bench
+
+    def run(self, name, deck):
+        """One ngspice run through the shared runner, and at most one more. The kit's models and
+        this netlist make ngspice meet singular-matrix warnings on the way to an operating point
+        at random (it then recovers by gmin stepping), fail an operating point now and then, and
+        stop a transient on 'timestep too small' at some max steps and not at others (seen at the
+        bias block's enb node). A failed run whose bad lines are only of these kinds runs once
+        more: a transient stopped after its start with half the max step (as the ring bench
+        does); any other with the other option set (10 Gohm and Newton first, for 1 Gohm and
+        noopiter). A second failure fails the bench."""
+        with self.lock:
+            self.nruns += 1
+        t0 = time.time()
+        try:
+            text = LB.run(self.dir, name, deck)
+            log("run %s: %.1f s wall" % (name, time.time() - t0))
+            return text
+        except BenchError as e:
+            first = str(e)
+            with open(os.path.join(self.dir, name + ".log")) as f:
+                bad = [l for l in f.read().splitlines() if LB.BAD_LINE.search(l)]
+        known = re.compile(r"(?i)^warning: singular matrix|timestep too small|simulation\(s\) "
+                           r"aborted|operating point could not be simulated|doanalyses|"
+                           r"incomplete or empty netlist|no such vector")
+        if not bad or not all(known.search(l.strip()) for l in bad) or \
+                ".options rshunt=1e9 noopiter\n" not in deck:
+            raise BenchError(first)
+        tran = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)( uic)?$", deck)
+        late = any(re.search(r"(?i)timestep too small; time = ", l) for l in bad) and not any(
+            re.search(r"(?i)initial timepoint|op failed|operating point", l) for l in bad)
+        if late and tran and tran.group(1).endswith("p") and tran.group(3).endswith("p"):
+            half = lambda x: "%.4gp" % (0.5 * float(x[:-1]))
+            deck2 = deck.replace(tran.group(0), "tran %s %s 0 %s%s" % (
+                half(tran.group(1)), tran.group(2), half(tran.group(3)), tran.group(4) or ""))
+            how = "half the max step"
+        else:
+            deck2 = deck.replace(".options rshunt=1e9 noopiter\n", ".options rshunt=1e10\n")
+            how = "10 Gohm, Newton first"
+        log("%s: %s; again with %s, as %s_r" % (name, bad[0].strip()[:90], how, name))
+        with self.lock:
+            self.nruns += 1
+        return LB.run(self.dir, name + "_r", deck2)
+
+    def head(self, what, temp=None):
+        t = "" if temp is None else ".temp %g\n" % temp
+        return ("* model bench run: %s (generated by benches/model.py)\n.include %s\n.include %s\n%s"
+                "* rshunt, noopiter: nodes between two off devices (a DAC source behind its off\n"
+                "* switch, the buffer's inner node) made the operating point's Newton attempts\n"
+                "* singular at random; with 1 Gohm from each node to ground and straight to gmin\n"
+                "* stepping, none of 47 decks was (1 Tohm and 10 Gohm left some). 1 Gohm draws\n"
+                "* under 0.74 nA (2e-3 of the DAC's LSB at iint, 4e-5 of the bias current) and\n"
+                "* its noise current is 1e-5 of a device's\n"
+                ".options rshunt=1e9 noopiter\n"
+                % (what, self.env.header, self.env.netlist, t))
+
+    # --- ring core ---------------------------------------------------------------------------
+
+    def core(self, sfx, band, code, vsrc="vbref", vset=""):
+        """Ring core cards, nodes suffixed with sfx (one copy of the core)."""
+        s = sfx
+        bits = lambda v, n: " ".join("vdd" if (v >> i) & 1 else "0" for i in range(n))
+        out = ["* ring core %s: bias, ring at band %d, DAC at code %d, buffer into 30 fF, /2"
+               % (s or "", band, code),
+               "Xbias%s vdd 0 vdd nbias%s pbias%s vbref%s bias" % (s, s, s, s),
+               "* vprop from %s through the pump's resistor, with its ripple capacitor (pump idle)"
+               % (vsrc + s),
+               "Rprop%s %s%s vprop%s %s" % (s, vsrc, s, s, self.r_expr),
+               "Cprop%s vprop%s 0 %s" % (s, s, self.cr_expr)]
+        if vset:
+            out.append(vset)
+        out += ["Xring%s vdd 0 %s iint%s vprop%s nbias%s ck%s ckb%s ring"
+                % (s, bits(band, 4), s, s, s, s, s),
+                "Xdac%s vdd 0 nbias%s %s iint%s dac" % (s, s, bits(code, 8), s),
+                "Xbuf%s vdd 0 ck%s out%s buf" % (s, s, s),
+                "Cser%s out%s 0 {30f*cfac}" % (s, s),
+                "Xdiv2%s vdd 0 ckb%s c2%s c2b%s div2" % (s, s, s, s)]
+        out += ["* c2's next stage: an inverter like the /6/7/8's clock input (7 + 7 fins)",
+                "Nlp%s c2l%s c2%s vdd vdd pmos_lvt nfin=7 l=21n" % (s, s, s),
+                "Nln%s c2l%s c2%s 0 0 nmos_lvt nfin=7 l=21n" % (s, s, s),
+                "Cwl%s c2l%s 0 {0.15f*wire*cfac}" % (s, s)]
+        out.append("* wire loads of the nets between blocks, as in the top level")
+        for n in ("nbias", "pbias", "vbref", "iint", "vprop", "ck", "ckb", "c2", "c2b", "out"):
+            out.append("Cw%s%s %s%s 0 {0.5f*wire*cfac}" % (n, s, n, s))
+        return out
+
+    def ic(self, sfx, vi0):
+        return ("v(xring%s.n1)=0 v(xring%s.n2)={vdd} v(xring%s.n3)={vdd} v(iint%s)=%.4f"
+                % (sfx, sfx, sfx, sfx, vi0))
+
+    def freq(self, name, band, code, f_est, vi0, dvp=None, dvdd=0.0, temp=None, nper=NPER,
+             _again=True):
+        """One oscillator run: SKIP + nper ck periods after the kick-start, max step T/STEPS.
+        Returns dict f, viint, vbref, ck_ckb (ck's rise to ckb's next rise, mean), dat. A run with
+        too few periods, or whose iint start lay more than VI_TOL off its mean, runs once more
+        from what it saw."""
+        vsrc, vset = "vbref", ""
+        if dvp is not None:
+            vsrc, vset = "vpset", "Vpset vpset 0 %.6f   $ vprop's set point (bench source)" % dvp
+        per = 1.0 / f_est
+        tmax = min(TMAX, per / STEPS)
+        tstop = 0.05e-9 + (SKIP + nper + 1.5) * per
+        lines = [self.head("%s: band %d, code %d%s%s%s" % (
+                     name, band, code, "" if dvp is None else ", vprop %.4f V" % dvp,
+                     "" if not dvdd else ", vdd + %.0f mV" % (dvdd * 1e3),
+                     "" if temp is None else ", %g C" % temp), temp),
+                 "Vdd vdd 0 {vdd+%g}" % dvdd]
+        lines += self.core("", band, code, vsrc, vset)
+        lines += [".ic " + self.ic("", vi0),
+                  ".control", "set wr_vecnames", "set wr_singlescale",
+                  "tran %.4gp %.5gn 0 %.4gp" % (tmax * 1e12, tstop * 1e9, tmax * 1e12),
+                  "wrdata %s.dat v(ck) v(ckb) v(iint) v(vbref)" % name,
+                  ".endc", ".end"]
+        dat = os.path.join(self.dir, name + ".dat")
+        if os.path.exists(dat):
+            os.remove(dat)
+        self.run(name, "\n".join(lines) + "\n")
+        thr = "%.6g" % ((self.vdd + dvdd) / 2)
+        allc = LB.meas("period", dat, "v(ck)", "--thr", thr)
+        if allc["cycles"] < SKIP + nper:
+            if not _again:
+                raise BenchError("%s: %d ck cycles, %d needed" % (name, allc["cycles"], SKIP + nper))
+            f_seen = 1e9 * allc["freq_ghz"]
+            log("%s: %d cycles only; rerun at %.3f GHz" % (name, allc["cycles"], f_seen / 1e9))
+            return self.freq(name, band, code, 0.97 * f_seen, vi0, dvp, dvdd, temp, nper, False)
+        p = LB.meas("period", dat, "v(ck)", "--thr", thr, "--last", nper)
+        f = 1e9 * p["freq_ghz"]
+        t_end = LB.meas("info", dat)["t_end_ns"] * 1e-9
+        ta = t_end - nper / f
+        vi = LB.meas("avg", dat, "v(iint)", "--from", "%.6g" % ta)["avg"]
+        vb = LB.meas("avg", dat, "v(vbref)", "--from", "%.6g" % ta)["avg"]
+        if abs(vi - vi0) > VI_TOL and _again:
+            log("%s: iint %.4f V against a start of %.4f V; rerun from it" % (name, vi, vi0))
+            return self.freq(name, band, code, f, vi, dvp, dvdd, temp, nper, False)
+        t, (ck, ckb) = read_columns(dat, ["v(ck)", "v(ckb)"])
+        e1, e2 = crossings(t, ck, float(thr)), crossings(t, ckb, float(thr))
+        dl = [min(x for x in e2 if x > y) - y for y in e1 if y >= ta - 0.5 / f and y < e2[-1]]
+        log("%-14s band %2d code %3d%s  f = %.5f GHz  iint %.4f V  vbref %.4f V"
+            % (name, band, code, "" if dvp is None else " vprop %.4f" % dvp, f / 1e9, vi, vb))
+        return {"f": f, "viint": vi, "vbref": vb, "ck_ckb": sum(dl) / len(dl), "dat": dat}
+
+    def tables(self, pool):
+        """f at codes 0 and 255 for the 16 bands and at 128 for MID_BANDS: two chains of bands,
+        each run's iint start predicted from the runs before it."""
+        res = {}
+
+        def chain(bands, f_est, vi, dband):
+            dcode = {}
+            for b in bands:
+                codes = [0, 255] if b not in MID_BANDS else [0, 128, 255]
+                prev = None
+                for c in codes:
+                    if prev is not None:
+                        vi = res[(b, prev)]["viint"] + dcode.get((prev, c), -4e-5 * (c - prev))
+                    r = self.freq("tab_b%02d_c%03d" % (b, c), b, c, f_est, vi)
+                    res[(b, c)] = r
+                    if prev is not None:
+                        dcode[(prev, c)] = r["viint"] - res[(b, prev)]["viint"]
+                    f_est = r["f"] * (0.98 if c != 255 else 0.96)
+                    prev = c
+                if (b - 1, 0) in res:
+                    dband = res[(b, 0)]["viint"] - res[(b - 1, 0)]["viint"]
+                vi = res[(b, 0)]["viint"] + dband
+                f_est = res[(b, 0)]["f"]
+            return True
+
+        futs = [pool.submit(chain, range(0, 8), 2.2e9, 0.32, -0.009),
+                pool.submit(chain, range(8, 16), 4.2e9, 0.25, -0.006)]
+        for fu in futs:
+            fu.result()
+        return res
+
+    # --- the 5 GHz point and its neighbours ------------------------------------------------------
+
+    @staticmethod
+    def code_for(fs, target):
+        """DAC code (0..255) giving target on the quadratic through (0, 128, 255)."""
+        x = (0.0, 128.0, 255.0)
+
+        def q(c):
+            s = 0.0
+            for i in range(3):
+                li = 1.0
+                for j in range(3):
+                    if j != i:
+                        li *= (c - x[j]) / (x[i] - x[j])
+                s += fs[i] * li
+            return s
+        lo, hi = 0.0, 255.0
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            if q(mid) < target:
+                lo = mid
+            else:
+                hi = mid
+        return int(round((lo + hi) / 2))
+
+    def band5(self, tab):
+        """The band whose DAC reach holds 5 GHz nearest mid-code."""
+        def miss(b):
+            lo, hi = tab[(b, 0)]["f"], tab[(b, 255)]["f"]
+            if lo <= F_TARGET <= hi:
+                return abs((F_TARGET - lo) / (hi - lo) - 0.5)
+            return 1 + min(abs(F_TARGET - lo), abs(F_TARGET - hi)) / 1e9
+        b5 = min(range(16), key=miss)
+        if miss(b5) >= 1:
+            raise BenchError("no band's DAC reach holds %.3f GHz" % (F_TARGET / 1e9))
+        return b5
+
+    @staticmethod
+    def mid_table(tab):
+        """f at code 128 for every band: run where run, else the mean of codes 0 and 255 plus
+        the bow (f128 - (f0 + f255)/2) interpolated in band."""
+        bow = {b: tab[(b, 128)]["f"] - (tab[(b, 0)]["f"] + tab[(b, 255)]["f"]) / 2
+               for b in range(16) if (b, 128) in tab}
+        bw = interp_bands(bow)
+        return [tab[(b, 128)]["f"] if (b, 128) in tab else
+                (tab[(b, 0)]["f"] + tab[(b, 255)]["f"]) / 2 + bw[b] for b in range(16)], bow
+
+    def kvp_full(self, band, code, f0, vi, vbref):
+        """Kvp (+-10 mV) and curvature (+-0.1 V) at the 5 GHz point, 6 periods a run."""
+        fs = {}
+        for dv in (DV_KVP, -DV_KVP, DV_CURV, -DV_CURV):
+            fs[dv] = self.freq("kvp5_dv%+04d" % round(dv * 1e3), band, code,
+                               f0 * (0.97 if dv > -0.05 else 0.85), vi + DVI_DV * dv,
+                               dvp=vbref + dv, nper=6)["f"]
+        k1 = (fs[DV_KVP] - fs[-DV_KVP]) / (2 * DV_KVP)
+        k2 = (fs[DV_CURV] + fs[-DV_CURV] - 2 * f0) / (2 * DV_CURV ** 2)
+        chord = (fs[DV_CURV] - fs[-DV_CURV]) / (2 * DV_CURV)
+        return k1, k2, chord
+
+    def kvp_chord(self, band, f0, vi, vbref):
+        """The +-0.1 V chord and curvature of a band at code 128."""
+        fs = {}
+        for dv in (DV_CURV, -DV_CURV):
+            fs[dv] = self.freq("chord_b%02d_dv%+04d" % (band, round(dv * 1e3)), band, 128,
+                               f0 * (0.97 if dv > 0 else 0.85), vi + DVI_DV * dv,
+                               dvp=vbref + dv)["f"]
+        return ((fs[DV_CURV] - fs[-DV_CURV]) / (2 * DV_CURV),
+                (fs[DV_CURV] + fs[-DV_CURV] - 2 * f0) / (2 * DV_CURV ** 2))
+
+    def div_delay(self, f5):
+        """The dividers' delay from the /2's clock (the ring's ckb) rising to fb rising, at N = 12
+        (the shortest fb period; fb rises on the same path at every ratio, ip/div678.sp):
+        div2 and div678 clocked from a pulse with 10 % edges through two inverters (the second as
+        the ring's output stage), fb and fbb loading the StrongARM (clock low) and the PFD (held
+        open). Run until
+        fb has risen twice, 12 clock periods apart, from 0 V; the later edge is
+        read (the dividers find their cycle from 0 V within 1.2 fb periods, div bench)."""
+        nd = 12
+        for periods in (2.3, 3.6):
+            tstop = 0.25e-9 + periods * nd / f5
+            lines = [self.head("dividers at N = 12 from a %.4f GHz clock" % (f5 / 1e9)),
+                     "* the supply ramps up from 0 V in 100 ps and every node starts at 0 V (uic), "
+                     "as in the div bench: with an operating point first, the dividers' dynamic "
+                     "nodes left it unsolved at ss",
+                     "Vdd vdd 0 pwl(0 0 100p {vdd})",
+                     ".param fin=%.6g" % f5,
+                     "* clock: a pulse with 10 %% edges through two inverters, the second sized as "
+                     "the ring's output stage that drives ckb (14:2 fins, l = 20 nm)",
+                     "Vck ckp 0 pulse(0 {vdd} {0.25/fin} {0.1/fin} {0.1/fin} {0.4/fin} {1/fin})",
+                     "Nip1 cki ckp vdd vdd pmos_lvt nfin=4 l=20n",
+                     "Nin1 cki ckp 0 0 nmos_lvt nfin=4 l=20n",
+                     "Nip2 ckb cki vdd vdd pmos_lvt nfin=14 l=20n",
+                     "Nin2 ckb cki 0 0 nmos_lvt nfin=2 l=20n",
+                     "Cwi cki 0 {0.15f*wire*cfac}",
+                     "Xdiv2 vdd 0 ckb c2 c2b div2",
+                     "* /6/7/8 at N = 12 (sel1 sel0 = 00); fb into the StrongARM (clock low) and "
+                     "the PFD (held open)",
+                     "Xdiv678 vdd 0 c2 0 0 fb fbb div678",
+                     "Xsa vdd 0 0 fb fbb sq sqb sabb",
+                     "Xpfd vdd 0 0 fb vdd up upb dn dnb pfd"]
+            for n in ("ckb", "c2", "c2b", "fb", "fbb", "sq", "sqb", "up", "upb", "dn", "dnb"):
+                lines.append("Cw%s %s 0 {0.5f*wire*cfac}" % (n, n))
+            lines += [".control", "set wr_vecnames", "set wr_singlescale",
+                      "tran 1p %.5gn 0 3p uic" % (tstop * 1e9),
+                      "wrdata div_delay.dat v(ckb) v(c2) v(fb)", ".endc", ".end"]
+            self.run("div_delay", "\n".join(lines) + "\n")
+            t, cols = read_columns(os.path.join(self.dir, "div_delay.dat"),
+                                   ["v(ckb)", "v(c2)", "v(fb)"])
+            h = self.vdd / 2
+            ckb, c2, fb = (crossings(t, c, h) for c in cols)
+            if len(fb) >= 2 and abs((fb[-1] - fb[-2]) * f5 - nd) < 0.05:
+                break
+            log("div_delay: fb edges %s over %.4g ns; a longer run" % (fb, tstop * 1e9))
+        else:
+            raise BenchError("div_delay: fb does not rise every %d clock periods: %s" % (nd, fb))
+        tf = fb[-1]
+        tc2 = max(x for x in c2 if x < tf)
+        tckb = max(x for x in ckb if x < tc2)
+        self.fig["div_c2_to_fb_ps"] = (tf - tc2) * 1e12
+        return tf - tckb
+
+    # --- DAC table ---------------------------------------------------------------------------------
+
+    def dac_table(self, viint):
+        """The DAC's output current at each code, from the bias block, iint held at the ring's mean
+        iint at the 5 GHz point (a held bias point: bench instrument). DC sweeps of the code,
+        DAC_SEG codes a
+        run, one point a code; a run that fails is run again in steps of 1/DAC_SUB, the bits that
+        change between codes c and c + 1 then ramping together over [c + 1/4, c + 3/4] (bench
+        sources), so that each point starts from its neighbour's solution. The integer points are
+        the table."""
+        C = "floor(v(code))"
+        W = "max(0, min(1, 2*(v(code) - floor(v(code)) - 0.25)))"
+
+        def bit(e, k):
+            return "(floor((%s)/%d) - 2*floor((%s)/%d))" % (e, 1 << k, e, 2 << k)
+        head = [self.head("DAC table: iint held at %.4f V" % viint),
+                "Vdd vdd 0 {vdd}",
+                "* bias, enabled (with nbias held by a source instead, the DAC's mirror node met "
+                "singular matrices on the way)",
+                "Xbias vdd 0 vdd nbias pbias vbref bias",
+                "* the DAC's bits: static logic levels of the swept code (bench sources)",
+                "Vcode code 0 0"]
+        for k in range(8):
+            head.append("Bd%d d%d 0 V = {vdd}*(%s*(1-%s) + %s*%s)"
+                        % (k, k, bit(C, k), W, bit(C + "+1", k), W))
+        head += ["Xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac",
+                 "* iint held at the ring's mean iint at the 5 GHz point (held bias point, bench "
+                 "instrument); Vmi is its ammeter",
+                 "Vhi hi 0 %.6f" % viint, "Vmi hi iint 0",
+                 "Cwi iint 0 {0.5f*wire*cfac}", "Cwn nbias 0 {0.5f*wire*cfac}"]
+        tab = []
+        for c0 in range(0, 256, DAC_SEG):
+            c1 = min(c0 + DAC_SEG - 1, 255)
+            for sub in (1, DAC_SUB):
+                name = "dac_%03d%s" % (c0, "" if sub == 1 else "_s")
+                deck = head + [".control", "set wr_vecnames", "set wr_singlescale",
+                               "dc vcode %d %d %.6g" % (c0, c1, 1.0 / sub),
+                               "wrdata %s.dat i(vmi)" % name, ".endc", ".end"]
+                try:
+                    self.run(name, "\n".join(deck) + "\n")
+                    break
+                except BenchError as e:
+                    if sub != 1:
+                        raise
+                    log("%s: %s; again in steps of 1/%d" % (name, e, DAC_SUB))
+            rows = []
+            with open(os.path.join(self.dir, name + ".dat")) as f:
+                hd = f.readline().split()
+                for l in f:
+                    if l.strip():
+                        rows.append([float(x) for x in l.split()])
+            if len(rows) != (c1 - c0) * sub + 1 or len(hd) != 2 or any(len(r) != 2 for r in rows):
+                raise BenchError("%s: %d rows of %s" % (name, len(rows), hd))
+            rows = rows[::sub]
+            if any(abs(r[0] - (c0 + k)) > 1e-6 for k, r in enumerate(rows)):
+                raise BenchError("%s: the sweep's codes are not %d..%d" % (name, c0, c1))
+            tab += [r[1] for r in rows]
+        if len(tab) != 256 or not all(math.isfinite(x) for x in tab) or tab[255] <= tab[0]:
+            raise BenchError("dac_table: no table, or the current at 255 is not above that at 0")
+        # the code-0 current is taken off, so that the table reads 0 at code 0 and 1 at 255
+        out = [(x - tab[0]) / (tab[255] - tab[0]) for x in tab]
+        self.fig["dac_i255_ua"] = tab[255] * 1e6
+        self.fig["dac_i0_over_i255"] = tab[0] / tab[255]
+        steps = [out[c + 1] - out[c] for c in range(255)]
+        lsb = 1.0 / 255
+        self.fig["dac_dnl_max_lsb"] = max(abs(x / lsb - 1) for x in steps)
+        self.fig["dac_step_min_lsb"] = min(steps) / lsb
+        return out
+
+    # --- pump ----------------------------------------------------------------------------------
+
+    def pump_deck(self, body, what):
+        lines = [self.head(what), ".include %s" % self.kit,
+                 "Vdd vdd 0 {vdd}",
+                 "Xbias vdd 0 vdd nbias pbias vbref bias",
+                 "* PFD-like up/dn: a source, a kit inverter to upb, a second to up (dn alike)",
+                 "Vupi upi 0 0", "Xu1 0 vdd upi upb INVx2_ASAP7_75t_R",
+                 "Xu2 0 vdd upb up INVx2_ASAP7_75t_R",
+                 "Vdni dni 0 0", "Xd1 0 vdd dni dnb INVx2_ASAP7_75t_R",
+                 "Xd2 0 vdd dnb dn INVx2_ASAP7_75t_R",
+                 "* static controls from kit inverters (each source is the complement)",
+                 "Vfu fun 0 {vdd}", "Xfu 0 vdd fun fup INVx1_ASAP7_75t_R",
+                 "Vfd fdnn 0 {vdd}", "Xfd 0 vdd fdnn fdn INVx1_ASAP7_75t_R",
+                 "Vhalf halfn 0 {vdd}", "Xh 0 vdd halfn half INVx1_ASAP7_75t_R"]
+        for k in range(4):
+            lines += ["Vt%d t%dn 0 %s" % (k, k, "0" if k == 3 else "{vdd}"),
+                      "Xt%d 0 vdd t%dn trim%d INVx1_ASAP7_75t_R" % (k, k, k)]
+        lines += ["Xcp vdd 0 up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop "
+                  "vbref cp",
+                  "Cwv vprop 0 {0.5f*wire*cfac}", "Cwb vbref 0 {0.5f*wire*cfac}",
+                  "Cwn nbias 0 {0.5f*wire*cfac}", "Cwp pbias 0 {0.5f*wire*cfac}"]
+        return lines + body
+
+    def pump(self):
+        body = ["* vprop held by a source through 10 ohm (bench instrument, as in the cp bench)",
+                "Vhold vh 0 {vdd/2}", "Rh vh vprop 10",
+                "* vprop's next stage: the ring's proportional device (as in ip/ring.sp: degenerated "
+                "nmos, drain at a typical iint)",
+                ".csparam vddc = {vdd}", ".csparam rfc = %.6g" % self.r_ohm,
+                ".control",
+                "* every vector lives in the const plot: each op's plot is read, then destroyed",
+                "let iu = vector(16)", "let idn = vector(16)", "let s = vector(2)",
+                "let vb = vector(2)", "let k = 0", "let x = 0", "let b0 = 0", "let b1 = 0",
+                "let b2 = 0", "let b3 = 0",
+                "alter rh = 1e12", "op", "let vb[0] = v(vbref)", "let vb[1] = v(vprop)",
+                "destroy all", "let vb0 = vb[0]", "echo \"vb0 = $&vb0\"",
+                "alter rh = 10", "alter vhold dc = vb0",
+                "while k < 16",
+                "  let b3 = floor(k/8)", "  let b2 = floor((k - 8*b3)/4)",
+                "  let b1 = floor((k - 8*b3 - 4*b2)/2)", "  let b0 = k - 8*b3 - 4*b2 - 2*b1",
+                "  alter vt0 dc = vddc*(1 - b0)", "  alter vt1 dc = vddc*(1 - b1)",
+                "  alter vt2 dc = vddc*(1 - b2)", "  alter vt3 dc = vddc*(1 - b3)",
+                "  op", "  let s[0] = i(vhold) + (v(vprop) - v(vbref))/rfc", "  destroy all",
+                "  alter vupi dc = vddc", "  op",
+                "  let iu[k] = i(vhold) + (v(vprop) - v(vbref))/rfc - s[0]", "  destroy all",
+                "  alter vupi dc = 0", "  alter vdni dc = vddc", "  op",
+                "  let idn[k] = s[0] - i(vhold) - (v(vprop) - v(vbref))/rfc", "  destroy all",
+                "  alter vdni dc = 0",
+                "  let x = iu[k]", "  echo \"icp_up_$&k = $&x\"",
+                "  let x = idn[k]", "  echo \"icp_dn_$&k = $&x\"",
+                "  let k = k + 1", "end",
+                "alter vt0 dc = vddc", "alter vt1 dc = vddc", "alter vt2 dc = vddc",
+                "alter vt3 dc = 0", "alter vhalf dc = 0", "op",
+                "let s[0] = i(vhold) + (v(vprop) - v(vbref))/rfc", "destroy all",
+                "alter vupi dc = vddc", "op",
+                "let s[1] = i(vhold) + (v(vprop) - v(vbref))/rfc - s[0]", "destroy all",
+                "let half_ratio = s[1]/iu[8]", "echo \"half_ratio = $&half_ratio\"",
+                ".endc", ".end"]
+        text = self.run("pump", "\n".join(self.pump_deck(body, "pump currents")) + "\n")
+        up = [LB.value(text, "icp_up_%d" % k) for k in range(16)]
+        dn = [LB.value(text, "icp_dn_%d" % k) for k in range(16)]
+        half = LB.value(text, "half_ratio")
+        if min(up + dn) <= 0:
+            raise BenchError("pump: a current is not positive: %s %s" % (up, dn))
+        self.fig["icp_up8_ua"] = up[8] * 1e6
+        self.fig["icp_dn8_ua"] = dn[8] * 1e6
+        self.fig["vprop_idle_vbref_v"] = LB.value(text, "vb0")
+        return up, dn, half
+
+    def pump_noise(self, viint):
+        """vprop's noise with the pump idle; the pump's on-state output current noise; Rref."""
+        ring_load = ["* vprop's next stage: the ring, frozen (stage nodes and iint held: bench "
+                     "instruments), so that vprop drives the proportional device's gate",
+                     "Xring vdd 0 vdd 0 0 vdd iint vprop nbias ck ckb ring",
+                     "Vh1 hn1 0 %.4f" % (self.vdd * 0.5), "Vm1 hn1 xring.n1 0",
+                     "Vh2 hn2 0 %.4f" % (self.vdd * 0.5), "Vm2 hn2 xring.n2 0",
+                     "Vh3 hn3 0 %.4f" % (self.vdd * 0.5), "Vm3 hn3 xring.n3 0",
+                     "Vhi hi 0 %.4f ac 1" % viint, "Vmi hi iint 0"]
+        free = ring_load + [
+            "Iac 0 vbref dc 0 ac 1   $ AC probe current into vbref for Rref (instrument)",
+            ".control", "set sqrnoise", "op",
+            "noise v(vprop) vhi dec 1 100k 10meg",
+            "setplot noise1",
+            "let s = onoise_spectrum", "let a0 = s[0]", "echo \"vn_100k = $&a0\"",
+            "let a1 = s[1]", "echo \"vn_1m = $&a1\"", "let a2 = s[2]", "echo \"vn_10m = $&a2\"",
+            "destroy all",
+            "ac lin 1 1meg 1meg", "let z = mag(v(vbref))", "echo \"rref = $&z\"",
+            ".endc", ".end"]
+        text = self.run("vprop_noise", "\n".join(self.pump_deck(free, "vprop noise, pump idle"))
+                        + "\n")
+        vn = {k: LB.value(text, "vn_" + k) for k in ("100k", "1m", "10m")}
+        rref = LB.value(text, "rref")
+        held = ring_load + ["* vprop held at the idle vbref through the ammeter Vam; Hcp reads its "
+                            "current (noiseless CCVS: instrument)",
+                            "Vhold vh 0 {vdd/2}", "Vam vh vprop 0", "Hcp onz 0 Vam 1",
+                            "Ronz onz 0 1e9",
+                            ".csparam vddc = {vdd}",
+                            ".control", "set sqrnoise",
+                            "alter vhold dc = %.6f" % self.fig["vprop_idle_vbref_v"],
+                            "op", "noise v(onz) vhi dec 1 100k 10meg", "setplot noise1",
+                            "let s = onoise_spectrum", "let a0 = s[0]", "echo \"off_100k = $&a0\"",
+                            "let a1 = s[1]", "echo \"off_1m = $&a1\"", "let a2 = s[2]", "echo \"off_10m = $&a2\"",
+                            "alter vupi dc = vddc", "alter vdni dc = vddc",
+                            "destroy all",
+                            "op", "noise v(onz) vhi dec 1 100k 10meg", "setplot noise1",
+                            "let s = onoise_spectrum", "let a0 = s[0]", "echo \"on_100k = $&a0\"",
+                            "let a1 = s[1]", "echo \"on_1m = $&a1\"", "let a2 = s[2]", "echo \"on_10m = $&a2\"",
+                            ".endc", ".end"]
+        text = self.run("cp_noise", "\n".join(self.pump_deck(held, "pump output noise")) + "\n")
+        cpn = {k: LB.value(text, "on_" + k) - LB.value(text, "off_" + k)
+               for k in ("100k", "1m", "10m")}
+        self.fig["vprop_noise_100k_v2_hz"] = vn["100k"]
+        self.fig["vprop_noise_10m_v2_hz"] = vn["10m"]
+        self.fig["cp_noise_100k_a2_hz"] = cpn["100k"]
+        self.fig["cp_noise_10m_a2_hz"] = cpn["10m"]
+        if min(vn.values()) <= 0 or min(cpn.values()) <= 0:
+            raise BenchError("pump noise: a PSD is not positive: %s %s" % (vn, cpn))
+        return vn["1m"], cpn["1m"], rref
+
+    # --- PFD ---------------------------------------------------------------------------------------
+
+    def pfd(self):
+        t1 = 200e-12
+        tr = 18e-12
+        body = ["* ref and fb: kit inverters from 18 ps source edges, together at %.0f ps" % (t1 * 1e12),
+                "Vrs rs 0 pwl(0 {vdd} %.4gp {vdd} %.4gp 0)" % (t1 * 1e12, (t1 + tr) * 1e12),
+                "Vfs fs 0 pwl(0 {vdd} %.4gp {vdd} %.4gp 0)" % (t1 * 1e12, (t1 + tr) * 1e12),
+                "Xdr 0 vdd rs ref INVx1_ASAP7_75t_R", "Xdf 0 vdd fs fb INVx1_ASAP7_75t_R",
+                "* open: high for the first 60 ps (both flops at rest), then low",
+                "Vos os 0 pwl(0 0 60p 0 78p {vdd})", "Xdo 0 vdd os open INVx1_ASAP7_75t_R",
+                "Cwr ref 0 {0.5f*wire*cfac}", "Cwf fb 0 {0.5f*wire*cfac}",
+                "Cwo open 0 {0.5f*wire*cfac}",
+                "Xpfd vdd 0 ref fb open up upb dn dnb pfd",
+                "* the pump as the PFD's load (bias, trim 8, vprop to vbref through R inside)",
+                "Xbias vdd 0 vdd nbias pbias vbref bias"]
+        for k in range(4):
+            body.append("Vt%d trim%d 0 %s" % (k, k, "{vdd}" if k == 3 else "0"))
+        body += ["Vf0 fup 0 0", "Vf1 fdn 0 0", "Vf2 half 0 0",
+                 "Xcp vdd 0 up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop "
+                 "vbref cp"]
+        for n in ("up", "upb", "dn", "dnb", "vprop", "vbref", "nbias", "pbias"):
+            body.append("Cw%s %s 0 {0.5f*wire*cfac}" % (n, n))
+        body += [".tran 0.5p 700p 0 1p",
+                 ".meas tran tref when v(ref)={vdd/2} rise=1",
+                 ".meas tran tfb when v(fb)={vdd/2} rise=1",
+                 ".meas tran tur when v(up)={vdd/2} rise=1",
+                 ".meas tran tdr when v(dn)={vdd/2} rise=1",
+                 ".meas tran tuf when v(up)={vdd/2} fall=1",
+                 ".meas tran tdf when v(dn)={vdd/2} fall=1",
+                 ".end"]
+        lines = [self.head("PFD delay, reset and skew"), ".include %s" % self.kit,
+                 "Vdd vdd 0 {vdd}"] + body
+        text = self.run("pfd", "\n".join(lines) + "\n")
+        v = {k: LB.value(text, k) for k in ("tref", "tfb", "tur", "tdr", "tuf", "tdf")}
+        if not (v["tref"] < v["tur"] < v["tuf"] and v["tfb"] < v["tdr"] < v["tdf"]):
+            raise BenchError("pfd: edges out of order: %s" % v)
+        delay = v["tur"] - v["tref"]
+        self.fig["pfd_fb_dn_delay_ps"] = (v["tdr"] - v["tfb"]) * 1e12
+        reset = min(v["tuf"], v["tdf"]) - max(v["tur"], v["tdr"])
+        skew = v["tdr"] - v["tur"]
+        return delay, reset, skew
+
+    # --- StrongARM ---------------------------------------------------------------------------------
+
+    def sabb(self):
+        import sabb_lib as SL
+        sub = os.path.join(self.dir, "sabb")
+        os.makedirs(sub, exist_ok=True)
+        r = SL.Runner(sub, self.env.header, self.env.netlist, self.vdd, LB.PDK)
+        ps = 1e-12
+        try:
+            (_, _, b0), = SL.flip_points(r, [{}], -15 * ps, 25 * ps, k=8, tol=6 * ps, load="light")
+            lo, hi = b0[0] - 1 * ps, b0[1] + 1 * ps
+            (t1, _, _), = SL.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, history=1,
+                                         load="light", tstep=SL.MISMATCH_TSTEP)
+            (t0, _, b3), = SL.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, history=0,
+                                          load="light", tstep=SL.MISMATCH_TSTEP)
+            offs = SL.offsets(r, (b3[0] + b3[1]) / 2, seeds=SABB_SEEDS, history=0)
+        except SL.BenchError as e:
+            raise BenchError("sabb: %s" % e)
+        with self.lock:
+            self.nruns += r.nrun
+        m, sd = SL.stats([x - t0 for _, x in offs])
+        self.fig["sabb_hysteresis_ps"] = (t1 - t0) / ps
+        self.fig["sabb_offset_mean_ps"] = m / ps
+        self.fig["sabb_seeds"] = len(offs)
+        return (t0 + t1) / 2, sd
+
+    # --- ISF ------------------------------------------------------------------------------------------
+
+    def isf(self, band, code, f5, vi):
+        """Kicks in one transient of three copies of the core: r (reference), a (kicks into n1),
+        b (kicks into iint); ISF_Q and 2*ISF_Q alternately. Returns the ISF samples of n1 and
+        iint, the bias points for .noise and the period."""
+        T = 1.0 / f5
+        t_s = 0.3e-9                                   # first slot: after the start-up
+        slots = [t_s + (k * ISF_M + ISF_SPREAD * (k + 0.5) / ISF_K) * T for k in range(ISF_K)]
+        qs = [ISF_Q * (1 if k % 2 == 0 else 2) for k in range(ISF_K)]
+        tstop = t_s + (ISF_K * ISF_M + 1.5) * T
+        lines = [self.head("ISF at the 5 GHz point: band %d, code %d, %d kicks a copy"
+                           % (band, code, ISF_K)),
+                 "Vdd vdd 0 {vdd}"]
+        ics = []
+        for sfx in ("r", "a", "b"):
+            lines += self.core(sfx, band, code)
+            ics.append(self.ic(sfx, vi))
+
+        def pwl(times, amps):
+            pts = ["0 0"]
+            for t, a in zip(times, amps):
+                pts.append("%.6ep 0 %.6ep %.6g %.6ep %.6g %.6ep 0" % (
+                    (t - 1.5e-12) * 1e12, (t - 0.5e-12) * 1e12, a, (t + 0.5e-12) * 1e12, a,
+                    (t + 1.5e-12) * 1e12))
+            return "pwl(" + " ".join(pts) + ")"
+        amps = [q / ISF_W for q in qs]
+        lines += ["* kicks (bench instruments): current pulses into the node for %.3g s (1 ps "
+                  "ramps), %.3g C and twice that alternately, centred on the slot times"
+                  % (ISF_W, ISF_Q),
+                  "Ika 0 xringa.n1 " + pwl(slots, amps),
+                  "Ikb 0 iintb " + pwl(slots, amps),
+                  ".ic " + " ".join(ics),
+                  ".control", "set wr_vecnames", "set wr_singlescale",
+                  "tran 0.5p %.5gn 0 %.4gp" % (tstop * 1e9, ISF_STEP * 1e12),
+                  "wrdata isf.dat v(ckr) v(cka) v(ckb) v(xringr.n1) v(xringr.n2) "
+                  "v(xringr.n3) v(iintr) v(ckbr)",
+                  ".endc", ".end"]
+        self.run("isf", "\n".join(lines) + "\n")
+        return self.isf_analyse(slots, qs)
+
+    def isf_analyse(self, slots, qs):
+        t, cols = read_columns(os.path.join(self.dir, "isf.dat"),
+                               ["v(ckr)", "v(cka)", "v(ckb)", "v(xringr.n1)", "v(xringr.n2)",
+                                "v(xringr.n3)", "v(iintr)", "v(ckr)", "v(ckbr)"])
+        h = self.vdd / 2
+        er, ea, eb = (crossings(t, c, h) for c in cols[:3])
+        per = (er[-1] - er[2]) / (len(er) - 3)
+        rms = lambda xs: math.sqrt(sum(x * x for x in xs) / len(xs))
+        out = []
+        for tag, edges in (("n1", ea), ("iint", eb)):
+            r = kick_responses(er, edges, slots)
+            # phase advance per charge: h = -2 pi s / (T q)  [rad/C]
+            hs = [(x, -2 * math.pi * sh / (per * q)) for (_, x, sh), q in zip(r, qs)]
+            one = [p for p, q in zip(hs, qs) if q == ISF_Q]
+            two = [p for p, q in zip(hs, qs) if q != ISF_Q]
+            # linearity: the 2q kicks' h (per charge) against the q kicks': their cycle means
+            # and rms (each set spans the cycle), and point by point against the q kicks' h
+            # interpolated at the same phase (this one also holds the interpolation's error)
+            x1, y1 = [p[0] for p in one], [p[1] for p in one]
+            y2 = [p[1] for p in two]
+            pts = rms([y - periodic_interp(x1, y1, x) for x, y in two]) / rms(y1)
+            ys = [p[1] for p in hs]
+            self.fig["isf_%s_lin_mean_pct" % tag] = 100 * (sum(y2) / len(y2) / (sum(y1) / len(y1)) - 1)
+            self.fig["isf_%s_lin_rms_pct" % tag] = 100 * (rms(y2) / rms(y1) - 1)
+            self.fig["isf_%s_lin_points_pct" % tag] = 100 * pts
+            self.fig["isf_%s_rms_rad_per_fc" % tag] = rms(ys) * 1e-15
+            self.fig["isf_%s_dc_rad_per_fc" % tag] = sum(ys) / len(ys) * 1e-15
+            out.append(hs)
+        self.fig["isf_q_fc"] = ISF_Q * 1e15
+        self.fig["isf_kicks"] = ISF_K
+        self.fig["isf_period_ps"] = per * 1e12
+        # bias points: the reference copy's node voltages at NOISE_J phases of one late cycle
+        e0 = er[-3]
+        bias = []
+        for j in range(NOISE_J):
+            x = j / NOISE_J
+            tj = e0 + x * per
+            bias.append((x, [interp(t, c, tj) for c in cols[3:9]]))
+        return out[0], out[1], bias, per
+
+    # --- ring .noise at the cycle's bias points -------------------------------------------------
+
+    def ring_noise(self, band, code, vbref, hn1, hii, bias):
+        xs1, ys1 = [p[0] for p in hn1], [p[1] for p in hn1]
+        xsi, ysi = [p[0] for p in hii], [p[1] for p in hii]
+        lines = [self.head("ring noise: the core at band %d, code %d, frozen at %d bias points"
+                           % (band, code, len(bias))),
+                 "Vdd vdd 0 {vdd}",
+                 "Xbias vdd 0 vdd nbias pbias vbref bias",
+                 "* vprop held at vbref (a held bias point: its noise is the vprop term's)",
+                 "Vvp vprop 0 %.6f" % vbref,
+                 "Xring vdd 0 %s iint vprop nbias ck ckb ring"
+                 % " ".join("vdd" if (band >> i) & 1 else "0" for i in range(4)),
+                 "Xdac vdd 0 nbias %s iint dac"
+                 % " ".join("vdd" if (code >> i) & 1 else "0" for i in range(8)),
+                 "Cwn nbias 0 {0.5f*wire*cfac}", "Cwi iint 0 {0.5f*wire*cfac}",
+                 "* stage nodes and iint held (bench instruments) through 0 V ammeters Vm*; the "
+                 "noiseless CCVSs H* weight each ammeter's current by its node's ISF and sum: "
+                 "v(o4) = dphi/dt",
+                 "Vh1 h1 0 0 ac 1", "Vm1 h1 xring.n1 0",
+                 "Vh2 h2 0 0", "Vm2 h2 xring.n2 0",
+                 "Vh3 h3 0 0", "Vm3 h3 xring.n3 0",
+                 "Vh4 h4 0 0", "Vm4 h4 iint 0",
+                 "H1 o1 0 Vm1 1", "H2 o2 o1 Vm2 1", "H3 o3 o2 Vm3 1", "H4 o4 o3 Vm4 1",
+                 "Ro o4 0 1e9",
+                 "* ck and ckb held too (bench instruments, not weighted): the output inverters' "
+                 "noise does not reach the ring's phase, and the buffer and /2 they drive do not "
+                 "reach the held nodes (the /2's dynamic nodes and the open outputs had no "
+                 "operating point of their own)",
+                 "Vh5 h5 0 0", "Vm5 h5 ck 0", "Vh6 h6 0 0", "Vm6 h6 ckb 0",
+                 ".control", "set sqrnoise", "set filetype=ascii"]
+        hs = []
+        for j, (x, v) in enumerate(bias):
+            g = (periodic_interp(xs1, ys1, x), periodic_interp(xs1, ys1, x - 2.0 / 3.0),
+                 periodic_interp(xs1, ys1, x - 1.0 / 3.0), periodic_interp(xsi, ysi, x))
+            hs.append(g)
+            for i in range(6):
+                lines.append("alter vh%d dc = %.6f" % (i + 1, v[i]))
+            for i in range(4):
+                lines.append("alter h%d gain = %.6e" % (i + 1, g[i]))
+            lines += ["noise v(o4) vh1 dec 1 %g %g 1" % (F_FLICK, F_WHITE),
+                      "setplot noise1", "write noise_%02d.raw" % j, "destroy all"]
+        lines += [".endc", ".end"]
+        self.run("ring_noise", "\n".join(lines) + "\n")
+        devs = device_nodes(self.env.netlist, {"xring": "ring", "xdac": "dac", "xbias": "bias"})
+        points = []
+        w_dev, f_dev = {}, {}
+        for j in range(len(bias)):
+            vecs = read_noise_raw(os.path.join(self.dir, "noise_%02d.raw" % j))
+            freq = vecs["frequency"]
+            iw = min(range(len(freq)), key=lambda i: abs(math.log(freq[i] / F_WHITE)))
+            ifl = min(range(len(freq)), key=lambda i: abs(math.log(freq[i] / F_FLICK)))
+            h = dict(zip(("xring.n1", "xring.n2", "xring.n3", "iint"), hs[j]))
+            dev, flick_w = {}, 0.0
+            for name, v in vecs.items():
+                m = re.fullmatch(r"onoise_(.+)_1overf", name)
+                if not m:
+                    continue
+                d = m.group(1)
+                flick_w += v[iw]
+                dev[d] = (v[ifl], device_sign(d, devs, h))
+                f_dev[d] = f_dev.get(d, 0.0) + dev[d][1] * math.sqrt(max(v[ifl], 0.0))
+            tot = vecs["onoise_spectrum"][iw]
+            points.append({"total_w": tot - flick_w, "dev": dev})
+            for name, v in vecs.items():
+                m = re.fullmatch(r"onoise_([nr]\.[^_]+)", name)
+                if m:
+                    w_dev[m.group(1)] = w_dev.get(m.group(1), 0.0) + v[iw] - (
+                        vecs.get(name + "_1overf", [0.0] * len(freq))[iw])
+        W, F = noise_terms(points, F_WHITE, F_FLICK)
+        n = len(bias)
+        wb = sum(v for k, v in w_dev.items() if ".xbias." in k) / n
+        fb = sum((v / n) ** 2 * F_FLICK for k, v in f_dev.items() if ".xbias." in k)
+        self.fig["ring_white_bias_pct"] = 100 * wb / W
+        self.fig["ring_flicker_bias_pct"] = 100 * fb / F
+        self.fig["ring_l1m_nobias_dbc"] = 10 * math.log10((W - wb) / (2 * (2 * math.pi * 1e6) ** 2))
+        top = sorted(w_dev.items(), key=lambda p: -p[1])[:8]
+        log("largest white contributors (cycle mean of dphi/dt PSD, (rad/s)^2/Hz): " +
+            ", ".join("%s %.3g" % (k, v / n) for k, v in top))
+        topf = sorted(f_dev.items(), key=lambda p: -abs(p[1]))[:8]
+        log("largest flicker contributors ((cycle mean of signed amplitude)^2 * f, (rad/s)^2): " +
+            ", ".join("%s %.3g" % (k, (v / n) ** 2 * F_FLICK) for k, v in topf))
+        return W, F
+
+
+def device_nodes(netlist, inst):
+    """{flattened device name (as ngspice's noise vectors spell it): (drain, source) with the
+    top-level names of the probe nodes}, for the N devices of the given instances."""
+    out = {}
+    for x, sub in inst.items():
+        for l in subckt_lines(netlist, sub)[1:]:
+            w = l.split()
+            if w[0][:1].upper() != "N" or len(w) < 5:
+                continue
+            def node(n):
+                if sub == "ring" and n in ("n1", "n2", "n3"):
+                    return "xring." + n
+                if n == "iint" and sub in ("ring", "dac"):
+                    return "iint"
+                return None
+            out["n.%s.%s" % (x, w[0].lower())] = (node(w[1]), node(w[3]))
+    return out
+
+
+def device_sign(d, devs, h):
+    """Sign over the cycle of a device's flicker weighting: its noise current drain -> source
+    moves the phase by (h_source - h_drain) where the terminals are held nodes; a device that
+    touches none reaches the ring through iint (legs, DAC, bias, proportional device)."""
+    dn = devs.get(d)
+    if dn is None or (dn[0] is None and dn[1] is None):
+        v = h["iint"]
+    else:
+        v = (h[dn[1]] if dn[1] else 0.0) - (h[dn[0]] if dn[0] else 0.0)
+    return 1.0 if v > 0 else -1.0 if v < 0 else 0.0
+
+
+def read_columns(path, names):
+    """wrdata with wr_vecnames and wr_singlescale: time and the named columns."""
+    with open(path) as f:
+        head = f.readline().split()
+        rows = [l.split() for l in f if l.strip()]
+    if not head or head[0].lower() != "time":
+        raise BenchError("%s: no names line" % path)
+    idx = []
+    for n in names:
+        if n not in head:
+            raise BenchError("%s: no column %s (has %s)" % (path, n, head))
+        idx.append(head.index(n))
+    t, cols = [], [[] for _ in names]
+    for r in rows:
+        if len(r) != len(head):
+            raise BenchError("%s: a line of %d columns, %d expected" % (path, len(r), len(head)))
+        vals = [float(x) for x in r]
+        if not all(math.isfinite(x) for x in vals):
+            raise BenchError("%s: non-finite value" % path)
+        t.append(vals[0])
+        for c, i in zip(cols, idx):
+            c.append(vals[i])
+    if len(t) < 10:
+        raise BenchError("%s: no data" % path)
+    return t, cols
+
+
+def read_noise_raw(path):
+    """An ASCII raw file of a noise1 plot: {vector name: values} (real)."""
+    with open(path) as f:
+        lines = f.read().splitlines()
+    try:
+        nv = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npt = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise BenchError("%s: not an ASCII raw file" % path)
+    names = [lines[iv + 1 + k].split()[1] for k in range(nv)]
+    nums = " ".join(lines[ival + 1:]).split()
+    if len(nums) != npt * (nv + 1):
+        raise BenchError("%s: %d numbers for %d points of %d vectors" % (path, len(nums), npt, nv))
+    vecs = {}
+    for k, n in enumerate(names):
+        if n in vecs:                 # ngspice repeats some component names: keep the first
+            continue
+        vecs[n] = [float(nums[p * (nv + 1) + 1 + k]) for p in range(npt)]
+    if "frequency" not in vecs or "onoise_spectrum" not in vecs:
+        raise BenchError("%s: no noise spectrum" % path)
+    return vecs
+
+
+# --- the whole measurement ---------------------------------------------------------------------
+
+def interp_bands(vals):
+    """16 values, linear in band between the bands run ({band: value})."""
+    bs = sorted(vals)
+    out = []
+    for b in range(16):
+        if b in vals:
+            out.append(vals[b])
+            continue
+        j = bisect.bisect_left(bs, b)
+        b0, b1 = bs[max(j - 1, 0)], bs[min(j, len(bs) - 1)]
+        if b0 == b1:
+            out.append(vals[b0])
+        else:
+            out.append(vals[b0] + (vals[b1] - vals[b0]) * (b - b0) / (b1 - b0))
+    return out
+
+
+def measure(env):
+    """Steps 1-2: every block figure and the parameter set. Returns (params, block figures)."""
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    b = Bench(env)
+    P = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PAR) as pool:
+        # blocks that need nothing from the ring come first in the queue's gaps
+        f_pump = pool.submit(b.pump)
+        f_pfd = pool.submit(b.pfd)
+        tab = b.tables(pool)
+        b5 = b.band5(tab)
+        if (b5, 128) not in tab:
+            tab[(b5, 128)] = b.freq("tab_b%02d_c128" % b5, b5, 128, tab[(b5, 0)]["f"],
+                                    (tab[(b5, 0)]["viint"] + tab[(b5, 255)]["viint"]) / 2)
+        f128, bow = b.mid_table(tab)
+        fs5 = [tab[(b5, 0)]["f"], tab[(b5, 128)]["f"], tab[(b5, 255)]["f"]]
+        c5 = b.code_for(fs5, F_TARGET)
+        vi_c5 = tab[(b5, 0)]["viint"] + (tab[(b5, 255)]["viint"] - tab[(b5, 0)]["viint"]) * c5 / 255
+        p5 = b.freq("at5g", b5, c5, F_TARGET * 0.97, vi_c5)
+        f5, vi5, vb5 = p5["f"], p5["viint"], p5["vbref"]
+        up, dn, half = f_pump.result()          # pump_noise holds vprop at the idle vbref
+        pfd = f_pfd.result()
+        jobs = {
+            "isf": pool.submit(b.isf, b5, c5, f5, vi5),
+            "kvp5": pool.submit(b.kvp_full, b5, c5, f5, vi5, vb5),
+            "push": pool.submit(b.freq, "push", b5, c5, f5 * 0.97, vi5 + 0.75 * DVDD_PUSH,
+                                dvdd=DVDD_PUSH),
+            "drift": pool.submit(b.freq, "drift", b5, c5, f5 * 0.97, vi5, temp=env.temp + DT_DRIFT),
+            "div": pool.submit(b.div_delay, f5),
+            "dac": pool.submit(b.dac_table, vi5),
+            "pn": pool.submit(b.pump_noise, vi5),
+            "sabb": pool.submit(b.sabb),
+        }
+        for kb in CHORD_BANDS:
+            r = tab[(kb, 128)]
+            jobs["chord%d" % kb] = pool.submit(b.kvp_chord, kb, r["f"], r["viint"], r["vbref"])
+        res = {k: j.result() for k, j in jobs.items()}
+        hn1, hii, bias, _ = res["isf"]
+        W, F = b.ring_noise(b5, c5, vb5, hn1, hii, bias)
+    k1, k2, chord = res["kvp5"]
+    ratio = k1 / chord
+    kv, kv2 = {b5: k1}, {b5: k2}
+    for kb in CHORD_BANDS:
+        ch, cv = res["chord%d" % kb]
+        kv[kb], kv2[kb] = ch * ratio, cv
+    vp_noise, cp_noise, rref = res["pn"]
+    flip, sig = res["sabb"]
+    l1m = 10 * math.log10(W / (2 * (2 * math.pi * 1e6) ** 2))
+    fc = F / W
+    div = p5["ck_ckb"] + res["div"]
+    P["corner"] = env.corner
+    P["vdd_v"] = env.vdd
+    P["temp_c"] = env.temp
+    P["f_ref_hz"] = F_REF
+    P["ring_f0_hz"] = [tab[(k, 0)]["f"] for k in range(16)]
+    P["ring_f128_hz"] = f128
+    P["ring_f255_hz"] = [tab[(k, 255)]["f"] for k in range(16)]
+    P["dac_table"] = res["dac"]
+    P["kvp_hz_per_v"] = interp_bands(kv)
+    P["kvp2_hz_per_v2"] = interp_bands(kv2)
+    P["push_hz_per_v"] = (res["push"]["f"] - f5) / DVDD_PUSH
+    P["drift_hz_per_c"] = (res["drift"]["f"] - f5) / DT_DRIFT
+    P["div_delay_s"] = div
+    P["icp_up_a"] = up
+    P["icp_dn_a"] = dn
+    P["half_ratio"] = half
+    P["pfd_delay_s"], P["pfd_reset_s"], P["pfd_skew_s"] = pfd
+    P["r_ohm"], P["cr_f"], P["rref_ohm"] = b.r_ohm, b.cr_f, rref
+    P["sabb_flip_s"] = flip
+    P["sabb_sigma_s"] = sig
+    P["ring_l1m_dbc"] = l1m
+    P["ring_fc_hz"] = fc
+    P["vprop_noise_v2_hz"] = vp_noise
+    P["cp_noise_a2_hz"] = cp_noise
+    for key, v in P.items():
+        for x in (v if isinstance(v, list) else [v]):
+            if isinstance(x, float) and not math.isfinite(x):
+                raise BenchError("parameter %s is not finite" % key)
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (ru1.ru_utime + ru1.ru_stime) - (ru0.ru_utime + ru0.ru_stime)
+    fig = dict(b.fig)
+    fig.update({
+        "f_low_ghz": tab[(0, 0)]["f"] / 1e9, "f_high_ghz": tab[(15, 255)]["f"] / 1e9,
+        "f128_bow_max_mhz": max(abs(x) for x in bow.values()) / 1e6,
+        "band_5g": b5, "code_5g": c5, "f_5g_ghz": f5 / 1e9, "viint_5g_v": vi5,
+        "kvp_5g_ghz_v": k1 / 1e9, "chord_5g_ghz_v": chord / 1e9, "kvp2_5g_ghz_v2": k2 / 1e9,
+        "kvp_b00_ghz_v": kv[0] / 1e9, "kvp_b15_ghz_v": kv[15] / 1e9,
+        "push_mhz_mv": P["push_hz_per_v"] / 1e9, "drift_mhz_c": P["drift_hz_per_c"] / 1e6,
+        "div_delay_ps": div * 1e12, "div_ck_to_ckb_ps": p5["ck_ckb"] * 1e12,
+        "icp_trim_min_ratio": up[0] / up[8], "icp_trim_max_ratio": up[15] / up[8],
+        "half_ratio": half,
+        "pfd_delay_ps": pfd[0] * 1e12, "pfd_reset_ps": pfd[1] * 1e12, "pfd_skew_ps": pfd[2] * 1e12,
+        "sabb_flip_ps": flip * 1e12, "sabb_sigma_ps": sig * 1e12,
+        "r_ohm": b.r_ohm, "cr_ff": b.cr_f * 1e15, "rref_ohm": rref,
+        "ring_l1m_dbc": l1m, "ring_fc_hz": fc,
+        "ring_white_rad2_s": W, "ring_flicker_rad2_s2": F,
+        "vprop_noise_v2_hz": vp_noise, "cp_noise_a2_hz": cp_noise,
+        "ngspice_runs": b.nruns, "cpu_s": cpu,
+    })
+    return P, fig
+
+
+KEYS = [("corner", 1), ("vdd_v", 1), ("temp_c", 1), ("f_ref_hz", 1), ("ring_f0_hz", 16),
+        ("ring_f128_hz", 16), ("ring_f255_hz", 16), ("dac_table", 256), ("kvp_hz_per_v", 16),
+        ("kvp2_hz_per_v2", 16), ("push_hz_per_v", 1), ("drift_hz_per_c", 1), ("div_delay_s", 1),
+        ("icp_up_a", 16), ("icp_dn_a", 16), ("half_ratio", 1), ("pfd_delay_s", 1),
+        ("pfd_reset_s", 1), ("pfd_skew_s", 1), ("r_ohm", 1), ("cr_f", 1), ("rref_ohm", 1),
+        ("sabb_flip_s", 1), ("sabb_sigma_s", 1), ("ring_l1m_dbc", 1), ("ring_fc_hz", 1),
+        ("vprop_noise_v2_hz", 1), ("cp_noise_a2_hz", 1)]
+
+
+def write_params(path, P, title):
+    lines = ["# " + l for l in title]
+    for key, n in KEYS:
+        v = P[key]
+        vals = v if isinstance(v, list) else [v]
+        if len(vals) != n:
+            raise BenchError("parameter %s has %d values, %d expected" % (key, len(vals), n))
+        if key == "corner":
+            lines.append("corner = %s" % v)
+            continue
+        if key == "dac_table":
+            lines.append("dac_table = " + " ".join("%.6f" % x for x in vals))
+        else:
+            lines.append("%s = %s" % (key, " ".join("%.7g" % x for x in vals)))
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def dac_state():
+    """ip/dac.sp against the last commit that touched it (read-only git)."""
+    try:
+        h = subprocess.run(["git", "log", "-1", "--format=%h", "--", "ip/dac.sp"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+        d = subprocess.run(["git", "diff", "--quiet", "--", "ip/dac.sp"], cwd=ROOT).returncode
+    except OSError:
+        return "ip/dac.sp: git not available to say which version"
+    if d == 0:
+        return "ip/dac.sp as committed in %s" % h
+    return "ip/dac.sp with changes not yet committed (after %s)" % h
+
+
+def title(env, how):
+    day = datetime.date.today().isoformat()
+    return ["Luce loop model parameters, corner %s (process %s, %.3f V, %g C, rfac %g, cfac %g, "
+            "wire %g)." % (env.corner, env.process, env.vdd, env.temp, env.rfac, env.cfac, env.wire),
+            "Generated on %s by %s." % (day, how),
+            "From the schematic (transistors, pre-layout, estimated wire loads); %s." % dac_state(),
+            "The noise keys are estimates from simulated sensitivities (ISF) and device noise "
+            "(.noise), not a noise simulation."]
+
+
+def run_model(params):
+    """`luce_model bench PARAMS`: its figures as (name, value) pairs in the order printed (it
+    prints bw_mhz, peaking_db and lock_us once for each ratio, 12, 14 and 16)."""
+    if not os.path.exists(MODEL):
+        raise BenchError("%s is not built" % MODEL)
+    res = subprocess.run([MODEL, "bench", params], capture_output=True, text=True)
+    if res.returncode != 0:
+        raise BenchError("luce_model bench failed: %s" % res.stderr.strip()[-500:])
+    out = []
+    for line in res.stdout.splitlines():
+        m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not m:
+            raise BenchError("luce_model printed an unparsed line: %r" % line)
+        try:
+            x = float(m.group(2))
+        except ValueError:
+            raise BenchError("luce_model printed a non-number: %r" % line)
+        if not math.isfinite(x):
+            raise BenchError("luce_model printed a non-finite figure: %r" % line)
+        out.append((m.group(1), x))
+    names = [k for k, _ in out]
+    for k, n in (("bw_mhz", 3), ("peaking_db", 3), ("lock_us", 3), ("relock_us", 1),
+                 ("jitter_ps", 1), ("jitter_ring_ps", 1), ("jitter_vprop_ps", 1),
+                 ("jitter_cp_ps", 1), ("jitter_dac_ps", 1)):
+        if names.count(k) != n:
+            raise BenchError("luce_model printed %s %d times, %d expected" % (k, names.count(k), n))
+    return out
+
+
+def measure_and_run(env):
+    """Steps 1-3 without printing: (figures, params_path). figures maps each name to its number;
+    the model's per-ratio figures (bw_mhz, peaking_db, lock_us) map to lists [N=12, 14, 16]."""
+    P, fig = measure(env)
+    path = os.path.join(env.dir, "params_%s.txt" % env.corner)
+    write_params(path, P, title(env, "benches/model.py (the model bench) in %s" % env.dir))
+    figs = {}
+    for k, v in run_model(path):
+        if k in figs:
+            figs[k] = (figs[k] if isinstance(figs[k], list) else [figs[k]]) + [v]
+        else:
+            figs[k] = v
+    for k, v in fig.items():
+        if k in figs:
+            raise BenchError("figure %s printed twice" % k)
+        figs[k] = v
+    return figs, path
+
+
+def print_figures(figs):
+    """'name = number' lines; a list prints each of its values under the name."""
+    for k, v in figs.items():
+        for x in (v if isinstance(v, list) else [v]):
+            print("%s = %.6g" % (k, x))
+
+
+# --- self-test -----------------------------------------------------------------------------------
+
+def selftest():
+    fails = []
+
+    def check(name, ok):
+        if not ok:
+            fails.append(name)
+        log("selftest %-44s %s" % (name, "ok" if ok else "FAIL"))
+
+    # crossings of a sampled ramp clock
+    t = [i * 1e-12 for i in range(1000)]
+    v = [0.7 * (((x * 1e12 + 13) % 100) / 100) for x in t]   # sawtooth, 100 ps, offset 13 ps
+    up = crossings(t, v, 0.35)
+    check("rising crossings of a sawtooth", len(up) == 10 and abs(up[0] - 37e-12) < 1e-15)
+    dn = crossings(t, v, 0.35, rising=False)
+    check("falling crossings (the wraps) of a sawtooth", len(dn) == 10 and 86e-12 < dn[0] < 87e-12)
+    # kick responses: reference edges every 200 ps; kicked copy delayed by 0.3 ps after the
+    # first kick and by a further -0.1 ps after the second
+    tr = [100e-12 + 200e-12 * k for k in range(12)]
+    kicks = [350e-12, 950e-12]
+    tk = [x + (0.3e-12 if x > kicks[0] else 0) + (-0.1e-12 if x > kicks[1] else 0) for x in tr]
+    r = kick_responses(tr, tk, kicks)
+    check("kick shifts +0.3 and -0.1 ps", abs(r[0][2] - 0.3e-12) < 1e-18 and
+          abs(r[1][2] + 0.1e-12) < 1e-18)
+    check("kick phases in the kicked copy's cycle", abs(r[0][1] - 50 / 200.3) < 1e-9 and
+          abs(r[1][1] - 49.7 / 199.9) < 1e-9)
+    r2 = kick_responses(tr, tk[::-1][::-1], kicks[::-1][::-1])
+    check("same in a copy of the lists", r2 == r)
+    # periodic interpolation across the wrap
+    check("periodic interpolation across the wrap",
+          abs(periodic_interp([0.1, 0.5, 0.9], [1.0, 2.0, 3.0], 0.0) - 2.0) < 1e-12 and
+          abs(periodic_interp([0.1, 0.5, 0.9], [1.0, 2.0, 3.0], 0.3) - 1.5) < 1e-12)
+    # noise terms: flicker of one device with a sign that flips over half the cycle cancels;
+    # one with a constant sign keeps its full amplitude
+    pts = [{"total_w": 4.0, "dev": {"a": (1.0, 1.0 if j < 2 else -1.0), "b": (4.0, 1.0)}}
+           for j in range(4)]
+    w, f = noise_terms(pts, 1e6, 1.0)
+    check("white mean 4, flicker 4 (a cancels, b = 2^2)", abs(w - 4.0) < 1e-12 and abs(f - 4.0) < 1e-12)
+    # band interpolation
+    iv = interp_bands({0: 0.0, 5: 5.0, 15: 25.0})
+    check("band interpolation", abs(iv[3] - 3.0) < 1e-12 and abs(iv[10] - 15.0) < 1e-12)
+    # code for a target on the quadratic
+    check("code for a target (linear data)", Bench.code_for([0.0, 128.0, 255.0], 100.2) == 100)
+    check("code for a target (reversed data order fails low)",
+          Bench.code_for([0.0, 1.0, 2.0], 5.0) == 255)
+    # element values
+    m = EXPR.match("{2k*rfac}")
+    check("value {2k*rfac}", m and float(m.group(1)) * SCALE[m.group(2)] == 2000.0)
+    check("value {150f*cfac}", EXPR.match("{150f*cfac}").group(2) == "f")
+    log("selftest: %d failed" % len(fails))
+    return 1 if fails else 0
+
+
+def main(argv):
+    if argv[1:] == ["--selftest"]:
+        return selftest()
+    try:
+        env = LB.Env()
+        if len(argv) == 3 and argv[1] == "--write-params":
+            P, fig = measure(env)
+            write_params(argv[2], P, title(env, "`python3 benches/model.py --write-params %s` with "
+                                                "the SIGNOFF_* variables of corner %s as signoff "
+                                                "sets them" % (argv[2], env.corner)))
+            for k, v in fig.items():
+                log("%s = %.6g" % (k, v))
+            return 0
+        if len(argv) != 1:
+            log("usage: model.py [--write-params OUT | --selftest]")
+            return 2
+        figs, _ = measure_and_run(env)
+    except BenchError as e:
+        log("failed: %s" % e)
+        return 1
+    print_figures(figs)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
