@@ -1,17 +1,21 @@
-# Luce: build everything, run the typical-corner lock, and sign off.
-#   make          builds the C++ tools and the logic's simulation image, then runs the loop at tt
-#   make check    unit tests (measurements, tables tool, logic bench), then `signoff run`
+# Luce: build everything, run the main job, and sign off.
+#   make          builds the C++ tools, the logic's simulation images and the loop model, then runs
+#                 the main job: the model bench at tt (the IP from reset through calibration to lock,
+#                 its bandwidth, lock and relock times and jitter, from blocks measured at tt)
+#   make check    unit tests (measurements, tables tool, logic, model), then `signoff run`
 CORNER  ?= tt
 BUILD   := build
 CMAKE   := cmake -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_FLAGS_RELEASE=-O2
 SIGNOFF := signoff
 CONFIG  := signoff/luce.toml
 
-include rtl/rtl.mk
+.DEFAULT_GOAL := all
+.PHONY: all build main tools meas lut-tool model lut loop ring sabb bench test check clean
 
-.PHONY: all tools meas lut-tool lut loop ring sabb bench test check clean
+all: build main
 
-all: tools cosim loop
+# everything that benches and tests call
+build: tools cosim model
 
 tools: meas lut-tool
 
@@ -23,15 +27,23 @@ lut-tool:
 	$(CMAKE) -S tools/lut -B $(BUILD)/lut-tool >/dev/null
 	cmake --build $(BUILD)/lut-tool -j 2
 
+model:
+	$(CMAKE) -S model -B $(BUILD)/model >/dev/null
+	cmake --build $(BUILD)/model -j 2
+
+# the main job: the model bench at one corner
+main: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
 # gm/ID and stage-delay tables of the kit's models at the three corners (build/lut/CORNER/)
 lut: lut-tool
 	for c in tt ss ff; do $(BUILD)/lut-tool/lut --corner $$c --out $(BUILD)/lut || exit 1; done
 
 # One bench at one corner while designing: make bench BENCH=ring CORNER=ss
-bench: tools
+bench: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-loop: tools
+loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
 ring:
@@ -41,7 +53,7 @@ sabb:
 	$(SIGNOFF) sim $(CONFIG) sabb --corner $(CORNER)
 
 # Unit tests of the project's own code; prints one closing line of counts.
-test: tools
+test: build
 	bash tests/run.sh
 
 check: test
@@ -49,3 +61,7 @@ check: test
 
 clean:
 	rm -rf $(BUILD)
+
+# the logic's own targets (rtl-test, cosim, cosim-smoke); included last so that `all` stays the
+# default goal
+include rtl/rtl.mk

@@ -14,6 +14,12 @@ vprop get no start-up kick: at band 15, tt, the second and later periods then ag
 0.01 %). Max step min(3 ps, T/60); >= 50 steps a measured period is checked.
 Ring current: the ring's own supply, averaged over the same 10 periods.
 
+At the 5 GHz point the bench also runs the corner's header with vdd + 35 mV (vbref, and so vprop,
+follow the supply through the divider) and with the temperature + 10 C, same band and code:
+push_mhz_per_mv and drift_mhz_per_c are the frequency changes over those steps, drift_lsb_per_c
+the drift over the band's mean DAC LSB there, and track_up_c, track_dn_c how far the die may warm
+or cool before the code that holds 5 GHz reaches a DAC rail (linear in both).
+
 Prints only 'name = number' figures on stdout; the log goes to stderr. Exits non-zero when a run
 fails or a measurement is missing, before printing any figure.
 Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, PDK_ROOT.
@@ -21,6 +27,7 @@ Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOF
 """
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -31,6 +38,8 @@ NPER = 10             # periods measured
 F_TARGET = 5.0        # GHz: the half-rate clock at ratio 16
 DV_KVP = 0.010        # V: vprop step each side for Kvp
 DV_CHORD = 0.100      # V: vprop step each side for the trim chord
+DV_PUSH = 0.035       # V: supply step for pushing (0.70 -> 0.735 V at tt)
+DT_DRIFT = 10.0       # C: temperature step for drift
 
 
 def log(*a):
@@ -54,8 +63,20 @@ class ShortRun(BenchError):
 
 # --- measurements (pure functions, tested by --selftest) --------------------------------------
 
+def check_samples(t, v):
+    """Samples a measurement may use: as many times as values, all finite, time never backwards."""
+    if len(t) != len(v):
+        raise BenchError("%d times, %d values" % (len(t), len(v)))
+    for k in range(len(t)):
+        if not (math.isfinite(t[k]) and math.isfinite(v[k])):
+            raise BenchError("non-finite sample at index %d" % k)
+        if k and t[k] < t[k - 1]:
+            raise BenchError("time runs backwards at index %d" % k)
+
+
 def crossings(t, v, level):
     """Rising and falling crossings of v through level, linearly interpolated."""
+    check_samples(t, v)
     rise, fall = [], []
     for k in range(1, len(t)):
         v0, v1 = v[k - 1], v[k]
@@ -67,6 +88,7 @@ def crossings(t, v, level):
 
 def mean_over(t, y, ta, tb):
     """Time average of the piecewise-linear y(t) over [ta, tb]."""
+    check_samples(t, y)
     if not (t[0] <= ta < tb <= t[-1]):
         raise BenchError("averaging window %.4g-%.4g s outside the data" % (ta, tb))
     acc = 0.0
@@ -134,6 +156,8 @@ def read_wrdata(path, ncols):
                 raise BenchError("%s: non-finite value in %r" % (path, line[:80]))
             if len(v) != 2 * ncols:
                 raise BenchError("%s: line with %d columns, %d expected" % (path, len(v), 2 * ncols))
+            if t and v[0] < t[-1]:
+                raise BenchError("%s: time runs backwards at %.6g s" % (path, v[0]))
             t.append(v[0])
             for j in range(ncols):
                 cols[j].append(v[2 * j + 1])
@@ -201,22 +225,40 @@ class Bench:
         with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
             f.write("set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
 
-    def run(self, name, band, code, f_est, vi0, vprop_v=None):
-        """One operating point; f_est [GHz] sets stop time and step, vi0 [V] is iint's start.
-        Returns
-        (f_GHz, ring_mA, vbref_V, duty_pct, viint_V). One rerun, set up from what was seen,
-        when the ring ran at another speed than guessed or the step was too small."""
+    def variant(self, name, dvdd=0.0, dtemp=0.0):
+        """A copy of the corner's header with vdd and the temperature moved: (path, vdd, temp)."""
+        with open(self.header) as f:
+            text = f.read()
+        vdd = self.vdd + dvdd
+        text, nv = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=%.6g" % vdd, text)
+        m = re.search(r"(?m)^\.temp\s+(\S+)\s*$", text)
+        if nv != 1 or not m:
+            raise BenchError("header %s: no single '.param vdd=' and '.temp' line" % self.header)
+        temp = float(m.group(1)) + dtemp
+        text = text[:m.start()] + ".temp %.6g" % temp + text[m.end():]
+        path = os.path.join(self.dir, name + "_header.spice")
+        with open(path, "w") as f:
+            f.write(text)
+        return path, vdd, temp
+
+    def run(self, name, band, code, f_est, vi0, vprop_v=None, header=None, vdd=None):
+        """One operating point; f_est [GHz] sets stop time and step, vi0 [V] is iint's start;
+        header and vdd, if given, replace the corner's (a supply or temperature variant).
+        Returns (f_GHz, ring_mA, vbref_V, duty_pct, viint_V). One rerun, set up from what was
+        seen, when the ring ran at another speed than guessed or the step was too small."""
+        kw = dict(header=header or self.header, vdd=self.vdd if vdd is None else vdd)
         try:
-            return self.run_once(name, band, code, f_est, vi0, vprop_v)
+            return self.run_once(name, band, code, f_est, vi0, vprop_v, **kw)
         except ShortRun as e:
             log("%s: %s; rerun at %.3g GHz" % (name, e, e.f_seen))
-            return self.run_once(name, band, code, e.f_seen, vi0, vprop_v)
+            return self.run_once(name, band, code, e.f_seen, vi0, vprop_v, **kw)
         except StepTooSmall:
             log("%s: no convergence at a time point (see %s.log); rerun with half the max step"
                 % (name, name))
-            return self.run_once(name, band, code, f_est, vi0, vprop_v, 0.5)
+            return self.run_once(name, band, code, f_est, vi0, vprop_v, 0.5, **kw)
 
-    def run_once(self, name, band, code, f_est, vi0, vprop_v, step_scale=1.0):
+    def run_once(self, name, band, code, f_est, vi0, vprop_v, step_scale=1.0, header=None,
+                 vdd=None):
         # start-up, the first edge (within a period), SKIP dropped and NPER measured periods, at
         # a frequency no higher than f_est (a run that comes out short is rerun)
         tstop = T_START + (SKIP + NPER + 1) / (f_est * 1e9)
@@ -226,7 +268,7 @@ class Bench:
             vsrc, vset = "vbref", ""
         else:
             vsrc, vset = "vpset", "vpset vpset 0 %.6f" % vprop_v
-        deck = DECK.format(name=name, band=band, code=code, header=self.header,
+        deck = DECK.format(name=name, band=band, code=code, header=header,
                            netlist=self.netlist, vsrc=vsrc, vset=vset, bands=bits(band, 4),
                            dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
                            tstop="%.4gn" % (tstop * 1e9))
@@ -252,7 +294,7 @@ class Bench:
         if t[-1] < 0.99 * tstop:
             raise BenchError("%s: transient stopped at %.4g s of %.4g s" % (name, t[-1], tstop))
         try:
-            period, duty, ta, tb = measure(t, ck, self.vdd / 2)
+            period, duty, ta, tb = measure(t, ck, vdd / 2)
         except ShortRun:
             raise
         except BenchError as e:
@@ -307,6 +349,21 @@ def main():
     km = b.run("kvp_m", b5, c5, 0.98 * f5, viint, vbref - DV_KVP)[0]
     cp = b.run("chord_p", b5, c5, f5, viint, vbref + DV_CHORD)[0]
     cm = b.run("chord_m", b5, c5, 0.9 * f5, viint, vbref - DV_CHORD)[0]
+    # supply pushing and temperature drift at the 5 GHz point, vprop from vbref as above
+    hp, vp, _ = b.variant("push", dvdd=DV_PUSH)
+    fpush = b.run("push", b5, c5, f5, viint, header=hp, vdd=vp)[0]
+    ht, _, temp_hot = b.variant("drift", dtemp=DT_DRIFT)
+    fdrift = b.run("drift", b5, c5, f5, viint, header=ht)[0]
+    drift = 1e3 * (fdrift - f5) / DT_DRIFT                # MHz/C
+    if drift == 0:
+        raise BenchError("no temperature drift measured")
+    # the code moves against the drift to hold 5 GHz: warming runs it to the rail on the far
+    # side of the drift's sign, cooling to the other
+    lsb_c = drift / lsb                                   # LSB/C
+    room_dn, room_up = c5, 255 - c5                       # LSBs to code 0 and to code 255
+    track_up = (room_dn if lsb_c > 0 else room_up) / abs(lsb_c)
+    track_dn = (room_up if lsb_c > 0 else room_dn) / abs(lsb_c)
+    log("push: %.4f GHz at vdd %.4f V; drift: %.4f GHz at %.1f C" % (fpush, vp, fdrift, temp_hot))
     figs += [
         ("f_low_ghz", f0[0]),
         ("f_high_ghz", f255[15]),
@@ -322,6 +379,11 @@ def main():
         ("ck_duty_pct", duty),
         ("vbref_v", vbref),
         ("viint_5g_v", viint),
+        ("push_mhz_per_mv", (fpush - f5) / DV_PUSH),       # GHz/V = MHz/mV
+        ("drift_mhz_per_c", drift),
+        ("drift_lsb_per_c", lsb_c),
+        ("track_up_c", track_up),
+        ("track_dn_c", track_dn),
     ]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     log("ngspice CPU: %.1f s" % (cpu.ru_utime + cpu.ru_stime))
@@ -333,21 +395,26 @@ def main():
 
 def selftest():
     """Known answers: a trapezoid clock of 200 ps, 40 % high, 20 ps edges, from 0 to 0.7 V,
-    sampled every 1 ps; its inverse must read 60 %; a 2x slower one must read half the frequency;
-    too few edges and a flat line must fail; the least overlap is found in either order; a
-    garbled data file must fail."""
+    sampled every 3 ps from an offset of 37.41 ps, so that every crossing falls between two
+    samples, at a fraction of the step that changes from period to period (200/3 is no integer);
+    both samples lie on the linear edge, so the interpolated crossings are exact: the first rise
+    at 172.59 ps and the first fall at 52.59 ps, to 0.1 fs. A factor in the interpolation moves
+    them by up to a step, and rise and fall swapped trade them. Its inverse must read 60 %; a 2x
+    slower one must read half the frequency; too few edges and a flat line must fail; the least
+    overlap is found in either order; garbled, non-finite, short and time-reversed data must
+    fail."""
     fails = []
 
     def check(name, ok):
         if not ok:
             fails.append(name)
-        log("selftest %-34s %s" % (name, "ok" if ok else "FAIL"))
+        log("selftest %-40s %s" % (name, "ok" if ok else "FAIL"))
 
-    def clock(period, high, edge, n, invert=False):
+    def clock(period, high, edge, n, invert=False, dt=3e-12, off=37.41e-12):
         t, v = [], []
         for i in range(n):
-            x = i * 1e-12
-            ph = math.fmod(x + 37e-12, period)       # offset: edges off the sample grid
+            x = i * dt
+            ph = math.fmod(x + off, period)          # offset: edges off the sample grid
             if ph < edge:
                 y = ph / edge
             elif ph < high:
@@ -361,15 +428,19 @@ def selftest():
         return t, v
 
     t, v = clock(200e-12, 80e-12, 20e-12, 3000)          # mid-swing crossings 10 and 90 ps: 40 %
+    rise, fall = crossings(t, v, 0.35)
+    check("first rise 172.59 ps (between samples)", abs(rise[0] - 172.59e-12) < 1e-16)
+    check("first fall 52.59 ps (between samples)", abs(fall[0] - 52.59e-12) < 1e-16)
+    check("rise 11 at 2172.59 ps", abs(rise[10] - 2172.59e-12) < 1e-16)
     per, duty, ta, tb = measure(t, v, 0.35)
-    check("period 200 ps", abs(per - 200e-12) < 1e-16)
-    check("duty 40 %", abs(duty - 40.0) < 0.01)
+    check("period 200 ps", abs(per - 200e-12) < 1e-17)
+    check("duty 40 %", abs(duty - 40.0) < 1e-6)
     t, v = clock(200e-12, 80e-12, 20e-12, 3000, invert=True)
-    check("inverted clock: duty 60 %", abs(measure(t, v, 0.35)[1] - 60.0) < 0.01)
-    t, v = clock(400e-12, 160e-12, 40e-12, 6000)
-    check("2x slower: period 400 ps", abs(measure(t, v, 0.35)[0] - 400e-12) < 1e-16)
+    check("inverted clock: duty 60 %", abs(measure(t, v, 0.35)[1] - 60.0) < 1e-6)
+    t, v = clock(400e-12, 160e-12, 40e-12, 3000)
+    check("2x slower: period 400 ps", abs(measure(t, v, 0.35)[0] - 400e-12) < 1e-17)
     check("mean of the clock = 0.7*duty", abs(mean_over(t, v, ta, tb) - 0.7 * 0.40) < 1e-3)
-    t, v = clock(200e-12, 80e-12, 20e-12, 1500)          # 7 edges: runs, too short
+    t, v = clock(200e-12, 80e-12, 20e-12, 500)           # 7 edges: runs, too short
     try:
         measure(t, v, 0.35)
         check("too few edges: ShortRun", False)
@@ -414,6 +485,29 @@ def selftest():
         check("short data line fails", False)
     except BenchError:
         check("short data line fails", True)
+    with open(path, "w") as f:
+        f.write("0 0.1 0 0.2\n2e-12 0.2 2e-12 0.3\n1e-12 0.3 1e-12 0.4\n")
+    try:
+        read_wrdata(path, 2)
+        check("time running backwards fails", False)
+    except BenchError:
+        check("time running backwards fails", True)
+    t, v = clock(200e-12, 80e-12, 20e-12, 3000)
+    v[700] = float("nan")
+    try:
+        measure(t, v, 0.35)
+        check("nan in a clock fails", False)
+    except ShortRun:
+        check("nan in a clock fails", False)
+    except BenchError:
+        check("nan in a clock fails", True)
+    t[700], t[701] = t[701], t[700]
+    v[700] = 0.35
+    try:
+        mean_over(t, v, 1e-9, 2e-9)
+        check("time backwards in an average fails", False)
+    except BenchError:
+        check("time backwards in an average fails", True)
     os.remove(path)
     log("selftest: %d failed" % len(fails))
     return 1 if fails else 0

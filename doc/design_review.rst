@@ -4,8 +4,11 @@ Design review of the plan
 The plan (blocks, ports, budgets) was reviewed before design work by reviewers with no part in it,
 who had only the requirements and the plan; a second round read the plan and the specification
 again. Each finding is kept here: the failing case, its severity, the fix or the reason for none,
-and the test or run that covers it. "Not yet built" marks a test that belongs to a part (logic
-control, loop model, agreement bench) not built yet; the part is on ``signoff/pending``.
+and the test or run that covers it. "Not yet built" marks a test that belongs to a part not built
+yet; the part is on ``signoff/pending``. "Logic bench" is ``benches/logic.py``: the self-checking
+program ``model/logic_bench.cpp`` closing the loops around the loop model with the parameters
+fitted at tt, ss and ff (``tests/cases/model/params_CORNER.txt``), and the Icarus reset test.
+"Logic unit bench" is ``tests/rtl/tb_luce_ctrl.sv`` (the logic alone, in Icarus).
 
 First round
 -----------
@@ -27,40 +30,49 @@ First round
      - Lock = DAC integer code spans ≤ 3 over 64 cycles, ≥ 2 reversals, off its rails, and the
        free window count = W ± 1; loss = count off by ≥ 3, a rail for 64 cycles, or a run longer
        than 2^(F+2) + 32.
-     - Not yet built (``luce_lockdet``, model and logic bench with targets 0.1 and 0.5 LSB from a
-       code).
+     - ``rtl/luce_lockdet.sv``. Logic unit bench: each rule at its limits (code span 3 and 4, one
+       and two reversals, a rail, counts 62–66, loss at ±3, runs 48/49, 160/161, 544/545). Logic
+       bench, noiseless: targets 0.1 and 0.5 LSB above a code at every corner and ratio, and 0,
+       0.002, 0.05, 0.17, 0.25, 0.9 at tt: lock declared, no false loss in 100 µs, longest run
+       printed.
    * - R2
      - No single integral step meets both peaking and lock time: F ≥ 6–7 for ≤ 1.5 dB peaking
        makes a 14–28 LSB preset error take 5.7–11.5 µs; F ≤ 2 peaks by about 7 dB.
      - blocks peaking or lock time
      - Gear shift: F = 2 until four bang-bang reversals, then F = 7 (register).
      - Built in ``rtl/luce_accum.sv``; the logic's Icarus bench checks the step at F = 2, 5, 7 and
-       the shift after exactly four reversals. Peaking and lock time against F: not yet built
-       (model).
+       the shift after exactly four reversals. ``luce_model gears PARAMS`` sweeps F = 2…7 after the
+       shift (peaking, bandwidth, lock from presets ½ and 1 count off); at tt, ratio 16 (model):
+       7.1 dB at F = 2, 2.5 dB at F = 6, 1.96 dB at F = 7. Peaking is still over 1.5 dB at F = 7
+       (row ``peaking``, on ``signoff/pending``).
    * - R3
      - At F = 7 the DAC's integer code alone holds a sub-LSB frequency error: a ±2.8 ps square wave
        near 1 MHz enters the 16-cycle static phase error, TIE and jitter.
      - blocks static phase error
      - First-order ΔΣ of the accumulator's fraction onto the DAC LSB (``rtl/luce_dsm.sv``).
      - Logic bench: the DAC's mean over 256 cycles equals the accumulator at fractions 0.1, 0.5,
-       0.9. Loop bench with the target 0.9 LSB above a code: not yet run; the loop bench prints
-       spe_ps and tie_pp_ps from its own preset.
+       0.9. The model bench prints the DAC dither's jitter term on its own (``jitter_dac_ps``).
+       Loop bench with the target 0.9 LSB above a code: not run; the loop bench prints spe_ps and
+       tie_pp_ps over 16 held cycles at F = 7.
    * - R4
      - The band chosen at DAC mid-code ignores the DAC's reach: at ss the top band reaches 5.0 GHz
        only near code 187; interior picks can hit a rail, restart and loop for ever.
      - blocks lock at ss, ratio 16
      - Count the chosen band at DAC 0 and 255, step to a neighbour while the target lies outside
        the reach (twice at most), cal_fail only if none reaches; a rail while locked steps a band.
-     - Not yet built (``luce_seq``, logic bench around the model fitted at ss). The loop bench's
-       own preset sweep already chooses the band by its reach at DAC 0 and 255.
+     - ``rtl/luce_seq.sv``. Logic unit bench: nine search targets, a neighbour step, cal_fail at
+       the top, the bottom and in a band gap, each in a bounded number of cycles. Logic bench: the
+       top band at ss with the ss fit, and targets that no band reaches (too slow and too fast):
+       cal_fail held, never a hang, and a restart locks again.
    * - R5
      - A one-sided trim moves vprop past the pump's window, and a square-law device's chord is
        about 2.1 times its slope: G = 0.076 in lock, 3.8 MHz.
      - blocks bandwidth
      - Two-sided trim at Icp/2; vbref with Rref ≤ R/10 and no large decoupling.
      - Ring bench prints Kvp at vbref ± 10 mV and the ±0.1 V chord (``kvp_ghz_v``,
-       ``chord_ghz_v``); cp bench prints Icp at vbref ± 0.13 V; model bandwidth after trim: not
-       yet built.
+       ``chord_ghz_v``); cp bench prints Icp at vbref ± 0.13 V. ``rtl/luce_seq.sv`` trims two-sided
+       (logic unit bench: the trim arithmetic over seven pump gains, zero and negative among them).
+       Model bench: ``bw_mhz`` after trim at every corner and ratio.
    * - R6
      - The StrongARM's output moves 30–150 ps after the edge on which the accumulator captures; a
        skewed capture at 128.0 ↔ 127.996 can store any code.
@@ -82,7 +94,10 @@ First round
      - blocks relock time
      - Any ratio or override write restarts the sequencer with the loop open; lock also needs the
        free window count = W ± 1.
-     - Not yet built (logic bench around the model at tt).
+     - Logic unit bench: writes to each of 0x0–0x5 restart with the loop open and lock low, also
+       with every override on; a refused ratio write. Logic bench at tt: lock at 16, write 12,
+       each window's count, lock, state and DAC printed for 20 µs; lock drops and returns at the
+       new count.
    * - R9
      - The CPU budget adds to 187, not 150, CPU-minutes; a 250 ns loop run at 1 ps steps needs
        ≤ 5 µs per device evaluation.
@@ -97,7 +112,11 @@ First round
      - The agreement bench's phase step checks little: its peak is the step itself in both runs.
      - costs model agreement
      - Add a +0.1 % reference frequency step; settle the phase step to ± 5 ps.
-     - Not yet built (agree bench).
+     - The model's half is built: ``luce_model step`` starts in lock at F = 7 from a given state
+       (band, accumulator, trim, the transistors' frequency there) and prints each cycle's error,
+       the peak and the settling into ± 5 ps (and ± 2 ps) of the run's own final mean, for a
+       50 ps phase step and a +0.1 % frequency step. The agree bench that runs the transistors
+       from the same state is not finished (on ``signoff/pending``).
    * - R11
      - The spur budget was off by 4.4 times: −35 dBc allows a net pump pulse of 22 ps a cycle.
      - minor
@@ -126,7 +145,11 @@ Second round
      - The sequencer's rule is extended: a rail acts whenever the loop is closed, locked or not;
        loss of lock returns F to 2, and calibration restarts if lock does not return within a set
        time.
-     - Not yet built (``luce_seq``, ``luce_lockdet``; the case joins the logic bench).
+     - ``rtl/luce_seq.sv``: a rail for 64 cycles while closed steps one band, counts its reach,
+       presets and closes again; loss regears to F = 2; no lock within 1024 cycles recalibrates.
+       Logic unit bench: rails high and low, the two-step limit, a rail at band 15. Logic bench at
+       every corner: a supply step that drives the DAC to a rail (at ff a ring offset stands in,
+       as the fitted pushing would need −0.8 V): band step, relock, no hang.
    * - S2
      - The PFD and pump had no input that opens the loop or forces the pump: built to the planned
        ports, the PFD keeps pumping during band search and pulls the ring by about 16 %, so the
@@ -140,3 +163,63 @@ Second round
        ``trim_dn_ghz``, ``g_trim`` = 0.176 tt, 0.144 ss, 0.171 ff), and, from the same start, the
        loop closed and locked. Counting the reach at DAC 0 and 255 with the loop open is the
        logic's (not yet built).
+
+Review of the first loop as built
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The loop bench measured acquisition, not lock: its preset lay within 0.2 LSB of the target
+       and the run ended while the accumulator still hunted at F = 2.
+     - blocks lock_tt, lock_corners, static phase error
+     - The loop bench presets the DAC 6 LSB off the swept code as well as the 50 ps phase error,
+       runs through the gear shift (at most 80 cycles closed) and measures 16 held cycles at
+       F = 7; it fails if the gear never shifts or too late for 16 F = 7 cycles.
+     - Loop bench at every corner: ``gear_cycle``, ``dac_mean``, ``dac_err_lsb`` and the lock rows
+       over the F = 7 cycles.
+   * - B2
+     - The agreement's settling time depends on the sub-LSB residue at the gear shift.
+     - blocks model agreement (settling)
+     - Settling into ± 5 ps of each run's own final mean; both runs start from the same state with
+       the gear loaded at F = 7 (``preset_gear`` of ``luce_accum``); the model replays the
+       transistor run's start, its ring shifted to the transistors' frequency there.
+     - ``luce_accum`` loads its gear with the preset (``preset_gear``; the integral path's Icarus
+       bench and the cosim wrapper carry it). ``luce_model step --lsb-vary`` prints the settling
+       with the DAC LSB moved ± 5 % (tt: 51.2 ns in all three). The agree bench at every corner:
+       not finished (on ``signoff/pending``).
+   * - B3
+     - Supply pushing (+1.57 MHz/mV at tt) makes a 4 mV step a run of one sign past the loss
+       limit at F = 7.
+     - costs lock holding
+     - Supply pushing is a ring-bench figure; loss returns F to 2 and relocks without a new
+       calibration (``luce_ipath``'s ``regear``); a rail steps the band (S1).
+     - Ring bench: ``push_mhz_per_mv``. Logic bench at every corner: supply steps of ±5 and
+       ±35 mV at the fitted pushing: lock regained, no calibration restart, no hang.
+   * - B4
+     - Temperature drift after calibration runs the DAC into a rail (+9.9 MHz/°C at tt).
+     - costs lock holding
+     - The logic steps the band at a rail and relocks (S1); the tracking range in °C is a
+       ring-bench figure.
+     - Ring bench: ``drift_mhz_per_c``, ``drift_lsb_per_c``, ``track_up_c``, ``track_dn_c``.
+       Logic bench at every corner: a drift the integral path can follow, carried through a
+       rail: band step, relock, no hang.
+   * - B5
+     - The binary DAC was not monotonic under mismatch (15 of 40 seeds at 127 → 128).
+     - costs spur margin and the lock flag
+     - Thermometer-coded upper bits. Open: a segmented DAC (15 long, strongly inverted units, one
+       output mirror) met the mismatch budget but its units' gate took about 1 µs to settle from
+       power-up and blocked the loop bench (``doc/failures.md``); the binary DAC stays until it
+       has a start-up aid (``dac_monotonic`` on ``signoff/pending``).
+     - DAC mismatch bench (``benches/dacmm.py``, 40 seeds) at tt on the binary DAC: worst DNL
+       10.9 LSB, largest carry-step σ 4.84 LSB, 92.5 % of seeds not monotonic. Logic bench: the
+       worst seed's table (seed 11, 127 → 128 step −9.94 LSB, ``tests/cases/model/dac_worst_seed.txt``)
+       ramped through the fold at F = 7: the fold is crossed and lock returns, but one false loss
+       (a run of 585 cycles, 56 ps held): the listed miss ``b5/tt/no_false_loss``.

@@ -12,6 +12,7 @@
 #include <functional>
 #include <memory>
 #include <random>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -372,16 +373,6 @@ void b4_drift(Ledger& lg, const Corner& k) {
 
 // The binary DAC's worst fold as its header gives it: bit 7 short by 4.6 LSB, so 127 -> 128 steps
 // by -4.6 LSB (design review B5's worst figure).
-DacTable constructed_fold() {
-    DacTable t{};
-    const double w7 = 127 - 4.6;
-    for (int c = 0; c < kCodes; ++c) t[c] = (c & 127) + ((c & 128) ? w7 : 0);
-    const double full = t[255];
-    for (auto& v : t) v /= full;
-    return t;
-}
-
-// B5: the worst seed's DAC table at F = 7, the loop ramped through its largest fold.
 void b5_fold(Ledger& lg, const Corner& k, const DacTable& table, const std::string& source) {
     const std::string name = "b5/" + k.name;
     int fold = 0;
@@ -496,13 +487,9 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "-- temperature drift through a rail (B4)\n");
         for (const auto& k : ks) b4_drift(lg, k);
         std::fprintf(stderr, "-- worst DAC fold at F = 7 (B5)\n");
-        if (std::ifstream(dac_file)) {
-            b5_fold(lg, tt, read_dac_table(dac_file), "table " + dac_file);
-        } else {
-            std::fprintf(stderr, "     b5: %s absent: the table is constructed from the binary DAC's header figures\n",
-                         dac_file.c_str());
-            b5_fold(lg, tt, constructed_fold(), "constructed binary fold (bit 7 short by 4.6 LSB)");
-        }
+        // the worst mismatch seed's table is an input of the bench: a missing file can't run
+        if (!std::ifstream(dac_file)) throw std::runtime_error(dac_file + " is missing (benches/dacmm.py --write-worst writes it)");
+        b5_fold(lg, tt, read_dac_table(dac_file), "table " + dac_file);
         std::fprintf(stderr, "-- random starts\n");
         for (unsigned seed = 1; seed <= 12; ++seed) random_start(lg, ks, seed);
     } catch (const std::exception& e) {

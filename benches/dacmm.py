@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+"""DAC mismatch bench (signoff command bench, cells dac and bias): the DAC alone at DC, 40 seeds.
+
+Set-up: the bias block makes nbias; the DAC's bits come from bench sources through 1 kohm (a kit
+inverter's output resistance; at DC it carries no current); iint is held by a voltage source at
+the ring's iint at its 5 GHz point (IINT_V, ring bench, by corner), and that source's current is
+the DAC's output. Mismatch: every device of the dac and bias subcircuits gets its own delvtrand
+drawn with sigma = 10 mV/sqrt(nfin), from random.Random(seed), seeds 1..40, plus a nominal run
+(seed 0: none). The bench appends the draws to a copy of each subcircuit, so no device is left
+out.
+
+One deck a seed: a DC sweep of a code index n = 0..255 in steps of 1/32. The bits follow the Gray
+code of n, so between two integers one bit ramps across the whole step and the rest stay at the
+rails; the DAC's table is read at the integer points (all bits at a rail). The kit's models give
+Newton no step limiting: a whole code jumping at once fails to converge, and steps of 1, 1/4,
+1/8 and 1/64 took 1.7-2.5x the iterations of 1/16 or 1/32 (tt, nominal). ngspice's rshunt (1 Gohm from
+every node to ground, <= 0.74 nA a node) keeps nodes between off fins from making the matrix
+singular; at the sum node it moves the current by < 0.001 LSB. Mid-ramp points (a bit at vdd/2)
+still need gmin stepping, which now and then warns of a singular matrix at a device's internal
+node; the shared runner voids such a run, and the seed is run again at a step of 1/16, then
+1/20 (a clean run or none). itl2 = 200 lets Newton try longer before stepping. Two decks run
+at once.
+
+Prints, one `name = number` a line on stdout (progress on stderr):
+  lsb_ua, ped_ua             nominal: mean LSB (I255 - I0)/255, and I0 (the pedestal)
+  nominal_dnl_lsb            nominal: largest |DNL|
+  worst_dnl_lsb              largest |DNL| over every seed and code; DNL_k = step_k/LSB - 1,
+                             LSB the seed's own (I255 - I0)/255
+  worst_seed                 the seed that holds it
+  carry_sigma_lsb            largest sigma over the 40 seeds of any carry step's error (codes
+                             k - 1 -> k, k even: every step that switches more than bit 0)
+  carry_3sigma_lsb           3 * carry_sigma_lsb
+  carry_mean_lsb             largest |mean| of any carry step's error (systematic part)
+  seg_sigma_lsb_K            sigma of segment step K (code 16K - 1 -> 16K), K = 1..15
+  nonmono_pct                share of seeds with any step below zero
+  settle_ns                  nominal: from the bits' edge (127 -> 128 and back, kit inverters with
+                             10 ps source edges) to |i(iint) - I_DC(code)| < 0.25 LSB for the rest
+                             of the 3.2 ns reference cycle, the slower of the two (the whole
+                             cycle if never)
+  settle_resid_lsb           the larger |i(iint) - I_DC(code)| at the end of those cycles; the
+                             transient runs at reltol 1e-4: at ngspice's default 1e-3 the units'
+                             gate charge left 0.3-0.5 LSB of integration error (tt)
+--write-worst FILE writes the worst seed's table, I(code)/I(255) for codes 0..255, one a line.
+Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
+SIGNOFF_CORNER, PDK_ROOT. `python3 benches/dacmm.py --selftest` checks the arithmetic.
+"""
+import concurrent.futures
+import datetime
+import math
+import os
+import random
+import re
+import statistics
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import luce_bench as lb  # noqa: E402
+
+SEEDS = list(range(1, 41))
+SIGMA_1FIN = 0.010                  # V: delvtrand sigma of a one-fin device
+IINT_V = {"tt": 0.24, "ss": 0.20, "ff": 0.28}   # V: ring's iint at 5 GHz (ring bench viint_5g_v)
+STEPS = (1 / 32, 1 / 16, 1 / 20)     # code-index steps of the DC sweep: the first that runs clean
+RSHUNT = 1e9                        # ohm: ngspice's shunt from every node to ground (see below)
+JOBS = 2                            # decks run at once
+T_REF = 3.2e-9                      # s: reference cycle
+R_SRC = 1000                        # ohm: source resistance of each bit
+SETTLE_TOL = 0.25                   # LSB: settled within this of the DC table's value
+
+
+class BenchError(lb.BenchError):
+    pass
+
+
+# --- arithmetic on tables (tested by --selftest) --------------------------------------------------
+
+def gray(n):
+    return n ^ (n >> 1)
+
+
+def subckt(text, name):
+    """The lines of .subckt NAME ... .ends from a netlist, continuations joined, comments gone."""
+    lines, out, inside = [], [], False
+    for raw in text.splitlines():
+        s = raw.split("$")[0].rstrip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    for s in lines:
+        w = s.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1].lower() == name:
+            inside = True
+        if inside:
+            out.append(s)
+            if w[0].lower() == ".ends":
+                return out
+    raise BenchError("netlist has no complete subcircuit %s" % name)
+
+
+def with_mismatch(lines, name, rng):
+    """A copy of a subcircuit named NAME with delvtrand on every device (N...) line (none when
+    rng is None: the nominal copy)."""
+    out, ndev = [], 0
+    for s in lines:
+        w = s.split()
+        if w[0].lower() == ".subckt":
+            w[1] = name
+            s = " ".join(w)
+        elif w[0][0] in "Nn":
+            m = re.search(r"(?i)\bnfin\s*=\s*(\d+)", s)
+            if not m or "delvtrand" in s.lower():
+                raise BenchError("device line without nfin or with its own delvtrand: %s" % s)
+            if rng is not None:
+                s += " delvtrand=%.6e" % rng.gauss(0.0, SIGMA_1FIN / math.sqrt(int(m.group(1))))
+                ndev += 1
+        out.append(s)
+    return out, ndev
+
+
+def table_from_sweep(xs, ys):
+    """I(code) for codes 0..255 from the sweep's (index, current) rows at integer indices."""
+    if len(xs) != len(ys) or not xs:
+        raise BenchError("sweep with %d and %d values" % (len(xs), len(ys)))
+    tab = [None] * 256
+    prev = -1.0
+    for x, y in zip(xs, ys):
+        if not (math.isfinite(x) and math.isfinite(y)):
+            raise BenchError("non-finite value in the sweep at index %g" % x)
+        if x <= prev:
+            raise BenchError("sweep index not increasing at %g" % x)
+        prev = x
+        n = round(x)
+        if abs(x - n) < 1e-4 and 0 <= n <= 255:
+            tab[gray(n)] = y
+    miss = [c for c in range(256) if tab[c] is None]
+    if miss:
+        raise BenchError("%d codes missing from the sweep (first %d)" % (len(miss), miss[0]))
+    return tab
+
+
+def steps_lsb(tab):
+    """Each step I(k) - I(k-1), k = 1..255, in the table's own mean LSB."""
+    lsb = (tab[255] - tab[0]) / 255
+    if not lsb > 0:
+        raise BenchError("full scale %.4g A not above code 0" % (tab[255] - tab[0]))
+    return [(tab[k] - tab[k - 1]) / lsb for k in range(1, 256)]
+
+
+def stats(tables):
+    """Figures over a list of seed tables (see the module's docstring); index 0 of steps is k=1."""
+    steps = [steps_lsb(t) for t in tables]
+    dnl = [max(abs(s - 1) for s in st) for st in steps]
+    worst = max(range(len(tables)), key=lambda i: dnl[i])
+    sig = [statistics.pstdev([st[k - 1] for st in steps]) for k in range(1, 256)]
+    mu = [statistics.fmean([st[k - 1] for st in steps]) - 1 for k in range(1, 256)]
+    carry = [k for k in range(2, 256, 2)]
+    out = {
+        "worst_dnl_lsb": dnl[worst],
+        "worst_index": worst,
+        "carry_sigma_lsb": max(sig[k - 1] for k in carry),
+        "carry_mean_lsb": max(abs(mu[k - 1]) for k in carry),
+        "nonmono_pct": 100.0 * sum(1 for st in steps if min(st) < 0) / len(steps),
+    }
+    out["carry_3sigma_lsb"] = 3 * out["carry_sigma_lsb"]
+    for K in range(1, 16):
+        out["seg_sigma_lsb_%d" % K] = sig[16 * K - 1]
+    return out
+
+
+def read_rows(path, ncols):
+    """wrdata text: (x, y) pairs a vector; x must not run backwards, no value may be non-finite."""
+    xs, cols = [], [[] for _ in range(ncols)]
+    with open(path) as f:
+        for line in f:
+            c = line.split()
+            if not c:
+                continue
+            try:
+                v = [float(x) for x in c]
+            except ValueError:
+                raise BenchError("%s: unparsed line %r" % (path, line[:80]))
+            if len(v) != 2 * ncols or not all(math.isfinite(x) for x in v):
+                raise BenchError("%s: bad line %r" % (path, line[:80]))
+            if xs and v[0] < xs[-1]:
+                raise BenchError("%s: x runs backwards at %g" % (path, v[0]))
+            xs.append(v[0])
+            for j in range(ncols):
+                cols[j].append(v[2 * j + 1])
+    if len(xs) < 2:
+        raise BenchError("%s: no data" % path)
+    return xs, cols
+
+
+def settle_time(t, i, t_edge, t_end, target, tol):
+    """(time from t_edge after which |i - target| stays below tol up to t_end, |i - target| at
+    t_end). A current never inside tol gives the whole window."""
+    fin = None
+    for k in range(len(t) - 1, -1, -1):
+        if t[k] <= t_end:
+            fin = i[k]
+            break
+    if fin is None or t[0] > t_edge:
+        raise BenchError("no samples over %g-%g s" % (t_edge, t_end))
+    last_out = t_edge
+    for k in range(len(t)):
+        if t_edge <= t[k] <= t_end and abs(i[k] - target) >= tol:
+            last_out = t[k]
+    return last_out - t_edge, abs(fin - target)
+
+
+# --- decks ---------------------------------------------------------------------------------------
+
+def dc_deck(env, subs, iint_v, step):
+    bits = []
+    for k in range(8):
+        bits.append("bg%d g%d 0 v=%g*lv(v(code),%d)" % (k, k, env.vdd, k))
+        bits.append("rg%d g%d d%d %d" % (k, k, k, R_SRC))
+    return "\n".join([
+        "* dac mismatch bench: DC sweep of the Gray-coded code index",
+        ".include %s" % env.header,
+        *subs,
+        "vdd vdd 0 {vdd}",
+        "xbias vdd 0 vdd nbias pbias vbref bias_mm",
+        "* code index and its Gray-coded bits: one bit ramps between integer indices",
+        "vcode code 0 0",
+        ".func bt(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}",
+        ".func gb(n,k) {bt(n,k) + bt(n,k+1) - 2*bt(n,k)*bt(n,k+1)}",
+        ".func wt(c) {c - floor(c)}",
+        ".func lv(c,k) {gb(floor(c),k) + (gb(floor(c)+1,k) - gb(floor(c),k))*wt(c)}",
+        *bits,
+        "* iint held at the ring's bias; the source's current is the DAC's output",
+        "viint iint 0 %g" % iint_v,
+        "xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac_mm",
+        ".option rshunt=%g itl2=200" % RSHUNT,
+        ".control",
+        "dc vcode 0 %.10g %.10g" % (255 + step / 2, step),   # past 255: the sum of steps falls short
+        "wrdata dc.dat -i(viint)",
+        ".endc",
+        ".end", ""])
+
+
+def settle_deck(env, subs, kitfile, iint_v):
+    """127 -> 128 at 1 ns, back at 4.2 ns; kit inverters drive the bits."""
+    lines = ["* dac settling: code 127 <-> 128 through kit inverters",
+             ".include %s" % env.header, ".include %s" % kitfile, *subs,
+             "vdd vdd 0 {vdd}",
+             "xbias vdd 0 vdd nbias pbias vbref bias_mm"]
+    t1, t2, e = 1e-9, 1e-9 + T_REF, 10e-12
+    for k in range(8):
+        lo, hi = (0.0, env.vdd) if k < 7 else (env.vdd, 0.0)   # 127 then 128, inverted by the driver
+        lines.append("vs%d s%d 0 pwl(0 %g %.4e %g %.4e %g %.4e %g %.4e %g)"
+                     % (k, k, lo, t1, lo, t1 + e, hi, t2, hi, t2 + e, lo))
+        lines.append("xi%d 0 vdd s%d d%d INVx1_ASAP7_75t_R" % (k, k, k))
+        lines.append("cw%d d%d 0 {0.5f*wire*cfac}" % (k, k))
+    lines += ["viint iint 0 %g" % iint_v,
+              "xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac_mm",
+              "* the units' 38 pF of gate charge: default tolerances leave ~0.4 LSB of integration error",
+              ".option reltol=1e-4 chgtol=1e-16",
+              ".control",
+              "tran 2p %.4e 0 5p" % (t2 + T_REF),
+              "wrdata tr.dat -i(viint)",
+              ".endc", ".end", ""]
+    return "\n".join(lines), t1, t2
+
+
+# --- the bench -----------------------------------------------------------------------------------
+
+def main(argv):
+    write_worst = None
+    if argv[:1] == ["--write-worst"] and len(argv) == 2:
+        write_worst = argv[1]
+    elif argv:
+        raise BenchError("usage: dacmm.py [--write-worst FILE] | --selftest")
+    env = lb.Env()
+    if env.corner not in IINT_V:
+        raise BenchError("no iint bias for corner %s" % env.corner)
+    iint_v = IINT_V[env.corner]
+    lb.spiceinit(env.dir)
+    with open(env.netlist) as f:
+        net = f.read()
+    dac, bias = subckt(net, "dac"), subckt(net, "bias")
+
+    def one(seed):
+        rng = random.Random(seed) if seed else None
+        d, nd = with_mismatch(dac, "dac_mm", rng)
+        b, nb = with_mismatch(bias, "bias_mm", rng)
+        lb.log("dacmm: seed %d (%d dac and %d bias devices drawn)" % (seed, nd, nb))
+        for k, step in enumerate(STEPS):
+            name = "dc_s%02d_%d" % (seed, k)
+            try:
+                lb.run(env.dir, name, dc_deck(env, d + b, iint_v, step).replace("dc.dat", name + ".dat"))
+                break
+            except lb.BenchError as e:
+                if k == len(STEPS) - 1:
+                    raise
+                lb.log("dacmm: seed %d: %s; again at a step of 1/%d" % (seed, e, round(1 / STEPS[k + 1])))
+        xs, (ys,) = read_rows(os.path.join(env.dir, name + ".dat"), 1)
+        return table_from_sweep(xs, ys), (d, b)
+
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        done = dict(zip([0] + SEEDS, pool.map(one, [0] + SEEDS)))
+    tables = {s: done[s][0] for s in done}
+    nominal = done[0][1]
+    nom = tables[0]
+    st = stats([tables[s] for s in SEEDS])
+    worst_seed = SEEDS[st.pop("worst_index")]
+
+    lb.log("dacmm: settling 127 <-> 128, nominal")
+    kit = lb.kit_cells(env.dir, env.netlist, ["INVx1_ASAP7_75t_R"])
+    deck, t1, t2 = settle_deck(env, nominal[0] + nominal[1], kit, iint_v)
+    lb.run(env.dir, "settle", deck)
+    t, (i,) = read_rows(os.path.join(env.dir, "tr.dat"), 1)
+    lsb = (nom[255] - nom[0]) / 255
+    up = settle_time(t, i, t1, t2, nom[128], SETTLE_TOL * lsb)
+    dn = settle_time(t, i, t2, t2 + T_REF, nom[127], SETTLE_TOL * lsb)
+    settle, resid = max(up[0], dn[0]), max(up[1], dn[1]) / lsb
+
+    figs = {"lsb_ua": 1e6 * lsb, "ped_ua": 1e6 * nom[0],
+            "nominal_dnl_lsb": max(abs(s - 1) for s in steps_lsb(nom))}
+    figs.update(st)
+    figs["worst_seed"] = worst_seed
+    figs["settle_ns"] = 1e9 * settle
+    figs["settle_resid_lsb"] = resid
+    if write_worst:
+        tab = tables[worst_seed]
+        with open(write_worst, "w") as f:
+            f.write("# generated by benches/dacmm.py (python3 benches/dacmm.py --write-worst %s)\n"
+                    % write_worst)
+            f.write("# corner %s, seed %d (the worst |DNL| of seeds 1-40), %s\n"
+                    % (env.corner, worst_seed, datetime.date.today().isoformat()))
+            f.write("# DAC current at code 0..255 over that at 255, one a line (code 0 reads %.4f:\n"
+                    "# the pedestal and leakage); iint held at %.2f V\n" % (tab[0] / tab[255], iint_v))
+            for c in range(256):
+                f.write("%.7f\n" % (tab[c] / tab[255]))
+        lb.log("dacmm: wrote %s" % write_worst)
+    lb.figures(figs)
+
+
+# --- self-test -----------------------------------------------------------------------------------
+
+def selftest():
+    fails = []
+
+    def check(name, ok):
+        if not ok:
+            fails.append(name)
+        lb.log("selftest %-40s %s" % (name, "ok" if ok else "FAIL"))
+
+    def fails_with(fn, *a):
+        try:
+            fn(*a)
+        except BenchError:
+            return True
+        return False
+
+    ideal = [1e-6 * (5 + c) for c in range(256)]
+    st = stats([ideal, ideal])
+    check("ideal table: DNL 0", st["worst_dnl_lsb"] < 1e-9 and st["nonmono_pct"] == 0)
+    bent = list(ideal)
+    for c in range(128, 256):
+        bent[c] -= 2.5e-6                          # 127 -> 128 falls by 1.5 LSB (scaled)
+    s = steps_lsb(bent)
+    lsb = (bent[255] - bent[0]) / 255 * 1e6
+    check("fold at 128: step -1.5 uA/LSB", abs(s[127] - (-1.5 / lsb)) < 1e-9)
+    st = stats([ideal, bent])
+    check("fold at 128: one seed of two non-monotonic", st["nonmono_pct"] == 50.0)
+    check("fold at 128: worst is the second", st["worst_index"] == 1)
+    check("fold at 128: seg 8 sigma = half the spread",
+          abs(st["seg_sigma_lsb_8"] - abs(s[127] - 1) / 2) < 1e-9)
+    xs = [k * STEPS[0] for k in range(int(255 / STEPS[0]) + 1)]
+    ys = [ideal[gray(math.floor(x))] if abs(x - round(x)) > 1e-9 else ideal[gray(round(x))]
+          for x in xs]
+    check("Gray sweep gives the table back", table_from_sweep(xs, ys) == ideal)
+    check("missing code fails", fails_with(table_from_sweep, xs[:-8], ys[:-8]))
+    ys2 = list(ys)
+    ys2[40] = float("nan")
+    check("nan in sweep fails", fails_with(table_from_sweep, xs, ys2))
+    check("index backwards fails", fails_with(table_from_sweep, xs[::-1], ys[::-1]))
+    check("flat table fails", fails_with(steps_lsb, [1e-6] * 256))
+    path = os.path.join(os.environ.get("TMPDIR", "/tmp"), "dacmm_selftest_%d.dat" % os.getpid())
+    for text, label in (("0 1\n1 nan\n", "nan in data fails"), ("0 1\n2 1\n1 1\n", "x backwards fails"),
+                        ("0 1\n1 x\n", "garbled data fails"), ("0 1 2\n", "short line fails")):
+        with open(path, "w") as f:
+            f.write(text)
+        check(label, fails_with(read_rows, path, 1))
+    os.remove(path)
+    t = [k * 1e-12 for k in range(1000)]
+    i = [1.0 - math.exp(-(x - 100e-12) / 50e-12) if x > 100e-12 else 0.0 for x in t]
+    st_, res_ = settle_time(t, i, 100e-12, 999e-12, 1.0, 1e-3)
+    check("settle of a 50 ps exponential to 1e-3: 345 ps", abs(st_ - 345e-12) < 2e-12 and res_ < 1e-3)
+    check("never settled: the whole window", settle_time(t, i, 100e-12, 999e-12, 2.0, 0.1)[0] > 898e-12)
+    net = ".subckt dac a b\nN1 a b 0 0 nmos_lvt nfin=4 l=20n $ x\n+ \nC1 a 0 1f\n.ends dac\n"
+    d, n = with_mismatch(subckt(net, "dac"), "dac_mm", random.Random(1))
+    check("mismatch copy: one device drawn", n == 1 and "delvtrand=" in d[1] and d[0].split()[1] == "dac_mm")
+    lb.log("selftest: %d failed" % len(fails))
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--selftest"]:
+        sys.exit(selftest())
+    try:
+        main(sys.argv[1:])
+    except lb.BenchError as e:
+        lb.log("dacmm bench failed: %s" % e)
+        sys.exit(1)

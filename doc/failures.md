@@ -28,6 +28,54 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
 - **Icarus read a valid word as unknown** in `$isunknown(rows[nrow-1])` with a longint index.
   Fix: copy the word to a variable first.
 
+## Control logic (rtl/luce_ctrl and its modules)
+
+- **Window count wrapped wrongly.** `16'(now - s0)` widened the subtraction to 16 bits, so a
+  12-bit counter that had wrapped read about 62000. Fix: the difference is taken in 12 bits first.
+  Found by the unit bench's free-running counter case at a fast fb.
+- **Lock flickered at F = 2.** Lock could be declared while the current run of one sign was already
+  past the loss limit, so loss fired on the next cycle. Fix: lock also needs the run within the
+  limit (lock-detector cases of tests/rtl/tb_luce_ctrl.sv).
+- **A ratio write with every override on left the loop closed.** With band, trim and DAC all
+  overridden, the restart went from closed straight to closed and lock stayed high at the old
+  rate (found by reading the sequencer). Fix: every restart opens the loop for at least 25 cycles;
+  a unit-bench case writes the ratio with every override on.
+
+## Measurements (meas/, sabb_lib)
+
+- **fb at twice the reference rate read as locked.** `meas phase` paired each reference edge with
+  the nearest fb edge, so fb at 2x (or 1/2x, or a missing edge) gave spe 0 and lock_err 0. Fix:
+  each paired reference edge's window (midpoints to its neighbours) must hold exactly one fb edge,
+  the paired one; otherwise the command fails and names the edge.
+- **Figures that the tests could not tell apart.** tie_pp/tie_rms, lock_err/spe and e_peak/e_mean
+  had equal values in the CLI tests, so a swap or a factor of 2 passed. Fix: a case whose figures
+  all differ, in both orders and both signs.
+- **NaN and time running backwards were accepted** by meas's crossings, tools/lut's and sabb_lib's
+  readers. Fix: every reader and crossing routine checks its samples and fails.
+- **The StrongARM's decision time dropped cycles silently.** A cycle whose decision equalled the
+  latch's held state has no q edge, and those are the cycles nearest the flip. Fix: the time is
+  taken from the StrongARM's own outputs (a, b) before the SR latch, plus the latch delay; a cycle
+  left undecided at 150 ps fails.
+
+## dac (segmented attempt, not adopted)
+
+- **A segmented DAC met the mismatch budget but could not start.** To make the binary DAC
+  monotonic under mismatch (design review B5), its upper bits were thermometer-coded: 15 units of
+  16 LSB and binary units of 8, 4, 2, 1 LSB, each a pmos_lvt of l = 6.4 µm at 8 fins a LSB
+  (0.078 µA a fin, gm/I 7.6 /V at tt, so a segment step's σ = 0.076·√(31/8) = 0.15 LSB by hand),
+  steered into a diode `sum` mirrored into iint, with a 16-LSB pedestal and a transmission-gate
+  decoder (171 devices). Its units' gates carry about 40 pF driven by a 20 µA diode: after
+  power-up the DAC's current took about 1 µs to settle (tt: 7.9 µA at 100 ns against 25.3 µA),
+  so the loop bench's preset sweep, started from power-up, saw no DAC at all; starting from an
+  operating point failed at ss (singular matrices at kit cells' internal nodes), and each loop
+  time point cost about 40 % more (15 ms against 10.6 ms). Its DC sweeps in the model bench also
+  failed to converge at times (xdac.pg). Cause: long, low-density units make a large, slowly
+  charged gate, and the block has no start-up aid. Fix owed: a start-up aid that brings the
+  units' gate to rest within the bias's settling (tens of ns), or shorter units at more fins,
+  before it replaces the binary DAC; until then the binary DAC stays (design review B5 open).
+- **A static-CMOS decoder floated.** The first decoder of that DAC left nodes between two off
+  devices; transmission-gate muxes and inverters mended it.
+
 ## bias
 
 - **A switch to turn the vbref divider off put vbref at 0.46 V** instead of 0.35 V: an nmos_lvt
