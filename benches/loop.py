@@ -1,132 +1,241 @@
 #!/usr/bin/env python3
-"""Loop bench: Luce's whole loop on transistors at one corner (a signoff command bench).
+"""Loop bench: Luce's whole loop on transistors at one corner, shown in lock (a signoff command bench).
 
 Every analog block is transistors (ip/luce.sp over the cells in $SIGNOFF_NETLIST); the integral
 path's logic is the product RTL (rtl/luce_ipath.sv) in ngspice's d_cosim (Icarus), whose DAC bits
-reach the DAC through kit inverters at transistor level. Ratio 16: 5.0 GHz from 312.5 MHz.
+and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.0 GHz from 312.5 MHz.
 
 1. Presets: an open-loop sweep of nearby bands on a deck of bias, ring, DAC, buffer and the /2
-   (its next stages) at DAC 0 and 255, then the DAC code interpolated and checked.
-2. Phase run: the whole loop held open (PFD reset, accumulator held at the preset) for a few
-   reference cycles, to read where fb's rising edges fall; then the pump forced up and down at
-   Icp/2 by fup, fdn and half (the trim windows), whose frequencies give G on transistors.
-3. Closed-loop run: the same start, with the reference placed so that fb lags it by 50 ps when
-   the loop closes; settles, then holds 16 reference cycles that are measured with meas/.
-4. The StrongARM's offset from its own mismatch loop over 32 fixed seeds at this corner
+   (its next stages) at DAC 0 and 255, then the DAC code interpolated and checked (the swept code).
+2. Pump current: the pump and bias alone at vprop = vbref, up and then down steered into vprop
+   (icp_ua, the unit of the net pump charge a cycle).
+3. Phase run: the whole loop held open (PFD reset, accumulator held at the DAC preset, which lies
+   DAC_OFFSET LSB below the swept code) until the bias and the pump's replica loop have settled
+   from power-up, to read where fb's rising edges fall; then the pump forced up and down at Icp/2
+   by fup, fdn and half (the trim windows), whose frequencies give G.
+4. Closed-loop run: the same start, with the reference placed so that fb lags it by 50 ps when
+   the loop closes. The integral path takes the DAC offset back at F = 2, shifts gear after four
+   reversals (gear_cycle, read from the logic's gear output), and the last 16 of N_CLOSED
+   reference cycles, all at F = 7, are measured with meas/: phase, spur, TIE, power, net pump
+   charge over the pump current measured in 2., and the DAC's mean code read from its input
+   bits (dac_mean, dac_err_lsb against the swept code). settle_ns: from the first cycle after
+   closing to the first from which the phase error stays within +-5 ps of the held cycles' mean.
+5. The StrongARM's offset from its own mismatch loop over 32 fixed seeds at this corner
    (benches/sabb_lib.py; delvtrand sigma = 10 mV/sqrt(nfin)).
 
 Prints only 'name = number' figures on stdout (the log goes to stderr), after every run has
-succeeded; exits non-zero when a simulation or a measurement fails, or when a DAC bit that the
-logic moved never moved at the DAC's input (the bridge trap of d_cosim).
+succeeded; exits non-zero when a simulation or a measurement fails, when the gear never shifts
+or shifts inside the held cycles, or when the edges of a DAC bit or the gear differ in count
+between the logic, the bridge and the kit inverter's output (the bridge trap of d_cosim).
+dac_err_lsb is printed for its row (within 1 LSB, design review B1), with a note on stderr
+when it lies outside.
+
+Time step: the loop runs at a 2 ps maximum step. At tt a 3 ps step gave lock figures within 0.5 ps
+of it (lock_err_ps 4.45 against 4.86, spe_mean_ps 4.09 against 4.50) for 0.75 times the CPU, but
+aborted at ff 54 ns into the closed loop, and a 4 ps step aborted at tt right after the preset's
+load; both stopped with "timestep too small" after singular-matrix warnings at a thermal node of a
+kit flop in the PFD (loop bench runs of 2026-12-22, schematic). The preset sweep's bias aborted at
+4 ps as well.
+
+    python3 benches/loop.py [--max-step 2p]     the bench (signoff sets the environment)
+    python3 benches/loop.py --selftest          the edge counts, the VCD reader and the DAC
+                                                mean on the cases in tests/cases/loop/
 """
-import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
-ROOT = os.getcwd()                       # signoff starts commands in the project's root
-DIR = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
-VDD = float(os.environ["SIGNOFF_VDD"])
-RFAC = float(os.environ.get("SIGNOFF_RFAC", "1"))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-MEAS = os.path.join(ROOT, "build", "meas", "meas")
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import luce_bench as lb                  # noqa: E402
+from luce_bench import BenchError, log   # noqa: E402
 
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
+ROOT = lb.ROOT
 F_REF = 312.5e6
 T_REF = 1.0 / F_REF
 RATIO = 16                               # sel1 sel0 = 10: /2 then /8
 F_TARGET = RATIO * F_REF                 # 5.0 GHz
 PHASE_ERR = 50e-12                       # fb lags ref by this when the loop closes
-N_SETTLE = 16                            # cycles to settle: 0.84^16 of 50 ps is 3.1 ps at G = 0.16
-N_HOLD = 16                              # cycles measured
-ICP = 100e-6                             # pump current at trim 8 (ip/cp.sp)
-R_PROP = 2e3 * RFAC                      # pump resistor, vprop to vbref (ip/cp.sp)
+DAC_OFFSET = 6                           # LSB between the DAC preset and the swept code (at least 6)
+DAC_SIDE = -1                            # the preset below (-1) or above (+1) the swept code
+T_SETTLED = 9e-9                         # held open until then: the pump's replica loop and vbref
+                                         # settle from power-up by about 8.5 ns at tt (vbref 14 mV
+                                         # high at 5 ns, the ring 69 MHz fast)
+N_CLOSED = 80                            # reference cycles after closing: the run's length
+N_HOLD = 16                              # the last cycles, measured; all must be at F = 7
 TRIM = 8                                 # pump trim code, 1.0 x Icp
 F_LOCK = 7                               # F after the gear shift
 BAND_GUESS = 8                           # first band tried by the preset sweep
-MAX_STEP = "2p"                          # 100 steps a cycle at 5 GHz
-KIT = None                               # the bench's kit cells, written into DIR by main()
-
-
-def log(*a):
-    print(*a, file=sys.stderr, flush=True)
-
-
-class BenchError(Exception):
-    pass
+MAX_STEP = "2p"                          # loop runs: 100 steps a ring cycle (header: 3p and 4p abort)
+PRESET_STEP = "2p"                       # preset sweep and pump current (4p aborted at tt in the bias)
+T_QUIET = 3e-9                           # edge counts start here: reset and power-up are over
+T_CODE = 0.1e-9                          # the DAC's code is settled this long after ref's edge
+SETTLE_TOL = 5e-12                       # settling: into +-5 ps of the held cycles' mean
+T_GATE = 2e-6                            # the bias and DAC's run from power-up to rest
+BENCH_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]   # the bench's and the logic's drivers
+CASES = os.path.join(ROOT, "tests", "cases", "loop")
 
 
 def bits(value, n):
     return [(value >> k) & 1 for k in range(n)]
 
 
-def spiceinit():
-    with open(os.path.join(DIR, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\n")
-        f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+# --- measurements on the runs' files (tested by --selftest) ------------------------------------
 
-
-BENCH_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]   # the bench's and the logic's drivers
-
-
-def kit_cells():
-    """The kit cells that the bench itself uses (drivers), unless the blocks already brought them."""
-    with open(NETLIST) as f:
-        have = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", f.read()))
-    want = [c for c in BENCH_CELLS if c not in have]
-    out = os.path.join(DIR, "kitcells.sp")
-    if not want:
-        open(out, "w").close()
-        return out
-    res = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "kitcells.py"), out, *want],
-                         capture_output=True, text=True)
-    if res.returncode != 0:
-        raise BenchError("tools/kitcells.py failed: " + res.stderr.strip())
-    return out
-
-
-def ngspice(name, deck):
-    """Run a deck in batch in DIR; return its log. Any error line voids the run."""
-    path = os.path.join(DIR, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    res = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=DIR, capture_output=True, text=True)
-    text = res.stdout + res.stderr
-    with open(os.path.join(DIR, name + ".log"), "w") as f:
-        f.write(text)
-    bad = [l for l in text.splitlines()
-           if re.search(r"(?i)\berror\b|doanalyses|aborted|singular matrix|timestep too small", l)]
-    if res.returncode != 0 or bad:
-        raise BenchError(f"ngspice run {name} failed: " + "; ".join(bad[:3] or [f"exit {res.returncode}"]))
-    return text
-
-
-def meas_value(text, name):
-    m = re.search(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
-    if not m:
-        raise BenchError(f"measure {name} missing")
-    return float(m.group(1))
-
-
-def run_meas(*args):
-    res = subprocess.run([MEAS, *args], capture_output=True, text=True)
-    if res.returncode != 0:
-        raise BenchError(f"meas {' '.join(args[:1])} failed: {res.stderr.strip()}")
-    out = {}
-    for line in res.stdout.splitlines():
-        m = re.fullmatch(r"\s*(\w+)\s*=\s*([-+0-9.eEinfa]+)\s*", line)
+def edge_count(raw, vec, thr, falling=False, t_from=None, t_to=None):
+    """Rising (or falling) crossings of vec through thr in [t_from, t_to], counted exactly: 0, 1,
+    2, ... meas period gives cycles + 1 edges from two edges on; below two it fails and names the
+    count, which is read here. Any other failure raises."""
+    args = [lb.MEAS, "period", raw, vec, "--thr", f"{thr:.6g}"]
+    if falling:
+        args.append("--falling")
+    if t_from is not None:
+        args += ["--from", f"{t_from:.9g}"]
+    if t_to is not None:
+        args += ["--to", f"{t_to:.9g}"]
+    res = subprocess.run(args, capture_output=True, text=True)
+    if res.returncode == 0:
+        m = re.search(r"(?m)^cycles\s*=\s*([0-9.eE+]+)\s*$", res.stdout)
         if not m:
-            raise BenchError(f"meas printed an unparsed line: {line!r}")
-        out[m.group(1)] = float(m.group(2))
+            raise BenchError(f"meas period {vec}: no cycles line")
+        return int(round(float(m.group(1)))) + 1
+    m = re.search(r"too few edges: (\d+), need at least 2", res.stderr)
+    if m and int(m.group(1)) < 2:
+        return int(m.group(1))
+    raise BenchError(f"meas period {vec} failed: {res.stderr.strip()}")
+
+
+def vcd_transitions(path, names, t_from, t_to):
+    """The logic's own record (ngspice eprvcd): for each named digital node, its (rises, falls)
+    between 0 and 1 with t_from <= t <= t_to. A node missing from the file, an unknown value
+    inside the window or an unreadable line raises."""
+    scale = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise BenchError(f"VCD {path}: {e}")
+    m = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if not m:
+        raise BenchError(f"VCD {path}: no $timescale")
+    unit = int(m.group(1)) * scale[m.group(2)]
+    ids = {}
+    for code, name in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text):
+        ids[code] = name
+    want = {n: None for n in names}
+    for n in names:
+        if n not in ids.values():
+            raise BenchError(f"VCD {path}: no node {n}")
+    body = text.split("$enddefinitions", 1)
+    if len(body) != 2:
+        raise BenchError(f"VCD {path}: no $enddefinitions")
+    level = {n: None for n in names}
+    count = {n: [0, 0] for n in names}
+    t = 0.0
+    for line in body[1].splitlines()[1:]:
+        line = line.strip()
+        if not line or line in ("$dumpvars", "$end") or line.startswith("$"):
+            continue
+        if line.startswith("#"):
+            try:
+                t = int(line[1:]) * unit
+            except ValueError:
+                raise BenchError(f"VCD {path}: bad time {line!r}")
+            continue
+        v, code = line[0], line[1:]
+        if v not in "01xXzZ" or code not in ids:
+            raise BenchError(f"VCD {path}: unreadable line {line!r}")
+        n = ids[code]
+        if n not in want:
+            continue
+        inside = t_from <= t <= t_to
+        if v not in "01":
+            if inside:
+                raise BenchError(f"VCD {path}: {n} unknown at {t*1e9:.4f} ns")
+            level[n] = None
+            continue
+        if inside and level[n] is not None and level[n] != v:
+            count[n][0 if v == "1" else 1] += 1
+        level[n] = v
+    return {n: tuple(count[n]) for n in names}
+
+
+def check_bridges(raw, vcd, pairs, vdd, t_from, t_to):
+    """Every logic output that moved moved as often, each way, at the bridge's output and at the
+    kit inverter that restores it. pairs: (logic node, bridge vector, inverter output vector).
+    Returns {logic node: edges}; raises on the first bit that differs."""
+    logic = vcd_transitions(vcd, [p[0] for p in pairs], t_from, t_to)
+    out = {}
+    for q, a, d in pairs:
+        up, dn = logic[q]
+        a_r = edge_count(raw, a, vdd / 2, False, t_from, t_to)
+        a_f = edge_count(raw, a, vdd / 2, True, t_from, t_to)
+        d_r = edge_count(raw, d, vdd / 2, False, t_from, t_to)
+        d_f = edge_count(raw, d, vdd / 2, True, t_from, t_to)
+        if (a_r, a_f) != (up, dn) or (d_f, d_r) != (up, dn):
+            raise BenchError(f"{q}: the logic moved it {up} up and {dn} down; the bridge's output {a} "
+                             f"rose {a_r} and fell {a_f} times, the inverter's output {d} fell {d_f} "
+                             f"and rose {d_r} times")
+        out[q] = up + dn
     return out
 
 
-# --- 1. presets: the ring, DAC and bias with the buffer and /2 as loads ------------------------
+def dac_mean(raw, dvecs, vdd, t_from, t_to):
+    """The DAC's mean code over [t_from, t_to] from its input bits (LSB first): each bit's time
+    average over vdd, weighted. Over whole code periods it is the mean of the codes."""
+    return sum((1 << k) * lb.meas("avg", raw, d, "--from", f"{t_from:.9g}", "--to", f"{t_to:.9g}")["avg"] / vdd
+               for k, d in enumerate(dvecs))
+
+
+def gear_cycle(raw, ref, gear, vdd, t_from, tol=0.25e-9):
+    """The reference cycle after t_from at whose rising edge the gear shifted: the count of ref's
+    rising edges from t_from up to the gear's rising edge. The gear's edge is bracketed to within
+    tol (less than a reference period less the logic's delay) by edge counts, then ref's edges up
+    to the bracket's end are counted. None when the gear never rose; raises when it moved again."""
+    n = edge_count(raw, gear, vdd / 2, False, t_from)
+    if n == 0:
+        return None
+    nf = edge_count(raw, gear, vdd / 2, True, t_from)
+    if n != 1 or nf != 0:
+        raise BenchError(f"the gear moved more than once after closing ({n} rising, {nf} falling edges)")
+    lo, hi = t_from, float(lb.meas("info", raw)["t_end_ns"]) * 1e-9
+    while hi - lo > tol:
+        mid = 0.5 * (lo + hi)
+        if edge_count(raw, gear, vdd / 2, False, t_from, mid) == 1:
+            hi = mid
+        else:
+            lo = mid
+    return edge_count(raw, ref, vdd / 2, False, t_from, hi)
+
+
+def phase_list(raw, vdd, t_from, n):
+    """fb - ref (s) at each of the n reference edges from t_from (meas phase --list); exactly n."""
+    res = subprocess.run([lb.MEAS, "phase", raw, "v(ref)", "v(fb)", "--thr", f"{vdd/2:.6g}", "--from",
+                          f"{t_from:.9g}", "--last", str(n), "--list"], capture_output=True, text=True)
+    if res.returncode != 0:
+        raise BenchError(f"meas phase failed: {res.stderr.strip()}")
+    errs = [float(v) * 1e-12 for v in re.findall(r"(?m)^err_ps_\d+\s*=\s*(\S+)\s*$", res.stdout)]
+    if len(errs) != n:
+        raise BenchError(f"meas phase listed {len(errs)} reference edges from {t_from*1e9:.3f} ns, {n} expected")
+    return errs
+
+
+def settle_index(errs, tol, n_final):
+    """The first index from which every |err - final mean| <= tol (final mean: the last n_final
+    errors, design review B2); None when the last error lies outside."""
+    if len(errs) < n_final + 1:
+        raise BenchError(f"{len(errs)} cycles: too few for a final mean of {n_final}")
+    mean = sum(errs[-n_final:]) / n_final
+    k = len(errs)
+    while k > 0 and abs(errs[k - 1] - mean) <= tol:
+        k -= 1
+    return None if k == len(errs) else k
+
+
+# --- decks ---------------------------------------------------------------------------------
+
 CORE = """* luce preset sweep at {corner}: ring band {band}, DAC code {code}, loaded by buffer and /2
 .include {header}
 .include {netlist}
@@ -142,89 +251,92 @@ Xdac vdd 0 nbias {dnodes} iint dac
 Xbuf vdd 0 ck out buf
 Cload out 0 {{30f*cfac}}
 Xdiv2 vdd 0 ckb c2 c2b div2
-.options method=trap klu
-.tran 1p 7.5n 0 {maxstep} uic
+{start}
+.tran 1p 7.5n 0 {maxstep}{uic}
 * measured after the bias and iint have settled from power-up (3 ns), over 12 periods
 .meas tran ta when v(ck)={{vdd/2}} td=3n rise=1
 .meas tran tb when v(ck)={{vdd/2}} td=3n rise=13
 .meas tran fghz param='12/(tb-ta)/1e9'
+.meas tran nbias_end avg v(nbias) from=6.5n to=7.5n
 .end
 """
 
+STATE = """* luce bias and DAC at rest at {corner}: from power-up, DAC code {code}
+* The DAC's mirror gate carries the units' long gates (sized for matching) and settles about 1 us
+* after power-up; the loop decks start the bias and DAC at the state that this run reaches (preset
+* voltages, .ic). iint is held through 10 ohm near the ring's mean.
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vdd nbias pbias vbref bias
+{bits}
+Xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac
+Vh vh 0 {{vdd/3}}
+Rh vh iint 10
+.options method=trap klu
+.control
+set filetype=binary
+tran 10p {tstop} 0 1n uic
+write {raw} all
+rusage all
+.endc
+.end
+"""
 
-def drivers(code):
-    """DAC bits as the loop drives them: each through a kit inverter from its complement."""
-    lines = []
-    for k, b in enumerate(bits(code, 8)):
-        lines.append(f"Xdrv{k} 0 vdd {'0' if b else 'vdd'} d{k} INVx1_ASAP7_75t_R")
-    return "\n".join(lines)
+ICP = """* luce pump current at {corner}: trim {trim}, half low, vprop held near vbref
+* The pump and bias alone, powered up from 0 (a transient: the kit cells' operating point is
+* ill-posed at rest); up and dn come as from the PFD (a source, a kit inverter to the complement,
+* a second to the pulse), every control from a kit inverter. vprop is held through 10 ohm at
+* vdd/2 (vbref's nominal value); the pump's current is the change of the hold source's current
+* plus the change of the current in R (vbref moves by Icp*Rref when a current leaves the dump),
+* from the idle window (both currents dumped) to the window with up, then dn, steered into vprop.
+.include {header}
+.include {netlist}
+.include {kit}
+Vdd vdd 0 {{vdd}}
+Xb vdd 0 vdd nbias pbias vbref bias
+Vupi upi 0 pwl(0 0 {t1:.4e} 0 {t1e:.4e} {{vdd}} {t2:.4e} {{vdd}} {t2e:.4e} 0)
+Xu1 0 vdd upi upb INVx2_ASAP7_75t_R
+Xu2 0 vdd upb up INVx2_ASAP7_75t_R
+Vdni dni 0 pwl(0 0 {t2:.4e} 0 {t2e:.4e} {{vdd}} {t3:.4e} {{vdd}})
+Xd1 0 vdd dni dnb INVx2_ASAP7_75t_R
+Xd2 0 vdd dnb dn INVx2_ASAP7_75t_R
+Vctl ctln 0 {{vdd}}
+Xfu 0 vdd ctln fup INVx1_ASAP7_75t_R
+Xfd 0 vdd ctln fdn INVx1_ASAP7_75t_R
+Xha 0 vdd ctln half INVx1_ASAP7_75t_R
+{trimdrv}
+Xcp vdd 0 up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop vbref cp
+* vprop: the ring's starving gate (estimate) and the wire between blocks; the hold source
+Cvp vprop 0 {{2.5f*cfac}}
+Vhold vh 0 {{vdd/2}}
+Rh vh vprop 10
+.options method=trap klu
+.control
+set filetype=binary
+save i(vhold) v(vprop) v(vbref)
+tran 1p {t3:.4e} 0 {maxstep} uic
+let iv = i(vhold) + (v(vprop) - v(vbref))/{rprop}
+let dv = v(vprop) - v(vbref)
+write {raw} iv dv
+rusage all
+.endc
+.end
+"""
 
-
-def core_freq(band, code):
-    deck = CORE.format(corner=CORNER, band=band, code=code, header=HEADER, netlist=NETLIST, kit=KIT,
-                       bands=" ".join("vdd" if b else "0" for b in bits(band, 4)),
-                       drivers=drivers(code), dnodes=" ".join(f"d{k}" for k in range(8)),
-                       maxstep=MAX_STEP)
-    text = ngspice(f"preset_b{band:02d}_c{code:03d}", deck)
-    f = meas_value(text, "fghz") * 1e9
-    log(f"preset sweep: band {band} code {code}: {f/1e9:.4f} GHz")
-    return f
-
-
-def find_presets():
-    """Nearby bands at DAC 0 and 255: the band whose reach holds the target nearest mid-code."""
-    target = F_TARGET
-    band, seen, tried = BAND_GUESS, {}, 0
-    while tried < 6:
-        tried += 1
-        lo, hi = core_freq(band, 0), core_freq(band, 255)
-        seen[band] = (lo, hi)
-        if lo < target < hi:
-            break
-        # the DAC spans about 1.7 band steps (ip/ring.sp): estimate the bands to move
-        steps = (target - (lo + hi) / 2) / ((hi - lo) / 1.7)
-        step = max(1, round(steps)) if target > hi else min(-1, round(steps))
-        band = min(15, max(0, band + step))
-        if band in seen:
-            raise BenchError(f"no band reaches {target/1e9} GHz: seen {seen}")
-    else:
-        raise BenchError(f"preset sweep found no band for {target/1e9} GHz: {seen}")
-    lo, hi = seen[band]
-    code = round(255 * (target - lo) / (hi - lo))
-    # bands overlap: where the code lies in the outer quarter, the neighbour may hold the target
-    # nearer mid-code, leaving the integral path room both ways
-    nb = band + 1 if code > 191 else band - 1 if code < 64 else None
-    if nb is not None and 0 <= nb <= 15:
-        lo2, hi2 = seen.get(nb) or (core_freq(nb, 0), core_freq(nb, 255))
-        seen[nb] = (lo2, hi2)
-        if lo2 < target < hi2:
-            code2 = round(255 * (target - lo2) / (hi2 - lo2))
-            if abs(code2 - 128) < abs(code - 128):
-                band, code, lo, hi = nb, code2, lo2, hi2
-    f = core_freq(band, code)
-    # one secant step from the checked point
-    slope = (hi - lo) / 255
-    code2 = min(255, max(0, code + round((target - f) / slope)))
-    if code2 != code:
-        f = core_freq(band, code2)
-        code = code2
-    return band, code, f, slope
-
-
-# --- 2./3. the whole loop --------------------------------------------------------------------
-LOOP = """* luce loop at {corner}: 5.0 GHz from 312.5 MHz (N = 16), band {band}, DAC preset {code}
+LOOP = """* luce loop at {corner}: 5.0 GHz from 312.5 MHz (N = 16), band {band}, accumulator preset {acc}
 * {what}
 .include {header}
 .include {netlist}
 .include {kit}
 .include {root}/ip/luce.sp
-.param tref={tref} tclose={tclose} tedge=20p
+.param tclose={tclose}
 Vdd vdd 0 {{vdd}}
 * the bench's own drivers (reference source, logic controls) run on vddb, outside the IP's power
 Vddb vddb 0 {{vdd}}
 
 * reference: 20 ps edges through 100 ohm into two kit inverters (a real source impedance and edge);
-* its rising edges from number {kshift} on are moved by {shift_ps} ps (the phase error placed at closing)
+* {refnote}
 Vrefs refs 0 pwl({refpwl})
 Rrefs refs refa 100
 Xref1 0 vddb refa refb INVx2_ASAP7_75t_R
@@ -249,7 +361,8 @@ Xha2 0 vddb halfa half INVx1_ASAP7_75t_R
 Xl vdd 0 vdd ref open fup fdn half {trims} {bands} d0 d1 d2 d3 d4 d5 d6 d7 0 vdd out fb fbb bb bbb vprop luce
 Cload out 0 {{30f*cfac}}
 
-* integral path logic (rtl/luce_ipath.sv) in Icarus: preset loaded under reset, held until tclose
+* integral path logic (rtl/luce_ipath.sv) in Icarus: preset (and gear {pgear}) loaded under reset,
+* held until tclose
 Vrst rst 0 pwl(0 0 1n 0 {{1n+20p}} {{vdd}})
 Vhold hold 0 pwl(0 {{vdd}} {{tclose}} {{vdd}} {{tclose+20p}} 0)
 Vld ld 0 pwl(0 {{vdd}} 4.4n {{vdd}} {{4.4n+20p}} 0)
@@ -259,37 +372,64 @@ Ain [ref rst bb hold ld {pnodes} {fnodes} pg]
 .model luce_ipath d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=5e-12
 Aipath [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig} pg_d]
 +      [q0 q1 q2 q3 q4 q5 q6 q7 qgear qbbq] luce_ipath
-* the logic's output flops, inverted into the bridge and restored by one kit inverter a bit
+* the logic's output flops, inverted into the bridge and restored by one kit inverter a bit;
+* the gear (inverted, as the logic hands it out) into one more bridge and inverter, read here
 .model dacb dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=2p t_fall=2p)
-Aout [q0 q1 q2 q3 q4 q5 q6 q7] [a0 a1 a2 a3 a4 a5 a6 a7] dacb
+Aout [q0 q1 q2 q3 q4 q5 q6 q7 qgear] [a0 a1 a2 a3 a4 a5 a6 a7 agear] dacb
 {dacdrv}
+Xgdrv 0 vddb agear gear INVx1_ASAP7_75t_R
+Cgear gear 0 {{1f*cfac}}
 {consts}
-.options method=trap klu
+{start}
 {meas}
 .control
 set filetype=binary
-save v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) {dsave} {asave} i(vdd)
-tran 1p {tstop} 0 {maxstep} uic
+save v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) v(agear) v(gear) {dsave} {asave} i(vdd) v(xl.nbias)
+tran 1p {tstop} 0 {maxstep}{uic}
 let ir = (v(vprop) - v(xl.vbref)) / {rprop}
-write {raw} v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) ir {dsave} {asave} i(vdd)
+write {raw} v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) v(agear) v(gear) ir {dsave} {asave} i(vdd) v(xl.nbias)
+eprvcd q0 q1 q2 q3 q4 q5 q6 q7 qgear > {vcd}
 rusage all
 .endc
 .end
 """
 
 
-def ref_pwl(tstop, kshift, shift):
-    """A 312.5 MHz reference with 20 ps edges, its rising edges k >= kshift moved by shift."""
-    pts, k, edge = ["0 0"], 0, 20e-12
-    while True:
-        t0 = k * T_REF + (shift if k >= kshift else 0.0)
+# The two starts of a deck. Power-up: every node from 0 V (uic), when the bias and DAC settle
+# from power-up before the preset sweep measures (T_QUIET). At rest: the operating point, solved
+# from the bias and DAC at rest (their own run from power-up, as .nodeset) with the ring's nodes
+# held at one odd state (.ic, released at t = 0: the kick that starts the ring), when they settle
+# slower (a DAC whose mirror gate carries long units: about 1 us). .ic with uic does not serve:
+# the kit's OSDI devices start with no charge, and the first step throws the nodes (the DAC's
+# mirror gate 0.22 -> 0.86 V in 10 fs at tt).
+START_POWERUP = """* start: power-up, every node from 0 V (the bias and DAC settle before {t_quiet} ns)
+.options method=trap klu"""
+START_REST = """* start: the operating point from the bias and DAC at rest (their own run from power-up, DAC
+* code {code}) and the ring kicked by .ic; source stepping alone (gmin stepping passes singular
+* matrices at the kit cells' thermal nodes, whose models set shmod = 0, and at the dividers'
+* dynamic nodes), and 10 Gohm from each node to ground (70 pA at most, 2e-4 of the DAC's LSB)
+{ics}
+.options method=trap klu gminsteps=0 rshunt=1e10"""
+
+
+def pwl_rows(pts):
+    return "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
+
+
+def ref_pwl(rises, tstop):
+    """The reference source: a rising edge (20 ps) at each time in rises, falling half-way to the
+    next; low before the first."""
+    edge = 20e-12
+    pts = ["0 0"]
+    for k, t0 in enumerate(rises):
         if t0 > tstop:
             break
-        pts += [f"{t0:.6e} 0", f"{t0 + edge:.6e} {{vdd}}", f"{t0 + T_REF / 2:.6e} {{vdd}}",
-                f"{t0 + T_REF / 2 + edge:.6e} 0"]
-        k += 1
-    pts = pts[1:] if pts[1].startswith("0.000000e+00") else pts
-    return "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
+        nxt = rises[k + 1] if k + 1 < len(rises) else t0 + T_REF
+        tf = 0.5 * (t0 + nxt)
+        pts += [f"{t0:.6e} 0", f"{t0 + edge:.6e} {{vdd}}", f"{tf:.6e} {{vdd}}", f"{tf + edge:.6e} 0"]
+    if pts[1].startswith("0.000000e+00"):
+        pts = pts[1:]
+    return pwl_rows(pts)
 
 
 def window_pwl(windows):
@@ -300,92 +440,246 @@ def window_pwl(windows):
     return " ".join(pts)
 
 
-def loop_deck(band, code, what, kshift, shift, tclose, tstop, raw, meas="", trim=()):
-    """trim: ((up_from, up_to), (down_from, down_to)) windows forcing the pump at Icp/2."""
-    pre = code << 8
-    pbits, fbits = bits(pre, 16), bits(F_LOCK, 3)
-    consts = []
-    for k, b in enumerate(pbits):
-        consts.append(f"Vp{k} p{k} 0 {'{vdd}' if b else '0'}")
-    for k, b in enumerate(fbits):
-        consts.append(f"Vf{k} f{k} 0 {'{vdd}' if b else '0'}")
-    consts.append("Vpg pg 0 0")
-    dacdrv = "\n".join(f"Xdrv{k} 0 vdd a{k} d{k} INVx1_ASAP7_75t_R" for k in range(8))
-    return LOOP.format(
-        corner=CORNER, band=band, code=code, what=what, header=HEADER, netlist=NETLIST, root=ROOT, kit=KIT,
-        tref=T_REF, tclose=tclose, trim=TRIM, tstop=f"{tstop*1e9:.4f}n", maxstep=MAX_STEP, raw=raw,
-        refpwl=ref_pwl(tstop, kshift, shift), kshift=kshift, shift_ps=f"{shift*1e12:.2f}",
-        fuppwl=window_pwl(trim[:1]), fdnpwl=window_pwl(trim[1:2]),
-        halfpwl=window_pwl([(trim[0][0] - 0.1e-9, trim[1][1] + 0.1e-9)] if trim else []),
-        trims=" ".join("vdd" if b else "0" for b in bits(TRIM, 4)),
-        bands=" ".join("vdd" if b else "0" for b in bits(band, 4)),
-        pnodes=" ".join(f"p{k}" for k in range(16)), fnodes=" ".join(f"f{k}" for k in range(3)),
-        pdig=" ".join(f"p{k}_d" for k in range(16)), fdig=" ".join(f"f{k}_d" for k in range(3)),
-        vvp=os.path.join(DIR, "luce_ipath_cosim.vvp"), dacdrv=dacdrv, meas=meas, rprop=R_PROP, consts="\n".join(consts),
-        dsave=" ".join(f"v(d{k})" for k in range(8)), asave=" ".join(f"v(a{k})" for k in range(8)))
+class Loop:
+    """The corner's loop decks and runs, in env.dir (shared by the loop and agree benches)."""
+
+    def __init__(self, env, max_step=MAX_STEP):
+        self.env = env
+        self.vdd = env.vdd
+        self.rprop = 2e3 * env.rfac
+        self.max_step = max_step
+        self._state = {}
+        lb.spiceinit(env.dir)
+        self.kit = lb.kit_cells(env.dir, env.netlist, BENCH_CELLS)
+        self.vvp = os.path.join(env.dir, "luce_ipath_cosim.vvp")
+        src = [os.path.join(ROOT, p) for p in ("benches/cosim/luce_ipath_cosim.sv", "rtl/luce_accum.sv",
+                                              "rtl/luce_dsm.sv", "rtl/luce_ipath.sv")]
+        res = subprocess.run(["iverilog", "-g2012", "-s", "luce_ipath_cosim", "-o", self.vvp, *src],
+                             capture_output=True, text=True)
+        if res.returncode != 0:
+            raise BenchError("iverilog failed: " + res.stderr.strip())
+
+    def run(self, name, deck):
+        return lb.run(self.env.dir, name, deck)
+
+    def path(self, name):
+        return os.path.join(self.env.dir, name)
+
+    # -- the bias and the DAC at rest, and how a deck starts --
+    def dac_state(self, code):
+        """({node: V} of the bias and DAC, their internal nodes, nbias and pbias, after T_GATE from
+        power-up at this DAC code; the DAC's output current at T_QUIET over its current at rest).
+        Every node must be at rest (1 mV) from T_GATE / 2 on."""
+        if code not in self._state:
+            name = f"state_c{code:03d}"
+            raw = self.path(name + ".raw")
+            bits_ = "\n".join(f"Vd{k} d{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(code, 8)))
+            self.run(name, STATE.format(corner=self.env.corner, code=code, header=self.env.header,
+                                        netlist=self.env.netlist, bits=bits_, tstop=f"{T_GATE:.4e}", raw=raw))
+            res = subprocess.run([lb.MEAS, "info", raw], capture_output=True, text=True)
+            if res.returncode != 0:
+                raise BenchError(f"meas info {name}: {res.stderr.strip()}")
+            names = [n for n in res.stderr.split()
+                     if re.fullmatch(r"v\((nbias|pbias|xbias\.[\w.]+|xdac\.[\w.]+)\)", n)]
+            if not any(n.startswith("v(xdac.") for n in names) or "v(nbias)" not in names:
+                raise BenchError(f"{name}: no node of the DAC, or no nbias, in the run")
+            avg = lambda n, a, b: lb.meas("avg", raw, n, "--from", f"{a:.6g}", "--to", f"{b:.6g}")["avg"]
+            state = {}
+            for n in names:
+                rest = avg(n, T_GATE - 0.1e-6, T_GATE)
+                half = avg(n, T_GATE / 2 - 0.1e-6, T_GATE / 2)
+                if abs(rest - half) > 1e-3:
+                    raise BenchError(f"{name}: {n} still moves after {T_GATE/2*1e6:.1f} us "
+                                     f"({half*1e3:.1f} mV, then {rest*1e3:.1f} mV)")
+                state[n[2:-1]] = rest
+            i_rest = avg("i(vh)", T_GATE - 0.1e-6, T_GATE)
+            i_q = avg("i(vh)", T_QUIET - 0.5e-9, T_QUIET)
+            if not abs(i_rest) > 0:
+                raise BenchError(f"{name}: the DAC gives no current at rest")
+            log(f"bias and DAC at rest, code {code}: {len(state)} nodes; DAC current {-i_rest*1e6:.2f} uA, "
+                f"{i_q / i_rest * 100:.1f} % of it at {T_QUIET*1e9:.0f} ns from power-up")
+            self._state[code] = (state, i_q / i_rest)
+        return self._state[code]
+
+    def powerup(self):
+        """True when the DAC's current is within 1 % of its rest by T_QUIET after power-up."""
+        return abs(self.dac_state(128)[1] - 1) < 0.01
+
+    def start(self, code, prefix=""):
+        """The start lines of a deck at this DAC code (see START_POWERUP, START_REST) and the
+        tran's uic flag."""
+        if self.powerup():
+            return START_POWERUP.format(t_quiet=f"{T_QUIET*1e9:.0f}"), " uic"
+        st = self.dac_state(code)[0]
+        items = [f"v({prefix}{n})={v:.6f}" for n, v in sorted(st.items())]
+        lines = [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+        lines.append(f".ic v({prefix}xring.n1)=0 v({prefix}xring.n2)={{vdd}} v({prefix}xring.n3)={{vdd}} "
+                     f"v({prefix}iint)={{vdd/3}}")
+        return START_REST.format(code=code, ics="\n".join(lines)), ""
+
+    def check_rest(self, v, code, where):
+        """The bias (nbias) at its rest at the end of a run (within 2 mV): not in its off state."""
+        v0 = self.dac_state(code)[0]["nbias"]
+        if abs(v - v0) > 2e-3:
+            raise BenchError(f"{where}: nbias is at {v*1e3:.1f} mV, not at its rest {v0*1e3:.1f} mV")
+
+    # -- presets: the ring, DAC and bias with the buffer and /2 as loads --
+    def core_freq(self, band, code):
+        drv = "\n".join(f"Xdrv{k} 0 vdd {'0' if b else 'vdd'} d{k} INVx1_ASAP7_75t_R"
+                        for k, b in enumerate(bits(code, 8)))
+        st, uic = self.start(code)
+        deck = CORE.format(corner=self.env.corner, band=band, code=code, header=self.env.header,
+                           netlist=self.env.netlist, kit=self.kit,
+                           bands=" ".join("vdd" if b else "0" for b in bits(band, 4)), drivers=drv,
+                           dnodes=" ".join(f"d{k}" for k in range(8)), maxstep=PRESET_STEP,
+                           start=st, uic=uic)
+        text = self.run(f"preset_b{band:02d}_c{code:03d}", deck)
+        self.check_rest(lb.value(text, "nbias_end"), code, f"preset sweep at band {band} code {code}")
+        f = lb.value(text, "fghz") * 1e9
+        log(f"preset sweep: band {band} code {code}: {f/1e9:.4f} GHz")
+        return f
+
+    def find_presets(self):
+        """Nearby bands at DAC 0 and 255: the band whose reach holds the target nearest mid-code."""
+        target = F_TARGET
+        band, seen, tried = BAND_GUESS, {}, 0
+        while tried < 6:
+            tried += 1
+            lo, hi = self.core_freq(band, 0), self.core_freq(band, 255)
+            seen[band] = (lo, hi)
+            if lo < target < hi:
+                break
+            # the DAC spans about 1.7 band steps (ip/ring.sp): estimate the bands to move
+            steps = (target - (lo + hi) / 2) / ((hi - lo) / 1.7)
+            step = max(1, round(steps)) if target > hi else min(-1, round(steps))
+            band = min(15, max(0, band + step))
+            if band in seen:
+                raise BenchError(f"no band reaches {target/1e9} GHz: seen {seen}")
+        else:
+            raise BenchError(f"preset sweep found no band for {target/1e9} GHz: {seen}")
+        lo, hi = seen[band]
+        code = round(255 * (target - lo) / (hi - lo))
+        # bands overlap: where the code lies in the outer quarter, the neighbour may hold the
+        # target nearer mid-code, leaving the integral path room both ways
+        nb = band + 1 if code > 191 else band - 1 if code < 64 else None
+        if nb is not None and 0 <= nb <= 15:
+            lo2, hi2 = seen.get(nb) or (self.core_freq(nb, 0), self.core_freq(nb, 255))
+            seen[nb] = (lo2, hi2)
+            if lo2 < target < hi2:
+                code2 = round(255 * (target - lo2) / (hi2 - lo2))
+                if abs(code2 - 128) < abs(code - 128):
+                    band, code, lo, hi = nb, code2, lo2, hi2
+        f = self.core_freq(band, code)
+        # one secant step from the checked point
+        slope = (hi - lo) / 255
+        code2 = min(255, max(0, code + round((target - f) / slope)))
+        if code2 != code:
+            f = self.core_freq(band, code2)
+            code = code2
+        return band, code, f, slope
+
+    # -- the pump's current at vprop = vbref, trim TRIM, half low --
+    def pump_current(self):
+        """Up and down currents (A) at trim TRIM, half low, vprop held at vdd/2: each the mean over
+        the last ns of its 3 ns window against the idle window's (bias settled by 4 ns)."""
+        trimdrv = "\n".join(f"Vt{k} t{k}n 0 {0 if b else '{vdd}'}\nXt{k} 0 vdd t{k}n trim{k} INVx1_ASAP7_75t_R"
+                            for k, b in enumerate(bits(TRIM, 4)))
+        t1, t2, t3 = 7e-9, 10e-9, 13e-9
+        raw = self.path("icp.raw")
+        self.run("icp", ICP.format(corner=self.env.corner, trim=TRIM, header=self.env.header,
+                                   netlist=self.env.netlist, kit=self.kit, trimdrv=trimdrv, rprop=self.rprop,
+                                   t1=t1, t1e=t1 + 20e-12, t2=t2, t2e=t2 + 20e-12, t3=t3,
+                                   maxstep=PRESET_STEP, raw=raw))
+        avg = lambda v, a, b: lb.meas("avg", raw, v, "--from", f"{a:.6g}", "--to", f"{b:.6g}")["avg"]
+        i0, iu, idn = avg("iv", t1 - 1e-9, t1), avg("iv", t2 - 1e-9, t2), avg("iv", t3 - 1e-9, t3)
+        dv = [avg("dv", t - 1e-9, t) for t in (t1, t2, t3)]
+        up, dn = iu - i0, i0 - idn
+        if not (up > 0 and dn > 0):
+            raise BenchError(f"pump currents not positive: up {up}, dn {dn}")
+        log(f"pump at vprop - vbref = {dv[0]*1e3:.1f} mV (idle), {dv[1]*1e3:.1f} (up), {dv[2]*1e3:.1f} (dn), "
+            f"trim {TRIM}: up {up*1e6:.2f} uA, down {dn*1e6:.2f} uA")
+        return up, dn
+
+    # -- the whole loop --
+    def loop_deck(self, band, acc, what, rises, refnote, tclose, tstop, raw, pgear=0, meas="", trim=(),
+                  max_step=None):
+        """acc: the accumulator's 8.8 preset (DAC code << 8 for a whole code); pgear: the gear
+        loaded with it; rises: the reference source's rising edges; trim: ((up_from, up_to),
+        (down_from, down_to)) windows forcing the pump at Icp/2 while the loop is open."""
+        start, uic = self.start(128, "xl.")
+        consts = [f"Vp{k} p{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(acc, 16))]
+        consts += [f"Vf{k} f{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(F_LOCK, 3))]
+        consts.append(f"Vpg pg 0 {'{vdd}' if pgear else '0'}")
+        dacdrv = "\n".join(f"Xdrv{k} 0 vdd a{k} d{k} INVx1_ASAP7_75t_R" for k in range(8))
+        return LOOP.format(
+            corner=self.env.corner, band=band, acc=f"{acc >> 8}+{acc & 255}/256", what=what,
+            header=self.env.header, netlist=self.env.netlist, root=ROOT, kit=self.kit,
+            tclose=f"{tclose:.6e}", trim=TRIM, tstop=f"{tstop*1e9:.4f}n", maxstep=max_step or self.max_step,
+            raw=raw, vcd=os.path.splitext(raw)[0] + ".vcd", refnote=refnote,
+            refpwl=ref_pwl(rises, tstop), pgear=pgear,
+            fuppwl=window_pwl(trim[:1]), fdnpwl=window_pwl(trim[1:2]),
+            halfpwl=window_pwl([(trim[0][0] - 0.1e-9, trim[1][1] + 0.1e-9)] if trim else []),
+            trims=" ".join("vdd" if b else "0" for b in bits(TRIM, 4)),
+            bands=" ".join("vdd" if b else "0" for b in bits(band, 4)),
+            pnodes=" ".join(f"p{k}" for k in range(16)), fnodes=" ".join(f"f{k}" for k in range(3)),
+            pdig=" ".join(f"p{k}_d" for k in range(16)), fdig=" ".join(f"f{k}_d" for k in range(3)),
+            vvp=self.vvp, dacdrv=dacdrv, meas=meas, rprop=self.rprop, consts="\n".join(consts),
+            start=start, uic=uic,
+            dsave=" ".join(f"v(d{k})" for k in range(8)), asave=" ".join(f"v(a{k})" for k in range(8)))
+
+    def check_logic(self, name, t_to):
+        """The bridge trap: each DAC bit and the gear moved alike in the logic, at the bridge and at
+        the kit inverter, from T_QUIET to t_to. Returns the DAC bits' edge counts."""
+        raw = self.path(name + ".raw")
+        self.check_rest(lb.meas("avg", raw, "v(xl.nbias)", "--from", f"{t_to - 1e-9:.9g}",
+                                "--to", f"{t_to:.9g}")["avg"], 128, f"run {name}")
+        pairs = [(f"q{k}", f"v(a{k})", f"v(d{k})") for k in range(8)] + [("qgear", "v(agear)", "v(gear)")]
+        return check_bridges(self.path(name + ".raw"), self.path(name + ".vcd"), pairs, self.vdd,
+                             T_QUIET, t_to)
 
 
-def build_logic():
-    src = [os.path.join(ROOT, p) for p in ("benches/cosim/luce_ipath_cosim.sv", "rtl/luce_accum.sv",
-                                          "rtl/luce_dsm.sv", "rtl/luce_ipath.sv")]
-    res = subprocess.run(["iverilog", "-g2012", "-s", "luce_ipath_cosim", "-o",
-                          os.path.join(DIR, "luce_ipath_cosim.vvp"), *src], capture_output=True, text=True)
-    if res.returncode != 0:
-        raise BenchError("iverilog failed: " + res.stderr.strip())
+def cpu_children():
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
-def edge_count(raw, vec, edge, win=("--from", "3n")):
-    """Rising (or falling) edges of a logic node; 0 or 1 when it never makes a whole period."""
-    res = subprocess.run([MEAS, "period", raw, vec, "--thr", f"{VDD/2}", *edge, *win],
-                         capture_output=True, text=True)
-    if res.returncode == 0:
-        return int(float(re.search(r"cycles\s*=\s*([0-9.eE+]+)", res.stdout).group(1))) + 1
-    if "edges" in res.stderr or "too few" in res.stderr:
-        return 0
-    raise BenchError(f"meas period {vec} failed: {res.stderr.strip()}")
+def main(max_step):
+    env = lb.Env()
+    lp = Loop(env, max_step)
+    vdd = env.vdd
+    log(f"loop bench at {env.corner}: max step {max_step}, {N_CLOSED} cycles closed")
+    band, code, f_pre, slope = lp.find_presets()
+    log(f"presets: band {band}, swept code {code}: {f_pre/1e9:.5f} GHz; DAC LSB {slope/1e6:.3f} MHz")
+    # the DAC preset lies DAC_OFFSET LSB to DAC_SIDE of the swept code (the other side near a rail)
+    side = DAC_SIDE if 16 <= code + DAC_SIDE * DAC_OFFSET <= 239 else -DAC_SIDE
+    preset = code + side * DAC_OFFSET
+    icp_up, icp_dn = lp.pump_current()
+    icp = 0.5 * (icp_up + icp_dn)
 
-
-def rusage(text):
-    out = {}
-    for key, pat in (("cpu_s", r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)"),
-                     ("points", r"Transient timepoints\s*=\s*(\d+)"),
-                     ("iterations", r"Transient iterations\s*=\s*(\d+)")):
-        m = re.search(pat, text)
-        if not m:
-            raise BenchError(f"ngspice printed no {key}")
-        out[key] = float(m.group(1))
-    return out
-
-
-def main():
-    global KIT
-    spiceinit()
-    KIT = kit_cells()
-    build_logic()
-    band, code, f_pre, slope = find_presets()
-    log(f"presets: band {band}, code {code}: {f_pre/1e9:.5f} GHz; DAC LSB {slope/1e6:.3f} MHz")
-
-    # phase run: the loop held open throughout, the reference unshifted. After the fb edge that
-    # places the closed run (the first after 2 cycles), the pump is forced up, then down, at
-    # Icp/2 (the trim windows): the ring's frequency each way gives the proportional gain
-    # G = (f+ - f-)/f that the trim sets, on transistors
-    t_up, t_dn, t_end = 10e-9, 15e-9, 20e-9     # vprop: 5 R*Cr = 1.5 ns; the pump replica ~2 ns
-    text = ngspice("phase", loop_deck(band, code, "phase run: held open, pump forced up then down", 0, 0.0,
-                                      1.0, t_end, "phase.raw",
-                                      meas=".meas tran tfb when v(fb)={vdd/2} td=6.4n rise=1\n"
-                                      ".meas tran tref when v(ref)={vdd/2} rise=2",
-                                      trim=((t_up, t_dn), (t_dn, t_end))))
-    t_fb = meas_value(text, "tfb")       # an fb edge of the open run, before the trim windows
-    if not 6.4e-9 < t_fb < t_up - 0.2e-9:
+    # phase run: the loop held open throughout at the DAC preset, the reference unshifted. After
+    # the fb edge that places the closed run (the first half a cycle after T_SETTLED, so that the
+    # loop closes at rest), the pump is forced up, then down, at Icp/2 (the trim windows): the
+    # ring's frequency each way gives the proportional gain G = (f+ - f-)/f that the trim sets
+    t_fb0 = T_SETTLED + T_REF / 2
+    t_up = t_fb0 + T_REF + 0.2e-9                 # after that fb edge, wherever it falls
+    t_dn, t_end = t_up + 5e-9, t_up + 10e-9       # vprop: 5 R*Cr = 1.5 ns; the pump replica ~2 ns
+    plain = [k * T_REF for k in range(int(t_end / T_REF) + 2)]
+    text = lp.run("phase", lp.loop_deck(band, preset << 8, "phase run: held open, pump forced up then down",
+                                        plain, "312.5 MHz, unshifted", 1.0, t_end, "phase.raw",
+                                        meas=f".meas tran tfb when v(fb)={{vdd/2}} td={t_fb0*1e9:.4f}n rise=1\n"
+                                        ".meas tran tref when v(ref)={vdd/2} rise=2",
+                                        trim=((t_up, t_dn), (t_dn, t_end))))
+    t_fb = lb.value(text, "tfb")         # an fb edge of the open run, before the trim windows
+    if not t_fb0 < t_fb < t_up - 0.2e-9:
         raise BenchError(f"phase run: fb edge at {t_fb*1e9:.3f} ns is not before the trim windows")
-    fwd = os.path.join(DIR, "phase.raw")
-    f_up = run_meas("period", fwd, "v(out)", "--thr", f"{VDD/2}", "--from", f"{t_up + 2e-9:.6g}",
-                    "--to", f"{t_dn:.6g}")["freq_ghz"]
-    f_dn = run_meas("period", fwd, "v(out)", "--thr", f"{VDD/2}", "--from", f"{t_dn + 2e-9:.6g}",
-                    "--to", f"{t_end:.6g}")["freq_ghz"]
+    praw = lp.path("phase.raw")
+    f_up = lb.meas("period", praw, "v(out)", "--thr", vdd / 2, "--from", f"{t_up + 2e-9:.6g}",
+                   "--to", f"{t_dn:.6g}")["freq_ghz"]
+    f_dn = lb.meas("period", praw, "v(out)", "--thr", vdd / 2, "--from", f"{t_dn + 2e-9:.6g}",
+                   "--to", f"{t_end:.6g}")["freq_ghz"]
     log(f"trim windows: pump forced up {f_up:.4f} GHz, down {f_dn:.4f} GHz")
     # ref's delay from its source's rising edge to the detector input (second edge, clear of t = 0)
-    d_ref = meas_value(text, "tref") - T_REF
+    d_ref = lb.value(text, "tref") - T_REF
     # the closed run repeats the phase run up to the loop's closing, half a cycle before that fb
     # edge; from the source edge that the detectors compare with it on, ref moves so that fb
     # lags it by PHASE_ERR there
@@ -398,44 +692,76 @@ def main():
     log(f"phase run: fb edge {t_fb*1e9:.4f} ns, ref delay {d_ref*1e12:.2f} ps; ref edges from "
         f"number {kshift} moved by {shift*1e12:.2f} ps; loop closes at {t_close*1e9:.4f} ns")
 
-    t_stop = t_fb + (N_SETTLE + N_HOLD) * T_REF + 0.5e-9
-    text = ngspice("loop", loop_deck(band, code, "closed-loop run", kshift, shift, t_close, t_stop,
-                                     "loop.raw"))
-    ru = rusage(text)
-    raw = os.path.join(DIR, "loop.raw")
-    win = ["--from", f"{t_stop - N_HOLD * T_REF - 0.5e-9:.6g}"]
-    thr = ["--thr", f"{VDD/2}"]
-    ph = run_meas("phase", raw, "v(ref)", "v(fb)", *thr, "--last", str(N_HOLD))
-    step = run_meas("phase", raw, "v(ref)", "v(fb)", *thr, "--from", f"{t_close:.6g}", "--last",
-                    str(N_SETTLE + N_HOLD - 1), "--settle", "5p")
-    tie = run_meas("tie", raw, "v(out)", *thr, *win)
-    spur = run_meas("spur", raw, "v(out)", *thr, "--f0", f"{F_TARGET}", "--fref", f"{F_REF}", *win)
-    pwr = run_meas("avg", raw, "i(vdd)", *win)
-    # net pump charge a reference cycle: the current through R (vprop to vbref) over each cycle
-    qn = run_meas("charge", raw, "ir", "v(ref)", *thr, "--icp", f"{ICP}", *win)
-    # every DAC bit that the logic moved must have moved at the DAC's input: rising edges of the
-    # bridge's (inverted) output against falling edges at the DAC's input
-    for k in range(8):
-        na = edge_count(raw, f"v(a{k})", [])
-        nd = edge_count(raw, f"v(d{k})", ["--falling"])
-        if na != nd:
-            raise BenchError(f"DAC bit {k}: the logic moved it {na} times, the DAC's input {nd}")
-    if edge_count(raw, "v(d0)", ["--falling"], ["--from", f"{t_close:.6g}"]) < 1:
-        raise BenchError("the DAC's LSB never moved in the closed loop: the integral path did not act")
+    # closed-loop run: N_CLOSED reference edges at the detector after closing (e[1] .. e[N])
+    rises = [k * T_REF + (shift if k >= kshift else 0.0) for k in range(kshift + N_CLOSED + 2)]
+    e = [r + d_ref for r in rises[kshift:]]            # e[0]: the first edge after closing
+    e = [None] + e                                      # e[k]: k-th edge after closing
+    t_stop = e[N_CLOSED] + T_REF / 2 + 0.05e-9
+    text = lp.run("loop", lp.loop_deck(band, preset << 8, "closed-loop run", rises,
+                                       f"its rising edges from number {kshift} on are moved by "
+                                       f"{shift*1e12:.2f} ps (fb lags by 50 ps at closing)",
+                                       t_close, t_stop, "loop.raw"))
+    ru = lb.rusage(text)
+    raw = lp.path("loop.raw")
+    thr = ["--thr", f"{vdd/2}"]
+
+    # the logic against the bridges and the DAC's input, bit by bit, then the gear
+    moves = lp.check_logic("loop", t_stop - 0.1e-9)
+    if moves["q0"] < 2:
+        raise BenchError("the DAC's LSB hardly moved: the integral path did not act")
+    g = gear_cycle(raw, "v(ref)", "v(gear)", vdd, t_close)
+    if g is None:
+        raise BenchError(f"the gear never shifted in {N_CLOSED} cycles after closing: no F = 7 cycles to measure")
+    first_held = N_CLOSED - N_HOLD + 1                 # the held pairs: e[first_held] .. e[N_CLOSED]
+    if g >= first_held - 1:
+        raise BenchError(f"the gear shifted at cycle {g}: the held cycles {first_held}..{N_CLOSED} "
+                         f"are not all at F = {F_LOCK} (their codes are set from cycle {first_held - 1} on)")
+    log(f"gear shifted at reference cycle {g} after closing; held cycles {first_held}..{N_CLOSED}")
+
+    # the held cycles: the codes set at e[first_held - 1] .. e[N - 1] act over them
+    t_h0 = e[first_held - 1] + T_CODE
+    t_h1 = e[N_CLOSED] + T_CODE
+    win = ["--from", f"{t_h0:.9g}", "--to", f"{t_h1:.9g}"]
+    t_from = t_close - T_REF / 2 + 0.1e-9             # keeps e[1] (50 ps before the half cycle)
+    ph = lb.meas("phase", raw, "v(ref)", "v(fb)", *thr, "--from", f"{t_from:.9g}", "--last", N_HOLD)
+    if ph["cycles"] != N_CLOSED:
+        raise BenchError(f"meas phase paired {ph['cycles']:.0f} reference edges after closing, {N_CLOSED} expected")
+    errs = phase_list(raw, vdd, t_from, N_CLOSED)
+    k_settle = settle_index(errs, SETTLE_TOL, N_HOLD)
+    if k_settle is None:
+        raise BenchError(f"the phase error is not within +-5 ps of the held cycles' mean at the run's end")
+    tie = lb.meas("tie", raw, "v(out)", *thr, *win)
+    spur = lb.meas("spur", raw, "v(out)", *thr, "--f0", F_TARGET, "--fref", F_REF, *win)
+    pwr = lb.meas("avg", raw, "i(vdd)", *win)
+    # net pump charge a reference cycle: the current through R (vprop to vbref) over each cycle,
+    # over the pump's current measured at this corner
+    qn = lb.meas("charge", raw, "ir", "v(ref)", *thr, "--icp", icp, *win)
+    dm = dac_mean(lp.path("loop.raw"), [f"v(d{k})" for k in range(8)], vdd, t_h0, t_h1)
+    log(f"held cycles: DAC mean code {dm:.3f} (swept {code}, preset {preset})")
+    if abs(dm - code) > 1.0:
+        log(f"note: dac_err_lsb = {dm - code:+.3f}: the DAC's mean code over the held cycles lies more "
+            f"than 1 LSB off the swept code (design review B1 asks for 1 LSB)")
 
     import sabb_lib
-    off = sabb_lib.offset_at_corner(DIR, HEADER, NETLIST, VDD)
+    off = sabb_lib.offset_at_corner(env.dir, env.header, env.netlist, vdd)
 
-    figures = {
+    lb.figures({
         "lock_err_ps": ph["lock_err_ps"],
         "spe_mean_ps": ph["spe_ps"],
         "sabb_offset_3sigma_ps": off,
         "spe_ps": abs(ph["spe_ps"]) + off,
-        "step_peak_ps": step["err_peak_ps"],
-        "settle_ns": step["settle_ns"],
+        "step_peak_ps": max(errs, key=abs) * 1e12,
+        "settle_ns": k_settle * T_REF * 1e9,
+        "gear_cycle": g,
+        "dac_mean": dm,
+        "dac_err_lsb": dm - code,
+        "dac_preset_off_lsb": preset - code,
         "spur_dbc": spur["spur_dbc"],
+        "icp_ua": icp * 1e6,
+        "icp_up_ua": icp_up * 1e6,
+        "icp_dn_ua": icp_dn * 1e6,
         "qnet_over_icp_ps": qn["e_mean_ps"],
-        "power_mw": -pwr["avg"] * VDD * 1e3,
+        "power_mw": -pwr["avg"] * vdd * 1e3,
         "tie_pp_ps": tie["tie_pp_ps"],
         "trim_up_ghz": f_up,
         "trim_dn_ghz": f_dn,
@@ -444,19 +770,98 @@ def main():
         "preset_code": code,
         "preset_ghz": f_pre / 1e9,
         "dac_lsb_mhz": slope / 1e6,
+        "dac_lsb_moves": moves["q0"],
+        "max_step_ps": float(max_step.rstrip("p")),
+        "cycles_closed": N_CLOSED,
         "cpu_s": ru["cpu_s"],
         "points": ru["points"],
         "iterations": ru["iterations"],
         "slice20_cpu_s": ru["cpu_s"] * 20e-9 / t_stop,
         "sim_ns": t_stop * 1e9,
-    }
-    for k, v in figures.items():
-        print(f"{k} = {v:.6g}")
+        "cpu_bench_s": cpu_children(),
+    })
+
+
+# --- self-test ------------------------------------------------------------------------------
+
+def selftest():
+    """Known answers on the cases in tests/cases/loop/ (README there): exact edge counts 0, 1, 2
+    and 3 each way, the bridge check failing on a bit that moved once in the logic and never at
+    the DAC (and on one that moved twice against once), the gear's cycle, the DAC's mean code of
+    a known sequence, a VCD with an unknown value and a garbled data file failing."""
+    fails = []
+
+    def check(name, ok):
+        """ok: a callable whose truth is the test; a BenchError from it is a failure."""
+        try:
+            res = bool(ok())
+        except BenchError as ex:
+            log(f"  (raised: {ex})")
+            res = False
+        if not res:
+            fails.append(name)
+        log("selftest %-52s %s" % (name, "ok" if res else "FAIL"))
+
+    def raises(fn):
+        try:
+            fn()
+        except BenchError as ex:
+            log(f"  (raised: {ex})")
+            return True
+        return False
+
+    c = lambda name: os.path.join(CASES, name)
+    wr, vcd, vdd = c("bits_wrdata.txt"), c("logic.vcd"), 0.7
+    # v(n0) flat, v(n1) one rise, v(n2) rise and fall, v(n3) rise fall rise; v(n1b) one fall
+    for vec, r, f in (("v(n0)", 0, 0), ("v(n1)", 1, 0), ("v(n2)", 1, 1), ("v(n3)", 2, 1), ("v(n1b)", 0, 1)):
+        check(f"edges {vec}: {r} rising", lambda: edge_count(wr, vec, vdd / 2) == r)
+        check(f"edges {vec}: {f} falling", lambda: edge_count(wr, vec, vdd / 2, True) == f)
+    check("edges in a window: v(n3) after 2.5 ns rises once", lambda: edge_count(wr, "v(n3)", vdd / 2, False, 2.5e-9) == 1)
+    check("logic record: q1 up 1, q2 up 1 down 1, q3 2 up 1 down",
+          lambda: vcd_transitions(vcd, ["q1", "q2", "q3"], 0, 1) == {"q1": (1, 0), "q2": (1, 1), "q3": (2, 1)})
+    good = [("q1", "v(n1)", "v(n1b)")]
+    check("bridge check passes a bit that moved once at both", lambda: check_bridges(wr, vcd, good, vdd, 0, 1) == {"q1": 1})
+    check("bridge check fails: moved once in the logic, flat at the DAC",
+          lambda: raises(lambda: check_bridges(wr, vcd, [("q1", "v(n1)", "v(n0)")], vdd, 0, 1)))
+    check("bridge check fails: moved once in the logic, flat at the bridge",
+          lambda: raises(lambda: check_bridges(wr, vcd, [("q1", "v(n0)", "v(n1b)")], vdd, 0, 1)))
+    check("bridge check fails: moved twice in the logic, once at both",
+          lambda: raises(lambda: check_bridges(wr, vcd, [("q2", "v(n1)", "v(n1b)")], vdd, 0, 1)))
+    check("gear cycle: the gear rises after the 3rd ref edge from 0.5 ns",
+          lambda: gear_cycle(wr, "v(ref)", "v(n1)", vdd, 0.5e-9) == 3)
+    check("gear cycle: none for a flat gear", lambda: gear_cycle(wr, "v(ref)", "v(n0)", vdd, 0.5e-9) is None)
+    check("gear cycle fails when the gear moves twice", lambda: raises(lambda: gear_cycle(wr, "v(ref)", "v(n2)", vdd, 0.5e-9)))
+    # codes 5, 6, 5, 6 over four 1 ns periods: mean 5.5; the first two alone: 5.5; one: 5
+    dv = [f"v(c{k})" for k in range(3)]
+    check("DAC mean of 5 6 5 6 is 5.5", lambda: abs(dac_mean(c("codes_wrdata.txt"), dv, vdd, 0.1e-9, 4.1e-9) - 5.5) < 1e-3)
+    check("DAC mean of the first code is 5", lambda: abs(dac_mean(c("codes_wrdata.txt"), dv, vdd, 0.1e-9, 1.0e-9) - 5.0) < 1e-3)
+    # settling into +-5 ps of the last 16 errors' mean (0 here): index 3 holds 6 ps, so 4
+    errs = [50e-12, 20e-12, -9e-12, 6e-12, 4e-12, -2e-12] + [0.0] * 16
+    check("settling: first index after the last error over 5 ps is 4", lambda: settle_index(errs, 5e-12, 16) == 4)
+    check("settling: none when the last error is outside", lambda: settle_index(errs + [9e-12], 5e-12, 16) is None)
+    shifted = [e + 3e-12 for e in errs]
+    check("settling is against the final mean (all moved 3 ps)", lambda: settle_index(shifted, 5e-12, 16) == 4)
+    check("settling: too few errors fail", lambda: raises(lambda: settle_index(errs[:16], 5e-12, 16)))
+    check("VCD with an unknown value in the window fails",
+          lambda: raises(lambda: vcd_transitions(c("logic_x.vcd"), ["q1"], 0, 1)))
+    check("garbled data file fails", lambda: raises(lambda: edge_count(c("garbled_wrdata.txt"), "v(n1)", vdd / 2)))
+    check("missing vector fails", lambda: raises(lambda: edge_count(wr, "v(nope)", vdd / 2)))
+    log(f"selftest: {len(fails)} failed" + (": " + ", ".join(fails) if fails else ""))
+    return 1 if fails else 0
 
 
 if __name__ == "__main__":
+    args = sys.argv[1:]
+    if args == ["--selftest"]:
+        sys.exit(selftest())
+    step = MAX_STEP
+    if args[:1] == ["--max-step"] and len(args) == 2 and re.fullmatch(r"\d+(\.\d+)?p", args[1]):
+        step = args[1]
+    elif args:
+        log("usage: loop.py [--max-step Np] | --selftest")
+        sys.exit(2)
     try:
-        main()
-    except BenchError as e:
-        log(f"loop bench: {e}")
+        main(step)
+    except BenchError as ex:
+        log(f"loop bench: {ex}")
         sys.exit(1)
