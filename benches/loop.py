@@ -5,6 +5,10 @@ Every analog block is transistors (ip/luce.sp over the cells in $SIGNOFF_NETLIST
 path's logic is the product RTL (rtl/luce_ipath.sv) in ngspice's d_cosim (Icarus), whose DAC bits
 and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.0 GHz from 312.5 MHz.
 
+0. Start: the bias and DAC alone from power-up to rest (2 us). Where the DAC's current is within
+   1 % of its rest 3 ns after power-up, every deck starts by power-up (all nodes from 0 V, uic);
+   otherwise (a DAC whose mirror settles in about 1 us) each deck starts from its operating point,
+   solved from that rest (see START_REST). nbias is checked at its rest at the end of each run.
 1. Presets: an open-loop sweep of nearby bands on a deck of bias, ring, DAC, buffer and the /2
    (its next stages) at DAC 0 and 255, then the DAC code interpolated and checked (the swept code).
 2. Pump current: the pump and bias alone at vprop = vbref, up and then down steered into vprop
@@ -38,8 +42,9 @@ kit flop in the PFD (loop bench runs of 2026-12-22, schematic). The preset sweep
 4 ps as well.
 
     python3 benches/loop.py [--max-step 2p]     the bench (signoff sets the environment)
-    python3 benches/loop.py --selftest          the edge counts, the VCD reader and the DAC
-                                                mean on the cases in tests/cases/loop/
+    python3 benches/loop.py --selftest          edge counts, the VCD reader, the bridge check,
+                                                the gear's cycle, the DAC mean and settling on
+                                                the cases in tests/cases/loop/
 """
 import os
 import re
@@ -519,7 +524,7 @@ class Loop:
 
     def check_rest(self, v, code, where):
         """The bias (nbias) at its rest at the end of a run (within 2 mV): not in its off state."""
-        v0 = self.dac_state(code)[0]["nbias"]
+        v0 = self.dac_state(128)[0]["nbias"]     # nbias does not depend on the code
         if abs(v - v0) > 2e-3:
             raise BenchError(f"{where}: nbias is at {v*1e3:.1f} mV, not at its rest {v0*1e3:.1f} mV")
 
@@ -811,7 +816,7 @@ def selftest():
         return False
 
     c = lambda name: os.path.join(CASES, name)
-    wr, vcd, vdd = c("bits_wrdata.txt"), c("logic.vcd"), 0.7
+    wr, vcd, vdd = c("bits_wrdata.txt"), c("logic_vcd.txt"), 0.7
     # v(n0) flat, v(n1) one rise, v(n2) rise and fall, v(n3) rise fall rise; v(n1b) one fall
     for vec, r, f in (("v(n0)", 0, 0), ("v(n1)", 1, 0), ("v(n2)", 1, 1), ("v(n3)", 2, 1), ("v(n1b)", 0, 1)):
         check(f"edges {vec}: {r} rising", lambda: edge_count(wr, vec, vdd / 2) == r)
@@ -843,7 +848,7 @@ def selftest():
     check("settling is against the final mean (all moved 3 ps)", lambda: settle_index(shifted, 5e-12, 16) == 4)
     check("settling: too few errors fail", lambda: raises(lambda: settle_index(errs[:16], 5e-12, 16)))
     check("VCD with an unknown value in the window fails",
-          lambda: raises(lambda: vcd_transitions(c("logic_x.vcd"), ["q1"], 0, 1)))
+          lambda: raises(lambda: vcd_transitions(c("logic_x_vcd.txt"), ["q1"], 0, 1)))
     check("garbled data file fails", lambda: raises(lambda: edge_count(c("garbled_wrdata.txt"), "v(n1)", vdd / 2)))
     check("missing vector fails", lambda: raises(lambda: edge_count(wr, "v(nope)", vdd / 2)))
     log(f"selftest: {len(fails)} failed" + (": " + ", ".join(fails) if fails else ""))

@@ -68,7 +68,8 @@ with open(os.path.join(HERE, "garbled_wrdata.txt"), "w") as f:
 
 
 def write_vcd(name, changes):
-    """changes: [(time_fs, {node: value})]; nodes q1 q2 q3, each 0 at the start."""
+    """changes: [(time_fs, {node: value})]; nodes q1 q2 q3, each 0 at the start. Named .txt:
+    the repository ignores *.vcd as simulation output."""
     ids = {"q1": "!", "q2": '"', "q3": "#"}
     with open(os.path.join(HERE, name), "w") as f:
         f.write("$timescale 1 fs $end\n")
@@ -80,6 +81,6 @@ def write_vcd(name, changes):
             f.write(f"#{t}\n" + "".join(f"{v}{ids[n]}\n" for n, v in vals.items()))
 
 
-write_vcd("logic.vcd", [(600000, {"q3": 1}), (1500000, {"q2": 1}), (1600000, {"q3": 0}),
+write_vcd("logic_vcd.txt", [(600000, {"q3": 1}), (1500000, {"q2": 1}), (1600000, {"q3": 0}),
                         (2500000, {"q2": 0}), (2600000, {"q3": 1}), (3250000, {"q1": 1})])
-write_vcd("logic_x.vcd", [(1000000, {"q1": "x"}), (3250000, {"q1": 1})])
+write_vcd("logic_x_vcd.txt", [(1000000, {"q1": "x"}), (3250000, {"q1": 1})])

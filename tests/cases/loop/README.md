@@ -1,7 +1,8 @@
 # Loop bench self-test inputs
 
 Generated: `python3 make_cases.py` in this folder writes every file here except this README.
-`python3 benches/loop.py --selftest` reads them.
+`python3 benches/loop.py --selftest` reads them. The VCD records are named `.txt`: the repository
+ignores `*.vcd` as simulation output.
 
 - `bits_wrdata.txt` (wrdata columns, one time scale): logic-level signals, 0 to 0.7 V with 10 ps
   edges, over 4.6 ns. `v(ref)` rises at 0.2 + k ns (k = 0..4) and falls half a period later;
@@ -12,6 +13,6 @@ Generated: `python3 make_cases.py` in this folder writes every file here except 
 - `codes_wrdata.txt`: DAC bits `v(c0)` `v(c1)` `v(c2)` giving codes 5, 6, 5, 6, each for 1 ns
   from 0.1 ns (changes centred on 1.1, 2.1 and 3.1 ns): mean 5.5 over the four, 5 over the first.
 - `garbled_wrdata.txt`: `bits_wrdata.txt` with one row short of a column (must fail).
-- `logic.vcd`: the logic's own record as ngspice's eprvcd writes it (1 fs), nodes q1 q2 q3: q1
+- `logic_vcd.txt`: the logic's own record as ngspice's eprvcd writes it (1 fs), nodes q1 q2 q3: q1
   rises once, q2 rises and falls, q3 rises, falls and rises (as `v(n1)`, `v(n2)`, `v(n3)`).
-- `logic_x.vcd`: q1 unknown (x) at 1 ns, inside the window (must fail).
+- `logic_x_vcd.txt`: q1 unknown (x) at 1 ns, inside the window (must fail).
