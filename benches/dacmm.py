@@ -15,14 +15,14 @@ rails; the DAC's table is read at the integer points (all bits at a rail). The k
 Newton no step limiting: a whole code jumping at once fails to converge, and steps of 1, 1/4,
 1/8 and 1/64 took 1.7-2.5x the iterations of 1/16 or 1/32 (tt, nominal). ngspice's rshunt (1 Gohm from
 every node to ground, <= 0.74 nA a node) keeps nodes between off fins from making the matrix
-singular; at the sum node it moves the current by < 0.001 LSB. Mid-ramp points (a bit at vdd/2)
+singular; it draws <= 0.74 nA a node, < 0.003 LSB of the output at any code. Mid-ramp points (a bit at vdd/2)
 still need gmin stepping, which now and then warns of a singular matrix at a device's internal
 node; the shared runner voids such a run, and the seed is run again at a step of 1/16, then
 1/20 (a clean run or none). itl2 = 200 lets Newton try longer before stepping. Two decks run
 at once.
 
 Prints, one `name = number` a line on stdout (progress on stderr):
-  lsb_ua, ped_ua             nominal: mean LSB (I255 - I0)/255, and I0 (the pedestal)
+  lsb_ua, ped_ua             nominal: mean LSB (I255 - I0)/255, and I0 (the DAC's current at code 0)
   nominal_dnl_lsb            nominal: largest |DNL|
   worst_dnl_lsb              largest |DNL| over every seed and code; DNL_k = step_k/LSB - 1,
                              LSB the seed's own (I255 - I0)/255
@@ -38,8 +38,8 @@ Prints, one `name = number` a line on stdout (progress on stderr):
                              of the 3.2 ns reference cycle, the slower of the two (the whole
                              cycle if never)
   settle_resid_lsb           the larger |i(iint) - I_DC(code)| at the end of those cycles; the
-                             transient runs at reltol 1e-4: at ngspice's default 1e-3 the units'
-                             gate charge left 0.3-0.5 LSB of integration error (tt)
+                             transient runs at reltol 1e-4: at ngspice's default 1e-3 a DAC with
+                             large unit gates (tens of pF) showed 0.3-0.5 LSB of integration error
 --write-worst FILE writes the worst seed's table, I(code)/I(255) for codes 0..255, one a line.
 Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
 SIGNOFF_CORNER, PDK_ROOT. `python3 benches/dacmm.py --selftest` checks the arithmetic.
@@ -256,7 +256,7 @@ def settle_deck(env, subs, kitfile, iint_v):
         lines.append("cw%d d%d 0 {0.5f*wire*cfac}" % (k, k))
     lines += ["viint iint 0 %g" % iint_v,
               "xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac_mm",
-              "* the units' 38 pF of gate charge: default tolerances leave ~0.4 LSB of integration error",
+              "* tight tolerances: large gate charges leave LSB-sized integration error at the defaults",
               ".option reltol=1e-4 chgtol=1e-16",
               ".control",
               "tran 2p %.4e 0 5p" % (t2 + T_REF),

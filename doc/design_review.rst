@@ -105,9 +105,10 @@ First round
      - Budgets ring 2, loop 20, model 6, agree 15 CPU-minutes a corner.
      - The loop bench prints ngspice's CPU time, points and iterations of its closed-loop run, and
        the CPU of a 20 ns slice scaled from it (``cpu_s``, ``points``, ``iterations``,
-       ``slice20_cpu_s``): 837–938 s for 110 ns, 151–170 s a slice, at the three corners. With its
-       preset sweep, phase run and the StrongARM's 32 seeds the bench takes about 23 CPU-minutes a
-       corner, over the 20 planned (open, on ``signoff/pending``).
+       ``slice20_cpu_s``). With 80 cycles closed (design review B1) the closed run takes 1578–1798 s
+       (120–134 s a 20 ns slice) and the whole bench 32–35 CPU-minutes a corner (CI run,
+       2026-12-22), over the 20 planned (open, on ``signoff/pending``). The model bench's block
+       runs take 226–243 s a corner, within its 6 minutes.
    * - R10
      - The agreement bench's phase step checks little: its peak is the step itself in both runs.
      - costs model agreement
@@ -183,8 +184,11 @@ Review of the first loop as built
      - The loop bench presets the DAC 6 LSB off the swept code as well as the 50 ps phase error,
        runs through the gear shift (at most 80 cycles closed) and measures 16 held cycles at
        F = 7; it fails if the gear never shifts or too late for 16 F = 7 cycles.
-     - Loop bench at every corner: ``gear_cycle``, ``dac_mean``, ``dac_err_lsb`` and the lock rows
-       over the F = 7 cycles.
+     - Loop bench at every corner (clean-clone CI run, 2026-12-22, schematic): gear shift at
+       cycle 62 / 61 / 63 (tt / ss / ff) of 80; lock_err 5.83 / 7.38 / 5.09 ps and spe 6.19 /
+       7.89 / 4.92 ps over the 16 held F = 7 cycles; ``dac_err_lsb`` −0.94 / −1.69 / −0.21 (ss
+       outside ± 1 LSB: the gear shifts at an extreme of the F = 2 limit cycle and 16 cycles at
+       F = 7 move the code by 0.125 LSB at most; printed, not gated).
    * - B2
      - The agreement's settling time depends on the sub-LSB residue at the gear shift.
      - blocks model agreement (settling)
