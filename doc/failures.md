@@ -177,3 +177,41 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
 - **The first closed-loop run took 30 minutes:** every node of the kit cells' parasitic networks
   was stored, and the default sparse solver factored the matrix. Fix: only the measured vectors
   are saved, KLU is used, and 16 cycles settle (step limit 2 ps, 100 a cycle): 837–938 s.
+
+## The loop model (model/) and its benches
+
+- **A ratio written at t = 0 was lost.** The logic's reset synchroniser holds the registers in
+  reset for two edges. Fix: the model writes registers 10 ns after reset.
+- **Phase error read as an absolute time.** The nearest-fb search returned the fb edge's time, not
+  fb − ref. Fix: the reference edge is subtracted.
+- **REACH read as 0 in the logic bench.** A local state constant had the register's number as its
+  name. Fix: renamed.
+- **A restart after cal_fail looked like a failure.** The lock run stopped on the cal_fail flag
+  still set from before the write. Fix: the run goes 20 ns past the write first.
+- **A jitter term read 0 ps.** Subtracting the noiseless run in quadrature failed because noise
+  breaks up the dither. Fix: each term is the whole jitter of a run with that source alone.
+- **Not mended:** `luce_model bench` prints `jitter_ring_ps = 1460` at tt while every source
+  together gives 19.6 ps; the ring-only run appears to slip cycles (``model_jitter_ring`` on
+  ``signoff/pending``).
+- **Model bench, Kvp read 6 % high.** iint's start guess was 13 mV off in the ±0.1 V runs. Fix:
+  iint's move is predicted and a run whose start is more than 5 mV off is rerun.
+- **Model bench, ISF 25 % "nonlinear".** The kicked copies drift as kicks add up; each kick's
+  phase must be read in its own copy's cycle. Fix: so it is.
+- **Model bench, random singular-matrix warnings and "timestep too small"** on the way to
+  operating points (bias enb node at ff with a 3 ps step). Fix: 1 GΩ shunts, noopiter, a 2 ps
+  step cap and one retry a run; the divider deck starts from 0 V as the div bench does.
+- **The ring's phase noise is the bias reference's (not mended).** With the bias devices, ring
+  L(1 MHz) is −61 to −65 dBc/Hz; without them −86. nbias is mirrored about 75× into the starving
+  legs unfiltered, and the starved node's ISF turns that current noise into frequency noise. Fix
+  owed: filter nbias at the ring or lower the mirror ratio (row jitter, on ``signoff/pending``).
+
+## The loop bench, design review B1
+
+- **3 and 4 ps steps abort** (a singular thermal node of a kit flop in the PFD) at tt and ff, so
+  the 80-cycle run stays at 2 ps: 32–35 CPU-minutes a corner, over the 30-minute line.
+- **The gear shifts late.** From a preset 6 LSB off and a 50 ps phase error the gear shifts at
+  cycle 61–63 of 80, the last that leaves 16 held cycles at F = 7; and at ss it shifts at an
+  extreme of the F = 2 limit cycle, so the held cycles' DAC mean is 1.69 LSB from the swept code.
+  Not mended yet (centring the accumulator on the last two reversals at the gear shift is a
+  candidate).
+
