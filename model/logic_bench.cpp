@@ -345,9 +345,13 @@ void s1_rail(Ledger& lg, const Corner& k) {
     lg.check(!d.tr.state_seen(kStSearch, d.from), name + "/no_band_search", "the rail stepped the band without a search");
 }
 
-// B4: a temperature drift the integral path can follow (2 LSB/us) carried through a rail.
-void b4_drift(Ledger& lg, const Corner& k) {
-    const std::string name = "b4/" + k.name;
+// B4: a temperature drift carried through a rail: a band step and relock, no band search, no hang.
+// At 2 LSB/us (the step after the gear shift, F = 7, follows 2.4 LSB/us) the step in lock
+// (F = f_fine = 9, 0.61 LSB/us) falls behind and lock is lost and regained on the way; at
+// 0.4 LSB/us the step in lock follows, and lock holds until the rail.
+void b4_drift(Ledger& lg, const Corner& k, double lsb_per_us) {
+    const bool slow = lsb_per_us < 1;
+    const std::string name = "b4/" + k.name + (slow ? fmt("/%.1f", lsb_per_us) : std::string());
     const Point pt = operating_point(k.p, 16);
     if (!pt.locked) {
         lg.check(false, name, "no lock before the drift");
@@ -355,10 +359,10 @@ void b4_drift(Ledger& lg, const Corner& k) {
     }
     const bool low = pt.acc < 128;  // drift toward the nearer rail, then 60 LSB on
     const double lsb_total = (low ? pt.acc : 255 - pt.acc) + 60;
-    const double span = lsb_total / 2e6;  // 2 LSB/us
+    const double span = lsb_total / (lsb_per_us * 1e6);
     const double dt_c = (low ? 1 : -1) * lsb_total * pt.lsb_hz / k.p.drift_hz_per_c;
     std::fprintf(stderr, "     b4: %+.2f C over %.1f us (%+.2f LSB/us) from acc %.1f\n", dt_c, span * 1e6,
-                 (low ? -2.0 : 2.0), pt.acc);
+                 (low ? -lsb_per_us : lsb_per_us), pt.acc);
     Disturbed d = after_lock(k.p, [&](Loop& l, double t) { l.temperature_ramp(t, t + span, dt_c); }, span + 20e-6);
     if (!d.ran) {
         lg.check(false, name, "no lock before the drift");
@@ -369,6 +373,15 @@ void b4_drift(Ledger& lg, const Corner& k) {
              fmt("band %.0f -> %.0f, %.0f loss(es) of lock, lock at the end %.0f", d.pt.band, end.band,
                  d.tr.lock_drops(d.from), end.lock));
     lg.check(!d.tr.state_seen(kStSearch, d.from), name + "/no_band_search", "band stepped at the rail, no search");
+    if (!slow) return;
+    std::size_t rail = d.from;  // the first cycle at a rail
+    while (rail < d.tr.c.size() && !(d.tr.c[rail].status >> 7 & 1)) ++rail;
+    Trace before;
+    before.c.assign(d.tr.c.begin() + d.from, d.tr.c.begin() + rail);
+    lg.check(rail < d.tr.c.size() && before.lock_drops(0) == 0, name + "/held_to_rail",
+             fmt("%.0f loss(es) of lock in the %.1f us before the rail; longest run of one sign %.0f cycles",
+                 before.lock_drops(0), rail < d.tr.c.size() ? (d.tr.c[rail].t - d.t0) * 1e6 : -1.0,
+                 double(before.longest_run(0))));
 }
 
 // The binary DAC's worst fold as its header gives it: bit 7 short by 4.6 LSB, so 127 -> 128 steps
@@ -485,8 +498,9 @@ int main(int argc, char** argv) {
         for (const auto& k : ks)
             for (double dv : {5e-3, -5e-3, 35e-3, -35e-3}) b3_supply(lg, k, dv);
         std::fprintf(stderr, "-- temperature drift through a rail (B4)\n");
-        for (const auto& k : ks) b4_drift(lg, k);
-        std::fprintf(stderr, "-- worst DAC fold at F = 7 (B5)\n");
+        for (const auto& k : ks)
+            for (double rate : {2.0, 0.4}) b4_drift(lg, k, rate);
+        std::fprintf(stderr, "-- worst DAC fold, in lock (F = f_fine) (B5)\n");
         // the worst mismatch seed's table is an input of the bench: a missing file can't run
         if (!std::ifstream(dac_file)) throw std::runtime_error(dac_file + " is missing (benches/dacmm.py --write-worst writes it)");
         b5_fold(lg, tt, read_dac_table(dac_file), "table " + dac_file);

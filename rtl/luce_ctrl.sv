@@ -12,7 +12,8 @@ module luce_ctrl #(
     parameter int N_SETTLE  = 16,    // cycles waited after any change before a window (50 ns)
     parameter int N_BIAS    = 32,    // bias settle after reset (100 ns)
     parameter int N_LOCKWIN = 64,    // lock detector window
-    parameter int N_RELOCK  = 1024   // cycles allowed for lock to return before recalibration
+    parameter int N_RELOCK  = 1024,  // cycles allowed for lock to return before recalibration
+    parameter int FB        = 10     // the integral accumulator's fraction bits: F at most 10
 ) (
     input  logic        clk,         // ref
     input  logic        rst_n,       // asynchronous reset, active low
@@ -47,6 +48,7 @@ module luce_ctrl #(
     logic [3:0]  band_ovr, trim_ovr, state;
     logic [7:0]  dac_ovr, reach0, reach255;
     logic [2:0]  f_lock;
+    logic [3:0]  f_fine, f_now;
     logic [15:0] trim_diff, count, acc, preset;
     logic        cnt_start, closed, cnt_done, det_lock, loss;
     logic [8:0]  cnt_win;
@@ -58,9 +60,10 @@ module luce_ctrl #(
         .clk(clk), .rst_n(rst_q_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .ratio(sel), .band_ovr_en(band_ovr_en), .band_ovr(band_ovr),
         .trim_ovr_en(trim_ovr_en), .trim_ovr(trim_ovr), .dac_ovr_en(dac_ovr_en),
-        .dac_ovr(dac_ovr), .f_lock(f_lock), .restart(restart), .state(state), .lock(lock),
-        .cal_fail(cal_fail), .gear(gear), .rail(rail_lo || rail_hi), .band(band), .trim(trim),
-        .acc(acc), .count(count), .reach0(reach0), .reach255(reach255), .trim_diff(trim_diff)
+        .dac_ovr(dac_ovr), .f_lock(f_lock), .f_fine(f_fine), .restart(restart), .state(state),
+        .lock(lock), .cal_fail(cal_fail), .gear(gear), .rail(rail_lo || rail_hi), .band(band),
+        .trim(trim), .acc(acc), .count(count), .reach0(reach0), .reach255(reach255),
+        .trim_diff(trim_diff)
     );
 
     luce_seq #(
@@ -82,15 +85,16 @@ module luce_ctrl #(
         .done(cnt_done), .count(count)
     );
 
-    luce_lockdet #(.N_LOCKWIN(N_LOCKWIN)) u_lockdet (
+    luce_lockdet #(.N_LOCKWIN(N_LOCKWIN), .F_MAX(FB)) u_lockdet (
         .clk(clk), .rst_n(rst_q_n), .en(closed), .code(acc[15:8]), .bb_q(bb_q),
-        .rail(rail_lo || rail_hi), .gear(gear), .f_lock(f_lock), .win_done(cnt_done),
+        .rail(rail_lo || rail_hi), .f(f_now), .win_done(cnt_done),
         .win_count(count), .lock(det_lock), .loss(loss)
     );
 
-    luce_ipath u_ipath (
+    luce_ipath #(.FB(FB)) u_ipath (
         .clk(clk), .rst_n(rst_q_n), .bb(bb), .hold(hold), .load(load), .preset(preset),
-        .preset_gear(1'b0), .regear(regear), .f_lock(f_lock), .dac(dac), .acc(acc),
+        .preset_gear(1'b0), .regear(regear), .f_lock(f_lock), .fine(lock), .f_fine(f_fine),
+        .f_now(f_now), .dac(dac), .acc(acc),
         .bb_q(bb_q), .gear(gear), .rail_lo(rail_lo), .rail_hi(rail_hi)
     );
 

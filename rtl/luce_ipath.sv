@@ -1,33 +1,38 @@
 // luce_ipath: the integral path, as the control top instantiates it.
 //
-// StrongARM decision bb -> luce_accum (falling-edge retime, 8.8 accumulator with gear shift,
+// StrongARM decision bb -> luce_accum (falling-edge retime, 8.10 accumulator with three gears,
 // saturation, preset and hold) -> luce_dsm (first-order delta-sigma of the fraction) -> the 8-bit
 // current DAC's code. The DSM takes the accumulator's next value, so dac and acc change on the
 // same rising edge of ref: a decision sampled at rising edge k reaches the DAC at edge k+1.
 
 `timescale 1ps/1ps
 
-module luce_ipath (
+module luce_ipath #(
+    parameter int FB = 10          // the accumulator's fraction bits (luce_accum), 9..15
+) (
     input  logic        clk,       // ref, 312.5 MHz
     input  logic        rst_n,     // asynchronous reset, active low
     input  logic        bb,        // StrongARM q: 1 = fb early = ring fast, step down
     input  logic        hold,      // 1: freeze the accumulator (loop open)
-    input  logic        load,      // 1: load preset, F back to 2
+    input  logic        load,      // 1: load preset, gear as preset_gear
     input  logic [15:0] preset,    // 8.8 DAC preset
     input  logic        preset_gear, // gear loaded with the preset (1: start at F = f_lock)
     input  logic        regear,    // 1: F back to 2, accumulator kept (loss of lock)
     input  logic [2:0]  f_lock,    // F after the gear shift (register, 7 by default)
+    input  logic        fine,      // 1 (locked): F = f_fine after the gear shift
+    input  logic [3:0]  f_fine,    // F in lock (register, 9 by default)
     output logic [7:0]  dac,       // DAC code d7..d0
-    output logic [15:0] acc,       // 8.8 accumulator (status, lock detection)
+    output logic [15:0] acc,       // the accumulator's top 16 bits, 8.8 (status, lock detection)
+    output logic [3:0]  f_now,     // F in use (lock detection's run limit)
     output logic        bb_q,      // retimed decision (lock detection: reversals, run length)
-    output logic        gear,      // 1 once F = f_lock
+    output logic        gear,      // 1 once the gear has shifted (F = f_lock, or f_fine)
     output logic        rail_lo,   // accumulator at 0
     output logic        rail_hi    // accumulator at 255.996
 );
 
-    logic [15:0] acc_nxt;
+    logic [FB+7:0] acc_nxt;
 
-    luce_accum u_acc (
+    luce_accum #(.FB(FB)) u_acc (
         .clk     (clk),
         .rst_n   (rst_n),
         .bb      (bb),
@@ -37,15 +42,18 @@ module luce_ipath (
         .preset_gear (preset_gear),
         .regear  (regear),
         .f_lock  (f_lock),
+        .fine    (fine),
+        .f_fine  (f_fine),
         .acc     (acc),
         .acc_nxt (acc_nxt),
+        .f_now   (f_now),
         .bb_q    (bb_q),
         .gear    (gear),
         .rail_lo (rail_lo),
         .rail_hi (rail_hi)
     );
 
-    luce_dsm u_dsm (
+    luce_dsm #(.FB(FB)) u_dsm (
         .clk   (clk),
         .rst_n (rst_n),
         .acc   (acc_nxt),

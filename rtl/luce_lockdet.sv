@@ -3,13 +3,15 @@
 // Lock, judged at the end of each free window of N_LOCKWIN cycles: the DAC's integer code spanned
 // <= 3, at least two bang-bang reversals, no rail, the count was N_LOCKWIN +- 1 (and the current
 // run is within the loss limit).
-// Loss, while locked: a window count off by >= 3, or a run of one sign longer than 2^(F+2) + 32.
+// Loss, while locked: a window count off by >= 3, or a run of one sign longer than 2^(F+2) + 32,
+// F being the integral step in use (luce_accum's f_now: 2, f_lock or, in lock, f_fine).
 // bb_q is the integral path's falling-edge retime of the StrongARM, never bb itself.
 
 `timescale 1ps/1ps
 
 module luce_lockdet #(
-    parameter int N_LOCKWIN = 64    // window, ref cycles (luce_fcount's free windows)
+    parameter int N_LOCKWIN = 64,   // window, ref cycles (luce_fcount's free windows)
+    parameter int F_MAX     = 10    // the largest F (luce_accum's FB): the run counter's width
 ) (
     input  logic        clk,        // ref
     input  logic        rst_n,      // asynchronous reset, active low
@@ -17,8 +19,7 @@ module luce_lockdet #(
     input  logic [7:0]  code,       // the accumulator's integer part, acc[15:8]
     input  logic        bb_q,       // retimed decision
     input  logic        rail,       // accumulator at 0 or 0xFFFF
-    input  logic        gear,       // 1: F = f_lock, 0: F = 2
-    input  logic [2:0]  f_lock,
+    input  logic [3:0]  f,          // the integral step in use, 2^-f LSB (at most F_MAX)
     input  logic        win_done,   // luce_fcount: a free window ended
     input  logic [15:0] win_count,  // its fb count
     output logic        lock,
@@ -36,12 +37,11 @@ module luce_lockdet #(
     assign rev_now = seen && (bb_q != last);
 
     // ---- run of one sign ----
-    logic [9:0] run;            // cycles of the same sign, saturating
-    logic [2:0] f_now;
-    logic [9:0] run_max;        // 2^(F+2) + 32: 48 at F = 2, 544 at F = 7
+    localparam int RW = F_MAX + 3;  // holds 2^(F_MAX+2) + 32 and one more
+    logic [RW-1:0] run;         // cycles of the same sign, saturating
+    logic [RW-1:0] run_max;     // 2^(F+2) + 32: 48 at F = 2, 544 at F = 7, 2080 at F = 9
 
-    assign f_now   = gear ? f_lock : 3'd2;
-    assign run_max = (10'd4 << f_now) + 10'd32;
+    assign run_max = (RW'(4) << f) + RW'(32);
 
     // ---- window verdicts ----
     logic [15:0] err;           // |count - N_LOCKWIN|
@@ -60,7 +60,7 @@ module luce_lockdet #(
             rail_seen <= 1'b0;
             seen      <= 1'b0;
             last      <= 1'b0;
-            run       <= 10'd0;
+            run       <= '0;
             lock      <= 1'b0;
             loss      <= 1'b0;
         end else begin
@@ -71,14 +71,14 @@ module luce_lockdet #(
                 nrev      <= 2'd0;
                 rail_seen <= 1'b0;
                 seen      <= 1'b0;
-                run       <= 10'd0;
+                run       <= '0;
                 lock      <= 1'b0;
             end else begin
                 // decisions: reversals and runs
                 seen <= 1'b1;
                 last <= bb_q;
-                if (rev_now)               run <= 10'd1;
-                else if (run != 10'h3FF)   run <= run + 10'd1;
+                if (rev_now)               run <= RW'(1);
+                else if (run != '1)        run <= run + RW'(1);
                 // statistics: a new window starts with this cycle's sample
                 if (win_done) begin
                     cmin      <= code;

@@ -23,6 +23,7 @@ module luce_regs (
     output logic        dac_ovr_en,
     output logic [7:0]  dac_ovr,
     output logic [2:0]  f_lock,
+    output logic [3:0]  f_fine,
     output logic        restart,      // one-cycle pulse after an accepted write to 0x0..0x5
     // status
     input  logic [3:0]  state,
@@ -65,6 +66,7 @@ module luce_regs (
             dac_ovr_en  <= 1'b0;
             dac_ovr     <= 8'd0;
             f_lock      <= 3'd7;
+            f_fine      <= 4'd9;
             restart     <= 1'b0;
             bad_write   <= 1'b0;
         end else begin
@@ -77,7 +79,7 @@ module luce_regs (
                     A_BAND:  {band_ovr_en, band_ovr} <= reg_wdata[4:0];
                     A_TRIM:  {trim_ovr_en, trim_ovr} <= reg_wdata[4:0];
                     A_DAC:   {dac_ovr_en, dac_ovr}   <= reg_wdata[8:0];
-                    A_FLOCK: f_lock <= reg_wdata[2:0];
+                    A_FLOCK: {f_fine, f_lock} <= {reg_wdata[7:4], reg_wdata[2:0]};
                     default: ;                       // CMD: the restart alone; others read only
                 endcase
             end
@@ -91,7 +93,7 @@ module luce_regs (
             A_BAND:   reg_rdata = {11'd0, band_ovr_en, band_ovr};
             A_TRIM:   reg_rdata = {11'd0, trim_ovr_en, trim_ovr};
             A_DAC:    reg_rdata = {7'd0, dac_ovr_en, dac_ovr};
-            A_FLOCK:  reg_rdata = {13'd0, f_lock};
+            A_FLOCK:  reg_rdata = {8'd0, f_fine, 1'b0, f_lock};
             A_STATUS: reg_rdata = {7'd0, bad_write, rail, gear, cal_fail, lock, state};
             A_BT:     reg_rdata = {8'd0, trim, band};
             A_ACC:    reg_rdata = acc;

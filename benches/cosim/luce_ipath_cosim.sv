@@ -15,6 +15,8 @@
 // dout[i]     ~dac[i], i = 0..7 (d0 = LSB, the DAC's port order)
 // dout[8]     ~gear
 // dout[9]     ~bb_q (the decision retimed on ref's falling edge)
+// The lock detector is not here: fine is tied low, so after the gear shift F stays at f_lock (the
+// loop bench's held cycles at F = 7, design review B1); luce_ctrl steps at f_fine once locked.
 // Every output is handed out inverted (DRIVE_INVERTED = 1): each bridged bit drives the DAC
 // through one kit inverter (INVx1_ASAP7_75t_R, 2 devices a bit), whose output is the true bit.
 // Build with -P luce_ipath_cosim.DRIVE_INVERTED=0 for true outputs (kit buffers as drivers).
@@ -32,6 +34,7 @@ module luce_ipath_cosim #(
     wire [2:0]  f_lock;
     wire [7:0]  dac;
     wire [15:0] acc;
+    wire [3:0]  f_now;
     wire        bb_q, gear, rail_lo, rail_hi;
     wire [0:9]  out_true;
 
@@ -61,8 +64,11 @@ module luce_ipath_cosim #(
         .preset_gear (din[24]),
         .regear  (1'b0),
         .f_lock  (f_lock),
+        .fine    (1'b0),
+        .f_fine  (4'd9),
         .dac     (dac),
         .acc     (acc),
+        .f_now   (f_now),
         .bb_q    (bb_q),
         .gear    (gear),
         .rail_lo (rail_lo),

@@ -18,6 +18,8 @@ public:
         fixed_.bias_en = true;
         fixed_.open = false;
         top_->f_lock = 7;
+        top_->fine = 0;  // no lock detector here: after the gear shift F stays at f_lock
+        top_->f_fine = 9;
     }
     ~Ipath() override { top_->final(); }
 

@@ -9,13 +9,14 @@
 //
 // Cases: Gray counter across domains at seven unrelated fb frequencies, windows of 64/128/256
 // and free-running (the counter wraps), with fb stopped and across an asynchronous reset; lock
-// detector rules one by one at their limits; band search over nine targets (one exactly at a
-// band's mid-code); neighbour step; cal_fail at the top, at the bottom, in a band gap, after two
-// rail steps and after a rail into a gap, each in a bounded number of cycles; trim arithmetic
-// over seven pump gains; preset interpolation; window lengths and the settle before each; state
-// order and the controls in each state; overrides; register writes restarting with the loop open
-// (R8), also with every override on; a refused ratio write; loss, regear and relock without
-// calibration; recalibration after N_RELOCK; rail steps both ways, 64 cycles after the rail.
+// detector rules one by one at their limits (runs at F = 2, 5, 7, 9 and 10); band search over
+// nine targets (one exactly at a band's mid-code); neighbour step; cal_fail at the top, at the
+// bottom, in a band gap, after two rail steps and after a rail into a gap, each in a bounded
+// number of cycles; trim arithmetic over seven pump gains; preset interpolation; window lengths
+// and the settle before each; state order and the controls in each state; the step in lock
+// (F = f_fine); overrides; register writes restarting with the loop open (R8), also with every
+// override on; a refused ratio write; loss, regear and relock without calibration;
+// recalibration after N_RELOCK; rail steps both ways, 64 cycles after the rail.
 // Prints "FAIL: ..." for each failed check and, last, "N passed, N failed".
 
 `timescale 1ps/1fs
@@ -166,14 +167,14 @@ module tb_luce_ctrl;
     // =====================================================================================
     logic        ld_en = 1'b0, ld_bbq = 1'b0, ld_rail = 1'b0, ld_gear = 1'b0, ld_done = 1'b0;
     logic [7:0]  ld_code = 8'd100;
-    logic [2:0]  ld_f = 3'd7;
+    logic [3:0]  ld_f = 4'd7;          // F after the gear shift (f_lock, or f_fine in lock)
     logic [15:0] ld_count = 16'd64;
     wire         ld_lock, ld_loss;
     int          ld_losses = 0;
 
     luce_lockdet #(.N_LOCKWIN(64)) u_ld (
         .clk(clk), .rst_n(fc_rst_n), .en(ld_en), .code(ld_code), .bb_q(ld_bbq), .rail(ld_rail),
-        .gear(ld_gear), .f_lock(ld_f), .win_done(ld_done), .win_count(ld_count),
+        .f(ld_gear ? ld_f : 4'd2), .win_done(ld_done), .win_count(ld_count),
         .lock(ld_lock), .loss(ld_loss)
     );
 
@@ -227,7 +228,7 @@ module tb_luce_ctrl;
 
     task automatic test_lockdet();
         int n0;
-        ld_gear = 1'b1; ld_f = 3'd7;   // window rules at F = 7: runs of a window stay legal
+        ld_gear = 1'b1; ld_f = 4'd7;   // window rules at F = 7: runs of a window stay legal
         ld_try(3, 4, 0, 64, 1, "span 3, 4 reversals, count 64");
         ld_try(4, 4, 0, 64, 0, "span 4");
         ld_try(0, 1, 0, 64, 0, "one reversal");
@@ -256,13 +257,19 @@ module tb_luce_ctrl;
         ld_gear = 1'b0;
         ld_run(48, 0, "F = 2, run 48");
         ld_run(49, 1, "F = 2, run 49");
-        ld_gear = 1'b1; ld_f = 3'd7;
+        ld_gear = 1'b1; ld_f = 4'd7;
         ld_run(544, 0, "F = 7, run 544");
         ld_run(545, 1, "F = 7, run 545");
-        ld_f = 3'd5;
+        ld_f = 4'd5;
         ld_run(160, 0, "F = 5, run 160");
         ld_run(161, 1, "F = 5, run 161");
-        ld_f = 3'd7; ld_gear = 1'b0; ld_en = 1'b0;
+        ld_f = 4'd9;                   // the step in lock (f_fine)
+        ld_run(2080, 0, "F = 9, run 2080");
+        ld_run(2081, 1, "F = 9, run 2081");
+        ld_f = 4'd10;                  // the finest step: the run counter's top
+        ld_run(4128, 0, "F = 10, run 4128");
+        ld_run(4129, 1, "F = 10, run 4129");
+        ld_f = 4'd7; ld_gear = 1'b0; ld_en = 1'b0;
     endtask
 
     // =====================================================================================
@@ -512,7 +519,9 @@ module tb_luce_ctrl;
         rd(4'hB, v);
         check(v >= 16'd63 && v <= 16'd65, $sformatf("free window count in lock %0d", v));
         repeat (300) tick();
-        check(dut.gear && lock, "locked at F = f_lock");
+        check(dut.gear && lock && dut.f_now == 4'd9, $sformatf("locked: F = f_fine = %0d", dut.f_now));
+        rd(4'h4, v);
+        check(v == 16'h0097, $sformatf("F_LOCK reads %h after reset (f 7, fine 9)", v));
 
         // ---------------- band search over eight targets ----------------
         foreach (poss[i]) begin
@@ -573,7 +582,7 @@ module tb_luce_ctrl;
             if (a == 1) wr(4'(a), 16'h0000);
             else if (a == 2) wr(4'(a), 16'h0000);
             else if (a == 3) wr(4'(a), 16'h0000);
-            else if (a == 4) wr(4'(a), 16'h0007);
+            else if (a == 4) wr(4'(a), 16'h0097);        // its reset value: f 7, fine 9
             else wr(4'(a), 16'h0001);
             tick();
             check(open && !lock && st() == S_SEARCH, $sformatf("write to 0x%0h restarts with the loop open", a));
@@ -602,8 +611,8 @@ module tb_luce_ctrl;
         // ---------------- register read-back ----------------
         wr(4'h4, 16'hFFF5);
         rd(4'h4, v);
-        check(v == 16'h0005, $sformatf("F_LOCK reads %h", v));
-        wr(4'h4, 16'h0007);
+        check(v == 16'h00F5, $sformatf("F_LOCK reads %h", v));
+        wr(4'h4, 16'h0097);
         rd(4'h5, v);
         check(v == 16'h0000, "CMD reads 0");
 

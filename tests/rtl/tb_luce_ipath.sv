@@ -7,6 +7,8 @@
 //
 // Cases: reset state (no unknown output, async reset mid-run), step sizes at F = 2, 5 and 7,
 // gear shift after exactly four reversals (held cycles count none, a load restarts the count),
+// the third gear (fine = 1: steps at f_fine = 9 and 10, 0 keeping f_lock, 13 acting as 10, none
+// before the gear shift; the delta-sigma's mean at a fraction of 1/1024 LSB over 1024 cycles),
 // saturation at both rails, load and hold, delta-sigma mean = acc over 256 cycles at fractions
 // 0.1, 0.5 and 0.9 LSB, the StrongARM delay swept 20-200 ps around 128.0 with bb toggling (design
 // review R6: DAC steps of at most one LSB, and the adder's result never moving between a rising
@@ -29,16 +31,19 @@ module tb_luce_ipath;
     logic        load = 1'b0;
     logic [15:0] preset = 16'h0000;
     logic [2:0]  f_lock = 3'd7;
+    logic        fine = 1'b0;
+    logic [3:0]  f_fine = 4'd9;
     logic        preset_gear = 1'b0;
     logic        regear = 1'b0;
     wire  [7:0]  dac;
     wire  [15:0] acc;
+    wire  [3:0]  f_now;
     wire         bb_q, gear, rail_lo, rail_hi;
 
     luce_ipath dut (
         .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .preset(preset),
-        .preset_gear(preset_gear), .regear(regear), .f_lock(f_lock), .dac(dac), .acc(acc), .bb_q(bb_q), .gear(gear),
-        .rail_lo(rail_lo), .rail_hi(rail_hi)
+        .preset_gear(preset_gear), .regear(regear), .f_lock(f_lock), .fine(fine), .f_fine(f_fine),
+        .dac(dac), .acc(acc), .f_now(f_now), .bb_q(bb_q), .gear(gear), .rail_lo(rail_lo), .rail_hi(rail_hi)
     );
 
     always #(T/2) clk = ~clk;
@@ -59,7 +64,7 @@ module tb_luce_ipath;
 
     function automatic int outputs_unknown();
         return $isunknown(dac) + $isunknown(acc) + $isunknown(bb_q) + $isunknown(gear)
-             + $isunknown(rail_lo) + $isunknown(rail_hi);
+             + $isunknown(rail_lo) + $isunknown(rail_hi) + $isunknown(f_now);
     endfunction
 
     // Wait for the next rising edge of ref, then the StrongARM's delay.
@@ -96,31 +101,33 @@ module tb_luce_ipath;
         end
     end
 
-    // ---- cycle model for the random run ----
+    // ---- cycle model for the random run: the accumulator in 8.10 (m_acc), its top 16 bits on acc ----
     int m_acc, m_err, m_dac, m_rev, m_gear, m_seen, m_last;
 
     task automatic model_reset();
-        m_acc = 32768; m_err = 128; m_dac = 128; m_rev = 0; m_gear = 0; m_seen = 0; m_last = 0;
+        m_acc = 131072; m_err = 512; m_dac = 128; m_rev = 0; m_gear = 0; m_seen = 0; m_last = 0;
     endtask
 
-    // One rising edge with the inputs (retimed decision d, hold h, load l) as the RTL sees them.
-    task automatic model_edge(input int d, input int h, input int l, input int p, input int fl);
+    // One rising edge with the inputs (retimed decision d, hold h, load l, fine gear fn at ff) as
+    // the RTL sees them.
+    task automatic model_edge(input int d, input int h, input int l, input int p, input int fl,
+                              input int fn, input int ff);
         int f, s, c;
         if (l) begin
-            m_acc = p; m_seen = 0; m_last = 0; m_rev = 0; m_gear = 0;
+            m_acc = p * 4; m_seen = 0; m_last = 0; m_rev = 0; m_gear = 0;
         end else if (!h) begin
-            f = m_gear ? fl : 2;
-            s = 256 >> f;
-            m_acc = d ? ((m_acc - s < 0) ? 0 : m_acc - s) : ((m_acc + s > 65535) ? 65535 : m_acc + s);
+            f = !m_gear ? 2 : (fn && ff != 0) ? ((ff > 10) ? 10 : ff) : fl;
+            s = 1024 >> f;
+            m_acc = d ? ((m_acc - s < 0) ? 0 : m_acc - s) : ((m_acc + s > 262140) ? 262140 : m_acc + s);
             if (m_seen && d != m_last) begin
                 if (m_rev == 3) m_gear = 1;
                 if (m_rev < 4) m_rev++;
             end
             m_seen = 1; m_last = d;
         end
-        c = (m_err + (m_acc & 255)) >> 8;
-        m_err = (m_err + (m_acc & 255)) & 255;
-        m_dac = (m_acc >> 8) + c;
+        c = (m_err + (m_acc & 1023)) >> 10;
+        m_err = (m_err + (m_acc & 1023)) & 1023;
+        m_dac = (m_acc >> 10) + c;
         if (m_dac > 255) m_dac = 255;
     endtask
 
@@ -128,6 +135,7 @@ module tb_luce_ipath;
         int prev, sum, ok, d_ps, lo, hi, codes[$];
         string line;
         logic [15:0] a0;
+        logic [17:0] af;
 
         // ================= reset =================
         #1 rst_n = 1'b0;
@@ -198,6 +206,49 @@ module tb_luce_ipath;
         f_lock = 3'd7;
         a0 = acc;
         decide(1'b1); check(acc == a0 - 16'd2, "back at F=7: -2 counts");
+
+        // ================= third gear: F = f_fine while fine = 1 =================
+        fine = 1'b1; f_fine = 4'd9;
+        #1 check(f_now == 4'd9, $sformatf("fine = 1, f_fine = 9: F = %0d", f_now));
+        a0 = acc;
+        af = dut.u_acc.a;
+        decide(1'b0);
+        check(dut.u_acc.a == af + 18'd2, $sformatf("F=9: an up step is 2^-9 LSB (+2 in 8.10): %0d",
+              int'(dut.u_acc.a) - int'(af)));
+        decide(1'b0);
+        check(acc == a0 + 16'd1, $sformatf("F=9: two up steps are +1 count: %0d", int'(acc) - int'(a0)));
+        f_fine = 4'd10;
+        a0 = acc;
+        repeat (4) decide(1'b1);
+        check(acc == a0 - 16'd1 && f_now == 4'd10, $sformatf("F=10: four down steps are -1 count: %0d",
+              int'(a0) - int'(acc)));
+        f_fine = 4'd13;
+        #1 check(f_now == 4'd10, $sformatf("f_fine = 13 acts as 10: F = %0d", f_now));
+        f_fine = 4'd0;
+        #1 check(f_now == 4'd7, $sformatf("f_fine = 0 keeps f_lock: F = %0d", f_now));
+        f_fine = 4'd9;
+        fine = 1'b0;
+        #1 check(f_now == 4'd7, $sformatf("fine = 0: F = f_lock = %0d", f_now));
+        // before the gear shift fine changes nothing
+        fine = 1'b1;
+        do_load(16'h4000, 1'b0);
+        #1 check(f_now == 4'd2, $sformatf("after a load, fine = 1: F = %0d", f_now));
+        a0 = acc;
+        decide(1'b0); check(acc == a0 + 16'd64, "after a load, fine = 1: the step is F = 2");
+        // the delta-sigma's mean at a fraction of 1/1024 LSB: 100.0 plus one step at F = 10
+        f_fine = 4'd10;
+        preset_gear = 1'b1;
+        do_load(16'h6400, 1'b0);
+        preset_gear = 1'b0;
+        decide(1'b0);
+        hold = 1'b1;
+        tick();
+        check(dut.u_acc.a == 18'h19001, $sformatf("100.0 + 2^-10: acc %h", dut.u_acc.a));
+        sum = 0;
+        repeat (1024) begin sum += dac; tick(); end
+        check(sum == 1024 * 100 + 1, $sformatf("DSM mean over 1024 cycles at 100 + 1/1024: sum %0d, want %0d",
+              sum, 1024 * 100 + 1));
+        hold = 1'b0; fine = 1'b0; f_fine = 4'd9;
 
         // ================= load restarts the gear count; load wins over hold =================
         hold = 1'b1;
@@ -297,10 +348,10 @@ module tb_luce_ipath;
 
         // ================= random decisions, holds and loads against the cycle model =================
         begin
-            int seed, mism, nd, nh, nl, np, nf;
+            int seed, mism, nd, nh, nl, np, nf, nfn, nff;
             seed = 20261221;
             mism = 0;
-            rst_n = 1'b0; hold = 1'b0; load = 1'b0; bb = 1'b0; f_lock = 3'd7;
+            rst_n = 1'b0; hold = 1'b0; load = 1'b0; bb = 1'b0; f_lock = 3'd7; fine = 1'b0;
             tick();
             rst_n = 1'b1;
             model_reset();
@@ -310,15 +361,18 @@ module tb_luce_ipath;
                 nl = ($urandom(seed) % 64) == 0; seed = seed + 1;
                 np = $urandom(seed) % 65536; seed = seed + 1;
                 nf = 4 + $urandom(seed) % 4; seed = seed + 1;
+                nfn = ($urandom(seed) % 8) != 0; seed = seed + 1;
+                nff = $urandom(seed) % 16; seed = seed + 1;
                 bb = nd[0]; hold = nh[0]; load = nl[0]; preset = 16'(np); f_lock = 3'(nf);
+                fine = nfn[0]; f_fine = 4'(nff);
                 tick();
                 // the edge just passed used this cycle's inputs, bb retimed on the falling edge
-                model_edge(nd, nh, nl, np, nf);
-                if (acc != 16'(m_acc) || dac != 8'(m_dac) || gear != m_gear[0]) begin
+                model_edge(nd, nh, nl, np, nf, nfn, nff);
+                if (acc != 16'(m_acc >> 2) || dac != 8'(m_dac) || gear != m_gear[0]) begin
                     mism++;
                     if (mism <= 5)
                         $display("FAIL: random run: acc=%h dac=%0d gear=%b, model %h %0d %0d",
-                                 acc, dac, gear, 16'(m_acc), m_dac, m_gear);
+                                 acc, dac, gear, 16'(m_acc >> 2), m_dac, m_gear);
                 end
             end
             check(mism == 0, $sformatf("random run: %0d cycles differ from the cycle model", mism));

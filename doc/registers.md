@@ -44,17 +44,18 @@ read as 0.
 | | | trim | [3:0] | 0 | trim code used when en = 1 |
 | 0x3 | DAC_OVR | en | [8] | 0 | 1: preset the DAC to `code` instead of interpolating |
 | | | code | [7:0] | 0 | DAC preset (integer, fraction 0) |
-| 0x4 | F_LOCK | f | [2:0] | 7 | integral step after the gear shift: 2^−f LSB |
+| 0x4 | F_LOCK | f | [2:0] | 7 | integral step after the gear shift, until lock: 2^−f LSB |
+| | | fine | [7:4] | 9 | integral step while lock is high: 2^−fine LSB; 0 keeps f; above 10 acts as 10 ([Gears](#gears)) |
 | 0x5 | CMD | restart | [0] | 0 | a write restarts calibration; reads 0 |
 | 0x8 | STATUS | state | [3:0] | 0 | sequencer state (table below) |
 | | | lock | [4] | 0 | as the lock port |
 | | | cal_fail | [5] | 0 | as the cal_fail port |
-| | | gear | [6] | 0 | 1: integral step at F = f, 0: F = 2 |
+| | | gear | [6] | 0 | 1: the gear has shifted (F = f, or fine while locked), 0: F = 2 |
 | | | rail | [7] | 0 | accumulator at 0 or 0xFFFF |
 | | | bad_write | [8] | 0 | a RATIO write of 3 was refused; cleared by the next accepted write to 0x0–0x5 |
 | 0x9 | BAND_TRIM | band | [3:0] | 8 | band in use |
 | | | trim | [7:4] | 8 | trim code in use |
-| 0xA | ACC | acc | [15:0] | 0x8000 | integral accumulator, 8.8 in DAC LSB (DAC code in [15:8]) |
+| 0xA | ACC | acc | [15:0] | 0x8000 | integral accumulator's top 16 bits, 8.8 in DAC LSB (DAC code in [15:8]; the accumulator is 8.10) |
 | 0xB | COUNT | count | [15:0] | 0 | fb edges in the last complete window (any window: search, reach, trim or lock) |
 | 0xC | REACH | c0 | [7:0] | 0 | count of the chosen band at DAC 0, W = 128, saturating at 255 |
 | | | c255 | [15:8] | 0 | count of the chosen band at DAC 255, W = 128, saturating at 255 |
@@ -119,14 +120,16 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
    pump moved nothing) sets trim 15. The trim runs at the preset rather than at mid-code so that
    Kvp is measured at the loop's own operating point.
 5. **Close** (state 7): the accumulator is loaded with the preset at F = 2 (gear 0), hold and open
-   go low. luce_ipath shifts to F = f after four bang-bang reversals.
+   go low. luce_ipath shifts to F = f after four bang-bang reversals, and steps at F = fine while
+   lock is high ([Gears](#gears)).
 6. **Lock** (luce_lockdet, states 7–9): the counter runs back-to-back windows of N_LOCKWIN = 64
    cycles. At the end of a window, lock is declared when over that window the accumulator's
    integer code spanned ≤ 3, there were at least two reversals of the retimed decision, the
    accumulator never sat at a rail, the count was 64 ± 1, and the current run of one sign is
    within the loss limit below (so lock is never declared while loss holds).
 7. **Loss** (while locked): a window count off by ≥ 3 (|count − 64| ≥ 3), or a run of one sign
-   longer than 2^(F+2) + 32 cycles (48 at F = 2, 544 at F = 7), F being the step in use. Loss
+   longer than 2^(F+2) + 32 cycles (48 at F = 2, 544 at F = 7, 2080 at F = 9), F being the step
+   in use. Loss
    returns F to 2 (regear, the accumulator kept) and the loop relocks without a new calibration
    (state 9). Only when lock does not come within N_RELOCK = 1024 cycles (3.3 µs) of closing
    or of a loss does calibration restart from state 1.
@@ -137,6 +140,41 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
 
 The decision bb changes 30–150 ps after ref's rising edge; only the integral path's falling-edge
 retime flop reads it. The lock detector uses that flop's output.
+
+## Gears
+
+The integral path steps its accumulator by 2^−F LSB a cycle, in three gears: F = 2 from the
+loop's closing, F = f (7) after four bang-bang reversals, and F = fine (9) while lock is high.
+One step cannot serve both acquisition and lock. Linearised, the loop is the proportional path's
+gain G = 0.16 a cycle (set by the trim) plus an integral path of gain K_bb·T_ref·2^−F·LSB/f_vco a
+cycle², K_bb being the StrongARM's gain (1/s) at the loop's own phase wander; the damping is
+ζ ≈ G/(2·√(integral gain)), so each step of F raises ζ by √2. With one gear at F = 7 the loop
+model peaks 1.82–2.43 dB (luce_model bench, parameter files of tt, ss and ff, before the third
+gear), over the 1.5 dB of the specification, worst at N = 12, where one LSB is the largest share
+of the ring's frequency. A finer step right after the gear shift would take up the residue that
+F = 2 leaves (a few of its ¼-LSB steps) at 2^−F LSB a cycle, 1.6 µs a LSB at F = 9. So the loop
+acquires at F = 7 and, once the lock detector has seen the code settle, steps at F = fine:
+
+| corner | N = 12 | N = 14 | N = 16 |
+|---|---|---|---|
+| tt | 0.95 dB, 9.14 MHz, 4.62 µs | 0.87 dB, 9.29 MHz, 4.83 µs | 0.86 dB, 9.10 MHz, 4.83 µs |
+| ss | 1.04 dB, 9.02 MHz, 5.76 µs | 0.99 dB, 8.49 MHz, 4.62 µs | 0.93 dB, 8.75 MHz, 4.62 µs |
+| ff | 0.92 dB, 9.07 MHz, 5.35 µs | 0.91 dB, 9.16 MHz, 4.83 µs | 0.85 dB, 9.21 MHz, 4.83 µs |
+
+Peaking, bandwidth and lock time from reset at F = fine = 9: luce_model bench on
+tests/cases/model/params_{tt,ss,ff}.txt (the loop model with the schematic's fitted blocks,
+noiseless, reference phase modulated 2 ps), run of 2026-12-22. Lock time is that of F = 7 alone,
+since lock is declared before the third gear; the worst relock after a ratio write is 4.93 µs (tt),
+5.25 µs (ss), 4.52 µs (ff).
+
+What the fine step costs. In lock the integral path slews at most 2^−9 LSB a cycle, 0.61 LSB/µs
+(2.4 LSB/µs at F = 7). A drift slower than that is followed with lock held (logic bench, b4 cases
+at 0.4 LSB/µs: no loss of lock before the rail at tt, ss and ff); at 2 LSB/µs lock is lost and
+regained 8–10 times on the way to the rail. A supply step that moves the ring by more than about
+4 LSB holds one sign for more than 2080 cycles (6.7 µs) before loss returns F to 2: the logic
+bench's supply steps (b3) regain lock 6.8–9.3 µs after the step, against 1.9–4.2 µs with F = 7 in
+lock (both from the logic bench's runs of 2026-12-22, loop model, noiseless). If you need the
+faster recovery more than the damping, write fine = 0: F then stays at f in lock.
 
 ## Lock-time budget
 
