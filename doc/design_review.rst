@@ -39,12 +39,16 @@ First round
      - No single integral step meets both peaking and lock time: F ≥ 6–7 for ≤ 1.5 dB peaking
        makes a 14–28 LSB preset error take 5.7–11.5 µs; F ≤ 2 peaks by about 7 dB.
      - blocks peaking or lock time
-     - Gear shift: F = 2 until four bang-bang reversals, then F = 7 (register).
+     - Gear shift: F = 2 until four bang-bang reversals, then F = 7 (register); F = 9 in lock.
      - Built in ``rtl/luce_accum.sv``; the logic's Icarus bench checks the step at F = 2, 5, 7 and
        the shift after exactly four reversals. ``luce_model gears PARAMS`` sweeps F = 2…7 after the
        shift (peaking, bandwidth, lock from presets ½ and 1 count off); at tt, ratio 16 (model):
-       7.1 dB at F = 2, 2.5 dB at F = 6, 1.96 dB at F = 7. Peaking is still over 1.5 dB at F = 7
-       (row ``peaking``, on ``signoff/pending``).
+       7.1 dB at F = 2, 2.5 dB at F = 6, 1.96 dB at F = 7. Peaking is still over 1.5 dB at F = 7,
+       so a third gear was added: F = 9 while the lock flag is high (``F_LOCK.fine``, reset 9;
+       ``rtl/luce_accum.sv``, 8.10 accumulator). Lock is declared at F = 7, so lock time is
+       unchanged. ``luce_model bench`` on the committed fits (model): peaking 0.86–1.04 dB,
+       bandwidth 8.5–9.3 MHz over corners and ratios; the integral path's Icarus bench checks the
+       third gear and the ΔΣ mean at 1/1024 LSB. The row's figure is the CI model bench's.
    * - R3
      - At F = 7 the DAC's integer code alone holds a sub-LSB frequency error: a ±2.8 ps square wave
        near 1 MHz enters the 16-cycle static phase error, TIE and jitter.

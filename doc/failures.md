@@ -41,6 +41,17 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   rate (found by reading the sequencer). Fix: every restart opens the loop for at least 25 cycles;
   a unit-bench case writes the ratio with every override on.
 
+- **Jitter-transfer peaking 1.82–2.43 dB at F = 7 (model bench).** The integral gain was too
+  high against the proportional gain (damping about 0.75), worst at N = 12, where one DAC LSB is
+  the largest share of the ring's frequency. More proportional gain (the trim's target raised
+  from 41 to 46 and 51 counts) gave 1.49–2.22 dB and took bandwidth over 12 MHz; F = 8 alone gave
+  1.29–1.76 dB. Fix: a third gear, F = 9 while locked (0.85–1.04 dB on the committed fits).
+- **A single finer step slowed lock.** F = 9 from the gear shift on took lock to 7 µs (ss,
+  N = 12), and F = 10 did not lock within 20 µs at two points: the residue left at the gear shift
+  is taken up at 1.6 µs a LSB or slower. Fix: F = 7 until lock is declared, F = 9 after. Cost,
+  no row: the logic bench's supply steps regain lock 6.8–9.3 µs after the step (1.9–4.2 µs
+  before), and a 2 LSB/µs drift drops lock 8–10 times on its way to the rail (1–2 before).
+
 ## Measurements (meas/, sabb_lib)
 
 - **fb at twice the reference rate read as locked.** `meas phase` paired each reference edge with

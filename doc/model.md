@@ -158,5 +158,6 @@ check that fails is a listed miss, named on stderr; no case is left out for fail
 | supply step that drives the DAC 20 LSB past the nearer rail, each corner | one band step toward the rail, lock at the end, no cal_fail, no band search | S1 |
 | supply steps ±5 and ±35 mV at `push_hz_per_v`, each corner | lock at the end, no cal_fail, no band search (and no reach unless a rail was met) | B3 |
 | temperature drift of 2 LSB/µs through a rail and 60 LSB on, each corner | band step, lock at the end, no cal_fail, no band search | B4 |
-| the worst mismatch seed's DAC table (`tests/cases/model/dac_worst_seed.txt`, written by `benches/dacmm.py --write-worst` at tt; the bench can't run without it), tt, locked 3 LSB below the largest fold's shadow, then the ring slowed at 0.5 LSB/µs by the fold's depth and 8 LSB more, through the fold at F = 7 | the fold crossed, no loss of lock, lock at the end | B5 |
+| temperature drift of 0.4 LSB/µs (the slew that F = 9 follows) to the rail, each corner | held to the rail without loss (`held_to_rail`), band step, lock at the end | B4 |
+| the worst mismatch seed's DAC table (`tests/cases/model/dac_worst_seed.txt`, written by `benches/dacmm.py --write-worst` at tt; the bench can't run without it), tt, locked 3 LSB below the largest fold's shadow, then the ring slowed at 0.5 LSB/µs by the fold's depth and 8 LSB more, through the fold in lock (F = 9) | the fold crossed, no loss of lock, lock at the end | B5 |
 | 12 random starts: corner, ratio, ring offset ±100 MHz, StrongARM offset from `sabb_sigma_s`, first write 10–110 ns | lock within 8 µs of the write, held 5 µs | — |
