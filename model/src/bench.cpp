@@ -104,20 +104,38 @@ void relock_run(const Params& p, Failed& failed) {
     figure("relock_us", worst * 1e6);
 }
 
-// Output jitter at ratio 16 with the given noise sources, from reset through lock.
-double jitter_run(const Params& p, Noise noise, Failed& failed, const char* what) {
+// The operating point at which every jitter term is measured: band, trim and DAC code of the
+// noiseless calibration at ratio 16.
+struct OpPoint {
+    int band = 0, trim = 0, code = 0;
+};
+
+// Output jitter at ratio 16 with the given noise sources, at `op`: the calibration is pinned to it
+// (BAND_OVR, TRIM_OVR and DAC_OVR written during bias settle, so the runs skip search, reach and
+// trim and preset the DAC there), so each source's term is measured at one band, Kvp, trim and
+// code. (Calibrated on its own, a noisy run could land near a DAC rail, drift onto it and step
+// the band inside the record: a slip of reference cycles, read as jitter.) The record must hold
+// lock throughout (held_jitter); a run that cannot lock or hold there fails and prints nothing.
+double jitter_run(const Params& p, const OpPoint& op, Noise noise, Failed& failed, const char* what) {
     Loop loop(p, Logic::ctrl, noise);
+    loop.write_reg(kFirstWrite, kBandOvr, std::uint16_t(0x10 | op.band));
+    loop.write_reg(2 * kFirstWrite, kTrimOvr, std::uint16_t(0x10 | op.trim));
+    loop.write_reg(3 * kFirstWrite, kDacOvr, std::uint16_t(0x100 | op.code));
     const LockRun lk = run_to_lock(loop, kLockMax);
     if (!lk.locked) {
-        failed(std::string("jitter (") + what + "): no lock from reset");
+        failed(std::string("jitter (") + what + "): no lock at band " + std::to_string(op.band) + ", trim " +
+               std::to_string(op.trim) + ", code " + std::to_string(op.code));
         return NAN;
     }
     loop.run_until(loop.now() + kSettleAfterLock);
-    bool lost = false;
-    const double j = output_jitter(loop, kJitterCycles, kJitLo, kJitHi);
-    if (!(loop.read_reg(kStatus) >> 4 & 1)) lost = true;
-    std::fprintf(stderr, "  %-28s %.4f ps rms%s\n", what, j * 1e12, lost ? " (lock flag low at the end)" : "");
-    return j;
+    try {
+        const double j = held_jitter(loop, kJitterCycles, kJitLo, kJitHi);
+        std::fprintf(stderr, "  %-28s %.4f ps rms\n", what, j * 1e12);
+        return j;
+    } catch (const Error& e) {
+        failed(std::string("jitter (") + what + "): " + e.what());
+        return NAN;
+    }
 }
 
 // Design review R2: at ratio n and gear F, the DAC preset ½ and 1 reach count off the code the loop
@@ -190,6 +208,24 @@ int bench_command(int argc, char** argv) {
                  "simulated sensitivities and device noise (ring L(1 MHz) and flicker corner, vprop and pump "
                  "noise PSDs of the parameter file), not a transistor noise simulation\n",
                  kJitterCycles);
+    // the operating point: the noiseless calibration from reset at ratio 16
+    OpPoint op;
+    {
+        Loop loop(p, Logic::ctrl);
+        const LockRun lk = run_to_lock(loop, kLockMax);
+        if (!lk.locked) {
+            failed("jitter: no noiseless lock from reset at ratio 16");
+            std::fprintf(stderr, "bench: %d run(s) failed\n", failed.count);
+            return 1;
+        }
+        loop.run_until(loop.now() + kSettleAfterLock);
+        const std::uint16_t bt = loop.read_reg(kBandTrim);
+        op.band = bt & 15;
+        op.trim = (bt >> 4) & 15;
+        op.code = std::clamp(int(std::lround(loop.read_reg(kAcc) / 256.0)), 0, 255);
+        std::fprintf(stderr, "  every run pinned to the noiseless calibration: band %d, trim %d, DAC preset %d\n",
+                     op.band, op.trim, op.code);
+    }
     Noise quiet;
     Noise ring;
     ring.ring = true;
@@ -203,11 +239,15 @@ int bench_command(int argc, char** argv) {
     Noise all;
     all.ring = all.vprop = all.cp = true;
     all.seed = 14;
-    const double j_dac = jitter_run(p, quiet, failed, "noiseless (DAC and BB dither)");
-    const double j_ring = jitter_run(p, ring, failed, "ring alone");
-    const double j_vprop = jitter_run(p, vprop, failed, "vprop alone");
-    const double j_cp = jitter_run(p, cp, failed, "pump alone");
-    const double j_all = jitter_run(p, all, failed, "all sources");
+    const double j_dac = jitter_run(p, op, quiet, failed, "noiseless (DAC and BB dither)");
+    const double j_ring = jitter_run(p, op, ring, failed, "ring alone");
+    const double j_vprop = jitter_run(p, op, vprop, failed, "vprop alone");
+    const double j_cp = jitter_run(p, op, cp, failed, "pump alone");
+    const double j_all = jitter_run(p, op, all, failed, "all sources");
+    if (failed.count) {
+        std::fprintf(stderr, "bench: %d run(s) failed\n", failed.count);
+        return 1;
+    }
     // Each term is the whole output jitter of a run with that source alone (the loop's own
     // bang-bang and delta-sigma dither included, as that source leaves it); jitter_ps is the run
     // with every source at once. The excess over the noiseless run is shown on stderr.
@@ -219,10 +259,6 @@ int bench_command(int argc, char** argv) {
     auto excess = [&](double j) { return std::sqrt(std::max(0.0, j * j - j_dac * j_dac)) * 1e12; };
     std::fprintf(stderr, "  excess over the noiseless run, in quadrature: ring %.4f, vprop %.4f, pump %.4f ps\n",
                  excess(j_ring), excess(j_vprop), excess(j_cp));
-    if (failed.count) {
-        std::fprintf(stderr, "bench: %d run(s) failed\n", failed.count);
-        return 1;
-    }
     return 0;
 }
 

@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <complex>
+#include <string>
 
 #include "spectrum.hpp"
 
@@ -85,6 +86,34 @@ double output_jitter(Loop& loop, long n, double f1, double f2) {
     std::vector<double> x;
     x.reserve(n);
     loop.run_cycles(n, [&](const Cycle& c) { x.push_back(out_adv(c, f_ref)); });
+    return integrated_rms(x, f_ref, f1, f2, std::size_t(n / 2));
+}
+
+double held_jitter(Loop& loop, long n, double f1, double f2) {
+    const double f_ref = loop.params().f_ref_hz;
+    std::vector<double> x;
+    x.reserve(n);
+    loop.watch_regs(true);  // STATUS each cycle: its rail bit
+    long k = 0, bad = -1;
+    int band = -1;
+    std::string why;
+    loop.run_cycles(n, [&](const Cycle& c) {
+        x.push_back(out_adv(c, f_ref));
+        if (band < 0) band = c.band;
+        if (bad < 0) {
+            if (!c.lock)
+                why = "the lock flag fell";
+            else if (c.band != band)
+                why = "the band changed from " + std::to_string(band) + " to " + std::to_string(c.band);
+            else if (c.status >> 7 & 1)
+                why = "the accumulator reached a rail";
+            if (!why.empty()) bad = k;
+        }
+        ++k;
+    });
+    if (bad >= 0)
+        throw Error("jitter record: " + why + " at cycle " + std::to_string(bad) + " of " + std::to_string(n) +
+                    ": not a locked loop's record");
     return integrated_rms(x, f_ref, f1, f2, std::size_t(n / 2));
 }
 

@@ -39,4 +39,10 @@ Transfer jitter_transfer(Loop& loop, double amp_s, double f_lo, double f_hi, int
 // segments of n/2).
 double output_jitter(Loop& loop, long n, double f1, double f2);
 
+// output_jitter of a locked loop (Logic::ctrl): the record must hold lock. Throws Error, naming the
+// cycle, when in the record the lock flag falls, the band changes or the accumulator reaches a
+// rail: a phase slip or a recalibration is not jitter, and a figure of such a record would be
+// meaningless. Leaves the loop's watch_regs on.
+double held_jitter(Loop& loop, long n, double f1, double f2);
+
 }  // namespace luce::model
