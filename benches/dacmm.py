@@ -31,8 +31,7 @@ Prints, one `name = number` a line on stdout (progress on stderr):
                              k - 1 -> k, k even: every step that switches more than bit 0)
   carry_3sigma_lsb           3 * carry_sigma_lsb
   carry_mean_lsb             largest |mean| of any carry step's error (systematic part)
-  seg_sigma_lsb_K            sigma of segment step K (code SEG*K - 1 -> SEG*K, SEG = 32: the DAC's
-                             thermometer unit), K = 1..7
+  seg_sigma_lsb_K            sigma of segment step K (code 16K - 1 -> 16K), K = 1..15
   nonmono_pct                share of seeds with any step below zero
   settle_ns                  nominal: from the bits' edge (127 -> 128 and back, kit inverters with
                              10 ps source edges) to |i(iint) - I_DC(code)| < 0.25 LSB for the rest
@@ -40,19 +39,7 @@ Prints, one `name = number` a line on stdout (progress on stderr):
                              cycle if never)
   settle_resid_lsb           the larger |i(iint) - I_DC(code)| at the end of those cycles; the
                              transient runs at reltol 1e-4: at ngspice's default 1e-3 a DAC with
-                             large unit gates (tens of pF) showed 0.3-0.5 LSB of integration error;
-                             and with Gear's rule: under the trapezoidal rule the current of the
-                             source that holds iint rang by +-1.1 uA from step to step for the
-                             whole cycle (binary DAC, tt), which read as never settled
-  glitch_lsb                 the larger |integral of (i(iint) - I_DC(code))| over the cycle after
-                             each of those edges, over I_lsb*T_REF: the charge an edge adds to the
-                             ring's node, in LSBs held for one reference cycle (the DAC's dither
-                             moves the code every cycle, so this charge acts like a code error)
-  glitch_pair_lsb            the same integral over both cycles, signed: the net charge of one
-                             127 -> 128 -> 127 pair. A dither between the two codes with a share f
-                             <= 1/2 of 128s makes f such pairs a cycle, so the mean current gains
-                             f*glitch_pair_lsb LSB; at or below -1 it would fall as f rises (the
-                             dithered transfer folds at the carry)
+                             large unit gates (tens of pF) showed 0.3-0.5 LSB of integration error
 --write-worst FILE writes the worst seed's table, I(code)/I(255) for codes 0..255, one a line.
 Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
 SIGNOFF_CORNER, PDK_ROOT. `python3 benches/dacmm.py --selftest` checks the arithmetic.
@@ -78,7 +65,6 @@ JOBS = 2                            # decks run at once
 T_REF = 3.2e-9                      # s: reference cycle
 R_SRC = 1000                        # ohm: source resistance of each bit
 SETTLE_TOL = 0.25                   # LSB: settled within this of the DC table's value
-SEG = 32                            # LSB: a thermometer unit of d7..d5 (of a binary DAC: its carries into d5)
 
 
 class BenchError(lb.BenchError):
@@ -178,8 +164,8 @@ def stats(tables):
         "nonmono_pct": 100.0 * sum(1 for st in steps if min(st) < 0) / len(steps),
     }
     out["carry_3sigma_lsb"] = 3 * out["carry_sigma_lsb"]
-    for K in range(1, 256 // SEG):
-        out["seg_sigma_lsb_%d" % K] = sig[SEG * K - 1]
+    for K in range(1, 16):
+        out["seg_sigma_lsb_%d" % K] = sig[16 * K - 1]
     return out
 
 
@@ -205,24 +191,6 @@ def read_rows(path, ncols):
     if len(xs) < 2:
         raise BenchError("%s: no data" % path)
     return xs, cols
-
-
-def excess_charge(t, i, t_edge, t_end, target):
-    """Trapezoidal integral of (i - target) over t_edge..t_end (samples inside that span, the
-    ends interpolated)."""
-    if t[0] > t_edge or t[-1] < t_end:
-        raise BenchError("no samples over %g-%g s" % (t_edge, t_end))
-
-    def at(x):
-        for k in range(1, len(t)):
-            if t[k] >= x:
-                if t[k] == t[k - 1]:
-                    return i[k]
-                return i[k - 1] + (i[k] - i[k - 1]) * (x - t[k - 1]) / (t[k] - t[k - 1])
-        return i[-1]
-    pts = [(t_edge, at(t_edge))] + [(x, y) for x, y in zip(t, i) if t_edge < x < t_end] \
-        + [(t_end, at(t_end))]
-    return sum((b[0] - a[0]) * ((a[1] + b[1]) / 2 - target) for a, b in zip(pts, pts[1:]))
 
 
 def settle_time(t, i, t_edge, t_end, target, tol):
@@ -288,9 +256,8 @@ def settle_deck(env, subs, kitfile, iint_v):
         lines.append("cw%d d%d 0 {0.5f*wire*cfac}" % (k, k))
     lines += ["viint iint 0 %g" % iint_v,
               "xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac_mm",
-              "* tight tolerances: large gate charges leave LSB-sized integration error at the defaults;",
-              "* Gear's rule: under the trapezoidal rule i(viint) rings from step to step",
-              ".option reltol=1e-4 chgtol=1e-16 method=gear",
+              "* tight tolerances: large gate charges leave LSB-sized integration error at the defaults",
+              ".option reltol=1e-4 chgtol=1e-16",
               ".control",
               "tran 2p %.4e 0 5p" % (t2 + T_REF),
               "wrdata tr.dat -i(viint)",
@@ -349,10 +316,6 @@ def main(argv):
     up = settle_time(t, i, t1, t2, nom[128], SETTLE_TOL * lsb)
     dn = settle_time(t, i, t2, t2 + T_REF, nom[127], SETTLE_TOL * lsb)
     settle, resid = max(up[0], dn[0]), max(up[1], dn[1]) / lsb
-    q_up = excess_charge(t, i, t1, t2, nom[128])
-    q_dn = excess_charge(t, i, t2, t2 + T_REF, nom[127])
-    lb.log("dacmm: edge charge 127 -> 128 %.3f fC, 128 -> 127 %.3f fC (LSB*T_REF = %.3f fC)"
-           % (q_up * 1e15, q_dn * 1e15, lsb * T_REF * 1e15))
 
     figs = {"lsb_ua": 1e6 * lsb, "ped_ua": 1e6 * nom[0],
             "nominal_dnl_lsb": max(abs(s - 1) for s in steps_lsb(nom))}
@@ -360,8 +323,6 @@ def main(argv):
     figs["worst_seed"] = worst_seed
     figs["settle_ns"] = 1e9 * settle
     figs["settle_resid_lsb"] = resid
-    figs["glitch_lsb"] = max(abs(q_up), abs(q_dn)) / (lsb * T_REF)
-    figs["glitch_pair_lsb"] = (q_up + q_dn) / (lsb * T_REF)
     if write_worst:
         tab = tables[worst_seed]
         with open(write_worst, "w") as f:
@@ -406,10 +367,8 @@ def selftest():
     st = stats([ideal, bent])
     check("fold at 128: one seed of two non-monotonic", st["nonmono_pct"] == 50.0)
     check("fold at 128: worst is the second", st["worst_index"] == 1)
-    check("fold at 128: seg 4 sigma = half the spread",
-          abs(st["seg_sigma_lsb_4"] - abs(s[127] - 1) / 2) < 1e-9)
-    check("seven segment steps printed", sorted(k for k in st if k.startswith("seg_"))
-          == sorted("seg_sigma_lsb_%d" % K for K in range(1, 8)))
+    check("fold at 128: seg 8 sigma = half the spread",
+          abs(st["seg_sigma_lsb_8"] - abs(s[127] - 1) / 2) < 1e-9)
     xs = [k * STEPS[0] for k in range(int(255 / STEPS[0]) + 1)]
     ys = [ideal[gray(math.floor(x))] if abs(x - round(x)) > 1e-9 else ideal[gray(round(x))]
           for x in xs]
@@ -432,11 +391,6 @@ def selftest():
     st_, res_ = settle_time(t, i, 100e-12, 999e-12, 1.0, 1e-3)
     check("settle of a 50 ps exponential to 1e-3: 345 ps", abs(st_ - 345e-12) < 2e-12 and res_ < 1e-3)
     check("never settled: the whole window", settle_time(t, i, 100e-12, 999e-12, 2.0, 0.1)[0] > 898e-12)
-    q = excess_charge(t, i, 100e-12, 999e-12, 1.0)
-    check("charge of a 50 ps exponential: -50 ps*1", abs(q + 50e-12) < 0.5e-12)
-    q = excess_charge([0.0, 1e-9, 2e-9, 3e-9], [0.0, 2.0, 2.0, 0.0], 0.5e-9, 2.5e-9, 1.0)
-    check("charge with interpolated ends: 1.5 ns", abs(q - 1.5e-9) < 1e-15)
-    check("charge beyond the data fails", fails_with(excess_charge, t, i, 0.0, 2e-9, 1.0))
     net = ".subckt dac a b\nN1 a b 0 0 nmos_lvt nfin=4 l=20n $ x\n+ \nC1 a 0 1f\n.ends dac\n"
     d, n = with_mismatch(subckt(net, "dac"), "dac_mm", random.Random(1))
     check("mismatch copy: one device drawn", n == 1 and "delvtrand=" in d[1] and d[0].split()[1] == "dac_mm")
