@@ -222,10 +222,14 @@ Review of the first loop as built
    * - B5
      - The binary DAC was not monotonic under mismatch (15 of 40 seeds at 127 → 128).
      - costs spur margin and the lock flag
-     - Thermometer-coded upper bits. Open: a segmented DAC (15 long, strongly inverted units, one
-       output mirror) met the mismatch budget but its units' gate took about 1 µs to settle from
-       power-up and blocked the loop bench (``doc/failures.md``); the binary DAC stays until it
-       has a start-up aid (``dac_monotonic`` on ``signoff/pending``).
+     - Thermometer-coded upper bits. Open: two segmented DACs met the mismatch budget in their
+       own runs and were not adopted (``doc/failures.md``). The first (15 long, strongly inverted
+       units, one output mirror) took about 1 µs to settle from power-up. The second (7
+       weak-inversion units of 32 LSB and binary units, cascoded and steered, 60 devices; dacmm at
+       tt: worst carry 3σ 0.79 LSB, worst DNL 0.82 LSB, no seed non-monotonic) stood at 77–113 %
+       of its rest current 3 ns after power-up, and the loop bench's start from an operating
+       point failed at every corner. The binary DAC stays (``dac_monotonic`` on
+       ``signoff/pending``).
      - DAC mismatch bench (``benches/dacmm.py``, 40 seeds) at tt on the binary DAC: worst DNL
        10.9 LSB, largest carry-step σ 4.84 LSB, 92.5 % of seeds not monotonic. Logic bench: the
        worst seed's table (seed 11, 127 → 128 step −9.94 LSB, ``tests/cases/model/dac_worst_seed.txt``)

@@ -68,7 +68,39 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   taken from the StrongARM's own outputs (a, b) before the SR latch, plus the latch delay; a cycle
   left undecided at 150 ps fails.
 
-## dac (segmented attempt, not adopted)
+## dac (segmented, second attempt, not adopted)
+
+- **It met the mismatch budget but the loop could not start with it.** Seven thermometer units of
+  32 LSB and binary units of 16..1 LSB, every source a weak-inversion nmos_lvt at 42 nm and 160
+  fins a LSB, cascoded and steered to iint or a dump rail (60 devices). Mismatch bench at tt (40
+  seeds): worst carry 3σ 0.79 LSB, worst DNL 0.82 LSB, no seed non-monotonic; ring rows met at tt
+  (overlap 58.8 %). But from power-up its current stands at 77 % (tt) and 110–113 % (ss) of rest
+  3 ns later, so the loop bench starts its decks from an operating point, and that failed at every
+  corner (tt: the bias's enb node in the preset sweep; ss: singular matrices at the PFD kit flops'
+  thermal nodes, with gmin stepping too; ff: timestep too small at enb). Cause: a 1.4 pF source
+  gate and a 2 µm vc diode behind a 40 µA reference settle and ring for about 10 ns. Fix owed: a
+  start-up that brings the DAC within 1 % of rest by 3 ns, or a loop start that converges at
+  every corner; the binary DAC stays (design review B5 open). Its own design failures:
+
+
+- **Switched weak-inversion units would glitch.** Each unit's drain holds 56 fF; switched off it
+  falls to 0 V and each turn-on takes about 13 fC from iint. Fix: a cascode on each source, its
+  current steered to iint or to a dump rail.
+- **A MOS decoupling device on `vc`** (every terminal but the gate at vss) failed every DC sweep
+  with a singular matrix at its thermal node. Fix: no decoupling device; the `vc` diode is long.
+- **`vc` jumped 16 mV** with a 2-fin diode when the cascodes' drains swung, kicking `db`; 127 ↔ 128
+  never settled (a −0.5 LSB tail). Fix: a 140-fin, 2 µm `vc` diode and a 40 µA reference.
+- **Dumping to vdd** swung the cascodes' drains 0.24 ↔ 0.62 V and a 127 ↔ 128 pair netted
+  −1.76 fC (below −1 LSB-cycle a dithered code folds). Fix: a dump rail at vdd − vgs (−0.57 fC);
+  with 8 fins (0.33 V) a dumped drain fell to 0.22 V and its cascode left saturation: 16 fins.
+- **Series pmos dump chains left floating nodes**; the mismatch bench's DC sweeps failed for seed
+  21. Fix: pmos links join units whose states agree. A 1e8 Ω shunt instead moved steps 0.17 LSB
+  and was not kept.
+- **The mismatch bench's settling figure was the integrator's.** Under trap i(viint) rang
+  ±1.1 µA from step to step, so the binary DAC's settle_ns 3.2 was an artefact. Fix: Gear in the
+  settling deck.
+
+## dac (segmented, first attempt, not adopted)
 
 - **A segmented DAC met the mismatch budget but could not start.** To make the binary DAC
   monotonic under mismatch (design review B5), its upper bits were thermometer-coded: 15 units of
@@ -81,9 +113,8 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   operating point failed at ss (singular matrices at kit cells' internal nodes), and each loop
   time point cost about 40 % more (15 ms against 10.6 ms). Its DC sweeps in the model bench also
   failed to converge at times (xdac.pg). Cause: long, low-density units make a large, slowly
-  charged gate, and the block has no start-up aid. Fix owed: a start-up aid that brings the
-  units' gate to rest within the bias's settling (tens of ns), or shorter units at more fins,
-  before it replaces the binary DAC; until then the binary DAC stays (design review B5 open).
+  charged gate, and the block has no start-up aid. Fix: the second attempt (above), short
+  weak-inversion units at more fins (about 1.4 pF on the units' gate).
 - **A static-CMOS decoder floated.** The first decoder of that DAC left nodes between two off
   devices; transmission-gate muxes and inverters mended it.
 
@@ -94,6 +125,18 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   divider stays on (0.82 mW at tt), stated in the block's header.
 - **First R gave 20 µA, not 10.** R = 6.2 kΩ was sized by the weak-inversion formula; 5 µA a fin
   is moderate inversion here. Fix: a DC sweep of R put 10 µA at 10 kΩ·rfac.
+
+- **The bias reference's noise was the ring's phase noise.** nbias is mirrored about 75× into
+  the ring's starving legs, so the 10 µA core's noise was 99 % of the ring's (ring L(1 MHz)
+  −65.4 dBc/Hz at ss, −86.3 without the bias devices; model bench jitter 12.2 ps at ss). An RC
+  filter on the ring's nbias was worked out and not taken: the resistor's kT/C needs 15–20 pF to
+  gain 10 dB, the bias's flicker needs a pole at a few hundred Hz (tens of MΩ, which the legs'
+  gate leakage of 4–30 pA would shift by about 1 % at ss), and 20 pF took 1.9–3.0 µs to settle
+  with no enable to bypass it. Fix: the core as 40 copies of the cell at the same current density
+  (0.4 mA; nbias, pbias and every mirror current unchanged): model bench jitter 2.32 ps at ss,
+  ring L(1 MHz) −80.1 dBc/Hz; power +0.57 mW at tt.
+- **The 40-copy core held itself on with en low** (6.9 µA at ss): its 2-fin clamps could not hold
+  the 80-fin core. Fix: clamps of 80 fins (1.5 nA off).
 
 ## cp
 
@@ -201,9 +244,13 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   still set from before the write. Fix: the run goes 20 ns past the write first.
 - **A jitter term read 0 ps.** Subtracting the noiseless run in quadrature failed because noise
   breaks up the dither. Fix: each term is the whole jitter of a run with that source alone.
-- **Not mended:** `luce_model bench` prints `jitter_ring_ps = 1460` at tt while every source
-  together gives 19.6 ps; the ring-only run appears to slip cycles (``model_jitter_ring`` on
-  ``signoff/pending``).
+- **`jitter_ring_ps` read 1460 ps at tt** while every source together gave 19.6 ps. Cause: each
+  noisy run calibrated from reset under its own noise and, with ring noise alone, landed at band 8,
+  code 253; flicker drove the accumulator to the rail, and the band step and relock put a 9.6 ns
+  phase step into the record; only the record's last lock flag was checked. Fix: every jitter run
+  starts at the noiseless calibration's band, trim and code (written to the override registers),
+  and a record that loses lock, changes band or meets a rail fails (ctest
+  ``bench_jitter_terms_agree_with_the_total``).
 - **Model bench, Kvp read 6 % high.** iint's start guess was 13 mV off in the ±0.1 V runs. Fix:
   iint's move is predicted and a run whose start is more than 5 mV off is rerun.
 - **Model bench, ISF 25 % "nonlinear".** The kicked copies drift as kicks add up; each kick's
@@ -211,10 +258,10 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
 - **Model bench, random singular-matrix warnings and "timestep too small"** on the way to
   operating points (bias enb node at ff with a 3 ps step). Fix: 1 GΩ shunts, noopiter, a 2 ps
   step cap and one retry a run; the divider deck starts from 0 V as the div bench does.
-- **The ring's phase noise is the bias reference's (not mended).** With the bias devices, ring
-  L(1 MHz) is −61 to −65 dBc/Hz; without them −86. nbias is mirrored about 75× into the starving
-  legs unfiltered, and the starved node's ISF turns that current noise into frequency noise. Fix
-  owed: filter nbias at the ring or lower the mirror ratio (row jitter, on ``signoff/pending``).
+- **The ring's phase noise was the bias reference's.** With the bias devices, ring L(1 MHz) was
+  −61 to −65 dBc/Hz; without them −86. nbias is mirrored about 75× into the starving legs, and
+  the starved node's ISF turns that current noise into frequency noise. Fix: the bias core at 40
+  times the current (section bias above).
 
 ## The loop bench, design review B1
 
