@@ -267,9 +267,10 @@ Xdiv2 vdd 0 ckb c2 c2b div2
 """
 
 STATE = """* luce bias and DAC at rest at {corner}: from power-up, DAC code {code}
-* The DAC's mirror gate carries the units' long gates (sized for matching) and settles about 1 us
-* after power-up; the loop decks start the bias and DAC at the state that this run reaches (preset
-* voltages, .ic). iint is held through 10 ohm near the ring's mean.
+* Where the DAC settles slower than the preset sweep's start, the loop decks start the bias and
+* DAC at the state that this run reaches (.nodeset). iint is held through 10 ohm near the ring's
+* mean. Gear: under trap the DAC's current through the 10 ohm rang +-1.7 % at rest (ss), which
+* decided the start alone.
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
@@ -278,7 +279,7 @@ Xbias vdd 0 vdd nbias pbias vbref bias
 Xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac
 Vh vh 0 {{vdd/3}}
 Rh vh iint 10
-.options method=trap klu
+.options method=gear klu
 .control
 set filetype=binary
 tran 10p {tstop} 0 1n uic
