@@ -31,7 +31,12 @@ by bench sources, as the ring bench does):
    - Pump: up and down currents for trim codes 0..15 and half's ratio at code 8, vprop held at
      the idle vbref by a source through 10 ohm (bench instrument, as in the cp bench).
    - PFD: ref and fb from kit inverters together, up/upb/dn/dnb loading the pump: delay, reset
-     overlap, skew.
+     overlap, skew (pfd_skew_ps, of the outputs).
+   - PFD and pump together (pump_charge): the net charge a reference cycle at zero phase error
+     (cp_q0_fc) and its slope over the phase error (cp_q_gain_over_icp, over the pump's current),
+     from cycles at fb - ref = 0 and +-E_Q. The parameter file's pfd_skew_s is the skew of the
+     pump's current pulses that gives the model that charge (pump_skew_ps): the pump's steering,
+     whose up switch follows up through an inverter, adds charge that the PFD's outputs don't show.
    - StrongARM: flip skew (mean of the flips after q = 1 and after q = 0) and the sigma of the
      flip over the fixed seeds SABB_SEEDS (benches/sabb_lib.py, sigma 10 mV/sqrt(nfin)), at the
      mismatch loop's 2 ps step and light loads.
@@ -117,6 +122,10 @@ ISF_W = 2e-12                    # s: kick width (1 ps ramps, 1 ps flat: charge 
 ISF_STEP = 1e-12                 # s: max step of the ISF run (200 steps a cycle)
 ISF_SPREAD = 1.15                # cycles over which the kicks' phases are spread: the kicked copies
                                  # drift by up to ~0.13 cycle as the kicks add up
+E_Q = 10e-12                     # s: phase error each side in the pump's charge run (about the
+                                 # error that the loop holds after a 0.1 % reference step)
+Q_STEP = "2p"                    # its max step (the loop runs' step; 1p moved q0 by 0.001 fC at tt)
+Q_REST = 0.02e-15                # C: its two cycles at zero phase error agree this well (0.2 ps of Icp)
 DAC_SEG = 256                    # DAC codes a DC sweep run
 DAC_SUB = 8                      # DC sweep points a DAC code when a run is done again finer
 NOISE_J = 16                     # bias points of the cycle for .noise
@@ -805,6 +814,84 @@ class Bench:
         skew = v["tdr"] - v["tur"]
         return delay, reset, skew
 
+    def pump_charge(self):
+        """The net pump charge a reference cycle against the phase error at the PFD's inputs: the
+        PFD driving the pump (bias, trim 8, vprop to vbref through R with Cr inside the pump), ref
+        and fb from kit inverters as in pfd(), edges every reference period with fb - ref = 0, 0,
+        +E_Q, -E_Q in cycles 0..3 (the loop closed 1.2 ns before the first; cycles 0 and 1 must
+        give one charge, within Q_REST: the pump at rest). The charge
+        is the current through R over each cycle (meas charge, from ref's rising edge to the
+        next; tau = R*Cr is a tenth of a cycle), the phase error meas phase's at vdd/2. Cycle 1
+        gives q0, the net charge at zero phase error (its e, a few fs, taken off at the slope g),
+        and cycles 2 and 3 the slope g, the charge per second of phase error. q0 is what the
+        pump's steering adds to or takes from the PFD's pulses (the up switch's gate follows up
+        through an inverter, so its source's current reaches vprop later and longer than up
+        itself, ip/cp.sp). Returns (q0, g)."""
+        t_ref = 1.0 / F_REF
+        t0, tr = 1.7e-9, 18e-12          # edge 0 half a period after the run's start (meas phase)
+        errs = [0.0, 0.0, E_Q, -E_Q, 0.0]
+        refs = [t0 + k * t_ref for k in range(len(errs))]
+        fbs = [t + e for t, e in zip(refs, errs)]
+
+        def src(edges):  # high at rest; falls at each edge (its inverter's output rises) and
+            pts = ["0 {vdd}"]  # rises half a period later
+            for t in edges:
+                pts += ["%.6gp {vdd}" % (t * 1e12), "%.6gp 0" % ((t + tr) * 1e12),
+                        "%.6gp 0" % ((t + t_ref / 2) * 1e12), "%.6gp {vdd}" % ((t + t_ref / 2 + tr) * 1e12)]
+            return " ".join(pts)
+
+        tstop = refs[-1] + 0.2e-9
+        raw = os.path.join(self.dir, "pump_charge.raw")
+        body = ["* ref and fb: kit inverters from 18 ps source edges, fb - ref = %s ps in cycles 0..%d"
+                % (", ".join("%g" % (e * 1e12) for e in errs[:-1]), len(errs) - 2),
+                "Vrs rs 0 pwl(%s)" % src(refs), "Vfs fs 0 pwl(%s)" % src(fbs),
+                "Xdr 0 vdd rs ref INVx1_ASAP7_75t_R", "Xdf 0 vdd fs fb INVx1_ASAP7_75t_R",
+                "* open: high for the first 0.5 ns (both flops at rest), then low",
+                "Vos os 0 pwl(0 0 500p 0 518p {vdd})", "Xdo 0 vdd os open INVx1_ASAP7_75t_R",
+                "Cwr ref 0 {0.5f*wire*cfac}", "Cwf fb 0 {0.5f*wire*cfac}",
+                "Cwo open 0 {0.5f*wire*cfac}",
+                "Xpfd vdd 0 ref fb open up upb dn dnb pfd",
+                "* the pump as in the loop: bias, trim 8, vprop to vbref through R and Cr inside",
+                "Xbias vdd 0 vdd nbias pbias vbref bias"]
+        for k in range(4):
+            body.append("Vt%d trim%d 0 %s" % (k, k, "{vdd}" if k == 3 else "0"))
+        body += ["Vf0 fup 0 0", "Vf1 fdn 0 0", "Vf2 half 0 0",
+                 "Xcp vdd 0 up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop "
+                 "vbref cp"]
+        for n in ("up", "upb", "dn", "dnb", "vprop", "vbref", "nbias", "pbias"):
+            body.append("Cw%s %s 0 {0.5f*wire*cfac}" % (n, n))
+        body += [".control", "set filetype=binary",
+                 "tran 0.5p %.6gn 0 %s" % (tstop * 1e9, Q_STEP),
+                 "let ir = (v(vprop) - v(vbref)) / %.6g" % self.r_ohm,
+                 "write %s v(ref) v(fb) ir" % raw, ".endc", ".end"]
+        lines = [self.head("the pump's net charge a cycle against fb - ref"),
+                 ".include %s" % self.kit, "Vdd vdd 0 {vdd}"] + body
+        self.run("pump_charge", "\n".join(lines) + "\n")
+        thr = "%.6g" % (self.vdd / 2)
+        res = subprocess.run([LB.MEAS, "phase", raw, "v(ref)", "v(fb)", "--thr", thr,
+                              "--last", str(len(errs) - 1), "--list"], capture_output=True, text=True)
+        if res.returncode != 0:
+            raise BenchError("pump_charge: meas phase failed: %s" % res.stderr.strip())
+        e = [float(v) * 1e-12 for v in re.findall(r"(?m)^err_ps_\d+\s*=\s*(\S+)\s*$", res.stdout)]
+        if len(e) != len(errs) - 1:             # the last edge only closes the last cycle's window
+            raise BenchError("pump_charge: %d reference edges paired, %d expected" % (len(e), len(errs) - 1))
+        q = []
+        for k in range(len(errs) - 1):
+            c = LB.meas("charge", raw, "ir", "v(ref)", "--thr", thr, "--from", "%.9g" % (refs[k] - 0.1e-9),
+                        "--to", "%.9g" % (refs[k + 1] + 0.1e-9))
+            if c["cycles"] != 1:
+                raise BenchError("pump_charge: cycle %d: %d cycles in its window" % (k, c["cycles"]))
+            q.append(c["q_mean_fc"] * 1e-15)
+        if abs(q[0] - q[1]) > Q_REST:
+            raise BenchError("pump_charge: cycles 0 and 1 (fb - ref %.2f and %.2f ps) give %.4f and %.4f fC: "
+                             "the pump is not at rest" % (e[0] * 1e12, e[1] * 1e12, q[0] * 1e15, q[1] * 1e15))
+        g = (q[2] - q[3]) / (e[2] - e[3])
+        q0 = q[1] - g * e[1]
+        log("pump_charge: e (ps) %s; q (fC) %s; q0 %.4f fC, g %.2f uA" % (
+            " ".join("%.2f" % (x * 1e12) for x in e), " ".join("%.4f" % (x * 1e15) for x in q),
+            q0 * 1e15, g * 1e6))
+        return q0, g
+
     # --- StrongARM ---------------------------------------------------------------------------------
 
     def sabb(self):
@@ -1082,6 +1169,15 @@ def read_noise_raw(path):
 
 # --- the whole measurement ---------------------------------------------------------------------
 
+def pump_skew(q0, up, dn, reset):
+    """The skew s of the model's down-current pulse against its up pulse (dn's rise minus up's for
+    PFD edges that arrive together) that gives the measured net charge q0 a cycle at zero phase
+    error: the model's pump delivers up*(reset + max(s, 0)) - dn*(reset + max(-s, 0))
+    there, solved here for s. up, dn: the pump's currents at the trim of the charge run."""
+    q_even = (up - dn) * reset           # the charge with the pulses aligned
+    return (q0 - q_even) / up if q0 >= q_even else (q0 - q_even) / dn
+
+
 def interp_bands(vals):
     """16 values, linear in band between the bands run ({band: value})."""
     bs = sorted(vals)
@@ -1108,6 +1204,7 @@ def measure(env):
         # blocks that need nothing from the ring come first in the queue's gaps
         f_pump = pool.submit(b.pump)
         f_pfd = pool.submit(b.pfd)
+        f_q = pool.submit(b.pump_charge)
         tab = b.tables(pool)
         b5 = b.band5(tab)
         if (b5, 128) not in tab:
@@ -1121,6 +1218,7 @@ def measure(env):
         f5, vi5, vb5 = p5["f"], p5["viint"], p5["vbref"]
         up, dn, half = f_pump.result()          # pump_noise holds vprop at the idle vbref
         pfd = f_pfd.result()
+        q0, qg = f_q.result()
         jobs = {
             "isf": pool.submit(b.isf, b5, c5, f5, vi5),
             "kvp5": pool.submit(b.kvp_full, b5, c5, f5, vi5, vb5),
@@ -1165,7 +1263,15 @@ def measure(env):
     P["icp_up_a"] = up
     P["icp_dn_a"] = dn
     P["half_ratio"] = half
-    P["pfd_delay_s"], P["pfd_reset_s"], P["pfd_skew_s"] = pfd
+    # The PFD's delay and reset are its outputs' (pfd); the skew is that of the pump's current
+    # pulses, from their net charge a cycle at zero phase error (pump_charge), which the
+    # steering sets as much as the PFD does: the model's pulses then carry the pump's charge.
+    icp8 = 0.5 * (up[8] + dn[8])
+    if not 0.75 < qg / icp8 < 1.25:
+        raise BenchError("pump_charge: %.2f uA of charge a cycle per second of phase error against a "
+                         "pump current of %.2f uA: not the pump's law" % (qg * 1e6, icp8 * 1e6))
+    P["pfd_delay_s"], P["pfd_reset_s"] = pfd[0], pfd[1]
+    P["pfd_skew_s"] = pump_skew(q0, up[8], dn[8], pfd[1])
     P["r_ohm"], P["cr_f"], P["rref_ohm"] = b.r_ohm, b.cr_f, rref
     P["sabb_flip_s"] = flip
     P["sabb_sigma_s"] = sig
@@ -1191,6 +1297,7 @@ def measure(env):
         "icp_trim_min_ratio": up[0] / up[8], "icp_trim_max_ratio": up[15] / up[8],
         "half_ratio": half,
         "pfd_delay_ps": pfd[0] * 1e12, "pfd_reset_ps": pfd[1] * 1e12, "pfd_skew_ps": pfd[2] * 1e12,
+        "cp_q0_fc": q0 * 1e15, "cp_q_gain_over_icp": qg / icp8, "pump_skew_ps": P["pfd_skew_s"] * 1e12,
         "sabb_flip_ps": flip * 1e12, "sabb_sigma_ps": sig * 1e12,
         "r_ohm": b.r_ohm, "cr_ff": b.cr_f * 1e15, "rref_ohm": rref,
         "ring_l1m_dbc": l1m, "ring_fc_hz": fc,
@@ -1352,6 +1459,14 @@ def selftest():
     check("code for a target (linear data)", Bench.code_for([0.0, 128.0, 255.0], 100.2) == 100)
     check("code for a target (reversed data order fails low)",
           Bench.code_for([0.0, 1.0, 2.0], 5.0) == 255)
+    # the pump's skew from its net charge: aligned pulses give (up - dn)*reset; each ps of skew
+    # lengthens the later source's pulse
+    check("pump skew 0 for the aligned pulses' charge",
+          abs(pump_skew((100e-6 - 98e-6) * 50e-12, 100e-6, 98e-6, 50e-12)) < 1e-18)
+    check("pump skew +3 ps: up longer by 3 ps",
+          abs(pump_skew(100e-6 * 53e-12 - 98e-6 * 50e-12, 100e-6, 98e-6, 50e-12) - 3e-12) < 1e-18)
+    check("pump skew -2 ps: down longer by 2 ps",
+          abs(pump_skew(100e-6 * 50e-12 - 98e-6 * 52e-12, 100e-6, 98e-6, 50e-12) + 2e-12) < 1e-18)
     # element values
     m = EXPR.match("{2k*rfac}")
     check("value {2k*rfac}", m and float(m.group(1)) * SCALE[m.group(2)] == 2000.0)

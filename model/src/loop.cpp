@@ -13,7 +13,11 @@
 //             div_delay after the one at H = 2·⌊N/4⌋ cycles (÷2 then ÷6/7/8)
 //   PFD:      up rises pfd_delay after ref, dn pfd_delay + pfd_skew after fb; both fall
 //             pfd_reset after the later; open holds both low
-//   pump:     i = icp_up[trim]·(up or fup) − icp_dn[trim]·(dn or fdn), × half_ratio when half
+//   pump:     i = icp_up[trim]·(up or fup) − icp_dn[trim]·(dn or fdn), × half_ratio when half;
+//             up and dn here are the pump's current pulses: pfd_skew is their skew, which the
+//             model bench reads from the net charge a cycle at zero phase error (PFD and pump on
+//             transistors), so each cycle carries  q = icp_up·w_up − icp_dn·w_dn  as measured,
+//             the pump's steering lag included
 //   StrongARM: bb = fb's level at t_ref + sabb_flip_s + offset, applied to the logic 50 ps after
 //             ref (its clock-to-q), retimed there on ref's falling edge
 //

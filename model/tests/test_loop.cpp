@@ -85,9 +85,13 @@ TEST_CASE(freq_step_peak_is_set_by_g) {
 }
 
 // With the accumulator held (code 101, fraction 0: no dither) the loop is its proportional path
-// alone, whose jitter transfer is H(z) = G·z⁻¹/(1 − (1 − G)·z⁻¹) at every frequency.
+// alone. With its ring on target it rests where the pump's net charge a cycle is zero: the
+// current pulses skewed by pfd_skew (+3 ps here; the model bench reads +3.2 ps at tt), dn later, at
+// icp_up·(e + skew + reset) = icp_dn·reset, the law that the model bench inverts to read the
+// skew from the charge. Its jitter transfer is H(z) = G·z⁻¹/(1 − (1 − G)·z⁻¹) at every frequency.
 TEST_CASE(transfer_matches_proportional_path) {
-    const Params p = made_up();
+    Params p = made_up();
+    p.pfd_skew_s = 3e-12;
     Loop loop(p, Logic::ipath);
     LockStart s;
     s.band = kStartBand;
@@ -96,7 +100,14 @@ TEST_CASE(transfer_matches_proportional_path) {
     s.f_hz = 16 * p.f_ref_hz;
     s.hold = true;
     loop.start_in_lock(s);
-    loop.run_cycles(1000);
+    double rest = 0;
+    loop.run_cycles(1000, [&](const Cycle& c) {
+        if (c.k >= 1000 - 16) rest += c.err_s / 16;  // the last 16 cycles
+    });
+    const double up = p.icp_up_a[kStartTrim], dn = p.icp_dn_a[kStartTrim];
+    const double zero_charge = (dn - up) * p.pfd_reset_s / up - p.pfd_skew_s;
+    std::fprintf(stderr, "resting phase error %.4f ps, zero pump charge at %.4f ps\n", rest * 1e12, zero_charge * 1e12);
+    CHECK_NEAR(rest, zero_charge, 0.02e-12);
     const Transfer tr = jitter_transfer(loop, 2e-12, 0.5e6, 50e6, 5);
     const double g = g_of(p);
     for (std::size_t k = 0; k < tr.f_hz.size(); ++k) {
