@@ -30,7 +30,7 @@ message that names the file, the line and the key. Units are SI (Hz, s, V, A, Ω
 | `half_ratio` | 1 | pump current with half = 1 over the current with half = 0 (code 8) |
 | `pfd_delay_s` | 1 | ref's rising edge at the PFD to up's rising edge (fb to dn alike) |
 | `pfd_reset_s` | 1 | width of the up and dn overlap when both edges arrive together (reset delay) |
-| `pfd_skew_s` | 1 | dn's rising edge minus up's for edges that arrive together |
+| `pfd_skew_s` | 1 | the skew of the pump's current pulses (dn's minus up's) that gives the pump's measured net charge at zero phase error: the model bench's `pump_charge` run (the PFD driving the pump at trim 8, fb − ref = 0, 0, ±10 ps) reads that charge `cp_q0_fc`; the PFD's own output skew is printed apart as `pfd_skew_ps` |
 | `r_ohm`, `cr_f`, `rref_ohm` | 1 each | pump resistor, ripple capacitor (corner's rfac and cfac applied), vbref's output resistance |
 | `sabb_flip_s` | 1 | fb − ref skew at which the StrongARM decides 50/50 (positive: fb later) |
 | `sabb_sigma_s` | 1 | σ of that flip point over the mismatch seeds |
