@@ -263,6 +263,20 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   the starved node's ISF turns that current noise into frequency noise. Fix: the bias core at 40
   times the current (section bias above).
 
+## The agree bench
+
+- **The model's frequency step peaked 36.5 % off the transistors' (tt).** The model drove the pump
+  with the PFD's output pulses (dn − up = −2.0 ps with the pump as load: −0.2 fC a cycle at zero
+  phase error); on transistors the pump's up switch takes its gate from upb, later than up, and
+  the steering adds +0.34 fC a cycle. Fix: the model bench's `pump_charge` run measures the net
+  charge at zero error and sets the pump pulses' skew from it (tt: 3.1 % after).
+- **The start check failed at ss**: vbref was still 12 mV high at 9 ns. Fix: the loop is held
+  open until 16 ns.
+- **Phase-step runs stopped on "timestep too small"** at falling reference edges at ss and ff at
+  2 ps (once in div2's node a). Fix: a run that stops is retried at 1.5 ps, then 1 ps, its start
+  re-checked at that step; each run's step is printed. It makes the bench dearer (ff: about 67
+  CPU-minutes with the stopped tries).
+
 ## The loop bench, design review B1
 
 - **The start was chosen by the integrator's ringing.** With the 40-cell bias the loop at ss
