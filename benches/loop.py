@@ -270,7 +270,8 @@ STATE = """* luce bias and DAC at rest at {corner}: from power-up, DAC code {cod
 * Where the DAC settles slower than the preset sweep's start, the loop decks start the bias and
 * DAC at the state that this run reaches (.nodeset). iint is held through 10 ohm near the ring's
 * mean. Gear: under trap the DAC's current through the 10 ohm rang +-1.7 % at rest (ss), which
-* decided the start alone.
+* decided the start alone; 10 Gohm from each node to ground (70 pA at most): without it Gear's
+* power-up stopped at the bias's enb node at ff (timestep too small at 53 ps).
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
@@ -279,7 +280,7 @@ Xbias vdd 0 vdd nbias pbias vbref bias
 Xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac
 Vh vh 0 {{vdd/3}}
 Rh vh iint 10
-.options method=gear klu
+.options method=gear klu rshunt=1e10
 .control
 set filetype=binary
 tran 10p {tstop} 0 1n uic

@@ -283,7 +283,8 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   started from an operating point (which failed in the PFD's kit flops) because the DAC read
   101.8 % of its rest 3 ns after power-up. Its current through the 10 Ω hold rang ±1.7 % under
   trap even at 1 µs, with nbias flat to 0.03 mV. Fix: the bias-and-DAC state run uses Gear
-  (99.9 % at 3 ns at ss).
+  (99.9 % at 3 ns at ss), with 10 GΩ from each node to ground: under Gear alone the power-up
+  stopped at the bias's enb node at ff (timestep too small at 53 ps).
 - **3 and 4 ps steps abort** (a singular thermal node of a kit flop in the PFD) at tt and ff, so
   the 80-cycle run stays at 2 ps: 32–35 CPU-minutes a corner, over the 30-minute line.
 - **The gear shifts late.** From a preset 6 LSB off and a 50 ps phase error the gear shifts at
