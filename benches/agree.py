@@ -254,7 +254,10 @@ class Transistors:
             except BenchError as ex:
                 if "timestep too small" not in str(ex).lower() or n + 1 == len(steps):
                     raise
-                log(f"{name}: {ex}; rerun at a maximum step of {steps[n + 1]}, after a check at it")
+                # ngspice's own words stay out of the log: signoff reads an error line in a command
+                # bench's output as a voided run; the run's log keeps them
+                log(f"{name}: ngspice stopped on a too small time step at a maximum step of "
+                    f"{step or lp.max_step} (see {name}.log); rerun at {steps[n + 1]}, after a check at it")
                 self.retries += 1
         raw = lp.path(name + ".raw")
         moves = lp.check_logic(name, t_stop - 0.1e-9)

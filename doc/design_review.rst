@@ -120,8 +120,10 @@ First round
      - The model's half is built: ``luce_model step`` starts in lock at F = 7 from a given state
        (band, accumulator, trim, the transistors' frequency there) and prints each cycle's error,
        the peak and the settling into ± 5 ps (and ± 2 ps) of the run's own final mean, for a
-       50 ps phase step and a +0.1 % frequency step. The agree bench that runs the transistors
-       from the same state is not finished (on ``signoff/pending``).
+       50 ps phase step and a +0.1 % frequency step. The agree bench (``benches/agree.py``) runs
+       the whole transistor loop from the same state; lead's ``signoff sim`` runs of 2026-12-22
+       (model against schematic), tt / ss / ff: peak_err_pct 0.006 / 0.010 / 0.098 (phase step)
+       and 1.78 / 2.15 / 4.72 (frequency step), settle_err_pct 0 / 8.3 / 0 (limit 20 %).
    * - R11
      - The spur budget was off by 4.4 times: −35 dBc allows a net pump pulse of 22 ps a cycle.
      - minor
@@ -188,11 +190,12 @@ Review of the first loop as built
      - The loop bench presets the DAC 6 LSB off the swept code as well as the 50 ps phase error,
        runs through the gear shift (at most 80 cycles closed) and measures 16 held cycles at
        F = 7; it fails if the gear never shifts or too late for 16 F = 7 cycles.
-     - Loop bench at every corner (clean-clone CI run, 2026-12-22, schematic): gear shift at
-       cycle 62 / 61 / 63 (tt / ss / ff) of 80; lock_err 5.83 / 7.38 / 5.09 ps and spe 6.19 /
-       7.89 / 4.92 ps over the 16 held F = 7 cycles; ``dac_err_lsb`` −0.94 / −1.69 / −0.21 (ss
-       outside ± 1 LSB: the gear shifts at an extreme of the F = 2 limit cycle and 16 cycles at
-       F = 7 move the code by 0.125 LSB at most; printed, not gated).
+     - Loop bench at every corner (lead's ``signoff sim`` runs of 2026-12-22 with the 40-cell
+       bias, schematic): gear shift at cycle 52 / 60 / 56 (tt / ss / ff) of 80; lock_err 5.18 /
+       8.32 / 3.98 ps and spe 5.48 / 8.86 / 4.07 ps over the 16 held F = 7 cycles;
+       ``dac_err_lsb`` −2.38 / −2.43 / −1.40, outside ± 1 LSB (printed, not gated;
+       ``loop_dac_mean`` on ``signoff/pending``: partly the pump's net charge at the lock point,
+       partly the F = 2 limit cycle's phase at the gear shift).
    * - B2
      - The agreement's settling time depends on the sub-LSB residue at the gear shift.
      - blocks model agreement (settling)
@@ -201,8 +204,10 @@ Review of the first loop as built
        transistor run's start, its ring shifted to the transistors' frequency there.
      - ``luce_accum`` loads its gear with the preset (``preset_gear``; the integral path's Icarus
        bench and the cosim wrapper carry it). ``luce_model step --lsb-vary`` prints the settling
-       with the DAC LSB moved ± 5 % (tt: 51.2 ns in all three). The agree bench at every corner:
-       not finished (on ``signoff/pending``).
+       with the DAC LSB moved ± 5 % (tt: 51.2 ns in all three). Agree bench (lead's runs of
+       2026-12-22): settling into ± 5 ps 35.2 / 38.4 / 38.4 ns on transistors and 35.2 / 41.6 /
+       38.4 ns in the model (tt / ss / ff); the model's settling with the LSB ± 5 % is unchanged
+       at every corner.
    * - B3
      - Supply pushing (+1.57 MHz/mV at tt) makes a 4 mV step a run of one sign past the loss
        limit at F = 7.
