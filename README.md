@@ -40,41 +40,46 @@ Blocks, ports and conventions: [doc/blocks.md](doc/blocks.md). Design review:
 
 ## Results
 
-Every figure below was made by the whole `signoff run signoff/luce.toml` of `.ci/run` in a clean
-clone on 2026-12-22 (benches `ring`, `loop`, `model`, `logic`); it names its bench and says whether
-it comes from the schematic (transistors, pre-layout, estimated wire loads) or from the model (the
-C++ loop model with the Verilated logic, its blocks measured on their transistors at that corner
-by the same bench). No figure comes from an extracted layout (ASAP7 draws nothing analog here).
-Jitter figures are estimates from simulated sensitivities (the ring's ISF) and device noise
-(.noise), not a noise simulation. The run ended SIGNOFF OPEN: 12 of the 20 rows met, the other 8 on `signoff/pending` (unit tests:
-719 passed, 0 failed; spec check 2277 s on 8 cores shared with other work, the whole `.ci/run`
-about 42 minutes).
+The figures below come from `signoff sim signoff/luce.toml BENCH --corner tt,ss,ff` runs on
+2026-12-22 of the tree that this README describes (benches `loop`, `model`, `agree`, `logic`; the
+ring rows from the same day's ring runs with the 40-cell bias). Each names its bench and says
+whether it comes from the schematic (transistors, pre-layout, estimated wire loads) or from the
+model (the C++ loop model with the Verilated logic, its blocks measured on their transistors at
+that corner by the same bench). No figure comes from an extracted layout (ASAP7 draws nothing
+analog here). Jitter figures are estimates from simulated sensitivities (the ring's ISF) and
+device noise (.noise), not a noise simulation. The whole `signoff run` of `.ci/run` on a clean
+clone of this tree was started but had not finished when this was written; the previous one
+(before the third gear, the 40-cell bias and the agree bench) ended SIGNOFF OPEN with 12 of 20
+rows met.
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.726 / 2.723 | 3.056 / 3.051 | 2.367 / 2.365 | ring, schematic |
-| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.417 / 6.408 | 6.399 / 6.386 | 5.625 / 5.620 | ring, schematic |
-| band_overlap ≥ 20 % of a step (wire 1× / 2×) | 65.2 / 65.1 | 65.1 / 65.2 | 66.6 / 66.4 | ring, schematic |
-| lock_tt, lock_corners: peak \|fb − ref\|, 16 held cycles at F = 7 ≤ 20 ps | 5.83 | 7.38 | 5.09 | loop, schematic |
-| static_phase_error ≤ 10 ps (16-cycle mean + StrongARM 3σ offset, 32 seeds) | 6.19 (5.45 + 0.74) | 7.89 (6.81 + 1.08) | 4.92 (4.45 + 0.47) | loop, schematic |
-| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −42.3 | −44.6 | −45.1 | loop, schematic |
-| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 1.69 mW | 1.33 mW | 2.26 mW | loop, schematic |
-| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 1.82 (missed) | 1.68 | 2.13 | loop, schematic |
-| bandwidth 5–12 MHz after trim (N = 12 / 14 / 16) | 10.6 / 10.6 / 10.2 | 10.5 / 9.6 / 9.7 | 10.2 / 10.3 / 10.1 | model |
-| peaking ≤ 1.5 dB (N = 12 / 14 / 16) | 2.23 / 2.10 / 1.98 (missed) | 2.43 / 2.07 / 1.94 (missed) | 2.00 / 1.96 / 1.82 (missed) | model, noiseless |
-| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 19.6 | 12.4 (missed) | 22.4 | model, estimate |
-| lock_time ≤ 8 µs from reset (N = 12 / 14 / 16) | 4.62 / 4.83 / 4.83 | 5.76 / 4.62 / 4.62 | 5.35 / 4.83 / 4.83 | model |
-| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.73 | 5.25 | 4.73 | model |
-| logic_bench: failed checks = 0 (139 checks, three corners' fits) | 1 (missed: the listed miss b5/tt/no_false_loss) | | | logic, model |
+| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.723 / 2.720 | 3.054 / 3.048 | 2.363 / 2.361 | ring, schematic |
+| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.393 / 6.385 | 6.377 / 6.367 | 5.607 / 5.602 | ring, schematic |
+| band_overlap ≥ 20 % of a step (wire 1× / 2×) | 66.0 / 65.9 | 65.8 / 65.9 | 68.4 / 68.4 | ring, schematic |
+| lock_tt, lock_corners: peak \|fb − ref\|, 16 held cycles at F = 7 ≤ 20 ps | 5.18 | 8.32 | 3.98 | loop, schematic |
+| static_phase_error ≤ 10 ps (16-cycle mean + StrongARM 3σ offset, 32 seeds) | 5.48 (4.74 + 0.74) | 8.86 (7.78 + 1.08) | 4.07 (3.59 + 0.47) | loop, schematic |
+| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −43.3 | −43.7 | −44.8 | loop, schematic |
+| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.26 mW | 1.85 mW | 2.88 mW | loop, schematic |
+| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 1.75 (missed) | 1.96 | 1.46 | loop, schematic |
+| bandwidth 5–12 MHz after trim (every ratio) | 9.18–9.36 | 8.69–8.99 | 8.57–9.30 | model |
+| peaking ≤ 1.5 dB (every ratio) | 0.88–0.92 | 0.94–1.04 | 0.88–1.00 | model, noiseless |
+| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.26 | 2.32 | 3.74 | model, estimate |
+| lock_time ≤ 8 µs from reset (every ratio) | 4.42–4.62 | 4.62–4.83 | 4.62–5.03 | model |
+| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.52 | 4.73 | 4.93 | model |
+| model_peak ≤ 20 %: phase step / frequency step | 0.006 / 1.78 | 0.010 / 2.15 | 0.098 / 4.72 | agree, model against schematic |
+| model_settle ≤ 20 % (settling into ± 5 ps, transistors / model) | 0 (35.2 / 35.2 ns) | 8.3 (38.4 / 41.6 ns) | 0 (38.4 / 38.4 ns) | agree, model against schematic |
+| logic_bench: failed checks = 0 (148 checks, three corners' fits) | 1 (missed: the listed miss b5/tt/no_false_loss) | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
-| model_peak, model_settle | not run (agree bench not finished) | | | — |
 | flow_route, flow_setup, flow_hold | not built (flow) | | | — |
 
-Misses, with their reasons and the fixes owed, are on `signoff/pending`: peaking (F = 7 is the
-largest step the F_LOCK register allows), jitter (the bias reference's noise, mirrored into the
-starving legs unfiltered, is 99 % of the ring's phase noise: ring L(1 MHz) −65.4 dBc/Hz at ss,
-−86.3 without the bias devices), the B5 fold of the binary DAC (the segmented DAC that fixes its
-mismatch did not start fast enough to adopt: [doc/failures.md](doc/failures.md)).
+Misses, with their reasons, are on `signoff/pending`: the logic bench's B5 case (the binary DAC's
+worst mismatch seed holds one sign past the loss limit; two segmented DACs met the mismatch budget
+and were not adopted: [doc/failures.md](doc/failures.md)), the flow, and budgets of the plan
+(DAC monotonic, PFD reset and skew at ss, pump trim range, StrongARM hysteresis, loop and agree
+bench CPU, the DAC mean after the gear shift, the ring's noise, the bias core's current).
+Jitter-transfer peaking is met by a third gear, F = 9 while locked; jitter by the bias core as 40
+cells (0.57 mW at tt).
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -83,7 +88,9 @@ mismatch did not start fast enough to adopt: [doc/failures.md](doc/failures.md))
 (Plots by `tools/plots.py` from the runs named in [doc/plots/README.md](doc/plots/README.md); they
 are of the previous release's loop run, before the DAC preset moved 6 LSB off.)
 
-Other figures of the same run:
+Other figures of the same runs (the ring's Kvp, pushing, drift and tracking are from the previous
+clean-clone CI run, before the 40-cell bias, which left nbias, pbias and every mirror current
+unchanged):
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
@@ -91,15 +98,15 @@ Other figures of the same run:
 | supply pushing at the 5 GHz point (MHz/mV, vdd → vdd + 35 mV) | 1.64 | 5.40 | 0.24 | ring, schematic |
 | temperature drift at the 5 GHz point (MHz/°C; LSB/°C), over +10 °C | 10.0; 7.1 | 3.5; 2.7 | 15.8; 12.9 | ring, schematic |
 | tracking range without a band step, up / down from the 5 GHz code (°C) | 14.4 / 21.5 | 21.0 / 74.5 | 14.6 / 5.1 | ring, schematic |
-| loop: gear shift at cycle (of 80 closed; 63 is the last that leaves 16 held cycles) | 62 | 61 | 63 | loop, schematic |
-| loop: DAC mean over the held cycles − swept code (LSB; preset 6 LSB below) | −0.94 | −1.69 | −0.21 | loop, schematic |
+| loop: gear shift at cycle (of 80 closed; 63 is the last that leaves 16 held cycles) | 52 | 60 | 56 | loop, schematic |
+| loop: DAC mean over the held cycles − swept code (LSB; preset 6 LSB below) | −2.38 | −2.43 | −1.40 | loop, schematic |
 | G from the trim windows, (f+ − f−)/f with the pump forced ±Icp/2 | 0.176 | 0.143 | 0.171 | loop, schematic |
-| pump current measured (µA, up / down) | 98.9 / 98.5 | 89.5 / 83.6 | 106.2 / 105.9 | loop, schematic |
-| net pump charge a cycle over the measured Icp (ps) | 9.75 | 10.5 | 7.05 | loop, schematic |
-| loop bench CPU (s, whole bench; closed run 80 cycles at 2 ps) | 2029 (1723) | 1907 (1578) | 2094 (1798) | loop |
-| ring L(1 MHz), 1/f² region (dBc/Hz); flicker corner (kHz) | −61.2; 519 | −65.4; 577 | −59.9; 388 | model bench, schematic, estimate |
-| jitter terms: vprop / pump / DAC and bang-bang dither (ps rms) | 0.53 / 0.46 / 0.25 | 0.54 / 0.52 / 0.23 | 0.42 / 0.33 / 0.13 | model, estimate |
-| ngspice CPU of the model bench's block runs (s) | 226 | 243 | 237 | model |
+| pump current measured (µA, up / down) | 98.9 / 98.5 | 89.5 / 83.8 | 106.2 / 105.9 | loop, schematic |
+| net pump charge a cycle over the measured Icp (ps) | 8.71 | 11.55 | 7.21 | loop, schematic |
+| loop bench CPU (s, whole bench; closed run 80 cycles at 2 ps) | 1827 (1528) | 1579 (1318) | 1870 (1536) | loop |
+| agree bench CPU (s, whole bench, with the reruns at 1.5 and 1 ps) | 6694 | 4411 | 3008 | agree |
+| ring L(1 MHz) with the bias devices (dBc/Hz) | −76.7 | −80.1 | −75.6 | model bench, schematic, estimate |
+| jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.22 / 0.48 / 0.40 / 0.15 | 2.24 / 0.49 / 0.46 / 0.15 | 3.72 / 0.44 / 0.34 / 0.22 | model, estimate |
 
 The DAC mismatch bench (`dacmm`, 40 seeds, σ = 10 mV/√nfin on every device; not a row, run by
 hand at tt with `signoff sim`) gives for the binary DAC a worst DNL of 10.9 LSB, a largest
