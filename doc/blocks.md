@@ -22,9 +22,11 @@ them for benches and is included by decks; it is not a cell of `signoff/luce.tom
 
 ## Bias currents shared between blocks
 
-- `nbias`: gate of a diode-connected `nmos_lvt nfin=2 l=42n` carrying I_u = 10 µA at tt. A mirror
-  `nmos_lvt l=42n nfin=2k` with vds ≥ 0.15 V sinks k·10 µA.
-- `pbias`: gate of a diode-connected `pmos_lvt nfin=2 l=42n` carrying 10 µA from vdd; mirrors alike.
+- `nbias`: gate of the bias core's diode, 40 cells of a diode-connected `nmos_lvt nfin=2 l=42n`
+  each carrying I_u = 10 µA at tt (`nfin=80`, 0.4 mA: forty times less relative noise, the same
+  voltage). A mirror `nmos_lvt l=42n nfin=2k` with vds ≥ 0.15 V sinks k·10 µA.
+- `pbias`: gate of the core's pmos diode, 40 cells of a `pmos_lvt nfin=2 l=42n` carrying 10 µA
+  each from vdd; mirrors alike (5 µA a fin).
 - `vbref`: ≈ vdd/2, output resistance Rref ≤ 200 Ω up to 100 MHz (R/10), no large decoupling.
 
 ## Ports (in order)
