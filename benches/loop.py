@@ -257,8 +257,10 @@ Xbuf vdd 0 ck out buf
 Cload out 0 {{30f*cfac}}
 Xdiv2 vdd 0 ckb c2 c2b div2
 {start}
-.tran 1p 7.5n 0 {maxstep}{uic}
-* measured after the bias and iint have settled from power-up (3 ns), over 12 periods
+.tran 1p 10n 0 {maxstep}{uic}
+* measured after the bias and iint have settled from power-up (3 ns), over 12 periods; the run
+* reaches 10 ns so that a ring down to 1.85 GHz is measured (ff with R and C +20 % at band 8, code 0
+* gave fewer than 13 rises by 7.5 ns)
 .meas tran ta when v(ck)={{vdd/2}} td=3n rise=1
 .meas tran tb when v(ck)={{vdd/2}} td=3n rise=13
 .meas tran fghz param='12/(tb-ta)/1e9'

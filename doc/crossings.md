@@ -15,5 +15,22 @@ pre-layout); headers written by hand for these runs (scratch copies of the signo
 | pfd, sabb | not run | not run |
 
 The bias current follows T/R away from the three corners (6.7–14.7 µA), and the pump's current
-with it (65–141 µA): the loop's G moves with it until the logic's trim is built; no row was run
-at these crossings on the whole loop. Not kept as rows yet.
+with it (65–141 µA).
+
+## The whole transistor loop at the crossings
+
+`signoff sim signoff/luce.toml loop --corner C --at ...`, one run each, on 2026-12-22, schematic
+(transistors, pre-layout), 80 closed cycles at a 2 ps step, the tree of this commit's parent
+(benches/loop.py before its preset run was lengthened to 10 ns):
+
+| crossing | lock_err ps (≤ 20) | spe ps (≤ 10) | spur dBc (≤ −35) | power mW | tie_pp ps (stretch ≤ 1.5) | gear cycle | CPU s |
+|---|---|---|---|---|---|---|---|
+| ss, −40 °C, 0.735 V (R and C +20 %) | 5.85 | 6.10 | −42.6 | 2.00 | 2.18 | 54 | 1560 |
+| ff, 125 °C, 0.665 V (R and C −20 %) | 5.61 | 5.63 | −45.2 | 2.69 | 1.81 | 54 | 1536 |
+| ss with R and C −20 % (0.665 V, 125 °C) | 7.93 | 8.22 | −41.8 | 2.34 | 2.25 | 61 | 1494 |
+| ff with R and C +20 % (0.735 V, −40 °C) | no figure: the preset sweep's 7.5 ns run held fewer than 13 ring rises at band 8, code 0 (ring below 2.67 GHz there); the run is now 10 ns long (reaches 1.85 GHz); its rerun was not finished when this table was written | | | | | | |
+
+Every specification row met where the loop ran; the stretch row tie_stretch is missed at all
+three (as at ss and ff), and ref_spur_stretch at ss with R and C −20 % (−41.8 dBc against −42).
+The pfd and sabb benches have not been run at the crossings. None of these cases is a row of the
+project's configuration yet (listed in signoff/pending under `crossings`).

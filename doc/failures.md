@@ -293,3 +293,16 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   Not mended yet (centring the accumulator on the last two reversals at the gear shift is a
   candidate).
 
+
+## Loop bench: preset sweep too short for a slow ring (ff with R and C +20 %)
+
+The preset sweep measured 12 ring periods between 3 ns and the run's end at 7.5 ns; at ff with R
+and C +20 % the ring at band 8, code 0 is below 2.67 GHz and gave fewer than 13 rises, so the run
+had no figure. Fix: the preset run reaches 10 ns (down to 1.85 GHz); the measured periods and the
+rest check's window are unchanged.
+
+## Loop bench at ss with wire loads doubled: no StrongARM flip in the bracket
+
+`signoff sim ... loop --corner ss --at wire=2` stopped in the StrongARM offset step: copy 0 gave
+q = 0 at −15 ps and at +25 ps of input skew. Not mended yet; the cause (a decision too slow for the
+bench's window with 2× loads at ss, or a bracket too narrow) was not found in this tree.
