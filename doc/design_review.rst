@@ -86,7 +86,7 @@ First round
        over one LSB fails, and the adder's result must not move between a rising and the next
        falling edge. Routed timing: not yet built (flow).
    * - R7
-     - The loop settles where the StrongARM samples 50/50: aperture (8–12 ps at ss by hand) plus
+     - The loop settles where the StrongARM samples 50/50: aperture (8–12 ps at ss, estimated from the plan's figures) plus
        offset and fb/fbb skew gives 11–15 ps of static phase error.
      - blocks static phase error at ss
      - Budget aperture + 3σ offset + skew ≤ 6 ps at every corner; fb and fbb from one latch.
@@ -121,7 +121,7 @@ First round
        (band, accumulator, trim, the transistors' frequency there) and prints each cycle's error,
        the peak and the settling into ± 5 ps (and ± 2 ps) of the run's own final mean, for a
        50 ps phase step and a +0.1 % frequency step. The agree bench (``benches/agree.py``) runs
-       the whole transistor loop from the same state; lead's ``signoff sim`` runs of 2026-12-22
+       the whole transistor loop from the same state; ``signoff sim`` runs of 2026-12-22
        (model against schematic), tt / ss / ff: peak_err_pct 0.006 / 0.010 / 0.098 (phase step)
        and 1.78 / 2.15 / 4.72 (frequency step), settle_err_pct 0 / 8.3 / 0 (limit 20 %).
    * - R11
@@ -190,7 +190,7 @@ Review of the first loop as built
      - The loop bench presets the DAC 6 LSB off the swept code as well as the 50 ps phase error,
        runs through the gear shift (at most 80 cycles closed) and measures 16 held cycles at
        F = 7; it fails if the gear never shifts or too late for 16 F = 7 cycles.
-     - Loop bench at every corner (lead's ``signoff sim`` runs of 2026-12-22 with the 40-cell
+     - Loop bench at every corner (``signoff sim`` runs of 2026-12-22 with the 40-cell
        bias, schematic): gear shift at cycle 52 / 60 / 56 (tt / ss / ff) of 80; lock_err 5.18 /
        8.32 / 3.98 ps and spe 5.48 / 8.86 / 4.07 ps over the 16 held F = 7 cycles;
        ``dac_err_lsb`` −2.38 / −2.43 / −1.40, outside ± 1 LSB (printed, not gated;
@@ -204,8 +204,8 @@ Review of the first loop as built
        transistor run's start, its ring shifted to the transistors' frequency there.
      - ``luce_accum`` loads its gear with the preset (``preset_gear``; the integral path's Icarus
        bench and the cosim wrapper carry it). ``luce_model step --lsb-vary`` prints the settling
-       with the DAC LSB moved ± 5 % (tt: 51.2 ns in all three). Agree bench (lead's runs of
-       2026-12-22): settling into ± 5 ps 35.2 / 38.4 / 38.4 ns on transistors and 35.2 / 41.6 /
+       with the DAC LSB moved ± 5 % (tt: 51.2 ns in all three). Agree bench (``signoff sim``
+       runs of 2026-12-22): settling into ± 5 ps 35.2 / 38.4 / 38.4 ns on transistors and 35.2 / 41.6 /
        38.4 ns in the model (tt / ss / ff); the model's settling with the LSB ± 5 % is unchanged
        at every corner.
    * - B3

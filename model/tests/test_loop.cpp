@@ -1,4 +1,4 @@
-// The model's own pieces against numbers worked by hand: the ring curve, the proportional path
+// The model's own pieces against numbers worked in closed form: the ring curve, the proportional path
 // against G = Kvp·Icp·(R + Rref)/f, the ring noise against its PSD, and the spectra.
 #include <cmath>
 #include <complex>

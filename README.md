@@ -24,8 +24,8 @@ Its loop is hybrid: a fast linear proportional path and a slow bang-bang integra
   returned to vbref with only a ripple capacitor; vprop drives a parallel starving device of the
   ring, so each reference cycle moves the feedback edge by G·e, G = Kvp·Icp·R/f_vco ≈ 0.16.
 - Integral path: a StrongARM samples fb at each reference edge; its decision, retimed on the
-  falling edge, steps an 8.8 accumulator (F = 2, then F = 7 after four reversals) whose fraction a
-  first-order ΔΣ dithers onto the 8-bit current DAC's LSB. The accumulator alone sets the steady
+  falling edge, steps an 8.10 accumulator (F = 2, then F = 7 after four reversals, F = 9 while
+  locked) whose fraction a first-order ΔΣ dithers onto the 8-bit current DAC's LSB. The accumulator alone sets the steady
   frequency, so pump and PFD offsets become a constant DAC correction.
 - Calibration (`luce_ctrl`, clocked by ref): after reset and bias settling, a binary band search
   at DAC mid-code by counting fb over 64 reference cycles, the chosen band's reach at DAC 0 and
@@ -108,8 +108,8 @@ unchanged):
 | ring L(1 MHz) with the bias devices (dBc/Hz) | −76.7 | −80.1 | −75.6 | model bench, schematic, estimate |
 | jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.22 / 0.48 / 0.40 / 0.15 | 2.24 / 0.49 / 0.46 / 0.15 | 3.72 / 0.44 / 0.34 / 0.22 | model, estimate |
 
-The DAC mismatch bench (`dacmm`, 40 seeds, σ = 10 mV/√nfin on every device; not a row, run by
-hand at tt with `signoff sim`) gives for the binary DAC a worst DNL of 10.9 LSB, a largest
+The DAC mismatch bench (`dacmm`, 40 seeds, σ = 10 mV/√nfin on every device; not a row, run
+at tt with `signoff sim`) gives for the binary DAC a worst DNL of 10.9 LSB, a largest
 carry-step σ of 4.84 LSB and 92.5 % of seeds not monotonic somewhere (design review B5, open).
 
 ## Using it

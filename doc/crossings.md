@@ -2,7 +2,7 @@
 
 Each block's shortest bench run once, outside CI, at the crossings that the ranges allow: slow
 devices cold with high supply, fast devices hot with low supply. Schematic (transistors,
-pre-layout); headers written by hand for these runs (scratch copies of the signoff decks, or
+pre-layout); the corner's header with the crossing's temperature and supply (copies of the signoff decks' headers with those two lines changed, or
 `signoff sim --corner C --at temp=...,vdd=...`). Run on 2026-12-21.
 
 | block (bench) | slow-cold crossing | fast-hot crossing (ff, 125 °C, 0.665 V, R and C −20 %) |

@@ -105,7 +105,7 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
 - **A segmented DAC met the mismatch budget but could not start.** To make the binary DAC
   monotonic under mismatch (design review B5), its upper bits were thermometer-coded: 15 units of
   16 LSB and binary units of 8, 4, 2, 1 LSB, each a pmos_lvt of l = 6.4 µm at 8 fins a LSB
-  (0.078 µA a fin, gm/I 7.6 /V at tt, so a segment step's σ = 0.076·√(31/8) = 0.15 LSB by hand),
+  (0.078 µA a fin, gm/I 7.6 /V at tt, so a segment step's σ = 0.076·√(31/8) = 0.15 LSB, worked from those figures),
   steered into a diode `sum` mirrored into iint, with a 16-LSB pedestal and a transmission-gate
   decoder (171 devices). Its units' gates carry about 40 pF driven by a 20 µA diode: after
   power-up the DAC's current took about 1 µs to settle (tt: 7.9 µA at 100 ns against 25.3 µA),

@@ -15,7 +15,7 @@ at every corner: see the README).
 | power, mW (≤ 20) | 2.26 | 2.27 | 1.85 | no figure | 2.88 | 2.89 |
 | tie_stretch, ps (stretch ≤ 1.5) | 1.75 | 1.13 | 1.96 | no figure | 1.46 | 2.31 |
 
-At 1× the figures are the lead's runs of 2026-12-22 named in the README. The gear shift and the
+At 1× the figures are the `signoff sim` runs of 2026-12-22 named in the README. The gear shift and the
 limit cycle's phase at it decide most of the spread between runs (tt's 0.58 ps at 2× is such a
 phase, not a better loop). ref_spur_stretch is missed at ff 2× (−41.4 dBc against −42).
 

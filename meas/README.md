@@ -98,7 +98,7 @@ command, one file of four variants whose figures all differ (TIE 15 ps peak-to-p
 sqrt(150/11) ps rms; spe 25/16 or 31/16 ps beside a 12 ps lock_err and a ±50 ps err_peak;
 charge e_mean 2.53 or 2.84 ps beside a ±12 ps e_peak), the worsts in both orders and signs; a phase-modulated
 5 GHz clock with a −40 dBc (also −30, −52) sideband reads within 0.05 dB by the TIE method and
-0.1 dB by the FFT; a 16-periodic edge pattern reads its hand-computed spur by both methods. Peaks
+0.1 dB by the FFT; a 16-periodic edge pattern reads the spur computed in closed form by both methods. Peaks
 and worsts (TIE, phase, charge, FFT sideband) are tried with unequal values in both orders; every
 unusable input above is tried and must fail, among them fb at twice and half the reference rate,
 a missing or extra fb edge, a cycle slip, and NaN, infinite or backward-running samples.
