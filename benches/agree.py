@@ -202,6 +202,12 @@ class Transistors:
         the bench's): the ring's frequency and the first fb edge a half cycle after T_SETTLED
         (where the runs close), ref's delay to the detector, the run's CPU."""
         lp = self.lp
+        # the loop bench's own hold for this code (the DAC's settling after the logic's load, the
+        # pump's): this bench holds longer, and fails where that is not so
+        t_need = lp.t_settled(code)
+        if t_need > T_SETTLED:
+            raise BenchError(f"{name}: the DAC and pump settle by {t_need*1e9:.2f} ns at code {code}, after "
+                             f"this bench's hold of {T_SETTLED*1e9:.0f} ns")
         plain = [k * T_REF for k in range(int(T_CHECK / T_REF) + 2)]
         text = lp.run(name, lp.loop_deck(band, code << 8, "agreement check: held open at the start state",
                                          plain, "312.5 MHz, unshifted", 1.0, T_CHECK, name + ".raw", pgear=1,

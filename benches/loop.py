@@ -5,18 +5,23 @@ Every analog block is transistors (ip/luce.sp over the cells in $SIGNOFF_NETLIST
 path's logic is the product RTL (rtl/luce_ipath.sv) in ngspice's d_cosim (Icarus), whose DAC bits
 and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.0 GHz from 312.5 MHz.
 
-0. Start: the bias and DAC alone from power-up to rest (2 us). Where the DAC's current is within
-   1 % of its rest 3 ns after power-up, every deck starts by power-up (all nodes from 0 V, uic);
-   otherwise (a DAC whose mirror settles in about 1 us) each deck starts from its operating point,
-   solved from that rest (see START_REST). nbias is checked at its rest at the end of each run.
+0. Start: every deck starts by power-up (all nodes from 0 V, uic). The bias and DAC alone from
+   power-up to rest (2 us, the state run) give the DAC's settling: the time after which its
+   current stays within 1 % of its rest (dac_settle_ns). Edge counts and the preset sweep's
+   measurement start after it (t_quiet_ns); the loop decks, whose logic loads the DAC preset at
+   ref's first edge after reset, close after the DAC has settled in a second state run with that
+   load (dac_load_settle_ns), and the pump with it (t_settled_ns). A DAC that does not settle within T_DAC_MAX of power-up, or
+   of the load, stops the bench. nbias is checked at its rest at the end of each run.
 1. Presets: an open-loop sweep of nearby bands on a deck of bias, ring, DAC, buffer and the /2
    (its next stages) at DAC 0 and 255, then the DAC code interpolated and checked (the swept code).
 2. Pump current: the pump and bias alone at vprop = vbref, up and then down steered into vprop
    (icp_ua, the unit of the net pump charge a cycle).
 3. Phase run: the whole loop held open (PFD reset, accumulator held at the DAC preset, which lies
-   DAC_OFFSET LSB below the swept code) until the bias and the pump's replica loop have settled
-   from power-up, to read where fb's rising edges fall; then the pump forced up and down at Icp/2
-   by fup, fdn and half (the trim windows), whose frequencies give G.
+   DAC_OFFSET LSB below the swept code) until the bias, the DAC and the pump's replica loop have
+   settled from power-up, to read where fb's first rising edge after t_settled + T_REF/2 falls
+   (wherever it falls: fb's period is not the reference's while the preset is off). Trim run:
+   the same deck, with the pump forced up and then down at Icp/2 by fup, fdn and half (the trim
+   windows) from just after that measured edge; their frequencies give G.
 4. Closed-loop run: the same start, with the reference placed so that fb lags it by 50 ps when
    the loop closes. The integral path takes the DAC offset back at F = 2, shifts gear after four
    reversals (gear_cycle, read from the logic's gear output), and the last 16 of N_CLOSED
@@ -56,6 +61,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import luce_bench as lb                  # noqa: E402
 from luce_bench import BenchError, log   # noqa: E402
+import sabb_lib                          # noqa: E402
 
 ROOT = lb.ROOT
 F_REF = 312.5e6
@@ -65,17 +71,34 @@ F_TARGET = RATIO * F_REF                 # 5.0 GHz
 PHASE_ERR = 50e-12                       # fb lags ref by this when the loop closes
 DAC_OFFSET = 6                           # LSB between the DAC preset and the swept code (at least 6)
 DAC_SIDE = -1                            # the preset below (-1) or above (+1) the swept code
-T_SETTLED = 9e-9                         # held open until then: the pump's replica loop and vbref
-                                         # settle from power-up by about 8.5 ns at tt (vbref 14 mV
-                                         # high at 5 ns, the ring 69 MHz fast)
+T_PUMP = 9e-9                            # held open at least until then: the pump's replica loop
+                                         # and vbref settle from power-up by about 8.5 ns at tt
+                                         # (vbref 14 mV high at 5 ns, the ring 69 MHz fast)
 N_CLOSED = 80                            # reference cycles after closing: the run's length
 N_HOLD = 16                              # the last cycles, measured; all must be at F = 7
 TRIM = 8                                 # pump trim code, 1.0 x Icp
 F_LOCK = 7                               # F after the gear shift
 BAND_GUESS = 8                           # first band tried by the preset sweep
 MAX_STEP = "2p"                          # loop runs: 100 steps a ring cycle (header: 3p and 4p abort)
+PRESET_SPAN = 7e-9                       # the preset sweep's run past t_quiet: 13 rises of a ring
+                                         # down to 1.85 GHz
 PRESET_STEP = "2p"                       # preset sweep and pump current (4p aborted at tt in the bias)
-T_QUIET = 3e-9                           # edge counts start here: reset and power-up are over
+T_RESET = 3e-9                           # edge counts start no earlier: the logic's reset (1 ns)
+                                         # and the supplies' start are over
+T_DAC_MAX = 10e-9                        # the DAC's settling budget (architecture, dac row: within
+                                         # 1 % 10 ns after power-up); a slower DAC stops the bench
+DAC_TOL = 0.01                           # settled: the DAC's current within 1 % of its rest
+T_DAC_MARGIN = 0.5e-9                    # after the DAC's settling: iint, the stages' 192-fin
+                                         # sources, follows the DAC's current within tens of ps
+                                         # (estimate), so the ring is at its rate well before this
+T_LOAD = T_REF + 50e-12                  # the logic loads its preset at ref's first rising edge
+                                         # after reset (ref source edge at T_REF; 50 ps for ref's
+                                         # two kit inverters, the logic's 5 ps and the DAC's kit
+                                         # drivers)
+FB_WAIT = 1.5 * T_REF                    # the phase run's fb edge must come within this after
+                                         # t_settled + T_REF/2 (a ring 33 % slow: far outside the
+                                         # presets' reach); none stops the bench
+TRIM_GAP = 0.2e-9                        # the trim windows start this long after that fb edge
 T_CODE = 0.1e-9                          # the DAC's code is settled this long after ref's edge
 SETTLE_TOL = 5e-12                       # settling: into +-5 ps of the held cycles' mean
 T_GATE = 2e-6                            # the bias and DAC's run from power-up to rest
@@ -110,6 +133,71 @@ def edge_count(raw, vec, thr, falling=False, t_from=None, t_to=None):
     if m and int(m.group(1)) < 2:
         return int(m.group(1))
     raise BenchError(f"meas period {vec} failed: {res.stderr.strip()}")
+
+
+def first_rise(raw, vec, thr, t_from, t_to, tol=0.02e-12):
+    """The first rising crossing of vec through thr in [t_from, t_to], to within tol: bracketed by
+    exact edge counts (edge_count), the middle of the last bracket. None when there is none."""
+    if edge_count(raw, vec, thr, False, t_from, t_to) == 0:
+        return None
+    lo, hi = t_from, t_to
+    while hi - lo > tol:
+        mid = 0.5 * (lo + hi)
+        if edge_count(raw, vec, thr, False, t_from, mid) > 0:
+            hi = mid
+        else:
+            lo = mid
+    return 0.5 * (lo + hi)
+
+
+def settle_time(raw, vec, rest, tol, t_from, t_to, res=5e-12):
+    """The time after which vec stays within rest * (1 +- tol) up to t_to: the last crossing of
+    either level in [t_from, t_to], to within res (edge counts, each way); t_from when there is
+    none and vec lies inside there. vec must lie inside the band over the end of the window."""
+    levels = (rest * (1 - tol), rest * (1 + tol))
+    lo_lv, hi_lv = sorted(levels)
+
+    def crossings(a):
+        return sum(edge_count(raw, vec, lv, f, a, t_to) for lv in levels for f in (False, True))
+
+    end = lb.meas("avg", raw, vec, "--from", f"{t_to - 1e-9:.9g}", "--to", f"{t_to:.9g}")["avg"]
+    if not lo_lv < end < hi_lv:
+        raise BenchError(f"{vec} ends at {end:.6g}, outside {lo_lv:.6g} .. {hi_lv:.6g}")
+    if crossings(t_from) == 0:
+        v0 = lb.meas("avg", raw, vec, "--from", f"{t_from:.9g}", "--to", f"{t_from + res:.9g}")["avg"]
+        if not lo_lv < v0 < hi_lv:
+            raise BenchError(f"{vec} never crosses into {lo_lv:.6g} .. {hi_lv:.6g} after {t_from:.3g} s")
+        return t_from
+    lo, hi = t_from, t_to                  # a crossing in [lo, t_to], none in [hi, t_to]
+    while hi - lo > res:
+        mid = 0.5 * (lo + hi)
+        if crossings(mid) > 0:
+            lo = mid
+        else:
+            hi = mid
+    return hi
+
+
+def dac_budget(t_set, t_from, what):
+    """The DAC's settling t_set (from power-up) against its budget: T_DAC_MAX after t_from (power-up,
+    or the logic's load). Over it raises: the bench does not guess a start for a DAC that does
+    not settle."""
+    if t_set > t_from + T_DAC_MAX:
+        raise BenchError(f"the DAC settles within {DAC_TOL*100:.0f} % of its current {t_set*1e9:.2f} ns after "
+                         f"power-up ({what}), over its {T_DAC_MAX*1e9:.0f} ns budget"
+                         + (f" after {t_from*1e9:.2f} ns" if t_from else ""))
+    return t_set
+
+
+def trim_windows(t_fb, t_fb0):
+    """The trim windows from the measured fb edge t_fb, the first after t_fb0: the pump forced up
+    from TRIM_GAP after it for 5 ns, then down for 5 ns (vprop: 5 R*Cr = 1.5 ns; the pump's replica
+    about 2 ns). The edge must lie in [t_fb0, t_fb0 + FB_WAIT]."""
+    if t_fb is None or not t_fb0 <= t_fb <= t_fb0 + FB_WAIT:
+        raise BenchError(f"phase run: no fb edge within {FB_WAIT*1e9:.1f} ns after {t_fb0*1e9:.4f} ns"
+                         + ("" if t_fb is None else f" (one at {t_fb*1e9:.4f} ns)"))
+    t_up = t_fb + TRIM_GAP
+    return (t_up, t_up + 5e-9), (t_up + 5e-9, t_up + 10e-9)
 
 
 def vcd_transitions(path, names, t_from, t_to):
@@ -257,23 +345,23 @@ Xbuf vdd 0 ck out buf
 Cload out 0 {{30f*cfac}}
 Xdiv2 vdd 0 ckb c2 c2b div2
 {start}
-.tran 1p 10n 0 {maxstep}{uic}
-* measured after the bias and iint have settled from power-up (3 ns), over 12 periods; the run
-* reaches 10 ns so that a ring down to 1.85 GHz is measured (ff with R and C +20 % at band 8, code 0
-* gave fewer than 13 rises by 7.5 ns)
-.meas tran ta when v(ck)={{vdd/2}} td=3n rise=1
-.meas tran tb when v(ck)={{vdd/2}} td=3n rise=13
+.tran 1p {tstop} 0 {maxstep}{uic}
+* measured after the bias and the DAC have settled from power-up ({tq}), over 12 periods; the run
+* lasts 7 ns more so that a ring down to 1.85 GHz is measured (ff with R and C +20 % at band 8,
+* code 0 gave fewer than 13 rises in 4.5 ns)
+.meas tran ta when v(ck)={{vdd/2}} td={tq} rise=1
+.meas tran tb when v(ck)={{vdd/2}} td={tq} rise=13
 .meas tran fghz param='12/(tb-ta)/1e9'
-.meas tran nbias_end avg v(nbias) from=6.5n to=7.5n
+.meas tran nbias_end avg v(nbias) from={tn0} to={tn1}
 .end
 """
 
-STATE = """* luce bias and DAC at rest at {corner}: from power-up, DAC code {code}
-* Where the DAC settles slower than the preset sweep's start, the loop decks start the bias and
-* DAC at the state that this run reaches (.nodeset). iint is held through 10 ohm near the ring's
-* mean. Gear: under trap the DAC's current through the 10 ohm rang +-1.7 % at rest (ss), which
-* decided the start alone; 10 Gohm from each node to ground (70 pA at most): without it Gear's
-* power-up stopped at the bias's enb node at ff (timestep too small at 53 ps).
+STATE = """* luce bias and DAC from power-up to rest at {corner}: DAC code {what}
+* The DAC's settling: its current (i(idac)) against its rest. iint is held through 10 ohm near the
+* ring's mean. Gear: under trap the DAC's current through the 10 ohm rang +-1.7 % at rest (ss);
+* 10 Gohm from each node to ground (70 pA at most): without it Gear's power-up stopped at the
+* bias's enb node at ff (timestep too small at 53 ps). The 50 ps maximum step reads the settling
+* within the 10 ns budget to a fraction of a step.
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
@@ -285,12 +373,14 @@ Rh vh iint 10
 .options method=gear klu rshunt=1e10
 .control
 set filetype=binary
-tran 10p {tstop} 0 1n uic
+tran 10p {tstop} 0 50p uic
+let idac = -i(vh)
 write {raw} all
 rusage all
 .endc
 .end
 """
+
 
 ICP = """* luce pump current at {corner}: trim {trim}, half low, vprop held near vbref
 * The pump and bias alone, powered up from 0 (a transient: the kit cells' operating point is
@@ -404,21 +494,12 @@ rusage all
 """
 
 
-# The two starts of a deck. Power-up: every node from 0 V (uic), when the bias and DAC settle
-# from power-up before the preset sweep measures (T_QUIET). At rest: the operating point, solved
-# from the bias and DAC at rest (their own run from power-up, as .nodeset) with the ring's nodes
-# held at one odd state (.ic, released at t = 0: the kick that starts the ring), when they settle
-# slower (a DAC whose mirror gate carries long units: about 1 us). .ic with uic does not serve:
-# the kit's OSDI devices start with no charge, and the first step throws the nodes (the DAC's
-# mirror gate 0.22 -> 0.86 V in 10 fs at tt).
-START_POWERUP = """* start: power-up, every node from 0 V (the bias and DAC settle before {t_quiet} ns)
+# Every deck starts by power-up: every node from 0 V (uic), the DAC settled (state run) before the
+# bench measures. (A start from an operating point solved from the bias and DAC at rest, kept for a
+# DAC that settled in about 1 us, failed at every corner and was dropped: the DAC's budget is 10 ns
+# from power-up, and a slower DAC stops the bench.)
+START_POWERUP = """* start: power-up, every node from 0 V (the DAC within 1 % of its rest {t_dac:.2f} ns after it)
 .options method=trap klu"""
-START_REST = """* start: the operating point from the bias and DAC at rest (their own run from power-up, DAC
-* code {code}) and the ring kicked by .ic; source stepping alone (gmin stepping passes singular
-* matrices at the kit cells' thermal nodes, whose models set shmod = 0, and at the dividers'
-* dynamic nodes), and 10 Gohm from each node to ground (70 pA at most, 2e-4 of the DAC's LSB)
-{ics}
-.options method=trap klu gminsteps=0 rshunt=1e10"""
 
 
 def pwl_rows(pts):
@@ -474,16 +555,27 @@ class Loop:
     def path(self, name):
         return os.path.join(self.env.dir, name)
 
-    # -- the bias and the DAC at rest, and how a deck starts --
-    def dac_state(self, code):
-        """({node: V} of the bias and DAC, their internal nodes, nbias and pbias, after T_GATE from
-        power-up at this DAC code; the DAC's output current at T_QUIET over its current at rest).
-        Every node must be at rest (1 mV) from T_GATE / 2 on."""
-        if code not in self._state:
-            name = f"state_c{code:03d}"
+    # -- the bias and the DAC from power-up to rest: the DAC's settling, and the bench's times --
+    def dac_state(self, code, code0=None):
+        """The bias and DAC alone from power-up to T_GATE (STATE deck) at DAC code `code`, or at
+        code0 until T_LOAD and `code` after (as the logic loads its preset): (nbias at rest, the
+        DAC's current at rest, the DAC's settling: the time from power-up after which its current
+        stays within DAC_TOL of its rest). Every node of the bias and DAC must be at rest (1 mV)
+        from T_GATE / 2 on: a DAC still moving there stops the bench."""
+        key = (code, code0)
+        if key not in self._state:
+            name = f"state_c{code:03d}" + ("" if code0 is None else f"_from{code0:03d}")
             raw = self.path(name + ".raw")
-            bits_ = "\n".join(f"Vd{k} d{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(code, 8)))
-            self.run(name, STATE.format(corner=self.env.corner, code=code, header=self.env.header,
+            if code0 is None:
+                what = f"{code} from power-up"
+                bits_ = "\n".join(f"Vd{k} d{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(code, 8)))
+            else:
+                what = f"{code0} from power-up, {code} from {T_LOAD*1e9:.3f} ns (the logic's load)"
+                bits_ = "\n".join(
+                    f"Vd{k} d{k} 0 pwl(0 {v0} {T_LOAD:.6e} {v0} {T_LOAD + 20e-12:.6e} {v1})"
+                    for k, (v0, v1) in enumerate(zip(["{vdd}" if b else "0" for b in bits(code0, 8)],
+                                                     ["{vdd}" if b else "0" for b in bits(code, 8)])))
+            self.run(name, STATE.format(corner=self.env.corner, what=what, header=self.env.header,
                                         netlist=self.env.netlist, bits=bits_, tstop=f"{T_GATE:.4e}", raw=raw))
             res = subprocess.run([lb.MEAS, "info", raw], capture_output=True, text=True)
             if res.returncode != 0:
@@ -492,43 +584,49 @@ class Loop:
                      if re.fullmatch(r"v\((nbias|pbias|xbias\.[\w.]+|xdac\.[\w.]+)\)", n)]
             if not any(n.startswith("v(xdac.") for n in names) or "v(nbias)" not in names:
                 raise BenchError(f"{name}: no node of the DAC, or no nbias, in the run")
+            if "i(idac)" not in res.stderr.split():
+                raise BenchError(f"{name}: no i(idac) (the DAC's current) in the run")
             avg = lambda n, a, b: lb.meas("avg", raw, n, "--from", f"{a:.6g}", "--to", f"{b:.6g}")["avg"]
-            state = {}
             for n in names:
                 rest = avg(n, T_GATE - 0.1e-6, T_GATE)
                 half = avg(n, T_GATE / 2 - 0.1e-6, T_GATE / 2)
                 if abs(rest - half) > 1e-3:
                     raise BenchError(f"{name}: {n} still moves after {T_GATE/2*1e6:.1f} us "
-                                     f"({half*1e3:.1f} mV, then {rest*1e3:.1f} mV)")
-                state[n[2:-1]] = rest
-            i_rest = avg("i(vh)", T_GATE - 0.1e-6, T_GATE)
-            i_q = avg("i(vh)", T_QUIET - 0.5e-9, T_QUIET)
-            if not abs(i_rest) > 0:
-                raise BenchError(f"{name}: the DAC gives no current at rest")
-            log(f"bias and DAC at rest, code {code}: {len(state)} nodes; DAC current {-i_rest*1e6:.2f} uA, "
-                f"{i_q / i_rest * 100:.1f} % of it at {T_QUIET*1e9:.0f} ns from power-up")
-            self._state[code] = (state, i_q / i_rest)
-        return self._state[code]
+                                     f"({half*1e3:.1f} mV, then {rest*1e3:.1f} mV): the DAC does not settle")
+            i_rest = avg("i(idac)", T_GATE - 0.1e-6, T_GATE)
+            if not i_rest > 0:
+                raise BenchError(f"{name}: the DAC gives no current at rest ({i_rest:.3g} A)")
+            t_set = settle_time(raw, "i(idac)", i_rest, DAC_TOL, 0.0, T_GATE)
+            log(f"bias and DAC, code {what}: DAC current {i_rest*1e6:.2f} uA at rest, "
+                f"within {DAC_TOL*100:.0f} % of it from {t_set*1e9:.3f} ns")
+            self._state[key] = (avg("v(nbias)", T_GATE - 0.1e-6, T_GATE), i_rest, t_set)
+        return self._state[key]
 
-    def powerup(self):
-        """True when the DAC's current is within 1 % of its rest by T_QUIET after power-up."""
-        return abs(self.dac_state(128)[1] - 1) < 0.01
+    @property
+    def t_dac(self):
+        """The DAC's settling from power-up at mid-code (the logic's reset code); over T_DAC_MAX it
+        stops the bench."""
+        return dac_budget(self.dac_state(128)[2], 0.0, "code 128")
 
-    def start(self, code, prefix=""):
-        """The start lines of a deck at this DAC code (see START_POWERUP, START_REST) and the
-        tran's uic flag."""
-        if self.powerup():
-            return START_POWERUP.format(t_quiet=f"{T_QUIET*1e9:.0f}"), " uic"
-        st = self.dac_state(code)[0]
-        items = [f"v({prefix}{n})={v:.6f}" for n, v in sorted(st.items())]
-        lines = [".nodeset " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
-        lines.append(f".ic v({prefix}xring.n1)=0 v({prefix}xring.n2)={{vdd}} v({prefix}xring.n3)={{vdd}} "
-                     f"v({prefix}iint)={{vdd/3}}")
-        return START_REST.format(code=code, ics="\n".join(lines)), ""
+    @property
+    def t_quiet(self):
+        """Edge counts and the preset sweep's measurement start here: after the reset and the DAC."""
+        return max(T_RESET, self.t_dac + T_DAC_MARGIN)
+
+    def t_settled(self, code):
+        """The loop decks close after this: the pump and vbref at rest (T_PUMP) and the DAC settled
+        after the logic loads `code` at T_LOAD (its settling over T_DAC_MAX after the load stops
+        the bench)."""
+        t = dac_budget(self.dac_state(code, 128)[2], T_LOAD, f"code {code} loaded")
+        return max(T_PUMP, t + T_DAC_MARGIN)
+
+    def start(self):
+        """The start lines of a deck (START_POWERUP) and the tran's uic flag."""
+        return START_POWERUP.format(t_dac=self.t_dac * 1e9), " uic"
 
     def check_rest(self, v, code, where):
         """The bias (nbias) at its rest at the end of a run (within 2 mV): not in its off state."""
-        v0 = self.dac_state(128)[0]["nbias"]     # nbias does not depend on the code
+        v0 = self.dac_state(128)[0]              # nbias does not depend on the code
         if abs(v - v0) > 2e-3:
             raise BenchError(f"{where}: nbias is at {v*1e3:.1f} mV, not at its rest {v0*1e3:.1f} mV")
 
@@ -536,12 +634,15 @@ class Loop:
     def core_freq(self, band, code):
         drv = "\n".join(f"Xdrv{k} 0 vdd {'0' if b else 'vdd'} d{k} INVx1_ASAP7_75t_R"
                         for k, b in enumerate(bits(code, 8)))
-        st, uic = self.start(code)
+        st, uic = self.start()
+        tq = self.t_quiet
         deck = CORE.format(corner=self.env.corner, band=band, code=code, header=self.env.header,
                            netlist=self.env.netlist, kit=self.kit,
                            bands=" ".join("vdd" if b else "0" for b in bits(band, 4)), drivers=drv,
                            dnodes=" ".join(f"d{k}" for k in range(8)), maxstep=PRESET_STEP,
-                           start=st, uic=uic)
+                           start=st, uic=uic, tq=f"{tq*1e9:.4f}n", tstop=f"{(tq + PRESET_SPAN)*1e9:.4f}n",
+                           tn0=f"{(tq + PRESET_SPAN - 1.5e-9)*1e9:.4f}n",
+                           tn1=f"{(tq + PRESET_SPAN - 0.5e-9)*1e9:.4f}n")
         text = self.run(f"preset_b{band:02d}_c{code:03d}", deck)
         self.check_rest(lb.value(text, "nbias_end"), code, f"preset sweep at band {band} code {code}")
         f = lb.value(text, "fghz") * 1e9
@@ -615,7 +716,7 @@ class Loop:
         """acc: the accumulator's 8.8 preset (DAC code << 8 for a whole code); pgear: the gear
         loaded with it; rises: the reference source's rising edges; trim: ((up_from, up_to),
         (down_from, down_to)) windows forcing the pump at Icp/2 while the loop is open."""
-        start, uic = self.start(128, "xl.")
+        start, uic = self.start()
         consts = [f"Vp{k} p{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(acc, 16))]
         consts += [f"Vf{k} f{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(F_LOCK, 3))]
         consts.append(f"Vpg pg 0 {'{vdd}' if pgear else '0'}")
@@ -638,13 +739,13 @@ class Loop:
 
     def check_logic(self, name, t_to):
         """The bridge trap: each DAC bit and the gear moved alike in the logic, at the bridge and at
-        the kit inverter, from T_QUIET to t_to. Returns the DAC bits' edge counts."""
+        the kit inverter, from t_quiet to t_to. Returns the DAC bits' edge counts."""
         raw = self.path(name + ".raw")
         self.check_rest(lb.meas("avg", raw, "v(xl.nbias)", "--from", f"{t_to - 1e-9:.9g}",
                                 "--to", f"{t_to:.9g}")["avg"], 128, f"run {name}")
         pairs = [(f"q{k}", f"v(a{k})", f"v(d{k})") for k in range(8)] + [("qgear", "v(agear)", "v(gear)")]
         return check_bridges(self.path(name + ".raw"), self.path(name + ".vcd"), pairs, self.vdd,
-                             T_QUIET, t_to)
+                             self.t_quiet, t_to)
 
 
 def cpu_children():
@@ -665,30 +766,41 @@ def main(max_step):
     icp_up, icp_dn = lp.pump_current()
     icp = 0.5 * (icp_up + icp_dn)
 
-    # phase run: the loop held open throughout at the DAC preset, the reference unshifted. After
-    # the fb edge that places the closed run (the first half a cycle after T_SETTLED, so that the
-    # loop closes at rest), the pump is forced up, then down, at Icp/2 (the trim windows): the
-    # ring's frequency each way gives the proportional gain G = (f+ - f-)/f that the trim sets
-    t_fb0 = T_SETTLED + T_REF / 2
-    t_up = t_fb0 + T_REF + 0.2e-9                 # after that fb edge, wherever it falls
-    t_dn, t_end = t_up + 5e-9, t_up + 10e-9       # vprop: 5 R*Cr = 1.5 ns; the pump replica ~2 ns
-    plain = [k * T_REF for k in range(int(t_end / T_REF) + 2)]
-    text = lp.run("phase", lp.loop_deck(band, preset << 8, "phase run: held open, pump forced up then down",
-                                        plain, "312.5 MHz, unshifted", 1.0, t_end, "phase.raw",
-                                        meas=f".meas tran tfb when v(fb)={{vdd/2}} td={t_fb0*1e9:.4f}n rise=1\n"
-                                        ".meas tran tref when v(ref)={vdd/2} rise=2",
-                                        trim=((t_up, t_dn), (t_dn, t_end))))
-    t_fb = lb.value(text, "tfb")         # an fb edge of the open run, before the trim windows
-    if not t_fb0 < t_fb < t_up - 0.2e-9:
-        raise BenchError(f"phase run: fb edge at {t_fb*1e9:.3f} ns is not before the trim windows")
+    # the bias, the DAC and the pump at rest before the loop closes: the DAC's settling from
+    # power-up (mid-code) and after the logic loads the preset
+    t_settled = lp.t_settled(preset)
+    log(f"DAC settled {lp.t_dac*1e9:.3f} ns after power-up (code 128), "
+        f"{lp.dac_state(preset, 128)[2]*1e9:.3f} ns with the preset {preset} loaded at {T_LOAD*1e9:.2f} ns: "
+        f"edge counts from {lp.t_quiet*1e9:.3f} ns, the loop held open until {t_settled*1e9:.3f} ns")
+
+    # phase run: the loop held open throughout at the DAC preset, the reference unshifted, until
+    # the first fb edge half a cycle after t_settled (so that the loop closes at rest), wherever
+    # it falls: with the preset off, fb's period is not the reference's
+    t_fb0 = t_settled + T_REF / 2
+    plain = lambda t: [k * T_REF for k in range(int(t / T_REF) + 2)]
+    t_a = t_fb0 + FB_WAIT + 0.1e-9
+    lp.run("phase", lp.loop_deck(band, preset << 8, "phase run: held open", plain(t_a), "312.5 MHz, unshifted",
+                                 1.0, t_a, "phase.raw"))
     praw = lp.path("phase.raw")
-    f_up = lb.meas("period", praw, "v(out)", "--thr", vdd / 2, "--from", f"{t_up + 2e-9:.6g}",
+    t_fb = first_rise(praw, "v(fb)", vdd / 2, t_fb0, t_fb0 + FB_WAIT)
+    # trim run: the same deck, the pump forced up, then down, at Icp/2 from just after that fb
+    # edge (the trim windows): the ring's frequency each way gives the proportional gain
+    # G = (f+ - f-)/f that the trim sets
+    (t_up, t_dn), (_, t_end) = trim_windows(t_fb, t_fb0)
+    lp.run("trim", lp.loop_deck(band, preset << 8, "trim run: held open, pump forced up then down",
+                                plain(t_end), "312.5 MHz, unshifted", 1.0, t_end, "trim.raw",
+                                trim=((t_up, t_dn), (t_dn, t_end))))
+    traw = lp.path("trim.raw")
+    f_up = lb.meas("period", traw, "v(out)", "--thr", vdd / 2, "--from", f"{t_up + 2e-9:.6g}",
                    "--to", f"{t_dn:.6g}")["freq_ghz"]
-    f_dn = lb.meas("period", praw, "v(out)", "--thr", vdd / 2, "--from", f"{t_dn + 2e-9:.6g}",
+    f_dn = lb.meas("period", traw, "v(out)", "--thr", vdd / 2, "--from", f"{t_dn + 2e-9:.6g}",
                    "--to", f"{t_end:.6g}")["freq_ghz"]
-    log(f"trim windows: pump forced up {f_up:.4f} GHz, down {f_dn:.4f} GHz")
+    log(f"trim windows from {t_up*1e9:.4f} ns: pump forced up {f_up:.4f} GHz, down {f_dn:.4f} GHz")
     # ref's delay from its source's rising edge to the detector input (second edge, clear of t = 0)
-    d_ref = lb.value(text, "tref") - T_REF
+    t_ref2 = first_rise(praw, "v(ref)", vdd / 2, T_REF / 2, 1.5 * T_REF)
+    if t_ref2 is None:
+        raise BenchError("phase run: no second reference edge")
+    d_ref = t_ref2 - T_REF
     # the closed run repeats the phase run up to the loop's closing, half a cycle before that fb
     # edge; from the source edge that the detectors compare with it on, ref moves so that fb
     # lags it by PHASE_ERR there
@@ -751,8 +863,7 @@ def main(max_step):
         log(f"note: dac_err_lsb = {dm - code:+.3f}: the DAC's mean code over the held cycles lies more "
             f"than 1 LSB off the swept code (design review B1 asks for 1 LSB)")
 
-    import sabb_lib
-    off = sabb_lib.offset_at_corner(env.dir, env.header, env.netlist, vdd)
+    off = sabb_lib.offset_at_corner(env.dir, env.header, env.netlist, vdd, log=log)
 
     lb.figures({
         "lock_err_ps": ph["lock_err_ps"],
@@ -788,6 +899,11 @@ def main(max_step):
         "slice20_cpu_s": ru["cpu_s"] * 20e-9 / t_stop,
         "sim_ns": t_stop * 1e9,
         "cpu_bench_s": cpu_children(),
+        "dac_settle_ns": lp.t_dac * 1e9,
+        "dac_load_settle_ns": lp.dac_state(preset, 128)[2] * 1e9,
+        "t_quiet_ns": lp.t_quiet * 1e9,
+        "t_settled_ns": t_settled * 1e9,
+        "fb_edge_ns": t_fb * 1e9,
     })
 
 
@@ -797,7 +913,9 @@ def selftest():
     """Known answers on the cases in tests/cases/loop/ (README there): exact edge counts 0, 1, 2
     and 3 each way, the bridge check failing on a bit that moved once in the logic and never at
     the DAC (and on one that moved twice against once), the gear's cycle, the DAC's mean code of
-    a known sequence, a VCD with an unknown value and a garbled data file failing."""
+    a known sequence, fb's edge just past one reference period and the trim windows after it,
+    the DAC's settling and its budget, a VCD with an unknown value and a garbled data file
+    failing."""
     fails = []
 
     def check(name, ok):
@@ -851,6 +969,29 @@ def selftest():
     shifted = [e + 3e-12 for e in errs]
     check("settling is against the final mean (all moved 3 ps)", lambda: settle_index(shifted, 5e-12, 16) == 4)
     check("settling: too few errors fail", lambda: raises(lambda: settle_index(errs[:16], 5e-12, 16)))
+    # fb's edge just past one reference period (design review C9): the phase run's edge after
+    # 10.6 ns is at 13.8018 ns, and the trim windows start after it
+    fl = c("fb_late_wrdata.txt")
+    t_fb0 = 10.6e-9
+    late = lambda: first_rise(fl, "v(fb)", vdd / 2, t_fb0, t_fb0 + FB_WAIT)
+    check("fb edge after 10.6 ns: 13.8018 ns, one period and 2 ps on", lambda: abs(late() - 13.8018e-9) < 0.05e-12)
+    check("trim windows start after that edge",
+          lambda: trim_windows(late(), t_fb0)[0][0] > late() and trim_windows(late(), t_fb0)[1][1] > late() + 10e-9)
+    check("fb edge after 10.5 ns: 10.5998 ns", lambda: abs(first_rise(fl, "v(fb)", vdd / 2, 10.5e-9, 12e-9) - 10.5998e-9) < 0.05e-12)
+    check("no fb edge in 13.81 .. 15.0 ns", lambda: first_rise(fl, "v(fb)", vdd / 2, 13.81e-9, 15.0e-9) is None)
+    check("trim windows fail without an fb edge", lambda: raises(lambda: trim_windows(None, t_fb0)))
+    check("trim windows fail for an edge past FB_WAIT", lambda: raises(lambda: trim_windows(t_fb0 + FB_WAIT + 1e-12, t_fb0)))
+    check("the second reference edge at 3.2 ns", lambda: abs(first_rise(fl, "v(ref)", vdd / 2, T_REF / 2, 1.5 * T_REF) - 3.2e-9) < 0.05e-12)
+    # the DAC's settling: the last exit from 1 % of its rest
+    ds = c("dac_settle_wrdata.txt")
+    settle = lambda v: settle_time(ds, v, 45e-6, DAC_TOL, 0.0, 40e-9)
+    check("DAC settling: 1 % from 3.2174 ns (ringing)", lambda: abs(settle("i(idac)") - 3.2174e-9) < 6e-12)
+    check("DAC settling: 1 % from 11.88 ns (a slow ramp)", lambda: abs(settle("i(slow)") - 11.88e-9) < 6e-12)
+    check("DAC budget passes 3.2 ns from power-up", lambda: dac_budget(settle("i(idac)"), 0.0, "case") < T_DAC_MAX)
+    check("DAC budget fails 11.88 ns from power-up", lambda: raises(lambda: dac_budget(settle("i(slow)"), 0.0, "case")))
+    check("DAC budget passes 11.88 ns after a load at 3.25 ns", lambda: dac_budget(settle("i(slow)"), T_LOAD, "case") > 0)
+    check("DAC settling fails against a rest it does not reach",
+          lambda: raises(lambda: settle_time(ds, "i(idac)", 40e-6, DAC_TOL, 0.0, 40e-9)))
     check("VCD with an unknown value in the window fails",
           lambda: raises(lambda: vcd_transitions(c("logic_x_vcd.txt"), ["q1"], 0, 1)))
     check("garbled data file fails", lambda: raises(lambda: edge_count(c("garbled_wrdata.txt"), "v(n1)", vdd / 2)))

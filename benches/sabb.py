@@ -9,9 +9,10 @@ Prints on stdout, one `name = number` a line (nothing else; progress goes to std
   t50_after1_ps, t50_after0_ps, hysteresis_ps
                            the two flips and their difference (the decision before shifts it)
   t50_fb_ps                the same flip, read at fb's own vdd/2 crossing
-  fbskew_ps                the bench's fb - fbb vdd/2 crossing skew at the flip (rise vs fall of
-                           its drivers)
+  fbskew_ps                fb - fbb vdd/2 crossing skew at the flip: the divider's own (fb and fbb
+                           come from div678's toggle and output stage, loaded as in the loop)
   fb_edge_ps               fb's 20-80 % rise time at the pin
+  pin_skew0_ps             the pin skew at zero source offset, on which the searches are placed
   decision_ps              worst clk-to-q (or qb) over every cycle of the 0.5 ps sweep, the cycles
                            nearest the flip. A cycle whose decision equals the one the SR latch
                            held moves neither q nor qb; it is timed at the StrongARM's outputs
@@ -31,13 +32,15 @@ Prints on stdout, one `name = number` a line (nothing else; progress goes to std
                            flip skew of each of 32 fixed seeds less the nominal (light loads),
                            as time
   aperture_plus_3sigma_ps  worst |t50 + offset mean +- 3 sigma| + half the hysteresis: what the
-                           loop's static phase error gets from this block (half the divider's
-                           fb/fbb skew comes on top)
-Search: one transient tests several skews, one clk cycle each (sabb_lib.flip_points): a coarse
-bracket; the 0.5 ps sweep around the flip (each point after a preset cycle of the decision
-opposite the one expected, so that q changes in most cycles; those where it does not are timed
-at a, b); then a k-ary bisection to 0.05 ps, not a full sweep. The decision depends a little on the one before (hysteresis), so the flips after q = 1
-and after q = 0 are found apart (tests ordered so that each follows the decision wanted). The
+                           loop's static phase error gets from this block, at the fb/fbb
+                           crossing (fb's own crossing, where the loop reads phase, lies half
+                           fbskew_ps from it: t50_fb_ps)
+Search: one transient tests several skews, one clk cycle each (sabb_lib.flip_points): the pin
+skew at zero source offset, then a coarse bracket of pin skews -20 .. +20 ps from it; the 0.5 ps
+sweep around the flip (each point after a preset cycle of the decision opposite the one
+expected, so that q changes in most cycles; those where it does not are timed at a, b); then a
+k-ary bisection to 0.05 ps, not a full sweep. The decision depends a little on the one before
+(hysteresis), so the flips after q = 1 and after q = 0 are found apart (tests ordered so that each follows the decision wanted). The
 mismatch loop bisects all 32 seeds, 8 bench copies a deck, to 0.15 ps, at a 2 ps time step and
 with light loads (each shortcut checked: load_shift_ps, step_shift_ps).
 Exits non-zero when a simulation fails or a crossing, decision or measure is missing, when q/qb
@@ -70,8 +73,11 @@ def main():
     r = L.Runner(workdir, header, netlist, vdd, pdk_root, log=log)
     ps = 1e-12
 
-    # 1. coarse bracket of the flip, in source offsets
-    (f0, cyc0, b0), = L.flip_points(r, [{}], -15 * ps, 25 * ps, k=8, tol=6 * ps, load="light")
+    # 1. coarse bracket of the flip: source offsets placed on the pin skew at zero offset
+    lo, hi, s0 = L.first_bracket(r)
+    log("pin skew %+.2f ps at zero source offset; first bracket %+.1f .. %+.1f ps of source offset"
+        % (s0 / ps, lo / ps, hi / ps))
+    (f0, cyc0, b0), = L.flip_points(r, [{}], lo, hi, k=8, tol=6 * ps, load="light")
     # 2. the 0.5 ps sweep around it (1 ps margin each side); each point follows a preset cycle
     #    of the decision opposite the one expected; a cycle whose q holds anyway (near the flip)
     #    is timed at a, b plus the latch's delay (sabb_lib.decision_times)
@@ -106,7 +112,7 @@ def main():
 
     out = [("t50_ps", t50 / ps), ("t50_after1_ps", t1 / ps), ("t50_after0_ps", t0 / ps),
            ("hysteresis_ps", (t1 - t0) / ps), ("t50_fb_ps", at[6] / ps), ("fbskew_ps", at[5] / ps),
-           ("fb_edge_ps", at[3] / ps), ("decision_ps", max(decs) / ps),
+           ("fb_edge_ps", at[3] / ps), ("pin_skew0_ps", s0 / ps), ("decision_ps", max(decs) / ps),
            ("decision_sa_ps", max(c[7] for c in cyc1) / ps), ("latch_ps", latch / ps),
            ("held_cycles", held), ("sweep_cycles", len(cyc1)),
            ("load_shift_ps", (t0f - t0) / ps), ("step_shift_ps", (t0l - t0) / ps),

@@ -5,9 +5,9 @@ mismatch offset.
 
 Definitions (all at the sabb's pins, crossings at vdd/2):
   skew      = t(fb = fbb, fb rising) - t(clk rises through vdd/2); fb early is negative. The fb/fbb
-              crossing is the differential input's zero, so the bench's own fb/fbb skew (its
-              drivers' rise against fall) stays out of the aperture; it is printed on its own, and
-              the loop adds half the divider's fb/fbb skew.
+              crossing is the differential input's zero; fb's own vdd/2 crossing, where the loop
+              reads its phase, lies half the divider's fb/fbb skew (fb's rise against fbb's fall,
+              printed on its own) from it.
   flip skew = the skew at which the decision flips: q = 1 below it, q = 0 above it (t50, the
               aperture delay). Found by testing several skews in one transient, one clk cycle each,
               and narrowing the bracket (a k-ary bisection), not by a full sweep.
@@ -17,13 +17,21 @@ Definitions (all at the sabb's pins, crossings at vdd/2):
               (sa decision: a - b reaching -vdd/2 for q = 1, +vdd/2 for q = 0), and the bench
               gives such a cycle the sa decision plus the latch's delay (see benches/sabb.py).
 
-Bench circuit (one copy of the sabb for each mismatch draw in a deck):
+Bench circuit (one copy of the sabb for each mismatch draw in a deck), started from power-up
+(every node at 0 V, the supply ramped in T_RAMP; no operating point is solved, see deck()):
   clk       kit INVx1 driven by an 18 ps source edge, 0.5 fF of wire between blocks;
-  fb, fbb   each from a weak kit inverter (INVxp33) driven by complementary 30 ps source edges,
-            0.5 fF of wire each, for edges as slow as a divider's (the bench prints fb's 20-80 %
-            time, fb_edge_ps);
+  fb, fbb   from the divider's own devices, as in the loop: the toggle flop T of div678 and its
+            output stage (fb and fbb from one latch, the cross-coupled pair), taken from div678's
+            netlist (divider_cone()) and clocked on its clock net qb_ by a kit INVxp67 (2 + 2
+            fins, as div678's own qb_ inverter) from a source edge; T toggles at each rise of
+            qb_, so each test cycle gives qb_ two pulses (fb's rise, then its fall);
+            0.5 fF of wire each, and fb also clocks the PFD's fb flop (the kit
+            DFFASRHQNx1_ASAP7_75t_SL, D low, set by a SETN pulse each cycle as the PFD's reset
+            does);
   q, qb     each loads a kit DFFHQNx1's D pin (the retiming flop), or a kit INVx1 (light), and
             0.5 fF of wire.
+A test is placed by its source offset; the search works on the skew it measures at the pins
+(pin_skew0(): the pin skew at zero source offset, from which every bracket is placed).
 The kit cells are read from the kit's SPICE (with its parasitics) and their devices renamed for
 the BSIM-CMG OSDI model. Mismatch: threshold offsets delvtrand drawn with sigma = 10 mV/sqrt(nfin)
 for the input pair, both latch pairs and the two input inverters, from fixed seeds.
@@ -35,10 +43,10 @@ import operator
 import os
 import random
 import re
-import subprocess
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import luce_bench as lb  # noqa: E402  (puts tools/ on the path)
 import kitcells  # noqa: E402
 
 SIGMA_1FIN = 0.010                     # V: threshold sigma of a one-fin device (the specification's)
@@ -46,36 +54,129 @@ SIGMA_1FIN = 0.010                     # V: threshold sigma of a one-fin device 
 MISMATCH_NFIN = {"dvn1": 4, "dvn2": 4, "dvn3": 2, "dvn4": 2, "dvp5": 2, "dvp6": 2,
                  "dvp7": 2, "dvn8": 2, "dvp9": 2, "dvn10": 2}
 SEEDS = list(range(1, 33))              # the 32 fixed seeds of the mismatch loop
-KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVxp33_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+PFD_FLOP = "DFFASRHQNx1_ASAP7_75t_SL"   # the PFD's fb flop (ip/pfd.sp), a load on fb
+KIT_CELLS = ["INVx1_ASAP7_75t_R", "INVxp67_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", PFD_FLOP]
 # q/qb loads: "flop" = a kit DFFHQNx1 D pin each (the retiming flop); "light" = a kit INVx1 each,
 # whose input is the same 3 + 3 fins of rvt gate as the flop's D pin, with 2 devices against 24
 # (for the flips and the mismatch loop; the bench prints the flip skew's shift between the two)
+DIV_CELL = "div678"                     # fb and fbb come from this block's toggle and output stage
+DIV_CLOCK = "qb_"                       # ... clocked on this net of it (the toggle flop's clock)
 
 PERIOD = 290e-12        # one test a cycle: clk high 160 ps (decision), low 130 ps (precharge)
 CLK_HIGH = 160e-12
-T0 = 150e-12            # first clk source edge
+T_RAMP = 100e-12        # the supply's ramp from 0 V (power-up)
+T0 = 250e-12            # first clk source edge: the divider's toggle has had one qb_ pulse
+                        # (its first fb edge, FB_FALL before) after the ramp
 TR_CLK = 18e-12         # source edges
-TR_FB = 30e-12
-FB_FALL = 180e-12       # fb source falls this long after its cycle's clk source edge (clk low);
-                        # fb is then low for 45 ps or more before the next cycle's rise (ss edges)
+QB_LEAD = 60e-12        # qb_'s source edge leads the fb edge it makes by about this (clk's
+                        # source-to-pin delay less qb_'s source-to-fb; pin_skew0() measures the rest)
+QB_HIGH = 50e-12        # qb_ pulse width: the toggle evaluates while qb_ is high, and
+                        # precharges while it is low (at least 30 ps left at the bracket's ends)
+FB_FALL = 180e-12       # fb falls this long after its cycle's clk source edge (clk low); fb is
+                        # then low for 45 ps or more before the next cycle's rise (ss edges)
+SETN_AT = 100e-12       # the PFD flop's SETN pulse (50 ps) this long after the clk source edge:
+                        # it sets the flop while fb is high, as the PFD's reset does in the loop
+PIN_SPAN = 20e-12       # first bracket: pin skews -20 .. +20 ps (the flip lies within 1 ps of 0)
 MISMATCH_TSTEP = "2p"    # the mismatch loop's time step (the bench's step_shift_ps checks it)
 PRESET = 12e-12         # a preset cycle's skew lies this far outside the bracket
-SAMPLE = 150e-12        # q is read this long after the clk pin edge (clk still high): the
-                        # decision limit, so an undecided cycle is a decision over 150 ps
+SAMPLE = 150e-12        # a - b must stand decided this long after the clk pin edge (clk still
+                        # high): the decision limit
+Q_END = 5e-12           # q/qb are read this long before the next cycle's clk source edge
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-class BenchError(Exception):
-    """A simulation failed, or a crossing or measure that the bench needs is missing."""
+# a simulation failed, or a crossing or measure that the bench needs is missing: the benches' one
+# error class, so that the loop bench stops on it as on its own
+BenchError = lb.BenchError
 
 
-def kit_text(names, pdk_root):
+def kit_text(names, pdk_root, have=()):
     """Subcircuits of the kit cells `names` (with their parasitic subcircuits), M -> N devices,
-    by tools/kitcells.py, the project's one reader of the kit's cell netlist."""
-    src = os.path.join(pdk_root, "asap7", "netlist", "asap7sc7p5t_28_R.sp")
-    try:
-        return "\n".join(kitcells.extract(src, names)) + "\n"
-    except (OSError, ValueError, KeyError) as err:
-        raise BenchError("kit cells from %s: %s" % (src, err))
+    by tools/kitcells.py, the project's one reader of the kit's cell netlist: cells ending in _SL
+    from the kit's SL netlist, the others from its R netlist; cells in `have` (upper case, already
+    in the bench's netlist) are left out."""
+    out = []
+    for lib in ("R", "SL"):
+        want = [n for n in names if n.rsplit("_", 1)[-1] == lib and n.upper() not in have]
+        if not want:
+            continue
+        src = os.path.join(pdk_root, "asap7", "netlist", "asap7sc7p5t_28_%s.sp" % lib)
+        try:
+            out += kitcells.extract(src, want)
+        except (OSError, ValueError, KeyError) as err:
+            raise BenchError("kit cells from %s: %s" % (src, err))
+    return "\n".join(out) + "\n"
+
+
+def _subckts_in(path):
+    """Upper-case names of the subcircuits that a netlist file defines."""
+    with open(path) as f:
+        return {m.upper() for m in re.findall(r"(?mi)^\s*\.subckt\s+(\S+)", f.read())}
+
+
+def divider_cone(text, cell=DIV_CELL, clock=DIV_CLOCK, outs=("fb", "fbb")):
+    """The devices of subcircuit `cell` (in netlist text) that make its outputs `outs` from its
+    net `clock`: every device whose channel touches a net of the cone, starting from the outputs
+    and following channels and gates back to the supply ports and `clock`; with the capacitors
+    on the cone's nets and the clock net. Gates on the cone's nets of devices outside it are
+    left out (the generated text names them). Returned as the subcircuit `<cell>_fbout vdd vss <clock> <outs>` (one
+    text). The cone must not reach another port of the cell (else the clock net is not the one
+    named) and must hold a device driving each output."""
+    lines, cur, body, ports = [], None, None, None
+    for raw in text.splitlines():
+        st = raw.strip()
+        if not st or st.startswith("*"):
+            continue
+        if st.startswith("+"):
+            if lines:
+                lines[-1] += " " + st[1:].strip()
+            continue
+        lines.append(re.split(r"\s\$", st, maxsplit=1)[0])
+    for ln in lines:
+        w = ln.split()
+        if w[0].lower() == ".subckt" and w[1].lower() == cell.lower():
+            cur = [x for x in w[2:] if "=" not in x]
+            body = []
+        elif cur is not None and w[0].lower() == ".ends":
+            ports = cur
+            break
+        elif cur is not None:
+            body.append(w)
+    if ports is None:
+        raise BenchError("no subcircuit %s in the netlist" % cell)
+    if len(ports) < 2 or any(o not in ports for o in outs):
+        raise BenchError("%s: ports %s lack the supplies or %s" % (cell, ports, ", ".join(outs)))
+    rails = set(ports[:2])
+    devs = [w for w in body if w[0][:1].upper() in "NM"]
+    net, keep = set(outs), []
+    grow = True
+    while grow:
+        grow = False
+        for w in devs:
+            if w in keep or not (w[1] in net or w[3] in net):
+                continue
+            keep.append(w)
+            for n in (w[1], w[2], w[3]):
+                if n not in rails and n != clock and n not in net:
+                    net.add(n)
+                    grow = True
+    reach = (net & set(ports)) - set(outs)
+    if reach:
+        raise BenchError("%s: the cone of %s from %s reaches the port(s) %s: no net %s clocks "
+                         "the output latch" % (cell, ", ".join(outs), clock, ", ".join(sorted(reach)), clock))
+    for o in outs:
+        if not any(w[1] == o or w[3] == o for w in keep):
+            raise BenchError("%s: no device drives %s" % (cell, o))
+    caps = [w for w in body if w[0][:1].upper() == "C" and (w[1] in net | {clock} or w[2] in net | {clock})]
+    name = "%s_fbout" % cell
+    # gates on the cone's nets of devices outside it (their channels are the cell's other nets)
+    left = ["%s (%s)" % (w[0], w[2]) for w in devs if w not in keep and w[2] in net]
+    out = ["* %s: %s's devices from %s to %s (%d devices), generated by benches/sabb_lib.py"
+           % (name, cell, clock, " ".join(outs), len(keep)),
+           "* gate loads outside the cone, left out: %s" % (", ".join(left) or "none"),
+           ".subckt %s %s %s %s %s" % (name, ports[0], ports[1], clock, " ".join(outs))]
+    out += [" ".join(w) for w in keep + caps] + [".ends %s" % name]
+    return "\n".join(out) + "\n"
 
 
 def write_spiceinit(workdir, pdk_root):
@@ -90,36 +191,51 @@ def draw(seed):
     return {p: rng.gauss(0.0, SIGMA_1FIN / math.sqrt(n)) for p, n in sorted(MISMATCH_NFIN.items())}
 
 
+def _ps(t):
+    return "%.4fp" % (t * 1e12)
+
+
 def _pwl(points):
-    return " ".join("%.4fp %.6g" % (t * 1e12, v) for t, v in points)
+    return " ".join("%s %.6g" % (_ps(t), v) for t, v in points)
 
 
-def deck(header, netlist, kitfile, copies, vdd, stop, datafile, load="flop", tstep="1p"):
-    """A deck with one bench copy for each entry of `copies`: (dv dict, list of source offsets)."""
+def deck(header, netlist, kitfile, divfile, copies, vdd, stop, datafile, load="flop", tstep="1p"):
+    """A deck with one bench copy for each entry of `copies`: (dv dict, list of source offsets).
+
+    It starts from power-up: every node at 0 V (uic) and the supply ramped over T_RAMP. No
+    operating point is solved: with clk low the SR latch holds (a = b = vdd) and has two states,
+    and Newton's first try at that point found its middle (q = qb = 0.325 V at tt, 125 C,
+    0.665 V), then gmin stepping met singular matrices (named at a device's thermal node) before
+    source stepping settled there; the divider's toggle holds xt only dynamically with qb_ low.
+    From 0 V the toggle starts with xt low (fb low), and each copy's first cycle is a preset."""
     lines = ["* sabb bench (generated by benches/sabb_lib.py)",
              ".include %s" % header, ".include %s" % netlist, ".include %s" % kitfile,
-             "Vdd vdd 0 {vdd}"]
+             ".include %s" % divfile,
+             "Vdd vdd 0 pwl(0 0 %s %.6g)" % (_ps(T_RAMP), vdd)]
     ncyc = max(len(c[1]) for c in copies)
-    # clk source (inverted: a kit inverter drives the pin)
-    pts = [(0, vdd)]
+    # clk source (inverted: a kit inverter drives the pin), and the PFD flops' SETN (inverted)
+    pts, sp = [(0, vdd)], [(0, 0)]
     for k in range(ncyc):
         t = T0 + k * PERIOD
         pts += [(t, vdd), (t + TR_CLK, 0), (t + CLK_HIGH, 0), (t + CLK_HIGH + TR_CLK, vdd)]
-    lines.append("Vcs cs 0 pwl(%s)" % _pwl(pts))
+        sp += [(t + SETN_AT, 0), (t + SETN_AT + TR_CLK, vdd), (t + SETN_AT + 50e-12, vdd),
+               (t + SETN_AT + 50e-12 + TR_CLK, 0)]
+    lines += ["Vcs cs 0 pwl(%s)" % _pwl(pts), "Vsn sn 0 pwl(%s)" % _pwl(sp),
+              "Xds 0 vdd sn setn INVx1_ASAP7_75t_R"]
     save = []
     for i, (dv, offs) in enumerate(copies):
-        # fb source (inverted) and fbb source (its complement); offset d: fb edge d after clk's
-        fp, gp = [(0, vdd)], [(0, 0)]
+        # qb_ source (inverted): for cycle k at offset d, a qb_ pulse QB_LEAD before fb's wanted
+        # rise (clk's source edge + d), and one QB_LEAD before its fall (FB_FALL)
+        qp = [(0, vdd)]
         for k, d in enumerate(offs):
-            t = T0 + k * PERIOD + d + (TR_CLK - TR_FB) / 2
-            tf = T0 + k * PERIOD + FB_FALL
-            fp += [(t, vdd), (t + TR_FB, 0), (tf, 0), (tf + TR_FB, vdd)]
-            gp += [(t, 0), (t + TR_FB, vdd), (tf, vdd), (tf + TR_FB, 0)]
-        lines += ["Vfs%d fs%d 0 pwl(%s)" % (i, i, _pwl(fp)),
-                  "Vgs%d gs%d 0 pwl(%s)" % (i, i, _pwl(gp)),
+            for t in (T0 + k * PERIOD + d - QB_LEAD, T0 + k * PERIOD + FB_FALL - QB_LEAD):
+                qp += [(t, vdd), (t + TR_CLK, 0), (t + QB_HIGH, 0), (t + QB_HIGH + TR_CLK, vdd)]
+        lines += ["Vqs%d qs%d 0 pwl(%s)" % (i, i, _pwl(qp)),
                   "Xdc%d 0 vdd cs clk%d INVx1_ASAP7_75t_R" % (i, i),
-                  "Xdf%d 0 vdd fs%d fb%d INVxp33_ASAP7_75t_R" % (i, i, i),
-                  "Xdg%d 0 vdd gs%d fbb%d INVxp33_ASAP7_75t_R" % (i, i, i)]
+                  "Xdq%d 0 vdd qs%d qk%d INVxp67_ASAP7_75t_R" % (i, i, i),
+                  "Xdv%d vdd 0 qk%d fb%d fbb%d %s_fbout" % (i, i, i, i, DIV_CELL),
+                  # the PFD's fb flop: CLK D RESETN SETN QN as in ip/pfd.sp
+                  "Xpf%d 0 vdd fb%d 0 vdd setn pq%d %s" % (i, i, i, PFD_FLOP)]
         for n in ("clk", "fb", "fbb", "q", "qb"):
             lines.append("Cw%s%d %s%d 0 {0.5f*wire*cfac}" % (n, i, n, i))
         par = " ".join("%s=%.6g" % (p, v) for p, v in sorted(dv.items()))
@@ -136,11 +252,9 @@ def deck(header, netlist, kitfile, copies, vdd, stop, datafile, load="flop", tst
         # a, b: the StrongARM's outputs before the SR latch (time every decision, q changing or not)
         save += ["v(clk%d)" % i, "v(fb%d)" % i, "v(fbb%d)" % i, "v(q%d)" % i, "v(qb%d)" % i,
                  "v(xsa%d.a)" % i, "v(xsa%d.b)" % i]
-    # rshunt: the operating point at ff (-40 C) fails without it ("timestep too small" at the clk
-    # driver's drain); 10 Gohm to ground draws 70 pA at most, nothing beside these nodes' currents
-    lines += [".options method=trap rshunt=1e10",
+    lines += [".options method=trap",
               ".control",
-              "tran %s %.4gp" % (tstep, stop * 1e12),
+              "tran %s %s uic" % (tstep, _ps(stop)),
               "wrdata %s %s" % (datafile, " ".join(save)),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", save
@@ -242,13 +356,17 @@ def cycles_of(t, sigs, ncycles, vdd, label):
         g2 = crossing(t, fbb, 0.2 * vdd, False, ts - PERIOD / 4, ts + PERIOD / 2)
         if None in (tc, tf, tx, tg, f2, f8, g8, g2):
             raise BenchError("%s cycle %d: a clk or fb/fbb crossing is missing" % (label, k))
-        vq = value_at(t, q, tc + SAMPLE)
-        vb = value_at(t, qb, tc + SAMPLE)
+        # q/qb at the cycle's end (the SR latch holds them through precharge): near the flip the
+        # latch can still be moving at SAMPLE (ss with wire loads doubled: q rose through vdd/2
+        # about 130 ps after clk in a test at the flip, while a - b had decided by 60 ps)
+        tend = ts + PERIOD - Q_END
+        vq = value_at(t, q, tend)
+        vb = value_at(t, qb, tend)
         if not ((vq > 0.7 * vdd and vb < 0.3 * vdd) or (vq < 0.3 * vdd and vb > 0.7 * vdd)):
-            raise BenchError("%s cycle %d: q/qb undecided %.0f ps after clk (q %.3f V, qb %.3f V)"
-                             % (label, k, SAMPLE * 1e12, vq, vb))
-        d = [x for x in (crossing(t, q, half, vq > half, tc, tc + SAMPLE),
-                         crossing(t, qb, half, vb > half, tc, tc + SAMPLE))
+            raise BenchError("%s cycle %d: q/qb undecided at the cycle's end, %.0f ps after clk "
+                             "(q %.3f V, qb %.3f V)" % (label, k, (tend - tc) * 1e12, vq, vb))
+        d = [x for x in (crossing(t, q, half, vq > half, tc, tend),
+                         crossing(t, qb, half, vb > half, tc, tend))
              if x is not None]
         dec = min(d) - tc if d else None
         # the StrongARM's decision: a - b reaches -vdd/2 (q = 1) or +vdd/2 (q = 0); at SAMPLE it
@@ -269,15 +387,25 @@ def cycles_of(t, sigs, ncycles, vdd, label):
 
 
 class Runner:
-    """Runs the bench decks in `workdir` at the corner that `header` sets."""
+    """Runs the bench decks in `workdir` at the corner that `header` sets, through the benches'
+    shared ngspice runner (benches/luce_bench.py)."""
 
     def __init__(self, workdir, header, netlist, vdd, pdk_root, log=None):
         self.workdir, self.header, self.netlist, self.vdd = workdir, header, netlist, vdd
         self.log = log
+        have = _subckts_in(netlist)
         self.kitfile = os.path.join(workdir, "sabb_kit.spice")
         with open(self.kitfile, "w") as f:
             f.write("* kit cells for the sabb bench, from the kit's SPICE, devices renamed M -> N\n")
-            f.write(kit_text(KIT_CELLS, pdk_root))
+            f.write(kit_text(KIT_CELLS, pdk_root, have))
+        # fb and fbb: the divider's cone from the bench's netlist (the loop's), else from ip/
+        src = netlist if DIV_CELL.upper() in have else os.path.join(ROOT, "ip", DIV_CELL + ".sp")
+        with open(src) as f:
+            cone = divider_cone(f.read())
+        self.divfile = os.path.join(workdir, "sabb_div.spice")
+        with open(self.divfile, "w") as f:
+            f.write("* from %s\n" % src)
+            f.write(cone)
         write_spiceinit(workdir, pdk_root)
         self.nrun = 0
         self.cpu = 0.0
@@ -290,31 +418,25 @@ class Runner:
         to q or qb crossing vdd/2 towards its new value, None when q held the previous decision;
         sa_decision_s, in every cycle, is clk to the StrongARM's outputs a, b (before the SR
         latch) standing vdd/2 apart on the side of the decision (a low: q = 1).
-        A cycle fails when q/qb or a/b are undecided at SAMPLE, or a/b disagree with q."""
+        A cycle fails when a/b are undecided at SAMPLE, q/qb at the cycle's end, or a/b disagree
+        with q. A clk-to-q over SAMPLE is returned as it is (the sabb bench prints the worst)."""
         self.nrun += 1
         name = "sabb_run%03d" % self.nrun
         ncyc = max(len(c[1]) for c in copies)
         stop = T0 + ncyc * PERIOD
         datafile = os.path.join(self.workdir, name + ".data")
-        text, save = deck(self.header, self.netlist, self.kitfile, copies, self.vdd, stop, datafile,
-                          load, tstep)
-        deckfile = os.path.join(self.workdir, name + ".sp")
-        with open(deckfile, "w") as f:
-            f.write(text)
+        text, save = deck(self.header, self.netlist, self.kitfile, self.divfile, copies, self.vdd,
+                          stop, datafile, load, tstep)
         if os.path.exists(datafile):
             os.remove(datafile)
-        logfile = os.path.join(self.workdir, name + ".log")
         r0 = os.times()
-        with open(logfile, "w") as lf:
-            rc = subprocess.call(["ngspice", "-b", deckfile], cwd=self.workdir, stdout=lf,
-                                 stderr=subprocess.STDOUT)
-        r1 = os.times()
-        self.cpu += r1.children_user - r0.children_user + r1.children_system - r0.children_system
-        logtxt = open(logfile).read()
-        bad = [l for l in logtxt.splitlines()
-               if re.search(r"\berror\b|abort|singular|timestep too small", l, re.I)]
-        if rc != 0 or bad or not os.path.exists(datafile):
-            raise BenchError("ngspice failed on %s (rc %d): %s" % (deckfile, rc, bad[:3]))
+        try:
+            lb.run(self.workdir, name, text)
+        finally:
+            r1 = os.times()
+            self.cpu += r1.children_user - r0.children_user + r1.children_system - r0.children_system
+        if not os.path.exists(datafile):
+            raise BenchError("ngspice run %s wrote no %s" % (name, datafile))
         t, cols = _read(datafile, len(save))
         os.remove(datafile)     # waveforms are not kept
         results = [cycles_of(t, cols[7 * i:7 * i + 7], len(offs), self.vdd,
@@ -435,18 +557,42 @@ def stats(xs):
     return m, s
 
 
+def pin_skew0(runner, load="light", tstep="1p"):
+    """The skew at the pins at zero source offset: the second of two cycles (the first follows
+    power-up). The drivers' delays differ by corner and wire load (fb through the divider's
+    toggle and output stage, clk through a kit inverter), so every search starts from it."""
+    (cyc,) = runner.run([({}, [0.0, 0.0])], load, tstep)
+    return cyc[1][0]
+
+
+def first_bracket(runner, span=PIN_SPAN, load="light", tstep="1p"):
+    """Source offsets whose pin skews are about -span and +span (pin skew moves with the source
+    offset at a slope near 1: 1.08 at ss with wire loads doubled, sabb bench log); and the pin
+    skew at zero offset."""
+    s0 = pin_skew0(runner, load, tstep)
+    return -span - s0, span - s0, s0
+
+
 def offset_at_corner(workdir, header, netlist, vdd, pdk_root=None, log=None):
     """The StrongARM's mismatch offset at the corner that `header` sets, for the loop bench: in ps,
     |mean| + 3 sigma of the 32 seeds' flips less the nominal flip (after q = 0, light loads, at the
     mismatch step). The nominal flip itself and the hysteresis are left out: the loop's own
-    transistor run already holds them. Works in workdir/sabb_offset (its own .spiceinit)."""
+    transistor run already holds them. Works in workdir/sabb_offset (its own .spiceinit). The
+    first bracket is placed on the pin skew measured at zero source offset (first_bracket)."""
     sub = os.path.join(workdir, "sabb_offset")
     os.makedirs(sub, exist_ok=True)
     r = Runner(sub, header, netlist, vdd, pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), log)
     ps = 1e-12
-    (_, _, b0), = flip_points(r, [{}], -15 * ps, 25 * ps, k=8, tol=6 * ps, load="light")
+    lo, hi, s0 = first_bracket(r)
+    if log:
+        log("sabb offset: pin skew %+.2f ps at zero source offset; first bracket %+.1f .. %+.1f ps "
+            "of source offset" % (s0 / ps, lo / ps, hi / ps))
+    (_, _, b0), = flip_points(r, [{}], lo, hi, k=8, tol=6 * ps, load="light")
     (t0, _, b1), = flip_points(r, [{}], b0[0], b0[1], k=[8, 6], tol=0.05 * ps, load="light",
                                history=0, tstep=MISMATCH_TSTEP)
     offs = offsets(r, (b1[0] + b1[1]) / 2, history=0)
     m, sd = stats([x - t0 for _, x in offs])
+    if log:
+        log("sabb offset: nominal flip %+.3f ps; seeds' mean %+.3f ps, sigma %.3f ps; %d runs, "
+            "%.0f s of CPU" % (t0 / ps, m / ps, sd / ps, r.nrun, r.cpu))
     return (abs(m) + 3 * sd) / ps

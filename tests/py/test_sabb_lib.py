@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Tests of benches/sabb_lib.py's pure functions on signals with known answers: the wrdata reader,
 crossing, value_at, stats, the per-cycle reading of a bench copy's waveforms (cycles_of), the
-decision times (decision_times) and the flip search's bracket logic (flip_points) on a synthetic
-decision with hysteresis in place of ngspice. Unusable input must raise BenchError.
+decision times (decision_times), the flip search's bracket logic (flip_points) and its first
+bracket placed on the measured pin skew (first_bracket) on a synthetic decision with hysteresis in
+place of ngspice, the divider's cone that drives fb and fbb (divider_cone, on ip/div678.sp) and
+the deck's power-up start. Unusable input must raise BenchError.
 Run: python3 tests/py/test_sabb_lib.py (plain unittest; no simulator)."""
 import inspect
 import math
@@ -190,6 +192,16 @@ class Cycles(unittest.TestCase):
             else:
                 self.assertAlmostEqual(c[2] / PS, tq / PS, delta=1e-6)
 
+    def test_late_q_is_read_and_timed(self):
+        # q moves 170 ps after clk (past SAMPLE, a/b decided at 60 ps): read at the cycle's end,
+        # its clk-to-q returned as it is
+        spec = [(3 * PS, 1, 10 * PS, 24 * PS), (1 * PS, 0, 60 * PS, 170 * PS)]
+        t, sigs = copy_waves(spec)
+        cyc = L.cycles_of(t, sigs, 2, 0.7, "test")
+        self.assertEqual([c[1] for c in cyc], [1, 0])
+        self.assertAlmostEqual(cyc[1][2] / PS, 170, delta=1e-6)
+        self.assertAlmostEqual(cyc[1][7] / PS, 60, delta=1e-6)
+
     def test_undecided_fail(self):
         spec = [(3 * PS, 1, 10 * PS, 24 * PS), (-2 * PS, 1, 12 * PS, None)]
         t, sigs = copy_waves(spec)
@@ -241,11 +253,11 @@ class DecisionTimes(unittest.TestCase):
 
 class FakeRunner:
     """In place of ngspice: a decision with a flip point and hysteresis. q = 1 when the skew
-    (source offset + 1 ps) lies below the flip, which is flip + h/2 after q = 1 and flip - h/2
+    (source offset + shift, 1 ps unless given) lies below the flip, which is flip + h/2 after q = 1 and flip - h/2
     after q = 0 (each copy's flip from its dv; q = 0 before the first cycle)."""
 
-    def __init__(self, h):
-        self.h, self.nrun = h, 0
+    def __init__(self, h, shift=1 * PS, flip=3.3 * PS):
+        self.h, self.shift, self.flip, self.nrun = h, shift, flip, 0
 
     def run(self, copies, load="flop", tstep="1p"):
         self.nrun += 1
@@ -253,8 +265,8 @@ class FakeRunner:
         for dv, seq in copies:
             qp, cyc = 0, []
             for off in seq:
-                skew = off + 1 * PS
-                q = 1 if skew < dv["flip"] + (self.h / 2 if qp else -self.h / 2) else 0
+                skew = off + self.shift
+                q = 1 if skew < dv.get("flip", self.flip) + (self.h / 2 if qp else -self.h / 2) else 0
                 cyc.append((skew, q, 20 * PS, 0.0, 0.0, 0.0, 0.0, 10 * PS))
                 qp = q
             out.append(cyc)
@@ -306,10 +318,65 @@ class FlipPoints(unittest.TestCase):
         with self.assertRaisesRegex(L.BenchError, "did not converge in 12 rounds"):
             L.flip_points(FakeRunner(0.0), [{"flip": 3.3 * PS}], -15 * PS, 25 * PS, k=2, tol=0)
 
+    def test_first_bracket_on_the_pin_skew(self):
+        # The pin skew at zero source offset +16.6 ps (the old drivers at ss with wire loads
+        # doubled): the source bracket -15 .. +25 ps held no flip; the one placed on the measured
+        # pin skew does, and the flip comes out at the pins.
+        r = FakeRunner(0.0, shift=16.6 * PS, flip=-0.9 * PS)
+        with self.assertRaisesRegex(L.BenchError, "flip not inside the bracket"):
+            L.flip_points(r, [{}], -15 * PS, 25 * PS, k=8, tol=6 * PS)
+        lo, hi, s0 = L.first_bracket(r)
+        self.assertAlmostEqual(s0 / PS, 16.6, delta=1e-9)
+        self.assertAlmostEqual(lo / PS, -L.PIN_SPAN / PS - 16.6, delta=1e-9)
+        self.assertAlmostEqual(hi / PS, L.PIN_SPAN / PS - 16.6, delta=1e-9)
+        (f, _, b), = L.flip_points(r, [{}], lo, hi, k=8, tol=0.05 * PS)
+        self.assertTrue(b[2] < -0.9 * PS <= b[3])
+        self.assertAlmostEqual(f / PS, -0.9, delta=0.03)
+
     def test_offset_at_corner_signature(self):
         # benches/loop.py calls it so.
         self.assertEqual(list(inspect.signature(L.offset_at_corner).parameters),
                          ["workdir", "header", "netlist", "vdd", "pdk_root", "log"])
+
+
+class DividerCone(unittest.TestCase):
+    DIV = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "ip", "div678.sp")
+
+    def text(self):
+        with open(self.DIV) as f:
+            return f.read()
+
+    def test_toggle_and_output_stage(self):
+        out = L.divider_cone(self.text())
+        devs = [ln.split() for ln in out.splitlines() if ln[:1] == "N"]
+        self.assertIn(".subckt div678_fbout vdd vss qb_ fb fbb", out)
+        # the toggle flop T (9 devices) and the output stage with its cross-coupled pair (10)
+        self.assertEqual(len(devs), 19)
+        nets = {n for d in devs for n in d[1:4]}
+        self.assertEqual(nets - {"vdd", "vss", "qb_", "fb", "fbb", "xt", "xtb", "a3", "b3", "pt1",
+                                 "nt1", "nt2"}, set())
+        self.assertTrue(any(d[1] == "fb" for d in devs) and any(d[1] == "fbb" for d in devs))
+        self.assertRegex(out, r"left out: Npw3 \(xtb\), Nnw3 \(xtb\)")
+        self.assertIn("Cw23 xt vss {0.15f*wire*cfac}", out)
+
+    def test_wrong_clock_or_cell_fails(self):
+        with self.assertRaisesRegex(L.BenchError, "reaches the port"):
+            L.divider_cone(self.text(), clock="nokit_clock")
+        with self.assertRaisesRegex(L.BenchError, "no subcircuit div9"):
+            L.divider_cone(self.text(), cell="div9")
+
+
+class Deck(unittest.TestCase):
+    def test_power_up_start(self):
+        text, save = L.deck("h.sp", "n.sp", "k.sp", "d.sp", [({"dvn1": 0.001}, [0.0, 1 * PS])], 0.7,
+                            L.T0 + 2 * L.PERIOD, "x.data", load="light", tstep="2p")
+        self.assertIn("Vdd vdd 0 pwl(0 0 100.0000p 0.7)", text)
+        self.assertRegex(text, r"(?m)^tran 2p \S+ uic$")
+        self.assertNotRegex(text, r"(?mi)^\.(op|nodeset|ic)\b")
+        self.assertIn("Xdv0 vdd 0 qk0 fb0 fbb0 div678_fbout", text)
+        self.assertIn("Xpf0 0 vdd fb0 0 vdd setn pq0 DFFASRHQNx1_ASAP7_75t_SL", text)
+        self.assertIn("Xsa0 vdd 0 clk0 fb0 fbb0 q0 qb0 sabb dvn1=0.001", text)
+        self.assertEqual(len(save), 7)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Writes the loop bench's self-test inputs in this folder (python3 make_cases.py): small
-piecewise-linear logic signals, 0 to 0.7 V with 10 ps edges, whose edge counts, gear cycle and DAC
-mean code are known by construction (README.md)."""
+piecewise-linear logic signals, 0 to 0.7 V with 10 ps edges, whose edge counts, gear cycle, DAC
+mean code, fb edge and trim windows are known by construction, and piecewise-linear DAC currents
+whose settling is known (README.md)."""
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -24,16 +25,16 @@ def level(t, edges, start=0):
 
 
 def grid(edge_lists):
-    pts = {0.0, T_END}
+    pts = {0.0}
     for es in edge_lists:
         for te in es:
             pts.update((te - EDGE / 2, te + EDGE / 2))
     return sorted(pts)
 
 
-def write_wrdata(name, cols):
+def write_wrdata(name, cols, t_end=T_END):
     """cols: [(name, edges, start)]; one time column (wr_singlescale) with names (wr_vecnames)."""
-    ts = grid([c[1] for c in cols])
+    ts = sorted(set(grid([c[1] for c in cols])) | {t_end})
     with open(os.path.join(HERE, name), "w") as f:
         f.write(" ".join(["time"] + [c[0] for c in cols]) + "\n")
         for t in ts:
@@ -51,6 +52,45 @@ write_wrdata("bits_wrdata.txt", [
     ("v(n2)", [1.5 * ns, 2.5 * ns], 0),                 # rise, fall
     ("v(n3)", [0.6 * ns, 1.6 * ns, 2.6 * ns], 0),       # rise, fall, rise
     ("v(n1b)", [3.26 * ns], 1),                         # n1 inverted: one fall
+])
+# fb's edge just past one reference period (design review C9): ref rises at 3.2k ns; fb, with a
+# period of 3.2020 ns, rises at 10.5998 ns, just before the phase run's 10.6 ns, and next at
+# 13.8018 ns, 2 ps after one reference period more; each falls half its period later
+T_LATE = 17.2 * ns
+ref_late = []
+for k in range(6):
+    ref_late += [3.2 * k * ns, (3.2 * k + 1.6) * ns]
+fb_late = []
+for k in range(-2, 2):
+    te = 10.5998 * ns + k * 3.2020 * ns
+    fb_late += [te, te + 1.6010 * ns]
+write_wrdata("fb_late_wrdata.txt", [("v(ref)", ref_late[1:], 1), ("v(fb)", fb_late, 0)], T_LATE)
+
+
+def write_pwl(name, cols):
+    """cols: [(name, [(t, value), ...])], each linear between its points and flat after the last,
+    on the union of all points."""
+    ts = sorted({t for _, pts in cols for t, _ in pts})
+
+    def at(pts, t):
+        for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+            if t0 <= t <= t1:
+                return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return pts[-1][1]
+    with open(os.path.join(HERE, name), "w") as f:
+        f.write(" ".join(["time"] + [c[0] for c in cols]) + "\n")
+        for t in ts:
+            f.write(" ".join([f"{t:.6e}"] + [f"{at(p, t):.6e}" for _, p in cols]) + "\n")
+
+
+# DAC currents from power-up (45 uA at rest): i(idac) rings 1.03, 0.985, 1.008 of its rest at 2, 3
+# and 4 ns and is at rest from 5 ns: it leaves 1 % of its rest last on its way up through 0.99,
+# at 3 + 0.005/0.023 = 3.2174 ns. i(slow) ramps to its rest at 12 ns: 1 % at 11.88 ns.
+I_REST = 45e-6
+write_pwl("dac_settle_wrdata.txt", [
+    ("i(idac)", [(0.0, 0.0), (2 * ns, 1.03 * I_REST), (3 * ns, 0.985 * I_REST), (4 * ns, 1.008 * I_REST),
+                 (5 * ns, I_REST), (40 * ns, I_REST)]),
+    ("i(slow)", [(0.0, 0.0), (12 * ns, I_REST), (40 * ns, I_REST)]),
 ])
 # DAC codes 5, 6, 5, 6 (bits c2 c1 c0 = 101, 110, 101, 110), each 1 ns from 0.1 ns
 chg = [1.1 * ns, 2.1 * ns, 3.1 * ns]

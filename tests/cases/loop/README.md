@@ -16,3 +16,12 @@ ignores `*.vcd` as simulation output.
 - `logic_vcd.txt`: the logic's own record as ngspice's eprvcd writes it (1 fs), nodes q1 q2 q3: q1
   rises once, q2 rises and falls, q3 rises, falls and rises (as `v(n1)`, `v(n2)`, `v(n3)`).
 - `logic_x_vcd.txt`: q1 unknown (x) at 1 ns, inside the window (must fail).
+- `fb_late_wrdata.txt`: fb's edge just past one reference period (design review C9), over 17.2 ns.
+  `v(ref)` rises at 3.2k ns; `v(fb)`, of period 3.2020 ns, rises at 10.5998 ns, just before the
+  phase run's 10.6 ns, and next at 13.8018 ns (2 ps past one more reference period). Known
+  answers: the first fb edge after 10.6 ns is 13.8018 ns and the trim windows start after it;
+  none lies in 13.81–15.0 ns; ref's second edge is at 3.2 ns.
+- `dac_settle_wrdata.txt`: DAC currents from power-up, 45 µA at rest. `i(idac)` rings to 1.03,
+  0.985 and 1.008 of its rest at 2, 3 and 4 ns, at rest from 5 ns: within 1 % from 3.2174 ns (its
+  last crossing of 0.99). `i(slow)` ramps to its rest at 12 ns: within 1 % from 11.88 ns, over the
+  10 ns budget from power-up, inside it after a load at 3.25 ns.
