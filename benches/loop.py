@@ -30,7 +30,9 @@ and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.
    bits (dac_mean, dac_err_lsb against the swept code). settle_ns: from the first cycle after
    closing to the first from which the phase error stays within +-5 ps of the held cycles' mean.
 5. The StrongARM's offset from its own mismatch loop over 32 fixed seeds at this corner
-   (benches/sabb_lib.py; delvtrand sigma = 10 mV/sqrt(nfin)).
+   (benches/sabb_lib.py; delvtrand sigma = 10 mV/sqrt(nfin)), its fb and fbb driven by the
+   divider's own toggle and output stage and loaded as in the loop, its first bracket placed on
+   the pin skew it measures.
 
 Prints only 'name = number' figures on stdout (the log goes to stderr), after every run has
 succeeded; exits non-zero when a simulation or a measurement fails, when the gear never shifts
@@ -42,8 +44,9 @@ when it lies outside.
 Time step: the loop runs at a 2 ps maximum step. At tt a 3 ps step gave lock figures within 0.5 ps
 of it (lock_err_ps 4.45 against 4.86, spe_mean_ps 4.09 against 4.50) for 0.75 times the CPU, but
 aborted at ff 54 ns into the closed loop, and a 4 ps step aborted at tt right after the preset's
-load; both stopped with "timestep too small" after singular-matrix warnings at a thermal node of a
-kit flop in the PFD (loop bench runs of 2026-12-22, schematic). The preset sweep's bias aborted at
+load; both stopped with "timestep too small" after singular-matrix warnings at a node of a kit
+flop in the PFD named ...#t (with four terminals given, ngspice names a BSIM-CMG device's internal
+drain node so, not its thermal node: in a one-device run that node sits at the drain's voltage) (loop bench runs of 2026-12-22, schematic). The preset sweep's bias aborted at
 4 ps as well.
 
     python3 benches/loop.py [--max-step 2p]     the bench (signoff sets the environment)

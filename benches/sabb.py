@@ -43,8 +43,11 @@ k-ary bisection to 0.05 ps, not a full sweep. The decision depends a little on t
 (hysteresis), so the flips after q = 1 and after q = 0 are found apart (tests ordered so that each follows the decision wanted). The
 mismatch loop bisects all 32 seeds, 8 bench copies a deck, to 0.15 ps, at a 2 ps time step and
 with light loads (each shortcut checked: load_shift_ps, step_shift_ps).
-Exits non-zero when a simulation fails or a crossing, decision or measure is missing, when q/qb
-or the StrongARM's a/b are undecided at the 150 ps sample, or a/b disagree with q.
+Each deck starts from power-up (no operating point: the SR latch holds two states while clk is
+low) and integrates with Gear (sabb_lib.METHOD). Exits non-zero when a simulation fails or a
+crossing, decision or measure is missing, when the StrongARM's a/b are undecided at the 150 ps
+sample, q/qb at the cycle's end, or a/b disagree with q; a clk-to-q over 150 ps shows in
+decision_ps.
 """
 import os
 import sys
@@ -96,11 +99,14 @@ def main():
     (t1, cyc2, b2), = L.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, history=1, load="light")
     (t0, cyc3, b3), = L.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, history=0, load="light")
     (t0f, _, _), = L.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, history=0)
-    (t0l, _, _), = L.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, load="light", history=0,
-                                 tstep=L.MISMATCH_TSTEP)
+    # (the step moves the flip, step_shift_ps under Gear 0.24 at tt, 125 C, 0.665 V and -0.29 at
+    # ff; the sweep's bracket widened by 0.5 ps held no flip at ff, so this one is 3 ps wider each
+    # side, and the seeds are searched around its flip)
+    (t0l, _, b4), = L.flip_points(r, [{}], lo - 3 * ps, hi + 3 * ps, k=[8, 6], tol=0.05 * ps,
+                                  load="light", history=0, tstep=L.MISMATCH_TSTEP)
     t50 = (t0 + t1) / 2
     at = min(cyc3, key=lambda c: abs(c[0] - t0))
-    center = (b3[0] + b3[1]) / 2
+    center = (b4[0] + b4[1]) / 2
     # 4. mismatch loop: 32 fixed seeds, sigma = 10 mV/sqrt(nfin) (sabb_lib.SIGMA_1FIN, draw()),
     #    each seed's flip after q = 0, light loads, less the nominal flip of the same kind
     offs = L.offsets(r, center, history=0)

@@ -373,6 +373,7 @@ class Deck(unittest.TestCase):
         self.assertIn("Vdd vdd 0 pwl(0 0 100.0000p 0.7)", text)
         self.assertRegex(text, r"(?m)^tran 2p \S+ uic$")
         self.assertNotRegex(text, r"(?mi)^\.(op|nodeset|ic)\b")
+        self.assertIn(".options method=gear", text)
         self.assertIn("Xdv0 vdd 0 qk0 fb0 fbb0 div678_fbout", text)
         self.assertIn("Xpf0 0 vdd fb0 0 vdd setn pq0 DFFASRHQNx1_ASAP7_75t_SL", text)
         self.assertIn("Xsa0 vdd 0 clk0 fb0 fbb0 q0 qb0 sabb dvn1=0.001", text)
