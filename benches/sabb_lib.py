@@ -406,8 +406,10 @@ class Runner:
         with open(self.kitfile, "w") as f:
             f.write("* kit cells for the sabb bench, from the kit's SPICE, devices renamed M -> N\n")
             f.write(kit_text(KIT_CELLS, pdk_root, have))
-        # fb and fbb: the divider's cone from the bench's netlist (the loop's), else from ip/
-        src = netlist if DIV_CELL.upper() in have else os.path.join(ROOT, "ip", DIV_CELL + ".sp")
+        # fb and fbb: the divider's cone from the bench's netlist (the loop's)
+        if DIV_CELL.upper() not in have:
+            raise BenchError("%s holds no %s: the bench needs the divider's cell" % (netlist, DIV_CELL))
+        src = netlist
         with open(src) as f:
             cone = divider_cone(f.read())
         self.divfile = os.path.join(workdir, "sabb_div.spice")
