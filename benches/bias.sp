@@ -1,5 +1,6 @@
 * bias bench: the 10 uA reference, vbref and its output resistance, start-up and the off state
-* Prints i_ref_ua (nmos_lvt nfin=2 mirror of nbias), ip_ref_ua (pmos mirror of pbias), vbref_v,
+* Prints i_ref_ua (nmos_lvt nfin=2 mirror of nbias), ip_ref_ua (pmos_lvt nfin=4 mirror of pbias),
+* idd_ua (the bias block's own supply current, the probes' excluded), vbref_v,
 * rref_ohm (worst |Z| of vbref at 1 and 100 MHz, loaded by the pump's R and Cr), startup_ns
 * (en's rising edge to the mirror current's last crossing of 95 % of its final value),
 * startup_vdd_ns (supply ramped 0 -> vdd in 10 ns with en high: from the ramp's start to the same),
@@ -37,7 +38,7 @@ Iac  0 vbref dc 0 ac 1
 Vmn  mn 0 {vdd/2}
 Nmn  mn nbias 0 0 nmos_lvt nfin=2 l=42n
 Vmp  mp 0 {vdd/2}
-Nmp  mp pbias vdd vdd pmos_lvt nfin=2 l=42n
+Nmp  mp pbias vdd vdd pmos_lvt nfin=4 l=42n
 
 .control
 * running state (en high after the edge): operating point at the end of a short transient
@@ -48,11 +49,16 @@ let ipf = i(vmp)
 let ipfin = ipf[length(ipf)-1]
 let vbf = v(vbref)
 let vbfin = vbf[length(vbf)-1]
+* the block's supply current: vdd's, less the pmos probe's (the en driver draws only leakage)
+let idv = -i(vdd) - i(vmp)
+let iddfin = idv[length(idv)-1]
 let i_ref_ua = ifin*1e6
 let ip_ref_ua = ipfin*1e6
+let idd_ua = iddfin*1e6
 let vbref_v = vbfin
 print i_ref_ua
 print ip_ref_ua
+print idd_ua
 print vbref_v
 let ilo = 0.95*ifin
 meas tran t_en when v(en)=vddc/2 rise=1

@@ -14,23 +14,34 @@ vprop get no start-up kick: at band 15, tt, the second and later periods then ag
 0.01 %). Max step min(3 ps, T/60); >= 50 steps a measured period is checked.
 Ring current: the ring's own supply, averaged over the same 10 periods.
 
-At the 5 GHz point the bench also runs the corner's header with vdd + 35 mV (vbref, and so vprop,
-follow the supply through the divider) and with the temperature + 10 C, same band and code:
-push_mhz_per_mv and drift_mhz_per_c are the frequency changes over those steps, drift_lsb_per_c
-the drift over the band's mean DAC LSB there, and track_up_c, track_dn_c how far the die may warm
-or cool before the code that holds 5 GHz reaches a DAC rail (linear in both).
+At the 5 GHz point the bench also runs the corner's header with the supply moved 35 mV inside the
+specification's range (0.665-0.735 V) on each side of the corner's supply that has room (tt both
+ways, ss upward, ff downward) and with the temperature moved 10 C inside -40..125 C, same band and
+code: push_up_mhz_per_mv, push_dn_mhz_per_mv and drift_mhz_per_c are the frequency's slopes over
+those steps (push_mhz_per_mv is the larger in size, with its sign), drift_lsb_per_c the drift over
+the band's mean DAC LSB there, and track_up_c, track_dn_c how far the die may warm or cool before
+the code that holds 5 GHz reaches a DAC rail (linear in both).
+Bias and margins: ibias_ua is the current of an nmos_lvt nfin=2 l=42n mirror of nbias at
+vds = vdd/2 (the reference that every mirror sees) at the 5 GHz point; margin_low_pct and
+margin_high_pct are how far band 0 at DAC 0 lies under 3.75 GHz and band 15 at DAC 255 above
+5.0 GHz, in % of those limits; leg_drain_v is the mean drain voltage of the largest band leg (band
+bit 3) at band 15, DAC 255, where the legs sit lowest.
+A run that stops (ngspice's "timestep too small", an error line) fails the bench.
 
 Prints only 'name = number' figures on stdout; the log goes to stderr. Exits non-zero when a run
 fails or a measurement is missing, before printing any figure.
 Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, PDK_ROOT.
+ngspice runs through benches/luce_bench.py, which voids a run on any error line of its log.
 `python3 benches/ring.py --selftest` checks the measurements on signals with known answers.
 """
 import math
 import os
 import re
 import resource
-import subprocess
 import sys
+
+import luce_bench as LB
+from luce_bench import BenchError
 
 T_START = 0.05e-9     # s of start-up after the kick, before the first period counted below
 SKIP = 2              # rising edges of ck dropped after the kick
@@ -38,20 +49,16 @@ NPER = 10             # periods measured
 F_TARGET = 5.0        # GHz: the half-rate clock at ratio 16
 DV_KVP = 0.010        # V: vprop step each side for Kvp
 DV_CHORD = 0.100      # V: vprop step each side for the trim chord
-DV_PUSH = 0.035       # V: supply step for pushing (0.70 -> 0.735 V at tt)
-DT_DRIFT = 10.0       # C: temperature step for drift
+DV_PUSH = 0.035       # V: supply step for pushing, inside the supply range
+DT_DRIFT = 10.0       # C: temperature step for drift, inside the temperature range
+VDD_RANGE = (0.665, 0.735)   # V: the specification's supply, 0.7 V +-5 %
+TEMP_RANGE = (-40.0, 125.0)  # C: the specification's temperature range
+F_LOW_MAX = 3.75      # GHz: band 0 at DAC 0 must reach down to it (row range_low)
+F_HIGH_MIN = 5.0      # GHz: band 15 at DAC 255 must reach up to it (row range_high)
 
 
 def log(*a):
     print(*a, file=sys.stderr, flush=True)
-
-
-class BenchError(Exception):
-    pass
-
-
-class StepTooSmall(BenchError):
-    pass
 
 
 class ShortRun(BenchError):
@@ -140,6 +147,49 @@ def least_overlap(f0, f255):
     return worst
 
 
+def push_steps(vdd, dv=DV_PUSH, lo=VDD_RANGE[0], hi=VDD_RANGE[1]):
+    """Signed supply steps of size dv that stay inside [lo, hi] from vdd: upward first."""
+    eps = 1e-9
+    if not lo - eps <= vdd <= hi + eps:
+        raise BenchError("supply %.4g V outside %.4g-%.4g V" % (vdd, lo, hi))
+    steps = [d for d in (dv, -dv) if lo - eps <= vdd + d <= hi + eps]
+    if not steps:
+        raise BenchError("no %.3g V step fits inside %.4g-%.4g V from %.4g V" % (dv, lo, hi, vdd))
+    return steps
+
+
+def drift_step(temp, dt=DT_DRIFT, lo=TEMP_RANGE[0], hi=TEMP_RANGE[1]):
+    """The temperature step of size dt from temp that stays inside [lo, hi]: upward if it fits."""
+    eps = 1e-9
+    if not lo - eps <= temp <= hi + eps:
+        raise BenchError("temperature %.4g C outside %.4g..%.4g C" % (temp, lo, hi))
+    if temp + dt <= hi + eps:
+        return dt
+    if temp - dt >= lo - eps:
+        return -dt
+    raise BenchError("no %.3g C step fits inside %.4g..%.4g C" % (dt, lo, hi))
+
+
+def margins(f_low, f_high, lo_max=F_LOW_MAX, hi_min=F_HIGH_MIN):
+    """Range margins in %: band 0's distance under lo_max and band 15's above hi_min, each in %
+    of its limit; negative when missed."""
+    return 100 * (lo_max - f_low) / lo_max, 100 * (f_high - hi_min) / hi_min
+
+
+def tracking(code, lsb_per_c, ncode=256):
+    """How far (C) the die may warm and cool before the code that holds the frequency reaches a
+    DAC rail: the code moves against the drift, so warming runs it towards 0 when the drift is
+    positive. Returns (track_up_c, track_dn_c)."""
+    if lsb_per_c == 0 or not math.isfinite(lsb_per_c):
+        raise BenchError("no temperature drift measured")
+    if not 0 <= code <= ncode - 1:
+        raise BenchError("code %d outside 0..%d" % (code, ncode - 1))
+    room_dn, room_up = code, ncode - 1 - code           # LSBs to code 0 and to the top code
+    if lsb_per_c > 0:
+        return room_dn / lsb_per_c, room_up / lsb_per_c
+    return room_up / -lsb_per_c, room_dn / -lsb_per_c
+
+
 def read_wrdata(path, ncols):
     """ngspice wrdata text: (x, y) pairs for each vector; returns t and the y columns."""
     t, cols = [], [[] for _ in range(ncols)]
@@ -200,12 +250,21 @@ cwl2   ckbl  0 {{0.15f*wire*cfac}}
 * what the load inverters drive in turn (~1 fF): unloaded, their sub-ps edges stopped ff runs
 cll1   ckl   0 {{1f*cfac}}
 cll2   ckbl  0 {{1f*cfac}}
+* probe of the bias: a 2-fin mirror of nbias at vds = vdd/2 (instrument: 0.2 fF more on nbias)
+vmb    mb    0 {{vdd/2}}
+nmb    mb    nbias 0 0 nmos_lvt nfin=2 l=42n
 * kick: an odd ring has no consistent state with these levels; iint starts near its running mean
 * (from the previous run), or its jump would couple into nbias and vprop and settle for ~1 ns
 .ic v(xring.n1)=0 v(xring.n2)={{vdd}} v(xring.n3)={{vdd}} v(iint)={vi0:.4f}
+* rshunt: nodes between two off devices (a DAC source behind its off switch, a leg's thermal
+* node) made the operating point's matrix singular (ff at 125 C, 0.665 V: Nb0's thermal node and
+* iint; ff with wire loads doubled: the DAC's m2); 1 Gohm from each node to ground draws under
+* 0.74 nA, 2e-3 of the DAC's LSB at iint. Not noopiter: straight to gmin stepping, the start-up
+* device's inner drain went singular instead (tt at 0.665 V)
+.options rshunt=1e9
 .control
 tran {tmax} {tstop} 0 {tmax}
-wrdata {name}.dat v(ck) i(vddr) v(vbref) v(iint)
+wrdata {name}.dat v(ck) i(vddr) v(vbref) v(iint) i(vmb) v(xring.m3)
 .endc
 .end
 """
@@ -217,13 +276,19 @@ def bits(code, n):
 
 class Bench:
     def __init__(self):
-        self.dir = os.environ["SIGNOFF_DIR"]
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        with open(os.path.join(self.dir, ".spiceinit"), "w") as f:
-            f.write("set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
+        env = LB.Env()
+        self.dir, self.header, self.netlist, self.vdd = env.dir, env.header, env.netlist, env.vdd
+        LB.spiceinit(self.dir)
+        with open(self.header) as f:
+            text = f.read()
+        m = re.search(r"(?m)^\.temp\s+(\S+)\s*$", text)
+        mv = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)\s*$", text)
+        if not m or not mv:
+            raise BenchError("header %s: no '.param vdd=' and '.temp' line" % self.header)
+        if abs(float(mv.group(1)) - self.vdd) > 1e-9:
+            raise BenchError("header's vdd %s differs from SIGNOFF_VDD %g"
+                             % (mv.group(1), self.vdd))
+        self.temp = float(m.group(1))
 
     def variant(self, name, dvdd=0.0, dtemp=0.0):
         """A copy of the corner's header with vdd and the temperature moved: (path, vdd, temp)."""
@@ -244,26 +309,22 @@ class Bench:
     def run(self, name, band, code, f_est, vi0, vprop_v=None, header=None, vdd=None):
         """One operating point; f_est [GHz] sets stop time and step, vi0 [V] is iint's start;
         header and vdd, if given, replace the corner's (a supply or temperature variant).
-        Returns (f_GHz, ring_mA, vbref_V, duty_pct, viint_V). One rerun, set up from what was
-        seen, when the ring ran at another speed than guessed or the step was too small."""
+        Returns a dict: f (GHz), ring_ma, vbref, duty, viint, ibias_ua, vleg (V). One rerun, set
+        up from what was seen, when the ring ran at another speed than guessed; a run that
+        stops fails."""
         kw = dict(header=header or self.header, vdd=self.vdd if vdd is None else vdd)
         try:
             return self.run_once(name, band, code, f_est, vi0, vprop_v, **kw)
         except ShortRun as e:
             log("%s: %s; rerun at %.3g GHz" % (name, e, e.f_seen))
             return self.run_once(name, band, code, e.f_seen, vi0, vprop_v, **kw)
-        except StepTooSmall:
-            log("%s: no convergence at a time point (see %s.log); rerun with half the max step"
-                % (name, name))
-            return self.run_once(name, band, code, f_est, vi0, vprop_v, 0.5, **kw)
 
-    def run_once(self, name, band, code, f_est, vi0, vprop_v, step_scale=1.0, header=None,
-                 vdd=None):
+    def run_once(self, name, band, code, f_est, vi0, vprop_v, header=None, vdd=None):
         # start-up, the first edge (within a period), SKIP dropped and NPER measured periods, at
         # a frequency no higher than f_est (a run that comes out short is rerun)
         tstop = T_START + (SKIP + NPER + 1) / (f_est * 1e9)
         # >= 60 steps a period at f_est, never over 3 ps (>= 50 a measured period is checked)
-        tmax = step_scale * min(3e-12, 1 / (60 * f_est * 1e9))
+        tmax = min(3e-12, 1 / (60 * f_est * 1e9))
         if vprop_v is None:
             vsrc, vset = "vbref", ""
         else:
@@ -272,25 +333,13 @@ class Bench:
                            netlist=self.netlist, vsrc=vsrc, vset=vset, bands=bits(band, 4),
                            dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
                            tstop="%.4gn" % (tstop * 1e9))
-        with open(os.path.join(self.dir, name + ".cir"), "w") as f:
-            f.write(deck)
         dat = os.path.join(self.dir, name + ".dat")
         if os.path.exists(dat):
             os.remove(dat)
-        p = subprocess.run(["ngspice", "-b", name + ".cir"], cwd=self.dir,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        with open(os.path.join(self.dir, name + ".log"), "w") as f:
-            f.write(p.stdout)
-        bad = [l for l in p.stdout.splitlines()
-               if l.lower().startswith("error") or "timestep too small" in l.lower()
-               or "simulation(s) aborted" in l.lower()]
-        if step_scale == 1.0 and any("timestep too small" in l.lower() for l in bad):
-            raise StepTooSmall("ngspice: " + "; ".join(bad[:2]))
-        if p.returncode != 0 or bad:
-            raise BenchError("%s: ngspice rc=%d %s" % (name, p.returncode, "; ".join(bad[:3])))
+        LB.run(self.dir, name, deck)
         if not os.path.exists(dat):
             raise BenchError("%s: no data written" % name)
-        t, (ck, iv, vb, vi) = read_wrdata(dat, 4)
+        t, (ck, iv, vb, vi, ib, vl) = read_wrdata(dat, 6)
         if t[-1] < 0.99 * tstop:
             raise BenchError("%s: transient stopped at %.4g s of %.4g s" % (name, t[-1], tstop))
         try:
@@ -302,15 +351,14 @@ class Bench:
         if period < 50 * tmax:                       # faster than guessed: finer steps
             raise ShortRun("period %.4g ps under 50 steps of %.3g ps"
                            % (period * 1e12, tmax * 1e12), 1e-9 / period)
-        f = 1e-9 / period
-        ring_ma = -1e3 * mean_over(t, iv, ta, tb)
-        vbref = mean_over(t, vb, ta, tb)
-        viint = mean_over(t, vi, ta, tb)
+        r = dict(f=1e-9 / period, duty=duty, ring_ma=-1e3 * mean_over(t, iv, ta, tb),
+                 vbref=mean_over(t, vb, ta, tb), viint=mean_over(t, vi, ta, tb),
+                 ibias_ua=-1e6 * mean_over(t, ib, ta, tb), vleg=mean_over(t, vl, ta, tb))
         log("%-10s band %2d code %3d vprop %-7s f = %.4f GHz  ring %.3f mA  vbref %.4f V  "
-            "iint %.3f V  duty %.1f %%" % (name, band, code,
-                                           "vbref" if vprop_v is None else "%.4f" % vprop_v,
-                                           f, ring_ma, vbref, viint, duty))
-        return f, ring_ma, vbref, duty, viint
+            "iint %.3f V  ibias %.2f uA  duty %.1f %%"
+            % (name, band, code, "vbref" if vprop_v is None else "%.4f" % vprop_v, r["f"],
+               r["ring_ma"], r["vbref"], r["viint"], r["ibias_ua"], duty))
+        return r
 
 
 def main():
@@ -320,16 +368,19 @@ def main():
     f_prev = 2.2                                     # GHz: a first guess; a short run is rerun
     vi = 0.30                                        # V: iint's first guess (0.31 V at tt, band 0)
     for k in range(16):
-        fa, _, _, _, va = b.run("b%02d_d000" % k, k, 0, f_prev, vi)
-        fb, _, _, _, vi = b.run("b%02d_d255" % k, k, 255, fa, va)
-        f0.append(fa)
-        f255.append(fb)
-        v0.append(va)
-        v255.append(vi)
-        f_prev = fa
-        figs.append(("f_b%02d_d000_ghz" % k, fa))
-        figs.append(("f_b%02d_d255_ghz" % k, fb))
+        log("band %d at DAC 0 and 255" % k)
+        ra = b.run("b%02d_d000" % k, k, 0, f_prev, vi)
+        rb = b.run("b%02d_d255" % k, k, 255, ra["f"], ra["viint"])
+        vi = rb["viint"]
+        f0.append(ra["f"])
+        f255.append(rb["f"])
+        v0.append(ra["viint"])
+        v255.append(rb["viint"])
+        f_prev = ra["f"]
+        figs.append(("f_b%02d_d000_ghz" % k, ra["f"]))
+        figs.append(("f_b%02d_d255_ghz" % k, rb["f"]))
     overlap = least_overlap(f0, f255)
+    vleg = rb["vleg"]                                # band 15, DAC 255: the legs sit lowest
 
     # the band whose DAC range holds 5 GHz nearest its middle (else the nearest range), and the
     # code that a straight line through its two ends gives
@@ -341,45 +392,61 @@ def main():
     b5 = min(range(16), key=miss)
     c5 = max(0, min(255, round(255 * (F_TARGET - f0[b5]) / (f255[b5] - f0[b5]))))
     vmid = (v0[b5] + v255[b5]) / 2
-    f5, ma5, vbref, duty, viint = b.run("at5g", b5, c5, f0[b5], vmid)
+    log("the 5 GHz point: band %d, code %d; DAC carry; Kvp and the trim chord" % (b5, c5))
+    r5 = b.run("at5g", b5, c5, f0[b5], vmid)
+    f5, viint, vbref = r5["f"], r5["viint"], r5["vbref"]
     lsb = 1e3 * (f255[b5] - f0[b5]) / 255
-    fm = b.run("at5g_d127", b5, 127, f0[b5], vmid)[0]
-    fp = b.run("at5g_d128", b5, 128, f0[b5], vmid)[0]
-    kp = b.run("kvp_p", b5, c5, f5, viint, vbref + DV_KVP)[0]
-    km = b.run("kvp_m", b5, c5, 0.98 * f5, viint, vbref - DV_KVP)[0]
-    cp = b.run("chord_p", b5, c5, f5, viint, vbref + DV_CHORD)[0]
-    cm = b.run("chord_m", b5, c5, 0.9 * f5, viint, vbref - DV_CHORD)[0]
-    # supply pushing and temperature drift at the 5 GHz point, vprop from vbref as above
-    hp, vp, _ = b.variant("push", dvdd=DV_PUSH)
-    fpush = b.run("push", b5, c5, f5, viint, header=hp, vdd=vp)[0]
-    ht, _, temp_hot = b.variant("drift", dtemp=DT_DRIFT)
-    fdrift = b.run("drift", b5, c5, f5, viint, header=ht)[0]
-    drift = 1e3 * (fdrift - f5) / DT_DRIFT                # MHz/C
-    if drift == 0:
-        raise BenchError("no temperature drift measured")
-    # the code moves against the drift to hold 5 GHz: warming runs it to the rail on the far
-    # side of the drift's sign, cooling to the other
+    fm = b.run("at5g_d127", b5, 127, f0[b5], vmid)["f"]
+    fp = b.run("at5g_d128", b5, 128, f0[b5], vmid)["f"]
+    kp = b.run("kvp_p", b5, c5, f5, viint, vbref + DV_KVP)["f"]
+    km = b.run("kvp_m", b5, c5, 0.98 * f5, viint, vbref - DV_KVP)["f"]
+    cp = b.run("chord_p", b5, c5, f5, viint, vbref + DV_CHORD)["f"]
+    cm = b.run("chord_m", b5, c5, 0.9 * f5, viint, vbref - DV_CHORD)["f"]
+
+    # supply pushing inside the supply range, each side that has room; vprop from vbref as above
+    push = {}
+    for dv in push_steps(b.vdd):
+        side = "up" if dv > 0 else "dn"
+        log("supply pushing: vdd %+.0f mV" % (1e3 * dv))
+        hp, vp, _ = b.variant("push_" + side, dvdd=dv)
+        fpush = b.run("push_" + side, b5, c5, f5, viint, header=hp, vdd=vp)["f"]
+        push[side] = (fpush - f5) / dv                    # GHz/V = MHz/mV
+        log("push_%s: %.4f GHz at vdd %.4f V" % (side, fpush, vp))
+    worst = max(push.values(), key=abs)
+
+    # temperature drift inside the temperature range
+    dt = drift_step(b.temp)
+    log("temperature drift: %+.0f C" % dt)
+    ht, _, temp2 = b.variant("drift", dtemp=dt)
+    fdrift = b.run("drift", b5, c5, f5, viint, header=ht)["f"]
+    drift = 1e3 * (fdrift - f5) / dt                      # MHz/C
     lsb_c = drift / lsb                                   # LSB/C
-    room_dn, room_up = c5, 255 - c5                       # LSBs to code 0 and to code 255
-    track_up = (room_dn if lsb_c > 0 else room_up) / abs(lsb_c)
-    track_dn = (room_up if lsb_c > 0 else room_dn) / abs(lsb_c)
-    log("push: %.4f GHz at vdd %.4f V; drift: %.4f GHz at %.1f C" % (fpush, vp, fdrift, temp_hot))
+    track_up, track_dn = tracking(c5, lsb_c)
+    log("drift: %.4f GHz at %.1f C" % (fdrift, temp2))
+    m_low, m_high = margins(f0[0], f255[15])
     figs += [
         ("f_low_ghz", f0[0]),
         ("f_high_ghz", f255[15]),
+        ("margin_low_pct", m_low),
+        ("margin_high_pct", m_high),
         ("overlap_pct", overlap),
         ("kvp_ghz_v", (kp - km) / (2 * DV_KVP)),
         ("chord_ghz_v", (cp - cm) / (2 * DV_CHORD)),
         ("dac_lsb_mhz", lsb),
         ("dac_mid_step_lsb", 1e3 * (fp - fm) / lsb),
-        ("ring_ma", ma5),
+        ("ring_ma", r5["ring_ma"]),
+        ("ibias_ua", r5["ibias_ua"]),
         ("band_5g", b5),
         ("code_5g", c5),
         ("f_5g_ghz", f5),
-        ("ck_duty_pct", duty),
+        ("ck_duty_pct", r5["duty"]),
         ("vbref_v", vbref),
         ("viint_5g_v", viint),
-        ("push_mhz_per_mv", (fpush - f5) / DV_PUSH),       # GHz/V = MHz/mV
+        ("leg_drain_v", vleg),
+    ]
+    figs += [("push_%s_mhz_per_mv" % side, push[side]) for side in ("up", "dn") if side in push]
+    figs += [
+        ("push_mhz_per_mv", worst),
         ("drift_mhz_per_c", drift),
         ("drift_lsb_per_c", lsb_c),
         ("track_up_c", track_up),
@@ -508,6 +575,41 @@ def selftest():
         check("time backwards in an average fails", False)
     except BenchError:
         check("time backwards in an average fails", True)
+    check("push steps at 0.70 V: up and down", push_steps(0.70) == [DV_PUSH, -DV_PUSH])
+    check("push steps at 0.665 V: up only", push_steps(0.665) == [DV_PUSH])
+    check("push steps at 0.735 V: down only", push_steps(0.735) == [-DV_PUSH])
+    for v in (0.66, 0.74):
+        try:
+            push_steps(v)
+            check("supply %.3f V outside the range fails" % v, False)
+        except BenchError:
+            check("supply %.3f V outside the range fails" % v, True)
+    try:
+        push_steps(0.70, dv=0.1)
+        check("no step that fits fails", False)
+    except BenchError:
+        check("no step that fits fails", True)
+    check("drift step at 25 C: +10", drift_step(25.0) == DT_DRIFT)
+    check("drift step at -40 C: +10", drift_step(-40.0) == DT_DRIFT)
+    check("drift step at 125 C: -10", drift_step(125.0) == -DT_DRIFT)
+    try:
+        drift_step(130.0)
+        check("temperature outside the range fails", False)
+    except BenchError:
+        check("temperature outside the range fails", True)
+    ml, mh = margins(3.0, 6.0)
+    check("margins 20 % and 20 %", abs(ml - 20.0) < 1e-9 and abs(mh - 20.0) < 1e-9)
+    ml, mh = margins(4.125, 4.5)
+    check("missed margins are negative", abs(ml + 10.0) < 1e-9 and abs(mh + 10.0) < 1e-9)
+    check("tracking, positive drift: warming to code 0",
+          tracking(100, 2.0) == (50.0, 77.5))
+    check("tracking, negative drift: warming to code 255",
+          tracking(100, -2.0) == (77.5, 50.0))
+    try:
+        tracking(100, 0.0)
+        check("no drift fails", False)
+    except BenchError:
+        check("no drift fails", True)
     os.remove(path)
     log("selftest: %d failed" % len(fails))
     return 1 if fails else 0

@@ -22,19 +22,24 @@ them for benches and is included by decks; it is not a cell of `signoff/luce.tom
 
 ## Bias currents shared between blocks
 
-- `nbias`: gate of the bias core's diode, 40 cells of a diode-connected `nmos_lvt nfin=2 l=42n`
-  each carrying I_u = 10 µA at tt (`nfin=80`, 0.4 mA: forty times less relative noise, the same
-  voltage). A mirror `nmos_lvt l=42n nfin=2k` with vds ≥ 0.15 V sinks k·10 µA.
-- `pbias`: gate of the core's pmos diode, 40 cells of a `pmos_lvt nfin=2 l=42n` carrying 10 µA
-  each from vdd; mirrors alike (5 µA a fin).
-- `vbref`: ≈ vdd/2, output resistance Rref ≤ 200 Ω up to 100 MHz (R/10), no large decoupling.
+- `nbias`: gate of the bias block's diode `nmos_lvt nfin=80 l=42n` (Nn3), 40 cells' worth of a
+  diode-connected `nmos_lvt nfin=2 l=42n` carrying I_u = 10 µA at tt (0.4 mA: forty times less
+  relative noise, the same voltage). A mirror `nmos_lvt l=42n nfin=2k` with vds ≥ 0.15 V sinks
+  k·I_u. I_u follows the transistors, not the resistors: 10.0 µA tt, 7.45 µA ss, 13.0 µA ff,
+  9.33 µA ss at −40 °C and 0.735 V, 10.6 µA ff at 125 °C and 0.665 V, the same with R and C ±20 %
+  (bias bench, schematic). Every mirror of it (band legs, DAC, pump) scales alike.
+- `pbias`: gate of the core's pmos diode `pmos_lvt nfin=160 l=42n` (Np2) carrying 40·I_u from
+  vdd; a mirror `pmos_lvt l=42n nfin=4k` sources k·I_u (2.5 µA a fin).
+- `vbref`: referred to vss, 0.32–0.38 V (0.352 V tt, 0.336 V ss, 0.355 V ff, 0.376 V ss cold,
+  0.317 V ff hot); output resistance Rref ≤ R/10 of the pump's 2 kΩ·rfac up to 100 MHz (125 Ω at
+  ss, 57–85 Ω elsewhere, bias bench), no capacitor; at vss with en low.
 
 ## Ports (in order)
 
 | block | ports | notes |
 |---|---|---|
-| bias | vdd vss en nbias pbias vbref | en high: running; low: off, nbias low, pbias high |
-| ring | vdd vss band0 band1 band2 band3 iint vprop nbias ck ckb | band code static logic; `iint` is the ring's starved source node, into which the DAC sinks; vprop ≈ vbref in lock; ck, ckb rail-to-rail clock outputs (ck → buf, ckb → div2) |
+| bias | vdd vss en nbias pbias vbref | en high: running; low: off, nbias and vbref low, pbias high |
+| ring | vdd vss band0 band1 band2 band3 iint vprop nbias ck ckb | band code static logic; `iint` is the ring's starved source node, into which the DAC sinks; vprop ≈ vbref in lock (load: one `nmos_lvt nfin=93` gate); ck, ckb rail-to-rail clock outputs (ck → buf, ckb → div2) |
 | dac | vdd vss nbias d0 d1 d2 d3 d4 d5 d6 d7 iint | sinks code·I_lsb from iint (0.05–0.35 V); d0 is the LSB |
 | pfd | vdd vss ref fb open up upb dn dnb | tri-state PFD of kit flip-flops; open high holds both flops reset (up = dn = 0) |
 | cp | vdd vss up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop vbref | current-steering pump into R to vbref and Cr; fup/fdn force the pump up or down (loop open, trim windows); half halves Icp |
@@ -44,3 +49,75 @@ them for benches and is included by decks; it is not a cell of `signoff/luce.tom
 | buf | vdd vss in out | CMOS buffer into the serializer's 30 fF |
 
 Overall ratio N = 2 × (6, 7, 8) = 12, 14, 16.
+
+## bias
+
+A beta multiplier whose resistor is a triode transistor stack, so that no ideal resistor sets the
+current (design review C1), a copy of it into the nbias diode, a start-up, and a diode for vbref.
+
+- Core: the rvt diode Nn1 (80 fins) and the lvt Nn2 (K = 8, 640 fins) share the gate ng; the 1:1
+  pmos mirror Np1/Np2 forces equal currents, so v_gs,rvt(I) = v_gs,lvt(I) + I·R_st, where the
+  stack Nr1–Nr4 (slvt, 4 × 84 fins, l = 20 nm, gate ng) is in triode with
+  R_st ≈ 4L / (μC_ox·W·(v_ng − V_t,slvt)). The three thresholds (rvt > lvt > slvt) do the work
+  that I·R did: I depends on μC_ox, the thresholds and the fin counts only. It falls with slow
+  devices and with temperature, where the ring is faster per unit of current (ring below).
+- Relative to the previous beta multiplier at nominal R (rfac = 1: 7.83 µA at ff, −40 °C;
+  10.65 µA at ss, 125 °C; bias bench on that bias, schematic), the current is 1.66× at ff and
+  0.70× at ss (13.03 and 7.45 µA; design review E4 asks ≥ 1.13× and ≤ 1.14×).
+- The copy Np3 → Nn3 keeps nbias an lvt diode at 5 µA a fin for every mirror. The pmos run at
+  2.5 µA a fin: more fins lower the supply's pull on Np1's drain (the one that does not follow
+  vdd), fewer lower their noise.
+- Start-up: Np4/Nn4 sense nbias (trip point below nbias's 0.34–0.40 V in operation); while nbias
+  is low, Nn5 pulls pbias into enb. Clamps: with en low, Nn7, Nn8, Nvc hold nbias, ng and vbref at
+  vss and Np7 holds pbias at vdd; the vbref clamp also keeps vbref from floating while the core
+  is off in an operating-point search (without it the bias bench's operating point failed at tt).
+- vbref: Npv (2× the core, 0.8 mA at tt) into the diode Nv (213 fins, 3/4 of nbias's density):
+  Rref = 1/gm ≤ R/10 = 160 Ω at ss with R −20 %. It no longer follows the supply, which removes
+  Kvp/2 of pushing (design review C12).
+
+| figure (bias bench, schematic) | tt | ss | ff | ss, −40 °C, 0.735 V | ff, 125 °C, 0.665 V |
+|---|---|---|---|---|---|
+| I_u, nmos_lvt nfin=2 mirror at vdd/2 (µA) | 10.02 | 7.45 | 13.03 | 9.33 | 10.61 |
+| vbref (V) | 0.352 | 0.336 | 0.355 | 0.376 | 0.317 |
+| Rref at 1 and 100 MHz, worst (Ω) | 82 | 125 | 57 | 84 | 85 |
+| start-up from en (ns) / from a 10 ns supply ramp | 0.91 / 9.2 | 1.14 / 9.4 | 0.67 / 9.0 | 1.00 / – | 0.79 / – |
+| supply current (mA) | 2.02 | 1.50 | 2.61 | 1.88 | 2.12 |
+
+With R and C ±20 % (ss at 0.8, ff at 1.2) the currents and vbref are unchanged; Rref 125 Ω and
+57 Ω. Off: mirror currents ≤ 4 nA. Supply current at tt: core 0.8 mA, copy 0.4 mA, vbref 0.8 mA
+(1.41 mW), against 2.00 mA of the previous bias with its vdd/2 divider.
+
+## ring
+
+Three current-starved inverters; only the pull-downs are starved, from the shared node iint.
+
+- f ≈ I/(3·C_n·ΔV): C_n from devices (the 1060-fin `nmos_slvt` gate Nc plus the inverters), not
+  ideal capacitors, so cfac does not move the range. 5.0 GHz takes 0.84 mA at tt, 0.64 mA at ss,
+  1.15 mA at ff (ring bench, band 9–10).
+- Bands: I = I_base + I_prop + k·I_step + code·I_lsb, k = 0..15, I_step = 10 leg fins (5·I_u,
+  50 µA at tt): the base leg Nb0 (48 fins) and the proportional device set band 0, band bit b adds
+  10·2^b fins of leg; the DAC spans 1.6 steps,
+  so adjacent bands overlap by 65–73 % of a step (row band_overlap ≥ 20 %).
+- The legs' drains stay ≥ 0.24 V above vss (design review C12): the inverters' pull-downs are
+  `nmos_slvt nfin=384 l=20n`, which need less gate drive for the same current, so iint sits higher
+  (0.24 V mean leg drain at ss, band 15, DAC 255); the switches are slvt at 4 fins a leg fin.
+- Range: the bias current falls with slow devices and heat, where the ring runs faster per unit of
+  current, so both ends hold at every corner and crossing with ≥ 21 % margin.
+- Kvp = gm_eff·df/dI with Npr (93 fins) degenerated by 620 Ω·rfac: 3.2–5.6 GHz/V over corners and
+  crossings (rfac moves it: gm_eff leans towards 1/Rpr).
+
+| figure (ring bench, schematic, wire 1 / 2) | tt | ss | ff | ss −40 °C 0.735 V | ff 125 °C 0.665 V | ss R,C −20 % | ff R,C +20 % |
+|---|---|---|---|---|---|---|---|
+| f_low, band 0 DAC 0 (GHz) | 2.550 / 2.547 | 2.786 / 2.782 | 2.321 / 2.319 | 2.359 / 2.355 | 2.931 / 2.929 | 2.947 / 2.944 | 2.193 / 2.190 |
+| f_high, band 15 DAC 255 (GHz) | 6.518 / 6.512 | 6.374 / 6.366 | 6.272 / 6.268 | 6.363 / 6.356 | 6.714 / 6.710 | 6.487 / 6.482 | 6.174 / 6.169 |
+| margins under 3.75 / over 5.0 GHz (%, wire 1) | 32.0 / 30.4 | 25.7 / 27.5 | 38.1 / 25.4 | 37.1 / 27.3 | 21.8 / 34.3 | 21.4 / 29.8 | 41.5 / 23.5 |
+| least overlap (% of a step, wire 1) | 66.3 | 67.9 | 67.4 | 64.6 | 72.6 | 68.4 | 66.9 |
+| Kvp at vbref ± 10 mV (GHz/V, wire 1) | 4.52 | 4.20 | 4.49 | 4.27 | 4.74 | 5.60 | 3.24 |
+| I_u (µA) / vbref (V) | 10.02 / 0.352 | 7.45 / 0.336 | 13.03 / 0.355 | 9.33 / 0.376 | 10.61 / 0.317 | 7.45 / 0.336 | 13.03 / 0.355 |
+| pushing up / down inside 0.665–0.735 V (MHz/mV) | +1.01 / +0.99 | +2.36 / – | – / −0.17 | – / +1.04 | +0.63 / – | +2.36 / – | – / −0.07 |
+| drift (MHz/°C; LSB/°C) | 2.89; 1.89 | 3.45; 2.50 | 1.80; 1.17 | −0.17; −0.11 | 4.41; 2.89 | 3.57; 2.57 | 1.66; 1.08 |
+| tracking warm / cool from the 5 GHz code (°C) | 60 / 75 | 35 / 67 | 112 / 105 | > 165 / > 165 | 21 / 67 | 56 / 44 | 184 / 52 |
+| mean leg drain, band 15 DAC 255 (V) | 0.261 | 0.244 | 0.295 | 0.275 | 0.263 | 0.241 | 0.297 |
+
+Pushing is measured 35 mV inside the supply range from the corner's supply, drift over 10 °C
+inside −40..125 °C (ss: 125 → 115 °C), both at the 5 GHz point with vprop fed from vbref.
