@@ -389,8 +389,9 @@ ICP = """* luce pump current at {corner}: trim {trim}, half low, vprop held near
 * The pump and bias alone, powered up from 0 (a transient: the kit cells' operating point is
 * ill-posed at rest); up and dn come as from the PFD (a source, a kit inverter to the complement,
 * a second to the pulse), every control from a kit inverter. vprop is held through 10 ohm at
-* vdd/2 (vbref's nominal value); the pump's current is the change of the hold source's current
-* plus the change of the current in R (vbref moves by Icp*Rref when a current leaves the dump),
+* vbref's rest ({vhold:.4f} V, from the bias-and-DAC state run); the pump's current is the change
+* of the hold source's current plus the change of the current in R (vbref moves by Icp*Rref when
+* a current leaves the dump),
 * from the idle window (both currents dumped) to the window with up, then dn, steered into vprop.
 .include {header}
 .include {netlist}
@@ -411,7 +412,7 @@ Xha 0 vdd ctln half INVx1_ASAP7_75t_R
 Xcp vdd 0 up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop vbref cp
 * vprop: the ring's starving gate (estimate) and the wire between blocks; the hold source
 Cvp vprop 0 {{2.5f*cfac}}
-Vhold vh 0 {{vdd/2}}
+Vhold vh 0 {vhold:.6f}
 Rh vh vprop 10
 .options method=trap klu
 .control
@@ -602,7 +603,8 @@ class Loop:
             t_set = settle_time(raw, "i(idac)", i_rest, DAC_TOL, 0.0, T_GATE)
             log(f"bias and DAC, code {what}: DAC current {i_rest*1e6:.2f} uA at rest, "
                 f"within {DAC_TOL*100:.0f} % of it from {t_set*1e9:.3f} ns")
-            self._state[key] = (avg("v(nbias)", T_GATE - 0.1e-6, T_GATE), i_rest, t_set)
+            self._state[key] = (avg("v(nbias)", T_GATE - 0.1e-6, T_GATE), i_rest, t_set,
+                                avg("v(vbref)", T_GATE - 0.1e-6, T_GATE))
         return self._state[key]
 
     @property
@@ -693,7 +695,7 @@ class Loop:
 
     # -- the pump's current at vprop = vbref, trim TRIM, half low --
     def pump_current(self):
-        """Up and down currents (A) at trim TRIM, half low, vprop held at vdd/2: each the mean over
+        """Up and down currents (A) at trim TRIM, half low, vprop held at vbref's rest: each the mean over
         the last ns of its 3 ns window against the idle window's (bias settled by 4 ns)."""
         trimdrv = "\n".join(f"Vt{k} t{k}n 0 {0 if b else '{vdd}'}\nXt{k} 0 vdd t{k}n trim{k} INVx1_ASAP7_75t_R"
                             for k, b in enumerate(bits(TRIM, 4)))
@@ -702,7 +704,7 @@ class Loop:
         self.run("icp", ICP.format(corner=self.env.corner, trim=TRIM, header=self.env.header,
                                    netlist=self.env.netlist, kit=self.kit, trimdrv=trimdrv, rprop=self.rprop,
                                    t1=t1, t1e=t1 + 20e-12, t2=t2, t2e=t2 + 20e-12, t3=t3,
-                                   maxstep=PRESET_STEP, raw=raw))
+                                   maxstep=PRESET_STEP, raw=raw, vhold=self.dac_state(128)[3]))
         avg = lambda v, a, b: lb.meas("avg", raw, v, "--from", f"{a:.6g}", "--to", f"{b:.6g}")["avg"]
         i0, iu, idn = avg("iv", t1 - 1e-9, t1), avg("iv", t2 - 1e-9, t2), avg("iv", t3 - 1e-9, t3)
         dv = [avg("dv", t - 1e-9, t) for t in (t1, t2, t3)]
