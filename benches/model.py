@@ -35,8 +35,8 @@ by bench sources, as the ring bench does):
    - PFD and pump together (pump_charge): the net charge a reference cycle at zero phase error
      (cp_q0_fc) and its slope over the phase error (cp_q_gain_over_icp, over the pump's current),
      from cycles at fb - ref = 0 and +-E_Q. The parameter file's pfd_skew_s is the skew of the
-     pump's current pulses that gives the model that charge (pump_skew_ps): the pump's steering,
-     whose up switch follows up through an inverter, adds charge that the PFD's outputs don't show.
+     pump's current pulses that gives the model that charge (pump_skew_ps): the pump's own switch
+     drivers and steering add charge that the PFD's outputs don't show.
    - StrongARM: flip skew (mean of the flips after q = 1 and after q = 0) and the sigma of the
      flip over the fixed seeds SABB_SEEDS (benches/sabb_lib.py, sigma 10 mV/sqrt(nfin)), at the
      mismatch loop's 2 ps step and light loads.
@@ -277,13 +277,33 @@ def element_value(netlist, sub, kind, a, b, fac):
     return v, found[0]
 
 
+def kit_cells_sl(folder, netlist, names, out="kitcells.sp"):
+    """The kit's slvt (_SL) cells `names` that the netlist does not already bring, as a file in
+    folder. The pump and PFD decks drive their inputs through slvt kit inverters: with rvt ones
+    (_R) their operating points diverged (the pump deck's half step at tt, the PFD with the pump
+    at -40 C: NaN from the first Newton step, 'trouble with node' at the rvt cell or the bias)."""
+    with open(netlist) as f:
+        have = {n.lower() for n in re.findall(r"(?mi)^\.subckt\s+(\S+)", f.read())}
+    want = [c for c in names if c.lower() not in have]
+    path = os.path.join(folder, out)
+    if not want:
+        open(path, "w").close()
+        return path
+    kit = os.path.join(LB.PDK, "asap7", "netlist", "asap7sc7p5t_28_SL.sp")
+    res = subprocess.run([sys.executable, os.path.join(LB.ROOT, "tools", "kitcells.py"), path, *want,
+                          "--kit", kit], capture_output=True, text=True)
+    if res.returncode != 0:
+        raise BenchError("tools/kitcells.py failed: " + res.stderr.strip())
+    return path
+
+
 class Bench:
     def __init__(self, env):
         self.env = env
         self.dir = env.dir
         self.vdd = env.vdd
         LB.spiceinit(self.dir)
-        self.kit = LB.kit_cells(self.dir, env.netlist, ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
+        self.kit = kit_cells_sl(self.dir, env.netlist, ["INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL"])
         fac = {"rfac": env.rfac, "cfac": env.cfac}
         self.r_ohm, self.r_expr = element_value(env.netlist, "cp", "R", "vprop", "vbref", fac)
         self.cr_f, self.cr_expr = element_value(env.netlist, "cp", "C", "vprop", "vss", fac)
@@ -655,20 +675,24 @@ class Bench:
 
     def pump_deck(self, body, what):
         lines = [self.head(what), ".include %s" % self.kit,
+                 "* source stepping alone, as in the loop bench's state run: the pump's sweep of",
+                 "* operating points met singular-matrix warnings at devices' internal nodes in gmin",
+                 "* stepping (ss: xcp.gv, n.xcp.npsd#t), none with gminsteps=0",
+                 ".options gminsteps=0",
                  "Vdd vdd 0 {vdd}",
                  "Xbias vdd 0 vdd nbias pbias vbref bias",
                  "* PFD-like up/dn: a source, a kit inverter to upb, a second to up (dn alike)",
-                 "Vupi upi 0 0", "Xu1 0 vdd upi upb INVx2_ASAP7_75t_R",
-                 "Xu2 0 vdd upb up INVx2_ASAP7_75t_R",
-                 "Vdni dni 0 0", "Xd1 0 vdd dni dnb INVx2_ASAP7_75t_R",
-                 "Xd2 0 vdd dnb dn INVx2_ASAP7_75t_R",
+                 "Vupi upi 0 0", "Xu1 0 vdd upi upb INVx2_ASAP7_75t_SL",
+                 "Xu2 0 vdd upb up INVx2_ASAP7_75t_SL",
+                 "Vdni dni 0 0", "Xd1 0 vdd dni dnb INVx2_ASAP7_75t_SL",
+                 "Xd2 0 vdd dnb dn INVx2_ASAP7_75t_SL",
                  "* static controls from kit inverters (each source is the complement)",
-                 "Vfu fun 0 {vdd}", "Xfu 0 vdd fun fup INVx1_ASAP7_75t_R",
-                 "Vfd fdnn 0 {vdd}", "Xfd 0 vdd fdnn fdn INVx1_ASAP7_75t_R",
-                 "Vhalf halfn 0 {vdd}", "Xh 0 vdd halfn half INVx1_ASAP7_75t_R"]
+                 "Vfu fun 0 {vdd}", "Xfu 0 vdd fun fup INVx1_ASAP7_75t_SL",
+                 "Vfd fdnn 0 {vdd}", "Xfd 0 vdd fdnn fdn INVx1_ASAP7_75t_SL",
+                 "Vhalf halfn 0 {vdd}", "Xh 0 vdd halfn half INVx1_ASAP7_75t_SL"]
         for k in range(4):
             lines += ["Vt%d t%dn 0 %s" % (k, k, "0" if k == 3 else "{vdd}"),
-                      "Xt%d 0 vdd t%dn trim%d INVx1_ASAP7_75t_R" % (k, k, k)]
+                      "Xt%d 0 vdd t%dn trim%d INVx1_ASAP7_75t_SL" % (k, k, k)]
         lines += ["Xcp vdd 0 up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop "
                   "vbref cp",
                   "Cwv vprop 0 {0.5f*wire*cfac}", "Cwb vbref 0 {0.5f*wire*cfac}",
@@ -779,9 +803,9 @@ class Bench:
         body = ["* ref and fb: kit inverters from 18 ps source edges, together at %.0f ps" % (t1 * 1e12),
                 "Vrs rs 0 pwl(0 {vdd} %.4gp {vdd} %.4gp 0)" % (t1 * 1e12, (t1 + tr) * 1e12),
                 "Vfs fs 0 pwl(0 {vdd} %.4gp {vdd} %.4gp 0)" % (t1 * 1e12, (t1 + tr) * 1e12),
-                "Xdr 0 vdd rs ref INVx1_ASAP7_75t_R", "Xdf 0 vdd fs fb INVx1_ASAP7_75t_R",
+                "Xdr 0 vdd rs ref INVx1_ASAP7_75t_SL", "Xdf 0 vdd fs fb INVx1_ASAP7_75t_SL",
                 "* open: high for the first 60 ps (both flops at rest), then low",
-                "Vos os 0 pwl(0 0 60p 0 78p {vdd})", "Xdo 0 vdd os open INVx1_ASAP7_75t_R",
+                "Vos os 0 pwl(0 0 60p 0 78p {vdd})", "Xdo 0 vdd os open INVx1_ASAP7_75t_SL",
                 "Cwr ref 0 {0.5f*wire*cfac}", "Cwf fb 0 {0.5f*wire*cfac}",
                 "Cwo open 0 {0.5f*wire*cfac}",
                 "Xpfd vdd 0 ref fb open up upb dn dnb pfd",
@@ -824,9 +848,8 @@ class Bench:
         next; tau = R*Cr is a tenth of a cycle), the phase error meas phase's at vdd/2. Cycle 1
         gives q0, the net charge at zero phase error (its e, a few fs, taken off at the slope g),
         and cycles 2 and 3 the slope g, the charge per second of phase error. q0 is what the
-        pump's steering adds to or takes from the PFD's pulses (the up switch's gate follows up
-        through an inverter, so its source's current reaches vprop later and longer than up
-        itself, ip/cp.sp). Returns (q0, g)."""
+        pump's steering adds to or takes from the PFD's pulses (the pump's switch drivers set each
+        current's window, ip/cp.sp). Returns (q0, g)."""
         t_ref = 1.0 / F_REF
         t0, tr = 1.7e-9, 18e-12          # edge 0 half a period after the run's start (meas phase)
         errs = [0.0, 0.0, E_Q, -E_Q, 0.0]
@@ -845,9 +868,9 @@ class Bench:
         body = ["* ref and fb: kit inverters from 18 ps source edges, fb - ref = %s ps in cycles 0..%d"
                 % (", ".join("%g" % (e * 1e12) for e in errs[:-1]), len(errs) - 2),
                 "Vrs rs 0 pwl(%s)" % src(refs), "Vfs fs 0 pwl(%s)" % src(fbs),
-                "Xdr 0 vdd rs ref INVx1_ASAP7_75t_R", "Xdf 0 vdd fs fb INVx1_ASAP7_75t_R",
+                "Xdr 0 vdd rs ref INVx1_ASAP7_75t_SL", "Xdf 0 vdd fs fb INVx1_ASAP7_75t_SL",
                 "* open: high for the first 0.5 ns (both flops at rest), then low",
-                "Vos os 0 pwl(0 0 500p 0 518p {vdd})", "Xdo 0 vdd os open INVx1_ASAP7_75t_R",
+                "Vos os 0 pwl(0 0 500p 0 518p {vdd})", "Xdo 0 vdd os open INVx1_ASAP7_75t_SL",
                 "Cwr ref 0 {0.5f*wire*cfac}", "Cwf fb 0 {0.5f*wire*cfac}",
                 "Cwo open 0 {0.5f*wire*cfac}",
                 "Xpfd vdd 0 ref fb open up upb dn dnb pfd",

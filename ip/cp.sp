@@ -1,58 +1,47 @@
-* cp: current-steering charge pump, down current matched to the up current by a replica loop,
-* 4-bit trim, half and force, into R to vbref with the ripple capacitor Cr
+* cp: current-steering charge pump with make-before-break switch drivers, R and Cr
 *
 * Ports (in order)
 *   vdd vss  supply
-*   up upb   in, from the PFD (rail to rail, complementary): up high steers the up current
-*            into vprop
-*   dn dnb   in, from the PFD: dn high steers the down current out of vprop
-*   fup fdn  in, static logic, active high: force the up (down) current into vprop whatever up/dn
-*            say, for the open-loop trim windows (PFD held open); the forced source's dump is shut
+*   up upb   in, from the PFD: up = the up flop's output, upb its complement one small inverter
+*            later; up high steers the up current into vprop
+*   dn dnb   in, from the PFD, alike: dn high steers the down current out of vprop
+*   fup fdn  in, static logic, active high: force the up (down) current into (out of) vprop
+*            whatever up/dn say, for the open-loop trim windows (PFD held open)
 *   half     in, static logic: high halves Icp (trim windows: +-Icp/2)
-*   trim0..trim3 in, static logic, binary code k = 0..15 (trim0 the LSB): Icp = Icp8*(6 + k)/14,
-*            nominally 0.43x..1.5x in steps of 1/14 = 7.1 % of the code-8 current
-*            (bench: 0.45x..1.45x tt, 0.47x..1.41x ss); code 8 gives 99 uA at tt (bench)
+*   trim0..trim3 in, static logic, binary code k = 0..15 (trim0 the LSB): Icp = Icp8*(6 + k)/14
 *   nbias    in, from bias (nmos_lvt nfin=2 diode, 10 uA at tt)
 *   pbias    in, from bias; not used by this block (port kept for the block convention)
 *   vprop    out, the proportional node: R = 2 kohm*rfac to vbref, Cr = 150 fF*cfac to vss
-*            (tau = 300 ps*rfac*cfac <= Tref/10); loaded outside by the ring's starving gate
-*   vbref    in, vdd/2 from bias (Rref 150 ohm*rfac); also the dump of both currents
+*   vbref    in, from bias; also the dump of both currents. Anywhere in 0.32-0.37 V at ss and ff
+*            up/dn match within 4.0 % over vbref +- 0.15 V (cp bench, vbset)
 *
-* Design (numbers at tt unless said; device figures from DC sweeps of single kit devices and
-* from this block's bench):
-*   Reference: a binary-weighted nmos_lvt mirror of nbias (5 uA a fin) sinks I_t = 5 uA*(6 + k)
-*   from the pmos diode Npd (28 fins, 2.5 uA/fin at code 8); the up source Npu (40 fins) mirrors
-*   it: Icp = I_t*40/28 = 100 uA at code 8. half adds Npd2 (= Npd) to the diode: every mirror of
-*   pg halves. 2.5 uA/fin keeps Npu near weak inversion, where its knee is lowest (20 fins
-*   instead of 40 left 65 instead of 77 uA at vbref + 0.15 V, ss).
-*   Headroom: at ss (0.665 V) vprop = vbref +- 0.15 V leaves 0.18 V for a source and its switch,
-*   and there a source sits on its knee (nmos_lvt, 1.6 uA/fin, ss: -7 % at vds 0.15 V, +4 % at
-*   0.45 V, against 0.30 V; l up to 1 um barely helps on these models). By those numbers two plain
-*   mirrors would mismatch by ~11 % at the ends (an estimate, not simulated). So the down
-*   current copies the up current at the present vprop: a one-fifth replica Npr-Npsr-m-Nr of
-*   Npu-Npsv-vprop-Nu, and a pair Na1/Na2 with the mirror load Npa1/Npa2 drive ng so that
-*   m = vprop; Nu = 5*Nr then sinks what Npu sources at that vprop (bench: mismatch <= 1.7 %
-*   over vbref +- 0.15 V at tt, ss, ff). The pair's tail is a resistor: a current-source tail
-*   would starve at vprop = 0.18 V. Cc makes ng the loop's dominant pole (after a 0.13-0.26 V
-*   step of vprop, m is back within 15 mV of it in <= 2 ns at tt and ff and <= 4 ns at ss,
-*   against a 50 ns settling allowance in each trim window) and holds ng against the switches'
-*   kick-back. The nmos replica switch was left out: with it the mismatch was no better (2.1 %
-*   against 1.6 % at ss) and the device serves as fup's inverter.
-*   Steering: up/dn move each current between vprop and the dump, tied to vbref, whose 150 ohm
-*   takes the dumped currents (they cancel there to the up/dn mismatch); vprop rests at vbref in
-*   lock, so su and sd keep their level when a current changes path. A unity follower as dump would
-*   need its own bias and a headroom that 0.665 V lacks. Switches are slvt, l=20n: an lvt pmos
-*   switch of 20 fins drops 0.11-0.27 V at 100 uA at ss over vbref +- 0.15 V.
-*   Force: fup switches Npu into vprop (Npfu, = Npsv, gate fupb) and shuts its dump (Npbu); fdn
-*   switches Nu from vprop (Nnfd) and shuts its dump (Npbd). With the PFD open and no force, no
-*   current reaches vprop and it rests at vbref.
+* Design (numbers at tt unless said, from the cp and pfd benches):
+*   Sources: a binary-weighted nmos_lvt mirror of nbias sinks I_t = 5 uA*(6 + k) from the pmos
+*   diode Npd; Npu mirrors it (40/28): Icp = 100 uA at code 8. The down current copies the up
+*   current at the present vprop through a one-fifth replica (Npr-Npsr-m-Nr) held at m = vprop
+*   by the pair Na1/Na2, so up/dn match over vbref +- 0.15 V where the sources sit on their knee.
+*   Steering: each source has a 40-fin switch to vprop and a 10-fin switch to the dump (vbref).
+*   The switch to vprop alone sets the current's window: while both are on (the overlap) 80 % of
+*   the current reaches vprop, so its 50 % points fall on the vprop switch's own edges.
+*   Order: a cross-coupled NOR pair on each side (a1/a2 up, c1/c2 down), fed by up/upb (dn/dnb),
+*   lets the vprop switch turn on before the dump turns off and the dump turn on before the vprop
+*   switch turns off (make-before-break: su and sd never float), at every corner, by logic and not
+*   by delays. Both sides use the same pair, triggered alike (open from up/dn, close from
+*   upb/dnb). The pmos switches need their gates low in the overlap and the nmos switches high,
+*   so the up side has one inverter more (b1, b2) than the down side; a1's pull-down and pull-up
+*   are made stronger than c1's to balance it, while up, upb, dn and dnb each see the same gate
+*   load. The windows open and close within 0.77 ps of each other at tt, ss and ff, wire 1 and 2
+*   (pfd bench, window_skew_ps). A window runs from up's rise to upb's rise (through a2 and a1),
+*   so it is wider than the PFD's pulse (tt: 60.6 ps for a 41.7 ps reset).
+*   Force: the last gates are NOR/NAND with fup (fdn), so forcing holds the vprop switch on and
+*   the dump off through the same switches.
 *   Mismatch: dvpu dvpr dvnu dvnr dvna1 dvna2 (V) go to delvtrand of the devices that set up/dn
 *   matching.
 
 .subckt cp vdd vss up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop vbref
 + dvpu=0 dvpr=0 dvnu=0 dvnr=0 dvna1=0 dvna2=0
 
-* trimmed reference: I_t = 5 uA*(6 + k) into pg
+* mirror the trimmed reference: I_t = 5 uA*(6 + k) into pg
 Nt0   pg  nbias vss vss nmos_lvt nfin=6 l=42n    $ base, 6 units: code 0 gives 6/14 = 0.43x
 Nt1   t1  nbias vss vss nmos_lvt nfin=1 l=42n    $ trim0: 1 unit (5 uA)
 Nt2   t2  nbias vss vss nmos_lvt nfin=2 l=42n    $ trim1: 2 units
@@ -63,33 +52,75 @@ Nst2  pg  trim1 t2  vss nmos_lvt nfin=2 l=20n
 Nst3  pg  trim2 t3  vss nmos_lvt nfin=4 l=20n
 Nst4  pg  trim3 t4  vss nmos_lvt nfin=8 l=20n
 
-* pump reference diode and half
+* set the pump's reference diode and half
 Npd   pg  pg    vdd vdd pmos_lvt nfin=28 l=42n   $ 70 uA at code 8: 2.5 uA/fin
 Npd2  ph  pg    vdd vdd pmos_lvt nfin=28 l=42n   $ = Npd: with half on the diode doubles
 Nsh   pg  half  ph  vss nmos_slvt nfin=16 l=20n  $ I_t/2 (<= 53 uA); vgs 0.27 V at ss, code 15
 
-* up source and its steering
+* source the up current and steer it
 Npu   su  pg    vdd vdd pmos_lvt nfin=40 l=42n delvtrand={dvpu}  $ 40/28 of I_t: 100 uA at code 8
-Npsv  vprop upb su  vdd pmos_slvt nfin=40 l=20n  $ into vprop; drops 25 mV at vbref + 0.15 V, ss
-Npsd  du  up    su  vdd pmos_slvt nfin=40 l=20n  $ into the dump: = Npsv, so su keeps its level
-Npbu  vbref fup du  vdd pmos_slvt nfin=40 l=20n  $ up dump, shut by fup
-Npfu  vprop fupb su vdd pmos_slvt nfin=40 l=20n  $ fup: Npu into vprop, = Npsv
-Nif   fupb fup  vss vss nmos_lvt nfin=1 l=42n    $ fupb = not fup, pulled up by Rif
-Rif   vdd  fupb {100k*rfac}                      $ 7 uA only while forcing; a static control
+Npsv  vprop gv  su  vdd pmos_slvt nfin=40 l=20n  $ into vprop; drops 25 mV at vbref + 0.15 V, ss
+Npsd  vbref gd  su  vdd pmos_slvt nfin=10 l=20n  $ dump: 1/4 of Npsv, 80 % to vprop in the overlap
 
-* down source and its steering
+* sink the down current and steer it
 Nu    sd  ng    vss vss nmos_lvt nfin=40 l=42n delvtrand={dvnu}  $ 5 x Nr: sinks what Npu sources
-Nnsv  vprop dn  sd  vss nmos_slvt nfin=40 l=20n  $ out of vprop
-Nnsd  dd  dnb   sd  vss nmos_slvt nfin=40 l=20n  $ out of the dump: = Nnsv
-Npbd  dd  fdn   vbref vdd pmos_slvt nfin=50 l=20n $ down dump, shut by fdn; vsg = vbref only
-Nnfd  vprop fdn sd  vss nmos_slvt nfin=20 l=20n  $ fdn: Nu out of vprop; vgs ~0.5 V in the window
+Nnsv  vprop hv  sd  vss nmos_slvt nfin=40 l=20n  $ out of vprop
+Nnsd  vbref hd  sd  vss nmos_slvt nfin=10 l=20n  $ dump: 1/4 of Nnsv, as Npsd
 
-* replica of the up path at one fifth, held at m = vprop
+* order the up switches: a1 = nor(up, a2), a2 = nor(upb, a1)
+Nau1  a1  up    vss vss nmos_slvt nfin=3 l=20n   $ 3 against Ndu1's 2: a1 opens the up window sooner
+Nau3  a1  a2    vss vss nmos_slvt nfin=2 l=20n
+Nap1  x1  up    vdd vdd pmos_slvt nfin=4 l=20n   $ up's load = dn's (with the PFD's reset gate)
+Nap3  a1  a2    x1  vdd pmos_slvt nfin=6 l=20n   $ 6 against Ndp3's 2: a1 closes the up window sooner
+Nau4  a2  upb   vss vss nmos_slvt nfin=2 l=20n
+Nau6  a2  a1    vss vss nmos_slvt nfin=2 l=20n
+Nap4  x2  upb   vdd vdd pmos_slvt nfin=4 l=20n   $ series pair: 2x the nmos
+Nap6  a2  a1    x2  vdd pmos_slvt nfin=4 l=20n
+
+* drive the up switches: an inverter, then gv = nor(b1, fup), gd = nand(b2, not fup)
+Nus1  b1  a1    vss vss nmos_slvt nfin=3 l=20n   $ FO 2 from a1, FO 7 into the last gate
+Nus2  b1  a1    vdd vdd pmos_slvt nfin=3 l=20n
+Nus3  b2  a2    vss vss nmos_slvt nfin=3 l=20n
+Nus4  b2  a2    vdd vdd pmos_slvt nfin=3 l=20n
+Nub1  gv  b1    vss vss nmos_slvt nfin=10 l=20n  $ FO 4 into Npsv's 40 fins
+Nub5  gv  fup   vss vss nmos_slvt nfin=2 l=20n   $ fup: holds Npsv on (static)
+Nub2  gv  b1    x3  vdd pmos_slvt nfin=10 l=20n
+Nub6  x3  fup   vdd vdd pmos_slvt nfin=20 l=20n  $ 2x Nub2: the series device costs little
+Nub4  gd  b2    vdd vdd pmos_slvt nfin=4 l=20n   $ FO 2.5 into Npsd's 10 fins
+Nub7  gd  fupn  vdd vdd pmos_slvt nfin=2 l=20n   $ fup: holds the dump off (static)
+Nub3  gd  b2    x4  vss nmos_slvt nfin=4 l=20n
+Nub8  x4  fupn  vss vss nmos_slvt nfin=8 l=20n
+Nif1  fupn fup  vss vss nmos_slvt nfin=1 l=20n   $ not fup (static)
+Nif2  fupn fup  vdd vdd pmos_slvt nfin=1 l=20n
+
+* order the down switches: c1 = nor(dn, c2), c2 = nor(dnb, c1)
+Ndu1  c1  dn    vss vss nmos_slvt nfin=2 l=20n
+Ndu3  c1  c2    vss vss nmos_slvt nfin=2 l=20n
+Ndp1  y1  dn    vdd vdd pmos_slvt nfin=6 l=20n   $ dn's load = up's (with the PFD's reset gate)
+Ndp3  c1  c2    y1  vdd pmos_slvt nfin=2 l=20n   $ sets c1's rise: the down window's close
+Ndu4  c2  dnb   vss vss nmos_slvt nfin=2 l=20n
+Ndu6  c2  c1    vss vss nmos_slvt nfin=2 l=20n
+Ndp4  y2  dnb   vdd vdd pmos_slvt nfin=4 l=20n
+Ndp6  c2  c1    y2  vdd pmos_slvt nfin=4 l=20n
+
+* drive the down switches: hv = nand(c1, not fdn), hd = nor(c2, fdn)
+Ndb2  hv  c1    vdd vdd pmos_slvt nfin=10 l=20n  $ FO 4 into Nnsv's 40 fins
+Ndb5  hv  fdnn  vdd vdd pmos_slvt nfin=2 l=20n   $ fdn: holds Nnsv on (static)
+Ndb1  hv  c1    y3  vss nmos_slvt nfin=10 l=20n
+Ndb6  y3  fdnn  vss vss nmos_slvt nfin=20 l=20n  $ 2x Ndb1
+Ndb3  hd  c2    vss vss nmos_slvt nfin=4 l=20n   $ FO 2.5 into Nnsd's 10 fins
+Ndb7  hd  fdn   vss vss nmos_slvt nfin=2 l=20n   $ fdn: holds the dump off (static)
+Ndb4  hd  c2    y4  vdd pmos_slvt nfin=4 l=20n
+Ndb8  y4  fdn   vdd vdd pmos_slvt nfin=8 l=20n
+Ngi1  fdnn fdn  vss vss nmos_slvt nfin=1 l=20n   $ not fdn (static)
+Ngi2  fdnn fdn  vdd vdd pmos_slvt nfin=1 l=20n
+
+* copy the up path at one fifth, held at m = vprop
 Npr   pr  pg    vdd vdd pmos_lvt nfin=8 l=42n delvtrand={dvpr}   $ Npu/5: 20 uA
 Npsr  m   vss   pr  vdd pmos_slvt nfin=8 l=20n   $ Npsv/5, always on
 Nr    m   ng    vss vss nmos_lvt nfin=8 l=42n delvtrand={dvnr}   $ Nu/5
 
-* error amplifier: m against vprop, out ng (m rising raises ng)
+* hold m at vprop: m against vprop, out ng (m rising raises ng)
 Na1   a   m     ta  vss nmos_lvt nfin=2 l=42n delvtrand={dvna1}  $ ~1.1 uA each at vprop = vbref
 Na2   ng  vprop ta  vss nmos_lvt nfin=2 l=42n delvtrand={dvna2}
 Npa1  a   a     vdd vdd pmos_lvt nfin=2 l=42n    $ mirror load: no offset from the tail current
@@ -97,25 +128,42 @@ Npa2  ng  a     vdd vdd pmos_lvt nfin=2 l=42n
 Rta   ta  vss   {40k*rfac}                       $ 2.2 uA at vbref; 0.2-5 uA over vbref +- 0.15 V
 Cc    ng  vss   {200f*cfac}                      $ dominant pole of the replica loop
 
-* loop filter of the proportional path
+* close the proportional path
 Rp    vprop vbref {2k*rfac}                      $ R
 Cr    vprop vss   {150f*cfac}                    $ ripple capacitor
 
-* wire loads on internal nets
+* add the wire loads of internal nets
 Cw1   pg   vss {0.15f*wire*cfac}
 Cw2   su   vss {0.15f*wire*cfac}
 Cw3   sd   vss {0.15f*wire*cfac}
-Cw4   du   vss {0.15f*wire*cfac}
-Cw5   dd   vss {0.15f*wire*cfac}
-Cw6   ng   vss {0.15f*wire*cfac}
-Cw7   m    vss {0.15f*wire*cfac}
-Cw8   pr   vss {0.15f*wire*cfac}
-Cw9   a    vss {0.15f*wire*cfac}
-Cw10  ta   vss {0.15f*wire*cfac}
-Cw11  ph   vss {0.15f*wire*cfac}
-Cw12  t1   vss {0.15f*wire*cfac}
-Cw13  t2   vss {0.15f*wire*cfac}
-Cw14  t3   vss {0.15f*wire*cfac}
-Cw15  t4   vss {0.15f*wire*cfac}
-Cw16  fupb vss {0.15f*wire*cfac}
+Cw4   ng   vss {0.15f*wire*cfac}
+Cw5   m    vss {0.15f*wire*cfac}
+Cw6   pr   vss {0.15f*wire*cfac}
+Cw7   a    vss {0.15f*wire*cfac}
+Cw8   ta   vss {0.15f*wire*cfac}
+Cw9   ph   vss {0.15f*wire*cfac}
+Cw10  t1   vss {0.15f*wire*cfac}
+Cw11  t2   vss {0.15f*wire*cfac}
+Cw12  t3   vss {0.15f*wire*cfac}
+Cw13  t4   vss {0.15f*wire*cfac}
+Cw14  gv   vss {0.15f*wire*cfac}
+Cw15  gd   vss {0.15f*wire*cfac}
+Cw16  hv   vss {0.15f*wire*cfac}
+Cw17  hd   vss {0.15f*wire*cfac}
+Cw18  a1   vss {0.15f*wire*cfac}
+Cw19  a2   vss {0.15f*wire*cfac}
+Cw20  b1   vss {0.15f*wire*cfac}
+Cw21  b2   vss {0.15f*wire*cfac}
+Cw22  c1   vss {0.15f*wire*cfac}
+Cw23  c2   vss {0.15f*wire*cfac}
+Cw24  x1   vss {0.15f*wire*cfac}
+Cw25  x2   vss {0.15f*wire*cfac}
+Cw26  x3   vss {0.15f*wire*cfac}
+Cw27  x4   vss {0.15f*wire*cfac}
+Cw28  y1   vss {0.15f*wire*cfac}
+Cw29  y2   vss {0.15f*wire*cfac}
+Cw30  y3   vss {0.15f*wire*cfac}
+Cw31  y4   vss {0.15f*wire*cfac}
+Cw32  fupn vss {0.15f*wire*cfac}
+Cw33  fdnn vss {0.15f*wire*cfac}
 .ends cp

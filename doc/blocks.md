@@ -36,8 +36,8 @@ them for benches and is included by decks; it is not a cell of `signoff/luce.tom
 | bias | vdd vss en nbias pbias vbref | en high: running; low: off, nbias low, pbias high |
 | ring | vdd vss band0 band1 band2 band3 iint vprop nbias ck ckb | band code static logic; `iint` is the ring's starved source node, into which the DAC sinks; vprop ≈ vbref in lock; ck, ckb rail-to-rail clock outputs (ck → buf, ckb → div2) |
 | dac | vdd vss nbias d0 d1 d2 d3 d4 d5 d6 d7 iint | sinks code·I_lsb from iint (0.05–0.35 V); d0 is the LSB |
-| pfd | vdd vss ref fb open up upb dn dnb | tri-state PFD of kit flip-flops; open high holds both flops reset (up = dn = 0) |
-| cp | vdd vss up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop vbref | current-steering pump into R to vbref and Cr; fup/fdn force the pump up or down (loop open, trim windows); half halves Icp |
+| pfd | vdd vss ref fb open up upb dn dnb | tri-state PFD of kit flip-flops with a delayed reset (41.7 / 58.5 / 30.9 ps at tt / ss / ff, pfd bench); open high holds both flops reset (up = dn = 0); upb, dnb one INVxp33 after up, dn; each output drives one 6-fin gate of the pump's switch order (76 devices) |
+| cp | vdd vss up upb dn dnb fup fdn half trim0 trim1 trim2 trim3 nbias pbias vprop vbref | current-steering pump into R to vbref and Cr, with its own switch drivers: a cross-coupled NOR pair a side orders make-before-break steering from up/upb (dn/dnb), and each current's window is set by its 40-fin switch to vprop (up and down windows within 0.77 ps at tt / ss / ff, pfd bench); fup/fdn force the pump up or down through the same switches (loop open, trim windows); half halves Icp; vbref 0.32-0.37 V (cp bench, vbset) |
 | sabb | vdd vss clk inp inn q qb | StrongARM + SR latch; clk = ref, inp = fb, inn = fbb; q high: fb was high at ref's rising edge (fb early) |
 | div2 | vdd vss ck q qb | TSPC ÷2 |
 | div678 | vdd vss ck sel0 sel1 fb fbb | TSPC ÷6/7/8: sel1 sel0 = 00 ÷6, 01 ÷7, 10 ÷8; fb and fbb from one latch |
