@@ -9,17 +9,23 @@ drawn with sigma = 10 mV/sqrt(nfin), from random.Random(seed), seeds 1..40, plus
 (seed 0: none). The bench appends the draws to a copy of each subcircuit, so no device is left
 out.
 
-One deck a seed: a DC sweep of a code index n = 0..255 in steps of 1/32. The bits follow the Gray
+One deck a seed: a DC sweep of a code index n = 0..255 in steps of 1/64. The bits follow the Gray
 code of n, so between two integers one bit ramps across the whole step and the rest stay at the
 rails; the DAC's table is read at the integer points (all bits at a rail). The kit's models give
-Newton no step limiting: a whole code jumping at once fails to converge, and steps of 1, 1/4,
-1/8 and 1/64 took 1.7-2.5x the iterations of 1/16 or 1/32 (tt, nominal). ngspice's rshunt (1 Gohm from
-every node to ground, <= 0.74 nA a node) keeps nodes between off fins from making the matrix
-singular; it draws <= 0.74 nA a node, < 0.003 LSB of the output at any code. Mid-ramp points (a bit at vdd/2)
-still need gmin stepping, which now and then warns of a singular matrix at a device's internal
-node; the shared runner voids such a run, and the seed is run again at a step of 1/16, then
-1/20 (a clean run or none). itl2 = 200 lets Newton try longer before stepping. Two decks run
-at once.
+Newton no step limiting: a whole code jumping at once fails to converge. The ramp is slow
+around mid-rail, where the DAC's bit inverters switch, and faster near the rails: a bit stands
+at 1/2 + A (w - 1/2) + (4 - 4A)(w - 1/2)^3 of vdd at the fraction w of a step (A = RAMP_A = 0.1;
+0 and 1 at the ends). Linear ramps at 1/32 made Newton fail at 98 points of a sweep (tt, seed 18)
+and the gmin stepping that followed warn of a singular matrix (at the DAC's pd node, at an
+inverter's output); a pure cubic (A = 0) at 1/64 ran clean at tt but failed at each upward ramp
+of d0 at ff (the inverter's steeper transfer at -40 C), 35-86 points a sweep, with a
+singular-matrix warning at the dump rail's level-shift node in seed 29. With A = 0.1 the sweeps of
+all seeds ran without a warning at tt, ss and ff, and Newton needed gmin stepping only at the
+first operating point in every sweep at ss and in ff seeds 0, 9, 19, 29. The integer points of a shaped and a linear sweep agree within
+3e-11 A (1e-4 LSB). A run that fails fails the bench: no seed is run again.
+ngspice's rshunt (1 Gohm from every node to ground) keeps nodes between off fins from making the
+matrix singular; it draws <= 0.74 nA a node, < 0.003 LSB of the output at any code. itl2 = 200
+lets Newton try longer before stepping. Two decks run at once.
 
 Prints, one `name = number` a line on stdout (progress on stderr):
   lsb_ua, ped_ua             nominal: mean LSB (I255 - I0)/255, and I0 (the DAC's current at code 0)
@@ -27,20 +33,41 @@ Prints, one `name = number` a line on stdout (progress on stderr):
   worst_dnl_lsb              largest |DNL| over every seed and code; DNL_k = step_k/LSB - 1,
                              LSB the seed's own (I255 - I0)/255
   worst_seed                 the seed that holds it
+  min_step_lsb               the most negative (or least positive) step of any seed
   carry_sigma_lsb            largest sigma over the 40 seeds of any carry step's error (codes
                              k - 1 -> k, k even: every step that switches more than bit 0)
   carry_3sigma_lsb           3 * carry_sigma_lsb
   carry_mean_lsb             largest |mean| of any carry step's error (systematic part)
-  seg_sigma_lsb_K            sigma of segment step K (code 16K - 1 -> 16K), K = 1..15
+  seg_sigma_lsb_K            sigma of segment step K (code 16K - 1 -> 16K: one thermometer unit
+                             in, the 15 LSB of binary units out), K = 1..15
+  bin_sigma_lsb_B            largest sigma over the 16 segments of the binary carry into B
+                             (code 16K + B - 1 -> 16K + B), B = 2, 4, 8
   nonmono_pct                share of seeds with any step below zero
   settle_ns                  nominal: from the bits' edge (127 -> 128 and back, kit inverters with
                              10 ps source edges) to |i(iint) - I_DC(code)| < 0.25 LSB for the rest
                              of the 3.2 ns reference cycle, the slower of the two (the whole
                              cycle if never)
   settle_resid_lsb           the larger |i(iint) - I_DC(code)| at the end of those cycles; the
-                             transient runs at reltol 1e-4: at ngspice's default 1e-3 a DAC with
-                             large unit gates (tens of pF) showed 0.3-0.5 LSB of integration error
---write-worst FILE writes the worst seed's table, I(code)/I(255) for codes 0..255, one a line.
+                             transient runs at reltol 1e-4 (at ngspice's default 1e-3 a DAC with
+                             large unit gates showed 0.3-0.5 LSB of integration error) under
+                             Gear's rule (under the trapezoidal rule the current of the source
+                             that holds iint rings from step to step)
+  glitch_lsb                 the larger |integral of (i(iint) - I_DC(code))| over the cycle after
+                             each of those edges (meas avg), over I_lsb*T_REF: the charge an edge
+                             adds to the ring's node, in LSBs held for one reference cycle
+  glitch_pair_lsb            the same integral over both cycles, signed: the net charge of one
+                             127 -> 128 -> 127 pair. A dither between the two codes with a share f
+                             <= 1/2 of 128s makes f such pairs a cycle, so the mean current gains
+                             f*glitch_pair_lsb LSB; at or below -1 it would fall as f rises (the
+                             dithered transfer folds at the carry)
+  powerup_settle_ns          nominal: the bias and the DAC from power-up (every node from 0 V, the
+                             supply and the bias's enable at vdd from t = 0, the code's bits from
+                             kit inverters powered by the same supply), the time from which
+                             i(iint) stays within 1 % of the DC table's current at that code up to
+                             POWERUP_T; the slower of codes 128 and 255 (each also on stderr); the
+                             whole window if never
+Every run writes the worst seed's table, I(code)/I(255) for codes 0..255 one a line, into its
+folder as dac_worst_seed.txt; --write-worst FILE writes it to FILE as well.
 Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
 SIGNOFF_CORNER, PDK_ROOT. `python3 benches/dacmm.py --selftest` checks the arithmetic.
 """
@@ -59,12 +86,19 @@ import luce_bench as lb  # noqa: E402
 SEEDS = list(range(1, 41))
 SIGMA_1FIN = 0.010                  # V: delvtrand sigma of a one-fin device
 IINT_V = {"tt": 0.24, "ss": 0.20, "ff": 0.28}   # V: ring's iint at 5 GHz (ring bench viint_5g_v)
-STEPS = (1 / 32, 1 / 16, 1 / 20)     # code-index steps of the DC sweep: the first that runs clean
+STEP = 1 / 64                       # code-index step of the DC sweep
+RAMP_A = 0.1                        # a ramping bit's slope at mid-step (see ramp())
 RSHUNT = 1e9                        # ohm: ngspice's shunt from every node to ground (see below)
 JOBS = 2                            # decks run at once
 T_REF = 3.2e-9                      # s: reference cycle
 R_SRC = 1000                        # ohm: source resistance of each bit
 SETTLE_TOL = 0.25                   # LSB: settled within this of the DC table's value
+SEG = 16                            # LSB: a thermometer unit of d7..d4
+BIN_CARRIES = (2, 4, 8)             # binary carries inside a segment: into d1, d2, d3
+POWERUP_CODES = (128, 255)          # codes of the power-up runs
+POWERUP_T = 30e-9                   # s: the power-up runs' length
+POWERUP_TOL = 0.01                  # of the rest current: settled from power-up
+WORST_FILE = "dac_worst_seed.txt"   # the worst seed's table, in the run's folder
 
 
 class BenchError(lb.BenchError):
@@ -75,6 +109,13 @@ class BenchError(lb.BenchError):
 
 def gray(n):
     return n ^ (n >> 1)
+
+
+def ramp(w):
+    """The fraction of vdd of a ramping bit at the fraction w of its code step (the DC deck's
+    .func wt): 0 at 0, 1 at 1, slope RAMP_A at 1/2."""
+    x = w - 0.5
+    return 0.5 + RAMP_A * x + (4 - 4 * RAMP_A) * x ** 3
 
 
 def subckt(text, name):
@@ -159,13 +200,16 @@ def stats(tables):
     out = {
         "worst_dnl_lsb": dnl[worst],
         "worst_index": worst,
+        "min_step_lsb": min(min(st) for st in steps),
         "carry_sigma_lsb": max(sig[k - 1] for k in carry),
         "carry_mean_lsb": max(abs(mu[k - 1]) for k in carry),
         "nonmono_pct": 100.0 * sum(1 for st in steps if min(st) < 0) / len(steps),
     }
     out["carry_3sigma_lsb"] = 3 * out["carry_sigma_lsb"]
-    for K in range(1, 16):
-        out["seg_sigma_lsb_%d" % K] = sig[16 * K - 1]
+    for K in range(1, 256 // SEG):
+        out["seg_sigma_lsb_%d" % K] = sig[SEG * K - 1]
+    for B in BIN_CARRIES:
+        out["bin_sigma_lsb_%d" % B] = max(sig[SEG * K + B - 1] for K in range(256 // SEG))
     return out
 
 
@@ -210,9 +254,21 @@ def settle_time(t, i, t_edge, t_end, target, tol):
     return last_out - t_edge, abs(fin - target)
 
 
+def excess_charge(path, vec, t_from, t_to, target):
+    """Integral of (vec - target) over t_from..t_to, from meas avg over that span (which must lie
+    inside the data: meas info's t_end_ns)."""
+    info = lb.meas("info", path)
+    if "t_end_ns" not in info or t_from < 0 or t_to > info["t_end_ns"] * 1e-9 * (1 + 1e-9):
+        raise BenchError("%s: %g-%g s lies outside the data" % (path, t_from, t_to))
+    avg = lb.meas("avg", path, vec, "--from", "%.6e" % t_from, "--to", "%.6e" % t_to)
+    if "avg" not in avg:
+        raise BenchError("meas avg printed no avg")
+    return (avg["avg"] - target) * (t_to - t_from)
+
+
 # --- decks ---------------------------------------------------------------------------------------
 
-def dc_deck(env, subs, iint_v, step):
+def dc_deck(env, subs, iint_v, step=STEP):
     bits = []
     for k in range(8):
         bits.append("bg%d g%d 0 v=%g*lv(v(code),%d)" % (k, k, env.vdd, k))
@@ -227,7 +283,9 @@ def dc_deck(env, subs, iint_v, step):
         "vcode code 0 0",
         ".func bt(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}",
         ".func gb(n,k) {bt(n,k) + bt(n,k+1) - 2*bt(n,k)*bt(n,k+1)}",
-        ".func wt(c) {c - floor(c)}",
+        "* a ramping bit: slow around mid-rail, where the DAC's inverters switch (see ramp())",
+        ".func cw(x) {0.5 + %g*x + %g*x*x*x}" % (RAMP_A, 4 - 4 * RAMP_A),
+        ".func wt(c) {cw(c - floor(c) - 0.5)}",
         ".func lv(c,k) {gb(floor(c),k) + (gb(floor(c)+1,k) - gb(floor(c),k))*wt(c)}",
         *bits,
         "* iint held at the ring's bias; the source's current is the DAC's output",
@@ -256,13 +314,35 @@ def settle_deck(env, subs, kitfile, iint_v):
         lines.append("cw%d d%d 0 {0.5f*wire*cfac}" % (k, k))
     lines += ["viint iint 0 %g" % iint_v,
               "xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac_mm",
-              "* tight tolerances: large gate charges leave LSB-sized integration error at the defaults",
-              ".option reltol=1e-4 chgtol=1e-16",
+              "* tight tolerances: large gate charges leave LSB-sized integration error at the defaults;",
+              "* Gear's rule: under the trapezoidal rule i(viint) rings from step to step",
+              ".option reltol=1e-4 chgtol=1e-16 method=gear",
               ".control",
               "tran 2p %.4e 0 5p" % (t2 + T_REF),
               "wrdata tr.dat -i(viint)",
               ".endc", ".end", ""]
     return "\n".join(lines), t1, t2
+
+
+def powerup_deck(env, subs, kitfile, iint_v, code, out):
+    """The bias and the DAC from power-up at one code: every node from 0 V (uic), the supply and
+    the bias's enable at vdd from t = 0, the bits from kit inverters on the same supply."""
+    lines = ["* dac from power-up at code %d: bias enabled from t = 0, bits through kit inverters" % code,
+             ".include %s" % env.header, ".include %s" % kitfile, *subs,
+             "vdd vdd 0 {vdd}",
+             "xbias vdd 0 vdd nbias pbias vbref bias_mm"]
+    for k in range(8):
+        lines.append("vs%d s%d 0 %g" % (k, k, 0.0 if (code >> k) & 1 else env.vdd))   # inverted
+        lines.append("xi%d 0 vdd s%d d%d INVx1_ASAP7_75t_R" % (k, k, k))
+        lines.append("cw%d d%d 0 {0.5f*wire*cfac}" % (k, k))
+    lines += ["viint iint 0 %g" % iint_v,
+              "xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac_mm",
+              ".option reltol=1e-4 chgtol=1e-16 method=gear",
+              ".control",
+              "tran 5p %.4e 0 20p uic" % POWERUP_T,
+              "wrdata %s -i(viint)" % out,
+              ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 # --- the bench -----------------------------------------------------------------------------------
@@ -287,15 +367,8 @@ def main(argv):
         d, nd = with_mismatch(dac, "dac_mm", rng)
         b, nb = with_mismatch(bias, "bias_mm", rng)
         lb.log("dacmm: seed %d (%d dac and %d bias devices drawn)" % (seed, nd, nb))
-        for k, step in enumerate(STEPS):
-            name = "dc_s%02d_%d" % (seed, k)
-            try:
-                lb.run(env.dir, name, dc_deck(env, d + b, iint_v, step).replace("dc.dat", name + ".dat"))
-                break
-            except lb.BenchError as e:
-                if k == len(STEPS) - 1:
-                    raise
-                lb.log("dacmm: seed %d: %s; again at a step of 1/%d" % (seed, e, round(1 / STEPS[k + 1])))
+        name = "dc_s%02d" % seed
+        lb.run(env.dir, name, dc_deck(env, d + b, iint_v).replace("dc.dat", name + ".dat"))
         xs, (ys,) = read_rows(os.path.join(env.dir, name + ".dat"), 1)
         return table_from_sweep(xs, ys), (d, b)
 
@@ -306,16 +379,38 @@ def main(argv):
     nom = tables[0]
     st = stats([tables[s] for s in SEEDS])
     worst_seed = SEEDS[st.pop("worst_index")]
+    lsb = (nom[255] - nom[0]) / 255
 
-    lb.log("dacmm: settling 127 <-> 128, nominal")
+    lb.log("dacmm: settling 127 <-> 128 and power-up at codes %s, nominal"
+           % ", ".join(map(str, POWERUP_CODES)))
     kit = lb.kit_cells(env.dir, env.netlist, ["INVx1_ASAP7_75t_R"])
     deck, t1, t2 = settle_deck(env, nominal[0] + nominal[1], kit, iint_v)
-    lb.run(env.dir, "settle", deck)
-    t, (i,) = read_rows(os.path.join(env.dir, "tr.dat"), 1)
-    lsb = (nom[255] - nom[0]) / 255
+    decks = [("settle", deck)]
+    for code in POWERUP_CODES:
+        name = "powerup_%d" % code
+        decks.append((name, powerup_deck(env, nominal[0] + nominal[1], kit, iint_v, code, name + ".dat")))
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        list(pool.map(lambda nd: lb.run(env.dir, *nd), decks))
+
+    path = os.path.join(env.dir, "tr.dat")
+    t, (i,) = read_rows(path, 1)
     up = settle_time(t, i, t1, t2, nom[128], SETTLE_TOL * lsb)
     dn = settle_time(t, i, t2, t2 + T_REF, nom[127], SETTLE_TOL * lsb)
     settle, resid = max(up[0], dn[0]), max(up[1], dn[1]) / lsb
+    q_up = excess_charge(path, "1", t1, t2, nom[128])
+    q_dn = excess_charge(path, "1", t2, t2 + T_REF, nom[127])
+    lb.log("dacmm: edge charge 127 -> 128 %.3f fC, 128 -> 127 %.3f fC (LSB*T_REF = %.3f fC)"
+           % (q_up * 1e15, q_dn * 1e15, lsb * T_REF * 1e15))
+    t_pu = []
+    for code in POWERUP_CODES:
+        t, (i,) = read_rows(os.path.join(env.dir, "powerup_%d.dat" % code), 1)
+        if not 0 <= t[0] < 1e-12:
+            raise BenchError("power-up run at code %d starts at %g s" % (code, t[0]))
+        tp, res = settle_time(t, i, t[0], POWERUP_T, nom[code], POWERUP_TOL * nom[code])
+        lb.log("dacmm: power-up at code %d: within %g %% of %.3f uA from %.2f ns (%.3f %% off at %g ns)"
+               % (code, 100 * POWERUP_TOL, 1e6 * nom[code], 1e9 * tp, 100 * res / nom[code],
+                  1e9 * POWERUP_T))
+        t_pu.append(tp)
 
     figs = {"lsb_ua": 1e6 * lsb, "ped_ua": 1e6 * nom[0],
             "nominal_dnl_lsb": max(abs(s - 1) for s in steps_lsb(nom))}
@@ -323,18 +418,21 @@ def main(argv):
     figs["worst_seed"] = worst_seed
     figs["settle_ns"] = 1e9 * settle
     figs["settle_resid_lsb"] = resid
-    if write_worst:
-        tab = tables[worst_seed]
-        with open(write_worst, "w") as f:
-            f.write("# generated by benches/dacmm.py (python3 benches/dacmm.py --write-worst %s)\n"
-                    % write_worst)
+    figs["glitch_lsb"] = max(abs(q_up), abs(q_dn)) / (lsb * T_REF)
+    figs["glitch_pair_lsb"] = (q_up + q_dn) / (lsb * T_REF)
+    figs["powerup_settle_ns"] = 1e9 * max(t_pu)
+    tab = tables[worst_seed]
+    for path in [os.path.join(env.dir, WORST_FILE)] + ([write_worst] if write_worst else []):
+        with open(path, "w") as f:
+            f.write("# generated by benches/dacmm.py (each run writes it into its folder as %s;\n"
+                    "# --write-worst FILE writes it to FILE too)\n" % WORST_FILE)
             f.write("# corner %s, seed %d (the worst |DNL| of seeds 1-40), %s\n"
                     % (env.corner, worst_seed, datetime.date.today().isoformat()))
             f.write("# DAC current at code 0..255 over that at 255, one a line (code 0 reads %.4f:\n"
                     "# the pedestal and leakage); iint held at %.2f V\n" % (tab[0] / tab[255], iint_v))
             for c in range(256):
                 f.write("%.7f\n" % (tab[c] / tab[255]))
-        lb.log("dacmm: wrote %s" % write_worst)
+        lb.log("dacmm: wrote %s" % path)
     lb.figures(figs)
 
 
@@ -369,7 +467,27 @@ def selftest():
     check("fold at 128: worst is the second", st["worst_index"] == 1)
     check("fold at 128: seg 8 sigma = half the spread",
           abs(st["seg_sigma_lsb_8"] - abs(s[127] - 1) / 2) < 1e-9)
-    xs = [k * STEPS[0] for k in range(int(255 / STEPS[0]) + 1)]
+    check("fold at 128: min step", abs(st["min_step_lsb"] - min(s)) < 1e-12)
+    check("15 segment steps and 3 binary carries printed",
+          sorted(k for k in st if k.startswith(("seg_", "bin_")))
+          == sorted(["seg_sigma_lsb_%d" % K for K in range(1, 16)]
+                    + ["bin_sigma_lsb_%d" % B for B in (2, 4, 8)]))
+    bump = list(ideal)
+    for c in range(16 * 5 + 8, 256):
+        bump[c] += 0.4e-6                          # the carry into d3 of segment 5 gains 0.4 uA
+    sb, si = steps_lsb(bump), steps_lsb(ideal)
+    st = stats([ideal, bump])
+    check("binary carry into 8: sigma of segment 5's",
+          abs(st["bin_sigma_lsb_8"] - abs(sb[16 * 5 + 7] - si[16 * 5 + 7]) / 2) < 1e-9
+          and st["bin_sigma_lsb_4"] < 0.01 and st["seg_sigma_lsb_5"] < 0.01)
+    w = [k / 1000 for k in range(1001)]
+    r = [ramp(x) for x in w]
+    check("ramp: rails at the ends, rising",
+          abs(r[0]) < 1e-12 and abs(r[-1] - 1) < 1e-12 and all(b >= a for a, b in zip(r, r[1:])))
+    n = round(1 / STEP)
+    mid = sum(1 for k in range(n) if abs(ramp(k / n) - 0.5) <= 0.02)
+    check("ramp: a quarter of a step's points within 0.02 of mid-rail", mid >= n // 4)
+    xs = [k * STEP for k in range(int(255 / STEP) + 1)]
     ys = [ideal[gray(math.floor(x))] if abs(x - round(x)) > 1e-9 else ideal[gray(round(x))]
           for x in xs]
     check("Gray sweep gives the table back", table_from_sweep(xs, ys) == ideal)
@@ -391,6 +509,20 @@ def selftest():
     st_, res_ = settle_time(t, i, 100e-12, 999e-12, 1.0, 1e-3)
     check("settle of a 50 ps exponential to 1e-3: 345 ps", abs(st_ - 345e-12) < 2e-12 and res_ < 1e-3)
     check("never settled: the whole window", settle_time(t, i, 100e-12, 999e-12, 2.0, 0.1)[0] > 898e-12)
+    i2 = [1.0 + 0.5 * math.exp(-x / 100e-12) * math.cos(x / 30e-12) for x in t]
+    st_, _ = settle_time(t, i2, 0.0, 999e-12, 1.0, 0.01)
+    check("ringing settle to 1 %: last excursion", 300e-12 < st_ < 400e-12
+          and all(abs(y - 1) < 0.01 for x, y in zip(t, i2) if x > st_))
+    if os.path.exists(lb.MEAS):
+        with open(path, "w") as f:
+            for x in range(0, 3001):
+                f.write("%.6e %.9e\n" % (x * 1e-12, 2e-6 + (1e-6 if 1000 <= x < 1500 else 0.0)))
+        q = excess_charge(path, "1", 0.5e-9, 2.5e-9, 2e-6)
+        check("excess charge through meas avg: 1 uA for 0.5 ns", abs(q - 0.5e-15) < 0.01e-15)
+        check("excess charge beyond the data fails", fails_with(excess_charge, path, "1", 0.0, 5e-9, 0.0))
+        os.remove(path)
+    else:
+        check("meas built (%s)" % lb.MEAS, False)
     net = ".subckt dac a b\nN1 a b 0 0 nmos_lvt nfin=4 l=20n $ x\n+ \nC1 a 0 1f\n.ends dac\n"
     d, n = with_mismatch(subckt(net, "dac"), "dac_mm", random.Random(1))
     check("mismatch copy: one device drawn", n == 1 and "delvtrand=" in d[1] and d[0].split()[1] == "dac_mm")

@@ -1,64 +1,171 @@
-* dac: 8-bit binary-weighted current DAC sinking code*I_lsb from the ring's starved node
-*
-* Ports (in order)
-*   vdd    supply
-*   vss    ground
-*   nbias  in, bias: gate of the 10 uA nmos_lvt nfin=2 l=42n diode
-*   d0..d7 in, logic (rail to rail), d0 the LSB; each bit switches its own source
-*   iint   out, to the ring's starved node (0.10-0.35 V); sinks code*I_lsb
-*
-* Design (tt, 0.70 V, 25 C):
-*   One DAC LSB should move the ring ~1.4 MHz at 5 GHz. The ring gains ~4.6 MHz/uA there
-*   (one band leg, 50 uA, is ~0.23 GHz), so I_lsb ~= 0.31 uA and full scale 255*I_lsb = 80 uA
-*   = 1.6 band legs: every band's DAC range overlaps the next by ~65 % of a step (ring bench:
-*   LSB 1.41 MHz at tt, 1.32 at ss, 1.22 at ff, at 5 GHz).
-*   0.31 uA is 1/16 of one nbias fin, so the DAC makes its own gate: nbias -> Nm (10 uA) -> pmos
-*   mirror Npd/Npm -> diode Nd of 32 fins (0.31 uA a fin, weak inversion, vgs 0.21-0.24 V); bit k is
-*   2^k fins of the same device at the same gate, so I_k = 2^k*I_lsb at every corner and the DAC
-*   tracks the band legs (both are fractions of the bias current).
-*   Each source has a series nmos switch, gate at d_k: a switched gate would need an inverter a
-*   bit. Switch fins are sized for <= 30 mV drop at the largest bits, as the sources (weak
-*   inversion) stay saturated only for vds >~ 4 kT/q = 0.10-0.14 V and v(iint) falls to 0.15 V
-*   at ss, band 15 (measured there: 28 mV across Ns7, 4 mV across Ns0).
-*   First cut: binary weights, monotonic without mismatch (the ring bench prints the 127 -> 128
-*   step). With sigma(Vt) = 10 mV/sqrt(fins) and gm/I ~ 30 /V in weak inversion, one fin's
-*   current has sigma ~30 %, and the 127 -> 128 step sigma ~ sqrt(255)*0.3 ~ 5 LSB: a 40-seed
-*   DC run of this DAC alone (tt, iint held at 0.2 V) gave sigma 5.2 LSB, 15 of 40 seeds not
-*   monotonic there. Thermometer-coded MSBs, as the plan asks, need more devices than the 20
-*   of this cut, and larger unit sources.
+* dac: 4 + 4 segmented current DAC sinking code*I_lsb from the ring's starved node
 
 .subckt dac vdd vss nbias d0 d1 d2 d3 d4 d5 d6 d7 iint
-* reference: 10 uA from nbias into a 32-fin diode
-Nm  pd nbias vss vss nmos_lvt nfin=2 l=42n   $ 1:1 with the nbias diode: 10 uA
-Npd pd pd    vdd vdd pmos_lvt nfin=2 l=42n   $ pmos diode takes it ...
-Npm db pd    vdd vdd pmos_lvt nfin=2 l=42n   $ ... and mirrors it 1:1 into Nd
-Nd  db db    vss vss nmos_lvt nfin=32 l=42n  $ 10 uA / 32 fins = I_lsb = 0.31 uA a fin
-* binary sources (gate db) and their switches (gate d_k)
-Nl0 m0 db vss vss nmos_lvt nfin=1 l=42n      $ 1*I_lsb
-Ns0 iint d0 m0 vss nmos_lvt nfin=1 l=42n
-Nl1 m1 db vss vss nmos_lvt nfin=2 l=42n      $ 2*I_lsb
-Ns1 iint d1 m1 vss nmos_lvt nfin=1 l=42n
-Nl2 m2 db vss vss nmos_lvt nfin=4 l=42n      $ 4*I_lsb
-Ns2 iint d2 m2 vss nmos_lvt nfin=1 l=42n
-Nl3 m3 db vss vss nmos_lvt nfin=8 l=42n      $ 8*I_lsb
-Ns3 iint d3 m3 vss nmos_lvt nfin=1 l=42n
-Nl4 m4 db vss vss nmos_lvt nfin=16 l=42n     $ 16*I_lsb
-Ns4 iint d4 m4 vss nmos_lvt nfin=2 l=42n     $ switch fins ~ source current / 2.7 uA
-Nl5 m5 db vss vss nmos_lvt nfin=32 l=42n     $ 32*I_lsb
-Ns5 iint d5 m5 vss nmos_lvt nfin=4 l=42n
-Nl6 m6 db vss vss nmos_lvt nfin=64 l=42n     $ 64*I_lsb
-Ns6 iint d6 m6 vss nmos_lvt nfin=8 l=42n
-Nl7 m7 db vss vss nmos_lvt nfin=128 l=42n    $ 128*I_lsb = 40 uA
-Ns7 iint d7 m7 vss nmos_lvt nfin=16 l=42n    $ 16 fins: 28 mV at ss, band 15 (55 mV with 8 fins)
-* wire loads on internal nets
+* mirror nbias into the source diode
+Nm  pd  nbias vss vss nmos_lvt nfin=8 l=42n      $ 8 fins of the nbias diode's 80: 40 uA
+Npd pd  pd    vdd vdd pmos_lvt nfin=8 l=42n      $ 5 uA a fin
+Npm db  pd    vdd vdd pmos_lvt nfin=32 l=42n     $ 1:4, 160 uA: charges the units' gates (dacmm powerup_settle_ns)
+Nd  db  db    vss vss nmos_rvt nfin=124000 l=42n $ rvt: vgs 0.085 V at 1.2 nA a fin at ss (gm/ID table) keeps
+*                                                 it saturated (lvt: 0.015 V); fins set I_lsb = 0.31 uA at tt
+* bias the cascodes
+Npv vc  pd    vdd vdd pmos_lvt nfin=2 l=42n      $ 10 uA into Nv
+Nv  vc  vc    vss vss nmos_lvt nfin=12 l=42n     $ vc - vgs(cascode, 50 nA a fin) leaves the units'
+*                                                 drains near 3.5 kT/q, the rest of iint to the cascodes
+* hold the dump rail at v(iint)
+Npg g   pd    vdd vdd pmos_lvt nfin=2 l=42n      $ 10 uA into the level shift
+Npf vss iint  g   vdd pmos_lvt nfin=300 l=42n    $ g = v(iint) + |vgs|, 33 nA a fin (weak inversion)
+Nf  vdd g     vdp vss nmos_lvt nfin=4000 l=42n   $ vdp = g - vgs ~ v(iint): a steered drain hardly moves
+*                                                 (dacmm glitch_pair_lsb)
+Nbl vdp nbias vss vss nmos_lvt nfin=8 l=42n      $ 40 uA: Nf carries 40-120 uA over the codes, not 0-80
+* invert the bits for the dump side of each switch pair
+Nia an  d7    vdd vdd pmos_lvt nfin=4 l=20n      $ 4 fins: a short overlap of the pair (dacmm glitch)
+Nja an  d7    vss vss nmos_lvt nfin=4 l=20n
+Nib bn  d6    vdd vdd pmos_lvt nfin=4 l=20n
+Njb bn  d6    vss vss nmos_lvt nfin=4 l=20n
+Nic cn  d5    vdd vdd pmos_lvt nfin=4 l=20n
+Njc cn  d5    vss vss nmos_lvt nfin=4 l=20n
+Nie en  d4    vdd vdd pmos_lvt nfin=4 l=20n
+Nje en  d4    vss vss nmos_lvt nfin=4 l=20n
+Ni0 d0n d0    vdd vdd pmos_lvt nfin=4 l=20n
+Nj0 d0n d0    vss vss nmos_lvt nfin=4 l=20n
+Ni1 d1n d1    vdd vdd pmos_lvt nfin=4 l=20n
+Nj1 d1n d1    vss vss nmos_lvt nfin=4 l=20n
+Ni2 d2n d2    vdd vdd pmos_lvt nfin=4 l=20n
+Nj2 d2n d2    vss vss nmos_lvt nfin=4 l=20n
+Ni3 d3n d3    vdd vdd pmos_lvt nfin=4 l=20n
+Nj3 d3n d3    vss vss nmos_lvt nfin=4 l=20n
+* add the thermometer units: 16 LSB each, cascoded
+Nu1  s1  db vss vss nmos_rvt nfin=4096 l=42n    $ 256 fins a LSB; gm/ID 49.7 at ff (gm/ID table): 16K-1
+*                                                 -> 16K swaps 31 LSB, sigma 0.50*sqrt(31/256) = 0.17 LSB
+Nc1  c1  vc s1  vss nmos_lvt nfin=100 l=42n     $ 50 nA a fin, weak inversion: saturated from 3 kT/q
+Nu2  s2  db vss vss nmos_rvt nfin=4096 l=42n
+Nc2  c2  vc s2  vss nmos_lvt nfin=100 l=42n
+Nu3  s3  db vss vss nmos_rvt nfin=4096 l=42n
+Nc3  c3  vc s3  vss nmos_lvt nfin=100 l=42n
+Nu4  s4  db vss vss nmos_rvt nfin=4096 l=42n
+Nc4  c4  vc s4  vss nmos_lvt nfin=100 l=42n
+Nu5  s5  db vss vss nmos_rvt nfin=4096 l=42n
+Nc5  c5  vc s5  vss nmos_lvt nfin=100 l=42n
+Nu6  s6  db vss vss nmos_rvt nfin=4096 l=42n
+Nc6  c6  vc s6  vss nmos_lvt nfin=100 l=42n
+Nu7  s7  db vss vss nmos_rvt nfin=4096 l=42n
+Nc7  c7  vc s7  vss nmos_lvt nfin=100 l=42n
+Nu8  s8  db vss vss nmos_rvt nfin=4096 l=42n
+Nc8  c8  vc s8  vss nmos_lvt nfin=100 l=42n
+Nu9  s9  db vss vss nmos_rvt nfin=4096 l=42n
+Nc9  c9  vc s9  vss nmos_lvt nfin=100 l=42n
+Nu10 s10 db vss vss nmos_rvt nfin=4096 l=42n
+Nc10 c10 vc s10 vss nmos_lvt nfin=100 l=42n
+Nu11 s11 db vss vss nmos_rvt nfin=4096 l=42n
+Nc11 c11 vc s11 vss nmos_lvt nfin=100 l=42n
+Nu12 s12 db vss vss nmos_rvt nfin=4096 l=42n
+Nc12 c12 vc s12 vss nmos_lvt nfin=100 l=42n
+Nu13 s13 db vss vss nmos_rvt nfin=4096 l=42n
+Nc13 c13 vc s13 vss nmos_lvt nfin=100 l=42n
+Nu14 s14 db vss vss nmos_rvt nfin=4096 l=42n
+Nc14 c14 vc s14 vss nmos_lvt nfin=100 l=42n
+Nu15 s15 db vss vss nmos_rvt nfin=4096 l=42n
+Nc15 c15 vc s15 vss nmos_lvt nfin=100 l=42n
+* steer unit 8 on d7: to iint (a = 1) or the dump
+Na8  iint d7 c8  vss nmos_lvt nfin=64 l=20n     $ 8 fins for each unit it carries (8 here)
+Nb8  vdp  an c8  vss nmos_lvt nfin=64 l=20n
+* steer units 9-15 on d6-d4: to c8 when x - 8 >= k - 8, else the dump
+Na12 c8   d6 c12 vss nmos_lvt nfin=32 l=20n
+Nb12 vdp  bn c12 vss nmos_lvt nfin=32 l=20n
+Na14 c12  d5 c14 vss nmos_lvt nfin=16 l=20n
+Nb14 vdp  cn c14 vss nmos_lvt nfin=16 l=20n
+Na15 c14  d4 c15 vss nmos_lvt nfin=8 l=20n
+Nb15 vdp  en c15 vss nmos_lvt nfin=8 l=20n
+Na13 c12  d4 c13 vss nmos_lvt nfin=8 l=20n
+Nb13 c14  en c13 vss nmos_lvt nfin=8 l=20n
+Na10 c8   d5 c10 vss nmos_lvt nfin=16 l=20n
+Nb10 c12  cn c10 vss nmos_lvt nfin=16 l=20n
+Na11 c10  d4 c11 vss nmos_lvt nfin=8 l=20n
+Nb11 c12  en c11 vss nmos_lvt nfin=8 l=20n
+Na9  c8   d4 c9  vss nmos_lvt nfin=8 l=20n
+Nb9  c10  en c9  vss nmos_lvt nfin=8 l=20n
+* steer units 1-7 on d6-d4: to iint when x mod 8 >= k, else to c8
+Na4  iint d6 c4  vss nmos_lvt nfin=32 l=20n
+Nb4  c8   bn c4  vss nmos_lvt nfin=32 l=20n
+Na6  c4   d5 c6  vss nmos_lvt nfin=16 l=20n
+Nb6  c8   cn c6  vss nmos_lvt nfin=16 l=20n
+Na7  c6   d4 c7  vss nmos_lvt nfin=8 l=20n
+Nb7  c8   en c7  vss nmos_lvt nfin=8 l=20n
+Na5  c4   d4 c5  vss nmos_lvt nfin=8 l=20n
+Nb5  c6   en c5  vss nmos_lvt nfin=8 l=20n
+Na2  iint d5 c2  vss nmos_lvt nfin=16 l=20n
+Nb2  c4   cn c2  vss nmos_lvt nfin=16 l=20n
+Na3  c2   d4 c3  vss nmos_lvt nfin=8 l=20n
+Nb3  c4   en c3  vss nmos_lvt nfin=8 l=20n
+Na1  iint d4 c1  vss nmos_lvt nfin=8 l=20n
+Nb1  c2   en c1  vss nmos_lvt nfin=8 l=20n
+* add the binary units: 8, 4, 2, 1 LSB at the same densities, steered to iint or the dump
+Nu3b t3 db vss vss nmos_rvt nfin=2048 l=42n
+Nc3b k3 vc t3  vss nmos_lvt nfin=50 l=42n
+Na3b iint d3  k3 vss nmos_lvt nfin=8 l=20n
+Nb3b vdp  d3n k3 vss nmos_lvt nfin=8 l=20n
+Nu2b t2 db vss vss nmos_rvt nfin=1024 l=42n
+Nc2b k2 vc t2  vss nmos_lvt nfin=25 l=42n
+Na2b iint d2  k2 vss nmos_lvt nfin=4 l=20n
+Nb2b vdp  d2n k2 vss nmos_lvt nfin=4 l=20n
+Nu1b t1 db vss vss nmos_rvt nfin=512 l=42n
+Nc1b k1 vc t1  vss nmos_lvt nfin=12 l=42n
+Na1b iint d1  k1 vss nmos_lvt nfin=2 l=20n
+Nb1b vdp  d1n k1 vss nmos_lvt nfin=2 l=20n
+Nu0b t0 db vss vss nmos_rvt nfin=256 l=42n
+Nc0b k0 vc t0  vss nmos_lvt nfin=6 l=42n
+Na0b iint d0  k0 vss nmos_lvt nfin=2 l=20n
+Nb0b vdp  d0n k0 vss nmos_lvt nfin=2 l=20n
+* add the wire loads of the internal nets
 Cw0 pd vss {0.15f*wire*cfac}
 Cw1 db vss {0.15f*wire*cfac}
-Cw2 m0 vss {0.15f*wire*cfac}
-Cw3 m1 vss {0.15f*wire*cfac}
-Cw4 m2 vss {0.15f*wire*cfac}
-Cw5 m3 vss {0.15f*wire*cfac}
-Cw6 m4 vss {0.15f*wire*cfac}
-Cw7 m5 vss {0.15f*wire*cfac}
-Cw8 m6 vss {0.15f*wire*cfac}
-Cw9 m7 vss {0.15f*wire*cfac}
+Cw2 vc vss {0.15f*wire*cfac}
+Cw3 g vss {0.15f*wire*cfac}
+Cw4 vdp vss {0.15f*wire*cfac}
+Cw5 an vss {0.15f*wire*cfac}
+Cw6 bn vss {0.15f*wire*cfac}
+Cw7 cn vss {0.15f*wire*cfac}
+Cw8 en vss {0.15f*wire*cfac}
+Cw9 d0n vss {0.15f*wire*cfac}
+Cw10 d1n vss {0.15f*wire*cfac}
+Cw11 d2n vss {0.15f*wire*cfac}
+Cw12 d3n vss {0.15f*wire*cfac}
+Cw13 s1 vss {0.15f*wire*cfac}
+Cw14 s2 vss {0.15f*wire*cfac}
+Cw15 s3 vss {0.15f*wire*cfac}
+Cw16 s4 vss {0.15f*wire*cfac}
+Cw17 s5 vss {0.15f*wire*cfac}
+Cw18 s6 vss {0.15f*wire*cfac}
+Cw19 s7 vss {0.15f*wire*cfac}
+Cw20 s8 vss {0.15f*wire*cfac}
+Cw21 s9 vss {0.15f*wire*cfac}
+Cw22 s10 vss {0.15f*wire*cfac}
+Cw23 s11 vss {0.15f*wire*cfac}
+Cw24 s12 vss {0.15f*wire*cfac}
+Cw25 s13 vss {0.15f*wire*cfac}
+Cw26 s14 vss {0.15f*wire*cfac}
+Cw27 s15 vss {0.15f*wire*cfac}
+Cw28 c1 vss {0.15f*wire*cfac}
+Cw29 c2 vss {0.15f*wire*cfac}
+Cw30 c3 vss {0.15f*wire*cfac}
+Cw31 c4 vss {0.15f*wire*cfac}
+Cw32 c5 vss {0.15f*wire*cfac}
+Cw33 c6 vss {0.15f*wire*cfac}
+Cw34 c7 vss {0.15f*wire*cfac}
+Cw35 c8 vss {0.15f*wire*cfac}
+Cw36 c9 vss {0.15f*wire*cfac}
+Cw37 c10 vss {0.15f*wire*cfac}
+Cw38 c11 vss {0.15f*wire*cfac}
+Cw39 c12 vss {0.15f*wire*cfac}
+Cw40 c13 vss {0.15f*wire*cfac}
+Cw41 c14 vss {0.15f*wire*cfac}
+Cw42 c15 vss {0.15f*wire*cfac}
+Cw43 t0 vss {0.15f*wire*cfac}
+Cw44 t1 vss {0.15f*wire*cfac}
+Cw45 t2 vss {0.15f*wire*cfac}
+Cw46 t3 vss {0.15f*wire*cfac}
+Cw47 k0 vss {0.15f*wire*cfac}
+Cw48 k1 vss {0.15f*wire*cfac}
+Cw49 k2 vss {0.15f*wire*cfac}
+Cw50 k3 vss {0.15f*wire*cfac}
 .ends dac

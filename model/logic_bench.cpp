@@ -384,8 +384,25 @@ void b4_drift(Ledger& lg, const Corner& k, double lsb_per_us) {
                  double(before.longest_run(0))));
 }
 
-// The binary DAC's worst fold as its header gives it: bit 7 short by 4.6 LSB, so 127 -> 128 steps
-// by -4.6 LSB (design review B5's worst figure).
+// The corner a DAC table was measured at, from its header line "# corner NAME, ..." (the line that
+// benches/dacmm.py --write-worst writes); none or two such lines can't run.
+std::string dac_table_corner(const std::string& path) {
+    std::ifstream in(path);
+    std::string corner;
+    for (std::string line; std::getline(in, line);) {
+        const std::string key = "# corner ";
+        if (line.compare(0, key.size(), key) != 0) continue;
+        if (!corner.empty()) throw std::runtime_error(path + ": two corner lines");
+        corner = line.substr(key.size(), line.find(',') == std::string::npos ? std::string::npos
+                                                                             : line.find(',') - key.size());
+    }
+    if (corner.empty()) throw std::runtime_error(path + ": no '# corner NAME,' line");
+    return corner;
+}
+
+// The worst mismatch seed's DAC table (the largest |DNL| of the dacmm bench's seeds at the corner
+// whose worst seed is the worst), run on that corner's parameters: the DAC ramped through its
+// largest fold (most negative step) in lock at F = f_fine (design review B5).
 void b5_fold(Ledger& lg, const Corner& k, const DacTable& table, const std::string& source) {
     const std::string name = "b5/" + k.name;
     int fold = 0;
@@ -503,7 +520,12 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "-- worst DAC fold, in lock (F = f_fine) (B5)\n");
         // the worst mismatch seed's table is an input of the bench: a missing file can't run
         if (!std::ifstream(dac_file)) throw std::runtime_error(dac_file + " is missing (benches/dacmm.py --write-worst writes it)");
-        b5_fold(lg, tt, read_dac_table(dac_file), "table " + dac_file);
+        const std::string b5_corner = dac_table_corner(dac_file);
+        const Corner* b5_k = nullptr;
+        for (const auto& k : ks)
+            if (k.name == b5_corner) b5_k = &k;
+        if (!b5_k) throw std::runtime_error(dac_file + ": corner '" + b5_corner + "' has no parameters");
+        b5_fold(lg, *b5_k, read_dac_table(dac_file), "table " + dac_file + " (corner " + b5_corner + ")");
         std::fprintf(stderr, "-- random starts\n");
         for (unsigned seed = 1; seed <= 12; ++seed) random_start(lg, ks, seed);
     } catch (const std::exception& e) {
