@@ -268,6 +268,20 @@ def excess_charge(path, vec, t_from, t_to, target):
 
 # --- decks ---------------------------------------------------------------------------------------
 
+def gray_funcs():
+    """The .func lines of a DC deck's code index v(code): lv(c, k), bit k's level (0..1) of the
+    Gray-coded index c, one bit ramping between integers along ramp() (the model bench's DAC
+    table sweeps the same way)."""
+    return [
+        "* code index and its Gray-coded bits: one bit ramps between integer indices",
+        ".func bt(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}",
+        ".func gb(n,k) {bt(n,k) + bt(n,k+1) - 2*bt(n,k)*bt(n,k+1)}",
+        "* a ramping bit: slow around mid-rail, where the DAC's inverters switch (see ramp())",
+        ".func cw(x) {0.5 + %g*x + %g*x*x*x}" % (RAMP_A, 4 - 4 * RAMP_A),
+        ".func wt(c) {cw(c - floor(c) - 0.5)}",
+        ".func lv(c,k) {gb(floor(c),k) + (gb(floor(c)+1,k) - gb(floor(c),k))*wt(c)}"]
+
+
 def dc_deck(env, subs, iint_v, step=STEP):
     bits = []
     for k in range(8):
@@ -279,14 +293,8 @@ def dc_deck(env, subs, iint_v, step=STEP):
         *subs,
         "vdd vdd 0 {vdd}",
         "xbias vdd 0 vdd nbias pbias vbref bias_mm",
-        "* code index and its Gray-coded bits: one bit ramps between integer indices",
         "vcode code 0 0",
-        ".func bt(n,k) {floor(n/pow(2,k)) - 2*floor(n/pow(2,k+1))}",
-        ".func gb(n,k) {bt(n,k) + bt(n,k+1) - 2*bt(n,k)*bt(n,k+1)}",
-        "* a ramping bit: slow around mid-rail, where the DAC's inverters switch (see ramp())",
-        ".func cw(x) {0.5 + %g*x + %g*x*x*x}" % (RAMP_A, 4 - 4 * RAMP_A),
-        ".func wt(c) {cw(c - floor(c) - 0.5)}",
-        ".func lv(c,k) {gb(floor(c),k) + (gb(floor(c)+1,k) - gb(floor(c),k))*wt(c)}",
+        *gray_funcs(),
         *bits,
         "* iint held at the ring's bias; the source's current is the DAC's output",
         "viint iint 0 %g" % iint_v,

@@ -89,6 +89,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import luce_bench as LB  # noqa: E402
+import dacmm as DACMM  # noqa: E402
 
 BenchError = LB.BenchError
 ROOT = LB.ROOT
@@ -126,8 +127,6 @@ E_Q = 10e-12                     # s: phase error each side in the pump's charge
                                  # error that the loop holds after a 0.1 % reference step)
 Q_STEP = "2p"                    # its max step (the loop runs' step; 1p moved q0 by 0.001 fC at tt)
 Q_REST = 0.02e-15                # C: its two cycles at zero phase error agree this well (0.2 ps of Icp)
-DAC_SEG = 256                    # DAC codes a DC sweep run
-DAC_SUB = 8                      # DC sweep points a DAC code when a run is done again finer
 NOISE_J = 16                     # bias points of the cycle for .noise
 F_WHITE = 1e6                    # Hz: frequency at which the white parts are read
 F_FLICK = 1e3                    # Hz: frequency at which the flicker parts are read
@@ -586,59 +585,45 @@ class Bench:
 
     def dac_table(self, viint):
         """The DAC's output current at each code, from the bias block, iint held at the ring's mean
-        iint at the 5 GHz point (a held bias point: bench instrument). DC sweeps of the code,
-        DAC_SEG codes a
-        run, one point a code; a run that fails is run again in steps of 1/DAC_SUB, the bits that
-        change between codes c and c + 1 then ramping together over [c + 1/4, c + 3/4] (bench
-        sources), so that each point starts from its neighbour's solution. The integer points are
-        the table."""
-        C = "floor(v(code))"
-        W = "max(0, min(1, 2*(v(code) - floor(v(code)) - 0.25)))"
-
-        def bit(e, k):
-            return "(floor((%s)/%d) - 2*floor((%s)/%d))" % (e, 1 << k, e, 2 << k)
-        head = [self.head("DAC table: iint held at %.4f V" % viint),
+        iint at the 5 GHz point (a held bias point: bench instrument). One DC sweep of a code index
+        in steps of DACMM.STEP, its bits in Gray code with one bit ramping between integers along
+        the dacmm bench's ramp (benches/dacmm.py), so that each point starts from its neighbour's
+        solution. Whole codes at once (all changing bits ramped together, one point a code) met a
+        singular matrix in the segmented DAC's switch network at tt, and the rerun's table
+        scattered by up to 0.15 LSB from step to step (Newton stopping within reltol of a far
+        start). The integer points are the table."""
+        step = DACMM.STEP
+        deck = [self.head("DAC table: iint held at %.4f V" % viint),
                 "Vdd vdd 0 {vdd}",
                 "* bias, enabled (with nbias held by a source instead, the DAC's mirror node met "
                 "singular matrices on the way)",
                 "Xbias vdd 0 vdd nbias pbias vbref bias",
-                "* the DAC's bits: static logic levels of the swept code (bench sources)",
-                "Vcode code 0 0"]
+                "* the DAC's bits: the Gray-coded code index (bench sources)",
+                "Vcode code 0 0", *DACMM.gray_funcs()]
         for k in range(8):
-            head.append("Bd%d d%d 0 V = {vdd}*(%s*(1-%s) + %s*%s)"
-                        % (k, k, bit(C, k), W, bit(C + "+1", k), W))
-        head += ["Xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac",
+            deck.append("Bd%d d%d 0 V = {vdd}*lv(v(code),%d)" % (k, k, k))
+        deck += ["Xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac",
                  "* iint held at the ring's mean iint at the 5 GHz point (held bias point, bench "
                  "instrument); Vmi is its ammeter",
                  "Vhi hi 0 %.6f" % viint, "Vmi hi iint 0",
-                 "Cwi iint 0 {0.5f*wire*cfac}", "Cwn nbias 0 {0.5f*wire*cfac}"]
-        tab = []
-        for c0 in range(0, 256, DAC_SEG):
-            c1 = min(c0 + DAC_SEG - 1, 255)
-            for sub in (1, DAC_SUB):
-                name = "dac_%03d%s" % (c0, "" if sub == 1 else "_s")
-                deck = head + [".control", "set wr_vecnames", "set wr_singlescale",
-                               "dc vcode %d %d %.6g" % (c0, c1, 1.0 / sub),
-                               "wrdata %s.dat i(vmi)" % name, ".endc", ".end"]
-                try:
-                    self.run(name, "\n".join(deck) + "\n")
-                    break
-                except BenchError as e:
-                    if sub != 1:
-                        raise
-                    log("%s: %s; again in steps of 1/%d" % (name, e, DAC_SUB))
-            rows = []
-            with open(os.path.join(self.dir, name + ".dat")) as f:
-                hd = f.readline().split()
-                for l in f:
-                    if l.strip():
-                        rows.append([float(x) for x in l.split()])
-            if len(rows) != (c1 - c0) * sub + 1 or len(hd) != 2 or any(len(r) != 2 for r in rows):
-                raise BenchError("%s: %d rows of %s" % (name, len(rows), hd))
-            rows = rows[::sub]
-            if any(abs(r[0] - (c0 + k)) > 1e-6 for k, r in enumerate(rows)):
-                raise BenchError("%s: the sweep's codes are not %d..%d" % (name, c0, c1))
-            tab += [r[1] for r in rows]
+                 "Cwi iint 0 {0.5f*wire*cfac}", "Cwn nbias 0 {0.5f*wire*cfac}",
+                 ".control", "set wr_vecnames", "set wr_singlescale",
+                 "dc vcode 0 %.10g %.10g" % (255 + step / 2, step),
+                 "wrdata dac_sweep.dat i(vmi)", ".endc", ".end"]
+        self.run("dac_sweep", "\n".join(deck) + "\n")
+        xs, ys = [], []
+        with open(os.path.join(self.dir, "dac_sweep.dat")) as f:
+            hd = f.readline().split()
+            for l in f:
+                if l.strip():
+                    r = [float(x) for x in l.split()]
+                    if len(r) != 2:
+                        raise BenchError("dac_sweep: a row of %d values" % len(r))
+                    xs.append(r[0])
+                    ys.append(r[1])
+        if len(hd) != 2:
+            raise BenchError("dac_sweep: header %s" % hd)
+        tab = DACMM.table_from_sweep(xs, ys)
         if len(tab) != 256 or not all(math.isfinite(x) for x in tab) or tab[255] <= tab[0]:
             raise BenchError("dac_table: no table, or the current at 255 is not above that at 0")
         # the code-0 current is taken off, so that the table reads 0 at code 0 and 1 at 255

@@ -87,5 +87,10 @@ dacmm bench (`signoff sim signoff/luce.toml dacmm --corner C`, schematic, 40 see
   +0.15 / −0.40 LSB·cycles at tt / ss / ff, each edge at most 0.42 / 0.37 / 0.49 LSB·cycles
   (dacmm glitch_pair_lsb, glitch_lsb; an LSB·cycle is I_lsb·3.2 ns ≈ 1 fC).
 - Settling of 127 ↔ 128 to 0.25 LSB: 1.02 / 0.63 / 0.87 ns (dacmm settle_ns).
+- In the ring (ring bench, tt, wire 1): LSB 1.436 MHz at the 5 GHz point (band 9, code 117), band
+  overlap 64.7 %; the 127 → 128 step there reads 3.11 LSB (dac_mid_step_lsb), while the DAC's own
+  DC table steps by 1.0 LSB (model bench at tt: dac_dnl_max_lsb 0.022). The ring's iint ripples
+  at three times the clock, and the switch network's loss at that ripple changes with the route
+  of units 1–7, which pass unit 8's node from code 128 on. Open: a larger step, not a fold.
 - Size: 102 devices (the binary cut had 20): 19 sources, 19 cascodes, 38 switches, 16 inverter
   devices, 10 for the reference, cascode bias and dump rail; 51 wire loads.
