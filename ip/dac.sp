@@ -1,7 +1,7 @@
-* dac: 4 + 4 segmented current DAC sinking code*I_lsb from the ring's starved node
+* dac: 4 + 4 segmented current DAC into the ring's starved node
 
 .subckt dac vdd vss nbias d0 d1 d2 d3 d4 d5 d6 d7 iint
-* mirror nbias into the source diode
+* mirror nbias into the diode
 Nm  pd  nbias vss vss nmos_lvt nfin=8 l=42n      $ 8 fins of the nbias diode's 80: 40 uA
 Npd pd  pd    vdd vdd pmos_lvt nfin=8 l=42n      $ 5 uA a fin
 Npm db  pd    vdd vdd pmos_lvt nfin=32 l=42n     $ 1:4, 160 uA: charges the units' gates (dacmm powerup_settle_ns)
@@ -11,13 +11,13 @@ Nd  db  db    vss vss nmos_rvt nfin=124000 l=42n $ rvt: vgs 0.085 V at 1.2 nA a 
 Npv vc  pd    vdd vdd pmos_lvt nfin=2 l=42n      $ 10 uA into Nv
 Nv  vc  vc    vss vss nmos_lvt nfin=12 l=42n     $ vc - vgs(cascode, 50 nA a fin) leaves the units'
 *                                                 drains near 3.5 kT/q, the rest of iint to the cascodes
-* hold the dump rail at v(iint)
+* hold the dump rail at iint
 Npg g   pd    vdd vdd pmos_lvt nfin=2 l=42n      $ 10 uA into the level shift
 Npf vss iint  g   vdd pmos_lvt nfin=300 l=42n    $ g = v(iint) + |vgs|, 33 nA a fin (weak inversion)
 Nf  vdd g     vdp vss nmos_lvt nfin=4000 l=42n   $ vdp = g - vgs ~ v(iint): a steered drain hardly moves
 *                                                 (dacmm glitch_pair_lsb)
 Nbl vdp nbias vss vss nmos_lvt nfin=8 l=42n      $ 40 uA: Nf carries 40-120 uA over the codes, not 0-80
-* invert the bits for the dump side of each switch pair
+* invert the bits
 Nia an  d7    vdd vdd pmos_lvt nfin=4 l=20n      $ 4 fins: a short overlap of the pair (dacmm glitch)
 Nja an  d7    vss vss nmos_lvt nfin=4 l=20n
 Nib bn  d6    vdd vdd pmos_lvt nfin=4 l=20n
@@ -34,7 +34,7 @@ Ni2 d2n d2    vdd vdd pmos_lvt nfin=4 l=20n
 Nj2 d2n d2    vss vss nmos_lvt nfin=4 l=20n
 Ni3 d3n d3    vdd vdd pmos_lvt nfin=4 l=20n
 Nj3 d3n d3    vss vss nmos_lvt nfin=4 l=20n
-* add the thermometer units: 16 LSB each, cascoded
+* add the thermometer units
 Nu1  s1  db vss vss nmos_rvt nfin=4096 l=42n    $ 256 fins a LSB; gm/ID 49.7 at ff (gm/ID table): 16K-1
 *                                                 -> 16K swaps 31 LSB, sigma 0.50*sqrt(31/256) = 0.17 LSB
 Nc1  c1  vc s1  vss nmos_lvt nfin=100 l=42n     $ 50 nA a fin, weak inversion: saturated from 3 kT/q
@@ -66,10 +66,10 @@ Nu14 s14 db vss vss nmos_rvt nfin=4096 l=42n
 Nc14 c14 vc s14 vss nmos_lvt nfin=100 l=42n
 Nu15 s15 db vss vss nmos_rvt nfin=4096 l=42n
 Nc15 c15 vc s15 vss nmos_lvt nfin=100 l=42n
-* steer unit 8 on d7: to iint (a = 1) or the dump
+* steer unit 8 on d7
 Na8  iint d7 c8  vss nmos_lvt nfin=64 l=20n     $ 8 fins for each unit it carries (8 here)
 Nb8  vdp  an c8  vss nmos_lvt nfin=64 l=20n
-* steer units 9-15 on d6-d4: to c8 when x - 8 >= k - 8, else the dump
+* steer units 9-15 into c8
 Na12 c8   d6 c12 vss nmos_lvt nfin=32 l=20n
 Nb12 vdp  bn c12 vss nmos_lvt nfin=32 l=20n
 Na14 c12  d5 c14 vss nmos_lvt nfin=16 l=20n
@@ -84,7 +84,7 @@ Na11 c10  d4 c11 vss nmos_lvt nfin=8 l=20n
 Nb11 c12  en c11 vss nmos_lvt nfin=8 l=20n
 Na9  c8   d4 c9  vss nmos_lvt nfin=8 l=20n
 Nb9  c10  en c9  vss nmos_lvt nfin=8 l=20n
-* steer units 1-7 on d6-d4: to iint when x mod 8 >= k, else to c8
+* steer units 1-7 into iint
 Na4  iint d6 c4  vss nmos_lvt nfin=32 l=20n
 Nb4  c8   bn c4  vss nmos_lvt nfin=32 l=20n
 Na6  c4   d5 c6  vss nmos_lvt nfin=16 l=20n
@@ -99,7 +99,7 @@ Na3  c2   d4 c3  vss nmos_lvt nfin=8 l=20n
 Nb3  c4   en c3  vss nmos_lvt nfin=8 l=20n
 Na1  iint d4 c1  vss nmos_lvt nfin=8 l=20n
 Nb1  c2   en c1  vss nmos_lvt nfin=8 l=20n
-* add the binary units: 8, 4, 2, 1 LSB at the same densities, steered to iint or the dump
+* add the binary units
 Nu3b t3 db vss vss nmos_rvt nfin=2048 l=42n
 Nc3b k3 vc t3  vss nmos_lvt nfin=50 l=42n
 Na3b iint d3  k3 vss nmos_lvt nfin=8 l=20n
@@ -116,7 +116,7 @@ Nu0b t0 db vss vss nmos_rvt nfin=256 l=42n
 Nc0b k0 vc t0  vss nmos_lvt nfin=6 l=42n
 Na0b iint d0  k0 vss nmos_lvt nfin=2 l=20n
 Nb0b vdp  d0n k0 vss nmos_lvt nfin=2 l=20n
-* add the wire loads of the internal nets
+* add the wire loads
 Cw0 pd vss {0.15f*wire*cfac}
 Cw1 db vss {0.15f*wire*cfac}
 Cw2 vc vss {0.15f*wire*cfac}
