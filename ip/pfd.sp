@@ -19,7 +19,7 @@
 * Reset pulse (least up/dn width at zero phase error) = t(reset gate) + t(SETN -> QN): 41.7 ps at
 * tt, 58.5 at ss, 30.9 at ff (pfd bench, wire 1; 46.2 / 66.1 / 33.5 with wire loads doubled). Its
 * ss/ff ratio, 1.9, is that of any gate delay here, so 30-60 ps leaves ff a band of about 2 ps: the
-* reset gate is a hand-sized AOI21 whose series pull-down (3 and 4 fins) puts ff in that band.
+* reset gate is an AOI21 of own devices whose series pull-down (3 and 4 fins) puts ff in that band.
 * Devices: 2 x 33 (flops) + 6 (reset gate) + 2 x 2 (complements) = 76.
 .subckt pfd vdd vss ref fb open up upb dn dnb
 * hold the phase state: kit flops (VSS VDD CLK D RESETN SETN QN); D low, RESETN unused (high)

@@ -304,5 +304,116 @@ rest check's window are unchanged.
 ## Loop bench at ss with wire loads doubled: no StrongARM flip in the bracket
 
 `signoff sim ... loop --corner ss --at wire=2` stopped in the StrongARM offset step: copy 0 gave
-q = 0 at −15 ps and at +25 ps of input skew. Not mended yet; the cause (a decision too slow for the
-bench's window with 2× loads at ss, or a bracket too narrow) was not found in this tree.
+q = 0 at −15 ps and at +25 ps of input skew. Cause and fix: in the next section (the bracket did
+not hold the pin skew that the bench's own drivers made).
+
+## StrongARM offset step and the loop bench's start (design review C9, C11)
+
+- **No flip in the offset step's bracket at ss with wire loads doubled.** The bench's own drivers
+  (fb through a kit INVxp33, clk through INVx1) put the pin skew at +16.6 ps at zero source
+  offset, outside the fixed −15…+25 ps bracket. Fix: fb and fbb come from the divider's own
+  toggle flop and output stage (div678's devices, read from the bench's netlist), with the PFD's
+  flop on fb, and the first bracket is placed on the pin skew measured at zero source offset
+  (−1.87 ps there now).
+- **Singular matrix at a kit cell's node "…#t" at tt, 125 °C, 0.665 V** in one seed's run. Cause:
+  the deck solved a DC operating point with clk low, where the SR latch has two stable states and
+  a middle point; Newton and gmin stepping failed and source stepping settled at q = qb = 0.325 V
+  (a `.nodeset` on q and qb gave the same middle point). The node named "…#t" is a BSIM-CMG
+  device's internal drain node when four terminals are given (with five it is named "…#di"), not
+  its thermal node. Fix: every StrongARM deck starts from power-up (uic, the supply ramped over
+  100 ps), each copy's first cycle a preset.
+- **q and qb undecided at 150 ps in a test at the flip (sabb bench, ss, wire = 2)**: the
+  StrongArm's a − b had decided by about 60 ps, but q rose through vdd/2 about 130 ps after clk.
+  Fix: q is read at the cycle's end and its delay timed; a and b must still be decided by 150 ps.
+- **"Timestep too small" in a mismatch deck under trap at ff**, as fb clocked the PFD's slvt flop
+  while the StrongARM decided; the deck ran with either removed, with the flop's devices as lvt,
+  or under Gear, and tighter tolerances or more iterations did not help; the device at fault was
+  not found. Fix: the StrongARM decks run under Gear, and every search runs at the mismatch step
+  (2 ps), since Gear moves the flip by 0.24 ps (tt hot) and −0.29 ps (ff) against 1 ps.
+- **The loop bench stopped on a fb edge 3 ps late** (13.803 ns against a window ending at 13.8 ns,
+  tt at 125 °C and 0.665 V): its trim windows assumed the first fb edge after the hold within one
+  reference period. Fix: the phase run finds that edge wherever it falls (up to 1.5 periods), and
+  a separate trim run places the windows 0.2 ns after it; a self-test case has the edge at
+  13.8018 ns.
+- **A fixed 3 ns quiet time chose the loop's start** (design review C2): a DAC that settled in
+  1 µs had been dropped for standing at 77–113 % of its current 3 ns after power-up. Fix: the
+  bench measures the DAC's settling to 1 % in its own bias-and-DAC run from power-up, and after
+  the logic's preset load, and starts its edge counts and closes the loop after them; a DAC
+  slower than 10 ns stops the bench (the start from an operating point, which failed at every
+  corner, is gone).
+
+## bias and ring at the crossings (design review C1, C12, E4)
+
+- **The ring's range did not hold with passives against transistors**: the beta multiplier's
+  current followed T/R, which cancels at the corners (R and temperature rise together) but not at
+  the crossings: ff with R and C +20 % reached only 3.63 GHz at band 15, DAC 255; ss with R and C
+  −20 % started band 0 at 3.62 GHz. Fix: the multiplier's resistor became a triode stack of slvt
+  devices, so the current follows the transistors (0.70× at ss, 1.66× at ff of the previous
+  bias's current at nominal R).
+- **The first resistorless core was weakly set** (one threshold step, lvt diode against an slvt
+  stack): the bias current moved 6.1 % for 35 mV of supply, and the ring bench read 4.2 MHz/mV of
+  pushing at tt. Fix: two threshold steps (rvt diode, lvt K = 8 device, slvt stack) and a copy of
+  the core into the lvt nbias diode.
+- **The bias bench's operating point failed at tt** (every node NaN after gmin and source
+  stepping): vbref, a diode fed by a mirror, floated while the core was off. Fix: enable clamps
+  on vbref and on the core's diode node.
+- **Kvp read 6.29 GHz/V at ss with R and C −20 %** after the bias change. Fix: the proportional
+  device at 93 fins over 620 Ω·rfac (5.60 GHz/V there).
+- **Singular-matrix warnings voided ring-bench runs** once they went through the shared runner
+  (ff at 125 °C and 0.665 V at the base leg and iint; ff with wire = 2 at a DAC node): nodes
+  between two off devices. Fix: `rshunt = 1e9` in the ring decks (1 GΩ to ground from each node,
+  under 1 nA); `noopiter` only moved the singular node to the start-up device.
+- **The new bias costs jitter margin**: ring L(1 MHz) −76.0 dBc/Hz at ss (−80.1 before), and the
+  model bench's jitter 3.61 ps at ss (2.32 before; limit 4). Not mended yet (listed as
+  `ring_noise`): fewer pmos fins in the bias lower its noise but raise pushing.
+
+## dac (4 + 4 segmented, adopted)
+
+- **An lvt source diode sat in triode at ss**: vgs 0.015–0.034 V at 1.2 nA a fin, while the units
+  were saturated, so the ss LSB rose about 40 %. A cascoded diode with a pmos level shift left its
+  sink at 0.02 V in triode, with 20–50 ns tails at ss. Fix: rvt units and diode (vgs 0.085 V at
+  ss).
+- **A plain follower as the dump rail** moved 0.16–0.40 V with the dump current, and a 127 ↔ 128
+  pair netted −3.2 fC at tt; an nbias-gated bleed fed the rail's movement back into the reference
+  (segment 15's step 0.88 LSB at ff). Fix: a rail that follows iint, with a constant 40 µA bleed.
+- **The bits' skew during a carry** briefly visits other codes: with the rail 60 mV off iint a
+  pair netted −1.3 to +3.6 fC; 2-fin internal inverters let each switch pair overlap (−0.64 fC a
+  pair). Fix: 4-fin inverters (−0.36 fC).
+- **Switch size.** At 4 fins a unit, four switches in series left the cascodes no headroom (ss
+  127 → 128 step 0.64 LSB at iint 0.20 V); at 16 fins the ss glitch pair was +0.92 fC. Fix: 8 fins
+  a unit.
+- **dacmm's sweep failed to converge** at about 100 points a sweep with linear ramps of 1/32
+  (singular-matrix warnings at the reference node and the inverters); a cubic ramp failed at ff.
+  Fix: a ramp shaped slow around mid-rail at steps of 1/64, and no rerun of a failed seed.
+- **The model bench's DAC table** by whole-code steps met a singular matrix at a cascode node, and
+  its rerun's table scattered by ±0.15 LSB. Fix: the dacmm bench's Gray-coded sweep.
+- **Power-up overshoot**: the cascodes lift the units' drains to about 0.2 V before the mirror
+  gate rises; it adds about 2 ns at ff (6.9 ns in all, inside the 10 ns budget). Kept.
+- **In the ring the 127 → 128 step reads 3.11 LSB** (ring bench, tt) while the DAC's DC table
+  steps 1.0 LSB: the ring's iint ripples ±52 mV at three times the clock, and the switches' loss
+  at that ripple changes with the route of units 1–7. A larger step, not a fold; not mended yet
+  (listed as `dac_ring_step`).
+
+## pfd and cp: matched current windows (design review C10)
+
+- **The up and down current windows were 22 ps apart at ss**: the PFD's INVxp67 drove the pump's
+  40-fin steering gates, upb lagged up by 18.4 ps and dnb lagged dn by 21.1 ps, and up's current
+  was steered by upb while down's was steered by dn. Fix: the pump drives its own switches from a
+  cross-coupled NOR pair a side, which orders make-before-break by logic; each window is set by
+  its switch to vprop (0.42–0.77 ps apart at tt, ss, ff).
+- **The window's 50 % point fell in the overlap** with dump switches as large as the vprop
+  switches: both conducted about half during the overlap, and the measured close moved by up to
+  6 ps. Fix: dump switches at a quarter of the vprop switches (80 % of the current reaches vprop
+  in the overlap).
+- **Ordering by delay alone broke make-before-break**: with the NOR pair's feedback removed,
+  resizing let the down dump switch off before the vprop switch turned on (ff: the source node
+  fell to 0.09 V, a 205 µA spike). Fix: the cross-coupled pair kept.
+- **Operating points at −40 °C diverged** (NaN at the first Newton step, "trouble with node
+  xdr.n_m0_d") in PFD-and-pump decks driven by rvt kit inverters, at every process; a small
+  netlist change flipped it. Fix: slvt kit driver cells in the pfd, cp and model benches; the
+  model bench's pump deck also uses source stepping alone (`gminsteps = 0`), which ended its
+  singular-matrix warnings at the switch nodes.
+- **Reset pulse band**: the pulse's ss/ff ratio is about 1.9, so 30–60 ps leaves ff about 2 ps;
+  the kit's AOI21xp5 was too slow at ss and AOI21x1 near or under 30 ps at ff. Fix: an own AOI21
+  (series pull-down of 3 and 4 fins, 2-fin pmos): 41.7 / 58.5 / 30.9 ps at tt / ss / ff.
+
