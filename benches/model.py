@@ -909,7 +909,9 @@ class Bench:
         r = SL.Runner(sub, self.env.header, self.env.netlist, self.vdd, LB.PDK)
         ps = 1e-12
         try:
-            (_, _, b0), = SL.flip_points(r, [{}], -15 * ps, 25 * ps, k=8, tol=6 * ps, load="light")
+            lo0, hi0, _ = SL.first_bracket(r)       # placed on the pin skew at zero source offset
+            (_, _, b0), = SL.flip_points(r, [{}], lo0, hi0, k=8, tol=6 * ps, load="light",
+                                         tstep=SL.MISMATCH_TSTEP)
             lo, hi = b0[0] - 1 * ps, b0[1] + 1 * ps
             (t1, _, _), = SL.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, history=1,
                                          load="light", tstep=SL.MISMATCH_TSTEP)

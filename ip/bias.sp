@@ -30,15 +30,18 @@
 *   Np3/Nn3 keeps nbias an lvt diode at 5 uA a fin for every mirror.
 *   Start-up: Np4/Nn4 form an inverter on nbias with a weak pull-up and a strong pull-down, its
 *   trip point below nbias in operation (0.34-0.40 V); while nbias is low, x is high and Nn5
-*   pulls pbias down into enb (low when enabled), which starts the mirror. With en low, enb is at
-*   vdd and Nn5 cannot pull: the start-up never fights the off state.
+*   pulls pbias down through Nn9 (on when enabled), which starts the mirror. With en low, Nn9 is
+*   off and Nn5 cannot pull: the start-up never fights the off state. Nn5 once returned into enb:
+*   its kick raised enb, which turned the clamps on, held nbias low and kicked harder, a loop
+*   that stopped operating points and power-ups at ff ("trouble with node xbias.enb"); enb now
+*   only drives gates.
 *   vbref: referred to vss instead of the vdd/2 divider (design review C12), so that the supply
 *   no longer moves the proportional device's rest point; 0.8 mA at tt instead of 1.17.
 
 .subckt bias vdd vss en nbias pbias vbref
 * invert the enable
 Np6  enb  en   vdd vdd pmos_lvt nfin=1 l=42n   $ static logic inverter, speed irrelevant: least size
-Nn6  enb  en   vss vss nmos_lvt nfin=2 l=42n   $ nfin=2: holds enb near vss while Nn5 pulls into it
+Nn6  enb  en   vss vss nmos_lvt nfin=2 l=42n   $ enb drives only gates: least size
 
 * mirror the core's two branches
 Nn1  ng    ng    vss vss nmos_rvt nfin=80 l=42n  $ the core's diode: rvt, two thresholds above the
@@ -59,7 +62,8 @@ Nn3  nbias nbias vss vss nmos_lvt nfin=80 l=42n  $ the nbias diode: 5 uA a fin, 
 * start the loop
 Np4  x     nbias vdd vdd pmos_lvt nfin=1 l=84n  $ weak pull-up: ~1 uA with nbias at 0.37 V
 Nn4  x     nbias vss vss nmos_lvt nfin=4 l=42n  $ strong pull-down: trip point 0.24-0.29 V < nbias
-Nn5  pbias x     enb vss nmos_lvt nfin=2 l=42n  $ kicks pbias down while nbias is low; off in run
+Nn5  pbias x     se  vss nmos_lvt nfin=2 l=42n  $ kicks pbias down while nbias is low; off in run
+Nn9  se    en    vss vss nmos_lvt nfin=2 l=42n  $ the kick's return, on only when enabled
 
 * clamp the off state
 Nn7  nbias enb   vss vss nmos_lvt nfin=80 l=42n $ en low: holds nbias (and every mirror) at vss;
@@ -77,6 +81,7 @@ Nv   vbref vbref vss vss nmos_lvt nfin=213 l=42n $ stays under R/10 = 160 ohm at
 Cw1  enb vss {0.15f*wire*cfac}
 Cw2  ns  vss {0.15f*wire*cfac}
 Cw3  x   vss {0.15f*wire*cfac}
+Cw8  se  vss {0.15f*wire*cfac}
 Cw4  r1  vss {0.15f*wire*cfac}
 Cw5  r2  vss {0.15f*wire*cfac}
 Cw6  r3  vss {0.15f*wire*cfac}
