@@ -227,16 +227,203 @@ Review of the first loop as built
    * - B5
      - The binary DAC was not monotonic under mismatch (15 of 40 seeds at 127 → 128).
      - costs spur margin and the lock flag
-     - Thermometer-coded upper bits. Open: two segmented DACs met the mismatch budget in their
-       own runs and were not adopted (``doc/failures.md``). The first (15 long, strongly inverted
-       units, one output mirror) took about 1 µs to settle from power-up. The second (7
-       weak-inversion units of 32 LSB and binary units, cascoded and steered, 60 devices; dacmm at
-       tt: worst carry 3σ 0.79 LSB, worst DNL 0.82 LSB, no seed non-monotonic) stood at 77–113 %
-       of its rest current 3 ns after power-up, and the loop bench's start from an operating
-       point failed at every corner. The binary DAC stays (``dac_monotonic`` on
+     - Thermometer-coded upper bits: the DAC is now 4 + 4 segmented (15 units of 16 LSB, binary
+       8, 4, 2, 1 LSB; weak-inversion rvt sources at 256 fins a LSB with cascodes, a 30-switch
+       decoder and a dump rail that follows iint; 102 devices; design review C2, E3). Two earlier
+       segmented DACs met the mismatch budget in their own runs and were dropped
+       (``doc/failures.md``): one settled in about 1 µs, the other stood at 77–113 % of its
+       current 3 ns after power-up, the loop bench's fixed quiet time then. The loop bench now
+       measures the DAC's settling and starts after it.
+     - DAC mismatch bench (``signoff sim signoff/luce.toml dacmm --corner C``, 40 seeds, schematic):
+       largest carry-step σ 0.156 / 0.117 / 0.200 LSB (3σ 0.47 / 0.35 / 0.60) at tt / ss / ff,
+       worst |DNL| 0.37 / 0.33 / 0.47 LSB, no seed non-monotonic (the binary DAC had σ 4.84 LSB
+       and 92.5 % of seeds non-monotonic at tt). Logic bench: the worst seed's table (ff, seed 24,
+       ``tests/cases/model/dac_worst_seed.txt``) ramped through its smallest step (223 → 224,
+       +0.53 LSB: no fold) in lock at F = 9 on ff's fitted parameters (case ``b5/ff``): crossed with no
+       false loss (longest run 1285 cycles against the loss limit 2080, peak |fb − ref|
+       2.6 ps); with the binary DAC's seed 11 the same case had held one sign for 2134 cycles and
+       lost lock once.
+
+Third review: the loop as calibrated, and the crossings
+-------------------------------------------------------
+
+Four reviewers with no part in the design read it as built (netlists and block benches; the
+model, its measurements and the logic bench; the logic and the architecture's later changes; the
+records and the two README commands from a clean clone), and each finding was checked against
+their runs or against runs of the project's own ring and loop benches at points that CI did not
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The ring's range did not hold with passives against transistors: the beta multiplier's
+       current followed T/R, which the corners cancel and the crossings do not. ff with R and C
+       +20 %: band 15 at DAC 255 reached 3.63 GHz; ss with R and C −20 %: band 0 started at
+       3.62 GHz.
+     - blocks range_high at a crossing
+     - The multiplier's resistor is a triode stack of slvt devices (rvt diode, lvt K = 8, slvt
+       stack), so the current follows the transistors that the bands already cover, not R
+       (``ip/bias.sp``; design review E4 for its budget).
+     - Ring bench at the four crossings as rows of the project's configuration (``range_low_*``,
+       ``range_high_*``, ``band_overlap_*`` in ``signoff/luce.toml``, wire 1 and 2), run in CI:
+       RING_CROSSINGS. Loop bench at ff with R and C +20 % (−40 °C, 0.735 V): LOOP_FFRC.
+   * - C2
+     - The binary DAC was non-monotonic in 92.5 % of seeds; the second segmented DAC had been
+       dropped for the loop bench's fixed 3 ns quiet time, not for a circuit limit.
+     - blocks logic_bench (the listed miss of B5)
+     - 4 + 4 segmentation (row B5), settling to 1 % within 10 ns of power-up; the loop bench
+       measures that settling and starts its edge counts and closes its loop after it.
+     - ``dacmm`` at tt, ss, ff (row B5's figures); ``powerup_settle_ns`` 6.22 / 4.84 / 6.92 ns.
+       Loop bench: ``dac_settle_ns`` and ``t_quiet_ns`` at every corner (LOOP_DACSETTLE). Logic
+       bench with the worst seed's table: no listed miss (row B5).
+   * - C3
+     - The static phase error was the gear shift's residue: at ss the held cycles began about
+       1.3 LSB from the settled code; settling took 185.6 ns of the 256 ns run.
+     - makes static_phase_error a measure of acquisition
+     - The accumulator loaded at the gear shift with the midpoint of its last two reversals; the
+       held cycles begin after the DAC mean has settled.
+     - Not yet built (``gear_midpoint`` on ``signoff/pending``).
+   * - C4
+     - A DAC rail while locked opens the loop to count the neighbour band: lock low 1.43 µs and
+       20.6 ns of output phase at tt.
+     - lock holding (the product's worst event)
+     - Step the band with the loop closed, preset the new band's code from a learned table, let
+       F = 2 take up the residue.
+     - Not yet built (``band_step`` on ``signoff/pending``).
+   * - C5
+     - At F = 9 the run limit 2^(F+2) + 32 = 2080 cycles held a 35 mV supply step at ss for
+       6.7 µs with lock high (up to 824 ps held).
+     - lock flag false for microseconds
+     - Revised by E1.
+     - Not yet built (``lock_loss_f9`` on ``signoff/pending``).
+   * - C6
+     - A stopped reference is never detected: every flop of the lock detector is clocked by ref.
+     - lock flag false at system level
+     - A watchdog in fb's domain drops lock and sets ``ref_lost``; the sequencer restarts when
+       ref returns.
+     - Not yet built (``ref_watchdog`` on ``signoff/pending``).
+   * - C7
+     - The ff parameter file's supply pushing was measured above the supply range; the logic
+       bench's supply cases at ff moved the ring by almost nothing, and its rail case applied
+       −12.6 V.
+     - the supply cases at ff checked nothing
+     - Pushing inside the supply range on each side of the corner's supply; each supply case
+       asserts the ring's move; the rail case by a frequency offset.
+     - Ring bench: ``push_up_mhz_per_mv`` and ``push_dn_mhz_per_mv`` inside 0.665–0.735 V (ff
+       downward, ss upward, tt both; figures in ``doc/blocks.md``, ring). The parameter files'
+       pushing from that run and the logic bench's assertions: not yet built
+       (``supply_cases`` on ``signoff/pending``).
+   * - C8
+     - Half of model_peak could not fail (the phase step's peak is the injected step) and
+       settling was read in whole reference cycles.
+     - model_peak and model_settle judged less than they claimed
+     - Compare the loop's response (error from cycle 1 on, the frequency step's peak);
+       interpolate settling; a self-test with the pump at 0.4× must fail.
+     - Not yet built (``agree_response`` on ``signoff/pending``).
+   * - C9
+     - The loop bench stopped when fb's edge fell a few picoseconds past its one-period window
+       (13.802 ns against 13.8 ns at tt, 125 °C, 0.665 V).
+     - the loop bench failed at ordinary operating points
+     - The phase run finds the fb edge wherever it falls; a trim run places the windows after it.
+     - ``benches/loop.py``; its self-test has a case with the edge at 13.8018 ns
+       (``tests/cases/loop/fb_late_wrdata.txt``). Loop bench at tt, 125 °C, 0.665 V: LOOP_TTHOT.
+   * - C10
+     - The pump's up and down current windows were 22 ps apart at ss (upb lagged up by 18.4 ps,
+       up's current steered by upb, down's by dn); vprop rippled −4.2 to +4.9 mV a cycle at zero
+       phase error.
+     - spur margin
+     - The pump drives its own steering switches from a cross-coupled NOR pair a side
+       (make-before-break by logic; each window set by its switch to vprop); the PFD's
+       complements are equal inverters; the reset gate of own devices (30–60 ps).
+     - pfd bench with the real pump as load (``signoff sim signoff/luce.toml pfd --corner C``,
+       schematic): ``window_skew_ps`` 0.66 / 0.77 / 0.42 at tt / ss / ff (0.51 / 0.57 / 0.68 with
+       wire loads doubled), ripple 7.45 / 6.89 / 7.40 mV peak to peak, reset 41.7 / 58.5 / 30.9 ps.
+       cp bench driven in the PFD's order. Loop spur: LOOP_SPUR.
+   * - C11
+     - The StrongARM offset step found no flip at ss with wire loads doubled (pin skew +16.6 ps
+       at zero source offset, outside its −15…+25 ps bracket), and one seed's run stopped on a
+       singular matrix at tt, 125 °C, 0.665 V.
+     - the loop bench gave no figure there
+     - fb and fbb from the divider's own toggle flop and output stage, with the PFD's flop on fb;
+       the first bracket placed on the measured pin skew; every StrongARM deck starts from
+       power-up (the singular matrix was the SR latch's middle point in a DC operating point
+       with clk low; the node "…#t" is a BSIM-CMG device's internal drain node).
+     - sabb bench (``signoff sim signoff/luce.toml sabb``, schematic): at ss with wire = 2 pin
+       skew −1.87 ps at zero source offset, flip 2.61 ps, offset σ 0.286 ps; at tt, 125 °C,
+       0.665 V flip 1.58 ps, σ 0.168 ps. The loop bench's offset step at tt hot: LOOP_TTHOT_OFF.
+   * - C12
+     - Supply pushing at ss was 5.4 MHz/mV: vbref was vdd/2 (1.8 MHz/mV of it) and the band legs
+       sat at their knee (drain 0.129 V at band 15).
+     - lock holding under supply drift
+     - vbref from a diode carrying twice the core's current, referred to vss (0.32–0.38 V,
+       Rref ≤ 125 Ω); the ring's pull-downs slvt, 384 fins, so the legs' drains sit at ≥ 0.24 V.
+     - Ring bench (``doc/blocks.md``, ring): pushing +1.01 / +0.99 MHz/mV at tt (up / down),
+       +2.36 at ss, −0.17 at ff; mean leg drain 0.244 V at ss, band 15, DAC 255. Bias bench:
+       vbref and Rref at every corner and crossing.
+   * - C13
+     - A low-pass at 0.3–1 MHz on the ring's copy of nbias, bypassed during the bias wait, would
+       remove most of the bias's noise above the loop's bandwidth.
+     - jitter margin
+     - Not built: the loop and agree benches close the loop about 10 ns after power-up, long
+       before such a filter settles, so the bypass would have to stay closed in every transistor
+       run and the filter would go untested there.
+     - Model bench jitter terms at every corner: MODEL_JITTER (``ring_noise`` on
        ``signoff/pending``).
-     - DAC mismatch bench (``benches/dacmm.py``, 40 seeds) at tt on the binary DAC: worst DNL
-       10.9 LSB, largest carry-step σ 4.84 LSB, 92.5 % of seeds not monotonic. Logic bench: the
-       worst seed's table (seed 11, 127 → 128 step −9.94 LSB, ``tests/cases/model/dac_worst_seed.txt``)
-       ramped through the fold at F = 7: the fold is crossed and lock returns, but one false loss
-       (a run of 585 cycles, 56 ps held): the listed miss ``b5/tt/no_false_loss``.
+
+Also found: peaking depends on the reference phase modulation's amplitude (1.17 dB at 0.5 ps,
+0.96 at 2 ps, 0.48 at 10 ps, ss); the model bench's bandwidth and peaking "with every noise source
+on" are measurement noise; the transistor loop at F = 2 slews 0.25 LSB a cycle. The first two are
+not yet built (``peaking_amplitude`` on ``signoff/pending``).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - C5's run limit of 544 at F = 9 lets the accumulator travel only 1.06 LSB: a 1 mV supply
+       step or a DAC carry drifted through loses lock falsely.
+     - serious (false loss of lock)
+     - A run past 544 cycles at F = 9 drops the gear to F = 7 and keeps lock; loss by the count
+       test or a run past the limit at F = 7.
+     - Not yet built (``lock_loss_f9`` on ``signoff/pending``).
+   * - E2
+     - C4's preset from a fixed band step is 10–30 LSB off (the step is 137.6–153.5 LSB by band,
+       corner and direction; the legs' mismatch adds σ 10–38 LSB).
+     - serious (a phase hit at each band step)
+     - A 15-entry table of each band pair's step, filled from calibration and learned in
+       operation; F = 2's run limit scaled through a band step; lock kept.
+     - Not yet built (``band_step`` on ``signoff/pending``).
+   * - E3
+     - C2's 26 fins a LSB holds at 25 °C only: weak-inversion mismatch grows as 1/T (3σ 1.27 LSB
+       at −40 °C).
+     - serious with E1's case
+     - Sized for −40 °C: 256 fins a LSB in weak inversion (σ ≈ (gm/ID)·0.01·√(31/n) LSB, gm/ID
+       49.7 /V at −40 °C).
+     - dacmm at ff (−40 °C): carry 3σ 0.60 LSB, no seed non-monotonic; the worst seed's table of
+       ff in the logic bench at F = 9 (row B5).
+   * - E4
+     - C1's bias, if it only removed R, would leave ff's top band at about 4.41 GHz and ss's
+       band 0 at about 3.30 GHz.
+     - blocks range at ff unless budgeted
+     - Budget: I(ff, −40 °C) ≥ 1.13× and I(ss, 125 °C) ≤ 1.14× of the previous current at
+       nominal R.
+     - Bias bench (schematic): 13.03 µA at ff and 7.45 µA at ss against the previous bias's 7.83
+       and 10.65 µA at nominal R: 1.66× and 0.70×. Ring bench at tt, ss, ff and the four
+       crossings: band 0 at DAC 0 at least 21.4 % under 3.75 GHz and band 15 at DAC 255 at least
+       23.4 % over 5.0 GHz (``margin_low_pct``, ``margin_high_pct``; ``doc/blocks.md``, ring).
+       The logic bench's band search on those fits: RING_FITS.
