@@ -157,23 +157,24 @@ acquires at F = 7 and, once the lock detector has seen the code settle, steps at
 
 | corner | N = 12 | N = 14 | N = 16 |
 |---|---|---|---|
-| tt | 0.95 dB, 9.14 MHz, 4.62 µs | 0.87 dB, 9.29 MHz, 4.83 µs | 0.86 dB, 9.10 MHz, 4.83 µs |
-| ss | 1.04 dB, 9.02 MHz, 5.76 µs | 0.99 dB, 8.49 MHz, 4.62 µs | 0.93 dB, 8.75 MHz, 4.62 µs |
-| ff | 0.92 dB, 9.07 MHz, 5.35 µs | 0.91 dB, 9.16 MHz, 4.83 µs | 0.85 dB, 9.21 MHz, 4.83 µs |
+| tt | 0.81 dB, 9.48 MHz, 4.83 µs | 1.15 dB, 9.48 MHz, 4.83 µs | 0.92 dB, 9.09 MHz, 4.42 µs |
+| ss | 0.96 dB, 9.39 MHz, 4.62 µs | 0.93 dB, 9.09 MHz, 4.42 µs | 1.01 dB, 8.58 MHz, 4.62 µs |
+| ff | 0.80 dB, 9.60 MHz, 4.62 µs | 0.97 dB, 8.67 MHz, 4.42 µs | 0.97 dB, 8.60 MHz, 4.42 µs |
 
 Peaking, bandwidth and lock time from reset at F = fine = 9: luce_model bench on
 tests/cases/model/params_{tt,ss,ff}.txt (the loop model with the schematic's fitted blocks,
-noiseless, reference phase modulated 2 ps), run of 2026-12-22. Lock time is that of F = 7 alone,
-since lock is declared before the third gear; the worst relock after a ratio write is 4.93 µs (tt),
-5.25 µs (ss), 4.52 µs (ff).
+noiseless, reference phase modulated 2 ps), run of 2026-12-23 on the fits of the resistorless
+bias, the segmented DAC and the pump with matched windows. Lock time is that of F = 7 alone,
+since lock is declared before the third gear; the worst relock after a ratio write is 4.52 µs (tt),
+5.25 µs (ss), 5.46 µs (ff).
 
 What the fine step costs. In lock the integral path slews at most 2^−9 LSB a cycle, 0.61 LSB/µs
 (2.4 LSB/µs at F = 7). A drift slower than that is followed with lock held (logic bench, b4 cases
 at 0.4 LSB/µs: no loss of lock before the rail at tt, ss and ff); at 2 LSB/µs lock is lost and
-regained 8–10 times on the way to the rail. A supply step that moves the ring by more than about
+regained 6–12 times on the way to the rail (logic bench, 2026-12-23). A supply step that moves the ring by more than about
 4 LSB holds one sign for more than 2080 cycles (6.7 µs) before loss returns F to 2: the logic
-bench's supply steps (b3) regain lock 6.8–9.3 µs after the step, against 1.9–4.2 µs with F = 7 in
-lock (both from the logic bench's runs of 2026-12-22, loop model, noiseless). If you need the
+bench's supply steps (b3) regain lock 7.2–9.0 µs after the step (logic bench, 2026-12-23), against
+1.9–4.2 µs with F = 7 in lock (logic bench, 2026-12-22; both loop model, noiseless). If you need the
 faster recovery more than the damping, write fine = 0: F then stays at f in lock.
 
 ## Lock-time budget
