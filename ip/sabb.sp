@@ -20,11 +20,13 @@
 * polarity holds (inp -> inverter -> the inn-side device); its delay moves fb's edge later inside
 * the block and the flip earlier, and it tracks the StrongARM's own delay over the corners. The
 * inverters also shield fb/fbb from the pair's kickback at clk's edge. The sabb bench prints the
-* flip (t50_ps, from the fb/fbb crossing): -0.07 ps at tt, -0.85 ps at ss, 0.19 ps at ff.
+* flip (t50_ps, from the fb/fbb crossing, fb and fbb from the divider's own output stage):
+* 1.28 ps at tt, 1.93 ps at ss, 0.67 ps at ff.
 *   Input inverters nfin=2: nfin=1 gave a later flip (3.9 against 3.6 ps at fb's crossing, scratch)
 *   Input pair nfin=4: offset sigma 10 mV/sqrt(4) = 5 mV each; the bench's 32 seeds give
-*   offset_sigma_ps = 0.24 at tt, 0.36 at ss (all ten devices of the pairs and inverters drawn).
-*   Tail nfin=4, as the pair: clk to q 42 ps at tt, 49 ps at ss, at most, over the bench's 0.5 ps
+*   offset_sigma_ps = 0.116 at tt, 0.218 at ss, 0.078 at ff (all ten devices of the pairs and
+*   inverters drawn).
+*   Tail nfin=4, as the pair: clk to q 38 ps at tt, 55 ps at ss, at most, over the bench's 0.5 ps
 *   sweep around the flip (limit 150 ps).
 *   Latch pairs nfin=2: their offset is divided by the pair's gain when referred to the input.
 *   x1-x2 bridge (Nbr, on while clk is high): the data edge coincides with the clock edge in lock,
@@ -32,8 +34,8 @@
 *   had turned off was left half-discharged (a 0.60 V, b 0.33 V) and q/qb undecided for > 190 ps.
 *   The bridge lets that side finish through the other input device.
 *   No x1/x2 precharge devices (they charge through the latch NMOS from a, b), so that the block
-*   stays at 22 devices with the inverters. The decision depends a little
-*   on the one before (hysteresis 0.44 ps at tt, bench figure hysteresis_ps); adding the x1/x2
+*   stays at 22 devices with the inverters. The decision depends a little on the one before
+*   (hysteresis 0.37 ps at tt, ss and ff, bench figure hysteresis_ps); adding the x1/x2
 *   precharge pair (24 devices, scratch) moved the flip but left the hysteresis.
 *   SR latch of two NAND2s (1 fin each): holds the decision through precharge (a = b = vdd).
 * Devices: 4 (inverters) + 7 (tail, pair, latch) + 3 (bridge, precharge) + 8 (SR latch) = 22.
