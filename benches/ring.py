@@ -259,9 +259,10 @@ nmb    mb    nbias 0 0 nmos_lvt nfin=2 l=42n
 * rshunt: nodes between two off devices (a DAC source behind its off switch, a leg's thermal
 * node) made the operating point's matrix singular (ff at 125 C, 0.665 V: Nb0's thermal node and
 * iint; ff with wire loads doubled: the DAC's m2); 1 Gohm from each node to ground draws under
-* 0.74 nA, 2e-3 of the DAC's LSB at iint. Not noopiter: straight to gmin stepping, the start-up
-* device's inner drain went singular instead (tt at 0.665 V)
-.options rshunt=1e9
+* 0.74 nA, 2e-3 of the DAC's LSB at iint. noopiter: the first plain Newton attempt from the .ic
+* state met a singular matrix at ck's and ckb's inverters and at the bias probe (ff at -40 C, ss
+* with R -20 %, tt at 0.735 V, with the segmented DAC); straight to gmin stepping, none does
+.options rshunt=1e9 noopiter
 .control
 tran {tmax} {tstop} 0 {tmax}
 wrdata {name}.dat v(ck) i(vddr) v(vbref) v(iint) i(vmb) v(xring.m3)
