@@ -86,7 +86,8 @@ First round
        over one LSB fails, and the adder's result must not move between a rising and the next
        falling edge. Routed timing: not yet built (flow).
    * - R7
-     - The loop settles where the StrongARM samples 50/50: aperture (8–12 ps at ss, estimated from the plan's figures) plus
+     - The loop settles where the StrongARM samples 50/50: aperture (8–12 ps at ss, estimated from
+       the plan's figures) plus
        offset and fb/fbb skew gives 11–15 ps of static phase error.
      - blocks static phase error at ss
      - Budget aperture + 3σ offset + skew ≤ 6 ps at every corner; fb and fbb from one latch.
@@ -205,7 +206,8 @@ Review of the first loop as built
      - ``luce_accum`` loads its gear with the preset (``preset_gear``; the integral path's Icarus
        bench and the cosim wrapper carry it). ``luce_model step --lsb-vary`` prints the settling
        with the DAC LSB moved ± 5 % (tt: 51.2 ns in all three). Agree bench (``signoff sim``
-       runs of 2026-12-22): settling into ± 5 ps 35.2 / 38.4 / 38.4 ns on transistors and 35.2 / 41.6 /
+       runs of 2026-12-22): settling into ± 5 ps 35.2 / 38.4 / 38.4 ns on transistors and 35.2 /
+       41.6 /
        38.4 ns in the model (tt / ss / ff); the model's settling with the LSB ± 5 % is unchanged
        at every corner.
    * - B3
@@ -236,11 +238,12 @@ Review of the first loop as built
        measures the DAC's settling and starts after it.
      - DAC mismatch bench (``signoff sim signoff/luce.toml dacmm --corner C``, 40 seeds, schematic):
        largest carry-step σ 0.156 / 0.117 / 0.200 LSB (3σ 0.47 / 0.35 / 0.60) at tt / ss / ff,
-       worst |DNL| 0.37 / 0.33 / 0.47 LSB, no seed non-monotonic (the binary DAC had σ 4.84 LSB
+       worst \|DNL\| 0.37 / 0.33 / 0.47 LSB, no seed non-monotonic (the binary DAC had σ 4.84 LSB
        and 92.5 % of seeds non-monotonic at tt). Logic bench: the worst seed's table (ff, seed 24,
        ``tests/cases/model/dac_worst_seed.txt``) ramped through its smallest step (223 → 224,
-       +0.53 LSB: no fold) in lock at F = 9 on ff's fitted parameters (case ``b5/ff``): crossed with no
-       false loss (longest run 1285 cycles against the loss limit 2080, peak |fb − ref|
+       +0.53 LSB: no fold) in lock at F = 9 on ff's fitted parameters (case ``b5/ff``): crossed with
+       no
+       false loss (longest run 1285 cycles against the loss limit 2080, peak \|fb − ref\|
        2.6 ps); with the binary DAC's seed 11 the same case had held one sign for 2134 cycles and
        lost lock once.
 
@@ -273,7 +276,10 @@ run.
        (``ip/bias.sp``; design review E4 for its budget).
      - Ring bench at the four crossings as rows of the project's configuration (``range_low_*``,
        ``range_high_*``, ``band_overlap_*`` in ``signoff/luce.toml``, wire 1 and 2), run in CI:
-       RING_CROSSINGS. Loop bench at ff with R and C +20 % (−40 °C, 0.735 V): LOOP_FFRC.
+       band 0 at DAC 0 at most 2.94 GHz and band 15 at DAC 255 at least 6.16 GHz at every crossing,
+       least overlap 57.9 % (``doc/crossings.md``). Loop bench at ff with R and C +20 % (−40 °C,
+       0.735 V): lock_err 5.71 ps, spe 3.81 ps, spur −48.9 dBc, every row met
+       (``doc/crossings.md``); before the new bias it found no band for 5.0 GHz.
    * - C2
      - The binary DAC was non-monotonic in 92.5 % of seeds; the second segmented DAC had been
        dropped for the loop bench's fixed 3 ns quiet time, not for a circuit limit.
@@ -281,7 +287,9 @@ run.
      - 4 + 4 segmentation (row B5), settling to 1 % within 10 ns of power-up; the loop bench
        measures that settling and starts its edge counts and closes its loop after it.
      - ``dacmm`` at tt, ss, ff (row B5's figures); ``powerup_settle_ns`` 6.22 / 4.84 / 6.92 ns.
-       Loop bench: ``dac_settle_ns`` and ``t_quiet_ns`` at every corner (LOOP_DACSETTLE). Logic
+       Loop bench: ``dac_settle_ns`` and ``t_quiet_ns`` at every corner (loop bench, 2026-12-23:
+       ``dac_settle_ns`` 6.35 / 5.78 / 5.85 at tt / ss / ff, edge counts from 6.85 / 6.28 / 6.35
+       ns). Logic
        bench with the worst seed's table: no listed miss (row B5).
    * - C3
      - The static phase error was the gear shift's residue: at ss the held cycles began about
@@ -333,7 +341,9 @@ run.
      - the loop bench failed at ordinary operating points
      - The phase run finds the fb edge wherever it falls; a trim run places the windows after it.
      - ``benches/loop.py``; its self-test has a case with the edge at 13.8018 ns
-       (``tests/cases/loop/fb_late_wrdata.txt``). Loop bench at tt, 125 °C, 0.665 V: LOOP_TTHOT.
+       (``tests/cases/loop/fb_late_wrdata.txt``). Loop bench at tt, 125 °C, 0.665 V: completed with
+       the fb edge at 13.803 ns on the previous blocks (spe 5.52 ps), and on the present blocks with
+       lock_err 10.59 ps, spe 9.95 ps (``doc/crossings.md``).
    * - C10
      - The pump's up and down current windows were 22 ps apart at ss (upb lagged up by 18.4 ps,
        up's current steered by upb, down's by dn); vprop rippled −4.2 to +4.9 mV a cycle at zero
@@ -345,7 +355,9 @@ run.
      - pfd bench with the real pump as load (``signoff sim signoff/luce.toml pfd --corner C``,
        schematic): ``window_skew_ps`` 0.66 / 0.77 / 0.42 at tt / ss / ff (0.51 / 0.57 / 0.68 with
        wire loads doubled), ripple 7.45 / 6.89 / 7.40 mV peak to peak, reset 41.7 / 58.5 / 30.9 ps.
-       cp bench driven in the PFD's order. Loop spur: LOOP_SPUR.
+       cp bench driven in the PFD's order. Loop spur: −47.3 / −46.4 / −47.4 dBc at tt / ss / ff
+       (loop bench, 2026-12-23; −43.3 / −43.7 / −44.8 before), −42.7 at tt hot and −48.9 at ff with
+       R and C +20 %: ref_spur_stretch (−42) met at all five.
    * - C11
      - The StrongARM offset step found no flip at ss with wire loads doubled (pin skew +16.6 ps
        at zero source offset, outside its −15…+25 ps bracket), and one seed's run stopped on a
@@ -357,15 +369,18 @@ run.
        with clk low; the node "…#t" is a BSIM-CMG device's internal drain node).
      - sabb bench (``signoff sim signoff/luce.toml sabb``, schematic): at ss with wire = 2 pin
        skew −1.87 ps at zero source offset, flip 2.61 ps, offset σ 0.286 ps; at tt, 125 °C,
-       0.665 V flip 1.58 ps, σ 0.168 ps. The loop bench's offset step at tt hot: LOOP_TTHOT_OFF.
+       0.665 V flip 1.58 ps, σ 0.168 ps. The loop bench's offset step at tt hot: 0.50 ps (3σ over 32
+       seeds).
    * - C12
      - Supply pushing at ss was 5.4 MHz/mV: vbref was vdd/2 (1.8 MHz/mV of it) and the band legs
        sat at their knee (drain 0.129 V at band 15).
      - lock holding under supply drift
      - vbref from a diode carrying twice the core's current, referred to vss (0.32–0.38 V,
-       Rref ≤ 125 Ω); the ring's pull-downs slvt, 384 fins, so the legs' drains sit at ≥ 0.24 V.
-     - Ring bench (``doc/blocks.md``, ring): pushing +1.01 / +0.99 MHz/mV at tt (up / down),
-       +2.36 at ss, −0.17 at ff; mean leg drain 0.244 V at ss, band 15, DAC 255. Bias bench:
+       Rref ≤ 125 Ω); the ring's pull-downs slvt, 384 fins, so the legs' drains sit more than 0.2 V
+       above vss.
+     - Ring bench (``doc/blocks.md``, ring): pushing +0.93 / +0.91 MHz/mV at tt (up / down), +2.29
+       at ss, −0.23 at ff (5.4 at ss before); mean leg drain 0.242 V at ss, band 15, DAC 255 (0.239
+       V with R and C −20 %). Bias bench:
        vbref and Rref at every corner and crossing.
    * - C13
      - A low-pass at 0.3–1 MHz on the ring's copy of nbias, bypassed during the bias wait, would
@@ -374,7 +389,9 @@ run.
      - Not built: the loop and agree benches close the loop about 10 ns after power-up, long
        before such a filter settles, so the bypass would have to stay closed in every transistor
        run and the filter would go untested there.
-     - Model bench jitter terms at every corner: MODEL_JITTER (``ring_noise`` on
+     - Model bench jitter terms at every corner: jitter 3.13 / 3.55 / 2.83 ps at tt / ss / ff (terms
+       ring 3.08 / 3.47 / 2.79, vprop 0.55 / 0.68 / 0.46, pump 0.42 / 0.50 / 0.35, DAC dither 0.27 /
+       0.27 / 0.26 ps; model bench, 2026-12-23, estimates) (``ring_noise`` on
        ``signoff/pending``).
 
 Also found: peaking depends on the reference phase modulation's amplitude (1.17 dB at 0.5 ps,
@@ -424,6 +441,9 @@ Review of the revised plan
        nominal R.
      - Bias bench (schematic): 13.03 µA at ff and 7.45 µA at ss against the previous bias's 7.83
        and 10.65 µA at nominal R: 1.66× and 0.70×. Ring bench at tt, ss, ff and the four
-       crossings: band 0 at DAC 0 at least 21.4 % under 3.75 GHz and band 15 at DAC 255 at least
-       23.4 % over 5.0 GHz (``margin_low_pct``, ``margin_high_pct``; ``doc/blocks.md``, ring).
-       The logic bench's band search on those fits: RING_FITS.
+       crossings: band 0 at DAC 0 at least 21.7 % under 3.75 GHz and band 15 at DAC 255 at least
+       23.3 % over 5.0 GHz (``margin_low_pct``, ``margin_high_pct``; ``doc/blocks.md``, ring).
+       The logic bench's band search on those fits: the logic bench on the fits of tt, ss and ff
+       made from these blocks: 148 checks, 0 failed (its band-search, reach and cal_fail cases among
+       them); no fit was made at the crossings.
+

@@ -389,10 +389,10 @@ not hold the pin skew that the bench's own drivers made).
   its rerun's table scattered by ±0.15 LSB. Fix: the dacmm bench's Gray-coded sweep.
 - **Power-up overshoot**: the cascodes lift the units' drains to about 0.2 V before the mirror
   gate rises; it adds about 2 ns at ff (6.9 ns in all, inside the 10 ns budget). Kept.
-- **In the ring the 127 → 128 step reads 3.11 LSB** (ring bench, tt) while the DAC's DC table
-  steps 1.0 LSB: the ring's iint ripples ±52 mV at three times the clock, and the switches' loss
-  at that ripple changes with the route of units 1–7. A larger step, not a fold; not mended yet
-  (listed as `dac_ring_step`).
+- **In the ring the 127 → 128 step reads 4.84 LSB** (ring bench, tt; 2.9–5.5 LSB over corners and
+  crossings) while the DAC's DC table steps 1.0 LSB: the ring's iint ripples ±52 mV at three times
+  the clock, and the switches' loss at that ripple changes with the route of units 1–7. A larger
+  step, not a fold; not mended yet (listed as `dac_ring_step`).
 
 ## pfd and cp: matched current windows (design review C10)
 
@@ -417,3 +417,22 @@ not hold the pin skew that the bench's own drivers made).
   the kit's AOI21xp5 was too slow at ss and AOI21x1 near or under 30 ps at ff. Fix: an own AOI21
   (series pull-down of 3 and 4 fins, 2-fin pmos): 41.7 / 58.5 / 30.9 ps at tt / ss / ff.
 
+
+## The new blocks together
+
+- **The loop bench's power-up stopped at ff with R and C +20 % (−40 °C, 0.735 V)**, and the model
+  bench's pump deck at ff could not find an operating point, both with "trouble with node
+  xbias.enb". Cause: the bias's start-up kick returned into enb, the gate of the off-state clamps;
+  the kick raised enb, the clamps began to hold nbias low, which kept the kick on: a loop that
+  Newton and the power-up transient could not resolve at −40 °C. Fix: the kick returns to vss
+  through its own device gated by en (`Nn9`); enb only drives gates. Both decks then ran.
+- **The model bench's StrongARM step found no flip** at tt (q = 1 at both ends of −15…+25 ps):
+  with fb and fbb now from the divider's own output stage the pin skew at zero source offset is
+  −29 ps at tt. Fix: its first bracket is placed on the measured pin skew, as in the loop bench's
+  offset step.
+- **Ring-bench runs failed on singular-matrix warnings** with the segmented DAC and the
+  resistorless bias (ff at −40 °C at ck's and ckb's inverters, ss with R and C −20 % at the bias
+  probe, tt at 0.735 V), in the operating point's first plain Newton attempt from the kicked
+  state; gmin stepping then converged and the transients ran whole. Fix: `noopiter`, straight to
+  gmin stepping: all 30 runs of `signoff sim ... ring --corner tt,ss,ff` (corners and crossings,
+  wire 1 and 2) ran with no warning.
