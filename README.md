@@ -12,11 +12,11 @@ Its loop is hybrid: a fast linear proportional path and a slow bang-bang integra
 ```
  ref 312.5M ──┬──────────────► PFD ──up/dn──► CP ──► vprop (R to vbref, Cr) ─┐
               │                 ▲                                            ▼
-              └─► StrongARM BB ─┼─ early/late ─► accumulator ─► DAC 8b ─► ring (3 starved stages,
-                  (clk = ref)   │   (logic, ref-clocked)          iint    4-bit bands) ──► buf ─► 30 fF
-                                │                                                     └─► ÷2 ─► ÷6/7/8
+              └─► StrongARM BB ─┼─ early/late ─► accumulator ─► DAC 4+4 ─► ring (3 starved stages,
+                  (clk = ref)   │   (logic, ref-clocked)           iint    4-bit bands) ──► buf ─► 30 fF
+                                │                                                      └─► ÷2 ─► ÷6/7/8
                                 └────────────────────────── fb (f/N) ◄────────────────────────┘
- bias: beta multiplier ─► nbias, pbias, vbref        logic (luce_ctrl): sequencer, fb counter,
+ bias: resistorless ─► nbias, pbias, vbref (to vss) logic (luce_ctrl): sequencer, fb counter,
                                                      trim, lock detector, registers, accumulator + ΔΣ
 ```
 
