@@ -307,6 +307,13 @@ def dc_deck(env, subs, iint_v, step=STEP):
         ".end", ""])
 
 
+def bit_driver(k, source):
+    """Bit k from a bench source through a kit inverter (the logic's driver), with the wire of a
+    net between blocks; the source gives the inverted level."""
+    return ["vs%d s%d 0 %s" % (k, k, source),
+            "xi%d 0 vdd s%d d%d INVx1_ASAP7_75t_R" % (k, k, k),
+            "cw%d d%d 0 {0.5f*wire*cfac}" % (k, k)]
+
 def settle_deck(env, subs, kitfile, iint_v):
     """127 -> 128 at 1 ns, back at 4.2 ns; kit inverters drive the bits."""
     lines = ["* dac settling: code 127 <-> 128 through kit inverters",
@@ -316,10 +323,8 @@ def settle_deck(env, subs, kitfile, iint_v):
     t1, t2, e = 1e-9, 1e-9 + T_REF, 10e-12
     for k in range(8):
         lo, hi = (0.0, env.vdd) if k < 7 else (env.vdd, 0.0)   # 127 then 128, inverted by the driver
-        lines.append("vs%d s%d 0 pwl(0 %g %.4e %g %.4e %g %.4e %g %.4e %g)"
-                     % (k, k, lo, t1, lo, t1 + e, hi, t2, hi, t2 + e, lo))
-        lines.append("xi%d 0 vdd s%d d%d INVx1_ASAP7_75t_R" % (k, k, k))
-        lines.append("cw%d d%d 0 {0.5f*wire*cfac}" % (k, k))
+        lines += bit_driver(k, "pwl(0 %g %.4e %g %.4e %g %.4e %g %.4e %g)"
+                            % (lo, t1, lo, t1 + e, hi, t2, hi, t2 + e, lo))
     lines += ["viint iint 0 %g" % iint_v,
               "xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac_mm",
               "* tight tolerances: large gate charges leave LSB-sized integration error at the defaults;",
@@ -340,9 +345,7 @@ def powerup_deck(env, subs, kitfile, iint_v, code, out):
              "vdd vdd 0 {vdd}",
              "xbias vdd 0 vdd nbias pbias vbref bias_mm"]
     for k in range(8):
-        lines.append("vs%d s%d 0 %g" % (k, k, 0.0 if (code >> k) & 1 else env.vdd))   # inverted
-        lines.append("xi%d 0 vdd s%d d%d INVx1_ASAP7_75t_R" % (k, k, k))
-        lines.append("cw%d d%d 0 {0.5f*wire*cfac}" % (k, k))
+        lines += bit_driver(k, "%g" % (0.0 if (code >> k) & 1 else env.vdd))   # inverted
     lines += ["viint iint 0 %g" % iint_v,
               "xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac_mm",
               ".option reltol=1e-4 chgtol=1e-16 method=gear",

@@ -52,8 +52,10 @@ def spiceinit(folder):
         f.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
 
 
-def kit_cells(folder, netlist, names, out="kitcells.sp"):
-    """The kit cells `names` that the netlist does not already bring, as a file in folder."""
+def kit_cells(folder, netlist, names, out="kitcells.sp", library=None):
+    """The kit cells `names` that the netlist does not already bring, as a file in folder; library
+    names the kit's cell netlist (e.g. "asap7sc7p5t_28_SL.sp"; tools/kitcells.py's rvt one if
+    None)."""
     with open(netlist) as f:
         have = {n.lower() for n in re.findall(r"(?mi)^\.subckt\s+(\S+)", f.read())}
     want = [c for c in names if c.lower() not in have]
@@ -61,7 +63,8 @@ def kit_cells(folder, netlist, names, out="kitcells.sp"):
     if not want:
         open(path, "w").close()
         return path
-    res = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "kitcells.py"), path, *want],
+    kit = ["--kit", os.path.join(PDK, "asap7", "netlist", library)] if library else []
+    res = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "kitcells.py"), path, *want, *kit],
                          capture_output=True, text=True)
     if res.returncode != 0:
         raise BenchError("tools/kitcells.py failed: " + res.stderr.strip())

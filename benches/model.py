@@ -276,33 +276,17 @@ def element_value(netlist, sub, kind, a, b, fac):
     return v, found[0]
 
 
-def kit_cells_sl(folder, netlist, names, out="kitcells.sp"):
-    """The kit's slvt (_SL) cells `names` that the netlist does not already bring, as a file in
-    folder. The pump and PFD decks drive their inputs through slvt kit inverters: with rvt ones
-    (_R) their operating points diverged (the pump deck's half step at tt, the PFD with the pump
-    at -40 C: NaN from the first Newton step, 'trouble with node' at the rvt cell or the bias)."""
-    with open(netlist) as f:
-        have = {n.lower() for n in re.findall(r"(?mi)^\.subckt\s+(\S+)", f.read())}
-    want = [c for c in names if c.lower() not in have]
-    path = os.path.join(folder, out)
-    if not want:
-        open(path, "w").close()
-        return path
-    kit = os.path.join(LB.PDK, "asap7", "netlist", "asap7sc7p5t_28_SL.sp")
-    res = subprocess.run([sys.executable, os.path.join(LB.ROOT, "tools", "kitcells.py"), path, *want,
-                          "--kit", kit], capture_output=True, text=True)
-    if res.returncode != 0:
-        raise BenchError("tools/kitcells.py failed: " + res.stderr.strip())
-    return path
-
-
 class Bench:
     def __init__(self, env):
         self.env = env
         self.dir = env.dir
         self.vdd = env.vdd
         LB.spiceinit(self.dir)
-        self.kit = kit_cells_sl(self.dir, env.netlist, ["INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL"])
+        # the pump and PFD decks drive their inputs through slvt kit inverters: with rvt ones (_R)
+        # their operating points diverged (the pump deck's half step at tt, the PFD with the pump
+        # at -40 C: NaN from the first Newton step, 'trouble with node' at the rvt cell or the bias)
+        self.kit = LB.kit_cells(self.dir, env.netlist, ["INVx1_ASAP7_75t_SL", "INVx2_ASAP7_75t_SL"],
+                                library="asap7sc7p5t_28_SL.sp")
         fac = {"rfac": env.rfac, "cfac": env.cfac}
         self.r_ohm, self.r_expr = element_value(env.netlist, "cp", "R", "vprop", "vbref", fac)
         self.cr_f, self.cr_expr = element_value(env.netlist, "cp", "C", "vprop", "vss", fac)
