@@ -10,8 +10,8 @@ and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.
    current stays within 1 % of its rest (dac_settle_ns). Edge counts and the preset sweep's
    measurement start after it (t_quiet_ns); the loop decks, whose logic loads the DAC preset at
    ref's first edge after reset, close after the DAC has settled in a second state run with that
-   load (dac_load_settle_ns), and the pump with it (t_settled_ns). A DAC that does not settle within T_DAC_MAX of power-up, or
-   of the load, stops the bench. nbias is checked at its rest at the end of each run.
+   load (dac_load_settle_ns), and the pump with it (t_settled_ns). A DAC that does not settle
+   within T_DAC_MAX of power-up, or of the load, stops the bench. nbias is checked at its rest at the end of each run.
 1. Presets: an open-loop sweep of nearby bands on a deck of bias, ring, DAC, buffer and the /2
    (its next stages) at DAC 0 and 255, then the DAC code interpolated and checked (the swept code).
 2. Pump current: the pump and bias alone at vprop = vbref, up and then down steered into vprop
@@ -46,7 +46,8 @@ of it (lock_err_ps 4.45 against 4.86, spe_mean_ps 4.09 against 4.50) for 0.75 ti
 aborted at ff 54 ns into the closed loop, and a 4 ps step aborted at tt right after the preset's
 load; both stopped with "timestep too small" after singular-matrix warnings at a node of a kit
 flop in the PFD named ...#t (with four terminals given, ngspice names a BSIM-CMG device's internal
-drain node so, not its thermal node: in a one-device run that node sits at the drain's voltage) (loop bench runs of 2026-12-22, schematic). The preset sweep's bias aborted at
+drain node so, not its thermal node: in a one-device run that node sits at the drain's voltage)
+(loop bench runs of 2026-12-22, schematic, previous blocks). The preset sweep's bias aborted at
 4 ps as well.
 
     python3 benches/loop.py [--max-step 2p]     the bench (signoff sets the environment)
