@@ -745,13 +745,15 @@ class Loop:
 
     def check_logic(self, name, t_to):
         """The bridge trap: each DAC bit and the gear moved alike in the logic, at the bridge and at
-        the kit inverter, from t_quiet to t_to. Returns the DAC bits' edge counts."""
+        the kit inverter, from T_RESET (the supplies and the logic's reset are over; the preset's
+        load at T_LOAD is inside, the DAC's settling does not bear on it) to t_to. Returns the
+        DAC bits' and the gear's edge counts."""
         raw = self.path(name + ".raw")
         self.check_rest(lb.meas("avg", raw, "v(xl.nbias)", "--from", f"{t_to - 1e-9:.9g}",
                                 "--to", f"{t_to:.9g}")["avg"], 128, f"run {name}")
         pairs = [(f"q{k}", f"v(a{k})", f"v(d{k})") for k in range(8)] + [("qgear", "v(agear)", "v(gear)")]
         return check_bridges(self.path(name + ".raw"), self.path(name + ".vcd"), pairs, self.vdd,
-                             self.t_quiet, t_to)
+                             T_RESET, t_to)
 
 
 def cpu_children():
