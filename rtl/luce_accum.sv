@@ -14,6 +14,10 @@
 //   F = 2       acquisition, from a load or a regear;
 //   F = f_lock  after four sign reversals of the applied decision (the register's f, 7 by
 //               default); gear is 1 from the cycle after the one that applies the fourth reversal;
+//               that cycle loads the accumulator with the midpoint of the values at which the
+//               last two reversals came (a peak and a trough of F = 2's limit cycle), so F = 7
+//               starts at the settled code instead of walking off F = 2's residue at 1/128 LSB a
+//               cycle (design review C3);
 //   F = f_fine  while `fine` is 1 (the lock flag; the register's fine, 9 by default; 0 keeps
 //               F = f_lock, a value above FB acts as FB).
 // The step after the gear shift must be coarse enough to take up the preset's residue quickly
@@ -92,18 +96,30 @@ module luce_accum #(
     logic [2:0] rev;        // reversals counted, saturating at N_REV
     logic       reversal;
 
+    logic [W-1:0] r_last;   // the accumulator at the last reversal (before its step)
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [W:0]   r_sum;    // a + r_last, one bit wider: never wraps (bit 0 is halved away)
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [W-1:0] r_mid;    // (a + r_last) / 2, rounded down
+    logic         shift;    // this cycle applies the fourth reversal: gear shift, midpoint load
+
     assign reversal = seen && (bb_q != last);
+    assign shift    = !load && !regear && !hold && !gear && reversal && rev == 3'(N_REV - 1);
+    assign r_sum    = {1'b0, a} + {1'b0, r_last};
+    assign r_mid    = r_sum[W:1];
 
     always_comb begin
         if (load)       acc_nxt = {preset, (FB - 8)'(0)};
         else if (hold)  acc_nxt = a;
+        else if (shift) acc_nxt = r_mid;          // midpoint of the last two reversals
         else if (bb_q)  acc_nxt = acc_dn;
         else            acc_nxt = acc_up;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            a    <= ACC_MID;
+            a      <= ACC_MID;
+            r_last <= ACC_MID;
             seen <= 1'b0;
             last <= 1'b0;
             rev  <= 3'd0;
@@ -123,8 +139,9 @@ module luce_accum #(
             end else if (!hold) begin
                 seen <= 1'b1;
                 last <= bb_q;
+                if (reversal) r_last <= a;
                 if (reversal && rev != 3'(N_REV)) rev <= rev + 3'd1;
-                if (reversal && rev == 3'(N_REV - 1)) gear <= 1'b1;
+                if (shift) gear <= 1'b1;
             end
         end
     end

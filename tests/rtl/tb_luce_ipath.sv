@@ -102,10 +102,11 @@ module tb_luce_ipath;
     end
 
     // ---- cycle model for the random run: the accumulator in 8.10 (m_acc), its top 16 bits on acc ----
-    int m_acc, m_err, m_dac, m_rev, m_gear, m_seen, m_last;
+    int m_acc, m_err, m_dac, m_rev, m_gear, m_seen, m_last, m_rlast;
 
     task automatic model_reset();
         m_acc = 131072; m_err = 512; m_dac = 128; m_rev = 0; m_gear = 0; m_seen = 0; m_last = 0;
+        m_rlast = 131072;
     endtask
 
     // One rising edge with the inputs (retimed decision d, hold h, load l, fine gear fn at ff) as
@@ -118,10 +119,20 @@ module tb_luce_ipath;
         end else if (!h) begin
             f = !m_gear ? 2 : (fn && ff != 0) ? ((ff > 10) ? 10 : ff) : fl;
             s = 1024 >> f;
-            m_acc = d ? ((m_acc - s < 0) ? 0 : m_acc - s) : ((m_acc + s > 262140) ? 262140 : m_acc + s);
-            if (m_seen && d != m_last) begin
-                if (m_rev == 3) m_gear = 1;
-                if (m_rev < 4) m_rev++;
+            if (m_seen && d != m_last && !m_gear && m_rev == 3) begin
+                // the fourth reversal: midpoint of this reversal's value and the last one's
+                c = m_acc;
+                m_acc = (m_acc + m_rlast) >> 1;
+                m_rlast = c;
+                m_gear = 1;
+                m_rev = 4;
+            end else begin
+                if (m_seen && d != m_last) begin
+                    m_rlast = m_acc;
+                    if (m_rev < 4) m_rev++;
+                end
+                m_acc = d ? ((m_acc - s < 0) ? 0 : m_acc - s)
+                          : ((m_acc + s > 262140) ? 262140 : m_acc + s);
             end
             m_seen = 1; m_last = d;
         end
@@ -135,7 +146,7 @@ module tb_luce_ipath;
         int prev, sum, ok, d_ps, lo, hi, codes[$];
         string line;
         logic [15:0] a0;
-        logic [17:0] af;
+        logic [17:0] af, ar;
 
         // ================= reset =================
         #1 rst_n = 1'b0;
@@ -185,15 +196,17 @@ module tb_luce_ipath;
         decide(1'b0);
         decide(1'b0);
         a0 = acc;
+        af = dut.u_acc.a;             // the value at reversal 3
         decide(1'b1);                 // reversal 3
         check(gear == 0 && acc == a0 - 16'd64, $sformatf("three reversals: gear=%b step=%0d",
               gear, int'(a0) - int'(acc)));
         repeat (10) decide(1'b1);     // a long run: no more reversals
         check(gear == 0, "three reversals and a run of 10: still F = 2");
         a0 = acc;
-        decide(1'b0);                 // reversal 4: this step is still at F = 2
-        check(acc == a0 + 16'd64, $sformatf("the fourth reversal steps at F = 2: %0d",
-              int'(acc) - int'(a0)));
+        ar = dut.u_acc.a;             // the value at reversal 4
+        decide(1'b0);                 // reversal 4: loads the midpoint of reversals 3 and 4
+        check(dut.u_acc.a == 18'(({1'b0, af} + {1'b0, ar}) >> 1), $sformatf(
+              "the fourth reversal loads the midpoint of %h and %h: %h", af, ar, dut.u_acc.a));
         check(gear == 1, "gear shifts after the fourth reversal");
 
         // ================= step sizes at F = f_lock =================
@@ -283,14 +296,46 @@ module tb_luce_ipath;
         decide(1'b1);
         check(acc == 16'hFFBF && !rail_hi, "steps down off the upper rail");
 
-        // saturation at F = 7 too: bring the gear up near the top
+        // saturation at F = 7 too: the gear shifts at the top rail, reversals at 255.996 (the
+        // rail) and 255.746, so the midpoint is 255.871 (0x3FF7C in 8.10)
         do_load(16'hFFF8, 1'b0);
         decide(1'b0); decide(1'b1); decide(1'b0); decide(1'b1); decide(1'b0);
-        check(gear == 1 && acc == 16'hFFFF, $sformatf("gear up at the top rail: acc=%h", acc));
+        check(gear == 1 && dut.u_acc.a == 18'h3FF7C,
+              $sformatf("gear up at the top rail, midpoint of the rail and 255.746: %h", dut.u_acc.a));
+        repeat (20) decide(1'b0);
+        check(acc == 16'hFFFF && rail_hi, $sformatf("F=7 steps up to the top: acc=%h", acc));
         decide(1'b1);
         check(acc == 16'hFFFD, $sformatf("F=7 step down from the top: acc=%h", acc));
         decide(1'b0); decide(1'b0);
         check(acc == 16'hFFFF && rail_hi, $sformatf("F=7 saturates at the top: acc=%h", acc));
+
+        // ================= midpoint load at its limits (design review C3) =================
+        // at the lower rail: reversals at 0 (the rail) and 0.25: midpoint 0.125
+        do_load(16'h0010, 1'b0);
+        decide(1'b1); decide(1'b0); decide(1'b1); decide(1'b0); decide(1'b1);
+        check(gear == 1 && dut.u_acc.a == 18'h00080 && !rail_lo,
+              $sformatf("gear up at the lower rail, midpoint 0.125: %h", dut.u_acc.a));
+        // reversals one code apart: 101.0 and 100.0, midpoint 100.5; the DAC then dithers 100/101
+        do_load(16'h6400, 1'b0);
+        decide(1'b0); decide(1'b1); decide(1'b0);           // reversals 1 and 2 at 100.25, 100.0
+        repeat (3) decide(1'b0);                              // 100.5 .. 101.0
+        decide(1'b1);                                         // reversal 3 at 101.0
+        repeat (3) decide(1'b1);                              // 100.5 .. 100.0
+        check(acc == 16'h6400 && gear == 0, $sformatf("one code below reversal 3: acc=%h", acc));
+        decide(1'b0);                                         // reversal 4 at 100.0
+        check(gear == 1 && acc == 16'h6480, $sformatf("reversals one code apart: midpoint %h", acc));
+        // across the delta-sigma's carry: reversals at 128.125 and 127.875, midpoint 128.0
+        do_load(16'h7FE0, 1'b0);
+        decide(1'b0); decide(1'b1); decide(1'b0); decide(1'b1);
+        check(gear == 0 && acc == 16'h7FE0, $sformatf("reversals at 128.125 and 127.875: acc=%h", acc));
+        decide(1'b0);
+        check(gear == 1 && dut.u_acc.a == 18'h20000 && dac == 8'd128,
+              $sformatf("across the carry: midpoint %h, dac %0d", dut.u_acc.a, dac));
+        // a load at the shift's edge wins: no midpoint, gear restarts
+        do_load(16'h7FE0, 1'b0);
+        decide(1'b0); decide(1'b1); decide(1'b0); decide(1'b1);
+        preset = 16'h5000; load = 1'b1; bb = 1'b0; tick(); load = 1'b0;
+        check(gear == 0 && acc == 16'h5000, $sformatf("load over the midpoint: acc=%h gear=%b", acc, gear));
 
         // ================= delta-sigma mean over 256 cycles =================
         foreach (lo_list[i]) begin
@@ -322,9 +367,10 @@ module tb_luce_ipath;
         f_lock = 3'd7;
         for (d_ps = 20; d_ps <= 200; d_ps += 20) begin
             dly = d_ps;
-            // from 127.75, decisions 0 1 0 1 0 end at 128.0 with the gear shifted; then the
-            // accumulator toggles 128.0 <-> 127.992 and every DAC bit flips (127 <-> 128)
-            do_load(16'h7FC0, 1'b0);
+            // from 127.875, decisions 0 1 0 1 0 end at 128.0 (the midpoint of reversals at
+            // 128.125 and 127.875) with the gear shifted; then the accumulator toggles
+            // 128.0 <-> 127.992 and every DAC bit flips (127 <-> 128)
+            do_load(16'h7FE0, 1'b0);
             bb = 1'b0;
             #1 r6_watch = 1;          // after load fell (that moves the adder's input legally)
             codes.delete();
