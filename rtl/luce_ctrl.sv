@@ -1,7 +1,9 @@
 // luce_ctrl: Luce's control logic (sequencer, fb counter, lock detector, registers, integral path).
 //
-// One clock, ref, plus fb's own counter domain inside luce_fcount. rst_n asserts asynchronously
-// and is released on ref's edge through two flops; fb's domain releases on its own edge.
+// One clock, ref, plus fb's own domain inside luce_fcount (the counter) and luce_refwd (the
+// reference watchdog). rst_n asserts asynchronously and is released on ref's edge through two
+// flops; fb's domain releases on its own edge. lock is the lock detector's flag while the loop is
+// closed, dropped at once by the watchdog (fb's domain) when ref stops.
 
 `timescale 1ps/1ps
 
@@ -33,7 +35,8 @@ module luce_ctrl #(
     output logic [1:0]  sel,         // divider: 00 N = 12, 01 N = 14, 10 N = 16
     output logic [7:0]  dac,         // DAC code (luce_ipath's delta-sigma)
     output logic        lock,
-    output logic        cal_fail
+    output logic        cal_fail,
+    output logic        ref_lost     // STATUS.ref_lost: ref stopped since the last write to 0x0..0x5
 );
 
     // ---- reset: asynchronous assert, released on ref ----
@@ -51,10 +54,15 @@ module luce_ctrl #(
     logic [3:0]  f_fine, f_now;
     logic [15:0] trim_diff, count, acc, preset;
     logic        cnt_start, closed, cnt_done, det_lock, loss;
+    logic        settled, coarse, bstep, bs_wide, bs_learned, wd_lost, ref_back;
     logic [8:0]  cnt_win;
     logic        hold, load, regear, bb_q, gear, rail_lo, rail_hi;
 
-    assign lock = det_lock && closed;
+    assign lock = det_lock && closed && !wd_lost;
+
+    luce_refwd u_refwd (
+        .clk(clk), .rst_n(rst_q_n), .closed(closed), .fb(fb), .lost(wd_lost), .ref_back(ref_back)
+    );
 
     luce_regs u_regs (
         .clk(clk), .rst_n(rst_q_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
@@ -63,18 +71,20 @@ module luce_ctrl #(
         .dac_ovr(dac_ovr), .f_lock(f_lock), .f_fine(f_fine), .restart(restart), .state(state),
         .lock(lock), .cal_fail(cal_fail), .gear(gear), .rail(rail_lo || rail_hi), .band(band),
         .trim(trim), .acc(acc), .count(count), .reach0(reach0), .reach255(reach255),
-        .trim_diff(trim_diff)
+        .trim_diff(trim_diff), .ref_back(ref_back), .ref_lost(ref_lost)
     );
 
     luce_seq #(
         .W_SEARCH(W_SEARCH), .W_REACH(W_REACH), .W_TRIM(W_TRIM), .N_SETTLE(N_SETTLE),
         .N_BIAS(N_BIAS), .N_RELOCK(N_RELOCK)
     ) u_seq (
-        .clk(clk), .rst_n(rst_q_n), .restart(restart), .band_ovr_en(band_ovr_en),
+        .clk(clk), .rst_n(rst_q_n), .restart(restart), .ref_back(ref_back),
+        .band_ovr_en(band_ovr_en),
         .band_ovr(band_ovr), .trim_ovr_en(trim_ovr_en), .trim_ovr(trim_ovr),
         .dac_ovr_en(dac_ovr_en), .dac_ovr(dac_ovr), .cnt_start(cnt_start), .cnt_win(cnt_win),
         .closed(closed), .cnt_done(cnt_done), .cnt(count), .lock(det_lock), .loss(loss),
-        .rail_lo(rail_lo), .rail_hi(rail_hi), .hold(hold), .load(load), .preset(preset),
+        .settled(settled), .bstep(bstep), .bs_wide(bs_wide), .bs_learned(bs_learned),
+        .rail_lo(rail_lo), .rail_hi(rail_hi), .gear(gear), .acc(acc), .hold(hold), .load(load), .preset(preset),
         .regear(regear), .bias_en(bias_en), .open(open), .fup(fup), .fdn(fdn), .half(half),
         .trim(trim), .band(band), .cal_fail(cal_fail), .state(state), .reach0(reach0),
         .reach255(reach255), .trim_diff(trim_diff)
@@ -87,13 +97,14 @@ module luce_ctrl #(
 
     luce_lockdet #(.N_LOCKWIN(N_LOCKWIN), .F_MAX(FB)) u_lockdet (
         .clk(clk), .rst_n(rst_q_n), .en(closed), .code(acc[15:8]), .bb_q(bb_q),
-        .rail(rail_lo || rail_hi), .f(f_now), .win_done(cnt_done),
-        .win_count(count), .lock(det_lock), .loss(loss)
+        .rail(rail_lo || rail_hi), .f(f_now), .f_lock(f_lock), .bstep(bstep), .wide(bs_wide),
+        .learned(bs_learned), .win_done(cnt_done), .win_count(count), .lock(det_lock),
+        .loss(loss), .coarse(coarse), .settled(settled)
     );
 
     luce_ipath #(.FB(FB)) u_ipath (
         .clk(clk), .rst_n(rst_q_n), .bb(bb), .hold(hold), .load(load), .preset(preset),
-        .preset_gear(1'b0), .regear(regear), .f_lock(f_lock), .fine(lock), .f_fine(f_fine),
+        .preset_gear(1'b0), .regear(regear), .f_lock(f_lock), .fine(det_lock && closed && !coarse), .f_fine(f_fine),
         .f_now(f_now), .dac(dac), .acc(acc),
         .bb_q(bb_q), .gear(gear), .rail_lo(rail_lo), .rail_hi(rail_hi)
     );

@@ -4,14 +4,30 @@
 // <= 3, at least two bang-bang reversals, no rail, the count was N_LOCKWIN +- 1 (and the current
 // run is within the loss limit).
 // Loss, while locked: a window count off by >= 3, or a run of one sign longer than 2^(F+2) + 32,
-// F being the integral step in use (luce_accum's f_now: 2, f_lock or, in lock, f_fine).
-// bb_q is the integral path's falling-edge retime of the StrongARM, never bb itself.
+// F being the integral step in use (luce_accum's f_now: 2, f_lock or, in lock, f_fine), with two
+// exceptions (design review C5, E1, C4):
+//   at F = f_fine (above f_lock) the limit is f_lock's, and a run past it is not a loss: it sets
+//   coarse, which steps the gear down to F = f_lock (the control top's fine = lock && !coarse) and
+//   restarts the run; a run past f_lock's limit then loses lock. The limit 2^(F+2) + 32 is a
+//   travel of about 4 LSB at any F, and F = 9 slews too slowly to follow a 1 mV supply step
+//   within 4 LSB; a 35 mV step at ss loses lock within 2 x 545 cycles. coarse clears at the next
+//   good window (F = f_fine again), on a loss and while the loop is open;
+//   through a band step with the loop closed (bstep: the sequencer loads the new band's preset
+//   at F = 2 and holds wide until the gear shifts) the limit is 4 E + 32, E being the largest
+//   error expected of the preset: E_NEW LSB for a step that the sequencer has not learned yet,
+//   E_LEARNED for a learned one (F = 2 moves 1/4 LSB a cycle). bstep restarts the run and sets
+//   coarse, so the loop comes back through F = f_lock.
+// settled pulses at the end of each good window while locked (the sequencer learns a band step's
+// size from the accumulator there). bb_q is the integral path's falling-edge retime of the
+// StrongARM, never bb itself.
 
 `timescale 1ps/1ps
 
 module luce_lockdet #(
     parameter int N_LOCKWIN = 64,   // window, ref cycles (luce_fcount's free windows)
-    parameter int F_MAX     = 10    // the largest F (luce_accum's FB): the run counter's width
+    parameter int F_MAX     = 10,   // the largest F (luce_accum's FB): the run counter's width
+    parameter int E_NEW     = 64,   // LSB: the largest error of a band step's first preset
+    parameter int E_LEARNED = 16    // LSB: the largest error of a learned band step's preset
 ) (
     input  logic        clk,        // ref
     input  logic        rst_n,      // asynchronous reset, active low
@@ -20,10 +36,16 @@ module luce_lockdet #(
     input  logic        bb_q,       // retimed decision
     input  logic        rail,       // accumulator at 0 or 0xFFFF
     input  logic [3:0]  f,          // the integral step in use, 2^-f LSB (at most F_MAX)
+    input  logic [2:0]  f_lock,     // F after the gear shift: above it, a long run steps down
+    input  logic        bstep,      // one-cycle pulse: a band step's preset loads at the next edge
+    input  logic        wide,       // a band step's F = 2 is running (until the gear shifts)
+    input  logic        learned,    // that band step's size was learned
     input  logic        win_done,   // luce_fcount: a free window ended
     input  logic [15:0] win_count,  // its fb count
     output logic        lock,
-    output logic        loss        // one-cycle pulse: lock lost
+    output logic        loss,       // one-cycle pulse: lock lost
+    output logic        coarse,     // 1: F stepped down from f_fine to f_lock (long run or band step)
+    output logic        settled     // one-cycle pulse: a good window ended while locked
 );
 
     localparam logic [15:0] N_W = 16'(N_LOCKWIN);
@@ -39,9 +61,17 @@ module luce_lockdet #(
     // ---- run of one sign ----
     localparam int RW = F_MAX + 3;  // holds 2^(F_MAX+2) + 32 and one more
     logic [RW-1:0] run;         // cycles of the same sign, saturating
-    logic [RW-1:0] run_max;     // 2^(F+2) + 32: 48 at F = 2, 544 at F = 7, 2080 at F = 9
+    logic [RW-1:0] run_max;     // 2^(F+2) + 32: 48 at F = 2, 544 at F = 7 (and at F = 9)
+    logic [3:0]    f_lim;       // the F whose limit applies: f, at most f_lock
+    logic          fine_now;    // F above f_lock: a long run steps down instead of losing lock
 
-    assign run_max = (RW'(4) << f) + RW'(32);
+    localparam logic [RW-1:0] RUN_NEW     = RW'(4 * E_NEW + 32);       // 288 at E = 64
+    localparam logic [RW-1:0] RUN_LEARNED = RW'(4 * E_LEARNED + 32);   // 96 at E = 16
+
+    assign fine_now = (f > {1'b0, f_lock});
+    assign f_lim    = fine_now ? {1'b0, f_lock} : f;
+    assign run_max  = !wide   ? (RW'(4) << f_lim) + RW'(32)
+                    : learned ? RUN_LEARNED : RUN_NEW;
 
     // ---- window verdicts ----
     logic [15:0] err;           // |count - N_LOCKWIN|
@@ -63,8 +93,11 @@ module luce_lockdet #(
             run       <= '0;
             lock      <= 1'b0;
             loss      <= 1'b0;
+            coarse    <= 1'b0;
+            settled   <= 1'b0;
         end else begin
-            loss <= 1'b0;
+            loss    <= 1'b0;
+            settled <= 1'b0;
             if (!en) begin
                 cmin      <= 8'hFF;
                 cmax      <= 8'h00;
@@ -73,11 +106,12 @@ module luce_lockdet #(
                 seen      <= 1'b0;
                 run       <= '0;
                 lock      <= 1'b0;
+                coarse    <= 1'b0;
             end else begin
                 // decisions: reversals and runs
                 seen <= 1'b1;
                 last <= bb_q;
-                if (rev_now)               run <= RW'(1);
+                if (rev_now || bstep)      run <= RW'(1);
                 else if (run != '1)        run <= run + RW'(1);
                 // statistics: a new window starts with this cycle's sample
                 if (win_done) begin
@@ -92,11 +126,20 @@ module luce_lockdet #(
                     if (rail) rail_seen <= 1'b1;
                 end
                 // verdicts
-                if (lock && ((win_done && bad) || run > run_max)) begin
-                    lock <= 1'b0;
-                    loss <= 1'b1;
-                end else if (!lock && win_done && good) begin
-                    lock <= 1'b1;
+                // the cycle of bstep starts a new run under the step's limit: no run verdict
+                if (lock && ((win_done && bad) || (run > run_max && !bstep && (wide || !fine_now)))) begin
+                    lock   <= 1'b0;
+                    loss   <= 1'b1;
+                    coarse <= 1'b0;
+                end else if (lock && bstep) begin
+                    coarse <= 1'b1;
+                end else if (lock && run > run_max) begin      // at F = f_fine: step down
+                    coarse <= 1'b1;
+                    run    <= RW'(1);
+                end else if (win_done && good) begin
+                    lock    <= 1'b1;
+                    coarse  <= 1'b0;
+                    settled <= lock;
                 end
             end
         end

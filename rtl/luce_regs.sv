@@ -3,7 +3,9 @@
 // Writes land at clk's rising edge; an accepted write to 0x0..0x5 gives a restart pulse in the
 // next cycle, when the new value already drives the sequencer (design review R8). A RATIO write of
 // 3 is refused: the ratio is kept, nothing restarts, STATUS.bad_write is set until the next
-// accepted write to 0x0..0x5.
+// accepted write to 0x0..0x5. STATUS.ref_lost is set when the reference watchdog's ref_back
+// restarts the sequencer (ref had stopped) and stays set until the next accepted write to
+// 0x0..0x5.
 
 `timescale 1ps/1ps
 
@@ -37,7 +39,9 @@ module luce_regs (
     input  logic [15:0] count,
     input  logic [7:0]  reach0,
     input  logic [7:0]  reach255,
-    input  logic [15:0] trim_diff
+    input  logic [15:0] trim_diff,
+    input  logic        ref_back,     // the reference watchdog: ref runs again after a stop
+    output logic        ref_lost      // STATUS.ref_lost
 );
 
     localparam logic [3:0] A_RATIO = 4'h0, A_BAND = 4'h1, A_TRIM = 4'h2, A_DAC = 4'h3,
@@ -69,7 +73,10 @@ module luce_regs (
             f_fine      <= 4'd9;
             restart     <= 1'b0;
             bad_write   <= 1'b0;
+            ref_lost    <= 1'b0;
         end else begin
+            if (ref_back)                  ref_lost <= 1'b1;
+            else if (wr_ctl && !refused)   ref_lost <= 1'b0;
             restart <= wr_ctl && !refused;
             if (wr_ctl && refused) bad_write <= 1'b1;
             else if (wr_ctl)       bad_write <= 1'b0;
@@ -94,7 +101,7 @@ module luce_regs (
             A_TRIM:   reg_rdata = {11'd0, trim_ovr_en, trim_ovr};
             A_DAC:    reg_rdata = {7'd0, dac_ovr_en, dac_ovr};
             A_FLOCK:  reg_rdata = {8'd0, f_fine, 1'b0, f_lock};
-            A_STATUS: reg_rdata = {7'd0, bad_write, rail, gear, cal_fail, lock, state};
+            A_STATUS: reg_rdata = {6'd0, ref_lost, bad_write, rail, gear, cal_fail, lock, state};
             A_BT:     reg_rdata = {8'd0, trim, band};
             A_ACC:    reg_rdata = acc;
             A_COUNT:  reg_rdata = count;

@@ -3,7 +3,24 @@
 // bias settle -> band search at DAC 128 -> reach at DAC 0 and 255 (neighbour steps, twice at
 // most, one way) -> preset by interpolation -> two-sided trim at +-Icp/2 at the preset ->
 // loop closed at F = 2 -> lock. Loss regears; no lock within N_RELOCK recalibrates; a rail for
-// 64 cycles while closed steps the band toward it. Every output to the analog blocks is a flop.
+// 64 cycles while closed and not locked steps the band toward it and measures its reach with the
+// loop open. The reference watchdog's ref_back restarts calibration like a register write.
+// Every output to the analog blocks is a flop.
+//
+// Band step with the loop closed (design review C4, E2): while locked, a rail held for N_RAIL_LK
+// cycles steps the band one toward it without opening the loop or dropping lock. On one edge the
+// sequencer raises load with the new band's preset and, on the next, the band output moves as the
+// integral path loads the preset, so the band bits and the DAC's code change on the same
+// reference edge. The preset keeps the frequency: acc - step[b] going up from band b, acc +
+// step[b - 1] going down, step[p] being the size in LSB of the step between bands p and p + 1
+// (a 15-entry table, 8.8). The loop resumes at F = 2 with the lock detector's run limit widened
+// for the preset's largest error (wide, learned: luce_lockdet) until the gear shifts, then comes
+// back through F = f_lock. At the first good lock window after the step the table learns the
+// pair's step as the accumulator before the step minus its settled value (plus for a step down),
+// taken when it lies within STEP_MIN..STEP_MAX LSB. Calibration fills every entry with STEP_0:
+// the reach's counts resolve 25-28 LSB a count at W_REACH = 128 and cannot measure a step (design
+// review E2), so the first fill is the middle of the steps that the ring's tables give over
+// bands, corners and directions (129-160 LSB at tt, ss and ff: ring bench, schematic).
 
 `timescale 1ps/1ps
 
@@ -13,12 +30,17 @@ module luce_seq #(
     parameter int W_TRIM   = 256,   // each trim window
     parameter int N_SETTLE = 16,    // settle before each window
     parameter int N_BIAS   = 32,    // bias settle after reset
-    parameter int N_RELOCK = 1024   // cycles allowed for (re)lock
+    parameter int N_RELOCK = 1024,  // cycles allowed for (re)lock
+    parameter int N_RAIL_LK = 16,   // cycles at a rail while locked before a band step
+    parameter logic [15:0] STEP_0   = 16'h9100,   // 145.0 LSB: the table's first fill
+    parameter logic [15:0] STEP_MIN = 16'h4000,   // 64.0 LSB: a learned step below is not kept
+    parameter logic [15:0] STEP_MAX = 16'hE000    // 224.0 LSB: nor above
 ) (
     input  logic        clk,         // ref
     input  logic        rst_n,       // asynchronous reset, active low
     // registers
     input  logic        restart,     // accepted write to 0x0..0x5
+    input  logic        ref_back,    // the reference watchdog: ref runs again after a stop
     input  logic        band_ovr_en,
     input  logic [3:0]  band_ovr,
     input  logic        trim_ovr_en,
@@ -34,9 +56,15 @@ module luce_seq #(
     // lock detector
     input  logic        lock,
     input  logic        loss,
+    input  logic        settled,     // a good lock window ended while locked
+    output logic        bstep,       // one-cycle pulse: a band step's preset loads at the next edge
+    output logic        bs_wide,     // a band step's F = 2 runs (until the gear shifts)
+    output logic        bs_learned,  // that step's size was learned
     // integral path
     input  logic        rail_lo,
     input  logic        rail_hi,
+    input  logic        gear,        // the integral path's gear has shifted
+    input  logic [15:0] acc,         // the accumulator, 8.8
     output logic        hold,
     output logic        load,
     output logic [15:0] preset,
@@ -81,6 +109,28 @@ module luce_seq #(
     logic [15:0]   cup;            // count with the pump forced up
     logic [15:0]   dac_pre;        // 8.8 preset for trim and close
     logic [6:0]    rail_cnt;
+
+    // ---- band steps with the loop closed ----
+    logic [15:0]   step_tab [15];  // step[p]: LSB between bands p and p + 1, 8.8
+    logic [14:0]   step_ok;        // step[p] learned
+    logic          bs_pend;        // the band moves at the next edge
+    logic          bs_up;          // the last step's direction
+    logic [3:0]    bs_p;           // its pair
+    logic [15:0]   bs_acc0;        // the accumulator before it
+    logic          bs_learn;       // learn at the next settled window
+    logic          gear_q;
+    logic [3:0]    p_up, p_dn;     // the pair of a step up (band) or down (band - 1)
+    logic [16:0]   pre_up, pre_dn; // acc - step[p_up], acc + step[p_dn], one bit wider
+    logic [15:0]   learnt;         // the step that the settled window shows
+    logic          learn_ok;
+
+    assign p_up     = band;
+    assign p_dn     = band - 4'd1;
+    assign pre_up   = {1'b0, acc} - {1'b0, step_tab[(p_up > 4'd14) ? 4'd14 : p_up]};
+    assign pre_dn   = {1'b0, acc} + {1'b0, step_tab[(p_dn > 4'd14) ? 4'd14 : p_dn]};
+    assign learnt   = bs_up ? bs_acc0 - acc : acc - bs_acc0;
+    assign learn_ok = (bs_up ? (bs_acc0 >= acc) : (acc >= bs_acc0))
+                   && learnt >= STEP_MIN && learnt <= STEP_MAX;
 
     // ---- sequential divider: 24-bit dividend, 16-bit divisor, one quotient bit a cycle ----
     logic [23:0] dv_n, dv_q;
@@ -193,6 +243,11 @@ module luce_seq #(
     endtask
 
     task automatic start_cal();
+        for (int p = 0; p < 15; p++) step_tab[p] <= STEP_0;
+        step_ok   <= '0;
+        bs_pend   <= 1'b0;
+        bs_wide   <= 1'b0;
+        bs_learn  <= 1'b0;
         rail_mode <= 1'b0;
         steps     <= 2'd0;
         dir_set   <= 1'b0;
@@ -214,6 +269,22 @@ module luce_seq #(
         dir_up  <= up;
         rsub    <= 1'b0;
         measure(S_REACH, DAC_LO);
+    endtask
+
+    // one band toward the rail with the loop closed: preset now, band at the next edge
+    task automatic step_closed(input logic up);
+        load     <= 1'b1;
+        preset   <= up ? (pre_up[16] ? 16'h0000 : pre_up[15:0])
+                       : (pre_dn[16] ? 16'hFFFF : pre_dn[15:0]);
+        bstep    <= 1'b1;
+        bs_pend  <= 1'b1;
+        bs_up    <= up;
+        bs_p     <= up ? p_up : p_dn;
+        bs_acc0  <= acc;
+        bs_wide  <= 1'b1;
+        bs_learned <= up ? step_ok[p_up] : step_ok[p_dn];
+        bs_learn <= 1'b1;
+        rail_cnt <= '0;
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -253,11 +324,38 @@ module luce_seq #(
             band      <= 4'b1000;
             cal_fail  <= 1'b0;
             trim_diff <= '0;
+            for (int p = 0; p < 15; p++) step_tab[p] <= STEP_0;
+            step_ok    <= '0;
+            bs_pend    <= 1'b0;
+            bs_up      <= 1'b0;
+            bs_p       <= '0;
+            bs_acc0    <= '0;
+            bs_learn   <= 1'b0;
+            bs_wide    <= 1'b0;
+            bs_learned <= 1'b0;
+            bstep      <= 1'b0;
+            gear_q     <= 1'b0;
         end else begin
             bias_en   <= 1'b1;
             load      <= 1'b0;
             regear    <= 1'b0;
             cnt_start <= 1'b0;
+            bstep     <= 1'b0;
+            gear_q    <= gear;
+
+            // band step with the loop closed: the band moves on the edge that loads the preset
+            if (bs_pend) begin
+                band    <= bs_up ? band + 4'd1 : band - 4'd1;
+                bs_pend <= 1'b0;
+            end
+            if (bs_wide && gear && !gear_q) bs_wide <= 1'b0;     // F = 2 is over
+            if (bs_learn && settled && !bs_wide) begin
+                bs_learn <= 1'b0;
+                if (learn_ok) begin
+                    step_tab[bs_p] <= learnt;
+                    step_ok[bs_p]  <= 1'b1;
+                end
+            end
 
             // divider step
             if (dv_busy) begin
@@ -275,7 +373,7 @@ module luce_seq #(
                 rail_cnt <= '0;
             end
 
-            if (restart && state != S_BIAS) begin
+            if ((restart || ref_back) && state != S_BIAS) begin
                 start_cal();
             end else begin
                 case (state)
@@ -350,7 +448,12 @@ module luce_seq #(
                     end
 
                     S_CLOSED, S_LOCKED, S_RELOCK: begin
-                        if (rail_cnt == 7'd63 && (rail_lo || rail_hi)) begin
+                        if (state == S_LOCKED && !bs_pend && rail_cnt == 7'(N_RAIL_LK - 1)
+                            && (rail_lo || rail_hi) && !band_ovr_en
+                            && !(rail_hi && band == 4'd15) && !(rail_lo && band == 4'd0)) begin
+                            // locked at a rail: one band toward it, the loop kept closed
+                            step_closed(rail_hi);
+                        end else if (rail_cnt == 7'd63 && (rail_lo || rail_hi)) begin
                             // 64th cycle at a rail: one band toward it, its reach, preset again
                             if (band_ovr_en || (rail_hi && band == 4'd15) || (rail_lo && band == 4'd0))
                                 fail();
@@ -368,9 +471,11 @@ module luce_seq #(
                                 end
                                 default: begin                  // S_LOCKED
                                     if (loss) begin
-                                        regear <= 1'b1;
-                                        state  <= S_RELOCK;
-                                        timer  <= '0;
+                                        regear   <= 1'b1;
+                                        state    <= S_RELOCK;
+                                        timer    <= '0;
+                                        bs_wide  <= 1'b0;
+                                        bs_learn <= 1'b0;
                                     end
                                 end
                             endcase

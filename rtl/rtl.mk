@@ -13,7 +13,7 @@
 _rtl_goal := $(.DEFAULT_GOAL)
 
 RTL_IPATH_SRC := rtl/luce_accum.sv rtl/luce_dsm.sv rtl/luce_ipath.sv
-RTL_CTRL_SRC  := $(RTL_IPATH_SRC) rtl/luce_fcount.sv rtl/luce_lockdet.sv rtl/luce_regs.sv \
+RTL_CTRL_SRC  := $(RTL_IPATH_SRC) rtl/luce_fcount.sv rtl/luce_lockdet.sv rtl/luce_regs.sv rtl/luce_refwd.sv \
                  rtl/luce_seq.sv rtl/luce_ctrl.sv
 RESET_DUT     ?= $(RTL_CTRL_SRC)
 RTL_COSIM_TOP := benches/cosim/luce_ipath_cosim.sv

@@ -14,7 +14,7 @@ for tool in iverilog vvp; do
 done
 
 src=("$root/rtl/luce_accum.sv" "$root/rtl/luce_dsm.sv" "$root/rtl/luce_ipath.sv"
-     "$root/rtl/luce_fcount.sv" "$root/rtl/luce_lockdet.sv" "$root/rtl/luce_regs.sv"
+     "$root/rtl/luce_fcount.sv" "$root/rtl/luce_lockdet.sv" "$root/rtl/luce_regs.sv" "$root/rtl/luce_refwd.sv"
      "$root/rtl/luce_seq.sv" "$root/rtl/luce_ctrl.sv" "$root/tests/rtl/tb_luce_ctrl.sv")
 
 echo "ctrl.sh: building" >&2

@@ -19,7 +19,7 @@ if [[ $# -gt 0 ]]; then
     dut=("$@")
 else
     dut=("$root/rtl/luce_accum.sv" "$root/rtl/luce_dsm.sv" "$root/rtl/luce_ipath.sv"
-         "$root/rtl/luce_fcount.sv" "$root/rtl/luce_lockdet.sv" "$root/rtl/luce_regs.sv"
+         "$root/rtl/luce_fcount.sv" "$root/rtl/luce_lockdet.sv" "$root/rtl/luce_regs.sv" "$root/rtl/luce_refwd.sv"
          "$root/rtl/luce_seq.sv" "$root/rtl/luce_ctrl.sv")
 fi
 for f in "${dut[@]}"; do

@@ -16,7 +16,13 @@
 // and the settle before each; state order and the controls in each state; the step in lock
 // (F = f_fine); overrides; register writes restarting with the loop open (R8), also with every
 // override on; a refused ratio write; loss, regear and relock without calibration;
-// recalibration after N_RELOCK; rail steps both ways, 64 cycles after the rail.
+// recalibration after N_RELOCK; rail steps both ways, 64 cycles after the rail while not locked;
+// band steps with the loop closed while locked (the band and the preset on one edge, the table's
+// first fill and its learning, the widened run limits at their edges: 60 LSB kept, 79 lost; a
+// learned preset 30 LSB off lost); a long run at F = 9 stepping down to F = 7 and losing lock at
+// 2 x 545 cycles; the reference watchdog alone (fb from 0.15x to 3.5x ref, loop open and closed)
+// and in luce_ctrl (ref stopped after lock: lock low within 20 ns, the restart when ref returns,
+// STATUS.ref_lost).
 // Prints "FAIL: ..." for each failed check and, last, "N passed, N failed".
 
 `timescale 1ps/1fs
@@ -27,7 +33,13 @@ module tb_luce_ctrl;
     localparam int D = 100;                // input delay after ref's rising edge, ps
 
     logic clk = 1'b0;
-    always #(T/2) clk = ~clk;
+    bit   ref_run = 1'b1;                  // 0: ref stops low after its next falling edge
+    time  t_ref_rise = 0;                  // ref's last rising edge
+    always begin
+        #(T/2);
+        if (ref_run || clk) clk = ~clk;
+    end
+    always @(posedge clk) t_ref_rise = $time;
 
     int npass = 0, nfail = 0;
     longint cyc = 0;                       // rising edges of ref since time 0
@@ -166,19 +178,28 @@ module tb_luce_ctrl;
     // luce_lockdet alone
     // =====================================================================================
     logic        ld_en = 1'b0, ld_bbq = 1'b0, ld_rail = 1'b0, ld_gear = 1'b0, ld_done = 1'b0;
+    logic        ld_bstep = 1'b0, ld_wide = 1'b0, ld_learned = 1'b0;
     logic [7:0]  ld_code = 8'd100;
     logic [3:0]  ld_f = 4'd7;          // F after the gear shift (f_lock, or f_fine in lock)
     logic [15:0] ld_count = 16'd64;
-    wire         ld_lock, ld_loss;
-    int          ld_losses = 0;
+    wire         ld_lock, ld_loss, ld_coarse, ld_settled;
+    int          ld_losses = 0, ld_coarses = 0;
+    logic        ld_coarse_q = 1'b0;
 
+    // F as the integral path gives it: 2 before the gear shift, f_lock (7) while coarse
     luce_lockdet #(.N_LOCKWIN(64)) u_ld (
         .clk(clk), .rst_n(fc_rst_n), .en(ld_en), .code(ld_code), .bb_q(ld_bbq), .rail(ld_rail),
-        .f(ld_gear ? ld_f : 4'd2), .win_done(ld_done), .win_count(ld_count),
-        .lock(ld_lock), .loss(ld_loss)
+        .f(!ld_gear ? 4'd2 : (ld_coarse && ld_f > 4'd7) ? 4'd7 : ld_f), .f_lock(3'd7),
+        .bstep(ld_bstep), .wide(ld_wide), .learned(ld_learned), .win_done(ld_done),
+        .win_count(ld_count), .lock(ld_lock), .loss(ld_loss), .coarse(ld_coarse),
+        .settled(ld_settled)
     );
 
-    always @(posedge clk) if (ld_loss) ld_losses++;
+    always @(posedge clk) begin
+        if (ld_loss) ld_losses++;
+        if (ld_coarse && !ld_coarse_q) ld_coarses++;
+        ld_coarse_q <= ld_coarse;
+    end
 
     // One window of 64 cycles: the code spans 'span' (base, base + span alternately at the
     // window's middle), 'nrev' reversals of bb_q, a rail in one cycle if asked, and the count.
@@ -211,12 +232,14 @@ module tb_luce_ctrl;
         check(ld_lock == want, $sformatf("lockdet: %s -> lock %b, want %b", what, ld_lock, want));
     endtask
 
-    // a run of L cycles of one sign after a reversal, then a flip; loss iff L > limit
-    task automatic ld_run(input int L, input bit want_loss, input string what);
-        int n0;
+    // a run of L cycles of one sign after a reversal, then a flip; loss iff L > limit; a step
+    // down to F = 7 (coarse) counted when want_coarse
+    task automatic ld_run(input int L, input bit want_loss, input string what, input bit want_coarse = 0);
+        int n0, c0;
         ld_fresh();
-        check(ld_lock == 1'b1, $sformatf("lockdet: locked n0 the run test (%s)", what));
+        check(ld_lock == 1'b1, $sformatf("lockdet: locked before the run test (%s)", what));
         n0 = ld_losses;
+        c0 = ld_coarses;
         ld_bbq = ~ld_bbq;              // reversal: run = 1
         tick();
         repeat (L - 1) tick();
@@ -224,6 +247,9 @@ module tb_luce_ctrl;
         repeat (3) tick();
         check((ld_losses > n0) == want_loss && ld_lock == !want_loss,
               $sformatf("lockdet: %s: loss %0d, lock %b", what, ld_losses - n0, ld_lock));
+        check((ld_coarses > c0) == want_coarse,
+              $sformatf("lockdet: %s: stepped down to F = 7 %0d times, want %0d", what,
+                        ld_coarses - c0, want_coarse));
     endtask
 
     task automatic test_lockdet();
@@ -263,13 +289,85 @@ module tb_luce_ctrl;
         ld_f = 4'd5;
         ld_run(160, 0, "F = 5, run 160");
         ld_run(161, 1, "F = 5, run 161");
-        ld_f = 4'd9;                   // the step in lock (f_fine)
-        ld_run(2080, 0, "F = 9, run 2080");
-        ld_run(2081, 1, "F = 9, run 2081");
-        ld_f = 4'd10;                  // the finest step: the run counter's top
-        ld_run(4128, 0, "F = 10, run 4128");
-        ld_run(4129, 1, "F = 10, run 4129");
+        // F = f_fine (9, 10) above f_lock = 7: a run past 544 steps down to F = 7 and restarts
+        // the run; a run past 544 at F = 7 then loses lock: 2 x 545 cycles (design review E1)
+        ld_f = 4'd9;
+        ld_run(544, 0, "F = 9, run 544");
+        ld_run(545, 0, "F = 9, run 545: down to F = 7, lock kept", 1);
+        ld_run(1089, 0, "F = 9, run 1089: down to F = 7, lock kept", 1);
+        ld_run(1090, 1, "F = 9, run 1090: lost at F = 7", 1);
+        ld_f = 4'd10;
+        ld_run(1089, 0, "F = 10, run 1089", 1);
+        ld_run(1090, 1, "F = 10, run 1090", 1);
+        // after a step down the next good window brings F = f_fine back
+        ld_f = 4'd9;
+        ld_run(600, 0, "F = 9, run 600", 1);
+        check(ld_coarse, "lockdet: coarse holds after the run");
+        ld_window(0, 4, 0, 64);
+        check(!ld_coarse && ld_lock, "lockdet: a good window clears coarse (F = 9 again)");
+        // a band step: the run restarts, coarse is set, the limit is 4 E + 32 at F = 2
+        ld_fresh();
+        n0 = ld_losses;
+        ld_bbq = ~ld_bbq; tick();
+        repeat (200) tick();           // a run of 200 at F = 9 so far
+        ld_gear = 1'b0; ld_wide = 1'b1; ld_learned = 1'b0;
+        ld_bstep = 1'b1; tick(); ld_bstep = 1'b0;
+        check(ld_coarse && ld_lock, "lockdet: a band step sets coarse and keeps lock");
+        repeat (286) tick();           // run 287 since the step
+        ld_bbq = ~ld_bbq; repeat (3) tick();
+        check(ld_lock && ld_losses == n0, "lockdet: band step, first preset: run 287 keeps lock");
+        repeat (288) tick();           // run 289
+        check(!ld_lock && ld_losses == n0 + 1, "lockdet: band step, first preset: run 289 loses lock");
+        ld_gear = 1'b1; ld_wide = 1'b0;
+        ld_fresh();
+        n0 = ld_losses;
+        ld_gear = 1'b0; ld_wide = 1'b1; ld_learned = 1'b1;
+        ld_bstep = 1'b1; tick(); ld_bstep = 1'b0;
+        repeat (95) tick();            // run 96
+        ld_bbq = ~ld_bbq; repeat (3) tick();
+        check(ld_lock && ld_losses == n0, "lockdet: band step, learned preset: run 96 keeps lock");
+        repeat (97) tick();            // run 98
+        check(!ld_lock && ld_losses == n0 + 1, "lockdet: band step, learned preset: run 98 loses lock");
+        ld_wide = 1'b0; ld_learned = 1'b0;
         ld_f = 4'd7; ld_gear = 1'b0; ld_en = 1'b0;
+    endtask
+
+    // =====================================================================================
+    // luce_refwd alone: with the loop open no trip with fb up to 2.9x ref (the stated limit, 3x,
+    // trips at 3.5x); with the loop closed none up to 1.9x (limit 2x, trips at 2.2x)
+    // =====================================================================================
+    logic wd_fb = 1'b0, wd_closed = 1'b0;
+    real  wd_tfb = 3200.0;
+    wire  wd_lost, wd_back;
+    int   wd_trips = 0;
+
+    luce_refwd u_wd (.clk(clk), .rst_n(fc_rst_n), .closed(wd_closed), .fb(wd_fb), .lost(wd_lost),
+                     .ref_back(wd_back));
+
+    always #(wd_tfb / 2.0) wd_fb = ~wd_fb;
+    always @(posedge wd_lost) wd_trips++;
+
+    task automatic wd_try(input real ratio, input bit cl, input bit want_trip);
+        wd_tfb = real'(T) / ratio;
+        wd_closed = cl;
+        fc_rst_n = 1'b0; tick(); fc_rst_n = 1'b1;
+        repeat (4) tick();
+        wd_trips = 0;
+        repeat (2000) tick();
+        check((wd_trips > 0) == want_trip, $sformatf("refwd: fb at %.2f x ref, loop %s, 2000 cycles: %0d trips",
+              ratio, cl ? "closed" : "open", wd_trips));
+    endtask
+
+    task automatic test_refwd();
+        real rs[7] = '{1.0, 0.5, 0.25, 0.152, 1.7, 2.5, 2.9};
+        foreach (rs[i]) wd_try(rs[i], 1'b0, 1'b0);
+        wd_try(3.5, 1'b0, 1'b1);
+        wd_try(1.0, 1'b1, 1'b0);
+        wd_try(0.8, 1'b1, 1'b0);
+        wd_try(1.9, 1'b1, 1'b0);
+        wd_try(2.2, 1'b1, 1'b1);
+        wd_tfb = 3200.0; wd_closed = 1'b0;
+        fc_rst_n = 1'b0; tick(); fc_rst_n = 1'b1;
     endtask
 
     // =====================================================================================
@@ -279,7 +377,7 @@ module tb_luce_ctrl;
     logic [3:0]  reg_addr = 4'd0;
     logic [15:0] reg_wdata = 16'd0;
     wire  [15:0] reg_rdata;
-    wire         bias_en, open, fup, fdn, half, lock, cal_fail;
+    wire         bias_en, open, fup, fdn, half, lock, cal_fail, ref_lost;
     wire  [3:0]  trim, band;
     wire  [1:0]  sel;
     wire  [7:0]  dac;
@@ -288,7 +386,7 @@ module tb_luce_ctrl;
         .clk(clk), .rst_n(rst_n), .fb(fb), .bb(bb), .reg_we(reg_we), .reg_addr(reg_addr),
         .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .bias_en(bias_en), .open(open), .fup(fup),
         .fdn(fdn), .half(half), .trim(trim), .band(band), .sel(sel), .dac(dac), .lock(lock),
-        .cal_fail(cal_fail)
+        .cal_fail(cal_fail), .ref_lost(ref_lost)
     );
 
     localparam logic [3:0] S_BIAS = 0, S_SEARCH = 1, S_REACH = 2, S_PRESET = 3, S_TRIM_UP = 4,
@@ -301,7 +399,9 @@ module tb_luce_ctrl;
     real pos    = 8.3;      // the target's place among the bands
     real kp     = 0.234;    // forced-pump gain: diff = 256 kp (6 + trim)/14 counts
     real err    = 0.0;      // loop closed: fb's frequency error
-    int  bb_mode = 0;       // loop closed: 0 toggle, 1 stay 0 (ring slow), 2 stay 1 (ring fast)
+    int  bb_mode = 0;       // loop closed: 0 toggle, 1 stay 0 (ring slow), 2 stay 1 (ring fast),
+                            // 3 a bang-bang loop settling at code tgt (1 while acc >= tgt)
+    logic [15:0] tgt = 16'h8000;
 
     function automatic real ratio_now();
         real m;
@@ -325,6 +425,7 @@ module tb_luce_ctrl;
         case (bb_mode)
             0:       bb = ~bb;
             1:       bb = 1'b0;
+            3:       bb = (dut.acc >= tgt);
             default: bb = 1'b1;
         endcase
     end
@@ -398,6 +499,26 @@ module tb_luce_ctrl;
         end
         acc_prev = dut.acc; st_prev = st(); load_prev = dut.load;
     end
+
+    // band steps with the loop closed: the edge that moves the band must load the preset
+    int          bs_count = 0, bs_misaligned = 0, lock_drops = 0, ctrl_trips = 0;
+    logic [3:0]  band_q;
+    logic [15:0] acc_q, bs_from, bs_to;
+    logic        lock_q = 1'b0;
+    always @(posedge clk) begin : bs_monitor
+        #1;
+        if (dut.closed && band != band_q) begin
+            bs_count++;
+            bs_from = acc_q;
+            bs_to = dut.acc;
+            if (!(acc_q == 16'hFFFF || acc_q == 16'h0000) || dut.acc == acc_q) bs_misaligned++;
+        end
+        if (lock_q && !lock) lock_drops++;
+        band_q = band; acc_q = dut.acc; lock_q = lock;
+    end
+    always @(posedge dut.wd_lost) ctrl_trips++;
+    time t_lock_fall = 0;
+    always @(negedge lock) t_lock_fall = $time;
 
     function automatic bit seen(input logic [3:0] s);
         foreach (trace[k]) if (trace[k] == s) return 1'b1;
@@ -487,11 +608,13 @@ module tb_luce_ctrl;
         static int  sbs[9]  = '{0,   3,   5,   8,   8,       11,    14,   15,   15};
         static int  fbs[9]  = '{0,   3,   6,   8,   8,       11,    14,   15,   -1};
         longint t_rail;
+        int n, m;
         static real kps[7]  = '{0.234, 0.16, 0.11, 0.06, 0.9, -0.1, 0.0};
 
         // ---------------- blocks alone ----------------
         test_fcount();
         test_lockdet();
+        test_refwd();
 
         // ---------------- reset and the first calibration ----------------
         #1 rst_n = 1'b0;
@@ -569,7 +692,7 @@ module tb_luce_ctrl;
         // ---------------- R8: writes restart with the loop open ----------------
         restart_cmd();
         wait_lock(3000, got);
-        check(got, "locked n0 the ratio write");
+        check(got, "locked before the ratio write");
         wr(4'h0, 16'h0000);                                // N = 12
         check(sel == 2'd0, "ratio write: sel = 00 at once");
         tick();
@@ -619,7 +742,7 @@ module tb_luce_ctrl;
         // ---------------- loss, regear, relock without calibration ----------------
         wait_lock(3000, got);
         repeat (200) tick();
-        check(dut.gear, "gear shifted n0 the loss test");
+        check(dut.gear, "gear shifted before the loss test");
         mn = 4'd15;
         err = 0.05;                                        // count 67: off by 3
         for (int k = 0; k < 200 && st() != S_RELOCK; k++) tick();
@@ -696,6 +819,134 @@ module tb_luce_ctrl;
         check(st() == S_FAIL && band == 4'd15, "rail high at band 15: cal_fail");
         bb_mode = 0;
 
+
+        // ---------------- band steps with the loop closed (design review C4, E2) ----------------
+        pos = 8.3; bb_mode = 0;
+        restart_cmd();
+        wait_lock(3000, got);
+        repeat (300) tick();
+        check(got && dut.f_now == 4'd9, $sformatf("band step: locked at F = %0d", dut.f_now));
+        b0 = band;
+        // the loop has drifted to 255.5; the ring stays slow: F = 9 climbs to the rail in 256
+        // cycles, 16 cycles there step the band up, the loop closed, lock kept
+        dut.u_ipath.u_acc.a = 18'h3FE00;
+        bb_mode = 1;
+        t0 = cyc; n = bs_count; m = lock_drops;
+        for (int k = 0; k < 400 && bs_count == n; k++) tick();
+        check(bs_count == n + 1 && band == b0 + 4'd1 && st() == S_LOCKED && lock,
+              $sformatf("band step up: band %0d -> %0d after %0d cycles, state %0d, lock %b",
+                        b0, band, cyc - t0, st(), lock));
+        check(bs_misaligned == 0 && bs_from == 16'hFFFF && bs_to == 16'hFFFF - 16'h9100,
+              $sformatf("band step up: band and preset on one edge, acc %h -> %h (first fill 145.0)",
+                        bs_from, bs_to));
+        check(!dut.gear && dut.bs_wide && !dut.bs_learned, "band step up: F = 2, run limit widened (first fill)");
+        // the loop settles at 112.0 in the new band: the pair learns 255.996 - 112.0
+        tgt = 16'h7000; bb_mode = 3;
+        for (int k = 0; k < 1000 && !dut.u_seq.step_ok[b0]; k++) tick();
+        v = dut.u_seq.step_tab[b0];
+        check(dut.u_seq.step_ok[b0] && v >= 16'h8FFF - 16'h0080 && v <= 16'h8FFF + 16'h0080,
+              $sformatf("band step up: pair %0d learns %h, want 8fff +- 0.5 LSB", b0, v));
+        check(lock_drops == m && lock, $sformatf("band step up: lock dropped %0d times", lock_drops - m));
+        repeat (200) tick();
+        check(dut.f_now == 4'd9 && lock, $sformatf("band step up: back at F = %0d", dut.f_now));
+        // the ring drifts back: a rail low steps down through the learned pair
+        dut.u_ipath.u_acc.a = 18'h00200;
+        bb_mode = 2;
+        n = bs_count;
+        for (int k = 0; k < 400 && bs_count == n; k++) tick();
+        check(bs_count == n + 1 && band == b0 && bs_from == 16'h0000 && bs_to == v && lock,
+              $sformatf("band step down, learned: band %0d, acc %h -> %h, want %h", band, bs_from, bs_to, v));
+        check(dut.bs_wide && dut.bs_learned, "band step down: the learned run limit");
+        // a learned preset 30 LSB off runs 120 cycles at F = 2, past 4 x 16 + 32: lock lost
+        tgt = v - 16'h1E00; bb_mode = 3;
+        m = lock_drops;
+        for (int k = 0; k < 300 && lock; k++) tick();
+        tick();
+        check(!lock && st() == S_RELOCK, $sformatf("learned preset 30 LSB off: lock lost (state %0d)", st()));
+        tgt = 16'h8000;
+        wait_lock(3000, got);
+        check(got, "relocked after the learned step's loss");
+        // first fill, 60 LSB off (run 240 of 288): lock kept
+        restart_cmd();
+        bb_mode = 0;
+        wait_lock(3000, got);
+        repeat (300) tick();
+        b0 = band; m = lock_drops;
+        dut.u_ipath.u_acc.a = 18'h3FE00;
+        bb_mode = 1;
+        n = bs_count;
+        for (int k = 0; k < 400 && bs_count == n; k++) tick();
+        tgt = bs_to - 16'h3C00; bb_mode = 3;
+        for (int k = 0; k < 1000 && !dut.u_seq.step_ok[b0]; k++) tick();
+        check(lock_drops == m && lock && dut.u_seq.step_ok[b0],
+              $sformatf("first fill 60 LSB off: lock kept (%0d drops), pair learned %h", lock_drops - m,
+                        dut.u_seq.step_tab[b0]));
+        // first fill, 79 LSB off (run 316): lock lost
+        restart_cmd();
+        bb_mode = 0;
+        wait_lock(3000, got);
+        repeat (300) tick();
+        dut.u_ipath.u_acc.a = 18'h3FE00;
+        bb_mode = 1;
+        n = bs_count;
+        for (int k = 0; k < 400 && bs_count == n; k++) tick();
+        tgt = bs_to - 16'h4F00; bb_mode = 3;
+        for (int k = 0; k < 400 && lock; k++) tick();
+        tick();
+        check(!lock && st() == S_RELOCK, "first fill 79 LSB off: lock lost past 4 x 64 + 32");
+        bb_mode = 0; tgt = 16'h8000;
+        wait_lock(3000, got);
+
+        // ---------------- a long run at F = 9 (design review C5, E1) ----------------
+        restart_cmd();
+        wait_lock(3000, got);
+        repeat (300) tick();
+        check(dut.f_now == 4'd9, "E1: locked at F = 9");
+        bb_mode = 1;                                       // one sign from here
+        t0 = cyc;
+        for (int k = 0; k < 600 && dut.f_now == 4'd9; k++) tick();
+        check(dut.f_now == 4'd7 && lock && cyc - t0 >= 545 && cyc - t0 <= 548,
+              $sformatf("E1: down to F = 7 after %0d cycles, lock %b", cyc - t0, lock));
+        for (int k = 0; k < 600 && lock; k++) tick();
+        tick();
+        check(!lock && st() == S_RELOCK && cyc - t0 >= 1090 && cyc - t0 <= 1095,
+              $sformatf("E1: lock lost %0d cycles after the run began (2 x 545)", cyc - t0));
+        bb_mode = 0;
+        wait_lock(3000, got);
+        repeat (300) tick();
+        bb_mode = 1;
+        repeat (700) tick();                               // past 545: F = 7, not past 2 x 545
+        check(lock && dut.f_now == 4'd7, "E1: a run of 700 keeps lock at F = 7");
+        bb_mode = 0;
+        for (int k = 0; k < 200 && dut.f_now != 4'd9; k++) tick();
+        check(lock && dut.f_now == 4'd9, "E1: a good window brings F = 9 back");
+
+        // ---------------- the reference stops and returns (design review C6) ----------------
+        m = ctrl_trips;
+        @(negedge clk);
+        ref_run = 1'b0;                                    // ref stops low after this cycle
+        err = -0.137;                                      // the ring slows on a held down pulse
+        #(40000);
+        check(!lock && ctrl_trips == m + 1 && t_lock_fall - t_ref_rise <= 20000,
+              $sformatf("ref stopped: lock low %0d ps after ref's last rising edge", t_lock_fall - t_ref_rise));
+        #(2000000);
+        check(!lock, "ref stopped for 2 us: lock stays low");
+        err = 0.0;
+        ref_run = 1'b1;
+        for (int k = 0; k < 10 && st() != S_SEARCH; k++) tick();
+        rd(4'h8, v);
+        check(st() == S_SEARCH && v[9], $sformatf("ref back: the sequencer restarts (state %0d), ref_lost %b", st(), v[9]));
+        wait_lock(3000, got);
+        rd(4'h8, v);
+        check(got && v[9], "ref back: relocked, ref_lost still set");
+        wr(4'h0, 16'h0002);
+        rd(4'h8, v);
+        check(!v[9], "a write to RATIO clears ref_lost");
+        repeat (2) tick();
+        wait_lock(3000, got);
+        check(got, "relocked after the RATIO write");
+        check(ctrl_trips == m + 1, $sformatf("the watchdog tripped %0d times in all", ctrl_trips));
+
         // ---------------- overrides ----------------
         pos = 5.4;
         trace.delete();
@@ -737,7 +988,7 @@ module tb_luce_ctrl;
         check(viol_mode == 0, $sformatf("controls follow the state: %0d cycles wrong", viol_mode));
         check(viol_hold == 0, $sformatf("accumulator held while open: %0d cycles moved", viol_hold));
         check(viol_win == 0, $sformatf("window length by state: %0d wrong", viol_win));
-        check(viol_settle == 0, $sformatf("settle of 16 cycles n0 each window: %0d wrong", viol_settle));
+        check(viol_settle == 0, $sformatf("settle of 16 cycles before each window: %0d wrong", viol_settle));
 
         $display("%0d passed, %0d failed", npass, nfail);
         $finish;

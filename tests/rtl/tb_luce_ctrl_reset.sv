@@ -17,7 +17,7 @@ module tb_luce_ctrl_reset;
     logic [3:0]  reg_addr = 4'd0;
     logic [15:0] reg_wdata = 16'd0;
     wire  [15:0] reg_rdata;
-    wire         bias_en, open, fup, fdn, half, lock, cal_fail;
+    wire         bias_en, open, fup, fdn, half, lock, cal_fail, ref_lost;
     wire  [3:0]  trim, band;
     wire  [1:0]  sel;
     wire  [7:0]  dac;
@@ -26,7 +26,7 @@ module tb_luce_ctrl_reset;
         .clk(clk), .rst_n(rst_n), .fb(fb), .bb(bb), .reg_we(reg_we), .reg_addr(reg_addr),
         .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .bias_en(bias_en), .open(open), .fup(fup),
         .fdn(fdn), .half(half), .trim(trim), .band(band), .sel(sel), .dac(dac), .lock(lock),
-        .cal_fail(cal_fail)
+        .cal_fail(cal_fail), .ref_lost(ref_lost)
     );
 
     always #(T/2)   clk = ~clk;
@@ -43,7 +43,7 @@ module tb_luce_ctrl_reset;
     // every output bit once, and reg_rdata at each address
     task automatic sample(input string when);
         int n;
-        n = count_xz({bias_en, open, fup, fdn, half, trim, band, sel, dac, lock, cal_fail}, 29);
+        n = count_xz({bias_en, open, fup, fdn, half, trim, band, sel, dac, lock, cal_fail, ref_lost}, 30);
         for (int a = 0; a < 16; a++) begin
             reg_addr = 4'(a);
             #20;
