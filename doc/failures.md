@@ -436,3 +436,22 @@ not hold the pin skew that the bench's own drivers made).
   state; gmin stepping then converged and the transients ran whole. Fix: `noopiter`, straight to
   gmin stepping: all 30 runs of `signoff sim ... ring --corner tt,ss,ff` (corners and crossings,
   wire 1 and 2) ran with no warning.
+
+## Control logic: band steps, long runs, the reference watchdog (design review C3–C6, E1, E2)
+
+- **The reference watchdog's first form tripped at fb = ref/2.** It synchronised a toggle of ref
+  into fb's domain; sampled at half its own rate the toggle reads the same at every fb edge, so
+  the Icarus case with fb at 0.5 × ref tripped (band 0 at N = 16 runs near 0.5 × ref in the band
+  search). Fix: a 3-bit Gray count of ref's edges, which advances 1 to 7 codes between fb edges
+  down to fb = ref/7.
+- **It also tripped once after reset with a slow fb** (0.15 × ref): its three sample flops start
+  equal, so the first samples after reset read as "unchanged". Fix: no trip before three fb edges
+  have filled them.
+- **Three unchanged samples took up to 22 ns** to drop lock with the ring 13.7 % slow (six fb
+  edges after ref's last one), against the 20 ns asked. Fix: with the loop closed (fb within a
+  few percent of ref) two unchanged samples trip it; with the loop open three, for fb up to 3×
+  ref: lock low 14.8–18.5 ns after ref's last edge.
+- **A learned band step lost lock on its own edge.** The lock detector judged the run that led
+  to the rail (about 272 cycles at F = 9) against the step's widened limit for a learned entry
+  (96 cycles) on the edge that started the step. Fix: the cycle of bstep restarts the run and
+  gives no run verdict.

@@ -2,9 +2,11 @@
 
 `luce_ctrl` (rtl/) runs Luce from reset to lock. It counts fb against ref to choose the ring's
 band, checks that the DAC can reach the target from that band, trims the pump for the loop's gain,
-presets the DAC, closes the loop and watches lock. You drive it through sixteen 16-bit
-registers. Everything runs on ref (312.5 MHz) except the fb edge counter, which runs on fb and
-crosses into ref as a Gray code.
+presets the DAC, closes the loop and watches lock; while locked it steps the band with the loop
+closed when a drift takes the DAC to a rail, and it drops lock when the reference stops. You
+drive it through sixteen 16-bit registers. Everything runs on ref (312.5 MHz) except the fb edge
+counter, which runs on fb and crosses into ref as a Gray code, and the reference watchdog, which
+runs on fb and watches a Gray count of ref's edges.
 
 ## Ports
 
@@ -23,8 +25,9 @@ crosses into ref as a Gray code.
 | band | out | 4 | ring band, higher is faster |
 | sel | out | 2 | divider: 00 N = 12, 01 N = 14, 10 N = 16 (the RATIO register) |
 | dac | out | 8 | DAC code from the integral path's delta-sigma |
-| lock | out | 1 | locked (only while the loop is closed) |
+| lock | out | 1 | locked (only while the loop is closed and ref runs) |
 | cal_fail | out | 1 | calibration found no band that reaches the target |
+| ref_lost | out | 1 | as STATUS.ref_lost |
 
 Every output to the analog blocks (bias_en, open, fup, fdn, half, trim, band, sel, dac) is a flop
 output. The parameters (window lengths and times below) are those of the table in
@@ -53,6 +56,7 @@ read as 0.
 | | | gear | [6] | 0 | 1: the gear has shifted (F = f, or fine while locked), 0: F = 2 |
 | | | rail | [7] | 0 | accumulator at 0 or 0xFFFF |
 | | | bad_write | [8] | 0 | a RATIO write of 3 was refused; cleared by the next accepted write to 0x0–0x5 |
+| | | ref_lost | [9] | 0 | the reference stopped and came back, and calibration restarted ([Reference watchdog](#reference-watchdog)); cleared by the next accepted write to 0x0–0x5 |
 | 0x9 | BAND_TRIM | band | [3:0] | 8 | band in use |
 | | | trim | [7:4] | 8 | trim code in use |
 | 0xA | ACC | acc | [15:0] | 0x8000 | integral accumulator's top 16 bits, 8.8 in DAC LSB (DAC code in [15:8]; the accumulator is 8.10) |
@@ -82,9 +86,12 @@ starts. A refused RATIO write (3) does not restart: nothing has changed.
 | 5 | TRIM_DN | open | pump forced down at Icp/2, one window of W = 256 | 6 or 7 |
 | 6 | TRIM_SET | open | new trim code (24-cycle divider) | 7 |
 | 7 | CLOSED | closed | loop closed at F = 2 from the preset; waits for lock | 8; 1 (no lock); 2 or 15 (rail) |
-| 8 | LOCKED | closed | locked | 9; 2 or 15 (rail) |
+| 8 | LOCKED | closed | locked; a rail steps the band with the loop closed and stays here | 9; 15 (rail at band 0 or 15) |
 | 9 | RELOCK | closed | lock lost: F back to 2, waiting for lock again | 8; 1 (no lock); 2 or 15 (rail) |
 | 15 | FAIL | open | cal_fail = 1, until a register write or reset | 1 |
+
+In every state but 0, ref_back (the reference back after a stop) restarts from state 1 as a
+register write does.
 
 States 10–14 are not used; the sequencer treats them as FAIL. In states 1–6 the PFD is held
 (open = 1) and the accumulator holds a loaded code; fup and fdn are 1 only in states 4 and 5, and
@@ -128,23 +135,61 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
    accumulator never sat at a rail, the count was 64 ± 1, and the current run of one sign is
    within the loss limit below (so lock is never declared while loss holds).
 7. **Loss** (while locked): a window count off by ≥ 3 (|count − 64| ≥ 3), or a run of one sign
-   longer than 2^(F+2) + 32 cycles (48 at F = 2, 544 at F = 7, 2080 at F = 9), F being the step
-   in use. Loss
-   returns F to 2 (regear, the accumulator kept) and the loop relocks without a new calibration
-   (state 9). Only when lock does not come within N_RELOCK = 1024 cycles (3.3 µs) of closing
-   or of a loss does calibration restart from state 1.
-8. **Rail** (states 7–9, locked or not): the accumulator at 0 or 0xFFFF for 64 cycles steps the
-   band one toward the rail (0xFFFF: band + 1), counts its reach, presets and closes again,
-   without a new search or trim. Its neighbour steps go only the same way (at most two more).
-   No band that way, or BAND_OVR on: FAIL.
+   longer than 2^(F+2) + 32 cycles (48 at F = 2, 544 at F = 7), F being the step in use. At
+   F = fine (9) the limit is F = f's, 544, and a run past it is not a loss: it steps the gear down
+   to F = f and restarts the run (design review E1: the limit is a travel of about 4 LSB at any F,
+   and F = 9 slews too slowly to follow a 1 mV supply step within it); a run past 544 at F = f
+   then loses lock, 2 × 545 cycles (3.5 µs) after the run began. The next good lock window brings
+   F = fine back. Loss returns F to 2 (regear, the accumulator kept) and the loop relocks without
+   a new calibration (state 9). Only when lock does not come within N_RELOCK = 1024 cycles
+   (3.3 µs) of closing or of a loss does calibration restart from state 1.
+8. **Band step while locked** (state 8): the accumulator at 0 or 0xFFFF for N_RAIL_LK = 16
+   cycles steps the band one toward the rail without opening the loop or dropping lock. On one
+   edge the sequencer raises load with the new band's preset; on the next the band output moves
+   as the integral path loads it, so the band bits and the DAC's code change on the same
+   reference edge. The preset keeps the frequency: acc − step[b] going up from band b, acc +
+   step[b − 1] going down, step[p] being the size in LSB of the step between bands p and p + 1,
+   from a 15-entry table (8.8). The loop goes on at F = 2 with the lock detector's run limit
+   widened to 4·E + 32 for the preset's largest expected error E (64 LSB, 288 cycles, for an entry
+   not yet learned; 16 LSB, 96 cycles, for a learned one), until the gear shifts (midpoint load,
+   [Gears](#gears)); then F = f until the next good lock window, then F = fine. At that window the
+   table learns the pair's step: the accumulator before the step minus its settled value (the
+   other way for a step down), kept when it lies within 64–224 LSB. Calibration fills every
+   entry with 145.0 LSB: the reach's counts resolve 25–28 LSB a count at W = 128 and cannot
+   measure a step (design review E2), so the first fill is the middle of the steps that the
+   ring's tables give over bands, corners and directions (129–160 LSB at tt, ss and ff: ring
+   bench, schematic). At band 0 or 15, or with BAND_OVR on, there is no band to step to: after 64
+   cycles at the rail, FAIL.
+9. **Rail before lock** (states 7 and 9): the accumulator at 0 or 0xFFFF for 64 cycles steps the
+   band one toward the rail (0xFFFF: band + 1), counts its reach with the loop open, presets and
+   closes again, without a new search or trim. Its neighbour steps go only the same way (at most
+   two more). No band that way, or BAND_OVR on: FAIL.
 
 The decision bb changes 30–150 ps after ref's rising edge; only the integral path's falling-edge
 retime flop reads it. The lock detector uses that flop's output.
+
+## Reference watchdog
+
+Every flop of the sequencer and the lock detector runs on ref, so a stopped reference would freeze
+lock high while the ring drifts (design review C6). `luce_refwd` counts ref's edges in a 3-bit
+Gray code and samples it in fb's domain through two flops. With the loop closed, two fb edges that
+see no change trip it (fb runs within a few percent of ref there; fb would need more than twice
+ref to trip it falsely); with the loop open, three (more than three times ref; the ring's top over
+the crossings, 6.76 GHz at N = 12, is 1.80 × ref). A slower fb is safe down to ref/7. The trip
+drops the lock port at once, 14.8 ns after ref's last edge with fb 13.7 % slow, 18.5 ns when
+fb's first edge after it samples the code as it changes (Icarus bench: lock low within 20 ns).
+When ref runs again, the request crosses into ref's domain (two flops), restarts calibration from
+state 1 and sets STATUS.ref_lost; its acknowledge crosses back and clears the request (a
+four-phase handshake).
 
 ## Gears
 
 The integral path steps its accumulator by 2^−F LSB a cycle, in three gears: F = 2 from the
 loop's closing, F = f (7) after four bang-bang reversals, and F = fine (9) while lock is high.
+The cycle of the fourth reversal loads the accumulator with the midpoint of the values at which
+the last two reversals came (a peak and a trough of F = 2's limit cycle): F = f then starts at
+the settled code instead of walking off up to a few of F = 2's ¼-LSB steps at 1/128 LSB a cycle
+(design review C3).
 One step cannot serve both acquisition and lock. Linearised, the loop is the proportional path's
 gain G = 0.16 a cycle (set by the trim) plus an integral path of gain K_bb·T_ref·2^−F·LSB/f_vco a
 cycle², K_bb being the StrongARM's gain (1/s) at the loop's own phase wander; the damping is
@@ -169,13 +214,11 @@ since lock is declared before the third gear; the worst relock after a ratio wri
 5.25 µs (ss), 5.46 µs (ff).
 
 What the fine step costs. In lock the integral path slews at most 2^−9 LSB a cycle, 0.61 LSB/µs
-(2.4 LSB/µs at F = 7). A drift slower than that is followed with lock held (logic bench, b4 cases
-at 0.4 LSB/µs: no loss of lock before the rail at tt, ss and ff); at 2 LSB/µs lock is lost and
-regained 6–12 times on the way to the rail (logic bench, 2026-12-23). A supply step that moves the ring by more than about
-4 LSB holds one sign for more than 2080 cycles (6.7 µs) before loss returns F to 2: the logic
-bench's supply steps (b3) regain lock 7.2–9.0 µs after the step (logic bench, 2026-12-23), against
-1.9–4.2 µs with F = 7 in lock (logic bench, 2026-12-22; both loop model, noiseless). If you need the
-faster recovery more than the damping, write fine = 0: F then stays at f in lock.
+(2.4 LSB/µs at F = 7). A longer run of one sign than F = 7 would allow (544 cycles) steps the
+gear down to F = 7 with lock kept ([Sequence](#sequence), step 7), so a disturbance that F = 9
+cannot follow is taken up at F = 7's slew, and lock is lost only when F = 7 cannot follow
+either, 2 × 545 cycles after the run began. If you need F = 7's behaviour throughout, write
+fine = 0: F then stays at f in lock.
 
 ## Lock-time budget
 
@@ -199,5 +242,6 @@ The logic's own share is 4.01 µs to closing the loop. The architecture's lock-t
 path's acquisition at F = 2 (≤ 28 LSB, ≤ 0.4 µs, not simulated here) and the gear shift
 and lock detection (about 0.3 µs), giving about 4.7 µs from reset, within the design's 5 µs. A
 ratio change restarts from state 1 and skips the bias settle: 0.11 µs less. A band step at a
-rail costs one reach and a preset, 317 cycles (1.01 µs), before the loop closes again. The closed-loop lock
+rail before lock costs one reach and a preset, 317 cycles (1.01 µs), before the loop closes again;
+while locked a band step keeps the loop closed. The closed-loop lock
 and relock times of the real loop come from the model bench, not from this table.
