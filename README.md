@@ -30,8 +30,12 @@ Its loop is hybrid: a fast linear proportional path and a slow bang-bang integra
 - Calibration (`luce_ctrl`, clocked by ref): after reset and bias settling, a binary band search
   at DAC mid-code by counting fb over 64 reference cycles, the chosen band's reach at DAC 0 and
   255 (a neighbour while the target lies outside it), a two-sided pump trim at ±Icp/2 that sets
-  G ≈ 0.16, the DAC preset by interpolation, then the loop closed at F = 2, the gear shift and
-  lock. Loss of lock regears and relocks without a new calibration; a DAC rail steps the band.
+  G ≈ 0.16, the DAC preset by interpolation, then the loop closed at F = 2, the gear shift (which
+  loads the midpoint of the last two reversals) and lock. Loss of lock regears and relocks
+  without a new calibration; a DAC rail while locked steps the band with the loop closed, the new
+  band's code preset from a learned table of band steps; a run of one sign that F = 9 cannot
+  follow steps the gear down to F = 7 before lock is lost; a watchdog in fb's domain drops lock
+  when the reference stops and restarts calibration when it returns.
   Registers: [doc/registers.md](doc/registers.md). The model and its parameter files:
   [doc/model.md](doc/model.md).
 
@@ -141,7 +145,7 @@ locked limits (`signoff/luce.limits.toml`). Only a last line of `SIGNOFF PASS` i
 | folder | what |
 |---|---|
 | `ip/` | one block a file: bias, ring, dac, pfd, cp, sabb, div2, div678, buf; `luce.sp` wires them |
-| `rtl/` | control logic: `luce_ctrl` (top), `luce_seq`, `luce_fcount`, `luce_lockdet`, `luce_regs`, and the integral path `luce_ipath` (`luce_accum`, `luce_dsm`) |
+| `rtl/` | control logic: `luce_ctrl` (top), `luce_seq`, `luce_fcount`, `luce_lockdet`, `luce_refwd`, `luce_regs`, and the integral path `luce_ipath` (`luce_accum`, `luce_dsm`) |
 | `model/` | C++ event-driven loop model with the Verilated logic: library, `luce_model` command, logic bench |
 | `benches/` | ring, loop, model, logic, dacmm, sabb (command benches) and block decks; `luce_bench.py` the shared ngspice runner; `cosim/` the d_cosim smoke run |
 | `meas/` | C++ measurement library and CLI: period, TIE, phase error, spur, charge |
