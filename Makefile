@@ -1,9 +1,13 @@
 # Luce: build everything, run the main job, and sign off.
 #   make          builds the C++ tools, the logic's simulation images and the loop model, then runs
-#                 the main job: the model bench at tt (the IP from reset through calibration to lock,
-#                 its bandwidth, lock and relock times and jitter, from blocks measured at tt)
+#                 the main job: the model bench at ss (the IP from reset through calibration to lock,
+#                 its bandwidth, peaking, lock and relock times, and the jitter, whose row the
+#                 specification states at ss, all from blocks measured at ss: one bench run, the
+#                 cost of the tt run it replaces), its progress shown as it runs
+#                 (make MAIN_CORNER=tt for another corner)
 #   make check    unit tests (measurements, tables tool, logic, model), then `signoff run`
 CORNER  ?= tt
+MAIN_CORNER ?= ss
 BUILD   := build
 CMAKE   := cmake -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_FLAGS_RELEASE=-O2
 SIGNOFF := signoff
@@ -31,9 +35,16 @@ model:
 	$(CMAKE) -S model -B $(BUILD)/model >/dev/null
 	cmake --build $(BUILD)/model -j 2
 
-# the main job: the model bench at one corner
+# the main job: the model bench at MAIN_CORNER. signoff keeps a bench's output in its log until
+# the bench ends, so the bench also appends its log lines to $(PROGRESS) (LUCE_PROGRESS), which
+# tail shows here as they come; tail is stopped by its own process id when signoff returns.
+PROGRESS := $(BUILD)/main-progress.log
 main: build
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	@: > $(PROGRESS)
+	@echo "main job: the model bench at $(MAIN_CORNER) (its progress below, then signoff's report)"
+	@tail -n +1 -f $(PROGRESS) & tp=$$!; \
+	  LUCE_PROGRESS=$(abspath $(PROGRESS)) $(SIGNOFF) sim $(CONFIG) model --corner $(MAIN_CORNER); \
+	  rc=$$?; sleep 0.5; kill $$tp; exit $$rc
 
 # gm/ID and stage-delay tables of the kit's models at the three corners (build/lut/CORNER/)
 lut: lut-tool

@@ -18,7 +18,12 @@ by bench sources, as the ring bench does):
      quadratic through its three points): Kvp (vprop at vbref +-10 mV through the pump's
      resistor) and its curvature (+-0.1 V); bands 0 and 15 at code 128 from +-0.1 V alone, their
      Kvp the chord times the 5 GHz point's Kvp/chord; Kvp and curvature of the other bands linear
-     in band between those three. Supply pushing (vdd + 35 mV) and temperature drift (+10 C).
+     in band between those three. Supply pushing as the ring bench measures it: the corner's
+     header copied with the supply moved 35 mV on each side of the corner's supply that stays
+     inside the specification's 0.665-0.735 V (tt both ways, ss upward, ff downward); the
+     parameter file keeps the larger in size (tt) or the one side, and says so in a comment above
+     the key (push_up_mhz_per_mv, push_dn_mhz_per_mv printed). Temperature drift over 10 C inside
+     -40..125 C (upward where it fits), on a copy of the header too.
    - Dividers: /2 and /6/7/8 at N = 12 clocked from a pulse through two inverters (the second as
      the ring's output stage), fb and fbb loading the StrongARM (clock low) and the PFD (held
      open): the delay
@@ -61,9 +66,11 @@ by bench sources, as the ring bench does):
      8) less that of the idle pump (the resistor's and vbref's current into the held vprop), at
      1 MHz.
 3. Writes the parameter file in $SIGNOFF_DIR, runs `build/model/luce_model bench` on it and
-   prints its figures (bw_mhz, peaking_db and lock_us once for each ratio 12, 14, 16) and the
-   block figures as `name = number`; cpu_s is the CPU of every process the bench started
-   (ngspice, and the few meas and kit-cell calls).
+   prints its figures (bw_mhz with bw_amp_ps, the reference phase modulation it is read at;
+   peaking_db, the worst over modulations of 0.5, 2 and 10 ps, with peaking_amp_ps, the amplitude
+   of the worst; and lock_us, once for each ratio 12, 14, 16; relock_us and the jitter terms) and
+   the block figures as `name = number`; cpu_s is the CPU of every process the bench started
+   (ngspice, and the few meas and kit-cell calls) before the model's run.
 
 `python3 benches/model.py --write-params OUT` does 1 and 2 and writes OUT only.
 `measure_and_run(env)` (env: luce_bench.Env) does 1 to 3 without printing and returns
@@ -72,6 +79,9 @@ ngspice runs through benches/luce_bench.py; a run that fails on singular-matrix 
 way to its operating point, or on 'timestep too small', runs once more with half the max step or
 the other option set (Bench.run says which and why).
 Exits non-zero when a simulation or a measurement fails, before printing any figure.
+The log (stderr) names each run as it starts and ends and passes on the model's log as it runs;
+with LUCE_PROGRESS set to a file, its lines (less the model's transfer tables) are also appended
+there (make's main job shows that file on the terminal while signoff runs the bench).
 `python3 benches/model.py --selftest` checks the bench's own arithmetic on known answers.
 """
 import bisect
@@ -90,6 +100,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import luce_bench as LB  # noqa: E402
 import dacmm as DACMM  # noqa: E402
+import ring as RING  # noqa: E402
 
 BenchError = LB.BenchError
 ROOT = LB.ROOT
@@ -105,8 +116,10 @@ MID_BANDS = (0, 15)              # bands run at code 128 besides the 5 GHz point
 CHORD_BANDS = (0, 15)            # bands whose Kvp and curvature come from vbref +-0.1 V alone
 DV_KVP = 0.010                   # V: vprop step each side for Kvp
 DV_CURV = 0.100                  # V: vprop step each side for the curvature
-DVDD_PUSH = 0.035                # V: supply step for pushing
-DT_DRIFT = 10.0                  # C: temperature step for drift
+DVDD_PUSH = RING.DV_PUSH         # V: supply step for pushing, each side that stays inside the
+                                 # specification's supply (RING.push_steps, as the ring bench)
+DT_DRIFT = RING.DT_DRIFT         # C: temperature step for drift, inside the temperature range
+                                 # (RING.drift_step: upward where it fits)
 SKIP = 2                         # ck periods dropped after the kick-start of a frequency run
 NPER = 3                         # ck periods measured (6 for the 5 GHz point's Kvp runs)
 STEPS = 50                       # time steps a ck period at least (max step T/50) ...
@@ -132,8 +145,16 @@ F_WHITE = 1e6                    # Hz: frequency at which the white parts are re
 F_FLICK = 1e3                    # Hz: frequency at which the flicker parts are read
 
 
-def log(*a):
+PROGRESS = os.environ.get("LUCE_PROGRESS")   # a file that also gets the log's lines (make's main
+                                             # job sets it and shows the file as the bench runs)
+_progress_lock = threading.Lock()
+
+
+def log(*a, progress=True):
     LB.log("model:", *a)
+    if PROGRESS and progress:
+        with _progress_lock, open(PROGRESS, "a") as f:
+            f.write(" ".join(["model:"] + [str(x) for x in a]) + "\n")
 
 
 # --- small measurements of the bench's own (checked by --selftest) ---------------------------
@@ -305,6 +326,8 @@ class Bench:
         noopiter). A second failure fails the bench."""
         with self.lock:
             self.nruns += 1
+            n = self.nruns
+        log("run %s (ngspice run %d) started" % (name, n))
         t0 = time.time()
         try:
             text = LB.run(self.dir, name, deck)
@@ -336,9 +359,25 @@ class Bench:
             self.nruns += 1
         return LB.run(self.dir, name + "_r", deck2)
 
-    def head(self, what, temp=None):
-        t = "" if temp is None else ".temp %g\n" % temp
-        return ("* model bench run: %s (generated by benches/model.py)\n.include %s\n.include %s\n%s"
+    def variant(self, name, dvdd=0.0, dtemp=0.0):
+        """A copy of the corner's header with vdd and the temperature moved, as the ring bench
+        makes it: (path, vdd, temp)."""
+        with open(self.env.header) as f:
+            text = f.read()
+        vdd = self.vdd + dvdd
+        text, nv = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=%.6g" % vdd, text)
+        m = re.search(r"(?m)^\.temp\s+(\S+)\s*$", text)
+        if nv != 1 or not m:
+            raise BenchError("header %s: no single '.param vdd=' and '.temp' line" % self.env.header)
+        temp = float(m.group(1)) + dtemp
+        text = text[:m.start()] + ".temp %.6g" % temp + text[m.end():]
+        path = os.path.join(self.dir, name + "_header.spice")
+        with open(path, "w") as f:
+            f.write(text)
+        return path, vdd, temp
+
+    def head(self, what, header=None):
+        return ("* model bench run: %s (generated by benches/model.py)\n.include %s\n.include %s\n"
                 "* rshunt, noopiter: nodes between two off devices (a DAC source behind its off\n"
                 "* switch, the buffer's inner node) made the operating point's Newton attempts\n"
                 "* singular at random; with 1 Gohm from each node to ground and straight to gmin\n"
@@ -346,7 +385,7 @@ class Bench:
                 "* under 0.74 nA (2e-3 of the DAC's LSB at iint, 4e-5 of the bias current) and\n"
                 "* its noise current is 1e-5 of a device's\n"
                 ".options rshunt=1e9 noopiter\n"
-                % (what, self.env.header, self.env.netlist, t))
+                % (what, header or self.env.header, self.env.netlist))
 
     # --- ring core ---------------------------------------------------------------------------
 
@@ -382,23 +421,27 @@ class Bench:
         return ("v(xring%s.n1)=0 v(xring%s.n2)={vdd} v(xring%s.n3)={vdd} v(iint%s)=%.4f"
                 % (sfx, sfx, sfx, sfx, vi0))
 
-    def freq(self, name, band, code, f_est, vi0, dvp=None, dvdd=0.0, temp=None, nper=NPER,
+    def freq(self, name, band, code, f_est, vi0, dvp=None, dvdd=0.0, dtemp=0.0, nper=NPER,
              _again=True):
-        """One oscillator run: SKIP + nper ck periods after the kick-start, max step T/STEPS.
-        Returns dict f, viint, vbref, ck_ckb (ck's rise to ckb's next rise, mean), dat. A run with
-        too few periods, or whose iint start lay more than VI_TOL off its mean, runs once more
-        from what it saw."""
+        """One oscillator run: SKIP + nper ck periods after the kick-start, max step T/STEPS; with
+        dvdd or dtemp, on a copy of the corner's header with the supply or the temperature moved
+        (variant). Returns dict f, viint, vbref, ck_ckb (ck's rise to ckb's next rise, mean), dat.
+        A run with too few periods, or whose iint start lay more than VI_TOL off its mean, runs
+        once more from what it saw."""
         vsrc, vset = "vbref", ""
         if dvp is not None:
             vsrc, vset = "vpset", "Vpset vpset 0 %.6f   $ vprop's set point (bench source)" % dvp
         per = 1.0 / f_est
         tmax = min(TMAX, per / STEPS)
         tstop = 0.05e-9 + (SKIP + nper + 1.5) * per
+        header, vdd, temp = None, self.vdd, None
+        if dvdd or dtemp:
+            header, vdd, temp = self.variant(name, dvdd, dtemp)
         lines = [self.head("%s: band %d, code %d%s%s%s" % (
                      name, band, code, "" if dvp is None else ", vprop %.4f V" % dvp,
-                     "" if not dvdd else ", vdd + %.0f mV" % (dvdd * 1e3),
-                     "" if temp is None else ", %g C" % temp), temp),
-                 "Vdd vdd 0 {vdd+%g}" % dvdd]
+                     "" if not dvdd else ", vdd %+.0f mV (%.4g V)" % (dvdd * 1e3, vdd),
+                     "" if not dtemp else ", %+g C (%g C)" % (dtemp, temp)), header),
+                 "Vdd vdd 0 {vdd}"]
         lines += self.core("", band, code, vsrc, vset)
         lines += [".ic " + self.ic("", vi0),
                   ".control", "set wr_vecnames", "set wr_singlescale",
@@ -409,14 +452,14 @@ class Bench:
         if os.path.exists(dat):
             os.remove(dat)
         self.run(name, "\n".join(lines) + "\n")
-        thr = "%.6g" % ((self.vdd + dvdd) / 2)
+        thr = "%.6g" % (vdd / 2)
         allc = LB.meas("period", dat, "v(ck)", "--thr", thr)
         if allc["cycles"] < SKIP + nper:
             if not _again:
                 raise BenchError("%s: %d ck cycles, %d needed" % (name, allc["cycles"], SKIP + nper))
             f_seen = 1e9 * allc["freq_ghz"]
             log("%s: %d cycles only; rerun at %.3f GHz" % (name, allc["cycles"], f_seen / 1e9))
-            return self.freq(name, band, code, 0.97 * f_seen, vi0, dvp, dvdd, temp, nper, False)
+            return self.freq(name, band, code, 0.97 * f_seen, vi0, dvp, dvdd, dtemp, nper, False)
         p = LB.meas("period", dat, "v(ck)", "--thr", thr, "--last", nper)
         f = 1e9 * p["freq_ghz"]
         t_end = LB.meas("info", dat)["t_end_ns"] * 1e-9
@@ -425,7 +468,7 @@ class Bench:
         vb = LB.meas("avg", dat, "v(vbref)", "--from", "%.6g" % ta)["avg"]
         if abs(vi - vi0) > VI_TOL and _again:
             log("%s: iint %.4f V against a start of %.4f V; rerun from it" % (name, vi, vi0))
-            return self.freq(name, band, code, f, vi, dvp, dvdd, temp, nper, False)
+            return self.freq(name, band, code, f, vi, dvp, dvdd, dtemp, nper, False)
         t, (ck, ckb) = read_columns(dat, ["v(ck)", "v(ckb)"])
         e1, e2 = crossings(t, ck, float(thr)), crossings(t, ckb, float(thr))
         dl = [min(x for x in e2 if x > y) - y for y in e1 if y >= ta - 0.5 / f and y < e2[-1]]
@@ -888,6 +931,7 @@ class Bench:
 
     def sabb(self):
         import sabb_lib as SL
+        log("StrongARM: flip point, hysteresis and offset over %d seeds started" % len(SABB_SEEDS))
         sub = os.path.join(self.dir, "sabb")
         os.makedirs(sub, exist_ok=True)
         r = SL.Runner(sub, self.env.header, self.env.netlist, self.vdd, LB.PDK)
@@ -907,6 +951,7 @@ class Bench:
         with self.lock:
             self.nruns += r.nrun
         m, sd = SL.stats([x - t0 for _, x in offs])
+        log("StrongARM: done, %d runs" % r.nrun)
         self.fig["sabb_hysteresis_ps"] = (t1 - t0) / ps
         self.fig["sabb_offset_mean_ps"] = m / ps
         self.fig["sabb_seeds"] = len(offs)
@@ -1190,10 +1235,14 @@ def interp_bands(vals):
 
 
 def measure(env):
-    """Steps 1-2: every block figure and the parameter set. Returns (params, block figures)."""
+    """Steps 1-2: every block figure and the parameter set. Returns (params, block figures,
+    notes), notes {key: comment lines written above the key in the parameter file}."""
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     b = Bench(env)
     P = {}
+    log("corner %s (%.3f V, %g C): the blocks on transistors, %d ngspice runs at a time; first the "
+        "pump, PFD and pump charge, and the ring at DAC codes 0 and 255 of every band"
+        % (env.corner, env.vdd, env.temp, PAR))
     with concurrent.futures.ThreadPoolExecutor(max_workers=PAR) as pool:
         # blocks that need nothing from the ring come first in the queue's gaps
         f_pump = pool.submit(b.pump)
@@ -1204,6 +1253,7 @@ def measure(env):
         if (b5, 128) not in tab:
             tab[(b5, 128)] = b.freq("tab_b%02d_c128" % b5, b5, 128, tab[(b5, 0)]["f"],
                                     (tab[(b5, 0)]["viint"] + tab[(b5, 255)]["viint"]) / 2)
+        log("ring tables done; the 5 GHz point is band %d" % b5)
         f128, bow = b.mid_table(tab)
         fs5 = [tab[(b5, 0)]["f"], tab[(b5, 128)]["f"], tab[(b5, 255)]["f"]]
         c5 = b.code_for(fs5, F_TARGET)
@@ -1213,22 +1263,34 @@ def measure(env):
         up, dn, half = f_pump.result()          # pump_noise holds vprop at the idle vbref
         pfd = f_pfd.result()
         q0, qg = f_q.result()
+        # supply pushing inside the specification's supply on each side of the corner's supply
+        # that has room (tt both ways, ss upward, ff downward), drift inside its temperatures
+        dvs = RING.push_steps(env.vdd, DVDD_PUSH)
+        dtemp = RING.drift_step(env.temp, DT_DRIFT)
+        log("at the 5 GHz point (band %d, code %d, %.5f GHz): ISF, Kvp, supply pushing (vdd %s mV), "
+            "drift (%+g C), dividers, DAC table, pump noise, StrongARM (%d seeds), chords of bands %s"
+            % (b5, c5, f5 / 1e9, " and ".join("%+.0f" % (1e3 * d) for d in dvs), dtemp,
+               len(SABB_SEEDS), " and ".join(str(k) for k in CHORD_BANDS)))
         jobs = {
             "isf": pool.submit(b.isf, b5, c5, f5, vi5),
             "kvp5": pool.submit(b.kvp_full, b5, c5, f5, vi5, vb5),
-            "push": pool.submit(b.freq, "push", b5, c5, f5 * 0.97, vi5 + 0.75 * DVDD_PUSH,
-                                dvdd=DVDD_PUSH),
-            "drift": pool.submit(b.freq, "drift", b5, c5, f5 * 0.97, vi5, temp=env.temp + DT_DRIFT),
+            "drift": pool.submit(b.freq, "drift", b5, c5, f5 * 0.97, vi5, dtemp=dtemp),
             "div": pool.submit(b.div_delay, f5),
             "dac": pool.submit(b.dac_table, vi5),
             "pn": pool.submit(b.pump_noise, vi5),
             "sabb": pool.submit(b.sabb),
         }
+        for dv in dvs:
+            side = "up" if dv > 0 else "dn"
+            # iint's start: it followed the supply by 0.88 V/V each way at tt
+            jobs["push_" + side] = pool.submit(b.freq, "push_" + side, b5, c5, f5 * (0.97 if dv > 0 else 0.95),
+                                               vi5 + 0.88 * dv, dvdd=dv)
         for kb in CHORD_BANDS:
             r = tab[(kb, 128)]
             jobs["chord%d" % kb] = pool.submit(b.kvp_chord, kb, r["f"], r["viint"], r["vbref"])
         res = {k: j.result() for k, j in jobs.items()}
         hn1, hii, bias, _ = res["isf"]
+        log("ring noise: .noise at %d bias points of the cycle" % len(bias))
         W, F = b.ring_noise(b5, c5, vb5, hn1, hii, bias)
     k1, k2, chord = res["kvp5"]
     ratio = k1 / chord
@@ -1251,8 +1313,27 @@ def measure(env):
     P["dac_table"] = res["dac"]
     P["kvp_hz_per_v"] = interp_bands(kv)
     P["kvp2_hz_per_v2"] = interp_bands(kv2)
-    P["push_hz_per_v"] = (res["push"]["f"] - f5) / DVDD_PUSH
-    P["drift_hz_per_c"] = (res["drift"]["f"] - f5) / DT_DRIFT
+    push = {}
+    for dv in dvs:
+        side = "up" if dv > 0 else "dn"
+        push[side] = (res["push_" + side]["f"] - f5) / dv
+    kept = max(push, key=lambda k: abs(push[k]))
+    P["push_hz_per_v"] = push[kept]
+    P["drift_hz_per_c"] = (res["drift"]["f"] - f5) / dtemp
+    sides = {"up": "%.4g -> %.4g V" % (env.vdd, env.vdd + DVDD_PUSH),
+             "dn": "%.4g -> %.4g V" % (env.vdd, env.vdd - DVDD_PUSH)}
+    notes = {
+        "push_hz_per_v": [
+            "push_hz_per_v: supply pushing at the 5 GHz point inside the specification's supply "
+            "(%.3g-%.3g V), from the corner's supply %.4g V by %.0f mV on each side that stays "
+            "inside it: %s." % (RING.VDD_RANGE[0], RING.VDD_RANGE[1], env.vdd, 1e3 * DVDD_PUSH,
+                                "; ".join("%s %.4g MHz/mV" % (sides[k], push[k] / 1e9) for k in sorted(push))),
+            ("The larger in size of the two (%s) is kept." % sides[kept]) if len(push) > 1 else
+            "The one side inside the range is kept."],
+        "drift_hz_per_c": [
+            "drift_hz_per_c: temperature drift at the 5 GHz point from %g C to %g C (inside -40..125 C)."
+            % (env.temp, env.temp + dtemp)],
+    }
     P["div_delay_s"] = div
     P["icp_up_a"] = up
     P["icp_dn_a"] = dn
@@ -1287,6 +1368,7 @@ def measure(env):
         "kvp_5g_ghz_v": k1 / 1e9, "chord_5g_ghz_v": chord / 1e9, "kvp2_5g_ghz_v2": k2 / 1e9,
         "kvp_b00_ghz_v": kv[0] / 1e9, "kvp_b15_ghz_v": kv[15] / 1e9,
         "push_mhz_mv": P["push_hz_per_v"] / 1e9, "drift_mhz_c": P["drift_hz_per_c"] / 1e6,
+        **{"push_%s_mhz_per_mv" % k: v / 1e9 for k, v in push.items()}, "drift_dt_c": dtemp,
         "div_delay_ps": div * 1e12, "div_ck_to_ckb_ps": p5["ck_ckb"] * 1e12,
         "icp_trim_min_ratio": up[0] / up[8], "icp_trim_max_ratio": up[15] / up[8],
         "half_ratio": half,
@@ -1299,7 +1381,7 @@ def measure(env):
         "vprop_noise_v2_hz": vp_noise, "cp_noise_a2_hz": cp_noise,
         "ngspice_runs": b.nruns, "cpu_s": cpu,
     })
-    return P, fig
+    return P, fig, notes
 
 
 KEYS = [("corner", 1), ("vdd_v", 1), ("temp_c", 1), ("f_ref_hz", 1), ("ring_f0_hz", 16),
@@ -1311,9 +1393,10 @@ KEYS = [("corner", 1), ("vdd_v", 1), ("temp_c", 1), ("f_ref_hz", 1), ("ring_f0_h
         ("vprop_noise_v2_hz", 1), ("cp_noise_a2_hz", 1)]
 
 
-def write_params(path, P, title):
+def write_params(path, P, title, notes=None):
     lines = ["# " + l for l in title]
     for key, n in KEYS:
+        lines += ["# " + l for l in (notes or {}).get(key, [])]
         v = P[key]
         vals = v if isinstance(v, list) else [v]
         if len(vals) != n:
@@ -1354,14 +1437,27 @@ def title(env, how):
 
 def run_model(params):
     """`luce_model bench PARAMS`: its figures as (name, value) pairs in the order printed (it
-    prints bw_mhz, peaking_db and lock_us once for each ratio, 12, 14 and 16)."""
+    prints bw_mhz, bw_amp_ps, peaking_db, peaking_amp_ps and lock_us once for each ratio, 12, 14
+    and 16). Its log (stderr) is passed on line by line as it runs."""
     if not os.path.exists(MODEL):
         raise BenchError("%s is not built" % MODEL)
-    res = subprocess.run([MODEL, "bench", params], capture_output=True, text=True)
-    if res.returncode != 0:
-        raise BenchError("luce_model bench failed: %s" % res.stderr.strip()[-500:])
+    log("luce_model bench %s: the loop model from reset at 12, 14 and 16, the jitter transfer at "
+        "three amplitudes each, relock, jitter (its log follows)" % params)
+    t0 = time.time()
+    proc = subprocess.Popen([MODEL, "bench", params], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True)
+    err = []
+    for line in proc.stderr:             # its log, as it runs (the transfer tables not to PROGRESS)
+        line = line.rstrip("\n")
+        err.append(line)
+        log("  " + line, progress=not line.lstrip().startswith("H("))
+    stdout = proc.stdout.read()
+    proc.wait()
+    log("luce_model bench: %.1f s wall, exit %d" % (time.time() - t0, proc.returncode))
+    if proc.returncode != 0:
+        raise BenchError("luce_model bench failed: %s" % "\n".join(err)[-500:])
     out = []
-    for line in res.stdout.splitlines():
+    for line in stdout.splitlines():
         m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
         if not m:
             raise BenchError("luce_model printed an unparsed line: %r" % line)
@@ -1373,7 +1469,8 @@ def run_model(params):
             raise BenchError("luce_model printed a non-finite figure: %r" % line)
         out.append((m.group(1), x))
     names = [k for k, _ in out]
-    for k, n in (("bw_mhz", 3), ("peaking_db", 3), ("lock_us", 3), ("relock_us", 1),
+    for k, n in (("bw_mhz", 3), ("bw_amp_ps", 3), ("peaking_db", 3), ("peaking_amp_ps", 3),
+                 ("lock_us", 3), ("relock_us", 1),
                  ("jitter_ps", 1), ("jitter_ring_ps", 1), ("jitter_vprop_ps", 1),
                  ("jitter_cp_ps", 1), ("jitter_dac_ps", 1)):
         if names.count(k) != n:
@@ -1383,10 +1480,11 @@ def run_model(params):
 
 def measure_and_run(env):
     """Steps 1-3 without printing: (figures, params_path). figures maps each name to its number;
-    the model's per-ratio figures (bw_mhz, peaking_db, lock_us) map to lists [N=12, 14, 16]."""
-    P, fig = measure(env)
+    the model's per-ratio figures (bw_mhz, bw_amp_ps, peaking_db, peaking_amp_ps, lock_us) map to
+    lists [N=12, 14, 16]."""
+    P, fig, notes = measure(env)
     path = os.path.join(env.dir, "params_%s.txt" % env.corner)
-    write_params(path, P, title(env, "benches/model.py (the model bench) in %s" % env.dir))
+    write_params(path, P, title(env, "benches/model.py (the model bench) in %s" % env.dir), notes)
     figs = {}
     for k, v in run_model(path):
         if k in figs:
@@ -1475,10 +1573,10 @@ def main(argv):
     try:
         env = LB.Env()
         if len(argv) == 3 and argv[1] == "--write-params":
-            P, fig = measure(env)
+            P, fig, notes = measure(env)
             write_params(argv[2], P, title(env, "`python3 benches/model.py --write-params %s` with "
                                                 "the SIGNOFF_* variables of corner %s as signoff "
-                                                "sets them" % (argv[2], env.corner)))
+                                                "sets them" % (argv[2], env.corner)), notes)
             for k, v in fig.items():
                 log("%s = %.6g" % (k, v))
             return 0

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <string>
+#include <vector>
 
 #include "cli.hpp"
 #include "luce/model.hpp"
@@ -16,9 +17,20 @@ namespace {
 
 constexpr double kLockMax = 20e-6;       // a run that has not locked by then has failed
 constexpr double kFirstWrite = 10e-9;    // after the logic's reset synchroniser (two ref edges)
-constexpr double kPmAmp = 2e-12;         // reference phase modulation, 2 ps
+// Reference phase modulation. The bang-bang path's gain falls as the error it sees grows, so the
+// transfer depends on the modulation's amplitude: peaking_db is the worst of kPmAmps (with the
+// amplitude printed as peaking_amp_ps), bw_mhz is read at kBwAmp (printed as bw_amp_ps; its range
+// over kPmAmps is logged).
+constexpr double kPmAmps[] = {0.5e-12, 2e-12, 10e-12};
+constexpr double kBwAmp = 2e-12;
 constexpr double kPmLo = 0.5e6, kPmHi = 50e6;
 constexpr int kPmPoints = 25;
+// Cycles read a frequency: 1200 at 2 ps and above, and (2 ps/amplitude)² times that below, so that
+// the loop's own dither (bang-bang and delta-sigma, a few tenths of a ps) weighs on each tone's
+// fit as it does at 2 ps.
+long pm_cycles(double amp) {
+    return std::lround(1200 * std::max(1.0, (2e-12 / amp) * (2e-12 / amp)));
+}
 constexpr double kSettleAfterLock = 2e-6;
 constexpr long kJitterCycles = 1L << 17;  // 419 us: 10 kHz is 4 bins of a 2^16 segment
 constexpr double kJitLo = 10e3, kJitHi = 100e6;
@@ -38,43 +50,74 @@ void describe(const char* what, const LockRun& r, Loop& loop) {
                  acc / 256.0);
 }
 
-// From reset at `ratio`: lock time, then the jitter transfer.
+// From reset at `ratio`. Locks, then, 2 us after lock, the jitter transfer at one amplitude.
+Transfer transfer_from_reset(const Params& p, int ratio, double amp) {
+    Loop loop(p, Logic::ctrl);
+    if (ratio != 16) loop.write_reg(kFirstWrite, kRatio, std::uint16_t(sel_of_ratio(ratio)));
+    if (!run_to_lock(loop, kLockMax).locked) throw Error("no lock from reset");
+    loop.run_until(loop.now() + kSettleAfterLock);
+    return jitter_transfer(loop, amp, kPmLo, kPmHi, kPmPoints, pm_cycles(amp));
+}
+
+// From reset at `ratio`: lock time, then the jitter transfer at each amplitude of kPmAmps, each
+// from its own run from reset (noiseless, so every run locks alike).
 void ratio_run(const Params& p, int ratio, Failed& failed) {
+    const std::string tag = "ratio " + std::to_string(ratio);
     Loop loop(p, Logic::ctrl);
     if (ratio != 16) loop.write_reg(kFirstWrite, kRatio, std::uint16_t(sel_of_ratio(ratio)));
     const LockRun lk = run_to_lock(loop, kLockMax);
     std::fprintf(stderr, "ratio %d (%.4g GHz):\n", ratio, ratio * p.f_ref_hz * 1e-9);
     describe("from reset", lk, loop);
     if (!lk.locked) {
-        failed("ratio " + std::to_string(ratio) + ": no lock from reset within 20 us");
+        failed(tag + ": no lock from reset within 20 us");
         return;
     }
     if (lk.last.ratio != ratio) {
-        failed("ratio " + std::to_string(ratio) + ": the divider runs at " + std::to_string(lk.last.ratio));
+        failed(tag + ": the divider runs at " + std::to_string(lk.last.ratio));
         return;
     }
-    loop.run_until(loop.now() + kSettleAfterLock);
-    const Transfer tr = jitter_transfer(loop, kPmAmp, kPmLo, kPmHi, kPmPoints);
-    for (std::size_t k = 0; k < tr.f_hz.size(); ++k)
-        std::fprintf(stderr, "  H(%.3f MHz) = %+.2f dB, %+.1f deg\n", tr.f_hz[k] * 1e-6, tr.mag_db[k], tr.phase_deg[k]);
-    if (!(tr.bw_hz > 0)) failed("ratio " + std::to_string(ratio) + ": no -3 dB crossing in 0.5-50 MHz");
-    figure("bw_mhz", tr.bw_hz * 1e-6);
-    figure("peaking_db", tr.peaking_db);
-    figure("lock_us", lk.t_lock * 1e6);
-
-    // for comparison only (stderr): the same measurement with every noise source on, whose jitter
-    // at the detector lowers the bang-bang path's gain
-    Noise all;
-    all.ring = all.vprop = all.cp = true;
-    all.seed = 20 + ratio;
-    Loop noisy(p, Logic::ctrl, all);
-    if (ratio != 16) noisy.write_reg(kFirstWrite, kRatio, std::uint16_t(sel_of_ratio(ratio)));
-    if (run_to_lock(noisy, kLockMax).locked) {
-        noisy.run_until(noisy.now() + kSettleAfterLock);
-        const Transfer tn = jitter_transfer(noisy, kPmAmp, kPmLo, kPmHi, kPmPoints);
-        std::fprintf(stderr, "  with every noise source on (not a figure): bw %.2f MHz, peaking %.2f dB\n",
-                     tn.bw_hz * 1e-6, tn.peaking_db);
+    std::vector<Transfer> trs;
+    for (double amp : kPmAmps) {
+        try {
+            trs.push_back(transfer_from_reset(p, ratio, amp));
+        } catch (const Error& e) {
+            char what[64];
+            std::snprintf(what, sizeof what, ", modulation %g ps: ", amp * 1e12);
+            failed(tag + what + e.what());
+            return;
+        }
     }
+    std::fprintf(stderr, "  jitter transfer H (dB, deg) at reference phase modulations of");
+    for (double amp : kPmAmps) std::fprintf(stderr, " %g", amp * 1e12);
+    std::fprintf(stderr, " ps:\n");
+    for (std::size_t k = 0; k < trs[0].f_hz.size(); ++k) {
+        std::fprintf(stderr, "  H(%.3f MHz) =", trs[0].f_hz[k] * 1e-6);
+        for (const Transfer& tr : trs) std::fprintf(stderr, "  %+6.2f %+7.1f", tr.mag_db[k], tr.phase_deg[k]);
+        std::fprintf(stderr, "\n");
+    }
+    std::size_t worst = 0, at_bw = 0;
+    double bw_lo = INFINITY, bw_hi = 0;
+    for (std::size_t i = 0; i < trs.size(); ++i) {
+        const double amp = kPmAmps[i];
+        std::fprintf(stderr, "  %g ps: bw %.3f MHz, peaking %.3f dB\n", amp * 1e12, trs[i].bw_hz * 1e-6,
+                     trs[i].peaking_db);
+        if (trs[i].peaking_db > trs[worst].peaking_db) worst = i;
+        if (amp == kBwAmp) at_bw = i;
+        if (trs[i].bw_hz > 0) {
+            bw_lo = std::min(bw_lo, trs[i].bw_hz);
+            bw_hi = std::max(bw_hi, trs[i].bw_hz);
+        } else {
+            std::fprintf(stderr, "  %g ps: no -3 dB crossing in 0.5-50 MHz\n", amp * 1e12);
+        }
+    }
+    if (!(trs[at_bw].bw_hz > 0)) failed(tag + ": no -3 dB crossing in 0.5-50 MHz at the bandwidth's amplitude");
+    std::fprintf(stderr, "  bandwidth over the three amplitudes %.3f-%.3f MHz (bw_mhz: at %g ps); peaking worst at %g ps\n",
+                 bw_lo * 1e-6, bw_hi * 1e-6, kBwAmp * 1e12, kPmAmps[worst] * 1e12);
+    figure("bw_mhz", trs[at_bw].bw_hz * 1e-6);
+    figure("bw_amp_ps", kBwAmp * 1e12);
+    figure("peaking_db", trs[worst].peaking_db);
+    figure("peaking_amp_ps", kPmAmps[worst] * 1e12);
+    figure("lock_us", lk.t_lock * 1e6);
 }
 
 // Lock at 16 from reset, then the writes 16 → 12 → 14 → 16, each after lock; the worst relock.
@@ -156,7 +199,7 @@ void gear_run(const Params& p, int n, int f, double code, double count_lsb, Fail
         figure(std::string("lock_us") + tag + "_" + what, lk.t_lock * 1e6);
         if (off != 0.5) continue;
         loop.run_until(loop.now() + kSettleAfterLock);
-        const Transfer tr = jitter_transfer(loop, kPmAmp, kPmLo, kPmHi, 15);
+        const Transfer tr = jitter_transfer(loop, kBwAmp, kPmLo, kPmHi, 15);
         figure("bw_mhz" + tag, tr.bw_hz * 1e-6);
         figure("peaking_db" + tag, tr.peaking_db);
     }

@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <complex>
+#include <numeric>
 #include <string>
 
 #include "spectrum.hpp"
@@ -42,17 +43,21 @@ LockRun run_to_lock(Loop& loop, double t_max, bool need_drop, const Loop::Watch&
 
 double out_adv(const Cycle& c, double f_ref) { return c.ring_cycles / (c.ratio * f_ref) - c.t; }
 
-Transfer jitter_transfer(Loop& loop, double amp_s, double f_lo, double f_hi, int points) {
+Transfer jitter_transfer(Loop& loop, double amp_s, double f_lo, double f_hi, int points, long meas_cycles) {
     const double f_ref = loop.params().f_ref_hz;
     Transfer tr;
     for (int k = 0; k < points; ++k) {
         const double want = f_lo * std::pow(f_hi / f_lo, k / double(points - 1));
-        // m whole periods in P reference cycles, P ≥ 100
+        // m whole periods in P reference cycles, P ≥ 100, m and P coprime: the tone's period is
+        // then P cycles, so that no periodic pattern of the loop's own shorter than P cycles
+        // (bang-bang limit cycle, delta-sigma) has a line at the tone (at f_ref/24, P = 120 and
+        // m = 5, such a line read as +3.9 dB at 0.5 ps)
         const long m = std::max(1L, long(std::ceil(100 * want / f_ref)));
-        const long per = std::lround(m * f_ref / want);
+        long per = std::lround(m * f_ref / want);
+        while (std::gcd(m, per) != 1) ++per;
         const double fm = f_ref * m / per;
         const long settle = per * long(std::ceil(400.0 / per));
-        const long meas = per * long(std::ceil(1200.0 / per));
+        const long meas = per * long(std::ceil(double(meas_cycles) / per));
         loop.set_ref_pm(amp_s, fm);
         loop.run_cycles(settle);
         std::vector<double> t, out, ref;

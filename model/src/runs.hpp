@@ -32,8 +32,9 @@ struct Transfer {
 };
 // Jitter transfer by reference phase modulation of amplitude amp_s at `points` frequencies
 // log-spaced over [f_lo, f_hi], each a whole number of periods in a whole number of reference
-// cycles; the output phase's response read by correlation. bw: the first −3 dB crossing.
-Transfer jitter_transfer(Loop& loop, double amp_s, double f_lo, double f_hi, int points);
+// cycles (at least 100), settled over at least 400 cycles and read over at least `meas_cycles`;
+// the output phase's response read by correlation. bw: the first −3 dB crossing.
+Transfer jitter_transfer(Loop& loop, double amp_s, double f_lo, double f_hi, int points, long meas_cycles = 1200);
 
 // rms of the output phase over [f1, f2] from a record of n cycles (n a power of 2, Welch with
 // segments of n/2).

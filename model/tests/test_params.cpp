@@ -106,13 +106,14 @@ int count_of(const std::string& text, const std::string& name) {
 
 }  // namespace
 
-// The bench on the made-up file: every figure, bw/peaking/lock once for each ratio, exit 0.
+// The bench on the made-up file: every figure, bw/peaking (each with its amplitude)/lock once for
+// each ratio, exit 0.
 TEST_CASE(cli_bench_prints_every_figure) {
     int rc = 0;
     const std::string out = run("bench " + dir + "/made_up.txt", &rc);
     std::fprintf(stderr, "%s", out.c_str());
     CHECK(rc == 0);
-    for (const char* n : {"bw_mhz", "peaking_db", "lock_us"}) CHECK(count_of(out, n) == 3);
+    for (const char* n : {"bw_mhz", "bw_amp_ps", "peaking_db", "peaking_amp_ps", "lock_us"}) CHECK(count_of(out, n) == 3);
     for (const char* n : {"relock_us", "jitter_ps", "jitter_ring_ps", "jitter_vprop_ps", "jitter_cp_ps", "jitter_dac_ps"})
         CHECK(count_of(out, n) == 1);
 }

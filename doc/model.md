@@ -23,8 +23,8 @@ message that names the file, the line and the key. Units are SI (Hz, s, V, A, Ω
 | `dac_table` | 256 | DAC output current at each code over its current at code 255 (0 at code 0, 1 at 255), from the DAC's own run at the ring's iint bias |
 | `kvp_hz_per_v` | 16 | ring frequency slope with vprop at vbref (±10 mV), each band (bands not run are interpolated by the writer) |
 | `kvp2_hz_per_v2` | 16 | curvature: f(vbref + dv) = f + kvp·dv + kvp2·dv² from vbref ± 0.1 V |
-| `push_hz_per_v` | 1 | supply pushing at the 5 GHz point (vdd to vdd + 35 mV) |
-| `drift_hz_per_c` | 1 | temperature drift at the 5 GHz point (over 10 °C) |
+| `push_hz_per_v` | 1 | supply pushing at the 5 GHz point, inside the specification's supply (0.665–0.735 V): the corner's supply moved 35 mV each way that stays inside it (tt both ways, ss upward, ff downward), as the ring bench does; with two sides, the larger in size; a comment above the key gives each side's figure |
+| `drift_hz_per_c` | 1 | temperature drift at the 5 GHz point over 10 °C inside −40…125 °C (upward where it fits) |
 | `div_delay_s` | 1 | delay from the ring's ck rising edge that completes N cycles to fb's rising edge at the detector |
 | `icp_up_a`, `icp_dn_a` | 16 each | pump up and down currents for trim codes 0..15, at vprop = vbref, half = 0 |
 | `half_ratio` | 1 | pump current with half = 1 over the current with half = 0 (code 8) |
@@ -48,7 +48,7 @@ The parameter files of the logic bench (`tests/cases/model/params_CORNER.txt`) w
 
 | command | prints |
 |---|---|
-| `luce_model bench PARAMS` | for each ratio 12, 14, 16 after calibration from reset: `bw_mhz`, `peaking_db`, `lock_us`; `relock_us` of the worst of the writes 16 → 12 → 14 → 16; `jitter_ps` at 5 GHz and each source's term (`jitter_ring_ps`, `jitter_vprop_ps`, `jitter_cp_ps`, `jitter_dac_ps`), all estimates |
+| `luce_model bench PARAMS` | for each ratio 12, 14, 16 after calibration from reset: `bw_mhz` and `bw_amp_ps` (the modulation it is read at), `peaking_db` (the worst over three modulations) and `peaking_amp_ps` (the worst's), `lock_us`; `relock_us` of the worst of the writes 16 → 12 → 14 → 16; `jitter_ps` at 5 GHz and each source's term (`jitter_ring_ps`, `jitter_vprop_ps`, `jitter_cp_ps`, `jitter_dac_ps`), all estimates |
 | `luce_model step PARAMS --start STATE --phase-step S \| --freq-step X --cycles N` | the phase error fb − ref at the detector for each reference cycle after the step, `err_ps_K = value` |
 
 Figures are printed as `name = number`, one a line, on stdout; anything else goes to stderr.
@@ -56,7 +56,8 @@ Figures are printed as `name = number`, one a line, on stdout; anything else goe
 The step command also prints `peak_ps` (the error of largest magnitude, signed), `settle_ns` and,
 when reached, `settle2_ns`;
 with `--lsb-vary` it adds `settle_ns_lsb_m5` and `settle_ns_lsb_p5` (see below). The bench prints
-`bw_mhz`, `peaking_db` and `lock_us` once for each ratio, in the order 12, 14, 16.
+`bw_mhz`, `bw_amp_ps`, `peaking_db`, `peaking_amp_ps` and `lock_us` once for each ratio, in the
+order 12, 14, 16.
 
 ## How the model works
 
@@ -96,15 +97,22 @@ above f_ref/2 folds into the band (a few % high at 100 MHz).
 
 **Bench.** For each ratio the IP starts from reset (t = 0; the ratio written 10 ns later, after
 the logic's reset synchroniser) and runs noiseless: `lock_us` is when the lock flag rises (band
-search, reach, trim, acquisition and the lock detector included). Two microseconds later the
-reference is phase-modulated by 2 ps at 25 frequencies log-spaced over 0.5–50 MHz, each a whole
-number of periods in a whole number of reference cycles (at least 100, 400 cycles settled, at
-least 1200 read); the output's phase (ring cycles/(N·f_ref) − t at each reference edge) and the
-reference's are each fitted by least squares to a line plus the tone, and H is their ratio.
-`bw_mhz` is the first −3 dB crossing (interpolated in log f), `peaking_db` the largest |H| in dB.
-Being noiseless, the bang-bang detector sees the smallest errors and its integral path its highest
-gain: the peaking is the worst case. For comparison only, stderr shows the same measurement with
-every noise source on. `relock_us` is the longest of the three relocks after the
+search, reach, trim, acquisition and the lock detector included). The jitter transfer is then
+measured three times, each in its own run from reset, two microseconds after lock: the reference
+phase-modulated by 0.5, 2 and 10 ps at 25 frequencies log-spaced over 0.5–50 MHz, each m whole
+periods in P reference cycles with m and P coprime and P ≥ 100 (so that no pattern of the loop's
+own shorter than P cycles, such as a bang-bang limit cycle, has a line at the tone), 400 cycles
+settled and at least 1200 read (19 200 at 0.5 ps, so that the loop's own dither weighs on each
+fit as at 2 ps); the output's phase (ring cycles/(N·f_ref) − t at each reference edge) and the
+reference's are each fitted by least squares to a line plus the tone, and H is their ratio. A
+bang-bang path's gain falls as the error it sees grows, so H depends on the amplitude: `peaking_db`
+is the largest |H| in dB over the three amplitudes, `peaking_amp_ps` the amplitude where it was
+found; `bw_mhz` is the first −3 dB crossing (interpolated in log f) at 2 ps (`bw_amp_ps`), and
+stderr gives each amplitude's bandwidth and peaking, their range and the three transfers. At
+0.5 ps the transfer above about 8 MHz moves by a dB or more from one record length to another
+(the tone is then of the size of the loop's own dither): the 0.5 ps bandwidth is logged, not a
+figure. Being noiseless, the bang-bang detector sees the smallest errors and its integral path its
+highest gain. `relock_us` is the longest of the three relocks after the
 writes 16 → 12 → 14 → 16, each written 2 µs after lock. Jitter: five runs at ratio 16 from reset,
 each 2 µs after lock recording 2^17 reference cycles (419 µs) of the output phase, whose Welch PSD
 (Hann, 2^16-sample segments, half overlap, line removed) is integrated over 10 kHz–100 MHz:
