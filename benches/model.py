@@ -938,13 +938,19 @@ class Bench:
         ps = 1e-12
         try:
             lo0, hi0, _ = SL.first_bracket(r)       # placed on the pin skew at zero source offset
+            log("StrongARM: first bracket of source offsets %+.2f..%+.2f ps (%d runs); the flip point"
+                % (lo0 / ps, hi0 / ps, r.nrun))
             (_, _, b0), = SL.flip_points(r, [{}], lo0, hi0, k=8, tol=6 * ps, load="light",
                                          tstep=SL.MISMATCH_TSTEP)
             lo, hi = b0[0] - 1 * ps, b0[1] + 1 * ps
+            log("StrongARM: flip point within %.2f..%.2f ps (%d runs); after q = 1, then q = 0"
+                % (b0[0] / ps, b0[1] / ps, r.nrun))
             (t1, _, _), = SL.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, history=1,
                                          load="light", tstep=SL.MISMATCH_TSTEP)
             (t0, _, b3), = SL.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, history=0,
                                           load="light", tstep=SL.MISMATCH_TSTEP)
+            log("StrongARM: flips %.3f ps after q = 1, %.3f ps after q = 0 (%d runs); the %d seeds"
+                % (t1 / ps, t0 / ps, r.nrun, len(SABB_SEEDS)))
             offs = SL.offsets(r, (b3[0] + b3[1]) / 2, seeds=SABB_SEEDS, history=0)
         except SL.BenchError as e:
             raise BenchError("sabb: %s" % e)
