@@ -4,12 +4,16 @@
 1. The self-checking logic bench around the loop model (model/logic_bench.cpp), with the
    parameters fitted at tt, ss and ff (tests/cases/model/params_CORNER.txt): cold starts, a target
    no band reaches, targets between DAC codes, the top band at ss, a ratio change while running,
-   supply steps and a temperature drift through a rail, the worst DAC fold, random starts.
+   a frequency offset to a rail, supply steps and a temperature drift through a rail, band steps
+   with the loop closed and the band legs' mismatch, supply steps and DAC carries in lock at
+   F = 9, the reference stopping, the worst DAC fold, random starts.
 2. The logic's Icarus reset test (tests/rtl/reset.sh).
 
-Prints `failures = N` (failed checks of the logic bench) and `unknown_outputs = N` (outputs left
-unknown after reset). Exits non-zero when either could not run (a build that fails, a crash, a
-missing file or a missing figure), never with a figure of zero in its place.
+Prints `failures = N` (failed checks of the logic bench that its list of known misses,
+tests/cases/model/logic_misses.txt, does not name), `listed_misses = N` (those it names, printed
+with their reasons on stderr) and `unknown_outputs = N` (outputs left unknown after reset). Exits
+non-zero when either could not run (a build that fails, a crash, a missing file or a missing
+figure), never with a figure of zero in its place.
   python3 benches/logic.py [--params-dir DIR]
 """
 import argparse
@@ -49,7 +53,7 @@ def main():
                  "-S", "model", "-B", BUILD])
     if rc == 0:
         rc, _ = run(["cmake", "--build", BUILD, "--target", "logic_bench", "-j", "2"])
-    failures = None
+    failures = listed = None
     if rc != 0:
         step("the build failed")
     else:
@@ -59,7 +63,8 @@ def main():
             cmd += ["--params-dir", args.params_dir]
         rc, out = run(cmd)
         failures = figure(out, "failures")
-        if rc != 0 or failures is None:
+        listed = figure(out, "listed_misses")
+        if rc != 0 or failures is None or listed is None:
             step(f"the logic bench could not run (exit {rc})")
             failures = None
 
@@ -76,6 +81,7 @@ def main():
         ok = False
     if failures is not None:
         print(f"failures = {failures}")
+        print(f"listed_misses = {listed}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
     return 0 if ok else 1

@@ -27,6 +27,12 @@ public:
     virtual std::uint16_t acc() = 0;           // the accumulator
     // luce_ipath alone: load acc with its gear at F = f_lock on one clock edge; hold freezes it after
     virtual void load(std::uint16_t acc, bool gear, int f_lock, bool hold) = 0;
+    // luce_ctrl: the lock detector's coarse (F stepped down from f_fine to f_lock), and luce_seq's
+    // band-step table (8.8 LSB) with its learned bits; luce_ipath has no coarse and throws for the table
+    virtual bool coarse() = 0;
+    virtual std::uint16_t step(int pair) = 0;
+    virtual bool step_learned(int pair) = 0;
+    virtual void set_step(int pair, std::uint16_t v, bool learned) = 0;
 };
 
 std::unique_ptr<LogicPort> make_ctrl();                                   // Verilated luce_ctrl

@@ -1,7 +1,10 @@
 // luce_ctrl, Verilated with its default parameters: the whole control logic of the IP.
 #include <verilated.h>
 
+#include <string>
+
 #include "Vluce_ctrl.h"
+#include "Vluce_ctrl___024root.h"
 #include "logic.hpp"
 #include "luce/model.hpp"
 
@@ -73,8 +76,25 @@ public:
     }
     std::uint16_t acc() override { return read(kRegAcc); }
     void load(std::uint16_t, bool, int, bool) override { throw Error("luce_ctrl loads its accumulator itself"); }
+    // Internal state, as Verilator keeps it in the model's root (no public signals: with them,
+    // Verilator 5.046 deadlocks when two models are destroyed); a renamed signal fails the build.
+    bool coarse() override { return top_->rootp->luce_ctrl__DOT__coarse; }
+    std::uint16_t step(int pair) override { return top_->rootp->luce_ctrl__DOT__u_seq__DOT__step_tab[check(pair)]; }
+    bool step_learned(int pair) override { return top_->rootp->luce_ctrl__DOT__u_seq__DOT__step_ok >> check(pair) & 1; }
+    void set_step(int pair, std::uint16_t v, bool learned) override {
+        auto* r = top_->rootp;
+        r->luce_ctrl__DOT__u_seq__DOT__step_tab[check(pair)] = v;
+        const auto bit = static_cast<decltype(r->luce_ctrl__DOT__u_seq__DOT__step_ok)>(1u << pair);
+        r->luce_ctrl__DOT__u_seq__DOT__step_ok = learned ? (r->luce_ctrl__DOT__u_seq__DOT__step_ok | bit)
+                                                         : (r->luce_ctrl__DOT__u_seq__DOT__step_ok & ~bit);
+        top_->eval();
+    }
 
 private:
+    static int check(int pair) {
+        if (pair < 0 || pair >= kBands - 1) throw Error("band pair " + std::to_string(pair) + " outside 0..14");
+        return pair;
+    }
     std::unique_ptr<VerilatedContext> ctx_;
     std::unique_ptr<Vluce_ctrl> top_;
 };

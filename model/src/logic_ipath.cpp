@@ -65,6 +65,10 @@ public:
         top_->hold = hold;
         clk(false);
     }
+    bool coarse() override { return false; }  // no lock detector here
+    std::uint16_t step(int) override { throw Error("luce_ipath has no band-step table"); }
+    bool step_learned(int) override { throw Error("luce_ipath has no band-step table"); }
+    void set_step(int, std::uint16_t, bool) override { throw Error("luce_ipath has no band-step table"); }
 
 private:
     std::unique_ptr<VerilatedContext> ctx_;

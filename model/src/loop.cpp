@@ -3,7 +3,8 @@
 //
 //   ring:     f(t) = f_s(band, x(dac)) + kvp·v + kvp2·v² + f_off(t) + f_n          (Hz)
 //             f_s = a + b·x + c·x², the parabola through the file's f0, f128, f255 in the DAC's
-//             current x = dac_table[code]; f_off is piecewise linear (supply, temperature, target)
+//             current x = dac_table[code], plus the band legs' mismatch when set (band_leg_hz);
+//             f_off is piecewise linear (supply, temperature, target)
 //   vprop:    Cr·dv/dt = i − v/(R + Rref),  v = vprop − vbref
 //             v(s) = v∞ + (v0 − v∞)·e^(−s/τ),  v∞ = i·(R + Rref),  τ = (R + Rref)·Cr
 //   phase:    θ(s) = θ0 + ∫f = θ0 + (f_s + f_n)·s + ∫f_off + kvp·∫v + kvp2·∫v²   (ring cycles)
@@ -20,6 +21,8 @@
 //             the pump's steering lag included
 //   StrongARM: bb = fb's level at t_ref + sabb_flip_s + offset, applied to the logic 50 ps after
 //             ref (its clock-to-q), retimed there on ref's falling edge
+//   reference: stopped (ref_stop), it stays low; the PFD then sees fb's edges alone, so dn stays
+//             high and the pump pulls vprop down until ref returns
 //
 // Events: ref rising and falling edges, the StrongARM's output, fb's edges, the PFD's edges and the
 // offset's breakpoints. A divider threshold between two events is found by Newton's method on θ.
@@ -118,6 +121,37 @@ double offset_for_target(const Params& p, int band, int code, double frac, doubl
     return f_target - ring_mean_hz(p, p.dac_table, band, code + frac);
 }
 
+// The band legs' mismatch. A leg is an nmos_lvt l=42n mirror of the nbias diode (ip/ring.sp: Nl0..
+// Nl3, 10·2^k fins) at 5 µA a fin of the bias's I_u/2 (bias bench, schematic: I_u 10.02 µA at tt,
+// 7.45 at ss, 13.03 at ff), so σ(I)/I = (gm/Id)·σ(Vt) with the kit's σ(Vt) = 10 mV/√nfin on
+// every device (as the dacmm bench draws it). gm/Id at that current a fin, from the kit's gm/ID
+// tables (tools/lut: `make lut`, nmos_lvt l=42n at |vds| = vdd/2, which is near the legs' drains,
+// 0.24-0.30 V; interpolated at 5.01, 3.73 and 6.52 µA a fin, vgs 0.372, 0.360, 0.374 V): 12.4 /V
+// at tt, 10.9 at ss (125 °C), 14.1 at ff (−40 °C). Left out: the slvt switch in series with each
+// leg (in triode, 4 fins a leg fin: its Vt moves the leg's drain, which moves the leg's current
+// by gds·ΔV only) and the nbias diode's own error, which scales the legs, the base leg and the
+// DAC's mirror (its gate is nbias too) alike, so a step in LSB keeps its size.
+LegArray band_leg_sigma(const Params& p) {
+    double gm_id = 0;
+    if (p.corner == "tt") gm_id = 12.44;
+    else if (p.corner == "ss") gm_id = 10.94;
+    else if (p.corner == "ff") gm_id = 14.06;
+    else throw Error(p.file + ": no gm/Id of the band legs at corner '" + p.corner + "' (tt, ss, ff only)");
+    LegArray s{};
+    for (int k = 0; k < kLegs; ++k) s[k] = gm_id * 0.010 / std::sqrt(10.0 * (1 << k));
+    return s;
+}
+
+double band_leg_hz(const Params& p, const LegArray& e, int band, double x) {
+    check_band(band);
+    const int lo = std::max(band - 1, 0), hi = std::min(band + 1, kBands - 1);
+    const double step = (curve_of(p, hi).at(x) - curve_of(p, lo).at(x)) / (hi - lo);
+    double hz = 0;
+    for (int k = 0; k < kLegs; ++k)
+        if (band >> k & 1) hz += e[k] * (1 << k) * step;
+    return hz;
+}
+
 struct Loop::Impl {
     Params p;
     Logic kind;
@@ -132,6 +166,8 @@ struct Loop::Impl {
     double dac_scale = 1;
     int dac_pivot = 128;
     double f_s = 0, kvp = 0, kvp2 = 0;
+    LegArray legs{};  // the band legs' relative current errors
+    bool legs_set = false;
 
     // ---- ring offset: a constant plus ramps, piecewise linear between breakpoints
     struct Ramp {
@@ -152,6 +188,7 @@ struct Loop::Impl {
     long k_next = 0;      // its index
     double t_rise = 0;    // the last rising edge
     double t_rise_next = 0;
+    double stop_t = kInf, restart_t = kInf;  // the reference stopped between these
 
     // ---- analog state
     double t = 0;       // now
@@ -188,6 +225,8 @@ struct Loop::Impl {
     Cycle cyc;
     bool cyc_open = false;
     long emitted = 0;
+    bool lock_now = false;
+    double lock_fell = -1;
 
     // ---- noise
     std::mt19937_64 rng;
@@ -233,13 +272,15 @@ struct Loop::Impl {
             if (tau >= s.t) f *= 1 + s.v;
         return t_ref0 / f;
     }
+    double past_stop(double tau) const { return (tau >= stop_t && tau < restart_t) ? restart_t : tau; }
     void schedule_first_ref(double tau) {
-        tau_next = tau;
+        tau_next = past_stop(tau);
         t_rise_next = ref_time(tau_next);
         tev[kRefRise] = t_rise_next;
     }
     void reschedule_ref() {  // after a change of the reference's phase law
         if (tev[kRefRise] == kInf) return;
+        tau_next = past_stop(tau_next);
         t_rise_next = std::max(ref_time(tau_next), t);
         tev[kRefRise] = t_rise_next;
     }
@@ -274,7 +315,8 @@ struct Loop::Impl {
     void apply_outputs() {
         running = out.bias_en;
         check_band(out.band);
-        f_s = curve[out.band].at(x_of(out.dac));
+        const double x = x_of(out.dac);
+        f_s = curve[out.band].at(x) + (legs_set ? band_leg_hz(p, legs, out.band, x) : 0);
         kvp = p.kvp_hz_per_v[out.band];
         kvp2 = p.kvp2_hz_per_v2[out.band];
         if (out.open) {
@@ -363,6 +405,7 @@ struct Loop::Impl {
         logic->clk(true);
         if (wrote) logic->write(false, 0, 0);
         out = logic->out();
+        track_lock(out.lock);
         apply_outputs();
         draw_noise();
         // PFD: ref sets up (tri-state; an edge during the reset pulse is lost)
@@ -385,16 +428,24 @@ struct Loop::Impl {
         cyc.cal_fail = out.cal_fail;
         cyc.gear = out.gear;
         cyc_open = true;
-        // the next edges
+        // the next edges (after a stop, the falling edge half a period after this one)
+        const double tau_now = tau_next;
         tau_next += ref_period(tau_next);
+        const bool stops = past_stop(tau_next) != tau_next;
+        tau_next = past_stop(tau_next);
         ++k_next;
         t_rise_next = ref_time(tau_next);
         tev[kRefRise] = t_rise_next;
-        tev[kRefFall] = 0.5 * (t + t_rise_next);
+        tev[kRefFall] = stops ? t + 0.5 * ref_period(tau_now) : 0.5 * (t + t_rise_next);
+    }
+    void track_lock(bool l) {
+        if (lock_now && !l) lock_fell = t;
+        lock_now = l;
     }
     void on_ref_fall(const Watch& watch) {
         logic->clk(false);
         out = logic->out();
+        track_lock(out.lock);
         apply_outputs();
         if (!cyc_open) return;
         cyc.err_s = nearest_fb_rise(cyc.t, t - cyc.t) - cyc.t;
@@ -405,6 +456,7 @@ struct Loop::Impl {
             cyc.status = logic->read(0x8);
             cyc.count = logic->read(0xB);
             cyc.gear = (cyc.status >> 6) & 1;
+            cyc.coarse = logic->coarse();
         }
         cyc_open = false;
         ++emitted;
@@ -430,6 +482,7 @@ struct Loop::Impl {
     void on_fb(bool level) {
         fb_edge(level);
         logic->fb(level);
+        track_lock(logic->out().lock);  // the reference watchdog drops lock in fb's domain
         if (level && !out.open && !dn && tev[kDnRise] == kInf && !pfd_busy())
             tev[kDnRise] = t + p.pfd_delay_s + p.pfd_skew_s;
     }
@@ -517,6 +570,21 @@ void Loop::ref_phase_step(double t, double s) {
     impl_->reschedule_ref();
 }
 void Loop::ref_freq_step(double t, double x) { impl_->freq_steps.push_back({t, x}); }
+void Loop::ref_stop(double t_stop, double t_restart) {
+    auto& m = *impl_;
+    if (!(t_restart > t_stop) || t_stop < m.t) throw Error("ref_stop needs now <= t_stop < t_restart");
+    m.stop_t = t_stop;
+    m.restart_t = t_restart;
+    // the falling edge due after a rising edge that is now the last before the stop
+    if (m.tev[kRefRise] != kInf && m.past_stop(m.tau_next) != m.tau_next && m.tev[kRefFall] != kInf)
+        m.tev[kRefFall] = std::min(m.tev[kRefFall], m.t_rise + 0.5 * m.ref_period(m.tau_next));
+    m.reschedule_ref();
+}
+void Loop::set_band_legs(const LegArray& e) {
+    impl_->legs = e;
+    impl_->legs_set = true;
+    impl_->apply_outputs();
+}
 
 void Loop::start_in_lock(const LockStart& s) {
     auto& m = *impl_;
@@ -559,6 +627,21 @@ std::uint16_t Loop::read_reg(int addr) {
     return impl_->logic->read(addr);
 }
 void Loop::watch_regs(bool on) { impl_->watch_regs = on; }
+bool Loop::lock_out() const { return impl_->lock_now; }
+double Loop::lock_fell_at() const { return impl_->lock_fell; }
+double Loop::band_step(int pair) {
+    if (impl_->kind != Logic::ctrl) throw Error("the band-step table needs luce_ctrl");
+    return impl_->logic->step(pair) / 256.0;
+}
+bool Loop::band_step_learned(int pair) {
+    if (impl_->kind != Logic::ctrl) throw Error("the band-step table needs luce_ctrl");
+    return impl_->logic->step_learned(pair);
+}
+void Loop::set_band_step(int pair, double lsb, bool learned) {
+    if (impl_->kind != Logic::ctrl) throw Error("the band-step table needs luce_ctrl");
+    if (!(lsb >= 0 && lsb < 256)) throw Error("a band step must lie in [0, 256) LSB");
+    impl_->logic->set_step(pair, static_cast<std::uint16_t>(std::lround(lsb * 256)), learned);
+}
 const Params& Loop::params() const { return impl_->p; }
 
 }  // namespace luce::model

@@ -178,3 +178,50 @@ TEST_CASE(integrated_rms_of_a_tone_and_white_noise) {
     for (auto& v : x) v = 1e-12 * gauss(rng);  // white: variance spread evenly to fs/2
     CHECK_NEAR(integrated_rms(x, fs, 0, fs / 4, 1 << 15), 1e-12 / std::sqrt(2.0), 0.03e-12);
 }
+
+// ---- the band legs' mismatch and a stopped reference ---------------------------------------------
+
+// Each leg that a band switches on adds its error times its weight in band steps, a band step
+// being the curves' local step (f(b + 1) − f(b − 1))/2, one-sided at band 15.
+TEST_CASE(band_legs_add_their_steps) {
+    const Params p = made_up();
+    const LegArray e{0.01, 0.02, 0.0, 0.03};
+    const double x = 0.3;
+    const double step3 = (ring_hz(p, 4, x) - ring_hz(p, 2, x)) / 2, step15 = ring_hz(p, 15, x) - ring_hz(p, 14, x);
+    CHECK_NEAR(band_leg_hz(p, e, 0, x), 0.0, 1e-9);
+    CHECK_NEAR(band_leg_hz(p, e, 3, x), (0.01 * 1 + 0.02 * 2) * step3, 1e-6);
+    CHECK_NEAR(band_leg_hz(p, e, 15, x), (0.01 + 0.04 + 0.0 + 0.24) * step15, 1e-6);
+    bool threw = false;
+    try {
+        band_leg_sigma(p);  // no gm/Id for a made-up corner
+    } catch (const Error&) {
+        threw = true;
+    }
+    CHECK(threw);
+    const LegArray s = band_leg_sigma(read_params(std::string(MODEL_CASES_DIR) + "/params_tt.txt"));
+    CHECK_NEAR(s[0], 12.44 * 0.010 / std::sqrt(10.0), 1e-12);
+    CHECK_NEAR(s[3], 12.44 * 0.010 / std::sqrt(80.0), 1e-12);
+}
+
+// A stopped reference has no edge from the stop to the restart, then rises at the restart and
+// every period after it.
+TEST_CASE(ref_stop_holds_the_reference) {
+    const Params p = made_up();
+    Loop loop(p, Logic::ipath);
+    LockStart s;
+    s.band = kStartBand;
+    s.trim = kStartTrim;
+    s.acc = kStartAcc;
+    s.f_hz = 16 * p.f_ref_hz;
+    loop.start_in_lock(s);
+    const double T = 1 / p.f_ref_hz, t_stop = 10.5 * T, t_restart = 40.25 * T;
+    loop.ref_stop(t_stop, t_restart);
+    std::vector<double> t;
+    loop.run_until(t_restart + 5.6 * T, [&](const Cycle& c) { t.push_back(c.t); });
+    std::size_t i = 0;
+    while (i < t.size() && t[i] < t_stop) ++i;
+    CHECK(i == 11);  // edges 0..10
+    CHECK(i < t.size() && std::fabs(t[i] - t_restart) < 1e-15);
+    CHECK(t.size() == i + 6);
+    for (std::size_t k = i + 1; k < t.size(); ++k) CHECK_NEAR(t[k] - t[k - 1], T, 1e-15);
+}

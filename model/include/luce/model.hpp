@@ -58,6 +58,22 @@ double ring_hz(const Params& p, int band, double x, double dv = 0);
 // codes acc>>8 and acc>>8 + 1 with the fraction's density.
 double ring_mean_hz(const Params& p, const DacTable& table, int band, double acc_lsb);
 
+// ---- The ring's band legs (design review E2) ------------------------------------------------------
+// The ring's binary band legs (ip/ring.sp: Nl0..Nl3, nmos_lvt l=42n of 10, 20, 40, 80 fins from
+// nbias, each behind its slvt switch) add 1, 2, 4 and 8 band steps of current. Their mismatch is
+// a relative current error e[k] of leg 2^k; the parameter file's curves are the nominal ring.
+constexpr int kLegs = 4;
+using LegArray = std::array<double, kLegs>;
+
+// σ of each leg's relative current error at the corner's operating point (tt, ss or ff; another
+// corner throws Error): σ(I)/I = (gm/Id)·σ(Vt), σ(Vt) = 10 mV/√nfin (loop.cpp: the source).
+LegArray band_leg_sigma(const Params& p);
+
+// The ring's frequency error at band b and DAC current x (the table's value) from the legs'
+// errors e: each leg that band b switches on adds e[k]·2^k band steps of current, one band step
+// being the local step of the curves, (f(b + 1, x) − f(b − 1, x))/2 (one-sided at 0 and 15).
+double band_leg_hz(const Params& p, const LegArray& e, int band, double x);
+
 // ---- The loop ------------------------------------------------------------------------------------
 
 enum class Logic {
@@ -83,6 +99,8 @@ struct Cycle {
     int ratio = 16;         // divider modulus N used now
     int band = 0, trim = 0, dac = 0;
     bool open = true, lock = false, cal_fail = false, gear = false;
+    bool coarse = false;    // luce_ctrl, when watch_regs: the lock detector stepped F down from
+                            // f_fine to f_lock (a long run in lock, or a band step)
     std::uint16_t acc = 0;  // accumulator (luce_ipath: its port; luce_ctrl: when watch_regs)
     std::uint16_t status = 0, count = 0;  // luce_ctrl's STATUS and COUNT, when watch_regs
 };
@@ -119,6 +137,10 @@ public:
     void set_ref_pm(double amp_s, double f_hz);  // ref edges advanced by a·sin(2πf(t − t1)), t1 the next edge
     void ref_phase_step(double t, double s);                         // ref edges from t on S earlier
     void ref_freq_step(double t, double x);                          // f_ref·(1 + x) from t on
+    // The reference stops after its last rising edge before t_stop (held low from half a period
+    // later) and runs again from t_restart (its next rising edge there, then every period).
+    void ref_stop(double t_stop, double t_restart);
+    void set_band_legs(const LegArray& e);                           // the legs' relative errors
 
     void start_in_lock(const LockStart& s);                          // Logic::ipath only
 
@@ -129,7 +151,13 @@ public:
     double now() const;
     long ref_count() const;                    // reference rising edges so far
     std::uint16_t read_reg(int addr);          // luce_ctrl's register (Logic::ctrl)
-    void watch_regs(bool on);                  // fill Cycle::acc, status, count, gear each cycle (ctrl)
+    void watch_regs(bool on);                  // fill Cycle::acc, status, count, gear, coarse each cycle (ctrl)
+    bool lock_out() const;                     // the logic's lock output now (either clock's edge)
+    double lock_fell_at() const;               // when lock_out last fell (s; −1: never)
+    // luce_seq's band-step table (luce_ctrl): step[pair] between bands pair and pair + 1, LSB
+    double band_step(int pair);
+    bool band_step_learned(int pair);
+    void set_band_step(int pair, double lsb, bool learned);   // as if calibration or a lock window wrote it
     const Params& params() const;
 
 private:

@@ -137,16 +137,34 @@ settles at, and prints `lock_us_nN_fF_half`, `lock_us_nN_fF_one`, `bw_mhz_nN_fF`
 a replacement DAC table (`set_dac_table`, `read_dac_table`), the DAC's LSB scaled
 (`set_dac_scale`), a StrongARM offset (`set_sabb_offset`), register writes at given times
 (`write_reg`), reference phase modulation (`set_ref_pm`), phase and frequency steps
-(`ref_phase_step`, `ref_freq_step`), noise sources and seeds (`Noise`), and a watch called each
-reference cycle with its error, decision, output phase and the logic's outputs and registers.
+(`ref_phase_step`, `ref_freq_step`), a reference that stops and comes back (`ref_stop`: no edge
+between the two times, ref held low; the PFD then sees fb alone, so dn stays high), the ring's
+band legs' mismatch (`set_band_legs`, below), noise sources and seeds (`Noise`), and a watch
+called each reference cycle with its error, decision, output phase and the logic's outputs and
+registers (and the lock detector's `coarse`). `lock_out` and `lock_fell_at` follow the logic's
+lock output on the edges of either clock (the reference watchdog drops it in fb's domain).
+`band_step`, `band_step_learned` and `set_band_step` read and set the control logic's band-step
+table (Verilator's copy of its registers, as if calibration or a lock window had written it).
+
+**Band legs' mismatch** (design review E2). The ring's binary band legs (1, 2, 4, 8 band steps;
+nmos_lvt l = 42 nm of 10, 20, 40, 80 fins mirrored from nbias at 5 µA a fin) get relative current
+errors e_k; band b's frequency moves by Σ e_k·2^k·(f(b + 1, x) − f(b − 1, x))/2 over the legs it
+switches on (`band_leg_hz`). `band_leg_sigma` gives σ(I)/I = (gm/Id)·σ(Vt), σ(Vt) = 10 mV/√nfin,
+with gm/Id at the legs' current a fin from the kit's gm/ID tables (`make lut`, nmos_lvt l = 42 nm
+at |vds| = vdd/2): 12.4 /V at tt, 10.9 at ss, 14.1 at ff, so σ 3.93, 2.78, 1.97, 1.39 % for
+legs 1, 2, 4, 8 at tt. An estimate from the tables, not a mismatch simulation of the ring; the
+switches in series and the nbias diode (which scales the legs and the DAC alike) are left out.
 
 ## The logic bench
 
 `python3 benches/logic.py` builds `build/model/logic_bench` (`model/logic_bench.cpp`) and runs it
 around the model with the parameters fitted at tt, ss and ff, then the logic's Icarus reset test
-(`tests/rtl/reset.sh`); it prints `failures` (failed checks) and `unknown_outputs`, and exits
-non-zero when either could not run. Every run is noiseless; the random starts use fixed seeds. A
-check that fails is a listed miss, named on stderr; no case is left out for failing.
+(`tests/rtl/reset.sh`); it prints `failures`, `listed_misses` and `unknown_outputs`, and exits
+non-zero when either could not run. Runs are noiseless but for the E1 cases' two noise seeds;
+every seed is fixed. A check that fails is a miss, named on stderr; it counts in `failures`
+unless `tests/cases/model/logic_misses.txt` names it with its reason (then it is printed with the
+reason and counted in `listed_misses`). No case is left out for failing. `logic_bench --only
+GROUP` runs one group while working.
 
 | case | what is checked | review |
 |---|---|---|
@@ -155,9 +173,14 @@ check that fails is a listed miss, named on stderr; no case is left out for fail
 | target 0.1 and 0.5 LSB above a code, each corner and ratio; 0, 0.002, 0.05, 0.17, 0.25, 0.9 at tt, 16 | lock declared within 8 µs, no loss in 100 µs after lock; the longest run of one sign printed (the offset is found by up to three trial runs so that the locked accumulator's mean sits there) | R1 |
 | top band at ss, reaching 5.10 GHz at code 255 | no cal_fail, lock in band 15; the search and reach counts printed | R4 |
 | ratio 16 → 12 while locked, tt | lock drops within 20 ns, returns within 8 µs at N = 12 with the window count 64 ± 1; each window's count, state, lock and DAC printed for 20 µs | R8 |
-| supply step that drives the DAC 20 LSB past the nearer rail, each corner | one band step toward the rail, lock at the end, no cal_fail, no band search | S1 |
-| supply steps ±5 and ±35 mV at `push_hz_per_v`, each corner | lock at the end, no cal_fail, no band search (and no reach unless a rail was met) | B3 |
-| temperature drift of 2 LSB/µs through a rail and 60 LSB on, each corner | band step, lock at the end, no cal_fail, no band search | B4 |
-| temperature drift of 0.4 LSB/µs (the slew that F = 9 follows) to the rail, each corner | held to the rail without loss (`held_to_rail`), band step, lock at the end | B4 |
+| a ring offset ramped at 1 LSB/µs to 20 LSB past the nearer rail, each corner (an offset, not a supply step of many volts: C7) | one band step toward the rail with the loop closed while locked: no loss of lock, no open cycle, no band search or reach | S1, C4 |
+| supply steps ±5 and ±35 mV at `push_hz_per_v`, each corner | lock at the end, no cal_fail, no band search (and no reach unless a rail was met); no loss for a step of 4 LSB or less (F = 9 steps down to F = 7 on a long run); the ring moved by the intended LSB (within 20 %) | B3, C5, C7 |
+| temperature drift of 2 LSB/µs through a rail and 60 LSB on, each corner | band step, lock at the end, no cal_fail, no band search (losses on the way expected: F = 7 cannot take up F = 9's lag within its own 544 cycles) | B4 |
+| temperature drift of 0.4 LSB/µs (the slew that F = 9 follows) to the rail, each corner | held to the rail without loss (`held_to_rail`), band step with the loop closed, no loss, no open cycle, no reach, lock at the end | B4, C4 |
+| band steps with the loop closed, each corner, the band legs at 0, ±1, ±3 σ of the 7 → 8 step (their most likely combination for it); a temperature drift at 0.4 LSB/µs up through 7 → 8 and down through 8 → 7, and back and forth ±(overlap + 5 LSB) around the step (first-fill, then learned entries) | per step: open cycles 0, lock kept, no band search or reach, peak phase error within the design's bound (φ(E) = E·LSB·T_ref/(kvp·Icp·(R + Rref)), E = 64 LSB first fill, 16 learned); preset error, longest run, cycles back within 5 ps and the entry learned printed | C4, E2 |
+| tt, band 9 → 10, the table's entry set to the ring's true step (as if learned) | as above; the transistor comparison's model figure | C4 |
+| supply steps ±0.5, ±1, ±2 mV and DAC carries of 0 and −0.3 LSB drifted through at 0.05 LSB/µs, in lock at F = 9, each corner, noiseless and two noise seeds | lock kept (gear-downs to F = 7 counted); the ring moved by the intended LSB (within 20 % and four standard errors) | E1, C7 |
+| a 35 mV supply step at ss, both signs | lock low within 1100 cycles; the ring moved by the intended LSB | C5, C7 |
+| the reference stops after lock and returns 3 µs later, each corner | lock low within 20 ns of ref's last edge and held low; calibration restarts and lock returns within 8 µs; STATUS.ref_lost reads 1, and 0 after a write to CMD | C6 |
 | the worst mismatch seed's DAC table (`tests/cases/model/dac_worst_seed.txt`, written by `benches/dacmm.py --write-worst` at tt; the bench can't run without it), tt, locked 3 LSB below the largest fold's shadow, then the ring slowed at 0.5 LSB/µs by the fold's depth and 8 LSB more, through the fold in lock (F = 9) | the fold crossed, no loss of lock, lock at the end | B5 |
 | 12 random starts: corner, ratio, ring offset ±100 MHz, StrongARM offset from `sabb_sigma_s`, first write 10–110 ns | lock within 8 µs of the write, held 5 µs | — |
