@@ -11,7 +11,8 @@
 
 Prints `failures = N` (failed checks of the logic bench that its list of known misses,
 tests/cases/model/logic_misses.txt, does not name), `listed_misses = N` (those it names, printed
-with their reasons on stderr) and `unknown_outputs = N` (outputs left unknown after reset). Exits
+with their reasons on stderr), `checks = N` (the logic bench's checks) and `unknown_outputs = N`
+(outputs left unknown after reset). Exits
 non-zero when either could not run (a build that fails, a crash, a missing file or a missing
 figure), never with a figure of zero in its place.
   python3 benches/logic.py [--params-dir DIR]
@@ -53,7 +54,7 @@ def main():
                  "-S", "model", "-B", BUILD])
     if rc == 0:
         rc, _ = run(["cmake", "--build", BUILD, "--target", "logic_bench", "-j", "2"])
-    failures = listed = None
+    failures = listed = checks = None
     if rc != 0:
         step("the build failed")
     else:
@@ -64,7 +65,8 @@ def main():
         rc, out = run(cmd)
         failures = figure(out, "failures")
         listed = figure(out, "listed_misses")
-        if rc != 0 or failures is None or listed is None:
+        checks = figure(out, "checks")
+        if rc != 0 or failures is None or listed is None or checks is None:
             step(f"the logic bench could not run (exit {rc})")
             failures = None
 
@@ -82,6 +84,7 @@ def main():
     if failures is not None:
         print(f"failures = {failures}")
         print(f"listed_misses = {listed}")
+        print(f"checks = {checks}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
     return 0 if ok else 1

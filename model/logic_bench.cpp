@@ -18,9 +18,10 @@
 // The design's bound on the phase error across a band step (held_phase_s): the preset is off by
 // at most E LSB, E_NEW = 64 for a first-fill entry and E_LEARNED = 16 for a learned one (the lock
 // detector's run limit at F = 2, 4 E + 32, is sized for it), and the proportional path holds E
-// LSB of frequency error at φ(E) = E·LSB·T_ref/(kvp·Icp·(R + Rref)): at tt, band 8, trim 8, 5.4 ps
-// a LSB, so about 340 ps for a first-fill step and 86 ps for a learned one, plus the lock's own
-// phase error before the step. Each band step's checks: no open cycle, lock kept with no band
+// LSB of frequency error at φ(E) = E·LSB·T_ref/(kvp·Icp·(R + Rref)): in band 8 at the trim that
+// calibration picks, 6.7 / 6.8 / 6.2 ps a LSB at tt / ss / ff, so φ(64) = 426 / 435 / 394 ps for a
+// first-fill step and φ(16) = 107 / 109 / 99 ps for a learned one, plus the lock's own phase error
+// before the step (up to 6 ps). Each band step's checks: no open cycle, lock kept with no band
 // search or reach, the peak |phase error| within the bound of its entry (first fill or learned).
 //
 // stdout: `failures = N` (misses not on the list, and 1 when the bench could not run), `checks =
@@ -446,10 +447,9 @@ struct Drive {
 // kvp·Icp·(R + Rref)·φ cycles (the RC's τ = 0.3 ns is short against T_ref), which balances the
 // E·LSB·T_ref cycles that the error adds, so
 //     φ(E) = E·LSB·T_ref / (kvp·Icp·(R + Rref))
-// with LSB the new band's mean LSB (Hz), kvp the band's, Icp the trim's mean of up and dn. At tt,
-// band 8, trim 8: 5.4 ps a LSB, so 340 ps for a first-fill step and 86 ps for a learned one. The
-// bound adds the largest |phase error| of the 2 µs before the step (the lock's own limit cycle and
-// the drift's lag).
+// with LSB the new band's mean LSB (Hz), kvp the band's, Icp the trim's mean of up and dn (the
+// figures: the bench's header). The bound adds the largest |phase error| of the 2 µs before the
+// step (the lock's own limit cycle and the drift's lag).
 double held_phase_s(const Params& p, int band, int trim, double e_lsb, double lsb) {
     const double icp = 0.5 * (p.icp_up_a[trim] + p.icp_dn_a[trim]);
     return e_lsb * lsb / p.f_ref_hz / (p.kvp_hz_per_v[band] * icp * (p.r_ohm + p.rref_ohm));
