@@ -16,10 +16,10 @@
 // back (C6); the worst DAC fold (B5); random starts.
 //
 // The design's bound on the phase error across a band step (held_phase_s): the preset is off by
-// at most E LSB, E_NEW = 64 for a first-fill entry and E_LEARNED = 16 for a learned one (the lock
+// at most E LSB, E_NEW = 96 for a first-fill entry and E_LEARNED = 16 for a learned one (the lock
 // detector's run limit at F = 2, 4 E + 32, is sized for it), and the proportional path holds E
 // LSB of frequency error at φ(E) = E·LSB·T_ref/(kvp·Icp·(R + Rref)): in band 8 at the trim that
-// calibration picks, 6.7 / 6.8 / 6.2 ps a LSB at tt / ss / ff, so φ(64) = 426 / 435 / 394 ps for a
+// calibration picks, 6.7 / 6.8 / 6.2 ps a LSB at tt / ss / ff, so φ(96) = 639 / 653 / 591 ps for a
 // first-fill step and φ(16) = 107 / 109 / 99 ps for a learned one, plus the lock's own phase error
 // before the step (up to 6 ps). Each band step's checks: no open cycle, lock kept with no band
 // search or reach, the peak |phase error| within the bound of its entry (first fill or learned).
@@ -371,7 +371,7 @@ Disturbed after_lock(const Params& p, const std::function<void(Loop&, double)>& 
 
 // ---- what the new cases share: the ring's curves with the band legs, a drive, the phase bound ----
 
-constexpr int kENew = 64, kELearned = 16;    // luce_lockdet's E_NEW and E_LEARNED (LSB)
+constexpr int kENew = 96, kELearned = 16;    // luce_lockdet's E_NEW and E_LEARNED (LSB)
 
 // Mean frequency of the ring's own curve at band b with the accumulator at acc (the delta-sigma's
 // two codes), the legs' mismatch e included.

@@ -15,7 +15,10 @@
 //   through a band step with the loop closed (bstep: the sequencer loads the new band's preset
 //   at F = 2 and holds wide until the gear shifts) the limit is 4 E + 32, E being the largest
 //   error expected of the preset: E_NEW LSB for a step that the sequencer has not learned yet,
-//   E_LEARNED for a learned one (F = 2 moves 1/4 LSB a cycle). bstep restarts the run and sets
+//   E_LEARNED for a learned one (F = 2 moves 1/4 LSB a cycle). E_NEW = 96 covers the first
+//   fill's distance from each pair's nominal step (up to 16 LSB over bands, corners and
+//   directions) and 3 sigma of the band legs' mismatch at the 7 -> 8 step (78 LSB at ff; logic
+//   bench's model of the legs). bstep restarts the run and sets
 //   coarse, so the loop comes back through F = f_lock.
 // settled pulses at the end of each good window while locked (the sequencer learns a band step's
 // size from the accumulator there). bb_q is the integral path's falling-edge retime of the
@@ -26,7 +29,7 @@
 module luce_lockdet #(
     parameter int N_LOCKWIN = 64,   // window, ref cycles (luce_fcount's free windows)
     parameter int F_MAX     = 10,   // the largest F (luce_accum's FB): the run counter's width
-    parameter int E_NEW     = 64,   // LSB: the largest error of a band step's first preset
+    parameter int E_NEW     = 96,   // LSB: the largest error of a band step's first preset
     parameter int E_LEARNED = 16    // LSB: the largest error of a learned band step's preset
 ) (
     input  logic        clk,        // ref
@@ -65,7 +68,7 @@ module luce_lockdet #(
     logic [3:0]    f_lim;       // the F whose limit applies: f, at most f_lock
     logic          fine_now;    // F above f_lock: a long run steps down instead of losing lock
 
-    localparam logic [RW-1:0] RUN_NEW     = RW'(4 * E_NEW + 32);       // 288 at E = 64
+    localparam logic [RW-1:0] RUN_NEW     = RW'(4 * E_NEW + 32);       // 416 at E = 96
     localparam logic [RW-1:0] RUN_LEARNED = RW'(4 * E_LEARNED + 32);   // 96 at E = 16
 
     assign fine_now = (f > {1'b0, f_lock});

@@ -17,7 +17,10 @@
 // for the preset's largest error (wide, learned: luce_lockdet) until the gear shifts, then comes
 // back through F = f_lock. At the first good lock window after the step the table learns the
 // pair's step as the accumulator before the step minus its settled value (plus for a step down),
-// taken when it lies within STEP_MIN..STEP_MAX LSB. Calibration fills every entry with STEP_0:
+// taken when it lies within STEP_MIN..STEP_MAX LSB; a step whose preset was too far off to keep
+// lock still learns, at the first good window after the relock in the new band (which needs no
+// calibration), so the pair's next step uses the learned size. Calibration fills every entry
+// with STEP_0:
 // the reach's counts resolve 25-28 LSB a count at W_REACH = 128 and cannot measure a step (design
 // review E2), so the first fill is the middle of the steps that the ring's tables give over
 // bands, corners and directions (129-160 LSB at tt, ss and ff: ring bench, schematic).
@@ -33,8 +36,9 @@ module luce_seq #(
     parameter int N_RELOCK = 1024,  // cycles allowed for (re)lock
     parameter int N_RAIL_LK = 16,   // cycles at a rail while locked before a band step
     parameter logic [15:0] STEP_0   = 16'h9100,   // 145.0 LSB: the table's first fill
-    parameter logic [15:0] STEP_MIN = 16'h4000,   // 64.0 LSB: a learned step below is not kept
-    parameter logic [15:0] STEP_MAX = 16'hE000    // 224.0 LSB: nor above
+    parameter logic [15:0] STEP_MIN = 16'h2000,   // 32.0 LSB: a learned step below is not kept
+    parameter logic [15:0] STEP_MAX = 16'hF800    // 248.0 LSB: nor above (the steps lie within
+                                                  // 145 +- 94 LSB at 3 sigma of the legs)
 ) (
     input  logic        clk,         // ref
     input  logic        rst_n,       // asynchronous reset, active low
@@ -470,12 +474,11 @@ module luce_seq #(
                                     else timer <= timer + 1'b1;
                                 end
                                 default: begin                  // S_LOCKED
-                                    if (loss) begin
+                                    if (loss) begin       // a pending learn waits for relock
                                         regear   <= 1'b1;
                                         state    <= S_RELOCK;
                                         timer    <= '0;
                                         bs_wide  <= 1'b0;
-                                        bs_learn <= 1'b0;
                                     end
                                 end
                             endcase

@@ -313,11 +313,11 @@ module tb_luce_ctrl;
         ld_gear = 1'b0; ld_wide = 1'b1; ld_learned = 1'b0;
         ld_bstep = 1'b1; tick(); ld_bstep = 1'b0;
         check(ld_coarse && ld_lock, "lockdet: a band step sets coarse and keeps lock");
-        repeat (286) tick();           // run 287 since the step
+        repeat (414) tick();           // run 415 since the step
         ld_bbq = ~ld_bbq; repeat (3) tick();
-        check(ld_lock && ld_losses == n0, "lockdet: band step, first preset: run 287 keeps lock");
-        repeat (288) tick();           // run 289
-        check(!ld_lock && ld_losses == n0 + 1, "lockdet: band step, first preset: run 289 loses lock");
+        check(ld_lock && ld_losses == n0, "lockdet: band step, first preset: run 415 keeps lock");
+        repeat (416) tick();           // run 417
+        check(!ld_lock && ld_losses == n0 + 1, "lockdet: band step, first preset: run 417 loses lock");
         ld_gear = 1'b1; ld_wide = 1'b0;
         ld_fresh();
         n0 = ld_losses;
@@ -866,7 +866,7 @@ module tb_luce_ctrl;
         tgt = 16'h8000;
         wait_lock(3000, got);
         check(got, "relocked after the learned step's loss");
-        // first fill, 60 LSB off (run 240 of 288): lock kept
+        // first fill, 90 LSB off (run 360 of 416): lock kept
         restart_cmd();
         bb_mode = 0;
         wait_lock(3000, got);
@@ -876,12 +876,12 @@ module tb_luce_ctrl;
         bb_mode = 1;
         n = bs_count;
         for (int k = 0; k < 400 && bs_count == n; k++) tick();
-        tgt = bs_to - 16'h3C00; bb_mode = 3;
+        tgt = bs_to - 16'h5A00; bb_mode = 3;
         for (int k = 0; k < 1000 && !dut.u_seq.step_ok[b0]; k++) tick();
         check(lock_drops == m && lock && dut.u_seq.step_ok[b0],
-              $sformatf("first fill 60 LSB off: lock kept (%0d drops), pair learned %h", lock_drops - m,
+              $sformatf("first fill 90 LSB off: lock kept (%0d drops), pair learned %h", lock_drops - m,
                         dut.u_seq.step_tab[b0]));
-        // first fill, 79 LSB off (run 316): lock lost
+        // first fill, 110 LSB off (run 440): lock lost; the pair still learns after the relock
         restart_cmd();
         bb_mode = 0;
         wait_lock(3000, got);
@@ -890,11 +890,18 @@ module tb_luce_ctrl;
         bb_mode = 1;
         n = bs_count;
         for (int k = 0; k < 400 && bs_count == n; k++) tick();
-        tgt = bs_to - 16'h4F00; bb_mode = 3;
-        for (int k = 0; k < 400 && lock; k++) tick();
+        b0 = band - 4'd1;
+        tgt = bs_to + 16'h6E00; bb_mode = 3;         // the step is 35 LSB, not 145
+        for (int k = 0; k < 600 && lock; k++) tick();
         tick();
-        check(!lock && st() == S_RELOCK, "first fill 79 LSB off: lock lost past 4 x 64 + 32");
+        check(!lock && st() == S_RELOCK, "first fill 110 LSB off: lock lost past 4 x 96 + 32");
+        wait_lock(3000, got);
+        for (int k = 0; k < 1000 && !dut.u_seq.step_ok[b0]; k++) tick();
+        v = dut.u_seq.step_tab[b0];
+        check(got && dut.u_seq.step_ok[b0] && v >= 16'hFFFF - tgt - 16'h0080 && v <= 16'hFFFF - tgt + 16'h0080,
+              $sformatf("the step that lost lock learns after the relock: %h, want %h", v, 16'hFFFF - tgt));
         bb_mode = 0; tgt = 16'h8000;
+        repeat (2) tick();
         wait_lock(3000, got);
 
         // ---------------- a long run at F = 9 (design review C5, E1) ----------------

@@ -455,3 +455,11 @@ not hold the pin skew that the bench's own drivers made).
   to the rail (about 272 cycles at F = 9) against the step's widened limit for a learned entry
   (96 cycles) on the edge that started the step. Fix: the cycle of bstep restarts the run and
   gives no run verdict.
+- **Band steps at 3σ of the band legs' mismatch lost lock** (logic bench, 22 checks at tt and ff):
+  the table's first fill (145 LSB) with E_NEW = 64 LSB covered the 7 → 8 step only from −3.0σ to
+  +2.6σ at tt and −2.7σ to +2.2σ at ff (σ 22.9 and 26.1 LSB: the legs' model in the logic bench),
+  and a step that lost lock learned nothing, so each later step of the pair lost lock again. Fix:
+  E_NEW = 96 (run limit 416 at F = 2; phase bound 639 / 653 / 591 ps at tt / ss / ff), and a
+  pending learn survives the relock in the new band. All 552 checks then passed with no listed
+  miss; the largest phase error across a first-fill step is 491 / 428 / 565 ps, across a learned
+  one 5.6 / 6.9 / 22.0 ps (logic bench, loop model).
