@@ -463,3 +463,27 @@ not hold the pin skew that the bench's own drivers made).
   pending learn survives the relock in the new band. All 552 checks then passed with no listed
   miss; the largest phase error across a first-fill step is 491 / 428 / 565 ps, across a learned
   one 5.6 / 6.9 / 22.0 ps (logic bench, loop model).
+
+## Jitter-transfer peaking at small modulation (design review, third round)
+
+With the row's figure taken as the worst over reference phase modulations of 0.5, 2 and 10 ps,
+the model bench (tests/cases/model/params_tt.txt, noiseless) reads 2.93 dB at tt, N = 14, 0.5 ps
+(band 6, trim 4; 1.13 dB at 2 ps, 0.51 at 10 ps), over the 1.5 dB limit; every other corner and
+ratio stays at or under 1.17 dB. Attempts, each a model bench run at tt, N = 14 (2026-12-23):
+
+1. A finer integral step in lock, F = fine = 10: 2.58 dB at 0.5 ps (0.94 at 2 ps).
+2. More proportional gain, the trim's target G = 0.19 (trim 6): 1.68 dB at 0.5 ps; bandwidth
+   10.95 MHz at 2 ps. With F = 10 as well: 1.71 dB.
+3. G = 0.22 (trim 7): 0.87 dB at 0.5 ps, but a bandwidth of 12.08 MHz at 2 ps, over 12 MHz, at
+   N = 14, and N = 12 runs wider still.
+4. The same transfer with the model's device noise on (ring, vprop and pump; seed 3, 76 800
+   cycles a tone): 1.97 dB at 0.5 ps. With 1 200–19 200 cycles a tone the noisy transfer is not
+   repeatable (seeds 1 and 2 read 3.3–6.8 dB), which is why the bench's noisy figure was removed.
+
+Analysis, not yet tested: the peaking at 0.5 ps grows where the first-order ΔΣ's own phase
+pattern (about ±0.4 ps at 1 LSB ≈ 0.85 ps a cycle) is as large as the modulation, so a decision
+that moves the accumulator's fraction by 2^−9 LSB reshapes the DAC's pattern: a path of high gain
+at small amplitude that F barely changes (attempt 1) and that more proportional gain damps
+(attempts 2, 3). Fixes left to try: a finer DAC LSB at the ring, a ΔΣ whose pattern moves less
+phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays on
+`signoff/pending` with its figure.
