@@ -16,29 +16,41 @@
    preset), band, accumulator, trim 8, vprop at vbref (the pump idle while held), and reference
    edge 0 placed so that fb's edge follows it by the StrongARM's flip point (sabb_flip_s of the
    parameter file) when the loop closes half a cycle before it. From edge 1 on: the reference
-   50 ps earlier (phase step), or its frequency 0.1 % higher (frequency step). N_STEP cycles each.
-   A run that ngspice stops ("timestep too small") runs again at each of RETRY_STEPS in turn,
-   each time after a check at that max step, whose fb edge and ring frequency it then starts from.
+   50 ps earlier (phase step), or its frequency 0.1 % higher (frequency step). N_STEP cycles each,
+   at the loop bench's maximum step (2 ps). A run that ngspice stops fails the bench, with the time,
+   step and node of the stop in the log; no run is repeated at a finer step (Design failures, the
+   agree bench: the reference's falling edges are placed off the times ngspice's steps land on).
 4. `luce_model step` replays each from the same state (band, acc, trim, and f_hz = the ring's
-   frequency that the transistor check at the run's max step measured), with the same step and
-   cycle count; the
-   phase step also with the DAC's LSB 5 % smaller and larger (--lsb-vary; design review B2).
+   frequency that the transistor check measured), with the same step and cycle count; the phase
+   step also with the DAC's LSB 5 % smaller and larger (--lsb-vary; design review B2).
 
 Compared, on the phase error fb - ref at the detector for each reference cycle after the step
-(transistors: meas phase; model: its err_ps_K): the peak (signed, largest |err|) of each step, and
-for the phase step the settling time, from the first cycle after the step to the first cycle from
-which every |err - final mean| <= 5 ps (final mean: the run's last 16 cycles; design review B2),
-each run against its own final mean. Settling into +-2 ps is printed where both runs reach it.
+(transistors: meas phase; model: its err_ps_K; index 0 is edge 1), the loop's response (design
+review C8), not the injected step:
+- peak_err_pct, phase step: the peak (signed, largest |err|) from index 1 on, the cycles after the
+  pump and the DAC have acted on the step (index 0, the step itself, is printed, not compared);
+- peak_err_pct, frequency step: its peak over all cycles;
+- settle_err_pct: the phase step's settling into +-5 ps of each run's own final mean (the run's last
+  16 cycles; design review B2), from edge 1 to where the deviation crosses the band's edge for the
+  last time, linear between the last cycle outside and the first inside for good (so within the
+  3.2 ns cycle). settle_quantum_ns is the figure's resolution: what a change of E_RES (1 fs, the
+  resolution the errors are read to) in either of those two errors moves it by, the larger run's.
+Each is |model - transistors| / |transistors| * 100. Settling into +-2 ps is printed where both
+runs reach it; the model's own settle_ns and its LSB +-5 % figures count whole cycles.
 
 Prints only 'name = number' on stdout, after every run has succeeded: peak_err_pct twice (phase
-step, then frequency step: |model peak - transistor peak| / |transistor peak| * 100),
-settle_err_pct, the raw figures of both (peaks, settling, final means), the model's settling
-with its LSB moved +-5 %, the start, and the CPU of each part (the model bench's work, the
-checks, each step run, the whole bench). The model bench's own figures go to the log.
+step, then frequency step), settle_err_pct, the raw figures of both (peaks, the injected step,
+settling and its quantum, final means), the model's settling with its LSB moved +-5 %, the start,
+and the CPU of each part (the model bench's work, the checks, each step run, the whole bench). The
+model bench's own figures go to the log. The run's folder keeps agree_trace.txt: the start and the
+transistors' errors of both runs (the self-test's recorded case is a copy, tests/cases/agree/).
 Exits non-zero when a run fails or a measurement can't be made (never settles, too few cycles,
 an unparsed line, a logic bit that moved unlike its bridge, the gear leaving F = 7).
 `python3 benches/agree.py --selftest` checks the start's table arithmetic, the reference edges,
-the reading of the model's output and the comparison on known answers.
+the reading of the model's output, the comparison and its interpolation on known answers, and on
+the recorded transistor runs at tt (tests/cases/agree/): the model as fitted within the 20 % limit,
+the model with its pump current at 0.4x (icp_up_a and icp_dn_a scaled in a copy of the parameter
+file) outside it.
 """
 import concurrent.futures
 import math
@@ -68,11 +80,13 @@ N_STEP = 40                              # cycles after the step, each run (the 
 N_FINAL = 16                             # cycles of the final mean
 SETTLE_TOL = 5e-12
 SETTLE_TOL2 = 2e-12
-RETRY_STEPS = ("1.5p", "1p")             # a step run that ngspice stops is rerun at these steps,
-                                         # in turn: at ss the phase step stopped at a falling
-                                         # reference edge at 2 ps (21.9 ns) and at 1.5 ps
-                                         # (143.5 ns; this bench, 2026-12-22); the kit's models
-                                         # may need 1 ps or less
+E_RES = 1e-15                            # the per-cycle errors' resolution as read here: the
+                                         # model prints 6 significant digits (1 fs under 100 ps),
+                                         # meas 9; the settling figure's quantum is taken from it
+LIMIT_PCT = 20.0                         # the specification's limit of model_peak and model_settle
+                                         # (the self-test's 0.4x pump must exceed it)
+CASES = os.path.join(lb.ROOT, "tests", "cases", "agree")
+TRACE = "agree_trace.txt"                # in the run's folder: the start and the transistors' errors
 MAX_CHECKS = 3                           # held-open checks of the start code at most
 T_SETTLED = 16e-9                        # held open until then, the ring's frequency measured
                                          # from here: the pump's replica loop and vbref settle
@@ -137,6 +151,24 @@ def start_from_table(P):
     return b, c, lsb
 
 
+STOP = re.compile(r"(?i)timestep too small; time = ([-+0-9.eE]+), timestep = ([-+0-9.eE]+)"
+                  r"(?:: trouble with node \"?([^\"\s]+))?")
+
+
+def stop_cause(name, log_path):
+    """A stop of ngspice's step control in the bench's words: when, the step it reached, the node."""
+    try:
+        with open(log_path) as f:
+            m = STOP.search(f.read())
+    except OSError:
+        m = None
+    if not m:
+        return f"{name}: ngspice stopped on a too small time step ({name}.log)"
+    t, dt, node = m.groups()
+    return (f"{name}: ngspice stopped on a too small time step at {float(t)*1e9:.4f} ns (step {float(dt):.3g} s"
+            + (f", node {node}" if node else "") + f"; {name}.log): the bench fails, no run is repeated")
+
+
 def settle_index(errs, tol):
     return L.settle_index(errs, tol, N_FINAL)
 
@@ -194,12 +226,9 @@ class Transistors:
     def __init__(self, env, max_step):
         self.lp = L.Loop(env, max_step)
         self.vdd = env.vdd
-        self.retries = 0
-        self.step_used = {}                      # run name -> its max step (ps)
 
-    def check(self, name, band, code, step=None):
-        """The loop held open at (band, code << 8, gear at F = 7), at the max step `step` (None:
-        the bench's): the ring's frequency and the first fb edge a half cycle after T_SETTLED
+    def check(self, name, band, code):
+        """The loop held open at (band, code << 8, gear at F = 7): the ring's frequency and the first fb edge a half cycle after T_SETTLED
         (where the runs close), ref's delay to the detector, the run's CPU."""
         lp = self.lp
         # the loop bench's own hold for this code (the DAC's settling after the logic's load, the
@@ -212,7 +241,7 @@ class Transistors:
         text = lp.run(name, lp.loop_deck(band, code << 8, "agreement check: held open at the start state",
                                          plain, "312.5 MHz, unshifted", 1.0, T_CHECK, name + ".raw", pgear=1,
                                          meas=f".meas tran tfb when v(fb)={{vdd/2}} td={(T_SETTLED + T_REF / 2)*1e9:.4f}n rise=1\n"
-                                         ".meas tran tref when v(ref)={vdd/2} rise=2", max_step=step))
+                                         ".meas tran tref when v(ref)={vdd/2} rise=2"))
         f = lb.meas("period", lp.path(name + ".raw"), "v(out)", "--thr", self.vdd / 2, "--from", T_SETTLED,
                     "--to", T_CHECK)["freq_ghz"] * 1e9
         t_fb, d_ref = lb.value(text, "tfb"), lb.value(text, "tref") - T_REF
@@ -229,42 +258,28 @@ class Transistors:
         edge; the step from edge 1 on. start: the check's (f, t_fb, d_ref). Returns (errors for
         edges 1..N_STEP, CPU s, the ring's frequency at the start that this run had)."""
         lp = self.lp
-        # ngspice's step control can stop at a reference edge ("timestep too small"); the same
-        # run at a smaller maximum step is the remedy, each of RETRY_STEPS in turn, logged. The
-        # ring's phase over the hold depends on the step by a few ps (at ss, 1 ps against 2 ps:
-        # fb 3 ps earlier at edge 1), so a rerun first checks the start again at its own step.
-        steps = [None, *RETRY_STEPS]
-        cpu = 0.0
-        for n, step in enumerate(steps):
-            if step is not None:
-                f, t_fb, d_ref, c = self.check(f"{name}_check_{step}", band, code, step)
-                cpu += c
-                start = (f, t_fb, d_ref)
-            f, t_fb, d_ref = start
-            rises, k0 = ref_rises(t_fb, flip, d_ref, phase)
-            s0 = rises[k0]
-            if phase:
-                note = f"edge {k0} placed at fb's edge less the flip point, then {PHASE_STEP*1e12:.0f} ps earlier"
-            else:
-                note = f"edge {k0} placed at fb's edge less the flip point, then {FREQ_STEP*100:.2f} % faster"
-            e0 = s0 + d_ref
-            e_last = rises[k0 + N_STEP] + d_ref
-            t_close = t_fb - T_REF / 2
-            t_stop = e_last + T_REF / 2 + 0.05e-9
-            deck = lp.loop_deck(band, code << 8, "agreement run: " + note, rises, note, t_close, t_stop,
-                                name + ".raw", pgear=1, max_step=step)
-            try:
-                text = lp.run(name, deck)
-                self.step_used[name] = float((step or lp.max_step).rstrip("p"))
-                break
-            except BenchError as ex:
-                if "timestep too small" not in str(ex).lower() or n + 1 == len(steps):
-                    raise
-                # ngspice's own words stay out of the log: signoff reads an error line in a command
-                # bench's output as a voided run; the run's log keeps them
-                log(f"{name}: ngspice stopped on a too small time step at a maximum step of "
-                    f"{step or lp.max_step} (see {name}.log); rerun at {steps[n + 1]}, after a check at it")
-                self.retries += 1
+        f, t_fb, d_ref = start
+        rises, k0 = ref_rises(t_fb, flip, d_ref, phase)
+        s0 = rises[k0]
+        if phase:
+            note = f"edge {k0} placed at fb's edge less the flip point, then {PHASE_STEP*1e12:.0f} ps earlier"
+        else:
+            note = f"edge {k0} placed at fb's edge less the flip point, then {FREQ_STEP*100:.2f} % faster"
+        e0 = s0 + d_ref
+        e_last = rises[k0 + N_STEP] + d_ref
+        t_close = t_fb - T_REF / 2
+        t_stop = e_last + T_REF / 2 + 0.05e-9
+        deck = lp.loop_deck(band, code << 8, "agreement run: " + note, rises, note, t_close, t_stop,
+                            name + ".raw", pgear=1)
+        try:
+            text = lp.run(name, deck)
+        except BenchError as ex:
+            # a stop of ngspice's step control fails the bench (no rerun at a finer step): its time
+            # and node go to the log in the bench's words (signoff reads ngspice's own error line in
+            # a command bench's output as a voided run; the run's log keeps it)
+            if "timestep too small" not in str(ex).lower():
+                raise
+            raise BenchError(stop_cause(name, lp.path(name + ".log"))) from None
         raw = lp.path(name + ".raw")
         moves = lp.check_logic(name, t_stop - 0.1e-9)
         if moves["qgear"] != 1:
@@ -279,7 +294,7 @@ class Transistors:
             raise BenchError(f"{name}: {len(errs)} cycles paired after the step, {N_STEP} expected")
         log(f"{name}: closed at {t_close*1e9:.4f} ns; err 0..3 = " +
             ", ".join(f"{x*1e12:.2f}" for x in errs[:4]) + " ps")
-        return errs, cpu + lb.rusage(text)["cpu_s"], f
+        return errs, lb.rusage(text)["cpu_s"], f
 
 
 def model_step(params, band, code, f_hz, phase):
@@ -296,51 +311,131 @@ def model_step(params, band, code, f_hz, phase):
     return parse_step(res.stdout)
 
 
+def settle_time(errs, tol):
+    """(settling, quantum) of a phase step in s, from edge 1 (index 0): the last cycle outside
+    +-tol of the run's final mean and the first of those inside it for good, and linear between
+    them to where the deviation crosses the band's edge; the quantum is what an error change of
+    E_RES moves it by (T_REF * E_RES / the deviation's change over that cycle). None when the run
+    never settles; (0, 0) when it is inside from index 0."""
+    k = settle_index(errs, tol)
+    if k is None:
+        return None
+    if k == 0:
+        return 0.0, 0.0
+    mean = sum(errs[-N_FINAL:]) / N_FINAL
+    d0, d1 = errs[k - 1] - mean, errs[k] - mean       # |d0| > tol >= |d1|
+    edge = math.copysign(tol, d0)
+    x = (d0 - edge) / (d0 - d1)
+    return (k - 1 + x) * T_REF, T_REF * E_RES / abs(d0 - d1)
+
+
 def compare(tp, mp, tf, mf):
     """The comparison of the transistors' errors (tp: phase step, tf: frequency step) with the
-    model's (mp, mf), each for edges 1..N_STEP: ([phase, frequency] peak_err_pct, figures). The
-    peak is the signed error of largest magnitude; settling is the phase step's, from its first
-    cycle to the first from which every |err - final mean| <= 5 ps, each run against its own
-    final mean. A transistor peak under 1 ps, a run that never settles or one settled from its
-    first cycle raises."""
+    model's (mp, mf), each for edges 1..N_STEP (index 0: edge 1, the phase step's injected error):
+    ([phase, frequency] peak_err_pct, figures). The loop's response is compared: the phase step's
+    peak (signed error of largest magnitude) from index 1 on, the frequency step's peak over all,
+    and the phase step's settling into +-5 ps of each run's own final mean (settle_time,
+    interpolated within the cycle). A transistor peak under 1 ps, a run that never settles or a
+    transistor run settled from its first cycle raises."""
     out = {}
-    for name, t_errs, m_errs in (("phase", tp, mp), ("freq", tf, mf)):
+    for name, t_errs, m_errs, first in (("phase", tp, mp, 1), ("freq", tf, mf, 0)):
         if len(t_errs) != N_STEP or len(m_errs) != N_STEP:
             raise BenchError(f"{name} step: {len(t_errs)} and {len(m_errs)} cycles, {N_STEP} expected")
-        pt, pm = peak(t_errs), peak(m_errs)
+        pt, pm = peak(t_errs[first:]), peak(m_errs[first:])
         if abs(pt) < 1e-12:
             raise BenchError(f"{name} step: the transistors' peak is {pt*1e12:.3f} ps, too small to compare")
         out[name] = (pt, pm, abs(pm - pt) / abs(pt) * 100)
-    k_t, k_m = settle_index(tp, SETTLE_TOL), settle_index(mp, SETTLE_TOL)
-    if k_t is None or k_m is None:
+    st, sm = settle_time(tp, SETTLE_TOL), settle_time(mp, SETTLE_TOL)
+    if st is None or sm is None:
         raise BenchError(f"the phase step never settles into +-5 ps of its final mean "
-                         f"(transistors: {'no' if k_t is None else 'yes'}, model: {'no' if k_m is None else 'yes'})")
-    if k_t == 0:
+                         f"(transistors: {'no' if st is None else 'yes'}, model: {'no' if sm is None else 'yes'})")
+    if st[0] == 0:
         raise BenchError("the transistors' phase step is inside +-5 ps of its final mean from the first cycle")
-    s_t, s_m = k_t * T_REF, k_m * T_REF           # edge k is k reference periods after edge 1
-    k2_t, k2_m = settle_index(tp, SETTLE_TOL2), settle_index(mp, SETTLE_TOL2)
+    (s_t, q_t), (s_m, q_m) = st, sm
     figs = {
         "settle_err_pct": abs(s_m - s_t) / s_t * 100,
         "phase_peak_err_pct": out["phase"][2],
         "freq_peak_err_pct": out["freq"][2],
         "tr_phase_peak_ps": out["phase"][0] * 1e12,
         "model_phase_peak_ps": out["phase"][1] * 1e12,
+        "tr_phase_step_ps": tp[0] * 1e12,
+        "model_phase_step_ps": mp[0] * 1e12,
         "tr_freq_peak_ps": out["freq"][0] * 1e12,
         "model_freq_peak_ps": out["freq"][1] * 1e12,
         "tr_settle_ns": s_t * 1e9,
         "model_settle_ns": s_m * 1e9,
+        "settle_quantum_ns": max(q_t, q_m) * 1e9,
         "tr_final_mean_ps": sum(tp[-N_FINAL:]) / N_FINAL * 1e12,
         "model_final_mean_ps": sum(mp[-N_FINAL:]) / N_FINAL * 1e12,
         "tr_freq_final_mean_ps": sum(tf[-N_FINAL:]) / N_FINAL * 1e12,
         "model_freq_final_mean_ps": sum(mf[-N_FINAL:]) / N_FINAL * 1e12,
     }
-    if k2_t is not None and k2_m is not None:
-        figs["tr_settle2_ns"] = k2_t * T_REF * 1e9
-        figs["model_settle2_ns"] = k2_m * T_REF * 1e9
+    s2_t, s2_m = settle_time(tp, SETTLE_TOL2), settle_time(mp, SETTLE_TOL2)
+    if s2_t is not None and s2_m is not None:
+        figs["tr_settle2_ns"] = s2_t[0] * 1e9
+        figs["model_settle2_ns"] = s2_m[0] * 1e9
     else:
-        log(f"settling into +-2 ps: transistors {'not reached' if k2_t is None else 'reached'}, "
-            f"model {'not reached' if k2_m is None else 'reached'}; not printed")
+        log(f"settling into +-2 ps: transistors {'not reached' if s2_t is None else 'reached'}, "
+            f"model {'not reached' if s2_m is None else 'reached'}; not printed")
     return [out["phase"][2], out["freq"][2]], figs
+
+
+def read_trace(path):
+    """A trace the bench wrote (TRACE, or its copy in tests/cases/agree/): {key: [numbers]} with
+    params_sha256 kept as a word; the errors in s. A missing key, a wrong count or an unreadable
+    line raises."""
+    out = {}
+    try:
+        with open(path) as f:
+            lines = f.readlines()
+    except OSError as e:
+        raise BenchError(f"trace {path}: {e.strerror}")
+    for n, line in enumerate(lines, 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        m = re.fullmatch(r"(\w+)\s*=\s*(.+)", line)
+        if not m:
+            raise BenchError(f"{path}:{n}: unreadable line")
+        k, v = m.groups()
+        if k in ("corner", "params_sha256"):
+            out[k] = v.strip()
+            continue
+        try:
+            out[k] = [float(x) for x in v.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{n}: {k} holds a non-number")
+    for k in ("corner", "params_sha256", "band", "code", "n_step", "phase_f_hz", "freq_f_hz"):
+        if k not in out:
+            raise BenchError(f"{path}: no {k}")
+    if out["n_step"] != [N_STEP]:
+        raise BenchError(f"{path}: n_step {out['n_step']}, this bench compares {N_STEP}")
+    for k in ("phase_err_ps", "freq_err_ps"):
+        if len(out.get(k, [])) != N_STEP:
+            raise BenchError(f"{path}: {k} wants {N_STEP} values")
+        out[k] = [x * 1e-12 for x in out[k]]
+    return out
+
+
+def write_trace(path, corner, params, band, code, f_p, f_f, tp, tf):
+    """The start and the transistors' errors of both runs, for the self-test's recorded case."""
+    with open(path, "w") as f:
+        f.write(f"# agree bench at {corner}: the start of both step runs and the transistors' phase error fb - ref\n"
+                f"# at the detector, edges 1..{N_STEP} after the step (ps); written by benches/agree.py\n")
+        f.write(f"corner = {corner}\nparams_sha256 = {sha256(params)}\nband = {band}\ncode = {code}\n"
+                f"n_step = {N_STEP}\nphase_f_hz = {f_p:.9g}\nfreq_f_hz = {f_f:.9g}\n")
+        f.write("phase_err_ps = " + " ".join(f"{x*1e12:.6f}" for x in tp) + "\n")
+        f.write("freq_err_ps = " + " ".join(f"{x*1e12:.6f}" for x in tf) + "\n")
+
+
+def sha256(path):
+    """sha256 of a file's bytes (the recorded case's parameter file is a byte copy of the run's)."""
+    import hashlib
+    try:
+        with open(path, "rb") as f:
+            return hashlib.sha256(f.read()).hexdigest()
+    except OSError as e:
+        raise BenchError(f"{path}: {e.strerror}")
 
 
 def cpu_children():
@@ -392,9 +487,10 @@ def main():
         log(f"{name} step, err (ps) transistors / model:")
         log("  " + " ".join(f"{a*1e12:.1f}/{b*1e12:.1f}" for a, b in zip(t_errs, m_errs)))
     peaks, figs = compare(tp, mp, tf, mf)
-    if "settle_ns" in mpf and abs(mpf["settle_ns"] - figs["model_settle_ns"]) > 0.01:
-        log(f"note: the model printed settle_ns {mpf['settle_ns']:.4f}, read here from its errors "
-            f"{figs['model_settle_ns']:.4f}")
+    # the model's own settle_ns counts whole cycles (as its settle_ns_lsb_m5 and _p5 do)
+    log(f"model: settle_ns {mpf.get('settle_ns', float('nan')):.4f} in whole cycles, "
+        f"{figs['model_settle_ns']:.4f} interpolated here; settling quantum {figs['settle_quantum_ns']*1e3:.3f} ps")
+    write_trace(os.path.join(env.dir, TRACE), env.corner, params, band, code, f_p, f_f, tp, tf)
     for k in ("settle_ns_lsb_m5", "settle_ns_lsb_p5"):
         if k not in mpf:
             raise BenchError(f"luce_model step printed no {k}")
@@ -411,17 +507,67 @@ def main():
         "start_off_lsb": (f - F_TARGET) / lsb,
         "flip_ps": flip * 1e12,
         "checks": checks,
-        "step_reruns": tr.retries,
         "step_cycles": N_STEP,
-        "phase_max_step_ps": tr.step_used["phase_step"],
-        "freq_max_step_ps": tr.step_used["freq_step"],
+        "max_step_ps": L.seconds(L.MAX_STEP) * 1e12,
         "cpu_model_bench_s": cpu_model_bench,
         "cpu_check_s": cpu_check,
-        "cpu_tr_phase_s": cpu_p,                 # with its rechecks, if any
+        "cpu_tr_phase_s": cpu_p,
         "cpu_tr_freq_s": cpu_f,
         "cpu_bench_s": cpu_children(),
     })
     lb.figures(figs)
+
+
+def scaled_params(src, dst, keys, factor):
+    """A copy of the parameter file src at dst with every value of `keys` times factor (the
+    self-test's model with a weaker pump: icp_up_a and icp_dn_a)."""
+    seen = set()
+    try:
+        with open(src) as f:
+            lines = f.readlines()
+    except OSError as e:
+        raise BenchError(f"{src}: {e.strerror}")
+    with open(dst, "w") as g:
+        for line in lines:
+            m = re.match(r"\s*(\w+)\s*=\s*([^#]*)", line)
+            if m and m.group(1) in keys:
+                vals = [float(x) * factor for x in m.group(2).split()]
+                line = f"{m.group(1)} = " + " ".join(f"{v:.9g}" for v in vals) + "\n"
+                seen.add(m.group(1))
+            g.write(line)
+    if seen != set(keys):
+        raise BenchError(f"{src}: no {', '.join(sorted(set(keys) - seen))}")
+
+
+def recorded(check):
+    """The comparison on the recorded transistor runs at tt: the trace and the parameter file that
+    run used (tests/cases/agree/, copied from the run by make_trace.py), luce_model step replayed
+    from the trace's start as fitted and with the pump current at 0.4x."""
+    import tempfile
+    trace_path, params = os.path.join(CASES, "trace_tt.txt"), os.path.join(CASES, "params_tt.txt")
+    res = {}
+
+    def run(params_path):
+        tr = read_trace(trace_path)
+        band, code = int(tr["band"][0]), int(tr["code"][0])
+        mp, _ = model_step(params_path, band, code, tr["phase_f_hz"][0], True)
+        mf, _ = model_step(params_path, band, code, tr["freq_f_hz"][0], False)
+        peaks, figs = compare(tr["phase_err_ps"], mp, tr["freq_err_ps"], mf)
+        worst = max(peaks + [figs["settle_err_pct"]])
+        log(f"  peak_err_pct {peaks[0]:.2f} (phase), {peaks[1]:.2f} (frequency), settle_err_pct "
+            f"{figs['settle_err_pct']:.2f} (settling {figs['tr_settle_ns']:.3f} ns transistors, "
+            f"{figs['model_settle_ns']:.3f} ns model)")
+        return worst
+
+    check("recorded tt: the trace's parameter file is the one copied",
+          lambda: read_trace(trace_path)["params_sha256"] == sha256(params))
+    check(f"recorded tt: the model as fitted within {LIMIT_PCT:.0f} %",
+          lambda: res.setdefault("nominal", run(params)) <= LIMIT_PCT)
+    with tempfile.TemporaryDirectory() as d:
+        weak = os.path.join(d, "params_icp04.txt")
+        check(f"recorded tt: the pump at 0.4x fails the {LIMIT_PCT:.0f} % limit",
+              lambda: (scaled_params(params, weak, ("icp_up_a", "icp_dn_a"), 0.4)
+                       or res.setdefault("weak", run(weak)) > LIMIT_PCT))
 
 
 def selftest():
@@ -477,6 +623,20 @@ def selftest():
           lambda: abs(r[k0 + 1] - r[k0] - T_REF) < 1e-18
           and abs(r[k0 + 2] - r[k0 + 1] - T_REF / (1 + FREQ_STEP)) < 1e-18 and len(r) == k0 + N_STEP + 2)
     check("rises: fb's edge before the first period fails", lambda: raises(lambda: ref_rises(1e-9, 0, 0, True)))
+    # the reference source as the deck writes it (benches/loop.py, ref_pwl): no level lasts
+    # (k + 1/2) maximum steps, where ngspice's steps from the previous corner land (the phase
+    # step's shortened cycle, fall at half-way: 1555 ps = 777.5 steps of 2 ps, the run that stopped)
+    h = L.seconds(L.MAX_STEP)
+
+    def levels_off(rises):
+        times = [float(x) for x in re.findall(r"([-+0-9.]+e[-+]\d+) (?:0|\{vdd\})", L.ref_pwl(rises, 1.0, h))]
+        return min(abs(((b - a) / h) % 1.0 - 0.5) for a, b in zip(times, times[1:]))
+    for ph in (True, False):
+        r, k0 = ref_rises(21.2e-9 + 0.37e-12, 1.1e-12, 22e-12, ph)
+        check(f"reference source, {'phase' if ph else 'frequency'} step: every level 0.2 step or more off the landings",
+              lambda: levels_off(r) >= 0.2)
+    check("reference source: the shortened cycle's half-way fall lies on a landing (0 off)",
+          lambda: abs((((T_REF - PHASE_STEP) / 2 - 20e-12) / h) % 1.0 - 0.5) < 1e-6)
     # the model's output
     good = "".join(f"err_ps_{k} = {50.0 * 0.8 ** k:.6g}\n" for k in range(N_STEP)) + "peak_ps = 50\n"
     check("model output: errors read in s", lambda: abs(parse_step(good)[0][1] - 40e-12) < 1e-18)
@@ -484,22 +644,33 @@ def selftest():
     check("model output: a missing error fails",
           lambda: raises(lambda: parse_step(good.replace(f"err_ps_{N_STEP - 1} ", "err_qs "))))
     check("model output: a nan error fails", lambda: raises(lambda: parse_step(good.replace("err_ps_3 = ", "err_ps_3 = nan\nx = "))))
-    # the comparison: a model 10 % over on both peaks, settling one cycle later (the transistors
-    # 50 ps * 0.7^k: 5.88 ps at k = 6, 4.12 at 7; the model the same a cycle late, from 55 ps)
-    tp = [50e-12 * 0.7 ** k for k in range(N_STEP)]
-    mp = [55e-12] + tp[:-1]
+    # the comparison on made-up runs whose last 16 cycles are 0 (final mean 0): the transistors
+    # leave +-5 ps between index 6 (6 ps) and 7 (4 ps), at 6.5 cycles; the model, its injected
+    # step 80 ps (not compared) and its response 10 % over from index 1, between 7 (6 ps) and 8
+    # (4 ps), at 7.5 cycles: settle_err_pct 100/6.5; the quantum 3.2 ns * 1 fs / 2 ps = 1.6 ps
+    tail = [0.0] * (N_STEP - 10)
+    tp = [x * 1e-12 for x in (50, 35, 24.5, 17.15, 12.0, 8.4, 6, 4, 2, 1)] + tail
+    mp = [80e-12] + [x * 1.1 for x in tp[1:7]] + [6e-12, 4e-12, 2e-12] + tail
     tf = [13e-12 * (1 - 0.7 ** (k + 1)) for k in range(N_STEP)]
     mf = [x * 1.1 for x in tf]
     pk, fg = compare(tp, mp, tf, mf)
-    k_t = settle_index(tp, SETTLE_TOL)
-    check("compare: peak_err_pct 10 and 10", lambda: abs(pk[0] - 10) < 1e-9 and abs(pk[1] - 10) < 1e-9)
-    check("compare: settling 7 and 8 cycles, 14.3 %",
-          lambda: k_t == 7 and abs(fg["model_settle_ns"] - 8 * T_REF * 1e9) < 1e-9
-          and abs(fg["settle_err_pct"] - 100 / 7) < 1e-9)
+    check("compare: phase peak from index 1 (35 ps), 10 % and 10 %",
+          lambda: abs(pk[0] - 10) < 1e-9 and abs(pk[1] - 10) < 1e-9 and abs(fg["tr_phase_peak_ps"] - 35) < 1e-9)
+    check("compare: settling 6.5 and 7.5 cycles, 15.4 %",
+          lambda: abs(fg["tr_settle_ns"] - 6.5 * T_REF * 1e9) < 1e-9
+          and abs(fg["model_settle_ns"] - 7.5 * T_REF * 1e9) < 1e-9
+          and abs(fg["settle_err_pct"] - 100 / 6.5) < 1e-9)
+    check("compare: settling quantum 1.6 ps", lambda: abs(fg["settle_quantum_ns"] - 1.6e-3) < 1e-12)
+    neg = [x * 1e-12 for x in (50, 20, -9, -7, -3, -1)] + [0.0] * (N_STEP - 6)
+    check("settling: from below, -7 then -3 ps: 3.5 cycles",
+          lambda: abs(settle_time(neg, SETTLE_TOL)[0] - 3.5 * T_REF) < 1e-18)
     check("compare: a run that never settles fails",
           lambda: raises(lambda: compare([50e-12 * (-1) ** k for k in range(N_STEP)], mp, tf, mf)))
     check("compare: a transistor peak under 1 ps fails",
           lambda: raises(lambda: compare(tp, mp, [0.5e-12] * N_STEP, mf)))
+    # the recorded transistor runs at tt (tests/cases/agree/): the model as fitted within the
+    # limit on every figure, the model with its pump current at 0.4x outside it on one at least
+    recorded(check)
     with tempfile.TemporaryDirectory() as d:
         bad = os.path.join(d, "p.txt")
         with open(bad, "w") as f:

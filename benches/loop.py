@@ -511,20 +511,45 @@ def pwl_rows(pts):
     return "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
 
 
-def ref_pwl(rises, tstop):
-    """The reference source: a rising edge (20 ps) at each time in rises, falling half-way to the
-    next; low before the first."""
+def fall_start(rise_end, next_rise, step, edge=20e-12):
+    """Where a reference pulse's falling edge starts: near half-way between its rising edges, moved
+    by at most half a maximum step so that neither level lasts (k + 1/2) maximum steps. From a
+    corner of the source ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step, then whole ones,
+    so it lands (k + 1/2) steps on; a corner there is reached by that sum of steps a few hundred
+    ulps short (8e-22 s after 776 steps of 2 ps), and ngspice then forces a step of that length,
+    which Newton cannot solve: the run stops ("timestep too small"). Each level is kept at least
+    about a quarter step off those landings (Design failures, the agree bench)."""
+    mid = 0.5 * (rise_end - edge + next_rise)
+
+    def off(length):                    # from the nearest landing, in steps: 0 (on it) .. 0.5
+        return abs((length / step) % 1.0 - 0.5)
+
+    def score(j):
+        tf = mid + j * step / 40
+        return min(off(tf - rise_end), off(next_rise - tf - edge)), -abs(j)
+    return mid + max(range(-20, 21), key=score) * step / 40
+
+
+def ref_pwl(rises, tstop, step):
+    """The reference source: a rising edge (20 ps) at each time in rises, falling about half-way
+    to the next (fall_start, for the maximum step `step`); low before the first. Times are written
+    to 13 digits and the falls placed from the times as written."""
     edge = 20e-12
-    pts = ["0 0"]
+    w = lambda t: float(f"{t:.12e}")    # noqa: E731  a time as the deck holds it
+    pts = ["0 0"] if rises[0] > 0 else []
     for k, t0 in enumerate(rises):
         if t0 > tstop:
             break
-        nxt = rises[k + 1] if k + 1 < len(rises) else t0 + T_REF
-        tf = 0.5 * (t0 + nxt)
-        pts += [f"{t0:.6e} 0", f"{t0 + edge:.6e} {{vdd}}", f"{tf:.6e} {{vdd}}", f"{tf + edge:.6e} 0"]
-    if pts[1].startswith("0.000000e+00"):
-        pts = pts[1:]
+        t0 = w(t0)
+        nxt = w(rises[k + 1]) if k + 1 < len(rises) else t0 + T_REF
+        tf = w(fall_start(w(t0 + edge), nxt, step, edge))
+        pts += [f"{t0:.12e} 0", f"{w(t0 + edge):.12e} {{vdd}}", f"{tf:.12e} {{vdd}}", f"{w(tf + edge):.12e} 0"]
     return pwl_rows(pts)
+
+
+def seconds(step):
+    """A maximum step as the decks write it ("2p") in seconds."""
+    return float(step[:-1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9}[step[-1]]
 
 
 def window_pwl(windows):
@@ -732,7 +757,7 @@ class Loop:
             header=self.env.header, netlist=self.env.netlist, root=ROOT, kit=self.kit,
             tclose=f"{tclose:.6e}", trim=TRIM, tstop=f"{tstop*1e9:.4f}n", maxstep=max_step or self.max_step,
             raw=raw, vcd=os.path.splitext(raw)[0] + ".vcd", refnote=refnote,
-            refpwl=ref_pwl(rises, tstop), pgear=pgear,
+            refpwl=ref_pwl(rises, tstop, seconds(max_step or self.max_step)), pgear=pgear,
             fuppwl=window_pwl(trim[:1]), fdnpwl=window_pwl(trim[1:2]),
             halfpwl=window_pwl([(trim[0][0] - 0.1e-9, trim[1][1] + 0.1e-9)] if trim else []),
             trims=" ".join("vdd" if b else "0" for b in bits(TRIM, 4)),

@@ -276,6 +276,21 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   2 ps (once in div2's node a). Fix: a run that stops is retried at 1.5 ps, then 1 ps, its start
   re-checked at that step; each run's step is printed. It makes the bench dearer (ff: about 67
   CPU-minutes with the stopped tries).
+- **The retry hid the cause**: at tt too, the 2 ps phase step stopped at 21.912 ns, the falling
+  reference edge of the shortened cycle (step 2.5e-24 s; ngspice named xl.ck). From a source's
+  corner ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step, then whole ones, landing
+  (k + 1/2) steps on; that cycle's high level lasted 1555 ps = 777.5 steps, so the sum of 776
+  steps of 2 ps arrived 8.0e-22 s short of the corner (rounding), and ngspice then stepped the
+  8.0e-22 s to it (a three-element RC deck with the same corners does so, and solves it;
+  `.options minbreak=1e-16` did not change that). On the loop deck Newton could not solve that
+  step, and three cuts reached delmin (4 rejected steps in the run, against 1 when the corner
+  is moved). Fix: the reference's falling
+  edge is placed near half-way so that each level lies at least about a quarter step off those
+  landings (benches/loop.py, ref_pwl; the phase step's fall moves 1 ps), its times written to 13
+  digits (6 put edges past 100 ns on a 0.1 ps grid). The same deck then ran past 23 ns, and the
+  bench at tt ran whole at 2 ps (both step runs, one rejected step each; 43 CPU-minutes against
+  111; `signoff sim ... agree --corner tt`, schematic). The retry is gone: a stop fails the
+  bench, its time, step and node in the log.
 
 ## The loop bench, design review B1
 

@@ -1,0 +1,16 @@
+# Agree bench self-test inputs
+
+Generated: `python3 make_trace.py RUN_FOLDER` in this folder writes every file here except this
+README and the generator, from one run of the agree bench at tt
+(`signoff sim signoff/luce.toml agree --corner tt`; RUN_FOLDER is that run's folder,
+`build/signoff/luce.sim.agree/spec/agree/tt`). `python3 benches/agree.py --selftest` reads them.
+
+- `trace_tt.txt`: the run's start (band, whole DAC code, the ring's frequency each step run started
+  at) and the transistors' phase error fb - ref at the detector for the 40 reference edges after a
+  50 ps phase step and after a +0.1 % frequency step (schematic, every block transistors), with the
+  sha256 of the parameter file the run used.
+- `params_tt.txt`: that parameter file, a byte copy (the model bench's fit made inside that run).
+
+The self-test replays both steps with `luce_model step` from the trace's start: on the parameter
+file as it is, every compared figure must lie within the 20 % limit of model_peak and
+model_settle; on a copy with the pump current (icp_up_a, icp_dn_a) at 0.4x, one at least must not.
