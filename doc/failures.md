@@ -288,9 +288,9 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   edge is placed near half-way so that each level lies at least about a quarter step off those
   landings (benches/loop.py, ref_pwl; the phase step's fall moves 1 ps), its times written to 13
   digits (6 put edges past 100 ns on a 0.1 ps grid). The same deck then ran past 23 ns, and the
-  bench at tt ran whole at 2 ps (both step runs, one rejected step each; 43 CPU-minutes against
-  111; `signoff sim ... agree --corner tt`, schematic). The retry is gone: a stop fails the
-  bench, its time, step and node in the log.
+  bench ran whole at 2 ps at tt and ss (both step runs, one rejected step each; 43 and 37
+  CPU-minutes against 111 and 73; `signoff sim ... agree --corner tt` and `ss`, schematic; ff
+  not rerun). The retry is gone: a stop fails the bench, its time, step and node in the log.
 
 ## The loop bench, design review B1
 
