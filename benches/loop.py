@@ -23,12 +23,23 @@ and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.
    the same deck, with the pump forced up and then down at Icp/2 by fup, fdn and half (the trim
    windows) from just after that measured edge; their frequencies give G.
 4. Closed-loop run: the same start, with the reference placed so that fb lags it by 50 ps when
-   the loop closes. The integral path takes the DAC offset back at F = 2, shifts gear after four
-   reversals (gear_cycle, read from the logic's gear output), and the last 16 of N_CLOSED
-   reference cycles, all at F = 7, are measured with meas/: phase, spur, TIE, power, net pump
-   charge over the pump current measured in 2., and the DAC's mean code read from its input
-   bits (dac_mean, dac_err_lsb against the swept code). settle_ns: from the first cycle after
-   closing to the first from which the phase error stays within +-5 ps of the held cycles' mean.
+   the loop closes, N_CLOSED (80) reference cycles after closing. The integral path takes the DAC
+   offset back at F = 2, shifts gear after four reversals (gear_cycle, read from the logic's gear
+   output), loading the midpoint of its last two reversal values, and runs on at F = 7. The held
+   cycles (design review C3): the DAC's code over each cycle from the shift on is read from the
+   logic's record (the code set at the shift's edge, the midpoint, is the first); its final value
+   (acc_end) is its mean over the run's last 16 cycles, acc_shift its mean over the 16 from the
+   shift; the 16 held cycles are the first 16 after the shift from which the DAC's 16-cycle mean
+   lies within +-0.5 LSB of the final value and stays there to the run's end (held_from_cycle;
+   at worst the last 16). Fewer than 16 cycles at F = 7 leaves no such window and stops the bench.
+   Over the held cycles, measured with meas/: the static phase error (spe_mean_ps, the mean of
+   their errors; spe_ps adds the StrongARM's offset), spur, TIE, power, net pump charge over the
+   pump current measured in 2., and the DAC's mean code read from its input bits (dac_mean,
+   which must agree with the logic's record within 0.05 LSB; dac_err_lsb against the swept code).
+   lock_err_ps is the peak |error| over the run's last 16 cycles, as its rows state
+   (lock_err_held_ps over the held ones); spe_last16_mean_ps the mean error over the last 16.
+   settle_ns: from the first cycle after closing to the first from which the phase error stays
+   within +-5 ps of the last 16 cycles' mean.
 5. The StrongARM's offset from its own mismatch loop over 32 fixed seeds at this corner
    (benches/sabb_lib.py; delvtrand sigma = 10 mV/sqrt(nfin)), its fb and fbb driven by the
    divider's own toggle and output stage and loaded as in the loop, its first bracket placed on
@@ -36,7 +47,7 @@ and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.
 
 Prints only 'name = number' figures on stdout (the log goes to stderr), after every run has
 succeeded; exits non-zero when a simulation or a measurement fails, when the gear never shifts
-or shifts inside the held cycles, or when the edges of a DAC bit or the gear differ in count
+or leaves fewer than 16 cycles at F = 7 (no held window), or when the edges of a DAC bit or the gear differ in count
 between the logic, the bridge and the kit inverter's output (the bridge trap of d_cosim).
 dac_err_lsb is printed for its row (within 1 LSB, design review B1), with a note on stderr
 when it lies outside.
@@ -51,9 +62,10 @@ drain node so, not its thermal node: in a one-device run that node sits at the d
 4 ps as well.
 
     python3 benches/loop.py [--max-step 2p]     the bench (signoff sets the environment)
-    python3 benches/loop.py --selftest          edge counts, the VCD reader, the bridge check,
-                                                the gear's cycle, the DAC mean and settling on
-                                                the cases in tests/cases/loop/
+    python3 benches/loop.py --selftest          edge counts, the VCD reader and its codes, the
+                                                bridge check, the gear's cycle, the DAC mean, the
+                                                held window and settling on the cases in
+                                                tests/cases/loop/ and known code sequences
 """
 import os
 import re
@@ -79,7 +91,7 @@ T_PUMP = 9e-9                            # held open at least until then: the pu
                                          # and vbref settle from power-up by about 8.5 ns at tt
                                          # (vbref 14 mV high at 5 ns, the ring 69 MHz fast)
 N_CLOSED = 80                            # reference cycles after closing: the run's length
-N_HOLD = 16                              # the last cycles, measured; all must be at F = 7
+N_HOLD = 16                              # the held cycles, measured; all at F = 7, the DAC settled
 TRIM = 8                                 # pump trim code, 1.0 x Icp
 F_LOCK = 7                               # F after the gear shift
 BAND_GUESS = 8                           # first band tried by the preset sweep
@@ -104,7 +116,11 @@ FB_WAIT = 1.5 * T_REF                    # the phase run's fb edge must come wit
                                          # presets' reach); none stops the bench
 TRIM_GAP = 0.2e-9                        # the trim windows start this long after that fb edge
 T_CODE = 0.1e-9                          # the DAC's code is settled this long after ref's edge
-SETTLE_TOL = 5e-12                       # settling: into +-5 ps of the held cycles' mean
+SETTLE_TOL = 5e-12                       # settling: into +-5 ps of the final cycles' mean
+DAC_HELD_TOL = 0.5                       # the held cycles: the DAC's mean within +-0.5 LSB of its
+                                         # final value (design review C3)
+DAC_MEAN_AGREE = 0.05                    # the DAC's mean from its input bits against the logic's
+                                         # record over the held cycles (LSB)
 T_GATE = 2e-6                            # the bias and DAC's run from power-up to rest
 BENCH_CELLS = ["INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"]   # the bench's and the logic's drivers
 CASES = os.path.join(ROOT, "tests", "cases", "loop")
@@ -204,10 +220,10 @@ def trim_windows(t_fb, t_fb0):
     return (t_up, t_up + 5e-9), (t_up + 5e-9, t_up + 10e-9)
 
 
-def vcd_transitions(path, names, t_from, t_to):
-    """The logic's own record (ngspice eprvcd): for each named digital node, its (rises, falls)
-    between 0 and 1 with t_from <= t <= t_to. A node missing from the file, an unknown value
-    inside the window or an unreadable line raises."""
+def _vcd_events(path, names):
+    """The logic's own record (ngspice eprvcd): yields (t, node, value) for each change of a named
+    node, in file order, value one of 0 1 x z. A node missing from the file, an unreadable line or
+    a bad time raises."""
     scale = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
     try:
         with open(path) as f:
@@ -221,15 +237,13 @@ def vcd_transitions(path, names, t_from, t_to):
     ids = {}
     for code, name in re.findall(r"\$var\s+\w+\s+1\s+(\S+)\s+(\S+)\s+\$end", text):
         ids[code] = name
-    want = {n: None for n in names}
     for n in names:
         if n not in ids.values():
             raise BenchError(f"VCD {path}: no node {n}")
     body = text.split("$enddefinitions", 1)
     if len(body) != 2:
         raise BenchError(f"VCD {path}: no $enddefinitions")
-    level = {n: None for n in names}
-    count = {n: [0, 0] for n in names}
+    want = set(names)
     t = 0.0
     for line in body[1].splitlines()[1:]:
         line = line.strip()
@@ -244,9 +258,17 @@ def vcd_transitions(path, names, t_from, t_to):
         v, code = line[0], line[1:]
         if v not in "01xXzZ" or code not in ids:
             raise BenchError(f"VCD {path}: unreadable line {line!r}")
-        n = ids[code]
-        if n not in want:
-            continue
+        if ids[code] in want:
+            yield t, ids[code], v.lower()
+
+
+def vcd_transitions(path, names, t_from, t_to):
+    """The logic's own record (ngspice eprvcd): for each named digital node, its (rises, falls)
+    between 0 and 1 with t_from <= t <= t_to. A node missing from the file, an unknown value
+    inside the window or an unreadable line raises."""
+    level = {n: None for n in names}
+    count = {n: [0, 0] for n in names}
+    for t, n, v in _vcd_events(path, names):
         inside = t_from <= t <= t_to
         if v not in "01":
             if inside:
@@ -257,6 +279,52 @@ def vcd_transitions(path, names, t_from, t_to):
             count[n][0 if v == "1" else 1] += 1
         level[n] = v
     return {n: tuple(count[n]) for n in names}
+
+
+def vcd_codes(path, names, times, inverted=False):
+    """The code that the named nodes (LSB first) of the logic's record hold at each of `times`
+    (ascending): each node's last value at or before the time; inverted: each bit read inverted
+    (the logic hands its outputs out inverted). A node unknown or never set at a time raises."""
+    if list(times) != sorted(times):
+        raise BenchError("vcd_codes: times not ascending")
+    level = {n: None for n in names}
+    out = []
+
+    def code_now(ts):
+        c = 0
+        for k, n in enumerate(names):
+            if level[n] not in ("0", "1"):
+                raise BenchError(f"VCD {path}: {n} unknown or unset at {ts*1e9:.4f} ns")
+            b = int(level[n]) ^ (1 if inverted else 0)
+            c |= b << k
+        return c
+
+    for t, n, v in _vcd_events(path, names):
+        while len(out) < len(times) and times[len(out)] < t:
+            out.append(code_now(times[len(out)]))
+        level[n] = v
+    while len(out) < len(times):
+        out.append(code_now(times[len(out)]))
+    return out
+
+
+def held_window(codes, n_hold, tol):
+    """The held cycles (design review C3): codes are the DAC's codes, one a cycle, from the first
+    cycle after the gear shift to the run's last. The final value is their mean over the last
+    n_hold cycles; the held window is the first n_hold cycles from which the DAC's n_hold-cycle
+    mean lies within +-tol of it and stays there: the smallest i such that the mean of
+    codes[j:j + n_hold] is within tol of the final value for every j from i to the last window.
+    Returns (i, final value, the held window's mean); None when there are fewer than n_hold
+    codes (the gear shifted too late)."""
+    if len(codes) < n_hold:
+        return None
+    final = sum(codes[-n_hold:]) / n_hold
+    means = [sum(codes[j:j + n_hold]) / n_hold for j in range(len(codes) - n_hold + 1)]
+    i = len(means)
+    while i > 0 and abs(means[i - 1] - final) <= tol:
+        i -= 1
+    # the last window is the final value itself, so i < len(means)
+    return i, final, means[i]
 
 
 def check_bridges(raw, vcd, pairs, vdd, t_from, t_to):
@@ -471,16 +539,16 @@ Vrst rst 0 pwl(0 0 1n 0 {{1n+20p}} {{vdd}})
 Vhold hold 0 pwl(0 {{vdd}} {{tclose}} {{vdd}} {{tclose+20p}} 0)
 Vld ld 0 pwl(0 {{vdd}} 4.4n {{vdd}} {{4.4n+20p}} 0)
 .model adcb adc_bridge(in_low={{0.5*vdd-1m}} in_high={{0.5*vdd+1m}} rise_delay=1p fall_delay=1p)
-Ain [ref rst bb hold ld {pnodes} {fnodes} pg]
-+   [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig} pg_d] adcb
+Ain [ref rst bb hold ld {pnodes} {fnodes} pg{xin}]
++   [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig} pg_d{xdig}] adcb
 .model luce_ipath d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=5e-12
-Aipath [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig} pg_d]
-+      [q0 q1 q2 q3 q4 q5 q6 q7 qgear qbbq] luce_ipath
+Aipath [ref_d rst_d bb_d hold_d ld_d {pdig} {fdig} pg_d{xdig}]
++      [q0 q1 q2 q3 q4 q5 q6 q7 qgear qbbq{xq}] luce_ipath
 * the logic's output flops, inverted into the bridge and restored by one kit inverter a bit;
 * the gear (inverted, as the logic hands it out) into one more bridge and inverter, read here
 .model dacb dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=2p t_fall=2p)
-Aout [q0 q1 q2 q3 q4 q5 q6 q7 qgear] [a0 a1 a2 a3 a4 a5 a6 a7 agear] dacb
-{dacdrv}
+Aout [q0 q1 q2 q3 q4 q5 q6 q7 qgear{xq}] [a0 a1 a2 a3 a4 a5 a6 a7 agear{xa}] dacb
+{dacdrv}{xlines}
 Xgdrv 0 vddb agear gear INVx1_ASAP7_75t_R
 Cgear gear 0 {{1f*cfac}}
 {consts}
@@ -488,11 +556,11 @@ Cgear gear 0 {{1f*cfac}}
 {meas}
 .control
 set filetype=binary
-save v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) v(agear) v(gear) {dsave} {asave} i(vdd) v(xl.nbias)
+save v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) v(agear) v(gear) {dsave} {asave} i(vdd) v(xl.nbias){xsave}
 tran 1p {tstop} 0 {maxstep}{uic}
 let ir = (v(vprop) - v(xl.vbref)) / {rprop}
-write {raw} v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) v(agear) v(gear) ir {dsave} {asave} i(vdd) v(xl.nbias)
-eprvcd q0 q1 q2 q3 q4 q5 q6 q7 qgear > {vcd}
+write {raw} v(ref) v(fb) v(fbb) v(out) v(vprop) v(xl.vbref) v(bb) v(agear) v(gear) ir {dsave} {asave} i(vdd) v(xl.nbias){xsave}
+eprvcd q0 q1 q2 q3 q4 q5 q6 q7 qgear{xq} > {vcd}
 rusage all
 .endc
 .end
@@ -638,6 +706,13 @@ class Loop:
 
     # -- presets: the ring, DAC and bias with the buffer and /2 as loads --
     def core_freq(self, band, code):
+        """The ring's frequency at band and DAC code (CORE deck), each point run once."""
+        key = ("core", band, code)
+        if key not in self._state:
+            self._state[key] = self._core_freq(band, code)
+        return self._state[key]
+
+    def _core_freq(self, band, code):
         drv = "\n".join(f"Xdrv{k} 0 vdd {'0' if b else 'vdd'} d{k} INVx1_ASAP7_75t_R"
                         for k, b in enumerate(bits(code, 8)))
         st, uic = self.start()
@@ -718,10 +793,18 @@ class Loop:
 
     # -- the whole loop --
     def loop_deck(self, band, acc, what, rises, refnote, tclose, tstop, raw, pgear=0, meas="", trim=(),
-                  max_step=None):
+                  max_step=None, logic=None):
         """acc: the accumulator's 8.8 preset (DAC code << 8 for a whole code); pgear: the gear
         loaded with it; rises: the reference source's rising edges; trim: ((up_from, up_to),
-        (down_from, down_to)) windows forcing the pump at Icp/2 while the loop is open."""
+        (down_from, down_to)) windows forcing the pump at Icp/2 while the loop is open. logic: for
+        another d_cosim wrapper of the integral path with more pins (benches/bandstep.py), a dict
+        of vvp (its image), bands (the IP's band pins' nodes), and xin, xdig, xq, xa, xsave (the
+        further input nodes, their digital nodes, outputs, bridged outputs and saved vectors, each
+        a string starting with a space) and xlines (its drivers and sources, starting with a newline);
+        None: luce_ipath_cosim, the band tied."""
+        x = {"xin": "", "xdig": "", "xq": "", "xa": "", "xsave": "", "xlines": ""}
+        if logic:
+            x.update({k: logic[k] for k in x})
         start, uic = self.start()
         consts = [f"Vp{k} p{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(acc, 16))]
         consts += [f"Vf{k} f{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(F_LOCK, 3))]
@@ -736,10 +819,10 @@ class Loop:
             fuppwl=window_pwl(trim[:1]), fdnpwl=window_pwl(trim[1:2]),
             halfpwl=window_pwl([(trim[0][0] - 0.1e-9, trim[1][1] + 0.1e-9)] if trim else []),
             trims=" ".join("vdd" if b else "0" for b in bits(TRIM, 4)),
-            bands=" ".join("vdd" if b else "0" for b in bits(band, 4)),
+            bands=logic["bands"] if logic else " ".join("vdd" if b else "0" for b in bits(band, 4)),
             pnodes=" ".join(f"p{k}" for k in range(16)), fnodes=" ".join(f"f{k}" for k in range(3)),
             pdig=" ".join(f"p{k}_d" for k in range(16)), fdig=" ".join(f"f{k}_d" for k in range(3)),
-            vvp=self.vvp, dacdrv=dacdrv, meas=meas, rprop=self.rprop, consts="\n".join(consts),
+            vvp=logic["vvp"] if logic else self.vvp, dacdrv=dacdrv, **x, meas=meas, rprop=self.rprop, consts="\n".join(consts),
             start=start, uic=uic,
             dsave=" ".join(f"v(d{k})" for k in range(8)), asave=" ".join(f"v(a{k})" for k in range(8)))
 
@@ -841,24 +924,37 @@ def main(max_step):
     g = gear_cycle(raw, "v(ref)", "v(gear)", vdd, t_close)
     if g is None:
         raise BenchError(f"the gear never shifted in {N_CLOSED} cycles after closing: no F = 7 cycles to measure")
-    first_held = N_CLOSED - N_HOLD + 1                 # the held pairs: e[first_held] .. e[N_CLOSED]
-    if g >= first_held - 1:
-        raise BenchError(f"the gear shifted at cycle {g}: the held cycles {first_held}..{N_CLOSED} "
-                         f"are not all at F = {F_LOCK} (their codes are set from cycle {first_held - 1} on)")
-    log(f"gear shifted at reference cycle {g} after closing; held cycles {first_held}..{N_CLOSED}")
+    # the DAC's code over each pair from the gear shift on: pair e[j] is acted on by the code set
+    # at e[j - 1]; the code set at e[g] is the shift's midpoint load, the first at F = 7
+    pairs = list(range(g + 1, N_CLOSED + 1))
+    codes = vcd_codes(lp.path("loop.vcd"), [f"q{k}" for k in range(8)],
+                      [e[j - 1] + T_CODE for j in pairs], inverted=True) if pairs else []
+    hw = held_window(codes, N_HOLD, DAC_HELD_TOL)
+    if hw is None:
+        raise BenchError(f"the gear shifted at cycle {g} of {N_CLOSED}: {len(codes)} cycles at F = {F_LOCK}, "
+                         f"fewer than the {N_HOLD} held cycles; no window where the DAC has settled")
+    i_held, acc_end, held_code = hw
+    acc_shift = sum(codes[:N_HOLD]) / N_HOLD
+    first_held = pairs[i_held]                          # the held pairs: e[first_held] .. e[last_held]
+    last_held = first_held + N_HOLD - 1
+    log(f"gear shifted at reference cycle {g} after closing; DAC mean code {acc_shift:.3f} over the "
+        f"{N_HOLD} cycles from it, {acc_end:.3f} over the last {N_HOLD} (final value); held cycles "
+        f"{first_held}..{last_held} (mean {held_code:.3f}, within +-{DAC_HELD_TOL} LSB of it from there on)")
 
-    # the held cycles: the codes set at e[first_held - 1] .. e[N - 1] act over them
+    # the held cycles: the codes set at e[first_held - 1] .. e[last_held - 1] act over them
     t_h0 = e[first_held - 1] + T_CODE
-    t_h1 = e[N_CLOSED] + T_CODE
+    t_h1 = e[last_held] + T_CODE
     win = ["--from", f"{t_h0:.9g}", "--to", f"{t_h1:.9g}"]
     t_from = t_close - T_REF / 2 + 0.1e-9             # keeps e[1] (50 ps before the half cycle)
     ph = lb.meas("phase", raw, "v(ref)", "v(fb)", *thr, "--from", f"{t_from:.9g}", "--last", N_HOLD)
     if ph["cycles"] != N_CLOSED:
         raise BenchError(f"meas phase paired {ph['cycles']:.0f} reference edges after closing, {N_CLOSED} expected")
-    errs = phase_list(raw, vdd, t_from, N_CLOSED)
+    errs = phase_list(raw, vdd, t_from, N_CLOSED)      # errs[j - 1]: the error at e[j]
+    held = errs[first_held - 1:last_held]
+    spe_held = sum(held) / N_HOLD
     k_settle = settle_index(errs, SETTLE_TOL, N_HOLD)
     if k_settle is None:
-        raise BenchError(f"the phase error is not within +-5 ps of the held cycles' mean at the run's end")
+        raise BenchError(f"the phase error is not within +-5 ps of the last {N_HOLD} cycles' mean at the run's end")
     tie = lb.meas("tie", raw, "v(out)", *thr, *win)
     spur = lb.meas("spur", raw, "v(out)", *thr, "--f0", F_TARGET, "--fref", F_REF, *win)
     pwr = lb.meas("avg", raw, "i(vdd)", *win)
@@ -866,6 +962,9 @@ def main(max_step):
     # over the pump's current measured at this corner
     qn = lb.meas("charge", raw, "ir", "v(ref)", *thr, "--icp", icp, *win)
     dm = dac_mean(lp.path("loop.raw"), [f"v(d{k})" for k in range(8)], vdd, t_h0, t_h1)
+    if abs(dm - held_code) > DAC_MEAN_AGREE:
+        raise BenchError(f"held cycles: the DAC's mean code {dm:.3f} from its input bits, {held_code:.3f} from "
+                         f"the logic's record: more than {DAC_MEAN_AGREE} LSB apart")
     log(f"held cycles: DAC mean code {dm:.3f} (swept {code}, preset {preset})")
     if abs(dm - code) > 1.0:
         log(f"note: dac_err_lsb = {dm - code:+.3f}: the DAC's mean code over the held cycles lies more "
@@ -875,12 +974,18 @@ def main(max_step):
 
     lb.figures({
         "lock_err_ps": ph["lock_err_ps"],
-        "spe_mean_ps": ph["spe_ps"],
+        "lock_err_held_ps": max(abs(x) for x in held) * 1e12,
+        "spe_mean_ps": spe_held * 1e12,
         "sabb_offset_3sigma_ps": off,
-        "spe_ps": abs(ph["spe_ps"]) + off,
+        "spe_ps": abs(spe_held) * 1e12 + off,
+        "spe_last16_mean_ps": ph["spe_ps"],
         "step_peak_ps": max(errs, key=abs) * 1e12,
         "settle_ns": k_settle * T_REF * 1e9,
         "gear_cycle": g,
+        "held_from_cycle": first_held,
+        "held_from_ns": (first_held - 1) * T_REF * 1e9,
+        "acc_shift": acc_shift,
+        "acc_end": acc_end,
         "dac_mean": dm,
         "dac_err_lsb": dm - code,
         "dac_preset_off_lsb": preset - code,
@@ -921,7 +1026,7 @@ def selftest():
     """Known answers on the cases in tests/cases/loop/ (README there): exact edge counts 0, 1, 2
     and 3 each way, the bridge check failing on a bit that moved once in the logic and never at
     the DAC (and on one that moved twice against once), the gear's cycle, the DAC's mean code of
-    a known sequence, fb's edge just past one reference period and the trim windows after it,
+    a known sequence, the logic's record read as codes, the held window on known code sequences, fb's edge just past one reference period and the trim windows after it,
     the DAC's settling and its budget, a VCD with an unknown value and a garbled data file
     failing."""
     fails = []
@@ -970,6 +1075,32 @@ def selftest():
     dv = [f"v(c{k})" for k in range(3)]
     check("DAC mean of 5 6 5 6 is 5.5", lambda: abs(dac_mean(c("codes_wrdata.txt"), dv, vdd, 0.1e-9, 4.1e-9) - 5.5) < 1e-3)
     check("DAC mean of the first code is 5", lambda: abs(dac_mean(c("codes_wrdata.txt"), dv, vdd, 0.1e-9, 1.0e-9) - 5.0) < 1e-3)
+    # the logic's record read as codes: q1 q2 q3 as bits 0..2; at 1, 2, 3 and 4 ns they hold
+    # 001 (q3), 010 (q2), 100 ... read LSB first: 4, 2, 4, 5; inverted 3, 5, 3, 2; a change at
+    # the sampling time itself counts (q2 falls at 2.5 ns)
+    qs = ["q1", "q2", "q3"]
+    check("logic record codes at 1, 2, 3, 4 ns: 4 2 4 5",
+          lambda: vcd_codes(vcd, qs, [1e-9, 2e-9, 3e-9, 4e-9]) == [4, 2, 4, 5])
+    check("logic record codes inverted: 3 5 3 2",
+          lambda: vcd_codes(vcd, qs, [1e-9, 2e-9, 3e-9, 4e-9], inverted=True) == [3, 5, 3, 2])
+    check("logic record code at a change's own time takes it: 2.5 ns gives 0",
+          lambda: vcd_codes(vcd, qs, [2.5e-9]) == [0])
+    check("logic record code with an unknown bit fails",
+          lambda: raises(lambda: vcd_codes(c("logic_x_vcd.txt"), ["q1"], [1.0e-9])))
+    # the held window (design review C3): final value the last 16 codes' mean, window the first
+    # 16 from which every 16-cycle mean stays within +-0.5 LSB of it
+    w1 = [104] * 8 + [101] * 40            # window k: 101 + 3 (8 - k) / 16, within 0.5 from k = 6
+    check("held window: 104 x 8 then 101 x 40 starts at 6, final 101",
+          lambda: held_window(w1, 16, 0.5) == (6, 101.0, 101.375))
+    w2 = [100] * 16 + [102] * 16 + [101] * 16   # in at 4 .. 12, out from 13, in (to stay) at 24
+    check("held window: enters at 4, leaves, stays from 24",
+          lambda: held_window(w2, 16, 0.5)[0] == 24)
+    w3 = [101, 102] * 20                    # dithered at 101.5 from the start
+    check("held window: a dither about the final value holds from 0", lambda: held_window(w3, 16, 0.5)[0] == 0)
+    w4 = [150 - k for k in range(40)]       # a ramp of 1 LSB a cycle: each window 1 LSB from the next
+    check("held window: a ramp holds only at the last window", lambda: held_window(w4, 16, 0.5)[0] == 24)
+    check("held window: exactly 16 codes give the only window", lambda: held_window(w1[:16], 16, 0.5)[0] == 0)
+    check("held window: none with fewer than 16 codes", lambda: held_window(w1[:15], 16, 0.5) is None)
     # settling into +-5 ps of the last 16 errors' mean (0 here): index 3 holds 6 ps, so 4
     errs = [50e-12, 20e-12, -9e-12, 6e-12, 4e-12, -2e-12] + [0.0] * 16
     check("settling: first index after the last error over 5 ps is 4", lambda: settle_index(errs, 5e-12, 16) == 4)
