@@ -3,6 +3,7 @@
 #                 the main job: the model bench at tt (the IP from reset through calibration to lock,
 #                 its bandwidth, lock and relock times and jitter, from blocks measured at tt)
 #   make check    unit tests (measurements, tables tool, logic, model), then `signoff run`
+#   make bandstep the band step with the loop closed, on transistors at tt (no row reads it)
 CORNER  ?= tt
 BUILD   := build
 CMAKE   := cmake -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_FLAGS_RELEASE=-O2
@@ -10,7 +11,7 @@ SIGNOFF := signoff
 CONFIG  := signoff/luce.toml
 
 .DEFAULT_GOAL := all
-.PHONY: all build main tools meas lut-tool model lut loop ring sabb bench test check clean
+.PHONY: all build main tools meas lut-tool model lut loop bandstep ring sabb bench test check clean
 
 all: build main
 
@@ -45,6 +46,14 @@ bench: build
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# The band step with the loop closed, on transistors (benches/bandstep.py): once at tt, at
+# BANDSTEP_TEMP, where band 8 holds 5.0 GHz near DAC 255 with its band pins driven by kit
+# inverters as the logic drives them (band 8 at DAC 255: 5.015 GHz at 12 C, 5.030 at 18 C; at
+# 28 C code 254 runs 5.057 GHz); in its own folder, so that it can run beside a loop bench
+BANDSTEP_TEMP ?= 12
+bandstep: build
+	$(SIGNOFF) sim $(CONFIG) bandstep --corner tt --at temp=$(BANDSTEP_TEMP) -j 1 --out $(BUILD)/signoff/bandstep
 
 ring:
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)

@@ -14,6 +14,10 @@ and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.
    within T_DAC_MAX of power-up, or of the load, stops the bench. nbias is checked at its rest at the end of each run.
 1. Presets: an open-loop sweep of nearby bands on a deck of bias, ring, DAC, buffer and the /2
    (its next stages) at DAC 0 and 255, then the DAC code interpolated and checked (the swept code).
+   Here and in the loop the band pins are tied to the rails. Driven by a kit inverter each, as
+   the logic's flops drive them (Loop.band_drv, which benches/bandstep.py sets), the ring runs
+   about 1 % faster at the same code (band 8, code 254, tt, 28 C: 5.0566 against 4.9999 GHz), and
+   this bench's gear shifted at cycle 66 of 80 at tt, leaving no held window (doc/failures.md).
 2. Pump current: the pump and bias alone at vprop = vbref, up and then down steered into vprop
    (icp_ua, the unit of the net pump charge a cycle).
 3. Phase run: the whole loop held open (PFD reset, accumulator held at the DAC preset, which lies
@@ -611,6 +615,8 @@ class Loop:
         self.vdd = env.vdd
         self.rprop = 2e3 * env.rfac
         self.max_step = max_step
+        self.band_drv = False            # the preset sweep's band pins: tied (False) or each driven
+                                         # by a kit inverter (True, as benches/bandstep.py's loop)
         self._state = {}
         lb.spiceinit(env.dir)
         self.kit = lb.kit_cells(env.dir, env.netlist, BENCH_CELLS)
@@ -707,7 +713,7 @@ class Loop:
     # -- presets: the ring, DAC and bias with the buffer and /2 as loads --
     def core_freq(self, band, code):
         """The ring's frequency at band and DAC code (CORE deck), each point run once."""
-        key = ("core", band, code)
+        key = ("core", band, code, self.band_drv)
         if key not in self._state:
             self._state[key] = self._core_freq(band, code)
         return self._state[key]
@@ -715,16 +721,21 @@ class Loop:
     def _core_freq(self, band, code):
         drv = "\n".join(f"Xdrv{k} 0 vdd {'0' if b else 'vdd'} d{k} INVx1_ASAP7_75t_R"
                         for k, b in enumerate(bits(code, 8)))
+        bands = " ".join("vdd" if b else "0" for b in bits(band, 4))
+        if self.band_drv:                # the band pins as the logic drives them: a kit inverter each
+            drv += "\n" + "\n".join(f"Xbdrv{k} 0 vdd {'0' if b else 'vdd'} b{k} INVx1_ASAP7_75t_R"
+                                     for k, b in enumerate(bits(band, 4)))
+            bands = " ".join(f"b{k}" for k in range(4))
         st, uic = self.start()
         tq = self.t_quiet
         deck = CORE.format(corner=self.env.corner, band=band, code=code, header=self.env.header,
                            netlist=self.env.netlist, kit=self.kit,
-                           bands=" ".join("vdd" if b else "0" for b in bits(band, 4)), drivers=drv,
+                           bands=bands, drivers=drv,
                            dnodes=" ".join(f"d{k}" for k in range(8)), maxstep=PRESET_STEP,
                            start=st, uic=uic, tq=f"{tq*1e9:.4f}n", tstop=f"{(tq + PRESET_SPAN)*1e9:.4f}n",
                            tn0=f"{(tq + PRESET_SPAN - 1.5e-9)*1e9:.4f}n",
                            tn1=f"{(tq + PRESET_SPAN - 0.5e-9)*1e9:.4f}n")
-        text = self.run(f"preset_b{band:02d}_c{code:03d}", deck)
+        text = self.run(f"preset_b{band:02d}_c{code:03d}" + ("_drv" if self.band_drv else ""), deck)
         self.check_rest(lb.value(text, "nbias_end"), code, f"preset sweep at band {band} code {code}")
         f = lb.value(text, "fghz") * 1e9
         log(f"preset sweep: band {band} code {code}: {f/1e9:.4f} GHz")
@@ -801,10 +812,18 @@ class Loop:
         of vvp (its image), bands (the IP's band pins' nodes), and xin, xdig, xq, xa, xsave (the
         further input nodes, their digital nodes, outputs, bridged outputs and saved vectors, each
         a string starting with a space) and xlines (its drivers and sources, starting with a newline);
-        None: luce_ipath_cosim, the band tied."""
+        None: luce_ipath_cosim, the band pins tied to the rails, or each driven by a kit inverter
+        when band_drv is set."""
         x = {"xin": "", "xdig": "", "xq": "", "xa": "", "xsave": "", "xlines": ""}
+        bands = " ".join("vdd" if b else "0" for b in bits(band, 4))
         if logic:
             x.update({k: logic[k] for k in x})
+            bands = logic["bands"]
+        elif self.band_drv:
+            x["xlines"] = ("\n* the band pins, each from a kit inverter as the logic's flops drive them\n"
+                           + "\n".join(f"Xbdrv{k} 0 vdd {'0' if b else 'vdd'} b{k} INVx1_ASAP7_75t_R"
+                                        for k, b in enumerate(bits(band, 4))))
+            bands = " ".join(f"b{k}" for k in range(4))
         start, uic = self.start()
         consts = [f"Vp{k} p{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(acc, 16))]
         consts += [f"Vf{k} f{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(F_LOCK, 3))]
@@ -819,7 +838,7 @@ class Loop:
             fuppwl=window_pwl(trim[:1]), fdnpwl=window_pwl(trim[1:2]),
             halfpwl=window_pwl([(trim[0][0] - 0.1e-9, trim[1][1] + 0.1e-9)] if trim else []),
             trims=" ".join("vdd" if b else "0" for b in bits(TRIM, 4)),
-            bands=logic["bands"] if logic else " ".join("vdd" if b else "0" for b in bits(band, 4)),
+            bands=bands,
             pnodes=" ".join(f"p{k}" for k in range(16)), fnodes=" ".join(f"f{k}" for k in range(3)),
             pdig=" ".join(f"p{k}_d" for k in range(16)), fdig=" ".join(f"f{k}_d" for k in range(3)),
             vvp=logic["vvp"] if logic else self.vvp, dacdrv=dacdrv, **x, meas=meas, rprop=self.rprop, consts="\n".join(consts),

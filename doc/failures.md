@@ -436,3 +436,37 @@ not hold the pin skew that the bench's own drivers made).
   state; gmin stepping then converged and the transients ran whole. Fix: `noopiter`, straight to
   gmin stepping: all 30 runs of `signoff sim ... ring --corner tt,ss,ff` (corners and crossings,
   wire 1 and 2) ran with no warning.
+
+## The loop bench's held cycles and the band-step bench (design review C3, C4)
+
+- **The held cycles measured the gear shift's residue.** The last 16 of 80 cycles began a few
+  cycles after the shift, while F = 7 walked off the F = 2 limit cycle's residue at 1/128 LSB a
+  cycle: 8.86 ps of static phase error at ss, the DAC's mean 1.69 LSB from the swept code. Fix: the
+  shift loads the midpoint of the last two reversal values (rtl, commit 7a65641) and the held
+  cycles begin where the DAC's 16-cycle mean stays within ±0.5 LSB of its final value: 2.05 /
+  3.65 / 1.87 ps at tt / ss / ff, DAC mean −0.51 / −0.69 / −0.29 LSB from the swept code (loop
+  bench, schematic, 2026-12-23).
+- **The band-step wrapper never left reset.** Its first d_cosim wrapper took all 43 inputs in one
+  port; the logic's record showed the DAC at its reset code 128 and the band at 0 for the whole
+  run, and the bench stopped on band bits that did not move. Cause: ngspice's Icarus shim hands
+  each port to VPI as one 32-bit vector value, so bits past 32 are lost. Fix: two input ports of
+  25 and 18 bits; the bench also checks in the logic's record that the DAC holds the preset and
+  the band its start value when the loop closes.
+- **The band-step run started 36 LSB off lock.** The preset sweep tied the band pins to the rails
+  while the loop drove them, as the logic does, through kit inverters; held open at band 8, code
+  254 (tt, 28 °C) the loop's ring ran at 5.0576 GHz against the sweep's 4.9999, so the closed
+  loop sat at −205 ps before the step and the run showed no band step worth the name. Cause: the
+  ring's frequency depends on how its band pins are driven. Open-loop ring runs (bias, ring, DAC,
+  buffer and /2, band 8, code 254, tt, 28 °C): pins tied 4.9999 GHz; all four from INVx1
+  5.0566; only the three off bits from INVx1 5.0017; only the on bit (band3, the 320-fin switch)
+  from INVx1 5.0544. So it is the on switch's gate driven through a kit cell rather than held at
+  the rail; why that moves the leg's current by about 1 % of the ring's frequency was not
+  investigated. Fix here: the band-step bench drives the band pins through kit inverters in its
+  preset sweep and its loop. Not mended: the ring, loop and agree benches still tie them, so the
+  ring bench's tuning curves and range figures are for tied pins. The loop bench with driven pins
+  in its sweep and loop (runs of 2026-12-23, schematic) found 5.0 GHz at band 9, code 77 at tt
+  (121 tied), band 8, code 188 at ss (band 9, 84 tied) and band 10, code 79 at ff (141 tied); ss
+  and ff met every row (spe 4.08 and 1.34 ps, lock_err 4.24 and 1.69 ps, spur −52.3 and −56.6
+  dBc), but at tt the gear shifted at cycle 66 of 80, leaving 14 cycles at F = 7 and no held
+  window, and the bench failed. So the loop bench keeps tied pins until that is understood.
+
