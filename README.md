@@ -44,77 +44,87 @@ Blocks, ports and conventions: [doc/blocks.md](doc/blocks.md). Design review:
 
 ## Results
 
-The figures below come from `signoff sim signoff/luce.toml BENCH --corner tt,ss,ff` runs on
-2026-12-22 of the tree that this README describes (benches `loop`, `model`, `agree`, `logic`; the
-ring rows from the same day's ring runs with the 40-cell bias). Each names its bench and says
-whether it comes from the schematic (transistors, pre-layout, estimated wire loads) or from the
-model (the C++ loop model with the Verilated logic, its blocks measured on their transistors at
-that corner by the same bench). No figure comes from an extracted layout (ASAP7 draws nothing
-analog here). Jitter figures are estimates from simulated sensitivities (the ring's ISF) and
-device noise (.noise), not a noise simulation. The whole `signoff run` of `.ci/run` on a clean
-clone of this tree was started but had not finished when this was written; the previous one
-(before the third gear, the 40-cell bias and the agree bench) ended SIGNOFF OPEN with 12 of 20
-rows met.
+The figures below come from `signoff sim signoff/luce.toml BENCH --corner ...` runs on 2026-12-23
+of the blocks of this tree (benches `ring` (corners and the four crossings), `loop`, `model`,
+`agree`, `logic`, `dacmm`, `pfd`). Each names its bench and says whether it comes from the
+schematic (transistors, pre-layout, estimated wire loads) or from the model (the C++ loop model
+with the Verilated logic, its blocks measured on their transistors at that corner by the same
+bench). No figure comes from an extracted layout (ASAP7 draws nothing analog here). Jitter figures
+are estimates from simulated sensitivities (the ring's ISF) and device noise (.noise), not a noise
+simulation. The whole `signoff run` of `.ci/run` ends SIGNOFF OPEN: every row not met is on
+`signoff/pending` with its figure and reason.
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.723 / 2.720 | 3.054 / 3.048 | 2.363 / 2.361 | ring, schematic |
-| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.393 / 6.385 | 6.377 / 6.367 | 5.607 / 5.602 | ring, schematic |
-| band_overlap ≥ 20 % of a step (wire 1× / 2×) | 66.0 / 65.9 | 65.8 / 65.9 | 68.4 / 68.4 | ring, schematic |
-| lock_tt, lock_corners: peak \|fb − ref\|, 16 held cycles at F = 7 ≤ 20 ps | 5.18 | 8.32 | 3.98 | loop, schematic |
-| static_phase_error ≤ 10 ps (16-cycle mean + StrongARM 3σ offset, 32 seeds) | 5.48 (4.74 + 0.74) | 8.86 (7.78 + 1.08) | 4.07 (3.59 + 0.47) | loop, schematic |
-| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −43.3 | −43.7 | −44.8 | loop, schematic |
-| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.26 mW | 1.85 mW | 2.88 mW | loop, schematic |
-| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 1.75 (missed) | 1.96 | 1.46 | loop, schematic |
-| bandwidth 5–12 MHz after trim (every ratio) | 9.18–9.36 | 8.69–8.99 | 8.57–9.30 | model |
-| peaking ≤ 1.5 dB (every ratio) | 0.88–0.92 | 0.94–1.04 | 0.88–1.00 | model, noiseless |
-| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.26 | 2.32 | 3.74 | model, estimate |
-| lock_time ≤ 8 µs from reset (every ratio) | 4.42–4.62 | 4.62–4.83 | 4.62–5.03 | model |
-| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.52 | 4.73 | 4.93 | model |
-| model_peak ≤ 20 %: phase step / frequency step | 0.006 / 1.78 | 0.010 / 2.15 | 0.098 / 4.72 | agree, model against schematic |
-| model_settle ≤ 20 % (settling into ± 5 ps, transistors / model) | 0 (35.2 / 35.2 ns) | 8.3 (38.4 / 41.6 ns) | 0 (38.4 / 38.4 ns) | agree, model against schematic |
-| logic_bench: failed checks = 0 (148 checks, three corners' fits) | 1 (missed: the listed miss b5/tt/no_false_loss) | | | logic, model |
+| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.537 / 2.534 | 2.775 / 2.771 | 2.308 / 2.306 | ring, schematic |
+| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.520 / 6.515 | 6.410 / 6.403 | 6.261 / 6.258 | ring, schematic |
+| band_overlap ≥ 20 % of a step (wire 1×) | 63.4 | 84.8 | 59.4 | ring, schematic |
+| the same three rows at the four crossings (slow cold, fast hot, R and C ∓20 %) | least margins 21.7 % under 3.75 GHz, 23.3 % over 5.0 GHz, overlap ≥ 57.9 % ([doc/crossings.md](doc/crossings.md)) | | | ring, schematic |
+| lock_tt, lock_corners: peak \|fb − ref\| ≤ 20 ps (80 closed cycles) | 2.10 | 3.69 | 1.74 | loop, schematic |
+| static_phase_error ≤ 10 ps (16 settled cycles' mean + StrongARM 3σ offset, 32 seeds) | 2.05 (1.70 + 0.35) | 3.65 (2.98 + 0.68) | 1.87 (1.63 + 0.23) | loop, schematic |
+| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −54.7 | −53.9 | −54.2 | loop, schematic |
+| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.44 mW | 1.78 mW | 3.32 mW | loop, schematic |
+| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 1.23 | 1.47 | 1.33 | loop, schematic |
+| bandwidth 5–12 MHz after trim (every ratio; 2 ps of modulation) | 9.15–9.61 | 8.50–9.40 | 8.66–9.67 | model |
+| peaking ≤ 1.5 dB (every ratio; worst of 0.5, 2, 10 ps) | 0.89–2.93 (missed: N = 14, 0.5 ps) | 0.94–1.13 | 0.97–1.17 | model, noiseless |
+| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.13 | 3.55 | 2.83 | model, estimate |
+| lock_time ≤ 8 µs from reset (every ratio) | 4.42 | 4.42 | 4.42 | model |
+| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.32 | 5.25 | 5.25 | model |
+| model_peak ≤ 20 %: phase step (from cycle 1) / frequency step | 1.61 / 0.43 | 0.75 / 0.35 | run in CI | agree, model against schematic |
+| model_settle ≤ 20 % (into ± 5 ps, interpolated; transistors / model) | 3.89 (35.92 / 37.32 ns) | 7.42 (41.33 / 44.39 ns) | run in CI | agree, model against schematic |
+| logic_bench: failed checks = 0 (552 checks, three corners' fits) | 0 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
 | flow_route, flow_setup, flow_hold | not built (flow) | | | — |
 
-Misses, with their reasons, are on `signoff/pending`: the logic bench's B5 case (the binary DAC's
-worst mismatch seed holds one sign past the loss limit; two segmented DACs met the mismatch budget
-and were not adopted: [doc/failures.md](doc/failures.md)), the flow, and budgets of the plan
-(DAC monotonic, PFD reset and skew at ss, pump trim range, StrongARM hysteresis, loop and agree
-bench CPU, the DAC mean after the gear shift, the ring's noise, the bias core's current).
-Jitter-transfer peaking is met by a third gear, F = 9 while locked; jitter by the bias core as 40
-cells (0.57 mW at tt).
+Runs: ring of `signoff sim ... ring --corner tt,ss,ff` (corners and crossings); loop of the loop
+bench with its held window after the DAC's mean settles; model of `signoff sim ... model --corner
+tt,ss,ff` on this tree; agree at tt and ss after its fix (every step run at its first 2 ps step);
+logic of the logic bench with band steps at 0, ±1σ and ±3σ of the band legs' mismatch, F = 9
+supply steps and carries with noise, and the reference stopping.
+
+Misses, with their reasons, are on `signoff/pending`: peaking at 0.5 ps of modulation (2.93 dB at
+tt, N = 14; four attempts in [doc/failures.md](doc/failures.md)), the flow, and budgets of the
+plan (PFD reset with wire loads doubled, pump trim range, StrongARM hysteresis, loop and agree
+bench CPU, the ring's noise, the bias core's current, the DAC's 127 → 128 step in the ring, the
+band pins' drive).
+
+Holding lock (logic bench and `make bandstep`; model unless said):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band step with the loop closed, first-fill preset: largest \|phase error\| over 0, ±1σ, ±3σ of the legs (bound) | 491 ps (639) | 428 ps (653) | 565 ps (591) |
+| band step, learned preset: largest \|phase error\| (bound) | 5.6 ps (107) | 6.9 ps (109) | 22.0 ps (99) |
+| band step on transistors (`make bandstep`, tt at 12 °C, band 8 → 9, preset from the bench's sweep; schematic) | 3.86 ps, never outside ± 5 ps | | |
+| the same step in the model (band 9 → 10, preset the ring table's step) | 5.6 ps (5.2 before the step), within ± 5 ps after 3 cycles | | |
+| 35 mV supply step at ss: lock lost after (cycles) | | 1092 (+35 mV), 1089 (−35 mV) | |
+| reference stops: lock low after (ns) | 14.12 | 14.06 | 14.03 |
+
+Open cycles across every band step: 0. Supply steps of ±0.5, ±1, ±2 mV and DAC carries of 0 and
+−0.3 LSB at F = 9, noiseless and with two noise seeds, lose lock 0 times at every corner.
 
 ![tuning curves](doc/plots/tuning.png)
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
 (Plots by `tools/plots.py` from the runs named in [doc/plots/README.md](doc/plots/README.md); they
-are of the previous release's loop run, before the DAC preset moved 6 LSB off.)
+are of an earlier release's loop run, before the resistorless bias and the segmented DAC.)
 
-Other figures of the same runs (the ring's Kvp, pushing, drift and tracking are from the previous
-clean-clone CI run, before the 40-cell bias, which left nbias, pbias and every mirror current
-unchanged):
+Other figures of the same runs:
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| Kvp at vbref ± 10 mV / ±0.1 V chord (GHz/V) | 4.74 / 4.36 | 3.66 / 3.30 | 5.15 / 4.84 | ring, schematic |
-| supply pushing at the 5 GHz point (MHz/mV, vdd → vdd + 35 mV) | 1.64 | 5.40 | 0.24 | ring, schematic |
-| temperature drift at the 5 GHz point (MHz/°C; LSB/°C), over +10 °C | 10.0; 7.1 | 3.5; 2.7 | 15.8; 12.9 | ring, schematic |
-| tracking range without a band step, up / down from the 5 GHz code (°C) | 14.4 / 21.5 | 21.0 / 74.5 | 14.6 / 5.1 | ring, schematic |
-| loop: gear shift at cycle (of 80 closed; 63 is the last that leaves 16 held cycles) | 52 | 60 | 56 | loop, schematic |
-| loop: DAC mean over the held cycles − swept code (LSB; preset 6 LSB below) | −2.38 | −2.43 | −1.40 | loop, schematic |
-| G from the trim windows, (f+ − f−)/f with the pump forced ±Icp/2 | 0.176 | 0.143 | 0.171 | loop, schematic |
-| pump current measured (µA, up / down) | 98.9 / 98.5 | 89.5 / 83.8 | 106.2 / 105.9 | loop, schematic |
-| net pump charge a cycle over the measured Icp (ps) | 8.71 | 11.55 | 7.21 | loop, schematic |
-| loop bench CPU (s, whole bench; closed run 80 cycles at 2 ps) | 1827 (1528) | 1579 (1318) | 1870 (1536) | loop |
-| agree bench CPU (s, whole bench, with the reruns at 1.5 and 1 ps) | 6694 | 4411 | 3008 | agree |
-| ring L(1 MHz) with the bias devices (dBc/Hz) | −76.7 | −80.1 | −75.6 | model bench, schematic, estimate |
-| jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.22 / 0.48 / 0.40 / 0.15 | 2.24 / 0.49 / 0.46 / 0.15 | 3.72 / 0.44 / 0.34 / 0.22 | model, estimate |
-
-The DAC mismatch bench (`dacmm`, 40 seeds, σ = 10 mV/√nfin on every device; not a row, run
-at tt with `signoff sim`) gives for the binary DAC a worst DNL of 10.9 LSB, a largest
-carry-step σ of 4.84 LSB and 92.5 % of seeds not monotonic somewhere (design review B5, open).
+| Kvp at vbref ± 10 mV (GHz/V) | 4.53 | 4.20 | 4.50 | ring, schematic |
+| supply pushing inside 0.665–0.735 V, up / down (MHz/mV) | +0.93 / +0.91 | +2.29 / – | – / −0.23 | ring, schematic |
+| temperature drift at the 5 GHz point (MHz/°C; LSB/°C), over 10 °C | 2.96; 1.91 | 3.70; 2.38 | 1.86; 1.25 | ring, schematic |
+| tracking range without a band step, warm / cool from the 5 GHz code (°C) | 63 / 71 | 35 / 72 | 115 / 90 | ring, schematic |
+| DAC worst carry 3σ / worst DNL (LSB; 40 seeds, 0 % non-monotonic) | 0.47 / 0.37 | 0.35 / 0.33 | 0.60 / 0.47 | dacmm, schematic |
+| PFD and pump: up and down window skew (ps, limit 2) | 0.634 | 0.618 | 0.812 | pfd, schematic |
+| loop: gear shift at cycle / held window from cycle (of 80 closed) | 55 / 56 | 61 / 62 | 56 / 57 | loop, schematic |
+| loop: DAC mean at the shift / at the end; held mean − swept code (LSB) | 120.50 / 120.50; −0.51 | 83.31 / 83.31; −0.69 | 140.75 / 140.81; −0.29 | loop, schematic |
+| loop: settle_ns (into ± 5 ps of the held mean) | 73.6 | 76.8 | 76.8 | loop, schematic |
+| loop bench CPU (s, whole bench; closed run 80 cycles at 2 ps) | 1749 (1066) | 1624 (972) | 1988 (1078) | loop |
+| agree bench CPU (s, whole bench) | 2590 | 2243 | | agree |
+| jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.08 / 0.55 / 0.42 / 0.27 | 3.47 / 0.68 / 0.50 / 0.27 | 2.80 / 0.46 / 0.35 / 0.26 | model, estimate |
 
 ## Using it
 
@@ -122,14 +132,16 @@ Two commands set up and run everything:
 
 ```
 make          # builds the C++ tools, the logic's images and the loop model, then runs the main
-              # job: the model bench at tt (blocks measured on transistors, then the IP from reset
-              # through calibration to lock: bandwidth, peaking, lock and relock times, jitter)
+              # job: the model bench at ss, the corner where the jitter row is stated (blocks
+              # measured on transistors, then the IP from reset through calibration to lock:
+              # bandwidth, peaking, lock and relock times, jitter), its progress shown as it runs;
+              # make MAIN_CORNER=tt runs it at another corner
 make check    # unit tests (measurements, tables tool, logic, model, bench self-tests), then
               # signoff run
 ```
 
 `make bench BENCH=ring CORNER=ss` runs one bench at one corner (`make loop` the transistor loop,
-about 30 CPU-minutes); `build/model/luce_model bench PARAMS` runs the model alone on a parameter
+about 30 CPU-minutes; `make bandstep` a band step with the loop closed on transistors, at tt); `build/model/luce_model bench PARAMS` runs the model alone on a parameter
 file (`tests/cases/model/params_CORNER.txt`), `luce_model step` a phase or frequency step from a
 locked state, `luce_model gears` the integral step's sweep; `make lut` writes the gm/ID and
 stage-delay tables of the kit's models into `build/lut/CORNER/`.
