@@ -297,26 +297,39 @@ run.
      - makes static_phase_error a measure of acquisition
      - The accumulator loaded at the gear shift with the midpoint of its last two reversals; the
        held cycles begin after the DAC mean has settled.
-     - Not yet built (``gear_midpoint`` on ``signoff/pending``).
+     - ``rtl/luce_accum.sv``; Icarus bench (``tests/rtl/tb_luce_ipath.sv``): the midpoint at both
+       rails, reversals one code apart and across the ΔΣ's carry. Loop bench at tt / ss / ff
+       (2026-12-23, schematic): DAC mean at the shift / end 120.500 / 120.500, 83.312 / 83.312,
+       140.750 / 140.812; held cycles from the first after the shift; settle_ns 73.6 / 76.8 / 76.8;
+       static phase error over the settled cycles 2.05 / 3.65 / 1.87 ps (8.86 at ss before).
    * - C4
      - A DAC rail while locked opens the loop to count the neighbour band: lock low 1.43 µs and
        20.6 ns of output phase at tt.
      - lock holding (the product's worst event)
      - Step the band with the loop closed, preset the new band's code from a learned table, let
        F = 2 take up the residue.
-     - Not yet built (``band_step`` on ``signoff/pending``).
+     - ``rtl/luce_seq.sv`` (band step while locked, 15-entry learned table), ``luce_lockdet``
+       (widened run limit). Icarus: the band and preset on one edge, learning, the limits at their
+       edges. Logic bench at tt, ss, ff with the legs at 0, ±1σ, ±3σ: open cycles 0, lock kept,
+       largest phase error 491 / 428 / 565 ps for a first-fill step (bound 639 / 653 / 591 ps),
+       5.6 / 6.9 / 22.0 ps for a learned one. ``make bandstep`` on transistors at tt: 3.86 ps,
+       never outside ± 5 ps (``doc/crossings.md``).
    * - C5
      - At F = 9 the run limit 2^(F+2) + 32 = 2080 cycles held a 35 mV supply step at ss for
        6.7 µs with lock high (up to 824 ps held).
      - lock flag false for microseconds
      - Revised by E1.
-     - Not yet built (``lock_loss_f9`` on ``signoff/pending``).
+     - See E1.
    * - C6
      - A stopped reference is never detected: every flop of the lock detector is clocked by ref.
      - lock flag false at system level
      - A watchdog in fb's domain drops lock and sets ``ref_lost``; the sequencer restarts when
        ref returns.
-     - Not yet built (``ref_watchdog`` on ``signoff/pending``).
+     - ``rtl/luce_refwd.sv``, STATUS.ref_lost (``doc/registers.md``). Icarus: fb from 0.15× to
+       2.9× ref with no false trip, ref stopped after lock with lock low within 20 ns (fb 13.7 %
+       slow), restart and ref_lost when ref returns. Logic bench (model): lock low 14.12 / 14.06 /
+       14.03 ns after ref's last edge at tt / ss / ff, relock 4.32 / 4.53 / 4.32 µs after it
+       returns.
    * - C7
      - The ff parameter file's supply pushing was measured above the supply range; the logic
        bench's supply cases at ff moved the ring by almost nothing, and its rail case applied
@@ -325,16 +338,21 @@ run.
      - Pushing inside the supply range on each side of the corner's supply; each supply case
        asserts the ring's move; the rail case by a frequency offset.
      - Ring bench: ``push_up_mhz_per_mv`` and ``push_dn_mhz_per_mv`` inside 0.665–0.735 V (ff
-       downward, ss upward, tt both; figures in ``doc/blocks.md``, ring). The parameter files'
-       pushing from that run and the logic bench's assertions: not yet built
-       (``supply_cases`` on ``signoff/pending``).
+       downward, ss upward, tt both; figures in ``doc/blocks.md``, ring). The model bench measures
+       its parameter files' pushing the same way (+0.976 / +2.327 / −0.198 MHz/mV at tt / ss /
+       ff). Logic bench: every supply case asserts the ring's move in LSB; the rail case (s1) is a
+       frequency offset.
    * - C8
      - Half of model_peak could not fail (the phase step's peak is the injected step) and
        settling was read in whole reference cycles.
      - model_peak and model_settle judged less than they claimed
      - Compare the loop's response (error from cycle 1 on, the frequency step's peak);
        interpolate settling; a self-test with the pump at 0.4× must fail.
-     - Not yet built (``agree_response`` on ``signoff/pending``).
+     - Agree bench (2026-12-23, model against schematic): phase step's peak from cycle 1
+       1.61 / 0.75 % at tt / ss, frequency step 0.43 / 0.35 %, settling interpolated 3.89 / 7.42 %
+       (quantum 0.0032 / 0.0035 ns). Self-test on a recorded tt run: the model with the pump at
+       0.4× fails (frequency peak 136.7 %, settling 106.5 %). Every step run now completes at its
+       first 2 ps step (the reference's falls kept off ngspice's step grid).
    * - C9
      - The loop bench stopped when fb's edge fell a few picoseconds past its one-period window
        (13.802 ns against 13.8 ns at tt, 125 °C, 0.665 V).
@@ -396,8 +414,10 @@ run.
 
 Also found: peaking depends on the reference phase modulation's amplitude (1.17 dB at 0.5 ps,
 0.96 at 2 ps, 0.48 at 10 ps, ss); the model bench's bandwidth and peaking "with every noise source
-on" are measurement noise; the transistor loop at F = 2 slews 0.25 LSB a cycle. The first two are
-not yet built (``peaking_amplitude`` on ``signoff/pending``).
+on" are measurement noise; the transistor loop at F = 2 slews 0.25 LSB a cycle. The model bench
+now takes peaking as the worst of 0.5, 2 and 10 ps with the amplitude printed, and the noisy
+figures are removed: 2.93 dB at tt, N = 14, 0.5 ps, over the limit (``luce:spec:peaking`` on
+``signoff/pending``; four attempts in ``doc/failures.md``).
 
 Review of the revised plan
 --------------------------
@@ -417,14 +437,20 @@ Review of the revised plan
      - serious (false loss of lock)
      - A run past 544 cycles at F = 9 drops the gear to F = 7 and keeps lock; loss by the count
        test or a run past the limit at F = 7.
-     - Not yet built (``lock_loss_f9`` on ``signoff/pending``).
+     - ``luce_lockdet``: at F = 9 a run past 544 steps down to F = 7 (Icarus: 545 + 545 cycles to
+       loss). Logic bench at F = 9, every corner, noiseless and two seeds: ±0.5, ±1, ±2 mV and
+       carries of 0 and −0.3 LSB at 0.05 LSB/µs lose lock 0 times; 35 mV at ss loses lock after
+       1092 / 1089 cycles.
    * - E2
      - C4's preset from a fixed band step is 10–30 LSB off (the step is 137.6–153.5 LSB by band,
        corner and direction; the legs' mismatch adds σ 10–38 LSB).
      - serious (a phase hit at each band step)
      - A 15-entry table of each band pair's step, filled from calibration and learned in
        operation; F = 2's run limit scaled through a band step; lock kept.
-     - Not yet built (``band_step`` on ``signoff/pending``).
+     - As C4. The first fill is 145 LSB for every pair (the reach cannot resolve a step: 25–28
+       LSB a count), with E_NEW = 96 LSB covering its distance from each pair's step and 3σ of the
+       legs at 7 → 8; a step that loses lock still learns after its relock. Logic bench: 552
+       checks, 0 failed.
    * - E3
      - C2's 26 fins a LSB holds at 25 °C only: weak-inversion mismatch grows as 1/T (3σ 1.27 LSB
        at −40 °C).
