@@ -243,8 +243,9 @@ Review of the first loop as built
        ``tests/cases/model/dac_worst_seed.txt``) ramped through its smallest step (223 → 224,
        +0.53 LSB: no fold) in lock at F = 9 on ff's fitted parameters (case ``b5/ff``): crossed with
        no
-       false loss (longest run 1285 cycles against the loss limit 2080, peak \|fb − ref\|
-       2.6 ps); with the binary DAC's seed 11 the same case had held one sign for 2134 cycles and
+       false loss (longest run 1285 cycles against the loss limit then in force, 2080; peak
+       \|fb − ref\| 2.6 ps; since design review E1 a run past 544 at F = 9 steps down to F = 7
+       first, and the logic bench's case still passes); with the binary DAC's seed 11 the same case had held one sign for 2134 cycles and
        lost lock once.
 
 Third review: the loop as calibrated, and the crossings

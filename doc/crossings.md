@@ -38,8 +38,9 @@ with matched windows; commit bcf8491):
 Every specification row is met at both, ref_spur_stretch too; tie_stretch is missed. At tt hot
 the static phase error is 0.05 ps inside its limit: the gear shifted at cycle 62 of 80, the last
 that leaves 16 held cycles at F = 7, and the phase settled into ± 5 ps of the held mean only 195 ns
-into the run, so the held cycles carry the F = 2 residue (design review C3; `gear_midpoint` on
-`signoff/pending`). The same bench at tt, 125 °C, 0.665 V on the previous blocks gave 5.52 ps
+into the run, so the held cycles carried the F = 2 residue (design review C3; the midpoint load
+at the gear shift and the settled held window below were built after this run, which was not
+repeated). The same bench at tt, 125 °C, 0.665 V on the previous blocks gave 5.52 ps
 (gear shift at cycle 56).
 
 The crossing figures above were measured over the run's last 16 cycles. Since the gear shift
