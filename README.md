@@ -70,15 +70,15 @@ simulation. The whole `signoff run` of `.ci/run` ends SIGNOFF OPEN: every row no
 | jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.13 | 3.55 | 2.83 | model, estimate |
 | lock_time ≤ 8 µs from reset (every ratio) | 4.42 | 4.42 | 4.42 | model |
 | relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.32 | 5.25 | 5.25 | model |
-| model_peak ≤ 20 %: phase step (from cycle 1) / frequency step | 1.61 / 0.43 | 0.75 / 0.35 | run in CI | agree, model against schematic |
-| model_settle ≤ 20 % (into ± 5 ps, interpolated; transistors / model) | 3.89 (35.92 / 37.32 ns) | 7.42 (41.33 / 44.39 ns) | run in CI | agree, model against schematic |
+| model_peak ≤ 20 %: phase step (from cycle 1) / frequency step | 1.61 / 0.43 | 0.75 / 0.35 | 2.22 / 3.79 | agree, model against schematic |
+| model_settle ≤ 20 % (into ± 5 ps, interpolated; transistors / model) | 3.89 (35.92 / 37.32 ns) | 7.42 (41.33 / 44.39 ns) | 1.33 (35.76 / 36.24 ns) | agree, model against schematic |
 | logic_bench: failed checks = 0 (552 checks, three corners' fits) | 0 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
 | flow_route, flow_setup, flow_hold | not built (flow) | | | — |
 
 Runs: ring of `signoff sim ... ring --corner tt,ss,ff` (corners and crossings); loop of the loop
 bench with its held window after the DAC's mean settles; model of `signoff sim ... model --corner
-tt,ss,ff` on this tree; agree at tt and ss after its fix (every step run at its first 2 ps step);
+tt,ss,ff` on this tree; agree at tt, ss and ff after its fix (every step run at its first 2 ps step);
 logic of the logic bench with band steps at 0, ±1σ and ±3σ of the band legs' mismatch, F = 9
 supply steps and carries with noise, and the reference stopping.
 
@@ -123,7 +123,7 @@ Other figures of the same runs:
 | loop: DAC mean at the shift / at the end; held mean − swept code (LSB) | 120.50 / 120.50; −0.51 | 83.31 / 83.31; −0.69 | 140.75 / 140.81; −0.29 | loop, schematic |
 | loop: settle_ns (into ± 5 ps of the held mean) | 73.6 | 76.8 | 76.8 | loop, schematic |
 | loop bench CPU (s, whole bench; closed run 80 cycles at 2 ps) | 1749 (1066) | 1624 (972) | 1988 (1078) | loop |
-| agree bench CPU (s, whole bench) | 2590 | 2243 | | agree |
+| agree bench CPU (s, whole bench) | 2590 | 2243 | 2043 | agree |
 | jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.08 / 0.55 / 0.42 / 0.27 | 3.47 / 0.68 / 0.50 / 0.27 | 2.80 / 0.46 / 0.35 / 0.26 | model, estimate |
 
 ## Using it
