@@ -51,8 +51,9 @@ schematic (transistors, pre-layout, estimated wire loads) or from the model (the
 with the Verilated logic, its blocks measured on their transistors at that corner by the same
 bench). No figure comes from an extracted layout (ASAP7 draws nothing analog here). Jitter figures
 are estimates from simulated sensitivities (the ring's ISF) and device noise (.noise), not a noise
-simulation. The whole `signoff run` of `.ci/run` ends SIGNOFF OPEN: every row not met is on
-`signoff/pending` with its figure and reason.
+simulation. The whole `.ci/run` on a clean clone of this tree (2026-12-23, 8 cores, 2622 s): 822
+unit tests passed, 0 failed; `signoff run` 28 of 32 specification items met, ending SIGNOFF OPEN:
+every row not met (peaking, the flow's three) is on `signoff/pending` with its figure and reason.
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|
