@@ -82,7 +82,7 @@ and one kit inverter each (INVx1) into the ring's switches; the preset sweep dri
 the same way (see doc/failures.md: tied to the rails the ring ran about 1 % slower).
 
 At 12 °C band 8 holds 5.0 GHz at DAC 244.75, 10 LSB below its rail (the temperature chosen from
-the preset sweep's deck run by hand with driven band pins at band 8, DAC 255: 5.015 GHz at 12 °C,
+single runs of the preset sweep's deck with driven band pins at band 8, DAC 255: 5.015 GHz at 12 °C,
 5.030 GHz at 18 °C; at 28 °C, code 254 gave 5.057 GHz). The bench's own sweep puts 5.0 GHz in band 9
 at 99.19, so the band step 8 → 9 is 145.57 LSB, loaded as 146 (a table entry in whole LSB). The loop
 closed in band 8 at code 245 with the gear at F = 7 and fb in phase, ran 24 cycles (mean error
