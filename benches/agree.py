@@ -577,24 +577,8 @@ def selftest():
     a line is unparsed or an error missing or not finite; the comparison on made-up runs; a
     parameter file with a missing key or a non-number fails."""
     import tempfile
-    fails = []
-
-    def check(name, ok):
-        try:
-            res = bool(ok())
-        except BenchError as ex:
-            log(f"  (raised: {ex})")
-            res = False
-        if not res:
-            fails.append(name)
-        log("selftest %-52s %s" % (name, "ok" if res else "FAIL"))
-
-    def raises(fn):
-        try:
-            fn()
-        except BenchError:
-            return True
-        return False
+    st = lb.SelfTest(52)
+    check, raises = st.check, st.raises
 
     lin = [c / 255 for c in range(256)]
     # bands 4.6 + 0.2 b GHz at code 0, spanning 0.36 GHz, linear in the DAC's current
@@ -679,8 +663,7 @@ def selftest():
         with open(bad, "w") as f:
             f.write("corner = tt\nsabb_flip_s = 1e-12 x\n")
         check("parameter file with a non-number fails", lambda: raises(lambda: read_params(bad)))
-    log(f"selftest: {len(fails)} failed" + (": " + ", ".join(fails) if fails else ""))
-    return 1 if fails else 0
+    return st.result()
 
 
 if __name__ == "__main__":

@@ -342,25 +342,8 @@ def main():
 
 
 def selftest():
-    fails = []
-
-    def check(name, ok):
-        try:
-            res = bool(ok())
-        except BenchError as ex:
-            log(f"  (raised: {ex})")
-            res = False
-        if not res:
-            fails.append(name)
-        log("selftest %-56s %s" % (name, "ok" if res else "FAIL"))
-
-    def raises(fn):
-        try:
-            fn()
-        except BenchError as ex:
-            log(f"  (raised: {ex})")
-            return True
-        return False
+    st = lb.SelfTest(56)
+    check, raises = st.check, st.raises
 
     out = os.path.join(ROOT, "build", "bandstep_selftest.vvp")
     os.makedirs(os.path.dirname(out), exist_ok=True)
@@ -405,8 +388,7 @@ def selftest():
     check("return: 3 errors before the last entry within 5 ps",
           lambda: return_index([30e-12, -12e-12, 6e-12, 4e-12, -3e-12, 1e-12], 5e-12) == 3)
     check("return: none when the last is outside", lambda: return_index([1e-12, 6e-12], 5e-12) is None)
-    log(f"selftest: {len(fails)} failed" + (": " + ", ".join(fails) if fails else ""))
-    return 1 if fails else 0
+    return st.result()
 
 
 if __name__ == "__main__":

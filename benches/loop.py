@@ -1073,26 +1073,8 @@ def selftest():
     a known sequence, the logic's record read as codes, the held window on known code sequences, fb's edge just past one reference period and the trim windows after it,
     the DAC's settling and its budget, a VCD with an unknown value and a garbled data file
     failing."""
-    fails = []
-
-    def check(name, ok):
-        """ok: a callable whose truth is the test; a BenchError from it is a failure."""
-        try:
-            res = bool(ok())
-        except BenchError as ex:
-            log(f"  (raised: {ex})")
-            res = False
-        if not res:
-            fails.append(name)
-        log("selftest %-52s %s" % (name, "ok" if res else "FAIL"))
-
-    def raises(fn):
-        try:
-            fn()
-        except BenchError as ex:
-            log(f"  (raised: {ex})")
-            return True
-        return False
+    st = lb.SelfTest(52)
+    check, raises = st.check, st.raises
 
     c = lambda name: os.path.join(CASES, name)
     wr, vcd, vdd = c("bits_wrdata.txt"), c("logic_vcd.txt"), 0.7
@@ -1179,8 +1161,7 @@ def selftest():
           lambda: raises(lambda: vcd_transitions(c("logic_x_vcd.txt"), ["q1"], 0, 1)))
     check("garbled data file fails", lambda: raises(lambda: edge_count(c("garbled_wrdata.txt"), "v(n1)", vdd / 2)))
     check("missing vector fails", lambda: raises(lambda: edge_count(wr, "v(nope)", vdd / 2)))
-    log(f"selftest: {len(fails)} failed" + (": " + ", ".join(fails) if fails else ""))
-    return 1 if fails else 0
+    return st.result()
 
 
 if __name__ == "__main__":

@@ -124,3 +124,37 @@ def figures(pairs):
     """Print figures as signoff reads them: 'name = number', one a line, on stdout."""
     for k, v in pairs.items():
         print(f"{k} = {v:.6g}")
+
+
+class SelfTest:
+    """A bench's self-test on known answers: check() runs one case and logs it, a BenchError
+    raised inside counting as a failure; raises() is true when its callable raises BenchError;
+    result() logs the count and gives the exit status (0 only when every case passed)."""
+
+    def __init__(self, width=52):
+        self.fails = []
+        self.width = width
+
+    def check(self, name, ok):
+        """ok: a callable whose truth is the test."""
+        try:
+            res = bool(ok())
+        except BenchError as ex:
+            log(f"  (raised: {ex})")
+            res = False
+        if not res:
+            self.fails.append(name)
+        log("selftest %-*s %s" % (self.width, name, "ok" if res else "FAIL"))
+
+    @staticmethod
+    def raises(fn):
+        try:
+            fn()
+        except BenchError as ex:
+            log(f"  (raised: {ex})")
+            return True
+        return False
+
+    def result(self):
+        log(f"selftest: {len(self.fails)} failed" + (": " + ", ".join(self.fails) if self.fails else ""))
+        return 1 if self.fails else 0
