@@ -97,23 +97,36 @@ T_SETTLED = 16e-9                        # held open until then, the ring's freq
 T_CHECK = 24e-9                          # the held-open check run's length
 
 
+def read_keys(path, words=()):
+    """A `key = numbers` file (the model's parameter file, a trace) as {key: [numbers]}, the keys in
+    words kept as one word each; comments after '#'. An unreadable line or a non-number raises."""
+    out = {}
+    try:
+        with open(path) as f:
+            lines = f.readlines()
+    except OSError as e:
+        raise BenchError(f"{path}: {e.strerror}")
+    for n, line in enumerate(lines, 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        m = re.fullmatch(r"(\w+)\s*=\s*(.+)", line)
+        if not m:
+            raise BenchError(f"{path}:{n}: unreadable line")
+        k, v = m.groups()
+        if k in words:
+            out[k] = v.strip()
+            continue
+        try:
+            out[k] = [float(x) for x in v.split()]
+        except ValueError:
+            raise BenchError(f"{path}:{n}: {k} holds a non-number")
+    return out
+
+
 def read_params(path):
     """The model's parameter file as {key: [numbers]} (the corner's name kept as a word)."""
-    out = {}
-    with open(path) as f:
-        for n, line in enumerate(f, 1):
-            line = line.split("#", 1)[0].strip()
-            if not line:
-                continue
-            m = re.fullmatch(r"(\w+)\s*=\s*(.+)", line)
-            if not m:
-                raise BenchError(f"{path}:{n}: unreadable line")
-            if m.group(1) == "corner":
-                continue
-            try:
-                out[m.group(1)] = [float(x) for x in m.group(2).split()]
-            except ValueError:
-                raise BenchError(f"{path}:{n}: {m.group(1)} holds a non-number")
+    out = read_keys(path, ("corner",))
     for k, n in (("ring_f0_hz", 16), ("ring_f128_hz", 16), ("ring_f255_hz", 16), ("dac_table", 256),
                  ("sabb_flip_s", 1)):
         if len(out.get(k, [])) != n:
@@ -384,27 +397,7 @@ def read_trace(path):
     """A trace the bench wrote (TRACE, or its copy in tests/cases/agree/): {key: [numbers]} with
     params_sha256 kept as a word; the errors in s. A missing key, a wrong count or an unreadable
     line raises."""
-    out = {}
-    try:
-        with open(path) as f:
-            lines = f.readlines()
-    except OSError as e:
-        raise BenchError(f"trace {path}: {e.strerror}")
-    for n, line in enumerate(lines, 1):
-        line = line.split("#", 1)[0].strip()
-        if not line:
-            continue
-        m = re.fullmatch(r"(\w+)\s*=\s*(.+)", line)
-        if not m:
-            raise BenchError(f"{path}:{n}: unreadable line")
-        k, v = m.groups()
-        if k in ("corner", "params_sha256"):
-            out[k] = v.strip()
-            continue
-        try:
-            out[k] = [float(x) for x in v.split()]
-        except ValueError:
-            raise BenchError(f"{path}:{n}: {k} holds a non-number")
+    out = read_keys(path, ("corner", "params_sha256"))
     for k in ("corner", "params_sha256", "band", "code", "n_step", "phase_f_hz", "freq_f_hz"):
         if k not in out:
             raise BenchError(f"{path}: no {k}")
