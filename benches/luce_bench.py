@@ -158,3 +158,22 @@ class SelfTest:
     def result(self):
         log(f"selftest: {len(self.fails)} failed" + (": " + ", ".join(self.fails) if self.fails else ""))
         return 1 if self.fails else 0
+
+
+def header_variant(header, vdd0, folder, name, dvdd=0.0, dtemp=0.0):
+    """A copy of a corner's header (SIGNOFF_HEADER) in folder with vdd and the temperature moved
+    (supply pushing and drift inside the specification's ranges): (path, vdd, temp). A header
+    without exactly one '.param vdd=' and a '.temp' line raises."""
+    with open(header) as f:
+        text = f.read()
+    vdd = vdd0 + dvdd
+    text, nv = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=%.6g" % vdd, text)
+    m = re.search(r"(?m)^\.temp\s+(\S+)\s*$", text)
+    if nv != 1 or not m:
+        raise BenchError("header %s: no single '.param vdd=' and '.temp' line" % header)
+    temp = float(m.group(1)) + dtemp
+    text = text[:m.start()] + ".temp %.6g" % temp + text[m.end():]
+    path = os.path.join(folder, name + "_header.spice")
+    with open(path, "w") as f:
+        f.write(text)
+    return path, vdd, temp

@@ -293,19 +293,7 @@ class Bench:
 
     def variant(self, name, dvdd=0.0, dtemp=0.0):
         """A copy of the corner's header with vdd and the temperature moved: (path, vdd, temp)."""
-        with open(self.header) as f:
-            text = f.read()
-        vdd = self.vdd + dvdd
-        text, nv = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", ".param vdd=%.6g" % vdd, text)
-        m = re.search(r"(?m)^\.temp\s+(\S+)\s*$", text)
-        if nv != 1 or not m:
-            raise BenchError("header %s: no single '.param vdd=' and '.temp' line" % self.header)
-        temp = float(m.group(1)) + dtemp
-        text = text[:m.start()] + ".temp %.6g" % temp + text[m.end():]
-        path = os.path.join(self.dir, name + "_header.spice")
-        with open(path, "w") as f:
-            f.write(text)
-        return path, vdd, temp
+        return LB.header_variant(self.header, self.vdd, self.dir, name, dvdd, dtemp)
 
     def run(self, name, band, code, f_est, vi0, vprop_v=None, header=None, vdd=None):
         """One operating point; f_est [GHz] sets stop time and step, vi0 [V] is iint's start;
