@@ -7,6 +7,8 @@
 #                 (make MAIN_CORNER=tt for another corner)
 #   make check    unit tests (measurements, tables tool, logic, model), then `signoff run`
 #   make bandstep the band step with the loop closed, on transistors at tt (no row reads it)
+#   make wire2    every bench with corners at tt, ss and ff with wire loads as estimated and
+#                 doubled: each row's margin at both and every figure (build/wire2/wire2.md)
 CORNER  ?= tt
 MAIN_CORNER ?= ss
 BUILD   := build
@@ -15,7 +17,7 @@ SIGNOFF := signoff
 CONFIG  := signoff/luce.toml
 
 .DEFAULT_GOAL := all
-.PHONY: all build main tools meas lut-tool model lut loop bandstep ring sabb bench test check clean
+.PHONY: all build main tools meas lut-tool model lut loop bandstep wire2 ring sabb bench test check clean
 
 all: build main
 
@@ -65,6 +67,14 @@ loop: build
 BANDSTEP_TEMP ?= 12
 bandstep: build
 	$(SIGNOFF) sim $(CONFIG) bandstep --corner tt --at temp=$(BANDSTEP_TEMP) -j 1 --out $(BUILD)/signoff/bandstep
+
+# Wire loads doubled (tools/wire2.py): the benches with corners at tt, ss and ff, wire = 1 and 2, on
+# WIRE2_JOBS cores; WIRE2_RUNS="1:DIR" takes the wire-1 figures from a signoff run of the same tree
+# (DIR, e.g. build/signoff/luce after make check) instead of running them
+WIRE2_JOBS ?= 8
+wire2: build
+	python3 tools/wire2.py --config $(CONFIG) --out $(BUILD)/wire2 -j $(WIRE2_JOBS) \
+	  $(foreach r,$(WIRE2_RUNS),--runs $(r))
 
 ring:
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
