@@ -601,19 +601,26 @@ def selftest():
           and abs(r[k0 + 2] - r[k0 + 1] - T_REF / (1 + FREQ_STEP)) < 1e-18 and len(r) == k0 + N_STEP + 2)
     check("rises: fb's edge before the first period fails", lambda: raises(lambda: ref_rises(1e-9, 0, 0, True)))
     # the reference source as the deck writes it (benches/loop.py, ref_pwl): no level lasts
-    # (k + 1/2) maximum steps, where ngspice's steps from the previous corner land (the phase
-    # step's shortened cycle, fall at half-way: 1555 ps = 777.5 steps of 2 ps, the run that stopped)
+    # k or (k + 1/2) maximum steps, where ngspice's steps from the previous corner land (the phase
+    # step's shortened cycle, fall at half-way: 1555 ps = 777.5 steps of 2 ps, the run that
+    # stopped; the loop bench's levels of 790 whole steps, a run that stopped at a rise)
     h = L.seconds(L.MAX_STEP)
 
     def levels_off(rises):
         times = [float(x) for x in re.findall(r"([-+0-9.]+e[-+]\d+) (?:0|\{vdd\})", L.ref_pwl(rises, 1.0, h))]
-        return min(abs(((b - a) / h) % 1.0 - 0.5) for a, b in zip(times, times[1:]))
+        lv = [b - a for a, b in zip(times[1:], times[2:])]      # from the first rise on
+        return min(L.landing_off(x, h) for x in lv if x > 100e-12)
     for ph in (True, False):
         r, k0 = ref_rises(21.2e-9 + 0.37e-12, 1.1e-12, 22e-12, ph)
-        check(f"reference source, {'phase' if ph else 'frequency'} step: every level 0.2 step or more off the landings",
-              lambda: levels_off(r) >= 0.2)
-    check("reference source: the shortened cycle's half-way fall lies on a landing (0 off)",
-          lambda: abs((((T_REF - PHASE_STEP) / 2 - 20e-12) / h) % 1.0 - 0.5) < 1e-6)
+        # a period of P steps lets both levels lie 0.25 - d/2 off, d = P's distance from a whole
+        # or half number of steps (0.125 at worst), less the fall's 1/40-step grid
+        check(f"reference source, {'phase' if ph else 'frequency'} step: every level 0.11 step or more off the landings",
+              lambda: levels_off(r) >= 0.11)
+    check("reference source: steady cycles' levels a quarter step off the landings",
+          lambda: abs(levels_off([k * T_REF + 0.37e-12 for k in range(12)]) - 0.25) < 1e-6)
+    check("landing: the shortened cycle's half-way fall (777.5 steps) and 790 whole steps lie on landings",
+          lambda: L.landing_off((T_REF - PHASE_STEP) / 2 - 20e-12, h) < 1e-6
+          and L.landing_off(1580e-12, h) < 1e-6 and abs(L.landing_off(790.25 * h, h) - 0.25) < 1e-6)
     # the model's output
     good = "".join(f"err_ps_{k} = {50.0 * 0.8 ** k:.6g}\n" for k in range(N_STEP)) + "peak_ps = 50\n"
     check("model output: errors read in s", lambda: abs(parse_step(good)[0][1] - 40e-12) < 1e-18)

@@ -18,14 +18,18 @@ and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.
    the logic's flops drive them (Loop.band_drv, which benches/bandstep.py sets), the ring runs
    about 1 % faster at the same code (band 8, code 254, tt, 28 C: 5.0566 against 4.9999 GHz), and
    this bench's gear shifted at cycle 66 of 80 at tt, leaving no held window (doc/failures.md).
-2. Pump current: the pump and bias alone at vprop = vbref, up and then down steered into vprop
-   (icp_ua, the unit of the net pump charge a cycle).
-3. Phase run: the whole loop held open (PFD reset, accumulator held at the DAC preset, which lies
+2. Phase run: the whole loop held open (PFD reset, accumulator held at the DAC preset, which lies
    DAC_OFFSET LSB below the swept code) until the bias, the DAC and the pump's replica loop have
    settled from power-up, to read where fb's first rising edge after t_settled + T_REF/2 falls
    (wherever it falls: fb's period is not the reference's while the preset is off). Trim run:
    the same deck, with the pump forced up and then down at Icp/2 by fup, fdn and half (the trim
-   windows) from just after that measured edge; their frequencies give G.
+   windows) from just after that measured edge, at trim code 8 (the logic's at reset); their
+   frequencies give G (g_trim), and the logic's rule (rtl/luce_seq.sv) the trim code that the
+   closed run uses (trim_code: (6 + code) * G near 14 * 0.16; count difference trim_diff over
+   256 cycles). At the fixed code 8 the crossing ss with R and C -20 % had G = 0.135, and the
+   gear shifted at cycle 72 of 80 (doc/failures.md).
+3. Pump current: the pump and bias alone at vprop = vbref at that trim code, up and then down
+   steered into vprop (icp_ua, the unit of the net pump charge a cycle).
 4. Closed-loop run: the same start, with the reference placed so that fb lags it by 50 ps when
    the loop closes, N_CLOSED (80) reference cycles after closing. The integral path takes the DAC
    offset back at F = 2, shifts gear after four reversals (gear_cycle, read from the logic's gear
@@ -96,7 +100,9 @@ T_PUMP = 9e-9                            # held open at least until then: the pu
                                          # (vbref 14 mV high at 5 ns, the ring 69 MHz fast)
 N_CLOSED = 80                            # reference cycles after closing: the run's length
 N_HOLD = 16                              # the held cycles, measured; all at F = 7, the DAC settled
-TRIM = 8                                 # pump trim code, 1.0 x Icp
+TRIM = 8                                 # pump trim code at reset, 1.0 x Icp: the trim windows' code
+W_TRIM = 256                             # the logic's trim window (reference cycles) and its target
+TRIM_TGT = 41                            # count difference round(0.16 * W_TRIM) (rtl/luce_seq.sv)
 F_LOCK = 7                               # F after the gear shift
 BAND_GUESS = 8                           # first band tried by the preset sweep
 MAX_STEP = "2p"                          # loop runs: 100 steps a ring cycle (header: 3p and 4p abort)
@@ -583,22 +589,29 @@ def pwl_rows(pts):
     return "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
 
 
+def landing_off(length, step):
+    """How far a level of this length lies from where ngspice's steps from the level's first
+    corner land, in maximum steps (0 on a landing .. 0.25): after a corner ngspice steps either
+    0.1, 0.2, 0.4 and 0.8 of the maximum step and then whole ones, landing (k + 1/2) steps on, or
+    whole steps straight away, landing k steps on. A corner on a landing is reached by that sum of
+    steps a few hundred ulps short, and ngspice then forces a step of that length, which Newton
+    cannot solve: the run stops ("timestep too small"; at k + 1/2: the agree bench's phase step,
+    1555 ps = 777.5 steps of 2 ps; at k: the loop bench at ss with wire loads doubled, a rise
+    3.8e-20 s after the last point of 790 whole steps)."""
+    frac = (length / step) % 1.0
+    return min(frac, abs(frac - 0.5), 1.0 - frac)
+
+
 def fall_start(rise_end, next_rise, step, edge=20e-12):
     """Where a reference pulse's falling edge starts: near half-way between its rising edges, moved
-    by at most half a maximum step so that neither level lasts (k + 1/2) maximum steps. From a
-    corner of the source ngspice steps 0.1, 0.2, 0.4 and 0.8 of the maximum step, then whole ones,
-    so it lands (k + 1/2) steps on; a corner there is reached by that sum of steps a few hundred
-    ulps short (8e-22 s after 776 steps of 2 ps), and ngspice then forces a step of that length,
-    which Newton cannot solve: the run stops ("timestep too small"). Each level is kept at least
-    about a quarter step off those landings (Design failures, the agree bench)."""
+    by at most half a maximum step so that each level lies as far as it can from the landings of
+    ngspice's steps (landing_off: a quarter step when the period less two edges is a whole number
+    of steps). Design failures, the agree bench and the loop bench at the crossings."""
     mid = 0.5 * (rise_end - edge + next_rise)
-
-    def off(length):                    # from the nearest landing, in steps: 0 (on it) .. 0.5
-        return abs((length / step) % 1.0 - 0.5)
 
     def score(j):
         tf = mid + j * step / 40
-        return min(off(tf - rise_end), off(next_rise - tf - edge)), -abs(j)
+        return min(landing_off(tf - rise_end, step), landing_off(next_rise - tf - edge, step)), -abs(j)
     return mid + max(range(-20, 21), key=score) * step / 40
 
 
@@ -617,6 +630,19 @@ def ref_pwl(rises, tstop, step):
         tf = w(fall_start(w(t0 + edge), nxt, step, edge))
         pts += [f"{t0:.12e} 0", f"{w(t0 + edge):.12e} {{vdd}}", f"{tf:.12e} {{vdd}}", f"{w(tf + edge):.12e} 0"]
     return pwl_rows(pts)
+
+
+def trim_code(f_up, f_dn, cur=TRIM, w=W_TRIM, tgt=TRIM_TGT, f_target=None):
+    """The pump trim code that the logic sets from its trim windows (rtl/luce_seq.sv, S_TRIM_DN and
+    S_TRIM_SET): the count difference diff = count up - count down of fb at ratio 16 over w reference
+    cycles is w * (f_up - f_dn) / f_target, whole; (6 + new) = ((6 + cur) * tgt + diff // 2) // diff,
+    held to 0..15; no positive difference gives 15 (the most current). Returns (code, diff)."""
+    f_target = F_TARGET if f_target is None else f_target
+    diff = round(w * (f_up - f_dn) / f_target)
+    if diff <= 0:
+        return 15, diff
+    dv = ((6 + cur) * tgt + diff // 2) // diff
+    return (0 if dv < 6 else 15 if dv > 21 else dv - 6), diff
 
 
 def seconds(step):
@@ -805,15 +831,15 @@ class Loop:
             code = code2
         return band, code, f, slope
 
-    # -- the pump's current at vprop = vbref, trim TRIM, half low --
-    def pump_current(self):
-        """Up and down currents (A) at trim TRIM, half low, vprop held at vbref's rest: each the mean over
+    # -- the pump's current at vprop = vbref, a trim code, half low --
+    def pump_current(self, code=TRIM):
+        """Up and down currents (A) at trim `code`, half low, vprop held at vbref's rest: each the mean over
         the last ns of its 3 ns window against the idle window's (bias settled by 4 ns)."""
         trimdrv = "\n".join(f"Vt{k} t{k}n 0 {0 if b else '{vdd}'}\nXt{k} 0 vdd t{k}n trim{k} INVx1_ASAP7_75t_R"
-                            for k, b in enumerate(bits(TRIM, 4)))
+                            for k, b in enumerate(bits(code, 4)))
         t1, t2, t3 = 7e-9, 10e-9, 13e-9
         raw = self.path("icp.raw")
-        self.run("icp", ICP.format(corner=self.env.corner, trim=TRIM, header=self.env.header,
+        self.run("icp", ICP.format(corner=self.env.corner, trim=code, header=self.env.header,
                                    netlist=self.env.netlist, kit=self.kit, trimdrv=trimdrv, rprop=self.rprop,
                                    t1=t1, t1e=t1 + 20e-12, t2=t2, t2e=t2 + 20e-12, t3=t3,
                                    maxstep=PRESET_STEP, raw=raw, vhold=self.dac_state(128)[3]))
@@ -824,15 +850,16 @@ class Loop:
         if not (up > 0 and dn > 0):
             raise BenchError(f"pump currents not positive: up {up}, dn {dn}")
         log(f"pump at vprop - vbref = {dv[0]*1e3:.1f} mV (idle), {dv[1]*1e3:.1f} (up), {dv[2]*1e3:.1f} (dn), "
-            f"trim {TRIM}: up {up*1e6:.2f} uA, down {dn*1e6:.2f} uA")
+            f"trim {code}: up {up*1e6:.2f} uA, down {dn*1e6:.2f} uA")
         return up, dn
 
     # -- the whole loop --
     def loop_deck(self, band, acc, what, rises, refnote, tclose, tstop, raw, pgear=0, meas="", trim=(),
-                  max_step=None, logic=None):
+                  max_step=None, logic=None, tcode=TRIM):
         """acc: the accumulator's 8.8 preset (DAC code << 8 for a whole code); pgear: the gear
         loaded with it; rises: the reference source's rising edges; trim: ((up_from, up_to),
-        (down_from, down_to)) windows forcing the pump at Icp/2 while the loop is open. logic: for
+        (down_from, down_to)) windows forcing the pump at Icp/2 while the loop is open; tcode: the
+        pump's trim code. logic: for
         another d_cosim wrapper of the integral path with more pins (benches/bandstep.py), a dict
         of vvp (its image), bands (the IP's band pins' nodes), and xin, xdig, xq, xa, xsave (the
         further input nodes, their digital nodes, outputs, bridged outputs and saved vectors, each
@@ -857,12 +884,12 @@ class Loop:
         return LOOP.format(
             corner=self.env.corner, band=band, acc=f"{acc >> 8}+{acc & 255}/256", what=what,
             header=self.env.header, netlist=self.env.netlist, root=ROOT, kit=self.kit,
-            tclose=f"{tclose:.6e}", trim=TRIM, tstop=f"{tstop*1e9:.4f}n", maxstep=max_step or self.max_step,
+            tclose=f"{tclose:.6e}", trim=tcode, tstop=f"{tstop*1e9:.4f}n", maxstep=max_step or self.max_step,
             raw=raw, vcd=os.path.splitext(raw)[0] + ".vcd", refnote=refnote,
             refpwl=ref_pwl(rises, tstop, seconds(max_step or self.max_step)), pgear=pgear,
             fuppwl=window_pwl(trim[:1]), fdnpwl=window_pwl(trim[1:2]),
             halfpwl=window_pwl([(trim[0][0] - 0.1e-9, trim[1][1] + 0.1e-9)] if trim else []),
-            trims=" ".join("vdd" if b else "0" for b in bits(TRIM, 4)),
+            trims=" ".join("vdd" if b else "0" for b in bits(tcode, 4)),
             bands=bands,
             pnodes=" ".join(f"p{k}" for k in range(16)), fnodes=" ".join(f"f{k}" for k in range(3)),
             pdig=" ".join(f"p{k}_d" for k in range(16)), fdig=" ".join(f"f{k}_d" for k in range(3)),
@@ -898,8 +925,6 @@ def main(max_step):
     # the DAC preset lies DAC_OFFSET LSB to DAC_SIDE of the swept code (the other side near a rail)
     side = DAC_SIDE if 16 <= code + DAC_SIDE * DAC_OFFSET <= 239 else -DAC_SIDE
     preset = code + side * DAC_OFFSET
-    icp_up, icp_dn = lp.pump_current()
-    icp = 0.5 * (icp_up + icp_dn)
 
     # the bias, the DAC and the pump at rest before the loop closes: the DAC's settling from
     # power-up (mid-code) and after the logic loads the preset
@@ -931,6 +956,13 @@ def main(max_step):
     f_dn = lb.meas("period", traw, "v(out)", "--thr", vdd / 2, "--from", f"{t_dn + 2e-9:.6g}",
                    "--to", f"{t_end:.6g}")["freq_ghz"]
     log(f"trim windows from {t_up*1e9:.4f} ns: pump forced up {f_up:.4f} GHz, down {f_dn:.4f} GHz")
+    # the pump's trim as the logic sets it from the same windows (G near 0.16); the closed run and
+    # the pump's current are at that code
+    tcode, tdiff = trim_code(f_up * 1e9, f_dn * 1e9)
+    log(f"trim: count difference {tdiff} over {W_TRIM} cycles at trim {TRIM} (G {(f_up - f_dn) / (F_TARGET / 1e9):.4f}); "
+        f"the logic's trim code {tcode}")
+    icp_up, icp_dn = lp.pump_current(tcode)
+    icp = 0.5 * (icp_up + icp_dn)
     # ref's delay from its source's rising edge to the detector input (second edge, clear of t = 0)
     t_ref2 = first_rise(praw, "v(ref)", vdd / 2, T_REF / 2, 1.5 * T_REF)
     if t_ref2 is None:
@@ -956,7 +988,7 @@ def main(max_step):
     text = lp.run("loop", lp.loop_deck(band, preset << 8, "closed-loop run", rises,
                                        f"its rising edges from number {kshift} on are moved by "
                                        f"{shift*1e12:.2f} ps (fb lags by 50 ps at closing)",
-                                       t_close, t_stop, "loop.raw"))
+                                       t_close, t_stop, "loop.raw", tcode=tcode))
     ru = lb.rusage(text)
     raw = lp.path("loop.raw")
     thr = ["--thr", f"{vdd/2}"]
@@ -1043,6 +1075,8 @@ def main(max_step):
         "trim_up_ghz": f_up,
         "trim_dn_ghz": f_dn,
         "g_trim": (f_up - f_dn) * 1e9 / F_TARGET,
+        "trim_code": tcode,
+        "trim_diff": tdiff,
         "preset_band": band,
         "preset_code": code,
         "preset_ghz": f_pre / 1e9,
@@ -1161,6 +1195,16 @@ def selftest():
           lambda: raises(lambda: vcd_transitions(c("logic_x_vcd.txt"), ["q1"], 0, 1)))
     check("garbled data file fails", lambda: raises(lambda: edge_count(c("garbled_wrdata.txt"), "v(n1)", vdd / 2)))
     check("missing vector fails", lambda: raises(lambda: edge_count(wr, "v(nope)", vdd / 2)))
+    # the logic's trim rule (rtl/luce_seq.sv): G = 0.16 keeps code 8; G 0.135 (ss with R and C
+    # -20 %, trim 8) needs 21 % more current: diff 35 -> 16 -> code 10; unequal windows both ways;
+    # a weak G saturates at 15, a strong one bottoms out, no gain gives 15
+    g = lambda gain: (5.0e9 * (1 + gain / 2), 5.0e9 * (1 - gain / 2))      # noqa: E731
+    check("trim: G 0.16 keeps code 8", lambda: trim_code(*g(0.16)) == (8, 41))
+    check("trim: G 0.1348 gives code 10 (diff 35)", lambda: trim_code(*g(0.1348)) == (10, 35))
+    check("trim: G 0.1714 gives code 7 (diff 44)", lambda: trim_code(*g(0.1714)) == (7, 44))
+    check("trim: G 0.32 gives code 1, G 0.08 gives 15",
+          lambda: trim_code(*g(0.32)) == (1, 82) and trim_code(*g(0.08))[0] == 15)
+    check("trim: down faster than up (no gain) gives 15", lambda: trim_code(4.9e9, 5.1e9)[0] == 15)
     return st.result()
 
 
