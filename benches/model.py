@@ -842,17 +842,18 @@ class Bench:
         """The net pump charge a reference cycle against the phase error at the PFD's inputs: the
         PFD driving the pump (bias, trim 8, vprop to vbref through R with Cr inside the pump), ref
         and fb from kit inverters as in pfd(), edges every reference period with fb - ref = 0, 0,
-        +E_Q, -E_Q in cycles 0..3 (the loop closed 1.2 ns before the first; cycles 0 and 1 must
-        give one charge, within Q_REST: the pump at rest). The charge
-        is the current through R over each cycle (meas charge, from ref's rising edge to the
-        next; tau = R*Cr is a tenth of a cycle), the phase error meas phase's at vdd/2. Cycle 1
-        gives q0, the net charge at zero phase error (its e, a few fs, taken off at the slope g),
-        and cycles 2 and 3 the slope g, the charge per second of phase error. q0 is what the
+        0, +E_Q, -E_Q in cycles 0..4 (the loop closed 1.2 ns before the first). Cycle 0 is the
+        flops' first after reset and is not used (at ff with wire loads doubled it gave -0.0593 fC
+        against -0.0391 in cycle 1); cycles 1 and 2 must give one charge, within Q_REST: the pump
+        at rest. The charge is the current through R over each cycle (meas charge, from ref's
+        rising edge to the next; tau = R*Cr is a tenth of a cycle), the phase error meas phase's at
+        vdd/2. Cycle 2 gives q0, the net charge at zero phase error (its e, a few fs, taken off at
+        the slope g), and cycles 3 and 4 the slope g, the charge per second of phase error. q0 is what the
         pump's steering adds to or takes from the PFD's pulses (the pump's switch drivers set each
         current's window, ip/cp.sp). Returns (q0, g)."""
         t_ref = 1.0 / F_REF
         t0, tr = 1.7e-9, 18e-12          # edge 0 half a period after the run's start (meas phase)
-        errs = [0.0, 0.0, E_Q, -E_Q, 0.0]
+        errs = [0.0, 0.0, 0.0, E_Q, -E_Q, 0.0]
         refs = [t0 + k * t_ref for k in range(len(errs))]
         fbs = [t + e for t, e in zip(refs, errs)]
 
@@ -905,11 +906,11 @@ class Bench:
             if c["cycles"] != 1:
                 raise BenchError("pump_charge: cycle %d: %d cycles in its window" % (k, c["cycles"]))
             q.append(c["q_mean_fc"] * 1e-15)
-        if abs(q[0] - q[1]) > Q_REST:
-            raise BenchError("pump_charge: cycles 0 and 1 (fb - ref %.2f and %.2f ps) give %.4f and %.4f fC: "
-                             "the pump is not at rest" % (e[0] * 1e12, e[1] * 1e12, q[0] * 1e15, q[1] * 1e15))
-        g = (q[2] - q[3]) / (e[2] - e[3])
-        q0 = q[1] - g * e[1]
+        if abs(q[1] - q[2]) > Q_REST:
+            raise BenchError("pump_charge: cycles 1 and 2 (fb - ref %.2f and %.2f ps) give %.4f and %.4f fC: "
+                             "the pump is not at rest" % (e[1] * 1e12, e[2] * 1e12, q[1] * 1e15, q[2] * 1e15))
+        g = (q[3] - q[4]) / (e[3] - e[4])
+        q0 = q[2] - g * e[2]
         log("pump_charge: e (ps) %s; q (fC) %s; q0 %.4f fC, g %.2f uA" % (
             " ".join("%.2f" % (x * 1e12) for x in e), " ".join("%.4f" % (x * 1e15) for x in q),
             q0 * 1e15, g * 1e6))
