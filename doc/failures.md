@@ -536,3 +536,38 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   dBc), but at tt the gear shifted at cycle 66 of 80, leaving 14 cycles at F = 7 and no held
   window, and the bench failed. So the loop bench keeps tied pins until that is understood.
 
+
+## Crossings and wire loads doubled (make wire2)
+
+- **The StrongARM decks' start raced at ff, 125 °C, 0.665 V.** The sabb bench and the loop
+  bench's offset step (which share benches/sabb_lib.py) stopped on their first deck: "cycle 0: a
+  clk or fb/fbb crossing is missing". The decks start every node at 0 V with the supply ramped
+  over 100 ps and the divider's clock qb_ low (its toggle precharging). There, the toggle's pmos
+  whose gate is b3 (still near 0 V) charged xt before b3's precharge turned it off: fb rose at
+  107 ps, during the ramp, and the first qb_ pulse left a 14 ps runt on fb and a runt on fbb that
+  never reached 0.8 vdd (rerun of the failed deck, 2026-12-23). Cause: the toggle's state after
+  power-up was a race, not set. Fix: qb_ is held high through the ramp (the toggle evaluating;
+  b3 has no pull-up then, so xt follows the supply and fb starts high), falls at 150 ps, and one
+  pulse at 200 ps takes fb low before the first cycle, now at 450 ps (commit d6cb979).
+- **The loop bench ran its closed loop at a fixed pump trim.** At ss with R and C −20 % the gear
+  shifted at cycle 72 of 80, leaving 8 cycles at F = 7 and no held window (loop bench, 2026-12-23).
+  The bench's trim windows gave G = 0.135 at trim code 8 (tt 0.171, ss 0.147, ff 0.175); with the
+  weaker proportional path, F = 2's limit cycle swung the DAC between 122 and 126 with runs of
+  12–17 cycles of one sign (the logic's record), so the fourth reversal came late. The logic sets
+  the trim from those windows, (6 + code) · G ≈ 14 · 0.16: code 10 there. Cause: the bench kept
+  code 8 where the product trims. Fix: the closed run uses the code that the logic's rule gives
+  from the bench's own trim windows (trim_code, trim_diff printed; commit 6543823).
+- **The loop bench stopped at ss with wire loads doubled.** "Timestep too small" at 100.292 ns, at
+  a rising edge of the reference source, naming a node inside the kit inverter that drives the
+  static `open` control (loop bench, 2026-12-23; the same deck rerun stopped at the same point,
+  and again with `.options minbreak=1e-15`). The last accepted point lay 3.8e-20 s before the
+  edge's corner, after 790 whole 2 ps steps from the fall: ngspice forced a step of that length.
+  The falls had been placed so that no level lasted (k + 1/2) maximum steps (the agree bench's
+  stop), which put every level on whole steps, where ngspice's steps also land when they do not
+  ramp up after a corner. Fix: each level is kept off both landings (a quarter step where the
+  period allows; commit 6543823).
+- **The model bench's pump charge run failed its rest check at ff with wire loads doubled.**
+  Cycles 0 and 1 at zero phase error gave −0.0593 and −0.0391 fC, 0.020 fC apart against the
+  0.02 fC check (model and agree benches, 2026-12-23). Cycle 0 is the PFD flops' first after
+  reset. Fix: a rest cycle more; cycles 1 and 2 are compared and cycle 2 gives q0 (commit
+  b74f141).
