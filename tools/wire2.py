@@ -33,7 +33,8 @@ SKIP = {
     "bandstep": "one run at tt at 12 C, read by no row (make bandstep)",
     "doe": "its factorial holds wire load as a factor (make doe)",
 }
-FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eEinfa]+)\s*$")
+FIG = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+([-+0-9.eEinfa]+)\s*$")   # 'name = number',
+                                                                    # a deck's .meas aligned too
 
 
 class Wire2Error(Exception):
@@ -393,9 +394,10 @@ def selftest():
         raises("a bench in two folders fails", lambda: bench_folder([d, d], "loop", "tt", 2.0))
         raises("a folder with no log fails", lambda: read_figures(os.path.join(d, "loop", "tt")))
         with open(os.path.join(d, "loop", "tt", "command.log"), "w") as f:
-            f.write("band 3 f = 4.1 GHz\nspur_dbc = -54.7\npower_mw = 2.44\n")
-        check("figures read", read_figures(os.path.join(d, "loop", "tt"))
-              == {"spur_dbc": -54.7, "power_mw": 2.44})
+            f.write("band 3 f = 4.1 GHz\nspur_dbc = -54.7\npower_mw = 2.44\n"
+                    "rise_ps             =  2.30318e+01\nvr_max = 1.9e-03 at=  3.5e-09\n")
+        check("figures read, a .meas line too, one with at= not", read_figures(os.path.join(d, "loop", "tt"))
+              == {"spur_dbc": -54.7, "power_mw": 2.44, "rise_ps": 23.0318})
         rows = [{"name": "spur", "figure": "loop.spur_dbc", "max": -35.0, "unit": "dBc"},
                 {"name": "x", "figure": "loop.x", "max": 1.0, "at": {"temp": -40}}]
         vals = {1.0: {"spur": {"tt": [-52.0], "ss": [-50.0], "ff": [-51.0]}},
