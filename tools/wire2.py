@@ -68,6 +68,25 @@ def corner_row(row):
     return not any(k in at for k in ("temp", "vdd", "rfac", "cfac"))
 
 
+def corner_config(text):
+    """The configuration's text without its crossing rows ([[spec]] tables whose `at` sets temp,
+    vdd, rfac or cfac): signoff sim runs a bench at every row's own settings as well as at the
+    corners given, so with them the loop bench alone would run three times at each corner."""
+    parts = re.split(r"(?m)^(?=\[)", text)
+    keep = []
+    for part in parts:
+        if part.startswith("[[spec]]"):
+            body = part[len("[[spec]]"):]
+            try:
+                row = tomllib.loads(body)
+            except tomllib.TOMLDecodeError as e:
+                raise Wire2Error("a [[spec]] table that does not parse: %s" % e)
+            if not corner_row(row):
+                continue
+        keep.append(part)
+    return "".join(keep)
+
+
 # --- what a run left ----------------------------------------------------------------------------
 
 def parse_where(where):
@@ -263,6 +282,16 @@ def figure_table(bench, figs):
 # --- runs -----------------------------------------------------------------------------------------
 
 def sim(config, benches, wire, out, jobs):
+    """signoff sim of the benches at the three corners and this wire, on the configuration less
+    its crossing rows (corner_config), written beside the run's folder under the same name."""
+    cdir = out.rstrip("/") + "-config"
+    os.makedirs(cdir, exist_ok=True)
+    cfile = os.path.join(cdir, os.path.basename(config))
+    with open(config) as f:
+        text = corner_config(f.read())
+    with open(cfile, "w") as f:
+        f.write(text)
+    config = cfile
     cmd = ["signoff", "sim", config] + benches + ["--corner", ",".join(CORNERS),
                                                   "--at", "wire=%g" % wire, "-j", str(jobs),
                                                   "--out", out]
@@ -415,6 +444,14 @@ def selftest():
         check("margins table: wire 1 when it is the worse, none named",
               "| spur | ss, wire 1 | -50 dBc | <= -35 | 42.9 |" in m
               and m[-1].endswith("margin: none."))
+        cfg = ('include = "x.toml"\n[[bench]]\nname = "loop"\n\n[[spec]]\nname = "a"\nfigure = "loop.x"\n'
+               'max = 1\nat = {wire = [1.0, 2.0]}\n\n[[spec]]\nname = "b"\nfigure = "loop.x"\nmax = 1\n'
+               'at = {temp = -40, vdd = 0.735}\n# a comment\n\n[[spec]]\nname = "c"\nfigure = "loop.y"\nmin = 0\n')
+        kept = tomllib.loads(corner_config(cfg))
+        check("corner config: the crossing row dropped, the others and the bench kept",
+              [r["name"] for r in kept["spec"]] == ["a", "c"] and kept["bench"][0]["name"] == "loop"
+              and kept["include"] == "x.toml")
+        raises("corner config: a garbled row fails", lambda: corner_config(cfg.replace("max = 1\nat", "max = \nat")))
         del vals[2.0]["spur"]["ff"]
         raises("a corner with no value fails", lambda: row_table(rows, ["loop"], vals))
     print("%d failed" % len(bad))
