@@ -74,7 +74,9 @@ foreach code 16 14 12
   let up = v(fb) gt vh
   let tw = time gt tdm
   let n = length(up)
-  let nr = mean(((up[1,n-1] - up[0,n-2]) gt 0.5) * tw[1,n-1])*(n-1)
+  * nr: fb's rising edges after tdm, rounded to a whole count (as a mean times n - 1 it came out
+  * 1.99999... at ss with C -20 %, so that both tests below held and the figures were never measured)
+  let nr = floor(mean(((up[1,n-1] - up[0,n-2]) gt 0.5) * tw[1,n-1])*(n-1) + 0.5)
   if nr < 2
     let per = 0
   else
@@ -137,7 +139,7 @@ let tdm = 1.2*tper
 let up = v(fb) gt vh
 let tw = time gt tdm
 let n = length(up)
-let nr = mean(((up[1,n-1] - up[0,n-2]) gt 0.5) * tw[1,n-1])*(n-1)
+let nr = floor(mean(((up[1,n-1] - up[0,n-2]) gt 0.5) * tw[1,n-1])*(n-1) + 0.5)
 let low_ok = 0
 if nr > 1
   meas tran m_la when v(fb)=$&vh rise=1 td=$&tdm
@@ -163,7 +165,7 @@ foreach fg 8e9 10e9 12e9 14e9 16e9
     let up = v(fb) gt vh
     let tw = time gt tdm
     let n = length(up)
-    let nr = mean(((up[1,n-1] - up[0,n-2]) gt 0.5) * tw[1,n-1])*(n-1)
+    let nr = floor(mean(((up[1,n-1] - up[0,n-2]) gt 0.5) * tw[1,n-1])*(n-1) + 0.5)
     let ok = 0
     if nr > 2
       meas tran m_ha when v(fb)=$&vh rise=1 td=$&tdm

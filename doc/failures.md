@@ -571,3 +571,10 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   0.02 fC check (model and agree benches, 2026-12-23). Cycle 0 is the PFD flops' first after
   reset. Fix: a rest cycle more; cycles 1 and 2 are compared and cycle 2 gives q0 (commit
   b74f141).
+- **The divider bench measured nothing at ss with C −20 %.** Its N = 16 run gave fb's edges
+  (3.2 ns apart) but every figure of that run was missing (div bench, `--at cfac=0.8`,
+  2026-12-23). The deck counts fb's rising edges after 1.2 periods as a mean times n − 1, which
+  came out 1.99999…: `nr < 2` took the no-period branch and `nr > 1` then ran the edge measures on
+  a period never measured. Cause: a float count. Fix: the count is rounded to a whole number in
+  its three places (benches/div.sp); the same run then gave fb rise 7.97 ps, fbb fall 11.26 ps,
+  skew 0.28 ps, periods 3.2 / 2.8 / 2.4 ns.
