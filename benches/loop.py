@@ -31,7 +31,7 @@ and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.
 3. Pump current: the pump and bias alone at vprop = vbref at that trim code, up and then down
    steered into vprop (icp_ua, the unit of the net pump charge a cycle).
 4. Closed-loop run: the same start, with the reference placed so that fb lags it by 50 ps when
-   the loop closes, N_CLOSED (80) reference cycles after closing. The integral path takes the DAC
+   the loop closes, N_CLOSED (96) reference cycles after closing. The integral path takes the DAC
    offset back at F = 2, shifts gear after four reversals (gear_cycle, read from the logic's gear
    output), loading the midpoint of its last two reversal values, and runs on at F = 7. The held
    cycles (design review C3): the DAC's code over each cycle from the shift on is read from the
@@ -98,7 +98,10 @@ DAC_SIDE = -1                            # the preset below (-1) or above (+1) t
 T_PUMP = 9e-9                            # held open at least until then: the pump's replica loop
                                          # and vbref settle from power-up by about 8.5 ns at tt
                                          # (vbref 14 mV high at 5 ns, the ring 69 MHz fast)
-N_CLOSED = 80                            # reference cycles after closing: the run's length
+N_CLOSED = 96                            # reference cycles after closing: the run's length; the
+                                         # gear shifts at cycle 48-66 over corners and crossings
+                                         # (66 at ss with R and C -20 %), and 16 held cycles at
+                                         # F = 7 must follow (80 left none there)
 N_HOLD = 16                              # the held cycles, measured; all at F = 7, the DAC settled
 TRIM = 8                                 # pump trim code at reset, 1.0 x Icp: the trim windows' code
 W_TRIM = 256                             # the logic's trim window (reference cycles) and its target

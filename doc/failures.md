@@ -556,7 +556,11 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   12–17 cycles of one sign (the logic's record), so the fourth reversal came late. The logic sets
   the trim from those windows, (6 + code) · G ≈ 14 · 0.16: code 10 there. Cause: the bench kept
   code 8 where the product trims. Fix: the closed run uses the code that the logic's rule gives
-  from the bench's own trim windows (trim_code, trim_diff printed; commit 6543823).
+  from the bench's own trim windows (trim_code, trim_diff printed; commit 6543823). At code 10 the
+  same crossing shifted gear at cycle 66 of 80 (DAC from the preset 125 up to 134 in 35 cycles of
+  one sign, then F = 2's limit cycle between 130 and 133), still leaving 14 cycles at F = 7. So the
+  run itself was short: over the corners and crossings the shift comes at cycle 48–66. Second
+  fix: 96 closed cycles (N_CLOSED), about 200 s more CPU a run.
 - **The loop bench stopped at ss with wire loads doubled.** "Timestep too small" at 100.292 ns, at
   a rising edge of the reference source, naming a node inside the kit inverter that drives the
   static `open` control (loop bench, 2026-12-23; the same deck rerun stopped at the same point,
