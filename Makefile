@@ -53,12 +53,18 @@ main: build
 lut: lut-tool
 	for c in tt ss ff; do $(BUILD)/lut-tool/lut --corner $$c --out $(BUILD)/lut || exit 1; done
 
-# One bench at one corner while designing: make bench BENCH=ring CORNER=ss
-bench: build
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+# The configuration less its crossing rows (written by tools/wire2.py): signoff sim also runs a
+# bench at each of its rows' own settings, so the one-bench targets below run from this copy
+CORNER_CONFIG := $(BUILD)/corners/luce.toml
+$(CORNER_CONFIG): $(CONFIG) tools/wire2.py
+	python3 tools/wire2.py --config $(CONFIG) --corner-config $@
 
-loop: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+# One bench at one corner while designing: make bench BENCH=ring CORNER=ss
+bench: build $(CORNER_CONFIG)
+	$(SIGNOFF) sim $(CORNER_CONFIG) $(BENCH) --corner $(CORNER)
+
+loop: build $(CORNER_CONFIG)
+	$(SIGNOFF) sim $(CORNER_CONFIG) loop --corner $(CORNER)
 
 # The band step with the loop closed, on transistors (benches/bandstep.py): once at tt, at
 # BANDSTEP_TEMP, where band 8 holds 5.0 GHz near DAC 255 with its band pins driven by kit
@@ -76,11 +82,11 @@ wire2: build
 	python3 tools/wire2.py --config $(CONFIG) --out $(BUILD)/wire2 -j $(WIRE2_JOBS) \
 	  $(foreach r,$(WIRE2_RUNS),--runs $(r))
 
-ring:
-	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)
+ring: $(CORNER_CONFIG)
+	$(SIGNOFF) sim $(CORNER_CONFIG) ring --corner $(CORNER)
 
-sabb:
-	$(SIGNOFF) sim $(CONFIG) sabb --corner $(CORNER)
+sabb: $(CORNER_CONFIG)
+	$(SIGNOFF) sim $(CORNER_CONFIG) sabb --corner $(CORNER)
 
 # Unit tests of the project's own code; prints one closing line of counts.
 test: build

@@ -15,6 +15,7 @@ folder or values file fails the run (exit 1), as does a signoff sim that fails.
 
 usage: tools/wire2.py [--config signoff/luce.toml] [--out build/wire2] [--runs W:DIR ...] [-j 8]
                       [--tables-only]     (the tables from the runs already in OUT)
+       tools/wire2.py --corner-config FILE  (only the configuration less its crossing rows)
        tools/wire2.py --selftest
 """
 import argparse
@@ -312,9 +313,19 @@ def main():
     ap.add_argument("-j", type=int, default=8)
     ap.add_argument("--tables-only", action="store_true")
     ap.add_argument("--selftest", action="store_true")
+    ap.add_argument("--corner-config", metavar="FILE",
+                    help="only write the configuration less its crossing rows to FILE")
     a = ap.parse_args()
     if a.selftest:
         return selftest()
+    if a.corner_config:
+        with open(a.config) as f:
+            text = corner_config(f.read())
+        os.makedirs(os.path.dirname(a.corner_config) or ".", exist_ok=True)
+        with open(a.corner_config, "w") as f:
+            f.write("# written by tools/wire2.py from %s: its crossing rows left out\n" % a.config + text)
+        say("wrote", a.corner_config)
+        return 0
     benches, rows = load_config(a.config)
     say("benches with corners:", " ".join(benches), "(left out: %s)"
         % "; ".join("%s, %s" % kv for kv in SKIP.items()))
