@@ -19,13 +19,27 @@ at 1/2 + A (w - 1/2) + (4 - 4A)(w - 1/2)^3 of vdd at the fraction w of a step (A
 and the gmin stepping that followed warn of a singular matrix (at the DAC's pd node, at an
 inverter's output); a pure cubic (A = 0) at 1/64 ran clean at tt but failed at each upward ramp
 of d0 at ff (the inverter's steeper transfer at -40 C), 35-86 points a sweep, with a
-singular-matrix warning at the dump rail's level-shift node in seed 29. With A = 0.1 the sweeps of
-all seeds ran without a warning at tt, ss and ff, and Newton needed gmin stepping only at the
-first operating point in every sweep at ss and in ff seeds 0, 9, 19, 29. The integer points of a shaped and a linear sweep agree within
-3e-11 A (1e-4 LSB). A run that fails fails the bench: no seed is run again.
+singular-matrix warning at the dump rail's level-shift node in seed 29. With A = 0.1 the
+sweeps ran without that warning; a few at ff and at ss with -40 C needed gmin stepping at later
+points (up to 29 times a sweep). The integer points of a shaped and a linear sweep agree within
+3e-11 A (1e-4 LSB).
+The sweep's first point starts from the seed's own operating point at code 0: a run before the
+sweep (dc_sNN_op) finds it by an op under ngspice's noopiter (dynamic gmin stepping from the
+start), and its node voltages become the sweep's .nodeset lines (the devices' internal nodes,
+named with '#', are left free). A DC sweep's first point is otherwise a cold start, Newton from
+every device at zero bias: that failed at the first point of every sweep (tt, ss, ff, ss at
+-40 C, ff at 125 C), where gmin stepping then found the point, and at ss (125 C) in seed 28 the
+first factorisation of the cold matrix met a singular pivot, at the bit-1 inverter's output
+xdac.d1n (at code 0 it sits at vdd, 0.66497 V), which voids the run. That pivot is a matter of
+rounding, not of the node: the warning went away with the draw of any one of six devices (Ni1,
+Nj1, Na1b, Nb1b, Nc1b, Nu1b; the last two not on d1n) set to zero, or with pivrel 1e-2, or with
+rshunt 1e8 or 1e10. From the nodesets the first point converges without gmin stepping, and seed
+28's sweep at ss lies within 1.9e-12 A (2e-5 LSB) of the cold-started one at every point. A run
+that fails fails the bench: no seed is run again.
 ngspice's rshunt (1 Gohm from every node to ground) keeps nodes between off fins from making the
 matrix singular; it draws <= 0.74 nA a node, < 0.003 LSB of the output at any code. itl2 = 200
-lets Newton try longer before stepping. Two decks run at once.
+lets Newton try longer before stepping. Two decks run at once (JOBS; DACMM_JOBS in the
+environment sets another count).
 
 Prints, one `name = number` a line on stdout (progress on stderr):
   lsb_ua, ped_ua             nominal: mean LSB (I255 - I0)/255, and I0 (the DAC's current at code 0)
@@ -69,7 +83,7 @@ Prints, one `name = number` a line on stdout (progress on stderr):
 Every run writes the worst seed's table, I(code)/I(255) for codes 0..255 one a line, into its
 folder as dac_worst_seed.txt; --write-worst FILE writes it to FILE as well.
 Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
-SIGNOFF_CORNER, PDK_ROOT. `python3 benches/dacmm.py --selftest` checks the arithmetic.
+SIGNOFF_CORNER, PDK_ROOT; DACMM_JOBS (optional). `python3 benches/dacmm.py --selftest` checks the arithmetic.
 """
 import concurrent.futures
 import datetime
@@ -89,7 +103,7 @@ IINT_V = {"tt": 0.24, "ss": 0.20, "ff": 0.28}   # V: ring's iint at 5 GHz (ring 
 STEP = 1 / 64                       # code-index step of the DC sweep
 RAMP_A = 0.1                        # a ramping bit's slope at mid-step (see ramp())
 RSHUNT = 1e9                        # ohm: ngspice's shunt from every node to ground (see below)
-JOBS = 2                            # decks run at once
+JOBS = int(os.environ.get("DACMM_JOBS", "2"))   # decks run at once
 T_REF = 3.2e-9                      # s: reference cycle
 R_SRC = 1000                        # ohm: source resistance of each bit
 SETTLE_TOL = 0.25                   # LSB: settled within this of the DC table's value
@@ -282,7 +296,45 @@ def gray_funcs():
         ".func lv(c,k) {gb(floor(c),k) + (gb(floor(c)+1,k) - gb(floor(c),k))*wt(c)}"]
 
 
-def dc_deck(env, subs, iint_v, step=STEP):
+def nodesets(text):
+    """(node, volts) from an op run's `print all` (one `name = value` a line): every node voltage
+    but the devices' internal nodes ('#' in the name); branch currents carry '#branch'."""
+    out = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        m = re.match(r"^\s*(\S+) = (\S+)\s*$", line)
+        if not m:
+            raise BenchError("op values: unparsed line %r" % line[:80])
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise BenchError("op values: unparsed value %r" % line[:80])
+        if not math.isfinite(v):
+            raise BenchError("op values: %s is not finite" % m.group(1))
+        if "#" not in m.group(1):
+            out.append((m.group(1), v))
+    if not out:
+        raise BenchError("op values: no node voltage")
+    return out
+
+
+def dc_deck(env, subs, iint_v, step=STEP, start=None, op_out=None):
+    """The sweep deck, started from the nodesets start; or with op_out, the deck of the run that
+    finds them (an op at code 0 whose values go to the file op_out)."""
+    if op_out:
+        tail = ["* dynamic gmin stepping from the start: Newton from every device at zero bias fails here",
+                ".option rshunt=%g itl2=200 noopiter" % RSHUNT,
+                ".control", "op", "set numdgt=12", "print all > %s" % op_out]
+    else:
+        start = start or []
+        tail = ["* start from the operating point at code 0 (a cold start may meet a singular pivot)"]
+        tail += [".nodeset " + " ".join("v(%s)=%.13g" % nv for nv in start[k:k + 6])
+                 for k in range(0, len(start), 6)]
+        tail += [".option rshunt=%g itl2=200" % RSHUNT,
+                 ".control",
+                 "dc vcode 0 %.10g %.10g" % (255 + step / 2, step),   # past 255: the sum of steps falls short
+                 "wrdata dc.dat -i(viint)"]
     bits = []
     for k in range(8):
         bits.append("bg%d g%d 0 v=%g*lv(v(code),%d)" % (k, k, env.vdd, k))
@@ -299,10 +351,7 @@ def dc_deck(env, subs, iint_v, step=STEP):
         "* iint held at the ring's bias; the source's current is the DAC's output",
         "viint iint 0 %g" % iint_v,
         "xdac vdd 0 nbias d0 d1 d2 d3 d4 d5 d6 d7 iint dac_mm",
-        ".option rshunt=%g itl2=200" % RSHUNT,
-        ".control",
-        "dc vcode 0 %.10g %.10g" % (255 + step / 2, step),   # past 255: the sum of steps falls short
-        "wrdata dc.dat -i(viint)",
+        *tail,
         ".endc",
         ".end", ""])
 
@@ -379,7 +428,13 @@ def main(argv):
         b, nb = with_mismatch(bias, "bias_mm", rng)
         lb.log("dacmm: seed %d (%d dac and %d bias devices drawn)" % (seed, nd, nb))
         name = "dc_s%02d" % seed
-        lb.run(env.dir, name, dc_deck(env, d + b, iint_v).replace("dc.dat", name + ".dat"))
+        op_txt = os.path.join(env.dir, name + "_op.txt")
+        if os.path.exists(op_txt):
+            os.remove(op_txt)                      # never a value from an earlier run
+        lb.run(env.dir, name + "_op", dc_deck(env, d + b, iint_v, op_out=name + "_op.txt"))
+        with open(op_txt) as f:
+            start = nodesets(f.read())
+        lb.run(env.dir, name, dc_deck(env, d + b, iint_v, start=start).replace("dc.dat", name + ".dat"))
         xs, (ys,) = read_rows(os.path.join(env.dir, name + ".dat"), 1)
         return table_from_sweep(xs, ys), (d, b)
 
@@ -534,6 +589,26 @@ def selftest():
         os.remove(path)
     else:
         check("meas built (%s)" % lb.MEAS, False)
+    op = ("bg0#branch = 4.083010075054e-12\nn.xbias.nn1#t = 4.268719562533e-01\n"
+          "xdac.d1n = 6.649695502412e-01\n\nnbias = 3.606890622145e-01\n")
+    ns = nodesets(op)
+    check("op values: node voltages only, '#' names left out",
+          ns == [("xdac.d1n", 0.6649695502412), ("nbias", 0.3606890622145)])
+    check("op values: unparsed line fails", fails_with(nodesets, op + "Note: no data\n"))
+    check("op values: nan fails", fails_with(nodesets, op + "xdac.db = nan\n"))
+    check("op values: none fails", fails_with(nodesets, "viint#branch = -1e-6\n"))
+
+    class FakeEnv:
+        header, vdd = "header.spice", 0.7
+    sweep = dc_deck(FakeEnv, [], 0.24, start=ns + [("n%d" % k, 0.1) for k in range(5)])
+    opdeck = dc_deck(FakeEnv, [], 0.24, op_out="x_op.txt")
+    check("sweep deck: every node set, no noopiter",
+          ".nodeset v(xdac.d1n)=0.6649695502412 v(nbias)=0.3606890622145" in sweep
+          and "v(n4)=0.1" in sweep and sweep.count(".nodeset") == 2
+          and "noopiter" not in sweep and "\ndc vcode 0 " in sweep)
+    check("op deck: op under noopiter, values printed, no sweep",
+          "noopiter" in opdeck and "\nop\n" in opdeck and "print all > x_op.txt" in opdeck
+          and ".nodeset" not in opdeck and "dc vcode" not in opdeck)
     net = ".subckt dac a b\nN1 a b 0 0 nmos_lvt nfin=4 l=20n $ x\n+ \nC1 a 0 1f\n.ends dac\n"
     d, n = with_mismatch(subckt(net, "dac"), "dac_mm", random.Random(1))
     check("mismatch copy: one device drawn", n == 1 and "delvtrand=" in d[1] and d[0].split()[1] == "dac_mm")
