@@ -578,3 +578,24 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   a period never measured. Cause: a float count. Fix: the count is rounded to a whole number in
   its three places (benches/div.sp); the same run then gave fb rise 7.97 ps, fbb fall 11.26 ps,
   skew 0.28 ps, periods 3.2 / 2.8 / 2.4 ns.
+- **The DAC mismatch bench stopped at ss with R and C −20 %.** Seed 28's DC sweep warned
+  "singular matrix: check node xdac.d1n", which voids a run (dacmm bench, `--at rfac=0.8 --at
+  cfac=0.8`, 2026-12-23). The warning came at the sweep's first point, code 0, in the first
+  Newton iteration (an op of the same deck with itl1 = 1 repeated it), where d1n should sit at
+  vdd (0.66497 V, bit 1 low). A DC sweep's first point is a cold start, every device at zero bias;
+  from there Newton failed at the first point of every stored sweep (tt, ss, ff, ss at −40 °C, ff
+  at 125 °C) and gmin stepping found the point. Whether the cold matrix's factorisation meets a
+  zero pivot is a matter of rounding, not of d1n: the warning went away with the draw of any one
+  of six devices set to zero (two of them not on d1n), with pivrel 1e-2 or with rshunt 1e8 or
+  1e10. The deck at DC is that of plain ss (no R in the blocks, C open), and the wire-doubled ss
+  run's seed 28 warned the same. Fix: each seed's sweep starts from its own operating point at
+  code 0, found by an op run under noopiter (gmin stepping from the start; no such op of the
+  194 stored decks' first points warned) whose node voltages become the sweep's .nodesets
+  (commit dc8d6f6). Every sweep then found its first point without gmin stepping; seeds 0–30
+  at that crossing lie within 2.0e-12 A (8e-6 LSB) of the cold-started sweeps at every point.
+  The rerun printed lsb_ua 0.265,
+  worst_dnl_lsb 0.320 (seed 2), carry_3sigma_lsb 0.351, min_step_lsb 0.680, nonmono_pct 0,
+  settle_ns 0.662, glitch_lsb 0.408, powerup_settle_ns 5.77 (schematic); at tt
+  carry_3sigma_lsb 0.469 and worst_dnl_lsb 0.369 (seed 24; the unchanged bench: 0.47 and 0.37),
+  settle_ns 1.02, glitch_lsb 0.419, powerup_settle_ns 6.39, its sweeps within 3.2e-12 A (1e-5 LSB)
+  of the stored cold-started tt sweeps of 38 seeds.
