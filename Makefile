@@ -7,6 +7,9 @@
 #                 (make MAIN_CORNER=tt for another corner)
 #   make check    unit tests (measurements, tables tool, logic, model), then `signoff run`
 #   make bandstep the band step with the loop closed, on transistors at tt (no row reads it)
+#   make doe      the ring's factorial sizing: the ring bench's deck 320 times at tt (2^5 factorial
+#                 x 5 mismatch replicates, and a plain Monte Carlo of 160), DOE_JOBS workers;
+#                 tables in build/doe/ (no row reads it)
 CORNER  ?= tt
 MAIN_CORNER ?= ss
 BUILD   := build
@@ -15,7 +18,7 @@ SIGNOFF := signoff
 CONFIG  := signoff/luce.toml
 
 .DEFAULT_GOAL := all
-.PHONY: all build main tools meas lut-tool model lut loop bandstep ring sabb bench test check clean
+.PHONY: all build main tools meas lut-tool model lut loop bandstep doe ring sabb bench test check clean
 
 all: build main
 
@@ -65,6 +68,20 @@ loop: build
 BANDSTEP_TEMP ?= 12
 bandstep: build
 	$(SIGNOFF) sim $(CONFIG) bandstep --corner tt --at temp=$(BANDSTEP_TEMP) -j 1 --out $(BUILD)/signoff/bandstep
+
+# The ring's factorial sizing (benches/doe.py, doc/doe.md): 320 runs of the ring bench's deck at
+# tt, DOE_JOBS at once, one ngspice thread each; its progress shown as it runs (as in main), then
+# its tables and run records copied to build/doe/
+DOE_JOBS ?= 5
+DOE_OUT  := $(BUILD)/signoff/doe
+doe: build
+	@mkdir -p $(BUILD)/doe; : > $(BUILD)/doe/progress.log
+	@tail -n +1 -f $(BUILD)/doe/progress.log & tp=$$!; \
+	  DOE_JOBS=$(DOE_JOBS) LUCE_PROGRESS=$(abspath $(BUILD)/doe/progress.log) \
+	    $(SIGNOFF) sim $(CONFIG) doe --corner tt -j 1 --out $(DOE_OUT); \
+	  rc=$$?; sleep 0.5; kill $$tp; \
+	  cp $(DOE_OUT)/spec/doe/tt/runs.jsonl $(DOE_OUT)/spec/doe/tt/doe_tables.md $(BUILD)/doe/ || rc=1; \
+	  exit $$rc
 
 ring:
 	$(SIGNOFF) sim $(CONFIG) ring --corner $(CORNER)

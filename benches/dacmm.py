@@ -140,9 +140,10 @@ def subckt(text, name):
     raise BenchError("netlist has no complete subcircuit %s" % name)
 
 
-def with_mismatch(lines, name, rng):
+def with_mismatch(lines, name, rng, shift=None):
     """A copy of a subcircuit named NAME with delvtrand on every device (N...) line (none when
-    rng is None: the nominal copy)."""
+    rng is None: the nominal copy). shift, if given, is called with each device line's words and
+    returns a delvtrand (V) added to the device's draw (benches/doe.py: the process shift)."""
     out, ndev = [], 0
     for s in lines:
         w = s.split()
@@ -153,8 +154,9 @@ def with_mismatch(lines, name, rng):
             m = re.search(r"(?i)\bnfin\s*=\s*(\d+)", s)
             if not m or "delvtrand" in s.lower():
                 raise BenchError("device line without nfin or with its own delvtrand: %s" % s)
-            if rng is not None:
-                s += " delvtrand=%.6e" % rng.gauss(0.0, SIGMA_1FIN / math.sqrt(int(m.group(1))))
+            if rng is not None or shift is not None:
+                d = rng.gauss(0.0, SIGMA_1FIN / math.sqrt(int(m.group(1)))) if rng else 0.0
+                s += " delvtrand=%.6e" % (d + (shift(w) if shift else 0.0))
                 ndev += 1
         out.append(s)
     return out, ndev

@@ -276,9 +276,17 @@ def bits(code, n):
 
 
 class Bench:
-    def __init__(self):
+    """The deck's runs at one corner. By default the corner that signoff hands the bench; another
+    bench (benches/doe.py) may give its own folder, header (with its vdd), netlist, a deck made
+    from DECK, and the number of measured periods."""
+
+    def __init__(self, folder=None, header=None, netlist=None, vdd=None, deck=DECK, nper=NPER):
         env = LB.Env()
-        self.dir, self.header, self.netlist, self.vdd = env.dir, env.header, env.netlist, env.vdd
+        self.dir = folder or env.dir
+        self.header = header or env.header
+        self.netlist = netlist or env.netlist
+        self.vdd = env.vdd if vdd is None else vdd
+        self.deck, self.nper = deck, nper
         LB.spiceinit(self.dir)
         with open(self.header) as f:
             text = f.read()
@@ -311,14 +319,14 @@ class Bench:
     def run_once(self, name, band, code, f_est, vi0, vprop_v, header=None, vdd=None):
         # start-up, the first edge (within a period), SKIP dropped and NPER measured periods, at
         # a frequency no higher than f_est (a run that comes out short is rerun)
-        tstop = T_START + (SKIP + NPER + 1) / (f_est * 1e9)
+        tstop = T_START + (SKIP + self.nper + 1) / (f_est * 1e9)
         # >= 60 steps a period at f_est, never over 3 ps (>= 50 a measured period is checked)
         tmax = min(3e-12, 1 / (60 * f_est * 1e9))
         if vprop_v is None:
             vsrc, vset = "vbref", ""
         else:
             vsrc, vset = "vpset", "vpset vpset 0 %.6f" % vprop_v
-        deck = DECK.format(name=name, band=band, code=code, header=header,
+        deck = self.deck.format(name=name, band=band, code=code, header=header,
                            netlist=self.netlist, vsrc=vsrc, vset=vset, bands=bits(band, 4),
                            dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
                            tstop="%.4gn" % (tstop * 1e9))
@@ -332,7 +340,7 @@ class Bench:
         if t[-1] < 0.99 * tstop:
             raise BenchError("%s: transient stopped at %.4g s of %.4g s" % (name, t[-1], tstop))
         try:
-            period, duty, ta, tb = measure(t, ck, vdd / 2)
+            period, duty, ta, tb = measure(t, ck, vdd / 2, nper=self.nper)
         except ShortRun:
             raise
         except BenchError as e:
@@ -350,26 +358,35 @@ class Bench:
         return r
 
 
+    def bands(self, quiet=False):
+        """Every band at DAC code 0 and 255 (32 runs, each started from the last one's frequency
+        and iint): lists f0, f255 (GHz), v0, v255 (iint, V), and the largest leg's drain at
+        band 15, DAC 255."""
+        f0, f255, v0, v255 = [], [], [], []
+        f_prev = 2.2                                 # GHz: a first guess; a short run is rerun
+        vi = 0.30                                    # V: iint's first guess (0.31 V at tt, band 0)
+        for k in range(16):
+            if not quiet:
+                log("band %d at DAC 0 and 255" % k)
+            ra = self.run("b%02d_d000" % k, k, 0, f_prev, vi)
+            rb = self.run("b%02d_d255" % k, k, 255, ra["f"], ra["viint"])
+            vi = rb["viint"]
+            f0.append(ra["f"])
+            f255.append(rb["f"])
+            v0.append(ra["viint"])
+            v255.append(rb["viint"])
+            f_prev = ra["f"]
+        return f0, f255, v0, v255, rb["vleg"]        # band 15, DAC 255: the legs sit lowest
+
+
 def main():
     b = Bench()
+    f0, f255, v0, v255, vleg = b.bands()
     figs = []
-    f0, f255, v0, v255 = [], [], [], []
-    f_prev = 2.2                                     # GHz: a first guess; a short run is rerun
-    vi = 0.30                                        # V: iint's first guess (0.31 V at tt, band 0)
     for k in range(16):
-        log("band %d at DAC 0 and 255" % k)
-        ra = b.run("b%02d_d000" % k, k, 0, f_prev, vi)
-        rb = b.run("b%02d_d255" % k, k, 255, ra["f"], ra["viint"])
-        vi = rb["viint"]
-        f0.append(ra["f"])
-        f255.append(rb["f"])
-        v0.append(ra["viint"])
-        v255.append(rb["viint"])
-        f_prev = ra["f"]
-        figs.append(("f_b%02d_d000_ghz" % k, ra["f"]))
-        figs.append(("f_b%02d_d255_ghz" % k, rb["f"]))
+        figs.append(("f_b%02d_d000_ghz" % k, f0[k]))
+        figs.append(("f_b%02d_d255_ghz" % k, f255[k]))
     overlap = least_overlap(f0, f255)
-    vleg = rb["vleg"]                                # band 15, DAC 255: the legs sit lowest
 
     # the band whose DAC range holds 5 GHz nearest its middle (else the nearest range), and the
     # code that a straight line through its two ends gives

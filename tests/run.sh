@@ -45,7 +45,7 @@ icarus_group ipath tests/rtl/run.sh
 icarus_group ctrl tests/rtl/ctrl.sh
 
 # the bench scripts' own measurement self-tests (signals with known answers, bad input)
-for t in benches/ring.py benches/dacmm.py benches/model.py benches/loop.py benches/agree.py benches/bandstep.py; do
+for t in benches/ring.py benches/dacmm.py benches/model.py benches/loop.py benches/agree.py benches/bandstep.py benches/doe.py; do
     if out=$(python3 "$t" --selftest 2>&1); then passed=$((passed + 1))
     else echo "$out" | tail -n 20 >&2; failed=$((failed + 1)); missed+=("$t --selftest"); fi
 done
