@@ -41,7 +41,8 @@ each in % of its limit; it must cover the band (margin >= 0).
 Each run of the deck goes to a pool of DOE_JOBS workers (default 5; --jobs N), each in its own
 folder w<k> under $SIGNOFF_DIR, one ngspice thread each. Every finished run is one JSON line of
 runs.jsonl there (written as it ends); a run that fails is recorded with its trial, seed and error,
-counts in failed_runs, and makes the bench exit 1 after its tables and figures. Tables (markdown)
+counts in failed_runs, keeps its decks and logs in failed_seed<seed>/ there, and makes the bench
+exit 1 after its tables and figures. Tables (markdown)
 go to doe_tables.md in $SIGNOFF_DIR; `make doe` copies it and runs.jsonl to build/doe/.
 
     python3 benches/doe.py                  the bench (signoff sets the environment)
@@ -63,6 +64,7 @@ import os
 import random
 import re
 import resource
+import shutil
 import statistics
 import sys
 import tempfile
@@ -576,6 +578,13 @@ def one_run(job):
         rec.update(ok=False, why=str(e))
     except Exception as e:                           # a crash is a failed run, never a skip
         rec.update(ok=False, why="%s: %s" % (type(e).__name__, e))
+    if not rec["ok"]:                                # keep its decks and logs: the next run
+        keep = os.path.join(os.path.dirname(folder), "failed_seed%d" % job["seed"])
+        os.makedirs(keep, exist_ok=True)             # in this folder overwrites them
+        for fn in os.listdir(folder):
+            if fn.endswith((".sp", ".log", ".spice")):
+                shutil.copy(os.path.join(folder, fn), keep)
+        rec["kept"] = os.path.basename(keep)
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     rec["cpu_s"] = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
     rec["wall_s"] = time.time() - t0
