@@ -36,7 +36,7 @@ All runs use the tt models with R and C at nominal (rfac = cfac = 1).
 
 The factorial's levels lie at ±2σ of the plain run's distributions, as in the seed paper
 (section VI). The plain draws are not truncated: about 4.6 % of each factor's draws lie beyond a
-level (a supply above 0.735 V, a temperature above 125 °C).
+level (a supply outside 0.665–0.735 V, a temperature outside −40 to 125 °C).
 
 A threshold shift is applied as `delvtrand` on every device of the ring, dac and bias subcircuits
 and on the bench's four load inverters, each device taking its own type's and length's shift,
