@@ -106,110 +106,155 @@ settles for longer.
 ### The run
 
 `make doe` on 2026-12-23, tree 59bc650 (`signoff sim signoff/luce.toml doe --corner tt -j 1 --out
-build/signoff/doe`, five workers), started 08:35. The run stopped after its first 91 runs: at 09:11
-every process of the bench (its five workers and their ngspice runs, started at 08:55 and each
-with about 1 s of CPU) stood stopped by a job-control signal from outside the bench (state T;
-signoff and make still running), and the bench was not resumed here. What ran: factorial trials 0–17, all five replicates each (trial 18's
-first replicate failed, below), no plain run. So the figures below are the first 18 trials'
-only (supply, vtn, vtp and temperature at both levels, wire 2× only in trials 16 and 17): the
-set is not balanced, the main effects mix in the other factors, and there is no plain Monte Carlo
-to compare with. ngspice CPU: 4487 s over the 89 runs that finished (50.4 s a run of the deck,
-with the machine's load average at 12–16 on its 8 cores).
+build/signoff/doe`, five workers), 08:35 to 10:26. All 320 runs ran; 4 failed (below). Between
+08:55 and about 09:30 every process of the bench stood stopped by a job-control signal from
+outside the bench and was resumed from outside; ngspice CPU is not affected. ngspice CPU: 272
+CPU-minutes (16267 s over the 316 runs that finished, 51.5 s a run of the deck), with the
+machine's load average at 12–19 on its 8 cores for most of the run. The tables below are
+`python3 benches/doe.py --tables build/doe/runs.jsonl` on that run's records (the script exits 1:
+4 runs failed).
 
-Tables: `python3 benches/doe.py --tables build/doe/runs.jsonl` (the run's records; the script
-exits 1 on a partial set).
+### Frequency per band: factorial estimate
 
-### Frequency per band (trials 0–17; mu, sigma, c_v as the seed paper estimates them)
-
-mu is the mean of the trials' means, sigma the mean of the trials' replicate sample sigmas (five
-replicates a trial: mismatch alone), c_v = sigma/mu; the pooled sigma is the sample sigma of every
-run, factors and mismatch together.
+mu is the mean of the 32 trials' means, sigma the mean of the trials' replicate sample sigmas
+(five replicates a trial: mismatch alone), c_v = sigma/mu; the pooled sigma is the sample sigma of
+every factorial run, factors and mismatch together. Trials 5 and 18 have four replicates.
 
 | band | DAC 0: mu (GHz) | sigma (MHz) | c_v | pooled sigma (MHz) | DAC 255: mu (GHz) | sigma (MHz) | c_v | pooled sigma (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2.6312 | 51.2 | 0.0195 | 324.7 | 3.1146 | 60.5 | 0.0194 | 382.5 |
-| 1 | 2.9149 | 59.9 | 0.0206 | 328.0 | 3.3852 | 68.2 | 0.0201 | 381.5 |
-| 2 | 3.1882 | 62.5 | 0.0196 | 329.3 | 3.6473 | 70.4 | 0.0193 | 379.0 |
-| 3 | 3.4543 | 70.0 | 0.0203 | 330.5 | 3.9038 | 77.4 | 0.0198 | 376.6 |
-| 4 | 3.7020 | 80.4 | 0.0217 | 336.3 | 4.1434 | 87.7 | 0.0212 | 379.0 |
-| 5 | 3.9550 | 87.5 | 0.0221 | 335.9 | 4.3890 | 94.5 | 0.0215 | 375.5 |
-| 6 | 4.2015 | 90.3 | 0.0215 | 333.4 | 4.6290 | 96.9 | 0.0209 | 370.2 |
-| 7 | 4.4440 | 96.9 | 0.0218 | 331.6 | 4.8657 | 103.2 | 0.0212 | 365.6 |
-| 8 | 4.6844 | 100.0 | 0.0214 | 324.3 | 5.1007 | 106.2 | 0.0208 | 355.9 |
-| 9 | 4.9184 | 106.7 | 0.0217 | 321.7 | 5.3300 | 112.7 | 0.0211 | 350.8 |
-| 10 | 5.1480 | 108.6 | 0.0211 | 316.5 | 5.5552 | 114.4 | 0.0206 | 343.5 |
-| 11 | 5.3752 | 114.9 | 0.0214 | 313.2 | 5.7783 | 120.6 | 0.0209 | 338.2 |
-| 12 | 5.5894 | 123.3 | 0.0221 | 314.0 | 5.9888 | 129.1 | 0.0216 | 337.1 |
-| 13 | 5.8110 | 129.5 | 0.0223 | 310.5 | 6.2067 | 135.1 | 0.0218 | 331.9 |
-| 14 | 6.0291 | 131.6 | 0.0218 | 304.5 | 6.4214 | 137.0 | 0.0213 | 324.5 |
-| 15 | 6.2457 | 137.5 | 0.0220 | 301.2 | 6.6346 | 142.8 | 0.0215 | 319.8 |
+| 0 | 2.6568 | 51.9 | 0.0195 | 328.8 | 3.1444 | 62.7 | 0.0199 | 389.7 |
+| 1 | 2.9392 | 59.2 | 0.0202 | 332.1 | 3.4134 | 69.2 | 0.0203 | 388.6 |
+| 2 | 3.2115 | 64.0 | 0.0199 | 334.6 | 3.6741 | 73.2 | 0.0199 | 387.0 |
+| 3 | 3.4763 | 70.9 | 0.0204 | 335.5 | 3.9290 | 79.6 | 0.0203 | 384.3 |
+| 4 | 3.7274 | 78.4 | 0.0210 | 338.3 | 4.1717 | 87.4 | 0.0210 | 383.5 |
+| 5 | 3.9789 | 84.7 | 0.0213 | 337.4 | 4.4156 | 93.2 | 0.0211 | 379.4 |
+| 6 | 4.2241 | 89.1 | 0.0211 | 335.8 | 4.6541 | 97.2 | 0.0209 | 374.7 |
+| 7 | 4.4650 | 95.3 | 0.0213 | 333.3 | 4.8891 | 103.0 | 0.0211 | 369.3 |
+| 8 | 4.7020 | 97.8 | 0.0208 | 326.0 | 5.1205 | 105.4 | 0.0206 | 359.5 |
+| 9 | 4.9344 | 103.5 | 0.0210 | 322.5 | 5.3480 | 111.0 | 0.0208 | 353.4 |
+| 10 | 5.1625 | 107.6 | 0.0208 | 318.0 | 5.5716 | 114.6 | 0.0206 | 346.6 |
+| 11 | 5.3880 | 113.3 | 0.0210 | 313.6 | 5.7929 | 120.2 | 0.0207 | 340.1 |
+| 12 | 5.6047 | 119.6 | 0.0213 | 311.3 | 6.0057 | 126.5 | 0.0211 | 335.8 |
+| 13 | 5.8245 | 125.0 | 0.0215 | 306.6 | 6.2217 | 131.8 | 0.0212 | 329.2 |
+| 14 | 6.0409 | 128.9 | 0.0213 | 301.1 | 6.4345 | 135.3 | 0.0210 | 322.1 |
+| 15 | 6.2556 | 134.3 | 0.0215 | 296.5 | 6.6457 | 140.6 | 0.0212 | 316.0 |
 
-Mismatch alone spreads the ring's frequency by about 2 % (c_v 0.019–0.022 in every band). Which
-devices carry most of it was not run.
+Mismatch alone spreads the ring's frequency by about 2 % (c_v 0.019–0.022). Which devices carry
+most of it was not run.
 
-### Main effects (trials 0–17, unbalanced)
+### Main effects
 
-Mean of the runs at + minus the mean at −, MHz:
+Mean of the runs at + minus the mean at −, MHz (every band and code: `build/doe/doe_tables.md`):
 
 | figure | vdd | vtn | vtp | temp | wire |
 |---|---|---|---|---|---|
-| band 0, DAC 0 (f_low) | +83.9 | -193.5 | -12.8 | +575.2 | -204.7 |
-| band 0, DAC 255 | +99.8 | -249.1 | -21.0 | +667.7 | -216.3 |
-| band 15, DAC 0 | +105.4 | -358.3 | -126.6 | +294.4 | +8.0 |
-| band 15, DAC 255 (f_high) | +100.8 | -392.2 | -133.3 | +306.7 | +23.2 |
-| least overlap of adjacent bands (% of a step, points) | -0.2 | -11.6 | +4.0 | +37.4 | -9.3 |
+| band 0, DAC 0 (f_low) | +68.8 | -238.3 | -59.1 | +588.3 | +8.2 |
+| band 0, DAC 255 | +86.3 | -298.2 | -74.4 | +688.7 | +14.4 |
+| band 15, DAC 0 | +81.1 | -363.1 | -117.6 | +315.7 | +22.9 |
+| band 15, DAC 255 (f_high) | +78.8 | -394.4 | -123.7 | +332.2 | +28.9 |
+| least overlap of adjacent bands (% of a step, points) | +1.8 | -13.2 | -0.4 | +38.4 | +3.3 |
 
-In these trials temperature moves the range most (hot is faster), then the NMOS threshold shift. Cold shrinks the overlap: the DAC spans 1.25–1.71
-band steps at band 7 at −40 °C and 1.78–2.15 at 125 °C.
+Temperature moves the range most (hot is faster), then the NMOS threshold shift; the wire loads'
+effect is within the mismatch's noise (about ±8 MHz for a main effect here). Cold shrinks the
+overlap: at band 7 the DAC spans 1.25–1.71 band steps at −40 °C and 1.78–2.15 at 125 °C (trial
+means).
 
 ### Worst trial
 
 Trial 3: 0.735 V, NMOS at the ss shift, PMOS at the ff shift, −40 °C, wire 1×. Its worst
 replicate, seed 17: f_low 2.2964 GHz, f_high 6.2245 GHz, least overlap 4.0 % (bands 7 and 8):
-79.8 % of the overlap limit short. The trial does not cover its band: bands 7 and 8 leave a gap of
-the DAC's reach. Two more of its replicates missed (8.8 and 14.2 %), and so did trial 4, seed 22
-(0.665 V, ff, ss, −40 °C: 17.6 %) and trial 7, seed 36 (0.735 V, ss, ss, −40 °C: 13.0 %).
-Every other band pair kept at least 22.1 %. The range's ends held in every run: f_low at most
-3.272 GHz (12.7 % under 3.75 GHz, trial 9, seed 46) and f_high at least 5.903 GHz (18.1 % over
-5.0 GHz, trial 7, seed 37). The margin of a run is the least of its three, each in % of its
-limit (the overlap's as (overlap − 20 %)/20 %); the worst trial is the one whose worst replicate
-has the least.
+79.8 % of the overlap limit short. **The worst trial does not cover its band**: bands 7 and 8
+leave a gap in the DAC's reach. Five of the 158 factorial runs missed the 20 % overlap, all at
+bands 7 and 8: trial 3, seeds 16, 17, 18 (8.8, 4.0, 14.2 %); trial 4, seed 22 (0.665 V, ff, ss,
+−40 °C: 17.6 %); trial 7, seed 36 (0.735 V, ss, ss, −40 °C: 13.0 %). Every other band pair kept
+at least 22.1 %. The range's ends held in every run: f_low at most 3.272 GHz (12.7 % under
+3.75 GHz, trial 9, seed 46), f_high at least 5.903 GHz (18.1 % over 5.0 GHz, trial 7, seed 37).
+The margin of a run is the least of its three, each in % of its limit (the overlap's as
+(overlap − 20 %)/20 %); the worst trial is the one whose worst replicate has the least.
 
 The miss is at the band code's largest carry: from band 7 to band 8 the legs of bits 0–2
 (10 + 20 + 40 fins) turn off and bit 3's 80 fins turn on, and with σ(Vt) = 10 mV/√nfin that step
-has a sigma of 16 % of a step within a trial (band 0 to 1: 4.7 %). The ring is not resized
-here (`doc/failures.md`, the ring's factorial sizing).
-
-Least overlap of each adjacent band pair over the factorial's runs:
+has a sigma of 16 % of a step within a trial (band 0 to 1: 4.7 %; from trials 0–17). The ring is
+not resized here (`doc/failures.md`, the ring's factorial sizing).
 
 | bands | least overlap (%) | trial | seed |
 |---|---|---|---|
-| 0-1 | 33.9 | 17 | 88 |
-| 1-2 | 25.4 | 2 | 13 |
-| 2-3 | 36.2 | 17 | 88 |
+| 0-1 | 33.9 | 23 | 120 |
+| 1-2 | 23.7 | 22 | 114 |
+| 2-3 | 36.0 | 23 | 120 |
 | 3-4 | 22.1 | 0 | 4 |
 | 4-5 | 37.9 | 2 | 13 |
-| 5-6 | 28.8 | 2 | 13 |
+| 5-6 | 27.1 | 22 | 114 |
 | 6-7 | 39.9 | 2 | 13 |
 | 7-8 | 4.0 | 3 | 17 |
 | 8-9 | 41.6 | 2 | 13 |
-| 9-10 | 32.0 | 2 | 13 |
+| 9-10 | 30.7 | 22 | 114 |
 | 10-11 | 42.9 | 2 | 13 |
 | 11-12 | 28.1 | 0 | 4 |
 | 12-13 | 44.1 | 2 | 13 |
-| 13-14 | 34.1 | 2 | 13 |
+| 13-14 | 33.8 | 22 | 114 |
 | 14-15 | 45.3 | 2 | 13 |
+
+Trials, their levels and worst replicates: `build/doe/doe_tables.md`.
+
+### Plain Monte Carlo and the factorial estimate's error
+
+158 of 160 plain runs finished. Draws beyond a level: 9 (vdd), 4 (vtn), 7 (vtp), 8 (temp),
+8 (wire) of 160. Three plain runs missed the 20 % overlap, again at bands 7 and 8: seeds 1054
+(15.0 %), 1083 (17.1 %), 1133 (16.5 %); f_low at most 3.078 GHz, f_high at least 5.941 GHz.
+
+| band | DAC | MC mu (GHz) | MC sigma (MHz) | MC c_v | DOE mu error (%) | DOE sigma error (%) | pooled sigma error (%) |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | 2.5771 | 173.2 | 0.0672 | +3.09 | -70.0 | +89.9 |
+| 0 | 255 | 3.0427 | 202.5 | 0.0665 | +3.34 | -69.0 | +92.5 |
+| 1 | 0 | 2.8558 | 176.9 | 0.0619 | +2.92 | -66.5 | +87.7 |
+| 1 | 255 | 3.3092 | 204.0 | 0.0616 | +3.15 | -66.1 | +90.5 |
+| 2 | 0 | 3.1255 | 179.7 | 0.0575 | +2.75 | -64.4 | +86.2 |
+| 2 | 255 | 3.5685 | 205.0 | 0.0574 | +2.96 | -64.3 | +88.8 |
+| 3 | 0 | 3.3870 | 182.6 | 0.0539 | +2.63 | -61.1 | +83.8 |
+| 3 | 255 | 3.8212 | 206.0 | 0.0539 | +2.82 | -61.3 | +86.5 |
+| 4 | 0 | 3.6408 | 182.5 | 0.0501 | +2.38 | -57.0 | +85.4 |
+| 4 | 255 | 4.0672 | 204.4 | 0.0503 | +2.57 | -57.2 | +87.6 |
+| 5 | 0 | 3.8894 | 184.8 | 0.0475 | +2.30 | -54.2 | +82.5 |
+| 5 | 255 | 4.3089 | 205.1 | 0.0476 | +2.48 | -54.5 | +84.9 |
+| 6 | 0 | 4.1327 | 186.5 | 0.0451 | +2.21 | -52.3 | +80.0 |
+| 6 | 255 | 4.5461 | 205.5 | 0.0452 | +2.38 | -52.7 | +82.3 |
+| 7 | 0 | 4.3711 | 188.3 | 0.0431 | +2.15 | -49.4 | +77.0 |
+| 7 | 255 | 4.7789 | 205.9 | 0.0431 | +2.30 | -50.0 | +79.4 |
+| 8 | 0 | 4.6032 | 189.8 | 0.0412 | +2.15 | -48.5 | +71.8 |
+| 8 | 255 | 5.0061 | 206.0 | 0.0412 | +2.29 | -48.9 | +74.5 |
+| 9 | 0 | 4.8332 | 190.9 | 0.0395 | +2.09 | -45.8 | +68.9 |
+| 9 | 255 | 5.2315 | 205.9 | 0.0394 | +2.23 | -46.1 | +71.6 |
+| 10 | 0 | 5.0598 | 192.1 | 0.0380 | +2.03 | -44.0 | +65.5 |
+| 10 | 255 | 5.4538 | 206.2 | 0.0378 | +2.16 | -44.4 | +68.1 |
+| 11 | 0 | 5.2829 | 193.0 | 0.0365 | +1.99 | -41.3 | +62.5 |
+| 11 | 255 | 5.6730 | 206.1 | 0.0363 | +2.11 | -41.7 | +65.0 |
+| 12 | 0 | 5.5022 | 191.3 | 0.0348 | +1.86 | -37.5 | +62.7 |
+| 12 | 255 | 5.8885 | 203.7 | 0.0346 | +1.99 | -37.9 | +64.8 |
+| 13 | 0 | 5.7195 | 192.4 | 0.0336 | +1.83 | -35.0 | +59.4 |
+| 13 | 255 | 6.1023 | 204.0 | 0.0334 | +1.96 | -35.4 | +61.4 |
+| 14 | 0 | 5.9344 | 193.8 | 0.0327 | +1.79 | -33.5 | +55.3 |
+| 14 | 255 | 6.3138 | 204.9 | 0.0324 | +1.91 | -34.0 | +57.2 |
+| 15 | 0 | 6.1468 | 195.0 | 0.0317 | +1.77 | -31.2 | +52.0 |
+| 15 | 255 | 6.5229 | 205.4 | 0.0315 | +1.88 | -31.6 | +53.8 |
+
+The factorial's mu is within 3.3 % of the plain run's in every band (mean |error| 2.3 %). Its
+sigma, the mean of the trials' mismatch sigmas, is up to 70 % under the plain run's (mean
+|error| 50 %): the plain run's sigma holds the five factors' spread too, which the seed paper's
+estimate leaves out, and this ring's frequency moves more with temperature and the NMOS shift
+than with mismatch. The pooled sigma errs the other way, since the factorial puts every factor at
+±2σ of the plain draws.
 
 ### Failed runs
 
-| trial | seed | transient | why |
-|---|---|---|---|
-| 5 | 30 | band 2, DAC 0 | singular matrix at Nb0's thermal node (`xring.nb0#t`) on the way to the operating point |
-| 18 | 91 | band 4, DAC 0 | singular matrix at vprop on the way to the operating point |
+| kind | trial / run | seed | transient | why |
+|---|---|---|---|---|
+| factorial | trial 5 | 30 | band 2, DAC 0 | singular matrix at Nb0's thermal node (`xring.nb0#t`) |
+| factorial | trial 18 | 91 | band 4, DAC 0 | singular matrix at vprop |
+| plain | 38 | 1039 | band 2, DAC 0 | singular matrix at the bias probe's internal drain (`nmb#di`) |
+| plain | 73 | 1074 | band 3, DAC 255 | singular matrix at the DAC's `d2n` |
 
-Each counts as a failed run and was not run again; their logs were overwritten by the workers'
-next runs (the bench now keeps a failed run's decks and logs in `failed_seed<seed>/`).
-
-### Plain Monte Carlo
-
-Not run: the run stopped before its plain runs (runs 160–319 of the plan).
+Each counts as a failed run and was not run again. Seed 30, run alone afterwards
+(`DOE_ONLY=29 DOE_JOBS=1`, 2026-12-23, its decks and logs kept), failed the same way: the warning
+comes during ngspice's dynamic gmin stepping on the way to the operating point, which then
+completed; the cause was not found.

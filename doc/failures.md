@@ -540,21 +540,19 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
 ## The ring's factorial sizing (make doe)
 
 - **The worst factorial trial leaves bands 7 and 8 overlapping by 4.0 % of a step** (limit
-  20 %). `make doe` on 2026-12-23 (tree 59bc650, schematic; the run's first 91 of 320 runs, trials
-  0–17 of the factorial: the run was paused there, doc/doe.md): trial 3 (0.735 V, NMOS at the
-  kit's ss threshold shift, PMOS at its ff shift, −40 °C, wire 1×), seed 17, and in the same
-  trial seeds 16 and 18 at 8.8 and 14.2 %; trial 4 (0.665 V, ff, ss, −40 °C) seed 22 at 17.6 %;
-  trial 7 seed 36 at 13.0 %. Every other band pair kept 22 % or more, and both range ends held
-  (f_low at most 3.272 GHz, f_high at least 5.903 GHz). Cause: device mismatch at the band
-  code's largest carry, with the DAC's span at its smallest against the band step when cold. From
-  band 7 to band 8 the legs of bits 0–2 (10 + 20 + 40 fins) turn off and bit 3's (80 fins) on;
-  with σ(Vt) = 10 mV/√nfin that step has a sigma of 16 % of a step within a trial (the first
-  carry, band 0 to 1, 4.7 %), and at −40 °C the DAC spans 1.25–1.71 band steps at band 7 (at
-  125 °C 1.78–2.15). The ring bench never saw it: it runs without mismatch, and its corners and
-  crossings keep 57.9 % or more. Not resized yet: a resize of the ring moves every bench's
-  figures.
-- **Two runs stopped on singular-matrix warnings** on the way to the operating point (noopiter
-  sends ngspice straight to gmin stepping): trial 5, seed 30, band 2 at DAC 0, at Nb0's thermal
-  node (`xring.nb0#t`); trial 18, seed 91, band 4 at DAC 0, at vprop. They count as failed runs
-  and were not run again. Cause not yet found: the runs' logs were overwritten by the workers'
-  next runs before they were read. Fix owed: keep a failed run's deck and log.
+  20 %). `make doe` on 2026-12-23 (tree 59bc650, schematic, all 320 runs, doc/doe.md): trial 3
+  (0.735 V, NMOS at the kit's ss threshold shift, PMOS at its ff shift, −40 °C, wire 1×), seed 17;
+  five of 158 factorial runs (trials 3, 4, 7, all at −40 °C) and three of 158 plain runs (15.0–
+  17.1 %) missed, all at bands 7 and 8. Every other band pair kept 22 % or more, and both range
+  ends held (f_low at most 3.272 GHz, f_high at least 5.903 GHz). Cause: device mismatch at the
+  band code's largest carry, with the DAC's span at its smallest against the band step when cold.
+  From band 7 to band 8 the legs of bits 0–2 (10 + 20 + 40 fins) turn off and bit 3's (80 fins)
+  on; with σ(Vt) = 10 mV/√nfin that step has a sigma of 16 % of a step within a trial (band 0 to
+  1: 4.7 %), and at −40 °C the DAC spans 1.25–1.71 band steps at band 7 (at 125 °C 1.78–2.15). The
+  ring bench never saw it: it runs without mismatch, and its corners and crossings keep 57.9 % or
+  more. Not resized yet: a resize of the ring moves every bench's figures.
+- **Four runs stopped on singular-matrix warnings** during dynamic gmin stepping on the way to an
+  operating point (the ring deck's noopiter sends ngspice straight to it): Nb0's thermal node
+  (seed 30), vprop (seed 91), the bias probe's internal drain (seed 1039), the DAC's d2n (seed
+  1074). They count as failed runs and were not run again. Seed 30 run alone fails the same way;
+  cause not found. The bench now keeps a failed run's decks and logs.
