@@ -9,6 +9,9 @@
 #   make bandstep the band step with the loop closed, on transistors at tt (no row reads it)
 #   make wire2    every bench with corners at tt, ss and ff with wire loads as estimated and
 #                 doubled: each row's margin at both and every figure (build/wire2/wire2.md)
+#   make doe      the ring's factorial sizing: the ring bench's deck 320 times at tt (2^5 factorial
+#                 x 5 mismatch replicates, and a plain Monte Carlo of 160), DOE_JOBS workers;
+#                 tables in build/doe/ (no row reads it)
 CORNER  ?= tt
 MAIN_CORNER ?= ss
 BUILD   := build
@@ -17,7 +20,7 @@ SIGNOFF := signoff
 CONFIG  := signoff/luce.toml
 
 .DEFAULT_GOAL := all
-.PHONY: all build main tools meas lut-tool model lut loop bandstep wire2 ring sabb bench test check clean
+.PHONY: all build main tools meas lut-tool model lut loop bandstep wire2 doe ring sabb bench test check clean
 
 all: build main
 
@@ -81,6 +84,21 @@ WIRE2_JOBS ?= 8
 wire2: build
 	python3 tools/wire2.py --config $(CONFIG) --out $(BUILD)/wire2 -j $(WIRE2_JOBS) \
 	  $(foreach r,$(WIRE2_RUNS),--runs $(r))
+
+# The ring's factorial sizing (benches/doe.py, doc/doe.md): 320 runs of the ring bench's deck at
+# tt, DOE_JOBS at once, one ngspice thread each; its progress shown as it runs (as in main), then
+# its tables and run records copied to build/doe/
+DOE_JOBS ?= 5
+DOE_OUT  := $(BUILD)/signoff/doe
+doe: build
+	@mkdir -p $(BUILD)/doe; : > $(BUILD)/doe/progress.log
+	@tail -n +1 -f $(BUILD)/doe/progress.log & tp=$$!; \
+	  DOE_JOBS=$(DOE_JOBS) LUCE_PROGRESS=$(abspath $(BUILD)/doe/progress.log) \
+	    $(SIGNOFF) sim $(CONFIG) doe --corner tt -j 1 --out $(DOE_OUT); \
+	  rc=$$?; sleep 0.5; kill $$tp; \
+	  cp $(DOE_OUT)/spec/doe/tt/runs.jsonl $(DOE_OUT)/spec/doe/tt/doe_tables.md $(BUILD)/doe/ || rc=1; \
+	  exit $$rc
+
 
 ring: $(CORNER_CONFIG)
 	$(SIGNOFF) sim $(CORNER_CONFIG) ring --corner $(CORNER)

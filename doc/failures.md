@@ -603,3 +603,22 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   carry_3sigma_lsb 0.469 and worst_dnl_lsb 0.369 (seed 24; the unchanged bench: 0.47 and 0.37),
   settle_ns 1.02, glitch_lsb 0.419, powerup_settle_ns 6.39, its sweeps within 3.2e-12 A (1e-5 LSB)
   of the stored cold-started tt sweeps of 38 seeds.
+## The ring's factorial sizing (make doe)
+
+- **The worst factorial trial leaves bands 7 and 8 overlapping by 4.0 % of a step** (limit
+  20 %). `make doe` on 2026-12-23 (tree 59bc650, schematic, all 320 runs, doc/doe.md): trial 3
+  (0.735 V, NMOS at the kit's ss threshold shift, PMOS at its ff shift, −40 °C, wire 1×), seed 17;
+  five of 158 factorial runs (trials 3, 4, 7, all at −40 °C) and three of 158 plain runs (15.0–
+  17.1 %) missed, all at bands 7 and 8. Every other band pair kept 22 % or more, and both range
+  ends held (f_low at most 3.272 GHz, f_high at least 5.903 GHz). Cause: device mismatch at the
+  band code's largest carry, with the DAC's span at its smallest against the band step when cold.
+  From band 7 to band 8 the legs of bits 0–2 (10 + 20 + 40 fins) turn off and bit 3's (80 fins)
+  on; with σ(Vt) = 10 mV/√nfin that step has a sigma of 16 % of a step within a trial (band 0 to
+  1: 4.7 %), and at −40 °C the DAC spans 1.25–1.71 band steps at band 7 (at 125 °C 1.78–2.15). The
+  ring bench never saw it: it runs without mismatch, and its corners and crossings keep 57.9 % or
+  more. Not resized yet: a resize of the ring moves every bench's figures.
+- **Four runs stopped on singular-matrix warnings** during dynamic gmin stepping on the way to an
+  operating point (the ring deck's noopiter sends ngspice straight to it): Nb0's thermal node
+  (seed 30), vprop (seed 91), the bias probe's internal drain (seed 1039), the DAC's d2n (seed
+  1074). They count as failed runs and were not run again. Seed 30 run alone fails the same way;
+  cause not found. The bench now keeps a failed run's decks and logs.
