@@ -278,9 +278,12 @@ run.
      - Ring bench at the four crossings as rows of the project's configuration (``range_low_*``,
        ``range_high_*``, ``band_overlap_*`` in ``signoff/luce.toml``, wire 1 and 2), run in CI:
        band 0 at DAC 0 at most 2.94 GHz and band 15 at DAC 255 at least 6.16 GHz at every crossing,
-       least overlap 57.9 % (``doc/crossings.md``). Loop bench at ff with R and C +20 % (−40 °C,
-       0.735 V): lock_err 5.71 ps, spe 3.81 ps, spur −48.9 dBc, every row met
-       (``doc/crossings.md``); before the new bias it found no band for 5.0 GHz.
+       least overlap 57.9 % (``doc/crossings.md``). Loop bench at the four crossings (2026-12-23,
+       at the trim code the logic sets): every specification row met; lock_err 2.41 / 3.49 /
+       2.94 / 1.76 ps and spe 2.70 / 2.95 / 4.05 (3.49 + 0.56) / 0.37 ps at ss cold, ff hot,
+       ss with R and C −20 % and ff with R and C +20 % (``doc/crossings.md``); the loop at ff hot
+       and at ss with R and C −20 % are rows of the project's configuration. Before the new bias
+       ff with R and C +20 % found no band for 5.0 GHz.
    * - C2
      - The binary DAC was non-monotonic in 92.5 % of seeds; the second segmented DAC had been
        dropped for the loop bench's fixed 3 ns quiet time, not for a circuit limit.
@@ -389,7 +392,10 @@ run.
      - sabb bench (``signoff sim signoff/luce.toml sabb``, schematic): at ss with wire = 2 pin
        skew −1.87 ps at zero source offset, flip 2.61 ps, offset σ 0.286 ps; at tt, 125 °C,
        0.665 V flip 1.58 ps, σ 0.168 ps. The loop bench's offset step at tt hot: 0.50 ps (3σ over 32
-       seeds).
+       seeds). At ff, 125 °C, 0.665 V the decks' start from 0 V raced in the divider's toggle
+       (runts on fb and fbb in the first cycle); qb_ is now held high through the supply's ramp
+       (``doc/failures.md``): sabb bench there 1.74 ps aperture + 3σ, loop bench's offset
+       step 0.40 ps (3σ); row ``sabb_aperture_ff_hot``.
    * - C12
      - Supply pushing at ss was 5.4 MHz/mV: vbref was vdd/2 (1.8 MHz/mV of it) and the band legs
        sat at their knee (drain 0.129 V at band 15).

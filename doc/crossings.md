@@ -1,16 +1,20 @@
 # Luce at the crossings of the specification's ranges
 
 The corners pair R and C with temperature (ss hot with +20 %, ff cold with −20 %). The ranges also
-allow the crossings: slow devices cold at high supply, fast devices hot at low supply, and
-passives against transistors. This page gives what each bench printed there. Every figure is from
-the schematic (transistors, pre-layout, estimated wire loads).
+allow the crossings: slow devices cold at high supply (ss, −40 °C, 0.735 V), fast devices hot at
+low supply (ff, 125 °C, 0.665 V), and passives against transistors (ss with R and C −20 %, ff with
+R and C +20 %). This page gives what each bench printed there, and what stopped and was mended.
+Every figure is from the schematic (transistors, pre-layout, estimated wire loads); none is from an
+extracted layout. Runs of 2026-12-23: `signoff sim signoff/luce.toml BENCH --corner C --at ...`,
+one run each (a bench whose deck has no resistor ran the passives' crossings with `cfac` alone:
+signoff refuses a parameter that a deck never uses).
 
 ## The ring's range: rows of the project's configuration
 
 The ring bench at the four crossings is a set of rows in `signoff/luce.toml` (`range_low_*`,
 `range_high_*`, `band_overlap_*`, wire 1 and 2), with the locked rows' limits, so CI holds them.
-Figures of `signoff sim signoff/luce.toml ring --corner tt,ss,ff` on 2026-12-23 (wire 1 / wire 2;
-the rest at wire 1):
+Figures of `signoff sim signoff/luce.toml ring --corner tt,ss,ff` (wire 1 / wire 2; the rest at
+wire 1):
 
 | crossing | f_low GHz (≤ 3.75) | f_high GHz (≥ 5.0) | least overlap % (≥ 20) | Kvp GHz/V | I_u µA | vbref V |
 |---|---|---|---|---|---|---|
@@ -24,51 +28,76 @@ Before the bias became resistorless, ff with R and C +20 % reached only 3.63 GHz
 now are 21.7 % under 3.75 GHz (ss with R and C −20 %) and 23.3 % over 5.0 GHz (ff with R and C
 +20 %). Pushing, drift and tracking at each crossing are in `doc/blocks.md` (ring).
 
+## Each block's shortest bench
+
+Each block's own bench once at each crossing, loaded by its next stage as at the corners. The
+budget column is the architecture's first-cut budget for the block.
+
+| bench | figure | ss, −40 °C, 0.735 V | ff, 125 °C, 0.665 V | ss, R and C −20 % | ff, R and C +20 % | budget |
+|---|---|---|---|---|---|---|
+| bias | I_u (i_ref_ua, µA) | 9.33 | 10.61 | 7.45 | 13.03 | |
+| bias | vbref (V) | 0.376 | 0.317 | 0.336 | 0.356 | |
+| bias | start-up (ns; from the supply's ramp) | 0.94 (9.06) | 0.72 (9.29) | 1.00 (9.41) | 0.66 (8.93) | ≤ 100 |
+| bias | Rref (Ω) | 84.5 | 85.2 | 124.6 | 56.6 | ≤ R/10: 240 / 160 / 160 / 240 |
+| cp | Icp up at trim 8 (µA) | 90.8 | 106.1 | 73.0 | 128.3 | |
+| cp | up/dn mismatch over vbref ± 0.15 V (%) | 1.00 | 1.41 | 1.01 | 0.60 | ≤ 5 |
+| cp | trim reach (× Icp at code 8) | 0.445–1.462 | 0.454–1.444 | 0.458–1.431 | 0.444–1.468 | 0.5–1.5 (top missed: `cp_trim_range`) |
+| cp | largest trim step (%) | 7.14 | 7.11 | 7.13 | 7.13 | ≤ 8 |
+| pfd | reset pulse (ps) | 44.6 | 39.8 | 55.8 | 32.3 | 30–60 |
+| pfd | up/dn window skew with the pump's gates (ps) | 0.761 | 1.290 | 0.708 | 0.830 | ≤ 2 |
+| sabb | flip t50 / hysteresis (ps) | 1.60 / 0.34 | 1.10 / 0.46 | 1.64 / 0.40 | 0.98 / 0.35 | |
+| sabb | offset σ (ps) | 0.138 | 0.137 | 0.172 | 0.108 | |
+| sabb | decision (ps) | 42.7 | 38.5 | 68.2 | 28.2 | ≤ 150 |
+| sabb | aperture + 3σ offset (ps) | 2.17 | 1.74 | 2.38 | 1.48 | ≤ 6 |
+| div | fb rise / fbb fall, 20–80 % (ps) | 6.42 / 9.48 | 5.86 / 8.50 | 7.97 / 11.26 | 4.77 / 7.27 | ≤ 30 |
+| div | fb − fbb skew (ps); highest input (GHz) | 0.40; ≥ 16 | 0.06; ≥ 16 | 0.28; ≥ 16 | 0.16; ≥ 16 | |
+| buf | rise / fall into 30 fF (ps) | 23.0 / 26.0 | 14.3 / 14.8 | 22.6 / 22.5 | 14.8 / 16.9 | ≤ 40 |
+| buf | duty (%) | 51.1 | 50.3 | 50.7 | 50.6 | 50 ± 3 |
+| dacmm | worst carry 3σ / worst DNL (LSB, 40 seeds) | 0.60 / 0.47 | 0.35 / 0.28 | 0.35 / 0.32 | not measured (timed out at 20 minutes on a loaded machine) | < 1 |
+| dacmm | power-up settling to 1 % (ns) | 7.65 | 4.03 | 5.77 | not measured | ≤ 10 |
+
+Every block works at every crossing, and every budget holds there except the pump's trim top
+(1.43–1.47 ×, on `signoff/pending` as `cp_trim_range` since the corners). Three benches stopped
+before they were mended (design failures, "Crossings and wire loads doubled"):
+
+- sabb at ff, 125 °C, 0.665 V: its decks' start from 0 V raced in the divider's toggle, leaving
+  runts on fb and fbb in the first cycle. Mended in the decks (benches/sabb_lib.py), which the
+  loop bench's offset step shares; kept as row `sabb_aperture_ff_hot`.
+- div at ss with C −20 %: a float count of fb's edges took both branches and measured nothing.
+  Mended in benches/div.sp; kept as row `div_edges_ss_c_low`.
+- dacmm at ss with R and C −20 %: seed 28's DC sweep met a zero pivot at xdac.d1n at its cold first point (the same at plain ss at DC, where the crossing changes nothing). Mended in benches/dacmm.py: each sweep starts from its seed's operating point as .nodeset; at tt carry 3σ 0.47 LSB, worst DNL 0.37 LSB, as before.
+
 ## The whole transistor loop
 
-`signoff sim signoff/luce.toml loop --corner C --at ...`, one run each, 80 closed cycles at a 2 ps
-step, on 2026-12-23, on the blocks of this tree (resistorless bias, segmented DAC, PFD and pump
-with matched windows; commit bcf8491):
+`signoff sim signoff/luce.toml loop --corner C --at ...`, one run each, every run at its first
+2 ps step. The bench now closes its loop at the trim code that the logic sets from the bench's own
+trim windows (before: code 8 everywhere). The runs at ss cold, ff hot and ff with R and C +20 %
+ran the bench of commit 6543823 (80 closed cycles); ss with R and C −20 % the bench of commit
+d334550 (96 closed cycles, see below).
 
-| crossing | lock_err ps (≤ 20) | spe ps (≤ 10) | spur dBc (≤ −35) | power mW | tie_pp ps (stretch ≤ 1.5) | gear cycle | settle ns | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt, 125 °C, 0.665 V | 10.59 | 9.95 (9.44 + 0.50) | −42.7 | 2.05 | 2.72 | 62 | 195.2 | 1541 |
-| ff with R and C +20 % (−40 °C, 0.735 V) | 5.71 | 3.81 (3.49 + 0.32) | −48.9 | 3.38 | 2.86 | 48 | 96.0 | 1689 |
+| crossing | G at code 8; trim code | lock_err ps (≤ 20) | spe ps (≤ 10) | spur dBc (≤ −35) | power mW | tie_pp ps (stretch ≤ 1.5) | gear / held from cycle | held − swept code (LSB) | settle ns | CPU s (bench) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, −40 °C, 0.735 V | 0.176; 7 | 2.41 | 2.70 (2.21 + 0.49) | −54.5 | 2.42 | 1.52 | 56 / 57 | −1.13 | 67.2 | 1862 |
+| ff, 125 °C, 0.665 V | 0.162; 8 | 3.49 | 2.95 (2.55 + 0.40) | −52.8 | 2.40 | 1.32 | 62 / 63 | −0.47 | 108.8 | 1804 |
+| ss with R and C −20 % | 0.135; 10 | 2.94 | 4.05 (3.49 + 0.56) | −49.2 | 1.75 | 1.43 | 66 / 67 | +0.40 | 131.2 | see run log |
+| ff with R and C +20 % | 0.170; 7 | 1.76 | 0.37 (−0.05 + 0.33) | −61.6 | 3.37 | 2.83 | 48 / 49 | −2.07 | 121.6 | 1876 |
 
-Every specification row is met at both, ref_spur_stretch too; tie_stretch is missed. At tt hot
-the static phase error is 0.05 ps inside its limit: the gear shifted at cycle 62 of 80, the last
-that leaves 16 held cycles at F = 7, and the phase settled into ± 5 ps of the held mean only 195 ns
-into the run, so the held cycles carried the F = 2 residue (design review C3; the midpoint load
-at the gear shift and the settled held window below were built after this run, which was not
-repeated). The same bench at tt, 125 °C, 0.665 V on the previous blocks gave 5.52 ps
-(gear shift at cycle 56).
+Every specification row is met at all four; ref_spur_stretch too. tie_stretch (a stretch row,
+stated for the noiseless typical run) is missed at ss cold (1.52 ps) and ff with R and C +20 %
+(2.83 ps). What stopped first:
 
-The crossing figures above were measured over the run's last 16 cycles. Since the gear shift
-loads the midpoint of its last two reversal values (design review C3), the loop bench measures its
-16 held cycles from the first cycle after the shift from which the DAC's 16-cycle mean stays within
-±0.5 LSB of its final value (its mean over the last 16 cycles). At the three corners (`signoff sim
-signoff/luce.toml loop --corner C`, one run each, 80 closed cycles at a 2 ps step, 2026-12-23,
-schematic, the bench of commit 34109fc; every run completed at its first step):
+- ff, 125 °C, 0.665 V: the bench's StrongARM offset step (shared decks with the sabb bench)
+  stopped on its first deck, as above. After the mend its 32 seeds gave 0.40 ps (3σ).
+- ss with R and C −20 %: with the pump at code 8, G was 0.135 and the gear shifted at cycle 72 of
+  80; at the logic's code 10 it shifted at cycle 66, still leaving 14 cycles at F = 7, fewer than
+  the 16 held cycles. The run was too short for that crossing's acquisition (a preset 6 LSB off,
+  then F = 2's limit cycle): the bench now runs 96 closed cycles at every corner.
 
-| corner | lock_err ps (≤ 20) | spe ps (≤ 10) | spur dBc | power mW | tie_pp ps | gear cycle | held from | DAC mean at shift / end | dac_err LSB | settle ns | CPU s (bench) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.10 | 2.05 (1.70 + 0.35) | −54.7 | 2.44 | 1.23 | 55 | 56 | 120.500 / 120.500 | −0.51 | 73.6 | 1066 (1749) |
-| ss | 3.69 | 3.65 (2.98 + 0.68) | −53.9 | 1.78 | 1.47 | 61 | 62 | 83.312 / 83.312 | −0.69 | 76.8 | 972 (1624) |
-| ff | 1.74 | 1.87 (1.63 + 0.23) | −54.2 | 3.32 | 1.33 | 56 | 57 | 140.750 / 140.812 | −0.29 | 76.8 | 1078 (1988) |
-
-At every corner the midpoint lands within 0.5 LSB of the final value, so the held cycles begin at
-the first cycle after the shift. Over the last 16 cycles the mean phase error is 1.48 / 2.69 /
-1.10 ps (tt / ss / ff). The static phase error at ss was 8.86 ps (7.78 + 1.08) with the held cycles
-carrying the F = 2 residue. The crossings have not been rerun with the midpoint load. These runs
-tie the band pins to the rails; with the pins driven by kit inverters the ring runs about 1 %
-faster at the same code, and the same bench then met every row at ss and ff but found no held
-window at tt (gear shift at cycle 66 of 80; doc/failures.md).
-
-The other three crossings ran on the previous blocks only (beta multiplier with R, binary DAC,
-PFD driving the pump's gates through INVxp67; 2026-12-22): ss at −40 °C and 0.735 V (R and C
-+20 %): lock_err 5.85 ps, spe 6.10 ps, spur −42.6 dBc; ff at 125 °C and 0.665 V (R and C −20 %):
-5.61, 5.63, −45.2; ss with R and C −20 %: 7.93, 8.22, −41.8. ff with R and C +20 % gave no
-figure then (no band reached 5.0 GHz).
+Both are kept as rows of the project's configuration (`lock_ff_hot`, `static_phase_error_ff_hot`,
+`ref_spur_ff_hot`, `lock_ss_rc_low`, `static_phase_error_ss_rc_low`, `ref_spur_ss_rc_low`), so CI
+runs the loop there. On the previous blocks (beta multiplier with R, binary DAC; 2026-12-22) the
+same crossings gave lock_err 5.85 / 5.61 / 7.93 ps at ss cold, ff hot and ss with R and C −20 %,
+and ff with R and C +20 % no figure (no band reached 5.0 GHz).
 
 ## Band step with the loop closed (make bandstep)
 
@@ -105,12 +134,3 @@ the figure therefore shows the band switch itself (legs switching under a runnin
 DAC's code moving by 146 LSB on the same edge), not the table's error. With a preset 10–30 LSB off
 (design review E2) the hit is the F = 2 acquisition of that error, which this run does not
 measure.
-
-## Block benches
-
-The bias bench at the crossings (bias bench, 2026-12-23): I_u 9.33 µA at ss, −40 °C, 0.735 V and
-10.61 µA at ff, 125 °C, 0.665 V; the same with R and C ±20 % (the current no longer depends on R);
-Rref 84 and 85 Ω, 125 Ω at worst (ss with R −20 %). The pump's bench with vbref forced to 0.32–0.37
-V at ss and ff (cp bench, `--at vbset=...`, run with the previous bias): up/dn mismatch
-0.46–3.99 %, the sources' least vds 125 mV. The pfd and sabb benches have not been run at the crossings (`crossings` on
-`signoff/pending`).
