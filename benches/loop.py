@@ -961,8 +961,9 @@ def main(max_step):
     log(f"trim windows from {t_up*1e9:.4f} ns: pump forced up {f_up:.4f} GHz, down {f_dn:.4f} GHz")
     # the pump's trim as the logic sets it from the same windows (G near 0.16); the closed run and
     # the pump's current are at that code
+    g_trim = (f_up - f_dn) * 1e9 / F_TARGET
     tcode, tdiff = trim_code(f_up * 1e9, f_dn * 1e9)
-    log(f"trim: count difference {tdiff} over {W_TRIM} cycles at trim {TRIM} (G {(f_up - f_dn) / (F_TARGET / 1e9):.4f}); "
+    log(f"trim: count difference {tdiff} over {W_TRIM} cycles at trim {TRIM} (G {g_trim:.4f}); "
         f"the logic's trim code {tcode}")
     icp_up, icp_dn = lp.pump_current(tcode)
     icp = 0.5 * (icp_up + icp_dn)
@@ -1077,7 +1078,7 @@ def main(max_step):
         "tie_pp_ps": tie["tie_pp_ps"],
         "trim_up_ghz": f_up,
         "trim_dn_ghz": f_dn,
-        "g_trim": (f_up - f_dn) * 1e9 / F_TARGET,
+        "g_trim": g_trim,
         "trim_code": tcode,
         "trim_diff": tdiff,
         "preset_band": band,
