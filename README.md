@@ -142,10 +142,10 @@ make check    # unit tests (measurements, tables tool, logic, model, bench self-
 ```
 
 `make bench BENCH=ring CORNER=ss` runs one bench at one corner (`make loop` the transistor loop,
-about 33 CPU-minutes; `make bandstep` a band step with the loop closed on transistors, at tt).
+about 31 CPU-minutes by the loop bench runs of 2026-12-23 at the crossings (80 closed cycles; the bench now runs 96); `make bandstep` a band step with the loop closed on transistors, at tt).
 `make wire2` runs every bench that has corners at tt, ss and ff with wire loads as estimated and
 doubled and writes each row's margin at both and every figure into `build/wire2/wire2.md` (about
-eight CPU-hours; `WIRE2_RUNS="1:DIR"` takes the wire-1 figures from a `signoff run` of the same
+eight CPU-hours, summed from the benches' CPU in the runs of 2026-12-23; `WIRE2_RUNS="1:DIR"` takes the wire-1 figures from a `signoff run` of the same
 tree). `make doe` runs the ring's factorial sizing and its plain Monte Carlo (320 runs of the ring
 bench's deck over DOE_JOBS cores; [doc/doe.md](doc/doe.md)). `build/model/luce_model bench PARAMS` runs the model alone on a parameter
 file (`tests/cases/model/params_CORNER.txt`), `luce_model step` a phase or frequency step from a
