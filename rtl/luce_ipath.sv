@@ -1,9 +1,11 @@
 // luce_ipath: the integral path, as the control top instantiates it.
 //
 // StrongARM decision bb -> luce_accum (falling-edge retime, 8.10 accumulator with three gears,
-// saturation, preset and hold) -> luce_dsm (first-order delta-sigma of the fraction) -> the 8-bit
-// current DAC's code. The DSM takes the accumulator's next value, so dac and acc change on the
-// same rising edge of ref: a decision sampled at rising edge k reaches the DAC at edge k+1.
+// saturation, preset and hold) -> luce_dsm (dithered first-order delta-sigma of the fraction) -> the
+// 8-bit current DAC's code. The DSM takes the accumulator's next value, so dac and acc change on the
+// same rising edge of ref: a decision sampled at rising edge k reaches the DAC at edge k+1. load
+// goes to both: the edge that stores the preset also reloads the DSM's error register and dither
+// (design review H8), so the codes after a load do not depend on the cycles before it.
 
 `timescale 1ps/1ps
 
@@ -56,6 +58,7 @@ module luce_ipath #(
     luce_dsm #(.FB(FB)) u_dsm (
         .clk   (clk),
         .rst_n (rst_n),
+        .load  (load),
         .acc   (acc_nxt),
         .dac   (dac)
     );

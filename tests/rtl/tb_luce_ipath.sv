@@ -8,12 +8,19 @@
 // Cases: reset state (no unknown output, async reset mid-run), step sizes at F = 2, 5 and 7,
 // gear shift after exactly four reversals (held cycles count none, a load restarts the count),
 // the third gear (fine = 1: steps at f_fine = 9 and 10, 0 keeping f_lock, 13 acting as 10, none
-// before the gear shift; the delta-sigma's mean at a fraction of 1/1024 LSB over 1024 cycles),
-// saturation at both rails, load and hold, delta-sigma mean = acc over 256 cycles at fractions
-// 0.1, 0.5 and 0.9 LSB, the StrongARM delay swept 20-200 ps around 128.0 with bb toggling (design
-// review R6: DAC steps of at most one LSB, and the adder's result never moving between a rising
-// edge and the next falling edge), and 3000 cycles of fixed-seed random decisions, holds and
-// loads against a cycle model.
+// before the gear shift), saturation at both rails, load and hold; the dithered delta-sigma
+// (luce_dsm, design review H3): each code within one of the accumulator's integer part and the
+// sum of the codes exactly N * acc + r(0) - r(N) (r its error register, so within two LSB of
+// N * acc) over 1024 cycles at 100 + 1/1024, over 2^16 cycles at 100 + 0, 1/4, 1/2 and 1023/1024
+// (at 100.0 the code must keep moving both ways), over 256 cycles at fractions 0.1, 0.5 and 0.9
+// of codes 0, 100 and 254, and over 2^16 cycles at the rails 0.0 (no code below 0), 255.0 and
+// 255.996 (every code 255); the reload at a load (design review H8: the same preset and
+// decisions give the same 201 codes after loads 0, 37 and 1000 cycles apart); the StrongARM
+// delay swept 20-200 ps around 128.0 with bb toggling (design review R6: no accumulator step over
+// F = 2's, every code the delta-sigma's for the stored accumulator, and the adder's result never
+// moving between a rising edge and the next falling edge; the dithered codes themselves may step
+// by two, n - 1 -> n + 1); and 3000 cycles of fixed-seed random decisions, holds and loads
+// against a cycle model of the accumulator and the dithered delta-sigma.
 //
 // Prints "FAIL: ..." for each failed check, "unknown outputs after reset: N" and, last,
 // "N passed, N failed".
@@ -50,6 +57,8 @@ module tb_luce_ipath;
 
     // delta-sigma cases: integer codes and fractions in 1/256 LSB
     int lo_list[3] = '{0, 100, 254};
+    int fr16[4] = '{0, 256, 512, 1023};     // fractions in 1/1024 LSB for the 2^16-cycle means
+    int gap_list[3] = '{0, 37, 1000};       // cycles between the loads of the reload case
     int fr_list[3] = '{26, 128, 230};     // 0.1, 0.5, 0.9 LSB (26/256 = 0.102, 230/256 = 0.898)
     int npass = 0, nfail = 0, unknown_outputs = 0;
     int dly = 100;                        // StrongARM and sequencer output delay, ps
@@ -88,6 +97,38 @@ module tb_luce_ipath;
         hold = hold_after;
     endtask
 
+    // Run the delta-sigma for nwin edges with the accumulator held, summing the codes. Checks each
+    // code within one of the accumulator's integer part and, unless `dropped` (above 255.0, where
+    // carries are dropped at the rail), the sum: exactly nwin * acc + r(0) - r(nwin) in 1/1024 LSB
+    // (r the error register), and so within the register's span of two LSB of nwin * acc.
+    task automatic dsm_window(input int nwin, input string what, input bit dropped,
+                              output int sum, output int n_lo, output int n_hi);
+        int a, n, r0, r1, bad;
+        a = int'(dut.u_acc.a);
+        n = a >> 10;
+        r0 = int'(dut.u_dsm.err);
+        sum = 0; bad = 0; n_lo = 0; n_hi = 0;
+        repeat (nwin) begin
+            tick();
+            sum += dac;
+            if (int'(dac) < n - 1 || int'(dac) > n + 1) bad++;
+            if (int'(dac) < n) n_lo++;
+            if (int'(dac) > n) n_hi++;
+            if (int'(dut.u_acc.a) != a) bad++;
+        end
+        r1 = int'(dut.u_dsm.err);
+        check(bad == 0, $sformatf("DSM %s: %0d codes more than one from %0d (or acc moved)", what, bad, n));
+        if (!dropped) begin
+            check(longint'(sum) * 1024 == longint'(nwin) * a + r0 - r1, $sformatf(
+                  "DSM %s: sum %0d over %0d cycles, want %0d + (%0d - %0d)/1024", what, sum, nwin,
+                  longint'(nwin) * a / 1024, r0, r1));
+            check((longint'(sum) * 1024 - longint'(nwin) * a) < 2048 &&
+                  (longint'(nwin) * a - longint'(sum) * 1024) < 2048,
+                  $sformatf("DSM %s: sum %0d more than the error register's span from %0d * %0d/1024",
+                  what, sum, nwin, a));
+        end
+    endtask
+
     // ---- R6 monitor: the adder's result may move only at a rising edge (acc) or a falling edge
     // (bb_q), never while the StrongARM's output is moving after the rising edge. ----
     bit   r6_watch = 0;
@@ -102,11 +143,37 @@ module tb_luce_ipath;
     end
 
     // ---- cycle model for the random run: the accumulator in 8.10 (m_acc), its top 16 bits on acc ----
-    int m_acc, m_err, m_dac, m_rev, m_gear, m_seen, m_last, m_rlast;
+    int m_acc, m_err, m_lfsr, m_dac, m_rev, m_gear, m_seen, m_last, m_rlast;
 
     task automatic model_reset();
-        m_acc = 131072; m_err = 512; m_dac = 128; m_rev = 0; m_gear = 0; m_seen = 0; m_last = 0;
-        m_rlast = 131072;
+        m_acc = 131072; m_err = 1536; m_lfsr = 'hACE1; m_dac = 128; m_rev = 0; m_gear = 0; m_seen = 0;
+        m_last = 0; m_rlast = 131072;
+    endtask
+
+    // The dithered delta-sigma, written from its equations: x = a / 1024 = n + f, r = m_err / 1024
+    // - 1 in (-1, 1), D = the LFSR's top 10 bits / 1024; code n + c, c = floor(r + f + D) limited
+    // to +1 (and to 0 at n = 255, where a carry with r + f >= 1 is dropped; to >= 0 at n = 0),
+    // r <= r + f - c. The LFSR (x^16 + x^14 + x^13 + x^11 + 1) steps 16 times an edge. A load
+    // edge starts from r = 1/2 and the seed.
+    function automatic int lfsr16(input int v);
+        repeat (16) v = ((v << 1) | (((v >> 15) ^ (v >> 13) ^ (v >> 12) ^ (v >> 10)) & 1)) & 'hFFFF;
+        return v;
+    endfunction
+
+    task automatic dsm_edge(input int a, input int l);
+        int r, lf, n, sm, c, ce;
+        r  = l ? 1536 : m_err;
+        lf = l ? 'hACE1 : m_lfsr;
+        n  = a >> 10;
+        sm = r + (a & 1023);                      // (r + f + 1) * 1024
+        c  = ((sm + (lf >> 6)) >> 10) - 1;        // floor(r + f + D)
+        if (c > 1) c = 1;
+        ce = c;
+        if (n == 0 && c < 0) begin c = 0; ce = 0; end
+        if (n == 255 && c > 0) begin c = 0; ce = (sm >= 2048) ? 1 : 0; end
+        m_err  = sm - ce * 1024;
+        m_lfsr = lfsr16(lf);
+        m_dac  = n + c;
     endtask
 
     // One rising edge with the inputs (retimed decision d, hold h, load l, fine gear fn at ff) as
@@ -136,10 +203,7 @@ module tb_luce_ipath;
             end
             m_seen = 1; m_last = d;
         end
-        c = (m_err + (m_acc & 1023)) >> 10;
-        m_err = (m_err + (m_acc & 1023)) & 1023;
-        m_dac = (m_acc >> 10) + c;
-        if (m_dac > 255) m_dac = 255;
+        dsm_edge(m_acc, l);
     endtask
 
     initial begin : run
@@ -257,10 +321,27 @@ module tb_luce_ipath;
         hold = 1'b1;
         tick();
         check(dut.u_acc.a == 18'h19001, $sformatf("100.0 + 2^-10: acc %h", dut.u_acc.a));
-        sum = 0;
-        repeat (1024) begin sum += dac; tick(); end
-        check(sum == 1024 * 100 + 1, $sformatf("DSM mean over 1024 cycles at 100 + 1/1024: sum %0d, want %0d",
-              sum, 1024 * 100 + 1));
+        dsm_window(1024, "at 100 + 1/1024 over 1024 cycles", 0, sum, lo, hi);
+        // the mean over 2^16 cycles at 100 + 0, 1/4, 1/2 and 1023/1024 (the last loaded as
+        // 100 + 255/256 and stepped up three times at F = 10)
+        foreach (fr16[i]) begin
+            int nlo, nhi;
+            preset_gear = 1'b1;
+            do_load(16'h6400 + 16'(fr16[i] >> 2), fr16[i] % 4 == 0);
+            preset_gear = 1'b0;
+            repeat (fr16[i] % 4) decide(1'b0);
+            hold = 1'b1;
+            tick();
+            check(dut.u_acc.a == 18'(100 * 1024 + fr16[i]), $sformatf("100 + %0d/1024: acc %h", fr16[i],
+                  dut.u_acc.a));
+            dsm_window(65536, $sformatf("at 100 + %0d/1024 over 2^16 cycles", fr16[i]), 0, sum, nlo, nhi);
+            $display("DSM at 100 + %4d/1024, 2^16 cycles: sum - 2^16 * acc = %0.4f LSB, codes 99: %0d, 101: %0d",
+                     fr16[i], sum - 65536.0 * (100 * 1024 + fr16[i]) / 1024, nlo, nhi);
+            // design review H3: on a whole code the code keeps moving, both ways
+            if (fr16[i] == 0)
+                check(nlo > 1000 && nhi > 1000, $sformatf(
+                      "DSM at 100.0 idle: %0d codes 99 and %0d codes 101 in 2^16 cycles", nlo, nhi));
+        end
         hold = 1'b0; fine = 1'b0; f_fine = 4'd9;
 
         // ================= load restarts the gear count; load wins over hold =================
@@ -340,20 +421,10 @@ module tb_luce_ipath;
         // ================= delta-sigma mean over 256 cycles =================
         foreach (lo_list[i]) begin
             foreach (fr_list[j]) begin
-                int v, s256, bad;
-                v = lo_list[i] * 256 + fr_list[j];
-                do_load(16'(v), 1'b1);
+                do_load(16'(lo_list[i] * 256 + fr_list[j]), 1'b1);
                 tick();
-                sum = 0; bad = 0;
-                repeat (256) begin
-                    sum += dac;
-                    if (dac != lo_list[i] && dac != lo_list[i] + 1) bad++;
-                    tick();
-                end
-                check(bad == 0, $sformatf("DSM at %0d+%0d/256: %0d codes outside {int, int+1}",
-                      lo_list[i], fr_list[j], bad));
-                check(sum == v, $sformatf("DSM mean over 256 cycles at %0d+%0d/256: sum %0d, want %0d",
-                      lo_list[i], fr_list[j], sum, v));
+                dsm_window(256, $sformatf("at %0d+%0d/256 over 256 cycles", lo_list[i], fr_list[j]),
+                           0, sum, lo, hi);
             end
         end
         // above 255.0 the DAC is at its rail: 255, never more, never wrapped
@@ -363,6 +434,50 @@ module tb_luce_ipath;
         repeat (64) begin if (dac != 8'd255) ok = 0; tick(); end
         check(ok == 1, "DSM at 255.9: dac stays 255 (rail)");
 
+        // ================= the rails over 2^16 cycles =================
+        // 0.0: codes 0 and 1 only (no wrap to 255), the mean 0 within the error register's span
+        do_load(16'h0000, 1'b1);
+        dsm_window(65536, "at the lower rail 0.0 over 2^16 cycles", 0, sum, lo, hi);
+        check(lo == 0 && sum <= 2, $sformatf("DSM at 0.0: %0d codes below 0, sum %0d", lo, sum));
+        // 255.0: codes 254 and 255 only, the mean exact (no carry dropped)
+        do_load(16'hFF00, 1'b1);
+        dsm_window(65536, "at 255.0 over 2^16 cycles", 0, sum, lo, hi);
+        check(hi == 0, $sformatf("DSM at 255.0: %0d codes above 255", hi));
+        // 255.996: every code 255 (the rail: the carries dropped), never wrapped to 0
+        do_load(16'hFFFF, 1'b1);
+        dsm_window(65536, "at the upper rail 255.996 over 2^16 cycles", 1, sum, lo, hi);
+        check(sum == 65536 * 255 && hi == 0, $sformatf("DSM at 255.996: sum %0d, want %0d (every code 255)",
+              sum, 65536 * 255));
+
+        // ================= the dither's reload at a load (design review H8) =================
+        // the same preset and decisions after a load give the same codes, whatever ran before:
+        // runs after 0, 37 and 1000 cycles of other decisions (the LFSR at other states)
+        begin
+            int ref_codes[$], run_codes[$], same, k;
+            logic [63:0] pat;
+            pat = 64'hD3A5_0F1E_96C3_7B28;
+            f_lock = 3'd7; fine = 1'b0;
+            foreach (gap_list[g]) begin
+                hold = 1'b0;
+                for (k = 0; k < gap_list[g]; k++) decide(k % 3 == 0);
+                do_load(16'h7FE0, 1'b0);
+                run_codes.delete();
+                run_codes.push_back(dac);                 // the load edge's code
+                for (k = 0; k < 200; k++) begin
+                    decide(pat[k % 64] ^ (k >= 100));
+                    run_codes.push_back(dac);
+                end
+                if (g == 0) ref_codes = run_codes;
+                else begin
+                    same = 0;
+                    foreach (run_codes[c]) if (run_codes[c] == ref_codes[c]) same++;
+                    check(same == run_codes.size(), $sformatf(
+                          "reload at load: after %0d other cycles %0d of %0d codes as after the first load",
+                          gap_list[g], same, run_codes.size()));
+                end
+            end
+        end
+
         // ================= R6: StrongARM delay 20-200 ps around 128.0, bb toggling =================
         f_lock = 3'd7;
         for (d_ps = 20; d_ps <= 200; d_ps += 20) begin
@@ -371,17 +486,25 @@ module tb_luce_ipath;
             // 128.125 and 127.875) with the gear shifted; then the accumulator toggles
             // 128.0 <-> 127.992 and every DAC bit flips (127 <-> 128)
             do_load(16'h7FE0, 1'b0);
+            dsm_edge(int'(dut.u_acc.a), 1);
             bb = 1'b0;
             #1 r6_watch = 1;          // after load fell (that moves the adder's input legally)
             codes.delete();
-            prev = dac;
+            prev = int'(dut.u_acc.a);
             repeat (24) begin
                 tick();
                 bb = ~bb;
                 codes.push_back(dac);
-                check((dac > prev ? dac - prev : prev - dac) <= 1,
-                      $sformatf("R6 delay %0d ps: DAC stepped %0d -> %0d", d_ps, prev, dac));
-                prev = dac;
+                // a skewed capture shows as an accumulator step over F = 2's 1/4 LSB, or as a code
+                // that is not the delta-sigma's for the stored value (within one of its integer part)
+                dsm_edge(int'(dut.u_acc.a), 0);
+                check((int'(dut.u_acc.a) > prev ? int'(dut.u_acc.a) - prev : prev - int'(dut.u_acc.a)) <= 256,
+                      $sformatf("R6 delay %0d ps: accumulator stepped %h -> %h", d_ps, prev, dut.u_acc.a));
+                check(int'(dac) == m_dac && m_dac >= (int'(dut.u_acc.a) >> 10) - 1
+                      && m_dac <= (int'(dut.u_acc.a) >> 10) + 1,
+                      $sformatf("R6 delay %0d ps: DAC %0d, the delta-sigma's code for %h is %0d",
+                      d_ps, dac, dut.u_acc.a, m_dac));
+                prev = int'(dut.u_acc.a);
             end
             r6_watch = 0;
             line = $sformatf("R6 StrongARM delay %3d ps, DAC each cycle:", d_ps);
@@ -429,7 +552,7 @@ module tb_luce_ipath;
     end
 
     initial begin : watchdog
-        #(T * 20000);
+        #(T * 800000);
         $display("FAIL: watchdog, bench did not finish");
         $display("%0d passed, %0d failed", npass, nfail + 1);
         $finish;
