@@ -17,7 +17,7 @@ struct LogicOut {
 class LogicPort {
 public:
     virtual ~LogicPort() = default;
-    virtual void reset() = 0;                 // rst_n low then high, clk and fb low
+    virtual void reset() = 0;                 // rst_n high, low, high (a real falling edge), clk and fb low
     virtual void clk(bool level) = 0;         // set ref's level and evaluate
     virtual void fb(bool level) = 0;          // set fb's level and evaluate (its counter's domain)
     virtual void bb(bool level) = 0;          // StrongARM's q

@@ -25,6 +25,20 @@ public:
         top_->reg_we = 0;
         top_->reg_addr = 0;
         top_->reg_wdata = 0;
+        // Verilator starts every signal at 0, so rst_n = 0 alone is no falling edge (design review
+        // H8), and luce_ctrl's blocks sit on its synchronised reset, also 0 from the start: they
+        // would keep Verilator's zeros until the first edge of ref. So the synchroniser is first
+        // clocked high with rst_n high (two edges of ref), then rst_n falls: the synchroniser and,
+        // through it, every block reset asynchronously, as in the product; rst_n rises again and
+        // the reset is released on the next two edges of ref, which the loop then drives.
+        top_->rst_n = 1;
+        top_->eval();
+        for (int i = 0; i < 2; ++i) {
+            top_->clk = 1;
+            top_->eval();
+            top_->clk = 0;
+            top_->eval();
+        }
         top_->rst_n = 0;
         top_->eval();
         top_->rst_n = 1;

@@ -30,6 +30,10 @@ public:
         top_->load = 0;
         top_->regear = 0;
         top_->preset_gear = 0;
+        // Verilator starts every input at 0, so rst_n = 0 alone is no falling edge and the
+        // asynchronous reset would never assert (design review H8): raise it, lower it, raise it.
+        top_->rst_n = 1;
+        top_->eval();
         top_->rst_n = 0;
         top_->eval();
         top_->rst_n = 1;
