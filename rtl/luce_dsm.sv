@@ -1,33 +1,36 @@
 // luce_dsm: dithered first-order delta-sigma of the accumulator's fraction onto the DAC's LSB.
 //
-// The accumulator's value x = n + f (n its integer part, f in [0, 1) LSB) is sent to the DAC as
-// n + c, c in {-1, 0, +1}, and the error register r keeps what has not yet been sent:
-//     u = r + f,   c = floor(u + D) limited to +1,   r <= u - c,
+// The accumulator's value x is sent to the DAC as m + c, m = floor(x + 1/2) its nearest code and
+// c in {-1, 0, +1}, and the error register r keeps what has not yet been sent:
+//     g = x - m in [-1/2, 1/2),   u = r + g,   c = floor(u + D) limited to -1..+1,   r <= u - c,
 // with D in [0, 1) from a 16-bit maximal-length LFSR: the quantiser's threshold moves by +-1/2
 // LSB about its centre each cycle. r keeps the undithered error u - c, so over any N cycles the
 // codes sum to N·x + r(0) - r(N): the DAC's mean code is the accumulator's value, with no bias
-// from the dither, and r stays in (-1, 1) (u in (-1, 2); when u + D reaches 2 the choice c = +1
-// still leaves r in (0, 1)). The codes are therefore n - 1, n or n + 1, never two codes from the
-// accumulator's integer part, and consecutive codes may differ by two (n - 1 -> n + 1).
+// from the dither, and r stays in (-1, 1) (u + D in (-3/2, 5/2); where the limit cuts c to +-1,
+// r <= u - c still lands in (-1/2, 1/2)). Every code is within one of the accumulator's nearest
+// code (|code - x| <= 3/2); consecutive codes may differ by two (m - 1 -> m + 1).
 //
 // Why a dither (design review H3): an undithered first-order delta-sigma falls idle when the
 // accumulator sits on a whole code, the bang-bang detector then sees no dither, its gain rises
-// and the loop's jitter transfer peaks. With the dither the code keeps moving at a whole code:
-// r sits at +-1/2 there (its load value is 1/2) and each cycle sends n + 1 or n - 1 with chance
-// one half (r = 0 would fall idle, hence the load value). The quantiser was not made
-// floor(x + r + D - 1/2) over all codes: with r's span of two LSB that form reaches n + 2.
+// and the loop's jitter transfer peaks. Here the code keeps moving at every fraction: on a whole
+// code r sits at +-1/2 (its load value is 1/2; r = 0 would fall idle) and each cycle sends m + 1
+// or m - 1 with chance one half. Two other forms fall short: floor(x + r + D - 1/2) over all
+// codes (the dither added before a plain floor) reaches two codes above the integer part, since r
+// spans two LSB; and codes held to the integer part n and n +- 1 must send n + 1 nearly every
+// cycle when x is just below n + 1, so the dither fades there (at x = n + 1023/1024 one cycle in
+// 2^10 moves). Centring on the nearest code keeps the dither alive on both sides of a code.
 //
-// Rails: at n = 0 c >= 0 (code 0 or 1), r keeps the error of the code sent, so the mean stays x.
-// At n = 255 c <= 0 (code 254 or 255) while u < 1; when u >= 1 the carry cannot be sent and
-// cannot be kept (r would leave its range), so it is dropped: above 255.0 the mean is 255, the
-// DAC's rail. The code never wraps.
+// Rails: at m = 0, c >= 0 (codes 0 and 1) and the mean stays x. Above 255.0 the quantiser sees
+// 255.0 (the DAC's rail: no code 256, the excess dropped) and at m = 255, c <= 0 (codes 254 and
+// 255), so from 254.5 up the codes never exceed 255 and never wrap, with r still exact.
 //
 // Load (design review H8): at the edge on which the accumulator loads its preset (`load` high,
 // the same rising edge that stores the preset, whose value arrives here as acc), this edge's code
-// is computed from the fixed values of r and the LFSR (R_LOAD, SEED) instead of the registers, and
-// the registers take their next values from those. The codes from the load on then depend only on
-// the preset and the decisions after it: the transistor loop, whose logic runs from reset, and the
-// model, which starts at the load, dither alike. rst_n sets the same values and DAC mid-code.
+// is computed from the fixed values of r and the LFSR (R_LOAD, SEED) instead of the registers,
+// and the registers take their next values from those. The codes from the load on then depend
+// only on the preset and the decisions after it: the transistor loop, whose logic runs from
+// reset, and the model, which starts at the load, dither alike. rst_n sets the same values and
+// DAC mid-code.
 //
 // The LFSR (x^16 + x^14 + x^13 + x^11 + 1, a Fibonacci register) steps 16 times a cycle, so each
 // cycle's dither comes from 16 new bits: one step a cycle would make D(k+1) = 2·D(k) mod 1 plus
@@ -44,14 +47,17 @@ module luce_dsm #(
     input  logic          rst_n,       // asynchronous reset, active low
     input  logic          load,        // 1: this edge stores the accumulator's preset: reload r, LFSR
     input  logic [FB+7:0] acc,         // 8.FB value to be represented (luce_accum's acc_nxt)
-    output logic [7:0]    dac          // DAC code, its mean equal to acc
+    output logic [7:0]    dac          // DAC code, its mean equal to acc (up to 255.0)
 );
 
-    localparam logic [FB:0]  ONE    = (FB+1)'(1) << FB;      // one LSB in r's units
+    localparam int           W       = FB + 8;
+    localparam logic [FB+2:0] ONE    = (FB+3)'(1) << FB;      // one LSB in r's units
+    localparam logic [FB+2:0] HALF   = ONE >> 1;
     // r is held as R = r + 1 in [0, 2) LSB, FB + 1 bits; loaded with r = 1/2
-    localparam logic [FB:0]  R_LOAD = ONE + (ONE >> 1);
-    localparam logic [15:0]  SEED   = 16'hACE1;               // any nonzero state
-    localparam logic [7:0]   DAC_MID = 8'h80;                  // mid-code, as luce_accum's 128.0
+    localparam logic [FB:0]   R_LOAD = (FB+1)'(3) << (FB - 1);
+    localparam logic [15:0]   SEED   = 16'hACE1;              // any nonzero state
+    localparam logic [W-1:0]  X_TOP  = {8'hFF, FB'(0)};       // 255.0: the rail
+    localparam logic [7:0]    DAC_MID = 8'h80;                 // mid-code, as luce_accum's 128.0
 
     // Sixteen steps of the LFSR: a fresh 16-bit word each cycle.
     function automatic logic [15:0] lfsr16(input logic [15:0] s);
@@ -65,39 +71,33 @@ module luce_dsm #(
     logic [15:0]   lfsr;
     logic [FB:0]   err_use;      // R for this edge: R_LOAD at a load
     logic [15:0]   lfsr_use;     // LFSR for this edge: SEED at a load
-    logic [7:0]    n;            // the accumulator's integer part
-    logic [FB+1:0] s;            // R + f = u + 1, in [0, 3)
+    logic [W-1:0]  x_q;          // acc, limited to 255.0
+    logic [W-1:0]  h;            // x_q + 1/2: integer part m, fraction G = g + 1/2
+    logic [7:0]    m;            // the nearest code
+    logic [2:0]    k;            // floor(u + D) + 2, 0..4
+    logic [1:0]    k_lo;         // c + 2 with c limited to -1..+1
+    logic [1:0]    kc;           // c + 2, 1..3, limited at the rails
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [FB+1:0] t;            // R + f + D = u + D + 1, in [0, 4) (only its integer part is used)
-    logic [FB+1:0] err_nxt;      // R + f + 1 - k_err: the next R, in [0, 2) (top bit always 0)
+    logic [FB+2:0] t;            // R + G + D + 1/2 = u + D + 2, in [1/2, 9/2) (its integer part used)
+    logic [FB+2:0] err_nxt;      // R + G + 3/2 - kc = the next R, in [0, 2) (top two bits 0)
     /* verilator lint_on UNUSEDSIGNAL */
-    logic [1:0]    q;            // t's integer part: floor(u + D) + 1
-    logic          u_ge1;        // u >= 1 (R + f >= 2)
-    logic [1:0]    k_err;        // c + 1 as r counts it
-    logic [1:0]    k_out;        // c + 1 as the DAC is sent it
 
     assign err_use  = load ? R_LOAD : err;
     assign lfsr_use = load ? SEED : lfsr;
-    assign n        = acc[FB+7:FB];
-    assign s        = {1'b0, err_use} + {2'b00, acc[FB-1:0]};
-    assign t        = s + {2'b00, lfsr_use[15 -: FB]};
-    assign q        = t[FB+1:FB];
-    assign u_ge1    = s[FB+1];
+    assign x_q      = (acc[W-1:FB] == 8'hFF) ? X_TOP : acc;
+    assign h        = x_q + W'(HALF);
+    assign m        = h[W-1:FB];
+    assign t        = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + (FB+3)'(lfsr_use[15 -: FB]) + HALF;
+    assign k        = t[FB+2:FB];
+    assign k_lo     = (k < 3'd1) ? 2'd1 : (k > 3'd3) ? 2'd3 : k[1:0];
 
     always_comb begin
-        // c + 1 = floor(u + D) + 1 = t's integer part, limited to 2 (c = +1)
-        k_err = (q == 2'd3) ? 2'd2 : q;
-        k_out = k_err;
-        if (n == 8'd0 && k_err == 2'd0) begin
-            k_err = 2'd1;                       // bottom rail: no code -1, r keeps u
-            k_out = 2'd1;
-        end else if (n == 8'd255 && k_err == 2'd2) begin
-            k_out = 2'd1;                       // top rail: no code 256
-            if (!u_ge1) k_err = 2'd1;         // u < 1: r keeps u; else the carry is dropped
-        end
+        kc = k_lo;
+        if (m == 8'd0 && kc < 2'd2)   kc = 2'd2;     // lower rail: no code -1
+        if (m == 8'd255 && kc > 2'd2) kc = 2'd2;     // upper rail: no code 256
     end
 
-    assign err_nxt = s + {1'b0, ONE} - {k_err, FB'(0)};
+    assign err_nxt = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + ONE + HALF - {1'b0, kc, FB'(0)};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -107,7 +107,7 @@ module luce_dsm #(
         end else begin
             err  <= err_nxt[FB:0];
             lfsr <= lfsr16(lfsr_use);
-            dac  <= n + {6'd0, k_out} - 8'd1;
+            dac  <= m + {6'd0, kc} - 8'd2;
         end
     end
 

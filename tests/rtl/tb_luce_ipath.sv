@@ -9,10 +9,10 @@
 // gear shift after exactly four reversals (held cycles count none, a load restarts the count),
 // the third gear (fine = 1: steps at f_fine = 9 and 10, 0 keeping f_lock, 13 acting as 10, none
 // before the gear shift), saturation at both rails, load and hold; the dithered delta-sigma
-// (luce_dsm, design review H3): each code within one of the accumulator's integer part and the
+// (luce_dsm, design review H3): each code within one of the accumulator's nearest code and the
 // sum of the codes exactly N * acc + r(0) - r(N) (r its error register, so within two LSB of
 // N * acc) over 1024 cycles at 100 + 1/1024, over 2^16 cycles at 100 + 0, 1/4, 1/2 and 1023/1024
-// (at 100.0 the code must keep moving both ways), over 256 cycles at fractions 0.1, 0.5 and 0.9
+// (at 100.0 and 100 + 1023/1024 the code must keep moving both ways), over 256 cycles at fractions 0.1, 0.5 and 0.9
 // of codes 0, 100 and 254, and over 2^16 cycles at the rails 0.0 (no code below 0), 255.0 and
 // 255.996 (every code 255); the reload at a load (design review H8: the same preset and
 // decisions give the same 201 codes after loads 0, 37 and 1000 cycles apart); the StrongARM
@@ -98,14 +98,14 @@ module tb_luce_ipath;
     endtask
 
     // Run the delta-sigma for nwin edges with the accumulator held, summing the codes. Checks each
-    // code within one of the accumulator's integer part and, unless `dropped` (above 255.0, where
+    // code within one of the accumulator's nearest code m and, unless `dropped` (above 255.0, where
     // carries are dropped at the rail), the sum: exactly nwin * acc + r(0) - r(nwin) in 1/1024 LSB
     // (r the error register), and so within the register's span of two LSB of nwin * acc.
     task automatic dsm_window(input int nwin, input string what, input bit dropped,
                               output int sum, output int n_lo, output int n_hi);
         int a, n, r0, r1, bad;
         a = int'(dut.u_acc.a);
-        n = a >> 10;
+        n = nearest(a);
         r0 = int'(dut.u_dsm.err);
         sum = 0; bad = 0; n_lo = 0; n_hi = 0;
         repeat (nwin) begin
@@ -150,30 +150,35 @@ module tb_luce_ipath;
         m_last = 0; m_rlast = 131072;
     endtask
 
-    // The dithered delta-sigma, written from its equations: x = a / 1024 = n + f, r = m_err / 1024
-    // - 1 in (-1, 1), D = the LFSR's top 10 bits / 1024; code n + c, c = floor(r + f + D) limited
-    // to +1 (and to 0 at n = 255, where a carry with r + f >= 1 is dropped; to >= 0 at n = 0),
-    // r <= r + f - c. The LFSR (x^16 + x^14 + x^13 + x^11 + 1) steps 16 times an edge. A load
-    // edge starts from r = 1/2 and the seed.
+    // The dithered delta-sigma, written from its equations: x = a / 1024 (255.0 at most, the
+    // rail), m = floor(x + 1/2), g = x - m, r = m_err / 1024 - 1 in (-1, 1), D = the LFSR's top 10
+    // bits / 1024; code m + c, c = floor(r + g + D) limited to -1..+1 (to >= 0 at m = 0, <= 0 at
+    // m = 255), r <= r + g - c. The LFSR (x^16 + x^14 + x^13 + x^11 + 1) steps 16 times an edge. A
+    // load edge starts from r = 1/2 and the seed.
     function automatic int lfsr16(input int v);
         repeat (16) v = ((v << 1) | (((v >> 15) ^ (v >> 13) ^ (v >> 12) ^ (v >> 10)) & 1)) & 'hFFFF;
         return v;
     endfunction
 
+    function automatic int nearest(input int a);   // m for the accumulator a (8.10)
+        return ((a > 255 * 1024 ? 255 * 1024 : a) + 512) >> 10;
+    endfunction
+
     task automatic dsm_edge(input int a, input int l);
-        int r, lf, n, sm, c, ce;
+        int r, lf, xq, m, g, c;
         r  = l ? 1536 : m_err;
         lf = l ? 'hACE1 : m_lfsr;
-        n  = a >> 10;
-        sm = r + (a & 1023);                      // (r + f + 1) * 1024
-        c  = ((sm + (lf >> 6)) >> 10) - 1;        // floor(r + f + D)
+        xq = a > 255 * 1024 ? 255 * 1024 : a;
+        m  = (xq + 512) >> 10;
+        g  = xq - m * 1024;                           // [-512, 512)
+        c  = (r - 1024 + g + (lf >> 6) + 4096) / 1024 - 4;    // floor(r + g + D)
         if (c > 1) c = 1;
-        ce = c;
-        if (n == 0 && c < 0) begin c = 0; ce = 0; end
-        if (n == 255 && c > 0) begin c = 0; ce = (sm >= 2048) ? 1 : 0; end
-        m_err  = sm - ce * 1024;
+        if (c < -1) c = -1;
+        if (m == 0 && c < 0) c = 0;
+        if (m == 255 && c > 0) c = 0;
+        m_err  = r + g - c * 1024;
         m_lfsr = lfsr16(lf);
-        m_dac  = n + c;
+        m_dac  = m + c;
     endtask
 
     // One rising edge with the inputs (retimed decision d, hold h, load l, fine gear fn at ff) as
@@ -335,12 +340,14 @@ module tb_luce_ipath;
             check(dut.u_acc.a == 18'(100 * 1024 + fr16[i]), $sformatf("100 + %0d/1024: acc %h", fr16[i],
                   dut.u_acc.a));
             dsm_window(65536, $sformatf("at 100 + %0d/1024 over 2^16 cycles", fr16[i]), 0, sum, nlo, nhi);
-            $display("DSM at 100 + %4d/1024, 2^16 cycles: sum - 2^16 * acc = %0.4f LSB, codes 99: %0d, 101: %0d",
-                     fr16[i], sum - 65536.0 * (100 * 1024 + fr16[i]) / 1024, nlo, nhi);
-            // design review H3: on a whole code the code keeps moving, both ways
-            if (fr16[i] == 0)
+            $display("DSM at 100 + %4d/1024, 2^16 cycles: sum - 2^16 * acc = %0.4f LSB, codes below %0d: %0d, above: %0d",
+                     fr16[i], sum - 65536.0 * (100 * 1024 + fr16[i]) / 1024, nearest(100 * 1024 + fr16[i]),
+                     nlo, nhi);
+            // design review H3: on a whole code, and just below one, the code keeps moving both ways
+            if (fr16[i] == 0 || fr16[i] == 1023)
                 check(nlo > 1000 && nhi > 1000, $sformatf(
-                      "DSM at 100.0 idle: %0d codes 99 and %0d codes 101 in 2^16 cycles", nlo, nhi));
+                      "DSM at 100 + %0d/1024 idle: %0d codes below and %0d above the nearest in 2^16 cycles",
+                      fr16[i], nlo, nhi));
         end
         hold = 1'b0; fine = 1'b0; f_fine = 4'd9;
 
@@ -496,12 +503,12 @@ module tb_luce_ipath;
                 bb = ~bb;
                 codes.push_back(dac);
                 // a skewed capture shows as an accumulator step over F = 2's 1/4 LSB, or as a code
-                // that is not the delta-sigma's for the stored value (within one of its integer part)
+                // that is not the delta-sigma's for the stored value (within one of its nearest code)
                 dsm_edge(int'(dut.u_acc.a), 0);
                 check((int'(dut.u_acc.a) > prev ? int'(dut.u_acc.a) - prev : prev - int'(dut.u_acc.a)) <= 256,
                       $sformatf("R6 delay %0d ps: accumulator stepped %h -> %h", d_ps, prev, dut.u_acc.a));
-                check(int'(dac) == m_dac && m_dac >= (int'(dut.u_acc.a) >> 10) - 1
-                      && m_dac <= (int'(dut.u_acc.a) >> 10) + 1,
+                check(int'(dac) == m_dac && m_dac >= nearest(int'(dut.u_acc.a)) - 1
+                      && m_dac <= nearest(int'(dut.u_acc.a)) + 1,
                       $sformatf("R6 delay %0d ps: DAC %0d, the delta-sigma's code for %h is %0d",
                       d_ps, dac, dut.u_acc.a, m_dac));
                 prev = int'(dut.u_acc.a);
