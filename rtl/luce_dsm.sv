@@ -20,6 +20,13 @@
 // cycle when x is just below n + 1, so the dither fades there (at x = n + 1023/1024 one cycle in
 // 2^10 moves). Centring on the nearest code keeps the dither alive on both sides of a code.
 //
+// Loop open (hold, the accumulator frozen: calibration's counts and wherever the sequencer opens
+// the loop): D = 0 and the LFSR stands. The dither serves only the closed loop's bang-bang
+// detector; with the loop open and a whole code loaded (r at its load value 1/2: c = floor(1/2)
+// = 0) the DAC sits on that code itself, so a count reads that code's frequency, not a mean over
+// three codes weighted by the DAC's steps. With D = 0 the error accounting is the same (a plain
+// first-order delta-sigma about the nearest code).
+//
 // Rails: at m = 0, c >= 0 (codes 0 and 1) and the mean stays x. Above 255.0 the quantiser sees
 // 255.0 (the DAC's rail: no code 256, the excess dropped) and at m = 255, c <= 0 (codes 254 and
 // 255), so from 254.5 up the codes never exceed 255 and never wrap, with r still exact.
@@ -46,6 +53,7 @@ module luce_dsm #(
     input  logic          clk,         // ref
     input  logic          rst_n,       // asynchronous reset, active low
     input  logic          load,        // 1: this edge stores the accumulator's preset: reload r, LFSR
+    input  logic          hold,        // 1: loop open (accumulator held): no dither, LFSR stands
     input  logic [FB+7:0] acc,         // 8.FB value to be represented (luce_accum's acc_nxt)
     output logic [7:0]    dac          // DAC code, its mean equal to acc (up to 255.0)
 );
@@ -71,6 +79,7 @@ module luce_dsm #(
     logic [15:0]   lfsr;
     logic [FB:0]   err_use;      // R for this edge: R_LOAD at a load
     logic [15:0]   lfsr_use;     // LFSR for this edge: SEED at a load
+    logic [FB-1:0] d;            // the dither D, 0 while held
     logic [W-1:0]  x_q;          // acc, limited to 255.0
     logic [W-1:0]  h;            // x_q + 1/2: integer part m, fraction G = g + 1/2
     logic [7:0]    m;            // the nearest code
@@ -87,7 +96,8 @@ module luce_dsm #(
     assign x_q      = (acc[W-1:FB] == 8'hFF) ? X_TOP : acc;
     assign h        = x_q + W'(HALF);
     assign m        = h[W-1:FB];
-    assign t        = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + (FB+3)'(lfsr_use[15 -: FB]) + HALF;
+    assign d        = hold ? '0 : lfsr_use[15 -: FB];
+    assign t        = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + (FB+3)'(d) + HALF;
     assign k        = t[FB+2:FB];
     assign k_lo     = (k < 3'd1) ? 2'd1 : (k > 3'd3) ? 2'd3 : k[1:0];
 
@@ -106,7 +116,7 @@ module luce_dsm #(
             dac  <= DAC_MID;
         end else begin
             err  <= err_nxt[FB:0];
-            lfsr <= lfsr16(lfsr_use);
+            lfsr <= hold ? lfsr_use : lfsr16(lfsr_use);
             dac  <= m + {6'd0, kc} - 8'd2;
         end
     end

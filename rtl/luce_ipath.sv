@@ -5,7 +5,8 @@
 // 8-bit current DAC's code. The DSM takes the accumulator's next value, so dac and acc change on the
 // same rising edge of ref: a decision sampled at rising edge k reaches the DAC at edge k+1. load
 // goes to both: the edge that stores the preset also reloads the DSM's error register and dither
-// (design review H8), so the codes after a load do not depend on the cycles before it.
+// (design review H8), so the codes after a load do not depend on the cycles before it; hold goes
+// to both: with the loop open the DSM does not dither.
 
 `timescale 1ps/1ps
 
@@ -59,6 +60,7 @@ module luce_ipath #(
         .clk   (clk),
         .rst_n (rst_n),
         .load  (load),
+        .hold  (hold),
         .acc   (acc_nxt),
         .dac   (dac)
     );

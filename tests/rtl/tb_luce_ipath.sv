@@ -9,17 +9,18 @@
 // gear shift after exactly four reversals (held cycles count none, a load restarts the count),
 // the third gear (fine = 1: steps at f_fine = 9 and 10, 0 keeping f_lock, 13 acting as 10, none
 // before the gear shift), saturation at both rails, load and hold; the dithered delta-sigma
-// (luce_dsm, design review H3): each code within one of the accumulator's nearest code and the
-// sum of the codes exactly N * acc + r(0) - r(N) (r its error register, so within two LSB of
-// N * acc) over 1024 cycles at 100 + 1/1024, over 2^16 cycles at 100 + 0, 1/4, 1/2 and 1023/1024
-// (at 100.0 and 100 + 1023/1024 the code must keep moving both ways), over 256 cycles at fractions 0.1, 0.5 and 0.9
-// of codes 0, 100 and 254, and over 2^16 cycles at the rails 0.0 (no code below 0), 255.0 and
-// 255.996 (every code 255); the reload at a load (design review H8: the same preset and
+// (luce_dsm, design review H3), each code within one of the value's nearest code and the sum of
+// the codes exactly N * x + r(0) - r(N) (r its error register, so within two LSB of N * x): held
+// (loop open, no dither) in luce_ipath over 1024 cycles at 100 + 1/1024 and over 256 cycles at
+// fractions 0.1, 0.5 and 0.9 of codes 0, 100 and 254; luce_dsm alone with the loop closed over
+// 2^16 cycles at 100 + 0, 1/4, 1/2 and 1023/1024 (at 100.0 and 100 + 1023/1024 the code must
+// keep moving both ways), held at 100.0 (every code 100), and at the rails 0.0 (no code below 0),
+// 255.0 and 255.996 (every code 255); the reload at a load (design review H8: the same preset and
 // decisions give the same 201 codes after loads 0, 37 and 1000 cycles apart); the StrongARM
 // delay swept 20-200 ps around 128.0 with bb toggling (design review R6: no accumulator step over
 // F = 2's, every code the delta-sigma's for the stored accumulator, and the adder's result never
 // moving between a rising edge and the next falling edge; the dithered codes themselves may step
-// by two, n - 1 -> n + 1); and 3000 cycles of fixed-seed random decisions, holds and loads
+// by two, m - 1 -> m + 1); and 3000 cycles of fixed-seed random decisions, holds and loads
 // against a cycle model of the accumulator and the dithered delta-sigma.
 //
 // Prints "FAIL: ..." for each failed check, "unknown outputs after reset: N" and, last,
@@ -54,6 +55,15 @@ module tb_luce_ipath;
     );
 
     always #(T/2) clk = ~clk;
+
+    // luce_dsm alone, for the delta-sigma's cases at a constant value with the loop closed (in
+    // luce_ipath an accumulator that is not held moves every cycle)
+    logic [17:0] d_acc = 18'h19000;
+    logic        d_load = 1'b0;
+    logic        d_hold = 1'b0;
+    wire  [7:0]  d_dac;
+
+    luce_dsm #(.FB(10)) dsm1 (.clk(clk), .rst_n(rst_n), .load(d_load), .hold(d_hold), .acc(d_acc), .dac(d_dac));
 
     // delta-sigma cases: integer codes and fractions in 1/256 LSB
     int lo_list[3] = '{0, 100, 254};
@@ -97,26 +107,36 @@ module tb_luce_ipath;
         hold = hold_after;
     endtask
 
-    // Run the delta-sigma for nwin edges with the accumulator held, summing the codes. Checks each
-    // code within one of the accumulator's nearest code m and, unless `dropped` (above 255.0, where
-    // carries are dropped at the rail), the sum: exactly nwin * acc + r(0) - r(nwin) in 1/1024 LSB
-    // (r the error register), and so within the register's span of two LSB of nwin * acc.
-    task automatic dsm_window(input int nwin, input string what, input bit dropped,
-                              output int sum, output int n_lo, output int n_hi);
-        int a, n, r0, r1, bad;
-        a = int'(dut.u_acc.a);
+    // Run a delta-sigma for nwin edges at a constant value, summing the codes: luce_dsm alone
+    // (dsm1, loaded with a_in and run with hold = h_in) when a_in >= 0, else luce_ipath with its
+    // accumulator held. Checks each code within one of the value's nearest code m and, unless
+    // `dropped` (above 255.0, where the excess is dropped at the rail), the sum: exactly
+    // nwin * acc + r(0) - r(nwin) in 1/1024 LSB (r the error register), and so within the
+    // register's span of two LSB of nwin * acc. n_lo, n_hi: codes below and above m.
+    task automatic dsm_window(input int nwin, input int a_in, input bit h_in, input string what,
+                              input bit dropped, output int sum, output int n_lo, output int n_hi);
+        int a, n, r0, r1, bad, code;
+        bit alone;
+        alone = a_in >= 0;
+        if (alone) begin
+            d_acc = 18'(a_in); d_hold = h_in; d_load = 1'b1;
+            tick();
+            d_load = 1'b0;
+        end
+        a = alone ? a_in : int'(dut.u_acc.a);
         n = nearest(a);
-        r0 = int'(dut.u_dsm.err);
+        r0 = alone ? int'(dsm1.err) : int'(dut.u_dsm.err);
         sum = 0; bad = 0; n_lo = 0; n_hi = 0;
         repeat (nwin) begin
             tick();
-            sum += dac;
-            if (int'(dac) < n - 1 || int'(dac) > n + 1) bad++;
-            if (int'(dac) < n) n_lo++;
-            if (int'(dac) > n) n_hi++;
-            if (int'(dut.u_acc.a) != a) bad++;
+            code = alone ? int'(d_dac) : int'(dac);
+            sum += code;
+            if (code < n - 1 || code > n + 1) bad++;
+            if (code < n) n_lo++;
+            if (code > n) n_hi++;
+            if (!alone && int'(dut.u_acc.a) != a) bad++;
         end
-        r1 = int'(dut.u_dsm.err);
+        r1 = alone ? int'(dsm1.err) : int'(dut.u_dsm.err);
         check(bad == 0, $sformatf("DSM %s: %0d codes more than one from %0d (or acc moved)", what, bad, n));
         if (!dropped) begin
             check(longint'(sum) * 1024 == longint'(nwin) * a + r0 - r1, $sformatf(
@@ -152,9 +172,9 @@ module tb_luce_ipath;
 
     // The dithered delta-sigma, written from its equations: x = a / 1024 (255.0 at most, the
     // rail), m = floor(x + 1/2), g = x - m, r = m_err / 1024 - 1 in (-1, 1), D = the LFSR's top 10
-    // bits / 1024; code m + c, c = floor(r + g + D) limited to -1..+1 (to >= 0 at m = 0, <= 0 at
-    // m = 255), r <= r + g - c. The LFSR (x^16 + x^14 + x^13 + x^11 + 1) steps 16 times an edge. A
-    // load edge starts from r = 1/2 and the seed.
+    // bits / 1024 (0 while held); code m + c, c = floor(r + g + D) limited to -1..+1 (to >= 0 at
+    // m = 0, <= 0 at m = 255), r <= r + g - c. The LFSR (x^16 + x^14 + x^13 + x^11 + 1) steps 16
+    // times an unheld edge. A load edge starts from r = 1/2 and the seed.
     function automatic int lfsr16(input int v);
         repeat (16) v = ((v << 1) | (((v >> 15) ^ (v >> 13) ^ (v >> 12) ^ (v >> 10)) & 1)) & 'hFFFF;
         return v;
@@ -164,20 +184,20 @@ module tb_luce_ipath;
         return ((a > 255 * 1024 ? 255 * 1024 : a) + 512) >> 10;
     endfunction
 
-    task automatic dsm_edge(input int a, input int l);
+    task automatic dsm_edge(input int a, input int l, input int h);
         int r, lf, xq, m, g, c;
         r  = l ? 1536 : m_err;
         lf = l ? 'hACE1 : m_lfsr;
         xq = a > 255 * 1024 ? 255 * 1024 : a;
         m  = (xq + 512) >> 10;
         g  = xq - m * 1024;                           // [-512, 512)
-        c  = (r - 1024 + g + (lf >> 6) + 4096) / 1024 - 4;    // floor(r + g + D)
+        c  = (r - 1024 + g + (h ? 0 : lf >> 6) + 4096) / 1024 - 4;    // floor(r + g + D), D = 0 held
         if (c > 1) c = 1;
         if (c < -1) c = -1;
         if (m == 0 && c < 0) c = 0;
         if (m == 255 && c > 0) c = 0;
         m_err  = r + g - c * 1024;
-        m_lfsr = lfsr16(lf);
+        m_lfsr = h ? lf : lfsr16(lf);
         m_dac  = m + c;
     endtask
 
@@ -208,7 +228,7 @@ module tb_luce_ipath;
             end
             m_seen = 1; m_last = d;
         end
-        dsm_edge(m_acc, l);
+        dsm_edge(m_acc, l, h);
     endtask
 
     initial begin : run
@@ -326,20 +346,14 @@ module tb_luce_ipath;
         hold = 1'b1;
         tick();
         check(dut.u_acc.a == 18'h19001, $sformatf("100.0 + 2^-10: acc %h", dut.u_acc.a));
-        dsm_window(1024, "at 100 + 1/1024 over 1024 cycles", 0, sum, lo, hi);
-        // the mean over 2^16 cycles at 100 + 0, 1/4, 1/2 and 1023/1024 (the last loaded as
-        // 100 + 255/256 and stepped up three times at F = 10)
+        // held (the loop open): no dither, the mean still the accumulator's
+        dsm_window(1024, -1, 1, "held at 100 + 1/1024 over 1024 cycles", 0, sum, lo, hi);
+        // luce_dsm alone with the loop closed: the mean over 2^16 cycles at 100 + 0, 1/4, 1/2 and
+        // 1023/1024
         foreach (fr16[i]) begin
             int nlo, nhi;
-            preset_gear = 1'b1;
-            do_load(16'h6400 + 16'(fr16[i] >> 2), fr16[i] % 4 == 0);
-            preset_gear = 1'b0;
-            repeat (fr16[i] % 4) decide(1'b0);
-            hold = 1'b1;
-            tick();
-            check(dut.u_acc.a == 18'(100 * 1024 + fr16[i]), $sformatf("100 + %0d/1024: acc %h", fr16[i],
-                  dut.u_acc.a));
-            dsm_window(65536, $sformatf("at 100 + %0d/1024 over 2^16 cycles", fr16[i]), 0, sum, nlo, nhi);
+            dsm_window(65536, 100 * 1024 + fr16[i], 0, $sformatf("at 100 + %0d/1024 over 2^16 cycles",
+                       fr16[i]), 0, sum, nlo, nhi);
             $display("DSM at 100 + %4d/1024, 2^16 cycles: sum - 2^16 * acc = %0.4f LSB, codes below %0d: %0d, above: %0d",
                      fr16[i], sum - 65536.0 * (100 * 1024 + fr16[i]) / 1024, nearest(100 * 1024 + fr16[i]),
                      nlo, nhi);
@@ -349,6 +363,9 @@ module tb_luce_ipath;
                       "DSM at 100 + %0d/1024 idle: %0d codes below and %0d above the nearest in 2^16 cycles",
                       fr16[i], nlo, nhi));
         end
+        // with the loop open (hold) on a whole code the code is that code, every cycle
+        dsm_window(4096, 100 * 1024, 1, "held at 100.0 over 4096 cycles", 0, sum, lo, hi);
+        check(lo == 0 && hi == 0, $sformatf("DSM held at 100.0: %0d codes below 100 and %0d above", lo, hi));
         hold = 1'b0; fine = 1'b0; f_fine = 4'd9;
 
         // ================= load restarts the gear count; load wins over hold =================
@@ -430,8 +447,8 @@ module tb_luce_ipath;
             foreach (fr_list[j]) begin
                 do_load(16'(lo_list[i] * 256 + fr_list[j]), 1'b1);
                 tick();
-                dsm_window(256, $sformatf("at %0d+%0d/256 over 256 cycles", lo_list[i], fr_list[j]),
-                           0, sum, lo, hi);
+                dsm_window(256, -1, 1, $sformatf("held at %0d+%0d/256 over 256 cycles", lo_list[i],
+                           fr_list[j]), 0, sum, lo, hi);
             end
         end
         // above 255.0 the DAC is at its rail: 255, never more, never wrapped
@@ -441,18 +458,15 @@ module tb_luce_ipath;
         repeat (64) begin if (dac != 8'd255) ok = 0; tick(); end
         check(ok == 1, "DSM at 255.9: dac stays 255 (rail)");
 
-        // ================= the rails over 2^16 cycles =================
+        // ================= the rails over 2^16 cycles (luce_dsm alone, the loop closed) =================
         // 0.0: codes 0 and 1 only (no wrap to 255), the mean 0 within the error register's span
-        do_load(16'h0000, 1'b1);
-        dsm_window(65536, "at the lower rail 0.0 over 2^16 cycles", 0, sum, lo, hi);
+        dsm_window(65536, 0, 0, "at the lower rail 0.0 over 2^16 cycles", 0, sum, lo, hi);
         check(lo == 0 && sum <= 2, $sformatf("DSM at 0.0: %0d codes below 0, sum %0d", lo, sum));
         // 255.0: codes 254 and 255 only, the mean exact (no carry dropped)
-        do_load(16'hFF00, 1'b1);
-        dsm_window(65536, "at 255.0 over 2^16 cycles", 0, sum, lo, hi);
+        dsm_window(65536, 255 * 1024, 0, "at 255.0 over 2^16 cycles", 0, sum, lo, hi);
         check(hi == 0, $sformatf("DSM at 255.0: %0d codes above 255", hi));
         // 255.996: every code 255 (the rail: the carries dropped), never wrapped to 0
-        do_load(16'hFFFF, 1'b1);
-        dsm_window(65536, "at the upper rail 255.996 over 2^16 cycles", 1, sum, lo, hi);
+        dsm_window(65536, 'h3FFFC, 0, "at the upper rail 255.996 over 2^16 cycles", 1, sum, lo, hi);
         check(sum == 65536 * 255 && hi == 0, $sformatf("DSM at 255.996: sum %0d, want %0d (every code 255)",
               sum, 65536 * 255));
 
@@ -493,7 +507,7 @@ module tb_luce_ipath;
             // 128.125 and 127.875) with the gear shifted; then the accumulator toggles
             // 128.0 <-> 127.992 and every DAC bit flips (127 <-> 128)
             do_load(16'h7FE0, 1'b0);
-            dsm_edge(int'(dut.u_acc.a), 1);
+            dsm_edge(int'(dut.u_acc.a), 1, 0);
             bb = 1'b0;
             #1 r6_watch = 1;          // after load fell (that moves the adder's input legally)
             codes.delete();
@@ -504,7 +518,7 @@ module tb_luce_ipath;
                 codes.push_back(dac);
                 // a skewed capture shows as an accumulator step over F = 2's 1/4 LSB, or as a code
                 // that is not the delta-sigma's for the stored value (within one of its nearest code)
-                dsm_edge(int'(dut.u_acc.a), 0);
+                dsm_edge(int'(dut.u_acc.a), 0, 0);
                 check((int'(dut.u_acc.a) > prev ? int'(dut.u_acc.a) - prev : prev - int'(dut.u_acc.a)) <= 256,
                       $sformatf("R6 delay %0d ps: accumulator stepped %h -> %h", d_ps, prev, dut.u_acc.a));
                 check(int'(dac) == m_dac && m_dac >= nearest(int'(dut.u_acc.a)) - 1
