@@ -135,6 +135,9 @@ dacmm bench (`signoff sim signoff/luce.toml dacmm --corner C`, schematic, 40 see
 - Function: sinks code·I_lsb from iint, I_lsb = 0.312 µA at tt (0.321 ss, 0.319 ff: dacmm
   lsb_ua), 255·I_lsb ≈ 80 µA = 1.6 band legs, tracking nbias. Codes: x = d7..d4 selects 15
   thermometer units of 16 LSB (unit k on when x ≥ k), d3..d0 four binary units of 8, 4, 2, 1 LSB.
+  The code comes from the integral path's dithered delta-sigma (luce_dsm, design review H3): with
+  the loop closed it moves among m − 1, m and m + 1 about the accumulator's nearest code m at
+  every ref edge, so consecutive codes may differ by two LSB.
 - Mismatch: a unit in weak inversion has σ(I)/I = (gm/ID)·σ(Vt). At 1.2 nA a fin gm/ID is
   38.8 /V at tt, 29.1 at ss (125 °C), 49.7 at ff (−40 °C) (gm/ID tables). The worst carries,
   16K − 1 → 16K, swap one unit (16 LSB) for the 15 binary LSB: σ = (gm/ID)·0.01·√(31/n) LSB for

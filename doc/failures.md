@@ -27,6 +27,24 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   q1 show as one mismatch. Fix: loads of 0x0F, 0x33 and 0x55 give each bit its own signature.
 - **Icarus read a valid word as unknown** in `$isunknown(rows[nrow-1])` with a longint index.
   Fix: copy the word to a variable first.
+- **The dithered delta-sigma's first two forms fell short** (design review H3). The dither added
+  before a plain floor, the error register keeping the undithered error, reaches two codes above
+  the accumulator's integer part (its error spans two LSB). Held to the integer part n and n ± 1,
+  it must send n + 1 nearly every cycle just below n + 1: at 100 + 1023/1024, 64 of 2^16 codes
+  were not 101 (Icarus bench on that RTL, commit 81a478f), and the model bench at tt on it
+  (luce_model bench params_tt.txt, model; ratio 14 locked at 168.99 LSB) read 11.61 MHz of
+  bandwidth at 0.5 ps. Fix: centre the quantiser on the nearest code m (codes m − 1, m, m + 1);
+  the Icarus bench fails if the code stays put at 100 + 1023/1024.
+- **The model's proportional-path test failed with the dither** (transfer_matches_proportional_path:
+  −6.25 dB against −6.41 dB at 15.76 MHz). It holds the accumulator on a whole code and expected a
+  constant code; the dither ran with the loop open. Fix in the logic: no dither while hold is 1 (the
+  loop open), which also lets calibration count the loaded code itself rather than a mean over
+  three codes weighted by the DAC's steps.
+- **The model's Verilated resets never asserted** (design review H8). Verilator starts every input
+  at 0, so reset() lowering rst_n gave no falling edge: luce_ipath kept Verilator's zeros
+  (accumulator 0, DAC 0), and luce_ctrl's blocks waited for ref's first edge on the synchronised
+  reset. Fix: rst_n is raised first (luce_ctrl's synchroniser clocked high), then lowered and
+  raised; the ctest case verilated_resets_assert checks both at once after reset().
 
 ## Control logic (rtl/luce_ctrl and its modules)
 

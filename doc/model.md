@@ -76,7 +76,7 @@ the code):
 | PFD | tri-state: up rises `pfd_delay_s` after ref, dn `pfd_delay_s` + `pfd_skew_s` after fb; both fall `pfd_reset_s` after the later of the two; an edge during the reset is lost; `open` holds both low |
 | pump | i = `icp_up_a[trim]`·(up or fup) − `icp_dn_a[trim]`·(dn or fdn), × `half_ratio` when half; zero while `bias_en` is low (the ring then stands still) |
 | StrongARM | bb = fb's level at t_ref + `sabb_flip_s` + offset (the level, so a far-off fb samples as the divider's duty gives it), reaching the logic 50 ps after ref (its clock to q), where luce_accum retimes it on ref's falling edge |
-| DAC and logic | the Verilated RTL: `luce_ctrl` with its default parameters (all of `rtl/`), or `luce_ipath` alone for the step command; the DAC code acts on the ring at ref's rising edge through the table |
+| DAC and logic | the Verilated RTL: `luce_ctrl` with its default parameters (all of `rtl/`), or `luce_ipath` alone for the step command; the DAC code acts on the ring at ref's rising edge through the table. The code is the dithered delta-sigma's (luce_dsm), whose LFSR and error register reload at the accumulator's load, so a step run from its load dithers as the transistor loop, run from reset, does from the same load (design review H8; the ctest case ipath_replays_icarus_from_the_load compares the two code for code). Each reset raises rst_n before lowering it, since Verilator starts every input at 0 and the asynchronous reset needs a falling edge |
 
 A proportional pulse of charge Q moves the ring by kvp·Q·(R + Rref) cycles, so one cycle's error
 e is corrected by G·e with G = kvp·Icp·(R + Rref)/f: the model's own test
