@@ -3,9 +3,12 @@
 
 Each band is run at DAC code 0 and 255; the band and code nearest 5.0 GHz is then run with vprop
 fed from vbref through the pump's resistor (2 kohm*rfac, with the pump's ripple capacitor
-150 fF*cfac), at codes 127 and 128 (the DAC's largest carry), and with vprop moved through the
-same resistor to vbref +-10 mV (Kvp) and vbref +-0.1 V (the +-Icp/2 trim chord). Band and DAC
-bits are tied to the rails. ck and ckb are each loaded by an inverter like the next stage's input
+150 fF*cfac), at the DAC's thermometer carries, and with vprop moved through the
+same resistor to vbref +-10 mV (Kvp) and vbref +-0.1 V (the +-Icp/2 trim chord). DAC bits are
+tied to the rails; each band pin is driven by a kit INVx1 (on vdd, its input at the rail that
+gives the bit, 0.5 fF*wire*cfac on the pin) as the logic drives it, and the 5 GHz point is run
+once more with the band pins tied to the rails: band_pin_move_pct is the driven frequency against
+the tied one, in % of the tied one (design review H2). ck and ckb are each loaded by an inverter like the next stage's input
 (4+4 fins, ~1 fF; the divide-by-2 presents 7 fins) and 0.5 fF*wire*cfac of wire.
 
 Frequency: rising crossings of ck at vdd/2, linearly interpolated, over 10 periods after the
@@ -26,6 +29,14 @@ vds = vdd/2 (the reference that every mirror sees) at the 5 GHz point; margin_lo
 margin_high_pct are how far band 0 at DAC 0 lies under 3.75 GHz and band 15 at DAC 255 above
 5.0 GHz, in % of those limits; leg_drain_v is the mean drain voltage of the largest band leg (band
 bit 3) at band 15, DAC 255, where the legs sit lowest.
+Carries (design review H1): at the 5 GHz point's band, each thermometer carry 16k-1 -> 16k
+(k = 1..15) is a pair of runs started from the same state (same .ic and iint start, same stop
+time and step, set from the band's bottom) over NPER_CARRY periods; a step is f(16k) - f(16k-1)
+in LSB of the band's mean step (f(255) - f(0))/255. dac_step_max_lsb and dac_step_min_lsb are the
+largest and smallest of the 15, dac_mid_step_lsb the 127 -> 128 one. The measurement's own error:
+each pair's step over the first and the second half of its window (they see different settling
+and time steps); dac_step_err_lsb is the largest half-difference. A step of the LSB alone
+(136 -> 137, dac_step_ctrl_lsb) is run the same way. Every step is logged.
 A run that stops (ngspice's "timestep too small", an error line) fails the bench.
 
 Prints only 'name = number' figures on stdout; the log goes to stderr. Exits non-zero when a run
@@ -55,6 +66,11 @@ VDD_RANGE = (0.665, 0.735)   # V: the specification's supply, 0.7 V +-5 %
 TEMP_RANGE = (-40.0, 125.0)  # C: the specification's temperature range
 F_LOW_MAX = 3.75      # GHz: band 0 at DAC 0 must reach down to it (row range_low)
 F_HIGH_MIN = 5.0      # GHz: band 15 at DAC 255 must reach up to it (row range_high)
+NPER_CARRY = 30       # periods measured in each carry run: the two halves of the window agree
+                      # to well under 0.1 LSB (dac_step_err_lsb)
+CARRIES = [(16 * k - 1, 16 * k) for k in range(1, 16)]   # the thermometer carries 15->16 .. 239->240
+MID_CARRY = (127, 128)                                   # the largest one, as dac_mid_step_lsb
+CONTROL = (136, 137)  # a step of the LSB alone, run the same way: the ring's own 1-LSB step
 
 
 def log(*a):
@@ -190,6 +206,47 @@ def tracking(code, lsb_per_c, ncode=256):
     return room_up / -lsb_per_c, room_dn / -lsb_per_c
 
 
+def band_lsb_mhz(f0, f255, ncode=256):
+    """The band's mean DAC step in MHz from its ends in GHz: (f(255) - f(0))/255."""
+    if not f255 > f0:
+        raise BenchError("band's top %.6g GHz not above its bottom %.6g GHz" % (f255, f0))
+    return 1e3 * (f255 - f0) / (ncode - 1)
+
+
+def step_lsb(f_lo, f_hi, lsb_mhz):
+    """A code step in LSB of the band's mean step: f at the higher code less f at the lower
+    one (GHz), over lsb_mhz."""
+    if not lsb_mhz > 0:
+        raise BenchError("mean step %.6g MHz" % lsb_mhz)
+    return 1e3 * (f_hi - f_lo) / lsb_mhz
+
+
+def window_freq(edges, a, b):
+    """Frequency (GHz) over the periods a..b of a list of rising edges (s): (b - a)/span."""
+    if not 0 <= a < b < len(edges):
+        raise BenchError("periods %d..%d outside %d edges" % (a, b, len(edges)))
+    return 1e-9 * (b - a) / (edges[b] - edges[a])
+
+
+def half_steps(e_lo, e_hi, lsb_mhz):
+    """A pair's step measured over the first and the second half of its window, in LSB: the
+    halves see different settling and different time steps, so their difference bounds the
+    whole window's own error (about half of it)."""
+    n = min(len(e_lo), len(e_hi)) - 1
+    if n < 2:
+        raise BenchError("%d periods: no halves" % n)
+    h = n // 2
+    return (step_lsb(window_freq(e_lo, 0, h), window_freq(e_hi, 0, h), lsb_mhz),
+            step_lsb(window_freq(e_lo, h, 2 * h), window_freq(e_hi, h, 2 * h), lsb_mhz))
+
+
+def pin_move_pct(f_driven, f_tied):
+    """The frequency with driven band pins against tied pins, in % of the tied one."""
+    if not f_tied > 0:
+        raise BenchError("tied-pin frequency %.6g GHz" % f_tied)
+    return 100 * (f_driven - f_tied) / f_tied
+
+
 def read_wrdata(path, ncols):
     """ngspice wrdata text: (x, y) pairs for each vector; returns t and the y columns."""
     t, cols = [], [[] for _ in range(ncols)]
@@ -230,7 +287,9 @@ xbias vdd 0 vdd nbias pbias vbref bias
 rprop {vsrc} vprop {{2k*rfac}}
 cprop vprop 0 {{150f*cfac}}
 {vset}
-* the oscillator core; band and DAC bits tied to the rails
+* the oscillator core; DAC bits tied to the rails, band pins {pins}
+.include {kit}
+{drivers}
 xring vddr 0 {bands} iint vprop nbias ck ckb ring
 xdac  vdd 0 nbias {dbits} iint dac
 * next stages: ck -> buffer input, ckb -> divide-by-2 clock input
@@ -245,6 +304,7 @@ cwiint iint  0 {{0.5f*wire*cfac}}
 cwvp   vprop 0 {{0.5f*wire*cfac}}
 cwnb   nbias 0 {{0.5f*wire*cfac}}
 cwvb   vbref 0 {{0.5f*wire*cfac}}
+{bandwires}
 cwl1   ckl   0 {{0.15f*wire*cfac}}
 cwl2   ckbl  0 {{0.15f*wire*cfac}}
 * what the load inverters drive in turn (~1 fF): unloaded, their sub-ps edges stopped ff runs
@@ -275,19 +335,37 @@ def bits(code, n):
     return " ".join("vdd" if (code >> i) & 1 else "0" for i in range(n))
 
 
+KIT_INV = "INVx1_ASAP7_75t_R"   # the logic's band-pin driver (pins VSS VDD A Y)
+
+
+def band_pins(band, driven):
+    """The ring's band pins: (the four nets on xring, the driver lines, the pins' wire loads).
+    Driven: each pin from a kit INVx1 on vdd whose input sits at the rail that gives the bit
+    (band bit high = leg on), with 0.5 fF*wire*cfac on the pin as every net between blocks;
+    tied: the pins at the rails."""
+    if not driven:
+        return bits(band, 4), "* band pins tied to the rails", "* (no band pin nets)"
+    drv = "\n".join("xbdrv%d 0 vdd %s b%d %s" % (k, "0" if (band >> k) & 1 else "vdd", k, KIT_INV)
+                    for k in range(4))
+    wires = "\n".join("cwb%d b%d 0 {0.5f*wire*cfac}" % (k, k) for k in range(4))
+    return " ".join("b%d" % k for k in range(4)), drv, wires
+
+
 class Bench:
     """The deck's runs at one corner. By default the corner that signoff hands the bench; another
     bench (benches/doe.py) may give its own folder, header (with its vdd), netlist, a deck made
     from DECK, and the number of measured periods."""
 
-    def __init__(self, folder=None, header=None, netlist=None, vdd=None, deck=DECK, nper=NPER):
+    def __init__(self, folder=None, header=None, netlist=None, vdd=None, deck=DECK, nper=NPER,
+                 driven=True):
         env = LB.Env()
         self.dir = folder or env.dir
         self.header = header or env.header
         self.netlist = netlist or env.netlist
         self.vdd = env.vdd if vdd is None else vdd
-        self.deck, self.nper = deck, nper
+        self.deck, self.nper, self.driven = deck, nper, driven
         LB.spiceinit(self.dir)
+        self.kit = LB.kit_cells(self.dir, self.netlist, [KIT_INV])
         with open(self.header) as f:
             text = f.read()
         m = re.search(r"(?m)^\.temp\s+(\S+)\s*$", text)
@@ -303,31 +381,39 @@ class Bench:
         """A copy of the corner's header with vdd and the temperature moved: (path, vdd, temp)."""
         return LB.header_variant(self.header, self.vdd, self.dir, name, dvdd, dtemp)
 
-    def run(self, name, band, code, f_est, vi0, vprop_v=None, header=None, vdd=None):
+    def run(self, name, band, code, f_est, vi0, vprop_v=None, header=None, vdd=None, nper=None,
+            driven=None):
         """One operating point; f_est [GHz] sets stop time and step, vi0 [V] is iint's start;
         header and vdd, if given, replace the corner's (a supply or temperature variant).
         Returns a dict: f (GHz), ring_ma, vbref, duty, viint, ibias_ua, vleg (V). One rerun, set
         up from what was seen, when the ring ran at another speed than guessed; a run that
-        stops fails."""
-        kw = dict(header=header or self.header, vdd=self.vdd if vdd is None else vdd)
+        stops fails. nper: measured periods (the bench's by default); driven: band pins from
+        kit inverters (the bench's choice by default) or tied."""
+        kw = dict(header=header or self.header, vdd=self.vdd if vdd is None else vdd,
+                  nper=self.nper if nper is None else nper,
+                  driven=self.driven if driven is None else driven)
         try:
             return self.run_once(name, band, code, f_est, vi0, vprop_v, **kw)
         except ShortRun as e:
             log("%s: %s; rerun at %.3g GHz" % (name, e, e.f_seen))
             return self.run_once(name, band, code, e.f_seen, vi0, vprop_v, **kw)
 
-    def run_once(self, name, band, code, f_est, vi0, vprop_v, header=None, vdd=None):
+    def run_once(self, name, band, code, f_est, vi0, vprop_v, header=None, vdd=None, nper=NPER,
+                 driven=True):
         # start-up, the first edge (within a period), SKIP dropped and NPER measured periods, at
         # a frequency no higher than f_est (a run that comes out short is rerun)
-        tstop = T_START + (SKIP + self.nper + 1) / (f_est * 1e9)
+        tstop = T_START + (SKIP + nper + 1) / (f_est * 1e9)
         # >= 60 steps a period at f_est, never over 3 ps (>= 50 a measured period is checked)
         tmax = min(3e-12, 1 / (60 * f_est * 1e9))
         if vprop_v is None:
             vsrc, vset = "vbref", ""
         else:
             vsrc, vset = "vpset", "vpset vpset 0 %.6f" % vprop_v
+        pins, drivers, bandwires = band_pins(band, driven)
         deck = self.deck.format(name=name, band=band, code=code, header=header,
-                           netlist=self.netlist, vsrc=vsrc, vset=vset, bands=bits(band, 4),
+                           netlist=self.netlist, vsrc=vsrc, vset=vset, bands=pins,
+                           pins="driven by kit inverters" if driven else "tied to the rails",
+                           kit=self.kit, drivers=drivers, bandwires=bandwires,
                            dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
                            tstop="%.4gn" % (tstop * 1e9))
         dat = os.path.join(self.dir, name + ".dat")
@@ -340,7 +426,7 @@ class Bench:
         if t[-1] < 0.99 * tstop:
             raise BenchError("%s: transient stopped at %.4g s of %.4g s" % (name, t[-1], tstop))
         try:
-            period, duty, ta, tb = measure(t, ck, vdd / 2, nper=self.nper)
+            period, duty, ta, tb = measure(t, ck, vdd / 2, nper=nper)
         except ShortRun:
             raise
         except BenchError as e:
@@ -350,11 +436,13 @@ class Bench:
                            % (period * 1e12, tmax * 1e12), 1e-9 / period)
         r = dict(f=1e-9 / period, duty=duty, ring_ma=-1e3 * mean_over(t, iv, ta, tb),
                  vbref=mean_over(t, vb, ta, tb), viint=mean_over(t, vi, ta, tb),
-                 ibias_ua=-1e6 * mean_over(t, ib, ta, tb), vleg=mean_over(t, vl, ta, tb))
-        log("%-10s band %2d code %3d vprop %-7s f = %.4f GHz  ring %.3f mA  vbref %.4f V  "
-            "iint %.3f V  ibias %.2f uA  duty %.1f %%"
+                 ibias_ua=-1e6 * mean_over(t, ib, ta, tb), vleg=mean_over(t, vl, ta, tb),
+                 edges=crossings(t, ck, vdd / 2)[0][SKIP:SKIP + nper + 1])
+        log("%-10s band %2d code %3d vprop %-7s f = %.6f GHz  ring %.3f mA  vbref %.4f V  "
+            "iint %.3f V  ibias %.2f uA  duty %.1f %%  (%d periods, pins %s)"
             % (name, band, code, "vbref" if vprop_v is None else "%.4f" % vprop_v, r["f"],
-               r["ring_ma"], r["vbref"], r["viint"], r["ibias_ua"], duty))
+               r["ring_ma"], r["vbref"], r["viint"], r["ibias_ua"], duty, nper,
+               "driven" if driven else "tied"))
         return r
 
 
@@ -401,9 +489,28 @@ def main():
     log("the 5 GHz point: band %d, code %d; DAC carry; Kvp and the trim chord" % (b5, c5))
     r5 = b.run("at5g", b5, c5, f0[b5], vmid)
     f5, viint, vbref = r5["f"], r5["viint"], r5["vbref"]
-    lsb = 1e3 * (f255[b5] - f0[b5]) / 255
-    fm = b.run("at5g_d127", b5, 127, f0[b5], vmid)["f"]
-    fp = b.run("at5g_d128", b5, 128, f0[b5], vmid)["f"]
+    lsb = band_lsb_mhz(f0[b5], f255[b5])
+    ft = b.run("at5g_tied", b5, c5, f5, viint, driven=False)["f"]
+    pin_move = pin_move_pct(f5, ft)
+    log("band pins: %.6f GHz driven, %.6f GHz tied: %+.4f %%" % (f5, ft, pin_move))
+
+    # the thermometer carries: each pair from the same .ic and iint start, the same stop time and
+    # step (set from band b5's bottom, under every code's frequency), NPER_CARRY periods each
+    log("carries at band %d (mean step %.4f MHz), %d periods a run" % (b5, lsb, NPER_CARRY))
+    steps, errs = {}, []
+    for lo, hi in CARRIES + [CONTROL]:
+        ra = b.run("cy_d%03d" % lo, b5, lo, f0[b5], vmid, nper=NPER_CARRY)
+        rb = b.run("cy_d%03d" % hi, b5, hi, f0[b5], vmid, nper=NPER_CARRY)
+        st = step_lsb(ra["f"], rb["f"], lsb)
+        h1, h2 = half_steps(ra["edges"], rb["edges"], lsb)
+        errs.append(abs(h1 - h2) / 2)
+        log("step %3d -> %3d: %+.5f MHz = %.3f LSB (halves %.3f, %.3f)%s"
+            % (lo, hi, 1e3 * (rb["f"] - ra["f"]), st, h1, h2,
+               "  [control: LSB alone]" if (lo, hi) == CONTROL else ""))
+        steps[(lo, hi)] = st
+    carry = [steps[p] for p in CARRIES]
+    log("carry steps (LSB): " + " ".join("%.3f" % x for x in carry))
+    log("measurement: largest half-window disagreement / 2 = %.4f LSB" % max(errs))
     kp = b.run("kvp_p", b5, c5, f5, viint, vbref + DV_KVP)["f"]
     km = b.run("kvp_m", b5, c5, 0.98 * f5, viint, vbref - DV_KVP)["f"]
     cp = b.run("chord_p", b5, c5, f5, viint, vbref + DV_CHORD)["f"]
@@ -439,7 +546,12 @@ def main():
         ("kvp_ghz_v", (kp - km) / (2 * DV_KVP)),
         ("chord_ghz_v", (cp - cm) / (2 * DV_CHORD)),
         ("dac_lsb_mhz", lsb),
-        ("dac_mid_step_lsb", 1e3 * (fp - fm) / lsb),
+        ("dac_mid_step_lsb", steps[MID_CARRY]),
+        ("dac_step_max_lsb", max(carry)),
+        ("dac_step_min_lsb", min(carry)),
+        ("dac_step_err_lsb", max(errs)),
+        ("dac_step_ctrl_lsb", steps[CONTROL]),
+        ("band_pin_move_pct", pin_move),
         ("ring_ma", r5["ring_ma"]),
         ("ibias_ua", r5["ibias_ua"]),
         ("band_5g", b5),
@@ -616,6 +728,39 @@ def selftest():
         check("no drift fails", False)
     except BenchError:
         check("no drift fails", True)
+    check("band's mean step: 255 MHz over 255 codes is 1 MHz",
+          abs(band_lsb_mhz(4.0, 4.255) - 1.0) < 1e-12)
+    try:
+        band_lsb_mhz(4.255, 4.0)
+        check("band ends swapped fail", False)
+    except BenchError:
+        check("band ends swapped fail", True)
+    check("step 1.5 MHz over a 1.5 MHz LSB is 1 LSB (not 2, not -1)",
+          abs(step_lsb(5.0, 5.0015, 1.5) - 1.0) < 1e-9)
+    check("step with the pair swapped is negative", step_lsb(5.0015, 5.0, 1.5) < 0)
+    check("step of 3 MHz over 1.5 MHz is 2 LSB", abs(step_lsb(5.0, 5.003, 1.5) - 2.0) < 1e-9)
+    ed = [k * 200e-12 for k in range(11)]
+    check("window of 10 periods of 200 ps: 5 GHz", abs(window_freq(ed, 0, 10) - 5.0) < 1e-12)
+    ed2 = [k * 200e-12 if k <= 4 else 800e-12 + (k - 4) * 100e-12 for k in range(9)]
+    check("window halves: 5 and 10 GHz, in order",
+          abs(window_freq(ed2, 0, 4) - 5.0) < 1e-12 and abs(window_freq(ed2, 4, 8) - 10.0) < 1e-12)
+    e_lo = [k * 200e-12 for k in range(9)]
+    e_hi = [k * 199.94e-12 for k in range(5)] + [4 * 199.94e-12 + k * 199.97e-12 for k in range(1, 5)]
+    h1, h2 = half_steps(e_lo, e_hi, 1.5)
+    want1 = 1e3 * (1 / 199.94e-12 - 1 / 200e-12) * 1e-9 / 1.5
+    want2 = 1e3 * (1 / 199.97e-12 - 1 / 200e-12) * 1e-9 / 1.5
+    check("half steps: %.3f and %.3f LSB, in order" % (want1, want2),
+          abs(h1 - want1) < 1e-6 and abs(h2 - want2) < 1e-6)
+    check("pin move: 5.05 against 5.0 GHz is +1 %", abs(pin_move_pct(5.05, 5.0) - 1.0) < 1e-9)
+    check("pin move, order swapped, is negative", pin_move_pct(5.0, 5.05) < 0)
+    p, dr, w = band_pins(9, True)
+    check("driven band 9: inputs 0, vdd, vdd, 0 (bit high = input low)",
+          [ln.split()[3] for ln in dr.splitlines()] == ["0", "vdd", "vdd", "0"]
+          and p == "b0 b1 b2 b3")
+    check("tied band 9: vdd 0 0 vdd", band_pins(9, False)[0] == "vdd 0 0 vdd")
+    check("carries: 15 pairs from 15->16 to 239->240, 127->128 among them",
+          len(CARRIES) == 15 and CARRIES[0] == (15, 16) and CARRIES[-1] == (239, 240)
+          and MID_CARRY in CARRIES)
     os.remove(path)
     log("selftest: %d failed" % len(fails))
     return 1 if fails else 0

@@ -11,10 +11,10 @@ Nd  db  db    vss vss nmos_rvt nfin=124000 l=42n $ rvt: vgs 0.085 V at 1.2 nA a 
 Npv vc  pd    vdd vdd pmos_lvt nfin=2 l=42n      $ 10 uA into Nv
 Nv  vc  vc    vss vss nmos_lvt nfin=12 l=42n     $ vc - vgs(cascode, 50 nA a fin) leaves the units'
 *                                                 drains near 3.5 kT/q, the rest of iint to the cascodes
-* hold the dump rail at iint
+* hold the dump rail at io, the filtered output (not at iint, whose ripple it would copy)
 Npg g   pd    vdd vdd pmos_lvt nfin=2 l=42n      $ 10 uA into the level shift
-Npf vss iint  g   vdd pmos_lvt nfin=300 l=42n    $ g = v(iint) + |vgs|, 33 nA a fin (weak inversion)
-Nf  vdd g     vdp vss nmos_lvt nfin=4000 l=42n   $ vdp = g - vgs ~ v(iint): a steered drain hardly moves
+Npf vss io    g   vdd pmos_lvt nfin=300 l=42n    $ g = v(io) + |vgs|, 33 nA a fin (weak inversion)
+Nf  vdd g     vdp vss nmos_lvt nfin=4000 l=42n   $ vdp = g - vgs ~ v(io): a steered drain hardly moves
 *                                                 (dacmm glitch_pair_lsb)
 Nbl vdp nbias vss vss nmos_lvt nfin=8 l=42n      $ 40 uA: Nf carries 40-120 uA over the codes, not 0-80
 * invert the bits
@@ -67,7 +67,7 @@ Nc14 c14 vc s14 vss nmos_lvt nfin=100 l=42n
 Nu15 s15 db vss vss nmos_rvt nfin=4096 l=42n
 Nc15 c15 vc s15 vss nmos_lvt nfin=100 l=42n
 * steer unit 8 on d7
-Na8  iint d7 c8  vss nmos_lvt nfin=64 l=20n     $ 8 fins for each unit it carries (8 here)
+Na8  io   d7 c8  vss nmos_lvt nfin=64 l=20n     $ 8 fins for each unit it carries (8 here)
 Nb8  vdp  an c8  vss nmos_lvt nfin=64 l=20n
 * steer units 9-15 into c8
 Na12 c8   d6 c12 vss nmos_lvt nfin=32 l=20n
@@ -84,8 +84,8 @@ Na11 c10  d4 c11 vss nmos_lvt nfin=8 l=20n
 Nb11 c12  en c11 vss nmos_lvt nfin=8 l=20n
 Na9  c8   d4 c9  vss nmos_lvt nfin=8 l=20n
 Nb9  c10  en c9  vss nmos_lvt nfin=8 l=20n
-* steer units 1-7 into iint
-Na4  iint d6 c4  vss nmos_lvt nfin=32 l=20n
+* steer units 1-7 into io
+Na4  io   d6 c4  vss nmos_lvt nfin=32 l=20n
 Nb4  c8   bn c4  vss nmos_lvt nfin=32 l=20n
 Na6  c4   d5 c6  vss nmos_lvt nfin=16 l=20n
 Nb6  c8   cn c6  vss nmos_lvt nfin=16 l=20n
@@ -93,29 +93,43 @@ Na7  c6   d4 c7  vss nmos_lvt nfin=8 l=20n
 Nb7  c8   en c7  vss nmos_lvt nfin=8 l=20n
 Na5  c4   d4 c5  vss nmos_lvt nfin=8 l=20n
 Nb5  c6   en c5  vss nmos_lvt nfin=8 l=20n
-Na2  iint d5 c2  vss nmos_lvt nfin=16 l=20n
+Na2  io   d5 c2  vss nmos_lvt nfin=16 l=20n
 Nb2  c4   cn c2  vss nmos_lvt nfin=16 l=20n
 Na3  c2   d4 c3  vss nmos_lvt nfin=8 l=20n
 Nb3  c4   en c3  vss nmos_lvt nfin=8 l=20n
-Na1  iint d4 c1  vss nmos_lvt nfin=8 l=20n
+Na1  io   d4 c1  vss nmos_lvt nfin=8 l=20n
 Nb1  c2   en c1  vss nmos_lvt nfin=8 l=20n
 * add the binary units
 Nu3b t3 db vss vss nmos_rvt nfin=2048 l=42n
 Nc3b k3 vc t3  vss nmos_lvt nfin=50 l=42n
-Na3b iint d3  k3 vss nmos_lvt nfin=8 l=20n
+Na3b io   d3  k3 vss nmos_lvt nfin=8 l=20n
 Nb3b vdp  d3n k3 vss nmos_lvt nfin=8 l=20n
 Nu2b t2 db vss vss nmos_rvt nfin=1024 l=42n
 Nc2b k2 vc t2  vss nmos_lvt nfin=25 l=42n
-Na2b iint d2  k2 vss nmos_lvt nfin=4 l=20n
+Na2b io   d2  k2 vss nmos_lvt nfin=4 l=20n
 Nb2b vdp  d2n k2 vss nmos_lvt nfin=4 l=20n
 Nu1b t1 db vss vss nmos_rvt nfin=512 l=42n
 Nc1b k1 vc t1  vss nmos_lvt nfin=12 l=42n
-Na1b iint d1  k1 vss nmos_lvt nfin=2 l=20n
+Na1b io   d1  k1 vss nmos_lvt nfin=2 l=20n
 Nb1b vdp  d1n k1 vss nmos_lvt nfin=2 l=20n
 Nu0b t0 db vss vss nmos_rvt nfin=256 l=42n
 Nc0b k0 vc t0  vss nmos_lvt nfin=6 l=42n
-Na0b iint d0  k0 vss nmos_lvt nfin=2 l=20n
+Na0b io   d0  k0 vss nmos_lvt nfin=2 l=20n
 Nb0b vdp  d0n k0 vss nmos_lvt nfin=2 l=20n
+* isolate the output from the ring's iint (design review H1): iint ripples about +-50 mV at three
+* times the clock, and the switch network's drains (up to 64 fins a switch, on io) turn that
+* ripple into a code-dependent mean current at the carries. Ro and Co pass io's DC current and
+* hold io still at 15 GHz: ripple on io ~ ripple(iint)/(w*Ro*Co).
+Ro  iint io {80*rfac}                           $ 80 ohm: full scale 255*I_lsb ~ 82 uA at ss drops
+*                                                 8 mV at R +20 % (headroom of the units' stack at ss
+*                                                 and -40 C: <= 10 mV); pole with Co near 2 GHz
+Co  io   vss {1p*cfac}                          $ 1 pF: Ro*Co = 80 ps, io ripples ~ 1/7.5 of iint at
+*                                                 15 GHz; power-up adds ~80 ps, a code step reaches
+*                                                 iint within 0.4 ns. A passive (it spreads with
+*                                                 cfac, as the pump's ripple capacitor): a MOS gate
+*                                                 of 10,000 fins here, on either rail, made the
+*                                                 ring bench's operating point singular at its
+*                                                 thermal node (design failures, dac isolation)
 * add the wire loads
 Cw0 pd vss {0.15f*wire*cfac}
 Cw1 db vss {0.15f*wire*cfac}
@@ -168,4 +182,5 @@ Cw47 k0 vss {0.15f*wire*cfac}
 Cw48 k1 vss {0.15f*wire*cfac}
 Cw49 k2 vss {0.15f*wire*cfac}
 Cw50 k3 vss {0.15f*wire*cfac}
+Cw51 io vss {0.15f*wire*cfac}
 .ends dac

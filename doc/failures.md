@@ -622,3 +622,16 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   (seed 30), vprop (seed 91), the bias probe's internal drain (seed 1039), the DAC's d2n (seed
   1074). They count as failed runs and were not run again. Seed 30 run alone fails the same way;
   cause not found. The bench now keeps a failed run's decks and logs.
+
+## The DAC's isolation from iint and the band switches' local drivers (design review H1, H2, H9)
+
+- **A MOS capacitor of thousands of fins stopped the ring bench**: the DAC's io capacitor as a
+  10,000-fin `nmos_slvt` gate to vss (then 12,000 lvt fins, twelve devices of 1,000, and the
+  channel on io with the gate at vdd) and the band gates' hold capacitors (an nmos to vss and a
+  pmos to vdd on each switch gate, 6 and 2 fins a switch fin) each met singular-matrix warnings
+  at their own thermal or internal drain node during the gmin stepping of the bench's operating
+  point (tt: `n.xdac.nco#t` at b00 and b04, `n.xring.nhp0#di`, `n.xring.nhn0#t`), which voids
+  the run; which run failed moved with the variant. Cause not found beyond that: devices that
+  carry no current, every terminal but one on a single node. Fix: io's capacitor is a 1 pF·cfac
+  passive, as the pump's ripple capacitor, and the band gates are held by their second
+  inverter's low output resistance (one pmos fin a switch fin) with no capacitors.
