@@ -113,7 +113,9 @@ Three current-starved inverters; only the pull-downs are starved, from the share
   transient of 2026-12-23, not a bench: band 7 → 8 at code 128 from kit INVx1 drivers, pin edge
   to g3 at vdd/2 in 33 ps at tt and 43 ps at ss, the ring's period changing in the cycle of the
   edge; schematic). Two inversions
-  keep the polarity (bit high = leg on). MOS capacitors on the gates were tried and dropped
+  keep the polarity (bit high = leg on). With the pins tied, the ring with these drivers runs
+  0.038 % from the same ring with its switch gates tied straight to the rails (the same one-off
+  runs, tt, band 8, code 144): the drivers hold the gates nearly as a rail does. MOS capacitors on the gates were tried and dropped
   (design failures). The ring bench drives its band pins through kit INVx1 cells as the logic does
   and prints band_pin_move_pct, the 5 GHz point with driven pins against tied ones (row
   band_pin_move, |move| ≤ 0.1 %).
@@ -187,8 +189,9 @@ dacmm bench (`signoff sim signoff/luce.toml dacmm --corner C`, schematic, 40 see
   1/7.5 of iint's. Ro is set by headroom: the DC drop is 255·I_lsb·Ro·rfac ≈ 82 µA · 96 Ω ≈
   8 mV at full scale at ss (R +20 %), inside the plan's 10 mV, where the units' stack has the
   least room (ss and −40 °C). Co then sets the filter; Ro·Co ≈ 80 ps adds little to the DAC's
-  10 ns power-up (dacmm powerup_settle_ns) and settles a code step at iint well inside a reference
-  cycle. Co is a passive that spreads with cfac (as the pump's ripple capacitor): MOS capacitors
+  10 ns power-up and settles a code step at iint well inside a reference cycle (dacmm at ss
+  after the isolation, `make bench BENCH=dacmm CORNER=ss` of 2026-12-23, schematic:
+  powerup_settle_ns 5.88, settle_ns 0.855, carry_3sigma_lsb 0.351, worst_dnl_lsb 0.322). Co is a passive that spreads with cfac (as the pump's ripple capacitor): MOS capacitors
   of 10,000 fins made the ring bench's operating point singular (design failures). The RC draws
   iint's ripple current and moves the whole ring by 1–5 %. The ring bench prints every carry's
   step in LSB of the band's mean step (dac_step_max_lsb, dac_step_min_lsb, dac_mid_step_lsb;
