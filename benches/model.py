@@ -140,6 +140,16 @@ E_Q = 10e-12                     # s: phase error each side in the pump's charge
                                  # error that the loop holds after a 0.1 % reference step)
 Q_STEP = "2p"                    # its max step (the loop runs' step; 1p moved q0 by 0.001 fC at tt)
 Q_REST = 0.02e-15                # C: its two cycles at zero phase error agree this well (0.2 ps of Icp)
+CARRY_CODES = [0] + [c for k in range(1, 16) for c in (16 * k - 1, 16 * k)] + [255]
+                                 # the ring's codes for the DAC axis: each thermometer carry of the
+                                 # 4+4 DAC +-1 code (15|16 ... 239|240, 127|128 among them) and
+                                 # the ends; each pair started from one state (design review H1, H4)
+SW_BIT = 0                       # the band pin stepped in the band switch run (b5 -> b5 ^ 1: one
+                                 # band, the loop's step when the DAC meets a rail)
+SW_PRE = 8                       # ck periods before the pin's edge (the last 4 give the old line)
+SW_POST = 2.5e-9                 # s run after the edge (the last SW_NEW periods give the new line)
+SW_NEW = 4
+SW_EDGE = 18e-12                 # s: the inverter input's edge (as the PFD decks' source edges)
 NOISE_J = 16                     # bias points of the cycle for .noise
 F_WHITE = 1e6                    # Hz: frequency at which the white parts are read
 F_FLICK = 1e3                    # Hz: frequency at which the flicker parts are read
@@ -244,6 +254,121 @@ def noise_terms(points, f_white, f_flick):
             a += sign * math.sqrt(max(s, 0.0) * f_flick)
         f += (a / n) ** 2
     return w, f
+
+
+# --- the ring's DAC axis and the band switch (checked by --selftest) --------------------------------
+
+def parabola(y0, x1, y1, y2):
+    """(a, b, c) of y = a + b x + c x^2 through (0, y0), (x1, y1), (1, y2)."""
+    c = (y1 - y0 - x1 * (y2 - y0)) / (x1 * x1 - x1)
+    return y0, y2 - y0 - c, c
+
+
+def parabola_at(q, x):
+    return q[0] + x * (q[1] + q[2] * x)
+
+
+def parabola_inverse(q, y, near):
+    """The x at which the parabola q reaches y, the root nearest `near`."""
+    a, b, c = q[0] - y, q[1], q[2]
+    if abs(c) < 1e-12 * max(abs(b), 1e-300):
+        return -a / b
+    d = b * b - 4 * a * c
+    if d < 0:
+        raise BenchError("the ring's frequency %.6g Hz lies beyond its parabola's vertex" % y)
+    r = [(-b + sg * math.sqrt(d)) / (2 * c) for sg in (1, -1)]
+    return min(r, key=lambda x: abs(x - near))
+
+
+def ring_axis(dc, codes, hz):
+    """The model's DAC axis (256 values, 0 at code 0, 1 at 255) from the ring's frequencies hz at
+    the ascending codes (0, 128 and 255 among them) of one band: at each ring code the x at which
+    the ring's parabola through its codes 0, 128 and 255 (at x = 0, dc[128], 1) reaches the ring's
+    frequency; between two ring codes the DC table dc's shape, scaled to meet both. A carry step
+    that the ring shows and the DC table does not is then the model's too."""
+    if list(codes) != sorted(set(codes)) or not {0, 128, 255} <= set(codes) or len(hz) != len(codes):
+        raise BenchError("ring codes %s: not ascending, or without 0, 128 and 255" % list(codes))
+    k = {c: i for i, c in enumerate(codes)}
+    q = parabola(hz[k[0]], dc[128], hz[k[128]], hz[k[255]])
+    xm = {c: parabola_inverse(q, hz[i], dc[c]) for i, c in enumerate(codes)}
+    axis = [0.0] * 256
+    for ca, cb in zip(codes, codes[1:]):
+        if not dc[cb] != dc[ca]:
+            raise BenchError("the DC table is flat between codes %d and %d" % (ca, cb))
+        for c in range(ca, cb + 1):
+            axis[c] = xm[ca] + (dc[c] - dc[ca]) * (xm[cb] - xm[ca]) / (dc[cb] - dc[ca])
+    return axis
+
+
+def carry_steps(axis, q):
+    """[(c, step)] for each thermometer carry c|c+1 (c = 16k - 1, k = 1..15): the frequency step
+    f(axis[c + 1]) - f(axis[c]) on the parabola q (one band's ring curve in the axis), in LSB of the
+    mean of the other 30 steps from code 16(k - 1) to 16(k + 1) - 1."""
+    f = lambda c: parabola_at(q, axis[c])
+    out = []
+    for k in range(1, 16):
+        c, lo, hi = 16 * k - 1, 16 * (k - 1), 16 * (k + 1) - 1
+        step = f(c + 1) - f(c)
+        mean = (f(hi) - f(lo) - step) / (hi - lo - 1)
+        if not mean > 0:
+            raise BenchError("the ring's mean step around code %d is not positive" % c)
+        out.append((c, step / mean))
+    return out
+
+
+def line_fit(t, n):
+    """Least-squares n = A + f t: (A, f)."""
+    m = len(t)
+    if m < 2:
+        raise BenchError("a line needs two edges")
+    tm, nm = sum(t) / m, sum(n) / m
+    stt = sum((x - tm) ** 2 for x in t)
+    f = sum((x - tm) * (y - nm) for x, y in zip(t, n)) / stt
+    return nm - f * tm, f
+
+
+def switch_fit(edges, t_e, n_old, n_new):
+    """The band switch from the ring's rising edges (ascending times) and the time t_e of the band
+    pin's drive edge: the old band's line from the n_old edges before t_e, the new band's from the
+    last n_new edges; T = td + tau, where the two lines cross, less t_e (the phase the switch
+    costs, over the frequency step, is that of an instant switch T late); then td (tau = T - td)
+    fitted to the edges between by least squares over 201 values in [0, T]: the model's
+    f = f_new + (f_old - f_new) g(t - t_e), g = 1 until td, then exp(-(t - t_e - td)/tau).
+    Returns (T, td, tau, f_old, f_new, rms residual of the fit in cycles)."""
+    pre = [t for t in edges if t < t_e][-n_old:]
+    if len(pre) < n_old or len(edges) < n_old + n_new + 2:
+        raise BenchError("band switch: too few edges (%d)" % len(edges))
+    ids = list(range(len(edges)))
+    i0 = edges.index(pre[0])
+    a_o, f_o = line_fit(pre, ids[i0:i0 + n_old])
+    a_n, f_n = line_fit(edges[-n_new:], ids[-n_new:])
+    if not abs(f_o - f_n) > 1e-3 * f_o:
+        raise BenchError("band switch: the ring moved by %.4g Hz only" % (f_n - f_o))
+    T = (a_n - a_o) / (f_o - f_n) - t_e
+    mid = [(t, i) for t, i in zip(edges, ids) if t > t_e and i < ids[-n_new]]
+
+    def sse(td):
+        tau = max(T - td, 0.0)
+        e = 0.0
+        for t, i in mid:
+            sw = t - t_e
+            model = a_o + f_o * t - (f_o - f_n) * (sw - band_switch_integral(td, tau, sw))
+            e += (i - model) ** 2
+        return e
+    if T <= 0:
+        return T, 0.0, 0.0, f_o, f_n, math.sqrt(sse(0.0) / max(len(mid), 1))
+    best = min((T * j / 200 for j in range(201)), key=sse)
+    return T, best, T - best, f_o, f_n, math.sqrt(sse(best) / max(len(mid), 1))
+
+
+def band_switch_integral(td, tau, s):
+    """G(s) = integral over 0..s of the switch's weight g (1 until td, then exp(-(s - td)/tau); 0
+    after td when tau = 0): the model's own (model/src/loop.cpp, band_switch_integral)."""
+    if s <= 0:
+        return 0.0
+    if s <= td:
+        return s
+    return td + (tau * (1 - math.exp(-(s - td) / tau)) if tau > 0 else 0.0)
 
 
 # --- the corner --------------------------------------------------------------------------------
@@ -377,8 +502,26 @@ class Bench:
 
     # --- ring core ---------------------------------------------------------------------------
 
-    def core(self, sfx, band, code, vsrc="vbref", vset=""):
-        """Ring core cards, nodes suffixed with sfx (one copy of the core)."""
+    @staticmethod
+    def band_pins(s, band, pin_src=None):
+        """The band pins band0..3 (suffix s) from kit INVx1s as the logic drives them: each
+        inverter's input at the rail opposite the bit (design review H2), or from pin_src's node
+        for bit pin_src[0]; 0.5 fF*wire of wire on each pin, as on the nets between blocks."""
+        out = ["* band pins from kit INVx1 (as the logic drives them), inputs at the rails"]
+        for i in range(4):
+            if pin_src is not None and pin_src[0] == i:
+                src = pin_src[1]
+            else:
+                src = "0" if (band >> i) & 1 else "vdd"
+            out += ["Xbp%d%s 0 vdd %s band%d%s INVx1_ASAP7_75t_SL" % (i, s, src, i, s),
+                    "Cwb%d%s band%d%s 0 {0.5f*wire*cfac}" % (i, s, i, s)]
+        return out
+
+    def core(self, sfx, band, code, vsrc="vbref", vset="", pin_src=None):
+        """Ring core cards, nodes suffixed with sfx (one copy of the core). The band pins are
+        driven as the logic drives them: a kit INVx1 a pin, its input at the rail (design review
+        H2); pin_src = (bit, node) drives that bit's inverter from node instead (the band switch
+        run). The deck must include the kit's cells (self.kit)."""
         s = sfx
         bits = lambda v, n: " ".join("vdd" if (v >> i) & 1 else "0" for i in range(n))
         out = ["* ring core %s: bias, ring at band %d, DAC at code %d, buffer into 30 fF, /2"
@@ -390,8 +533,9 @@ class Bench:
                "Cprop%s vprop%s 0 %s" % (s, s, self.cr_expr)]
         if vset:
             out.append(vset)
+        out += self.band_pins(s, band, pin_src)
         out += ["Xring%s vdd 0 %s iint%s vprop%s nbias%s ck%s ckb%s ring"
-                % (s, bits(band, 4), s, s, s, s, s),
+                % (s, " ".join("band%d%s" % (i, s) for i in range(4)), s, s, s, s, s),
                 "Xdac%s vdd 0 nbias%s %s iint%s dac" % (s, s, bits(code, 8), s),
                 "Xbuf%s vdd 0 ck%s out%s buf" % (s, s, s),
                 "Cser%s out%s 0 {30f*cfac}" % (s, s),
@@ -410,18 +554,18 @@ class Bench:
                 % (sfx, sfx, sfx, sfx, vi0))
 
     def freq(self, name, band, code, f_est, vi0, dvp=None, dvdd=0.0, dtemp=0.0, nper=NPER,
-             _again=True):
+             _again=True, skip=SKIP, rerun_vi=True):
         """One oscillator run: SKIP + nper ck periods after the kick-start, max step T/STEPS; with
         dvdd or dtemp, on a copy of the corner's header with the supply or the temperature moved
         (variant). Returns dict f, viint, vbref, ck_ckb (ck's rise to ckb's next rise, mean), dat.
-        A run with too few periods, or whose iint start lay more than VI_TOL off its mean, runs
-        once more from what it saw."""
+        A run with too few periods, or (rerun_vi) whose iint start lay more than VI_TOL off its
+        mean, runs once more from what it saw; skip periods are dropped before the nper measured."""
         vsrc, vset = "vbref", ""
         if dvp is not None:
             vsrc, vset = "vpset", "Vpset vpset 0 %.6f   $ vprop's set point (bench source)" % dvp
         per = 1.0 / f_est
         tmax = min(TMAX, per / STEPS)
-        tstop = 0.05e-9 + (SKIP + nper + 1.5) * per
+        tstop = 0.05e-9 + (skip + nper + 1.5) * per
         header, vdd, temp = None, self.vdd, None
         if dvdd or dtemp:
             header, vdd, temp = self.variant(name, dvdd, dtemp)
@@ -429,7 +573,7 @@ class Bench:
                      name, band, code, "" if dvp is None else ", vprop %.4f V" % dvp,
                      "" if not dvdd else ", vdd %+.0f mV (%.4g V)" % (dvdd * 1e3, vdd),
                      "" if not dtemp else ", %+g C (%g C)" % (dtemp, temp)), header),
-                 "Vdd vdd 0 {vdd}"]
+                 ".include %s" % self.kit, "Vdd vdd 0 {vdd}"]
         lines += self.core("", band, code, vsrc, vset)
         lines += [".ic " + self.ic("", vi0),
                   ".control", "set wr_vecnames", "set wr_singlescale",
@@ -442,21 +586,22 @@ class Bench:
         self.run(name, "\n".join(lines) + "\n")
         thr = "%.6g" % (vdd / 2)
         allc = LB.meas("period", dat, "v(ck)", "--thr", thr)
-        if allc["cycles"] < SKIP + nper:
+        if allc["cycles"] < skip + nper:
             if not _again:
-                raise BenchError("%s: %d ck cycles, %d needed" % (name, allc["cycles"], SKIP + nper))
+                raise BenchError("%s: %d ck cycles, %d needed" % (name, allc["cycles"], skip + nper))
             f_seen = 1e9 * allc["freq_ghz"]
             log("%s: %d cycles only; rerun at %.3f GHz" % (name, allc["cycles"], f_seen / 1e9))
-            return self.freq(name, band, code, 0.97 * f_seen, vi0, dvp, dvdd, dtemp, nper, False)
+            return self.freq(name, band, code, 0.97 * f_seen, vi0, dvp, dvdd, dtemp, nper, False,
+                             skip, rerun_vi)
         p = LB.meas("period", dat, "v(ck)", "--thr", thr, "--last", nper)
         f = 1e9 * p["freq_ghz"]
         t_end = LB.meas("info", dat)["t_end_ns"] * 1e-9
         ta = t_end - nper / f
         vi = LB.meas("avg", dat, "v(iint)", "--from", "%.6g" % ta)["avg"]
         vb = LB.meas("avg", dat, "v(vbref)", "--from", "%.6g" % ta)["avg"]
-        if abs(vi - vi0) > VI_TOL and _again:
+        if abs(vi - vi0) > VI_TOL and _again and rerun_vi:
             log("%s: iint %.4f V against a start of %.4f V; rerun from it" % (name, vi, vi0))
-            return self.freq(name, band, code, f, vi, dvp, dvdd, dtemp, nper, False)
+            return self.freq(name, band, code, f, vi, dvp, dvdd, dtemp, nper, False, skip)
         t, (ck, ckb) = read_columns(dat, ["v(ck)", "v(ckb)"])
         e1, e2 = crossings(t, ck, float(thr)), crossings(t, ckb, float(thr))
         dl = [min(x for x in e2 if x > y) - y for y in e1 if y >= ta - 0.5 / f and y < e2[-1]]
@@ -563,6 +708,75 @@ class Bench:
                                dvp=vbref + dv)["f"]
         return ((fs[DV_CURV] - fs[-DV_CURV]) / (2 * DV_CURV),
                 (fs[DV_CURV] + fs[-DV_CURV] - 2 * f0) / (2 * DV_CURV ** 2))
+
+    def carries(self, pool, band, f_of_code, vi_of_code):
+        """The ring at band `band` at every code of CARRY_CODES (SKIP + NPER periods a run, as the
+        tables), each carry's two codes started from one state (iint at the pair's mean code), so
+        that the start's residue, which moves both alike, drops out of the carry's step. Returns
+        the futures {code: future of freq's dict}."""
+        groups, k = [], 0
+        while k < len(CARRY_CODES):
+            c = CARRY_CODES[k]
+            if k + 1 < len(CARRY_CODES) and CARRY_CODES[k + 1] == c + 1:
+                groups.append((c, c + 1))
+                k += 2
+            else:
+                groups.append((c,))
+                k += 1
+        futs = {}
+        for g in groups:
+            vi = vi_of_code(sum(g) / len(g))
+            for c in g:
+                futs[c] = pool.submit(self.freq, "dax_b%02d_c%03d" % (band, c), band, c,
+                                      0.98 * f_of_code(c), vi, rerun_vi=False)
+        return futs
+
+    def band_switch(self, band, code, f_old, f_new, vi):
+        """How long a band switch takes on transistors: the ring core at (band, code), the pin of
+        band bit SW_BIT driven by its kit INVx1 whose input steps (SW_EDGE, through the rail
+        opposite) SW_PRE periods after the kick-start, to band ^ (1 << SW_BIT); SW_POST more run.
+        The ck edges give switch_fit's T (from the inverter input's edge at vdd/2: the logic's
+        edge), td and tau; the pin's own crossing of vdd/2 is logged."""
+        bit = SW_BIT
+        b_new = band ^ (1 << bit)
+        per = 1.0 / f_old
+        t_e = 0.05e-9 + SW_PRE * per
+        tstop = t_e + SW_POST
+        tmax = min(TMAX, min(per, 1.0 / f_new) / STEPS)
+        v0 = "0" if (band >> bit) & 1 else "{vdd}"      # the inverter's input: the bit's opposite
+        v1 = "0" if (b_new >> bit) & 1 else "{vdd}"
+        ta, tb = t_e - SW_EDGE / 2, t_e + SW_EDGE / 2
+        lines = [self.head("band switch: band %d -> %d (pin %d through its INVx1), code %d"
+                           % (band, b_new, bit, code)),
+                 ".include %s" % self.kit, "Vdd vdd 0 {vdd}",
+                 "* the band pin's inverter input: the logic's edge (bench source, %.0f ps edge)"
+                 % (SW_EDGE * 1e12),
+                 "Vsw bsw 0 pwl(0 %s %.6gp %s %.6gp %s)" % (v0, ta * 1e12, v0, tb * 1e12, v1)]
+        lines += self.core("", band, code, pin_src=(bit, "bsw"))
+        lines += [".ic " + self.ic("", vi),
+                  ".control", "set wr_vecnames", "set wr_singlescale",
+                  "tran %.4gp %.5gn 0 %.4gp" % (tmax * 1e12, tstop * 1e9, tmax * 1e12),
+                  "wrdata band_switch.dat v(ck) v(band%d)" % bit,
+                  ".endc", ".end"]
+        self.run("band_switch", "\n".join(lines) + "\n")
+        t, (ck, pin) = read_columns(os.path.join(self.dir, "band_switch.dat"), ["v(ck)", "v(band%d)" % bit])
+        h = self.vdd / 2
+        edges = crossings(t, ck, h)
+        pins = [x for x in crossings(t, pin, h, rising=bool((b_new >> bit) & 1)) if x > ta]
+        if not pins:
+            raise BenchError("band_switch: the pin never crossed vdd/2 after its edge")
+        T, td, tau, fo, fn, rms = switch_fit(edges, t_e, 4, SW_NEW)
+        log("band switch %d -> %d: ring %.5f -> %.5f GHz; pin at vdd/2 %.1f ps after the edge; "
+            "T = %.1f ps (td %.1f ps, tau %.1f ps; fit rms %.4f cycles)"
+            % (band, b_new, fo / 1e9, fn / 1e9, (pins[0] - t_e) * 1e12, T * 1e12, td * 1e12,
+               tau * 1e12, rms))
+        if not -5e-12 < T < SW_POST / 2:
+            raise BenchError("band_switch: the switch's time %.1f ps is outside 0..%.0f ps"
+                             % (T * 1e12, SW_POST / 2 * 1e12))
+        self.fig["band_switch_ps"] = T * 1e12
+        self.fig["band_switch_pin_ps"] = (pins[0] - t_e) * 1e12
+        self.fig["band_switch_fit_rms_cycles"] = rms
+        return max(T, 0.0), min(max(td, 0.0), max(T, 0.0)), max(tau, 0.0)
 
     def div_delay(self, f5):
         """The dividers' delay from the /2's clock (the ring's ckb) rising to fb rising, at N = 12
@@ -749,7 +963,8 @@ class Bench:
         """vprop's noise with the pump idle; the pump's on-state output current noise; Rref."""
         ring_load = ["* vprop's next stage: the ring, frozen (stage nodes and iint held: bench "
                      "instruments), so that vprop drives the proportional device's gate",
-                     "Xring vdd 0 vdd 0 0 vdd iint vprop nbias ck ckb ring",
+                     *self.band_pins("", 9),
+                     "Xring vdd 0 band0 band1 band2 band3 iint vprop nbias ck ckb ring",
                      "Vh1 hn1 0 %.4f" % (self.vdd * 0.5), "Vm1 hn1 xring.n1 0",
                      "Vh2 hn2 0 %.4f" % (self.vdd * 0.5), "Vm2 hn2 xring.n2 0",
                      "Vh3 hn3 0 %.4f" % (self.vdd * 0.5), "Vm3 hn3 xring.n3 0",
@@ -965,7 +1180,7 @@ class Bench:
         tstop = t_s + (ISF_K * ISF_M + 1.5) * T
         lines = [self.head("ISF at the 5 GHz point: band %d, code %d, %d kicks a copy"
                            % (band, code, ISF_K)),
-                 "Vdd vdd 0 {vdd}"]
+                 ".include %s" % self.kit, "Vdd vdd 0 {vdd}"]
         ics = []
         for sfx in ("r", "a", "b"):
             lines += self.core(sfx, band, code)
@@ -1040,12 +1255,12 @@ class Bench:
         xsi, ysi = [p[0] for p in hii], [p[1] for p in hii]
         lines = [self.head("ring noise: the core at band %d, code %d, frozen at %d bias points"
                            % (band, code, len(bias))),
-                 "Vdd vdd 0 {vdd}",
+                 ".include %s" % self.kit, "Vdd vdd 0 {vdd}",
                  "Xbias vdd 0 vdd nbias pbias vbref bias",
                  "* vprop held at vbref (a held bias point: its noise is the vprop term's)",
                  "Vvp vprop 0 %.6f" % vbref,
-                 "Xring vdd 0 %s iint vprop nbias ck ckb ring"
-                 % " ".join("vdd" if (band >> i) & 1 else "0" for i in range(4)),
+                 *self.band_pins("", band),
+                 "Xring vdd 0 band0 band1 band2 band3 iint vprop nbias ck ckb ring",
                  "Xdac vdd 0 nbias %s iint dac"
                  % " ".join("vdd" if (code >> i) & 1 else "0" for i in range(8)),
                  "Cwn nbias 0 {0.5f*wire*cfac}", "Cwi iint 0 {0.5f*wire*cfac}",
@@ -1283,7 +1498,16 @@ def measure(env):
         for kb in CHORD_BANDS:
             r = tab[(kb, 128)]
             jobs["chord%d" % kb] = pool.submit(b.kvp_chord, kb, r["f"], r["viint"], r["vbref"])
+        # the ring's own frequency at each carry's two codes, and a band switch (design review H1,
+        # H4, H9): starts from the tables, linear in code
+        lin = lambda band, key, c: tab[(band, 0)][key] + (tab[(band, 255)][key] - tab[(band, 0)][key]) * c / 255
+        b_sw = b5 ^ (1 << SW_BIT)
+        log("the ring at band %d at %d codes (each thermometer carry +-1 code) and a band switch "
+            "%d -> %d at code %d" % (b5, len(CARRY_CODES), b5, b_sw, c5))
+        fcar = b.carries(pool, b5, lambda c: lin(b5, "f", c), lambda c: lin(b5, "viint", c))
+        jobs["switch"] = pool.submit(b.band_switch, b5, c5, f5, lin(b_sw, "f", c5), vi5)
         res = {k: j.result() for k, j in jobs.items()}
+        car = {c: fu.result()["f"] for c, fu in fcar.items()}
         hn1, hii, bias, _ = res["isf"]
         log("ring noise: .noise at %d bias points of the cycle" % len(bias))
         W, F = b.ring_noise(b5, c5, vb5, hn1, hii, bias)
@@ -1305,7 +1529,30 @@ def measure(env):
     P["ring_f0_hz"] = [tab[(k, 0)]["f"] for k in range(16)]
     P["ring_f128_hz"] = f128
     P["ring_f255_hz"] = [tab[(k, 255)]["f"] for k in range(16)]
-    P["dac_table"] = res["dac"]
+    # the model's DAC axis from the ring's frequencies at the carries (ring_axis); the DC table
+    # kept beside it
+    dc = res["dac"]
+    hz = [car[c] for c in CARRY_CODES]
+    axis = ring_axis(dc, CARRY_CODES, hz)
+    q_axis = parabola(tab[(b5, 0)]["f"], axis[128], f128[b5], tab[(b5, 255)]["f"])
+    q_dc = parabola(tab[(b5, 0)]["f"], dc[128], f128[b5], tab[(b5, 255)]["f"])
+    st_axis, st_dc = carry_steps(axis, q_axis), carry_steps(dc, q_dc)
+    log("carry steps at band %d (LSB of the mean of the 30 steps around each), the model's axis "
+        "(the ring's) / the DC table: %s" % (b5, ", ".join(
+            "%d|%d %.2f/%.2f" % (c, c + 1, a, d) for (c, a), (_, d) in zip(st_axis, st_dc))))
+    c_max, s_max = max(st_axis, key=lambda x: abs(x[1]))
+    P["params_format"] = 2
+    P["dac_table"] = axis
+    P["dac_dc_table"] = dc
+    P["dac_ring_band"] = b5
+    P["dac_ring_codes"] = list(CARRY_CODES)
+    P["dac_ring_hz"] = hz
+    P["band_delay_s"], P["band_tau_s"] = res["switch"][1], res["switch"][2]
+    b.fig["model_dac_step_max_lsb"] = s_max
+    b.fig["model_dac_step_max_code"] = c_max
+    b.fig["dac_dc_step_max_lsb"] = max((x[1] for x in st_dc), key=abs)
+    b.fig["band_delay_ps"] = P["band_delay_s"] * 1e12
+    b.fig["band_tau_ps"] = P["band_tau_s"] * 1e12
     P["kvp_hz_per_v"] = interp_bands(kv)
     P["kvp2_hz_per_v2"] = interp_bands(kv2)
     push = {}
@@ -1329,6 +1576,20 @@ def measure(env):
             "drift_hz_per_c: temperature drift at the 5 GHz point from %g C to %g C (inside -40..125 C)."
             % (env.temp, env.temp + dtemp)],
     }
+    notes["dac_table"] = [
+        "dac_table: the model's DAC axis: at each code of dac_ring_codes the x at which the ring's "
+        "parabola through its codes 0, 128, 255 (at x = 0, dac_dc_table[128], 1) meets the ring's "
+        "frequency dac_ring_hz (band dac_ring_band, band pins driven by kit INVx1s), the DC table's "
+        "shape between them (benches/model.py ring_axis). Largest carry step: %.2f LSB at %d|%d "
+        "(the DC table's largest: %.2f)." % (s_max, c_max, c_max + 1, b.fig["dac_dc_step_max_lsb"])]
+    notes["dac_dc_table"] = [
+        "dac_dc_table: the DAC's output current at each code over its current at 255 (less that at "
+        "0), a DC sweep with iint held at the ring's mean iint at the 5 GHz point."]
+    notes["band_delay_s"] = [
+        "band_delay_s, band_tau_s: band %d -> %d at code %d, pin %d's kit INVx1 input stepped: the "
+        "switch costs the phase of an instant switch %.1f ps late (band_switch_ps), fitted as a "
+        "delay and a first-order settling (benches/model.py switch_fit)."
+        % (b5, b5 ^ (1 << SW_BIT), c5, SW_BIT, b.fig["band_switch_ps"])]
     P["div_delay_s"] = div
     P["icp_up_a"] = up
     P["icp_dn_a"] = dn
@@ -1379,8 +1640,10 @@ def measure(env):
     return P, fig, notes
 
 
-KEYS = [("corner", 1), ("vdd_v", 1), ("temp_c", 1), ("f_ref_hz", 1), ("ring_f0_hz", 16),
-        ("ring_f128_hz", 16), ("ring_f255_hz", 16), ("dac_table", 256), ("kvp_hz_per_v", 16),
+KEYS = [("corner", 1), ("params_format", 1), ("vdd_v", 1), ("temp_c", 1), ("f_ref_hz", 1),
+        ("ring_f0_hz", 16), ("ring_f128_hz", 16), ("ring_f255_hz", 16), ("dac_table", 256),
+        ("dac_dc_table", 256), ("dac_ring_band", 1), ("dac_ring_codes", len(CARRY_CODES)),
+        ("dac_ring_hz", len(CARRY_CODES)), ("band_delay_s", 1), ("band_tau_s", 1), ("kvp_hz_per_v", 16),
         ("kvp2_hz_per_v2", 16), ("push_hz_per_v", 1), ("drift_hz_per_c", 1), ("div_delay_s", 1),
         ("icp_up_a", 16), ("icp_dn_a", 16), ("half_ratio", 1), ("pfd_delay_s", 1),
         ("pfd_reset_s", 1), ("pfd_skew_s", 1), ("r_ohm", 1), ("cr_f", 1), ("rref_ohm", 1),
@@ -1399,8 +1662,12 @@ def write_params(path, P, title, notes=None):
         if key == "corner":
             lines.append("corner = %s" % v)
             continue
-        if key == "dac_table":
-            lines.append("dac_table = " + " ".join("%.6f" % x for x in vals))
+        if key in ("dac_table", "dac_dc_table"):
+            lines.append("%s = %s" % (key, " ".join("%.8f" % x for x in vals)))
+        elif key in ("params_format", "dac_ring_band", "dac_ring_codes"):
+            lines.append("%s = %s" % (key, " ".join("%d" % x for x in vals)))
+        elif key == "dac_ring_hz":
+            lines.append("%s = %s" % (key, " ".join("%.10g" % x for x in vals)))
         else:
             lines.append("%s = %s" % (key, " ".join("%.7g" % x for x in vals)))
     with open(path, "w") as f:
@@ -1430,14 +1697,36 @@ def title(env, how):
             "(.noise), not a noise simulation."]
 
 
+# luce_model bench's figures and how many times each is printed (lock_us once for each ratio, 12,
+# 14 and 16; the transfer's figures once, the worst over ratios, target positions and amplitudes)
+MODEL_FIGURES = (("lock_us", 3), ("peaking_db", 1), ("peaking_ratio", 1), ("peaking_acc_lsb", 1),
+                 ("peaking_amp_ps", 1), ("bw_mhz", 1), ("bw_min_mhz", 1), ("bw_min_ratio", 1),
+                 ("bw_min_acc_lsb", 1), ("bw_min_amp_ps", 1), ("bw_max_mhz", 1), ("bw_max_ratio", 1),
+                 ("bw_max_acc_lsb", 1), ("bw_max_amp_ps", 1), ("land_err_max_lsb", 1),
+                 ("relock_us", 1), ("jitter_ps", 1), ("jitter_ring_ps", 1), ("jitter_vprop_ps", 1),
+                 ("jitter_cp_ps", 1), ("jitter_dac_ps", 1))
+
+
+def check_model_figures(out):
+    """out: (name, value) pairs as luce_model bench printed them; each of MODEL_FIGURES the times
+    it names, and nothing else."""
+    names = [k for k, _ in out]
+    want = dict(MODEL_FIGURES)
+    for k in names:
+        if k not in want:
+            raise BenchError("luce_model printed an unknown figure %s" % k)
+    for k, n in MODEL_FIGURES:
+        if names.count(k) != n:
+            raise BenchError("luce_model printed %s %d times, %d expected" % (k, names.count(k), n))
+
+
 def run_model(params):
-    """`luce_model bench PARAMS`: its figures as (name, value) pairs in the order printed (it
-    prints bw_mhz, bw_amp_ps, peaking_db, peaking_amp_ps and lock_us once for each ratio, 12, 14
-    and 16). Its log (stderr) is passed on line by line as it runs."""
+    """`luce_model bench PARAMS`: its figures as (name, value) pairs in the order printed
+    (MODEL_FIGURES). Its log (stderr) is passed on line by line as it runs."""
     if not os.path.exists(MODEL):
         raise BenchError("%s is not built" % MODEL)
     log("luce_model bench %s: the loop model from reset at 12, 14 and 16, the jitter transfer at "
-        "three amplitudes each, relock, jitter (its log follows)" % params)
+        "four target positions and three amplitudes each, relock, jitter (its log follows)" % params)
     t0 = time.time()
     proc = subprocess.Popen([MODEL, "bench", params], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                             text=True)
@@ -1463,20 +1752,13 @@ def run_model(params):
         if not math.isfinite(x):
             raise BenchError("luce_model printed a non-finite figure: %r" % line)
         out.append((m.group(1), x))
-    names = [k for k, _ in out]
-    for k, n in (("bw_mhz", 3), ("bw_amp_ps", 3), ("peaking_db", 3), ("peaking_amp_ps", 3),
-                 ("lock_us", 3), ("relock_us", 1),
-                 ("jitter_ps", 1), ("jitter_ring_ps", 1), ("jitter_vprop_ps", 1),
-                 ("jitter_cp_ps", 1), ("jitter_dac_ps", 1)):
-        if names.count(k) != n:
-            raise BenchError("luce_model printed %s %d times, %d expected" % (k, names.count(k), n))
+    check_model_figures(out)
     return out
 
 
 def measure_and_run(env):
     """Steps 1-3 without printing: (figures, params_path). figures maps each name to its number;
-    the model's per-ratio figures (bw_mhz, bw_amp_ps, peaking_db, peaking_amp_ps, lock_us) map to
-    lists [N=12, 14, 16]."""
+    lock_us maps to a list [N=12, 14, 16]."""
     P, fig, notes = measure(env)
     path = os.path.join(env.dir, "params_%s.txt" % env.corner)
     write_params(path, P, title(env, "benches/model.py (the model bench) in %s" % env.dir), notes)
@@ -1554,6 +1836,88 @@ def selftest():
           abs(pump_skew(100e-6 * 53e-12 - 98e-6 * 50e-12, 100e-6, 98e-6, 50e-12) - 3e-12) < 1e-18)
     check("pump skew -2 ps: down longer by 2 ps",
           abs(pump_skew(100e-6 * 50e-12 - 98e-6 * 52e-12, 100e-6, 98e-6, 50e-12) + 2e-12) < 1e-18)
+    # the ring's DAC axis: a DC table linear in code; the ring's "true" axis steps 4 LSB more at
+    # 127|128, taken back over codes 112..127 (so 0, 128 and 255 stay on the DC table); a ring
+    # curve quadratic in the axis
+    dc = [c / 255 for c in range(256)]
+    d = [(-4 / 255 * (c - 111) / 16 if 112 <= c <= 127 else 0.0) for c in range(256)]
+    xt = [dc[c] + d[c] for c in range(256)]
+    qt = (4.8e9, 0.42e9, -0.03e9)
+    hz = [parabola_at(qt, xt[c]) for c in CARRY_CODES]
+    check("parabola through three points",
+          all(abs(parabola_at(parabola(1.0, 0.3, 2.0, 5.0), x) - y) < 1e-12
+              for x, y in ((0, 1.0), (0.3, 2.0), (1, 5.0))))
+    check("parabola inverse (the root near the guess)",
+          abs(parabola_inverse(qt, parabola_at(qt, 0.37), 0.4) - 0.37) < 1e-12)
+    ax = ring_axis(dc, CARRY_CODES, hz)
+    check("ring axis meets the ring's axis at every code (DC shape between)",
+          max(abs(a - b) for a, b in zip(ax, xt)) < 1e-12)
+    ql = (4.8e9, 0.4e9, 0.0)
+    st = dict(carry_steps(xt, ql))
+    check("carry step 127|128: 5 LSB over the others' mean 0.875", abs(st[127] - 5 / 0.875) < 1e-9)
+    check("carry step 31|32 of a linear stretch: 1 LSB", abs(st[31] - 1.0) < 1e-9 and len(st) == 15)
+    check("carry steps of the DC table: all 1 LSB",
+          all(abs(v - 1.0) < 1e-9 for _, v in carry_steps(dc, ql)))
+    try:
+        ring_axis(dc, CARRY_CODES[::-1], hz[::-1])
+        check("ring axis refuses codes out of order", False)
+    except BenchError:
+        check("ring axis refuses codes out of order", True)
+    try:
+        ring_axis(dc, [c for c in CARRY_CODES if c != 128], [h for c, h in zip(CARRY_CODES, hz) if c != 128])
+        check("ring axis refuses codes without 128", False)
+    except BenchError:
+        check("ring axis refuses codes without 128", True)
+    try:
+        ring_axis(dc, CARRY_CODES, hz[:-1])
+        check("ring axis refuses a short list of frequencies", False)
+    except BenchError:
+        check("ring axis refuses a short list of frequencies", True)
+    # the band switch from synthetic edges: 5.0 -> 4.8 GHz, delay 40 ps then tau 60 ps
+    def edges_of(fo, fn, te, td, tau, tend):
+        def n_at(t):
+            sw = t - te
+            return fo * t - ((fo - fn) * (sw - band_switch_integral(td, tau, sw)) if sw > 0 else 0.0)
+        out, k = [], 1
+        while True:
+            lo, hi = 0.0, tend
+            if n_at(hi) < k:
+                return out
+            for _ in range(80):
+                mid = (lo + hi) / 2
+                lo, hi = (mid, hi) if n_at(mid) < k else (lo, mid)
+            out.append((lo + hi) / 2)
+            k += 1
+    e = edges_of(5e9, 4.8e9, 1.6e-9, 40e-12, 60e-12, 4.1e-9)
+    T, td, tau, fo, fn, rms = switch_fit(e, 1.6e-9, 4, 4)
+    check("switch: T = delay + tau = 100 ps", abs(T - 100e-12) < 0.05e-12)
+    check("switch: delay 40 ps, tau 60 ps (not swapped)", abs(td - 40e-12) < 1.5e-12 and abs(tau - 60e-12) < 1.5e-12)
+    check("switch: the two lines' frequencies", abs(fo - 5e9) < 1e3 and abs(fn - 4.8e9) < 1e3)
+    e = edges_of(5e9, 5.2e9, 1.6e-9, 100e-12, 0.0, 4.1e-9)
+    T, td, tau, _, _, _ = switch_fit(e, 1.6e-9, 4, 4)
+    # (a tau of a few ps under a 100 ps delay moves the edges by under 1e-14 cycles: the edges
+    # every 200 ps tell it from none only to a few ps)
+    check("switch: a pure delay of 100 ps upward", abs(T - 100e-12) < 0.05e-12 and abs(td - 100e-12) < 5e-12)
+    try:
+        switch_fit(e[:6], 1.6e-9, 4, 4)
+        check("switch: too few edges fail", False)
+    except BenchError:
+        check("switch: too few edges fail", True)
+    # the model's figures: each as many times as named, nothing unknown
+    good = [(k, 1.0) for k, n in MODEL_FIGURES for _ in range(n)]
+    try:
+        check_model_figures(good)
+        check("model figures: the full set reads", True)
+    except BenchError:
+        check("model figures: the full set reads", False)
+    for what, bad in (("a missing bw_mhz", [x for x in good if x[0] != "bw_mhz"]),
+                      ("lock_us twice", [x for x in good if x[0] != "lock_us"] + [("lock_us", 1.0)] * 2),
+                      ("an unknown figure", good + [("bw_amp_ps", 2.0)])):
+        try:
+            check_model_figures(bad)
+            check("model figures: %s fails" % what, False)
+        except BenchError:
+            check("model figures: %s fails" % what, True)
     # element values
     m = EXPR.match("{2k*rfac}")
     check("value {2k*rfac}", m and float(m.group(1)) * SCALE[m.group(2)] == 2000.0)

@@ -1,13 +1,17 @@
 // The loop, event by event. Between two events every input of the ring is constant or an
 // exponential, so the ring's phase is integrated in closed form:
 //
-//   ring:     f(t) = f_s(band, x(dac)) + kvp·v + kvp2·v² + f_off(t) + f_n          (Hz)
+//   ring:     f(t) = f_s(band, x(dac)) + Δf·g(t − t_sw) + kvp·v + kvp2·v² + f_off(t) + f_n  (Hz)
 //             f_s = a + b·x + c·x², the parabola through the file's f0, f128, f255 in the DAC's
-//             current x = dac_table[code], plus the band legs' mismatch when set (band_leg_hz);
+//             axis x = dac_table[code], plus the band legs' mismatch when set (band_leg_hz);
 //             f_off is piecewise linear (supply, temperature, target)
+//   band:     at a band change at t_sw, Δf = (old band's f_s − new band's f_s, both at the new
+//             code) + what the previous switch still had left; g = 1 for band_delay, then
+//             e^(−(s − band_delay)/band_tau): the ring leaves the old band as the measured switch
+//             does (G = ∫g = band_delay + band_tau once settled)
 //   vprop:    Cr·dv/dt = i − v/(R + Rref),  v = vprop − vbref
 //             v(s) = v∞ + (v0 − v∞)·e^(−s/τ),  v∞ = i·(R + Rref),  τ = (R + Rref)·Cr
-//   phase:    θ(s) = θ0 + ∫f = θ0 + (f_s + f_n)·s + ∫f_off + kvp·∫v + kvp2·∫v²   (ring cycles)
+//   phase:    θ(s) = θ0 + ∫f = θ0 + (f_s + f_n)·s + Δf·∫g + ∫f_off + kvp·∫v + kvp2·∫v²   (cycles)
 //             ∫v  = v∞·s + d·τ·(1 − e1),  d = v0 − v∞,  e1 = e^(−s/τ)
 //             ∫v² = v∞²·s + 2·v∞·d·τ·(1 − e1) + d²·(τ/2)·(1 − e1²)
 //   divider:  fb rises div_delay after the ck edge at which θ completes N cycles, and falls
@@ -121,6 +125,17 @@ double offset_for_target(const Params& p, int band, int code, double frac, doubl
     return f_target - ring_mean_hz(p, p.dac_table, band, code + frac);
 }
 
+double band_switch_left(double delay, double tau, double s) {
+    if (s < delay) return 1;
+    return tau > 0 ? std::exp(-(s - delay) / tau) : 0;
+}
+
+double band_switch_integral(double delay, double tau, double s) {
+    if (s <= 0) return 0;
+    if (s <= delay) return s;
+    return delay + (tau > 0 ? tau * (1 - std::exp(-(s - delay) / tau)) : 0);
+}
+
 // The band legs' mismatch. A leg is an nmos_lvt l=42n mirror of the nbias diode (ip/ring.sp: Nl0..
 // Nl3, 10·2^k fins) at 5 µA a fin of the bias's I_u/2 (bias bench, schematic: I_u 10.02 µA at tt,
 // 7.45 at ss, 13.03 at ff), so σ(I)/I = (gm/Id)·σ(Vt) with the kit's σ(Vt) = 10 mV/√nfin on
@@ -168,6 +183,11 @@ struct Loop::Impl {
     double f_s = 0, kvp = 0, kvp2 = 0;
     LegArray legs{};  // the band legs' relative current errors
     bool legs_set = false;
+    // ---- the band switch: the ring's band, the step still to settle and when it began
+    int ring_band = -1;
+    double sw_hz = 0, sw_t = 0;
+    int forced_band = -1;
+    double forced_t = kInf;
 
     // ---- ring offset: a constant plus ramps, piecewise linear between breakpoints
     struct Ramp {
@@ -312,13 +332,31 @@ struct Loop::Impl {
 
     // ---- the analog blocks
     double x_of(int code) const { return table[dac_pivot] + dac_scale * (table[code] - table[dac_pivot]); }
+    double band_hz(int band, double x) const {
+        return curve[band].at(x) + (legs_set ? band_leg_hz(p, legs, band, x) : 0);
+    }
+    double sw_left(double at) const {
+        return sw_hz == 0 ? 0 : sw_hz * band_switch_left(p.band_delay_s, p.band_tau_s, at - sw_t);
+    }
+    double sw_cycles(double a, double b) const {  // ∫ of the switch's term from a to b
+        if (sw_hz == 0) return 0;
+        return sw_hz * (band_switch_integral(p.band_delay_s, p.band_tau_s, b - sw_t) -
+                        band_switch_integral(p.band_delay_s, p.band_tau_s, a - sw_t));
+    }
     void apply_outputs() {
         running = out.bias_en;
-        check_band(out.band);
+        const int band = (forced_band >= 0 && t >= forced_t) ? forced_band : out.band;
+        check_band(band);
         const double x = x_of(out.dac);
-        f_s = curve[out.band].at(x) + (legs_set ? band_leg_hz(p, legs, out.band, x) : 0);
-        kvp = p.kvp_hz_per_v[out.band];
-        kvp2 = p.kvp2_hz_per_v2[out.band];
+        f_s = band_hz(band, x);
+        if (ring_band >= 0 && band != ring_band) {
+            // the old band's legs leave as the measured switch does (band_delay_s, band_tau_s)
+            sw_hz = sw_left(t) + band_hz(ring_band, x) - f_s;
+            sw_t = t;
+        }
+        ring_band = band;
+        kvp = p.kvp_hz_per_v[band];
+        kvp2 = p.kvp2_hz_per_v2[band];
         if (out.open) {
             up = dn = false;
             tev[kUpRise] = tev[kDnRise] = tev[kPfdReset] = kInf;
@@ -339,7 +377,7 @@ struct Loop::Impl {
     double freq(double s) const {
         if (!running) return 0;
         const double vs = v_at(s);
-        return f_s + f_n + offset(t + s) + kvp * vs + kvp2 * vs * vs;
+        return f_s + f_n + sw_left(t + s) + offset(t + s) + kvp * vs + kvp2 * vs * vs;
     }
     double dtheta(double s) const {
         if (!running || s <= 0) return 0;
@@ -347,7 +385,7 @@ struct Loop::Impl {
         const double iv = vi * s + d * tau_rc * (1 - e1);
         const double iv2 = vi * vi * s + 2 * vi * d * tau_rc * (1 - e1) + d * d * tau_rc / 2 * (1 - e1 * e1);
         const double ioff = 0.5 * (offset(t) + offset(t + s)) * s;  // linear between breakpoints
-        return (f_s + f_n) * s + ioff + kvp * iv + kvp2 * iv2;
+        return (f_s + f_n) * s + sw_cycles(t, t + s) + ioff + kvp * iv + kvp2 * iv2;
     }
     void advance(double t1) {
         const double s = t1 - t;
@@ -356,6 +394,8 @@ struct Loop::Impl {
         on_time += s * sources_on();
         v = v_at(s);
         t = t1;
+        // a switch settled to within e^-50 of its step is over
+        if (sw_hz != 0 && t - sw_t > p.band_delay_s + 50 * p.band_tau_s) sw_hz = 0;
     }
     // s in (0, smax] at which θ reaches `target`, knowing that it does by smax
     double solve(double target, double smax) const {
@@ -530,7 +570,10 @@ struct Loop::Impl {
             case kUpRise:
             case kDnRise:
             case kPfdReset: on_pfd(static_cast<Event>(e)); break;
-            case kBreak: next_break(); break;
+            case kBreak:
+                next_break();
+                if (forced_band >= 0 && t >= forced_t && ring_band != forced_band) apply_outputs();
+                break;
         }
         return true;
     }
@@ -586,6 +629,13 @@ void Loop::set_band_legs(const LegArray& e) {
     impl_->apply_outputs();
 }
 
+void Loop::force_band(double t, int band) {
+    check_band(band);
+    impl_->forced_band = band;
+    impl_->forced_t = t;
+    impl_->add_break(t);
+}
+
 void Loop::start_in_lock(const LockStart& s) {
     auto& m = *impl_;
     if (m.kind != Logic::ipath) throw Error("start_in_lock needs Logic::ipath");
@@ -602,6 +652,8 @@ void Loop::start_in_lock(const LockStart& s) {
     m.n_cur = s.ratio;
     m.t = -0.5 * m.t_ref0;
     m.v = 0;
+    m.ring_band = -1;  // the ring starts in the loaded band, no switch under way
+    m.sw_hz = 0;
     m.apply_outputs();
     // fb's edge at t = flip: the divider completes div_delay earlier, at the present frequency
     const double t_fb = m.p.sabb_flip_s + m.sabb_offset;

@@ -1,5 +1,7 @@
 // Parameter file reader: `key = value ...` a line, `#` to the end of a line is a comment.
-// Every key of doc/model.md must appear once with its exact count of finite numbers.
+// Every key of doc/model.md must appear once with its exact count of finite numbers; the keys of
+// format 2 (the ring's DAC axis, the band switching time) only with `params_format = 2`, and
+// then all of them.
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -58,14 +60,28 @@ std::vector<Field> fields(Params& p) {
     };
 }
 
+// the keys of format 2, read into `format2` (params_format) and p
+std::vector<Field> fields2(Params& p, double* format2) {
+    return {
+        {"params_format", 1, format2},
+        {"dac_dc_table", kCodes, p.dac_dc_table.data()},
+        {"dac_ring_band", 1, &p.dac_ring_band},
+        {"dac_ring_codes", kRingCodes, p.dac_ring_codes.data()},
+        {"dac_ring_hz", kRingCodes, p.dac_ring_hz.data()},
+        {"band_delay_s", 1, &p.band_delay_s},
+        {"band_tau_s", 1, &p.band_tau_s},
+    };
+}
+
 std::string trim(const std::string& s) {
     const auto a = s.find_first_not_of(" \t\r");
     if (a == std::string::npos) return "";
     return s.substr(a, s.find_last_not_of(" \t\r") - a + 1);
 }
 
-// Reads `fs` from the file; other keys are errors. Returns each key's line.
-std::map<std::string, int> read_fields(const std::string& path, std::vector<Field>& fs, std::string* word) {
+// Reads `fs` from the file; other keys are errors. Returns each key's line and, in *last, the
+// file's last line (the caller checks for missing keys).
+std::map<std::string, int> read_fields(const std::string& path, std::vector<Field>& fs, std::string* word, int* last) {
     std::ifstream in(path);
     if (!in) throw Error(path + ": cannot open the parameter file");
     std::map<std::string, int> seen;  // key -> line
@@ -105,9 +121,55 @@ std::map<std::string, int> read_fields(const std::string& path, std::vector<Fiel
             f->values[i] = v;
         }
     }
-    for (const auto& c : fs)
-        if (!seen.count(c.key)) fail(path, line, c.key, "missing (end of file)");
+    *last = line;
     return seen;
+}
+
+// The parabola through (0, y0), (x1, y1), (1, y2): y = a + b·x + c·x²
+struct Parabola {
+    double a = 0, b = 0, c = 0;
+    Parabola(double y0, double x1, double y1, double y2) {
+        a = y0;
+        c = (y1 - y0 - x1 * (y2 - y0)) / (x1 * x1 - x1);
+        b = y2 - y0 - c;
+    }
+    double at(double x) const { return a + x * (b + c * x); }
+};
+
+// Format 2: the ring codes are whole, ascending, hold 0, 128 and 255, and the DAC axis meets the
+// ring's frequency at each: Q(dac_table[code]) = dac_ring_hz within 1e-6 of it, Q the parabola
+// through the ring's codes 0, 128 and 255 at x = 0, dac_dc_table[128], 1 (the bench's
+// construction, benches/model.py ring_axis).
+void check_format2(const Params& p, const std::map<std::string, int>& lines) {
+    const std::string& path = p.file;
+    const int lc = lines.at("dac_ring_codes"), lt = lines.at("dac_table");
+    if (p.dac_ring_band != std::floor(p.dac_ring_band) || p.dac_ring_band < 0 || p.dac_ring_band >= kBands)
+        fail(path, lines.at("dac_ring_band"), "dac_ring_band", "must be a band, 0..15");
+    int i0 = -1, i128 = -1, i255 = -1;
+    for (int i = 0; i < kRingCodes; ++i) {
+        const double c = p.dac_ring_codes[i];
+        if (c != std::floor(c) || c < 0 || c >= kCodes) fail(path, lc, "dac_ring_codes", "value " + std::to_string(i + 1) + " is not a code 0..255");
+        if (i > 0 && !(c > p.dac_ring_codes[i - 1])) fail(path, lc, "dac_ring_codes", "not ascending at value " + std::to_string(i + 1));
+        if (c == 0) i0 = i;
+        if (c == 128) i128 = i;
+        if (c == 255) i255 = i;
+    }
+    if (i0 < 0 || i128 < 0 || i255 < 0) fail(path, lc, "dac_ring_codes", "must hold codes 0, 128 and 255");
+    for (int i = 0; i < kRingCodes; ++i)
+        if (!(p.dac_ring_hz[i] > 0)) fail(path, lines.at("dac_ring_hz"), "dac_ring_hz", "must be positive");
+    const double x128 = p.dac_dc_table[128];
+    if (!(x128 > 0 && x128 < 1)) fail(path, lines.at("dac_dc_table"), "dac_dc_table", "code 128 must lie between 0 and 1");
+    const Parabola q(p.dac_ring_hz[i0], x128, p.dac_ring_hz[i128], p.dac_ring_hz[i255]);
+    for (int i = 0; i < kRingCodes; ++i) {
+        const int c = int(p.dac_ring_codes[i]);
+        const double f = q.at(p.dac_table[c]);
+        if (!(std::fabs(f - p.dac_ring_hz[i]) <= 1e-6 * p.dac_ring_hz[i]))
+            fail(path, lt, "dac_table", "code " + std::to_string(c) + " gives " + std::to_string(f * 1e-9) +
+                 " GHz on the ring's parabola, dac_ring_hz has " + std::to_string(p.dac_ring_hz[i] * 1e-9) +
+                 ": the DAC axis does not meet the ring's frequencies");
+    }
+    if (!(p.band_delay_s >= 0)) fail(path, lines.at("band_delay_s"), "band_delay_s", "must not be negative");
+    if (!(p.band_tau_s >= 0)) fail(path, lines.at("band_tau_s"), "band_tau_s", "must not be negative");
 }
 
 }  // namespace
@@ -115,8 +177,24 @@ std::map<std::string, int> read_fields(const std::string& path, std::vector<Fiel
 Params read_params(const std::string& path) {
     Params p;
     p.file = path;
+    double format2 = 0;
     auto fs = fields(p);
-    const auto lines = read_fields(path, fs, &p.corner);
+    const std::size_t n1 = fs.size();
+    for (const Field& f : fields2(p, &format2)) fs.push_back(f);
+    int last = 0;
+    const auto lines = read_fields(path, fs, &p.corner, &last);
+    // format 1 (no params_format): the first format's keys, none of format 2's; format 2: all
+    const bool two = lines.count("params_format") > 0;
+    if (two && format2 != 2) fail(path, lines.at("params_format"), "params_format", "must be 2 (no key: format 1)");
+    for (std::size_t i = 0; i < fs.size(); ++i) {
+        if (i < n1 || two) {
+            if (!lines.count(fs[i].key)) fail(path, last, fs[i].key, "missing (end of file)");
+        } else if (lines.count(fs[i].key)) {
+            fail(path, lines.at(fs[i].key), fs[i].key, "a key of format 2: needs params_format = 2");
+        }
+    }
+    p.format = two ? 2 : 1;
+    if (!two) p.dac_dc_table = p.dac_table;
     // values that would make the model meaningless, named like a format error
     auto positive = [&](const char* key, double v) {
         if (!(v > 0)) fail(path, lines.at(key), key, "must be positive");
@@ -130,6 +208,7 @@ Params read_params(const std::string& path) {
         positive("ring_f255_hz", p.ring_f255_hz[b]);
     }
     if (!(p.dac_table[128] > 0 && p.dac_table[128] < 1)) fail(path, lines.at("dac_table"), "dac_table", "code 128 must lie between 0 and 1");
+    if (two) check_format2(p, lines);
     return p;
 }
 

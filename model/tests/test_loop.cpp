@@ -1,5 +1,6 @@
 // The model's own pieces against numbers worked in closed form: the ring curve, the proportional path
 // against G = Kvp·Icp·(R + Rref)/f, the ring noise against its PSD, and the spectra.
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -224,4 +225,54 @@ TEST_CASE(ref_stop_holds_the_reference) {
     CHECK(i < t.size() && std::fabs(t[i] - t_restart) < 1e-15);
     CHECK(t.size() == i + 6);
     for (std::size_t k = i + 1; k < t.size(); ++k) CHECK_NEAR(t[k] - t[k - 1], T, 1e-15);
+}
+
+// A band switch (forced at t_sw, 70 ps before reference edge 12, band 9 → 13, proportional path
+// off, accumulator held, the DAC axis flat around the held code): the ring's cycles follow f_old
+// until t_sw, then f_new·s + (f_old − f_new)·G(s), G = delay + tau·(1 − e^(−(s − delay)/tau)) past
+// the delay, within 1e-6 cycles at every reference edge; the same switch with delay and tau
+// swapped, or tau doubled, misses by over 2e-3 cycles at edge 12 (so the check tells them apart).
+TEST_CASE(band_switch_follows_its_delay_and_tau) {
+    Params p = made_up();
+    p.band_delay_s = 40e-12;
+    p.band_tau_s = 60e-12;
+    for (auto& i : p.icp_up_a) i = 0;
+    for (auto& i : p.icp_dn_a) i = 0;
+    for (int c = 90; c <= 112; ++c) p.dac_table[c] = p.dac_table[101];
+    Loop loop(p, Logic::ipath);
+    LockStart s;
+    s.band = 9;
+    s.acc = 101 << 8;
+    s.hold = true;
+    loop.start_in_lock(s);
+    const double t_sw = 12 / p.f_ref_hz - 70e-12;
+    loop.force_band(t_sw, 13);
+    const double fo = ring_hz(p, 9, p.dac_table[101]), fn = ring_hz(p, 13, p.dac_table[101]);
+    std::vector<double> t, rc;
+    loop.run_cycles(40, [&](const Cycle& c) {
+        t.push_back(c.t);
+        rc.push_back(c.ring_cycles);
+    });
+    auto worst = [&](double delay, double tau) {
+        double w = 0;
+        for (std::size_t k = 0; k < t.size(); ++k) {
+            const double sw = t[k] - t_sw;
+            double want = rc[0] + fo * (t[k] - t[0]);
+            if (sw > 0) want -= (fo - fn) * (sw - band_switch_integral(delay, tau, sw));
+            w = std::max(w, std::fabs(rc[k] - want));
+        }
+        return w;
+    };
+    std::fprintf(stderr, "band switch: %.4g -> %.4g GHz; worst error %.3g cycles (swapped %.3g, tau doubled %.3g)\n",
+                 fo * 1e-9, fn * 1e-9, worst(40e-12, 60e-12), worst(60e-12, 40e-12), worst(40e-12, 120e-12));
+    CHECK(t.front() < t_sw && t.back() > t_sw + 1e-9);
+    CHECK(worst(40e-12, 60e-12) < 1e-6);
+    CHECK(worst(60e-12, 40e-12) > 2e-3);
+    CHECK(worst(40e-12, 120e-12) > 2e-3);
+    // the weight's known values: 1 in the delay, e^-1 one tau after it, G = delay + tau settled
+    CHECK_NEAR(band_switch_left(40e-12, 60e-12, 30e-12), 1, 0);
+    CHECK_NEAR(band_switch_left(40e-12, 60e-12, 100e-12), std::exp(-1.0), 1e-12);
+    CHECK_NEAR(band_switch_integral(40e-12, 60e-12, 5e-9), 100e-12, 1e-18);
+    CHECK_NEAR(band_switch_integral(100e-12, 0, 5e-9), 100e-12, 1e-18);
+    CHECK_NEAR(band_switch_left(100e-12, 0, 101e-12), 0, 0);
 }

@@ -54,7 +54,26 @@ TEST_CASE(params_reads_the_test_file) {
     CHECK_NEAR(p.dac_table[255], 1.0, 1e-12);
     CHECK_NEAR(p.icp_up_a[8], 99e-6, 1e-12);
     CHECK_NEAR(p.cp_noise_a2_hz, 3.2e-23, 1e-30);  // a value followed by a comment
+    CHECK(p.format == 2);
+    CHECK_NEAR(p.band_delay_s, 40e-12, 1e-20);
+    CHECK_NEAR(p.band_tau_s, 60e-12, 1e-20);
+    CHECK_NEAR(p.dac_ring_codes[16], 128, 0);
+    CHECK_NEAR(p.dac_dc_table[200], 200 / 255.0, 1e-6);
 }
+
+// Format 1 (no params_format): the DC table is the DAC axis, the bands switch at once.
+TEST_CASE(params_reads_format_1) {
+    const auto p = luce::model::read_params(dir + "/made_up_format1.txt");
+    CHECK(p.format == 1);
+    CHECK(p.dac_dc_table == p.dac_table);
+    CHECK(p.band_delay_s == 0 && p.band_tau_s == 0);
+}
+
+TEST_CASE(params_format2_missing_key_fails) { expect("bad_format2_missing.txt", "band_tau_s"); }
+TEST_CASE(params_format1_new_key_fails) { expect("bad_format1_new_key.txt", "band_delay_s"); }
+TEST_CASE(params_format_value_fails) { expect("bad_format_value.txt", "params_format"); }
+// the DAC axis half an LSB off the ring's frequency at code 127
+TEST_CASE(params_axis_off_the_ring_fails) { expect("bad_axis_off.txt", "dac_table"); }
 
 TEST_CASE(params_missing_file_fails) {
     const std::string m = message_of("no_such_file.txt");
@@ -106,16 +125,20 @@ int count_of(const std::string& text, const std::string& name) {
 
 }  // namespace
 
-// The bench on the made-up file: every figure, bw/peaking (each with its amplitude)/lock once for
-// each ratio, exit 0.
+// The bench on the made-up file: every figure, lock once for each ratio, the transfer's worst
+// peaking and least and greatest bandwidth (each with where it lies) once, exit 0.
 TEST_CASE(cli_bench_prints_every_figure) {
     int rc = 0;
     const std::string out = run("bench " + dir + "/made_up.txt", &rc);
     std::fprintf(stderr, "%s", out.c_str());
     CHECK(rc == 0);
-    for (const char* n : {"bw_mhz", "bw_amp_ps", "peaking_db", "peaking_amp_ps", "lock_us"}) CHECK(count_of(out, n) == 3);
-    for (const char* n : {"relock_us", "jitter_ps", "jitter_ring_ps", "jitter_vprop_ps", "jitter_cp_ps", "jitter_dac_ps"})
+    CHECK(count_of(out, "lock_us") == 3);
+    for (const char* n : {"peaking_db", "peaking_ratio", "peaking_acc_lsb", "peaking_amp_ps", "bw_mhz", "bw_min_mhz",
+                          "bw_min_ratio", "bw_min_acc_lsb", "bw_min_amp_ps", "bw_max_mhz", "bw_max_ratio",
+                          "bw_max_acc_lsb", "bw_max_amp_ps", "land_err_max_lsb", "relock_us", "jitter_ps",
+                          "jitter_ring_ps", "jitter_vprop_ps", "jitter_cp_ps", "jitter_dac_ps"})
         CHECK(count_of(out, n) == 1);
+    CHECK(count_of(out, "bw_amp_ps") == 0);
 }
 
 // The step command: one error a cycle, peak and settling; a missing option is a usage error.

@@ -21,17 +21,29 @@ struct Error : std::runtime_error {
 constexpr int kBands = 16;
 constexpr int kTrims = 16;
 constexpr int kCodes = 256;
+constexpr int kRingCodes = 32;  // the codes at which the model bench runs the ring for its DAC axis
 using BandArray = std::array<double, kBands>;
 using DacTable = std::array<double, kCodes>;
+using RingCodes = std::array<double, kRingCodes>;
 
 // ---- Parameter file (doc/model.md: the keys, their counts and units) ----------------------------
 
 struct Params {
     std::string file;  // where it was read, for messages
     std::string corner;
+    int format = 1;    // params_format: 1 (no key: the DC table is the DAC axis, bands switch at
+                       // once) or 2 (the ring's DAC axis and the band switching time)
     double vdd_v = 0, temp_c = 0, f_ref_hz = 0;
     BandArray ring_f0_hz{}, ring_f128_hz{}, ring_f255_hz{};
-    DacTable dac_table{};
+    // dac_table: the model's DAC axis, what moves the ring at each code (0 at code 0, 1 at 255).
+    // Format 2: from the ring's own frequencies at dac_ring_codes (band dac_ring_band), with the
+    // DAC's DC table (dac_dc_table) for its shape between them; format 1: the DC table itself.
+    DacTable dac_table{}, dac_dc_table{};
+    double dac_ring_band = 0;
+    RingCodes dac_ring_codes{}, dac_ring_hz{};
+    // A band switch: the ring keeps the old band's frequency for band_delay_s, then settles to the
+    // new band's with time constant band_tau_s (format 1: both 0, the switch at once).
+    double band_delay_s = 0, band_tau_s = 0;
     BandArray kvp_hz_per_v{}, kvp2_hz_per_v2{};
     double push_hz_per_v = 0, drift_hz_per_c = 0, div_delay_s = 0;
     std::array<double, kTrims> icp_up_a{}, icp_dn_a{};
@@ -42,15 +54,17 @@ struct Params {
 };
 
 // Reads a parameter file. A missing file, a missing, repeated or unknown key, a wrong count or a
-// value that is not a finite number throws Error naming the file, the line and the key.
+// value that is not a finite number throws Error naming the file, the line and the key. A key of
+// format 2 without `params_format = 2`, or a format-2 file whose DAC axis does not meet its ring
+// frequencies, throws too.
 Params read_params(const std::string& path);
 
 // Reads a DAC table alone: the `dac_table = ...` line of a file (its other keys ignored), or a
 // file of exactly 256 numbers. A wrong count or a value that is not a number throws Error.
 DacTable read_dac_table(const std::string& path);
 
-// Ring frequency at band b, DAC current x (the table's value, 0..1) and dv = vprop − vbref:
-// the parabola through (0, f0), (x128, f128), (1, f255) in x, x128 = dac_table[128], plus
+// Ring frequency at band b, DAC axis value x (dac_table's, 0..1) and dv = vprop − vbref: the
+// parabola through (0, f0), (x128, f128), (1, f255) in x, x128 = dac_table[128], plus
 // kvp·dv + kvp2·dv².
 double ring_hz(const Params& p, int band, double x, double dv = 0);
 
@@ -141,6 +155,9 @@ public:
     // later) and runs again from t_restart (its next rising edge there, then every period).
     void ref_stop(double t_stop, double t_restart);
     void set_band_legs(const LegArray& e);                           // the legs' relative errors
+    // The ring's band forced to `band` from the first event at or after t (the logic's band output
+    // then ignored by the ring): a model instrument for tests of the band switch.
+    void force_band(double t, int band);
 
     void start_in_lock(const LockStart& s);                          // Logic::ipath only
 
@@ -168,5 +185,11 @@ private:
 // The frequency offset that puts the target f_target at `frac` LSB above DAC code `code` of
 // band b (frac in [0, 1)): what the logic bench adds to place a target between codes.
 double offset_for_target(const Params& p, int band, int code, double frac, double f_target);
+
+// A band switch's weight over time: the fraction g(s) of the old band's frequency step still
+// left s after the logic's band output changed (1 up to band_delay_s, then e^(−(s − delay)/tau);
+// 0 after the delay when tau = 0), and its integral G(s) = ∫0..s g (delay + tau once settled).
+double band_switch_left(double delay, double tau, double s);
+double band_switch_integral(double delay, double tau, double s);
 
 }  // namespace luce::model

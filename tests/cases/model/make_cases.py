@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""Writes the loop model's test inputs in this folder: made_up.txt, a complete parameter file of
-made-up values near the schematic's tt figures (for the reader's and the model's own tests; it is
-no fit of any corner), and bad_*.txt, each the same file with one defect that the reader must
-name by file, line and key. Run: python3 tests/cases/model/make_cases.py"""
+"""Writes the loop model's test inputs in this folder: made_up.txt, a complete parameter file
+(format 2) of made-up values near the schematic's tt figures (for the reader's and the model's own
+tests; it is no fit of any corner), made_up_format1.txt, the same in format 1 (no params_format,
+no ring DAC axis, no band switching time), and bad_*.txt, each the same file with one defect that
+the reader must name by file, line and key. Run: python3 tests/cases/model/make_cases.py"""
 import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
-def made_up():
+# the codes at which the model bench runs the ring for its DAC axis (benches/model.py CARRY_CODES)
+RING_CODES = [0] + [c for k in range(1, 16) for c in (16 * k - 1, 16 * k)] + [255]
+
+
+def made_up(format2=True):
     """Lines of a made-up parameter file: ring bands from 2.73 GHz (band 0, code 0) to 6.42 GHz
     (band 15, code 255), DAC LSB 1.42 MHz, 5 GHz at band 9 near code 101, Kvp 4.74 GHz/V, Icp 99 uA
     at trim 8, R 2 kohm, Cr 150 fF, Rref 150 ohm (figures of README and the block headers, tt)."""
@@ -30,9 +35,25 @@ def made_up():
     def row(vals):
         return " ".join(f"{v:.6g}" for v in vals)
 
+    # format 2: the DAC axis is the DC table (no carry step), the ring's frequencies at the ring
+    # codes of band 9 on its parabola (so the axis meets them), a band switch of 40 ps delay and
+    # 60 ps settling
+    x1 = table[128]
+    c = (f128[9] - f0[9] - x1 * (f255[9] - f0[9])) / (x1 * x1 - x1)
+    ring9 = [f0[9] + table[k] * (f255[9] - f0[9] - c + c * table[k]) for k in RING_CODES]
+    two = [
+        "params_format = 2",
+        f"dac_dc_table = {row(table)}",
+        "dac_ring_band = 9",
+        "dac_ring_codes = " + " ".join(str(k) for k in RING_CODES),
+        "dac_ring_hz = " + " ".join(f"{v:.10g}" for v in ring9),
+        "band_delay_s = 40e-12",
+        "band_tau_s = 60e-12",
+    ] if format2 else []
     return [
         "# made-up values for the loop model's tests (tests/cases/model/make_cases.py); no fit of any corner",
         "corner = made_up",
+        *two,
         "vdd_v = 0.7",
         "temp_c = 25",
         "f_ref_hz = 312.5e6",
@@ -87,6 +108,12 @@ def main():
         "bad_no_equals.txt": with_edit(base, "cr_f", "cr_f 150e-15"),
         "bad_not_finite.txt": with_edit(base, "div_delay_s", "div_delay_s = nan"),
         "bad_nonpositive.txt": with_edit(base, "cr_f", "cr_f = 0"),
+        "made_up_format1.txt": made_up(False),
+        "bad_format2_missing.txt": with_edit(base, "band_tau_s", None),
+        "bad_format1_new_key.txt": made_up(False) + ["band_delay_s = 1e-11"],
+        "bad_format_value.txt": with_edit(base, "params_format", "params_format = 3"),
+        "bad_axis_off.txt": with_edit(base, "dac_table", "dac_table = " + " ".join(
+            f"{(k + (0.5 if k == 127 else 0)) / 255:.6g}" for k in range(256))),
     }
     for name, lines in cases.items():
         with open(os.path.join(HERE, name), "w") as f:
