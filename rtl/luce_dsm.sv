@@ -1,44 +1,113 @@
-// luce_dsm: first-order delta-sigma of the accumulator's fraction onto the DAC's LSB.
+// luce_dsm: dithered first-order delta-sigma of the accumulator's fraction onto the DAC's LSB.
 //
-// Each rising edge of ref: {carry, err} <= err + fraction, and dac <= integer + carry,
-// saturating at 255. The carries' density is the fraction, so the DAC's mean code equals the
-// accumulator's value and the proportional path holds no sub-LSB frequency error (design review
-// R3). Over any 2^FB cycles at a constant accumulator the sum of the codes is exactly 2^FB times
-// its value (in 8.FB); the quantisation error is shaped first order and dithers at up to f_ref/2.
-// Above 255.0 the carry is lost to the saturation and the mean is 255: that is the DAC's rail.
+// The accumulator's value x is sent to the DAC as m + c, m = floor(x + 1/2) its nearest code and
+// c in {-1, 0, +1}, and the error register r keeps what has not yet been sent:
+//     g = x - m in [-1/2, 1/2),   u = r + g,   c = floor(u + D) limited to -1..+1,   r <= u - c,
+// with D in [0, 1) from a 16-bit maximal-length LFSR: the quantiser's threshold moves by +-1/2
+// LSB about its centre each cycle. r keeps the undithered error u - c, so over any N cycles the
+// codes sum to N·x + r(0) - r(N): the DAC's mean code is the accumulator's value, with no bias
+// from the dither, and r stays in (-1, 1) (u + D in (-3/2, 5/2); where the limit cuts c to +-1,
+// r <= u - c still lands in (-1/2, 1/2)). Every code is within one of the accumulator's nearest
+// code (|code - x| <= 3/2); consecutive codes may differ by two (m - 1 -> m + 1).
 //
-// err resets to one half, which centres the quantisation error (a short window's mean lies within
-// half an LSB of the accumulator) and gives a known state. dac is a register: the DAC's switches
+// Why a dither (design review H3): an undithered first-order delta-sigma falls idle when the
+// accumulator sits on a whole code, the bang-bang detector then sees no dither, its gain rises
+// and the loop's jitter transfer peaks. Here the code keeps moving at every fraction: on a whole
+// code r sits at +-1/2 (its load value is 1/2; r = 0 would fall idle) and each cycle sends m + 1
+// or m - 1 with chance one half. Two other forms fall short: floor(x + r + D - 1/2) over all
+// codes (the dither added before a plain floor) reaches two codes above the integer part, since r
+// spans two LSB; and codes held to the integer part n and n +- 1 must send n + 1 nearly every
+// cycle when x is just below n + 1, so the dither fades there (at x = n + 1023/1024 one cycle in
+// 2^10 moves). Centring on the nearest code keeps the dither alive on both sides of a code.
+//
+// Rails: at m = 0, c >= 0 (codes 0 and 1) and the mean stays x. Above 255.0 the quantiser sees
+// 255.0 (the DAC's rail: no code 256, the excess dropped) and at m = 255, c <= 0 (codes 254 and
+// 255), so from 254.5 up the codes never exceed 255 and never wrap, with r still exact.
+//
+// Load (design review H8): at the edge on which the accumulator loads its preset (`load` high,
+// the same rising edge that stores the preset, whose value arrives here as acc), this edge's code
+// is computed from the fixed values of r and the LFSR (R_LOAD, SEED) instead of the registers,
+// and the registers take their next values from those. The codes from the load on then depend
+// only on the preset and the decisions after it: the transistor loop, whose logic runs from
+// reset, and the model, which starts at the load, dither alike. rst_n sets the same values and
+// DAC mid-code.
+//
+// The LFSR (x^16 + x^14 + x^13 + x^11 + 1, a Fibonacci register) steps 16 times a cycle, so each
+// cycle's dither comes from 16 new bits: one step a cycle would make D(k+1) = 2·D(k) mod 1 plus
+// one bit, a dither correlated from cycle to cycle. 16 is prime to the period 65535, so the
+// register still runs through all 65535 nonzero states. dac is a register: the DAC's switches
 // see one clean edge a cycle, no adder glitches.
 
 `timescale 1ps/1ps
 
 module luce_dsm #(
-    parameter int FB = 10              // fraction bits of the accumulator (luce_accum's FB)
+    parameter int FB = 10              // fraction bits of the accumulator (luce_accum's FB), 9..15
 ) (
     input  logic          clk,         // ref
     input  logic          rst_n,       // asynchronous reset, active low
+    input  logic          load,        // 1: this edge stores the accumulator's preset: reload r, LFSR
     input  logic [FB+7:0] acc,         // 8.FB value to be represented (luce_accum's acc_nxt)
-    output logic [7:0]    dac          // DAC code, its mean equal to acc
+    output logic [7:0]    dac          // DAC code, its mean equal to acc (up to 255.0)
 );
 
-    localparam logic [FB-1:0] ERR_MID = FB'(1) << (FB - 1);  // half an LSB: centred error
-    localparam logic [7:0]    DAC_MID = 8'h80;   // mid-code, as luce_accum's reset value 128.0
+    localparam int           W       = FB + 8;
+    localparam logic [FB+2:0] ONE    = (FB+3)'(1) << FB;      // one LSB in r's units
+    localparam logic [FB+2:0] HALF   = ONE >> 1;
+    // r is held as R = r + 1 in [0, 2) LSB, FB + 1 bits; loaded with r = 1/2
+    localparam logic [FB:0]   R_LOAD = (FB+1)'(3) << (FB - 1);
+    localparam logic [15:0]   SEED   = 16'hACE1;              // any nonzero state
+    localparam logic [W-1:0]  X_TOP  = {8'hFF, FB'(0)};       // 255.0: the rail
+    localparam logic [7:0]    DAC_MID = 8'h80;                 // mid-code, as luce_accum's 128.0
 
-    logic [FB-1:0] err;
-    logic [FB:0]   frac_sum;     // {carry, err + fraction}
-    logic [8:0]    code_sum;     // integer code + carry, one bit wider to see 256
+    // Sixteen steps of the LFSR: a fresh 16-bit word each cycle.
+    function automatic logic [15:0] lfsr16(input logic [15:0] s);
+        logic [15:0] v;
+        v = s;
+        for (int i = 0; i < 16; i++) v = {v[14:0], v[15] ^ v[13] ^ v[12] ^ v[10]};
+        return v;
+    endfunction
 
-    assign frac_sum = {1'b0, err} + {1'b0, acc[FB-1:0]};
-    assign code_sum = {1'b0, acc[FB+7:FB]} + {8'd0, frac_sum[FB]};
+    logic [FB:0]   err;          // R = r + 1
+    logic [15:0]   lfsr;
+    logic [FB:0]   err_use;      // R for this edge: R_LOAD at a load
+    logic [15:0]   lfsr_use;     // LFSR for this edge: SEED at a load
+    logic [W-1:0]  x_q;          // acc, limited to 255.0
+    logic [W-1:0]  h;            // x_q + 1/2: integer part m, fraction G = g + 1/2
+    logic [7:0]    m;            // the nearest code
+    logic [2:0]    k;            // floor(u + D) + 2, 0..4
+    logic [1:0]    k_lo;         // c + 2 with c limited to -1..+1
+    logic [1:0]    kc;           // c + 2, 1..3, limited at the rails
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [FB+2:0] t;            // R + G + D + 1/2 = u + D + 2, in [1/2, 9/2) (its integer part used)
+    logic [FB+2:0] err_nxt;      // R + G + 3/2 - kc = the next R, in [0, 2) (top two bits 0)
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign err_use  = load ? R_LOAD : err;
+    assign lfsr_use = load ? SEED : lfsr;
+    assign x_q      = (acc[W-1:FB] == 8'hFF) ? X_TOP : acc;
+    assign h        = x_q + W'(HALF);
+    assign m        = h[W-1:FB];
+    assign t        = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + (FB+3)'(lfsr_use[15 -: FB]) + HALF;
+    assign k        = t[FB+2:FB];
+    assign k_lo     = (k < 3'd1) ? 2'd1 : (k > 3'd3) ? 2'd3 : k[1:0];
+
+    always_comb begin
+        kc = k_lo;
+        if (m == 8'd0 && kc < 2'd2)   kc = 2'd2;     // lower rail: no code -1
+        if (m == 8'd255 && kc > 2'd2) kc = 2'd2;     // upper rail: no code 256
+    end
+
+    assign err_nxt = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + ONE + HALF - {1'b0, kc, FB'(0)};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            err <= ERR_MID;
-            dac <= DAC_MID;
+            err  <= R_LOAD;
+            lfsr <= SEED;
+            dac  <= DAC_MID;
         end else begin
-            err <= frac_sum[FB-1:0];
-            dac <= code_sum[8] ? 8'hFF : code_sum[7:0];
+            err  <= err_nxt[FB:0];
+            lfsr <= lfsr16(lfsr_use);
+            dac  <= m + {6'd0, kc} - 8'd2;
         end
     end
 
