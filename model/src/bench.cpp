@@ -46,10 +46,14 @@ constexpr double kJitLo = 10e3, kJitHi = 100e6;
 
 // Where the locked accumulator's mean is placed (design review H3, H5): on a whole code, 1/4 and
 // 1/2 LSB above it (the code below where calibration from reset lands), and at the 127/128 carry
-// (mean 128.0, where the code dithers across the carry). A ring frequency offset places it: the
-// offset that moves the ring's mean at the landed code onto the wanted one, again from each
-// landing, up to kPlaceTrials runs from reset; the held mean (kHeldCycles after 2 us in lock)
-// must then lie within kLandTol of the wanted one.
+// (mean 128.0, where the code dithers across the carry). A ring frequency offset places it, in
+// runs from reset pinned to the calibration's band and trim (BAND_OVR, TRIM_OVR; DAC_OVR presets
+// the wanted code), so that a small offset cannot send the band search to a neighbour: the first
+// offset moves the ring's mean at the landed mean onto the wanted one (the DAC axis, linear
+// between codes), each next one is the secant through the last two landings (the dithered codes
+// spread the mean's frequency over three codes, so near a carry the axis's slope misleads), up to
+// kPlaceTrials runs; the held mean (kHeldCycles after 2 us in lock) must then lie within kLandTol
+// of the wanted one.
 struct Position {
     const char* name;
     double frac;
@@ -57,7 +61,7 @@ struct Position {
 };
 constexpr Position kPositions[] = {{"whole code", 0.0, false}, {"1/4 LSB", 0.25, false},
                                    {"1/2 LSB", 0.5, false}, {"127/128 carry", 0.0, true}};
-constexpr int kPlaceTrials = 4;
+constexpr int kPlaceTrials = 6;
 constexpr long kHeldCycles = 1024;
 constexpr double kPlaceTol = 0.02;  // LSB: placement stops here
 constexpr double kLandTol = 0.08;   // LSB: a run landed further off fails the bench
@@ -118,9 +122,18 @@ struct Held {
     int band = 0, trim = 0;
     double mean = 0;  // LSB
 };
-Held lock_and_hold(Loop& loop, int ratio, double off_hz) {
+struct Pin {
+    bool on = false;
+    int band = 0, trim = 0, code = 0;
+};
+Held lock_and_hold(Loop& loop, int ratio, double off_hz, const Pin& pin = {}) {
     loop.set_offset_hz(off_hz);
     if (ratio != 16) loop.write_reg(kFirstWrite, kRatio, std::uint16_t(sel_of_ratio(ratio)));
+    if (pin.on) {
+        loop.write_reg(2 * kFirstWrite, kBandOvr, std::uint16_t(0x10 | pin.band));
+        loop.write_reg(3 * kFirstWrite, kTrimOvr, std::uint16_t(0x10 | pin.trim));
+        loop.write_reg(4 * kFirstWrite, kDacOvr, std::uint16_t(0x100 | std::clamp(pin.code, 0, 255)));
+    }
     Held h;
     h.lk = run_to_lock(loop, kLockMax);
     if (!h.lk.locked) throw Error(fmt("no lock from reset (ring offset %.4g MHz)", off_hz * 1e-6));
@@ -158,6 +171,7 @@ struct Place {
     int ratio = 0;
     const Position* pos = nullptr;
     double want = 0, off_hz = 0;
+    Pin pin;
     std::string log;
     bool ok = false;
 };
@@ -170,21 +184,38 @@ struct TransferRun {
     bool ok = false;
 };
 
-// The offset that lands the held mean on `pl.want`: from the plain landing (offset 0), each trial
-// moves the ring's mean at the landed code onto the wanted one, until within kPlaceTol.
+// The offset that lands the held mean on `pl.want` (see kPositions): the first from the plain
+// landing through the DAC axis, the next ones the secant through the last two landings (the plain
+// one, at offset 0, among them), each a run from reset pinned to the plain landing's band and trim.
 void place(const Params& p, const Held& plain, Place& pl, Failed& failed) {
     const std::string tag = fmt("ratio %d, %s", pl.ratio, pl.pos->name);
-    Held h = plain;
-    double off = 0;
-    for (int k = 0; k < kPlaceTrials && std::fabs(h.mean - pl.want) > kPlaceTol; ++k) {
-        off += mean_hz(p, h.band, h.mean) - mean_hz(p, h.band, pl.want);
+    pl.pin.on = true;
+    pl.pin.band = plain.band;
+    pl.pin.trim = plain.trim;
+    pl.pin.code = int(std::lround(pl.want));
+    // d(offset)/d(held mean) from the axis at the wanted mean: the ring's mean frequency over an LSB
+    const double axis_slope = -(mean_hz(p, plain.band, pl.want + 0.5) - mean_hz(p, plain.band, pl.want - 0.5));
+    double off_prev = 0, m_prev = plain.mean, off = 0, m = plain.mean;
+    for (int k = 0; k < kPlaceTrials && std::fabs(m - pl.want) > kPlaceTol; ++k) {
+        double slope = axis_slope;
+        if (k > 0 && m != m_prev) {
+            const double sec = (off - off_prev) / (m - m_prev);
+            if (sec < 0 && sec > 20 * axis_slope && sec < axis_slope / 20) slope = sec;  // same sign, within 20x
+        }
+        const double next = k == 0 ? mean_hz(p, plain.band, plain.mean) - mean_hz(p, plain.band, pl.want)
+                                   : off + slope * (pl.want - m);
+        Held h;
         try {
             Loop loop(p, Logic::ctrl);
-            h = lock_and_hold(loop, pl.ratio, off);
+            h = lock_and_hold(loop, pl.ratio, next, pl.pin);
         } catch (const Error& e) {
             failed(tag + ": placing the target: " + e.what());
             return;
         }
+        off_prev = off;
+        m_prev = m;
+        off = next;
+        m = h.mean;
         pl.log += fmt("    %s: trial %d, ring offset %+.4f MHz: held mean %.3f LSB, band %d\n", pl.pos->name,
                       k + 1, off * 1e-6, h.mean, h.band);
     }
@@ -199,7 +230,7 @@ void transfer_run(const Params& p, TransferRun& r, Failed& failed) {
     const std::string tag = fmt("ratio %d, %s, %g ps", pl.ratio, pl.pos->name, r.amp * 1e12);
     try {
         Loop loop(p, Logic::ctrl);
-        r.h = lock_and_hold(loop, pl.ratio, pl.off_hz);
+        r.h = lock_and_hold(loop, pl.ratio, pl.off_hz, pl.pin);
         if (std::fabs(r.h.mean - pl.want) > kLandTol) {
             failed(tag + fmt(": the held mean %.3f LSB lies off the wanted %.3f", r.h.mean, pl.want));
             return;

@@ -12,6 +12,13 @@ spaces. Every key below is required, each with exactly the number of values give
 key, a missing key, a wrong count or a value that is not a finite number stops the model with a
 message that names the file, the line and the key. Units are SI (Hz, s, V, A, Ω, F).
 
+Two formats are read. Format 2 (`params_format = 2`, what the model bench writes) holds every key
+of both tables below. Format 1 (no `params_format`: files written before it, such as the agree
+bench's recorded file) holds the first table's keys only; the model then takes the DC table as its
+DAC axis and switches bands at once. A key of the second table in a file without
+`params_format = 2`, a `params_format` other than 2, or a format-2 file whose DAC axis does not
+meet its ring frequencies (below) stops the model, naming the file, the line and the key.
+
 | key | values | meaning |
 |---|---|---|
 | `corner` | 1 word | corner name (tt, ss, ff, or a crossing's name) |
@@ -20,7 +27,7 @@ message that names the file, the line and the key. Units are SI (Hz, s, V, A, Ω
 | `ring_f0_hz` | 16 | ring frequency (at the buffer's input, ck) for band b at DAC code 0, vprop = vbref |
 | `ring_f128_hz` | 16 | the same at DAC code 128 |
 | `ring_f255_hz` | 16 | the same at DAC code 255 |
-| `dac_table` | 256 | DAC output current at each code over its current at code 255 (0 at code 0, 1 at 255), from the DAC's own run at the ring's iint bias |
+| `dac_table` | 256 | the model's DAC axis, what moves the ring at each code (0 at code 0, 1 at 255). Format 2: from the ring's own frequencies (`dac_ring_hz`, below); format 1: the DAC's DC table |
 | `kvp_hz_per_v` | 16 | ring frequency slope with vprop at vbref (±10 mV), each band (bands not run are interpolated by the writer) |
 | `kvp2_hz_per_v2` | 16 | curvature: f(vbref + dv) = f + kvp·dv + kvp2·dv² from vbref ± 0.1 V |
 | `push_hz_per_v` | 1 | supply pushing at the 5 GHz point, inside the specification's supply (0.665–0.735 V): the corner's supply moved 35 mV each way that stays inside it (tt both ways, ss upward, ff downward), as the ring bench does; with two sides, the larger in size; a comment above the key gives each side's figure |
@@ -39,8 +46,48 @@ message that names the file, the line and the key. Units are SI (Hz, s, V, A, Ω
 | `vprop_noise_v2_hz` | 1 | one-sided noise PSD at vprop with the pump idle (R, vbref and the idle pump), white below R·Cr's pole |
 | `cp_noise_a2_hz` | 1 | one-sided noise current PSD of the pump's output while it is on (trim 8) |
 
+Format 2 adds (design review H1, H4, H9):
+
+| key | values | meaning |
+|---|---|---|
+| `params_format` | 1 | 2 |
+| `dac_dc_table` | 256 | DAC output current at each code over its current at code 255, less that at 0 (0 at code 0, 1 at 255), from the DAC's own DC sweep at the ring's mean iint at the 5 GHz point |
+| `dac_ring_band` | 1 | the band at which the ring was run for the axis (the 5 GHz point's) |
+| `dac_ring_codes` | 32 | the codes run: 0, each thermometer carry of the 4 + 4 DAC ±1 code (15 and 16, 31 and 32, … 239 and 240; 127 and 128 among them) and 255, ascending |
+| `dac_ring_hz` | 32 | the ring core's frequency at those codes, at `dac_ring_band`, band pins driven by kit INVx1s, vprop at vbref through the pump's resistor |
+| `band_delay_s`, `band_tau_s` | 1 each | a band switch on transistors: the ring keeps the old band's frequency for `band_delay_s` after the logic's edge, then settles to the new band's with time constant `band_tau_s` |
+
+**The carry table.** The DAC's DC table steps one LSB at every carry, but in the ring, whose iint
+ripples at three times its frequency, a carry can step several LSB (design review H1: 3–4.9 LSB at
+tt before the DAC's output was isolated); the model has to see that (H4). The model bench therefore
+runs the ring core itself at `dac_ring_band` at each code of `dac_ring_codes`, each carry's two
+codes from one start (the same iint), so that what is left of the start moves both alike and drops
+out of the step (at tt, 127 against 128 read the same step within 0.05 MHz over 3 and 8 periods
+measured, 2 and 6 dropped: a trial of this tree's model bench code on 2026-12-23, schematic). The
+axis then is: at each ring code the x at which the ring's own parabola, through its codes 0, 128
+and 255 at x = 0, `dac_dc_table[128]` and 1, meets the ring's frequency; between two ring codes
+the DC table's shape, scaled to meet both (`benches/model.py` ring_axis). The reader checks that
+parabola at every ring code against `dac_ring_hz` (within 1e-6), so a garbled axis or ring
+frequency stops the model. The axis is taken at one band and serves every band. The bench prints
+each carry's step in LSB of the mean of the other 30 steps around it (16 codes either side), the
+axis's and the DC table's, and `model_dac_step_max_lsb` with `model_dac_step_max_code` (the lower
+code of the pair), the largest step the model's table holds.
+
+**The switching transient.** On transistors a band switch takes time (the band pin's driver and
+the leg's switch): the model bench runs the ring core at the 5 GHz point with band bit 0's kit
+INVx1 input stepped (18 ps edge) SW_PRE = 8 periods after the start, band b → b xor 1, 2.5 ns on.
+The ring's rising ck edges give two lines, the old band's (4 edges before the step) and the new
+band's (the last 4); where they cross, less the input's edge, is T, the lateness of an instant
+switch that costs the same phase (`band_switch_ps`); the delay td and tau = T − td of the model's
+weight g (1 for td, then e^(−(s − td)/tau)) are fitted to the edges between by least squares
+(`benches/model.py` switch_fit; edges 200 ps apart tell a delay from a short tau only to a few ps).
+The pin's own crossing of vdd/2 is printed as `band_switch_pin_ps`.
+
 The parameter files of the logic bench (`tests/cases/model/params_CORNER.txt`) were written by
 `benches/model.py --write-params` at each corner; their first lines say so and name the run.
+Every ring-core deck of the model bench drives the band pins through kit INVx1s, one a pin, its
+input at the rail, as the logic drives them (design review H2), so the model's ring table sits
+where the ring runs as the logic drives it.
 
 ## Commands
 
@@ -48,7 +95,7 @@ The parameter files of the logic bench (`tests/cases/model/params_CORNER.txt`) w
 
 | command | prints |
 |---|---|
-| `luce_model bench PARAMS` | for each ratio 12, 14, 16 after calibration from reset: `bw_mhz` and `bw_amp_ps` (the modulation it is read at), `peaking_db` (the worst over three modulations) and `peaking_amp_ps` (the worst's), `lock_us`; `relock_us` of the worst of the writes 16 → 12 → 14 → 16; `jitter_ps` at 5 GHz and each source's term (`jitter_ring_ps`, `jitter_vprop_ps`, `jitter_cp_ps`, `jitter_dac_ps`), all estimates |
+| `luce_model bench PARAMS` | `lock_us` for each ratio 12, 14, 16 from reset; over every ratio, target position and modulation (below): `peaking_db`, the worst, with `peaking_ratio`, `peaking_acc_lsb` (the held accumulator mean of that run) and `peaking_amp_ps`; `bw_mhz`, the bandwidth of least margin to 5–12 MHz, with `bw_min_mhz` and `bw_max_mhz`, each with its `_ratio`, `_acc_lsb` and `_amp_ps`; `land_err_max_lsb`, the largest distance of a run's held mean from its wanted one; `relock_us` of the worst of the writes 16 → 12 → 14 → 16; `jitter_ps` at 5 GHz and each source's term (`jitter_ring_ps`, `jitter_vprop_ps`, `jitter_cp_ps`, `jitter_dac_ps`), all estimates |
 | `luce_model step PARAMS --start STATE --phase-step S \| --freq-step X --cycles N` | the phase error fb − ref at the detector for each reference cycle after the step, `err_ps_K = value` |
 
 Figures are printed as `name = number`, one a line, on stdout; anything else goes to stderr.
@@ -56,8 +103,9 @@ Figures are printed as `name = number`, one a line, on stdout; anything else goe
 The step command also prints `peak_ps` (the error of largest magnitude, signed), `settle_ns` and,
 when reached, `settle2_ns`;
 with `--lsb-vary` it adds `settle_ns_lsb_m5` and `settle_ns_lsb_p5` (see below). The bench prints
-`bw_mhz`, `bw_amp_ps`, `peaking_db`, `peaking_amp_ps` and `lock_us` once for each ratio, in the
-order 12, 14, 16.
+`lock_us` once for each ratio, in the order 12, 14, 16, and every other figure once. Its
+independent runs go to LUCE_MODEL_THREADS threads (2 when unset; each run has its own Verilated
+context).
 
 ## How the model works
 
@@ -69,7 +117,8 @@ the code):
 
 | block | model |
 |---|---|
-| ring | f = f_s(band, x) + kvp·v + kvp2·v² + f_off(t) + f_n, where x = `dac_table[code]` and f_s is the parabola in x through (0, `ring_f0_hz`), (x128, `ring_f128_hz`), (1, `ring_f255_hz`) of the band; v = vprop − vbref; f_off a piecewise-linear offset (supply, temperature, target placement); f_n the injected noise |
+| ring | f = f_s(band, x) + Δf·g(t − t_sw) + kvp·v + kvp2·v² + f_off(t) + f_n, where x = `dac_table[code]` (the DAC axis) and f_s is the parabola in x through (0, `ring_f0_hz`), (x128, `ring_f128_hz`), (1, `ring_f255_hz`) of the band; v = vprop − vbref; f_off a piecewise-linear offset (supply, temperature, target placement); f_n the injected noise |
+| band switch | at a change of the logic's band at t_sw, Δf = the old band's f_s less the new band's (both at the code then) plus what a previous switch still had left; g = 1 for `band_delay_s`, then e^(−(s − `band_delay_s`)/`band_tau_s`) (0 with tau 0), integrated exactly: ∫g = delay + tau once settled |
 | vprop | Cr·dv/dt = i − v/(R + Rref): v(s) = v∞ + (v0 − v∞)·e^(−s/τ), v∞ = i·(R + Rref), τ = (R + Rref)·Cr |
 | phase | θ(s) = θ0 + (f_s + f_n)·s + ∫f_off + kvp·∫v + kvp2·∫v², each integral exact for the exponential |
 | divider | a counter of ring cycles: fb rises `div_delay_s` after the ck edge at which θ completes N cycles and falls `div_delay_s` after the one at 2·⌊N/4⌋ (÷2 then ÷6/7/8); N follows `sel` from the next count on; a divider threshold between two events is found by Newton's method on θ |
@@ -97,21 +146,33 @@ above f_ref/2 folds into the band (a few % high at 100 MHz).
 
 **Bench.** For each ratio the IP starts from reset (t = 0; the ratio written 10 ns later, after
 the logic's reset synchroniser) and runs noiseless: `lock_us` is when the lock flag rises (band
-search, reach, trim, acquisition and the lock detector included). The jitter transfer is then
-measured three times, each in its own run from reset, two microseconds after lock: the reference
-phase-modulated by 0.5, 2 and 10 ps at 25 frequencies log-spaced over 0.5–50 MHz, each m whole
-periods in P reference cycles with m and P coprime and P ≥ 100 (so that no pattern of the loop's
-own shorter than P cycles, such as a bang-bang limit cycle, has a line at the tone), 400 cycles
-settled and at least 1200 read (19 200 at 0.5 ps, so that the loop's own dither weighs on each
-fit as at 2 ps); the output's phase (ring cycles/(N·f_ref) − t at each reference edge) and the
-reference's are each fitted by least squares to a line plus the tone, and H is their ratio. A
-bang-bang path's gain falls as the error it sees grows, so H depends on the amplitude: `peaking_db`
-is the largest |H| in dB over the three amplitudes, `peaking_amp_ps` the amplitude where it was
-found; `bw_mhz` is the first −3 dB crossing (interpolated in log f) at 2 ps (`bw_amp_ps`), and
-stderr gives each amplitude's bandwidth and peaking, their range and the three transfers. At
-0.5 ps the transfer above about 8 MHz moves by a dB or more from one record length to another
-(the tone is then of the size of the loop's own dither): the 0.5 ps bandwidth is logged, not a
-figure. Being noiseless, the bang-bang detector sees the smallest errors and its integral path its
+search, reach, trim, acquisition and the lock detector included). Two microseconds after lock the
+accumulator's mean over 1024 reference cycles is the held mean (lock and band must hold over
+them). A bang-bang path's gain depends on the error it sees and on where the target lands within
+an LSB (on a whole code a plain first-order delta-sigma idles: design review H3), and the committed
+figures used to come from wherever calibration landed (H5); so the transfer is run at four target
+positions a ratio: the held mean on a whole code (the code below the landing from reset), ¼ and ½
+LSB above it, and at 128.0, where the code dithers across the 127/128 carry. A constant ring
+frequency offset places each: from the landing, the offset moves the ring's mean at the landed
+mean onto the wanted one (the DAC axis's mean between codes), again from each new landing, up to
+four runs from reset, stopping within 0.02 LSB; each run's held mean is logged, and a transfer run
+whose held mean lies over 0.08 LSB off the wanted one fails the command. At each position the
+transfer is measured three times, each in its own run from reset with that offset, two
+microseconds after lock: the reference phase-modulated by 0.5, 2 and 10 ps at 25 frequencies
+log-spaced over 0.5–50 MHz, each m whole periods in P reference cycles with m and P coprime and
+P ≥ 100 (so that no pattern of the loop's own shorter than P cycles, such as a bang-bang limit
+cycle, has a line at the tone), 400 cycles settled and at least 1200 read (19 200 at 0.5 ps, so
+that the loop's own dither weighs on each fit as at 2 ps); the output's phase (ring
+cycles/(N·f_ref) − t at each reference edge) and the reference's are each fitted by least squares
+to a line plus the tone, and H is their ratio. That is 36 transfers (3 ratios × 4 positions × 3
+amplitudes), each with a −3 dB crossing in 0.5–50 MHz or the command fails. `peaking_db` is the
+largest |H| in dB over all 36, `bw_min_mhz` and `bw_max_mhz` the least and greatest first −3 dB
+crossing (interpolated in log f), and `bw_mhz` whichever of the two has the smaller margin to the
+specification's 5–12 MHz; stderr gives every run's held mean, bandwidth and peaking and every
+transfer. At 0.5 ps the transfer above about 8 MHz moves by a dB or more from one record length to
+another with the plain delta-sigma (the tone is then of the size of the loop's own dither); the
+bandwidth is still taken over every amplitude, as the specification's row holds at each. Being
+noiseless, the bang-bang detector sees the smallest errors and its integral path its
 highest gain. `relock_us` is the longest of the three relocks after the
 writes 16 → 12 → 14 → 16, each written 2 µs after lock. Jitter: five runs at ratio 16 from reset,
 each 2 µs after lock recording 2^17 reference cycles (419 µs) of the output phase, whose Welch PSD
@@ -145,7 +206,8 @@ settles at, and prints `lock_us_nN_fF_half`, `lock_us_nN_fF_one`, `bw_mhz_nN_fF`
 a replacement DAC table (`set_dac_table`, `read_dac_table`), the DAC's LSB scaled
 (`set_dac_scale`), a StrongARM offset (`set_sabb_offset`), register writes at given times
 (`write_reg`), reference phase modulation (`set_ref_pm`), phase and frequency steps
-(`ref_phase_step`, `ref_freq_step`), a reference that stops and comes back (`ref_stop`: no edge
+(`ref_phase_step`, `ref_freq_step`), the ring's band forced from a given time (`force_band`, an
+instrument for the band switch's test), a reference that stops and comes back (`ref_stop`: no edge
 between the two times, ref held low; the PFD then sees fb alone, so dn stays high), the ring's
 band legs' mismatch (`set_band_legs`, below), noise sources and seeds (`Noise`), and a watch
 called each reference cycle with its error, decision, output phase and the logic's outputs and
