@@ -93,9 +93,6 @@ TEST_CASE(freq_step_peak_is_set_by_g) {
 TEST_CASE(transfer_matches_proportional_path) {
     Params p = made_up();
     p.pfd_skew_s = 3e-12;
-    // the DAC axis flat around the held code: the delta-sigma's dither (its codes within one of
-    // the accumulator's) then leaves the ring alone, and the proportional path is all there is
-    for (int c = (kStartAcc >> 8) - 3; c <= (kStartAcc >> 8) + 3; ++c) p.dac_table[c] = p.dac_table[kStartAcc >> 8];
     Loop loop(p, Logic::ipath);
     LockStart s;
     s.band = kStartBand;
