@@ -281,6 +281,30 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   the starved node's ISF turns that current noise into frequency noise. Fix: the bias core at 40
   times the current (section bias above).
 
+## The model bench's DAC axis, target positions and band switch (design review H1–H5, H9)
+
+- **The ring's carries step 0.7–5.9 LSB where the DAC's DC table steps 0.99** (band pins driven by
+  kit INVx1s, tt, band 9; model bench on this tree before the DAC's isolation, 2026-12-23,
+  schematic): 127|128 5.86, 191|192 3.89, 63|64 3.69, 31|32 2.97 LSB (of the mean of the 30 steps
+  around each). Cause: design review H1 (iint's ripple through the DAC's internal nodes). With the
+  ring's steps in the model's axis and the dithered delta-sigma, the transfer at the 127/128 carry
+  read 3.24 dB of peaking (ratio 12, 0.5 ps) and a bandwidth of 1.23 MHz (ratio 16, 2 ps: the
+  loop's own 6-LSB code hops as large as the 2 ps tone, so the transfer's first −3 dB crossing
+  falls on a dip at 1.3 MHz); at the other positions 0.09–1.2 dB. Fix: the DAC's output isolated
+  from iint (the ring and DAC's own work); the model keeps reading the ring's steps.
+- **A placed target sent calibration to the next band** (ratio 16, tt, same run): a ring offset of
+  +1.17 MHz to put the held mean on code 79 of band 9 made the band search pick band 8 (code 232),
+  and the placement then chased the wrong band to +725 MHz. Fix: placed runs pin the calibration's
+  band and trim (BAND_OVR, TRIM_OVR) and preset the wanted code (DAC_OVR).
+- **Placement at the carry crept by 0.05 LSB a trial** (same run: 128.229, 128.181, 128.131,
+  128.092 for 128.000, past the 0.08 LSB the bench allows). The first offset follows the DAC axis
+  linearly between codes 128 and 129, but the dithered codes (the integer part and one either side)
+  spread the mean over the 127|128 step too, so the ring's mean moves several times faster with
+  the held mean than the axis says. Fix: each trial after the first takes the secant through the
+  last two landings (128.005–128.012 after four).
+- **The model's proportional-path test failed after the dithered delta-sigma's merge** (see the
+  integral path's notes above): fixed in the logic (no dither while the loop is open).
+
 ## The agree bench
 
 - **The model's frequency step peaked 36.5 % off the transistors' (tt).** The model drove the pump
