@@ -74,8 +74,11 @@ axis's and the DC table's, and `model_dac_step_max_lsb` with `model_dac_step_max
 code of the pair), the largest step the model's table holds.
 
 **The switching transient.** On transistors a band switch takes time (the band pin's driver and
-the leg's switch): the model bench runs the ring core at the 5 GHz point with band bit 0's kit
-INVx1 input stepped (18 ps edge) SW_PRE = 8 periods after the start, band b → b xor 1, 2.5 ns on.
+the leg's switch): the model bench runs the ring core at the 5 GHz point with band bit 3's kit
+INVx1 input stepped (18 ps edge) 8 periods after the start, band b → b xor 8, 2.5 ns on. Bit 3
+switches the largest leg and is the slowest pin: at tt, before the ring's local band drivers, T
+read 71.8 ps for it (band 9 → 1) and 25.6–31.8 ps for bit 0 (9 → 8, 8 → 9) (trial runs of this
+bench's band_switch on 2026-12-23, schematic), so the model takes the slowest for every switch.
 The ring's rising ck edges give two lines, the old band's (4 edges before the step) and the new
 band's (the last 4); where they cross, less the input's edge, is T, the lateness of an instant
 switch that costs the same phase (`band_switch_ps`); the delay td and tau = T − td of the model's
