@@ -9,7 +9,9 @@ by bench sources, as the ring bench does):
 1. Blocks
    - Ring core (bias, ring, DAC, buffer into 30 fF, /2 whose output drives an inverter like the
      counter's clock input; vprop fed from vbref through the pump's resistor with its ripple
-     capacitor, the pump idle): the frequency at ck of every band at DAC codes 0 and 255, and at
+     capacitor, the pump idle; the band pins driven by kit INVx1s, one a pin, input at the rail,
+     as the logic drives them: design review H2): the frequency at ck of every band at DAC codes
+     0 and 255, and at
      128 for bands 0, 15 and the 5 GHz point's band; the other bands' code-128 frequency is the
      mean of their codes 0 and 255 plus the bow (f128 - (f0 + f255)/2) interpolated linearly in
      band. Each run: SKIP + NPER ck periods after a kick-start (.ic) with iint started near its
@@ -24,6 +26,13 @@ by bench sources, as the ring bench does):
      parameter file keeps the larger in size (tt) or the one side, and says so in a comment above
      the key (push_up_mhz_per_mv, push_dn_mhz_per_mv printed). Temperature drift over 10 C inside
      -40..125 C (upward where it fits), on a copy of the header too.
+   - The DAC axis from the ring (design review H1, H4): the ring core at the 5 GHz point's band
+     at each code of CARRY_CODES (0, each thermometer carry +-1 code, 255), each carry's pair
+     started from one state; ring_axis builds the model's axis (the parameter file's dac_table)
+     from them and the DAC's DC table (dac_dc_table); model_dac_step_max_lsb is its largest
+     carry step (carry_steps).
+   - The band switch (design review H9): the ring core at the 5 GHz point with band bit SW_BIT's
+     INVx1 input stepped; switch_fit gives band_delay_s and band_tau_s.
    - Dividers: /2 and /6/7/8 at N = 12 clocked from a pulse through two inverters (the second as
      the ring's output stage), fb and fbb loading the StrongARM (clock low) and the PFD (held
      open): the delay
@@ -65,12 +74,13 @@ by bench sources, as the ring bench does):
      device, the ring frozen), and the pump's output current noise with up and dn both on (trim
      8) less that of the idle pump (the resistor's and vbref's current into the held vprop), at
      1 MHz.
-3. Writes the parameter file in $SIGNOFF_DIR, runs `build/model/luce_model bench` on it and
-   prints its figures (bw_mhz with bw_amp_ps, the reference phase modulation it is read at;
-   peaking_db, the worst over modulations of 0.5, 2 and 10 ps, with peaking_amp_ps, the amplitude
-   of the worst; and lock_us, once for each ratio 12, 14, 16; relock_us and the jitter terms) and
-   the block figures as `name = number`; cpu_s is the CPU of every process the bench started
-   (ngspice, and the few meas and kit-cell calls) before the model's run.
+3. Writes the parameter file (format 2, doc/model.md) in $SIGNOFF_DIR, runs
+   `build/model/luce_model bench` on it and prints its figures (MODEL_FIGURES: lock_us once for
+   each ratio 12, 14, 16; peaking_db, the worst over every ratio, target position and modulation,
+   and where it lies; bw_mhz, the bandwidth of least margin, with bw_min_mhz and bw_max_mhz and
+   where they lie; relock_us and the jitter terms) and the block figures as `name = number`;
+   cpu_s is the CPU of every process the bench started (ngspice, and the few meas and kit-cell
+   calls) before the model's run.
 
 `python3 benches/model.py --write-params OUT` does 1 and 2 and writes OUT only.
 `measure_and_run(env)` (env: luce_bench.Env) does 1 to 3 without printing and returns
