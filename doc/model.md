@@ -206,7 +206,8 @@ settles at, and prints `lock_us_nN_fF_half`, `lock_us_nN_fF_one`, `bw_mhz_nN_fF`
 **Library knobs** (`Loop`): a ring offset as a function of time (`add_offset_ramp`,
 `supply_step` through `push_hz_per_v`, `temperature_ramp` through `drift_hz_per_c`,
 `set_offset_hz`, and `offset_for_target` to place the target a fraction of an LSB above a code),
-a replacement DAC table (`set_dac_table`, `read_dac_table`), the DAC's LSB scaled
+a replacement DAC axis (`set_dac_table`, `read_dac_table`: the logic bench's worst mismatch seed
+is a DC table, so that case runs without the ring's carry steps), the DAC's LSB scaled
 (`set_dac_scale`), a StrongARM offset (`set_sabb_offset`), register writes at given times
 (`write_reg`), reference phase modulation (`set_ref_pm`), phase and frequency steps
 (`ref_phase_step`, `ref_freq_step`), the ring's band forced from a given time (`force_band`, an
