@@ -155,8 +155,8 @@ CARRY_CODES = [0] + [c for k in range(1, 16) for c in (16 * k - 1, 16 * k)] + [2
                                  # 4+4 DAC +-1 code (15|16 ... 239|240, 127|128 among them) and
                                  # the ends; each pair started from one state (design review H1, H4)
 SW_BIT = 3                       # the band pin stepped in the band switch run (b5 -> b5 ^ 8): the
-                                 # largest leg's, the slowest (tt, before the ring's local band
-                                 # drivers: T 71.8 ps against 25.6-31.8 ps for bit 0's pin)
+                                 # largest leg's, the slowest (tt, with the ring's local band
+                                 # drivers: T 242 ps against 158-163 ps for bit 0's pin)
 SW_PRE = 8                       # ck periods before the pin's edge (the last 4 give the old line)
 SW_POST = 2.5e-9                 # s run after the edge (the last SW_NEW periods give the new line)
 SW_NEW = 4

@@ -77,8 +77,11 @@ code of the pair), the largest step the model's table holds.
 the leg's switch): the model bench runs the ring core at the 5 GHz point with band bit 3's kit
 INVx1 input stepped (18 ps edge) 8 periods after the start, band b → b xor 8, 2.5 ns on. Bit 3
 switches the largest leg and is the slowest pin: at tt, before the ring's local band drivers, T
-read 71.8 ps for it (band 9 → 1) and 25.6–31.8 ps for bit 0 (9 → 8, 8 → 9) (trial runs of this
-bench's band_switch on 2026-12-23, schematic), so the model takes the slowest for every switch.
+read 71.8 ps for it (band 9 → 1) and 25.6–31.8 ps for bit 0 (9 → 8, 8 → 9); with them (ip/ring.sp
+of the ring and DAC's isolation) 242.2 ps for bit 3 (8 → 0, a first-order settling: td 3.6 ps,
+tau 238.6 ps) and 158.3 and 162.7 ps for bit 0 (8 → 9, 9 → 8), each pin crossing vdd/2 within
+7–9 ps of its input's edge (trial runs of this bench's band_switch on 2026-12-23, schematic), so
+the model takes the slowest for every switch.
 The ring's rising ck edges give two lines, the old band's (4 edges before the step) and the new
 band's (the last 4); where they cross, less the input's edge, is T, the lateness of an instant
 switch that costs the same phase (`band_switch_ps`); the delay td and tau = T − td of the model's
