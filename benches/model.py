@@ -561,8 +561,12 @@ class Bench:
         return out
 
     def ic(self, sfx, vi0):
-        return ("v(xring%s.n1)=0 v(xring%s.n2)={vdd} v(xring%s.n3)={vdd} v(iint%s)=%.4f"
-                % (sfx, sfx, sfx, sfx, vi0))
+        """The kick-start: n1 low, n2 and n3 high, iint near its mean, and ck and ckb at the rails
+        their inverters give from n1 and n2 (with the ring's local band drivers, ff, band 0 at
+        vprop = vbref + 0.1 V, ckb left free made every Newton attempt on the way to the operating
+        point singular at ckb, with 1 and with 10 Gohm; held, none)."""
+        return ("v(xring%s.n1)=0 v(xring%s.n2)={vdd} v(xring%s.n3)={vdd} v(iint%s)=%.4f "
+                "v(ck%s)={vdd} v(ckb%s)=0" % (sfx, sfx, sfx, sfx, vi0, sfx, sfx))
 
     def freq(self, name, band, code, f_est, vi0, dvp=None, dvdd=0.0, dtemp=0.0, nper=NPER,
              _again=True, skip=SKIP, rerun_vi=True):
