@@ -302,6 +302,21 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   spread the mean over the 127|128 step too, so the ring's mean moves several times faster with
   the held mean than the axis says. Fix: each trial after the first takes the secant through the
   last two landings (128.005–128.012 after four).
+- **A band switch settles over 160–360 ps with the ring's local band drivers** (model bench's
+  band_switch, schematic, 2026-12-23, after the ring and DAC's isolation: tt bit 3 (band 8 → 0)
+  T = 242 ps, a first-order settling of tau 239 ps; bit 0 (8 → 9, 9 → 8) 158 and 163 ps in trial
+  runs; ss bit 3 358 ps), while each pin crosses vdd/2 within 7–9 ps of its input's edge and the
+  ring's header expects its gates to move within about 25 ps. Before the drivers (INVx1 straight
+  on the switches' gates) it read 72 ps (bit 3) and 26–32 ps (bit 0) at tt. Cause not found here
+  (ip/ring.sp is the ring's work); the model follows the measured switch (band_delay_s,
+  band_tau_s) at every band change.
+- **The ring core's operating point was singular at ckb** (ff, band 0, vprop = vbref + 0.1 V: the
+  chord run, with the ring's local band drivers; the same deck failed alike with 1 and 10 Gohm of
+  rshunt, and it fails again when rerun: not at random). At tt and ss three carry runs met the same
+  warning once and passed on the bench's second try. Cause: ckb and ck, the output inverters of
+  the .ic-held n2 and n1 that feed the /2 and the buffer, were left to the operating point's
+  Newton search. Fix: the kick-start holds them at the rails their inverters give (ck high, ckb
+  low); the failing deck then solves at once.
 - **The model's proportional-path test failed after the dithered delta-sigma's merge** (see the
   integral path's notes above): fixed in the logic (no dither while the loop is open).
 
