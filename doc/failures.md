@@ -312,8 +312,8 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   band_tau_s) at every band change.
 - **The ring core's operating point was singular at ckb** (ff, band 0, vprop = vbref + 0.1 V: the
   chord run, with the ring's local band drivers; the same deck failed alike with 1 and 10 Gohm of
-  rshunt, and it fails again when rerun: not at random). At tt and ss three carry runs met the same
-  warning once and passed on the bench's second try. Cause: ckb and ck, the output inverters of
+  rshunt, and it fails again when rerun: not at random). In the same round at tt and ss, before the
+  fix, three carry runs met the same warning once and passed on the bench's second try. Cause: ckb and ck, the output inverters of
   the .ic-held n2 and n1 that feed the /2 and the buffer, were left to the operating point's
   Newton search. Fix: the kick-start holds them at the rails their inverters give (ck high, ckb
   low); the failing deck then solves at once.
