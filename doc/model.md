@@ -232,6 +232,34 @@ at |vds| = vdd/2): 12.4 /V at tt, 10.9 at ss, 14.1 at ff, so σ 3.93, 2.78, 1.97
 legs 1, 2, 4, 8 at tt. An estimate from the tables, not a mismatch simulation of the ring; the
 switches in series and the nbias diode (which scales the legs and the DAC alike) are left out.
 
+## The model bench's runs of 2026-12-23 (merged tree: the ring's local band drivers, the DAC isolated from iint, the dithered delta-sigma)
+
+`make bench BENCH=model CORNER=...` at tt, then ss, then ff, one at a time, two ngspice runs and two
+model threads at a time. Block figures from the schematic (transistors, pre-layout, estimated wire
+loads); transfer, lock and jitter figures from the model on them (jitter an estimate from
+simulated sensitivities and device noise). Where: ratio, target position (held accumulator mean,
+LSB), modulation.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| 5 GHz point (band, code) | 8, 143 | 8, 143 | 9, 140 |
+| `model_dac_step_max_lsb` (at carry) | 1.06 (239\|240) | 1.05 (111\|112) | 1.14 (63\|64) |
+| carry steps, model's axis (DC table) | 0.87–1.06 (0.98–0.99) | 0.75–1.06 (0.96–0.99) | 0.83–1.14 (0.99) |
+| `band_switch_ps` (td, tau), bit 3 | 242.2 (3.6, 238.5) | 357.6 (12.5, 345.0) | 146.5 (16.1, 130.4) |
+| `peaking_db` and where | 1.445: 14, 128.001 (carry), 0.5 ps | 2.050: 12, 128.000 (carry), 0.5 ps | 1.174: 12, 124.002 (whole code), 0.5 ps |
+| `bw_min_mhz` and where | 8.230: 16, 142.003 (whole), 10 ps | 8.253: 12, 204.250 (¼), 10 ps | 8.383: 12, 124.248 (¼), 10 ps |
+| `bw_max_mhz` (= `bw_mhz`) and where | 11.333: 12, 139.503 (½), 0.5 ps | 10.393: 14, 158.501 (½), 0.5 ps | 10.482: 14, 202.500 (½), 0.5 ps |
+| `land_err_max_lsb` | 0.006 | 0.006 | 0.006 |
+| `jitter_ps` (estimate) | 3.209 | 3.481 | 2.727 |
+| `lock_us` (12, 14, 16); `relock_us` | 4.419, 4.624, 4.419; 4.318 | 4.419 each; 4.318 | 4.419 each; 4.318 |
+| bench CPU (s, user; ngspice `cpu_s`; 105–108 runs) | 758 (745) | 696 (683) | 760 (749) |
+
+The peaking row misses at ss, at the 127/128 carry at 0.5 ps (ratio 12 2.05 dB, 14 1.59 dB, 16
+1.59 dB); every other position at ss reads 0.48–1.30 dB. Before the
+DAC's isolation and the local drivers (this bench's code on the tree before the merge, ff, the same
+day) the ring's carries stepped up to 5.17 LSB, and the transfer at the carry read 3.83 dB and a
+bandwidth of 0.59 MHz: the model now sees such a carry where the DC table could not.
+
 ## The logic bench
 
 `python3 benches/logic.py` builds `build/model/logic_bench` (`model/logic_bench.cpp`) and runs it
