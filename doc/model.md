@@ -244,7 +244,7 @@ LSB), modulation.
 |---|---|---|---|
 | 5 GHz point (band, code) | 8, 143 | 8, 143 | 9, 140 |
 | `model_dac_step_max_lsb` (at carry) | 1.06 (239\|240) | 1.05 (111\|112) | 1.14 (63\|64) |
-| carry steps, model's axis (DC table) | 0.87–1.06 (0.98–0.99) | 0.75–1.06 (0.96–0.99) | 0.83–1.14 (0.99) |
+| carry steps, model's axis (DC table) | 0.91–1.06 (0.98–0.99) | 0.87–1.05 (0.96–0.99) | 0.83–1.14 (0.99) |
 | `band_switch_ps` (td, tau), bit 3 | 242.2 (3.6, 238.5) | 357.6 (12.5, 345.0) | 146.5 (16.1, 130.4) |
 | `peaking_db` and where | 1.445: 14, 128.001 (carry), 0.5 ps | 2.050: 12, 128.000 (carry), 0.5 ps | 1.174: 12, 124.002 (whole code), 0.5 ps |
 | `bw_min_mhz` and where | 8.230: 16, 142.003 (whole), 10 ps | 8.253: 12, 204.250 (¼), 10 ps | 8.383: 12, 124.248 (¼), 10 ps |
