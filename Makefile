@@ -6,7 +6,8 @@
 #                 cost of the tt run it replaces), its progress shown as it runs
 #                 (make MAIN_CORNER=tt for another corner)
 #   make check    unit tests (measurements, tables tool, logic, model), then `signoff run`
-#   make bandstep the band step with the loop closed, on transistors at tt (no row reads it)
+#   make bandstep the band step with the loop closed, on transistors: one bit at tt, 7 -> 8 and
+#                 8 -> 7 at ss, side by side (no row reads it)
 #   make wire2    every bench with corners at tt, ss and ff with wire loads as estimated and
 #                 doubled: each row's margin at both and every figure (build/wire2/wire2.md)
 #   make doe      the ring's factorial sizing: the ring bench's deck 320 times at tt (2^5 factorial
@@ -69,13 +70,27 @@ bench: build $(CORNER_CONFIG)
 loop: build $(CORNER_CONFIG)
 	$(SIGNOFF) sim $(CORNER_CONFIG) loop --corner $(CORNER)
 
-# The band step with the loop closed, on transistors (benches/bandstep.py): once at tt, at
-# BANDSTEP_TEMP, where band 8 holds 5.0 GHz near DAC 255 with its band pins driven by kit
-# inverters as the logic drives them (band 8 at DAC 255: 5.015 GHz at 12 C, 5.030 at 18 C; at
-# 28 C code 254 runs 5.057 GHz); in its own folder, so that it can run beside a loop bench
+# The band step with the loop closed, on transistors (benches/bandstep.py), three runs side by
+# side, one ngspice thread each, each in its own folder (build/signoff/bandstep_TAG; its report in
+# build/bandstep_TAG.log, all three shown when the last ends):
+#   tt      the one-bit step, at BANDSTEP_TEMP, where a band holds 5.0 GHz near a DAC rail (found
+#           by the bench's sweep with its band pins driven by kit inverters as the logic drives them)
+#   ss_7_8  bands 7 -> 8 at ss (all four band bits change), and
+#   ss_8_7  8 -> 7: the start forced (BANDSTEP_PAIR): the loop at the code that holds 5.0 GHz in
+#           the first band, the step loading the code that holds it in the second
 BANDSTEP_TEMP ?= 12
+BANDSTEP_RUNS := tt ss_7_8 ss_8_7
 bandstep: build
-	$(SIGNOFF) sim $(CONFIG) bandstep --corner tt --at temp=$(BANDSTEP_TEMP) -j 1 --out $(BUILD)/signoff/bandstep
+	@echo "make bandstep: $(BANDSTEP_RUNS) side by side (reports when all have ended)"
+	@BANDSTEP_PAIR=auto $(SIGNOFF) sim $(CONFIG) bandstep --corner tt --at temp=$(BANDSTEP_TEMP) -j 1 \
+	    --out $(BUILD)/signoff/bandstep_tt > $(BUILD)/bandstep_tt.log 2>&1 & p1=$$!; \
+	  BANDSTEP_PAIR=7:8 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss -j 1 \
+	    --out $(BUILD)/signoff/bandstep_ss_7_8 > $(BUILD)/bandstep_ss_7_8.log 2>&1 & p2=$$!; \
+	  BANDSTEP_PAIR=8:7 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss -j 1 \
+	    --out $(BUILD)/signoff/bandstep_ss_8_7 > $(BUILD)/bandstep_ss_8_7.log 2>&1 & p3=$$!; \
+	  rc=0; for p in $$p1 $$p2 $$p3; do wait $$p || rc=1; done; \
+	  for r in $(BANDSTEP_RUNS); do echo "=== band step $$r"; cat $(BUILD)/bandstep_$$r.log; done; \
+	  exit $$rc
 
 # Wire loads doubled (tools/wire2.py): the benches with corners at tt, ss and ff, wire = 1 and 2, on
 # WIRE2_JOBS cores; WIRE2_RUNS="1:DIR" takes the wire-1 figures from a signoff run of the same tree

@@ -11,26 +11,38 @@ is faster), at F = 2. The band bits, like the DAC's, leave the logic's flops thr
 bridge and one kit inverter each (INVx1_ASAP7_75t_R) into the ring's band switches: real edges,
 no ideal switch.
 
-1. Bands: the loop bench's preset sweep (the band holding 5.0 GHz nearest mid-code), then its
-   neighbours at DAC 0 and 255: the rail band is the neighbour holding 5.0 GHz within RAIL_NEAR
-   LSB of a DAC rail (none stops the bench, naming each neighbour's code). In both bands the
-   code that gives 5.0 GHz is found to a fraction of a LSB (open-loop ring runs at whole codes,
-   the target bracketed and interpolated); the band step is their difference (step_lsb), rounded
-   to whole LSB for the logic (step_loaded_lsb), as a table entry would be.
-2. The loop in the rail band: the DAC preset is the rail band's code, the gear loaded with it
+1. Bands, in one of two ways, every ring run with its band pins driven by kit inverters as the
+   loop's are (benches/loop.py, band_drivers):
+   - BANDSTEP_PAIR unset or 'auto' (the one-bit step at tt, make bandstep): the loop bench's
+     preset sweep (the band holding 5.0 GHz nearest mid-code), then its neighbours at DAC 0 and
+     255: the rail band is the neighbour holding 5.0 GHz within RAIL_NEAR LSB of a DAC rail (none
+     stops the bench, naming each neighbour's code). The temperature puts a band near its rail
+     (make bandstep's BANDSTEP_TEMP, found with this sweep).
+   - BANDSTEP_PAIR = 'A:B' (the multi-bit steps at ss, make bandstep: 7:8 and 8:7, where all four
+     band bits change): the step's start is forced, not found at a temperature. Bands A and B at
+     DAC 0 and 255 must both hold 5.0 GHz (else the bench stops, naming their reach); the loop
+     starts in band A at the code that holds 5.0 GHz there, wherever it lies, and the step loads
+     the code that holds 5.0 GHz in band B, as a learned table's entry would be.
+   In both bands the code that gives 5.0 GHz is found to a fraction of a LSB (open-loop ring runs
+   at whole codes, the target bracketed and interpolated); the band step is their difference
+   (step_lsb), rounded to whole LSB for the logic (step_loaded_lsb), as a table entry would be.
+2. The loop in the start ("rail") band: the DAC preset is the rail band's code, the gear loaded with it
    (F = 7 from the start, as the agree bench starts in lock, design review B2), the loop held open
    until the bias, DAC and pump have settled, fb's edge read in a phase run, then closed with fb
    in phase with ref. N_PRE reference cycles closed in the rail band (pre_mean_ps, pre_peak_ps
    over the last 16 of them; acc_before, the DAC's mean code over them), then the step on the
    reference edge e[N_PRE] (the bench's step request rises half a cycle before it), then N_POST
    (80) closed cycles.
-3. Printed: the largest |phase error| after the step (peak_ps, signed, and its cycle), the cycles
-   from the step to the first cycle from which |phase error| stays within +-5 ps to the run's end
-   (return_cycles; return_ns), the same against the last 16 cycles' mean (settle_rel_cycles), the
-   code loaded at the step (code_loaded), the DAC's mean code over the last 16 cycles (acc_end),
-   the step learned from the run (acc_before - acc_end, as the logic would learn it) and the
-   preset's error against it (preset_err_lsb), the cycle after the step at which the gear shifts
-   again, and how long after the step edge the band pins crossed vdd/2.
+3. Printed, TAG being CORNER_A_B (e.g. ss_7_8): the largest |phase error| after the step
+   (peak_ps_TAG, signed, and its cycle peak_cycle_TAG), the cycles from the step to the first
+   cycle from which |phase error| stays within +-5 ps to the run's end (return_cycles_TAG;
+   return_ns), the same against the last 16 cycles' mean (settle_rel_cycles), the code loaded at
+   the step (code_loaded), the DAC's mean code over the last 16 cycles (acc_end), the step learned
+   from the run (acc_before - acc_end, as the logic would learn it) and the preset's error against
+   it (preset_err_lsb), the cycle after the step at which the gear shifts again, and how long
+   after the step's reference edge at the detector the changed band pins, their band switches'
+   gates (GATE) and the changed DAC input bits crossed vdd/2 (first and last of each;
+   gates_after_dac_ps: the last gate's crossing less the last DAC bit's).
 
 Fails (exit 1, after printing what was measured) when the phase error is not within +-5 ps at
 the run's end; stops earlier when a run or a measurement fails, when the band or the DAC's code
@@ -40,9 +52,11 @@ inverter moves other than as the logic moved it, or when the gear does not drop 
     python3 benches/bandstep.py              the bench (signoff sets the environment)
     python3 benches/bandstep.py --selftest   the wrapper's Icarus self-check
                                              (tests/cases/bandstep/tb_bandstep_cosim.sv)
-                                             and the rail band's choice on known sweeps
+                                             the rail band's choice on known sweeps, the
+                                             crossing times and BANDSTEP_PAIR's reading
 """
 import os
+import re
 import subprocess
 import sys
 
@@ -62,6 +76,8 @@ RAIL_NEAR = 32                           # the rail band's code lies within this
 WRAP = "benches/cosim/luce_bandstep_cosim.sv"
 IPATH_SRC = ["rtl/luce_accum.sv", "rtl/luce_dsm.sv", "rtl/luce_ipath.sv"]
 TB = os.path.join(ROOT, "tests", "cases", "bandstep", "tb_bandstep_cosim.sv")
+PAIR_ENV = "BANDSTEP_PAIR"               # 'A:B' forces the step's bands (make bandstep's ss steps)
+GATE = "v(b{k})"                         # band bit k's switch gate: the pin itself in this ring
 
 
 def choose_rail(band, reach, target=F_TARGET, near=RAIL_NEAR):
@@ -134,6 +150,33 @@ def first_cross(raw, vec, thr, falling, t0, t1, tol=0.5e-12):
     return 0.5 * (lo + hi)
 
 
+def crossings(raw, vecs, vdd, t0, t1, t_edge):
+    """For each (vector, new level) the first crossing of vdd/2 towards the new level (rising for
+    1) in [t0, t1], less t_edge. A vector that does not cross raises."""
+    out = []
+    for vec, lv in vecs:
+        t = first_cross(raw, vec, vdd / 2, not lv, t0, t1)
+        if t is None:
+            raise BenchError(f"{vec} did not cross vdd/2 {'up' if lv else 'down'} within half a cycle of the step's edge")
+        out.append(t - t_edge)
+    return out
+
+
+def parse_pair(text):
+    """BANDSTEP_PAIR: empty or 'auto' (None: the mid-code band and its rail neighbour), or 'A:B',
+    the step from band A to its neighbour B. Anything else raises."""
+    text = text.strip()
+    if text in ("", "auto"):
+        return None
+    m = re.fullmatch(r"(\d{1,2}):(\d{1,2})", text)
+    if not m:
+        raise BenchError(f"{PAIR_ENV}={text!r}: neither 'auto' nor 'A:B'")
+    a, b = int(m.group(1)), int(m.group(2))
+    if not (0 <= a <= 15 and 0 <= b <= 15 and abs(a - b) == 1):
+        raise BenchError(f"{PAIR_ENV}={text!r}: a step between neighbouring bands 0..15 is asked for")
+    return a, b
+
+
 def return_index(errs, tol):
     """The count of errors before the first from which every |err| <= tol to the end (0: all
     within); None when the last lies outside."""
@@ -156,24 +199,34 @@ def main():
     log(f"band-step bench at {env.corner}, {env.temp:g} C: max step {lp.max_step}, {N_PRE} cycles closed "
         f"in the rail band, then the step and {N_POST} cycles")
 
-    # 1. bands: the mid-code band, its neighbours' reach, the codes and the step; the sweep's band
-    # pins driven by a kit inverter each, as in the loop here (tied to the rails, band 8 at code 254
-    # ran 57.6 MHz slower than with the inverters: doc/failures.md)
-    lp.band_drv = True
-    band, code, f_pre, slope = lp.find_presets()
-    log(f"presets: band {band}, swept code {code}: {f_pre/1e9:.5f} GHz")
-    reach = {}
-    for nb in (band - 1, band + 1):
-        if 0 <= nb <= 15:
-            reach[nb] = (lp.core_freq(nb, 0), lp.core_freq(nb, 255))
-    pick = choose_rail(band, reach)
-    if pick is None:
-        raise BenchError(f"no neighbour of band {band} holds {F_TARGET/1e9} GHz within {RAIL_NEAR} LSB of a DAC "
-                         f"rail at {env.corner}, {env.temp:g} C: "
-                         + "; ".join(f"band {b}: {lo/1e9:.4f}..{hi/1e9:.4f} GHz" for b, (lo, hi) in reach.items()))
-    rail, _, down = pick
-    c_rail = frac_code(lp, rail, *reach[rail])
-    c_new = frac_code(lp, band, lp.core_freq(band, 0), lp.core_freq(band, 255))
+    # 1. bands: the pair named by BANDSTEP_PAIR, or the mid-code band and its rail neighbour; the
+    # codes and the step. Every ring run drives the band pins through kit inverters, as the loop
+    # here does (benches/loop.py, band_drivers)
+    pair = parse_pair(os.environ.get(PAIR_ENV, ""))
+    if pair is None:
+        band, code, f_pre, slope = lp.find_presets()
+        log(f"presets: band {band}, swept code {code}: {f_pre/1e9:.5f} GHz")
+        reach = {}
+        for nb in (band - 1, band + 1):
+            if 0 <= nb <= 15:
+                reach[nb] = (lp.core_freq(nb, 0), lp.core_freq(nb, 255))
+        pick = choose_rail(band, reach)
+        if pick is None:
+            raise BenchError(f"no neighbour of band {band} holds {F_TARGET/1e9} GHz within {RAIL_NEAR} LSB of a DAC "
+                             f"rail at {env.corner}, {env.temp:g} C: "
+                             + "; ".join(f"band {b}: {lo/1e9:.4f}..{hi/1e9:.4f} GHz" for b, (lo, hi) in reach.items()))
+        rail, _, down = pick
+        c_rail = frac_code(lp, rail, *reach[rail])
+        c_new = frac_code(lp, band, lp.core_freq(band, 0), lp.core_freq(band, 255))
+    else:
+        rail, band = pair
+        down = 1 if band > rail else 0
+        reach = {b: (lp.core_freq(b, 0), lp.core_freq(b, 255)) for b in pair}
+        for b, (lo, hi) in reach.items():
+            log(f"band {b}: {lo/1e9:.4f} GHz at DAC 0, {hi/1e9:.4f} at 255")
+        c_rail = frac_code(lp, rail, *reach[rail])
+        c_new = frac_code(lp, band, *reach[band])
+    tag = f"{env.corner}_{rail}_{band}"
     step = c_rail - c_new                          # > 0 when band is the faster (down = 1)
     step_int = round(abs(step))
     if (step > 0) != bool(down) or not 0 < step_int < 256:
@@ -204,7 +257,8 @@ def main():
             "xin": xin, "xdig": " " + " ".join(f"{n}_d" for n in xin.split()),
             "xq": " " + " ".join(f"qb{k}" for k in range(4)),
             "xa": " " + " ".join(f"ab{k}" for k in range(4)),
-            "xsave": " " + " ".join(f"v(ab{k}) v(b{k})" for k in range(4)),
+            "xsave": " " + " ".join(f"v(ab{k}) v(b{k})" for k in range(4))
+                     + "".join(f" {GATE.format(k=k)}" for k in range(4) if GATE.format(k=k) != f"v(b{k})"),
             "xlines": "\n* the band register's flops (luce_bandstep_cosim), bridged and restored by one kit "
                       "inverter a bit,\n* into the ring's band switches; the band pair, the step and the "
                       "step request as constants\n" + "\n".join(lines),
@@ -270,12 +324,18 @@ def main():
     if bq != [rail, band]:
         raise BenchError(f"the band is {bq[0]} before the step's edge and {bq[1]} after it; {rail} and {band} expected")
     log(f"step edge: band {bq[0]} -> {bq[1]}, DAC code {dq[0]} -> {dq[1]} on the same reference edge")
-    delays = []
-    for k in changed:
-        t = first_cross(raw, f"v(b{k})", vdd / 2, not (band >> k & 1), t0, e[N_PRE] + T_REF / 2)
-        if t is None:
-            raise BenchError(f"band pin b{k} did not cross vdd/2 within half a cycle of the step's edge")
-        delays.append(t - e[N_PRE])
+    # each changed band pin, band switch gate and DAC input bit: its crossing of vdd/2 after the
+    # step's reference edge at the detector, e[N_PRE] (the logic's flops clock on that edge)
+    t_win = e[N_PRE] + T_REF / 2
+    pins = crossings(raw, [(f"v(b{k})", band >> k & 1) for k in changed], vdd, t0, t_win, e[N_PRE])
+    gates = crossings(raw, [(GATE.format(k=k), band >> k & 1) for k in changed], vdd, t0, t_win, e[N_PRE])
+    dbits = [k for k in range(8) if (dq[0] >> k & 1) != (dq[1] >> k & 1)]
+    dacs = crossings(raw, [(f"v(d{k})", dq[1] >> k & 1) for k in dbits], vdd, t0, t_win, e[N_PRE])
+    for what, vecs, ts in (("band pins", [f"b{k}" for k in changed], pins),
+                           ("band switch gates", [GATE.format(k=k) for k in changed], gates),
+                           ("DAC input bits", [f"d{k}" for k in dbits], dacs)):
+        log(f"{what} cross vdd/2 after the step's edge: "
+            + ", ".join(f"{v} {t*1e12:.1f} ps" for v, t in zip(vecs, ts)))
     # gear: dropped at the step, then shifts again at F = 2's fourth reversal
     if L.edge_count(raw, "v(gear)", vdd / 2, True, t_close, e[N_PRE] - 0.5e-9) != 0 or \
             L.edge_count(raw, "v(gear)", vdd / 2, True, e[N_PRE] - 0.5e-9, e[N_PRE] + 1e-9) != 1:
@@ -311,11 +371,18 @@ def main():
         "acc_end": acc_end,
         "step_learned_lsb": learned,
         "preset_err_lsb": (step_int if down else -step_int) - learned,
-        "peak_ps": post[kp] * 1e12,
+        f"peak_ps_{tag}": post[kp] * 1e12,
         "peak_abs_ps": abs(post[kp]) * 1e12,
-        "peak_cycle": kp + 1,
+        f"peak_cycle_{tag}": kp + 1,
         "end_mean_ps": mean_end * 1e12,
-        "band_pin_delay_ps": max(delays) * 1e12,
+        "band_pins_first_ps": min(pins) * 1e12,
+        "band_pins_last_ps": max(pins) * 1e12,
+        "band_gates_first_ps": min(gates) * 1e12,
+        "band_gates_last_ps": max(gates) * 1e12,
+        "dac_bits_first_ps": min(dacs) * 1e12,
+        "dac_bits_last_ps": max(dacs) * 1e12,
+        "gates_after_dac_ps": (max(gates) - max(dacs)) * 1e12,
+        "dac_bits_changed": len(dbits),
         "dac_lsb_moves": moves["q0"],
         "temp_c": env.temp,
         "max_step_ps": float(lp.max_step.rstrip("p")),
@@ -329,7 +396,7 @@ def main():
     if g2 is not None:
         figs["gear_cycle_after"] = g2
     if ret is not None:
-        figs["return_cycles"] = ret
+        figs[f"return_cycles_{tag}"] = ret
         figs["return_ns"] = ret * T_REF * 1e9
     if rel is not None:
         figs["settle_rel_cycles"] = rel
@@ -388,6 +455,17 @@ def selftest():
     check("return: 3 errors before the last entry within 5 ps",
           lambda: return_index([30e-12, -12e-12, 6e-12, 4e-12, -3e-12, 1e-12], 5e-12) == 3)
     check("return: none when the last is outside", lambda: return_index([1e-12, 6e-12], 5e-12) is None)
+    wr, vdd = os.path.join(ROOT, "tests", "cases", "loop", "bits_wrdata.txt"), 0.7
+    check("crossings: v(n1) up 50 ps and v(n1b) down 60 ps after 3.2 ns",
+          lambda: all(abs(a - b) < 1e-12 for a, b in zip(
+              crossings(wr, [("v(n1)", 1), ("v(n1b)", 0)], vdd, 3.0e-9, 4.0e-9, 3.2e-9), (50e-12, 60e-12))))
+    check("crossings: a flat vector fails", lambda: raises(lambda: crossings(wr, [("v(n0)", 1)], vdd, 3.0e-9, 4.0e-9, 3.2e-9)))
+    check("crossings: the wrong way fails", lambda: raises(lambda: crossings(wr, [("v(n1)", 0)], vdd, 3.0e-9, 4.0e-9, 3.2e-9)))
+    check("pair: empty and auto give the sweep's own", lambda: parse_pair("") is None and parse_pair(" auto") is None)
+    check("pair: 7:8 and 8:7", lambda: parse_pair("7:8") == (7, 8) and parse_pair("8:7") == (8, 7))
+    check("pair: 7:9 (not neighbours) fails", lambda: raises(lambda: parse_pair("7:9")))
+    check("pair: 15:16 fails", lambda: raises(lambda: parse_pair("15:16")))
+    check("pair: 7-8 fails", lambda: raises(lambda: parse_pair("7-8")))
     return st.result()
 
 

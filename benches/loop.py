@@ -14,10 +14,10 @@ and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.
    within T_DAC_MAX of power-up, or of the load, stops the bench. nbias is checked at its rest at the end of each run.
 1. Presets: an open-loop sweep of nearby bands on a deck of bias, ring, DAC, buffer and the /2
    (its next stages) at DAC 0 and 255, then the DAC code interpolated and checked (the swept code).
-   Here and in the loop the band pins are tied to the rails. Driven by a kit inverter each, as
-   the logic's flops drive them (Loop.band_drv, which benches/bandstep.py sets), the ring runs
-   about 1 % faster at the same code (band 8, code 254, tt, 28 C: 5.0566 against 4.9999 GHz), and
-   this bench's gear shifted at cycle 66 of 80 at tt, leaving no held window (doc/failures.md).
+   Here and in every loop deck the band pins are driven as the logic's flops drive them, each
+   by a kit inverter (INVx1_ASAP7_75t_R) from the rail: the ring's frequency depends on how its
+   band pins are driven (design review H2; doc/failures.md), so a sweep with tied pins would
+   give presets for a ring that the loop does not run.
 2. Phase run: the whole loop held open (PFD reset, accumulator held at the DAC preset, which lies
    DAC_OFFSET LSB below the swept code) until the bias, the DAC and the pump's replica loop have
    settled from power-up, to read where fb's first rising edge after t_settled + T_REF/2 falls
@@ -588,6 +588,15 @@ START_POWERUP = """* start: power-up, every node from 0 V (the DAC within 1 % of
 .options method=trap klu"""
 
 
+def band_drivers(band):
+    """The band pins b0..b3 at `band`, each driven by a kit inverter (INVx1_ASAP7_75t_R, on the
+    IP's supply) from the rail, as the logic's output flops drive them: never tied to a rail (the
+    ring's frequency depends on it, design review H2)."""
+    return ("* the band pins, each from a kit inverter as the logic's flops drive them\n"
+            + "\n".join(f"Xbdrv{k} 0 vdd {'0' if b else 'vdd'} b{k} INVx1_ASAP7_75t_R"
+                        for k, b in enumerate(bits(band, 4))))
+
+
 def pwl_rows(pts):
     return "\n+ ".join(" ".join(pts[i:i + 4]) for i in range(0, len(pts), 4))
 
@@ -669,8 +678,6 @@ class Loop:
         self.vdd = env.vdd
         self.rprop = 2e3 * env.rfac
         self.max_step = max_step
-        self.band_drv = False            # the preset sweep's band pins: tied (False) or each driven
-                                         # by a kit inverter (True, as benches/bandstep.py's loop)
         self._state = {}
         lb.spiceinit(env.dir)
         self.kit = lb.kit_cells(env.dir, env.netlist, BENCH_CELLS)
@@ -767,7 +774,7 @@ class Loop:
     # -- presets: the ring, DAC and bias with the buffer and /2 as loads --
     def core_freq(self, band, code):
         """The ring's frequency at band and DAC code (CORE deck), each point run once."""
-        key = ("core", band, code, self.band_drv)
+        key = ("core", band, code)
         if key not in self._state:
             self._state[key] = self._core_freq(band, code)
         return self._state[key]
@@ -775,11 +782,8 @@ class Loop:
     def _core_freq(self, band, code):
         drv = "\n".join(f"Xdrv{k} 0 vdd {'0' if b else 'vdd'} d{k} INVx1_ASAP7_75t_R"
                         for k, b in enumerate(bits(code, 8)))
-        bands = " ".join("vdd" if b else "0" for b in bits(band, 4))
-        if self.band_drv:                # the band pins as the logic drives them: a kit inverter each
-            drv += "\n" + "\n".join(f"Xbdrv{k} 0 vdd {'0' if b else 'vdd'} b{k} INVx1_ASAP7_75t_R"
-                                     for k, b in enumerate(bits(band, 4)))
-            bands = " ".join(f"b{k}" for k in range(4))
+        drv += "\n" + band_drivers(band)
+        bands = " ".join(f"b{k}" for k in range(4))
         st, uic = self.start()
         tq = self.t_quiet
         deck = CORE.format(corner=self.env.corner, band=band, code=code, header=self.env.header,
@@ -789,7 +793,7 @@ class Loop:
                            start=st, uic=uic, tq=f"{tq*1e9:.4f}n", tstop=f"{(tq + PRESET_SPAN)*1e9:.4f}n",
                            tn0=f"{(tq + PRESET_SPAN - 1.5e-9)*1e9:.4f}n",
                            tn1=f"{(tq + PRESET_SPAN - 0.5e-9)*1e9:.4f}n")
-        text = self.run(f"preset_b{band:02d}_c{code:03d}" + ("_drv" if self.band_drv else ""), deck)
+        text = self.run(f"preset_b{band:02d}_c{code:03d}", deck)
         self.check_rest(lb.value(text, "nbias_end"), code, f"preset sweep at band {band} code {code}")
         f = lb.value(text, "fghz") * 1e9
         log(f"preset sweep: band {band} code {code}: {f/1e9:.4f} GHz")
@@ -867,17 +871,14 @@ class Loop:
         of vvp (its image), bands (the IP's band pins' nodes), and xin, xdig, xq, xa, xsave (the
         further input nodes, their digital nodes, outputs, bridged outputs and saved vectors, each
         a string starting with a space) and xlines (its drivers and sources, starting with a newline);
-        None: luce_ipath_cosim, the band pins tied to the rails, or each driven by a kit inverter
-        when band_drv is set."""
+        None: luce_ipath_cosim, the band pins each driven by a kit inverter from the rail, as the
+        logic's flops drive them (band_drivers)."""
         x = {"xin": "", "xdig": "", "xq": "", "xa": "", "xsave": "", "xlines": ""}
-        bands = " ".join("vdd" if b else "0" for b in bits(band, 4))
         if logic:
             x.update({k: logic[k] for k in x})
             bands = logic["bands"]
-        elif self.band_drv:
-            x["xlines"] = ("\n* the band pins, each from a kit inverter as the logic's flops drive them\n"
-                           + "\n".join(f"Xbdrv{k} 0 vdd {'0' if b else 'vdd'} b{k} INVx1_ASAP7_75t_R"
-                                        for k, b in enumerate(bits(band, 4))))
+        else:
+            x["xlines"] = "\n" + band_drivers(band)
             bands = " ".join(f"b{k}" for k in range(4))
         start, uic = self.start()
         consts = [f"Vp{k} p{k} 0 {'{vdd}' if b else '0'}" for k, b in enumerate(bits(acc, 16))]
