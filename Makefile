@@ -77,16 +77,18 @@ loop: build $(CORNER_CONFIG)
 #           by the bench's sweep with its band pins driven by kit inverters as the logic drives them)
 #   ss_7_8  bands 7 -> 8 at ss (all four band bits change), and
 #   ss_8_7  8 -> 7: the start forced (BANDSTEP_PAIR): the loop at the code that holds 5.0 GHz in
-#           the first band, the step loading the code that holds it in the second
+#           the first band, the step loading the code that holds it in the second; at
+#           BANDSTEP_SS_AT, a setting where both bands hold 5.0 GHz (found with the bench's sweep)
 BANDSTEP_TEMP ?= 12
+BANDSTEP_SS_AT ?= vdd=0.735
 BANDSTEP_RUNS := tt ss_7_8 ss_8_7
 bandstep: build
 	@echo "make bandstep: $(BANDSTEP_RUNS) side by side (reports when all have ended)"
 	@BANDSTEP_PAIR=auto $(SIGNOFF) sim $(CONFIG) bandstep --corner tt --at temp=$(BANDSTEP_TEMP) -j 1 \
 	    --out $(BUILD)/signoff/bandstep_tt > $(BUILD)/bandstep_tt.log 2>&1 & p1=$$!; \
-	  BANDSTEP_PAIR=7:8 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss -j 1 \
+	  BANDSTEP_PAIR=7:8 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss --at $(BANDSTEP_SS_AT) -j 1 \
 	    --out $(BUILD)/signoff/bandstep_ss_7_8 > $(BUILD)/bandstep_ss_7_8.log 2>&1 & p2=$$!; \
-	  BANDSTEP_PAIR=8:7 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss -j 1 \
+	  BANDSTEP_PAIR=8:7 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss --at $(BANDSTEP_SS_AT) -j 1 \
 	    --out $(BUILD)/signoff/bandstep_ss_8_7 > $(BUILD)/bandstep_ss_8_7.log 2>&1 & p3=$$!; \
 	  rc=0; for p in $$p1 $$p2 $$p3; do wait $$p || rc=1; done; \
 	  for r in $(BANDSTEP_RUNS); do echo "=== band step $$r"; cat $(BUILD)/bandstep_$$r.log; done; \
