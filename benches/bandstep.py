@@ -196,7 +196,7 @@ def main():
                          capture_output=True, text=True)
     if res.returncode != 0:
         raise BenchError("iverilog failed: " + res.stderr.strip())
-    log(f"band-step bench at {env.corner}, {env.temp:g} C: max step {lp.max_step}, {N_PRE} cycles closed "
+    log(f"band-step bench at {env.corner}, {env.temp:g} C, {vdd:g} V: max step {lp.max_step}, {N_PRE} cycles closed "
         f"in the rail band, then the step and {N_POST} cycles")
 
     # 1. bands: the pair named by BANDSTEP_PAIR, or the mid-code band and its rail neighbour; the
