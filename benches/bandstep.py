@@ -77,7 +77,7 @@ WRAP = "benches/cosim/luce_bandstep_cosim.sv"
 IPATH_SRC = ["rtl/luce_accum.sv", "rtl/luce_dsm.sv", "rtl/luce_ipath.sv"]
 TB = os.path.join(ROOT, "tests", "cases", "bandstep", "tb_bandstep_cosim.sv")
 PAIR_ENV = "BANDSTEP_PAIR"               # 'A:B' forces the step's bands (make bandstep's ss steps)
-GATE = "v(b{k})"                         # band bit k's switch gate: the pin itself in this ring
+GATE = "v(xl.xring.g{k})"                # band bit k's switch gate, driven inside the ring (ip/ring.sp)
 
 
 def choose_rail(band, reach, target=F_TARGET, near=RAIL_NEAR):
