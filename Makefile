@@ -73,18 +73,20 @@ loop: build $(CORNER_CONFIG)
 # The band step with the loop closed, on transistors (benches/bandstep.py), three runs side by
 # side, one ngspice thread each, each in its own folder (build/signoff/bandstep_TAG; its report in
 # build/bandstep_TAG.log, all three shown when the last ends):
-#   tt      the one-bit step, at BANDSTEP_TEMP, where a band holds 5.0 GHz near a DAC rail (found
-#           by the bench's sweep with its band pins driven by kit inverters as the logic drives them)
+#   tt      the one-bit step, at BANDSTEP_TEMP: BANDSTEP_TT_PAIR 'auto', the band holding 5.0 GHz
+#           nearest mid-code and its neighbour holding it near a DAC rail, or a pair 'A:B' forced
+#           (the bench's sweep, its band pins driven by kit inverters as the logic drives them)
 #   ss_7_8  bands 7 -> 8 at ss (all four band bits change), and
 #   ss_8_7  8 -> 7: the start forced (BANDSTEP_PAIR): the loop at the code that holds 5.0 GHz in
 #           the first band, the step loading the code that holds it in the second; at
 #           BANDSTEP_SS_AT, a setting where both bands hold 5.0 GHz (found with the bench's sweep)
 BANDSTEP_TEMP ?= 12
-BANDSTEP_SS_AT ?= vdd=0.735
+BANDSTEP_TT_PAIR ?= auto
+BANDSTEP_SS_AT ?= vdd=0.70
 BANDSTEP_RUNS := tt ss_7_8 ss_8_7
 bandstep: build
 	@echo "make bandstep: $(BANDSTEP_RUNS) side by side (reports when all have ended)"
-	@BANDSTEP_PAIR=auto $(SIGNOFF) sim $(CONFIG) bandstep --corner tt --at temp=$(BANDSTEP_TEMP) -j 1 \
+	@BANDSTEP_PAIR=$(BANDSTEP_TT_PAIR) $(SIGNOFF) sim $(CONFIG) bandstep --corner tt --at temp=$(BANDSTEP_TEMP) -j 1 \
 	    --out $(BUILD)/signoff/bandstep_tt > $(BUILD)/bandstep_tt.log 2>&1 & p1=$$!; \
 	  BANDSTEP_PAIR=7:8 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss --at $(BANDSTEP_SS_AT) -j 1 \
 	    --out $(BUILD)/signoff/bandstep_ss_7_8 > $(BUILD)/bandstep_ss_7_8.log 2>&1 & p2=$$!; \

@@ -23,6 +23,11 @@ no ideal switch.
      DAC 0 and 255 must both hold 5.0 GHz (else the bench stops, naming their reach); the loop
      starts in band A at the code that holds 5.0 GHz there, wherever it lies, and the step loads
      the code that holds 5.0 GHz in band B, as a learned table's entry would be.
+     At ss itself (0.665 V, 125 C) band 7 falls short of 5.0 GHz at DAC 255, and the supply is
+     the lever (the ring runs faster at a higher supply; at ss it is already at its hottest): the
+     bench's sweep of bands 7 and 8 at DAC 0 and 255 at ss, then at ss with 0.70 V, found both
+     holding it there (band 7 near its top, band 8 in its lower half), so make bandstep runs the
+     two at ss with vdd = 0.70 V (BANDSTEP_SS_AT); the figures are the bench's log's.
    In both bands the code that gives 5.0 GHz is found to a fraction of a LSB (open-loop ring runs
    at whole codes, the target bracketed and interpolated); the band step is their difference
    (step_lsb), rounded to whole LSB for the logic (step_loaded_lsb), as a table entry would be.
