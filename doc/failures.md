@@ -534,7 +534,24 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   (121 tied), band 8, code 188 at ss (band 9, 84 tied) and band 10, code 79 at ff (141 tied); ss
   and ff met every row (spe 4.08 and 1.34 ps, lock_err 4.24 and 1.69 ps, spur −52.3 and −56.6
   dBc), but at tt the gear shifted at cycle 66 of 80, leaving 14 cycles at F = 7 and no held
-  window, and the bench failed. So the loop bench keeps tied pins until that is understood.
+  window, and the bench failed. So the loop bench kept tied pins until that was understood.
+  Mended (design review H2, H9): the ring now drives and holds its switches' gates inside, and
+  every loop deck (the loop, agree and band-step benches, through benches/loop.py's preset sweep
+  and loop decks) drives the band pins through kit inverters; the tied-pin path is gone. The loop
+  bench at tt with the new ring and driven pins (2026-12-23, schematic) found band 8, code 142,
+  shifted gear at cycle 63 of 96 and met every row (lock_err 2.20 ps, spe 2.31 ps, spur −55.4
+  dBc, tie_pp 1.40 ps).
+- **A multi-bit band step landed 124 ps early at ss** (design review H9, open loop, INVx1 and
+  200 fF on the pins): the pins crossed vdd/2 1.0–1.3 ns after the edge and the new leg
+  conducted before the old ones stopped. Cause: the switches' gates were driven through the
+  pins' impedance. Fix (ip/ring.sp): a local two-inverter driver a gate. With it, the band-step
+  bench's 7 → 8 and 8 → 7 steps at ss with the loop closed (make bandstep, 0.70 V, where both
+  bands hold 5.0 GHz; 2026-12-23, schematic) peaked at +6.1 and −12.6 ps; the gates still cross
+  26–76 ps after the edge, bit 3's last (54 ps rising, 76 ps falling), against the DAC's bits at
+  13–22 ps, so in 8 → 7 the old leg stays on about 40 ps after the new ones conduct (the −12.6
+  ps, fb early, in the step's first cycle). Not mended here: gates that cross together (bit 3's
+  first inverter in proportion to its load, the off-going nmos as strong as the pmos) would
+  take most of it.
 
 
 ## Crossings and wire loads doubled (make wire2)
