@@ -73,15 +73,16 @@ loop: build $(CORNER_CONFIG)
 # The band step with the loop closed, on transistors (benches/bandstep.py), three runs side by
 # side, one ngspice thread each, each in its own folder (build/signoff/bandstep_TAG; its report in
 # build/bandstep_TAG.log, all three shown when the last ends):
-#   tt      the one-bit step, at BANDSTEP_TEMP: BANDSTEP_TT_PAIR 'auto', the band holding 5.0 GHz
-#           nearest mid-code and its neighbour holding it near a DAC rail, or a pair 'A:B' forced
-#           (the bench's sweep, its band pins driven by kit inverters as the logic drives them)
+#   tt      the one-bit step at BANDSTEP_TEMP: BANDSTEP_TT_PAIR, 8 -> 9 forced (at 12 C band 9
+#           holds 5.0 GHz near DAC 0, band 8 in its upper half: the bench's sweep, its band pins
+#           driven by kit inverters as the logic drives them), or 'auto': the band holding 5.0 GHz
+#           nearest mid-code and its neighbour holding it near a DAC rail
 #   ss_7_8  bands 7 -> 8 at ss (all four band bits change), and
 #   ss_8_7  8 -> 7: the start forced (BANDSTEP_PAIR): the loop at the code that holds 5.0 GHz in
 #           the first band, the step loading the code that holds it in the second; at
 #           BANDSTEP_SS_AT, a setting where both bands hold 5.0 GHz (found with the bench's sweep)
 BANDSTEP_TEMP ?= 12
-BANDSTEP_TT_PAIR ?= auto
+BANDSTEP_TT_PAIR ?= 8:9
 BANDSTEP_SS_AT ?= vdd=0.70
 BANDSTEP_RUNS := tt ss_7_8 ss_8_7
 bandstep: build
