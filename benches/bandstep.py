@@ -13,13 +13,13 @@ no ideal switch.
 
 1. Bands, in one of two ways, every ring run with its band pins driven by kit inverters as the
    loop's are (benches/loop.py, band_drivers):
-   - BANDSTEP_PAIR unset or 'auto' (the one-bit step at tt, make bandstep): the loop bench's
+   - BANDSTEP_PAIR unset or 'auto': the loop bench's
      preset sweep (the band holding 5.0 GHz nearest mid-code), then its neighbours at DAC 0 and
      255: the rail band is the neighbour holding 5.0 GHz within RAIL_NEAR LSB of a DAC rail (none
      stops the bench, naming each neighbour's code). The temperature puts a band near its rail
      (make bandstep's BANDSTEP_TEMP, found with this sweep).
-   - BANDSTEP_PAIR = 'A:B' (the multi-bit steps at ss, make bandstep: 7:8 and 8:7, where all four
-     band bits change): the step's start is forced, not found at a temperature. Bands A and B at
+   - BANDSTEP_PAIR = 'A:B' (make bandstep: 8:9 at tt and 12 C, one band bit; 7:8 and 8:7 at ss,
+     where all four band bits change): the step's start is forced, not found at a temperature. Bands A and B at
      DAC 0 and 255 must both hold 5.0 GHz (else the bench stops, naming their reach); the loop
      starts in band A at the code that holds 5.0 GHz there, wherever it lies, and the step loads
      the code that holds 5.0 GHz in band B, as a learned table's entry would be.
