@@ -480,3 +480,105 @@ Review of the revised plan
        made from these blocks: 148 checks, 0 failed (its band-search, reach and cal_fail cases among
        them); no fit was made at the crossings.
 
+
+Fifth review: the integral path's gain, the band pins, and the records
+----------------------------------------------------------------------
+
+Three reviewers with no part in the design read the analog blocks, the logic and model, and the
+records. Each finding is kept here with its fix and the test or run that covers it; the figures
+are in the documents and logs that the named benches write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - The DAC's thermometer carries stepped several LSB in the ring while its DC table stepped
+       one: iint's ripple at three times the clock reached the DAC's switch network (node c8 and
+       units 1–7 through Na8 at code 128) and changed its mean current with the code.
+     - blocks peaking; margins of jitter and spur near a carry
+     - ``ip/dac.sp``: the switches collect on an inner node io, joined to iint through 80 Ω·rfac
+       with 1 pF·cfac from io to vss (the DC drop at full scale at ss inside 10 mV, the RC short
+       against the 10 ns power-up); the dump rail's follower senses io.
+     - Ring bench at tt, ss and ff, wire loads 1 and 2: every thermometer carry 15 → 16 to
+       239 → 240 in the ring at the 5 GHz band (``dac_step_max_lsb``, ``dac_step_min_lsb``, rows
+       ``dac_carry_max`` and ``dac_carry_min`` of ``signoff/luce.toml``, 0.5–1.5 LSB), with the
+       measurement's own error printed; dacmm at ss after the mend.
+   * - H2
+     - A band switch's gate driven through any impedance bootstraps on iint's ripple and moved
+       the ring about 1 %; the benches tied the pins, so their presets sat away from the ring as
+       the logic drives it.
+     - margin; every bench's preset
+     - ``ip/ring.sp``: each pin drives only a small inverter, and a second inverter sized to its
+       switch drives and holds the gate at a rail. Every bench drives the band pins through kit
+       inverters (ring, loop, agree, model, band step).
+     - Ring bench: ``band_pin_move_pct`` (driven against tied pins at the 5 GHz point; row
+       ``band_pin_move``, within ±0.1 %) at tt, ss and ff, wire loads 1 and 2.
+   * - H3
+     - Peaking depends on where the target lands within an LSB: on a whole code the first-order
+       ΔΣ fell idle and the bang-bang gain rose.
+     - blocks peaking and bandwidth
+     - ``rtl/luce_dsm.sv``: the quantiser is centred on the accumulator's nearest code and
+       dithered by a 16-bit LFSR; the error register keeps the undithered error, so the mean code
+       is exact and every code lies within one of the nearest code; no dither while the loop is
+       held open. (The review's form, a dither before a plain floor, can give a code two above the
+       integer part; design failures.)
+     - Icarus (``tests/rtl/tb_luce_ipath.sv``): the mean over 2^16 cycles at 0, ¼, ½ and
+       1023/1024 of an LSB, the codes' span, both rails, the reload, the held case. Model bench:
+       peaking and bandwidth over target positions (H5).
+   * - H4
+     - The model's DAC axis came from the DC table with iint held, so it could not see a carry
+       step in the ring.
+     - model optimistic near a carry
+     - The model bench runs the ring core at the 5 GHz band at code 0, each thermometer carry
+       ±1 code and 255, and the model's DAC axis takes the ring's frequencies at those codes and
+       the DC table's shape between them (parameter file format 2).
+     - Model bench: ``model_dac_step_max_lsb``, the largest carry the model's axis holds; the
+       parameter reader's tests (an axis that misses the ring's frequencies is refused).
+   * - H5
+     - The peaking row was judged at one accidental target position per corner and ratio.
+     - verification
+     - The model bench places the target (a ring frequency offset in the model) on a whole
+       code, ¼ and ½ LSB above it and at 128.0, at 0.5, 2 and 10 ps, every ratio, and takes the
+       worst peaking and the bandwidth of least margin; a run whose held mean lands more than
+       0.08 LSB off fails.
+     - Model bench at tt, ss and ff (``peaking_db``, ``bw_mhz``, ``bw_min_mhz``, ``bw_max_mhz``
+       with where each lies).
+   * - H6
+     - A clean-clone CI took 48 minutes on 8 cores against the specification's 30.
+     - budget of the specification
+     - Not built yet: the loop bench's preparation runs and the agree bench's repeated work are
+       to be cut, or the specification's two runs built, with the house-style benches.
+     - ``.ci/run``'s time on a clean clone, in the README.
+   * - H7
+     - Records: figures in netlist headers and this table that benches print, pending rows filed
+       by kind, bad inputs of the model's command.
+     - untrue records; bad input
+     - Partly: the ring's header names its figures by the ring bench's figure names. The rest
+       comes with the datasheet and the model as a library.
+     - The records read again at the next review.
+   * - H8
+     - The model's integral path was never reset (Verilator starts rst_n at 0), and the
+       transistor loop advances the LFSR from reset while the model starts at the load.
+     - blocks model_settle
+     - Every Verilated reset raises rst_n before lowering it; the LFSR and the error register
+       reload to fixed values on the edge that stores the accumulator's preset.
+     - Model tests: ``ipath_replays_icarus_from_the_load`` (an Icarus run of ``luce_ipath`` from
+       reset, then a load and 4000 fixed decisions, replayed code for code by the Verilated
+       logic from its load) and ``verilated_resets_assert``.
+   * - H9
+     - A gate held by a capacitor alone switched 1.0–1.3 ns after the pin and a multi-bit band
+       step landed early; a local inverter alone still moved the ring; the model switched bands
+       at once.
+     - margin; a phase hit at every multi-bit band step
+     - H2's two inverters drive each gate within tens of ps of the pin; the model bench measures
+       the band switch on transistors (band bit 3's pin through a kit inverter) as a delay and a
+       time constant, and the model's ring leaves the old band that way.
+     - ``make bandstep``: tt one-bit 8 → 9 and ss multi-bit 7 → 8 and 8 → 7 with the loop closed
+       on transistors, largest phase error printed; model test
+       ``band_switch_follows_its_delay_and_tau``.
