@@ -316,6 +316,7 @@ nmb    mb    nbias 0 0 nmos_lvt nfin=2 l=42n
 * kick: an odd ring has no consistent state with these levels; iint starts near its running mean
 * (from the previous run), or its jump would couple into nbias and vprop and settle for ~1 ns
 .ic v(xring.n1)=0 v(xring.n2)={{vdd}} v(xring.n3)={{vdd}} v(iint)={vi0:.4f}
++ {gates}
 * rshunt: nodes between two off devices (a DAC source behind its off switch, a leg's thermal
 * node) made the operating point's matrix singular (ff at 125 C, 0.665 V: Nb0's thermal node and
 * iint; ff with wire loads doubled: the DAC's m2); 1 Gohm from each node to ground draws under
@@ -349,6 +350,15 @@ def band_pins(band, driven):
                     for k in range(4))
     wires = "\n".join("cwb%d b%d 0 {0.5f*wire*cfac}" % (k, k) for k in range(4))
     return " ".join("b%d" % k for k in range(4)), drv, wires
+
+
+def gate_ic(band):
+    """The ring's band drivers at their levels in the kick's .ic: q_k (the pin's inverter) low and
+    the switch gate g_k high for a bit that is set. Left to the operating point, the drivers' nodes
+    made gmin stepping singular at xring.g2 and iint (ff, R and C +20 %, band 9 at DAC 255)."""
+    return " ".join("v(xring.q%d)=%s v(xring.g%d)=%s"
+                    % (k, "0" if (band >> k) & 1 else "{vdd}", k, "{vdd}" if (band >> k) & 1 else "0")
+                    for k in range(4))
 
 
 class Bench:
@@ -414,7 +424,7 @@ class Bench:
                            netlist=self.netlist, vsrc=vsrc, vset=vset, bands=pins,
                            pins="driven by kit inverters" if driven else "tied to the rails",
                            kit=self.kit, drivers=drivers, bandwires=bandwires,
-                           dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
+                           gates=gate_ic(band), dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
                            tstop="%.4gn" % (tstop * 1e9))
         dat = os.path.join(self.dir, name + ".dat")
         if os.path.exists(dat):
