@@ -709,3 +709,10 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   carry no current, every terminal but one on a single node. Fix: io's capacitor is a 1 pF·cfac
   passive, as the pump's ripple capacitor, and the band gates are held by their second
   inverter's low output resistance (one pmos fin a switch fin) with no capacitors.
+- **The ring bench stopped at ff with R and C +20 %** (−40 °C, 0.735 V, wire 1 and 2, band 9 at
+  DAC 255, `signoff sim signoff/luce.toml ring --corner ff` on the merged tree of 2026-12-23):
+  "singular matrix: check nodes xring.g2 and iint" during dynamic gmin stepping. Cause: the kick's
+  `.ic` set the ring's stage nodes and iint but left the new band drivers' nodes (q_k, g_k) to
+  the operating point; with bit 2 off, g2 and the off switch between it and iint had no
+  consistent start. Fix: the `.ic` also sets each q_k and g_k at the level its band bit gives
+  (`benches/ring.py`, gate_ic); the failed deck with that line alone solves at once.
