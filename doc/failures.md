@@ -540,7 +540,8 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   and loop decks) drives the band pins through kit inverters; the tied-pin path is gone. The loop
   bench at tt with the new ring and driven pins (2026-12-23, schematic) found band 8, code 142,
   shifted gear at cycle 63 of 96 and met every row (lock_err 2.20 ps, spe 2.31 ps, spur −55.4
-  dBc, tie_pp 1.40 ps).
+  dBc, tie_pp 1.40 ps); at ss, band 8, code 142, gear at cycle 62, every row met (lock_err
+  2.94 ps, spe 4.21 ps, spur −52.2 dBc, tie_pp 1.36 ps).
 - **A multi-bit band step landed 124 ps early at ss** (design review H9, open loop, INVx1 and
   200 fF on the pins): the pins crossed vdd/2 1.0–1.3 ns after the edge and the new leg
   conducted before the old ones stopped. Cause: the switches' gates were driven through the
