@@ -2,30 +2,40 @@
 //
 // The accumulator's value x is sent to the DAC as m + c, m = floor(x + 1/2) its nearest code and
 // c in {-1, 0, +1}, and the error register r keeps what has not yet been sent:
-//     g = x - m in [-1/2, 1/2),   u = r + g,   c = floor(u + D) limited to -1..+1,   r <= u - c,
-// with D in [0, 1) from a 16-bit maximal-length LFSR: the quantiser's threshold moves by +-1/2
-// LSB about its centre each cycle. r keeps the undithered error u - c, so over any N cycles the
-// codes sum to N·x + r(0) - r(N): the DAC's mean code is the accumulator's value, with no bias
-// from the dither, and r stays in (-1, 1) (u + D in (-3/2, 5/2); where the limit cuts c to +-1,
-// r <= u - c still lands in (-1/2, 1/2)). Every code is within one of the accumulator's nearest
-// code (|code - x| <= 3/2); consecutive codes may differ by two (m - 1 -> m + 1).
+//     g = x - m in [-1/2, 1/2),   u = r + g,   c = floor(u + D + 1/2) limited to -1..+1,   r <= u - c,
+// with D = 5/4 U - 5/8 in [-5/8, 5/8), U in [0, 1) from a 16-bit maximal-length LFSR: the
+// quantiser's threshold moves by +-5/8 LSB about its centre each cycle. r keeps the undithered
+// error u - c, so over any N cycles the codes sum to N·x + r(0) - r(N): the DAC's mean code is the
+// accumulator's value, with no bias from the dither, and r stays in (-9/8, 9/8) (unlimited,
+// u - c lies in [-1/2 - D, 1/2 - D); where the limit cuts c to +-1, u - c lands nearer 0). Every
+// code is within one of the accumulator's nearest code (|code - x| <= 3/2); consecutive codes may
+// differ by two (m - 1 -> m + 1).
 //
 // Why a dither (design review H3): an undithered first-order delta-sigma falls idle when the
 // accumulator sits on a whole code, the bang-bang detector then sees no dither, its gain rises
-// and the loop's jitter transfer peaks. Here the code keeps moving at every fraction: on a whole
-// code r sits at +-1/2 (its load value is 1/2; r = 0 would fall idle) and each cycle sends m + 1
-// or m - 1 with chance one half. Two other forms fall short: floor(x + r + D - 1/2) over all
-// codes (the dither added before a plain floor) reaches two codes above the integer part, since r
-// spans two LSB; and codes held to the integer part n and n +- 1 must send n + 1 nearly every
-// cycle when x is just below n + 1, so the dither fades there (at x = n + 1023/1024 one cycle in
-// 2^10 moves). Centring on the nearest code keeps the dither alive on both sides of a code.
+// and the loop's jitter transfer peaks. With a dither the code keeps moving at every fraction:
+// on a whole code each cycle sends m - 1, m or m + 1. Two other forms fall short: floor(x + r + D
+// - 1/2) over all codes (the dither added before a plain floor) reaches two codes above the
+// integer part, since r spans two LSB; and codes held to the integer part n and n +- 1 must send
+// n + 1 nearly every cycle when x is just below n + 1, so the dither fades there (at x = n +
+// 1023/1024 one cycle in 2^10 moves). Centring on the nearest code keeps the dither alive on both
+// sides of a code.
+//
+// Why +-5/8 and not +-1/2: r's fraction integrates x - m whatever the codes (c is whole), so on a
+// whole code it stays where the loop's last moves left it, and with a dither of +-1/2 the share
+// of cycles on m follows it, from one half (fraction 1/2) to every cycle (fraction 0: idle, the
+// H3 peaking again). Across a DAC step that differs from its neighbour the ring's mean frequency
+// then follows r's fraction too: a slow state inside the loop, which peaked the transfer at the
+// whole codes beside the 127/128 carry, the model's smallest step at tt and ss. At +-5/8 the share
+// moves far less with the fraction and the code never idles; +-3/4 flattens it further but
+// raises the bandwidth at half codes. 5/4 U is U + U/4, one adder.
 //
 // Loop open (hold, the accumulator frozen: calibration's counts and wherever the sequencer opens
-// the loop): D = 0 and the LFSR stands. The dither serves only the closed loop's bang-bang
-// detector; with the loop open and a whole code loaded (r at its load value 1/2: c = floor(1/2)
-// = 0) the DAC sits on that code itself, so a count reads that code's frequency, not a mean over
-// three codes weighted by the DAC's steps. With D = 0 the error accounting is the same (a plain
-// first-order delta-sigma about the nearest code).
+// the loop): D = -1/2, so c = floor(u), and the LFSR stands. The dither serves only the closed
+// loop's bang-bang detector; with the loop open and a whole code loaded (r at its load value 1/2:
+// c = floor(1/2) = 0) the DAC sits on that code itself, from the load's own edge on, so a count
+// reads that code's frequency, not a mean over three codes weighted by the DAC's steps. With D
+// fixed the error accounting is the same (a plain first-order delta-sigma, r in [0, 1)).
 //
 // Rails: at m = 0, c >= 0 (codes 0 and 1) and the mean stays x. Above 255.0 the quantiser sees
 // 255.0 (the DAC's rail: no code 256, the excess dropped) and at m = 255, c <= 0 (codes 254 and
@@ -61,8 +71,10 @@ module luce_dsm #(
     localparam int           W       = FB + 8;
     localparam logic [FB+2:0] ONE    = (FB+3)'(1) << FB;      // one LSB in r's units
     localparam logic [FB+2:0] HALF   = ONE >> 1;
-    // r is held as R = r + 1 in [0, 2) LSB, FB + 1 bits; loaded with r = 1/2
-    localparam logic [FB:0]   R_LOAD = (FB+1)'(3) << (FB - 1);
+    // r is held as R = r + 5/4 in (1/8, 19/8) LSB, FB + 2 bits; loaded with r = 1/2
+    localparam logic [FB+1:0] R_LOAD = (FB+2)'(7) << (FB - 2);
+    localparam logic [FB:0]   D_HOLD = (FB+1)'(1) << (FB - 3); // 1/8: D = -1/2 while held (c = floor(u))
+    localparam logic [FB+2:0] K_T    = (FB+3)'(9) << (FB - 3); // 9/8 = 7/4 - 5/8
     localparam logic [15:0]   SEED   = 16'hACE1;              // any nonzero state
     localparam logic [W-1:0]  X_TOP  = {8'hFF, FB'(0)};       // 255.0: the rail
     localparam logic [7:0]    DAC_MID = 8'h80;                 // mid-code, as luce_accum's 128.0
@@ -75,20 +87,21 @@ module luce_dsm #(
         return v;
     endfunction
 
-    logic [FB:0]   err;          // R = r + 1
+    logic [FB+1:0] err;          // R = r + 5/4
     logic [15:0]   lfsr;
-    logic [FB:0]   err_use;      // R for this edge: R_LOAD at a load
+    logic [FB+1:0] err_use;      // R for this edge: R_LOAD at a load
     logic [15:0]   lfsr_use;     // LFSR for this edge: SEED at a load
-    logic [FB-1:0] d;            // the dither D, 0 while held
+    logic [FB-1:0] d;            // the LFSR's word U in [0, 1)
+    logic [FB:0]   dd;           // D + 5/8 = 5/4 U in [0, 5/4); 1/8 (D = -1/2) while held
     logic [W-1:0]  x_q;          // acc, limited to 255.0
     logic [W-1:0]  h;            // x_q + 1/2: integer part m, fraction G = g + 1/2
     logic [7:0]    m;            // the nearest code
-    logic [2:0]    k;            // floor(u + D) + 2, 0..4
-    logic [1:0]    k_lo;         // c + 2 with c limited to -1..+1
-    logic [1:0]    kc;           // c + 2, 1..3, limited at the rails
+    logic [2:0]    k;            // floor(u + D + 1/2) + 3, 1..5
+    logic [2:0]    k_lo;         // c + 3 with c limited to -1..+1
+    logic [2:0]    kc;           // c + 3, 2..4, limited at the rails
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [FB+2:0] t;            // R + G + D + 1/2 = u + D + 2, in [1/2, 9/2) (its integer part used)
-    logic [FB+2:0] err_nxt;      // R + G + 3/2 - kc = the next R, in [0, 2) (top two bits 0)
+    logic [FB+2:0] t;            // R + G + (D + 5/8) + 9/8 = u + D + 7/2, in (1, 6) (its integer part used)
+    logic [FB+2:0] err_nxt;      // R + G + 5/2 - kc = the next R, in (1/8, 19/8) (top bit 0)
     /* verilator lint_on UNUSEDSIGNAL */
 
     assign err_use  = load ? R_LOAD : err;
@@ -96,18 +109,19 @@ module luce_dsm #(
     assign x_q      = (acc[W-1:FB] == 8'hFF) ? X_TOP : acc;
     assign h        = x_q + W'(HALF);
     assign m        = h[W-1:FB];
-    assign d        = hold ? '0 : lfsr_use[15 -: FB];
-    assign t        = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + (FB+3)'(d) + HALF;
+    assign d        = lfsr_use[15 -: FB];
+    assign dd       = hold ? D_HOLD : (FB+1)'(d) + (FB+1)'(d >> 2);
+    assign t        = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + (FB+3)'(dd) + K_T;
     assign k        = t[FB+2:FB];
-    assign k_lo     = (k < 3'd1) ? 2'd1 : (k > 3'd3) ? 2'd3 : k[1:0];
+    assign k_lo     = (k < 3'd2) ? 3'd2 : (k > 3'd4) ? 3'd4 : k;
 
     always_comb begin
         kc = k_lo;
-        if (m == 8'd0 && kc < 2'd2)   kc = 2'd2;     // lower rail: no code -1
-        if (m == 8'd255 && kc > 2'd2) kc = 2'd2;     // upper rail: no code 256
+        if (m == 8'd0 && kc < 3'd3)   kc = 3'd3;     // lower rail: no code -1
+        if (m == 8'd255 && kc > 3'd3) kc = 3'd3;     // upper rail: no code 256
     end
 
-    assign err_nxt = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + ONE + HALF - {1'b0, kc, FB'(0)};
+    assign err_nxt = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + ONE + ONE + HALF - {kc, FB'(0)};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -115,9 +129,9 @@ module luce_dsm #(
             lfsr <= SEED;
             dac  <= DAC_MID;
         end else begin
-            err  <= err_nxt[FB:0];
+            err  <= err_nxt[FB+1:0];
             lfsr <= hold ? lfsr_use : lfsr16(lfsr_use);
-            dac  <= m + {6'd0, kc} - 8'd2;
+            dac  <= m + {5'd0, kc} - 8'd3;
         end
     end
 

@@ -10,11 +10,13 @@
 // the third gear (fine = 1: steps at f_fine = 9 and 10, 0 keeping f_lock, 13 acting as 10, none
 // before the gear shift), saturation at both rails, load and hold; the dithered delta-sigma
 // (luce_dsm, design review H3), each code within one of the value's nearest code and the sum of
-// the codes exactly N * x + r(0) - r(N) (r its error register, so within two LSB of N * x): held
+// the codes exactly N * x + r(0) - r(N) (r its error register, so within 9/4 LSB of N * x): held
 // (loop open, no dither) in luce_ipath over 1024 cycles at 100 + 1/1024 and over 256 cycles at
 // fractions 0.1, 0.5 and 0.9 of codes 0, 100 and 254; luce_dsm alone with the loop closed over
 // 2^16 cycles at 100 + 0, 1/4, 1/2 and 1023/1024 (at 100.0 and 100 + 1023/1024 the code must
-// keep moving both ways), held at 100.0 (every code 100), and at the rails 0.0 (no code below 0),
+// keep moving both ways), on 100.0 one cycle after a load at 100 - 1/4, 100, 100 + 1/4 and
+// 100 + 1/2 (r's fraction 1/4, 1/2, 3/4 and 0: at each the code keeps moving both ways and sits
+// on 100 at most 3/4 of 4096 cycles), held at 100.0 (every code 100), and at the rails 0.0 (no code below 0),
 // 255.0 and 255.996 (every code 255); the reload at a load (design review H8: the same preset and
 // decisions give the same 201 codes after loads 0, 37 and 1000 cycles apart); the StrongARM
 // delay swept 20-200 ps around 128.0 with bb toggling (design review R6: no accumulator step over
@@ -68,6 +70,7 @@ module tb_luce_ipath;
     // delta-sigma cases: integer codes and fractions in 1/256 LSB
     int lo_list[3] = '{0, 100, 254};
     int fr16[4] = '{0, 256, 512, 1023};     // fractions in 1/1024 LSB for the 2^16-cycle means
+    int fr_hist[4] = '{-256, 0, 256, 512};  // a cycle at 100 + q/1024 before 100.0: r's fraction 1/4, 1/2, 3/4, 0
     int gap_list[3] = '{0, 37, 1000};       // cycles between the loads of the reload case
     int fr_list[3] = '{26, 128, 230};     // 0.1, 0.5, 0.9 LSB (26/256 = 0.102, 230/256 = 0.898)
     int npass = 0, nfail = 0, unknown_outputs = 0;
@@ -112,7 +115,7 @@ module tb_luce_ipath;
     // accumulator held. Checks each code within one of the value's nearest code m and, unless
     // `dropped` (above 255.0, where the excess is dropped at the rail), the sum: exactly
     // nwin * acc + r(0) - r(nwin) in 1/1024 LSB (r the error register), and so within the
-    // register's span of two LSB of nwin * acc. n_lo, n_hi: codes below and above m.
+    // register's span of 9/4 LSB of nwin * acc. n_lo, n_hi: codes below and above m.
     task automatic dsm_window(input int nwin, input int a_in, input bit h_in, input string what,
                               input bit dropped, output int sum, output int n_lo, output int n_hi);
         int a, n, r0, r1, bad, code;
@@ -142,8 +145,8 @@ module tb_luce_ipath;
             check(longint'(sum) * 1024 == longint'(nwin) * a + r0 - r1, $sformatf(
                   "DSM %s: sum %0d over %0d cycles, want %0d + (%0d - %0d)/1024", what, sum, nwin,
                   longint'(nwin) * a / 1024, r0, r1));
-            check((longint'(sum) * 1024 - longint'(nwin) * a) < 2048 &&
-                  (longint'(nwin) * a - longint'(sum) * 1024) < 2048,
+            check((longint'(sum) * 1024 - longint'(nwin) * a) < 2304 &&
+                  (longint'(nwin) * a - longint'(sum) * 1024) < 2304,
                   $sformatf("DSM %s: sum %0d more than the error register's span from %0d * %0d/1024",
                   what, sum, nwin, a));
         end
@@ -166,14 +169,14 @@ module tb_luce_ipath;
     int m_acc, m_err, m_lfsr, m_dac, m_rev, m_gear, m_seen, m_last, m_rlast;
 
     task automatic model_reset();
-        m_acc = 131072; m_err = 1536; m_lfsr = 'hACE1; m_dac = 128; m_rev = 0; m_gear = 0; m_seen = 0;
+        m_acc = 131072; m_err = 1792; m_lfsr = 'hACE1; m_dac = 128; m_rev = 0; m_gear = 0; m_seen = 0;
         m_last = 0; m_rlast = 131072;
     endtask
 
     // The dithered delta-sigma, written from its equations: x = a / 1024 (255.0 at most, the
-    // rail), m = floor(x + 1/2), g = x - m, r = m_err / 1024 - 1 in (-1, 1), D = the LFSR's top 10
-    // bits / 1024 (0 while held); code m + c, c = floor(r + g + D) limited to -1..+1 (to >= 0 at
-    // m = 0, <= 0 at m = 255), r <= r + g - c. The LFSR (x^16 + x^14 + x^13 + x^11 + 1) steps 16
+    // rail), m = floor(x + 1/2), g = x - m, r = m_err / 1024 - 5/4 in (-9/8, 9/8), D = 5/4 U - 5/8
+    // (U the LFSR's top 10 bits / 1024; D = -1/2 while held); code m + c, c = floor(r + g + D + 1/2)
+    // limited to -1..+1 (to >= 0 at m = 0, <= 0 at m = 255), r <= r + g - c. The LFSR (x^16 + x^14 + x^13 + x^11 + 1) steps 16
     // times an unheld edge. A load edge starts from r = 1/2 and the seed.
     function automatic int lfsr16(input int v);
         repeat (16) v = ((v << 1) | (((v >> 15) ^ (v >> 13) ^ (v >> 12) ^ (v >> 10)) & 1)) & 'hFFFF;
@@ -185,13 +188,14 @@ module tb_luce_ipath;
     endfunction
 
     task automatic dsm_edge(input int a, input int l, input int h);
-        int r, lf, xq, m, g, c;
-        r  = l ? 1536 : m_err;
+        int r, lf, xq, m, g, c, dd;
+        r  = l ? 1792 : m_err;
         lf = l ? 'hACE1 : m_lfsr;
         xq = a > 255 * 1024 ? 255 * 1024 : a;
         m  = (xq + 512) >> 10;
         g  = xq - m * 1024;                           // [-512, 512)
-        c  = (r - 1024 + g + (h ? 0 : lf >> 6) + 4096) / 1024 - 4;    // floor(r + g + D), D = 0 held
+        dd = h ? 128 : (lf >> 6) + (lf >> 8);         // (D + 5/8) * 1024, D = -1/2 held
+        c  = (r - 1408 + g + dd + 4096) / 1024 - 4;   // floor(r + g + D + 1/2)
         if (c > 1) c = 1;
         if (c < -1) c = -1;
         if (m == 0 && c < 0) c = 0;
@@ -362,6 +366,29 @@ module tb_luce_ipath;
                 check(nlo > 1000 && nhi > 1000, $sformatf(
                       "DSM at 100 + %0d/1024 idle: %0d codes below and %0d above the nearest in 2^16 cycles",
                       fr16[i], nlo, nhi));
+        end
+        // design review H3 after any history: on 100.0 reached one cycle after a load at 100 + q,
+        // r's fraction is 1/2 + q (mod 1; r's fraction integrates x - m and no code changes it),
+        // and at every fraction the code keeps moving both ways, sitting on 100 at most 3/4 of
+        // the cycles (a dither of +-1/2 LSB idles at fraction 0 and sits on 100 half the time
+        // at 1/2: across the DAC's steps the ring's mean frequency then follows r's fraction)
+        foreach (fr_hist[i]) begin
+            int n_at, n_lo, n_hi;
+            d_acc = 18'(100 * 1024 + fr_hist[i]); d_hold = 1'b0; d_load = 1'b1;
+            tick();
+            d_load = 1'b0; d_acc = 18'(100 * 1024);
+            n_at = 0; n_lo = 0; n_hi = 0;
+            repeat (4096) begin
+                tick();
+                if (d_dac == 8'd100) n_at++;
+                else if (d_dac < 8'd100) n_lo++;
+                else n_hi++;
+            end
+            $display("DSM on 100.0 after a cycle at 100 + %0d/1024: codes 99, 100, 101: %0d, %0d, %0d of 4096",
+                     fr_hist[i], n_lo, n_at, n_hi);
+            check(n_lo > 512 && n_hi > 512 && n_at <= 3072, $sformatf(
+                  "DSM on 100.0 after a cycle at 100 + %0d/1024: codes 99, 100, 101 %0d, %0d, %0d of 4096",
+                  fr_hist[i], n_lo, n_at, n_hi));
         end
         // with the loop open (hold) on a whole code the code is that code, every cycle
         dsm_window(4096, 100 * 1024, 1, "held at 100.0 over 4096 cycles", 0, sum, lo, hi);

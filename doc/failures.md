@@ -709,3 +709,44 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   carry no current, every terminal but one on a single node. Fix: io's capacitor is a 1 pF·cfac
   passive, as the pump's ripple capacitor, and the band gates are held by their second
   inverter's low output resistance (one pmos fin a switch fin) with no capacitors.
+
+## Jitter-transfer peaking at the 127/128 carry (dithered delta-sigma, design review H3)
+
+The model bench (`luce_model bench` on tests/cases/model/params_{tt,ss,ff}.txt, noiseless, the
+RTL Verilated into the model) read its worst peaking at 128.0: ss 2.05 dB (ratio 12, 0.5 ps; 1.59
+at 14 and 16), tt 1.445 dB (14, 0.5 ps), over the 1.5 dB limit at ss; every other position at ss
+0.48–1.30 dB. Runs of 2026-12-23 (model, schematic-derived parameters), each one transfer at ss,
+ratio 12, 0.5 ps, placed as the bench places it (band 2 and trim 2 pinned, a ring offset):
+
+1. Other whole codes (placement): 100.0, 112.0, 120.0, 126.0, 129.0, 160.0, 204.0 read 1.16–1.47
+   dB with ring offsets up to 190 MHz (104 LSB from the landing); 127.0 and 128.0 read 2.12 and
+   2.05. Not the offset: the two codes that dither across the 127/128 step are the ones that peak.
+2. The record (measurement): eight LFSR phases (2.0–3.0 µs after lock) read 1.64–2.05 dB at 128.0
+   and 1.06–1.70 at 129.0; eight times the record (153 600 cycles a tone) 1.69–1.80 at 128.0 and
+   1.10–1.17 at 126.0, 129.0 and 100.0. The short record scatters every 0.5 ps figure by some
+   tenths of a dB, but the carry's excess stays.
+3. The table: the model's 127|128 step is its smallest at tt (0.916 LSB) and ss (0.880; the DC
+   table's 0.962, also its smallest). That step set to its neighbours' mean: 128.0 reads 1.22–1.25
+   dB and 127.0 1.22–1.24 over eight times the record. A 0.88 LSB step put at 111|112 instead:
+   111.0 and 112.0 read 1.82 and 1.86 dB. A step of 0.80–1.20 of the local mean at 127|128 gives
+   1.73, 2.23, 1.46, 1.25, 1.14, 1.39, 2.06 dB (0.80, 0.88, 0.94, 1.00, 1.06, 1.12, 1.20; one LFSR
+   phase each, eight times the record): the peaking grows
+   with the step's difference from its neighbour, either sign.
+
+Cause (logic): r's fraction integrates x − m whatever the codes, so on a whole code it stays
+where the loop's last moves left it; with the ±1/2 LSB dither the share of cycles on code m
+follows it, from one half (fraction 1/2) to every cycle (fraction 0, idle: H3's peaking), and
+across a DAC step unlike its neighbour the ring's mean frequency follows it too: a slow state
+inside the loop. A Python copy of the delta-sigma at 128.0 with the ss table: share on 128 0.50
+at fraction 1/2 and 2/3 when x is 1/1024 off it, the mean frequency 0.011 LSB apart. The
+accumulator's bit 7, the lock detector and saturation are not in it: the same logic, bits and
+offsets peak no more than other whole codes once the step is the local mean.
+
+Fix: the dither spans ±5/8 LSB (D = 5/4 U − 5/8, U + U/4, one adder; r in (−9/8, 9/8), one more
+bit; held, D = −1/2, the plain delta-sigma as before). The share on m then lies within
+0.49–0.68 at every fraction (tb_luce_ipath: on 100.0 after a cycle at 100 + q the code keeps
+moving both ways, at most 3/4 of the cycles on 100; the former delta-sigma sits on 100 every cycle
+after 100 + 1/2, and fails it). The bench then reads a worst peaking of 0.945 dB at tt, 1.267 at
+ss and 0.983 at ff (doc/model.md, the model bench's runs); the ss carry over eight times the
+record 0.45–0.47 dB. ±3/4 (1.5 U) flattens the share further (peaking 0.81, 0.88, 0.82 dB) but
+raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±11/16 to 12.06.
