@@ -260,6 +260,29 @@ DAC's isolation and the local drivers (this bench's code on the tree before the 
 day) the ring's carries stepped up to 5.17 LSB, and the transfer at the carry read 3.83 dB and a
 bandwidth of 0.59 MHz: the model now sees such a carry where the DC table could not.
 
+### The same parameter files with the ±5/8 LSB dither (luce_dsm), 2026-12-23
+
+`LUCE_MODEL_THREADS=1 build/model/luce_model bench tests/cases/model/params_CORNER.txt` on the
+parameter files of the runs above (their block figures unchanged: no transistor run depends on
+the logic), with the delta-sigma's dither widened from ±1/2 to ±5/8 LSB (doc/failures.md, the
+peaking at the 127/128 carry). Model figures on schematic-derived parameters, noiseless but the
+jitter runs (jitter an estimate). Where: ratio, position (held mean, LSB), modulation.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `peaking_db` and where | 0.945: 14, 127.991 (carry), 0.5 ps | 1.267: 12, 127.987 (carry), 0.5 ps | 0.983: 12, 127.995 (carry), 2 ps |
+| worst peaking: whole code, ¼, ½, carry | 0.820, 0.872, 0.793, 0.945 | 0.807, 0.900, 0.835, 1.267 | 0.845, 0.843, 0.954, 0.983 |
+| `bw_min_mhz` and where | 8.243: 16, 142.007 (whole), 10 ps | 8.268: 12, 127.987 (carry), 10 ps | 8.402: 12, 124.005 (whole), 10 ps |
+| `bw_max_mhz` (= `bw_mhz`) and where | 11.671: 12, 139.499 (½), 0.5 ps | 11.158: 16, 142.498 (½), 0.5 ps | 10.868: 16, 139.499 (½), 0.5 ps |
+| `land_err_max_lsb` | 0.012 | 0.013 | 0.018 |
+| `jitter_ps` (estimate); `jitter_dac_ps` | 3.214; 0.369 | 3.486; 0.375 | 2.730; 0.360 |
+| `lock_us` (12, 14, 16); `relock_us` | 4.419, 4.624, 4.419; 4.318 | 4.419 each; 4.318 | 4.419 each; 4.318 |
+
+Each 0.5 ps figure is one record of 19 200 cycles a tone at one LFSR phase, and moves by some
+tenths of a dB with the phase: at ss, ratio 12, 128.0, eight times the record reads 0.45–0.47 dB
+(two phases; 1.69–1.80 with the ±1/2 dither), at tt, ratio 14, 128.0, 0.63–0.92 (other whole
+codes 126–129 and 207 there 0.51–0.70).
+
 ## The logic bench
 
 `python3 benches/logic.py` builds `build/model/logic_bench` (`model/logic_bench.cpp`) and runs it
