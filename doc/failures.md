@@ -730,8 +730,9 @@ ratio 12, 0.5 ps, placed as the bench places it (band 2 and trim 2 pinned, a rin
    dB and 127.0 1.22–1.24 over eight times the record. A 0.88 LSB step put at 111|112 instead:
    111.0 and 112.0 read 1.82 and 1.86 dB. A step of 0.80–1.20 of the local mean at 127|128 gives
    1.73, 2.23, 1.46, 1.25, 1.14, 1.39, 2.06 dB (0.80, 0.88, 0.94, 1.00, 1.06, 1.12, 1.20; one LFSR
-   phase each, eight times the record): the peaking grows
-   with the step's difference from its neighbour, either sign.
+   phase each, eight times the record): over 0.80–1.20 the peaking grows with the step's
+   difference from its neighbour, either sign (0.60 and 1.40 read 1.00 and 1.39 dB; with the fix
+   below 0.67 and 0.59).
 
 Cause (logic): r's fraction integrates x − m whatever the codes, so on a whole code it stays
 where the loop's last moves left it; with the ±1/2 LSB dither the share of cycles on code m
