@@ -34,11 +34,12 @@ constexpr double kPmLo = 0.5e6, kPmHi = 50e6;
 constexpr double kBwAmp = 2e-12;  // the gears command's one amplitude
 constexpr int kPmPoints = 25;
 constexpr double kBwSpecLo = 5e6, kBwSpecHi = 12e6;  // the bandwidth row's limits (specification)
-// Cycles read a frequency: 1200 at 2 ps and above, and (2 ps/amplitude)² times that below, so that
-// the loop's own dither (bang-bang and delta-sigma, a few tenths of a ps) weighs on each tone's
-// fit as it does at 2 ps.
+// Cycles read a frequency: 4800 at 2 ps and above, and (2 ps/amplitude)² times that below, so that
+// the loop's own dither (bang-bang and the dithered delta-sigma, a few tenths of a ps) weighs on
+// each tone's fit as it does at 2 ps. (At 1200 a cycle the dither's residue swung single 0.5 ps
+// peaking figures by up to 0.8 dB between LFSR phases: design failures, peaking at the carry.)
 long pm_cycles(double amp) {
-    return std::lround(1200 * std::max(1.0, (2e-12 / amp) * (2e-12 / amp)));
+    return std::lround(4800 * std::max(1.0, (2e-12 / amp) * (2e-12 / amp)));
 }
 constexpr double kSettleAfterLock = 2e-6;
 constexpr long kJitterCycles = 1L << 17;  // 419 us: 10 kHz is 4 bins of a 2^16 segment

@@ -167,7 +167,7 @@ transfer is measured three times, each in its own run from reset with that offse
 microseconds after lock: the reference phase-modulated by 0.5, 2 and 10 ps at 25 frequencies
 log-spaced over 0.5–50 MHz, each m whole periods in P reference cycles with m and P coprime and
 P ≥ 100 (so that no pattern of the loop's own shorter than P cycles, such as a bang-bang limit
-cycle, has a line at the tone), 400 cycles settled and at least 1200 read (19 200 at 0.5 ps, so
+cycle, has a line at the tone), 400 cycles settled and at least 4800 read (76 800 at 0.5 ps, so
 that the loop's own dither weighs on each fit as at 2 ps); the output's phase (ring
 cycles/(N·f_ref) − t at each reference edge) and the reference's are each fitted by least squares
 to a line plus the tone, and H is their ratio. That is 36 transfers (3 ratios × 4 positions × 3
@@ -282,6 +282,20 @@ Each 0.5 ps figure is one record of 19 200 cycles a tone at one LFSR phase, and 
 tenths of a dB with the phase: at ss, ratio 12, 128.0, eight times the record reads 0.45–0.47 dB
 (two phases; 1.69–1.80 with the ±1/2 dither), at tt, ratio 14, 128.0, 0.63–0.92 (other whole
 codes 126–129 and 207 there 0.51–0.70).
+
+### The same with four times the record (4800 cycles a tone at 2 ps and above, 76 800 at 0.5 ps), 2026-12-23
+
+`build/model/luce_model bench tests/cases/model/params_CORNER.txt` on the same parameter files and
+the ±5/8 LSB dither, with `pm_cycles` raised fourfold (model/src/bench.cpp). Model figures on
+schematic-derived parameters. Each run took 35–36 s of CPU (2 threads).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `peaking_db` and where | 0.947: 14, 127.991 (carry), 0.5 ps | 1.104: 12, 127.987 (carry), 0.5 ps | 0.961: 12, 124.518 (½), 0.5 ps |
+| `bw_min_mhz` and where | 8.243: 16, 127.991 (carry), 10 ps | 8.239: 12, 127.987 (carry), 10 ps | 8.396: 12, 124.518 (½), 10 ps |
+| `bw_max_mhz` (= `bw_mhz`) and where | 11.552: 12, 139.499 (½), 0.5 ps | 10.828: 16, 142.498 (½), 0.5 ps | 10.987: 14, 202.503 (½), 0.5 ps |
+| `jitter_ps` (estimate); `jitter_dac_ps` | 3.214; 0.369 | 3.486; 0.375 | 2.730; 0.360 |
+| `lock_us` (12, 14, 16); `relock_us` | 4.419, 4.624, 4.419; 4.318 | 4.419 each; 4.318 | 4.419 each; 4.318 |
 
 ## The logic bench
 
