@@ -24,7 +24,7 @@ runs on fb and watches a Gray count of ref's edges.
 | trim | out | 4 | pump trim: Icp = Icp8·(6 + trim)/14 |
 | band | out | 4 | ring band, higher is faster |
 | sel | out | 2 | divider: 00 N = 12, 01 N = 14, 10 N = 16 (the RATIO register) |
-| dac | out | 8 | DAC code from the integral path's dithered delta-sigma (luce_dsm): the accumulator's nearest code m, or m ± 1 (a 16-bit LFSR moves the quantiser's threshold by ±½ LSB, the error register keeps the undithered error, so the mean code is the accumulator's value; no dither while the loop is open; the LFSR and error register reload at each accumulator load: design review H3, H8) |
+| dac | out | 8 | DAC code from the integral path's dithered delta-sigma (luce_dsm): the accumulator's nearest code m, or m ± 1 (a 16-bit LFSR moves the quantiser's threshold by ±5/8 LSB, the error register keeps the undithered error, so the mean code is the accumulator's value; no dither while the loop is open; the LFSR and error register reload at each accumulator load: design review H3, H8) |
 | lock | out | 1 | locked (only while the loop is closed and ref runs) |
 | cal_fail | out | 1 | calibration found no band that reaches the target |
 | ref_lost | out | 1 | as STATUS.ref_lost |
