@@ -101,36 +101,59 @@ and ff with R and C +20 % no figure (no band reached 5.0 GHz).
 
 ## Band step with the loop closed (make bandstep)
 
-`make bandstep` runs benches/bandstep.py once at tt (`signoff sim signoff/luce.toml bandstep
---corner tt --at temp=12`; run of 2026-12-23, schematic, on transistors, 2 ps step, completed at
-its first step). The loop bench's deck, its integral path (rtl/luce_ipath.sv in d_cosim) wrapped by
-benches/cosim/luce_bandstep_cosim.sv, which stands in for the sequencer: a band register clocked by
-ref and, on one reference edge, the band one step up and the accumulator loaded with its own value
-less the band step, at F = 2. Band and DAC bits leave the logic's flops through d_cosim's bridge
-and one kit inverter each (INVx1) into the ring's switches; the preset sweep drives the band pins
-the same way (see doc/failures.md: tied to the rails the ring ran about 1 % slower).
+`make bandstep` runs benches/bandstep.py three times side by side (one ngspice thread each, each in
+its own folder): the one-bit step 8 → 9 at tt and 12 °C, and the multi-bit steps 7 → 8 and 8 → 7
+at ss with the supply at 0.70 V (at 0.665 V band 7 tops out at 4.965 GHz at DAC 255; at 0.70 V
+band 7 holds 5.0 GHz at code 223.9 and band 8 at 89.4, from the bench's own sweep). The loop
+bench's deck, its integral path (rtl/luce_ipath.sv in d_cosim) wrapped by
+benches/cosim/luce_bandstep_cosim.sv, which stands in for the sequencer: a band register clocked
+by ref and, on one reference edge, the band moved and the accumulator loaded with the new band's
+code that holds 5.0 GHz (from the bench's open-loop runs, rounded to whole LSB as a learned table
+entry), at F = 2. Band and DAC bits leave the logic's flops through d_cosim's bridge and one kit
+inverter each (INVx1) into the ring's pins, whose local drivers drive the switches' gates
+(ip/ring.sp). Runs of 2026-12-23 on the blocks with the DAC isolated from iint and the ring's
+local band drivers (schematic, on transistors, 2 ps step, each completed at its first step);
+crossing times after the step's reference edge:
 
-At 12 °C band 8 holds 5.0 GHz at DAC 244.75, 10 LSB below its rail (the temperature chosen from
-single runs of the preset sweep's deck with driven band pins at band 8, DAC 255: 5.015 GHz at 12 °C,
-5.030 GHz at 18 °C; at 28 °C, code 254 gave 5.057 GHz). The bench's own sweep puts 5.0 GHz in band 9
-at 99.19, so the band step 8 → 9 is 145.57 LSB, loaded as 146 (a table entry in whole LSB). The loop
-closed in band 8 at code 245 with the gear at F = 7 and fb in phase, ran 24 cycles (mean error
-−0.95 ps, peak 1.22 ps over the last 16), then band and preset switched on the 24th edge (band 8 →
-9 and DAC code 245 → 99 on that edge in the logic's record; the band pins crossed vdd/2 15.0 ps
-after the reference edge at the detector), then 80 closed cycles:
+| figure | tt 8 → 9, 12 °C | ss 7 → 8, 0.70 V | ss 8 → 7, 0.70 V |
+|---|---|---|---|
+| largest phase error after the step (signed) | +5.26 ps (cycle 11) | +6.10 ps (cycle 31) | −12.61 ps (cycle 1) |
+| cycles to return within ±5 ps / within ±5 ps of the last 16 cycles' mean | 11 / 2 | 32 / 2 | 36 / 6 |
+| DAC code at the step | 161 → 3 | 224 → 89 | 89 → 224 |
+| preset error against the step learned from the run | −0.56 LSB | −0.19 LSB | −1.00 LSB |
+| gear shifts again (cycles after the step) | 35 | 37 | 43 |
+| band pins / switch gates / DAC bits cross vdd/2 | 14.3 / 22.9 / 13.1–19.3 ps | 13.9–15.0 / 27.9–53.7 / 13.5–22.1 ps | 13.9–15.0 / 26.0–75.6 / 12.7–21.7 ps |
+| CPU (step run / whole bench) | 1683 / 2055 s | 1808 / 2244 s | 1875 / 2311 s |
 
-| figure | value |
-|---|---|
-| largest \|phase error\| after the step | 3.86 ps (cycle 8) |
-| cycles to return within ±5 ps | 0 (the error never left ±5 ps) |
-| DAC mean over the 16 cycles before the step / over the last 16 | 244.875 / 98.812 |
-| step learned from the run (before − after) | 146.06 LSB; preset error −0.06 LSB |
-| gear shift at F = 2's fourth reversal | cycle 28 after the step |
-| mean phase error over the last 16 cycles | 1.68 ps |
-| CPU (closed run / whole bench) | 1353 s / 1749 s |
+The 8 → 7 step's −12.6 ps: bit 3's leg switches off about 40 ps after the legs of bits 0–2 switch
+on, so for a moment every leg conducts and fb comes early; in 7 → 8 the old legs stop first and
+the new leg starts at 54 ps. Both lie far inside a learned entry's bound of about 90 ps, where a
+gate held by 200 fF alone had landed 124 ps early (design review H9). Bit 3's gate could be made
+to cross with the others (its first inverter sized to its 480-fin load): margin, not a miss. The
+preset here is a learned entry's kind of value, so the figures show the band switch itself, not
+a first fill's error (that is the logic bench's, on the model).
 
-The preset here is the step measured on this part's own sweep, so it is off by less than a LSB;
-the figure therefore shows the band switch itself (legs switching under a running ring, the
-DAC's code moving by 146 LSB on the same edge), not the table's error. With a preset 10–30 LSB off
-(design review E2) the hit is the F = 2 acquisition of that error, which this run does not
-measure.
+## The loop at the DAC's 127/128 carry (tt)
+
+The loop bench at tt at a temperature where its lock code lands within half a code of the
+127/128 carry (`signoff sim build/corners/luce.toml loop --corner tt --at temp=T`, one run each,
+2026-12-23, schematic, 96 closed cycles at 2 ps, every run at its first step). Before: the blocks
+before the DAC's isolation from iint (tree fcf86fe, band pins tied in the bench). After: the DAC
+isolated from iint, the ring's local band drivers, the band pins driven through kit inverters
+(tree 7e3dc0a, with the delta-sigma's ±1/2 LSB dither; the ±5/8 LSB dither came after).
+
+| figure | before, 21 °C | after, 34.5 °C | after, 33.5 °C |
+|---|---|---|---|
+| DAC mean over the held cycles (acc at the end) | 126.93 (127.12) | 127.16 (127.19) | 128.94 (128.81) |
+| lock_err_ps (≤ 20) | 6.72 | 2.21 | 2.26 |
+| spe_ps (≤ 10; mean + StrongARM 3σ) | 6.80 (6.44 + 0.37) | 2.90 (2.58 + 0.32) | 2.34 (2.00 + 0.33) |
+| spur_dbc (≤ −35) | −45.2 | −52.9 | −54.6 |
+| tie_pp_ps (stretch ≤ 1.5) | 2.08 | 1.57 | 1.68 |
+| settle_ns | 163.2 | 73.6 | 80.0 |
+| net pump charge a cycle over Icp | 7.33 ps | 3.26 ps | 2.62 ps |
+| gear shift at cycle | 54 | 57 | 62 |
+| CPU (closed run / whole bench) | 1149 / 1709 s | 1350 / 1963 s | 1336 / 2004 s |
+
+Before the mend the carry cost about 4.3 ps of static phase error and 8 dB of spur against a lock
+away from it (design review H1); after it the loop at the carry reads as it does a code and a half
+away. The ring bench's rows `dac_carry_max` and `dac_carry_min` hold the cause in CI.
