@@ -352,13 +352,22 @@ def band_pins(band, driven):
     return " ".join("b%d" % k for k in range(4)), drv, wires
 
 
-def gate_ic(band):
-    """The ring's band drivers at their levels in the kick's .ic: q_k (the pin's inverter) low and
-    the switch gate g_k high for a bit that is set. Left to the operating point, the drivers' nodes
-    made gmin stepping singular at xring.g2 and iint (ff, R and C +20 %, band 9 at DAC 255)."""
-    return " ".join("v(xring.q%d)=%s v(xring.g%d)=%s"
-                    % (k, "0" if (band >> k) & 1 else "{vdd}", k, "{vdd}" if (band >> k) & 1 else "0")
-                    for k in range(4))
+def gate_ic(band, driven):
+    """The kick's .ic beyond the ring's stage nodes: every logic node at the level the kick and the
+    band give, so that gmin stepping starts from a consistent state. ck = not n1 and ckb = not n2
+    (n1 = 0, n2 = vdd), the load inverters' outputs ckl and ckbl, the band pins b_k where the kit
+    inverters drive them, and the ring's band drivers q_k (low for a set bit) and switch gates g_k
+    (high for a set bit). Left to the operating point, gmin stepping met singular matrices at
+    xring.g2 and iint (ff, R and C +20 %, band 9 at DAC 255) and at the bias probe's internal
+    drain nmb#di (ff, the drift run at -30 C)."""
+    on = lambda k: (band >> k) & 1
+    ic = ["v(ck)={vdd} v(ckb)=0 v(ckl)=0 v(ckbl)={vdd}"]
+    if driven:
+        ic.append(" ".join("v(b%d)=%s" % (k, "{vdd}" if on(k) else "0") for k in range(4)))
+    ic.append(" ".join("v(xring.q%d)=%s v(xring.g%d)=%s"
+                       % (k, "0" if on(k) else "{vdd}", k, "{vdd}" if on(k) else "0")
+                       for k in range(4)))
+    return "\n+ ".join(ic)
 
 
 class Bench:
@@ -424,7 +433,7 @@ class Bench:
                            netlist=self.netlist, vsrc=vsrc, vset=vset, bands=pins,
                            pins="driven by kit inverters" if driven else "tied to the rails",
                            kit=self.kit, drivers=drivers, bandwires=bandwires,
-                           gates=gate_ic(band), dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
+                           gates=gate_ic(band, driven), dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
                            tstop="%.4gn" % (tstop * 1e9))
         dat = os.path.join(self.dir, name + ".dat")
         if os.path.exists(dat):

@@ -25,8 +25,14 @@ Its loop is hybrid: a fast linear proportional path and a slow bang-bang integra
   ring, so each reference cycle moves the feedback edge by G·e, G = Kvp·Icp·R/f_vco ≈ 0.16.
 - Integral path: a StrongARM samples fb at each reference edge; its decision, retimed on the
   falling edge, steps an 8.10 accumulator (F = 2, then F = 7 after four reversals, F = 9 while
-  locked) whose fraction a first-order ΔΣ dithers onto the 8-bit current DAC's LSB. The accumulator alone sets the steady
+  locked) whose fraction a first-order ΔΣ, its quantiser dithered by a 16-bit LFSR (±5/8 LSB,
+  the error register keeping the undithered error), puts onto the 8-bit current DAC; the DAC
+  sinks from the ring's starved node through an R·C low-pass that keeps the ring's ripple off its
+  switches, so every code step in the ring is one LSB. The accumulator alone sets the steady
   frequency, so pump and PFD offsets become a constant DAC correction.
+- Bands: each band pin drives a small inverter inside the ring, whose second inverter drives and
+  holds its switch's gate, so the logic's drivers do not move the ring and a band switches within
+  tens of ps.
 - Calibration (`luce_ctrl`, clocked by ref): after reset and bias settling, a binary band search
   at DAC mid-code by counting fb over 64 reference cycles, the chosen band's reach at DAC 0 and
   255 (a neighbour while the target lies outside it), a two-sided pump trim at ±Icp/2 that sets
