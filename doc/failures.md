@@ -717,6 +717,13 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   the operating point; with bit 2 off, g2 and the off switch between it and iint had no
   consistent start. Fix: the `.ic` also sets each q_k and g_k at the level its band bit gives
   (`benches/ring.py`, gate_ic); the failed deck with that line alone solves at once.
+- **With that .ic the ring bench then stopped at ff, wire 1, in its drift run** (−30 °C, the
+  clean-clone CI run of 2026-12-23 on tree 0ddd5f1): "singular matrix: check node nmb#di", the
+  bias probe's internal drain, in gmin stepping. Cause: the same kind of inconsistent start, now
+  at the nodes the .ic still left free (ck, ckb, the load inverters' outputs and the driven band
+  pins, each the output of an inverter whose input the .ic set). Fix: the .ic sets every logic
+  node at the level the kick and the band give; the failed deck with them solves at once, and
+  the ring bench was run again at every corner and crossing.
 
 ## Jitter-transfer peaking at the 127/128 carry (dithered delta-sigma, design review H3)
 
