@@ -50,64 +50,67 @@ Blocks, ports and conventions: [doc/blocks.md](doc/blocks.md). Design review:
 
 ## Results
 
-The figures below come from `signoff sim signoff/luce.toml BENCH --corner ...` runs on 2026-12-23
-of the blocks of this tree (benches `ring` (corners and the four crossings), `loop`, `model`,
-`agree`, `logic`, `dacmm`, `pfd`). Each names its bench and says whether it comes from the
-schematic (transistors, pre-layout, estimated wire loads) or from the model (the C++ loop model
-with the Verilated logic, its blocks measured on their transistors at that corner by the same
-bench). No figure comes from an extracted layout (ASAP7 draws nothing analog here). Jitter figures
-are estimates from simulated sensitivities (the ring's ISF) and device noise (.noise), not a noise
-simulation. The whole `.ci/run` on a clean clone of this tree (2026-12-23, 8 cores, 2622 s): 822
-unit tests passed, 0 failed; `signoff run` 28 of 32 specification items met, ending SIGNOFF OPEN:
-every row not met (peaking, the flow's three) is on `signoff/pending` with its figure and reason.
+Every figure below names its run and says whether it comes from the schematic (transistors,
+pre-layout, estimated wire loads) or from the model (the C++ loop model with the Verilated logic,
+its blocks measured on their transistors at that corner by the same bench). No figure comes from an
+extracted layout (ASAP7 draws nothing analog here). Jitter figures are estimates from simulated
+sensitivities (the ring's ISF) and device noise (.noise), not a noise simulation. The runs, all of
+2026-12-23 on the blocks with the DAC isolated from iint, the ring's local band drivers and the
+dithered delta-sigma:
+
+- ring: `signoff sim signoff/luce.toml ring --corner tt,ss,ff` and the four crossings, each at
+  wire loads as estimated and doubled, on this tree's ring bench;
+- model: the model bench in the clean-clone `.ci/run` of tree 0ddd5f1 (the same blocks and model
+  bench as this tree);
+- loop: `make loop` at tt and ss (loop bench, 96 closed cycles at 2 ps; delta-sigma dither ±1/2
+  LSB, before its widening to ±5/8), ff from the clean-clone `.ci/run` below;
+- agree: the clean-clone `.ci/run` below;
+- logic: the logic bench on this tree (`signoff sim build/corners/luce.toml logic`);
+- band step: `make bandstep` (doc/crossings.md).
+
+The clean-clone `.ci/run` of tree 64ca6be (2026-12-23, 8 cores) had not ended when these lines were written: its loop figures at ff and the agree bench's are not given here, and the ff loop cells read "CI".
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.537 / 2.534 | 2.775 / 2.771 | 2.308 / 2.306 | ring, schematic |
-| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.520 / 6.515 | 6.410 / 6.403 | 6.261 / 6.258 | ring, schematic |
-| band_overlap ≥ 20 % of a step (wire 1×) | 63.4 | 84.8 | 59.4 | ring, schematic |
-| the same three rows at the four crossings (slow cold, fast hot, R and C ∓20 %) | least margins 21.7 % under 3.75 GHz, 23.3 % over 5.0 GHz, overlap ≥ 57.9 % ([doc/crossings.md](doc/crossings.md)) | | | ring, schematic |
-| lock_tt, lock_corners: peak \|fb − ref\| ≤ 20 ps (80 closed cycles) | 2.10 | 3.69 | 1.74 | loop, schematic |
-| static_phase_error ≤ 10 ps (16 settled cycles' mean + StrongARM 3σ offset, 32 seeds) | 2.05 (1.70 + 0.35) | 3.65 (2.98 + 0.68) | 1.87 (1.63 + 0.23) | loop, schematic |
-| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −54.7 | −53.9 | −54.2 | loop, schematic |
-| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.44 mW | 1.78 mW | 3.32 mW | loop, schematic |
-| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 1.23 | 1.47 | 1.33 | loop, schematic |
-| bandwidth 5–12 MHz after trim (every ratio; 2 ps of modulation) | 9.15–9.61 | 8.50–9.40 | 8.66–9.67 | model |
-| peaking ≤ 1.5 dB (every ratio; worst of 0.5, 2, 10 ps) | 0.89–2.93 (missed: N = 14, 0.5 ps) | 0.94–1.13 | 0.97–1.17 | model, noiseless |
-| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.13 | 3.55 | 2.83 | model, estimate |
-| lock_time ≤ 8 µs from reset (every ratio) | 4.42 | 4.42 | 4.42 | model |
-| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.32 | 5.25 | 5.25 | model |
-| model_peak ≤ 20 %: phase step (from cycle 1) / frequency step | 1.61 / 0.43 | 0.75 / 0.35 | 2.22 / 3.79 | agree, model against schematic |
-| model_settle ≤ 20 % (into ± 5 ps, interpolated; transistors / model) | 3.89 (35.92 / 37.32 ns) | 7.42 (41.33 / 44.39 ns) | 1.33 (35.76 / 36.24 ns) | agree, model against schematic |
-| logic_bench: failed checks = 0 (552 checks, three corners' fits) | 0 | | | logic, model |
+| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.657 / 2.654 | 2.872 / 2.867 | 2.424 / 2.422 | ring, schematic |
+| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.697 / 6.690 | 6.507 / 6.498 | 6.483 / 6.479 | ring, schematic |
+| band_overlap ≥ 20 % of a step (wire 1×) | 58.4 | 78.9 | 52.4 | ring, schematic |
+| the same three rows at the four crossings (slow cold, fast hot, R and C ∓20 %) | least margins 20.1 % under 3.75 GHz (ss, R and C −20 %), 26.7 % over 5.0 GHz (ff, R and C +20 %), overlap ≥ 50.0 % (ss cold) | | | ring, schematic |
+| dac_carry_max / dac_carry_min: every thermometer carry in the ring within 0.5–1.5 LSB (wire 1×) | 1.002 / 0.960 | 1.032 / 0.984 | 1.003 / 0.930 | ring, schematic |
+| band_pin_move: a kit INVx1 on each band pin against the pins tied, within ±0.1 % (wire 1×) | −0.004 | −0.016 | +0.001 | ring, schematic |
+| lock_tt, lock_corners: peak \|fb − ref\| ≤ 20 ps (16 held cycles) | 2.20 | 2.94 | CI | loop, schematic |
+| static_phase_error ≤ 10 ps (16 held cycles' mean + StrongARM 3σ offset, 32 seeds) | 2.31 | 4.21 | CI | loop, schematic |
+| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −55.4 | −52.2 | CI | loop, schematic |
+| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.40 mW | 1.76 mW | CI | loop, schematic |
+| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 1.40 | 1.36 | CI | loop, schematic |
+| bandwidth 5–12 MHz after trim (every ratio, target position and amplitude: least / greatest) | 8.24 / 11.55 | 8.24 / 10.83 | 8.40 / 10.99 | model |
+| peaking ≤ 1.5 dB (worst over every ratio, a whole code, ¼ and ½ LSB from one and the 127/128 carry, 0.5, 2 and 10 ps) | 0.95 (N = 14, carry, 0.5 ps) | 1.10 (N = 12, carry, 0.5 ps) | 0.96 (N = 12, ½ LSB, 0.5 ps) | model, noiseless |
+| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.21 | 3.49 | 2.73 | model, estimate |
+| lock_time ≤ 8 µs from reset (worst ratio) | 4.62 | 4.42 | 4.42 | model |
+| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.32 | 4.32 | 4.32 | model |
+| model_peak ≤ 20 %: phase step / frequency step | CI | | | agree, model against schematic |
+| model_settle ≤ 20 % (into ± 5 ps) | CI | | | agree, model against schematic |
+| logic_bench: failed checks = 0 (554 checks, three corners' fits; 2 listed misses) | 0 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
 | flow_route, flow_setup, flow_hold | not built (flow) | | | — |
 
-Runs: ring of `signoff sim ... ring --corner tt,ss,ff` (corners and crossings); loop of the loop
-bench with its held window after the DAC's mean settles; model of `signoff sim ... model --corner
-tt,ss,ff` on this tree; agree at tt, ss and ff after its fix (every step run at its first 2 ps step);
-logic of the logic bench with band steps at 0, ±1σ and ±3σ of the band legs' mismatch, F = 9
-supply steps and carries with noise, and the reference stopping.
-
-Misses, with their reasons, are on `signoff/pending`: peaking at 0.5 ps of modulation (2.93 dB at
-tt, N = 14; four attempts in [doc/failures.md](doc/failures.md)), the flow, and budgets of the
-plan (PFD reset with wire loads doubled, pump trim range, StrongARM hysteresis, loop and agree
-bench CPU, the ring's noise, the bias core's current, the DAC's 127 → 128 step in the ring, the
-band pins' drive).
+Misses and parts not built, with their reasons, are on `signoff/pending`: the flow and the
+faults, the factorial's overlap at bands 7–8 and the corners' runs owed again on these blocks
+(doe, wire2, crossings), the logic bench's listed first-fill band step at ff with the legs at +3σ,
+and budgets of the plan (PFD reset with wire loads doubled, pump trim range, StrongARM hysteresis,
+ring, model, loop and agree bench CPU, the ring's noise, the bias core's current).
 
 Holding lock (logic bench and `make bandstep`; model unless said):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band step with the loop closed, first-fill preset: largest \|phase error\| over 0, ±1σ, ±3σ of the legs (bound) | 491 ps (639) | 428 ps (653) | 565 ps (591) |
-| band step, learned preset: largest \|phase error\| (bound) | 5.6 ps (107) | 6.9 ps (109) | 22.0 ps (99) |
-| band step on transistors (`make bandstep`, tt at 12 °C, band 8 → 9, preset from the bench's sweep; schematic) | 3.86 ps, never outside ± 5 ps | | |
-| the same step in the model (band 9 → 10, preset the ring table's step) | 5.6 ps (5.2 before the step), within ± 5 ps after 3 cycles | | |
-| 35 mV supply step at ss: lock lost after (cycles) | | 1092 (+35 mV), 1089 (−35 mV) | |
-| reference stops: lock low after (ns) | 14.12 | 14.06 | 14.03 |
+| band step with the loop closed, first-fill preset: largest \|phase error\| over 0, ±1σ, ±3σ of the legs (bound) | 545 ps (617) | 414 ps (640) | 707 ps (613), a listed miss at +3σ |
+| band step, learned preset: largest \|phase error\| (bound) | 20.1 ps (107) | 26.6 ps (113) | 14.2 ps (106) |
+| band step on transistors (`make bandstep`; schematic): largest phase error | +5.26 ps (8 → 9, 12 °C) | +6.10 ps (7 → 8), −12.61 ps (8 → 7), both at 0.70 V | |
+| 35 mV supply step at ss: lock lost after (cycles) | | 1090 (+35 mV), 1092 (−35 mV) | |
+| reference stops: lock low after (ns) | 14.07 | 14.12 | 14.09 |
 
-Open cycles across every band step: 0. Supply steps of ±0.5, ±1, ±2 mV and DAC carries of 0 and
-−0.3 LSB at F = 9, noiseless and with two noise seeds, lose lock 0 times at every corner.
+Open cycles across every band step: 0.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -120,18 +123,16 @@ Other figures of the same runs:
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| Kvp at vbref ± 10 mV (GHz/V) | 4.53 | 4.20 | 4.50 | ring, schematic |
-| supply pushing inside 0.665–0.735 V, up / down (MHz/mV) | +0.93 / +0.91 | +2.29 / – | – / −0.23 | ring, schematic |
-| temperature drift at the 5 GHz point (MHz/°C; LSB/°C), over 10 °C | 2.96; 1.91 | 3.70; 2.38 | 1.86; 1.25 | ring, schematic |
-| tracking range without a band step, warm / cool from the 5 GHz code (°C) | 63 / 71 | 35 / 72 | 115 / 90 | ring, schematic |
-| DAC worst carry 3σ / worst DNL (LSB; 40 seeds, 0 % non-monotonic) | 0.47 / 0.37 | 0.35 / 0.33 | 0.60 / 0.47 | dacmm, schematic |
-| PFD and pump: up and down window skew (ps, limit 2) | 0.634 | 0.618 | 0.812 | pfd, schematic |
-| loop: gear shift at cycle / held window from cycle (of 80 closed) | 55 / 56 | 61 / 62 | 56 / 57 | loop, schematic |
-| loop: DAC mean at the shift / at the end; held mean − swept code (LSB) | 120.50 / 120.50; −0.51 | 83.31 / 83.31; −0.69 | 140.75 / 140.81; −0.29 | loop, schematic |
-| loop: settle_ns (into ± 5 ps of the held mean) | 73.6 | 76.8 | 76.8 | loop, schematic |
-| loop bench CPU (s, whole bench; closed run 80 cycles at 2 ps) | 1749 (1066) | 1624 (972) | 1988 (1078) | loop |
-| agree bench CPU (s, whole bench) | 2590 | 2243 | 2043 | agree |
-| jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.08 / 0.55 / 0.42 / 0.27 | 3.47 / 0.68 / 0.50 / 0.27 | 2.80 / 0.46 / 0.35 / 0.26 | model, estimate |
+| Kvp at vbref ± 10 mV (GHz/V) | 4.63 | 4.19 | 4.66 | ring, schematic |
+| supply pushing inside 0.665–0.735 V, up / down (MHz/mV) | +1.26 / +1.27 | +3.11 / – | – / −0.05 | ring, schematic |
+| temperature drift at the 5 GHz point (MHz/°C; LSB/°C), over 10 °C | 2.43; 1.62 | 3.45; 2.29 | 1.41; 0.98 | ring, schematic |
+| tracking range without a band step, warm / cool from the 5 GHz code (°C) | 89 / 69 | 64 / 47 | 144 / 116 | ring, schematic |
+| DAC after its isolation: worst carry 3σ / worst DNL (LSB; 40 seeds) | | 0.35 / 0.32 | | dacmm, schematic |
+| loop: gear shift at cycle / held window (of 96 closed) | 63 / 64–79 | 62 / 63–78 | CI | loop, schematic |
+| loop: settle_ns (into ± 5 ps of the held mean) | 83.2 | 80.0 | CI | loop, schematic |
+| loop bench CPU (s, whole bench; closed run 96 cycles at 2 ps) | 2543 (1800) | 2207 (1456) | CI | loop |
+| model bench CPU (s, ngspice) | 523 | 533 | 632 | model |
+| jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.17 / 0.63 / 0.49 / 0.37 | 3.41 / 0.71 / 0.57 / 0.38 | 2.70 / 0.52 / 0.43 / 0.36 | model, estimate |
 
 ## Using it
 
@@ -148,7 +149,9 @@ make check    # unit tests (measurements, tables tool, logic, model, bench self-
 ```
 
 `make bench BENCH=ring CORNER=ss` runs one bench at one corner (`make loop` the transistor loop,
-about 31 CPU-minutes by the loop bench runs of 2026-12-23 at the crossings (80 closed cycles; the bench now runs 96); `make bandstep` a band step with the loop closed on transistors, at tt).
+about 37 to 42 CPU-minutes by the loop bench runs of 2026-12-23 at ss and tt; `make bandstep` three band steps
+with the loop closed on transistors side by side: 8 → 9 at tt, 7 → 8 and 8 → 7 at ss with the supply at
+0.70 V, each about 35 to 39 CPU-minutes).
 `make wire2` runs every bench that has corners at tt, ss and ff with wire loads as estimated and
 doubled and writes each row's margin at both and every figure into `build/wire2/wire2.md` (about
 eight CPU-hours, summed from the benches' CPU in the runs of 2026-12-23; `WIRE2_RUNS="1:DIR"` takes the wire-1 figures from a `signoff run` of the same
