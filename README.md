@@ -68,7 +68,7 @@ dithered delta-sigma:
 - logic: the logic bench on this tree (`signoff sim build/corners/luce.toml logic`);
 - band step: `make bandstep` (doc/crossings.md).
 
-The clean-clone `.ci/run` of tree 64ca6be (2026-12-23, 8 cores) had not ended when these lines were written: its loop figures at ff and the agree bench's are not given here, and the ff loop cells read "CI".
+The clean-clone `.ci/run` of tree 64ca6be (2026-12-23, 8 cores) had not ended when these lines were written: its unit tests gave 1118 passed, 0 failed; its agree bench figures are given below; its loop bench at tt and ss gave lock_err 2.51 / 3.24 ps, spe 2.22 / 3.49 ps, spur −56.0 / −53.5 dBc, power 2.40 / 1.76 mW, TIE 1.70 / 2.08 ps (stretch missed), each row met; the loop at ff had not ended, and the ff loop cells read "CI".
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|
@@ -88,8 +88,8 @@ The clean-clone `.ci/run` of tree 64ca6be (2026-12-23, 8 cores) had not ended wh
 | jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.21 | 3.49 | 2.73 | model, estimate |
 | lock_time ≤ 8 µs from reset (worst ratio) | 4.62 | 4.42 | 4.42 | model |
 | relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.32 | 4.32 | 4.32 | model |
-| model_peak ≤ 20 %: phase step / frequency step | CI | | | agree, model against schematic |
-| model_settle ≤ 20 % (into ± 5 ps) | CI | | | agree, model against schematic |
+| model_peak ≤ 20 %: phase step / frequency step | 0.14 / 1.00 | 1.14 / 2.20 | 0.36 / 4.93 | agree, model against schematic |
+| model_settle ≤ 20 % (into ± 5 ps) | 0.26 | 2.01 | 2.77 | agree, model against schematic |
 | logic_bench: failed checks = 0 (554 checks, three corners' fits; 2 listed misses) | 0 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
 | flow_route, flow_setup, flow_hold | not built (flow) | | | — |
