@@ -94,14 +94,24 @@ Three current-starved inverters; only the pull-downs are starved, from the share
 - f ≈ I/(3·C_n·ΔV): C_n from devices (the 1060-fin `nmos_slvt` gate Nc plus the inverters), not
   ideal capacitors, so cfac does not move the range. 5.0 GHz takes 0.84 mA at tt, 0.64 mA at ss,
   1.15 mA at ff (ring bench, band 9–10).
-- Bands: I = I_base + I_prop + k·I_step + code·I_lsb, k = 0..15, I_step = 10 leg fins (5·I_u,
-  50 µA at tt): the base leg Nb0 (48 fins) and the proportional device set band 0, band bit b adds
-  10·2^b fins of leg; the DAC spans 1.6 steps,
-  so adjacent bands overlap by 58–95 % of a step (row band_overlap ≥ 20 %).
+- Bands: I = I_base + I_prop + k·I_step + code·I_lsb, k = 0..15, I_step = 25 leg fins of
+  `nmos_lvt l=168n` (about 4·I_u, 0.8 of the first ring's 10 fins at l=42n): the base leg Nb0
+  (48 fins at l=42n) and the proportional device set band 0, band bit b adds 25·2^b fins of leg;
+  the DAC spans about 2.0 steps, so adjacent bands overlap by 82–124 % of a step at the corners
+  (ring bench, 2026-12-23; row band_overlap ≥ 20 %).
+- Binary legs and the 7 → 8 carry: that carry turns 7 steps of legs off and 8 on, so it carries
+  the mismatch of 15 steps of legs (σ = 10 mV/√nfin a device), where a 0 → 1 step carries one.
+  With 10 fins at l=42n a step, the factorial's worst trial (cold, NMOS slow, PMOS fast) left
+  bands 7 and 8 with 4 % overlap (`doc/doe.md`). The step is now 0.8 of what it was (the DAC
+  spans 2.0 steps, not 1.6) and a leg is l=168n, a third of a 42n fin's current, so a step has
+  2.5× the fins and the carry's σ falls by about 1.6×. The mirror ratio of a 168n leg to the 42n
+  nbias diode stays within 1 % over tt, ss, ff and −40 to 125 °C (kit, one vgs). The cost is
+  range at the top: f_high falls about 0.6 GHz (least margin 16.4 % over 5.0 GHz, ff with R and
+  C +20 %; ring bench, 2026-12-23).
 - The legs' drains stay more than 0.2 V above vss (design review C12): the inverters' pull-downs
   are `nmos_slvt nfin=384 l=20n`, which need less gate drive for the same current, so iint sits
   higher (mean leg drain at band 15, DAC 255: 0.242 V at ss, 0.239 V at ss with R and C −20 %);
-  the switches are slvt at 4 fins a leg fin.
+  the switches are slvt, 4 fins for each 10 µA of their leg at tt.
 - Band pins (design review H2, H9): iint ripples at three times the clock, and a switch's gate
   couples to it through the channel (C_ch ≈ 0.1 fF a switch fin while on, kit at tt). A gate
   driven through any impedance Z follows by about ω·C_ch·Z and moves the ring (about 1 % with a
