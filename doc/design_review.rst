@@ -454,7 +454,7 @@ Review of the revised plan
      - serious (a phase hit at each band step)
      - A 15-entry table of each band pair's step, filled from calibration and learned in
        operation; F = 2's run limit scaled through a band step; lock kept.
-     - As C4. The first fill is 145 LSB for every pair (the reach cannot resolve a step: 25–28
+     - As C4. The first fill is 123 LSB for every pair (145 before the band legs' resize) (the reach cannot resolve a step: 25–28
        LSB a count), with E_NEW = 96 LSB covering its distance from each pair's step and 3σ of the
        legs at 7 → 8; a step that loses lock still learns after its relock. Logic bench: 552
        checks, 0 failed.

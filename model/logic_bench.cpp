@@ -790,6 +790,22 @@ void e1_supply(Ledger& lg, const Corner& k, double dv, unsigned seed) {
     check_moved(lg, name, k.p, dv, band0, before, tr.c.back().band, after);
 }
 
+// The offset that puts the ring's accumulator at `acc` in the band that the search then keeps: the
+// offset for `band`, and if the search keeps another band b' with it, the offset for b' (at most
+// three tries). `band` returns the band kept, or -1 when no try kept its own band.
+double place(const Params& p, const DacTable& t, int start_band, double acc, int& band) {
+    band = start_band;
+    for (int tries = 0; tries < 3; ++tries) {
+        const double off = 16 * p.f_ref_hz - ring_mean_hz(p, t, band, acc);
+        const Point q = operating_point(p, 16, &t, off);
+        if (!q.locked) break;
+        if (q.band == band) return off;
+        band = q.band;
+    }
+    band = -1;
+    return 0;
+}
+
 // E1: a DAC carry of `carry` LSB (the step of a segment boundary, 16K − 1 -> 16K, set in the table)
 // drifted through at 0.05 LSB/us in lock at F = 9: lock kept.
 void e1_carry(Ledger& lg, const Corner& k, double carry, unsigned seed) {
@@ -800,17 +816,25 @@ void e1_carry(Ledger& lg, const Corner& k, double carry, unsigned seed) {
         return;
     }
     DacTable t = k.p.dac_table;
-    const int c = 16 * int(std::ceil((pt.acc + 2) / 16)) - 1;  // the carry c -> c + 1 above the operating point
+    // the segment carry c -> c + 1 (c = 16K - 1, K = 1..15) just above the operating point, or the
+    // last one, 239 -> 240, where the operating point lies above it (the search can leave the
+    // loop anywhere from mid-code to the band's top)
+    const int c = std::min(16 * int(std::ceil((pt.acc + 2) / 16)) - 1, 239);
     const double mean_step = (t[255] - t[0]) / 255, delta = carry * mean_step - (t[c + 1] - t[c]);
     for (int j = c + 1; j < kCodes; ++j) t[j] += delta;
-    const double lsb = ring_hz(k.p, pt.band, t[255]) / 255 - ring_hz(k.p, pt.band, t[0]) / 255;
-    const double off = 16 * k.p.f_ref_hz - ring_mean_hz(k.p, t, pt.band, c - 1.5);
+    int band = 0;
+    const double off = place(k.p, t, pt.band, c - 1.5, band);
+    if (band < 0) {
+        lg.check(false, name, "no band that the search keeps with the loop below the carry");
+        return;
+    }
+    const double lsb = ring_hz(k.p, band, t[255]) / 255 - ring_hz(k.p, band, t[0]) / 255;
     Loop loop(k.p, Logic::ctrl, noise_of(seed));
     loop.watch_regs(true);
     loop.set_dac_table(t);
     loop.set_offset_hz(off);
     Trace tr;
-    if (!lock_up(loop, 16, tr, 5e-6).locked || tr.c.back().band != pt.band) {
+    if (!lock_up(loop, 16, tr, 5e-6).locked || tr.c.back().band != band) {
         lg.check(false, name, "no lock below the carry in the operating band");
         return;
     }
@@ -1038,9 +1062,13 @@ void b5_fold(Ledger& lg, const Corner& k, const DacTable& table, const std::stri
     const double depth = std::max(0.0, -worst / mean_step);
     const double start = std::max(0.0, fold - depth - 3);
     const double ramp = depth + 8, span = ramp / 0.5e6;
-    const double target = 16 * k.p.f_ref_hz;
-    const double off = target - ring_mean_hz(k.p, table, pt.band, start);
-    const double lsb = mean_step * (ring_hz(k.p, pt.band, 1) - ring_hz(k.p, pt.band, 0));
+    int band = 0;
+    const double off = place(k.p, table, pt.band, start, band);
+    if (band < 0) {
+        lg.check(false, name, "no band that the search keeps with the loop below the fold");
+        return;
+    }
+    const double lsb = mean_step * (ring_hz(k.p, band, 1) - ring_hz(k.p, band, 0));
     Disturbed d = after_lock(k.p, [&](Loop& l, double t) { l.add_offset_ramp(t, t + span, -ramp * lsb); }, span + 10e-6,
                              &table, off);
     if (!d.ran) {

@@ -23,7 +23,7 @@
 // with STEP_0:
 // the reach's counts resolve 25-28 LSB a count at W_REACH = 128 and cannot measure a step (design
 // review E2), so the first fill is the middle of the steps that the ring's tables give over
-// bands, corners and directions (129-160 LSB at tt, ss and ff: ring bench, schematic).
+// bands, corners and directions (103-143 LSB at tt, ss and ff: ring bench, schematic).
 
 `timescale 1ps/1ps
 
@@ -35,10 +35,10 @@ module luce_seq #(
     parameter int N_BIAS   = 32,    // bias settle after reset
     parameter int N_RELOCK = 1024,  // cycles allowed for (re)lock
     parameter int N_RAIL_LK = 16,   // cycles at a rail while locked before a band step
-    parameter logic [15:0] STEP_0   = 16'h9100,   // 145.0 LSB: the table's first fill
+    parameter logic [15:0] STEP_0   = 16'h7B00,   // 123.0 LSB: the table's first fill
     parameter logic [15:0] STEP_MIN = 16'h2000,   // 32.0 LSB: a learned step below is not kept
     parameter logic [15:0] STEP_MAX = 16'hF800    // 248.0 LSB: nor above (the steps lie within
-                                                  // 145 +- 94 LSB at 3 sigma of the legs)
+                                                  // 123 +- 20 LSB and the legs' mismatch)
 ) (
     input  logic        clk,         // ref
     input  logic        rst_n,       // asynchronous reset, active low

@@ -136,24 +136,24 @@ double band_switch_integral(double delay, double tau, double s) {
     return delay + (tau > 0 ? tau * (1 - std::exp(-(s - delay) / tau)) : 0);
 }
 
-// The band legs' mismatch. A leg is an nmos_lvt l=42n mirror of the nbias diode (ip/ring.sp: Nl0..
-// Nl3, 10·2^k fins) at 5 µA a fin of the bias's I_u/2 (bias bench, schematic: I_u 10.02 µA at tt,
-// 7.45 at ss, 13.03 at ff), so σ(I)/I = (gm/Id)·σ(Vt) with the kit's σ(Vt) = 10 mV/√nfin on
-// every device (as the dacmm bench draws it). gm/Id at that current a fin, from the kit's gm/ID
-// tables (tools/lut: `make lut`, nmos_lvt l=42n at |vds| = vdd/2, which is near the legs' drains,
-// 0.24-0.30 V; interpolated at 5.01, 3.73 and 6.52 µA a fin, vgs 0.372, 0.360, 0.374 V): 12.4 /V
-// at tt, 10.9 at ss (125 °C), 14.1 at ff (−40 °C). Left out: the slvt switch in series with each
+// The band legs' mismatch. A leg is an nmos_lvt l=168n mirror of the l=42n nbias diode
+// (ip/ring.sp: Nl0..Nl3, 25·2^k fins), its gate at the diode's vgs (0.372, 0.360, 0.374 V at tt,
+// ss, ff; bias bench, schematic), so σ(I)/I = (gm/Id)·σ(Vt) with the kit's σ(Vt) = 10 mV/√nfin
+// on every device (as the dacmm bench draws it). gm/Id there, from the kit at |vds| = vdd/2, which
+// is near the legs' drains (ngspice dc of nmos_lvt nfin=25 l=168n, ±1 mV about that vgs; the same
+// run gives the l=42n legs' 12.4 / 10.9 / 14.0 of the kit's gm/ID tables, tools/lut): 13.7 /V at
+// tt, 11.8 at ss (125 °C), 15.7 at ff (−40 °C). Left out: the slvt switch in series with each
 // leg (in triode, 4 fins a leg fin: its Vt moves the leg's drain, which moves the leg's current
 // by gds·ΔV only) and the nbias diode's own error, which scales the legs, the base leg and the
 // DAC's mirror (its gate is nbias too) alike, so a step in LSB keeps its size.
 LegArray band_leg_sigma(const Params& p) {
     double gm_id = 0;
-    if (p.corner == "tt") gm_id = 12.44;
-    else if (p.corner == "ss") gm_id = 10.94;
-    else if (p.corner == "ff") gm_id = 14.06;
+    if (p.corner == "tt") gm_id = 13.68;
+    else if (p.corner == "ss") gm_id = 11.81;
+    else if (p.corner == "ff") gm_id = 15.66;
     else throw Error(p.file + ": no gm/Id of the band legs at corner '" + p.corner + "' (tt, ss, ff only)");
     LegArray s{};
-    for (int k = 0; k < kLegs; ++k) s[k] = gm_id * 0.010 / std::sqrt(10.0 * (1 << k));
+    for (int k = 0; k < kLegs; ++k) s[k] = gm_id * 0.010 / std::sqrt(25.0 * (1 << k));
     return s;
 }
 

@@ -200,8 +200,8 @@ TEST_CASE(band_legs_add_their_steps) {
     }
     CHECK(threw);
     const LegArray s = band_leg_sigma(read_params(std::string(MODEL_CASES_DIR) + "/params_tt.txt"));
-    CHECK_NEAR(s[0], 12.44 * 0.010 / std::sqrt(10.0), 1e-12);
-    CHECK_NEAR(s[3], 12.44 * 0.010 / std::sqrt(80.0), 1e-12);
+    CHECK_NEAR(s[0], 13.68 * 0.010 / std::sqrt(25.0), 1e-12);
+    CHECK_NEAR(s[3], 13.68 * 0.010 / std::sqrt(200.0), 1e-12);
 }
 
 // A stopped reference has no edge from the stop to the restart, then rises at the restart and

@@ -836,8 +836,8 @@ module tb_luce_ctrl;
         check(bs_count == n + 1 && band == b0 + 4'd1 && st() == S_LOCKED && lock,
               $sformatf("band step up: band %0d -> %0d after %0d cycles, state %0d, lock %b",
                         b0, band, cyc - t0, st(), lock));
-        check(bs_misaligned == 0 && bs_from == 16'hFFFF && bs_to == 16'hFFFF - 16'h9100,
-              $sformatf("band step up: band and preset on one edge, acc %h -> %h (first fill 145.0)",
+        check(bs_misaligned == 0 && bs_from == 16'hFFFF && bs_to == 16'hFFFF - dut.u_seq.STEP_0,
+              $sformatf("band step up: band and preset on one edge, acc %h -> %h (first fill 123.0)",
                         bs_from, bs_to));
         check(!dut.gear && dut.bs_wide && !dut.bs_learned, "band step up: F = 2, run limit widened (first fill)");
         // the loop settles at 112.0 in the new band: the pair learns 255.996 - 112.0
@@ -891,7 +891,7 @@ module tb_luce_ctrl;
         n = bs_count;
         for (int k = 0; k < 400 && bs_count == n; k++) tick();
         b0 = band - 4'd1;
-        tgt = bs_to + 16'h6E00; bb_mode = 3;         // the step is 35 LSB, not 145
+        tgt = bs_to - 16'h6E00; bb_mode = 3;         // the step is 233 LSB, not 123
         for (int k = 0; k < 600 && lock; k++) tick();
         tick();
         check(!lock && st() == S_RELOCK, "first fill 110 LSB off: lock lost past 4 x 96 + 32");

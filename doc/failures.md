@@ -691,7 +691,17 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   on; with σ(Vt) = 10 mV/√nfin that step has a sigma of 16 % of a step within a trial (band 0 to
   1: 4.7 %), and at −40 °C the DAC spans 1.25–1.71 band steps at band 7 (at 125 °C 1.78–2.15). The
   ring bench never saw it: it runs without mismatch, and its corners and crossings keep 57.9 % or
-  more. Not resized yet: a resize of the ring moves every bench's figures.
+  more. On the blocks after the DAC's isolation and the local band drivers (before any resize),
+  a rerun of the worst trials (DOE_ONLY, 2026-12-23, 15 runs: trials 3, 4, 7) read −3.7 % at
+  trial 7, seed 36: a gap. Fix, in two recorded attempts on the same 15 runs (doc/doe.md,
+  resizing the band legs): (1) the step cut to 0.8 (legs 8/16/32/64 fins at l=42n), so the DAC
+  spans 2.0 steps instead of 1.6: least 15.9 % (seed 36), still short; (2) adopted: the same step
+  from legs of l=168n, 25/50/100/200 fins (a 168n fin carries a third of a 42n fin's current at
+  one vgs, 0.326 at every corner and −40/25/125 °C, so a step has 2.5× the fins and the carry's
+  σ falls about 1.6×): least 27.3 % (seed 36), every trial of the 15 over 20 %. Cost: the range's
+  top falls about 0.6 GHz (least margin 16.4 % over 5.0 GHz, ff with R and C +20 %), the model's
+  jitter at ss rises (ring and model benches, 2026-12-23; README). The whole factorial on the
+  resized ring: doc/doe.md.
 - **Four runs stopped on singular-matrix warnings** during dynamic gmin stepping on the way to an
   operating point (the ring deck's noopiter sends ngspice straight to it): Nb0's thermal node
   (seed 30), vprop (seed 91), the bias probe's internal drain (seed 1039), the DAC's d2n (seed
@@ -766,3 +776,20 @@ after 100 + 1/2, and fails it). The bench then reads a worst peaking of 0.945 dB
 ss and 0.983 at ff (doc/model.md, the model bench's runs); the ss carry over eight times the
 record 0.45–0.47 dB. ±3/4 (1.5 U) flattens the share further (peaking 0.81, 0.88, 0.82 dB) but
 raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±11/16 to 12.06.
+
+## The logic bench on the resized band legs
+
+- **Seven of the logic bench's checks failed at ff after the band legs' resize** (logic bench on
+  the model bench's parameter files of 2026-12-23 of the resized ring): e1/ff/*/carry (six: no
+  lock below the carry in the operating band) and b5/ff/crossed (the loop held DAC 84..94 in band
+  11, not through the fold at 223 -> 224). Cause, in the bench's cases, not the logic: at ff the
+  search leaves the loop at code 245 of band 10 (the band search keeps the fastest band not
+  faster than the target at DAC 128, so the code lies anywhere from mid-code to the band's top),
+  and the E1 case took the segment carry above it, 16·16 − 1 = 255, whose step reads past the
+  DAC table's end; the offset that was to hold the loop at a code of the operating band made the
+  search keep band 11 instead. Fix: the carry is the one just above the operating point or at most
+  239 -> 240, and both cases place the loop with an offset for the band that the search then keeps
+  (at most three tries; a case with none fails). Every check of both groups passes.
+- The two listed band-step misses at ff (+3σ of the legs, 7 -> 8: 706.8 ps against a 612.9 ps
+  bound) pass on the resized legs (403.9 ps against 607.4 ps; the step 186.6 LSB at +3σ, nominal
+  136.9, first fill 123.0); they left the list of misses.

@@ -151,17 +151,18 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
    step[b − 1] going down, step[p] being the size in LSB of the step between bands p and p + 1,
    from a 15-entry table (8.8). The loop goes on at F = 2 with the lock detector's run limit
    widened to 4·E + 32 for the preset's largest expected error E (96 LSB, 416 cycles, for an entry
-   not yet learned: the first fill's distance from each pair's step, up to 16 LSB, and 3σ of the
-   band legs' mismatch at the 7 → 8 step, 78 LSB at ff; 16 LSB, 96 cycles, for a learned one),
-   until the gear shifts (midpoint load, [Gears](#gears)); then F = f until the next good lock
+   not yet learned: the first fill's distance from each pair's step, up to 20 LSB, and 3σ of the
+   band legs' mismatch at the 7 → 8 step, 51 LSB at ff (the model's leg σ, `band_leg_sigma`); 16
+   LSB, 96 cycles, for a learned one), until the gear shifts (midpoint load, [Gears](#gears)); then
+   F = f until the next good lock
    window, then F = fine. At that window the table learns the pair's step: the accumulator before
    the step minus its settled value (the other way for a step down), kept when it lies within
    32–248 LSB. A step whose preset was too far off to keep lock learns at the first good window
    after the relock, which needs no calibration. Calibration fills every
-   entry with 145.0 LSB: the reach's counts resolve 25–28 LSB a count at W = 128 and cannot
+   entry with 123.0 LSB: the reach's counts resolve 25–28 LSB a count at W = 128 and cannot
    measure a step (design review E2), so the first fill is the middle of the steps that the
-   ring's tables give over bands, corners and directions (129–160 LSB at tt, ss and ff: ring
-   bench, schematic). At band 0 or 15, or with BAND_OVR on, there is no band to step to: after 64
+   ring's tables give over bands, corners and directions (103–143 LSB at tt, ss and ff: ring
+   bench, schematic, 2026-12-23). At band 0 or 15, or with BAND_OVR on, there is no band to step to: after 64
    cycles at the rail, FAIL.
 9. **Rail before lock** (states 7 and 9): the accumulator at 0 or 0xFFFF for 64 cycles steps the
    band one toward the rail (0xFFFF: band + 1), counts its reach with the loop open, presets and
