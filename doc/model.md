@@ -297,6 +297,28 @@ schematic-derived parameters. Each run took 35–36 s of CPU (2 threads).
 | `jitter_ps` (estimate); `jitter_dac_ps` | 3.214; 0.369 | 3.486; 0.375 | 2.730; 0.360 |
 | `lock_us` (12, 14, 16); `relock_us` | 4.419, 4.624, 4.419; 4.318 | 4.419 each; 4.318 | 4.419 each; 4.318 |
 
+### The model bench on the resized band legs, 2026-12-23
+
+`signoff sim build/corners/luce.toml model --corner tt,ss,ff -j 3` on tree 812ebe4 (the ring's step
+legs of l=168n, 25 fins a step: doc/blocks.md, ring); its parameter files are the logic bench's
+`tests/cases/model/params_CORNER.txt`. Model figures on schematic-derived parameters (jitter an
+estimate). Where: ratio, position (held mean, LSB), modulation.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `peaking_db` and where | 0.899: 12, 230.511 (½), 0.5 ps | 1.182: 16, 127.996 (carry), 0.5 ps | 0.868: 12, 95.253 (¼), 0.5 ps |
+| `bw_min_mhz` and where | 8.252: 16, 127.997 (carry), 10 ps | 8.097: 16, 127.996 (carry), 10 ps | 8.357: 12, 127.994 (carry), 10 ps |
+| `bw_max_mhz` (= `bw_mhz`) and where | 10.647: 14, 231.504 (½), 0.5 ps | 11.343: 14, 191.500 (½), 0.5 ps | 11.006: 14, 227.499 (½), 0.5 ps |
+| `land_err_max_lsb` | 0.011 | 0.017 | 0.006 |
+| `jitter_ps` (estimate); `jitter_dac_ps` | 3.362; 0.365 | 3.736; 0.378 | 2.862; 0.356 |
+| `ring_l1m_dbc` (estimate) | −76.5 | −75.7 | −77.7 |
+| `lock_us` (12, 14, 16); `relock_us` | 4.419, 4.624, 4.419; 4.318 | 4.419 each; 4.318 | 4.419 each; 4.318 |
+| ngspice `cpu_s` | 543 | 535 | 621 |
+
+The jitter rose by 4–7 % against the runs above (3.214 / 3.486 / 2.730 ps): the legs of l=168n
+run at a higher gm/Id (13.7 against 12.4 /V at tt, kit), so their thermal noise current is
+larger for the same current; the row (≤ 4 ps at ss) keeps 6.6 %.
+
 ## The logic bench
 
 `python3 benches/logic.py` builds `build/model/logic_bench` (`model/logic_bench.cpp`) and runs it
