@@ -315,9 +315,10 @@ estimate). Where: ratio, position (held mean, LSB), modulation.
 | `lock_us` (12, 14, 16); `relock_us` | 4.419, 4.624, 4.419; 4.318 | 4.419 each; 4.318 | 4.419 each; 4.318 |
 | ngspice `cpu_s` | 543 | 535 | 621 |
 
-The jitter rose by 4–7 % against the runs above (3.214 / 3.486 / 2.730 ps): the legs of l=168n
-run at a higher gm/Id (13.7 against 12.4 /V at tt, kit), so their thermal noise current is
-larger for the same current; the row (≤ 4 ps at ss) keeps 6.6 %.
+The jitter rose by 4–7 % against the runs above (3.214 / 3.486 / 2.730 ps), the ring's own
+L(1 MHz) by 0.1–0.4 dB. The legs of l=168n run at a higher gm/Id (13.7 against 12.4 /V at tt,
+kit), which raises their thermal noise current at the same current; no run split the rise by
+device. The row (≤ 4 ps at ss) keeps 6.6 %.
 
 ## The logic bench
 
