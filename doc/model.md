@@ -316,7 +316,8 @@ estimate). Where: ratio, position (held mean, LSB), modulation.
 | ngspice `cpu_s` | 543 | 535 | 621 |
 
 The jitter rose by 4–7 % against the runs above (3.214 / 3.486 / 2.730 ps), the ring's own
-L(1 MHz) by 0.1–0.4 dB. The legs of l=168n run at a higher gm/Id (13.7 against 12.4 /V at tt,
+L(1 MHz) by 0.4 / 0.4 / 0.5 dB (−77.0 / −76.0 / −78.2 dBc/Hz at tt / ss / ff in the model
+bench runs of the clean-clone CI run of tree 64ca6be). The legs of l=168n run at a higher gm/Id (13.7 against 12.4 /V at tt,
 kit), which raises their thermal noise current at the same current; no run split the rise by
 device. The row (≤ 4 ps at ss) keeps 6.6 %.
 
