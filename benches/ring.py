@@ -352,14 +352,18 @@ def band_pins(band, driven):
     return " ".join("b%d" % k for k in range(4)), drv, wires
 
 
-def gate_ic(band, driven):
-    """The kick's .ic beyond the ring's stage nodes: every logic node at the level the kick and the
-    band give, so that gmin stepping starts from a consistent state. ck = not n1 and ckb = not n2
-    (n1 = 0, n2 = vdd), the load inverters' outputs ckl and ckbl, the band pins b_k where the kit
-    inverters drive them, and the ring's band drivers q_k (low for a set bit) and switch gates g_k
-    (high for a set bit). Left to the operating point, gmin stepping met singular matrices at
-    xring.g2 and iint (ff, R and C +20 %, band 9 at DAC 255) and at the bias probe's internal
-    drain nmb#di (ff, the drift run at -30 C)."""
+DAC_INV = ("d0n", "d1n", "d2n", "d3n", "en", "cn", "bn", "an")   # the DAC's inverted bits 0..7
+
+
+def gate_ic(band, driven, code):
+    """The kick's .ic beyond the ring's stage nodes: every logic node at the level the kick, the
+    band and the DAC code give, so that gmin stepping starts from a consistent state. ck = not n1
+    and ckb = not n2 (n1 = 0, n2 = vdd), the load inverters' outputs ckl and ckbl, the band pins
+    b_k where the kit inverters drive them, the ring's band drivers q_k (low for a set bit) and
+    switch gates g_k (high for a set bit), and the DAC's bit inverters (low for a set bit). Left to
+    the operating point, gmin stepping met singular matrices at xring.g2 and iint (ff, R and C
+    +20 %, band 9 at DAC 255), at the bias probe's internal drain nmb#di (ff, the drift run at
+    -30 C) and, with mismatch drawn (benches/doe.py), at xdac.d3n (band 4, DAC 255)."""
     on = lambda k: (band >> k) & 1
     ic = ["v(ck)={vdd} v(ckb)=0 v(ckl)=0 v(ckbl)={vdd}"]
     if driven:
@@ -367,6 +371,8 @@ def gate_ic(band, driven):
     ic.append(" ".join("v(xring.q%d)=%s v(xring.g%d)=%s"
                        % (k, "0" if on(k) else "{vdd}", k, "{vdd}" if on(k) else "0")
                        for k in range(4)))
+    ic.append(" ".join("v(xdac.%s)=%s" % (n, "0" if (code >> k) & 1 else "{vdd}")
+                       for k, n in enumerate(DAC_INV)))
     return "\n+ ".join(ic)
 
 
@@ -433,7 +439,7 @@ class Bench:
                            netlist=self.netlist, vsrc=vsrc, vset=vset, bands=pins,
                            pins="driven by kit inverters" if driven else "tied to the rails",
                            kit=self.kit, drivers=drivers, bandwires=bandwires,
-                           gates=gate_ic(band, driven), dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
+                           gates=gate_ic(band, driven, code), dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
                            tstop="%.4gn" % (tstop * 1e9))
         dat = os.path.join(self.dir, name + ".dat")
         if os.path.exists(dat):

@@ -706,7 +706,14 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   operating point (the ring deck's noopiter sends ngspice straight to it): Nb0's thermal node
   (seed 30), vprop (seed 91), the bias probe's internal drain (seed 1039), the DAC's d2n (seed
   1074). They count as failed runs and were not run again. Seed 30 run alone fails the same way;
-  cause not found. The bench now keeps a failed run's decks and logs.
+  cause not found then. The bench now keeps a failed run's decks and logs. On the resized ring
+  (`make doe`, 2026-12-23) two runs stopped the same way, at vprop (seed 95, band 10, DAC 0) and
+  at xdac.d3n (seed 107, band 4, DAC 255), and each failed again when run alone. Cause: the kick's
+  .ic set the ring's and the band drivers' logic nodes but left the DAC's eight bit inverters
+  (d0n..d3n, en, cn, bn, an) to the operating point, whose gmin stepping, with mismatch drawn,
+  met a singular matrix on the way (the operating point then completed). Fix: the .ic sets each
+  of them to the level the code gives (benches/ring.py gate_ic); both seeds run alone then
+  complete (overlap 59.4 and 65.6 %).
 
 ## The DAC's isolation from iint and the band switches' local drivers (design review H1, H2, H9)
 
