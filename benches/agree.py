@@ -12,8 +12,8 @@
    the checks measured). The start is a whole code (fraction 0), so the delta-sigma holds its
    reset state and both runs start it alike.
 3. Two transistor runs of the corner's whole loop (every block transistors, the integral path's
-   RTL in d_cosim), in parallel, each started in lock at F = 7 (the gear loaded with the
-   preset), band, accumulator, trim 8, vprop at vbref (the pump idle while held), and reference
+   RTL in d_cosim), in parallel (AGREE_JOBS=1: one after the other), each started in lock at
+   F = 7 (the gear loaded with the preset), band, accumulator, trim 8, vprop at vbref (the pump idle while held), and reference
    edge 0 placed so that fb's edge follows it by the StrongARM's flip point (sabb_flip_s of the
    parameter file) when the loop closes half a cycle before it. From edge 1 on: the reference
    50 ps earlier (phase step), or its frequency 0.1 % higher (frequency step). N_STEP cycles each,
@@ -87,6 +87,8 @@ LIMIT_PCT = 20.0                         # the specification's limit of model_pe
                                          # (the self-test's 0.4x pump must exceed it)
 CASES = os.path.join(lb.ROOT, "tests", "cases", "agree")
 TRACE = "agree_trace.txt"                # in the run's folder: the start and the transistors' errors
+STEP_JOBS = int(os.environ.get("AGREE_JOBS", "2"))   # the two step runs side by side, or one
+                                         # after the other (AGREE_JOBS=1)
 MAX_CHECKS = 3                           # held-open checks of the start code at most
 T_SETTLED = 16e-9                        # held open until then, the ring's frequency measured
                                          # from here: the pump's replica loop and vbref settle
@@ -469,7 +471,7 @@ def main():
     log(f"start: band {band}, acc {code << 8} ({code}.0), ring {f/1e9:.5f} GHz "
         f"({(f - F_TARGET)/lsb:+.2f} LSB off 5.0 GHz)")
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=STEP_JOBS) as pool:
         jobs = {name: pool.submit(tr.step_run, name, band, code, (f, t_fb, d_ref), flip, ph)
                 for name, ph in (("phase_step", True), ("freq_step", False))}
         (tp, cpu_p, f_p), (tf, cpu_f, f_f) = jobs["phase_step"].result(), jobs["freq_step"].result()

@@ -118,7 +118,8 @@ MODEL = os.path.join(ROOT, "build", "model", "luce_model")
 
 F_REF = 312.5e6
 F_TARGET = 16 * F_REF           # 5.0 GHz
-PAR = 2                          # ngspice runs in parallel (one thread each)
+PAR = int(os.environ.get("MODEL_JOBS", "2"))   # ngspice runs in parallel (one thread each);
+                                 # MODEL_JOBS sets another count (the agree bench's too)
 CODES = (0, 128, 255)            # DAC codes of the tables
 MID_BANDS = (0, 15)              # bands run at code 128 besides the 5 GHz point's; the others'
                                  # code-128 frequency is the mean of codes 0 and 255 plus a bow
@@ -643,7 +644,8 @@ class Bench:
                         dcode[(prev, c)] = r["viint"] - res[(b, prev)]["viint"]
                     f_est = r["f"] * (0.98 if c != 255 else 0.96)
                     prev = c
-                if (b - 1, 0) in res:
+                if b - 1 in bands:       # this chain's own step (the other chain's runs
+                                         # are there or not by the pool's count and timing)
                     dband = res[(b, 0)]["viint"] - res[(b - 1, 0)]["viint"]
                 vi = res[(b, 0)]["viint"] + dband
                 f_est = res[(b, 0)]["f"]
