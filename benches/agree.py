@@ -13,8 +13,8 @@
    reset state and both runs start it alike.
 3. Two transistor runs of the corner's whole loop (every block transistors, the integral path's
    RTL in d_cosim), in parallel (AGREE_JOBS=1: one after the other), each started in lock at
-   F = 7 (the gear loaded with the preset), band, accumulator, trim 8, vprop at vbref (the pump idle while held), and reference
-   edge 0 placed so that fb's edge follows it by the StrongARM's flip point (sabb_flip_s of the
+   F = 7 (the gear loaded with the preset), band, accumulator, trim 8, vprop at vbref (the pump
+   idle while held), and reference edge 0 placed so that fb's edge follows it by the StrongARM's flip point (sabb_flip_s of the
    parameter file) when the loop closes half a cycle before it. From edge 1 on: the reference
    50 ps earlier (phase step), or its frequency 0.1 % higher (frequency step). N_STEP cycles each,
    at the loop bench's maximum step (2 ps). A run that ngspice stops fails the bench, with the time,
