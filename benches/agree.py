@@ -11,15 +11,16 @@
    secant step of the code and another check (three at most; from the second on, the LSB that
    the checks measured). The start is a whole code (fraction 0), so the delta-sigma holds its
    reset state and both runs start it alike.
-3. Two transistor runs of the corner's whole loop (every block transistors, the integral path's
-   RTL in d_cosim), in parallel (AGREE_JOBS=1: one after the other), each started in lock at
-   F = 7 (the gear loaded with the preset), band, accumulator, trim 8, vprop at vbref (the pump
-   idle while held), and reference edge 0 placed so that fb's edge follows it by the StrongARM's flip point (sabb_flip_s of the
-   parameter file) when the loop closes half a cycle before it. From edge 1 on: the reference
-   50 ps earlier (phase step), or its frequency 0.1 % higher (frequency step). N_STEP cycles each,
-   at the loop bench's maximum step (2 ps). A run that ngspice stops fails the bench, with the time,
-   step and node of the stop in the log; no run is repeated at a finer step (Design failures, the
-   agree bench: the reference's falling edges are placed off the times ngspice's steps land on).
+3. Two transistor runs of the corner's whole loop (every block transistors, the integral path's RTL
+   in d_cosim), in parallel (AGREE_JOBS=1: one after the other), each started in lock at F = 7 (the
+   gear loaded with the preset), band, accumulator, trim 8, vprop at vbref (the pump idle while
+   held), and reference edge 0 placed so that fb's edge follows it by the StrongARM's flip point
+   (sabb_flip_s of the parameter file) when the loop closes half a cycle before it. From edge 1 on:
+   the reference 50 ps earlier (phase step), or its frequency 0.1 % higher (frequency step). N_STEP
+   cycles each, at the loop bench's maximum step (2 ps). A run that ngspice stops fails the bench,
+   with the time, step and node of the stop in the log; no run is repeated at a finer step (Design
+   failures, the agree bench: the reference's falling edges are placed off the times ngspice's
+   steps land on).
 4. `luce_model step` replays each from the same state (band, acc, trim, and f_hz = the ring's
    frequency that the transistor check measured), with the same step and cycle count; the phase
    step also with the DAC's LSB 5 % smaller and larger (--lsb-vary; design review B2).
