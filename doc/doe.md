@@ -15,8 +15,8 @@ bench to say how far the factorial's estimate is off. Every figure here is from 
 `benches/doe.py` (a signoff command bench, cells ring, dac and bias, that no row reads) runs the
 ring bench's deck (`benches/ring.py`: `DECK` and `Bench`, imported, not copied): bias, ring and
 DAC, ck and ckb each loaded by an inverter like the next stage's input, 0.5 fF·wire·cfac on every
-net between blocks, band and DAC bits tied to the rails, vprop fed from vbref through the pump's
-2 kΩ·rfac. One run of the deck is every band 0..15 at DAC codes 0 and 255, 32 transients, which
+net between blocks, DAC bits tied to the rails, each band pin driven by a kit `INVx1` as the logic
+drives it (into the ring's own band drivers), vprop fed from vbref through the pump's 2 kΩ·rfac. One run of the deck is every band 0..15 at DAC codes 0 and 255, 32 transients, which
 give f_low (band 0, DAC 0), f_high (band 15, DAC 255) and the least overlap of adjacent bands as a
 share of the band step. 320 runs: 160 factorial, 160 plain. They go to a pool of `DOE_JOBS`
 workers (5 by default), each in its own folder, one ngspice thread each. The tables come out in
@@ -62,7 +62,9 @@ any moved by more than 0.02 mV from the constants `KIT_SHIFT` in `benches/doe.py
 | pmos_lvt l=20n | 0.2059 | −9.75 | +10.65 |
 | pmos_lvt l=42n | 0.2404 | −7.94 | +8.86 |
 
-Devices longer than 42 nm (the bias's 84 nm start-up pull-up) take the 42 nm shift. The same run
+Devices longer than 42 nm (the bias's 84 nm start-up pull-up and the ring's 168 nm band legs)
+take the 42 nm shift; the shift was not measured at those lengths. The kit's `INVx1` band-pin
+drivers get neither shift nor mismatch. The same run
 checks delvtrand's sign: +10 mV on `nmos_lvt` and on `pmos_lvt` (l=42n, tt) moves each threshold
 by −10.00 mV.
 
@@ -88,7 +90,9 @@ ring's range keeps more than 21 % margin on both ends.
 
 Every device of the ring, dac and bias subcircuits and the four load inverters gets a `delvtrand`
 drawn with σ = 10 mV/√nfin from `random.Random(seed)`, as `benches/dacmm.py` draws it (its
-`with_mismatch`, imported): 151 devices a run. Each run has its own seed: factorial trial t,
+`with_mismatch`, imported): 167 devices a run (the ring's band drivers included; the `devices`
+field of every run's record). σ depends on the fin count alone, not on the length: a 168 nm band
+leg draws the σ of a 42 nm device of as many fins. Each run has its own seed: factorial trial t,
 replicate r uses seed 1 + 5t + r (1..160); plain run i uses seed 1001 + i, whose first five
 Gaussian draws are the factors.
 
@@ -96,10 +100,55 @@ Gaussian draws are the factors.
 
 The ring bench measures 10 periods after 2 dropped; this bench measures 6. On trial 0 (0.665 V,
 ff shifts, −40 °C, wire 1), seed 1, all 32 transients with 6 and with 10 periods
-(`DOE_NPER=6` and `DOE_NPER=10`, `DOE_ONLY=0`, 2026-12-23): the largest move was +0.030 % (band 8,
+(`DOE_NPER=6` and `DOE_NPER=10`, `DOE_ONLY=0`, 2026-12-23, on the ring before its band legs
+were resized; not run again since): the largest move was +0.030 % (band 8,
 DAC 255), the DAC-0 runs moved by at most 0.003 %, and the run took 0.63 of the CPU. With 4
 periods the DAC-255 runs moved by up to +0.056 %: each starts from the DAC-0 run's iint and
 settles for longer.
+
+## Resizing the band legs
+
+The factorial's run on the ring as first sized (`make doe`, 2026-12-23, tree 59bc650, five
+workers; schematic), whose step legs were `nmos_lvt` l=42n of 10, 20, 40 and 80 fins, found its
+worst trial short of the overlap: trial 3 (0.735 V, NMOS at the ss shift, PMOS at the ff shift,
+−40 °C, wire 1×), seed 17, left bands 7 and 8 overlapping by 4.0 % of a step. Five of its 158
+factorial runs and three of its 158 plain runs missed 20 %, all at bands 7 and 8; every other
+band pair kept at least 22.1 %. The miss is at the band code's largest carry: from band 7 to
+band 8 the legs of bits 0–2 (7 steps) turn off and bit 3's (8 steps) turn on, so that step
+carries the mismatch of 15 steps of legs, where band 0 to 1 carries one; in that run its sigma
+within a trial was 16 % of a step (band 0 to 1: 4.7 %; trials 0–17).
+
+The blocks then changed (the DAC's isolation, the ring's local band drivers), and three short
+runs of the three trials that had missed, each with all five replicates, measured the fix:
+`DOE_ONLY=15,...,24,35,...,39` (trials 3, 4 and 7; the first two runs also `45,...,49`, trial 9,
+the f_low worst of the first run), `signoff sim signoff/luce.toml doe --corner tt`, 2026-12-23,
+on the current blocks, schematic. Least overlap of adjacent bands, % of a band step, by seed:
+
+| ring's step legs | run | trial 3, seeds 16–20 | trial 4, seeds 21–25 | trial 7, seeds 36–40 |
+|---|---|---|---|---|
+| before: 10/20/40/80 fins, l=42n | before the resize, 4 workers | 8.8, 2.6, 10.9, 49.3, 43.5 | 30.9, 15.6, 43.6, 11.6, 49.6 | −3.7, 29.1, 48.2, 31.6, 43.3 |
+| attempt 1: step ×0.8, 8/16/32/64 fins, l=42n | attempt 1, 3 workers | 30.1, 22.9, 33.6, 84.8, 77.7 | 60.8, 40.6, 78.1, 37.5, 85.2 | 15.9, 58.8, 83.7, 62.7, 77.5 |
+| attempt 2 (adopted): step ×0.8, 25/50/100/200 fins, l=168n | attempt 2, 4 workers | 45.6, 36.7, 45.4, 80.8, 78.5 | 63.9, 49.7, 78.0, 39.5, 85.1 | 27.3, 61.9, 83.1, 62.6, 76.6 |
+
+On the current blocks the first sizing was worse than in the first run: bands 7 and 8 did not
+overlap at all at trial 7, seed 36 (−3.7 %). The cost is range at the top: f_high at trial 7,
+seed 37 was 6.2816 GHz before, 5.6454 GHz with attempt 1 and 5.7241 GHz with attempt 2. f_low
+does not depend on the step legs: trial 9, seeds 46–50, gave f_low 3.2888–3.3300 GHz before and
+3.2813–3.3224 GHz with attempt 1 (attempt 2's run left trial 9 out). ngspice CPU: 52–69 s a run
+of the deck before, 54–72 s with attempt 1, 68–84 s with attempt 2.
+
+Why l=168n. Attempt 1 shrank the step to 0.8 of what it was (8 fins a step at l=42n), so the
+DAC spans 2.0 steps, not 1.6: more overlap everywhere, but trial 7, seed 36 still missed
+(15.9 %), since fewer fins a step give the carry more mismatch for its size (σ of a step's
+current over the step ∝ 1/√nfin). A 168 nm leg carries about a third of a 42 nm fin's current:
+the kit's `nmos_lvt` l=168n against l=42n at one vgs (10 µA into a 2-fin l=42n diode, vds
+0.25 V) gave a ratio of 0.326 at tt, ss and ff and at −40, 25 and 125 °C, within 1 %, so a step
+of the same current takes 25 fins, not 8, and the carry's σ over a step falls by √(25/8) ≈ 1.8
+against attempt 1 (√(25/10) ≈ 1.6 against the first sizing), while the legs still track the
+42 nm nbias diode over corners and temperature. Trial 7, seed 36 rose from 15.9 to 27.3 %. The
+bench's σ depends on fins alone (above), so the gain here is the fin count's; a σ that also
+falls with length was not run. The switches (32/64/128/256 slvt fins) and the band-gate
+drivers are in proportion to the legs' current.
 
 ## Results
 
