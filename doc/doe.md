@@ -152,44 +152,47 @@ drivers are in proportion to the legs' current.
 
 ## Results
 
+Every figure below is from the schematic (transistors, pre-layout, estimated wire loads), from
+this run and its records, on the ring with the resized band legs.
+
 ### The run
 
-`make doe` on 2026-12-23, tree 59bc650 (`signoff sim signoff/luce.toml doe --corner tt -j 1 --out
-build/signoff/doe`, five workers), 08:35 to 10:26. All 320 runs ran; 4 failed (below). Between
-08:55 and about 09:30 every process of the bench stood stopped by a job-control signal from
-outside the bench and was resumed from outside; ngspice CPU is not affected. ngspice CPU: 272
-CPU-minutes (16267 s over the 316 runs that finished, 51.5 s a run of the deck), with the
-machine's load average at 12–19 on its 8 cores for most of the run. The tables below are
-`python3 benches/doe.py --tables build/doe/runs.jsonl` on that run's records (the script exits 1:
-4 runs failed).
+`make doe DOE_JOBS=3` (`signoff sim signoff/luce.toml doe --corner tt -j 1 --out
+build/signoff/doe`, three workers), tree 812ebe4, started 2026-12-23 23:34 UTC. Its 160 factorial runs (the plan's first) ended at 00:32 UTC, 2026-12-24; the
+160 plain runs were still running when this was written. ngspice CPU of the factorial: 10083 s
+over its 158 runs that finished (63.8 s a run of the deck, 50–85 s).
+The bench measured the kit's threshold shifts again at its start: all as in the table above.
+The tables below are `python3 benches/doe.py --tables build/doe/runs.jsonl` on that run's
+records as they stood after the factorial's 160 runs (the script exits 1: 160 of the plan's 320 runs recorded, 2 failed).
 
 ### Frequency per band: factorial estimate
 
 mu is the mean of the 32 trials' means, sigma the mean of the trials' replicate sample sigmas
 (five replicates a trial: mismatch alone), c_v = sigma/mu; the pooled sigma is the sample sigma of
-every factorial run, factors and mismatch together. Trials 5 and 18 have four replicates.
+every factorial run, factors and mismatch together. Trials 18 and 21 have four replicates.
 
 | band | DAC 0: mu (GHz) | sigma (MHz) | c_v | pooled sigma (MHz) | DAC 255: mu (GHz) | sigma (MHz) | c_v | pooled sigma (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 2.6568 | 51.9 | 0.0195 | 328.8 | 3.1444 | 62.7 | 0.0199 | 389.7 |
-| 1 | 2.9392 | 59.2 | 0.0202 | 332.1 | 3.4134 | 69.2 | 0.0203 | 388.6 |
-| 2 | 3.2115 | 64.0 | 0.0199 | 334.6 | 3.6741 | 73.2 | 0.0199 | 387.0 |
-| 3 | 3.4763 | 70.9 | 0.0204 | 335.5 | 3.9290 | 79.6 | 0.0203 | 384.3 |
-| 4 | 3.7274 | 78.4 | 0.0210 | 338.3 | 4.1717 | 87.4 | 0.0210 | 383.5 |
-| 5 | 3.9789 | 84.7 | 0.0213 | 337.4 | 4.4156 | 93.2 | 0.0211 | 379.4 |
-| 6 | 4.2241 | 89.1 | 0.0211 | 335.8 | 4.6541 | 97.2 | 0.0209 | 374.7 |
-| 7 | 4.4650 | 95.3 | 0.0213 | 333.3 | 4.8891 | 103.0 | 0.0211 | 369.3 |
-| 8 | 4.7020 | 97.8 | 0.0208 | 326.0 | 5.1205 | 105.4 | 0.0206 | 359.5 |
-| 9 | 4.9344 | 103.5 | 0.0210 | 322.5 | 5.3480 | 111.0 | 0.0208 | 353.4 |
-| 10 | 5.1625 | 107.6 | 0.0208 | 318.0 | 5.5716 | 114.6 | 0.0206 | 346.6 |
-| 11 | 5.3880 | 113.3 | 0.0210 | 313.6 | 5.7929 | 120.2 | 0.0207 | 340.1 |
-| 12 | 5.6047 | 119.6 | 0.0213 | 311.3 | 6.0057 | 126.5 | 0.0211 | 335.8 |
-| 13 | 5.8245 | 125.0 | 0.0215 | 306.6 | 6.2217 | 131.8 | 0.0212 | 329.2 |
-| 14 | 6.0409 | 128.9 | 0.0213 | 301.1 | 6.4345 | 135.3 | 0.0210 | 322.1 |
-| 15 | 6.2556 | 134.3 | 0.0215 | 296.5 | 6.6457 | 140.6 | 0.0212 | 316.0 |
+| 0 | 2.7648 | 54.6 | 0.0198 | 302.8 | 3.2519 | 64.2 | 0.0197 | 345.0 |
+| 1 | 2.9919 | 60.7 | 0.0203 | 288.4 | 3.4797 | 69.6 | 0.0200 | 340.0 |
+| 2 | 3.2258 | 65.9 | 0.0204 | 286.5 | 3.7009 | 74.0 | 0.0200 | 335.0 |
+| 3 | 3.4535 | 71.7 | 0.0208 | 285.0 | 3.9171 | 79.4 | 0.0203 | 330.5 |
+| 4 | 3.6712 | 75.4 | 0.0205 | 283.8 | 4.1244 | 83.5 | 0.0203 | 326.8 |
+| 5 | 3.8874 | 81.0 | 0.0208 | 282.2 | 4.3308 | 88.6 | 0.0205 | 322.6 |
+| 6 | 4.0981 | 85.5 | 0.0209 | 280.1 | 4.5326 | 92.7 | 0.0204 | 318.1 |
+| 7 | 4.3046 | 90.9 | 0.0211 | 278.7 | 4.7308 | 97.7 | 0.0206 | 314.3 |
+| 8 | 4.5070 | 92.1 | 0.0204 | 274.6 | 4.9256 | 98.1 | 0.0199 | 307.8 |
+| 9 | 4.7053 | 97.2 | 0.0207 | 273.6 | 5.1168 | 103.0 | 0.0201 | 304.5 |
+| 10 | 4.8999 | 101.4 | 0.0207 | 271.7 | 5.3047 | 106.9 | 0.0202 | 300.6 |
+| 11 | 5.0914 | 106.4 | 0.0209 | 271.0 | 5.4900 | 111.7 | 0.0203 | 297.8 |
+| 12 | 5.2768 | 109.4 | 0.0207 | 269.9 | 5.6698 | 115.4 | 0.0203 | 295.0 |
+| 13 | 5.4626 | 114.3 | 0.0209 | 269.7 | 5.8502 | 120.0 | 0.0205 | 292.9 |
+| 14 | 5.6457 | 118.3 | 0.0210 | 268.6 | 6.0283 | 123.8 | 0.0205 | 290.1 |
+| 15 | 5.8267 | 123.1 | 0.0211 | 269.1 | 6.2046 | 128.5 | 0.0207 | 288.8 |
 
-Mismatch alone spreads the ring's frequency by about 2 % (c_v 0.019–0.022). Which devices carry
-most of it was not run.
+Mismatch alone spreads the ring's frequency by about 2 % (c_v 0.020–0.021), as before the resize:
+the spread within a band is the whole core's (ring, DAC and bias), not the band legs'. Which
+devices carry most of it was not run.
 
 ### Main effects
 
@@ -197,113 +200,85 @@ Mean of the runs at + minus the mean at −, MHz (every band and code: `build/do
 
 | figure | vdd | vtn | vtp | temp | wire |
 |---|---|---|---|---|---|
-| band 0, DAC 0 (f_low) | +68.8 | -238.3 | -59.1 | +588.3 | +8.2 |
-| band 0, DAC 255 | +86.3 | -298.2 | -74.4 | +688.7 | +14.4 |
-| band 15, DAC 0 | +81.1 | -363.1 | -117.6 | +315.7 | +22.9 |
-| band 15, DAC 255 (f_high) | +78.8 | -394.4 | -123.7 | +332.2 | +28.9 |
-| least overlap of adjacent bands (% of a step, points) | +1.8 | -13.2 | -0.4 | +38.4 | +3.3 |
+| band 0, DAC 0 (f_low) | +78.9 | -264.8 | -65.6 | +518.4 | -1.1 |
+| band 0, DAC 255 | +88.2 | -308.7 | -71.8 | +584.4 | +2.1 |
+| band 15, DAC 0 | +101.6 | -406.3 | -125.4 | +173.3 | -13.5 |
+| band 15, DAC 255 (f_high) | +102.0 | -427.9 | -128.4 | +211.6 | -11.3 |
+| least overlap of adjacent bands (% of a step, points) | +1.8 | -8.2 | +2.2 | +53.9 | +3.5 |
 
 Temperature moves the range most (hot is faster), then the NMOS threshold shift; the wire loads'
-effect is within the mismatch's noise (about ±8 MHz for a main effect here). Cold shrinks the
-overlap: at band 7 the DAC spans 1.25–1.71 band steps at −40 °C and 1.78–2.15 at 125 °C (trial
-means).
+effect (−13.5 to +2.1 MHz) is within the mismatch's noise (a main effect's sigma from mismatch
+alone, sigma·√(2/80): 9 MHz at band 0, 20 MHz at band 15). Cold still shrinks the overlap, by less than before: at band 7 the
+DAC spans 1.64–2.04 band steps at −40 °C and 2.20–2.74 at 125 °C (trial means; the first sizing's
+run: 1.25–1.71 and 1.78–2.15).
 
 ### Worst trial
 
-Trial 3: 0.735 V, NMOS at the ss shift, PMOS at the ff shift, −40 °C, wire 1×. Its worst
-replicate, seed 17: f_low 2.2964 GHz, f_high 6.2245 GHz, least overlap 4.0 % (bands 7 and 8):
-79.8 % of the overlap limit short. **The worst trial does not cover its band**: bands 7 and 8
-leave a gap in the DAC's reach. Five of the 158 factorial runs missed the 20 % overlap, all at
-bands 7 and 8: trial 3, seeds 16, 17, 18 (8.8, 4.0, 14.2 %); trial 4, seed 22 (0.665 V, ff, ss,
-−40 °C: 17.6 %); trial 7, seed 36 (0.735 V, ss, ss, −40 °C: 13.0 %). Every other band pair kept
-at least 22.1 %. The range's ends held in every run: f_low at most 3.272 GHz (12.7 % under
-3.75 GHz, trial 9, seed 46), f_high at least 5.903 GHz (18.1 % over 5.0 GHz, trial 7, seed 37).
-The margin of a run is the least of its three, each in % of its limit (the overlap's as
-(overlap − 20 %)/20 %); the worst trial is the one whose worst replicate has the least.
+Trial 9: 0.735 V, NMOS and PMOS at the ff shift, 125 °C, wire 1×. Its worst replicate, seed 46:
+f_low 3.3225 GHz, f_high 6.8050 GHz, least overlap 126.1 %; its least margin is f_low's, 11.4 %
+under 3.75 GHz. **The worst trial covers its band**, and it is now set by the range's low end,
+not by the overlap. Next come trial 6 (0.665 V, ss, ss, −40 °C, wire 1×), seed 32, f_high
+5.5835 GHz (11.7 % over 5.0 GHz), and trial 25 (trial 9 with wire 2×), seed 126, f_low
+3.3103 GHz (11.7 %). The margin of a run is the least of its three, each in % of its limit (the
+overlap's as (overlap − 20 %)/20 %); the worst trial is the one whose worst replicate has the
+least.
 
-The miss is at the band code's largest carry: from band 7 to band 8 the legs of bits 0–2
-(10 + 20 + 40 fins) turn off and bit 3's 80 fins turn on, and with σ(Vt) = 10 mV/√nfin that step
-has a sigma of 16 % of a step within a trial (band 0 to 1: 4.7 %; from trials 0–17). The ring is
-not resized here (`doc/failures.md`, the ring's factorial sizing).
+No factorial run missed the 20 % overlap. The least, 27.3 % (36.5 % over the limit), is at bands
+7 and 8, trial 7 (0.735 V, ss, ss, −40 °C, wire 1×), seed 36. Over the 158 factorial runs f_low
+was at most 3.3225 GHz and f_high at least 5.5835 GHz. The 7 → 8 carry's step, in sigma over a
+trial's replicates, is 10.3 % of the step (band 0 to 1: 4.0 %; all 32 trials); over trials 0–17,
+as the first sizing's run gave it, 11.1 % (band 0 to 1: 3.9 %; first sizing: 16 % and 4.7 %).
+
+Least overlap of each band pair over the factorial's runs, with the trial and replicate where it
+falls:
 
 | bands | least overlap (%) | trial | seed |
 |---|---|---|---|
-| 0-1 | 33.9 | 23 | 120 |
-| 1-2 | 23.7 | 22 | 114 |
-| 2-3 | 36.0 | 23 | 120 |
-| 3-4 | 22.1 | 0 | 4 |
-| 4-5 | 37.9 | 2 | 13 |
-| 5-6 | 27.1 | 22 | 114 |
-| 6-7 | 39.9 | 2 | 13 |
-| 7-8 | 4.0 | 3 | 17 |
-| 8-9 | 41.6 | 2 | 13 |
-| 9-10 | 30.7 | 22 | 114 |
-| 10-11 | 42.9 | 2 | 13 |
-| 11-12 | 28.1 | 0 | 4 |
-| 12-13 | 44.1 | 2 | 13 |
-| 13-14 | 33.8 | 22 | 114 |
-| 14-15 | 45.3 | 2 | 13 |
+| 0-1 | 56.0 | 23 | 117 |
+| 1-2 | 39.5 | 4 | 24 |
+| 2-3 | 56.4 | 23 | 117 |
+| 3-4 | 49.0 | 4 | 24 |
+| 4-5 | 57.3 | 23 | 117 |
+| 5-6 | 41.0 | 4 | 24 |
+| 6-7 | 58.0 | 23 | 117 |
+| 7-8 | 27.3 | 7 | 36 |
+| 8-9 | 58.5 | 23 | 117 |
+| 9-10 | 41.9 | 4 | 24 |
+| 10-11 | 58.9 | 23 | 117 |
+| 11-12 | 50.6 | 4 | 24 |
+| 12-13 | 59.2 | 23 | 117 |
+| 13-14 | 41.8 | 4 | 24 |
+| 14-15 | 59.1 | 23 | 117 |
 
-Trials, their levels and worst replicates: `build/doe/doe_tables.md`.
+The pairs where only bit 0 turns on (0-1, 2-3, ..., 14-15) are least at trial 23 (0.735 V,
+ss, ss, −40 °C, wire 2×), seed 117 (56.0–59.2 %); those with a carry of bit 0 into bit 1 or 2
+(1-2, 3-4, 5-6, 9-10, 11-12, 13-14) at trial 4 (0.665 V, NMOS ff, PMOS ss, −40 °C, wire 1×),
+seed 24 (39.5–50.6 %); the 7 → 8 carry at trial 7, seed 36 (27.3 %). Trials,
+their levels and worst replicates: `build/doe/doe_tables.md`.
 
 ### Plain Monte Carlo and the factorial estimate's error
 
-158 of 160 plain runs finished. Draws beyond a level: 9 (vdd), 4 (vtn), 7 (vtp), 8 (temp),
-8 (wire) of 160. Three plain runs missed the 20 % overlap, again at bands 7 and 8: seeds 1054
-(15.0 %), 1083 (17.1 %), 1133 (16.5 %); f_low at most 3.078 GHz, f_high at least 5.941 GHz.
+The plain runs had not finished when this was written.
 
 | band | DAC | MC mu (GHz) | MC sigma (MHz) | MC c_v | DOE mu error (%) | DOE sigma error (%) | pooled sigma error (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | 2.5771 | 173.2 | 0.0672 | +3.09 | -70.0 | +89.9 |
-| 0 | 255 | 3.0427 | 202.5 | 0.0665 | +3.34 | -69.0 | +92.5 |
-| 1 | 0 | 2.8558 | 176.9 | 0.0619 | +2.92 | -66.5 | +87.7 |
-| 1 | 255 | 3.3092 | 204.0 | 0.0616 | +3.15 | -66.1 | +90.5 |
-| 2 | 0 | 3.1255 | 179.7 | 0.0575 | +2.75 | -64.4 | +86.2 |
-| 2 | 255 | 3.5685 | 205.0 | 0.0574 | +2.96 | -64.3 | +88.8 |
-| 3 | 0 | 3.3870 | 182.6 | 0.0539 | +2.63 | -61.1 | +83.8 |
-| 3 | 255 | 3.8212 | 206.0 | 0.0539 | +2.82 | -61.3 | +86.5 |
-| 4 | 0 | 3.6408 | 182.5 | 0.0501 | +2.38 | -57.0 | +85.4 |
-| 4 | 255 | 4.0672 | 204.4 | 0.0503 | +2.57 | -57.2 | +87.6 |
-| 5 | 0 | 3.8894 | 184.8 | 0.0475 | +2.30 | -54.2 | +82.5 |
-| 5 | 255 | 4.3089 | 205.1 | 0.0476 | +2.48 | -54.5 | +84.9 |
-| 6 | 0 | 4.1327 | 186.5 | 0.0451 | +2.21 | -52.3 | +80.0 |
-| 6 | 255 | 4.5461 | 205.5 | 0.0452 | +2.38 | -52.7 | +82.3 |
-| 7 | 0 | 4.3711 | 188.3 | 0.0431 | +2.15 | -49.4 | +77.0 |
-| 7 | 255 | 4.7789 | 205.9 | 0.0431 | +2.30 | -50.0 | +79.4 |
-| 8 | 0 | 4.6032 | 189.8 | 0.0412 | +2.15 | -48.5 | +71.8 |
-| 8 | 255 | 5.0061 | 206.0 | 0.0412 | +2.29 | -48.9 | +74.5 |
-| 9 | 0 | 4.8332 | 190.9 | 0.0395 | +2.09 | -45.8 | +68.9 |
-| 9 | 255 | 5.2315 | 205.9 | 0.0394 | +2.23 | -46.1 | +71.6 |
-| 10 | 0 | 5.0598 | 192.1 | 0.0380 | +2.03 | -44.0 | +65.5 |
-| 10 | 255 | 5.4538 | 206.2 | 0.0378 | +2.16 | -44.4 | +68.1 |
-| 11 | 0 | 5.2829 | 193.0 | 0.0365 | +1.99 | -41.3 | +62.5 |
-| 11 | 255 | 5.6730 | 206.1 | 0.0363 | +2.11 | -41.7 | +65.0 |
-| 12 | 0 | 5.5022 | 191.3 | 0.0348 | +1.86 | -37.5 | +62.7 |
-| 12 | 255 | 5.8885 | 203.7 | 0.0346 | +1.99 | -37.9 | +64.8 |
-| 13 | 0 | 5.7195 | 192.4 | 0.0336 | +1.83 | -35.0 | +59.4 |
-| 13 | 255 | 6.1023 | 204.0 | 0.0334 | +1.96 | -35.4 | +61.4 |
-| 14 | 0 | 5.9344 | 193.8 | 0.0327 | +1.79 | -33.5 | +55.3 |
-| 14 | 255 | 6.3138 | 204.9 | 0.0324 | +1.91 | -34.0 | +57.2 |
-| 15 | 0 | 6.1468 | 195.0 | 0.0317 | +1.77 | -31.2 | +52.0 |
-| 15 | 255 | 6.5229 | 205.4 | 0.0315 | +1.88 | -31.6 | +53.8 |
 
-The factorial's mu is within 3.3 % of the plain run's in every band (mean |error| 2.3 %). Its
-sigma, the mean of the trials' mismatch sigmas, is up to 70 % under the plain run's (mean
-|error| 50 %): the plain run's sigma holds the five factors' spread too, which the seed paper's
-estimate leaves out, and this ring's frequency moves more with temperature and the NMOS shift
-than with mismatch. The pooled sigma errs the other way, since the factorial puts every factor at
-±2σ of the plain draws.
+
 
 ### Failed runs
 
 | kind | trial / run | seed | transient | why |
 |---|---|---|---|---|
-| factorial | trial 5 | 30 | band 2, DAC 0 | singular matrix at Nb0's thermal node (`xring.nb0#t`) |
-| factorial | trial 18 | 91 | band 4, DAC 0 | singular matrix at vprop |
-| plain | 38 | 1039 | band 2, DAC 0 | singular matrix at the bias probe's internal drain (`nmb#di`) |
-| plain | 73 | 1074 | band 3, DAC 255 | singular matrix at the DAC's `d2n` |
+| factorial | trial 18 (0.665 V, ss, ff, −40 °C, wire 2×) | 95 | band 10, DAC 0 | singular matrix at vprop |
+| factorial | trial 21 (0.735 V, ff, ss, −40 °C, wire 2×) | 107 | band 4, DAC 255 | singular matrix at the DAC's `d3n` |
 
-Each counts as a failed run and was not run again. Seed 30, run alone afterwards
-(`DOE_ONLY=29 DOE_JOBS=1`, 2026-12-23, its decks and logs kept), failed the same way: the warning
-comes during ngspice's dynamic gmin stepping on the way to the operating point, which then
-completed; the cause was not found.
+
+Each counts as a failed run and was not run again; the cause was not found. In each the warning
+comes during ngspice's dynamic gmin stepping on the way to the transient's operating point,
+which then completed (the runs' logs, kept in the run folder's `failed_seed95/` and
+`failed_seed107/`), as in the four failures of the first sizing's run (trial 18 then too, at
+vprop, and the DAC's `d2n`). Not tested: the kick's .ic sets the ring's and the bench's logic
+nodes but not the DAC's inverted bit nodes `d0n`–`d7n`, nor vbref and vprop, which hang on the
+bias's output through the pump's 2 kΩ with only gates beside; seeding them in the .ic, as the
+ring bench's mend did for the band drivers, is the next thing to try, with every run of the
+factorial again afterwards.
