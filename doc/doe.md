@@ -276,10 +276,10 @@ The plain runs had not finished when this was written.
 
 Each counts as a failed run and was not run again; the cause was not found. In each the warning
 comes during ngspice's dynamic gmin stepping on the way to the transient's operating point,
-which then completed (the runs' logs, kept in the run folder's `failed_seed95/` and
-`failed_seed107/`), as in the four failures of the first sizing's run (trial 18 then too, at
-vprop, and the DAC's `d2n`). Not tested: the kick's .ic sets the ring's and the bench's logic
-nodes but not the DAC's inverted bit nodes `d0n`–`d7n`, nor vbref and vprop, which hang on the
-bias's output through the pump's 2 kΩ with only gates beside; seeding them in the .ic, as the
-ring bench's mend did for the band drivers, is the next thing to try, with every run of the
-factorial again afterwards.
+which then completed (the runs' decks and logs, kept in the run folder's `failed_seed<seed>/`),
+as in the four failures of the first sizing's run (trial 18 then too, at vprop; the DAC's `d2n`;
+Nb0's thermal node). Not tested: the kick's .ic sets the ring's and the bench's logic nodes but
+not the DAC's inverted bit nodes `d0n`–`d7n`, nor vbref and vprop, which hang on the bias's
+output through the pump's 2 kΩ with only gates beside, nor the legs' thermal nodes; seeding them
+in the .ic, as the ring bench's mend did for the band drivers, is the next thing to try, with
+every run of the factorial and the plain set again afterwards.
