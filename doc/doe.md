@@ -102,8 +102,8 @@ Gaussian draws are the factors.
 The ring bench measures 10 periods after 2 dropped; this bench measures 6. On trial 0 (0.665 V,
 ff shifts, −40 °C, wire 1), seed 1, all 32 transients with 6 and with 10 periods
 (`DOE_NPER=6` and `DOE_NPER=10`, `DOE_ONLY=0`, 2026-12-23, on the ring before its band legs
-were resized; not run again since): the largest move was +0.030 % (band 8,
-DAC 255), the DAC-0 runs moved by at most 0.003 %, and the run took 0.63 of the CPU. With 4
+were resized; not run again since): the largest move was +0.030 % (band 8, DAC 255), the DAC-0
+runs moved by at most 0.003 %, and the run took 0.63 of the CPU. With 4
 periods the DAC-255 runs moved by up to +0.056 %: each starts from the DAC-0 run's iint and
 settles for longer.
 
@@ -146,7 +146,9 @@ the kit's `nmos_lvt` l=168n against l=42n at one vgs (10 µA into a 2-fin l=42n 
 0.25 V) gave a ratio of 0.326 at tt, ss and ff and at −40, 25 and 125 °C, within 1 %, so a step
 of the same current takes 25 fins, not 8, and the carry's σ over a step falls by √(25/8) ≈ 1.8
 against attempt 1 (√(25/10) ≈ 1.6 against the first sizing), while the legs still track the
-42 nm nbias diode over corners and temperature. Trial 7, seed 36 rose from 15.9 to 27.3 %. The
+42 nm nbias diode over corners and temperature. Trial 7, seed 36 rose from 15.9 to 27.3 %. In
+the full run below the carry's sigma over trials 0–17 fell from 16 % of a step to 11.1 %, by 1.4×,
+less than the √(25/10) that the fin count alone gives; why was not run. The
 bench's σ depends on fins alone (above), so the gain here is the fin count's; a σ that also
 falls with length was not run. The switches (32/64/128/256 slvt fins) and the band-gate
 drivers are in proportion to the legs' current.
