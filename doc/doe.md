@@ -161,12 +161,12 @@ this run and its records, on the ring with the resized band legs.
 ### The run
 
 `make doe DOE_JOBS=3` (`signoff sim signoff/luce.toml doe --corner tt -j 1 --out build/signoff/doe`,
-three workers), tree 812ebe4, started 2026-12-23 23:34 UTC. The plain runs were still running when
-this was written: the plain figures are from the runs recorded by then. ngspice CPU: 17479 s over
-the 270 runs that finished (64.7 s a run of the deck, 50–97 s), about 291 CPU-minutes. The bench
-measured the kit's threshold shifts again at its start: all as in the table above. The tables below
-are `python3 benches/doe.py --tables build/doe/runs.jsonl` on that run's records as they stood at
-01:15 UTC (the script exits 1: 273 of the plan's 320 runs recorded, 3 failed).
+three workers), tree 812ebe4, started 2026-12-23 23:34 UTC. All 320 runs ran, to 01:32 UTC on
+2026-12-24 (119 min); 3 failed (below). The machine's load average was 7–9 on its 8 cores. ngspice
+CPU: 20701 s over the 317 runs that finished (65.3 s a run of the deck, 50–97 s), about 345
+CPU-minutes. The bench measured the kit's threshold shifts again at its start: all as in the table
+above. The tables below are `python3 benches/doe.py --tables build/doe/runs.jsonl` on that run's
+records (the script exits 1: 3 runs failed).
 
 ### Frequency per band: factorial estimate
 
@@ -261,53 +261,52 @@ their levels and worst replicates: `build/doe/doe_tables.md`.
 
 ### Plain Monte Carlo and the factorial estimate's error
 
-113 of the 160 plain runs were recorded, 112 of them finished. The figures below are from those 112;
-the factorial's are from all its runs. Draws beyond a level: 7 (vdd), 4 (vtn), 5 (vtp), 7 (temp), 7
-(wire) of 113. No plain run missed the 20 % overlap: the least was 40.7 % (bands 3 and 4, seed 1109:
-0.665 V, 3 °C, wire 1.89, vtn +0.84 and vtp -0.47 in coded levels, +1 the ss shift and −1 the ff).
-f_low was at most 3.1920 GHz (seed 1033: 0.712 V, 131 °C, wire 1.59), f_high at least 5.6103 GHz
-(seed 1093: 0.687 V, 4 °C, wire 1.71).
+All 160 plain runs ran, 159 of them finished. Draws beyond a level: 9 (vdd), 4 (vtn), 7
+(vtp), 8 (temp), 8 (wire) of 160. No plain run missed the 20 % overlap: the least was 40.7 % (bands
+3 and 4, seed 1109: 0.665 V, 3 °C, wire 1.89, vtn +0.84 and vtp -0.47 in coded levels, +1 the ss
+shift and −1 the ff). f_low was at most 3.1920 GHz (seed 1033: 0.712 V, 131 °C, wire 1.59), f_high
+at least 5.6103 GHz (seed 1093: 0.687 V, 4 °C, wire 1.71).
 
 | band | DAC | MC mu (GHz) | MC sigma (MHz) | MC c_v | DOE mu error (%) | DOE sigma error (%) | pooled sigma error (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | 2.6861 | 172.3 | 0.0642 | +2.93 | -68.3 | +75.7 |
-| 0 | 255 | 3.1438 | 200.5 | 0.0638 | +3.44 | -68.0 | +72.1 |
-| 1 | 0 | 2.9153 | 168.4 | 0.0578 | +2.63 | -64.0 | +71.2 |
-| 1 | 255 | 3.3694 | 200.6 | 0.0595 | +3.27 | -65.3 | +69.5 |
-| 2 | 0 | 3.1460 | 169.9 | 0.0540 | +2.54 | -61.2 | +68.7 |
-| 2 | 255 | 3.5885 | 200.6 | 0.0559 | +3.13 | -63.1 | +67.0 |
-| 3 | 0 | 3.3706 | 171.9 | 0.0510 | +2.46 | -58.3 | +65.8 |
-| 3 | 255 | 3.8025 | 201.0 | 0.0529 | +3.01 | -60.5 | +64.5 |
-| 4 | 0 | 3.5889 | 170.4 | 0.0475 | +2.29 | -55.7 | +66.5 |
-| 4 | 255 | 4.0113 | 198.1 | 0.0494 | +2.82 | -57.8 | +64.9 |
-| 5 | 0 | 3.8022 | 172.4 | 0.0454 | +2.24 | -53.0 | +63.7 |
-| 5 | 255 | 4.2157 | 198.7 | 0.0471 | +2.73 | -55.4 | +62.4 |
-| 6 | 0 | 4.0102 | 173.5 | 0.0433 | +2.19 | -50.7 | +61.4 |
-| 6 | 255 | 4.4155 | 198.7 | 0.0450 | +2.65 | -53.4 | +60.1 |
-| 7 | 0 | 4.2141 | 175.5 | 0.0417 | +2.15 | -48.2 | +58.8 |
-| 7 | 255 | 4.6117 | 199.4 | 0.0432 | +2.58 | -51.0 | +57.6 |
-| 8 | 0 | 4.4149 | 175.5 | 0.0397 | +2.09 | -47.5 | +56.5 |
-| 8 | 255 | 4.8055 | 198.6 | 0.0413 | +2.50 | -50.6 | +55.0 |
-| 9 | 0 | 4.6108 | 177.5 | 0.0385 | +2.05 | -45.3 | +54.1 |
-| 9 | 255 | 4.9948 | 199.4 | 0.0399 | +2.44 | -48.4 | +52.7 |
-| 10 | 0 | 4.8029 | 178.5 | 0.0372 | +2.02 | -43.2 | +52.2 |
-| 10 | 255 | 5.1808 | 199.5 | 0.0385 | +2.39 | -46.4 | +50.6 |
-| 11 | 0 | 4.9920 | 180.6 | 0.0362 | +1.99 | -41.1 | +50.1 |
-| 11 | 255 | 5.3642 | 200.4 | 0.0374 | +2.35 | -44.3 | +48.6 |
-| 12 | 0 | 5.1781 | 179.2 | 0.0346 | +1.90 | -38.9 | +50.6 |
-| 12 | 255 | 5.5451 | 198.2 | 0.0357 | +2.25 | -41.8 | +48.9 |
-| 13 | 0 | 5.3616 | 181.3 | 0.0338 | +1.88 | -37.0 | +48.7 |
-| 13 | 255 | 5.7236 | 199.3 | 0.0348 | +2.21 | -39.8 | +46.9 |
-| 14 | 0 | 5.5423 | 182.4 | 0.0329 | +1.87 | -35.1 | +47.3 |
-| 14 | 255 | 5.8997 | 199.7 | 0.0338 | +2.18 | -38.0 | +45.3 |
-| 15 | 0 | 5.7210 | 184.7 | 0.0323 | +1.85 | -33.4 | +45.7 |
-| 15 | 255 | 6.0740 | 201.1 | 0.0331 | +2.15 | -36.1 | +43.6 |
+| 0 | 0 | 2.6960 | 170.2 | 0.0631 | +2.55 | -67.9 | +78.0 |
+| 0 | 255 | 3.1571 | 195.8 | 0.0620 | +3.00 | -67.2 | +76.2 |
+| 1 | 0 | 2.9251 | 165.4 | 0.0565 | +2.28 | -63.3 | +74.4 |
+| 1 | 255 | 3.3828 | 195.4 | 0.0578 | +2.86 | -64.4 | +74.0 |
+| 2 | 0 | 3.1565 | 166.1 | 0.0526 | +2.20 | -60.3 | +72.5 |
+| 2 | 255 | 3.6024 | 194.9 | 0.0541 | +2.73 | -62.0 | +71.9 |
+| 3 | 0 | 3.3812 | 167.5 | 0.0495 | +2.14 | -57.2 | +70.1 |
+| 3 | 255 | 3.8165 | 194.7 | 0.0510 | +2.63 | -59.2 | +69.8 |
+| 4 | 0 | 3.5996 | 167.0 | 0.0464 | +1.99 | -54.8 | +69.9 |
+| 4 | 255 | 4.0252 | 192.7 | 0.0479 | +2.46 | -56.7 | +69.5 |
+| 5 | 0 | 3.8130 | 168.4 | 0.0442 | +1.95 | -51.9 | +67.6 |
+| 5 | 255 | 4.2296 | 192.8 | 0.0456 | +2.39 | -54.0 | +67.4 |
+| 6 | 0 | 4.0215 | 169.2 | 0.0421 | +1.90 | -49.4 | +65.6 |
+| 6 | 255 | 4.4297 | 192.6 | 0.0435 | +2.32 | -51.9 | +65.1 |
+| 7 | 0 | 4.2254 | 170.6 | 0.0404 | +1.87 | -46.7 | +63.4 |
+| 7 | 255 | 4.6259 | 192.8 | 0.0417 | +2.27 | -49.4 | +63.0 |
+| 8 | 0 | 4.4245 | 170.8 | 0.0386 | +1.87 | -46.1 | +60.7 |
+| 8 | 255 | 4.8179 | 192.1 | 0.0399 | +2.23 | -48.9 | +60.2 |
+| 9 | 0 | 4.6204 | 172.2 | 0.0373 | +1.84 | -43.6 | +58.9 |
+| 9 | 255 | 5.0072 | 192.3 | 0.0384 | +2.19 | -46.5 | +58.4 |
+| 10 | 0 | 4.8129 | 173.1 | 0.0360 | +1.81 | -41.4 | +57.0 |
+| 10 | 255 | 5.1935 | 192.4 | 0.0370 | +2.14 | -44.4 | +56.2 |
+| 11 | 0 | 5.0020 | 174.5 | 0.0349 | +1.79 | -39.0 | +55.3 |
+| 11 | 255 | 5.3769 | 192.8 | 0.0358 | +2.10 | -42.0 | +54.5 |
+| 12 | 0 | 5.1880 | 174.0 | 0.0335 | +1.71 | -37.1 | +55.2 |
+| 12 | 255 | 5.5575 | 191.3 | 0.0344 | +2.02 | -39.7 | +54.2 |
+| 13 | 0 | 5.3714 | 175.5 | 0.0327 | +1.70 | -34.9 | +53.7 |
+| 13 | 255 | 5.7359 | 191.9 | 0.0335 | +1.99 | -37.5 | +52.6 |
+| 14 | 0 | 5.5525 | 176.7 | 0.0318 | +1.68 | -33.0 | +52.0 |
+| 14 | 255 | 5.9123 | 192.5 | 0.0326 | +1.96 | -35.7 | +50.7 |
+| 15 | 0 | 5.7311 | 178.5 | 0.0311 | +1.67 | -31.0 | +50.8 |
+| 15 | 255 | 6.0865 | 193.4 | 0.0318 | +1.94 | -33.6 | +49.3 |
 
-The factorial's mu is within 3.4 % of the plain run's in every band and code (+1.85 to +3.44 %, mean
-absolute error 2.4 %). Its sigma, the mean of the trials' mismatch sigmas, is -68 to -33 % off the
-plain run's (mean absolute error 50 %): the plain run's sigma holds the five factors' spread too,
+The factorial's mu is within 3.0 % of the plain run's in every band and code (+1.67 to +3.00 %, mean
+absolute error 2.1 %). Its sigma, the mean of the trials' mismatch sigmas, is -68 to -31 % off the
+plain run's (mean absolute error 48 %): the plain run's sigma holds the five factors' spread too,
 which the seed paper's estimate leaves out, and this ring's frequency moves more with temperature
-and the NMOS shift than with mismatch. The pooled sigma errs the other way (+44 to +76 %), since the
+and the NMOS shift than with mismatch. The pooled sigma errs the other way (+49 to +78 %), since the
 factorial puts every factor at ±2σ of the plain draws.
 
 ### Failed runs
@@ -316,6 +315,7 @@ factorial puts every factor at ±2σ of the plain draws.
 |---|---|---|---|---|
 | factorial | trial 18 (0.665 V, ss, ff, −40 °C, wire 2×) | 95 | band 10, DAC 0 | singular matrix at vprop |
 | factorial | trial 21 (0.735 V, ff, ss, −40 °C, wire 2×) | 107 | band 4, DAC 255 | singular matrix at the DAC's `d3n` |
+| plain | 44 (0.723 V, 41 °C, wire 1.39) | 1045 | band 6, DAC 0 | singular matrix at `n.xring.nb0#t` |
 | plain | 44 (0.723 V, 41 °C, wire 1.39) | 1045 | band 6, DAC 0 | singular matrix at `n.xring.nb0#t` |
 
 
