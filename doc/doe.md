@@ -316,7 +316,6 @@ factorial puts every factor at ±2σ of the plain draws.
 | factorial | trial 18 (0.665 V, ss, ff, −40 °C, wire 2×) | 95 | band 10, DAC 0 | singular matrix at vprop |
 | factorial | trial 21 (0.735 V, ff, ss, −40 °C, wire 2×) | 107 | band 4, DAC 255 | singular matrix at the DAC's `d3n` |
 | plain | 44 (0.723 V, 41 °C, wire 1.39) | 1045 | band 6, DAC 0 | singular matrix at `n.xring.nb0#t` |
-| plain | 44 (0.723 V, 41 °C, wire 1.39) | 1045 | band 6, DAC 0 | singular matrix at `n.xring.nb0#t` |
 
 
 Each counts as a failed run and was not run again; the cause was not found. In each the warning
