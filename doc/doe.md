@@ -317,7 +317,6 @@ factorial puts every factor at ±2σ of the plain draws.
 | factorial | trial 21 (0.735 V, ff, ss, −40 °C, wire 2×) | 107 | band 4, DAC 255 | singular matrix at the DAC's `d3n` |
 | plain | 44 (0.723 V, 41 °C, wire 1.39) | 1045 | band 6, DAC 0 | singular matrix at `n.xring.nb0#t` |
 
-
 Each counts as a failed run and was not run again; the cause was not found. In each the warning
 comes during ngspice's dynamic gmin stepping on the way to the transient's operating point,
 which then completed (the runs' decks and logs, kept in the run folder's `failed_seed<seed>/`),
