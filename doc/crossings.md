@@ -4,29 +4,53 @@ The corners pair R and C with temperature (ss hot with +20 %, ff cold with −20
 allow the crossings: slow devices cold at high supply (ss, −40 °C, 0.735 V), fast devices hot at
 low supply (ff, 125 °C, 0.665 V), and passives against transistors (ss with R and C −20 %, ff with
 R and C +20 %). This page gives what each bench printed there, and what stopped and was mended.
-Every figure is from the schematic (transistors, pre-layout, estimated wire loads); none is from an
-extracted layout. Runs of 2026-12-23: `signoff sim signoff/luce.toml BENCH --corner C --at ...`,
-one run each (a bench whose deck has no resistor ran the passives' crossings with `cfac` alone:
-signoff refuses a parameter that a deck never uses).
+Every figure is from the schematic (transistors, pre-layout, estimated wire loads, and for the
+ring also doubled); none is from an extracted layout.
+
+Two sets of runs stand here:
+
+- On the current blocks (tree 812ebe4: the DAC isolated from iint, the ring's local band drivers,
+  its band legs of `nmos_lvt l=168n`, 25 fins a step): the ring, dacmm and loop benches, runs of
+  2026-12-23 and 2026-12-24, one each, with
+  `signoff sim build/corners/luce.toml BENCH --corner C --at ... -j 1` (the configuration less its
+  crossing rows, written by `make build`), the crossing given as the configuration's crossing rows
+  give it: `--at temp=-40 --at vdd=0.735` (ss), `--at temp=125 --at vdd=0.665` (ff),
+  `--at rfac=0.8 --at cfac=0.8` (ss), `--at rfac=1.2 --at cfac=1.2` (ff).
+- The bias, cp, pfd, sabb, div and buf benches: the runs of 2026-12-23 recorded with commit
+  9b8bb4f (`signoff sim signoff/luce.toml BENCH --corner C --at ...`, one run each; a bench whose
+  deck has no resistor ran the passives' crossings with `cfac` alone: signoff refuses a parameter
+  that a deck never uses). None of these blocks or benches has changed since.
 
 ## The ring's range: rows of the project's configuration
 
 The ring bench at the four crossings is a set of rows in `signoff/luce.toml` (`range_low_*`,
 `range_high_*`, `band_overlap_*`, wire 1 and 2), with the locked rows' limits, so CI holds them.
-Figures of `signoff sim signoff/luce.toml ring --corner tt,ss,ff` (wire 1 / wire 2; the rest at
-wire 1):
+Figures of the ring bench on the resized legs (wire 1 / wire 2; the rest at wire 1):
 
-| crossing | f_low GHz (≤ 3.75) | f_high GHz (≥ 5.0) | least overlap % (≥ 20) | Kvp GHz/V | I_u µA | vbref V |
-|---|---|---|---|---|---|---|
-| ss, −40 °C, 0.735 V (R and C +20 %) | 2.346 / 2.342 | 6.359 / 6.353 | 57.9 / 57.9 | 4.29 | 9.33 | 0.376 |
-| ff, 125 °C, 0.665 V (R and C −20 %) | 2.920 / 2.918 | 6.764 / 6.760 | 95.3 / 95.1 | 4.76 | 10.61 | 0.317 |
-| ss with R and C −20 % (125 °C, 0.665 V) | 2.936 / 2.933 | 6.523 / 6.518 | 85.4 / 85.4 | 5.61 | 7.45 | 0.336 |
-| ff with R and C +20 % (−40 °C, 0.735 V) | 2.181 / 2.178 | 6.163 / 6.159 | 58.8 / 58.7 | 3.22 | 13.03 | 0.355 |
+| crossing | f_low GHz (≤ 3.75) | f_high GHz (≥ 5.0) | least overlap % (≥ 20) | Kvp GHz/V | I_u µA | vbref V | 5 GHz at band, code | run (ngspice CPU s, wire 1 / 2) |
+|---|---|---|---|---|---|---|---|---|
+| ss, −40 °C, 0.735 V (R and C +20 %) | 2.502 / 2.498 | 5.984 / 5.975 | 82.2 / 82.2 | 4.37 | 9.33 | 0.376 | 11, 80 | 2026-12-24 (320 / 302) |
+| ff, 125 °C, 0.665 V (R and C −20 %) | 2.954 / 2.952 | 6.301 / 6.297 | 140.5 / 140.5 | 4.85 | 10.61 | 0.317 | 9, 101 | 2026-12-24 (327 / 292) |
+| ss with R and C −20 % (125 °C, 0.665 V) | 2.991 / 2.988 | 6.071 / 6.065 | 128.7 / 128.8 | 5.71 | 7.45 | 0.336 | 9, 181 | 2026-12-24 (304 / 257) |
+| ff with R and C +20 % (−40 °C, 0.735 V) | 2.319 / 2.316 | 5.822 / 5.815 | 82.2 / 82.2 | 3.30 | 13.03 | 0.355 | 12, 64 | 2026-12-23 / 2026-12-24 (306 / 286) |
 
-Before the bias became resistorless, ff with R and C +20 % reached only 3.63 GHz at band 15, DAC
-255, and ss with R and C −20 % started band 0 at 3.62 GHz (design review C1). The smallest margins
-now are 21.7 % under 3.75 GHz (ss with R and C −20 %) and 23.3 % over 5.0 GHz (ff with R and C
-+20 %). Pushing, drift and tracking at each crossing are in `doc/blocks.md` (ring).
+Runs: `signoff sim build/corners/luce.toml ring --corner C --at ... --at wire=1,2 -j 1`, one
+each; at ff with R and C +20 % wire 1 is the run of 2026-12-23 on the same ring and bench,
+`signoff sim signoff/luce.toml ring --corner ff --at rfac=1.2 --at cfac=1.2 --at wire=1`, and wire 2
+`signoff sim build/corners/luce.toml ring --corner ff --at rfac=1.2 --at cfac=1.2 --at wire=2 -j 1`.
+Every run of the bench completed at its first step; every row of the ring bench is met at every
+crossing and both wire loads, the DAC's carries (`dac_carry_max`, `dac_carry_min`: 0.93–1.02 LSB)
+and the band pins' pull (`band_pin_move`, within ±0.01 %) with them. The smallest margins are
+16.3 % over 5.0 GHz (ff with R and C +20 %, wire 2) and 20.2 % under 3.75 GHz (ss with R and C
+−20 %, wire 1). Doubling the wire loads moves f_low and f_high by less than 0.2 %.
+
+The ring of the earlier table (runs of 2026-12-23, before the DAC's isolation from iint, the
+band drivers and the legs' resize to 0.8 of the step; 10 fins at l=42n a step) gave at the same
+crossings f_high 6.359 / 6.764 / 6.523 / 6.163 GHz, f_low 2.346 / 2.920 / 2.936 / 2.181 GHz
+and least overlap 57.9 / 95.3 / 85.4 / 58.8 %. Before the bias became resistorless, ff with R and
+C +20 % reached only 3.63 GHz at band 15, DAC 255, and ss with R and C −20 % started band 0 at
+3.62 GHz (design review C1). Pushing, drift and tracking at each crossing are in the bench's log
+(`doc/blocks.md`, ring, names the figures).
 
 ## Each block's shortest bench
 
@@ -53,8 +77,14 @@ budget column is the architecture's first-cut budget for the block.
 | div | fb − fbb skew (ps); highest input (GHz) | 0.40; ≥ 16 | 0.06; ≥ 16 | 0.28; ≥ 16 | 0.16; ≥ 16 | |
 | buf | rise / fall into 30 fF (ps) | 23.0 / 26.0 | 14.3 / 14.8 | 22.6 / 22.5 | 14.8 / 16.9 | ≤ 40 |
 | buf | duty (%) | 51.1 | 50.3 | 50.7 | 50.6 | 50 ± 3 |
-| dacmm | worst carry 3σ / worst DNL (LSB, 40 seeds) | 0.60 / 0.47 | 0.35 / 0.28 | 0.35 / 0.32 | not measured (timed out at 20 minutes on a loaded machine) | < 1 |
-| dacmm | power-up settling to 1 % (ns) | 7.65 | 4.03 | 5.77 | not measured | ≤ 10 |
+| dacmm | worst carry 3σ / worst DNL (LSB, 40 seeds) | 0.60 / 0.47 * | 0.35 / 0.28 * | 0.35 / 0.32 * | 0.60 / 0.47 | < 1 |
+| dacmm | power-up settling to 1 % (ns) | 7.65 * | 4.03 * | 5.77 * | 5.97 | ≤ 10 |
+
+dacmm: at ff with R and C +20 % the current DAC (its output isolated from iint through 80 Ω·rfac
+and 1 pF·cfac), run of 2026-12-23 (`signoff sim ... dacmm --corner ff --at rfac=1.2 --at cfac=1.2`,
+40 seeds, worst seed 24; the ring is not in its deck, so the legs' resize does not touch it).
+Figures marked * are of the DAC before its isolation (runs of 2026-12-23 recorded with commit
+9b8bb4f); the current DAC at those three crossings is owed.
 
 Every block works at every crossing, and every budget holds there except the pump's trim top
 (1.43–1.47 ×, on `signoff/pending` as `cp_trim_range` since the corners). Three benches stopped
@@ -65,26 +95,35 @@ before they were mended (design failures, "Crossings and wire loads doubled"):
   loop bench's offset step shares; kept as row `sabb_aperture_ff_hot`.
 - div at ss with C −20 %: a float count of fb's edges took both branches and measured nothing.
   Mended in benches/div.sp; kept as row `div_edges_ss_c_low`.
-- dacmm at ss with R and C −20 %: seed 28's DC sweep met a zero pivot at xdac.d1n at its cold first point (the same at plain ss at DC, where the crossing changes nothing). Mended in benches/dacmm.py: each sweep starts from its seed's operating point as .nodeset; at tt carry 3σ 0.47 LSB, worst DNL 0.37 LSB, as before.
+- dacmm at ss with R and C −20 % (the DAC before its isolation from iint): seed 28's DC sweep met
+  a zero pivot at xdac.d1n at its cold first point (the same at plain ss at DC, where the crossing
+  changes nothing). Mended in benches/dacmm.py: each sweep starts from its seed's operating point
+  as .nodeset; at tt carry 3σ 0.47 LSB, worst DNL 0.37 LSB, as before.
 
 ## The whole transistor loop
 
-`signoff sim signoff/luce.toml loop --corner C --at ...`, one run each, every run at its first
-2 ps step. The bench now closes its loop at the trim code that the logic sets from the bench's own
-trim windows (before: code 8 everywhere). The runs at ss cold, ff hot and ff with R and C +20 %
-ran the bench of commit 6543823 (80 closed cycles); ss with R and C −20 % the bench of commit
-d334550 (96 closed cycles, see below).
+`signoff sim build/corners/luce.toml loop --corner C --at ... -j 1`, one run each on tree 812ebe4
+(2026-12-23 from 23:34 UTC at ss cold and ff hot, 2026-12-24 from 00:08 UTC at the passives'
+crossings), schematic, 96 closed cycles, every run at its first 2 ps step. The loop closes at the
+trim code that the logic sets from the bench's own trim windows; the preset is the swept code
+less 6 LSB, as at the corners.
 
-| crossing | G at code 8; trim code | lock_err ps (≤ 20) | spe ps (≤ 10) | spur dBc (≤ −35) | power mW | tie_pp ps (stretch ≤ 1.5) | gear / held from cycle | held − swept code (LSB) | settle ns | CPU s (bench) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, −40 °C, 0.735 V | 0.176; 7 | 2.41 | 2.70 (2.21 + 0.49) | −54.5 | 2.42 | 1.52 | 56 / 57 | −1.13 | 67.2 | 1862 |
-| ff, 125 °C, 0.665 V | 0.162; 8 | 3.49 | 2.95 (2.55 + 0.40) | −52.8 | 2.40 | 1.32 | 62 / 63 | −0.47 | 108.8 | 1804 |
-| ss with R and C −20 % | 0.135; 10 | 2.94 | 4.05 (3.49 + 0.56) | −49.2 | 1.75 | 1.43 | 66 / 67 | +0.40 | 131.2 | see run log |
-| ff with R and C +20 % | 0.170; 7 | 1.76 | 0.37 (−0.05 + 0.33) | −61.6 | 3.37 | 2.83 | 48 / 49 | −2.07 | 121.6 | 1876 |
+| crossing | G at code 8; trim code | band, swept code | lock_err ps (≤ 20) | spe ps (≤ 10) | spur dBc (≤ −35) | power mW | tie_pp ps (stretch ≤ 1.5) | gear / held from cycle | held − swept code (LSB) | settle ns | CPU s (closed run / bench) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, −40 °C, 0.735 V | 0.181; 6 | 11, 78 | 2.73 | 3.44 (2.95 + 0.49) | −53.0 | 2.38 | 1.74 | 59 / 60 | −0.31 | 80.0 | 1387 / 2056 |
+| ff, 125 °C, 0.665 V | 0.165; 8 | 9, 100 | 2.40 | 3.25 (2.86 + 0.40) | −52.4 | 2.41 | 2.12 | 59 / 60 | −0.31 | 112.0 | 1358 / 1970 |
+| ss with R and C −20 % | 0.139; 10 | 9, 179 | 2.79 | 3.47 (2.91 + 0.56) | −51.2 | 1.73 | 2.48 | 65 / 66 | +0.13 | 124.8 | 1408 / 2070 |
+| ff with R and C +20 % | 0.174; 7 | 12, 63 | 2.09 | 2.06 (1.73 + 0.33) | −56.2 | 3.32 | 1.54 | 60 / 61 | −0.07 | 76.8 | 1495 / 2156 |
 
-Every specification row is met at all four; ref_spur_stretch too. tie_stretch (a stretch row,
-stated for the noiseless typical run) is missed at ss cold (1.52 ps) and ff with R and C +20 %
-(2.83 ps). What stopped first:
+spe is the mean error over the 16 held cycles plus the StrongARM's 3σ offset (32 seeds at the
+crossing). Every specification row is met at all four, and ref_spur_stretch (≤ −42 dBc) too.
+tie_stretch (a stretch row, stated for the noiseless typical run) is missed at all four crossings
+(1.54–2.48 ps). No run stopped. Against the runs of the blocks before the DAC's isolation and the
+ring's resize (2026-12-23, the bench of commits 6543823 and d334550): lock_err 2.41 / 3.49 / 2.94
+/ 1.76 ps and spe 2.70 / 2.95 / 4.05 / 0.37 ps at ss cold, ff hot, ss with R and C −20 % and ff
+with R and C +20 %, tie_pp 1.52 / 1.32 / 1.43 / 2.83 ps.
+
+What stopped on the earlier blocks, before it was mended:
 
 - ff, 125 °C, 0.665 V: the bench's StrongARM offset step (shared decks with the sabb bench)
   stopped on its first deck, as above. After the mend its 32 seeds gave 0.40 ps (3σ).
@@ -95,9 +134,9 @@ stated for the noiseless typical run) is missed at ss cold (1.52 ps) and ff with
 
 Both are kept as rows of the project's configuration (`lock_ff_hot`, `static_phase_error_ff_hot`,
 `ref_spur_ff_hot`, `lock_ss_rc_low`, `static_phase_error_ss_rc_low`, `ref_spur_ss_rc_low`), so CI
-runs the loop there. On the previous blocks (beta multiplier with R, binary DAC; 2026-12-22) the
-same crossings gave lock_err 5.85 / 5.61 / 7.93 ps at ss cold, ff hot and ss with R and C −20 %,
-and ff with R and C +20 % no figure (no band reached 5.0 GHz).
+runs the loop there. On the blocks before those (beta multiplier with R, binary DAC; 2026-12-22)
+the same crossings gave lock_err 5.85 / 5.61 / 7.93 ps at ss cold, ff hot and ss with R and C
+−20 %, and ff with R and C +20 % no figure (no band reached 5.0 GHz).
 
 ## Band step with the loop closed (make bandstep)
 
@@ -112,8 +151,12 @@ code that holds 5.0 GHz (from the bench's open-loop runs, rounded to whole LSB a
 entry), at F = 2. Band and DAC bits leave the logic's flops through d_cosim's bridge and one kit
 inverter each (INVx1) into the ring's pins, whose local drivers drive the switches' gates
 (ip/ring.sp). Runs of 2026-12-23 on the blocks with the DAC isolated from iint and the ring's
-local band drivers (schematic, on transistors, 2 ps step, each completed at its first step);
-crossing times after the step's reference edge:
+local band drivers, before the band legs' resize (tree 7c8b6ee: legs of 10 fins a step at
+l=42n; schematic, on transistors, 2 ps step, each completed at its first step); crossing times
+after the step's reference edge. `make bandstep` has not been run on the resized legs (tree
+812ebe4): its three runs of about 2,200 CPU-seconds each, side by side, did not fit beside the
+crossings' runs on this machine's share of cores, so the band step on the current ring is still
+owed, and the figures below, their band pairs and codes included, are those of the earlier legs:
 
 | figure | tt 8 → 9, 12 °C | ss 7 → 8, 0.70 V | ss 8 → 7, 0.70 V |
 |---|---|---|---|
