@@ -12,9 +12,9 @@ Two sets of runs stand here:
 - On the current blocks (tree 812ebe4: the DAC isolated from iint, the ring's local band drivers,
   its band legs of `nmos_lvt l=168n`, 25 fins a step): the ring, dacmm and loop benches, runs of
   2026-12-23 and 2026-12-24, one each, with
-  `signoff sim build/corners/luce.toml BENCH --corner C --at ... -j 1` (the configuration less its
-  crossing rows, written by `make build`), the crossing given as the configuration's crossing rows
-  give it: `--at temp=-40 --at vdd=0.735` (ss), `--at temp=125 --at vdd=0.665` (ff),
+  `signoff sim build/corners/luce.toml BENCH --corner C --at ... -j 1` (the configuration less
+  its crossing rows, which the Makefile writes with tools/wire2.py), each crossing given as the
+  configuration's crossing rows give it: `--at temp=-40 --at vdd=0.735` (ss), `--at temp=125 --at vdd=0.665` (ff),
   `--at rfac=0.8 --at cfac=0.8` (ss), `--at rfac=1.2 --at cfac=1.2` (ff).
 - The bias, cp, pfd, sabb, div and buf benches: the runs of 2026-12-23 recorded with commit
   9b8bb4f (`signoff sim signoff/luce.toml BENCH --corner C --at ...`, one run each; a bench whose
@@ -39,7 +39,7 @@ each; at ff with R and C +20 % wire 1 is the run of 2026-12-23 on the same ring 
 `signoff sim signoff/luce.toml ring --corner ff --at rfac=1.2 --at cfac=1.2 --at wire=1`, and wire 2
 `signoff sim build/corners/luce.toml ring --corner ff --at rfac=1.2 --at cfac=1.2 --at wire=2 -j 1`.
 Every run of the bench completed at its first step; every row of the ring bench is met at every
-crossing and both wire loads, the DAC's carries (`dac_carry_max`, `dac_carry_min`: 0.93–1.02 LSB)
+crossing and both wire loads, the DAC's carries (`dac_carry_max`, `dac_carry_min`: 0.93–1.03 LSB)
 and the band pins' pull (`band_pin_move`, within ±0.01 %) with them. The smallest margins are
 16.3 % over 5.0 GHz (ff with R and C +20 %, wire 2) and 20.2 % under 3.75 GHz (ss with R and C
 −20 %, wire 1). Doubling the wire loads moves f_low and f_high by less than 0.2 %.
@@ -49,8 +49,8 @@ band drivers and the legs' resize to 0.8 of the step; 10 fins at l=42n a step) g
 crossings f_high 6.359 / 6.764 / 6.523 / 6.163 GHz, f_low 2.346 / 2.920 / 2.936 / 2.181 GHz
 and least overlap 57.9 / 95.3 / 85.4 / 58.8 %. Before the bias became resistorless, ff with R and
 C +20 % reached only 3.63 GHz at band 15, DAC 255, and ss with R and C −20 % started band 0 at
-3.62 GHz (design review C1). Pushing, drift and tracking at each crossing are in the bench's log
-(`doc/blocks.md`, ring, names the figures).
+3.62 GHz (design review C1). Pushing, drift and tracking at each crossing are in each run's log (Luce blocks, ring, names the
+figures).
 
 ## Each block's shortest bench
 
@@ -117,8 +117,8 @@ less 6 LSB, as at the corners.
 
 spe is the mean error over the 16 held cycles plus the StrongARM's 3σ offset (32 seeds at the
 crossing). Every specification row is met at all four, and ref_spur_stretch (≤ −42 dBc) too.
-tie_stretch (a stretch row, stated for the noiseless typical run) is missed at all four crossings
-(1.54–2.48 ps). No run stopped. Against the runs of the blocks before the DAC's isolation and the
+tie_stretch, a stretch row stated at tt for the noiseless typical run, is read at every run:
+1.54–2.48 ps here, over its 1.5 ps at all four crossings. No run stopped. Against the runs of the blocks before the DAC's isolation and the
 ring's resize (2026-12-23, the bench of commits 6543823 and d334550): lock_err 2.41 / 3.49 / 2.94
 / 1.76 ps and spe 2.70 / 2.95 / 4.05 / 0.37 ps at ss cold, ff hot, ss with R and C −20 % and ff
 with R and C +20 %, tie_pp 1.52 / 1.32 / 1.43 / 2.83 ps.
