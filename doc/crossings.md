@@ -160,7 +160,11 @@ l=42n; schematic, on transistors, 2 ps step, each completed at its first step); 
 after the step's reference edge. `make bandstep` has not been run on the resized legs (tree
 812ebe4): its three runs of about 2,200 CPU-seconds each, side by side, did not fit beside the
 crossings' runs on this machine's share of cores, so the band step on the current ring is still
-owed, and the figures below, their band pairs and codes included, are those of the earlier legs:
+owed, and the figures below, their band pairs and codes included, are those of the earlier legs.
+Its settings were found on those legs: on the resized ring at ss (125 °C, 0.665 V, wire 1; ring
+bench, 2026-12-23, `signoff sim ... ring --corner ss`) band 7 spans 4.24–4.65 GHz and band 8
+4.42–4.82 GHz, so at 0.70 V neither is likely to hold 5.0 GHz, and the pairs and the supply of
+the ss steps are to be found again with the bench's sweep before the steps are run:
 
 | figure | tt 8 → 9, 12 °C | ss 7 → 8, 0.70 V | ss 8 → 7, 0.70 V |
 |---|---|---|---|
