@@ -77,18 +77,19 @@ budget column is the architecture's first-cut budget for the block.
 | div | fb − fbb skew (ps); highest input (GHz) | 0.40; ≥ 16 | 0.06; ≥ 16 | 0.28; ≥ 16 | 0.16; ≥ 16 | |
 | buf | rise / fall into 30 fF (ps) | 23.0 / 26.0 | 14.3 / 14.8 | 22.6 / 22.5 | 14.8 / 16.9 | ≤ 40 |
 | buf | duty (%) | 51.1 | 50.3 | 50.7 | 50.6 | 50 ± 3 |
-| dacmm | worst carry 3σ / worst DNL (LSB, 40 seeds) | 0.60 / 0.47 | 0.35 / 0.28 | 0.35 / 0.32 * | 0.60 / 0.47 | < 1 |
-| dacmm | power-up settling to 1 % (ns) | 7.76 | 4.06 | 5.77 * | 5.97 | ≤ 10 |
-| dacmm | 127 ↔ 128 settling (settle_ns, ns) | 1.10 | 1.05 | owed | 0.93 | |
+| dacmm | worst carry 3σ / worst DNL (LSB, 40 seeds) | 0.60 / 0.47 | 0.35 / 0.28 | 0.35 / 0.32 | 0.60 / 0.47 | < 1 |
+| dacmm | power-up settling to 1 % (ns) | 7.76 | 4.06 | 5.83 | 5.97 | ≤ 10 |
+| dacmm | 127 ↔ 128 settling (settle_ns, ns) | 1.10 | 1.05 | 0.74 | 0.93 | |
 
 dacmm: the current DAC (its output isolated from iint through 80 Ω·rfac and 1 pF·cfac; the ring
 is not in its deck, so the legs' resize does not touch it), 40 seeds a run, schematic. At ff with R
 and C +20 % the run of 2026-12-23 (`signoff sim ... dacmm --corner ff --at rfac=1.2 --at cfac=1.2`;
-worst seed 24); at ss cold and ff hot the runs of 2026-12-24
+worst seed 24); at the other three the runs of 2026-12-24
 (`signoff sim build/corners/luce.toml dacmm --corner C --at ... -j 1`, the bench's two decks at
-once; 1157 and 1148 CPU-seconds, worst seeds 24 and 2; no seed stopped, none non-monotonic).
-Figures marked * are of the DAC before its isolation (runs of 2026-12-23 recorded with commit
-9b8bb4f); the current DAC at ss with R and C −20 % is owed.
+once; 1157, 1148 and 1268 CPU-seconds at ss cold, ff hot and ss with R and C −20 %, worst seeds
+24, 2 and 2; no seed stopped, none non-monotonic). The DAC before its isolation (runs of
+2026-12-23 recorded with commit 9b8bb4f) gave the same carry 3σ and worst DNL to 0.01 LSB, and
+power-up settling of 7.65, 4.03 and 5.77 ns at those three.
 
 Every block works at every crossing, and every budget holds there except the pump's trim top
 (1.43–1.47 ×, on `signoff/pending` as `cp_trim_range` since the corners). Three benches stopped
