@@ -317,12 +317,22 @@ factorial puts every factor at ±2σ of the plain draws.
 | factorial | trial 21 (0.735 V, ff, ss, −40 °C, wire 2×) | 107 | band 4, DAC 255 | singular matrix at the DAC's `d3n` |
 | plain | 44 (0.723 V, 41 °C, wire 1.39) | 1045 | band 6, DAC 0 | singular matrix at `n.xring.nb0#t` |
 
-Each counts as a failed run and was not run again; the cause was not found. In each the warning
+Each counts as a failed run of the run above, whose tables leave them out. In each the warning
 comes during ngspice's dynamic gmin stepping on the way to the transient's operating point,
 which then completed (the runs' decks and logs, kept in the run folder's `failed_seed<seed>/`),
 as in the four failures of the first sizing's run (trial 18 then too, at vprop; the DAC's `d2n`;
-Nb0's thermal node). Not tested: the kick's .ic sets the ring's and the bench's logic nodes but
-not the DAC's inverted bit nodes `d0n`–`d7n`, nor vbref and vprop, which hang on the bias's
-output through the pump's 2 kΩ with only gates beside, nor the legs' thermal nodes; seeding them
-in the .ic, as the ring bench's mend did for the band drivers, is the next thing to try, with
-every run of the factorial and the plain set again afterwards.
+Nb0's thermal node). Seeds 95 and 107 run alone (`DOE_ONLY=94,106`, the same bench) failed the
+same way. Cause: the kick's .ic set the ring's, the band drivers' and the bench's logic nodes but
+left the DAC's eight bit inverters (`d0n`–`d3n`, `en`, `cn`, `bn`, `an`) to the operating point,
+and with mismatch drawn its gmin stepping met a singular matrix on the way. Mend: the .ic sets
+them to the code's levels (`benches/ring.py` gate_ic, so the ring bench too). With it, each
+failed run alone (`DOE_ONLY`, DOE_JOBS 1–2, 2026-12-24, schematic) completed at its first step:
+
+| seed | f_low (GHz) | f_high (GHz) | least overlap (%) |
+|---|---|---|---|
+| 95 | 2.3852 | 5.9474 | 59.4 |
+| 107 | 2.6411 | 6.3293 | 65.6 |
+| 1045 | 2.7250 | 6.1511 | 90.1 |
+
+None of the three lies beyond the run's worst figures above. The other 317 runs were not run
+again with the mend (it moves only the state that the operating point starts from).

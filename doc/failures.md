@@ -713,7 +713,8 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   (d0n..d3n, en, cn, bn, an) to the operating point, whose gmin stepping, with mismatch drawn,
   met a singular matrix on the way (the operating point then completed). Fix: the .ic sets each
   of them to the level the code gives (benches/ring.py gate_ic); both seeds run alone then
-  complete (overlap 59.4 and 65.6 %).
+  complete (overlap 59.4 and 65.6 %), as does the plain run's seed 1045, which had stopped at
+  Nb0's thermal node in the same make doe (90.1 %).
 
 ## The DAC's isolation from iint and the band switches' local drivers (design review H1, H2, H9)
 
