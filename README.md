@@ -32,7 +32,10 @@ Its loop is hybrid: a fast linear proportional path and a slow bang-bang integra
   frequency, so pump and PFD offsets become a constant DAC correction.
 - Bands: each band pin drives a small inverter inside the ring, whose second inverter drives and
   holds its switch's gate, so the logic's drivers do not move the ring and a band switches within
-  tens of ps.
+  tens of ps. The band legs are `nmos_lvt` l=168n, 25 fins a step, and the DAC spans about two
+  band steps, so that the binary code's 7 → 8 carry, which carries the mismatch of 15 steps of
+  legs, keeps adjacent bands overlapping by at least 20 % of a step over the factorial's supply,
+  process, temperature, wire and mismatch ([doc/doe.md](doc/doe.md)).
 - Calibration (`luce_ctrl`, clocked by ref): after reset and bias settling, a binary band search
   at DAC mid-code by counting fb over 64 reference cycles, the chosen band's reach at DAC 0 and
   255 (a neighbour while the target lies outside it), a two-sided pump trim at ±Icp/2 that sets
@@ -54,61 +57,100 @@ Every figure below names its run and says whether it comes from the schematic (t
 pre-layout, estimated wire loads) or from the model (the C++ loop model with the Verilated logic,
 its blocks measured on their transistors at that corner by the same bench). No figure comes from an
 extracted layout (ASAP7 draws nothing analog here). Jitter figures are estimates from simulated
-sensitivities (the ring's ISF) and device noise (.noise), not a noise simulation. The runs, all of
-2026-12-23 on the blocks with the DAC isolated from iint, the ring's local band drivers and the
-dithered delta-sigma:
+sensitivities (the ring's ISF) and device noise (.noise), not a noise simulation. Every run is on
+the blocks with the DAC isolated from iint, the ring's local band drivers, its band legs of
+`nmos_lvt` l=168n (25 fins a step) and the dithered delta-sigma:
 
-- ring: `signoff sim signoff/luce.toml ring --corner tt,ss,ff` and the four crossings, each at
-  wire loads as estimated and doubled, on this tree's ring bench;
-- model: the model bench in the clean-clone `.ci/run` of tree 0ddd5f1 (the same blocks and model
-  bench as this tree);
-- loop: `make loop` at tt and ss (loop bench, 96 closed cycles at 2 ps; delta-sigma dither ±1/2
-  LSB, before its widening to ±5/8), ff from the clean-clone `.ci/run` below;
-- agree: the clean-clone `.ci/run` below;
-- logic: the logic bench on this tree (`signoff sim build/corners/luce.toml logic`);
-- band step: `make bandstep` (doc/crossings.md).
+- ring, loop, model, agree, logic at tt, ss and ff, and the ring's and the loop's crossing rows:
+  the clean-clone `.ci/run` of tree 7a23612 (2026-12-24, 8 cores; below);
+- the crossings (every block's bench and the whole loop at the four crossings):
+  [doc/crossings.md](doc/crossings.md); wire loads doubled: [doc/wire2.md](doc/wire2.md);
+- the ring's factorial sizing: [doc/doe.md](doc/doe.md).
 
-The clean-clone `.ci/run` of tree 64ca6be (2026-12-23, 8 cores) had not ended when these lines were written: its unit tests gave 1118 passed, 0 failed; its agree bench figures are given below; its loop bench at tt and ss gave lock_err 2.51 / 3.24 ps, spe 2.22 / 3.49 ps, spur −56.0 / −53.5 dBc, power 2.40 / 1.76 mW, TIE 1.70 / 2.08 ps (stretch missed), each row met; the loop at ff had not ended, and the ff loop cells read "CI".
+The clean-clone `.ci/run` of tree 7a23612 (2026-12-24, CI=true, an empty HOME, 8 cores, 77
+minutes, of which signoff's spec items 3998 s): unit tests 1118 passed, 0 failed; lock PASS; spec
+40 of 43 items passed, the three not passed the flow's rows (not built, on `signoff/pending`);
+last line SIGNOFF OPEN luce (not signed off). No transient stopped; one operating point of the
+model bench at ss (dax_b10_c224, in the model bench and again in the agree bench) met a
+singular matrix and ran again with the bench's other option set (10 GΩ shunt, Newton first), on
+`signoff/pending`. The commits after that tree change docs and `signoff/pending` only.
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.657 / 2.654 | 2.872 / 2.867 | 2.424 / 2.422 | ring, schematic |
-| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.697 / 6.690 | 6.507 / 6.498 | 6.483 / 6.479 | ring, schematic |
-| band_overlap ≥ 20 % of a step (wire 1×) | 58.4 | 78.9 | 52.4 | ring, schematic |
-| the same three rows at the four crossings (slow cold, fast hot, R and C ∓20 %) | least margins 20.1 % under 3.75 GHz (ss, R and C −20 %), 26.7 % over 5.0 GHz (ff, R and C +20 %), overlap ≥ 50.0 % (ss cold) | | | ring, schematic |
-| dac_carry_max / dac_carry_min: every thermometer carry in the ring within 0.5–1.5 LSB (wire 1×) | 1.002 / 0.960 | 1.032 / 0.984 | 1.003 / 0.930 | ring, schematic |
-| band_pin_move: a kit INVx1 on each band pin against the pins tied, within ±0.1 % (wire 1×) | −0.004 | −0.016 | +0.001 | ring, schematic |
-| lock_tt, lock_corners: peak \|fb − ref\| ≤ 20 ps (16 held cycles) | 2.20 | 2.94 | CI | loop, schematic |
-| static_phase_error ≤ 10 ps (16 held cycles' mean + StrongARM 3σ offset, 32 seeds) | 2.31 | 4.21 | CI | loop, schematic |
-| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −55.4 | −52.2 | CI | loop, schematic |
-| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.40 mW | 1.76 mW | CI | loop, schematic |
-| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 1.40 | 1.36 | CI | loop, schematic |
-| bandwidth 5–12 MHz after trim (every ratio, target position and amplitude: least / greatest) | 8.24 / 11.55 | 8.24 / 10.83 | 8.40 / 10.99 | model |
-| peaking ≤ 1.5 dB (worst over every ratio, a whole code, ¼ and ½ LSB from one and the 127/128 carry, 0.5, 2 and 10 ps) | 0.95 (N = 14, carry, 0.5 ps) | 1.10 (N = 12, carry, 0.5 ps) | 0.96 (N = 12, ½ LSB, 0.5 ps) | model, noiseless |
-| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.21 | 3.49 | 2.73 | model, estimate |
+| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.657 / 2.654 | 2.868 / 2.864 | 2.424 / 2.423 | ring, schematic |
+| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.094 / 6.088 | 5.943 / 5.935 | 5.957 / 5.953 | ring, schematic |
+| band_overlap ≥ 20 % of a step (wire 1×) | 95.2 | 123.6 | 82.3 | ring, schematic |
+| the same three rows at the four crossings (slow cold, fast hot, R and C ∓20 %) | least margins 20.2 % under 3.75 GHz (ss, R and C −20 %), 16.3 % over 5.0 GHz (ff, R and C +20 %, wire 2×), overlap ≥ 82.2 % | | | ring, schematic |
+| dac_carry_max / dac_carry_min: every thermometer carry in the ring within 0.5–1.5 LSB (wire 1×) | 1.008 / 0.960 | 1.035 / 0.989 | 1.010 / 0.920 | ring, schematic |
+| band_pin_move: a kit INVx1 on each band pin against the pins tied, within ±0.1 % (wire 1×) | −0.001 | −0.022 | −0.001 | ring, schematic |
+| lock_tt, lock_corners: peak \|fb − ref\| ≤ 20 ps (16 held cycles) | 2.20 | 3.18 | 1.62 | loop, schematic |
+| static_phase_error ≤ 10 ps (16 held cycles' mean + StrongARM 3σ offset, 32 seeds) | 2.08 | 3.10 | 1.43 | loop, schematic |
+| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −55.5 | −54.9 | −58.8 | loop, schematic |
+| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.40 mW | 1.76 mW | 3.25 mW | loop, schematic |
+| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 2.44 (stretch missed) | 1.61 | 1.47 | loop, schematic |
+| bandwidth 5–12 MHz after trim (every ratio, target position and amplitude: least / greatest) | 8.25 / 10.65 | 8.10 / 11.34 | 8.36 / 11.01 | model |
+| peaking ≤ 1.5 dB (worst over every ratio, a whole code, ¼ and ½ LSB from one and the 127/128 carry, 0.5, 2 and 10 ps) | 0.90 (N = 12, ½ LSB, 0.5 ps) | 1.18 (N = 16, carry, 0.5 ps) | 0.87 (N = 12, ¼ LSB, 0.5 ps) | model, noiseless |
+| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.36 | 3.74 | 2.86 | model, estimate |
 | lock_time ≤ 8 µs from reset (worst ratio) | 4.62 | 4.42 | 4.42 | model |
 | relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.32 | 4.32 | 4.32 | model |
-| model_peak ≤ 20 %: phase step / frequency step | 0.14 / 1.00 | 1.14 / 2.20 | 0.36 / 4.93 | agree, model against schematic |
-| model_settle ≤ 20 % (into ± 5 ps) | 0.26 | 2.01 | 2.77 | agree, model against schematic |
-| logic_bench: failed checks = 0 (554 checks, three corners' fits; 2 listed misses) | 0 | | | logic, model |
+| model_peak ≤ 20 %: phase step / frequency step | 0.26 / 1.81 | 1.07 / 0.77 | 0.37 / 2.16 | agree, model against schematic |
+| model_settle ≤ 20 % (into ± 5 ps) | 1.75 | 6.62 | 5.66 | agree, model against schematic |
+| logic_bench: failed checks = 0 (552 checks, three corners' fits; no listed miss) | 0 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
 | flow_route, flow_setup, flow_hold | not built (flow) | | | — |
 
-Misses and parts not built, with their reasons, are on `signoff/pending`: the flow and the
-faults, the factorial's overlap at bands 7–8 and the corners' runs owed again on these blocks
-(doe, wire2, crossings), the logic bench's listed first-fill band step at ff with the legs at +3σ,
-and budgets of the plan (PFD reset with wire loads doubled, pump trim range, StrongARM hysteresis,
-ring, model, loop and agree bench CPU, the ring's noise, the bias core's current).
+The TIE stretch at tt read 1.40–1.70 ps on the blocks before the band legs' resize; why it rose
+was not run. Misses and parts not built, with their reasons, are on `signoff/pending`: the flow
+and the faults, make bandstep's settings owed on the resized legs, the model bench's one
+operating point that ran again at ss, and budgets of the plan (PFD reset with wire loads doubled, pump trim range,
+StrongARM hysteresis, ring, model, loop and agree bench CPU, the ring's noise, the bias core's
+current).
 
-Holding lock (logic bench and `make bandstep`; model unless said):
+Margins of the binding rows, worst over each row's corners and both wire loads (generated by
+`tools/wire2.py` from the CI run above at wire 1 and the wire-2 runs of
+[doc/wire2.md](doc/wire2.md), copied unchanged; schematic, but bandwidth, peaking, jitter,
+lock_time, relock_time from the model and model_peak, model_settle from the agree bench):
+
+
+| row | worst corner | figure | limit | margin % |
+|---|---|---|---|---|
+| range_low | ss, wire 1 | 2.868 GHz | <= 3.75 | 23.5 |
+| range_high | ss, wire 2 | 5.935 GHz | >= 5 | 18.7 |
+| band_overlap | ff, wire 1 | 82.31 % | >= 20 | 311.6 |
+| lock_tt | tt, wire 2 | 3.232 ps | <= 20 | 83.8 |
+| lock_corners | ss, wire 2 | 4.328 ps | <= 20 | 78.4 |
+| ref_spur | ss, wire 2 | -52.69 dBc | <= -35 | 50.5 |
+| static_phase_error | ss, wire 2 | 4.332 ps | <= 10 | 56.7 |
+| power | tt, wire 2 | 2.407 mW | <= 20 | 88.0 |
+| bandwidth | tt, wire 2 | 11.42 MHz | 5 to 12 | 4.9 |
+| peaking | ss, wire 1 | 1.182 dB | <= 1.5 | 21.2 |
+| jitter | ss, wire 1 | 3.736 ps | <= 4 | 6.6 |
+| lock_time | ff, wire 2 | 5.354 us | <= 8 | 33.1 |
+| relock_time | tt, wire 2 | 4.523 us | <= 8 | 43.5 |
+| model_peak | ff, wire 2 | 3.795 % | <= 20 | 81.0 |
+| model_settle | ss, wire 2 | 8.813 % | <= 20 | 55.9 |
+| ref_spur_stretch (stretch) | ss, wire 2 | -52.69 dBc | <= -42 | 25.4 |
+| tie_stretch (stretch) | tt, wire 1 | 2.435 ps | <= 1.5 | -62.4 |
+| dac_carry_max | ss, wire 1 | 1.035 LSB | <= 1.5 | 31.0 |
+| dac_carry_min | ff, wire 2 | 0.9023 LSB | >= 0.5 | 80.5 |
+| band_pin_move | ss, wire 2 | -0.02396 % | -0.1 to 0.1 | 76.0 |
+
+Rows with less than 20 % margin: range_high, bandwidth, jitter, tie_stretch (stretch).
+
+At the crossings (rows of the project's configuration): range_high keeps 16.3 % (ff with R and C
++20 %, wire 2) and range_low 20.2 % (ss with R and C −20 %); every loop row there keeps 46 % or
+more ([doc/crossings.md](doc/crossings.md)).
+
+Holding lock (logic bench, `signoff sim build/corners/luce.toml logic` on tree 06c2f79, model; the
+band step on transistors is of the band legs before their resize):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band step with the loop closed, first-fill preset: largest \|phase error\| over 0, ±1σ, ±3σ of the legs (bound) | 545 ps (617) | 414 ps (640) | 707 ps (613), a listed miss at +3σ |
-| band step, learned preset: largest \|phase error\| (bound) | 20.1 ps (107) | 26.6 ps (113) | 14.2 ps (106) |
-| band step on transistors (`make bandstep`; schematic): largest phase error | +5.26 ps (8 → 9, 12 °C) | +6.10 ps (7 → 8), −12.61 ps (8 → 7), both at 0.70 V | |
-| 35 mV supply step at ss: lock lost after (cycles) | | 1090 (+35 mV), 1092 (−35 mV) | |
-| reference stops: lock low after (ns) | 14.07 | 14.12 | 14.09 |
+| band step with the loop closed, first-fill preset (123.0 LSB): largest \|phase error\| over 0, ±1σ, ±3σ of the legs (its bound) | 263 ps (608) | 281 ps (685) | 404 ps (607) |
+| band step, learned preset: largest \|phase error\| (its bound) | 14.9 ps (106) | 23.0 ps (119) | 10.2 ps (105) |
+| band step on transistors (`make bandstep`; schematic; the legs before their resize, owed again) | +5.26 ps (8 → 9, 12 °C) | +6.10 ps (7 → 8), −12.61 ps (8 → 7), both at 0.70 V | |
+| 35 mV supply step at ss: lock lost after (cycles) | | 1092 (+35 mV), 1089 (−35 mV) | |
+| reference stops: lock low after (ns) | 14.08 | 14.05 | 14.12 |
 
 Open cycles across every band step: 0.
 
@@ -119,20 +161,20 @@ Open cycles across every band step: 0.
 (Plots by `tools/plots.py` from the runs named in [doc/plots/README.md](doc/plots/README.md); they
 are of an earlier release's loop run, before the resistorless bias and the segmented DAC.)
 
-Other figures of the same runs:
+Other figures of the same runs (the clean-clone `.ci/run` above):
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| Kvp at vbref ± 10 mV (GHz/V) | 4.63 | 4.19 | 4.66 | ring, schematic |
-| supply pushing inside 0.665–0.735 V, up / down (MHz/mV) | +1.26 / +1.27 | +3.11 / – | – / −0.05 | ring, schematic |
-| temperature drift at the 5 GHz point (MHz/°C; LSB/°C), over 10 °C | 2.43; 1.62 | 3.45; 2.29 | 1.41; 0.98 | ring, schematic |
-| tracking range without a band step, warm / cool from the 5 GHz code (°C) | 89 / 69 | 64 / 47 | 144 / 116 | ring, schematic |
-| DAC after its isolation: worst carry 3σ / worst DNL (LSB; 40 seeds) | | 0.35 / 0.32 | | dacmm, schematic |
-| loop: gear shift at cycle / held window (of 96 closed) | 63 / 64–79 | 62 / 63–78 | CI | loop, schematic |
-| loop: settle_ns (into ± 5 ps of the held mean) | 83.2 | 80.0 | CI | loop, schematic |
-| loop bench CPU (s, whole bench; closed run 96 cycles at 2 ps) | 2543 (1800) | 2207 (1456) | CI | loop |
-| model bench CPU (s, ngspice) | 523 | 533 | 632 | model |
-| jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.17 / 0.63 / 0.49 / 0.37 | 3.41 / 0.71 / 0.57 / 0.38 | 2.70 / 0.52 / 0.43 / 0.36 | model, estimate |
+| Kvp at vbref ± 10 mV (GHz/V) | 4.64 | 4.20 | 4.66 | ring, schematic |
+| supply pushing inside 0.665–0.735 V, up / down (MHz/mV) | +1.41 / +1.44 | +3.28 / – | – / +0.13 | ring, schematic |
+| temperature drift at the 5 GHz point (MHz/°C; LSB/°C), over 10 °C | 2.07; 1.38 | 3.32; 2.19 | 0.71; 0.50 | ring, schematic |
+| tracking range without a band step, warm / cool from the 5 GHz code (°C) | 94 / 90 | 70 / 46 | 222 / 292 | ring, schematic |
+| loop: gear shift at cycle / held window (of 96 closed) | 61 / 62–77 | 60 / 61–76 | 59 / 60–75 | loop, schematic |
+| loop: settle_ns (into ± 5 ps of the held mean) | 73.6 | 70.4 | 80.0 | loop, schematic |
+| loop bench CPU (s, whole bench) | 1929 | 1940 | 2102 | loop |
+| model bench CPU (s, ngspice) | 551 | 557 | 654 | model |
+| agree bench CPU (s, whole bench) | 2004 | 2071 | 2022 | agree |
+| jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.32 / 0.63 / 0.49 / 0.37 | 3.67 / 0.73 / 0.57 / 0.38 | 2.83 / 0.53 / 0.43 / 0.36 | model, estimate |
 
 ## Using it
 
@@ -149,9 +191,10 @@ make check    # unit tests (measurements, tables tool, logic, model, bench self-
 ```
 
 `make bench BENCH=ring CORNER=ss` runs one bench at one corner (`make loop` the transistor loop,
-about 37 to 42 CPU-minutes by the loop bench runs of 2026-12-23 at ss and tt; `make bandstep` three band steps
+about 32 to 36 CPU-minutes by the loop bench runs of 2026-12-24 (CI, the crossings and wire 2); `make bandstep` three band steps
 with the loop closed on transistors side by side: 8 → 9 at tt, 7 → 8 and 8 → 7 at ss with the supply at
-0.70 V, each about 35 to 39 CPU-minutes).
+0.70 V, each about 35 to 39 CPU-minutes; those pairs and supplies were chosen on the band legs
+before their resize and are owed again, `signoff/pending`).
 `make wire2` runs every bench that has corners at tt, ss and ff with wire loads as estimated and
 doubled and writes each row's margin at both and every figure into `build/wire2/wire2.md` (about
 eight CPU-hours, summed from the benches' CPU in the runs of 2026-12-23; `WIRE2_RUNS="1:DIR"` takes the wire-1 figures from a `signoff run` of the same
