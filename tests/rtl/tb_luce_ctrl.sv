@@ -836,7 +836,7 @@ module tb_luce_ctrl;
         check(bs_count == n + 1 && band == b0 + 4'd1 && st() == S_LOCKED && lock,
               $sformatf("band step up: band %0d -> %0d after %0d cycles, state %0d, lock %b",
                         b0, band, cyc - t0, st(), lock));
-        check(bs_misaligned == 0 && bs_from == 16'hFFFF && bs_to == 16'hFFFF - dut.u_seq.STEP_0,
+        check(bs_misaligned == 0 && bs_from == 16'hFFFF && bs_to == 16'hFFFF - 16'h7B00,
               $sformatf("band step up: band and preset on one edge, acc %h -> %h (first fill 123.0)",
                         bs_from, bs_to));
         check(!dut.gear && dut.bs_wide && !dut.bs_learned, "band step up: F = 2, run limit widened (first fill)");
