@@ -801,3 +801,13 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
 - The two listed band-step misses at ff (+3σ of the legs, 7 -> 8: 706.8 ps against a 612.9 ps
   bound) pass on the resized legs (403.9 ps against 607.4 ps; the step 186.6 LSB at +3σ, nominal
   136.9, first fill 123.0); they left the list of misses.
+
+## Faults (tests/faults)
+
+- **The first sizes of the model fault stopped a model bench run.** The bias's nbias copy (Np3,
+  Nn3) cut to one cell (4 and 2 fins) gave jitter 10.56 ps at ss, and cut to a tenth (16 and 8)
+  5.81 ps, but one transient a run stopped at its initial time point ("timestep too small":
+  tab_b14_c255 at xbias.x, kvp5_dv-010 at xring.q1) and ran again with the other option set, and
+  signoff voided the run, so the row read no figure: no catch. Cause not found beyond the weaker
+  nbias node. Fix: the fault cuts the copy to a quarter (40 and 20 fins), whose run completed with
+  one singular-matrix rerun of an operating point (doc/faults.md).

@@ -1,0 +1,51 @@
+# Faults: planted slips that the sign-off must catch
+
+Each fault is a slip that a designer could make, kept as a patch in `tests/faults/` (its first
+lines say that it is a deliberate test bug and what it plants) and as a `[[fault]]` entry in
+`signoff/luce.toml`. signoff applies the patch to a copy of the project, runs the entry's build
+there, and reruns the entry's row at each corner that the row holds; the row must turn from met to
+missed with a figure (a bench that stops is no catch). No fault is a switch in the design, and no
+block was changed so that a fault would be caught.
+
+Each row below gives the figure before (the design as it is) and with the patch, at every corner
+of the row that catches it. The "with the patch" runs were made by hand in a copy of the project
+(the patch applied with `patch -p1`, then the entry's build, then the command shown), tree named;
+CPU is the `time -v` user + system time of that command, which is what the fault's rerun adds to a
+signoff run. Ring figures are from the schematic (transistors, pre-layout); the jitter is from the
+model on blocks measured on transistors at that corner, an estimate from simulated sensitivities
+and device noise, not a noise simulation; the logic bench's failures are from the Verilated RTL
+around the loop model.
+
+| fault | slip (file: what) | row that catches it (limit) | figure at each corner of the row: before → with the patch | before: run | with the patch: run | CPU the rerun adds |
+|---|---|---|---|---|---|---|
+| `fault_circuit_model` | `ip/bias.sp`: the copy of the core into the nbias diode (Np3, Nn3) cut to a quarter, 40 and 20 fins for 160 and 80, at the same 5 µA a fin | `jitter` ≤ 4 ps (the row holds ss only) | ss: 3.74 → 4.62 ps (model, estimate); ring L(1 MHz) −75.66 → −73.80 dBc/Hz | the clean-clone `.ci/run` of tree 7a23612, 2026-12-24, model bench at ss (README results; doc/wire2.md: 3.7361 ps) | 2026-12-24, tree 0189226 with the patch, `MODEL_JOBS=2 signoff sim build/corners/luce.toml model --corner ss`: jitter 4.62323 ps, row missed | 728 s (12.1 CPU-minutes: one model bench run) |
+| `fault_circuit` | `ip/ring.sp`: the band leg of bit 3 (Nl3, 200 fins) drawn at l=42n, the legs' length before their resize, for l=168n | `band_overlap_ss_cold` ≥ 20 % (ss, −40 °C, 0.735 V; wire 1 and 2) | ss, wire 1: 82.20 → −88.03 %; ss, wire 2: 82.23 → −88.04 % (schematic) | 2026-12-24, tree 67ad344 as it is, `signoff sim build/corners/luce.toml ring --corner ss --at temp=-40 --at vdd=0.735 --at wire=1,2 -j 2` (790 + 6 s CPU) | 2026-12-24, tree b301516 with the patch, the same command: band 8 at DAC 0 7.27 GHz above band 7 at DAC 255 4.46 GHz (wire 1), row missed at both wire loads | 812 s (13.5 CPU-minutes: two ring bench runs) |
+| `fault_logic` | `rtl/luce_seq.sv`: the band step's preset going down computed as acc − step[b − 1], the step up's sign, for acc + step[b − 1]; build `rm -rf build/model`, so that the copy's logic bench builds the patched RTL | `logic_bench`: failed checks = 0 (the row holds tt only; the bench has no corners) | 0 → 56 failed checks of 552 (model): 28 closed-loop band steps down at tt, ss and ff lost lock and passed their phase bound, their presets 70–176 LSB off | 2026-12-24, tree b301516 as it is, `signoff sim build/corners/luce.toml logic --corner tt`: failures 0, checks 552 (as in the `.ci/run` of 7a23612) | 2026-12-24, tree b301516 with the patch, `rm -rf build/model; python3 benches/logic.py`: failures 56; and `signoff run signoff/luce.toml --only faults` with this fault alone (tree 0189226): the fault's run printed logic_bench 56 (at most 0) | 73 s (1.2 CPU-minutes: the model's build from empty and the logic bench) |
+
+The three reruns add about 27 CPU-minutes to a signoff run.
+
+Chosen rows. The jitter row is the model bench's only row at one corner (ss), so its fault costs
+one model bench run where the bandwidth, peaking, lock and relock rows would cost three; the bias's
+noise is most of the ring's (design failures, bias), and its copy into the nbias diode is a place
+where a cut to save supply current leaves every mirror current as it was (the 5 GHz point moved
+from code 150 to 151 of band 10), so mostly the noise moves (the other model
+rows stayed met in that run: bandwidth 11.37 MHz, peaking 1.31 dB, lock 4.42 µs, relock 4.32 µs).
+The ring's fault is aimed at a crossing row, which runs the ring bench at one corner (two runs,
+wire 1 and 2) where the locked `band_overlap` row runs it at three (six runs). The MSB leg is the
+one leg where this slip keeps the bands in order: at l=42n a lower leg carries more than the legs
+below it together, so a band would start below the one under it, and the ring bench's overlap
+measurement refuses bands out of order and stops the bench (its code, read, not run), which would be
+no catch.
+
+The model bench's run with the patch met a singular matrix on the operating point of one ring
+table run (tab_b03_c000, at xring.ns2) and ran it again with the bench's other option set (10 GΩ
+shunt, Newton first), as the clean run of tree 7a23612 did at dax_b10_c224 (`signoff/pending`,
+model_op_rerun); signoff read the row from that run. The copy cut to a fortieth and to a tenth
+was tried first and stopped a run each (design failures, faults).
+
+With `signoff run signoff/luce.toml --only faults`, signoff ran the fault (patch, build, then
+`signoff run --only =spec --items=logic_bench` in the copy: 56 s) and then started the rows
+without the patch as `signoff run --only =spec --items=` with no item named, which began every
+bench of the specification at `-j 8`; that run was stopped by its process id, so the faults check
+ended there in an error. The CPU above is the faults' reruns alone; whether a whole signoff run
+also repeats the specification without the patch was not run.
