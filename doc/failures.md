@@ -810,4 +810,5 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
   tab_b14_c255 at xbias.x, kvp5_dv-010 at xring.q1) and ran again with the other option set, and
   signoff voided the run, so the row read no figure: no catch. Cause not found beyond the weaker
   nbias node. Fix: the fault cuts the copy to a quarter (40 and 20 fins), whose run completed with
-  one singular-matrix rerun of an operating point (doc/faults.md).
+  one singular-matrix rerun of an operating point (Faults: planted slips that the sign-off
+  must catch).
