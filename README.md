@@ -49,7 +49,8 @@ Its loop is hybrid: a fast linear proportional path and a slow bang-bang integra
   [doc/model.md](doc/model.md).
 
 Blocks, ports and conventions: [doc/blocks.md](doc/blocks.md). Design review: 
-[doc/design_review.rst](doc/design_review.rst). Design failures met: [doc/failures.md](doc/failures.md).
+[doc/design_review.rst](doc/design_review.rst). Design failures met: [doc/failures.md](doc/failures.md). Planted faults that the
+sign-off must catch: [doc/faults.md](doc/faults.md).
 
 ## Results
 
@@ -101,7 +102,7 @@ singular matrix and ran again with the bench's other option set (10 GΩ shunt, N
 
 The TIE stretch at tt read 1.40–1.70 ps on the blocks before the band legs' resize; why it rose
 was not run. Misses and parts not built, with their reasons, are on `signoff/pending`: the flow
-and the faults, make bandstep's settings owed on the resized legs, the model bench's one
+and its fault, make bandstep's settings owed on the resized legs, the model bench's one
 operating point that ran again at ss, and budgets of the plan (PFD reset with wire loads doubled, pump trim range,
 StrongARM hysteresis, ring, model, loop and agree bench CPU, the ring's noise, the bias core's
 current).

@@ -7,14 +7,14 @@ there, and reruns the entry's row at each corner that the row holds; the row mus
 missed with a figure (a bench that stops is no catch). No fault is a switch in the design, and no
 block was changed so that a fault would be caught.
 
-Each row below gives the figure before (the design as it is) and with the patch, at every corner
-of the row that catches it. The "with the patch" runs were made by hand in a copy of the project
-(the patch applied with `patch -p1`, then the entry's build, then the command shown), tree named;
-CPU is the `time -v` user + system time of that command, which is what the fault's rerun adds to a
-signoff run. Ring figures are from the schematic (transistors, pre-layout); the jitter is from the
-model on blocks measured on transistors at that corner, an estimate from simulated sensitivities
-and device noise, not a noise simulation; the logic bench's failures are from the Verilated RTL
-around the loop model.
+Each row below gives the figure before (the design as it is) and with the patch, at every corner of
+the row that catches it. The runs with the patch ran in a copy of the project, outside signoff's
+faults check (the patch applied with `patch -p1`, then the entry's build, then the command shown),
+tree named; CPU is the `time -v` user + system time of that command, which is what the fault's rerun
+adds to a signoff run. Ring figures are from the schematic (transistors, pre-layout); the jitter is
+from the model on blocks measured on transistors at that corner, an estimate from simulated
+sensitivities and device noise, not a noise simulation; the logic bench's failures are from the
+Verilated RTL around the loop model.
 
 | fault | slip (file: what) | row that catches it (limit) | figure at each corner of the row: before → with the patch | before: run | with the patch: run | CPU the rerun adds |
 |---|---|---|---|---|---|---|
