@@ -18,7 +18,7 @@ Verilated RTL around the loop model.
 
 | fault | slip (file: what) | row that catches it (limit) | figure at each corner of the row: before → with the patch | before: run | with the patch: run | CPU the rerun adds |
 |---|---|---|---|---|---|---|
-| `fault_circuit_model` | `ip/bias.sp`: the copy of the core into the nbias diode (Np3, Nn3) cut to a quarter, 40 and 20 fins for 160 and 80, at the same 5 µA a fin | `jitter` ≤ 4 ps (the row holds ss only) | ss: 3.74 → 4.62 ps (model, estimate); ring L(1 MHz) −75.66 → −73.80 dBc/Hz | the clean-clone `.ci/run` of tree 7a23612, 2026-12-24, model bench at ss (Luce, Results; Figures with the wire loads doubled, Every figure of every bench: 3.7361 ps, ring L(1 MHz) −75.664 dBc/Hz) | 2026-12-24, tree 0189226 with the patch, `MODEL_JOBS=2 signoff sim build/corners/luce.toml model --corner ss`: jitter 4.62323 ps, row missed | 728 s (12.1 CPU-minutes: one model bench run) |
+| `fault_circuit_model` | `ip/bias.sp`: the copy of the core into the nbias diode (Np3, Nn3) cut to a quarter, 40 and 20 fins for 160 and 80, at the same 5 µA a fin | `jitter` ≤ 4 ps (the row holds ss only) | ss: 3.74 → 4.62 ps (model, estimate); ring L(1 MHz) −75.66 → −73.80 dBc/Hz | the clean-clone `.ci/run` of tree 7a23612, 2026-12-24, model bench at ss (Luce, Results; Figures with the wire loads doubled, Every figure of every bench: 3.7361 ps, ring L(1 MHz) −75.664 dBc/Hz) | 2026-12-24, tree 0189226 with the patch, `MODEL_JOBS=2 signoff sim build/corners/luce.toml model --corner ss`: jitter 4.62323 ps, row missed; again on tree 34f3026 with the committed patch (`signoff sim build/corners/luce.toml model --corner ss`): the same 4.62323 ps and the same rerun (741 + 5 s CPU) | 728 s (12.1 CPU-minutes: one model bench run) |
 | `fault_circuit` | `ip/ring.sp`: the band leg of bit 3 (Nl3, 200 fins) drawn at l=42n, the legs' length before their resize, for l=168n | `band_overlap_ss_cold` ≥ 20 % (ss, −40 °C, 0.735 V; wire 1 and 2) | ss, wire 1: 82.20 → −88.03 %; ss, wire 2: 82.23 → −88.04 % (schematic) | 2026-12-24, tree 67ad344 as it is, `signoff sim build/corners/luce.toml ring --corner ss --at temp=-40 --at vdd=0.735 --at wire=1,2 -j 2` (790 + 6 s CPU) | 2026-12-24, tree b301516 with the patch, the same command: band 8 at DAC 0 7.27 GHz above band 7 at DAC 255 4.46 GHz (wire 1), row missed at both wire loads | 812 s (13.5 CPU-minutes: two ring bench runs) |
 | `fault_logic` | `rtl/luce_seq.sv`: the band step's preset going down computed as acc − step[b − 1], the step up's sign, for acc + step[b − 1]; build `rm -rf build/model`, so that the copy's logic bench builds the patched RTL | `logic_bench`: failed checks = 0 (the row holds tt only; the bench has no corners) | 0 → 56 failed checks of 552 (model): 28 closed-loop band steps down at tt, ss and ff lost lock and passed their phase bound, their presets 70–176 LSB off | 2026-12-24, tree b301516 as it is, `signoff sim build/corners/luce.toml logic --corner tt`: failures 0, checks 552 (as in the `.ci/run` of 7a23612) | 2026-12-24, tree b301516 with the patch, `rm -rf build/model; python3 benches/logic.py`: failures 56; and `signoff run signoff/luce.toml --only faults` with this fault alone (tree 0189226): the fault's run printed logic_bench 56 (at most 0) | 73 s (1.2 CPU-minutes: the model's build from empty and the logic bench) |
 
