@@ -9,7 +9,7 @@
 *            whatever up/dn say, for the open-loop trim windows (PFD held open)
 *   half     in, static logic: high halves Icp (trim windows: +-Icp/2)
 *   trim0..trim3 in, static logic, binary code k = 0..15 (trim0 the LSB): Icp = Icp8*(6 + k)/14
-*   nbias    in, from bias (nmos_lvt nfin=2 diode, 10 uA at tt)
+*   nbias    in, from bias (its nmos_lvt l=42n diode, 5 uA a fin)
 *   pbias    in, from bias; not used by this block (port kept for the block convention)
 *   vprop    out, the proportional node: R = 2 kohm*rfac to vbref, Cr = 150 fF*cfac to vss
 *   vbref    in, from bias; also the dump of both currents. Anywhere in 0.32-0.37 V at ss and ff
