@@ -47,5 +47,8 @@ With `signoff run signoff/luce.toml --only faults`, signoff ran the fault (patch
 `signoff run --only =spec --items=logic_bench` in the copy: 56 s) and then started the rows
 without the patch as `signoff run --only =spec --items=` with no item named, which began every
 bench of the specification at `-j 8`; that run was stopped by its process id, so the faults check
-ended there in an error. The CPU above is the faults' reruns alone; whether a whole signoff run
-also repeats the specification without the patch was not run.
+ended there in an error. With the rows in the same run (`signoff run --only spec,faults -j 2`, on a
+copy whose configuration held the logic bench and this fault alone, 2026-12-24, tree 1a68d40), the
+faults check took the clean figure from the run's own rows and reran only the patched copy: 62 s,
+fault_logic caught by spec:logic_bench, 56 (at most 0). So a whole signoff run adds the faults'
+reruns above and does not repeat the specification without the patches.
