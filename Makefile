@@ -21,7 +21,7 @@ SIGNOFF := signoff
 CONFIG  := signoff/luce.toml
 
 .DEFAULT_GOAL := all
-.PHONY: all build main tools meas lut-tool model lut loop bandstep wire2 doe ring sabb bench test check clean
+.PHONY: all build main tools meas lut-tool model lut loop flow bandstep wire2 doe ring sabb bench test check clean
 
 all: build main
 
@@ -69,6 +69,11 @@ bench: build $(CORNER_CONFIG)
 
 loop: build $(CORNER_CONFIG)
 	$(SIGNOFF) sim $(CORNER_CONFIG) loop --corner $(CORNER)
+
+# The control logic through the kit's OpenROAD flow (flow/flow.py, NUM_CORES = 3): routed timing at
+# the slow and fast library corners and the router's violations (the flow bench, no corners)
+flow: $(CORNER_CONFIG)
+	$(SIGNOFF) sim $(CORNER_CONFIG) flow --corner tt
 
 # The band step with the loop closed, on transistors (benches/bandstep.py), three runs side by
 # side, one ngspice thread each, each in its own folder (build/signoff/bandstep_TAG; its report in
