@@ -39,9 +39,10 @@ export HOLD_SLACK_MARGIN = 20
 # with propagated clocks, then repair_timing_helper and detailed_placement
 export SKIP_CTS_REPAIR_TIMING = 1
 
-# a small block: a loose core, no last-gasp repair
-export CORE_UTILIZATION  = 40
+# a small block: a loose core and placement (denser, detailed routing took most of the flow's
+# CPU), no last-gasp repair
+export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.55
+export PLACE_DENSITY     = 0.40
 export SKIP_LAST_GASP    = 1

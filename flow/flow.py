@@ -45,8 +45,8 @@ set_timing_derate -late {late}
 report_checks -path_delay max -fields {{slew cap}} -digits 1
 report_checks -path_delay min -fields {{slew cap}} -digits 1
 report_check_types -max_slew -max_capacitance -violators
-puts "luce setup [expr {[sta::worst_slack_cmd max] * 1.0e9}]"
-puts "luce hold [expr {[sta::worst_slack_cmd min] * 1.0e9}]"
+puts "luce setup [expr {{[sta::worst_slack_cmd max] * 1.0e9}}]"
+puts "luce hold [expr {{[sta::worst_slack_cmd min] * 1.0e9}}]"
 set n 0
 set a 0.0
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]

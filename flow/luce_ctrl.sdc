@@ -10,6 +10,10 @@ set fb_period 1700.0
 create_clock -name ref -period $ref_period [get_ports clk]
 create_clock -name fb  -period $fb_period  [get_ports fb]
 set_clock_uncertainty 20 [all_clocks]
+# the 5 % derate that sign-off reads the routed logic with, early and late, so that the flow
+# repairs against it too
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
