@@ -84,7 +84,9 @@ First round
      - Decision retimed on ref's falling edge into one flop that alone feeds the adder.
      - Logic bench: StrongARM delay swept 20–200 ps around 128.0, DAC code each cycle, any step
        over one LSB fails, and the adder's result must not move between a rising and the next
-       falling edge. Routed timing: not yet built (flow).
+       falling edge. Flow bench: the routed netlist's timing at the slow and fast libraries (5 %
+       derate), with bb an input 30–150 ps after ref and the retime flop's half period to the
+       DAC register timed (rows flow_setup, flow_hold).
    * - R7
      - The loop settles where the StrongARM samples 50/50: aperture (8–12 ps at ss, estimated from
        the plan's figures) plus

@@ -55,8 +55,9 @@ Blocks, ports and conventions: [doc/blocks.md](doc/blocks.md). Design review:
 
 Every figure below names its run and says whether it comes from the schematic (transistors,
 pre-layout, estimated wire loads) or from the model (the C++ loop model with the Verilated logic,
-its blocks measured on their transistors at that corner by the same bench). No figure comes from an
-extracted layout (ASAP7 draws nothing analog here). Jitter figures are estimates from simulated
+its blocks measured on their transistors at that corner by the same bench). No analog figure comes
+from an extracted layout (ASAP7 draws nothing analog here); the control logic's flow figures come
+from its routed layout on the kit's standard cells, with the flow's extracted parasitics. Jitter figures are estimates from simulated
 sensitivities (the ring's ISF) and device noise (.noise), not a noise simulation. Every run is on
 the blocks with the DAC isolated from iint, the ring's local band drivers, its band legs of
 `nmos_lvt` l=168n (25 fins a step) and the dithered delta-sigma:
@@ -65,7 +66,8 @@ the blocks with the DAC isolated from iint, the ring's local band drivers, its b
   the clean-clone `.ci/run` of tree 7a23612 (2026-12-24, 8 cores; below);
 - the crossings (every block's bench and the whole loop at the four crossings):
   [doc/crossings.md](doc/crossings.md); wire loads doubled: [doc/wire2.md](doc/wire2.md);
-- the ring's factorial sizing: [doc/doe.md](doc/doe.md).
+- the ring's factorial sizing: [doc/doe.md](doc/doe.md);
+- the control logic through the kit's OpenROAD flow: the flow bench on tree 0ac0221 (below).
 
 The clean-clone `.ci/run` of tree 7a23612 (2026-12-24, CI=true, an empty HOME, 8 cores, 77
 minutes, of which signoff's spec items 3998 s): unit tests 1118 passed, 0 failed; lock PASS; spec
@@ -97,11 +99,24 @@ singular matrix and ran again with the bench's other option set (10 GΩ shunt, N
 | model_settle ≤ 20 % (into ± 5 ps) | 1.75 | 6.62 | 5.66 | agree, model against schematic |
 | logic_bench: failed checks = 0 (552 checks, three corners' fits; no listed miss) | 0 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
-| flow_route, flow_setup, flow_hold | not built (flow) | | | — |
+| flow_route: routing violations = 0; flow_setup, flow_hold ≥ 0 ns (worst of the slow and fast libraries, 5 % derate) | 0; 0.0221; 0.0191 | | | flow, routed logic (below) |
+
+The control logic through the kit's stock OpenROAD flow on the ASAP7 standard cells (flow bench,
+`signoff sim build/corners/luce.toml flow --corner tt` on tree 0ac0221, 2026-12-24, NUM_CORES = 3;
+the routed layout with the flow's extracted parasitics, read with one library corner at a time and
+a 5 % derate early and late; constraints in [doc/blocks.md](doc/blocks.md)):
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (ns) | 0.0221 | 0.1941 |
+| worst hold slack (ns) | 0.0631 | 0.0191 |
+| routing violations | 0 | |
+| standard cells; their area | 6230; 826.34 µm² | |
+| flow bench CPU (user + sys, the whole flow) | 1766 s (29.4 min; `signoff sim` 1783 s) | |
 
 The TIE stretch at tt read 1.40–1.70 ps on the blocks before the band legs' resize; why it rose
-was not run. Misses and parts not built, with their reasons, are on `signoff/pending`: the flow
-and the faults, make bandstep's settings owed on the resized legs, the model bench's one
+was not run. Misses and parts not built, with their reasons, are on `signoff/pending`: the faults,
+the flow bench's CPU, make bandstep's settings owed on the resized legs, the model bench's one
 operating point that ran again at ss, and budgets of the plan (PFD reset with wire loads doubled, pump trim range,
 StrongARM hysteresis, ring, model, loop and agree bench CPU, the ring's noise, the bias core's
 current).
@@ -190,7 +205,8 @@ make check    # unit tests (measurements, tables tool, logic, model, bench self-
               # signoff run
 ```
 
-`make bench BENCH=ring CORNER=ss` runs one bench at one corner (`make loop` the transistor loop,
+`make flow` runs the control logic through the kit's OpenROAD flow (the flow bench; its CPU in the
+results above). `make bench BENCH=ring CORNER=ss` runs one bench at one corner (`make loop` the transistor loop,
 about 32 to 36 CPU-minutes by the loop bench runs of 2026-12-24 (CI, the crossings and wire 2); `make bandstep` three band steps
 with the loop closed on transistors side by side: 8 → 9 at tt, 7 → 8 and 8 → 7 at ss with the supply at
 0.70 V, each about 35 to 39 CPU-minutes; those pairs and supplies were chosen on the band legs
@@ -215,6 +231,7 @@ locked limits (`signoff/luce.limits.toml`). Only a last line of `SIGNOFF PASS` i
 | folder | what |
 |---|---|
 | `ip/` | one block a file: bias, ring, dac, pfd, cp, sabb, div2, div678, buf; `luce.sp` wires them |
+| `flow/` | the control logic through the kit's OpenROAD flow: `config.mk`, the SDC `luce_ctrl.sdc`, `flow.py` (the flow bench) |
 | `rtl/` | control logic: `luce_ctrl` (top), `luce_seq`, `luce_fcount`, `luce_lockdet`, `luce_refwd`, `luce_regs`, and the integral path `luce_ipath` (`luce_accum`, `luce_dsm`) |
 | `model/` | C++ event-driven loop model with the Verilated logic: library, `luce_model` command, logic bench |
 | `benches/` | ring, loop, model, logic, dacmm, sabb (command benches) and block decks; `luce_bench.py` the shared ngspice runner; `cosim/` the d_cosim smoke run |

@@ -212,3 +212,47 @@ dacmm bench (`signoff sim signoff/luce.toml dacmm --corner C`, schematic, 40 see
 - Size: 102 devices (the binary cut had 20): 19 sources, 19 cascodes, 38 switches, 16 inverter
   devices, 10 for the reference, cascode bias and dump rail; the output's Ro and Co; 52 wire
   loads.
+
+## Control logic's timing constraints (`flow/luce_ctrl.sdc`)
+
+`luce_ctrl` with every module it instantiates goes through the kit's stock OpenROAD flow on the
+ASAP7 standard cells (`flow/config.mk`, run by `flow/flow.py`: the flow bench, `make flow`).
+Synthesis is at the slow library; placement, the tree and routing are repaired at slow and fast
+together, with hold repaired 20 ps past zero; the routed design is then read with one corner's
+Liberty at a time, slow then fast, with the flow's extracted parasitics. Regular-threshold cells,
+with the kit's low-threshold ones open to the repair's threshold swap. The SDC is in ps and fF and
+names ports only (sign-off reads the layout flat). The bench's figures are in the README's results.
+
+- **ref** (`clk`): 312.5 MHz, 3200 ps; 20 ps uncertainty on both clocks; a 5 % derate early and
+  late, in the SDC so that the flow repairs against what the bench reads.
+- **fb**: its own clock at its fastest: the ring's highest band at the fast crossing (ff, 125 °C,
+  0.665 V) is about 6.3 GHz, 525 MHz at N = 12 ([crossings](crossings.md)); the period is 1700 ps
+  (588 MHz, a ring at 7.06 GHz), 12 % shorter, which also covers the earlier ring's 6.76 GHz.
+- **ref ↔ fb**: asynchronous. Every path between them is a synchronised crossing: fb's Gray count
+  into ref's two flops (`luce_fcount`), ref's 3-bit Gray count and the acknowledge and `closed`
+  into fb's two flops and the request back into ref's (`luce_refwd`), the reset's release into
+  fb's own two-flop release, and the watchdog's `lost` gating the lock flag (a status level, read
+  at `lock` and in STATUS). Each direction has a `set_max_delay` of one destination period, data
+  path only (OpenSTA's `-ignore_clock_latency`, SDC's `-datapath_only`), so that a Gray word's
+  bits reach their first flops within one period of each other and the word moves one bit at a
+  time; the hold relation between the two clocks is cut (`set_false_path -hold`), since their
+  edges are unrelated and the first flop of each synchroniser takes its sample early or late. No
+  `set_clock_groups`: it would also drop the max delays.
+- **bb**: the StrongARM's decision, an input 30 (min) to 150 ps (max) after ref rises, as it
+  settles; it is retimed on ref's falling edge (`luce_accum`, design review R6), so it has half a
+  period less 150 ps to that flop, and the flop's output has the other half through the
+  accumulator and the delta-sigma into the DAC register. This half-period path is the logic's
+  longest at the slow corner, and the reason the low-threshold cells are open to the repair.
+- **rst_n**: asserted asynchronously and released on ref through two flops (`luce_ctrl`), so the
+  port is a false path; the released reset is timed inside as recovery and removal on ref, and
+  into fb's domain as one of the crossings above.
+- **Register port** (`reg_we`, `reg_addr`, `reg_wdata`, `reg_rdata`): on ref; the host's inputs
+  arrive at 30 % of the cycle, and it takes `reg_rdata`, a combinational read of `reg_addr`, 30 %
+  of the cycle before the next edge, which leaves 40 % for the read.
+- **band and dac**: through the ring's local band drivers and the DAC's switch inverters, they
+  must settle within an eighth of a reference cycle (400 ps) of ref's edge, so that a band or
+  code step lands early in its cycle and the DAC's output settles well inside it: output delay
+  2800 ps (max), 0 (min).
+- **sel, trim, fup, fdn, half, open, bias_en, lock, cal_fail, ref_lost**: they change at window
+  boundaries with settle cycles after, or are status: half a cycle (1600 ps).
+- Loads: 2 fF on every output (a kit inverter's gate and its wire); 20 ps input transitions.

@@ -801,3 +801,26 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
 - The two listed band-step misses at ff (+3σ of the legs, 7 -> 8: 706.8 ps against a 612.9 ps
   bound) pass on the resized legs (403.9 ps against 607.4 ps; the step 186.6 LSB at +3σ, nominal
   136.9, first fill 123.0); they left the list of misses.
+
+## Control logic through the kit's OpenROAD flow (flow/)
+
+- **The SDC stopped the flow at its first read**: OpenSTA does not know SDC's
+  `set_max_delay -datapath_only` (STA-0563). Fix: its own spelling, `-ignore_clock_latency`.
+- **Hold misses between ref and fb** (−54 ps at the fast corner, fb's Gray bit into ref's first
+  synchroniser flop, the tree's report of the flow's first run): the max delays of the crossings
+  leave their hold relation in place, and between unrelated edges it means nothing. Fix:
+  `set_false_path -hold` both ways between the two clocks.
+- **Setup miss at the slow corner on the R6 path** (−249 ps after the tree, −206 after the
+  flow's repair, same run): the StrongARM's decision, retimed on ref's falling edge, has half a
+  period through the accumulator's adder and the delta-sigma into the DAC register, and the
+  regular-threshold cells alone do not make it at the kit's slow library. Fix: the kit's
+  low-threshold cells open to the repair's threshold swap (`ASAP7_USE_VT = RVT LVT`), and the
+  5 % derate put in the SDC so that the flow repairs against what the bench reads.
+- **The flow bench exited after a complete flow** (IndexError in `flow/flow.py`): the STA
+  script's Tcl braces went through Python's `str.format`. Fix: the braces doubled; the routed
+  result of that run was read again by the mended script (the README names the runs).
+- **The flow took 32 CPU-minutes** (user + sys of its steps, the run above, most of it in
+  detailed routing, which started from about 1,400 violations), over the plan's 10 (architecture,
+  benches). Partly mended: a looser core and placement (utilisation 40 → 30 %, density
+  0.55 → 0.40), with no last-gasp repair as before; the router's first pass still starts from
+  about 1,300 violations, and the rest of the excess is on `signoff/pending` (flow_cpu).
