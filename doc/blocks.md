@@ -237,12 +237,14 @@ names ports only (sign-off reads the layout flat). The bench's figures are in th
   bits reach their first flops within one period of each other and the word moves one bit at a
   time; the hold relation between the two clocks is cut (`set_false_path -hold`), since their
   edges are unrelated and the first flop of each synchroniser takes its sample early or late. No
-  `set_clock_groups`: it would also drop the max delays.
+  `set_clock_groups`: like a false path, an asynchronous clock group outranks a max delay in SDC's
+  precedence, and would leave the crossings untimed.
 - **bb**: the StrongARM's decision, an input 30 (min) to 150 ps (max) after ref rises, as it
   settles; it is retimed on ref's falling edge (`luce_accum`, design review R6), so it has half a
   period less 150 ps to that flop, and the flop's output has the other half through the
-  accumulator and the delta-sigma into the DAC register. This half-period path is the logic's
-  longest at the slow corner, and the reason the low-threshold cells are open to the repair.
+  accumulator and the delta-sigma into the DAC register. With regular-threshold cells alone this
+  half-period path missed setup at the slow corner (design failures), which is why the
+  low-threshold cells are open to the repair.
 - **rst_n**: asserted asynchronously and released on ref through two flops (`luce_ctrl`), so the
   port is a false path; the released reset is timed inside as recovery and removal on ref, and
   into fb's domain as one of the crossings above.
