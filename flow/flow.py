@@ -12,6 +12,7 @@ unread line exits non-zero.
 Usage: python3 flow/flow.py [RUN_FOLDER]
 """
 import json
+import math
 import os
 import re
 import resource
@@ -115,14 +116,17 @@ def main():
 
     # routing violations: the detailed router's count after its last iteration
     route_json = os.path.join(logs, "5_2_route.json")
+    key = "detailedroute__route__drc_errors"
     if not os.path.isfile(route_json):
         fail(f"missing {route_json}")
-    with open(route_json) as f:
-        metrics = json.load(f)
-    key = "detailedroute__route__drc_errors"
-    if key not in metrics:
+    try:
+        with open(route_json) as f:
+            metrics = json.load(f)
+        violations = int(metrics[key]) if isinstance(metrics, dict) and key in metrics else None
+    except (ValueError, TypeError):
+        fail(f"{route_json} could not be read")
+    if violations is None:
         fail(f"{route_json} has no {key}")
-    violations = int(metrics[key])
 
     # the platform's Liberty lists, as the flow's own make expands them
     libs = {}
@@ -155,6 +159,8 @@ def main():
             try:
                 vals[k] = float(m.group(1))
             except ValueError:
+                vals[k] = float("nan")
+            if not math.isfinite(vals[k]):
                 fail(f"unreadable '{k}' line in {log}: {m.group(0)}")
         slack[corner] = (vals["setup"], vals["hold"])
         cells, area = int(vals["cells"]), vals["area"]
