@@ -26,6 +26,13 @@ Verilated RTL around the loop model.
 The three reruns of the circuit and logic faults add about 27 CPU-minutes to a signoff run, and
 the flow's fault one flow run, about 27 more (the flow bench's CPU is on `signoff/pending`).
 
+In signoff's own faults check, in the clean-clone `.ci/run` of tree 11c9f76 (2026-12-24, 8 cores),
+the four were caught, each with the figure of the runs above: fault_logic by logic_bench, 56 (at
+most 0); fault_circuit_model by jitter, 4.62323 ps at ss (at most 4); fault_circuit by
+band_overlap_ss_cold, −88.04 % at wire 1 and 2 (at least 20); fault_flow by flow_setup,
+−1.7514 ns (at least 0). The check took 728 s of wall time after the spec items, the four reruns
+side by side.
+
 Chosen rows. The jitter row is the model bench's only row at one corner (ss), so its fault costs
 one model bench run where the bandwidth, peaking, lock and relock rows would cost three; the bias's
 noise is most of the ring's (design failures, bias), and its copy into the nbias diode is a place
