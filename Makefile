@@ -6,6 +6,8 @@
 #                 cost of the tt run it replaces), its progress shown as it runs
 #                 (make MAIN_CORNER=tt for another corner)
 #   make check    unit tests (measurements, tables tool, logic, model), then `signoff run`
+#   make flow     the control logic through the kit's OpenROAD flow (the flow bench): routed timing at
+#                 the slow and fast libraries, the router's violations
 #   make bandstep the band step with the loop closed, on transistors: one bit at tt, 7 -> 8 and
 #                 8 -> 7 at ss, side by side (no row reads it)
 #   make wire2    every bench with corners at tt, ss and ff with wire loads as estimated and

@@ -243,5 +243,5 @@ locked limits (`signoff/luce.limits.toml`). Only a last line of `SIGNOFF PASS` i
 | `meas/` | C++ measurement library and CLI: period, TIE, phase error, spur, charge |
 | `tools/` | `lut` (gm/ID and stage-delay tables), `kitcells.py` (kit cells for standalone decks) |
 | `signoff/` | the locked limits' copy, `luce.toml` (cells, benches), `pending` |
-| `tests/` | unit tests runner, the logic's Icarus benches (`rtl/`), python tests (`py/`), cases written here (`cases/`) |
+| `tests/` | unit tests runner, the logic's Icarus benches (`rtl/`), python tests (`py/`), cases written here (`cases/`), the planted faults' patches (`faults/`, [doc/faults.md](doc/faults.md)) |
 | `doc/` | blocks, registers, model, design review, failures |
