@@ -692,6 +692,16 @@ class Loop:
     def run(self, name, deck):
         return lb.run(self.env.dir, name, deck)
 
+    def cosim_arg(self, vvp):
+        """The Icarus image as d_cosim's sim_args names it: relative to the run folder, where
+        ngspice runs, since ngspice lowercases the deck's text and an absolute path with a capital
+        letter in it (a project cloned to /tmp/tmp.AbC) would name no file, leaving the logic
+        unconnected."""
+        rel = os.path.relpath(vvp, self.env.dir)
+        if rel != rel.lower():
+            raise BenchError(f"the Icarus image {rel} has a capital letter, which ngspice lowercases")
+        return rel
+
     def path(self, name):
         return os.path.join(self.env.dir, name)
 
@@ -897,7 +907,7 @@ class Loop:
             bands=bands,
             pnodes=" ".join(f"p{k}" for k in range(16)), fnodes=" ".join(f"f{k}" for k in range(3)),
             pdig=" ".join(f"p{k}_d" for k in range(16)), fdig=" ".join(f"f{k}_d" for k in range(3)),
-            vvp=logic["vvp"] if logic else self.vvp, dacdrv=dacdrv, **x, meas=meas, rprop=self.rprop, consts="\n".join(consts),
+            vvp=self.cosim_arg(logic["vvp"] if logic else self.vvp), dacdrv=dacdrv, **x, meas=meas, rprop=self.rprop, consts="\n".join(consts),
             start=start, uic=uic,
             dsave=" ".join(f"v(d{k})" for k in range(8)), asave=" ".join(f"v(a{k})" for k in range(8)))
 
