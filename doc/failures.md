@@ -835,3 +835,15 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
   benches). Partly mended: a looser core and placement (utilisation 40 → 30 %, density
   0.55 → 0.40), with no last-gasp repair as before; the router's first pass still starts from
   about 1,300 violations, and the rest of the excess is on `signoff/pending` (flow_cpu).
+
+## The loop bench in a folder with a capital letter in its path
+
+- **Every loop and agree run failed in a clean clone under `/work/ci5.BZJi`** ("the DAC's LSB
+  hardly moved: the integral path did not act"; agree: "the gear moved 0 times"), while the same
+  tree passed in a clone under `/work/ci4` (clean-clone CI runs of 2026-12-24). Cause: ngspice
+  lowercases the deck's text, the quoted `sim_args` of d_cosim included, so the Icarus image's
+  absolute path became `/work/ci5.bzji/...`, which names no file; the co-simulator started with
+  no ports ("mismatched XSPICE/co-simulator input counts: 25/0") and the logic stayed unconnected.
+  A clone under `mktemp -d` (`/tmp/tmp.XXXXXXXXXX`) meets the same. Fix: benches/loop.py names the
+  image relative to the run folder, where ngspice runs (agree and bandstep write their decks
+  through it), and refuses an image name with a capital letter.
