@@ -79,7 +79,12 @@ PASS luce. Each of the 109 figures of the rows that the clean-clone run of tree 
 run's, to the digit printed; the flow's three are new. No transient stopped; one operating point
 of the model bench at ss (dax_b10_c224, in the model bench and again in the agree bench) met a
 singular matrix and ran again with the bench's other option set (10 GΩ shunt, Newton first), on
-`signoff/pending`. The commits after that tree change docs and `signoff/pending` only.
+`signoff/pending`. A second clean-clone run, of tree 0056a1e in a folder with capital letters
+(`/work/ci5.BZJi`, 2026-12-24), failed every loop and agree run: ngspice lowercased d_cosim's
+absolute path to the logic's Icarus image (design failures). The loop bench now names the image
+relative to its run folder; in a clone under `/work/ciUp.XyZ` its phase and trim runs connected
+the logic and matched the run of 11c9f76 line for line (loop bench at tt, started 2026-12-24), and
+the whole `.ci/run` has not been run again on that tree.
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|
