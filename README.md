@@ -82,9 +82,10 @@ singular matrix and ran again with the bench's other option set (10 GΩ shunt, N
 `signoff/pending`. A second clean-clone run, of tree 0056a1e in a folder with capital letters
 (`/work/ci5.BZJi`, 2026-12-24), failed every loop and agree run: ngspice lowercased d_cosim's
 absolute path to the logic's Icarus image (design failures). The loop bench now names the image
-relative to its run folder; in a clone under `/work/ciUp.XyZ` its phase and trim runs connected
-the logic and matched the run of 11c9f76 line for line (loop bench at tt, started 2026-12-24), and
-the whole `.ci/run` has not been run again on that tree.
+relative to its run folder; in a clone under `/work/ciUp.XyZ` (loop bench at tt, 2026-12-24) its
+trim, phase and closed-loop runs connected the logic and matched the run of 11c9f76 line for line
+(gear shifted at cycle 61, DAC mean code 128.188, schematic). The whole `.ci/run` has not been run
+again on that tree.
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|
