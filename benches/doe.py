@@ -103,10 +103,12 @@ DELVT_CHECK = 0.010                  # V: delvtrand of the sign check
 REPLICATES = 5
 MC_RUNS = 160
 MC_SEED0 = 1001
-NPER = 6                             # periods measured a transient (the ring bench: 10). Trial 0,
-                                     # seed 1, all 32 transients, 6 against 10: largest move
-                                     # +0.030 % (band 8, DAC 255), 0.63 of the CPU; 4 moved it
-                                     # +0.056 % (the DAC-255 runs settle slowest; doc/doe.md)
+NPER = 6                             # periods measured a transient after the ring bench's
+                                     # SKIP (the ring bench's bands: 2). With the ring bench's
+                                     # earlier window (2 dropped, 10 measured), trial 0, seed 1,
+                                     # all 32 transients, 6 against 10: largest move +0.030 %
+                                     # (band 8, DAC 255), 0.63 of the CPU; 4 moved it +0.056 %
+                                     # (the DAC-255 runs settle slowest; doc/doe.md)
 JOBS = int(os.environ.get("DOE_JOBS", "5"))
 NPER = int(os.environ.get("DOE_NPER", NPER))    # another count only to compare counts
 F_LOW_MAX, F_HIGH_MIN, OVERLAP_MIN = RING.F_LOW_MAX, RING.F_HIGH_MIN, 20.0

@@ -1,46 +1,67 @@
 #!/usr/bin/env python3
 """Ring bench: the oscillator core (ring + DAC + bias) on transistors at one corner and wire setting.
 
-Each band is run at DAC code 0 and 255; the band and code nearest 5.0 GHz is then run with vprop
-fed from vbref through the pump's resistor (2 kohm*rfac, with the pump's ripple capacitor
-150 fF*cfac), at the DAC's thermometer carries, and with vprop moved through the
-same resistor to vbref +-10 mV (Kvp) and vbref +-0.1 V (the +-Icp/2 trim chord). DAC bits are
-tied to the rails; each band pin is driven by a kit INVx1 (on vdd, its input at the rail that
-gives the bit, 0.5 fF*wire*cfac on the pin) as the logic drives it, and the 5 GHz point is run
-once more with the band pins tied to the rails: band_pin_move_pct is the driven frequency against
-the tied one, in % of the tied one (design review H2). ck and ckb are each loaded by an inverter like the next stage's input
-(4+4 fins, ~1 fF; the divide-by-2 presents 7 fins) and 0.5 fF*wire*cfac of wire.
+The deck is benches/ring.sp, a plain ngspice deck. Before each run this script writes ring_run.sp
+in the run folder, which the deck includes: the corner's header (or a copy with the supply or the
+temperature moved), the netlist, the band bits, the DAC bits, iint's start vi0, vprop's offset dvp
+from vbref, the band pins' block and the .tran line. Each band pin is driven by a kit INVx1 on vdd
+whose input sits at the rail that gives the bit, with 0.5 fF*wire*cfac on the pin, as the logic
+drives it; the tied block puts the pins at the rails. ck and ckb are each loaded by an inverter
+like the next stage's input (4+4 fins, ~1 fF; the divide-by-2 presents 7 fins) and 0.5 fF*wire*cfac
+of wire; vprop is fed from vbref through the pump's resistor (2 kohm*rfac) with the pump's ripple
+capacitor (150 fF*cfac); the DAC's bits are tied to the rails.
 
-Frequency: rising crossings of ck at vdd/2, linearly interpolated, over 10 periods after the
-first 2 (the ring is kicked by .ic, with iint started at the previous run's mean, so nbias and
-vprop get no start-up kick: at band 15, tt, the second and later periods then agree within
-0.01 %). Max step min(3 ps, T/60); >= 50 steps a measured period is checked.
-Ring current: the ring's own supply, averaged over the same 10 periods.
+Runs (73 or 74 a setting, one ngspice at a time):
+- band 0 at DAC 0 once to find iint's start there, then every band at DAC code 0 and 255 (32
+  runs): f_low_ghz, f_high_ghz, overlap_pct, margins;
+- the band and code nearest 5.0 GHz, with driven pins and with tied pins from the same state and on
+  the same time grid: band_pin_move_pct, the driven frequency against the tied one in % of the
+  tied one (design review H2); ring current, duty, vbref, the bias probe;
+- vprop moved through the pump's resistor to vbref +-10 mV (Kvp) and +-0.1 V (the +-Icp/2 trim
+  chord), four runs;
+- the corner's header with the supply moved 35 mV inside the specification's range (0.665-0.735 V)
+  on each side that has room (tt both ways, ss upward, ff downward) and with the temperature moved
+  10 C inside -40..125 C, same band and code: push_up_mhz_per_mv, push_dn_mhz_per_mv and
+  drift_mhz_per_c are the frequency's slopes over those steps (push_mhz_per_mv is the larger in
+  size, with its sign), drift_lsb_per_c the drift over the band's mean DAC LSB there, and
+  track_up_c, track_dn_c how far the die may warm or cool before the code that holds 5 GHz reaches
+  a DAC rail (linear in both);
+- the carries (design review H1): at the 5 GHz point's band, each thermometer carry 16k-1 -> 16k
+  (k = 1..15) and a step of the LSB alone (136 -> 137, dac_step_ctrl_lsb) as a pair of runs from
+  the same state (same .ic and iint start, same stop time and time grid). A step is
+  f(16k) - f(16k-1) in LSB of the band's mean step (f(255) - f(0))/255; dac_step_max_lsb and
+  dac_step_min_lsb are the largest and smallest of the 15, dac_mid_step_lsb the 127 -> 128 one.
+  Each run starts at its own code's operating point: a code stepped inside one transient leaves
+  a tail of its step on the ring for about a nanosecond while the DAC's steered nodes settle, so
+  the pair measures the static step that the rows hold.
 
-At the 5 GHz point the bench also runs the corner's header with the supply moved 35 mV inside the
-specification's range (0.665-0.735 V) on each side of the corner's supply that has room (tt both
-ways, ss upward, ff downward) and with the temperature moved 10 C inside -40..125 C, same band and
-code: push_up_mhz_per_mv, push_dn_mhz_per_mv and drift_mhz_per_c are the frequency's slopes over
-those steps (push_mhz_per_mv is the larger in size, with its sign), drift_lsb_per_c the drift over
-the band's mean DAC LSB there, and track_up_c, track_dn_c how far the die may warm or cool before
-the code that holds 5 GHz reaches a DAC rail (linear in both).
-Bias and margins: ibias_ua is the current of an nmos_lvt nfin=2 l=42n mirror of nbias at
-vds = vdd/2 (the reference that every mirror sees) at the 5 GHz point; margin_low_pct and
+Frequency: the ring is kicked by .ic (iint started near its mean, from the runs before, so that
+nbias and vprop get no kick); the kick decays by about half a period on the DAC's output
+capacitor and iint, by a part that depends on the code over about four. SKIP = 4 rising edges of
+ck are dropped, then NPER = 2 periods are measured in the bands' runs and NPER_PAIR = 4 at the
+5 GHz point and in the carries (their Kvp, chord, pushing and drift runs use f5's window, so that
+their kick cancels against its), from ck's rising crossings at vdd/2, linearly interpolated, and
+likewise from ck's falling crossings and ckb's rising and falling ones (N + 1 of each kind, one a
+period, up to the window's last rising edge of ck): the period is the mean of the four, and a
+step (the carries, the pins) the mean of the four steps.
+The kinds fall at different phases of the time grid, whose error moves a crossing by tens of fs
+at 3 ps steps and does not average out over a few periods: dac_step_err_lsb, the measurement's
+own error, is the largest standard error of a step over its four kinds, over the 16 pairs.
+Max step: 54 steps a period at the run's expected frequency in the bands, 60 at the 5 GHz point
+and in the carries; >= 50 steps a measured period is checked. A run lasts 0.9 + SKIP + N periods
+at 0.985 of its expected frequency (the bands' from the bands before it, the carries' from the
+straight line through the band's ends); a run whose ring comes out slower is rerun once, set up
+from what it showed.
+Ring current: the ring's own supply, averaged over the measured periods. ibias_ua is the current
+of an nmos_lvt nfin=2 l=42n mirror of nbias at vds = vdd/2 at the 5 GHz point; margin_low_pct and
 margin_high_pct are how far band 0 at DAC 0 lies under 3.75 GHz and band 15 at DAC 255 above
 5.0 GHz, in % of those limits; leg_drain_v is the mean drain voltage of the largest band leg (band
 bit 3) at band 15, DAC 255, where the legs sit lowest.
-Carries (design review H1): at the 5 GHz point's band, each thermometer carry 16k-1 -> 16k
-(k = 1..15) is a pair of runs started from the same state (same .ic and iint start, same stop
-time and step, set from the band's bottom) over NPER_CARRY periods; a step is f(16k) - f(16k-1)
-in LSB of the band's mean step (f(255) - f(0))/255. dac_step_max_lsb and dac_step_min_lsb are the
-largest and smallest of the 15, dac_mid_step_lsb the 127 -> 128 one. The measurement's own error:
-each pair's step over the first and the second half of its window (they see different settling
-and time steps); dac_step_err_lsb is the largest half-difference. A step of the LSB alone
-(136 -> 137, dac_step_ctrl_lsb) is run the same way. Every step is logged.
 A run that stops (ngspice's "timestep too small", an error line) fails the bench.
 
-Prints only 'name = number' figures on stdout; the log goes to stderr. Exits non-zero when a run
-fails or a measurement is missing, before printing any figure.
+Prints only 'name = number' figures on stdout; the log goes to stderr, with each run's time points
+and the bench's ngspice CPU. Exits non-zero when a run fails or a measurement is missing, before
+printing any figure.
 Environment (from signoff): SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, PDK_ROOT.
 ngspice runs through benches/luce_bench.py, which voids a run on any error line of its log.
 `python3 benches/ring.py --selftest` checks the measurements on signals with known answers.
@@ -54,9 +75,14 @@ import sys
 import luce_bench as LB
 from luce_bench import BenchError
 
-T_START = 0.05e-9     # s of start-up after the kick, before the first period counted below
-SKIP = 2              # rising edges of ck dropped after the kick
-NPER = 10             # periods measured
+SKIP = 4              # rising edges of ck dropped after the kick
+NPER = 2              # periods measured in the bands' runs
+NPER_PAIR = 4         # periods measured at the 5 GHz point (Kvp, chord, pushing, drift, the
+                      # band pins) and in the carries, whose step is 3e-4 of the frequency
+STEPS = 54            # time steps a period at the run's expected frequency (>= 50 are checked)
+STEPS_5G = 60         # the same at the 5 GHz point and in the carries
+F_MARGIN = 0.985      # a run lasts for its periods at this share of its expected frequency
+FIRST_EDGE = 0.9      # periods from the kick to ck's first rising crossing, at most
 F_TARGET = 5.0        # GHz: the half-rate clock at ratio 16
 DV_KVP = 0.010        # V: vprop step each side for Kvp
 DV_CHORD = 0.100      # V: vprop step each side for the trim chord
@@ -66,15 +92,24 @@ VDD_RANGE = (0.665, 0.735)   # V: the specification's supply, 0.7 V +-5 %
 TEMP_RANGE = (-40.0, 125.0)  # C: the specification's temperature range
 F_LOW_MAX = 3.75      # GHz: band 0 at DAC 0 must reach down to it (row range_low)
 F_HIGH_MIN = 5.0      # GHz: band 15 at DAC 255 must reach up to it (row range_high)
-NPER_CARRY = 30       # periods measured in each carry run: the two halves of the window agree
-                      # to well under 0.1 LSB (dac_step_err_lsb)
 CARRIES = [(16 * k - 1, 16 * k) for k in range(1, 16)]   # the thermometer carries 15->16 .. 239->240
 MID_CARRY = (127, 128)                                   # the largest one, as dac_mid_step_lsb
 CONTROL = (136, 137)  # a step of the LSB alone, run the same way: the ring's own 1-LSB step
+DECK_FILE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "ring.sp")
+RUN_FILE = "ring_run.sp"     # what the deck includes: written before each run
+DATA_FILE = "ring.dat"       # what the deck writes
 
 
 def log(*a):
     print(*a, file=sys.stderr, flush=True)
+
+
+def read_deck(path=DECK_FILE):
+    with open(path) as f:
+        return f.read()
+
+
+DECK = read_deck()    # the plain deck; benches/doe.py adds mismatch to its load inverters
 
 
 class ShortRun(BenchError):
@@ -126,10 +161,21 @@ def mean_over(t, y, ta, tb):
     return acc / (tb - ta)
 
 
-def measure(t, v, level, skip=SKIP, nper=NPER):
-    """Period, duty and window of the clock v(t): NPER periods after SKIP rising edges.
-    Returns (period_s, duty_pct, ta, tb). Raises ShortRun when the clock runs but too few
-    edges came, BenchError when it does not run."""
+EDGES = ("ck_rise", "ck_fall", "ckb_rise", "ckb_fall")   # the crossings that time the ring
+
+
+def measure(t, v, level, skip=SKIP, nper=NPER, vb=None):
+    """Period, duty and window of the clock v(t) (ck), and of its neighbour vb(t) (ckb, one stage
+    later) if given: nper periods after skip rising edges of v. The window runs from v's rising
+    edge rise[skip] to rise[skip + nper]; each kind of crossing (v rising, v falling, vb rising,
+    vb falling) gives a period from its nper + 1 crossings after rise[skip - 1] up to the
+    window's end, one a period. Returns a dict: periods (kind -> s), period (their mean), duty
+    (%, v high over the window), ta, tb, rise (v's rising crossings of the window). Raises
+    ShortRun when the clock runs but too few edges came, BenchError when it does not run or a
+    period holds other than one crossing of a kind."""
+    if skip < 1:
+        raise BenchError("skip %d: the crossings count from a rising edge before the window"
+                         % skip)
     rise, fall = crossings(t, v, level)
     need = skip + nper + 1
     if len(rise) < need:
@@ -139,13 +185,27 @@ def measure(t, v, level, skip=SKIP, nper=NPER):
             raise ShortRun(msg, 0.9 * f_seen)
         raise BenchError(msg)
     ta, tb = rise[skip], rise[skip + nper]
+    kinds = [("ck_rise", rise), ("ck_fall", fall)]
+    if vb is not None:
+        rb, fb = crossings(t, vb, level)
+        kinds += [("ckb_rise", rb), ("ckb_fall", fb)]
+    periods = {}
+    for name, edges in kinds:
+        picked = []
+        for k in range(skip, skip + nper + 1):
+            e = [x for x in edges if rise[k - 1] < x <= rise[k]]
+            if len(e) != 1:
+                raise BenchError("%d %s crossings in period %d" % (len(e), name, k - 1))
+            picked.append(e[0])
+        periods[name] = (picked[-1] - picked[0]) / nper
     high = 0.0
     for k in range(skip, skip + nper):
         fl = [x for x in fall if rise[k] < x < rise[k + 1]]
         if len(fl) != 1:
             raise BenchError("%d falling edges in period %d" % (len(fl), k))
         high += fl[0] - rise[k]
-    return (tb - ta) / nper, 100 * high / (tb - ta), ta, tb
+    return dict(periods=periods, period=sum(periods.values()) / len(periods),
+                duty=100 * high / (tb - ta), ta=ta, tb=tb, rise=rise[skip:skip + nper + 1])
 
 
 def least_overlap(f0, f255):
@@ -221,23 +281,44 @@ def step_lsb(f_lo, f_hi, lsb_mhz):
     return 1e3 * (f_hi - f_lo) / lsb_mhz
 
 
-def window_freq(edges, a, b):
-    """Frequency (GHz) over the periods a..b of a list of rising edges (s): (b - a)/span."""
-    if not 0 <= a < b < len(edges):
-        raise BenchError("periods %d..%d outside %d edges" % (a, b, len(edges)))
-    return 1e-9 * (b - a) / (edges[b] - edges[a])
+def pair_step(lo, hi, lsb_mhz):
+    """A step between two runs of a pair, in LSB of lsb_mhz: the step that each kind of crossing
+    gives (the kinds sample the time grid at different phases), their mean, and the mean's
+    standard error (their sample deviation over the square root of their count), the
+    measurement's own error. lo, hi: dicts with 'fk', kind -> frequency (GHz), the same kinds."""
+    if sorted(lo["fk"]) != sorted(hi["fk"]) or len(lo["fk"]) < 2:
+        raise BenchError("pair with kinds %s and %s" % (sorted(lo["fk"]), sorted(hi["fk"])))
+    st = [step_lsb(lo["fk"][k], hi["fk"][k], lsb_mhz) for k in sorted(lo["fk"])]
+    n = len(st)
+    mean = sum(st) / n
+    sd = math.sqrt(sum((x - mean) ** 2 for x in st) / (n - 1))
+    return mean, sd / math.sqrt(n), dict(zip(sorted(lo["fk"]), st))
 
 
-def half_steps(e_lo, e_hi, lsb_mhz):
-    """A pair's step measured over the first and the second half of its window, in LSB: the
-    halves see different settling and different time steps, so their difference bounds the
-    whole window's own error (about half of it)."""
-    n = min(len(e_lo), len(e_hi)) - 1
-    if n < 2:
-        raise BenchError("%d periods: no halves" % n)
-    h = n // 2
-    return (step_lsb(window_freq(e_lo, 0, h), window_freq(e_hi, 0, h), lsb_mhz),
-            step_lsb(window_freq(e_lo, h, 2 * h), window_freq(e_hi, h, 2 * h), lsb_mhz))
+def run_plan(f_est, nper, skip=SKIP, steps=STEPS, margin=F_MARGIN, f_step=None,
+             first=FIRST_EDGE):
+    """Stop time and longest step (s) of a run expected at f_est GHz: the first rising edge comes
+    within first periods of the kick, then skip + nper periods, all at margin * f_est (a ring
+    slower than that is rerun); steps a period at f_step (f_est unless given)."""
+    if not f_est > 0 or (f_step is not None and not f_step > 0):
+        raise BenchError("expected frequency %.6g GHz (steps at %s)" % (f_est, f_step))
+    tstop = (skip + nper + first) / (margin * f_est * 1e9)
+    tmax = 1 / (steps * (f_step or f_est) * 1e9)
+    return tstop, tmax
+
+
+def band_guess(f0, f255, first=(2.3, 2.7)):
+    """Expected frequencies (GHz) of the next band at DAC 0 and 255 from the bands measured so
+    far: the first band's from first; then the last band's bottom plus its step from the one
+    before (the step of band 0 to 1 taken as 6 % of band 0, the least over the corners), and its
+    top as that bottom plus the last band's span."""
+    if len(f0) != len(f255):
+        raise BenchError("band lists of lengths %d and %d" % (len(f0), len(f255)))
+    if not f0:
+        return first
+    step = f0[-1] - f0[-2] if len(f0) > 1 else 0.06 * f0[-1]
+    g0 = f0[-1] + step
+    return g0, g0 + (f255[-1] - f0[-1])
 
 
 def pin_move_pct(f_driven, f_tied):
@@ -275,111 +356,55 @@ def read_wrdata(path, ncols):
 
 # --- the bench ---------------------------------------------------------------------------------
 
-DECK = """* ring bench run {name}: ring + dac + bias at band {band}, DAC code {code}
-.include {header}
-.include {netlist}
-* supplies: the ring alone on vddr, so its current is measured; bias and DAC on vdd
-vdd  vdd  0 {{vdd}}
-vddr vddr 0 {{vdd}}
-* bias, enabled
-xbias vdd 0 vdd nbias pbias vbref bias
-* vprop: from {vsrc} through the pump's resistor, with its ripple capacitor
-rprop {vsrc} vprop {{2k*rfac}}
-cprop vprop 0 {{150f*cfac}}
-{vset}
-* the oscillator core; DAC bits tied to the rails, band pins {pins}
-.include {kit}
-{drivers}
-xring vddr 0 {bands} iint vprop nbias ck ckb ring
-xdac  vdd 0 nbias {dbits} iint dac
-* next stages: ck -> buffer input, ckb -> divide-by-2 clock input
-nlp1 ckl  ck  vdd vdd pmos_lvt nfin=4 l=20n
-nln1 ckl  ck  0   0   nmos_lvt nfin=4 l=20n
-nlp2 ckbl ckb vdd vdd pmos_lvt nfin=4 l=20n
-nln2 ckbl ckb 0   0   nmos_lvt nfin=4 l=20n
-* wire loads of the nets between blocks, as in the top level
-cwck   ck    0 {{0.5f*wire*cfac}}
-cwckb  ckb   0 {{0.5f*wire*cfac}}
-cwiint iint  0 {{0.5f*wire*cfac}}
-cwvp   vprop 0 {{0.5f*wire*cfac}}
-cwnb   nbias 0 {{0.5f*wire*cfac}}
-cwvb   vbref 0 {{0.5f*wire*cfac}}
-{bandwires}
-cwl1   ckl   0 {{0.15f*wire*cfac}}
-cwl2   ckbl  0 {{0.15f*wire*cfac}}
-* what the load inverters drive in turn (~1 fF): unloaded, their sub-ps edges stopped ff runs
-cll1   ckl   0 {{1f*cfac}}
-cll2   ckbl  0 {{1f*cfac}}
-* probe of the bias: a 2-fin mirror of nbias at vds = vdd/2 (instrument: 0.2 fF more on nbias)
-vmb    mb    0 {{vdd/2}}
-nmb    mb    nbias 0 0 nmos_lvt nfin=2 l=42n
-* kick: an odd ring has no consistent state with these levels; iint starts near its running mean
-* (from the previous run), or its jump would couple into nbias and vprop and settle for ~1 ns
-.ic v(xring.n1)=0 v(xring.n2)={{vdd}} v(xring.n3)={{vdd}} v(iint)={vi0:.4f}
-+ {gates}
-* rshunt: nodes between two off devices (a DAC source behind its off switch, a leg's thermal
-* node) made the operating point's matrix singular (ff at 125 C, 0.665 V: Nb0's thermal node and
-* iint; ff with wire loads doubled: the DAC's m2); 1 Gohm from each node to ground draws under
-* 0.74 nA, 2e-3 of the DAC's LSB at iint. noopiter: the first plain Newton attempt from the .ic
-* state met a singular matrix at ck's and ckb's inverters and at the bias probe (ff at -40 C, ss
-* with R -20 %, tt at 0.735 V, with the segmented DAC); straight to gmin stepping, none does
-.options rshunt=1e9 noopiter
-.control
-tran {tmax} {tstop} 0 {tmax}
-wrdata {name}.dat v(ck) i(vddr) v(vbref) v(iint) i(vmb) v(xring.m3)
-.endc
-.end
-"""
-
-
-def bits(code, n):
-    return " ".join("vdd" if (code >> i) & 1 else "0" for i in range(n))
-
-
 KIT_INV = "INVx1_ASAP7_75t_R"   # the logic's band-pin driver (pins VSS VDD A Y)
 
 
-def band_pins(band, driven):
-    """The ring's band pins: (the four nets on xring, the driver lines, the pins' wire loads).
-    Driven: each pin from a kit INVx1 on vdd whose input sits at the rail that gives the bit
-    (band bit high = leg on), with 0.5 fF*wire*cfac on the pin as every net between blocks;
-    tied: the pins at the rails."""
+def bit_list(code, n):
+    """The bits of code, LSB first."""
+    if not 0 <= code < (1 << n):
+        raise BenchError("code %d outside 0..%d" % (code, (1 << n) - 1))
+    return [(code >> i) & 1 for i in range(n)]
+
+
+def pin_block(band, driven):
+    """The band pins' lines of the run file. Driven: each pin from a kit INVx1 on vdd whose input
+    sits at the rail that gives the bit (band bit high = input low = leg on), 0.5 fF*wire*cfac on
+    the pin as on every net between blocks, the pin's .ic at its level; tied: the pins at the
+    rails."""
+    b = bit_list(band, 4)
     if not driven:
-        return bits(band, 4), "* band pins tied to the rails", "* (no band pin nets)"
-    drv = "\n".join("xbdrv%d 0 vdd %s b%d %s" % (k, "0" if (band >> k) & 1 else "vdd", k, KIT_INV)
-                    for k in range(4))
-    wires = "\n".join("cwb%d b%d 0 {0.5f*wire*cfac}" % (k, k) for k in range(4))
-    return " ".join("b%d" % k for k in range(4)), drv, wires
+        return ["* band pins tied to the rails"] + [
+            "vbt%d b%d 0 {b%d*vdd}" % (k, k, k) for k in range(4)]
+    lines = ["* band pins driven by kit inverters, as the logic drives them"]
+    for k in range(4):
+        lines += ["vbin%d bin%d 0 {(1-b%d)*vdd}" % (k, k, k),
+                  "xbdrv%d 0 vdd bin%d b%d %s" % (k, k, k, KIT_INV),
+                  "cwb%d b%d 0 {cwire*wire*cfac}" % (k, k)]
+    lines.append(".ic " + " ".join("v(b%d)={b%d*vdd}" % (k, k) for k in range(4)))
+    return lines
 
 
-DAC_INV = ("d0n", "d1n", "d2n", "d3n", "en", "cn", "bn", "an")   # the DAC's inverted bits 0..7
-
-
-def gate_ic(band, driven, code):
-    """The kick's .ic beyond the ring's stage nodes: every logic node at the level the kick, the
-    band and the DAC code give, so that gmin stepping starts from a consistent state. ck = not n1
-    and ckb = not n2 (n1 = 0, n2 = vdd), the load inverters' outputs ckl and ckbl, the band pins
-    b_k where the kit inverters drive them, the ring's band drivers q_k (low for a set bit) and
-    switch gates g_k (high for a set bit), and the DAC's bit inverters (low for a set bit). Left to
-    the operating point, gmin stepping met singular matrices at xring.g2 and iint (ff, R and C
-    +20 %, band 9 at DAC 255), at the bias probe's internal drain nmb#di (ff, the drift run at
-    -30 C) and, with mismatch drawn (benches/doe.py), at xdac.d3n (band 4, DAC 255)."""
-    on = lambda k: (band >> k) & 1
-    ic = ["v(ck)={vdd} v(ckb)=0 v(ckl)=0 v(ckbl)={vdd}"]
-    if driven:
-        ic.append(" ".join("v(b%d)=%s" % (k, "{vdd}" if on(k) else "0") for k in range(4)))
-    ic.append(" ".join("v(xring.q%d)=%s v(xring.g%d)=%s"
-                       % (k, "0" if on(k) else "{vdd}", k, "{vdd}" if on(k) else "0")
-                       for k in range(4)))
-    ic.append(" ".join("v(xdac.%s)=%s" % (n, "0" if (code >> k) & 1 else "{vdd}")
-                       for k, n in enumerate(DAC_INV)))
-    return "\n+ ".join(ic)
+def run_file(name, header, netlist, kit, band, code, vi0, dvp, driven, tstop, tmax):
+    """The text of ring_run.sp: what benches/ring.sp includes for one run."""
+    b, d = bit_list(band, 4), bit_list(code, 8)
+    lines = ["* ring bench run %s (written by benches/ring.py): band %d, DAC code %d, vprop at "
+             "vbref %+.4f V, band pins %s"
+             % (name, band, code, dvp, "driven" if driven else "tied"),
+             ".include %s" % header,
+             ".include %s" % netlist,
+             ".include %s" % kit,
+             ".param " + " ".join("b%d=%d" % (k, x) for k, x in enumerate(b)),
+             ".param " + " ".join("d%d=%d" % (k, x) for k, x in enumerate(d)),
+             ".param vi0=%.5f dvp=%.6f" % (vi0, dvp)]
+    lines += pin_block(band, driven)
+    lines.append(".tran %.4gp %.5gn 0 %.4gp" % (tmax * 1e12, tstop * 1e9, tmax * 1e12))
+    return "\n".join(lines) + "\n"
 
 
 class Bench:
     """The deck's runs at one corner. By default the corner that signoff hands the bench; another
-    bench (benches/doe.py) may give its own folder, header (with its vdd), netlist, a deck made
-    from DECK, and the number of measured periods."""
+    bench (benches/doe.py) may give its own folder, header (with its vdd), netlist, deck (the text
+    of benches/ring.sp, changed) and the number of measured periods of the bands."""
 
     def __init__(self, folder=None, header=None, netlist=None, vdd=None, deck=DECK, nper=NPER,
                  driven=True):
@@ -389,6 +414,7 @@ class Bench:
         self.netlist = netlist or env.netlist
         self.vdd = env.vdd if vdd is None else vdd
         self.deck, self.nper, self.driven = deck, nper, driven
+        self.points = 0
         LB.spiceinit(self.dir)
         self.kit = LB.kit_cells(self.dir, self.netlist, [KIT_INV])
         with open(self.header) as f:
@@ -406,89 +432,96 @@ class Bench:
         """A copy of the corner's header with vdd and the temperature moved: (path, vdd, temp)."""
         return LB.header_variant(self.header, self.vdd, self.dir, name, dvdd, dtemp)
 
-    def run(self, name, band, code, f_est, vi0, vprop_v=None, header=None, vdd=None, nper=None,
-            driven=None):
-        """One operating point; f_est [GHz] sets stop time and step, vi0 [V] is iint's start;
-        header and vdd, if given, replace the corner's (a supply or temperature variant).
-        Returns a dict: f (GHz), ring_ma, vbref, duty, viint, ibias_ua, vleg (V). One rerun, set
-        up from what was seen, when the ring ran at another speed than guessed; a run that
-        stops fails. nper: measured periods (the bench's by default); driven: band pins from
-        kit inverters (the bench's choice by default) or tied."""
+    def run(self, name, band, code, f_est, vi0, dvp=0.0, header=None, vdd=None, nper=None,
+            driven=None, steps=STEPS, f_step=None):
+        """One operating point; f_est [GHz] sets stop time and step (steps a period), vi0
+        [V] is iint's start, dvp [V] vprop's source against vbref; header and vdd, if given,
+        replace the corner's (a supply or temperature variant). Returns a dict: f (GHz, the
+        mean period's), fk (kind of crossing -> GHz), ring_ma, vbref, duty, viint, ibias_ua,
+        vleg (V), edges. One rerun, set up from
+        what was seen, when the ring ran slower than expected; a run that stops fails. nper:
+        measured periods (the bench's by default); driven: band pins from kit inverters (the
+        bench's choice by default) or tied; f_step: the frequency that sets the step, when the
+        run's may lie well above f_est (the first run)."""
         kw = dict(header=header or self.header, vdd=self.vdd if vdd is None else vdd,
                   nper=self.nper if nper is None else nper,
-                  driven=self.driven if driven is None else driven)
+                  driven=self.driven if driven is None else driven, steps=steps)
         try:
-            return self.run_once(name, band, code, f_est, vi0, vprop_v, **kw)
+            return self.run_once(name, band, code, f_est, vi0, dvp, f_step=f_step, **kw)
         except ShortRun as e:
             log("%s: %s; rerun at %.3g GHz" % (name, e, e.f_seen))
-            return self.run_once(name, band, code, e.f_seen, vi0, vprop_v, **kw)
+            return self.run_once(name, band, code, e.f_seen, vi0, dvp, **kw)
 
-    def run_once(self, name, band, code, f_est, vi0, vprop_v, header=None, vdd=None, nper=NPER,
-                 driven=True):
-        # start-up, the first edge (within a period), SKIP dropped and NPER measured periods, at
-        # a frequency no higher than f_est (a run that comes out short is rerun)
-        tstop = T_START + (SKIP + nper + 1) / (f_est * 1e9)
-        # >= 60 steps a period at f_est, never over 3 ps (>= 50 a measured period is checked)
-        tmax = min(3e-12, 1 / (60 * f_est * 1e9))
-        if vprop_v is None:
-            vsrc, vset = "vbref", ""
-        else:
-            vsrc, vset = "vpset", "vpset vpset 0 %.6f" % vprop_v
-        pins, drivers, bandwires = band_pins(band, driven)
-        deck = self.deck.format(name=name, band=band, code=code, header=header,
-                           netlist=self.netlist, vsrc=vsrc, vset=vset, bands=pins,
-                           pins="driven by kit inverters" if driven else "tied to the rails",
-                           kit=self.kit, drivers=drivers, bandwires=bandwires,
-                           gates=gate_ic(band, driven, code), dbits=bits(code, 8), vi0=vi0, tmax="%.4gp" % (tmax * 1e12),
-                           tstop="%.4gn" % (tstop * 1e9))
-        dat = os.path.join(self.dir, name + ".dat")
+    def run_once(self, name, band, code, f_est, vi0, dvp, header=None, vdd=None, nper=NPER,
+                 driven=True, steps=STEPS, f_step=None):
+        tstop, tmax = run_plan(f_est, nper, steps=steps, f_step=f_step)
+        text = run_file(name, header, self.netlist, self.kit, band, code, vi0, dvp, driven,
+                        tstop, tmax)
+        for fn in (RUN_FILE, name + ".run"):            # the one the deck reads, and its record
+            with open(os.path.join(self.dir, fn), "w") as f:
+                f.write(text)
+        dat = os.path.join(self.dir, DATA_FILE)
         if os.path.exists(dat):
             os.remove(dat)
-        LB.run(self.dir, name, deck)
+        out = LB.run(self.dir, name, self.deck)
         if not os.path.exists(dat):
             raise BenchError("%s: no data written" % name)
-        t, (ck, iv, vb, vi, ib, vl) = read_wrdata(dat, 6)
+        os.replace(dat, os.path.join(self.dir, name + ".dat"))
+        use = LB.rusage(out)
+        self.points += use["points"]
+        t, (ck, ckb, iv, vb, vi, ib, vl) = read_wrdata(os.path.join(self.dir, name + ".dat"), 7)
         if t[-1] < 0.99 * tstop:
             raise BenchError("%s: transient stopped at %.4g s of %.4g s" % (name, t[-1], tstop))
         try:
-            period, duty, ta, tb = measure(t, ck, vdd / 2, nper=nper)
+            m = measure(t, ck, vdd / 2, nper=nper, vb=ckb)
         except ShortRun:
             raise
         except BenchError as e:
             raise BenchError("%s: ck: %s" % (name, e))
-        if period < 50 * tmax:                       # faster than guessed: finer steps
+        if m["period"] < 50 * tmax:                  # faster than expected: finer steps
             raise ShortRun("period %.4g ps under 50 steps of %.3g ps"
-                           % (period * 1e12, tmax * 1e12), 1e-9 / period)
-        r = dict(f=1e-9 / period, duty=duty, ring_ma=-1e3 * mean_over(t, iv, ta, tb),
-                 vbref=mean_over(t, vb, ta, tb), viint=mean_over(t, vi, ta, tb),
-                 ibias_ua=-1e6 * mean_over(t, ib, ta, tb), vleg=mean_over(t, vl, ta, tb),
-                 edges=crossings(t, ck, vdd / 2)[0][SKIP:SKIP + nper + 1])
-        log("%-10s band %2d code %3d vprop %-7s f = %.6f GHz  ring %.3f mA  vbref %.4f V  "
-            "iint %.3f V  ibias %.2f uA  duty %.1f %%  (%d periods, pins %s)"
-            % (name, band, code, "vbref" if vprop_v is None else "%.4f" % vprop_v, r["f"],
-               r["ring_ma"], r["vbref"], r["viint"], r["ibias_ua"], duty, nper,
-               "driven" if driven else "tied"))
+                           % (m["period"] * 1e12, tmax * 1e12), 1e-9 / m["period"])
+        ta, tb = m["ta"], m["tb"]
+        r = dict(f=1e-9 / m["period"], fk={k: 1e-9 / p for k, p in m["periods"].items()},
+                 duty=m["duty"],
+                 ring_ma=-1e3 * mean_over(t, iv, ta, tb), vbref=mean_over(t, vb, ta, tb),
+                 viint=mean_over(t, vi, ta, tb), ibias_ua=-1e6 * mean_over(t, ib, ta, tb),
+                 vleg=mean_over(t, vl, ta, tb), edges=m["rise"])
+        spread = 1e6 * (max(r["fk"].values()) - min(r["fk"].values())) / r["f"]
+        log("%-10s band %2d code %3d vprop %+.3f f = %.6f GHz (kinds within %.0f ppm)  ring %.3f "
+            "mA  vbref %.4f V  iint %.3f V  ibias %.2f uA  duty %.1f %%  (%d periods, pins %s, %d "
+            "points, %.2f s)"
+            % (name, band, code, dvp, r["f"], spread, r["ring_ma"], r["vbref"], r["viint"],
+               r["ibias_ua"], r["duty"], nper, "driven" if driven else "tied", use["points"],
+               use["cpu_s"]))
         return r
 
-
     def bands(self, quiet=False):
-        """Every band at DAC code 0 and 255 (32 runs, each started from the last one's frequency
-        and iint): lists f0, f255 (GHz), v0, v255 (iint, V), and the largest leg's drain at
-        band 15, DAC 255."""
+        """Every band at DAC code 0 and 255 (32 runs, each set up for the frequency and started
+        at the iint that the bands before it give): lists f0, f255 (GHz), v0, v255 (iint, V),
+        and the largest leg's drain at band 15, DAC 255."""
         f0, f255, v0, v255 = [], [], [], []
-        f_prev = 2.2                                 # GHz: a first guess; a short run is rerun
-        vi = 0.30                                    # V: iint's first guess (0.31 V at tt, band 0)
+        # band 0 at DAC 0 once first to find iint there (0.37 V at tt), from which every run
+        # starts: a start 70 mV off slowed the first periods by several 0.1 %
+        g0, _ = band_guess(f0, f255)
+        if not quiet:
+            log("band 0 at DAC 0: iint's start")
+        w = self.run("b00_start", 0, 0, g0, 0.35, nper=1, f_step=1.3 * g0)  # 2.3-3.0 GHz over
+        vi = w["viint"]                                                   # corners, crossings
         for k in range(16):
             if not quiet:
                 log("band %d at DAC 0 and 255" % k)
-            ra = self.run("b%02d_d000" % k, k, 0, f_prev, vi)
-            rb = self.run("b%02d_d255" % k, k, 255, ra["f"], ra["viint"])
+            g0, g255 = band_guess(f0, f255)
+            ra = self.run("b%02d_d000" % k, k, 0, w["f"] if not f0 else g0, vi)
+            g255 = ra["f"] + (f255[-1] - f0[-1]) if f0 else 1.15 * ra["f"]
+            # iint falls 11-19 mV from DAC 0 to 255 (ring bench, tt, ss, ff)
+            vb = ra["viint"] + (v255[-1] - v0[-1] if f0 else -0.014)
+            rb = self.run("b%02d_d255" % k, k, 255, g255, vb)
             vi = rb["viint"]
             f0.append(ra["f"])
             f255.append(rb["f"])
             v0.append(ra["viint"])
             v255.append(rb["viint"])
-            f_prev = ra["f"]
         return f0, f255, v0, v255, rb["vleg"]        # band 15, DAC 255: the legs sit lowest
 
 
@@ -510,36 +543,53 @@ def main():
         return 1 + min(abs(F_TARGET - lo), abs(F_TARGET - hi))
     b5 = min(range(16), key=miss)
     c5 = max(0, min(255, round(255 * (F_TARGET - f0[b5]) / (f255[b5] - f0[b5]))))
-    vmid = (v0[b5] + v255[b5]) / 2
-    log("the 5 GHz point: band %d, code %d; DAC carry; Kvp and the trim chord" % (b5, c5))
-    r5 = b.run("at5g", b5, c5, f0[b5], vmid)
-    f5, viint, vbref = r5["f"], r5["viint"], r5["vbref"]
     lsb = band_lsb_mhz(f0[b5], f255[b5])
-    ft = b.run("at5g_tied", b5, c5, f5, viint, driven=False)["f"]
-    pin_move = pin_move_pct(f5, ft)
-    log("band pins: %.6f GHz driven, %.6f GHz tied: %+.4f %%" % (f5, ft, pin_move))
 
-    # the thermometer carries: each pair from the same .ic and iint start, the same stop time and
-    # step (set from band b5's bottom, under every code's frequency), NPER_CARRY periods each
-    log("carries at band %d (mean step %.4f MHz), %d periods a run" % (b5, lsb, NPER_CARRY))
+    def on_line(code):
+        """The band's frequency and iint at code, on the straight line through its ends."""
+        x = code / 255
+        return f0[b5] + x * (f255[b5] - f0[b5]), v0[b5] + x * (v255[b5] - v0[b5])
+
+    # the 5 GHz point with driven and with tied pins, from the same state on the same grid
+    log("the 5 GHz point: band %d, code %d; band pins driven and tied" % (b5, c5))
+    fe, ve = on_line(c5)
+    pair = dict(nper=NPER_PAIR, steps=STEPS_5G)
+    r5 = b.run("at5g", b5, c5, fe, ve, **pair)
+    rt = b.run("at5g_tied", b5, c5, fe, ve, driven=False, **pair)
+    f5, viint, vbref = r5["f"], r5["viint"], r5["vbref"]
+    pin_move = pin_move_pct(f5, rt["f"])
+    log("band pins: %.6f GHz driven, %.6f GHz tied: %+.4f %% (kinds %s)"
+        % (f5, rt["f"], pin_move, " ".join("%+.4f" % pin_move_pct(r5["fk"][k], rt["fk"][k])
+                                           for k in sorted(r5["fk"]))))
+
+    # the thermometer carries and the LSB alone: each pair from the same .ic and iint start, the
+    # same stop time and grid, set from the line through the band's ends at the lower code
+    log("carries at band %d (mean step %.4f MHz), %d periods a run" % (b5, lsb, NPER_PAIR))
     steps, errs = {}, []
     for lo, hi in CARRIES + [CONTROL]:
-        ra = b.run("cy_d%03d" % lo, b5, lo, f0[b5], vmid, nper=NPER_CARRY)
-        rb = b.run("cy_d%03d" % hi, b5, hi, f0[b5], vmid, nper=NPER_CARRY)
-        st = step_lsb(ra["f"], rb["f"], lsb)
-        h1, h2 = half_steps(ra["edges"], rb["edges"], lsb)
-        errs.append(abs(h1 - h2) / 2)
-        log("step %3d -> %3d: %+.5f MHz = %.3f LSB (halves %.3f, %.3f)%s"
-            % (lo, hi, 1e3 * (rb["f"] - ra["f"]), st, h1, h2,
+        fe, ve = on_line(lo)
+        ra = b.run("cy_d%03d" % lo, b5, lo, fe, ve, **pair)
+        rb = b.run("cy_d%03d" % hi, b5, hi, fe, ve, **pair)
+        st, err, kinds = pair_step(ra, rb, lsb)
+        errs.append(err)
+        log("step %3d -> %3d: %+.5f MHz = %.3f +- %.3f LSB (%s)%s"
+            % (lo, hi, 1e3 * (rb["f"] - ra["f"]), st, err,
+               ", ".join("%s %.3f" % kv for kv in sorted(kinds.items())),
                "  [control: LSB alone]" if (lo, hi) == CONTROL else ""))
         steps[(lo, hi)] = st
     carry = [steps[p] for p in CARRIES]
     log("carry steps (LSB): " + " ".join("%.3f" % x for x in carry))
-    log("measurement: largest half-window disagreement / 2 = %.4f LSB" % max(errs))
-    kp = b.run("kvp_p", b5, c5, f5, viint, vbref + DV_KVP)["f"]
-    km = b.run("kvp_m", b5, c5, 0.98 * f5, viint, vbref - DV_KVP)["f"]
-    cp = b.run("chord_p", b5, c5, f5, viint, vbref + DV_CHORD)["f"]
-    cm = b.run("chord_m", b5, c5, 0.9 * f5, viint, vbref - DV_CHORD)["f"]
+    log("measurement: largest standard error of a step over its four kinds of crossing = %.4f LSB"
+        % max(errs))
+
+    # Kvp and the trim chord: vprop moved through the pump's resistor
+    aux = pair                                # the same window as f5's, so its kick cancels
+    # iint starts 0.12 V a volt of vprop lower (ring bench, tt, band 10: faster, the ring draws
+    # iint down), so that the kick stays the same as f5's
+    kp = b.run("kvp_p", b5, c5, 1.01 * f5, viint - 0.12 * DV_KVP, DV_KVP, **aux)["f"]
+    km = b.run("kvp_m", b5, c5, 0.98 * f5, viint + 0.12 * DV_KVP, -DV_KVP, **aux)["f"]
+    cp = b.run("chord_p", b5, c5, 1.05 * f5, viint - 0.12 * DV_CHORD, DV_CHORD, **aux)["f"]
+    cm = b.run("chord_m", b5, c5, 0.9 * f5, viint + 0.12 * DV_CHORD, -DV_CHORD, **aux)["f"]
 
     # supply pushing inside the supply range, each side that has room; vprop from vbref as above
     push = {}
@@ -547,7 +597,9 @@ def main():
         side = "up" if dv > 0 else "dn"
         log("supply pushing: vdd %+.0f mV" % (1e3 * dv))
         hp, vp, _ = b.variant("push_" + side, dvdd=dv)
-        fpush = b.run("push_" + side, b5, c5, f5, viint, header=hp, vdd=vp)["f"]
+        fpush = b.run("push_" + side, b5, c5, 0.95 * f5, viint + 0.9 * dv, header=hp, vdd=vp,
+                      **aux)["f"]                     # iint follows the supply (0.9 V/V:
+                                                      # ring bench, tt, band 10)
         push[side] = (fpush - f5) / dv                    # GHz/V = MHz/mV
         log("push_%s: %.4f GHz at vdd %.4f V" % (side, fpush, vp))
     worst = max(push.values(), key=abs)
@@ -556,7 +608,7 @@ def main():
     dt = drift_step(b.temp)
     log("temperature drift: %+.0f C" % dt)
     ht, _, temp2 = b.variant("drift", dtemp=dt)
-    fdrift = b.run("drift", b5, c5, f5, viint, header=ht)["f"]
+    fdrift = b.run("drift", b5, c5, 0.95 * f5, viint, header=ht, **aux)["f"]
     drift = 1e3 * (fdrift - f5) / dt                      # MHz/C
     lsb_c = drift / lsb                                   # LSB/C
     track_up, track_dn = tracking(c5, lsb_c)
@@ -596,7 +648,7 @@ def main():
         ("track_dn_c", track_dn),
     ]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log("ngspice CPU: %.1f s" % (cpu.ru_utime + cpu.ru_stime))
+    log("ngspice CPU: %.1f s, %d time points" % (cpu.ru_utime + cpu.ru_stime, b.points))
     for k, v in figs:
         print("%s = %.6g" % (k, v))
 
@@ -615,10 +667,32 @@ def selftest():
     fail."""
     fails = []
 
+    def SelfRaises(fn):
+        try:
+            fn()
+        except BenchError:
+            return True
+        return False
+
     def check(name, ok):
         if not ok:
             fails.append(name)
         log("selftest %-40s %s" % (name, "ok" if ok else "FAIL"))
+
+    def edge_clock(rises, falls, edge, n, dt=3e-12):
+        """A clock from 0 to 0.7 V with linear edges of length edge starting at the given times."""
+        t, v = [], []
+        for i in range(n):
+            x = i * dt
+            y = 0.0
+            for r, f in zip(rises, falls):
+                if r <= x < f:
+                    y = min(1.0, (x - r) / edge)
+                elif f <= x < f + edge:
+                    y = 1.0 - (x - f) / edge
+            t.append(x)
+            v.append(0.7 * y)
+        return t, v
 
     def clock(period, high, edge, n, invert=False, dt=3e-12, off=37.41e-12):
         t, v = [], []
@@ -642,17 +716,41 @@ def selftest():
     check("first rise 172.59 ps (between samples)", abs(rise[0] - 172.59e-12) < 1e-16)
     check("first fall 52.59 ps (between samples)", abs(fall[0] - 52.59e-12) < 1e-16)
     check("rise 11 at 2172.59 ps", abs(rise[10] - 2172.59e-12) < 1e-16)
-    per, duty, ta, tb = measure(t, v, 0.35)
-    check("period 200 ps", abs(per - 200e-12) < 1e-17)
-    check("duty 40 %", abs(duty - 40.0) < 1e-6)
+    m = measure(t, v, 0.35, skip=3, nper=4, vb=[0.7 - x for x in v])
+    ta, tb = m["ta"], m["tb"]
+    check("period 200 ps, every kind of crossing", all(abs(p - 200e-12) < 1e-17
+          for p in m["periods"].values()) and sorted(m["periods"]) == sorted(EDGES)
+          and abs(m["period"] - 200e-12) < 1e-17)
+    check("duty 40 %", abs(m["duty"] - 40.0) < 1e-6)
+    check("window from rise 3 (772.59 ps) to rise 7", abs(ta - 772.59e-12) < 1e-16
+          and abs(tb - 1572.59e-12) < 1e-16 and len(m["rise"]) == 5)
+    check("ck alone: two kinds", sorted(measure(t, v, 0.35)["periods"]) == ["ck_fall", "ck_rise"])
     t, v = clock(200e-12, 80e-12, 20e-12, 3000, invert=True)
-    check("inverted clock: duty 60 %", abs(measure(t, v, 0.35)[1] - 60.0) < 1e-6)
+    check("inverted clock: duty 60 %", abs(measure(t, v, 0.35)["duty"] - 60.0) < 1e-6)
     t, v = clock(400e-12, 160e-12, 40e-12, 3000)
-    check("2x slower: period 400 ps", abs(measure(t, v, 0.35)[0] - 400e-12) < 1e-17)
+    check("2x slower: period 400 ps", abs(measure(t, v, 0.35)["period"] - 400e-12) < 1e-17)
     check("mean of the clock = 0.7*duty", abs(mean_over(t, v, ta, tb) - 0.7 * 0.40) < 1e-3)
+    # falls that drift by k^2 ps in period k: the falling window (periods 2..6) reads
+    # (36 - 4)/4 = 8 ps longer than the rising one; a window one period late would read 10
+    rises = [100e-12 + 200e-12 * k for k in range(12)]
+    falls = [r + 60e-12 + 1e-12 * k * k for k, r in enumerate(rises)]
+    t, v = edge_clock(rises, falls, 20e-12, 3000)
+    tb_, vb_ = edge_clock([r + 100e-12 for r in rises], [r + 150e-12 for r in rises], 20e-12, 3000)
+    m = measure(t, v, 0.35, skip=3, nper=4, vb=vb_)
+    p = m["periods"]
+    check("falling window of drifting falls: 208 ps against 200 for the others",
+          abs(p["ck_rise"] - 200e-12) < 1e-16 and abs(p["ck_fall"] - 208e-12) < 1e-16
+          and abs(p["ckb_rise"] - 200e-12) < 1e-16 and abs(p["ckb_fall"] - 200e-12) < 1e-16
+          and abs(m["period"] - 202e-12) < 1e-16)
+    t2, v2 = edge_clock(rises, falls, 20e-12, 3000)
+    vb_[400:] = [0.0] * (len(vb_) - 400)             # ckb stops at 1.2 ns, inside the window
+    check("a neighbour that stops in the window fails",
+          SelfRaises(lambda: measure(t2, v2, 0.35, skip=3, nper=4, vb=vb_)))
+    check("duty of drifting falls: 60 ps + (9+16+25+36)/4 of 200",
+          abs(m["duty"] - 100 * (60 + 21.5) / 200) < 1e-6)
     t, v = clock(200e-12, 80e-12, 20e-12, 500)           # 7 edges: runs, too short
     try:
-        measure(t, v, 0.35)
+        measure(t, v, 0.35, skip=3, nper=4)
         check("too few edges: ShortRun", False)
     except ShortRun as e:
         check("too few edges: ShortRun", 4.0 < e.f_seen < 5.0)
@@ -764,25 +862,60 @@ def selftest():
           abs(step_lsb(5.0, 5.0015, 1.5) - 1.0) < 1e-9)
     check("step with the pair swapped is negative", step_lsb(5.0015, 5.0, 1.5) < 0)
     check("step of 3 MHz over 1.5 MHz is 2 LSB", abs(step_lsb(5.0, 5.003, 1.5) - 2.0) < 1e-9)
-    ed = [k * 200e-12 for k in range(11)]
-    check("window of 10 periods of 200 ps: 5 GHz", abs(window_freq(ed, 0, 10) - 5.0) < 1e-12)
-    ed2 = [k * 200e-12 if k <= 4 else 800e-12 + (k - 4) * 100e-12 for k in range(9)]
-    check("window halves: 5 and 10 GHz, in order",
-          abs(window_freq(ed2, 0, 4) - 5.0) < 1e-12 and abs(window_freq(ed2, 4, 8) - 10.0) < 1e-12)
-    e_lo = [k * 200e-12 for k in range(9)]
-    e_hi = [k * 199.94e-12 for k in range(5)] + [4 * 199.94e-12 + k * 199.97e-12 for k in range(1, 5)]
-    h1, h2 = half_steps(e_lo, e_hi, 1.5)
-    want1 = 1e3 * (1 / 199.94e-12 - 1 / 200e-12) * 1e-9 / 1.5
-    want2 = 1e3 * (1 / 199.97e-12 - 1 / 200e-12) * 1e-9 / 1.5
-    check("half steps: %.3f and %.3f LSB, in order" % (want1, want2),
-          abs(h1 - want1) < 1e-6 and abs(h2 - want2) < 1e-6)
+    lo = dict(fk=dict(a=5.0, b=5.0, c=5.0, d=5.0))
+    hi = dict(fk=dict(a=5.0015, b=5.0018, c=5.0015, d=5.0018))
+    st, err, kinds = pair_step(lo, hi, 1.5)
+    check("pair step: 1.0, 1.2, 1.0, 1.2 LSB: mean 1.1, standard error 0.0577",
+          abs(kinds["a"] - 1.0) < 1e-9 and abs(kinds["b"] - 1.2) < 1e-9
+          and abs(st - 1.1) < 1e-9 and abs(err - math.sqrt(0.04 / 3) / 2) < 1e-9)
+    check("pair step with the runs swapped is negative, same error",
+          pair_step(hi, lo, 1.5)[0] < 0 and abs(pair_step(hi, lo, 1.5)[1] - err) < 1e-9)
+    check("pair of runs with other kinds fails",
+          SelfRaises(lambda: pair_step(lo, dict(fk=dict(a=5.0, b=5.0)), 1.5)))
+    tstop, tmax = run_plan(5.0, 4)
+    check("run plan at 5 GHz: 8.9 periods at 0.985 of it, 54 steps a period",
+          abs(tstop - 8.9 / (0.985 * 5e9)) < 1e-18 and abs(tmax - 1 / 2.7e11) < 1e-20)
+    check("run plan, 60 steps a period and steps set at 6.5 GHz",
+          abs(run_plan(5.0, 4, steps=60)[1] - 1 / 3e11) < 1e-20
+          and abs(run_plan(5.0, 4, f_step=6.5)[1] - 1 / (54 * 6.5e9)) < 1e-20)
+    check("run plan at 2.5 GHz: twice as long, steps twice as long",
+          abs(run_plan(2.5, 4)[0] - 2 * tstop) < 1e-18
+          and abs(run_plan(2.5, 4)[1] - 2 * tmax) < 1e-20)
+    check("run plan at 0 GHz fails", SelfRaises(lambda: run_plan(0.0, 4)))
+    check("band guess: the first band's from the first guess", band_guess([], []) == (2.3, 2.7))
+    g0, g255 = band_guess([2.6], [3.1])
+    check("band guess after band 0: +6 %, same span",
+          abs(g0 - 2.756) < 1e-9 and abs(g255 - 3.256) < 1e-9)
+    g0, g255 = band_guess([2.6, 2.8], [3.1, 3.35])
+    check("band guess after two: the last step again, the last span",
+          abs(g0 - 3.0) < 1e-9 and abs(g255 - 3.55) < 1e-9)
+    check("band guess of lists of other lengths fails", SelfRaises(lambda: band_guess([2.6], [])))
     check("pin move: 5.05 against 5.0 GHz is +1 %", abs(pin_move_pct(5.05, 5.0) - 1.0) < 1e-9)
     check("pin move, order swapped, is negative", pin_move_pct(5.0, 5.05) < 0)
-    p, dr, w = band_pins(9, True)
-    check("driven band 9: inputs 0, vdd, vdd, 0 (bit high = input low)",
-          [ln.split()[3] for ln in dr.splitlines()] == ["0", "vdd", "vdd", "0"]
-          and p == "b0 b1 b2 b3")
-    check("tied band 9: vdd 0 0 vdd", band_pins(9, False)[0] == "vdd 0 0 vdd")
+    drv = pin_block(9, True)
+    check("driven band 9: four kit inverters, inputs at (1-b)*vdd, the pins' .ic",
+          sum(1 for ln in drv if ln.startswith("xbdrv")) == 4
+          and "vbin3 bin3 0 {(1-b3)*vdd}" in drv and "xbdrv0 0 vdd bin0 b0 %s" % KIT_INV in drv
+          and drv[-1].startswith(".ic v(b0)={b0*vdd}"))
+    check("tied band 9: the pins at b*vdd, no inverter",
+          "vbt3 b3 0 {b3*vdd}" in pin_block(9, False)
+          and not any(ln.startswith("xbdrv") for ln in pin_block(9, False)))
+    text = run_file("cy_d137", "/h.spice", "/n.spice", "/k.sp", 9, 137, 0.31, -0.01, True,
+                    1.65e-9, 3e-12)
+    check("run file: band 9 = 1001, code 137 = 10010001 (LSB first), vi0, dvp, the grid",
+          ".param b0=1 b1=0 b2=0 b3=1" in text
+          and ".param d0=1 d1=0 d2=0 d3=1 d4=0 d5=0 d6=0 d7=1" in text
+          and ".param vi0=0.31000 dvp=-0.010000" in text and ".tran 3p 1.65n 0 3p" in text
+          and ".include /h.spice" in text and ".include /n.spice" in text)
+    check("code 256 fails", SelfRaises(lambda: bit_list(256, 8)))
+    used = set(re.findall(r"\b([bd][0-7]|vi0|dvp)\b", DECK))
+    check("the deck uses every parameter the run file sets",
+          used >= {"b0", "b1", "b2", "b3", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7",
+                   "vi0", "dvp"})
+    check("the deck includes the run file and writes the data file",
+          (".include %s" % RUN_FILE) in DECK and ("wrdata %s" % DATA_FILE) in DECK)
+    check("the deck has the four load inverters that benches/doe.py draws",
+          len(re.findall(r"(?m)^nl[pn][12]\s", DECK)) == 4)
     check("carries: 15 pairs from 15->16 to 239->240, 127->128 among them",
           len(CARRIES) == 15 and CARRIES[0] == (15, 16) and CARRIES[-1] == (239, 240)
           and MID_CARRY in CARRIES)
