@@ -113,10 +113,12 @@ DECK = read_deck()    # the plain deck; benches/doe.py adds mismatch to its load
 
 
 class ShortRun(BenchError):
-    """The ring ran, but slower or faster than the run was set up for: f_seen [GHz] to rerun at."""
-    def __init__(self, msg, f_seen):
+    """The ring ran, but slower or faster than the run was set up for: f_seen [GHz] to rerun at,
+    and f_step [GHz], if given, the frequency that sets the rerun's step."""
+    def __init__(self, msg, f_seen, f_step=None):
         super().__init__(msg)
         self.f_seen = f_seen
+        self.f_step = f_step
 
 
 # --- measurements (pure functions, tested by --selftest) --------------------------------------
@@ -449,8 +451,9 @@ class Bench:
         try:
             return self.run_once(name, band, code, f_est, vi0, dvp, f_step=f_step, **kw)
         except ShortRun as e:
-            log("%s: %s; rerun at %.3g GHz" % (name, e, e.f_seen))
-            return self.run_once(name, band, code, e.f_seen, vi0, dvp, **kw)
+            log("%s: %s; rerun at %.3g GHz%s" % (name, e, e.f_seen, "" if e.f_step is None
+                                                  else ", steps set at %.3g GHz" % e.f_step))
+            return self.run_once(name, band, code, e.f_seen, vi0, dvp, f_step=e.f_step, **kw)
 
     def run_once(self, name, band, code, f_est, vi0, dvp, header=None, vdd=None, nper=NPER,
                  driven=True, steps=STEPS, f_step=None):
@@ -478,9 +481,10 @@ class Bench:
             raise
         except BenchError as e:
             raise BenchError("%s: ck: %s" % (name, e))
-        if m["period"] < 50 * tmax:                  # faster than expected: finer steps
-            raise ShortRun("period %.4g ps under 50 steps of %.3g ps"
-                           % (m["period"] * 1e12, tmax * 1e12), 1e-9 / m["period"])
+        if m["period"] < 50 * tmax:                  # faster than expected: finer steps, and
+            raise ShortRun("period %.4g ps under 50 steps of %.3g ps"   # time for a ring that
+                           % (m["period"] * 1e12, tmax * 1e12),        # this run's kick sped
+                           0.9e-9 / m["period"], 1e-9 / m["period"])   # up
         ta, tb = m["ta"], m["tb"]
         r = dict(f=1e-9 / m["period"], fk={k: 1e-9 / p for k, p in m["periods"].items()},
                  duty=m["duty"],
