@@ -123,15 +123,15 @@ module luce_seq #(
     logic [15:0]   bs_acc0;        // the accumulator before it
     logic          bs_learn;       // learn at the next settled window
     logic          gear_q;
-    logic [3:0]    p_up, p_dn;     // the pair of a step up (band) or down (band - 1)
-    logic [16:0]   pre_up, pre_dn; // acc - step[p_up], acc + step[p_dn], one bit wider
+    logic [3:0]    p_sel;          // the pair of a step toward the rail: band up, band - 1 down
+    logic [15:0]   step_sel;       // its step, read once: a step goes one way at a time
+    logic [16:0]   pre_sel;        // acc - step up, acc + step down, one bit wider
     logic [15:0]   learnt;         // the step that the settled window shows
     logic          learn_ok;
 
-    assign p_up     = band;
-    assign p_dn     = band - 4'd1;
-    assign pre_up   = {1'b0, acc} - {1'b0, step_tab[(p_up > 4'd14) ? 4'd14 : p_up]};
-    assign pre_dn   = {1'b0, acc} + {1'b0, step_tab[(p_dn > 4'd14) ? 4'd14 : p_dn]};
+    assign p_sel    = rail_hi ? band : band - 4'd1;
+    assign step_sel = step_tab[(p_sel > 4'd14) ? 4'd14 : p_sel];
+    assign pre_sel  = rail_hi ? {1'b0, acc} - {1'b0, step_sel} : {1'b0, acc} + {1'b0, step_sel};
     assign learnt   = bs_up ? bs_acc0 - acc : acc - bs_acc0;
     assign learn_ok = (bs_up ? (bs_acc0 >= acc) : (acc >= bs_acc0))
                    && learnt >= STEP_MIN && learnt <= STEP_MAX;
@@ -275,18 +275,19 @@ module luce_seq #(
         measure(S_REACH, DAC_LO);
     endtask
 
-    // one band toward the rail with the loop closed: preset now, band at the next edge
+    // one band toward the rail with the loop closed: preset now, band at the next edge (called
+    // with up = rail_hi, the direction that p_sel and pre_sel read)
     task automatic step_closed(input logic up);
         load     <= 1'b1;
-        preset   <= up ? (pre_up[16] ? 16'h0000 : pre_up[15:0])
-                       : (pre_dn[16] ? 16'hFFFF : pre_dn[15:0]);
+        preset   <= up ? (pre_sel[16] ? 16'h0000 : pre_sel[15:0])
+                       : (pre_sel[16] ? 16'hFFFF : pre_sel[15:0]);
         bstep    <= 1'b1;
         bs_pend  <= 1'b1;
         bs_up    <= up;
-        bs_p     <= up ? p_up : p_dn;
+        bs_p     <= p_sel;
         bs_acc0  <= acc;
         bs_wide  <= 1'b1;
-        bs_learned <= up ? step_ok[p_up] : step_ok[p_dn];
+        bs_learned <= step_ok[p_sel];
         bs_learn <= 1'b1;
         rail_cnt <= '0;
     endtask
