@@ -182,8 +182,8 @@ def measure(t, v, level, skip=SKIP, nper=NPER, vb=None):
     need = skip + nper + 1
     if len(rise) < need:
         msg = "%d rising edges, %d needed" % (len(rise), need)
-        if len(rise) >= skip + 2:
-            f_seen = 1e-9 * (len(rise) - skip - 1) / (rise[-1] - rise[skip])
+        if len(rise) >= 3:                           # runs: its periods after the first
+            f_seen = 1e-9 * (len(rise) - 2) / (rise[-1] - rise[1])
             raise ShortRun(msg, 0.9 * f_seen)
         raise BenchError(msg)
     ta, tb = rise[skip], rise[skip + nper]
@@ -311,14 +311,16 @@ def run_plan(f_est, nper, skip=SKIP, steps=STEPS, margin=F_MARGIN, f_step=None,
 
 def band_guess(f0, f255, first=(2.3, 2.7)):
     """Expected frequencies (GHz) of the next band at DAC 0 and 255 from the bands measured so
-    far: the first band's from first; then the last band's bottom plus its step from the one
-    before (the step of band 0 to 1 taken as 6 % of band 0, the least over the corners), and its
-    top as that bottom plus the last band's span."""
+    far: the first band's from first; then the last band's bottom plus the smaller of its last two
+    steps (so that one odd step, as a planted fault makes, does not set up the next run; the step
+    of band 0 to 1 taken as 6 % of band 0, the least over the corners), and its top as that
+    bottom plus the last band's span."""
     if len(f0) != len(f255):
         raise BenchError("band lists of lengths %d and %d" % (len(f0), len(f255)))
     if not f0:
         return first
-    step = f0[-1] - f0[-2] if len(f0) > 1 else 0.06 * f0[-1]
+    steps = [f0[i + 1] - f0[i] for i in range(max(0, len(f0) - 3), len(f0) - 1)]
+    step = min(steps) if steps else 0.06 * f0[-1]
     g0 = f0[-1] + step
     return g0, g0 + (f255[-1] - f0[-1])
 
@@ -893,6 +895,9 @@ def selftest():
     g0, g255 = band_guess([2.6, 2.8], [3.1, 3.35])
     check("band guess after two: the last step again, the last span",
           abs(g0 - 3.0) < 1e-9 and abs(g255 - 3.55) < 1e-9)
+    g0, g255 = band_guess([2.6, 2.8, 6.0], [3.1, 3.35, 6.5])
+    check("band guess after an odd step: the smaller of the last two",
+          abs(g0 - 6.2) < 1e-9 and abs(g255 - 6.7) < 1e-9)
     check("band guess of lists of other lengths fails", SelfRaises(lambda: band_guess([2.6], [])))
     check("pin move: 5.05 against 5.0 GHz is +1 %", abs(pin_move_pct(5.05, 5.0) - 1.0) < 1e-9)
     check("pin move, order swapped, is negative", pin_move_pct(5.0, 5.05) < 0)
