@@ -46,3 +46,15 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.40
 export SKIP_LAST_GASP    = 1
+
+# the router's work: a site of padding each side of a cell in detailed placement (pin access, run
+# by global and by detailed routing, took 100 CPU-s each without it), and M2 and M3 held back in
+# global routing (flow/fastroute.tcl)
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export FASTROUTE_TCL = $(LUCE_ROOT)/flow/fastroute.tcl
+
+# steps whose output no row reads: each stage's metric reports and the final IR-drop analysis
+# (flow.py stops at the final report, before the GDS merge)
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

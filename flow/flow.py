@@ -2,9 +2,10 @@
 """luce_ctrl through the kit's stock OpenROAD flow (ASAP7), then its routed timing.
 
 Runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` from the project's sources in its
-own folder ($SIGNOFF_DIR/flow, or the folder given), then reads the routed design (6_final.odb with
-the flow's extracted 6_final.spef) in openroad with one library corner loaded at a time, slow then
-fast, the project's SDC with propagated clocks and a 5 % derate early and late. Prints
+own folder ($SIGNOFF_DIR/flow, or the folder given) up to the final report, which writes
+6_final.odb and extracts 6_final.spef (not `finish`: its GDS merge is read by no row), then reads
+the routed design in openroad with one library corner loaded at a time, slow then fast, the
+project's SDC with propagated clocks and a 5 % derate early and late. Prints
 route_violations, setup_slack_ns and hold_slack_ns (the worst of both corners), each corner's
 worst slacks, the cell count and area, and the flow's CPU. Any failed step, missing report or
 unread line exits non-zero.
@@ -23,7 +24,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
 SDC = os.path.join(ROOT, "flow", "luce_ctrl.sdc")
-NUM_CORES = 3
+NUM_CORES = 1         # one thread: the detailed router spent about a fifth more CPU on three
 DERATE = 0.05
 
 # repair after the clock tree (POST_CTS_TCL): the SDC again with the clocks propagated
@@ -97,17 +98,17 @@ def main():
         f.write(POST_CTS)
 
     env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
+    sub = os.path.join("asap7", "luce_ctrl", "base")
+    results = os.path.join(run_dir, "results", sub)
+    logs = os.path.join(run_dir, "logs", sub)
     make = ["make", "-f", os.path.join(flow_home, "Makefile"), f"DESIGN_CONFIG={CONFIG}",
             f"WORK_HOME={run_dir}", "FLOW_VARIANT=base", f"NUM_CORES={NUM_CORES}",
-            f"POST_CTS_TCL={post_cts}", "finish"]
+            f"POST_CTS_TCL={post_cts}", os.path.join(logs, "6_report.log")]
     t0 = time.time()
     cpu = run(make, os.path.join(run_dir, "flow.log"), env, run_dir)
     print(f"flow: stock flow done in {time.time() - t0:.0f} s wall, {cpu:.0f} s CPU "
           f"(user + sys, {NUM_CORES} cores)", flush=True)
 
-    sub = os.path.join("asap7", "luce_ctrl", "base")
-    results = os.path.join(run_dir, "results", sub)
-    logs = os.path.join(run_dir, "logs", sub)
     odb = os.path.join(results, "6_final.odb")
     spef = os.path.join(results, "6_final.spef")
     for p in (odb, spef):

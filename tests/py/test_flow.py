@@ -15,13 +15,14 @@ import unittest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 FLOW = os.path.join(ROOT, "flow", "flow.py")
 
-# The stand-in flow: `finish` writes what FAKE_MODE asks; print-NAME prints a Liberty list.
+# The stand-in flow: the final report's log (the target flow.py builds) writes what FAKE_MODE
+# asks; print-NAME prints a Liberty list.
 MAKEFILE = """\
 R := $(WORK_HOME)/results/asap7/luce_ctrl/base
 L := $(WORK_HOME)/logs/asap7/luce_ctrl/base
 SLOW_LIB_FILES = $(FAKE_SLOW_LIBS)
 FAST_LIB_FILES = fast.lib
-finish:
+$(L)/6_report.log:
 \t@test "$(FAKE_MODE)" != fail
 \t@mkdir -p $(R) $(L)
 \t@test "$(FAKE_MODE)" = noodb || touch $(R)/6_final.odb
