@@ -3,8 +3,9 @@
 
 The deck is benches/ring.sp, a plain ngspice deck. Before each run this script writes ring_run.sp
 in the run folder, which the deck includes: the corner's header (or a copy with the supply or the
-temperature moved), the netlist, the band bits, the DAC bits, iint's start vi0, vprop's offset dvp
-from vbref, the band pins' block and the .tran line. Each band pin is driven by a kit INVx1 on vdd
+temperature moved), the netlist, the band bits, the DAC bits, iint's start vi0, vprop's feed
+through the pump's resistor (from vbref, or from a set voltage), the band pins' block and the
+.tran line. Each band pin is driven by a kit INVx1 on vdd
 whose input sits at the rail that gives the bit, with 0.5 fF*wire*cfac on the pin, as the logic
 drives it; the tied block puts the pins at the rails. ck and ckb are each loaded by an inverter
 like the next stage's input (4+4 fins, ~1 fF; the divide-by-2 presents 7 fins) and 0.5 fF*wire*cfac
@@ -388,18 +389,29 @@ def pin_block(band, driven):
     return lines
 
 
-def run_file(name, header, netlist, kit, band, code, vi0, dvp, driven, tstop, tmax):
+def vprop_block(vprop_v):
+    """vprop's feed through the pump's resistor: from vbref, or from a source at vprop_v (V).
+    (An offset source between vbref and the resistor made gmin stepping meet a singular matrix at
+    vprop and a bias node: ss at -30 C with the planted band-leg fault.)"""
+    if vprop_v is None:
+        return ["rprop vbref vprop {rpump*rfac}"]
+    return ["vpset vpset 0 %.6f" % vprop_v, "rprop vpset vprop {rpump*rfac}"]
+
+
+def run_file(name, header, netlist, kit, band, code, vi0, vprop_v, driven, tstop, tmax):
     """The text of ring_run.sp: what benches/ring.sp includes for one run."""
     b, d = bit_list(band, 4), bit_list(code, 8)
-    lines = ["* ring bench run %s (written by benches/ring.py): band %d, DAC code %d, vprop at "
-             "vbref %+.4f V, band pins %s"
-             % (name, band, code, dvp, "driven" if driven else "tied"),
+    lines = ["* ring bench run %s (written by benches/ring.py): band %d, DAC code %d, vprop from "
+             "%s, band pins %s"
+             % (name, band, code, "vbref" if vprop_v is None else "%.4f V" % vprop_v,
+                "driven" if driven else "tied"),
              ".include %s" % header,
              ".include %s" % netlist,
              ".include %s" % kit,
              ".param " + " ".join("b%d=%d" % (k, x) for k, x in enumerate(b)),
              ".param " + " ".join("d%d=%d" % (k, x) for k, x in enumerate(d)),
-             ".param vi0=%.5f dvp=%.6f" % (vi0, dvp)]
+             ".param vi0=%.5f" % vi0]
+    lines += vprop_block(vprop_v)
     lines += pin_block(band, driven)
     lines.append(".tran %.4gp %.5gn 0 %.4gp" % (tmax * 1e12, tstop * 1e9, tmax * 1e12))
     return "\n".join(lines) + "\n"
@@ -436,10 +448,10 @@ class Bench:
         """A copy of the corner's header with vdd and the temperature moved: (path, vdd, temp)."""
         return LB.header_variant(self.header, self.vdd, self.dir, name, dvdd, dtemp)
 
-    def run(self, name, band, code, f_est, vi0, dvp=0.0, header=None, vdd=None, nper=None,
+    def run(self, name, band, code, f_est, vi0, vprop_v=None, header=None, vdd=None, nper=None,
             driven=None, steps=STEPS, f_step=None):
         """One operating point; f_est [GHz] sets stop time and step (steps a period), vi0
-        [V] is iint's start, dvp [V] vprop's source against vbref; header and vdd, if given,
+        [V] is iint's start, vprop_v [V] vprop's source (vbref if None); header and vdd, if given,
         replace the corner's (a supply or temperature variant). Returns a dict: f (GHz, the
         mean period's), fk (kind of crossing -> GHz), ring_ma, vbref, duty, viint, ibias_ua,
         vleg (V), edges. One rerun, set up from
@@ -451,16 +463,17 @@ class Bench:
                   nper=self.nper if nper is None else nper,
                   driven=self.driven if driven is None else driven, steps=steps)
         try:
-            return self.run_once(name, band, code, f_est, vi0, dvp, f_step=f_step, **kw)
+            return self.run_once(name, band, code, f_est, vi0, vprop_v, f_step=f_step, **kw)
         except ShortRun as e:
             log("%s: %s; rerun at %.3g GHz%s" % (name, e, e.f_seen, "" if e.f_step is None
                                                   else ", steps set at %.3g GHz" % e.f_step))
-            return self.run_once(name, band, code, e.f_seen, vi0, dvp, f_step=e.f_step, **kw)
+            return self.run_once(name, band, code, e.f_seen, vi0, vprop_v, f_step=e.f_step,
+                                 **kw)
 
-    def run_once(self, name, band, code, f_est, vi0, dvp, header=None, vdd=None, nper=NPER,
+    def run_once(self, name, band, code, f_est, vi0, vprop_v, header=None, vdd=None, nper=NPER,
                  driven=True, steps=STEPS, f_step=None):
         tstop, tmax = run_plan(f_est, nper, steps=steps, f_step=f_step)
-        text = run_file(name, header, self.netlist, self.kit, band, code, vi0, dvp, driven,
+        text = run_file(name, header, self.netlist, self.kit, band, code, vi0, vprop_v, driven,
                         tstop, tmax)
         for fn in (RUN_FILE, name + ".run"):            # the one the deck reads, and its record
             with open(os.path.join(self.dir, fn), "w") as f:
@@ -494,10 +507,11 @@ class Bench:
                  viint=mean_over(t, vi, ta, tb), ibias_ua=-1e6 * mean_over(t, ib, ta, tb),
                  vleg=mean_over(t, vl, ta, tb), edges=m["rise"])
         spread = 1e6 * (max(r["fk"].values()) - min(r["fk"].values())) / r["f"]
-        log("%-10s band %2d code %3d vprop %+.3f f = %.6f GHz (kinds within %.0f ppm)  ring %.3f "
+        log("%-10s band %2d code %3d vprop %-7s f = %.6f GHz (kinds within %.0f ppm)  ring %.3f "
             "mA  vbref %.4f V  iint %.3f V  ibias %.2f uA  duty %.1f %%  (%d periods, pins %s, %d "
             "points, %.2f s)"
-            % (name, band, code, dvp, r["f"], spread, r["ring_ma"], r["vbref"], r["viint"],
+            % (name, band, code, "vbref" if vprop_v is None else "%.4f" % vprop_v, r["f"],
+               spread, r["ring_ma"], r["vbref"], r["viint"],
                r["ibias_ua"], r["duty"], nper, "driven" if driven else "tied", use["points"],
                use["cpu_s"]))
         return r
@@ -592,10 +606,12 @@ def main():
     aux = pair                                # the same window as f5's, so its kick cancels
     # iint starts 0.12 V a volt of vprop lower (ring bench, tt, band 10: faster, the ring draws
     # iint down), so that the kick stays the same as f5's
-    kp = b.run("kvp_p", b5, c5, 1.01 * f5, viint - 0.12 * DV_KVP, DV_KVP, **aux)["f"]
-    km = b.run("kvp_m", b5, c5, 0.98 * f5, viint + 0.12 * DV_KVP, -DV_KVP, **aux)["f"]
-    cp = b.run("chord_p", b5, c5, 1.05 * f5, viint - 0.12 * DV_CHORD, DV_CHORD, **aux)["f"]
-    cm = b.run("chord_m", b5, c5, 0.9 * f5, viint + 0.12 * DV_CHORD, -DV_CHORD, **aux)["f"]
+    kp = b.run("kvp_p", b5, c5, 1.01 * f5, viint - 0.12 * DV_KVP, vbref + DV_KVP, **aux)["f"]
+    km = b.run("kvp_m", b5, c5, 0.98 * f5, viint + 0.12 * DV_KVP, vbref - DV_KVP, **aux)["f"]
+    cp = b.run("chord_p", b5, c5, 1.05 * f5, viint - 0.12 * DV_CHORD, vbref + DV_CHORD,
+               **aux)["f"]
+    cm = b.run("chord_m", b5, c5, 0.9 * f5, viint + 0.12 * DV_CHORD, vbref - DV_CHORD,
+               **aux)["f"]
 
     # supply pushing inside the supply range, each side that has room; vprop from vbref as above
     push = {}
@@ -909,18 +925,26 @@ def selftest():
     check("tied band 9: the pins at b*vdd, no inverter",
           "vbt3 b3 0 {b3*vdd}" in pin_block(9, False)
           and not any(ln.startswith("xbdrv") for ln in pin_block(9, False)))
-    text = run_file("cy_d137", "/h.spice", "/n.spice", "/k.sp", 9, 137, 0.31, -0.01, True,
+    text = run_file("cy_d137", "/h.spice", "/n.spice", "/k.sp", 9, 137, 0.31, None, True,
                     1.65e-9, 3e-12)
-    check("run file: band 9 = 1001, code 137 = 10010001 (LSB first), vi0, dvp, the grid",
+    check("run file: band 9 = 1001, code 137 = 10010001 (LSB first), vi0, vprop, the grid",
           ".param b0=1 b1=0 b2=0 b3=1" in text
           and ".param d0=1 d1=0 d2=0 d3=1 d4=0 d5=0 d6=0 d7=1" in text
-          and ".param vi0=0.31000 dvp=-0.010000" in text and ".tran 3p 1.65n 0 3p" in text
+          and ".param vi0=0.31000" in text and ".tran 3p 1.65n 0 3p" in text
+          and "rprop vbref vprop {rpump*rfac}" in text
           and ".include /h.spice" in text and ".include /n.spice" in text)
+    text = run_file("kvp_p", "/h.spice", "/n.spice", "/k.sp", 9, 137, 0.31, 0.3617, True,
+                    1.65e-9, 3e-12)
+    check("run file with vprop set: its source through the pump's resistor",
+          "vpset vpset 0 0.361700" in text and "rprop vpset vprop {rpump*rfac}" in text
+          and "rprop vbref" not in text)
     check("code 256 fails", SelfRaises(lambda: bit_list(256, 8)))
-    used = set(re.findall(r"\b([bd][0-7]|vi0|dvp)\b", DECK))
-    check("the deck uses every parameter the run file sets",
+    used = set(re.findall(r"\b([bd][0-7]|vi0|rpump|cwire)\b", DECK))
+    check("the deck uses every parameter the run file sets and defines those the run file uses",
           used >= {"b0", "b1", "b2", "b3", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7",
-                   "vi0", "dvp"})
+                   "vi0", "rpump", "cwire"}
+          and re.search(r"(?m)^\.param rpump\s*=", DECK)
+          and re.search(r"(?m)^\.param cwire\s*=", DECK))
     check("the deck includes the run file and writes the data file",
           (".include %s" % RUN_FILE) in DECK and ("wrdata %s" % DATA_FILE) in DECK)
     check("the deck has the four load inverters that benches/doe.py draws",

@@ -1,7 +1,7 @@
 * ring bench: the oscillator core (ring, DAC, bias) at one band and DAC code, 2.3-6.1 GHz at ck
-* benches/ring.py runs this deck once a setting, in its run folder, and writes ring_run.sp before
-* each run: the corner's header and netlist, the band bits b0..b3, the DAC bits d0..d7, iint's
-* start vi0, the offset dvp of vprop's source from vbref, the band pins' block and the .tran line.
+* benches/ring.py runs this deck in its run folder and writes ring_run.sp before each run: the
+* corner's header and netlist, the band bits b0..b3, the DAC bits d0..d7, iint's start vi0,
+* vprop's feed, the band pins' block and the .tran line.
 
 .param rpump = 2k          $ the pump's resistor, vbref -> vprop (cp block)
 .param cpump = 150f        $ the pump's ripple capacitor on vprop
@@ -18,9 +18,8 @@ vddr vddr 0 {vdd}
 * bias the core, enabled
 xbias vdd 0 vdd nbias pbias vbref bias
 
-* feed vprop from vbref (+dvp) through the pump's resistor, with its ripple capacitor
-vdvp  vpsrc vbref {dvp}
-rprop vpsrc vprop {rpump*rfac}
+* hold vprop with the pump's ripple capacitor (its feed through the pump's resistor, from vbref or
+* from a set voltage, is in ring_run.sp)
 cprop vprop 0 {cpump*cfac}
 
 * tie the DAC's bits to the rails (the band pins are in ring_run.sp: driven or tied)

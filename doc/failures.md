@@ -847,3 +847,46 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
   A clone under `mktemp -d` (`/tmp/tmp.XXXXXXXXXX`) meets the same. Fix: benches/loop.py names the
   image relative to the run folder, where ngspice runs (agree and bandstep write their decks
   through it), and refuses an image name with a capital letter.
+
+## The ring bench within its CPU budget (design review K1)
+
+Runs named here: the ring bench of tree 11c9f76 (its clean-clone CI run: README) and of tree
+fc3ced5 (`signoff sim build/corners/luce.toml ring --corner C --at ... -j 1`, 2026-12-24), and
+the bench's own run files of fc3ced5 run again with 1 or 1.5 ps steps over more periods (the
+reference runs below), all schematic.
+
+- **Band 0 at DAC 0 read 1.1 % fast at ss** (2.868 GHz against 2.836 GHz settled: tree 11c9f76
+  against its run file at 1.5 ps, 13 periods). Cause: the first run of the band sweep started
+  iint at a guess of 0.30 V, 72 mV under its mean (0.37 V), and its 10 measured periods, two
+  after the kick, still held the kick (its first periods were 1 % short and settled by half a
+  period each). DAC 255 of each band started at DAC 0's iint, 11-19 mV off, and read up to 0.14 %
+  slow (band 15 at ss: 5.943 against 5.951 GHz). Fix: band 0 at DAC 0 is run once first to find
+  iint there, and each run starts where the runs before it put iint.
+- **Pushing read 29 % high at ss** (3.28 against 2.55 MHz/mV: 2.55 over 18 settled periods at
+  1.5 ps, the new bench 2.52). Cause: the run at the pushed supply started iint at the nominal
+  supply's mean, 31 mV off, so its kick differed from the 5 GHz point's by about 0.2 % of the
+  frequency, a fifth of the 35 mV step's effect. Fix: iint starts 0.9 V a volt of supply away, and
+  the pushing, drift, Kvp and chord runs read the same window as the 5 GHz point, so that the
+  rest of their kick cancels.
+- **band_pin_move read -0.022 % at ss** (tree 11c9f76) where the pins move the ring by less than
+  1e-6 % (tree fc3ced5). Cause: the driven and the tied run started from different iint and stopped at
+  different times, so their kicks and time grids differed. Fix: the two runs start from the same
+  state on the same grid.
+- **A code stepped inside one transient does not settle for about a nanosecond**, so the
+  carries stay pairs of runs: stepped 127 -> 128 at tt (band 10, 1 ps steps), the ring's period
+  overshot by the step's glitch, then stayed 18 fs (a third of the step) above its final value
+  four periods later and settled by 0.68 a period. Each run of a pair starts at its own code's
+  operating point instead.
+- **Single crossings carry tens of fs of the time grid's error at 3 ps steps**: a pair's step
+  over four periods from ck's rising crossings alone scattered by 0.06 LSB (sd, 6 pairs at tt
+  against 20 periods). Fix: the mean over ck's and ckb's rising and falling crossings (0.016 LSB
+  there). Against the reference runs (1 ps steps, 6 periods after 6), the bench's steps at tt,
+  wire 1, and ff, wire 2, read 0.024 and 0.015 LSB low on average, 0.052 LSB at worst (8 pairs
+  each); the kinds' standard error that the bench prints (dac_step_err_lsb, 0.01-0.05) does not
+  bound every pair.
+- **vprop's offset source in series with vbref** (the first form of the deck, for Kvp and the
+  chord) was first drawn with its sign reversed (Kvp read negative), and then, at 0 V in every
+  other run, made gmin stepping meet a singular matrix at vprop and a bias node (the drift run at
+  ss, -30 C, with the planted band-leg fault); without it the same run completes. Fix: vprop is
+  fed through the pump's resistor from vbref, or for Kvp and the chord from a source at vbref's
+  measured mean +-10 mV or +-0.1 V, as the bench did before.
