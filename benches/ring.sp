@@ -75,8 +75,10 @@ cwl2   ckbl  0 {0.3*cwire*wire*cfac}
 * rshunt: nodes between two off devices (a DAC source behind its off switch, a leg's thermal
 * node) made the operating point singular (ff at 125 C, 0.665 V; ff with wire doubled); 1 Gohm
 * to ground draws under 0.74 nA, 2e-3 of the DAC's LSB. noopiter: plain Newton from the kick met
-* singular matrices at ck's and ckb's inverters and the probe; gmin stepping meets none
-.options rshunt=1e9 noopiter
+* singular matrices at ck's and ckb's inverters and the probe. gminsteps=0: straight to source
+* stepping, which needs about half the iterations; dynamic gmin stepping met one at xdac.pd
+* (ss at -40 C and 0.735 V, band 11, DAC 191) and, with mismatch drawn, at vprop and xdac.d3n
+.options rshunt=1e9 noopiter gminsteps=0
 
 .control
 run
