@@ -835,6 +835,23 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
   benches). Partly mended: a looser core and placement (utilisation 40 → 30 %, density
   0.55 → 0.40), with no last-gasp repair as before; the router's first pass still starts from
   about 1,300 violations, and the rest of the excess is on `signoff/pending` (flow_cpu).
+- **The flow still took 29-31 CPU-minutes** (1766 s on tree 0ac0221; 1877 s of the flow's steps
+  on tree 7f148a7, `signoff sim build/corners/luce.toml flow --corner tt`, 2026-12-24, NUM_CORES
+  = 3, beside other benches): 21-23 of them in the detailed router, whose first pass (8.4
+  CPU-minutes) ended at 1308 violations and whose second (8.6) at 108, and 4 in pin access, which
+  global and detailed routing each ran (about 2 CPU-minutes each). Tried, each from the same
+  synthesis, to the router's first two passes, on one thread (CPU of the first pass, its
+  violations): routing layers M2-M5 (7.2 on three threads, 1448); a site of padding each side in
+  global and detailed placement (6.8, 1397; pin access 0.5 CPU-minute each instead of 1.7); M2 and
+  M3 held back 60 and 40 % in global routing (6.2, 1053); both (7.9, 1170); M2 and M3 held back
+  80 and 50 % (6.8, 968); detailed-placement padding with 60/40 % on the one-port table below
+  (7.6, 1226). No setting took the first pass under 6 CPU-minutes. Kept: detailed-placement
+  padding, 80/50 %, no metric reports, no IR-drop analysis, no GDS merge, one thread (the
+  router spent about a fifth more CPU on three), and the band-step table with one read port
+  (rtl/luce_seq.sv, 6027 -> 5387 generic cells, proven equivalent): 1461 s of the flow's steps,
+  1480 s of `signoff sim` (tree f271972, 2026-12-24, beside other benches; first pass 7.2
+  CPU-minutes, 1108 violations; setup 0.0339 ns, hold 0.0187 ns, 0 violations). Not mended:
+  the router's passes alone are 18 CPU-minutes, over the plan's 10 for the whole flow.
 
 ## The loop bench in a folder with a capital letter in its path
 
@@ -884,6 +901,12 @@ reference runs below), all schematic.
   wire 1, and ff, wire 2, read 0.024 and 0.015 LSB low on average, 0.052 LSB at worst (8 pairs
   each); the kinds' standard error that the bench prints (dac_step_err_lsb, 0.01-0.05) does not
   bound every pair.
+- **The operating point met a singular matrix in dynamic gmin stepping** at xdac.pd and vdd's
+  branch, in the carry run at DAC 191 at ss, -40 C, 0.735 V (wire 1 and 2, tree ef6318f; the
+  same runs had completed on tree fc3ced5, whose deck differed by a 0 V source at vprop), as
+  gmin stepping had before with mismatch drawn (make doe) at vprop and xdac.d3n. Fix: source
+  stepping (`gminsteps=0` beside `noopiter`), which completes that run in 112 iterations against
+  228.
 - **vprop's offset source in series with vbref** (the first form of the deck, for Kvp and the
   chord) was first drawn with its sign reversed (Kvp read negative), and then, at 0 V in every
   other run, made gmin stepping meet a singular matrix at vprop and a bias node (the drift run at
