@@ -835,6 +835,23 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
   benches). Partly mended: a looser core and placement (utilisation 40 → 30 %, density
   0.55 → 0.40), with no last-gasp repair as before; the router's first pass still starts from
   about 1,300 violations, and the rest of the excess is on `signoff/pending` (flow_cpu).
+- **The flow still took 29-31 CPU-minutes** (1766 s on tree 0ac0221; 1877 s of the flow's steps
+  on tree 7f148a7, `signoff sim build/corners/luce.toml flow --corner tt`, 2026-12-24, NUM_CORES
+  = 3, beside other benches): 21-23 of them in the detailed router, whose first pass (8.4
+  CPU-minutes) ended at 1308 violations and whose second (8.6) at 108, and 4 in pin access, which
+  global and detailed routing each ran (about 2 CPU-minutes each). Tried, each from the same
+  synthesis, to the router's first two passes, on one thread (CPU of the first pass, its
+  violations): routing layers M2-M5 (7.2 on three threads, 1448); a site of padding each side in
+  global and detailed placement (6.8, 1397; pin access 0.5 CPU-minute each instead of 1.7); M2 and
+  M3 held back 60 and 40 % in global routing (6.2, 1053); both (7.9, 1170); M2 and M3 held back
+  80 and 50 % (6.8, 968); detailed-placement padding with 60/40 % on the one-port table below
+  (7.6, 1226). No setting took the first pass under 6 CPU-minutes. Kept: detailed-placement
+  padding, 80/50 %, no metric reports, no IR-drop analysis, no GDS merge, one thread (the
+  router spent about a fifth more CPU on three), and the band-step table with one read port
+  (rtl/luce_seq.sv, 6027 -> 5387 generic cells, proven equivalent): 1461 s of the flow's steps,
+  1480 s of `signoff sim` (tree f271972, 2026-12-24, beside other benches; first pass 7.2
+  CPU-minutes, 1108 violations; setup 0.0339 ns, hold 0.0187 ns, 0 violations). Not mended:
+  the router's passes alone are 18 CPU-minutes, over the plan's 10 for the whole flow.
 
 ## The loop bench in a folder with a capital letter in its path
 
@@ -847,3 +864,52 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
   A clone under `mktemp -d` (`/tmp/tmp.XXXXXXXXXX`) meets the same. Fix: benches/loop.py names the
   image relative to the run folder, where ngspice runs (agree and bandstep write their decks
   through it), and refuses an image name with a capital letter.
+
+## The ring bench within its CPU budget (design review K1)
+
+Runs named here: the ring bench of tree 11c9f76 (its clean-clone CI run: README) and of tree
+fc3ced5 (`signoff sim build/corners/luce.toml ring --corner C --at ... -j 1`, 2026-12-24), and
+the bench's own run files of fc3ced5 run again with 1 or 1.5 ps steps over more periods (the
+reference runs below), all schematic.
+
+- **Band 0 at DAC 0 read 1.1 % fast at ss** (2.868 GHz against 2.836 GHz settled: tree 11c9f76
+  against its run file at 1.5 ps, 13 periods). Cause: the first run of the band sweep started
+  iint at a guess of 0.30 V, 72 mV under its mean (0.37 V), and its 10 measured periods, two
+  after the kick, still held the kick (its first periods were 1 % short and settled by half a
+  period each). DAC 255 of each band started at DAC 0's iint, 11-19 mV off, and read up to 0.14 %
+  slow (band 15 at ss: 5.943 against 5.951 GHz). Fix: band 0 at DAC 0 is run once first to find
+  iint there, and each run starts where the runs before it put iint.
+- **Pushing read 29 % high at ss** (3.28 against 2.55 MHz/mV: 2.55 over 18 settled periods at
+  1.5 ps, the new bench 2.52). Cause: the run at the pushed supply started iint at the nominal
+  supply's mean, 31 mV off, so its kick differed from the 5 GHz point's by about 0.2 % of the
+  frequency, a fifth of the 35 mV step's effect. Fix: iint starts 0.9 V a volt of supply away, and
+  the pushing, drift, Kvp and chord runs read the same window as the 5 GHz point, so that the
+  rest of their kick cancels.
+- **band_pin_move read -0.022 % at ss** (tree 11c9f76) where the pins move the ring by less than
+  1e-6 % (tree fc3ced5). Cause: the driven and the tied run started from different iint and stopped at
+  different times, so their kicks and time grids differed. Fix: the two runs start from the same
+  state on the same grid.
+- **A code stepped inside one transient does not settle for about a nanosecond**, so the
+  carries stay pairs of runs: stepped 127 -> 128 at tt (band 10, 1 ps steps), the ring's period
+  overshot by the step's glitch, then stayed 18 fs (a third of the step) above its final value
+  four periods later and settled by 0.68 a period. Each run of a pair starts at its own code's
+  operating point instead.
+- **Single crossings carry tens of fs of the time grid's error at 3 ps steps**: a pair's step
+  over four periods from ck's rising crossings alone scattered by 0.06 LSB (sd, 6 pairs at tt
+  against 20 periods). Fix: the mean over ck's and ckb's rising and falling crossings (0.016 LSB
+  there). Against the reference runs (1 ps steps, 6 periods after 6), the bench's steps at tt,
+  wire 1, and ff, wire 2, read 0.024 and 0.015 LSB low on average, 0.052 LSB at worst (8 pairs
+  each); the kinds' standard error that the bench prints (dac_step_err_lsb, 0.01-0.05) does not
+  bound every pair.
+- **The operating point met a singular matrix in dynamic gmin stepping** at xdac.pd and vdd's
+  branch, in the carry run at DAC 191 at ss, -40 C, 0.735 V (wire 1 and 2, tree ef6318f; the
+  same runs had completed on tree fc3ced5, whose deck differed by a 0 V source at vprop), as
+  gmin stepping had before with mismatch drawn (make doe) at vprop and xdac.d3n. Fix: source
+  stepping (`gminsteps=0` beside `noopiter`), which completes that run in 112 iterations against
+  228.
+- **vprop's offset source in series with vbref** (the first form of the deck, for Kvp and the
+  chord) was first drawn with its sign reversed (Kvp read negative), and then, at 0 V in every
+  other run, made gmin stepping meet a singular matrix at vprop and a bias node (the drift run at
+  ss, -30 C, with the planted band-leg fault); without it the same run completes. Fix: vprop is
+  fed through the pump's resistor from vbref, or for Kvp and the chord from a source at vbref's
+  measured mean +-10 mV or +-0.1 V, as the bench did before.
