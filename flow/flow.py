@@ -24,7 +24,8 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
 SDC = os.path.join(ROOT, "flow", "luce_ctrl.sdc")
-NUM_CORES = 1         # one thread: the detailed router spent about a fifth more CPU on three
+NUM_CORES = 3         # three threads: CI runs the flow and then its fault's flow one after the
+                      # other, and the router on one thread took two and a half times the wall time
 DERATE = 0.05
 
 # repair after the clock tree (POST_CTS_TCL): the SDC again with the clocks propagated
