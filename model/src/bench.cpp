@@ -77,10 +77,11 @@ struct Failed {
     }
 };
 
-// Threads for the model's independent runs: LUCE_MODEL_THREADS, else 2 (the model bench's pool).
+// Threads for the model's independent runs: LUCE_MODEL_THREADS, else 1 (signoff's workers fill
+// the machine's cores; each bench runs one process at a time).
 int threads() {
     const char* e = std::getenv("LUCE_MODEL_THREADS");
-    if (!e || !*e) return 2;
+    if (!e || !*e) return 1;
     char* end = nullptr;
     const long n = std::strtol(e, &end, 10);
     if (*end != '\0' || n < 1 || n > 64) throw Error(std::string("LUCE_MODEL_THREADS='") + e + "': a count 1..64");
@@ -463,7 +464,7 @@ int gears_command(int argc, char** argv) {
 
 int bench_command(int argc, char** argv) {
     if (argc != 3) throw Usage("bench takes one parameter file");
-    const Params p = read_params(argv[2]);
+    const Params p = read_params(argv[2], Need::bench);
     std::fprintf(stderr, "bench: loop model, parameter file %s (corner %s); figures are the model's\n",
                  p.file.c_str(), p.corner.c_str());
     Failed failed;

@@ -72,6 +72,15 @@ void check_band(int band) {
     if (band < 0 || band >= kBands) throw Error("band " + std::to_string(band) + " outside 0..15");
 }
 
+// A band that a step file leaves out ('-': not run) stops the loop when it reaches it.
+void check_band(const Params& p, int band) {
+    check_band(band);
+    for (double v : {p.ring_f0_hz[band], p.ring_f128_hz[band], p.ring_f255_hz[band], p.kvp_hz_per_v[band],
+                     p.kvp2_hz_per_v2[band]})
+        if (std::isnan(v))
+            throw Error(p.file + ": band " + std::to_string(band) + " was not run (a '-' in its ring curve or Kvp)");
+}
+
 // Flicker FM as a bank of first-order low-passes, two a decade, whose Lorentzians add to 1/f:
 // Σ (c/f_i)/(1 + (f/f_i)²) ≈ c·π/(2·ln r)/f for poles spaced by r.
 class Flicker {
@@ -108,12 +117,12 @@ private:
 }  // namespace
 
 double ring_hz(const Params& p, int band, double x, double dv) {
-    check_band(band);
+    check_band(p, band);
     return curve_of(p, band).at(x) + p.kvp_hz_per_v[band] * dv + p.kvp2_hz_per_v2[band] * dv * dv;
 }
 
 double ring_mean_hz(const Params& p, const DacTable& table, int band, double acc_lsb) {
-    check_band(band);
+    check_band(p, band);
     const Curve k = curve_of(p, band);
     const int code = std::clamp(static_cast<int>(std::floor(acc_lsb)), 0, kCodes - 1);
     const double frac = acc_lsb - code;
@@ -346,7 +355,7 @@ struct Loop::Impl {
     void apply_outputs() {
         running = out.bias_en;
         const int band = (forced_band >= 0 && t >= forced_t) ? forced_band : out.band;
-        check_band(band);
+        check_band(p, band);
         const double x = x_of(out.dac);
         f_s = band_hz(band, x);
         if (ring_band >= 0 && band != ring_band) {
@@ -639,7 +648,7 @@ void Loop::force_band(double t, int band) {
 void Loop::start_in_lock(const LockStart& s) {
     auto& m = *impl_;
     if (m.kind != Logic::ipath) throw Error("start_in_lock needs Logic::ipath");
-    check_band(s.band);
+    check_band(m.p, s.band);
     if (s.trim < 0 || s.trim >= kTrims) throw Error("trim outside 0..15");
     const int sel = s.ratio == 12 ? 0 : s.ratio == 14 ? 1 : s.ratio == 16 ? 2 : -1;
     if (sel < 0) throw Error("ratio must be 12, 14 or 16");

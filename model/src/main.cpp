@@ -1,7 +1,8 @@
 // luce_model: the Luce loop model's command.
 //   luce_model bench PARAMS                       bandwidth, peaking, lock and relock time, jitter
 //   luce_model step PARAMS --start band=B,acc=A,trim=T[,f_hz=F][,ratio=N]
-//              (--phase-step S | --freq-step X) --cycles N [--lsb-scale K | --lsb-vary]
+//              (--phase-step S | --freq-step X | --phase-step S --freq-step X --freq-from K)
+//              --cycles N [--final M] [--lsb-scale K | --lsb-vary]
 //   luce_model gears PARAMS                       lock time, bandwidth, peaking against F (R2)
 // Figures go to stdout as `name = number`; everything else to stderr. Exit 1 when a run fails,
 // 2 on a command-line mistake.
@@ -49,7 +50,8 @@ int main(int argc, char** argv) {
     const std::string usage =
         "usage: luce_model bench PARAMS\n"
         "       luce_model step PARAMS --start band=B,acc=A,trim=T[,f_hz=F][,ratio=N]\n"
-        "                  (--phase-step S | --freq-step X) --cycles N [--lsb-scale K | --lsb-vary]\n"
+        "                  (--phase-step S | --freq-step X | --phase-step S --freq-step X --freq-from K)\n"
+        "                  --cycles N [--final M] [--lsb-scale K | --lsb-vary]\n"
         "       luce_model gears PARAMS\n";
     if (argc < 3) {
         std::fputs(usage.c_str(), stderr);

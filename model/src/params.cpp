@@ -1,7 +1,8 @@
 // Parameter file reader: `key = value ...` a line, `#` to the end of a line is a comment.
-// Every key of doc/model.md must appear once with its exact count of finite numbers; the keys of
-// format 2 (the ring's DAC axis, the band switching time) only with `params_format = 2`, and
-// then all of them.
+// Every key that the command needs (Need) must appear once with its exact count of finite numbers
+// (a per-band key of a step file may hold '-' for a band not run); the keys of format 2 (the
+// ring's DAC axis, the band switching time) only with `params_format = 2`, and then all of them.
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -79,9 +80,18 @@ std::string trim(const std::string& s) {
     return s.substr(a, s.find_last_not_of(" \t\r") - a + 1);
 }
 
+// The per-band keys: a step file may leave a band out of them ('-').
+bool band_key(const std::string& key) {
+    return key == "ring_f0_hz" || key == "ring_f128_hz" || key == "ring_f255_hz" || key == "kvp_hz_per_v" ||
+           key == "kvp2_hz_per_v2";
+}
+
 // Reads `fs` from the file; other keys are errors. Returns each key's line and, in *last, the
-// file's last line (the caller checks for missing keys).
-std::map<std::string, int> read_fields(const std::string& path, std::vector<Field>& fs, std::string* word, int* last) {
+// file's last line (the caller checks for missing keys); *dashed gets each per-band key (kBands
+// values of band_key) that holds a '-' (a band not run: NaN), with its line. A '-' elsewhere is
+// an error.
+std::map<std::string, int> read_fields(const std::string& path, std::vector<Field>& fs, std::string* word, int* last,
+                                       std::map<std::string, int>* dashed) {
     std::ifstream in(path);
     if (!in) throw Error(path + ": cannot open the parameter file");
     std::map<std::string, int> seen;  // key -> line
@@ -112,6 +122,13 @@ std::map<std::string, int> read_fields(const std::string& path, std::vector<Fiel
             continue;
         }
         for (std::size_t i = 0; i < items.size(); ++i) {
+            if (items[i] == "-") {
+                if (!band_key(key))
+                    fail(path, line, key, "value " + std::to_string(i + 1) + " is '-': only a per-band key may leave a band out");
+                f->values[i] = std::nan("");
+                (*dashed)[key] = line;
+                continue;
+            }
             const char* s = items[i].c_str();
             char* end = nullptr;
             errno = 0;
@@ -174,7 +191,7 @@ void check_format2(const Params& p, const std::map<std::string, int>& lines) {
 
 }  // namespace
 
-Params read_params(const std::string& path) {
+Params read_params(const std::string& path, Need need) {
     Params p;
     p.file = path;
     double format2 = 0;
@@ -182,22 +199,39 @@ Params read_params(const std::string& path) {
     const std::size_t n1 = fs.size();
     for (const Field& f : fields2(p, &format2)) fs.push_back(f);
     int last = 0;
-    const auto lines = read_fields(path, fs, &p.corner, &last);
+    std::map<std::string, int> dashed;
+    const auto lines = read_fields(path, fs, &p.corner, &last, &dashed);
+    // the keys this command may go without: the logic bench's alone (bench), or all but the step's
+    static const std::vector<std::string> step_keys = {
+        "corner", "vdd_v", "temp_c", "f_ref_hz", "ring_f0_hz", "ring_f128_hz", "ring_f255_hz", "dac_table",
+        "kvp_hz_per_v", "kvp2_hz_per_v2", "div_delay_s", "icp_up_a", "icp_dn_a", "half_ratio", "pfd_delay_s",
+        "pfd_reset_s", "pfd_skew_s", "r_ohm", "cr_f", "rref_ohm", "sabb_flip_s"};
+    auto optional = [&](const std::string& key) {
+        if (need == Need::bench) return key == "push_hz_per_v" || key == "drift_hz_per_c" || key == "sabb_sigma_s";
+        if (need == Need::step)
+            return std::find(step_keys.begin(), step_keys.end(), key) == step_keys.end();
+        return false;
+    };
     // format 1 (no params_format): the first format's keys, none of format 2's; format 2: all
     const bool two = lines.count("params_format") > 0;
     if (two && format2 != 2) fail(path, lines.at("params_format"), "params_format", "must be 2 (no key: format 1)");
     for (std::size_t i = 0; i < fs.size(); ++i) {
         if (i < n1 || two) {
-            if (!lines.count(fs[i].key)) fail(path, last, fs[i].key, "missing (end of file)");
+            if (!lines.count(fs[i].key) && !(i < n1 && optional(fs[i].key)))
+                fail(path, last, fs[i].key, "missing (end of file)");
         } else if (lines.count(fs[i].key)) {
             fail(path, lines.at(fs[i].key), fs[i].key, "a key of format 2: needs params_format = 2");
         }
     }
+    if (need != Need::step)
+        for (const auto& [key, line] : dashed)
+            fail(path, line, key, "a band written '-' (not run): this command reads every band");
     p.format = two ? 2 : 1;
     if (!two) p.dac_dc_table = p.dac_table;
-    // values that would make the model meaningless, named like a format error
+    // values that would make the model meaningless, named like a format error (a band not run
+    // is left to the loop, which throws when it reaches it)
     auto positive = [&](const char* key, double v) {
-        if (!(v > 0)) fail(path, lines.at(key), key, "must be positive");
+        if (lines.count(key) && !std::isnan(v) && !(v > 0)) fail(path, lines.at(key), key, "must be positive");
     };
     positive("f_ref_hz", p.f_ref_hz);
     positive("r_ohm", p.r_ohm);

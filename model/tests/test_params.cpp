@@ -1,5 +1,6 @@
 // The parameter reader: the made-up file reads; each bad file stops it with a message that names
 // the file, the line and the key.
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <sys/wait.h>
@@ -74,6 +75,43 @@ TEST_CASE(params_format1_new_key_fails) { expect("bad_format1_new_key.txt", "ban
 TEST_CASE(params_format_value_fails) { expect("bad_format_value.txt", "params_format"); }
 // the DAC axis half an LSB off the ring's frequency at code 127
 TEST_CASE(params_axis_off_the_ring_fails) { expect("bad_axis_off.txt", "dac_table"); }
+
+// What a command needs: the model bench's file leaves out the keys that only the logic bench
+// reads; the agree bench's step file holds the step's keys, the ring at band 9 alone ('-').
+TEST_CASE(params_need_bench_reads_without_the_logic_keys) {
+    using luce::model::Need;
+    const auto p = luce::model::read_params(dir + "/made_up_bench.txt", Need::bench);
+    CHECK(p.format == 2 && p.push_hz_per_v == 0 && p.sabb_sigma_s == 0);
+    const std::string m = message_of("made_up_bench.txt");  // Need::all
+    CHECK(m.find("'push_hz_per_v'") != std::string::npos && m.find("missing") != std::string::npos);
+}
+
+TEST_CASE(params_need_step_reads_one_band) {
+    using luce::model::Need;
+    const auto p = luce::model::read_params(dir + "/made_up_step.txt", Need::step);
+    CHECK(p.format == 1);
+    CHECK(std::isfinite(p.ring_f0_hz[9]) && std::isnan(p.ring_f0_hz[8]) && std::isnan(p.kvp_hz_per_v[10]));
+    CHECK_NEAR(luce::model::ring_hz(p, 9, 0.5), luce::model::ring_hz(p, 9, 0.5), 0);
+    bool threw = false;
+    try {
+        luce::model::ring_hz(p, 8, 0.5);
+    } catch (const Error& e) {
+        threw = std::string(e.what()).find("band 8 was not run") != std::string::npos;
+    }
+    CHECK(threw);
+    for (Need n : {Need::all, Need::bench}) {
+        threw = false;
+        try {
+            luce::model::read_params(dir + "/made_up_step.txt", n);
+        } catch (const Error&) {
+            threw = true;
+        }
+        CHECK(threw);
+    }
+}
+
+// '-' (a band not run) only in a per-band key
+TEST_CASE(params_dash_outside_a_band_key_fails) { expect("bad_dash_key.txt", "r_ohm"); }
 
 TEST_CASE(params_missing_file_fails) {
     const std::string m = message_of("no_such_file.txt");
@@ -150,5 +188,30 @@ TEST_CASE(cli_step_prints_errors) {
     CHECK(count_of(out, "err_ps_0") == 1 && count_of(out, "err_ps_99") == 1 && count_of(out, "err_ps_100") == 0);
     CHECK(count_of(out, "peak_ps") == 1 && count_of(out, "settle_ns") == 1);
     run("step " + dir + "/made_up.txt --start band=9,acc=0x6500,trim=5 --cycles 100", &rc);
+    CHECK(WEXITSTATUS(rc) == 2);
+}
+
+// A phase step and then a frequency step (the agree bench's run): the errors before the frequency
+// step are the phase step's alone, later ones differ; the agree bench's step file reads at its
+// band and fails at another; --freq-from without both steps is a usage error.
+TEST_CASE(cli_step_phase_then_frequency) {
+    int rc = 0;
+    const std::string start = " --start band=9,acc=0x6500,trim=8,f_hz=5.0003e9";
+    const std::string one = run("step " + dir + "/made_up_step.txt" + start + " --phase-step 50p --cycles 36 --final 4", &rc);
+    CHECK(rc == 0);
+    const std::string both = run("step " + dir + "/made_up_step.txt" + start +
+                                 " --phase-step 50p --freq-step 1e-3 --freq-from 20 --cycles 36 --final 4", &rc);
+    CHECK(rc == 0);
+    auto err = [](const std::string& text, int k) {
+        const std::string key = "err_ps_" + std::to_string(k) + " = ";
+        const auto at = text.find(key);
+        if (at == std::string::npos) throw check::Failure("no " + key);
+        return std::stod(text.substr(at + key.size()));
+    };
+    for (int k : {0, 10, 19, 20}) CHECK_NEAR(err(both, k), err(one, k), 0);
+    CHECK(err(both, 25) - err(one, 25) > 2);  // the reference 0.1 % faster: fb falls behind
+    run("step " + dir + "/made_up_step.txt --start band=8,acc=0x6500,trim=8 --phase-step 50p --cycles 36", &rc);
+    CHECK(WEXITSTATUS(rc) == 1);
+    run("step " + dir + "/made_up_step.txt" + start + " --phase-step 50p --freq-from 20 --cycles 36", &rc);
     CHECK(WEXITSTATUS(rc) == 2);
 }

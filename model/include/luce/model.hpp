@@ -53,11 +53,21 @@ struct Params {
     double ring_l1m_dbc = 0, ring_fc_hz = 0, vprop_noise_v2_hz = 0, cp_noise_a2_hz = 0;
 };
 
-// Reads a parameter file. A missing file, a missing, repeated or unknown key, a wrong count or a
-// value that is not a finite number throws Error naming the file, the line and the key. A key of
-// format 2 without `params_format = 2`, or a format-2 file whose DAC axis does not meet its ring
-// frequencies, throws too.
-Params read_params(const std::string& path);
+// What a command reads of a parameter file. Need::all: every key (the logic bench, the tests).
+// Need::bench (luce_model bench): every key but push_hz_per_v, drift_hz_per_c and sabb_sigma_s,
+// which only the logic bench reads and which a file may leave out. Need::step (luce_model step):
+// the keys that a run started in lock reads (corner, vdd_v, temp_c, f_ref_hz, the ring's three
+// curves and Kvp, dac_table, div_delay_s, the pump's, the PFD's, r_ohm, cr_f, rref_ohm and
+// sabb_flip_s); a per-band key may hold '-' for a band not run (the agree bench's file), and the
+// loop then throws when it reaches that band.
+enum class Need { all, bench, step };
+
+// Reads a parameter file. A missing file, a missing (for `need`), repeated or unknown key, a wrong
+// count, a value that is not a finite number, or a '-' outside a per-band key or where `need` reads
+// every band throws Error naming the file, the line and the key. A key of format 2 without
+// `params_format = 2`, or a format-2 file whose DAC axis does not meet its ring frequencies, throws
+// too. A key left out keeps 0; a band written '-' is NaN.
+Params read_params(const std::string& path, Need need = Need::all);
 
 // Reads a DAC table alone: the `dac_table = ...` line of a file (its other keys ignored), or a
 // file of exactly 256 numbers. A wrong count or a value that is not a number throws Error.

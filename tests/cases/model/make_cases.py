@@ -3,7 +3,10 @@
 (format 2) of made-up values near the schematic's tt figures (for the reader's and the model's own
 tests; it is no fit of any corner), made_up_format1.txt, the same in format 1 (no params_format,
 no ring DAC axis, no band switching time), and bad_*.txt, each the same file with one defect that
-the reader must name by file, line and key. Run: python3 tests/cases/model/make_cases.py"""
+the reader must name by file, line and key; made_up_bench.txt, the file without the keys that only
+the logic bench reads (as the model bench writes it), and made_up_step.txt, the keys that
+luce_model step reads with the ring at band 9 alone (as the agree bench writes it). Run:
+python3 tests/cases/model/make_cases.py"""
 import os
 import sys
 
@@ -84,6 +87,33 @@ def made_up(format2=True):
     ]
 
 
+# the keys that only the logic bench reads (a model bench's file may leave them out), and those
+# that luce_model step reads (the agree bench's file: the ring at one band, '-' at the others)
+LOGIC_ONLY = ("push_hz_per_v", "drift_hz_per_c", "sabb_sigma_s")
+STEP_KEYS = ("corner", "vdd_v", "temp_c", "f_ref_hz", "ring_f0_hz", "ring_f128_hz", "ring_f255_hz",
+             "dac_table", "kvp_hz_per_v", "kvp2_hz_per_v2", "div_delay_s", "icp_up_a", "icp_dn_a",
+             "half_ratio", "pfd_delay_s", "pfd_reset_s", "pfd_skew_s", "r_ohm", "cr_f", "rref_ohm",
+             "sabb_flip_s")
+STEP_BAND = 9
+BAND_KEYS = ("ring_f0_hz", "ring_f128_hz", "ring_f255_hz", "kvp_hz_per_v", "kvp2_hz_per_v2")
+
+
+def step_file(lines):
+    """A format-1 file's STEP_KEYS lines, each of BAND_KEYS with its bands but STEP_BAND written '-'."""
+    out = []
+    for ln in lines:
+        key = ln.split("=")[0].strip()
+        if ln.startswith("#"):
+            out.append(ln)
+        elif key in STEP_KEYS:
+            vals = ln.split("=", 1)[1].split()
+            if key in BAND_KEYS:
+                vals = [v if k == STEP_BAND else "-" for k, v in enumerate(vals)]
+                ln = f"{key} = " + " ".join(vals)
+            out.append(ln)
+    return out
+
+
 def with_edit(lines, key, new):
     """The lines with key's line replaced by new (None: removed)."""
     out = []
@@ -114,6 +144,9 @@ def main():
         "bad_format_value.txt": with_edit(base, "params_format", "params_format = 3"),
         "bad_axis_off.txt": with_edit(base, "dac_table", "dac_table = " + " ".join(
             f"{(k + (0.5 if k == 127 else 0)) / 255:.6g}" for k in range(256))),
+        "made_up_bench.txt": [ln for ln in base if ln.split("=")[0].strip() not in LOGIC_ONLY],
+        "made_up_step.txt": step_file(made_up(False)),
+        "bad_dash_key.txt": with_edit(base, "r_ohm", "r_ohm = -"),
     }
     for name, lines in cases.items():
         with open(os.path.join(HERE, name), "w") as f:
