@@ -20,7 +20,8 @@ by bench sources, as the ring bench does):
      quadratic through its three points): Kvp (vprop at vbref +-10 mV through the pump's
      resistor) and its curvature (+-0.1 V); bands 0 and 15 at code 128 from +-0.1 V alone, their
      Kvp the chord times the 5 GHz point's Kvp/chord; Kvp and curvature of the other bands linear
-     in band between those three. Supply pushing as the ring bench measures it: the corner's
+     in band between those three. With --write-params only (the logic bench's files; no figure of
+     luce_model bench reads them): supply pushing as the ring bench measures it: the corner's
      header copied with the supply moved 35 mV on each side of the corner's supply that stays
      inside the specification's 0.665-0.735 V (tt both ways, ss upward, ff downward); the
      parameter file keeps the larger in size (tt) or the one side, and says so in a comment above
@@ -51,15 +52,16 @@ by bench sources, as the ring bench does):
      from cycles at fb - ref = 0 and +-E_Q. The parameter file's pfd_skew_s is the skew of the
      pump's current pulses that gives the model that charge (pump_skew_ps): the pump's own switch
      drivers and steering add charge that the PFD's outputs don't show.
-   - StrongARM: flip skew (mean of the flips after q = 1 and after q = 0) and the sigma of the
-     flip over the fixed seeds SABB_SEEDS (benches/sabb_lib.py, sigma 10 mV/sqrt(nfin)), at the
-     mismatch loop's 2 ps step and light loads.
+   - StrongARM: flip skew (mean of the flips after q = 1 and after q = 0), at the mismatch loop's
+     2 ps step and light loads; with --write-params only, the sigma of the flip over the fixed
+     seeds SABB_SEEDS (benches/sabb_lib.py, sigma 10 mV/sqrt(nfin)), which the logic bench reads.
    - R and Cr from the pump's subcircuit (the corner's rfac, cfac); Rref from an AC run of vbref.
 2. Noise at the 5 GHz point (estimates from simulated sensitivities and device noise: ngspice
    has no periodic noise analysis and its devices are silent in transient):
    - ISF: one transient of three copies of the ring core: a reference copy, one kicked at stage
      node n1 and one kicked at iint, ISF_K kicks each at phases spread over the cycle, one every
-     ISF_M cycles, ISF_Q and 2*ISF_Q alternately (linearity: the two sets' mean and rms compared).
+     ISF_M cycles, ISF_Q and 2*ISF_Q alternately (linearity: the two sets' mean and rms compared),
+     at a max step of ISF_STEP.
      Each kick's phase shift is the change of the kicked copy's ck edges against the reference
      copy's. The kick is a current source into the node (a bench instrument). n2 and n3 take
      n1's ISF shifted by 2/3 and 1/3 of a cycle (the three stages are alike).
@@ -74,15 +76,23 @@ by bench sources, as the ring bench does):
      device, the ring frozen), and the pump's output current noise with up and dn both on (trim
      8) less that of the idle pump (the resistor's and vbref's current into the held vprop), at
      1 MHz.
-3. Writes the parameter file (format 2, doc/model.md) in $SIGNOFF_DIR, runs
+3. Writes the parameter file (format 2, doc/model.md; every key but BENCH_SKIPS, which only the
+   logic bench reads) in $SIGNOFF_DIR, runs
    `build/model/luce_model bench` on it and prints its figures (MODEL_FIGURES: lock_us once for
    each ratio 12, 14, 16; peaking_db, the worst over every ratio, target position and modulation,
    and where it lies; bw_mhz, the bandwidth of least margin, with bw_min_mhz and bw_max_mhz and
    where they lie; relock_us and the jitter terms) and the block figures as `name = number`;
    cpu_s is the CPU of every process the bench started (ngspice, and the few meas and kit-cell
-   calls) before the model's run.
+   calls) before the model's run, cpu_model_s the model's run, cpu_bench_s the bench's whole
+   (its own process and every child). One ngspice run at a time (MODEL_JOBS sets another count);
+   the log gives each run's wall time and CPU.
 
-`python3 benches/model.py --write-params OUT` does 1 and 2 and writes OUT only.
+`python3 benches/model.py --write-params OUT` does 1 and 2 with every key (the logic bench's
+files, tests/cases/model/params_CORNER.txt) and writes OUT only.
+`measure_step(env)` (the agree bench) measures the blocks that `luce_model step` reads, for a
+step file of parameters: the ring at the band that holds 5 GHz nearest mid-code only (band_pick),
+no carries, band switch, noise or seeds.
+
 `measure_and_run(env)` (env: luce_bench.Env) does 1 to 3 without printing and returns
 (figures, params_path).
 ngspice runs through benches/luce_bench.py; a run that fails on singular-matrix warnings on the
@@ -118,8 +128,9 @@ MODEL = os.path.join(ROOT, "build", "model", "luce_model")
 
 F_REF = 312.5e6
 F_TARGET = 16 * F_REF           # 5.0 GHz
-PAR = int(os.environ.get("MODEL_JOBS", "2"))   # ngspice runs in parallel (one thread each);
-                                 # MODEL_JOBS sets another count (the agree bench's too)
+PAR = int(os.environ.get("MODEL_JOBS", "1"))   # ngspice runs at a time (one thread each): one, so
+                                 # that signoff's workers fill the cores and no more; MODEL_JOBS
+                                 # sets another count (the agree bench's too)
 CODES = (0, 128, 255)            # DAC codes of the tables
 MID_BANDS = (0, 15)              # bands run at code 128 besides the 5 GHz point's; the others'
                                  # code-128 frequency is the mean of codes 0 and 255 plus a bow
@@ -138,13 +149,24 @@ TMAX = 2e-12                     # ... and never over 2 ps: at 3-9 ps the runs s
                                  # on 'timestep too small' at the bias block's enb node (at ff,
                                  # 3 ps: 14 of 35 runs; 2 ps: none of 16)
 VI_TOL = 0.005                   # V: iint's start guess this far off its mean reruns the run
-DVI_DV = -0.15                   # iint's move with vprop (V/V), for the start guess of a run
+DVI_DV = -0.095                  # iint's move with vprop (V/V), for the start guess of a run: the
+                                 # +-0.1 V runs moved it -0.09 to -0.1 V/V at tt, ss and ff (model
+                                 # bench, 2026-12-24; -0.15 put them 5-8 mV off: a second run each)
+VI_START = {"tt": (0.372, 0.323), "ss": (0.372, 0.315), "ff": (0.389, 0.348)}
+                                 # V: iint's start guess at band 0 and band 8, code 0, the two band
+                                 # chains' first runs (the model bench's runs of 2026-12-24; another
+                                 # corner takes tt's; a guess more than VI_TOL off runs again)
 SABB_SEEDS = list(range(1, 17))  # 16 fixed seeds (the loop bench uses 32): the budget
 ISF_K = 20                       # kicks a copy: ISF_Q and 2*ISF_Q alternately
 ISF_M = 2                        # cycles between kicks
 ISF_Q = 1e-15                    # C: kick charge (n1 and iint)
 ISF_W = 2e-12                    # s: kick width (1 ps ramps, 1 ps flat: charge = I * 2 ps)
-ISF_STEP = 1e-12                 # s: max step of the ISF run (200 steps a cycle)
+ISF_STEP = 2e-12                 # s: max step of the ISF run (100 steps a cycle; the kicks' pwl
+                                 # corners are breakpoints, so each kick is stepped through at any
+                                 # max step). At 1 ps (200 steps a cycle) the run cost twice the CPU:
+                                 # on the same kicks at ss ring_l1m_dbc read -75.664 at 1 ps and
+                                 # -75.684 at 2 ps, ring_fc_hz 246 500 and 246 400 (model bench's
+                                 # runs of 2026-12-24)
 ISF_SPREAD = 1.15                # cycles over which the kicks' phases are spread: the kicked copies
                                  # drift by up to ~0.13 cycle as the kicks add up
 E_Q = 10e-12                     # s: phase error each side in the pump's charge run (about the
@@ -170,6 +192,12 @@ F_FLICK = 1e3                    # Hz: frequency at which the flicker parts are 
 PROGRESS = os.environ.get("LUCE_PROGRESS")   # a file that also gets the log's lines (make's main
                                              # job sets it and shows the file as the bench runs)
 _progress_lock = threading.Lock()
+
+
+def cpu_children():
+    """CPU seconds (user + system) of every finished child process so far."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
 
 
 def log(*a, progress=True):
@@ -465,10 +493,11 @@ class Bench:
             self.nruns += 1
             n = self.nruns
         log("run %s (ngspice run %d) started" % (name, n))
-        t0 = time.time()
+        t0, c0 = time.time(), cpu_children()
         try:
             text = LB.run(self.dir, name, deck)
-            log("run %s: %.1f s wall" % (name, time.time() - t0))
+            log("run %s: %.1f s wall%s" % (name, time.time() - t0,
+                                           ", %.1f s CPU" % (cpu_children() - c0) if PAR == 1 else ""))
             return text
         except BenchError as e:
             first = str(e)
@@ -651,8 +680,9 @@ class Bench:
                 f_est = res[(b, 0)]["f"]
             return True
 
-        futs = [pool.submit(chain, range(0, 8), 2.2e9, 0.32, -0.009),
-                pool.submit(chain, range(8, 16), 4.2e9, 0.25, -0.006)]
+        v0, v8 = VI_START.get(self.env.corner, VI_START["tt"])
+        futs = [pool.submit(chain, range(0, 8), 2.2e9, v0, -0.009),
+                pool.submit(chain, range(8, 16), 4.2e9, v8, -0.006)]
         for fu in futs:
             fu.result()
         return res
@@ -1150,13 +1180,19 @@ class Bench:
 
     # --- StrongARM ---------------------------------------------------------------------------------
 
-    def sabb(self):
+    def sabb(self, seeds=True):
+        """The StrongARM's flip point: after q = 1 and after q = 0 (their mean is sabb_flip_s, their
+        difference the hysteresis), at the mismatch loop's step and light loads; with seeds, also
+        the flip over SABB_SEEDS (sigma: sabb_sigma_s, which only the logic bench reads). Returns
+        (flip, sigma or None)."""
         import sabb_lib as SL
-        log("StrongARM: flip point, hysteresis and offset over %d seeds started" % len(SABB_SEEDS))
+        log("StrongARM: flip point and hysteresis%s started"
+            % (" and offset over %d seeds" % len(SABB_SEEDS) if seeds else ""))
         sub = os.path.join(self.dir, "sabb")
         os.makedirs(sub, exist_ok=True)
         r = SL.Runner(sub, self.env.header, self.env.netlist, self.vdd, LB.PDK)
         ps = 1e-12
+        c0 = cpu_children()
         try:
             lo0, hi0, _ = SL.first_bracket(r)       # placed on the pin skew at zero source offset
             log("StrongARM: first bracket of source offsets %+.2f..%+.2f ps (%d runs); the flip point"
@@ -1170,16 +1206,18 @@ class Bench:
                                          load="light", tstep=SL.MISMATCH_TSTEP)
             (t0, _, b3), = SL.flip_points(r, [{}], lo, hi, k=6, tol=0.05 * ps, history=0,
                                           load="light", tstep=SL.MISMATCH_TSTEP)
-            log("StrongARM: flips %.3f ps after q = 1, %.3f ps after q = 0 (%d runs); the %d seeds"
-                % (t1 / ps, t0 / ps, r.nrun, len(SABB_SEEDS)))
-            offs = SL.offsets(r, (b3[0] + b3[1]) / 2, seeds=SABB_SEEDS, history=0)
+            log("StrongARM: flips %.3f ps after q = 1, %.3f ps after q = 0 (%d runs)"
+                % (t1 / ps, t0 / ps, r.nrun))
+            offs = SL.offsets(r, (b3[0] + b3[1]) / 2, seeds=SABB_SEEDS, history=0) if seeds else None
         except SL.BenchError as e:
             raise BenchError("sabb: %s" % e)
         with self.lock:
             self.nruns += r.nrun
-        m, sd = SL.stats([x - t0 for _, x in offs])
-        log("StrongARM: done, %d runs" % r.nrun)
+        log("StrongARM: done, %d runs%s" % (r.nrun, ", %.1f s CPU" % (cpu_children() - c0) if PAR == 1 else ""))
         self.fig["sabb_hysteresis_ps"] = (t1 - t0) / ps
+        if offs is None:
+            return (t0 + t1) / 2, None
+        m, sd = SL.stats([x - t0 for _, x in offs])
         self.fig["sabb_offset_mean_ps"] = m / ps
         self.fig["sabb_seeds"] = len(offs)
         return (t0 + t1) / 2, sd
@@ -1461,15 +1499,19 @@ def interp_bands(vals):
     return out
 
 
-def measure(env):
-    """Steps 1-2: every block figure and the parameter set. Returns (params, block figures,
-    notes), notes {key: comment lines written above the key in the parameter file}."""
+def measure(env, full=False):
+    """Steps 1-2: the block figures and the parameter set. full: every key (the logic bench's
+    files, `--write-params`); else the bench's (BENCH_SKIPS left out: supply pushing, temperature
+    drift and the StrongARM's seeds, which no figure of luce_model bench reads). Returns (params,
+    block figures, notes), notes {key: comment lines written above the key in the parameter
+    file}."""
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     b = Bench(env)
     P = {}
-    log("corner %s (%.3f V, %g C): the blocks on transistors, %d ngspice runs at a time; first the "
+    log("corner %s (%.3f V, %g C): the blocks on transistors, %d ngspice runs at a time%s; first the "
         "pump, PFD and pump charge, and the ring at DAC codes 0 and 255 of every band"
-        % (env.corner, env.vdd, env.temp, PAR))
+        % (env.corner, env.vdd, env.temp, PAR, "" if full else " (the bench's keys: no %s)"
+           % ", ".join(BENCH_SKIPS)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=PAR) as pool:
         # blocks that need nothing from the ring come first in the queue's gaps
         f_pump = pool.submit(b.pump)
@@ -1492,21 +1534,25 @@ def measure(env):
         q0, qg = f_q.result()
         # supply pushing inside the specification's supply on each side of the corner's supply
         # that has room (tt both ways, ss upward, ff downward), drift inside its temperatures
-        dvs = RING.push_steps(env.vdd, DVDD_PUSH)
-        dtemp = RING.drift_step(env.temp, DT_DRIFT)
-        log("at the 5 GHz point (band %d, code %d, %.5f GHz): ISF, Kvp, supply pushing (vdd %s mV), "
-            "drift (%+g C), dividers, DAC table, pump noise, StrongARM (%d seeds), chords of bands %s"
-            % (b5, c5, f5 / 1e9, " and ".join("%+.0f" % (1e3 * d) for d in dvs), dtemp,
-               len(SABB_SEEDS), " and ".join(str(k) for k in CHORD_BANDS)))
+        # (full only)
+        dvs = RING.push_steps(env.vdd, DVDD_PUSH) if full else []
+        dtemp = RING.drift_step(env.temp, DT_DRIFT) if full else None
+        log("at the 5 GHz point (band %d, code %d, %.5f GHz): ISF, Kvp, %sdividers, DAC table, pump "
+            "noise, StrongARM (%s), chords of bands %s"
+            % (b5, c5, f5 / 1e9, "supply pushing (vdd %s mV), drift (%+g C), "
+               % (" and ".join("%+.0f" % (1e3 * d) for d in dvs), dtemp) if full else "",
+               "%d seeds" % len(SABB_SEEDS) if full else "flip point and hysteresis",
+               " and ".join(str(k) for k in CHORD_BANDS)))
         jobs = {
             "isf": pool.submit(b.isf, b5, c5, f5, vi5),
             "kvp5": pool.submit(b.kvp_full, b5, c5, f5, vi5, vb5),
-            "drift": pool.submit(b.freq, "drift", b5, c5, f5 * 0.97, vi5, dtemp=dtemp),
             "div": pool.submit(b.div_delay, f5),
             "dac": pool.submit(b.dac_table, vi5),
             "pn": pool.submit(b.pump_noise, vi5),
-            "sabb": pool.submit(b.sabb),
+            "sabb": pool.submit(b.sabb, full),
         }
+        if full:
+            jobs["drift"] = pool.submit(b.freq, "drift", b5, c5, f5 * 0.97, vi5, dtemp=dtemp)
         for dv in dvs:
             side = "up" if dv > 0 else "dn"
             # iint's start: it followed the supply by 0.88 V/V each way at tt
@@ -1576,23 +1622,25 @@ def measure(env):
     for dv in dvs:
         side = "up" if dv > 0 else "dn"
         push[side] = (res["push_" + side]["f"] - f5) / dv
-    kept = max(push, key=lambda k: abs(push[k]))
-    P["push_hz_per_v"] = push[kept]
-    P["drift_hz_per_c"] = (res["drift"]["f"] - f5) / dtemp
-    sides = {"up": "%.4g -> %.4g V" % (env.vdd, env.vdd + DVDD_PUSH),
-             "dn": "%.4g -> %.4g V" % (env.vdd, env.vdd - DVDD_PUSH)}
-    notes = {
-        "push_hz_per_v": [
-            "push_hz_per_v: supply pushing at the 5 GHz point inside the specification's supply "
-            "(%.3g-%.3g V), from the corner's supply %.4g V by %.0f mV on each side that stays "
-            "inside it: %s." % (RING.VDD_RANGE[0], RING.VDD_RANGE[1], env.vdd, 1e3 * DVDD_PUSH,
-                                "; ".join("%s %.4g MHz/mV" % (sides[k], push[k] / 1e9) for k in sorted(push))),
-            ("The larger in size of the two (%s) is kept." % sides[kept]) if len(push) > 1 else
-            "The one side inside the range is kept."],
-        "drift_hz_per_c": [
-            "drift_hz_per_c: temperature drift at the 5 GHz point from %g C to %g C (inside -40..125 C)."
-            % (env.temp, env.temp + dtemp)],
-    }
+    notes = {}
+    if full:
+        kept = max(push, key=lambda k: abs(push[k]))
+        P["push_hz_per_v"] = push[kept]
+        P["drift_hz_per_c"] = (res["drift"]["f"] - f5) / dtemp
+        sides = {"up": "%.4g -> %.4g V" % (env.vdd, env.vdd + DVDD_PUSH),
+                 "dn": "%.4g -> %.4g V" % (env.vdd, env.vdd - DVDD_PUSH)}
+        notes = {
+            "push_hz_per_v": [
+                "push_hz_per_v: supply pushing at the 5 GHz point inside the specification's supply "
+                "(%.3g-%.3g V), from the corner's supply %.4g V by %.0f mV on each side that stays "
+                "inside it: %s." % (RING.VDD_RANGE[0], RING.VDD_RANGE[1], env.vdd, 1e3 * DVDD_PUSH,
+                                    "; ".join("%s %.4g MHz/mV" % (sides[k], push[k] / 1e9) for k in sorted(push))),
+                ("The larger in size of the two (%s) is kept." % sides[kept]) if len(push) > 1 else
+                "The one side inside the range is kept."],
+            "drift_hz_per_c": [
+                "drift_hz_per_c: temperature drift at the 5 GHz point from %g C to %g C (inside -40..125 C)."
+                % (env.temp, env.temp + dtemp)],
+        }
     notes["dac_table"] = [
         "dac_table: the model's DAC axis: at each code of dac_ring_codes the x at which the ring's "
         "parabola through its codes 0, 128, 255 (at x = 0, dac_dc_table[128], 1) meets the ring's "
@@ -1622,7 +1670,8 @@ def measure(env):
     P["pfd_skew_s"] = pump_skew(q0, up[8], dn[8], pfd[1])
     P["r_ohm"], P["cr_f"], P["rref_ohm"] = b.r_ohm, b.cr_f, rref
     P["sabb_flip_s"] = flip
-    P["sabb_sigma_s"] = sig
+    if full:
+        P["sabb_sigma_s"] = sig
     P["ring_l1m_dbc"] = l1m
     P["ring_fc_hz"] = fc
     P["vprop_noise_v2_hz"] = vp_noise
@@ -1640,14 +1689,15 @@ def measure(env):
         "band_5g": b5, "code_5g": c5, "f_5g_ghz": f5 / 1e9, "viint_5g_v": vi5,
         "kvp_5g_ghz_v": k1 / 1e9, "chord_5g_ghz_v": chord / 1e9, "kvp2_5g_ghz_v2": k2 / 1e9,
         "kvp_b00_ghz_v": kv[0] / 1e9, "kvp_b15_ghz_v": kv[15] / 1e9,
-        "push_mhz_mv": P["push_hz_per_v"] / 1e9, "drift_mhz_c": P["drift_hz_per_c"] / 1e6,
-        **{"push_%s_mhz_per_mv" % k: v / 1e9 for k, v in push.items()}, "drift_dt_c": dtemp,
+        **({"push_mhz_mv": P["push_hz_per_v"] / 1e9, "drift_mhz_c": P["drift_hz_per_c"] / 1e6,
+            **{"push_%s_mhz_per_mv" % k: v / 1e9 for k, v in push.items()}, "drift_dt_c": dtemp}
+           if full else {}),
         "div_delay_ps": div * 1e12, "div_ck_to_ckb_ps": p5["ck_ckb"] * 1e12,
         "icp_trim_min_ratio": up[0] / up[8], "icp_trim_max_ratio": up[15] / up[8],
         "half_ratio": half,
         "pfd_delay_ps": pfd[0] * 1e12, "pfd_reset_ps": pfd[1] * 1e12, "pfd_skew_ps": pfd[2] * 1e12,
         "cp_q0_fc": q0 * 1e15, "cp_q_gain_over_icp": qg / icp8, "pump_skew_ps": P["pfd_skew_s"] * 1e12,
-        "sabb_flip_ps": flip * 1e12, "sabb_sigma_ps": sig * 1e12,
+        "sabb_flip_ps": flip * 1e12, **({"sabb_sigma_ps": sig * 1e12} if full else {}),
         "r_ohm": b.r_ohm, "cr_ff": b.cr_f * 1e15, "rref_ohm": rref,
         "ring_l1m_dbc": l1m, "ring_fc_hz": fc,
         "ring_white_rad2_s": W, "ring_flicker_rad2_s2": F,
@@ -1655,6 +1705,121 @@ def measure(env):
         "ngspice_runs": b.nruns, "cpu_s": cpu,
     })
     return P, fig, notes
+
+
+# --- the agree bench's blocks: what a step run started in lock reads ------------------------------
+
+STEP_BAND_GUESS = 10             # the first band the agree bench's search runs: the 5 GHz point's
+                                 # band of the model bench at tt and ss (10) and ff (11), 2026-12-24
+STEP_VI_GUESS = {"tt": 0.314, "ss": 0.305, "ff": 0.339}
+                                 # V: iint's start guess at that band, code 0 (the same runs; another
+                                 # corner takes tt's); a guess more than VI_TOL off runs again
+STEP_DVI_BAND = -0.0045          # iint's move a band up, and ...
+STEP_DVI_CODE = -3.5e-5          # ... a code up (the same runs: 0.009 V over the 255 codes)
+STEP_NEAR = 0.2                  # band_pick: within this of mid-reach, no neighbour can be nearer
+
+
+def band_pick(reach, f=F_TARGET, near=STEP_NEAR):
+    """The band search of the agree bench. reach: {band: (f at code 0, f at code 255)} of the bands
+    run so far. Returns ("run", b), the band to run next, or ("done", b): the band whose reach holds
+    f nearest mid-code (the model bench's band5), once the neighbour on the side where f lies off
+    mid-code has been run too, or f lies within `near` of mid-reach (a neighbour's reach is shifted
+    by the band step, 0.45-0.55 of a reach at tt, ss and ff: band_overlap 82-124 %, so it then holds
+    f further from mid-code). A band outside 0..15 or a gap between the bands run raises."""
+    if not reach:
+        raise BenchError("band search: no band run")
+    holds = {b: (f - lo) / (hi - lo) for b, (lo, hi) in reach.items() if lo <= f <= hi}
+    if not holds:
+        lo_b, hi_b = min(reach), max(reach)
+        if f < reach[lo_b][0]:
+            nb = lo_b - 1
+        elif f > reach[hi_b][1]:
+            nb = hi_b + 1
+        else:
+            raise BenchError("band search: %.4g Hz lies in a gap between the bands run" % f)
+        if not 0 <= nb <= 15:
+            raise BenchError("band search: no band reaches %.4g Hz" % f)
+        return "run", nb
+    best = min(holds, key=lambda b: (abs(holds[b] - 0.5), b))
+    x = holds[best]
+    side = best + 1 if x > 0.5 else best - 1      # higher bands run faster: f lies lower in b + 1
+    if abs(x - 0.5) > near and 0 <= side <= 15 and side not in reach:
+        return "run", side
+    return "done", best
+
+
+def measure_step(env):
+    """The blocks that `luce_model step` reads, for the agree bench (STEP_KEYS): the ring at the
+    band that holds 5 GHz nearest mid-code (band_pick, from STEP_BAND_GUESS) at codes 0, 128 and
+    255, and at the code nearest 5 GHz on its quadratic (Kvp and curvature there, as kvp_full; the
+    iint at which the DAC's DC table is swept; the ring's ck-to-ckb delay for div_delay_s); the
+    DAC's DC table (the step file's DAC axis, format 1); the pump, the PFD and the pump's net
+    charge; the StrongARM's flip point (no seeds); the dividers; Rref. No table of the other bands,
+    no carries, band switch, noise or seeds. Returns (params, block figures, notes, band, code)."""
+    c0 = cpu_children()
+    b = Bench(env)
+    log("corner %s (%.3f V, %g C): the blocks that a step run in lock reads, one ngspice run at a time"
+        % (env.corner, env.vdd, env.temp))
+    up, dn, half = b.pump()
+    pfd = b.pfd()
+    q0, qg = b.pump_charge()
+    tab, reach = {}, {}
+    vi_g = STEP_VI_GUESS.get(env.corner, STEP_VI_GUESS["tt"])
+    vi_b = lambda band: vi_g + STEP_DVI_BAND * (band - STEP_BAND_GUESS)   # noqa: E731
+    band, f_est = STEP_BAND_GUESS, 4.8e9
+    while True:
+        near = [k for k in reach if abs(k - band) == 1]
+        vi = tab[(near[0], 0)]["viint"] + STEP_DVI_BAND * (band - near[0]) if near else vi_b(band)
+        if near:
+            f_est = tab[(near[0], 0)]["f"] * (1 + 0.04 * (band - near[0]))
+        r0 = b.freq("st_b%02d_c000" % band, band, 0, 0.98 * f_est, vi)
+        r255 = b.freq("st_b%02d_c255" % band, band, 255, 0.98 * r0["f"] * 1.06, r0["viint"] + STEP_DVI_CODE * 255)
+        tab[(band, 0)], tab[(band, 255)] = r0, r255
+        reach[band] = (r0["f"], r255["f"])
+        what, band = band_pick(reach)
+        if what == "done":
+            break
+    r0, r255 = tab[(band, 0)], tab[(band, 255)]
+    r128 = b.freq("st_b%02d_c128" % band, band, 128, 0.98 * (r0["f"] + r255["f"]) / 2,
+                  (r0["viint"] + r255["viint"]) / 2)
+    fs = [r0["f"], r128["f"], r255["f"]]
+    code = b.code_for(fs, F_TARGET)
+    vi_c = r0["viint"] + (r255["viint"] - r0["viint"]) * code / 255
+    pc = b.freq("st_center", band, code, F_TARGET * 0.97, vi_c)
+    log("the start band %d (bands run: %s), code %d: %.5f GHz" % (band, sorted(reach), code, pc["f"] / 1e9))
+    k1, k2, chord = b.kvp_full(band, code, pc["f"], pc["viint"], pc["vbref"])
+    div = pc["ck_ckb"] + b.div_delay(pc["f"])
+    dc = b.dac_table(pc["viint"])
+    _, _, rref = b.pump_noise(pc["viint"])
+    flip, _ = b.sabb(seeds=False)
+    icp8 = 0.5 * (up[8] + dn[8])
+    if not 0.75 < qg / icp8 < 1.25:
+        raise BenchError("pump_charge: %.2f uA of charge a cycle per second of phase error against a "
+                         "pump current of %.2f uA: not the pump's law" % (qg * 1e6, icp8 * 1e6))
+    one = lambda v: [v if k == band else None for k in range(16)]   # noqa: E731
+    P = {"corner": env.corner, "vdd_v": env.vdd, "temp_c": env.temp, "f_ref_hz": F_REF,
+         "ring_f0_hz": one(fs[0]), "ring_f128_hz": one(fs[1]), "ring_f255_hz": one(fs[2]),
+         "dac_table": dc, "kvp_hz_per_v": one(k1), "kvp2_hz_per_v2": one(k2), "div_delay_s": div,
+         "icp_up_a": up, "icp_dn_a": dn, "half_ratio": half, "pfd_delay_s": pfd[0],
+         "pfd_reset_s": pfd[1], "pfd_skew_s": pump_skew(q0, up[8], dn[8], pfd[1]),
+         "r_ohm": b.r_ohm, "cr_f": b.cr_f, "rref_ohm": rref, "sabb_flip_s": flip}
+    for key, v in P.items():
+        for x in (v if isinstance(v, list) else [v]):
+            if isinstance(x, float) and not math.isfinite(x):
+                raise BenchError("parameter %s is not finite" % key)
+    notes = {"dac_table": ["dac_table: the DAC's DC table (its current at each code over its current at "
+                           "255, less that at 0), swept with iint held at the ring's mean iint at the "
+                           "start code %d; the ring was run at codes 0, 128 and 255 of band %d only."
+                           % (code, band)]}
+    fig = dict(b.fig)
+    fig.update({"band": band, "bands_run": len(reach), "code": code, "f_code_ghz": pc["f"] / 1e9,
+                "kvp_ghz_v": k1 / 1e9, "kvp2_ghz_v2": k2 / 1e9, "chord_ghz_v": chord / 1e9,
+                "div_delay_ps": div * 1e12, "icp_up8_ua": up[8] * 1e6, "icp_dn8_ua": dn[8] * 1e6,
+                "pfd_delay_ps": pfd[0] * 1e12, "pfd_reset_ps": pfd[1] * 1e12, "cp_q0_fc": q0 * 1e15,
+                "cp_q_gain_over_icp": qg / icp8, "pump_skew_ps": P["pfd_skew_s"] * 1e12,
+                "sabb_flip_ps": flip * 1e12, "rref_ohm": rref, "ngspice_runs": b.nruns,
+                "cpu_s": cpu_children() - c0})
+    return P, fig, notes, band, code
 
 
 KEYS = [("corner", 1), ("params_format", 1), ("vdd_v", 1), ("temp_c", 1), ("f_ref_hz", 1),
@@ -1668,25 +1833,49 @@ KEYS = [("corner", 1), ("params_format", 1), ("vdd_v", 1), ("temp_c", 1), ("f_re
         ("vprop_noise_v2_hz", 1), ("cp_noise_a2_hz", 1)]
 
 
-def write_params(path, P, title, notes=None):
+# what each reader of a parameter file needs (model/src/params.cpp, Need): "all" (the logic bench's
+# files: every key), "bench" (luce_model bench: every key but BENCH_SKIPS, which only the logic
+# bench reads), "step" (luce_model step: STEP_KEYS in format 1, a per-band value None, written '-',
+# for a band not run)
+BENCH_SKIPS = ("push_hz_per_v", "drift_hz_per_c", "sabb_sigma_s")
+STEP_KEYS = ("corner", "vdd_v", "temp_c", "f_ref_hz", "ring_f0_hz", "ring_f128_hz", "ring_f255_hz",
+             "dac_table", "kvp_hz_per_v", "kvp2_hz_per_v2", "div_delay_s", "icp_up_a", "icp_dn_a",
+             "half_ratio", "pfd_delay_s", "pfd_reset_s", "pfd_skew_s", "r_ohm", "cr_f", "rref_ohm",
+             "sabb_flip_s")
+BAND_KEYS = ("ring_f0_hz", "ring_f128_hz", "ring_f255_hz", "kvp_hz_per_v", "kvp2_hz_per_v2")
+
+
+def write_params(path, P, title, notes=None, need="all"):
+    """The parameter file (doc/model.md) for the reader `need`: "all", "bench" or "step" (above).
+    A key that `need` reads and P lacks, a key P holds that the file can't (step: any but
+    STEP_KEYS), a wrong count, or a None outside a step file's per-band keys raises."""
+    if need not in ("all", "bench", "step"):
+        raise BenchError("parameter file for %r: not all, bench or step" % need)
+    keys = [(k, n) for k, n in KEYS if need != "step" or k in STEP_KEYS]
+    if need == "step":
+        extra = sorted(set(P) - set(STEP_KEYS))
+        if extra:
+            raise BenchError("a step file holds no %s" % ", ".join(extra))
     lines = ["# " + l for l in title]
-    for key, n in KEYS:
+    for key, n in keys:
+        if key not in P:
+            if need == "bench" and key in BENCH_SKIPS:
+                continue
+            raise BenchError("parameter %s is missing" % key)
         lines += ["# " + l for l in (notes or {}).get(key, [])]
         v = P[key]
         vals = v if isinstance(v, list) else [v]
         if len(vals) != n:
             raise BenchError("parameter %s has %d values, %d expected" % (key, len(vals), n))
+        if any(x is None for x in vals) and not (need == "step" and key in BAND_KEYS):
+            raise BenchError("parameter %s has a value not measured" % key)
         if key == "corner":
             lines.append("corner = %s" % v)
             continue
-        if key in ("dac_table", "dac_dc_table"):
-            lines.append("%s = %s" % (key, " ".join("%.8f" % x for x in vals)))
-        elif key in ("params_format", "dac_ring_band", "dac_ring_codes"):
-            lines.append("%s = %s" % (key, " ".join("%d" % x for x in vals)))
-        elif key == "dac_ring_hz":
-            lines.append("%s = %s" % (key, " ".join("%.10g" % x for x in vals)))
-        else:
-            lines.append("%s = %s" % (key, " ".join("%.7g" % x for x in vals)))
+        fmt = ("%.8f" if key in ("dac_table", "dac_dc_table") else
+               "%d" if key in ("params_format", "dac_ring_band", "dac_ring_codes") else
+               "%.10g" if key == "dac_ring_hz" else "%.7g")
+        lines.append("%s = %s" % (key, " ".join("-" if x is None else fmt % x for x in vals)))
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -1704,14 +1893,23 @@ def dac_state():
     return "ip/dac.sp with changes not yet committed (after %s)" % h
 
 
-def title(env, how):
+def title(env, how, need="all"):
     day = datetime.date.today().isoformat()
+    scope = {"all": [],
+             "bench": ["The model bench's file: every key but %s, which no figure of luce_model "
+                       "bench reads (the logic bench's files, from --write-params, hold them)."
+                       % ", ".join(BENCH_SKIPS)],
+             "step": ["The agree bench's file for luce_model step (format 1): the keys that a run "
+                      "started in lock reads, the ring at its start band only ('-': a band not "
+                      "run); the DAC axis is the DAC's DC table (the ring was not run at the "
+                      "carries)."]}[need]
     return ["Luce loop model parameters, corner %s (process %s, %.3f V, %g C, rfac %g, cfac %g, "
             "wire %g)." % (env.corner, env.process, env.vdd, env.temp, env.rfac, env.cfac, env.wire),
             "Generated on %s by %s." % (day, how),
             "From the schematic (transistors, pre-layout, estimated wire loads); %s." % dac_state(),
-            "The noise keys are estimates from simulated sensitivities (ISF) and device noise "
-            "(.noise), not a noise simulation."]
+            *scope,
+            *(["The noise keys are estimates from simulated sensitivities (ISF) and device noise "
+               "(.noise), not a noise simulation."] if need != "step" else [])]
 
 
 # luce_model bench's figures and how many times each is printed (lock_us once for each ratio, 12,
@@ -1778,9 +1976,15 @@ def measure_and_run(env):
     lock_us maps to a list [N=12, 14, 16]."""
     P, fig, notes = measure(env)
     path = os.path.join(env.dir, "params_%s.txt" % env.corner)
-    write_params(path, P, title(env, "benches/model.py (the model bench) in %s" % env.dir), notes)
+    write_params(path, P, title(env, "benches/model.py (the model bench) in %s" % env.dir, "bench"), notes,
+                 "bench")
     figs = {}
-    for k, v in run_model(path):
+    c0 = cpu_children()
+    out = run_model(path)
+    fig["cpu_model_s"] = cpu_children() - c0
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    fig["cpu_bench_s"] = cpu_children() + me.ru_utime + me.ru_stime
+    for k, v in out:
         if k in figs:
             figs[k] = (figs[k] if isinstance(figs[k], list) else [figs[k]]) + [v]
         else:
@@ -1935,6 +2139,54 @@ def selftest():
             check("model figures: %s fails" % what, False)
         except BenchError:
             check("model figures: %s fails" % what, True)
+    # the agree bench's band search: bands 4.6 + 0.2 b GHz at code 0, reaching 0.4 GHz more at 255
+    rch = lambda b: (4.6e9 + 0.2e9 * b, 5.0e9 + 0.2e9 * b)   # noqa: E731
+    check("band search: 5 GHz below band 10's reach runs band 9",
+          band_pick({10: rch(10)}) == ("run", 9))
+    check("band search: band 0 at mid-reach is done", band_pick({0: (4.8e9, 5.2e9)}) == ("done", 0))
+    check("band search: near the top of band 0 runs band 1, then keeps the nearer mid-reach",
+          band_pick({0: (4.55e9, 5.03e9)}) == ("run", 1)
+          and band_pick({0: (4.55e9, 5.03e9), 1: (4.75e9, 5.23e9)}) == ("done", 1))
+    check("band search: near the bottom of band 1 runs band 0 (order of the bands run kept)",
+          band_pick({1: (4.97e9, 5.45e9)}) == ("run", 0)
+          and band_pick({1: (4.97e9, 5.45e9), 0: (4.77e9, 5.25e9)}) == ("done", 0))
+    try:
+        band_pick({15: (4.0e9, 4.4e9)})
+        check("band search: no band reaching 5 GHz fails", False)
+    except BenchError:
+        check("band search: no band reaching 5 GHz fails", True)
+    try:
+        band_pick({3: (4.0e9, 4.5e9), 4: (5.1e9, 5.5e9)})
+        check("band search: a gap between the bands run fails", False)
+    except BenchError:
+        check("band search: a gap between the bands run fails", True)
+    # parameter files for the three readers
+    import tempfile
+    full = {k: ([0.5] * n if n > 1 else 0.5) for k, n in KEYS}
+    full["corner"], full["params_format"], full["dac_ring_band"] = "tt", 2, 9
+    full["dac_ring_codes"] = list(CARRY_CODES)
+    with tempfile.TemporaryDirectory() as d:
+        path = os.path.join(d, "p.txt")
+
+        def writes(P, need):
+            try:
+                write_params(path, P, ["t"], None, need)
+                with open(path) as f:
+                    return f.read()
+            except BenchError:
+                return None
+        bench = {k: v for k, v in full.items() if k not in BENCH_SKIPS}
+        check("parameter file: every key for the logic bench", (writes(full, "all") or "").count(" = ") == len(KEYS))
+        check("parameter file: the bench's leaves out push, drift, sigma",
+              (writes(bench, "bench") or "push").find("push_hz_per_v") < 0 and writes(bench, "all") is None)
+        step = {k: full[k] for k in STEP_KEYS}
+        step["ring_f0_hz"] = [None] * 9 + [5e9] + [None] * 6
+        txt = writes(step, "step") or ""
+        check("parameter file: a step file writes '-' for a band not run, no format key",
+              "ring_f0_hz = - - - - - - - - - 5e+09 - -" in txt and "params_format" not in txt)
+        check("parameter file: '-' outside a step file's band keys fails",
+              writes(dict(step, r_ohm=None), "step") is None and writes(dict(full, ring_f0_hz=step["ring_f0_hz"]), "all") is None)
+        check("parameter file: a step file with a key it can't hold fails", writes(dict(step, ring_fc_hz=1.0), "step") is None)
     # element values
     m = EXPR.match("{2k*rfac}")
     check("value {2k*rfac}", m and float(m.group(1)) * SCALE[m.group(2)] == 2000.0)
@@ -1949,7 +2201,7 @@ def main(argv):
     try:
         env = LB.Env()
         if len(argv) == 3 and argv[1] == "--write-params":
-            P, fig, notes = measure(env)
+            P, fig, notes = measure(env, full=True)
             write_params(argv[2], P, title(env, "`python3 benches/model.py --write-params %s` with "
                                                 "the SIGNOFF_* variables of corner %s as signoff "
                                                 "sets them" % (argv[2], env.corner)), notes)

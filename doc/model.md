@@ -8,13 +8,24 @@ netlist and writes them to a parameter file; the model reads only that file.
 ## Parameter file
 
 Plain text, one `key = value ...` a line; `#` starts a comment; a list is values separated by
-spaces. Every key below is required, each with exactly the number of values given; an unknown
-key, a missing key, a wrong count or a value that is not a finite number stops the model with a
-message that names the file, the line and the key. Units are SI (Hz, s, V, A, Ω, F).
+spaces. Every key below is required, each with exactly the number of values given, but where a
+command reads less (below); an unknown key, a missing key, a wrong count or a value that is not a
+finite number stops the model with a message that names the file, the line and the key. Units
+are SI (Hz, s, V, A, Ω, F).
+
+What each reader needs (`model/src/params.cpp`, `Need`): the logic bench, every key; `luce_model
+bench`, every key but `push_hz_per_v`, `drift_hz_per_c` and `sabb_sigma_s`, which only the logic
+bench reads (the model bench's own file leaves them out; `benches/model.py --write-params` writes
+them); `luce_model step`, the keys that a run started in lock reads (`corner`, `vdd_v`, `temp_c`,
+`f_ref_hz`, the ring's three curves, `dac_table`, `kvp_hz_per_v`, `kvp2_hz_per_v2`,
+`div_delay_s`, the pump's, the PFD's, `r_ohm`, `cr_f`, `rref_ohm`, `sabb_flip_s`), and in the
+per-band keys (the ring's curves and Kvp) a band not run may be written `-` (the agree bench's
+step file measures one band); the loop stops, naming the band, if it ever reaches such a band. A
+`-` in any other key, or where the reader needs every band, stops it too.
 
 Two formats are read. Format 2 (`params_format = 2`, what the model bench writes) holds every key
-of both tables below. Format 1 (no `params_format`: files written before it, such as the agree
-bench's recorded file) holds the first table's keys only; the model then takes the DC table as its
+of both tables below. Format 1 (no `params_format`: files written before it, and the agree
+bench's step file, whose ring was not run at the carries) holds the first table's keys only; the model then takes the DC table as its
 DAC axis and switches bands at once. A key of the second table in a file without
 `params_format = 2`, a `params_format` other than 2, or a format-2 file whose DAC axis does not
 meet its ring frequencies (below) stops the model, naming the file, the line and the key.
@@ -103,15 +114,17 @@ where the ring runs as the logic drives it.
 |---|---|
 | `luce_model bench PARAMS` | `lock_us` for each ratio 12, 14, 16 from reset; over every ratio, target position and modulation (below): `peaking_db`, the worst, with `peaking_ratio`, `peaking_acc_lsb` (the held accumulator mean of that run) and `peaking_amp_ps`; `bw_mhz`, the bandwidth of least margin to 5–12 MHz, with `bw_min_mhz` and `bw_max_mhz`, each with its `_ratio`, `_acc_lsb` and `_amp_ps`; `land_err_max_lsb`, the largest distance of a run's held mean from its wanted one; `relock_us` of the worst of the writes 16 → 12 → 14 → 16; `jitter_ps` at 5 GHz and each source's term (`jitter_ring_ps`, `jitter_vprop_ps`, `jitter_cp_ps`, `jitter_dac_ps`), all estimates |
 | `luce_model step PARAMS --start STATE --phase-step S \| --freq-step X --cycles N` | the phase error fb − ref at the detector for each reference cycle after the step, `err_ps_K = value` |
+| `luce_model step PARAMS --start STATE --phase-step S --freq-step X --freq-from K --cycles N` | the same with the frequency step after the phase step: edge K + 1 (printed index K) on time, the next ones at the new period (the agree bench's one transistor run) |
 
 Figures are printed as `name = number`, one a line, on stdout; anything else goes to stderr.
 
 The step command also prints `peak_ps` (the error of largest magnitude, signed), `settle_ns` and,
-when reached, `settle2_ns`;
+when reached, `settle2_ns` (of the errors before the frequency step when both steps are given,
+against their last `--final M` errors' mean, 16 unless given);
 with `--lsb-vary` it adds `settle_ns_lsb_m5` and `settle_ns_lsb_p5` (see below). The bench prints
 `lock_us` once for each ratio, in the order 12, 14, 16, and every other figure once. Its
-independent runs go to LUCE_MODEL_THREADS threads (2 when unset; each run has its own Verilated
-context).
+independent runs go to LUCE_MODEL_THREADS threads (1 when unset, so that signoff's workers fill
+the cores; each run has its own Verilated context).
 
 ## How the model works
 
