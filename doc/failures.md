@@ -348,6 +348,16 @@ Each failure met while designing Luce: what happened, its cause, and the fix. Ne
   bench ran whole at 2 ps at tt and ss (both step runs, one rejected step each; 43 and 37
   CPU-minutes against 111 and 73; `signoff sim ... agree --corner tt` and `ss`, schematic; ff
   not rerun). The retry is gone: a stop fails the bench, its time, step and node in the log.
+- **The one transistor run went to its full length past the end the pause had set** (tt,
+  2026-12-24: 141.96 ns against 137.03 ns, about 5 ns of the whole deck). The agree bench's run
+  pauses once (`stop when time > ...`) so that the bench can place the reference; the script that
+  the pause writes and sources set a second `stop` for the run's end, and ngspice did not keep a
+  `stop` set inside a sourced script (a three-element deck: the stop set in the script was not
+  listed by `status` and the run went on to its tran's end; the same `stop` typed in the deck's
+  control block held). The figures were right: the reference and the loop's controls were
+  altered as planned, and the phase step's errors matched the earlier two-run bench's within
+  0.08 ps. Fix: the script sets a variable (`agree_end`) and the deck's control block sets the
+  stop from it before `resume`.
 
 ## The loop bench, design review B1
 
