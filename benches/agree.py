@@ -19,14 +19,19 @@
    halves within REST_LSB of the table's LSB; vbref still within 1 mV) and fb's last edge, and
    sets the reference and the loop's controls for the rest of the run (`alter` of their pwl
    sources, then `resume`): the loop closes half a cycle before reference edge 0, whose detector
-   edge lies the StrongARM's flip point (sabb_flip_s) before fb's next edge but one; from edge 1
-   on the reference is 50 ps earlier (phase step) for N_PHASE cycles, and from edge N_PHASE + 1 on
-   (that edge on time) its frequency 0.1 % higher (frequency step) for N_FREQ cycles. The reference
-   before the pause is the plain 312.5 MHz; every source keeps its past. At the loop bench's
+   edge lies the StrongARM's flip point (sabb_flip_s) before fb's edge; from edge 0 on the
+   reference runs at the ring's frequency over 16, so that the loop starts in lock at the held
+   code (the ring at the start code lies up to a few LSB off 5.0 GHz: 0.36 at tt and 1.72 at ss on
+   2026-12-24, against the model's table; the held-open check runs and the code's secant steps
+   that used to bring it within half an LSB are gone, and the model gets the same reference);
+   from edge 1 on the reference is 50 ps earlier (phase step) for N_PHASE cycles, and from edge
+   N_PHASE + 1 on (that edge on time) its frequency 0.1 % higher (frequency step) for N_FREQ
+   cycles. The reference before the pause is the plain 312.5 MHz; every source keeps its past. At the loop bench's
    maximum step (2 ps); a run that ngspice stops fails the bench, with the time, step and node of
    the stop in the log; no run is repeated at a finer step.
 4. `luce_model step` replays the same from the same state (band, acc, trim, and f_hz = the ring's
-   frequency that the run measured): the phase step, then the frequency step from index N_PHASE;
+   frequency that the run measured; the step file's f_ref_hz is the run's reference, rewritten
+   after the run): the phase step, then the frequency step from index N_PHASE;
    also with the DAC's LSB 5 % smaller and larger (--lsb-vary; design review B2).
 
 Compared, on the phase error fb - ref at the detector for each reference cycle after the step
@@ -112,6 +117,9 @@ REST_LSB = 0.1                           # the ring at rest at the pause: its fr
                                          # two halves of T_SETTLED..T_STOP within this of an LSB
 VBREF_TOL = 1e-3                         # V: vbref at rest: its mean over the ns before
                                          # T_SETTLED and before T_STOP within this
+MAX_OFF_LSB = 5.0                        # the ring at the start code within this of 5.0 GHz (the
+                                         # loop deck's ring ran 0.36 LSB fast of the model's table
+                                         # at tt and 1.72 at ss, 2026-12-24): a gross miss fails
 NAME = "steps"                           # the transistor run's files: steps.sp, .log, .raw, .vcd
 
 
@@ -214,14 +222,14 @@ def peak(errs):
 
 # --- the reference and the controls after the pause ---------------------------------------------
 
-def step_rises(s0):
-    """The reference's rising edges from edge 0 (s0) on: edges 1..N_PHASE + 1 PHASE_STEP earlier than
-    the nominal period puts them; from edge N_PHASE + 2 on (N_FREQ - 1 more) at the period over
-    1 + FREQ_STEP, so that edge N_PHASE + 1 (index N_PHASE) is the frequency step's first, on time.
-    N_PHASE + N_FREQ + 1 edges in all."""
-    rises = [s0] + [s0 + k * T_REF - PHASE_STEP for k in range(1, N_PHASE + 2)]
+def step_rises(s0, t_ref):
+    """The reference's rising edges from edge 0 (s0) on, at the period t_ref (the lock's): edges
+    1..N_PHASE + 1 PHASE_STEP earlier than that period puts them; from edge N_PHASE + 2 on
+    (N_FREQ - 1 more) at the period over 1 + FREQ_STEP, so that edge N_PHASE + 1 (index N_PHASE) is
+    the frequency step's first, on time. N_PHASE + N_FREQ + 1 edges in all."""
+    rises = [s0] + [s0 + k * t_ref - PHASE_STEP for k in range(1, N_PHASE + 2)]
     last = rises[-1]
-    rises += [last + k * T_REF / (1 + FREQ_STEP) for k in range(1, N_FREQ)]
+    rises += [last + k * t_ref / (1 + FREQ_STEP) for k in range(1, N_FREQ)]
     return rises
 
 
@@ -371,12 +379,17 @@ def plan_after_pause(t, ref, fb, out, vbref, vdd, plan):
         raise BenchError(f"no reference edge at the detector after the source's edge at {k_last*T_REF*1e9:.2f} ns")
     d_ref = seen[0] - k_last * T_REF
     s0, k0 = edge0(t_fb, plan["flip"], d_ref, tp)
+    off = (f - F_TARGET) / plan["lsb_hz"]
+    if abs(off) > MAX_OFF_LSB:
+        raise BenchError(f"the ring runs {off:+.2f} LSB off 5.0 GHz at the start code: more than {MAX_OFF_LSB} "
+                         "LSB, not the start the table chose")
+    t_lock = RATIO / f                    # the reference's period from edge 0 on: in lock at the start
     plain = [k * T_REF for k in range(k0) if k * T_REF > tp]
-    rises = plain + step_rises(s0)
+    rises = plain + step_rises(s0, t_lock)
     t_close = t_fb - T_REF / 2
     t_end = rises[-1] + d_ref + T_REF / 2 + 0.05e-9
-    return {"f_hz": f, "drift_lsb": drift, "vbref_v": vb, "t_fb": t_fb, "d_ref": d_ref, "s0": s0, "k0": k0,
-            "t_close": t_close, "t_end": t_end, "rises": rises}
+    return {"f_hz": f, "off_lsb": off, "t_ref": t_lock, "drift_lsb": drift, "vbref_v": vb, "t_fb": t_fb,
+            "d_ref": d_ref, "s0": s0, "k0": k0, "t_close": t_close, "t_end": t_end, "rises": rises}
 
 
 def at_stop(plan_path):
@@ -589,7 +602,7 @@ def parse_step(text, n):
     return errs, figs
 
 
-def settle_time(errs, tol):
+def settle_time(errs, tol, t_ref=T_REF):
     """(settling, quantum) of a phase step in s, from edge 1 (index 0): the last cycle outside
     +-tol of the run's final mean and the first of those inside it for good, and linear between
     them to where the deviation crosses the band's edge; the quantum is what an error change of
@@ -604,16 +617,16 @@ def settle_time(errs, tol):
     d0, d1 = errs[k - 1] - mean, errs[k] - mean       # |d0| > tol >= |d1|
     edge = math.copysign(tol, d0)
     x = (d0 - edge) / (d0 - d1)
-    return (k - 1 + x) * T_REF, T_REF * E_RES / abs(d0 - d1)
+    return (k - 1 + x) * t_ref, t_ref * E_RES / abs(d0 - d1)
 
 
-def compare(tp, mp, tf, mf):
+def compare(tp, mp, tf, mf, t_ref=T_REF):
     """The comparison of the transistors' errors (tp: phase step, N_PHASE cycles; tf: frequency
     step, N_FREQ) with the model's (mp, mf), index 0 of each the step's first edge (the phase step's
     injected error): ([phase, frequency] peak_err_pct, figures). The loop's response is compared:
     the phase step's peak (signed error of largest magnitude) from index 1 on, the frequency step's
     peak over all its cycles, and the phase step's settling into +-5 ps of each run's own final
-    mean (settle_time, interpolated within the cycle). A wrong count, a transistor peak under 1 ps,
+    mean (settle_time, interpolated within the cycle of t_ref). A wrong count, a transistor peak under 1 ps,
     a run that never settles or a transistor run settled from its first cycle raises."""
     out = {}
     for name, t_errs, m_errs, first, n in (("phase", tp, mp, 1, N_PHASE), ("freq", tf, mf, 0, N_FREQ)):
@@ -623,7 +636,7 @@ def compare(tp, mp, tf, mf):
         if abs(pt) < 1e-12:
             raise BenchError(f"{name} step: the transistors' peak is {pt*1e12:.3f} ps, too small to compare")
         out[name] = (pt, pm, abs(pm - pt) / abs(pt) * 100)
-    st, sm = settle_time(tp, SETTLE_TOL), settle_time(mp, SETTLE_TOL)
+    st, sm = settle_time(tp, SETTLE_TOL, t_ref), settle_time(mp, SETTLE_TOL, t_ref)
     if st is None or sm is None:
         raise BenchError(f"the phase step never settles into +-5 ps of its final mean "
                          f"(transistors: {'no' if st is None else 'yes'}, model: {'no' if sm is None else 'yes'})")
@@ -648,7 +661,7 @@ def compare(tp, mp, tf, mf):
         "tr_freq_start_ps": tf[0] * 1e12,
         "model_freq_start_ps": mf[0] * 1e12,
     }
-    s2_t, s2_m = settle_time(tp, SETTLE_TOL2), settle_time(mp, SETTLE_TOL2)
+    s2_t, s2_m = settle_time(tp, SETTLE_TOL2, t_ref), settle_time(mp, SETTLE_TOL2, t_ref)
     if s2_t is not None and s2_m is not None:
         figs["tr_settle2_ns"] = s2_t[0] * 1e9
         figs["model_settle2_ns"] = s2_m[0] * 1e9
@@ -727,14 +740,21 @@ def main():
         f"LSB {lsb/1e6:.3f} MHz); flip point {flip*1e12:.2f} ps")
     tr = Transistors(env, L.MAX_STEP)
     tp, tf, rec, cpu_run = tr.run(band, code, flip, lsb)
-    f = rec["f_hz"]
+    f, t_ref = rec["f_hz"], rec["t_ref"]
     log(f"start: band {band}, acc {code << 8} ({code}.0), ring {f/1e9:.5f} GHz ({(f - F_TARGET)/lsb:+.2f} LSB "
-        "off 5.0 GHz)")
+        f"off 5.0 GHz); the reference from edge 0 on at {1/t_ref/1e6:.4f} MHz, the ring's over {RATIO}")
+    # the model's reference: the run's from edge 0 on (in lock at the start)
+    P["f_ref_hz"] = 1 / t_ref
+    notes["f_ref_hz"] = ["f_ref_hz: the transistor run's reference from edge 0 on, the ring's frequency at the "
+                         "start code (measured at the run's pause) over %d, so that the loop starts in lock "
+                         "(5.0 GHz over %d is %.6g Hz)" % (RATIO, RATIO, F_TARGET / RATIO)]
+    M.write_params(params, P, M.title(env, "benches/agree.py (the agree bench) in %s" % env.dir, "step"),
+                   notes, "step")
     mp, mf, mfig = model_step(params, band, code, f)
     for name, t_errs, m_errs in (("phase", tp, mp), ("freq", tf, mf)):
         log(f"{name} step, err (ps) transistors / model:")
         log("  " + " ".join(f"{a*1e12:.1f}/{b*1e12:.1f}" for a, b in zip(t_errs, m_errs)))
-    peaks, figs = compare(tp, mp, tf, mf)
+    peaks, figs = compare(tp, mp, tf, mf, t_ref)
     log(f"model: settle_ns {mfig.get('settle_ns', float('nan')):.4f} in whole cycles, "
         f"{figs['model_settle_ns']:.4f} interpolated here; settling quantum {figs['settle_quantum_ns']*1e3:.3f} ps")
     write_trace(os.path.join(env.dir, TRACE), env.corner, params, band, code, f, tp, tf)
@@ -750,6 +770,7 @@ def main():
         "start_code": code,
         "start_f_ghz": f / 1e9,
         "start_off_lsb": (f - F_TARGET) / lsb,
+        "ref_mhz": 1 / t_ref / 1e6,
         "start_drift_lsb": rec["drift_lsb"],
         "flip_ps": flip * 1e12,
         "phase_cycles": N_PHASE,
@@ -797,7 +818,8 @@ def recorded(check):
         tr = read_trace(trace_path)
         band, code = int(tr["band"][0]), int(tr["code"][0])
         mp, mf, _ = model_step(params_path, band, code, tr["f_hz"][0])
-        peaks, figs = compare(tr["phase_err_ps"], mp, tr["freq_err_ps"], mf)
+        t_ref = 1 / read_keys(params_path, ("corner",))["f_ref_hz"][0]
+        peaks, figs = compare(tr["phase_err_ps"], mp, tr["freq_err_ps"], mf, t_ref)
         worst = max(peaks + [figs["settle_err_pct"]])
         log(f"  peak_err_pct {peaks[0]:.2f} (phase), {peaks[1]:.2f} (frequency), settle_err_pct "
             f"{figs['settle_err_pct']:.2f} (settling {figs['tr_settle_ns']:.3f} ns transistors, "
@@ -849,15 +871,16 @@ def selftest():
     # edge 0 and the steps
     t_fb, flip, d_ref = 21.695e-9, 0.05e-12, 22e-12
     s0, k0 = edge0(t_fb, flip, d_ref, 18.56e-9)
-    r = step_rises(s0)
+    t_lock = T_REF * 0.9996                    # a ring 0.04 % fast: the lock's reference period
+    r = step_rises(s0, t_lock)
     check("rises: edge 0 at fb less flip and ref's delay; the cycle before it over half a period",
           lambda: abs(s0 - (t_fb - flip - d_ref)) < 1e-18 and s0 - (k0 - 1) * T_REF > T_REF / 2 - 50e-12
           and s0 - (k0 - 1) * T_REF < 1.5 * T_REF)
-    check("rises: edge 1 50 ps early, then the period, to edge N_PHASE + 1",
-          lambda: abs(r[1] - r[0] - (T_REF - PHASE_STEP)) < 1e-18 and abs(r[2] - r[1] - T_REF) < 1e-18
-          and abs(r[N_PHASE + 1] - (s0 + (N_PHASE + 1) * T_REF - PHASE_STEP)) < 1e-18)
+    check("rises: edge 1 50 ps early, then the lock's period, to edge N_PHASE + 1",
+          lambda: abs(r[1] - r[0] - (t_lock - PHASE_STEP)) < 1e-18 and abs(r[2] - r[1] - t_lock) < 1e-18
+          and abs(r[N_PHASE + 1] - (s0 + (N_PHASE + 1) * t_lock - PHASE_STEP)) < 1e-18)
     check("rises: then T/(1 + X), N_PHASE + N_FREQ edges after edge 0",
-          lambda: abs(r[N_PHASE + 2] - r[N_PHASE + 1] - T_REF / (1 + FREQ_STEP)) < 1e-18
+          lambda: abs(r[N_PHASE + 2] - r[N_PHASE + 1] - t_lock / (1 + FREQ_STEP)) < 1e-18
           and len(r) == N_PHASE + N_FREQ + 1)
     check("rises: edge 0 before the pause fails", lambda: raises(lambda: edge0(18.5e-9, 0, 0, 18.56e-9)))
     # a level of the reference lies off the landings of ngspice's steps (benches/loop.py, ref_pwl)
@@ -895,8 +918,11 @@ def selftest():
     ts, ref, fb, out, vb = waves(5.0004e9)
     a = plan_after_pause(ts, ref, fb, out, vb, 0.7, plan)
     tfb0 = 0.6e-9 + RATIO / 5.0004e9 * math.ceil((tp + CLOSE_GAP + T_REF / 2 - 0.6e-9) / (RATIO / 5.0004e9))
-    check("pause: the ring's frequency, ref's delay 22 ps",
-          lambda: abs(a["f_hz"] / 5.0004e9 - 1) < 2e-6 and abs(a["d_ref"] - 22e-12) < 0.5e-12)
+    check("pause: the ring's frequency, ref's delay 22 ps, the reference's period 16 of the ring's",
+          lambda: abs(a["f_hz"] / 5.0004e9 - 1) < 2e-6 and abs(a["d_ref"] - 22e-12) < 0.5e-12
+          and abs(a["t_ref"] * a["f_hz"] - RATIO) < 1e-9 and abs(a["off_lsb"] - 0.4e6 / 1.4e6) < 0.01)
+    check("pause: a ring 6 LSB off 5.0 GHz fails",
+          lambda: raises(lambda: plan_after_pause(*waves(5.0084e9), 0.7, plan)))
     check("pause: fb's next edge that leaves the gap before closing",
           lambda: abs(a["t_fb"] - tfb0) < 1e-12 and a["t_close"] >= tp + CLOSE_GAP
           and a["t_close"] < tp + CLOSE_GAP + RATIO / 5.0004e9)
