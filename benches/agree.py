@@ -84,15 +84,15 @@ F_TARGET = L.F_TARGET
 RATIO = 16                               # fb's period: 16 ring periods (ratio 16)
 PHASE_STEP = 50e-12                      # reference edges this much earlier from edge 1 on
 FREQ_STEP = 1e-3                         # reference frequency x (1 + this) after the phase step
-N_PHASE = 20                             # cycles of the phase step: the model settles it into
-                                         # +-5 ps of its final mean by cycle 11 at tt and 14 at
-                                         # ss (luce_model step on the model bench's files of
-                                         # 2026-12-24, 40 cycles), 2 cycles' margin, then N_FINAL
-N_FINAL = 4                              # cycles of the phase step's final mean (16..19)
-N_FREQ = 16                              # cycles of the frequency step: its error comes within
-                                         # 5 ps of its plateau by cycle 5 and within 1 ps by
-                                         # cycle 12 (transistors, tt, 2026-12-24); its peak is
-                                         # read over these
+N_PHASE = 18                             # cycles of the phase step: settling into +-5 ps of the
+                                         # final mean of its cycles 14..17 took 10.2 (model 9.8)
+                                         # cycles at tt and 10.8 (10.6) at ss (this bench's runs of
+                                         # 2026-12-24): 3 cycles' margin before that window
+N_FINAL = 4                              # cycles of the phase step's final mean (14..17)
+N_FREQ = 12                              # cycles of the frequency step: its error came within
+                                         # 5 ps of its plateau by cycle 5 at tt and ss (the same
+                                         # runs), so these hold the rise and the plateau's first 7
+                                         # cycles; its peak is read over them
 SETTLE_TOL = 5e-12
 SETTLE_TOL2 = 2e-12
 E_RES = 1e-15                            # the per-cycle errors' resolution as read here: the
