@@ -334,6 +334,83 @@ bench runs of the clean-clone CI run of tree 64ca6be). The legs of l=168n run at
 kit), which raises their thermal noise current at the same current; no run split the rise by
 device. The row (≤ 4 ps at ss) keeps 6.6 %.
 
+## The model and agree benches at one ngspice run at a time, 2026-12-24
+
+`signoff sim build/corners/luce.toml model --corner C` (and `agree`), one corner of a bench at a
+time, two benches at once, on 8 cores shared with other runs (load 2–6). Before: tree 7f148a7 with
+`MODEL_JOBS=1 AGREE_JOBS=1 LUCE_MODEL_THREADS=1`; after: tree 7f7a794 (model bench; its code as
+in the final tree) and the final tree (agree bench), with the defaults (now one run and one model
+thread at a time). Block figures from the schematic; bandwidth, peaking, lock and jitter from the
+model (jitter an estimate). CPU is user + system of the whole `signoff sim` (`/usr/bin/time`).
+
+**The model bench.** Its runs are those of before but for three changes: the runs that only the
+logic bench's files read (supply pushing, temperature drift, the StrongARM's 16 seeds: 12 of its
+runs and 176 s of CPU at tt) are made by `--write-params` alone, and the bench's own file leaves
+their keys out; the ISF run steps at 2 ps (its kicks' corners are breakpoints); one run at a time.
+The parameter files before and after are equal key by key at each corner, to the digit written,
+but for the three keys left out and the two that the ISF gives:
+
+| figure | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| `ring_l1m_dbc` (estimate) | −76.537 / −76.537 | −75.664 / −75.684 | −77.677 / −77.647 |
+| `ring_fc_hz` | 318 150 / 317 980 | 246 500 / 246 356 | 326 940 / 327 195 |
+| `jitter_ps` (estimate; row at ss) | 3.362 / 3.362 | 3.736 / 3.726 | 2.862 / 2.872 |
+| `jitter_ring_ps` | 3.316 / 3.315 | 3.666 / 3.658 | 2.831 / 2.843 |
+| bandwidth least / greatest (MHz), peaking (dB), lock (µs), relock (µs), jitter vprop / pump / DAC (ps) | equal to the digit: 8.252 / 10.647, 0.899, 4.419 / 4.419 / 4.624, 4.318, 0.631 / 0.489 / 0.365 | equal: 8.097 / 11.343, 1.182, 4.419, 4.318, 0.728 / 0.568 / 0.378 | equal: 8.357 / 11.006, 0.868, 4.419, 4.318, 0.530 / 0.432 / 0.356 |
+| ngspice runs | 105 / 98 | 105 / 99 | 108 / 100 |
+| CPU (s) | 735 / 542 | 741 / 550 | 769 / 594 |
+
+The same ring runs (the 67 table and carry runs that both hold, same decks and starts) took 0.99,
+1.01 and 1.30 times the CPU of before at tt, ss and ff: tt and ss ran under the same load, ff under
+a heavier one. After, at ss: tables 137 s (38 runs), carries 101 s (31), ISF 57 s, pump and pump
+charge 41 s, DAC table 37 s, StrongARM flip 31 s (8 runs), Kvp and chords 35 s, dividers, band
+switch, noise, PFD 31 s, the model itself 62 s. The plan's 5 CPU-minutes are not met (9.1 at ss).
+Tried and not kept: the DC table at twice the sweep's step (Newton failed at ff; 1/64 kept); a
+period fewer in the frequency runs (the kick's transient, 1.6–4.7 MHz more at tt, is not an
+over-measure); the carries' codes in one stepped transient (a code step leaves the ring's period
+ringing for about a nanosecond, ±0.04 ps on a 0.056 ps step, so each code would need more time than
+its own run); iint's start guessed from the runs (fewer runs repeated, but the ±0.1 V chords' Kvp
+moved by up to 2.4 % with their start and the peaking at ss from 1.18 to 1.54 dB: the starts are
+kept as they were). The fault fault_circuit_model (a copy of the final tree with the patch, model
+bench at ss) reads jitter 4.609 ps: the row fails as it must.
+
+**The agree bench.** Before, it repeated the model bench's work (about 700 s of CPU at tt), ran
+one or more held-open check runs of the whole transistor loop (24 ns each) and two step runs of 40
+cycles each from power-up (about 150 ns each). Now it measures only what a step run in lock reads
+(`measure_step`: 23–27 ngspice runs, the ring at one or two bands), runs the loop's two-microsecond
+state deck that every loop deck starts from (benches/loop.py), and one transistor run: held open
+to 16 ns, paused at 18.56 ns to read the ring and fb and place the reference, then 18 cycles of the
+phase step and 12 of the frequency step (about 122 ns in all). From edge 0 on the reference runs at
+the ring's frequency over 16, so the loop starts in lock at the held code; the ring there ran
++0.36, +1.72 and +0.24 LSB off 5.0 GHz at tt, ss and ff, which the check runs' secant steps used to
+bring within half an LSB. Figures (model against schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| model_peak, phase step (%): 11c9f76 / before (tt) / after | 0.26 / 0.26 / 0.05 | 1.07 / – / 1.24 | 0.37 / – / 0.35 |
+| model_peak, frequency step (%) | 1.81 / 1.81 / 6.99 | 0.77 / – / 4.07 | 2.16 / – / 4.49 |
+| model_settle (%) | 1.75 / 1.75 / 6.14 | 6.62 / – / 1.77 | 5.66 / – / 9.78 |
+| settling into ± 5 ps, transistors / model (ns), after | 32.59 / 30.59 | 34.54 / 33.93 | 32.51 / 29.33 |
+| frequency step's peak, transistors / model (ps), after | 14.66 / 13.63 | 15.55 / 16.18 | 14.38 / 13.73 |
+| CPU (s): before (tt) / after | 2254 / 761 | – / 757 | – / 894 |
+| after: blocks / state deck / transistor run | 135 / 48 / 566 | 133 / 48 / 563 | 174 / 50 / 656 |
+
+The transistor run took 192 000, 189 000 and 196 000 Newton iterations at tt, ss and ff, against
+244 000 for each of the two step runs before (tt); its CPU per iteration was 2.96 ms at tt
+(2.85 ms before) and 3.36 ms at ff, which ran under a heavier load. The plan's 12 CPU-minutes
+are met at none of the corners as run (12.7, 12.6 and 14.9 minutes).
+
+The windows moved the figures within their own noise, which these runs measured: the phase
+step's final mean is that of cycles 14..17 (before: 24..39), so the ± 5 ps band's edge sits
+higher on the decay, and its settling figure read 0.2–9.8 % over final windows of 3 to 6 cycles
+ending at cycles 16 to 20 (tt, ss and ff), against 1.75–6.62 % with the 40-cycle runs; at ff the
+model runs about 1.5 ps below the transistors over cycles 5 to 10, which that edge meets. The
+frequency step's peak is read over 12 cycles of its plateau's rise and first cycles, where the
+delta-sigma's dither moves the error by about 1 ps a step: at tt the transistors' last cycle steps
+to 14.7 ps and the model's to 13.2 ps (7.0 %); the bench's runs with 20 phase and 16 frequency
+cycles read 0.6 % at tt and 1.6 % at ss. Every row stays met.
+
+
 ## The logic bench
 
 `python3 benches/logic.py` builds `build/model/logic_bench` (`model/logic_bench.cpp`) and runs it
