@@ -339,7 +339,7 @@ device. The row (≤ 4 ps at ss) keeps 6.6 %.
 `signoff sim build/corners/luce.toml model --corner C` (and `agree`), one corner of a bench at a
 time, two benches at once, on 8 cores shared with other runs (load 2–6). Before: tree 7f148a7 with
 `MODEL_JOBS=1 AGREE_JOBS=1 LUCE_MODEL_THREADS=1`; after: tree 7f7a794 (model bench; its code as
-in the final tree) and the final tree (agree bench), with the defaults (now one run and one model
+in the final tree) and tree 7f6541d (agree bench), with the defaults (now one run and one model
 thread at a time). Block figures from the schematic; bandwidth, peaking, lock and jitter from the
 model (jitter an estimate). CPU is user + system of the whole `signoff sim` (`/usr/bin/time`).
 
