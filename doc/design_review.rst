@@ -584,3 +584,126 @@ are in the documents and logs that the named benches write.
      - ``make bandstep``: tt one-bit 8 → 9 and ss multi-bit 7 → 8 and 8 → 7 with the loop closed
        on transistors, largest phase error printed; model test
        ``band_switch_follows_its_delay_and_tau``.
+
+Sixth review: CI's time, the logic at its edges, and the clock that the serializer sees
+--------------------------------------------------------------------------------------
+
+Three reviewers with no part in the design read a clean-clone CI run, the analog blocks and the
+closed loop's waveforms, the logic, its constraints and the flow; one more worked the revised plan
+against the recorded figures (K13 to K17). Rows marked "Not built yet" stand on
+``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - CI did not fit its time: a clean-clone run took 150 minutes and ended with the loop bench
+       at tt and the flow bench past their time-outs; every bench ran two ngspice at once beside
+       signoff's eight workers.
+     - blocks every landing
+     - One ngspice at a time in every bench (MODEL_JOBS, LUCE_MODEL_THREADS default to 1; the
+       agree bench's two step runs became one); the loop bench in the specification's two runs;
+       the agree bench's steps started in lock and cut to the cycles its settling needs; the ring
+       bench as a plain deck with shorter runs started near their operating point; the model
+       bench without the runs that only the logic bench's parameter files read; the flow with
+       padding and fewer M2/M3 tracks in global routing, without its GDS merge, and one table
+       read port in ``luce_seq``. Budgets still missed stand on ``signoff/pending``.
+     - ``.ci/run`` prints its wall time and the CPU of every process it started; the clean-clone
+       run named in the README.
+   * - K13
+     - The first 180 CPU-minute budget failed on the loop alone: the whole transistor deck
+       costs about 5 CPU-s a ns, and the loop bench's preparation ran on it.
+     - budget not met as counted
+     - The loop bench's settling run has a phase-domain ring and dividers fitted at the corner
+       from its own ring runs (fb from the divider's own output latch, no buffer); ten reference
+       cycles on transistors from the settled state give power and TIE and show the fb count and
+       the correction's sign; presets and trim windows on the cheaper decks; the StrongARM's
+       offset over its 32 seeds to first order from one sensitivity run a device, the two most
+       extreme seeds run whole as a check.
+     - Loop bench at tt, ss, ff and its two crossings; ``make loop`` (the whole transistor lock)
+       at tt, ss and ff beside it in ``doc/crossings.md``.
+   * - K2
+     - The StrongARM decision's path closes by 22 ps at slow in half a reference period, with 50 %
+       duty assumed.
+     - timing at the slow corner
+     - Not built yet (``logic_edges``).
+     - Flow bench with the reference's duty range in the SDC's waveform.
+   * - K3
+     - DAC and band bits reach the ring unaligned; a skew t at the 127/128 carry kicks the phase
+       by about 0.038·t.
+     - unbudgeted jitter
+     - Not built yet (``retime``): a bank of kit flip-flops on ref's falling edge (K17).
+     - A loop or DAC run with 100 ps of skew before the bank, with and without it.
+   * - K4
+     - A loss of lock on the cycle of a closed-loop band step is dropped.
+     - lock never regained
+     - Not built yet (``logic_edges``).
+     - Icarus case: loss on the rail-step cycle.
+   * - K5
+     - A band step learns the wrong size after a two-band move.
+     - lock lost at the next band step
+     - Not built yet (``logic_edges``).
+     - Icarus case of that sequence.
+   * - K6
+     - A failed calibration parks the ring at DAC 255.
+     - overclocked downstream logic
+     - Not built yet (``logic_edges``).
+     - Icarus cases of each failure.
+   * - K7
+     - A ratio write while locked leaves lock high for a cycle at the new ratio.
+     - false lock for 3.2 ns
+     - Not built yet (``logic_edges``).
+     - Icarus case sampling lock after the write.
+   * - K8
+     - The fb → ref Gray bus is held to ref's period, longer than fb's; fb's period was stated
+       from a slower ring than the factorial's fastest.
+     - latent mis-count
+     - Not built yet (``logic_edges``).
+     - Flow bench.
+   * - K9
+     - The output clock's duty follows the ring's asymmetric edges.
+     - data eye at every ratio
+     - Not built yet (``duty_out``): a duty-cycle corrector in the buffer.
+     - Buffer or ring bench at every corner and crossing, wire loads 1 and 2, with sense-pair
+       mismatch seeds (K15).
+   * - K10
+     - A 5 mV supply step at ss loses lock.
+     - lock flag drops on supply noise
+     - Not built yet (``supply_step``).
+     - Logic bench cases at ±5 and ±10 mV.
+   * - K11
+     - The first closed-loop band step presets from a constant and jumps up to 404 ps.
+     - phase hit in service
+     - Not built yet (``first_band_step``; ``bandstep``).
+     - Logic bench: first band step at ±3σ legs; ``make bandstep`` on the resized legs.
+   * - K12
+     - The bias block sets most of the ring's noise; the jitter row keeps 6.6 %.
+     - margin of a binding row
+     - Not built yet (``ring_noise``).
+     - Model bench's jitter terms at ss.
+   * - K14
+     - A first band step measured from reach counts cannot meet its bound.
+     - row not achievable as planned
+     - Not built yet (``first_band_step``): the step read from the accumulator.
+     - Logic bench: both directions printed.
+   * - K15
+     - The duty-cycle corrector cannot be judged by a settling run at every point.
+     - row unjudgeable
+     - Not built yet (``duty_out``): its loop opened in the bench.
+     - Buffer or ring bench with mismatch seeds.
+   * - K16
+     - Holding a lower integral gear in lock peaks.
+     - peaking in service
+     - Not built yet (``supply_step``).
+     - Logic bench supply-step cases.
+   * - K17
+     - A retiming bank on ref's rising edge races the logic's launch.
+     - hold race
+     - Not built yet (``retime``): the bank on ref's falling edge.
+     - Flow bench; loop run with the bank.
