@@ -69,8 +69,10 @@ $(CORNER_CONFIG): $(CONFIG) tools/wire2.py
 bench: build $(CORNER_CONFIG)
 	$(SIGNOFF) sim $(CORNER_CONFIG) $(BENCH) --corner $(CORNER)
 
+# The whole loop on transistors from preset (benches/loop.py --full, the bench loopfull): the
+# signoff bench loop runs the specification's two runs in its place
 loop: build $(CORNER_CONFIG)
-	$(SIGNOFF) sim $(CORNER_CONFIG) loop --corner $(CORNER)
+	$(SIGNOFF) sim $(CORNER_CONFIG) loopfull --corner $(CORNER)
 
 # The control logic through the kit's OpenROAD flow (flow/flow.py, NUM_CORES = 3): routed timing at
 # the slow and fast library corners and the router's violations (the flow bench, no corners)

@@ -1,9 +1,86 @@
 #!/usr/bin/env python3
-"""Loop bench: Luce's whole loop on transistors at one corner, shown in lock (a signoff command bench).
+"""Loop bench: Luce's loop at one corner, in the specification's two runs (a signoff command bench).
 
-Every analog block is transistors (ip/luce.sp over the cells in $SIGNOFF_NETLIST); the integral
-path's logic is the product RTL (rtl/luce_ipath.sv) in ngspice's d_cosim (Icarus), whose DAC bits
-and gear reach the bench through kit inverters at transistor level. Ratio 16: 5.0 GHz from 312.5 MHz.
+The specification (The check) lets two runs stand for the whole loop on transistors where that
+would take over 30 minutes a corner: a settling run with a phase-domain ring and dividers, fitted
+to their own runs at this corner, and ten reference cycles on transistors alone, started in lock.
+The whole transistor lock from preset (below, --full) costs 32-36 CPU-minutes a corner; this bench
+runs the two runs. Ratio 16: 5.0 GHz from 312.5 MHz. Every deck is a plain ngspice deck in benches/
+(loop_ring.sp, loop_settle.sp, loop_tran.sp), run in the bench's folder through luce_bench's runner
+after the bench writes its included files there (loop_corner.sp: the corner's header, the cells,
+the kit cells, ip/luce.sp and two cones copied from the cells; loop_ringset.sp, loop_set.sp,
+loop_tset.sp: the parameters it chooses; loop_ref.sp: the reference's edges), each kept again
+under the run's name. Every deck starts by power-up (all nodes from 0 V, uic).
+
+0. The bias and DAC alone from power-up (state runs, T_GATE_RUNS = 0.4 us) give the DAC's settling
+   at mid-code and after the logic loads a preset, as in --full (0. below).
+1. Ring runs (loop_ring.sp; the ring, DAC, bias, buffer into 30 fF and div2 on transistors, band
+   pins and DAC bits each from a kit inverter, vprop at vbref through the pump's R and Cr plus an
+   offset; up to six segments of code and vprop offset in one run, each read over whole ring
+   cycles after SEG_WAIT or 10 R*Cr): the band as --full chooses it, from one run of DAC 0 and
+   255 a band tried; then the fit run at that band around the interpolated code c: c at vbref -
+   100 mV, c, c - 8, c + 8 at vbref, c at vbref + 10 and + 100 mV, with div678 and its loads (the
+   StrongARM's inputs, the PFD's fb flop) for the dividers' delay (div_delay_ps: fb's rise after
+   the ring's last rise before it, over the segments at vbref, the ring near 5.0 GHz). The phase-domain ring is the fit f = fc + ki x + ki2 x^2 + kv y +
+   kv2 y^2 + kv3 y^3 (x the DAC's current less its current at c, y vprop less vbref: the loop's
+   codes and the trim windows' +-Icp/2 swing; kvp_ghz_v, kvp_chord_ghz_v), with iint held where
+   the ring holds it (its mean at c and its slope against the DAC's current). The swept code
+   (preset_code) is where the fit gives 5.0 GHz; the DAC preset lies DAC_OFFSET below it.
+   The settling run (loop_settle.sp): bias, DAC, PFD, pump, StrongARM, the reference's and the
+   logic's kit drivers on transistors, the logic the product RTL in d_cosim; the ring is the fit,
+   its phase phi integrated (trapezoidal) from its frequency, which reads the DAC's current and
+   vprop (loaded by the ring's own proportional device); the dividers emit fb where phi crosses a
+   multiple of 16 (sensed by a switch whose step control lands a time point within about 1e-5 of
+   a cycle after it), bridged into the logic domain and back into a kit inverter on xt, from which
+   div678's own output latch gives fb and fbb, fb placed the dividers' delay after the ring's edge.
+   No buffer; the maximum step is SETTLE_STEP. Its phase run, trim run (the trim windows, G and
+   the logic's trim code from phi's frequency each way) and closed run follow --full's 2. and 4.:
+   from the DAC preset and fb lagging by 50 ps, N_CLOSED cycles, the gear shift, the held cycles
+   and settling as there. From it: lock_err_ps, lock_err_held_ps, spe_mean_ps, spe_ps (with the
+   StrongARM's offset, 5.), spur_dbc (the ring's edges from phi over the held cycles: the spur
+   needs the held cycles, which only this run has), settle_ns, step_peak_ps, gear_cycle,
+   held_from_cycle, acc_shift, acc_end, dac_mean, dac_err_lsb, qnet_over_icp_ps, g_trim,
+   trim_code, trim_up_ghz, trim_dn_ghz, ring_held_ghz (the ring's mean over the held cycles),
+   emit_drift_ps (the spread of fb's delay after its emission over the run; over EMIT_DRIFT_MAX
+   stops the bench). The phase-domain ring against the transistor ring at the settled point: a
+   ring run at the code nearest the held mean code and at the held mean vprop, against the fit at
+   that run's own DAC current and vprop (ring_fit_err_lsb, in DAC LSB; over FIT_AGREE_LSB stops
+   the bench).
+2. The transistor run (loop_tran.sp, as --full's deck): the whole loop on transistors at the
+   settled band and trim code, the logic's accumulator preset to the held mean code (8.8) with
+   the gear shifted (F = 7), a phase run to find fb's edge, then closed with fb lagging ref by the
+   held cycles' mean error, N_TRAN cycles. tr_fb_count: fb edges paired one to one with the N_TRAN
+   reference edges (meas phase fails on a missing or extra one); tr_ring_per_fb: the ring's cycles
+   a fb cycle (out's period against fb's; more than 0.01 from 16 stops the bench); tr_pump_slope:
+   the correction's sign, the slope of each cycle's net pump charge (as ps of the pump's current)
+   against that cycle's phase error (1 for a pump that returns a lagging fb's lag; not positive
+   stops the bench; the ring's frequency rises with vprop on transistors, kv > 0 in the fit, so a
+   positive slope is a correction of the right sign); tr_lock_err_ps, tr_spe_mean_ps. power_mw and
+   tie_pp_ps come from this run, over its N_TRAN cycles after closing: the ring and the buffer,
+   which the settling run leaves out, draw most of the power and make the output's edges.
+3. The pump current (icp_ua), as --full's 3.
+4. (--full's closed-loop run is not run.)
+5. The StrongARM's offset (sabb_offset_3sigma_ps; benches/sabb_lib.py, offset_linear): as --full's
+   5. defines it, |mean| + 3 sigma over the 32 fixed seeds, each seed's flip taken to first order
+   from the flip's sensitivity to each of the ten devices' thresholds (one copy each), the two
+   most extreme seeds run whole beside them as a check (sabb_lin_misfit_ps; over 0.2 ps stops the
+   bench): 12 bench copies in place of 32. At tt (runs of 2026-12-24, this tree): 0.370 ps
+   (mean -0.004, sigma 0.122) against 0.350 ps (mean +0.002, sigma 0.116) from the 32 seeds run
+   whole, a 6 % difference within the 32-seed sigma's own sampling error (13 %).
+
+Prints only 'name = number' figures on stdout (the log goes to stderr), after every run has
+succeeded; exits non-zero when a simulation or measurement fails or a check above stops it.
+
+    python3 benches/loop.py                     the two runs (signoff sets the environment)
+    python3 benches/loop.py --full [--max-step 2p]
+                                                the whole transistor lock from preset (make loop;
+                                                bench loopfull), below
+    python3 benches/loop.py --selftest          the measurements on known answers (below)
+
+--full: Luce's whole loop on transistors at one corner, shown in lock. Every analog block is
+transistors (ip/luce.sp over the cells in $SIGNOFF_NETLIST); the integral path's logic is the
+product RTL (rtl/luce_ipath.sv) in ngspice's d_cosim (Icarus), whose DAC bits and gear reach the
+bench through kit inverters at transistor level.
 
 0. Start: every deck starts by power-up (all nodes from 0 V, uic). The bias and DAC alone from
    power-up to rest (2 us, the state run) give the DAC's settling: the time after which its
@@ -69,12 +146,11 @@ drain node so, not its thermal node: in a one-device run that node sits at the d
 (loop bench runs of 2026-12-22, schematic, previous blocks). The preset sweep's bias aborted at
 4 ps as well.
 
-    python3 benches/loop.py [--max-step 2p]     the bench (signoff sets the environment)
-    python3 benches/loop.py --selftest          edge counts, the VCD reader and its codes, the
-                                                bridge check, the gear's cycle, the DAC mean, the
-                                                held window and settling on the cases in
-                                                tests/cases/loop/ and known code sequences
+--selftest: edge counts, the VCD reader and its codes, the bridge check, the gear's cycle, the DAC
+mean, the held window and settling on the cases in tests/cases/loop/ and known code sequences; and
+the two runs' measurements (tests/py/test_loop.py holds more).
 """
+import math
 import os
 import re
 import resource
@@ -673,8 +749,9 @@ def window_pwl(windows):
 class Loop:
     """The corner's loop decks and runs, in env.dir (shared by the loop and agree benches)."""
 
-    def __init__(self, env, max_step=MAX_STEP):
+    def __init__(self, env, max_step=MAX_STEP, t_gate=T_GATE):
         self.env = env
+        self.t_gate = t_gate
         self.vdd = env.vdd
         self.rprop = 2e3 * env.rfac
         self.max_step = max_step
@@ -707,11 +784,12 @@ class Loop:
 
     # -- the bias and the DAC from power-up to rest: the DAC's settling, and the bench's times --
     def dac_state(self, code, code0=None):
-        """The bias and DAC alone from power-up to T_GATE (STATE deck) at DAC code `code`, or at
+        """The bias and DAC alone from power-up to t_gate (STATE deck) at DAC code `code`, or at
         code0 until T_LOAD and `code` after (as the logic loads its preset): (nbias at rest, the
         DAC's current at rest, the DAC's settling: the time from power-up after which its current
         stays within DAC_TOL of its rest). Every node of the bias and DAC must be at rest (1 mV)
-        from T_GATE / 2 on: a DAC still moving there stops the bench."""
+        from t_gate / 2 on: a DAC still moving there stops the bench. t_gate: T_GATE (the agree
+        and bandstep benches, and --full), or the two-run bench's shorter T_GATE_RUNS."""
         key = (code, code0)
         if key not in self._state:
             name = f"state_c{code:03d}" + ("" if code0 is None else f"_from{code0:03d}")
@@ -725,8 +803,9 @@ class Loop:
                     f"Vd{k} d{k} 0 pwl(0 {v0} {T_LOAD:.6e} {v0} {T_LOAD + 20e-12:.6e} {v1})"
                     for k, (v0, v1) in enumerate(zip(["{vdd}" if b else "0" for b in bits(code0, 8)],
                                                      ["{vdd}" if b else "0" for b in bits(code, 8)])))
+            tg = self.t_gate
             self.run(name, STATE.format(corner=self.env.corner, what=what, header=self.env.header,
-                                        netlist=self.env.netlist, bits=bits_, tstop=f"{T_GATE:.4e}", raw=raw))
+                                        netlist=self.env.netlist, bits=bits_, tstop=f"{tg:.4e}", raw=raw))
             res = subprocess.run([lb.MEAS, "info", raw], capture_output=True, text=True)
             if res.returncode != 0:
                 raise BenchError(f"meas info {name}: {res.stderr.strip()}")
@@ -736,21 +815,21 @@ class Loop:
                 raise BenchError(f"{name}: no node of the DAC, or no nbias, in the run")
             if "i(idac)" not in res.stderr.split():
                 raise BenchError(f"{name}: no i(idac) (the DAC's current) in the run")
+            w = min(0.1e-6, tg / 8)              # the rest's windows: 100 ns of a 2 us run
             avg = lambda n, a, b: lb.meas("avg", raw, n, "--from", f"{a:.6g}", "--to", f"{b:.6g}")["avg"]
             for n in names:
-                rest = avg(n, T_GATE - 0.1e-6, T_GATE)
-                half = avg(n, T_GATE / 2 - 0.1e-6, T_GATE / 2)
+                rest = avg(n, tg - w, tg)
+                half = avg(n, tg / 2 - w, tg / 2)
                 if abs(rest - half) > 1e-3:
-                    raise BenchError(f"{name}: {n} still moves after {T_GATE/2*1e6:.1f} us "
+                    raise BenchError(f"{name}: {n} still moves after {tg/2*1e6:.2f} us "
                                      f"({half*1e3:.1f} mV, then {rest*1e3:.1f} mV): the DAC does not settle")
-            i_rest = avg("i(idac)", T_GATE - 0.1e-6, T_GATE)
+            i_rest = avg("i(idac)", tg - w, tg)
             if not i_rest > 0:
                 raise BenchError(f"{name}: the DAC gives no current at rest ({i_rest:.3g} A)")
-            t_set = settle_time(raw, "i(idac)", i_rest, DAC_TOL, 0.0, T_GATE)
+            t_set = settle_time(raw, "i(idac)", i_rest, DAC_TOL, 0.0, tg)
             log(f"bias and DAC, code {what}: DAC current {i_rest*1e6:.2f} uA at rest, "
                 f"within {DAC_TOL*100:.0f} % of it from {t_set*1e9:.3f} ns")
-            self._state[key] = (avg("v(nbias)", T_GATE - 0.1e-6, T_GATE), i_rest, t_set,
-                                avg("v(vbref)", T_GATE - 0.1e-6, T_GATE))
+            self._state[key] = (avg("v(nbias)", tg - w, tg), i_rest, t_set, avg("v(vbref)", tg - w, tg))
         return self._state[key]
 
     @property
@@ -923,13 +1002,468 @@ class Loop:
         return check_bridges(self.path(name + ".raw"), self.path(name + ".vcd"), pairs, self.vdd,
                              T_RESET, t_to)
 
+    # -- the two-run bench: its three decks (benches/loop_ring.sp, loop_settle.sp, loop_tran.sp) --
+    def write_corner(self):
+        """loop_corner.sp, which every deck of the two runs includes: the corner's header, the cells,
+        the kit cells, ip/luce.sp, and the two cones copied from the cells' netlist: div678's output
+        latch from xt (benches/sabb_lib.py, divider_cone) and the ring's load on vprop (vprop_load)."""
+        with open(self.env.netlist) as f:
+            text = f.read()
+        kit = lb.kit_cells(self.env.dir, self.env.netlist, RUN_CELLS)
+        cone = sabb_lib.divider_cone(text, clock=DIV_CELL_FB)
+        with open(self.path("loop_corner.sp"), "w") as f:
+            f.write(f"* the corner {self.env.corner} for the loop bench's decks, written by benches/loop.py\n"
+                    f".include {self.env.header}\n.include {self.env.netlist}\n.include {kit}\n"
+                    f".include {os.path.join(ROOT, 'ip', 'luce.sp')}\n" + cone + vprop_load(text))
+
+    def _deck(self, path, name, params, ref=None, outs=()):
+        """Run one of the bench's plain decks as `name`: params into its set file (the first element
+        of params), ref (rises, tstop, step) into loop_ref.sp, then the deck's own output files
+        (outs) renamed to name.raw, name.vcd. Returns the log."""
+        setfile, prm = params
+        text = f"* written by benches/loop.py for run {name}\n" + "".join(
+            f".param {k}={v:.12g}\n" if isinstance(v, float) else f".param {k}={v}\n" for k, v in prm.items())
+        files = [(setfile, text)]
+        if ref is not None:
+            rises_, tstop, step = ref
+            files.append(("loop_ref.sp", f"* the reference's source for run {name}, written by benches/loop.py\n"
+                                         f"Vrefs refs 0 pwl({ref_pwl(rises_, tstop, step)})\n"))
+        for fname, body in files:                 # and a copy of each under the run's name
+            for fpath in (self.path(fname), self.path(f"{name}_{fname}")):
+                with open(fpath, "w") as f:
+                    f.write(body)
+        for o in outs:
+            if os.path.exists(self.path(o)):
+                os.remove(self.path(o))
+        with open(path) as f:
+            text = self.run(name, f.read())
+        for o in outs:
+            if not os.path.exists(self.path(o)):
+                raise BenchError(f"run {name} wrote no {o}")
+            os.replace(self.path(o), self.path(name + os.path.splitext(o)[1]))
+        return text
+
+    @property
+    def seg_wait(self):
+        """A ring run's wait after each switch: SEG_WAIT, or 10 time constants of vprop's R*Cr."""
+        return max(SEG_WAIT, 10 * 2e3 * self.env.rfac * 150e-15 * self.env.cfac)
+
+    def ring_run(self, name, band, segs, withdiv=False):
+        """The ring at `band` over segments [(code, vprop offset)] (loop_ring.sp), from power-up;
+        the first segment read from t_quiet. Returns, per segment, a dict of f (Hz, at ck), i (the
+        DAC's current, A), viint, vprop, vbref (V, means), and the raw file's path."""
+        t_q = self.t_quiet
+        sw, windows, tstop = segment_times(t_q, len(segs), self.seg_wait)
+        full = list(segs) + [segs[-1]] * (6 - len(segs))
+        prm = {"band": band, "withdiv": 1 if withdiv else 0, "tstop": f"{tstop*1e9:.4f}n"}
+        for k, (c, v) in enumerate(full, 1):
+            if not 0 <= c <= 255:
+                raise BenchError(f"ring run {name}: code {c} outside the DAC's 0..255")
+            prm[f"code{k}"], prm[f"vofs{k}"] = c, float(v)
+        for k, t in enumerate(sw, 2):
+            prm[f"sw{k}"] = f"{t*1e9:.4f}n"
+        text = self._deck(RING_DECK, name, ("loop_ringset.sp", prm), outs=("loop_ring.raw",))
+        raw = self.path(name + ".raw")
+        self.check_rest(lb.meas("avg", raw, "v(nbias)", "--from", f"{tstop - 1e-9:.9g}",
+                                "--to", f"{tstop:.9g}")["avg"], 128, f"ring run {name}")
+        out = []
+        for (c, v), (a, b) in zip(segs, windows):
+            # the means over whole ring cycles: iint, and the DAC's current through Ro, ripple at
+            # the ring's frequency (about +-100 uA at the ammeter)
+            t0 = first_rise(raw, "v(ck)", self.vdd / 2, a, b)
+            per = lb.meas("period", raw, "v(ck)", "--thr", self.vdd / 2, "--from", f"{a:.9g}", "--to", f"{b:.9g}")
+            if t0 is None or per["cycles"] < 8:
+                raise BenchError(f"ring run {name}: fewer than 8 ring cycles in segment {c}")
+            win = ("--from", f"{t0:.12g}", "--to", f"{whole_cycles(t0, per['period_ps'] * 1e-12, b):.12g}")
+            pt = {"code": c, "vofs": v, "f": per["freq_ghz"] * 1e9}
+            for key, vec in (("i", "i(vsn)"), ("viint", "v(iint)"), ("vprop", "v(vprop)"), ("vbref", "v(vbref)")):
+                pt[key] = lb.meas("avg", raw, vec, *win)["avg"]
+            log(f"ring run {name}: band {band} code {c} vprop {v*1e3:+.1f} mV: {pt['f']/1e9:.5f} GHz, "
+                f"DAC {pt['i']*1e6:.3f} uA, iint {pt['viint']*1e3:.1f} mV, vprop {pt['vprop']*1e3:.2f} mV")
+            out.append(pt)
+        ru = lb.rusage(text)
+        log(f"ring run {name}: {tstop*1e9:.2f} ns, {ru['cpu_s']:.1f} s of CPU, {ru['points']:.0f} points")
+        return out, raw
+
+    def find_band(self):
+        """The band whose reach (DAC 0 and 255, one ring run each) holds the target nearest mid-code,
+        as find_presets chooses it: (band, code by interpolation, DAC LSB in Hz)."""
+        target = F_TARGET
+        band, seen, tried = BAND_GUESS, {}, 0
+        while tried < 6:
+            tried += 1
+            (lo, hi), _ = self.ring_run(f"band_b{band:02d}", band, [(0, 0.0), (255, 0.0)])
+            lo, hi = lo["f"], hi["f"]
+            seen[band] = (lo, hi)
+            if lo < target < hi:
+                break
+            steps = (target - (lo + hi) / 2) / ((hi - lo) / 1.7)
+            step = max(1, round(steps)) if target > hi else min(-1, round(steps))
+            band = min(15, max(0, band + step))
+            if band in seen:
+                raise BenchError(f"no band reaches {target/1e9} GHz: seen {seen}")
+        else:
+            raise BenchError(f"the band search found no band for {target/1e9} GHz: {seen}")
+        lo, hi = seen[band]
+        code = round(255 * (target - lo) / (hi - lo))
+        nb = band + 1 if code > 191 else band - 1 if code < 64 else None
+        if nb is not None and 0 <= nb <= 15:
+            if nb not in seen:
+                (a, b), _ = self.ring_run(f"band_b{nb:02d}", nb, [(0, 0.0), (255, 0.0)])
+                seen[nb] = (a["f"], b["f"])
+            lo2, hi2 = seen[nb]
+            if lo2 < target < hi2:
+                code2 = round(255 * (target - lo2) / (hi2 - lo2))
+                if abs(code2 - 128) < abs(code - 128):
+                    band, code, lo, hi = nb, code2, lo2, hi2
+        return band, code, (hi - lo) / 255
+
+    def fit_at(self, band, code):
+        """The fit run at band around code: c at vbref - FIT_DVT (from power-up), c, c - FIT_DCODE
+        and c + FIT_DCODE at vbref, c at vbref + FIT_DVP and + FIT_DVT: (fit, points, swept code)."""
+        c = min(255 - FIT_DCODE, max(FIT_DCODE, code))
+        segs = [(c, -FIT_DVT), (c, 0.0), (c - FIT_DCODE, 0.0), (c + FIT_DCODE, 0.0), (c, FIT_DVP), (c, FIT_DVT)]
+        pts, raw = self.ring_run(f"fit_b{band:02d}_c{c:03d}", band, segs, withdiv=True)
+        fit = fit_ring([(p["i"], p["vprop"], p["f"]) for p in pts])
+        # the dividers' delay over the segments at vbref (codes c - 8 .. c + 8, the ring within
+        # 0.3 % of 5.0 GHz): fb's rise after the ring's last rise before it
+        sw, windows, _ = segment_times(self.t_quiet, len(segs), self.seg_wait)
+        self.d_div = div_delay(raw, self.vdd, pts[1]["f"], windows[1][0], windows[3][1])
+        log(f"the dividers' delay (ck's rise to fb's): {self.d_div[0]*1e12:.2f} ps "
+            f"(spread {self.d_div[1]*1e12:.2f} ps) at band {band}, codes {c - FIT_DCODE}..{c + FIT_DCODE}")
+        sc = swept_code(fit, [c, c - FIT_DCODE, c + FIT_DCODE], [pts[1]["i"], pts[2]["i"], pts[3]["i"]])
+        # iint as the ring holds it: its mean at c, and its slope against the DAC's current
+        fit["viint"] = pts[1]["viint"]
+        fit["riint"] = max(0.0, -(pts[3]["viint"] - pts[2]["viint"]) / (pts[3]["i"] - pts[2]["i"]))
+        log(f"ring fit at band {band}: f = {fit['fc']/1e9:.5f} GHz + {fit['ki']*1e-15:.5f} GHz/uA x "
+            f"+ {fit['ki2']*1e-21:.3g} GHz/uA^2 x^2 + {fit['kv']*1e-9:.3f} GHz/V y + {fit['kv2']*1e-9:.3f} "
+            f"GHz/V^2 y^2 + {fit['kv3']*1e-9:.3f} GHz/V^3 y^3 (x = I - {fit['ic']*1e6:.3f} uA, y = vprop - "
+            f"{fit['vpc']*1e3:.2f} mV); iint {fit['viint']*1e3:.2f} mV through {fit['riint']:.1f} ohm; "
+            f"5 GHz at code {sc:.2f}")
+        return fit, pts, sc
+
+    def settle_run(self, name, fit, band, tcode, acc, rises, tstop, tclose=1.0, trim=(), phid=0.0, pgear=0):
+        """The settling run (loop_settle.sp) as `name`: the phase-domain ring of `fit` at `band`,
+        the pump at trim tcode, the logic's preset acc (8.8) and gear pgear, the reference's rising
+        edges `rises`, closed at tclose (1 s: never), trim windows as in loop_deck. Returns the log."""
+        prm = {"band": band, "tcode": tcode, "acc": acc, "pgear": pgear, "tclose": f"{tclose:.9e}",
+               "phid": phid, "viint": fit["viint"], "riint": fit["riint"],
+               "tstop": f"{tstop*1e9:.4f}n", "maxstep": SETTLE_STEP}
+        prm.update(fit_params(fit))
+        if trim:
+            (a, b), (_, c) = trim
+            prm.update({"tup": f"{a:.9e}", "tdn": f"{b:.9e}", "tend": f"{c:.9e}"})
+        else:
+            prm.update({"tup": 1, "tdn": 2, "tend": 3})
+        return self._deck(SETTLE_DECK, name, ("loop_set.sp", prm), (rises, tstop, seconds(SETTLE_STEP)),
+                          ("loop_settle.raw", "loop_settle.vcd"))
+
+    def tran_run(self, name, band, tcode, acc, pgear, rises, tstop, tclose=1.0):
+        """The transistor run (loop_tran.sp) as `name`: the whole loop on transistors at `band`, trim
+        tcode, the logic's preset acc (8.8) and gear pgear, closed at tclose (1 s: never)."""
+        prm = {"band": band, "tcode": tcode, "acc": acc, "pgear": pgear, "tclose": f"{tclose:.9e}",
+               "tstop": f"{tstop*1e9:.4f}n"}
+        return self._deck(TRAN_DECK, name, ("loop_tset.sp", prm), (rises, tstop, seconds(MAX_STEP)),
+                          ("loop_tran.raw", "loop_tran.vcd"))
+
+    def check_run_logic(self, name, t_to, nbias="v(nbias)"):
+        """check_logic for the two runs' decks (their nbias vector named alone)."""
+        raw = self.path(name + ".raw")
+        self.check_rest(lb.meas("avg", raw, nbias, "--from", f"{t_to - 1e-9:.9g}", "--to", f"{t_to:.9g}")["avg"],
+                        128, f"run {name}")
+        pairs = [(f"q{k}", f"v(a{k})", f"v(d{k})") for k in range(8)] + [("qgear", "v(agear)", "v(gear)")]
+        return check_bridges(raw, self.path(name + ".vcd"), pairs, self.vdd, T_RESET, t_to)
+
+
+# --- the specification's two runs (the bench; --full is the whole transistor lock above) ---------
+
+T_GATE_RUNS = 0.4e-6                     # the two-run bench's bias-and-DAC state runs: the rest read
+                                         # over 0.35-0.4 us and held from 0.15-0.2 us; every run of
+                                         # the bench lasts under 0.35 us
+RING_DECK = os.path.join(HERE, "loop_ring.sp")
+SETTLE_DECK = os.path.join(HERE, "loop_settle.sp")
+TRAN_DECK = os.path.join(HERE, "loop_tran.sp")
+RUN_CELLS = BENCH_CELLS + ["INVxp33_ASAP7_75t_R"]   # + the phase-domain divider's driver of xt
+SETTLE_STEP = "80p"                      # the settling run's maximum step: 0.4 of a ring cycle, so
+                                         # that phi's sawtooth is read between its wraps (50 ps gave
+                                         # the same errors within 0.15 ps, at tt)
+N_TRAN = 10                              # the transistor run's reference cycles after closing
+FIT_DCODE = 8                            # the ring fit's codes: c - 8, c, c + 8 (the settling run
+                                         # moves from c - 6 to its settled code near c)
+FIT_DVP = 10e-3                          # and vprop 10 mV above vbref at c (Kvp)
+FIT_DVT = 0.1                            # and 100 mV either side (the trim windows' +-Icp/2 swing)
+SEG_WAIT = 2e-9                          # a ring run's segment: the code and vprop settle for at
+                                         # least this and 10 R*Cr (vprop: 4.5e-5 of its step), then
+SEG_MEAS = 2.5e-9                        # 11 or more ring cycles are read
+FIT_AGREE_LSB = 0.5                      # the phase-domain ring against the transistor ring at the
+                                         # settled point: more than this (DAC LSB) stops the bench
+EMIT_DRIFT_MAX = 0.5e-12                 # the spread of fb's delay after its emission over the
+                                         # closed run: more stops the bench
+DIV_CELL_FB = "xt"                       # div678's net whose inverters give fb and fbb
+START_TOL = 1e-12                        # the transistor run's first error against where its phase
+                                         # run placed it (the same deck until closing)
+START_TOL_SETTLE = 20e-12                # the settling run's: its phase run is at trim code 8, the
+                                         # closed run at the logic's (6 at tt moved fb 7 ps by 12 ns)
+
+
+def _netlist_lines(text):
+    """The netlist's lines, continuations joined and $ comments dropped, split into words."""
+    lines = []
+    for raw in text.splitlines():
+        st = raw.strip()
+        if not st or st.startswith("*"):
+            continue
+        if st.startswith("+"):
+            if lines:
+                lines[-1] += " " + st[1:].strip()
+            continue
+        lines.append(re.split(r"\s\$", st, maxsplit=1)[0])
+    return [ln.split() for ln in lines]
+
+
+def vprop_load(text, cell="ring", gate="vprop", hold="iint"):
+    """The ring's load on vprop, from the netlist's text, as the subcircuit `ring_vprop vdd vss iint
+    vprop`: the devices of `cell` whose gate is `gate`, and every device and capacitor on their
+    other channel nets (all but `hold` and the supplies), which must reach no other port. Raises
+    when the cell, the ports or a gated device are missing."""
+    ports, body = None, None
+    for w in _netlist_lines(text):
+        if w[0].lower() == ".subckt" and w[1].lower() == cell.lower():
+            ports, body = [x for x in w[2:] if "=" not in x], []
+        elif body is not None and w[0].lower() == ".ends":
+            break
+        elif body is not None:
+            body.append(w)
+    if body is None:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    if len(ports) < 2 or gate not in ports or hold not in ports:
+        raise BenchError(f"{cell}: ports {ports} lack the supplies, {gate} or {hold}")
+    rails = set(ports[:2])
+    gated = [w for w in body if w[0][:1].upper() == "N" and len(w) > 4 and w[2] == gate]
+    if not gated:
+        raise BenchError(f"{cell}: no device's gate is {gate}")
+    inner = {n for w in gated for n in (w[1], w[3])} - rails - {hold}
+    keep = list(gated)
+    for w in body:
+        if w in keep:
+            continue
+        nodes = (w[1], w[3]) if w[0][:1].upper() == "N" else (w[1], w[2]) if w[0][:1].upper() in "RC" else ()
+        if set(nodes) & inner:
+            keep.append(w)
+            if w[0][:1].upper() == "N" and ({w[1], w[2], w[3]} - inner - rails - {hold}):
+                raise BenchError(f"{cell}: {w[0]} on {gate}'s load reaches {w[1]} {w[2]} {w[3]}")
+    reach = {n for w in keep for n in ((w[1], w[2], w[3]) if w[0][:1].upper() == "N" else (w[1], w[2]))}
+    if (reach & set(ports)) - rails - {gate, hold}:
+        raise BenchError(f"{cell}: {gate}'s load reaches the ports {sorted((reach & set(ports)) - rails - {gate, hold})}")
+    out = [f"* ring_vprop: {cell}'s devices on {gate} ({len(keep)} elements), generated by benches/loop.py",
+           f".subckt ring_vprop {ports[0]} {ports[1]} {hold} {gate}"]
+    out += [" ".join(w) for w in keep] + [".ends ring_vprop"]
+    return "\n".join(out) + "\n"
+
+
+def segment_times(t_q, n, wait=None):
+    """A ring run of n segments (1..6): the switching times sw2..sw6 (those past the run lie beyond
+    its end), each segment's window read ([t_q, sw2] for the first, [swk + wait, sw(k+1)] after)
+    and the run's end."""
+    wait = SEG_WAIT if wait is None else wait
+    if not 1 <= n <= 6:
+        raise BenchError(f"a ring run has 1 to 6 segments, not {n}")
+    sw = [None, None, t_q + SEG_MEAS]
+    for _ in range(2, 7):
+        sw.append(sw[-1] + wait + SEG_MEAS)
+    windows = [(t_q, sw[2])] + [(sw[k] + wait, sw[k + 1]) for k in range(2, n + 1)]
+    return sw[2:7], windows, sw[n + 1]
+
+
+def solve(a, b):
+    """The linear system a x = b (a square, lists) by Gaussian elimination with partial pivoting;
+    a singular system raises."""
+    n = len(b)
+    m = [list(map(float, row)) + [float(v)] for row, v in zip(a, b)]
+    for c in range(n):
+        p = max(range(c, n), key=lambda r: abs(m[r][c]))
+        scale = max(abs(x) for x in m[p][:n]) or 1.0
+        if abs(m[p][c]) < 1e-12 * scale:
+            raise BenchError("the ring fit's points do not determine it (singular system)")
+        m[c], m[p] = m[p], m[c]
+        for r in range(n):
+            if r != c:
+                k = m[r][c] / m[c][c]
+                m[r] = [x - k * y for x, y in zip(m[r], m[c])]
+    return [m[r][n] / m[r][r] for r in range(n)]
+
+
+def fit_ring(points):
+    """The phase-domain ring's fit from six transistor ring points (DAC current I in A, vprop in V,
+    frequency in Hz), in the fit run's order: code c at vprop - FIT_DVT, then c, c - FIT_DCODE and
+    c + FIT_DCODE at vbref, then c at + FIT_DVP and + FIT_DVT. f = fc + ki*x + ki2*x^2 + kv*y +
+    kv2*y^2 + kv3*y^3, x = I - ic, y = vprop - vpc, centred on the second point (c at vbref): the
+    DAC's current near the loop's codes, and vprop over the trim windows' swing. Raises on a garbled
+    point (not finite, not positive), on currents or vprop too close to fit, and on a fit that
+    does not rise with the DAC's current or with vprop (at vbref and across the swing)."""
+    if len(points) != 6:
+        raise BenchError(f"the ring fit needs 6 points, not {len(points)}")
+    for i, v, f in points:
+        if not all(math.isfinite(x) for x in (i, v, f)) or i <= 0 or f <= 0:
+            raise BenchError(f"ring fit: unusable point I = {i!r} A, vprop = {v!r} V, f = {f!r} Hz")
+    i0, v0 = points[1][0], points[1][1]
+    xs = [i - i0 for i, _, _ in points]
+    ys = [v - v0 for _, v, _ in points]
+    span = abs(xs[3] - xs[2])
+    if span < 1e-3 * i0 or min(abs(xs[2]), abs(xs[3])) < 0.25 * span:
+        raise BenchError("ring fit: the points' DAC currents lie too close to fit")
+    if not (ys[0] < -0.5 * FIT_DVT and 0.5 * FIT_DVP < ys[4] < 0.5 * FIT_DVT < ys[5]):
+        raise BenchError(f"ring fit: vprop at {[round(y * 1e3, 2) for y in ys]} mV from vbref, not the fit's offsets")
+    xn, yn = span / 2, FIT_DVT                 # the unknowns scaled to order one
+    rows = [[1.0, x / xn, (x / xn) ** 2, y / yn, (y / yn) ** 2, (y / yn) ** 3] for x, y in zip(xs, ys)]
+    c = solve(rows, [f for _, _, f in points])
+    fit = {"fc": c[0], "ic": i0, "vpc": v0, "ki": c[1] / xn, "ki2": c[2] / xn ** 2,
+           "kv": c[3] / yn, "kv2": c[4] / yn ** 2, "kv3": c[5] / yn ** 3}
+    slope = lambda y: fit["kv"] + 2 * fit["kv2"] * y + 3 * fit["kv3"] * y * y       # noqa: E731
+    if not (fit["ki"] > 0 and min(slope(-FIT_DVT), slope(0.0), slope(FIT_DVT)) > 0):
+        raise BenchError(f"ring fit: f does not rise with the DAC's current and vprop "
+                         f"(df/dI {fit['ki']:.4g} Hz/A, df/dvprop {slope(-FIT_DVT):.4g}, {slope(0.0):.4g}, "
+                         f"{slope(FIT_DVT):.4g} Hz/V at vbref - {FIT_DVT*1e3:.0f} mV, vbref, + {FIT_DVT*1e3:.0f} mV)")
+    return fit
+
+
+def ring_model(fit, i, vp):
+    """The phase-domain ring's frequency (Hz) at DAC current i (A) and vprop vp (V)."""
+    x, y = i - fit["ic"], vp - fit["vpc"]
+    return fit["fc"] + fit["ki"] * x + fit["ki2"] * x * x + fit["kv"] * y + fit["kv2"] * y * y + fit["kv3"] * y ** 3
+
+
+def fit_params(fit):
+    """The fit as the settling deck's parameters: GHz, uA and V."""
+    return {"fc": fit["fc"] * 1e-9, "ic": fit["ic"] * 1e6, "ki": fit["ki"] * 1e-15,
+            "ki2": fit["ki2"] * 1e-21, "kv": fit["kv"] * 1e-9, "kv2": fit["kv2"] * 1e-9,
+            "kv3": fit["kv3"] * 1e-9, "vpc": fit["vpc"]}
+
+
+def swept_code(fit, codes, currents, target=None):
+    """The DAC code (fractional) at which the fitted ring runs at target at vprop = vpc: the current
+    from the quadratic (the root nearest the fit's centre), the code from the DAC's current per
+    code between the fit's outer codes. codes, currents: the fit's three codes and their currents."""
+    target = F_TARGET if target is None else target
+    (c0, c1, c2), (i0, i1, i2) = codes, currents
+    lsb = (i2 - i1) / (c2 - c1)
+    if not lsb > 0:
+        raise BenchError(f"the DAC's current does not rise with its code ({i1} A at {c1}, {i2} A at {c2})")
+    a, b, c = fit["ki2"], fit["ki"], fit["fc"] - target
+    if abs(a) * (abs(c) / b) ** 2 < 1e-6 * abs(c) + 1e-300:
+        x = -c / b
+    else:
+        disc = b * b - 4 * a * c
+        if disc < 0:
+            raise BenchError("the fitted ring never reaches the target")
+        roots = [(-b + sg * math.sqrt(disc)) / (2 * a) for sg in (1, -1)]
+        x = min(roots, key=abs)
+    return c0 + (x + fit["ic"] - i0) / lsb
+
+
+def rises(raw, vec, thr, t_from, t_to, tol=0.02e-12):
+    """Every rising crossing of vec through thr in [t_from, t_to], each to within tol (first_rise)."""
+    out, t = [], t_from
+    n = edge_count(raw, vec, thr, False, t_from, t_to)
+    while len(out) < n:
+        x = first_rise(raw, vec, thr, t, t_to, tol)
+        if x is None:
+            raise BenchError(f"{vec}: {n} rises counted in the window, {len(out)} found")
+        out.append(x)
+        t = x + tol
+    return out
+
+
+def last_rise(raw, vec, thr, t_from, t_to, tol=0.02e-12):
+    """The last rising crossing of vec through thr in [t_from, t_to], to within tol; None if none."""
+    if edge_count(raw, vec, thr, False, t_from, t_to) == 0:
+        return None
+    lo, hi = t_from, t_to                 # a rise in [lo, t_to]; none in [hi, t_to]
+    while hi - lo > tol:
+        mid = 0.5 * (lo + hi)
+        if edge_count(raw, vec, thr, False, mid, t_to) > 0:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def div_delay(raw, vdd, f_ring, t_from, t_to, ck="v(ck)"):
+    """The dividers' delay: fb's rise less the last rise of ck before it, over every fb rise in
+    [t_from, t_to] (their mean, and the spread). Fails with no fb rise, or a ck rise missing."""
+    fbs = rises(raw, "v(fb)", vdd / 2, t_from, t_to)
+    if not fbs:
+        raise BenchError(f"no fb rise in {t_from*1e9:.3f} .. {t_to*1e9:.3f} ns: the dividers' delay is unread")
+    ds = []
+    for tf in fbs:
+        tc = last_rise(raw, ck, vdd / 2, tf - 1.5 / f_ring, tf)
+        if tc is None:
+            raise BenchError(f"no ck rise within 1.5 ring cycles before fb's rise at {tf*1e9:.4f} ns")
+        ds.append(tf - tc)
+    return sum(ds) / len(ds), max(ds) - min(ds)
+
+
+def whole_cycles(t0, period, t_to):
+    """The end of the whole cycles of `period` from t0 that fit before t_to."""
+    if not (period > 0 and t_to > t0 + period):
+        raise BenchError(f"no whole cycle of {period!r} s between {t0!r} and {t_to!r} s")
+    return t0 + math.floor((t_to - t0) / period) * period
+
+
+def ring_per_fb(fb_rises, out_period, ratio=RATIO, tol=0.01):
+    """The ring's cycles in one fb cycle: fb's mean period over its rises against out's period.
+    More than tol from `ratio` (a cycle lost or gained in the dividers), fewer than two fb rises
+    or a period that is not positive raises."""
+    if len(fb_rises) < 2 or not out_period > 0:
+        raise BenchError(f"ring cycles a fb cycle: {len(fb_rises)} fb rises, out's period {out_period!r}")
+    r = (fb_rises[-1] - fb_rises[0]) / (len(fb_rises) - 1) / out_period
+    if not abs(r - ratio) <= tol:
+        raise BenchError(f"{r:.4f} ring cycles a fb cycle, not {ratio}")
+    return r
+
+
+def value_at(raw, vec, t, dt=1e-15):
+    """vec at time t (its mean over [t, t + dt])."""
+    return lb.meas("avg", raw, vec, "--from", f"{t:.12g}", "--to", f"{t + dt:.12g}")["avg"]
+
+
+def emit_offsets(raw, fbs, phid, freqs):
+    """How long after its emission (phi - phid a multiple of 16) fb rises: at each fb rise t, phi(t)
+    - phid modulo 16, unwrapped from the first rise's, in seconds at the ring's frequency there
+    (freqs, Hz). Constant but for the edge's own delay; their spread is the emitter's error."""
+    out, prev = [], None
+    for t, f in zip(fbs, freqs):
+        fr = (value_at(raw, "v(phi)", t) - phid) % 16.0
+        if prev is not None:
+            fr += 16.0 * round((prev - fr) / 16.0)
+        prev = fr
+        out.append(fr / f)
+    return out
+
+
+def pump_slope(errs, charges):
+    """The proportional path's sign on transistors: the least-squares slope of each cycle's net pump
+    charge (as ps of the pump's current) against that cycle's phase error (fb - ref, ps); positive
+    when a lagging fb pumps up. Raises when the errors do not spread (the slope is undecided)."""
+    n = len(errs)
+    if n != len(charges) or n < 3:
+        raise BenchError(f"pump slope: {n} errors against {len(charges)} charges")
+    if not all(math.isfinite(x) for x in list(errs) + list(charges)):
+        raise BenchError("pump slope: a value is not finite")
+    me, mq = sum(errs) / n, sum(charges) / n
+    sxx = sum((e - me) ** 2 for e in errs)
+    if sxx < n * (0.1e-12) ** 2:
+        raise BenchError(f"pump slope: the phase errors spread by {math.sqrt(sxx / n)*1e12:.3f} ps rms, "
+                         "too little to read the correction's sign")
+    return sum((e - me) * (q - mq) for e, q in zip(errs, charges)) / sxx
+
 
 def cpu_children():
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
 
 
-def main(max_step):
+def main_full(max_step):
     env = lb.Env()
     lp = Loop(env, max_step)
     vdd = env.vdd
@@ -1071,6 +1605,7 @@ def main(max_step):
         "spe_ps": abs(spe_held) * 1e12 + off,
         "spe_last16_mean_ps": ph["spe_ps"],
         "step_peak_ps": max(errs, key=abs) * 1e12,
+        "start_err_ps": errs[0] * 1e12,
         "settle_ns": k_settle * T_REF * 1e9,
         "gear_cycle": g,
         "held_from_cycle": first_held,
@@ -1110,6 +1645,274 @@ def main(max_step):
         "t_quiet_ns": lp.t_quiet * 1e9,
         "t_settled_ns": t_settled * 1e9,
         "fb_edge_ns": t_fb * 1e9,
+    })
+
+
+def closing(t_fb, d_ref, err, n):
+    """The reference's rising edges (at the source) for a run that closes half a cycle before the
+    measured fb edge t_fb, with fb lagging ref by err there, and n compared edges after closing:
+    (rises, e, t_close, kshift, shift), e[k] the k-th detector edge after closing (e[0] unused)."""
+    t_close = t_fb - T_REF / 2
+    s_target = t_fb - err - d_ref
+    kshift = round(s_target / T_REF)
+    shift = s_target - kshift * T_REF
+    if shift < -T_REF / 2 + 50e-12:      # keep the shortened cycle longer than half a period
+        kshift, shift = kshift - 1, shift + T_REF
+    rises_ = [k * T_REF + (shift if k >= kshift else 0.0) for k in range(kshift + n + 2)]
+    e = [None] + [r + d_ref for r in rises_[kshift:]]
+    return rises_, e, t_close, kshift, shift
+
+
+def phase_start(lp, raw, t_fb0, wait, what):
+    """fb's first rise after t_fb0 (within wait) and ref's delay from its source to the detector."""
+    vdd = lp.vdd
+    t_fb = first_rise(raw, "v(fb)", vdd / 2, t_fb0, t_fb0 + wait)
+    if t_fb is None:
+        raise BenchError(f"{what}: no fb edge within {wait*1e9:.2f} ns after {t_fb0*1e9:.4f} ns")
+    t_ref2 = first_rise(raw, "v(ref)", vdd / 2, T_REF / 2, 1.5 * T_REF)
+    if t_ref2 is None:
+        raise BenchError(f"{what}: no second reference edge")
+    return t_fb, t_ref2 - T_REF
+
+
+def main():
+    """The two runs (module docstring): the settling run with the phase-domain ring and dividers,
+    then ten reference cycles on transistors from its settled state."""
+    env = lb.Env()
+    lp = Loop(env, MAX_STEP, T_GATE_RUNS)
+    vdd = env.vdd
+    thr = ["--thr", f"{vdd/2}"]
+    log(f"loop bench at {env.corner}: settling run ({N_CLOSED} cycles closed, phase-domain ring and "
+        f"dividers, {SETTLE_STEP} maximum step), then {N_TRAN} cycles on transistors ({MAX_STEP})")
+    lp.write_corner()
+    cpu = {}                                     # CPU (s) of each part of the bench
+    mark = [cpu_children()]
+
+    def spent(part):
+        now = cpu_children()
+        cpu[part] = cpu.get(part, 0.0) + now - mark[0]
+        mark[0] = now
+
+    # 0./1. the ring: its band, then the fit run around the code that holds 5.0 GHz
+    band, code0, _ = lp.find_band()
+    fit, fpts, sc = lp.fit_at(band, code0)
+    if abs(sc - min(255 - FIT_DCODE, max(FIT_DCODE, code0))) > FIT_DCODE:
+        log(f"the swept code {sc:.2f} lies outside the fit's codes: the fit run again around it")
+        fit, fpts, sc = lp.fit_at(band, round(sc))
+    d_div = lp.d_div[0]
+    code = round(sc)
+    lsb_hz = fit["ki"] * (fpts[3]["i"] - fpts[2]["i"]) / (2 * FIT_DCODE)
+    side = DAC_SIDE if 16 <= code + DAC_SIDE * DAC_OFFSET <= 239 else -DAC_SIDE
+    preset = code + side * DAC_OFFSET
+    t_settled = lp.t_settled(preset)
+    log(f"presets: band {band}, swept code {code} ({sc:.2f}), DAC preset {preset}; DAC LSB {lsb_hz/1e6:.3f} MHz; "
+        f"the loop held open until {t_settled*1e9:.3f} ns")
+
+    spent("ring_cpu_s")                          # the state runs, the band and fit runs
+    # 1. phase run on the phase-domain deck: fb's first edge half a cycle after t_settled; then
+    # phid, where fb is emitted in the ring's phase, placed so that the ring's edge precedes fb by
+    # the dividers' delay
+    t_fb0 = t_settled + T_REF / 2
+    plain = lambda t: [k * T_REF for k in range(int(t / T_REF) + 2)]     # noqa: E731
+    t_a = t_fb0 + FB_WAIT + 0.1e-9
+    lp.settle_run("s_phase", fit, band, TRIM, preset << 8, plain(t_a), t_a)
+    praw = lp.path("s_phase.raw")
+    t_fb, d_ref = phase_start(lp, praw, t_fb0, FB_WAIT, "settling phase run")
+    f_fb = value_at(praw, "v(fr)", t_fb) * 1e9
+    d_emit = ((value_at(praw, "v(phi)", t_fb) % 16.0)) / f_fb      # fb after the emission at phid = 0
+    if not 0 < d_emit < 0.2e-9:
+        raise BenchError(f"settling phase run: fb rose {d_emit*1e12:.1f} ps after its emission, not within 200 ps")
+    phid = ((d_div - d_emit) * f_fb) % 1.0
+    # with phid, fb's edges in the runs below come phid ring cycles later (the loop still open)
+    t_fb += phid / f_fb
+    log(f"settling phase run: fb {d_emit*1e12:.2f} ps after its emission, the dividers' delay "
+        f"{d_div*1e12:.2f} ps: phid = {phid:.4f}, fb's edge then at {t_fb*1e9:.4f} ns; ref delay {d_ref*1e12:.2f} ps")
+    # trim run: the pump forced up, then down, at Icp/2 from just after that fb edge; the ring's
+    # frequency each way (from phi) gives G and the logic's trim code
+    (t_up, t_dn), (_, t_end) = trim_windows(t_fb, t_fb0)
+    lp.settle_run("s_trim", fit, band, TRIM, preset << 8, plain(t_end), t_end, trim=((t_up, t_dn), (t_dn, t_end)),
+                  phid=phid)
+    traw = lp.path("s_trim.raw")
+    f_up = lb.meas("period", traw, "ring", "--thr", 0.5, "--from", f"{t_up + 2e-9:.6g}", "--to", f"{t_dn:.6g}")["freq_ghz"]
+    f_dn = lb.meas("period", traw, "ring", "--thr", 0.5, "--from", f"{t_dn + 2e-9:.6g}", "--to", f"{t_end:.6g}")["freq_ghz"]
+    g_trim = (f_up - f_dn) * 1e9 / F_TARGET
+    tcode, tdiff = trim_code(f_up * 1e9, f_dn * 1e9)
+    log(f"trim windows from {t_up*1e9:.4f} ns: up {f_up:.4f} GHz, down {f_dn:.4f} GHz: G {g_trim:.4f}, "
+        f"count difference {tdiff}, the logic's trim code {tcode}")
+    spent("settle_prep_cpu_s")                   # the phase and trim runs
+    icp_up, icp_dn = lp.pump_current(tcode)
+    icp = 0.5 * (icp_up + icp_dn)
+    spent("icp_cpu_s")
+
+    # 1. the settling run: fb lags ref by PHASE_ERR at closing, N_CLOSED cycles
+    rises_, e, t_close, kshift, shift = closing(t_fb, d_ref, PHASE_ERR, N_CLOSED)
+    t_stop = e[N_CLOSED] + T_REF / 2 + 0.05e-9
+    text = lp.settle_run("settle", fit, band, tcode, preset << 8, rises_, t_stop, tclose=t_close, phid=phid)
+    ru_s = lb.rusage(text)
+    raw = lp.path("settle.raw")
+    moves = lp.check_run_logic("settle", t_stop - 0.1e-9)
+    if moves["q0"] < 2:
+        raise BenchError("the DAC's LSB hardly moved: the integral path did not act")
+    g = gear_cycle(raw, "v(ref)", "v(gear)", vdd, t_close)
+    if g is None:
+        raise BenchError(f"the gear never shifted in {N_CLOSED} cycles after closing: no F = 7 cycles to measure")
+    pairs = list(range(g + 1, N_CLOSED + 1))
+    codes = vcd_codes(lp.path("settle.vcd"), [f"q{k}" for k in range(8)],
+                      [e[j - 1] + T_CODE for j in pairs], inverted=True) if pairs else []
+    hw = held_window(codes, N_HOLD, DAC_HELD_TOL)
+    if hw is None:
+        raise BenchError(f"the gear shifted at cycle {g} of {N_CLOSED}: {len(codes)} cycles at F = {F_LOCK}, "
+                         f"fewer than the {N_HOLD} held cycles")
+    i_held, acc_end, held_code = hw
+    acc_shift = sum(codes[:N_HOLD]) / N_HOLD
+    first_held = pairs[i_held]
+    last_held = first_held + N_HOLD - 1
+    log(f"gear shifted at cycle {g}; DAC mean code {acc_shift:.3f} over the {N_HOLD} cycles from it, "
+        f"{acc_end:.3f} over the last {N_HOLD}; held cycles {first_held}..{last_held} (mean {held_code:.3f})")
+    t_h0, t_h1 = e[first_held - 1] + T_CODE, e[last_held] + T_CODE
+    win = ["--from", f"{t_h0:.9g}", "--to", f"{t_h1:.9g}"]
+    t_from = t_close - T_REF / 2 + 0.1e-9
+    ph = lb.meas("phase", raw, "v(ref)", "v(fb)", *thr, "--from", f"{t_from:.9g}", "--last", N_HOLD)
+    if ph["cycles"] != N_CLOSED:
+        raise BenchError(f"meas phase paired {ph['cycles']:.0f} reference edges after closing, {N_CLOSED} expected")
+    errs = phase_list(raw, vdd, t_from, N_CLOSED)
+    if abs(errs[0] - PHASE_ERR) > START_TOL_SETTLE:
+        raise BenchError(f"the settling run's first error {errs[0]*1e12:.2f} ps, not the {PHASE_ERR*1e12:.0f} ps "
+                         f"its phase run placed")
+    held = errs[first_held - 1:last_held]
+    spe_held = sum(held) / N_HOLD
+    k_settle = settle_index(errs, SETTLE_TOL, N_HOLD)
+    if k_settle is None:
+        raise BenchError(f"the phase error is not within +-5 ps of the last {N_HOLD} cycles' mean at the run's end")
+    spur = lb.meas("spur", raw, "ring", "--thr", 0.5, "--f0", F_TARGET, "--fref", F_REF, *win)
+    f_held = lb.meas("period", raw, "ring", "--thr", 0.5, *win)["freq_ghz"] * 1e9
+    qn = lb.meas("charge", raw, "i(ir)", "v(ref)", *thr, "--icp", icp, *win)
+    dm = dac_mean(raw, [f"v(d{k})" for k in range(8)], vdd, t_h0, t_h1)
+    if abs(dm - held_code) > DAC_MEAN_AGREE:
+        raise BenchError(f"held cycles: the DAC's mean code {dm:.3f} from its input bits, {held_code:.3f} from "
+                         f"the logic's record: more than {DAC_MEAN_AGREE} LSB apart")
+    i_held = lb.meas("avg", raw, "i(idac)", *win)["avg"]
+    vp_held = lb.meas("avg", raw, "v(vprop)", *win)["avg"]
+    vb_held = lb.meas("avg", raw, "v(vbref)", *win)["avg"]
+    # the emitter against phi over the closed run (every 8th cycle)
+    js = list(range(1, N_CLOSED + 1, 8)) + [N_CLOSED]
+    fbs = [e[j] + errs[j - 1] for j in js]
+    offs = emit_offsets(raw, fbs, phid, [value_at(raw, "v(fr)", t) * 1e9 for t in fbs])
+    drift = max(offs) - min(offs)
+    if drift > EMIT_DRIFT_MAX:
+        raise BenchError(f"fb's delay after its emission spread by {drift*1e12:.3f} ps over the run")
+    log(f"held cycles: DAC mean code {dm:.3f} (swept {code}, preset {preset}); DAC {i_held*1e6:.3f} uA, vprop "
+        f"{vp_held*1e3:.2f} mV ({(vp_held - vb_held)*1e3:+.2f} mV from vbref); ring {f_held/1e9:.6f} GHz; "
+        f"emitter drift {drift*1e12:.3f} ps")
+
+    spent("settle_cpu_s")
+    # 1. the phase-domain ring against the transistor ring at the settled point: the ring run at
+    # the code nearest the held mean and at the held mean vprop, against the fit at that run's
+    # own DAC current and vprop
+    c_ag = min(255, max(0, round(dm)))
+    (apt,), _ = lp.ring_run(f"agree_c{c_ag:03d}", band, [(c_ag, vp_held - vb_held)])
+    f_mod = ring_model(fit, apt["i"], apt["vprop"])
+    agree_lsb = (f_mod - apt["f"]) / lsb_hz
+    log(f"the settled point: the transistor ring {apt['f']/1e9:.6f} GHz at code {c_ag}, vprop {apt['vprop']*1e3:.2f} mV, "
+        f"DAC {apt['i']*1e6:.3f} uA; the phase-domain ring there {f_mod/1e9:.6f} GHz: {agree_lsb:+.3f} LSB")
+    if abs(agree_lsb) > FIT_AGREE_LSB:
+        raise BenchError(f"the phase-domain ring lies {agree_lsb:+.3f} LSB from the transistor ring at the "
+                         f"settled point, over {FIT_AGREE_LSB} LSB")
+    spent("ring_cpu_s")
+    # 2. the transistor run: started in lock at the settled band, trim, accumulator (the held mean
+    # code, gear at F = 7) and phase error (the held mean)
+    acc_t = round(held_code * 256)
+    t_settled_t = lp.t_settled(acc_t >> 8)
+    t_fb0t = t_settled_t + T_REF / 2
+    t_at = t_fb0t + 1.1 * T_REF + 0.1e-9
+    lp.tran_run("t_phase", band, tcode, acc_t, 1, plain(t_at), t_at)
+    t_fbt, d_reft = phase_start(lp, lp.path("t_phase.raw"), t_fb0t, 1.1 * T_REF, "transistor phase run")
+    rises_t, et, t_closet, _, _ = closing(t_fbt, d_reft, spe_held, N_TRAN)
+    t_stopt = t_closet + N_TRAN * T_REF + 0.05e-9
+    text_t = lp.tran_run("tran", band, tcode, acc_t, 1, rises_t, t_stopt, tclose=t_closet)
+    ru_t = lb.rusage(text_t)
+    rawt = lp.path("tran.raw")
+    lp.check_run_logic("tran", t_stopt - 0.1e-9, nbias="v(xl.nbias)")
+    t_fromt = t_closet - T_REF / 2 + 0.1e-9
+    pht = lb.meas("phase", rawt, "v(ref)", "v(fb)", *thr, "--from", f"{t_fromt:.9g}", "--last", N_TRAN)
+    if pht["cycles"] != N_TRAN:
+        raise BenchError(f"transistor run: {pht['cycles']:.0f} fb edges paired with the {N_TRAN} reference edges")
+    errs_t = phase_list(rawt, vdd, t_fromt, N_TRAN)
+    if abs(errs_t[0] - spe_held) > START_TOL:
+        raise BenchError(f"the transistor run's first error {errs_t[0]*1e12:.2f} ps, not the {spe_held*1e12:.2f} ps "
+                         f"its phase run placed")
+    wt = ["--from", f"{t_closet:.9g}", "--to", f"{t_closet + N_TRAN * T_REF:.9g}"]
+    pwr = lb.meas("avg", rawt, "i(vdd)", *wt)
+    tie = lb.meas("tie", rawt, "v(out)", *thr, *wt)
+    per_out = lb.meas("period", rawt, "v(out)", *thr, *wt)["period_ps"]
+    ratio = ring_per_fb([et[j] + errs_t[j - 1] for j in range(1, N_TRAN + 1)], per_out * 1e-12)
+    # the net pump charge of each cycle from e[j] to e[j + 1] (the pulse that e[j] starts), as ps of
+    # the pump's current, against that cycle's phase error
+    qs = [lb.meas("charge", rawt, "i(ir)", "v(ref)", *thr, "--icp", icp, "--from", f"{et[j] - 0.1e-9:.9g}",
+                  "--to", f"{et[j + 1] + 0.1e-9:.9g}")["e_mean_ps"] for j in range(1, N_TRAN)]
+    slope = pump_slope([x * 1e12 for x in errs_t[:N_TRAN - 1]], qs)
+    if not slope > 0:
+        raise BenchError(f"transistor run: the pump's net charge falls as fb lags (slope {slope:.3f}): "
+                         f"the proportional path corrects the wrong way")
+    log("transistor run: errors " + " ".join(f"{x*1e12:+.2f}" for x in errs_t) + " ps; pump charges "
+        + " ".join(f"{q:+.2f}" for q in qs) + " ps")
+
+    spent("tr_cpu_s")
+    off, off_mean, off_sigma, off_misfit = sabb_lib.offset_linear(env.dir, env.header, env.netlist, vdd, log=log)
+
+    spent("sabb_cpu_s")
+    lb.figures({
+        "lock_err_ps": ph["lock_err_ps"],
+        "lock_err_held_ps": max(abs(x) for x in held) * 1e12,
+        "spe_mean_ps": spe_held * 1e12,
+        "sabb_offset_3sigma_ps": off,
+        "sabb_offset_mean_ps": off_mean,
+        "sabb_offset_sigma_ps": off_sigma,
+        "sabb_lin_misfit_ps": off_misfit,
+        "spe_ps": abs(spe_held) * 1e12 + off,
+        "spe_last16_mean_ps": ph["spe_ps"],
+        "step_peak_ps": max(errs, key=abs) * 1e12,
+        "start_err_ps": errs[0] * 1e12,
+        "settle_ns": k_settle * T_REF * 1e9,
+        "gear_cycle": g,
+        "held_from_cycle": first_held,
+        "acc_shift": acc_shift,
+        "acc_end": acc_end,
+        "dac_mean": dm,
+        "dac_err_lsb": dm - code,
+        "spur_dbc": spur["spur_dbc"],
+        "qnet_over_icp_ps": qn["e_mean_ps"],
+        "ring_held_ghz": f_held / 1e9,
+        "ring_fit_err_lsb": agree_lsb,
+        "emit_drift_ps": drift * 1e12,
+        "div_delay_ps": d_div * 1e12,
+        "icp_ua": icp * 1e6,
+        "trim_up_ghz": f_up,
+        "trim_dn_ghz": f_dn,
+        "g_trim": g_trim,
+        "trim_code": tcode,
+        "preset_band": band,
+        "preset_code": code,
+        "dac_lsb_mhz": lsb_hz / 1e6,
+        "kvp_ghz_v": fit["kv"] / 1e9,
+        "kvp_chord_ghz_v": (ring_model(fit, fit["ic"], fit["vpc"] + FIT_DVT)
+                            - ring_model(fit, fit["ic"], fit["vpc"] - FIT_DVT)) / (2 * FIT_DVT) / 1e9,
+        "settle_run_cpu_s": ru_s["cpu_s"],
+        "settle_slice20_cpu_s": ru_s["cpu_s"] * 20e-9 / t_stop,
+        "settle_points": ru_s["points"],
+        "power_mw": -pwr["avg"] * vdd * 1e3,
+        "tie_pp_ps": tie["tie_pp_ps"],
+        "tr_fb_count": pht["cycles"],
+        "tr_ring_per_fb": ratio,
+        "tr_lock_err_ps": pht["lock_err_ps"],
+        "tr_start_err_ps": errs_t[0] * 1e12,
+        "tr_spe_mean_ps": sum(errs_t) / N_TRAN * 1e12,
+        "tr_pump_slope": slope,
+        "tr_run_cpu_s": ru_t["cpu_s"],
+        "tr_slice20_cpu_s": ru_t["cpu_s"] * 20e-9 / t_stopt,
+        "tr_sim_ns": (t_stopt + t_at) * 1e9,
+        **cpu,
+        "cpu_bench_s": cpu_children(),
     })
 
 
@@ -1220,6 +2023,39 @@ def selftest():
     check("trim: G 0.32 gives code 1, G 0.08 gives 15",
           lambda: trim_code(*g(0.32)) == (1, 82) and trim_code(*g(0.08))[0] == 15)
     check("trim: down faster than up (no gain) gives 15", lambda: trim_code(4.9e9, 5.1e9)[0] == 15)
+    # the two runs (tests/py/test_loop.py holds more): the ring's fit from six points of a known
+    # model, its reading and the code of 5.0 GHz; garbled points fail
+    mp = lambda dx, dy: 5.0e9 + 4.9e12 * dx + 3e15 * dx * dx + 4.7e9 * dy + 5e9 * dy * dy - 20e9 * dy ** 3  # noqa: E731
+    pts = [(40e-6 + dx, 0.35 + dy, mp(dx, dy)) for dx, dy in
+           ((0, -FIT_DVT), (0, 0), (-2.5e-6, 0), (2.6e-6, 0), (0, FIT_DVP), (0, FIT_DVT))]
+    fit = lambda: fit_ring(pts)                                                     # noqa: E731
+    check("ring fit: a known model comes back (kv 4.7 GHz/V, ki 4.9 MHz/uA)",
+          lambda: abs(fit()["kv"] / 4.7e9 - 1) < 1e-6 and abs(fit()["ki"] / 4.9e12 - 1) < 1e-6)
+    check("ring fit: its reading 1 uA and 10 mV on", lambda: abs(ring_model(fit(), 41e-6, 0.36) - mp(1e-6, 0.01)) < 1.0)
+    check("ring fit: a point not a number fails",
+          lambda: raises(lambda: fit_ring([pts[0][:2] + (float("nan"),)] + pts[1:])))
+    check("ring fit: a ring slowing with vprop fails",
+          lambda: raises(lambda: fit_ring([(i, v, 1e10 - f) for i, v, f in pts])))
+    lin = {"fc": 4.997e9, "ic": 39.68e-6, "ki": 1.51e6 / 0.31e-6, "ki2": 0.0}
+    check("swept code: 3 MHz short at 1.51 MHz an LSB lies 1.987 codes up",
+          lambda: abs(swept_code(lin, [128, 120, 136], [39.68e-6, 37.2e-6, 42.16e-6]) - 129.98675) < 1e-4)
+    # the count and the correction's sign
+    fbs = [10e-9 + k * T_REF for k in range(10)]
+    check("count: 16 ring cycles a fb cycle", lambda: abs(ring_per_fb(fbs, T_REF / 16) - 16) < 1e-9)
+    check("count: 15 or 17 fail", lambda: raises(lambda: ring_per_fb(fbs, T_REF / 15))
+          and raises(lambda: ring_per_fb(fbs, T_REF / 17)))
+    es = [2.41, 1.52, 0.68, 0.88, 1.15, 2.07, 2.53, 1.62, 2.35]
+    check("correction: a pump returning the lag has slope 1", lambda: abs(pump_slope(es, [e + 0.6 for e in es]) - 1) < 1e-9)
+    check("correction: a reversed pump has slope -1", lambda: abs(pump_slope(es, [-e for e in es]) + 1) < 1e-9)
+    check("correction: errors that do not spread fail", lambda: raises(lambda: pump_slope([1.0] * 9, es)))
+    # the dividers' delay and fb's delay after its emission on a known ck, fb and phi
+    rf = c("ring_fb_wrdata.txt")
+    check("dividers' delay: fb 61.3 ps after ck", lambda: abs(div_delay(rf, vdd, 5e9, 0.0, 4.4e-9)[0] - 61.3e-12) < 0.05e-12)
+    check("dividers' delay: no fb rise in the window fails", lambda: raises(lambda: div_delay(rf, vdd, 5e9, 1.0e-9, 2.0e-9)))
+    check("dividers' delay: no ck rise before fb fails",
+          lambda: raises(lambda: div_delay(rf, vdd, 5e9, 0.0, 4.4e-9, ck="v(ckflat)")))
+    check("emission: fb 661.3 ps after phi's multiple of 16, at both rises",
+          lambda: all(abs(o - 661.3e-12) < 0.1e-12 for o in emit_offsets(rf, [0.7613e-9, 3.9613e-9], 0.0, [5e9, 5e9])))
     return st.result()
 
 
@@ -1227,14 +2063,20 @@ if __name__ == "__main__":
     args = sys.argv[1:]
     if args == ["--selftest"]:
         sys.exit(selftest())
-    step = MAX_STEP
-    if args[:1] == ["--max-step"] and len(args) == 2 and re.fullmatch(r"\d+(\.\d+)?p", args[1]):
-        step = args[1]
-    elif args:
-        log("usage: loop.py [--max-step Np] | --selftest")
-        sys.exit(2)
     try:
-        main(step)
+        if args[:1] == ["--full"]:
+            step = MAX_STEP
+            if args[1:2] == ["--max-step"] and len(args) == 3 and re.fullmatch(r"\d+(\.\d+)?p", args[2]):
+                step = args[2]
+            elif len(args) != 1:
+                log("usage: loop.py [--full [--max-step Np] | --selftest]")
+                sys.exit(2)
+            main_full(step)
+        elif args:
+            log("usage: loop.py [--full [--max-step Np] | --selftest]")
+            sys.exit(2)
+        else:
+            main()
     except BenchError as ex:
         log(f"loop bench: {ex}")
         sys.exit(1)

@@ -595,6 +595,21 @@ def first_bracket(runner, span=PIN_SPAN, load="light", tstep="1p"):
     return -span - s0, span - s0, s0
 
 
+def nominal_flip(r, log=None):
+    """The nominal flip (after q = 0, light loads, at the mismatch step) and the centre of its last
+    bracket, from the first bracket placed on the measured pin skew (first_bracket)."""
+    ps = 1e-12
+    lo, hi, s0 = first_bracket(r)
+    if log:
+        log("sabb offset: pin skew %+.2f ps at zero source offset; first bracket %+.1f .. %+.1f ps "
+            "of source offset" % (s0 / ps, lo / ps, hi / ps))
+    # all at the mismatch loop's step, which moves the flip (see METHOD)
+    (_, _, b0), = flip_points(r, [{}], lo, hi, k=8, tol=6 * ps, load="light", tstep=MISMATCH_TSTEP)
+    (t0, _, b1), = flip_points(r, [{}], b0[0], b0[1], k=[8, 6], tol=0.05 * ps, load="light",
+                               history=0, tstep=MISMATCH_TSTEP)
+    return t0, (b1[0] + b1[1]) / 2
+
+
 def offset_at_corner(workdir, header, netlist, vdd, pdk_root=None, log=None):
     """The StrongARM's mismatch offset at the corner that `header` sets, for the loop bench: in ps,
     |mean| + 3 sigma of the 32 seeds' flips less the nominal flip (after q = 0, light loads, at the
@@ -605,17 +620,79 @@ def offset_at_corner(workdir, header, netlist, vdd, pdk_root=None, log=None):
     os.makedirs(sub, exist_ok=True)
     r = Runner(sub, header, netlist, vdd, pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), log)
     ps = 1e-12
-    lo, hi, s0 = first_bracket(r)
-    if log:
-        log("sabb offset: pin skew %+.2f ps at zero source offset; first bracket %+.1f .. %+.1f ps "
-            "of source offset" % (s0 / ps, lo / ps, hi / ps))
-    # all at the mismatch loop's step, which moves the flip (see METHOD)
-    (_, _, b0), = flip_points(r, [{}], lo, hi, k=8, tol=6 * ps, load="light", tstep=MISMATCH_TSTEP)
-    (t0, _, b1), = flip_points(r, [{}], b0[0], b0[1], k=[8, 6], tol=0.05 * ps, load="light",
-                               history=0, tstep=MISMATCH_TSTEP)
-    offs = offsets(r, (b1[0] + b1[1]) / 2, history=0)
+    t0, centre = nominal_flip(r, log)
+    offs = offsets(r, centre, history=0)
     m, sd = stats([x - t0 for _, x in offs])
     if log:
         log("sabb offset: nominal flip %+.3f ps; seeds' mean %+.3f ps, sigma %.3f ps; %d runs, "
             "%.0f s of CPU" % (t0 / ps, m / ps, sd / ps, r.nrun, r.cpu))
     return (abs(m) + 3 * sd) / ps
+
+
+LIN_STEP = 4.0          # each device's threshold moved by this many of its sigmas to read its
+                        # sensitivity (the seeds' draws lie within about 2.5 sigma)
+LIN_CHECK = 2           # seeds run whole beside the sensitivities: the most extreme draws
+LIN_SPAN = 0.8e-12      # the sensitivities' bracket: the nominal flip +- this (source offset); two
+                        # rounds of 5 tests read each flip to 0.045 ps; a flip outside it is read
+                        # again from +-2 ps in three rounds
+LIN_TOL = 0.2e-12       # a checked seed's flip against its linear prediction: more fails (the flips
+                        # are read to 0.045 ps and the sensitivities scale that by about 1)
+
+
+def linear_offsets(flips, t0, seeds=SEEDS, step=LIN_STEP):
+    """Each seed's flip less the nominal t0, as the first-order sum over the devices of the seed's
+    threshold draw times the device's sensitivity: flips[p] is the flip with device p's threshold
+    moved by step sigmas alone. Returns [(seed, offset_s)] and the sensitivities (s/V)."""
+    sens = {}
+    for p, n in sorted(MISMATCH_NFIN.items()):
+        if p not in flips or not math.isfinite(flips[p]):
+            raise BenchError("no usable flip for device %s's sensitivity" % p)
+        sens[p] = (flips[p] - t0) / (step * SIGMA_1FIN / math.sqrt(n))
+    return [(s, sum(sens[p] * v for p, v in draw(s).items())) for s in seeds], sens
+
+
+def check_seeds(seeds=SEEDS, n=LIN_CHECK):
+    """The n seeds whose draws lie farthest out (the largest sum of squared draws in sigmas): the
+    linear offset is checked against them."""
+    z = lambda s: sum((v / (SIGMA_1FIN / math.sqrt(MISMATCH_NFIN[p]))) ** 2 for p, v in draw(s).items())  # noqa: E731
+    return sorted(seeds, key=lambda s: (-z(s), s))[:n]
+
+
+def offset_linear(workdir, header, netlist, vdd, pdk_root=None, log=None):
+    """The StrongARM's mismatch offset as offset_at_corner defines it (|mean| + 3 sigma of the 32
+    fixed seeds' flips less the nominal flip, ps), each seed's flip taken to first order from the
+    flip's sensitivity to each of the ten devices' thresholds (one copy each, moved LIN_STEP
+    sigmas), with the LIN_CHECK most extreme seeds run whole in the same decks: a checked seed
+    more than LIN_TOL from its prediction fails. Returns (offset ps, mean ps, sigma ps, the
+    checked seeds' largest misfit ps). Works in workdir/sabb_offset."""
+    sub = os.path.join(workdir, "sabb_offset")
+    os.makedirs(sub, exist_ok=True)
+    r = Runner(sub, header, netlist, vdd, pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), log)
+    ps = 1e-12
+    t0, centre = nominal_flip(r, log)
+    params = sorted(MISMATCH_NFIN)
+    chk = check_seeds()
+    dvs = [{p: LIN_STEP * SIGMA_1FIN / math.sqrt(MISMATCH_NFIN[p])} for p in params] + [draw(s) for s in chk]
+    try:
+        fl = flip_points(r, dvs, centre - LIN_SPAN, centre + LIN_SPAN, k=[5, 5], tol=0.05 * ps, load="light",
+                         history=0, tstep=MISMATCH_TSTEP)
+    except BenchError as ex:
+        if "not inside the bracket" not in str(ex):
+            raise
+        if log:
+            log("sabb offset (linear): %s; again from +-2 ps" % ex)
+        fl = flip_points(r, dvs, centre - 2 * ps, centre + 2 * ps, k=[4, 5, 5], tol=0.05 * ps, load="light",
+                         history=0, tstep=MISMATCH_TSTEP)
+    offs, sens = linear_offsets({p: f[0] for p, f in zip(params, fl)}, t0)
+    pred = dict(offs)
+    misfit = max(abs(f[0] - t0 - pred[s]) for s, f in zip(chk, fl[len(params):]))
+    m, sd = stats([x for _, x in offs])
+    if log:
+        log("sabb offset (linear): nominal flip %+.3f ps; sensitivities %s ps/mV; seeds' mean %+.3f ps, "
+            "sigma %.3f ps; seeds %s run whole: largest misfit %.3f ps; %d runs, %.0f s of CPU"
+            % (t0 / ps, " ".join("%s %+.4f" % (p, sens[p] * 1e-3 / ps) for p in params), m / ps, sd / ps,
+               " ".join(map(str, chk)), misfit / ps, r.nrun, r.cpu))
+    if misfit > LIN_TOL:
+        raise BenchError("the StrongARM's flip is not linear in its devices' thresholds: a seed run whole "
+                         "lies %.3f ps from its first-order prediction (over %.2f ps)" % (misfit / ps, LIN_TOL / ps))
+    return (abs(m) + 3 * sd) / ps, m / ps, sd / ps, misfit / ps

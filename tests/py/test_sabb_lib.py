@@ -339,6 +339,84 @@ class FlipPoints(unittest.TestCase):
                          ["workdir", "header", "netlist", "vdd", "pdk_root", "log"])
 
 
+class LinearRunner(FakeRunner):
+    """FakeRunner whose flip is 3.3 ps plus a first-order sum over the devices' threshold shifts
+    (SENS, s/V) and, with `curve`, a second-order term in dvn1 (s/V^2)."""
+    SENS = {"dvn1": 0.1e-12 / 0.005, "dvn2": -0.1e-12 / 0.005, "dvn3": 0.03e-12 / 0.007,
+            "dvn4": -0.02e-12 / 0.007, "dvp5": 0.01e-12 / 0.007, "dvp6": -0.015e-12 / 0.007,
+            "dvp7": 0.04e-12 / 0.007, "dvn8": -0.04e-12 / 0.007, "dvp9": 0.005e-12 / 0.007,
+            "dvn10": -0.005e-12 / 0.007}
+
+    def __init__(self, curve=0.0):
+        super().__init__(0.0)
+        self.curve = curve
+
+    def run(self, copies, load="flop", tstep="1p"):
+        out = []
+        for dv, seq in copies:
+            flip = 3.3 * PS + sum(self.SENS[p] * v for p, v in dv.items()) + self.curve * dv.get("dvn1", 0.0) ** 2
+            out += super().run([({"flip": flip}, seq)], load, tstep)
+        return out
+
+
+class LinearOffsets(unittest.TestCase):
+    def test_sensitivities_and_seeds(self):
+        # flips of each device moved 3 sigma alone give back SENS; each seed's offset is the sum
+        t0 = 3.3 * PS
+        flips = {p: t0 + s * L.LIN_STEP * L.SIGMA_1FIN / math.sqrt(L.MISMATCH_NFIN[p])
+                 for p, s in LinearRunner.SENS.items()}
+        offs, sens = L.linear_offsets(flips, t0)
+        for p in LinearRunner.SENS:
+            self.assertAlmostEqual(sens[p] / LinearRunner.SENS[p], 1.0, delta=1e-9)
+        self.assertEqual([s for s, _ in offs], L.SEEDS)
+        for s, x in offs[:5]:
+            want = sum(LinearRunner.SENS[p] * v for p, v in L.draw(s).items())
+            self.assertAlmostEqual(x / PS, want / PS, delta=1e-9)
+        # a device missing, or a flip that is not a number, fails
+        bad = dict(flips)
+        del bad["dvn3"]
+        with self.assertRaisesRegex(L.BenchError, "dvn3"):
+            L.linear_offsets(bad, t0)
+        bad = dict(flips, dvp5=NAN)
+        with self.assertRaisesRegex(L.BenchError, "dvp5"):
+            L.linear_offsets(bad, t0)
+
+    def test_check_seeds_are_the_extreme_draws(self):
+        z = lambda s: sum((v * math.sqrt(L.MISMATCH_NFIN[p]) / L.SIGMA_1FIN) ** 2 for p, v in L.draw(s).items())
+        chk = L.check_seeds()
+        self.assertEqual(len(chk), L.LIN_CHECK)
+        self.assertTrue(min(z(s) for s in chk) >= max(z(s) for s in L.SEEDS if s not in chk))
+
+    def test_offset_from_a_linear_and_a_curved_flip(self):
+        # through flip_points on the synthetic decision: the linear offset matches the seeds' own
+        # statistics; a curved flip (dvn1^2 term, 0.5 ps at 2.5 sigma) fails the check
+        r = LinearRunner()
+        t0 = L.flip_points(r, [{}], -15 * PS, 25 * PS, k=[8, 6], tol=0.05 * PS, load="light", history=0)[0][0]
+        params = sorted(L.MISMATCH_NFIN)
+        dvs = [{p: L.LIN_STEP * L.SIGMA_1FIN / math.sqrt(L.MISMATCH_NFIN[p])} for p in params]
+        fl = L.flip_points(r, dvs, t0 - 2 * PS, t0 + 2 * PS, k=[4, 5], tol=0.15 * PS, load="light", history=0)
+        offs, _ = L.linear_offsets({p: f[0] for p, f in zip(params, fl)}, t0)
+        m, sd = L.stats([x for _, x in offs])
+        true = [sum(LinearRunner.SENS[p] * v for p, v in L.draw(s).items()) for s in L.SEEDS]
+        m0, sd0 = L.stats(true)
+        self.assertAlmostEqual(m / PS, m0 / PS, delta=0.02)
+        self.assertAlmostEqual(sd / sd0, 1.0, delta=0.1)
+        curved = LinearRunner(curve=0.5e-12 / (2.5 * 0.005) ** 2)
+        chk = L.check_seeds()
+        fl = L.flip_points(curved, [L.draw(s) for s in chk], t0 - 2 * PS, t0 + 2 * PS, k=[4, 5], tol=0.15 * PS,
+                           load="light", history=0)
+        offs_c, _ = L.linear_offsets({p: t0 + LinearRunner.SENS[p] * L.LIN_STEP * L.SIGMA_1FIN
+                                      / math.sqrt(L.MISMATCH_NFIN[p]) for p in params}, t0)
+        misfit = max(abs(f[0] - t0 - dict(offs_c)[s]) for s, f in zip(chk, fl))
+        d1 = max(abs(L.draw(s)["dvn1"]) for s in chk)
+        self.assertGreater(misfit, 0.5 * curved.curve * d1 ** 2 - 0.1 * PS)
+
+    def test_offset_linear_signature(self):
+        # benches/loop.py calls it so.
+        self.assertEqual(list(inspect.signature(L.offset_linear).parameters),
+                         ["workdir", "header", "netlist", "vdd", "pdk_root", "log"])
+
+
 class DividerCone(unittest.TestCase):
     DIV = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "ip", "div678.sp")
 

@@ -66,6 +66,23 @@ for k in range(-2, 2):
     fb_late += [te, te + 1.6010 * ns]
 write_wrdata("fb_late_wrdata.txt", [("v(ref)", ref_late[1:], 1), ("v(fb)", fb_late, 0)], T_LATE)
 
+# the ring's ck at 5 GHz, rising at 0.1 + 0.2k ns, and fb rising 61.3 ps after its 4th and 20th
+# rises (0.7613 and 3.9613 ns: one fb period of 16 ring cycles), falling 1.6 ns later; phi, the
+# ring's phase in cycles, a whole number at each ck rise; ckflat never moves (no ck before fb)
+T_RING = 4.4 * ns
+ck = []
+for k in range(21):
+    ck += [(0.1 + 0.2 * k) * ns, (0.2 + 0.2 * k) * ns]
+fbr = [0.7613 * ns, 2.3613 * ns, 3.9613 * ns]        # rise, fall, rise
+write_wrdata("ring_fb_wrdata.txt", [("v(ck)", ck, 0), ("v(fb)", fbr, 0), ("v(ckflat)", [], 0)], T_RING)
+with open(os.path.join(HERE, "ring_fb_wrdata.txt")) as f:
+    rows = f.read().splitlines()
+with open(os.path.join(HERE, "ring_fb_wrdata.txt"), "w") as f:
+    f.write(rows[0] + " v(phi)\n")
+    for r in rows[1:]:
+        t = float(r.split()[0])
+        f.write(f"{r} {(t - 0.1 * ns) / (0.2 * ns):.9e}\n")
+
 
 def write_pwl(name, cols):
     """cols: [(name, [(t, value), ...])], each linear between its points and flat after the last,

@@ -847,3 +847,45 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
   A clone under `mktemp -d` (`/tmp/tmp.XXXXXXXXXX`) meets the same. Fix: benches/loop.py names the
   image relative to the run folder, where ngspice runs (agree and bandstep write their decks
   through it), and refuses an image name with a capital letter.
+
+## The loop bench in the specification's two runs (design review K1, K13)
+
+- **The phase-domain divider's first emitter ran slow.** XSPICE's `d_osc`, its frequency from the
+  fitted ring, left fb 0.27 % slow of the ring's phase with the pump's pulses on vprop, at every
+  maximum step from 50 to 0.5 ps (a 5.0 GHz ring with a 0.19 GHz spike a reference cycle decaying
+  in 0.3 ns; a tenth of the spike gave a tenth of the error): it counted about a quarter of a
+  short excursion of its input. In the settling run fb lagged further each cycle, the integral
+  path overshot by seven codes and the gear never shifted in 96 cycles. XSPICE's analog `square`
+  counted the phase right but moved its edges by up to 9 ps when its input changed within a
+  cycle. Fix: the ring's phase phi is a capacitor charged by the fitted frequency (trapezoidal);
+  fb is emitted where phi crosses a multiple of 16, sensed by an ngspice switch on
+  1 kV*sin(2*pi*phi/16), whose step control lands a time point within about 1e-5 of a cycle after
+  the crossing (0.27 ps spread of fb's delay after emission at a 50 ps maximum step, against 48 ps
+  for an `adc_bridge` on a steep function of phi and 9 ps for `square`).
+- **Kit cells driven without breakpoints stopped the run.** A sine source, a B-source of phi or a
+  switch's node into a kit inverter stopped ngspice ("timestep too small", trouble at the
+  inverter's internal node `n_m0_d`) at maximum steps of 5 to 50 ps: the inverter's input moved
+  inside a step with no breakpoint, and its internal nodes' charges lay under the default
+  charge tolerance (1e-14 C), so the truncation error never shortened the step. Fix: every
+  edge into a kit cell comes from a source with breakpoints (a PWL source, or a bridge's ramp
+  from the logic domain), and the settling deck sets chgtol = 1e-17 so that the truncation error
+  follows the cells' charges.
+- **The logic clocked twice on one reference edge** (settling run at tt, 50 ps maximum step): a
+  time point landed inside the adc_bridge's +-1 mV unknown band on ref's rise, the logic saw
+  0 -> x -> 1, two rising edges in Verilog, and two DAC bits moved twice within 0.7 ps (the
+  bridge check caught it). Fix: the two runs' bridges into the logic switch at vdd/2 with no
+  unknown band.
+- **ngspice lowers the truncation tolerance trtol from 7 to 1 when a deck holds XSPICE devices**
+  (its own log line), which doubled the settling run's time points. `set xtrtol=7` keeps ngspice's
+  default: fb's and ref's edges moved by under 0.1 ps in the open loop at tt (20 ns); 15 stopped
+  the run ("timestep too small" at 42 ns).
+- **The ring runs' DAC current read 3 uA off.** The ammeter between iint and the DAC carries about
+  +-100 uA at the ring's frequency (iint's ripple through Ro); a mean over a window that is not a
+  whole number of ring cycles read 42.9 uA at code 129 against 39.8 uA. Fix: every mean of a ring
+  run is over whole ring cycles from a rise of ck.
+- **The settling run started 229 ps late.** phid, which places fb's emission in the ring's phase
+  after the phase run, moved fb by phid ring cycles, and the closed run's reference was placed
+  from the phase run's edge. Fix: the edge is moved by phid/f before the trim windows and the
+  reference are placed, and the bench checks the closed run's first error against the placement.
+  It still lies 7 ps late at tt: the phase run is at trim code 8, the closed run at the logic's
+  code (6), whose pump moves vprop at idle (the whole transistor lock, --full, does the same).

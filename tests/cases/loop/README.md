@@ -25,3 +25,8 @@ ignores `*.vcd` as simulation output.
   0.985 and 1.008 of its rest at 2, 3 and 4 ns, at rest from 5 ns: within 1 % from 3.2174 ns (its
   last crossing of 0.99). `i(slow)` ramps to its rest at 12 ns: within 1 % from 11.88 ns, over the
   10 ns budget from power-up, inside it after a load at 3.25 ns.
+- `ring_fb_wrdata.txt`: the ring's `v(ck)` at 5 GHz (rising at 0.1 + 0.2k ns), `v(fb)` rising
+  61.3 ps after ck's 4th and 20th rises (0.7613 and 3.9613 ns, one fb period of 16 ring cycles)
+  and falling at 2.3613 ns, `v(ckflat)` flat, and `v(phi)`, the ring's phase in cycles, a whole
+  number at each ck rise. Known answers: the dividers' delay 61.3 ps; fb rises 661.3 ps after phi's
+  multiple of 16 (3.3065 cycles), at both rises; no ck rise before fb on `v(ckflat)` (must fail).
