@@ -1203,7 +1203,7 @@ DIV_CELL_FB = "xt"                       # div678's net whose inverters give fb 
 START_TOL = 1e-12                        # the transistor run's first error against where its phase
                                          # run placed it (the same deck until closing)
 START_TOL_SETTLE = 20e-12                # the settling run's: its phase run is at trim code 8, the
-                                         # closed run at the logic's (6 at tt moved fb 7 ps by 12 ns)
+                                         # closed run at the logic's (7 at tt moved fb 3.5 ps by 12 ns)
 
 
 def _netlist_lines(text):

@@ -89,8 +89,11 @@ Vint iinth 0 {viint + riint*ic*1u}
 Rint iinth iint {riint}
 Vintp iintp 0 {viint}
 Xvp vdd 0 iintp vprop ring_vprop
-Bf fr 0 V = max(fc + ki*(-1e6*i(vint) - ic) + ki2*(-1e6*i(vint) - ic)**2 + kv*(v(vprop) - vpc)
-+ + kv2*(v(vprop) - vpc)**2 + kv3*(v(vprop) - vpc)**3, 0.5)
+* (the powers written out: ngspice's ** takes a negative base's magnitude, which turned the cubic
+* term's sign below vbref and read the trim's down window 52 MHz low at tt)
+Bf fr 0 V = max(fc + ki*(-1e6*i(vint) - ic) + ki2*(-1e6*i(vint) - ic)*(-1e6*i(vint) - ic)
++ + kv*(v(vprop) - vpc) + kv2*(v(vprop) - vpc)*(v(vprop) - vpc)
++ + kv3*(v(vprop) - vpc)*(v(vprop) - vpc)*(v(vprop) - vpc), 0.5)
 Bphi 0 phi I = {cphi*1e9}*v(fr)
 Cphi phi 0 {cphi} ic=0
 * the dividers, phase-domain (header): fb's edges where phi - phid crosses a whole number of 16

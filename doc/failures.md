@@ -887,5 +887,10 @@ raises the bandwidth at half codes at 0.5 ps to 12.97 MHz at tt, over 12 MHz; ±
   after the phase run, moved fb by phid ring cycles, and the closed run's reference was placed
   from the phase run's edge. Fix: the edge is moved by phid/f before the trim windows and the
   reference are placed, and the bench checks the closed run's first error against the placement.
-  It still lies 7 ps late at tt: the phase run is at trim code 8, the closed run at the logic's
-  code (6), whose pump moves vprop at idle (the whole transistor lock, --full, does the same).
+  It still lies 3.5 ps late at tt: the phase run is at trim code 8, the closed run at the logic's
+  code (7), whose pump moves vprop at idle (the whole transistor lock, --full, does the same).
+- **The phase-domain ring read the trim's down window 52 MHz low** (tt: G 0.187 and trim code 6,
+  against 0.177 and 7 from the whole transistor deck's trim windows): ngspice's `**` takes a
+  negative base's magnitude, so the fit's cubic term in vprop - vbref kept its sign below vbref.
+  Fix: the powers written out as products; the fit's points and the deck's reading checked on the
+  same vprop (4.5925 GHz at vbref - 103 mV, the transistor ring 4.5928).
