@@ -64,73 +64,88 @@ the blocks with the DAC isolated from iint, the ring's local band drivers, its b
 `nmos_lvt` l=168n (25 fins a step) and the dithered delta-sigma:
 
 - ring, loop, model, agree, logic and flow at tt, ss and ff, and the ring's and the loop's
-  crossing rows: the clean-clone `.ci/run` of tree 11c9f76 (2026-12-24, 8 cores; below);
-- the crossings (every block's bench and the whole loop at the four crossings):
-  [doc/crossings.md](doc/crossings.md); wire loads doubled: [doc/wire2.md](doc/wire2.md);
+  crossing rows: the clean-clone `.ci/run` of tree 20cec09 (2026-12-25, 8 cores; below);
+- the loop's two runs against the whole transistor lock (`make loop`), and the crossings (every
+  block's bench and the whole loop at the four crossings): [doc/crossings.md](doc/crossings.md);
+  wire loads doubled: [doc/wire2.md](doc/wire2.md);
 - the ring's factorial sizing: [doc/doe.md](doc/doe.md);
-- the control logic through the kit's OpenROAD flow: the flow bench in that run and on tree
-  0ac0221 (below); the planted faults: [doc/faults.md](doc/faults.md).
+- the control logic through the kit's OpenROAD flow: the flow bench in that run (below); the
+  planted faults: [doc/faults.md](doc/faults.md).
 
-The clean-clone `.ci/run` of tree 11c9f76 (2026-12-24, CI=true, an empty HOME, a machine of 8
-cores, 101 minutes, of which signoff's spec items 5160 s and its faults 728 s): unit tests 1131
-passed, 0 failed; lock PASS; spec 43 of 43 items passed; faults 4 of 4 caught; last line SIGNOFF
-PASS luce. Each of the 109 figures of the rows that the clean-clone run of tree 7a23612 also ran
-(77 minutes, before the flow and the faults, on the same blocks and benches) is equal to that
-run's, to the digit printed; the flow's three are new. No transient stopped; one operating point
-of the model bench at ss (dax_b10_c224, in the model bench and again in the agree bench) met a
-singular matrix and ran again with the bench's other option set (10 GΩ shunt, Newton first), on
-`signoff/pending`. A second clean-clone run, of tree 0056a1e in a folder with capital letters
-(`/work/ci5.BZJi`, 2026-12-24), failed every loop and agree run: ngspice lowercased d_cosim's
-absolute path to the logic's Icarus image (design failures). The loop bench now names the image
-relative to its run folder; in a clone under `/work/ciUp.XyZ` (loop bench at tt, 2026-12-24) its
-trim, phase and closed-loop runs connected the logic and matched the run of 11c9f76 line for line
-(gear shifted at cycle 61, DAC mean code 128.188, schematic). The whole `.ci/run` has not been run
-again on that tree.
+The clean-clone `.ci/run` of tree 20cec09 (2026-12-25, CI=true, an empty HOME, a machine of 8
+cores; another job shared the machine for about ten of its minutes) printed at its end "wall 53
+minutes (3206 s) on 8 cores; CPU 255.7 minutes (15340 s)": unit tests 1155 passed, 0 failed; lock
+PASS; spec 43 of 43 items passed (2352 s); faults 4 of 4 caught (588 s); last line SIGNOFF PASS
+luce. No transient stopped. The plan's 30 minutes and 200 CPU-minutes are not met
+(`signoff/pending`, with each bench's budget). The loop bench runs the specification's two runs:
+lock_err, static phase error and spur come from the settling run (every block transistors but
+the ring and the two dividers, phase-domain models fitted at the corner by the bench's own ring
+and divider runs; 16 held cycles after the gear shift), power and TIE from ten reference cycles of
+the whole transistor deck started in lock at the settled state. The settling run gives the held
+cycles that the rows read without the transistor ring's 2 ps steps; the transistor run gives what
+only the whole deck carries (every block's current, the ring's own edges).
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.657 / 2.654 | 2.868 / 2.864 | 2.424 / 2.423 | ring, schematic |
-| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.094 / 6.088 | 5.943 / 5.935 | 5.957 / 5.953 | ring, schematic |
-| band_overlap ≥ 20 % of a step (wire 1×) | 95.2 | 123.6 | 82.3 | ring, schematic |
-| the same three rows at the four crossings (slow cold, fast hot, R and C ∓20 %) | least margins 20.2 % under 3.75 GHz (ss, R and C −20 %), 16.3 % over 5.0 GHz (ff, R and C +20 %, wire 2×), overlap ≥ 82.2 % | | | ring, schematic |
-| dac_carry_max / dac_carry_min: every thermometer carry in the ring within 0.5–1.5 LSB (wire 1×) | 1.008 / 0.960 | 1.035 / 0.989 | 1.010 / 0.920 | ring, schematic |
-| band_pin_move: a kit INVx1 on each band pin against the pins tied, within ±0.1 % (wire 1×) | −0.001 | −0.022 | −0.001 | ring, schematic |
-| lock_tt, lock_corners: peak \|fb − ref\| ≤ 20 ps (16 held cycles) | 2.20 | 3.18 | 1.62 | loop, schematic |
-| static_phase_error ≤ 10 ps (16 held cycles' mean + StrongARM 3σ offset, 32 seeds) | 2.08 | 3.10 | 1.43 | loop, schematic |
-| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −55.5 | −54.9 | −58.8 | loop, schematic |
-| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.40 mW | 1.76 mW | 3.25 mW | loop, schematic |
-| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 2.44 (stretch missed) | 1.61 | 1.47 | loop, schematic |
+| range_low: band 0 at DAC 0 ≤ 3.75 GHz (wire 1× / 2×) | 2.653 / 2.650 | 2.837 / 2.833 | 2.425 / 2.423 | ring, schematic |
+| range_high: band 15 at DAC 255 ≥ 5.0 GHz (wire 1× / 2×) | 6.094 / 6.088 | 5.951 / 5.943 | 5.957 / 5.953 | ring, schematic |
+| band_overlap ≥ 20 % of a step (wire 1×) | 94.5 | 121.3 | 82.1 | ring, schematic |
+| the same three rows at the four crossings (slow cold, fast hot, R and C ∓20 %) | least margins 20.4 % under 3.75 GHz (ss, R and C −20 %), 16.3 % over 5.0 GHz (ff, R and C +20 %), overlap ≥ 81.5 % | | | ring, schematic |
+| dac_carry_max / dac_carry_min: every thermometer carry in the ring within 0.5–1.5 LSB (worst of wire 1× and 2×) | 1.049 / 0.918 (worst over the corners) | | | ring, schematic |
+| band_pin_move: a kit INVx1 on each band pin against the pins tied, within ±0.1 % (wire 1×) | −0.0003 | 0.0000 | −0.0022 | ring, schematic |
+| lock_tt, lock_corners: peak \|fb − ref\| ≤ 20 ps (16 held cycles) | 2.01 | 3.48 | 1.34 | loop, settling run (schematic, phase-domain ring and dividers) |
+| static_phase_error ≤ 10 ps (16 held cycles' mean + StrongARM 3σ offset, 32 seeds by sensitivities) | 2.81 | 2.54 | 1.61 | loop, settling run |
+| ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −53.5 | −54.6 | −58.8 | loop, settling run |
+| power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.40 mW | 1.76 mW | 3.25 mW | loop, transistor run (schematic) |
+| tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 2.03 (stretch missed) | 2.39 | 1.32 | loop, transistor run (schematic) |
 | bandwidth 5–12 MHz after trim (every ratio, target position and amplitude: least / greatest) | 8.25 / 10.65 | 8.10 / 11.34 | 8.36 / 11.01 | model |
-| peaking ≤ 1.5 dB (worst over every ratio, a whole code, ¼ and ½ LSB from one and the 127/128 carry, 0.5, 2 and 10 ps) | 0.90 (N = 12, ½ LSB, 0.5 ps) | 1.18 (N = 16, carry, 0.5 ps) | 0.87 (N = 12, ¼ LSB, 0.5 ps) | model, noiseless |
-| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.36 | 3.74 | 2.86 | model, estimate |
+| peaking ≤ 1.5 dB (worst over every ratio, a whole code, ¼ and ½ LSB from one and the 127/128 carry, 0.5, 2 and 10 ps) | 0.90 | 1.18 | 0.87 | model, noiseless |
+| jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.36 | 3.73 | 2.87 | model, estimate |
 | lock_time ≤ 8 µs from reset (worst ratio) | 4.62 | 4.42 | 4.42 | model |
 | relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.32 | 4.32 | 4.32 | model |
-| model_peak ≤ 20 %: phase step / frequency step | 0.26 / 1.81 | 1.07 / 0.77 | 0.37 / 2.16 | agree, model against schematic |
-| model_settle ≤ 20 % (into ± 5 ps) | 1.75 | 6.62 | 5.66 | agree, model against schematic |
+| model_peak ≤ 20 %: phase step / frequency step | 0.05 / 6.99 | 1.24 / 4.07 | 0.35 / 4.49 | agree, model against schematic |
+| model_settle ≤ 20 % (into ± 5 ps) | 6.14 | 1.77 | 9.78 | agree, model against schematic |
 | logic_bench: failed checks = 0 (552 checks, three corners' fits; no listed miss) | 0 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
-| flow_route: routing violations = 0; flow_setup, flow_hold ≥ 0 ns (worst of the slow and fast libraries, 5 % derate) | 0; 0.0221; 0.0191 | | | flow, routed logic (below) |
+| flow_route: routing violations = 0; flow_setup, flow_hold ≥ 0 ns (worst of the slow and fast libraries, 5 % derate) | 0; 0.0339; 0.0187 | | | flow, routed logic (below) |
 
-The control logic through the kit's stock OpenROAD flow on the ASAP7 standard cells (flow bench,
-`signoff sim build/corners/luce.toml flow --corner tt` on tree 0ac0221, 2026-12-24, NUM_CORES = 3,
-and again in the CI run of tree 11c9f76 with the same figures and 1732 s of CPU;
-the routed layout with the flow's extracted parasitics, read with one library corner at a time and
-a 5 % derate early and late; constraints in [doc/blocks.md](doc/blocks.md)):
+The control logic through the kit's stock OpenROAD flow on the ASAP7 standard cells (the flow
+bench in the CI run of tree 20cec09, NUM_CORES = 3; the routed layout with the flow's extracted
+parasitics, read with one library corner at a time and a 5 % derate early and late; constraints in
+[doc/blocks.md](doc/blocks.md)):
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.0221 | 0.1941 |
-| worst hold slack (ns) | 0.0631 | 0.0191 |
+| worst setup slack (ns) | 0.0339 | 0.1990 |
+| worst hold slack (ns) | 0.0626 | 0.0187 |
 | routing violations | 0 | |
-| standard cells; their area | 6230; 826.34 µm² | |
-| flow bench CPU (user + sys, the whole flow) | 1766 s (29.4 min; `signoff sim` 1783 s) | |
+| standard cells; their area | 5902; 803.75 µm² | |
 
 The TIE stretch at tt read 1.40–1.70 ps on the blocks before the band legs' resize; why it rose
-was not run. Misses and parts not built, with their reasons, are on `signoff/pending`: make
-bandstep's settings owed on the resized legs, the model bench's one operating point that ran
-again at ss, CI's time (101 minutes against the specification's 30), and budgets of the plan (PFD
-reset with wire loads doubled, pump trim range, StrongARM hysteresis, ring, model, loop, agree and
-flow bench CPU, the faults' reruns, the ring's noise, the bias core's current).
+was not run. In the CI run of tree 20cec09 the model bench's operating point dax_b10_c224 at ss
+met a singular matrix again and ran with the bench's other option set (`signoff/pending`). Misses
+and parts not built, with their reasons, are on `signoff/pending`: make bandstep's settings owed
+on the resized legs, that operating point, the parts of the sixth design review not built yet,
+CI's time and the benches' CPU against the plan's budgets, and budgets of the plan (PFD reset with
+wire loads doubled, pump trim range, StrongARM hysteresis, the ring's noise, the bias core's
+current).
+
+What each bench cost, as the benches printed it (user + system CPU of the bench and every
+ngspice or tool it started). Before: the clean-clone CI run of tree 7f148a7 (2026-12-24, 8 cores,
+a load of 10 to 13, two ngspice at once in the model and agree benches); after: the clean-clone CI
+run of tree 20cec09 above (8 cores, one ngspice at a time in every bench). The plan's budget is a
+first cut (the plan, Benches, CI economy).
+
+| bench (runs in CI) | before, CPU-minutes a run | after, CPU-minutes a run | the plan's budget |
+|---|---|---|---|
+| ring (14: three corners and four crossings, wire 1× and 2×) | 8–11 | 1.5–2.4 (27.5 in all) | 2.5 |
+| loop (5: three corners, two crossings) | 32.2 / 32.3 / 35.0 at tt, ss, ff (tree 11c9f76); 50 at each crossing | 19.5 at tt, ss, ff; 15.0 at the crossings | 12 |
+| model (3) | 20–24 | 8.9 / 8.9 / 9.6 | 5 |
+| agree (3) | 70–74 | 14.6 / 14.6 / 13.7 | 12 |
+| flow (1, 3 threads) | not finished (its time-out); 29.4 on tree 11c9f76 | 22.1 | 10 |
+| sabb (1, ff at 125 °C and 0.665 V) | not recorded | 7.9 | 3 |
+| faults' reruns (4) | not judged in full | about 32 (flow 19.7, model 6.9, ring 3.3, logic a rebuild and one run) | 25 |
+| the whole `.ci/run` | 150 minutes, unfinished | 53 minutes, 255.7 CPU-minutes | 30 minutes, 200 CPU-minutes |
 
 Margins of the binding rows, worst over each row's corners and both wire loads (generated by
 `tools/wire2.py` from the CI run above at wire 1 and the wire-2 runs of
@@ -187,20 +202,20 @@ Open cycles across every band step: 0.
 (Plots by `tools/plots.py` from the runs named in [doc/plots/README.md](doc/plots/README.md); they
 are of an earlier release's loop run, before the resistorless bias and the segmented DAC.)
 
-Other figures of the same runs (the clean-clone `.ci/run` above):
+Other figures of the same runs (the clean-clone `.ci/run` of tree 20cec09 above):
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| Kvp at vbref ± 10 mV (GHz/V) | 4.64 | 4.20 | 4.66 | ring, schematic |
-| supply pushing inside 0.665–0.735 V, up / down (MHz/mV) | +1.41 / +1.44 | +3.28 / – | – / +0.13 | ring, schematic |
-| temperature drift at the 5 GHz point (MHz/°C; LSB/°C), over 10 °C | 2.07; 1.38 | 3.32; 2.19 | 0.71; 0.50 | ring, schematic |
-| tracking range without a band step, warm / cool from the 5 GHz code (°C) | 94 / 90 | 70 / 46 | 222 / 292 | ring, schematic |
-| loop: gear shift at cycle / held window (of 96 closed) | 61 / 62–77 | 60 / 61–76 | 59 / 60–75 | loop, schematic |
-| loop: settle_ns (into ± 5 ps of the held mean) | 73.6 | 70.4 | 80.0 | loop, schematic |
-| loop bench CPU (s, whole bench) | 1929 | 1940 | 2102 | loop |
-| model bench CPU (s, ngspice) | 551 | 557 | 654 | model |
-| agree bench CPU (s, whole bench) | 2004 | 2071 | 2022 | agree |
-| jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.32 / 0.63 / 0.49 / 0.37 | 3.67 / 0.73 / 0.57 / 0.38 | 2.83 / 0.53 / 0.43 / 0.36 | model, estimate |
+| Kvp at vbref ± 10 mV (GHz/V) | 4.66 | 4.30 | 4.66 | ring, schematic |
+| supply pushing inside 0.665–0.735 V, up / down (MHz/mV) | +1.25 / +1.32 | +2.52 / – | – / +0.15 | ring, schematic |
+| temperature drift at the 5 GHz point (MHz/°C; LSB/°C), over 10 °C | 2.03; 1.35 | 3.45; 2.24 | 0.72; 0.50 | ring, schematic |
+| tracking range without a band step, warm / cool from the 5 GHz code (°C) | 96 / 92 | 67 / 46 | 220 / 291 | ring, schematic |
+| loop: gear shift at cycle / first held cycle (of the settling run's closed cycles) | 63 / 64 | 54 / 55 | 59 / 60 | loop, settling run |
+| loop: settle_ns (into ± 5 ps of the held mean) | 86.4 | 89.6 | 80.0 | loop, settling run |
+| jitter terms: ring / vprop / pump / DAC dither (ps rms) | 3.31 / 0.63 / 0.49 / 0.37 | 3.66 / 0.73 / 0.57 / 0.38 | 2.84 / 0.53 / 0.43 / 0.36 | model, estimate |
+
+Pushing at ss read +3.28 MHz/mV in the run of tree 11c9f76, whose ring bench started the bias
+from another point; the ring bench as one plain deck a setting reads +2.52 (design failures).
 
 ## Using it
 
@@ -217,8 +232,10 @@ make check    # unit tests (measurements, tables tool, logic, model, bench self-
 ```
 
 `make flow` runs the control logic through the kit's OpenROAD flow (the flow bench; its CPU in the
-results above). `make bench BENCH=ring CORNER=ss` runs one bench at one corner (`make loop` the transistor loop,
-about 32 to 36 CPU-minutes by the loop bench runs of 2026-12-24 (CI, the crossings and wire 2); `make bandstep` three band steps
+results above). `make bench BENCH=ring CORNER=ss` runs one bench at one corner. `make loop CORNER=ss` runs the
+whole transistor lock from preset at one corner (bench loopfull, `benches/loop.py --full`; tt by
+default), about 52 to 56 CPU-minutes a corner by its runs on tree 985b4a0 (2026-12-25; doc/crossings.md sets its
+figures beside the two runs'); `make bandstep` three band steps
 with the loop closed on transistors side by side: 8 → 9 at tt, 7 → 8 and 8 → 7 at ss with the supply at
 0.70 V, each about 35 to 39 CPU-minutes; those pairs and supplies were chosen on the band legs
 before their resize and are owed again, `signoff/pending`).
@@ -245,7 +262,7 @@ locked limits (`signoff/luce.limits.toml`). Only a last line of `SIGNOFF PASS` i
 | `flow/` | the control logic through the kit's OpenROAD flow: `config.mk`, the SDC `luce_ctrl.sdc`, `flow.py` (the flow bench) |
 | `rtl/` | control logic: `luce_ctrl` (top), `luce_seq`, `luce_fcount`, `luce_lockdet`, `luce_refwd`, `luce_regs`, and the integral path `luce_ipath` (`luce_accum`, `luce_dsm`) |
 | `model/` | C++ event-driven loop model with the Verilated logic: library, `luce_model` command, logic bench |
-| `benches/` | ring, loop, model, logic, dacmm, sabb (command benches) and block decks; `luce_bench.py` the shared ngspice runner; `cosim/` the d_cosim smoke run |
+| `benches/` | ring, loop, model, agree, logic, dacmm, sabb (command benches) and block decks; the ring bench's deck `ring.sp` and the loop's `loop_ring.sp`, `loop_settle.sp`, `loop_tran.sp`; `luce_bench.py` the shared ngspice runner; `cosim/` the d_cosim smoke run |
 | `meas/` | C++ measurement library and CLI: period, TIE, phase error, spur, charge |
 | `tools/` | `lut` (gm/ID and stage-delay tables), `kitcells.py` (kit cells for standalone decks) |
 | `signoff/` | the locked limits' copy, `luce.toml` (cells, benches), `pending` |

@@ -143,6 +143,40 @@ runs the loop there. On the blocks before those (beta multiplier with R, binary 
 the same crossings gave lock_err 5.85 / 5.61 / 7.93 ps at ss cold, ff hot and ss with R and C
 −20 %, and ff with R and C +20 % no figure (no band reached 5.0 GHz).
 
+## The loop's two runs against the whole transistor lock
+
+The loop bench (`loop`, the rows' bench) runs the specification's two runs: the settling run, from
+preset codes and voltages with a phase error, every block transistors but the ring and the two
+dividers, which are phase-domain models fitted at the corner from the bench's own ring runs (band,
+DAC current and vprop) and which emit fb alone; then ten reference cycles of the whole transistor
+deck started in lock at the settled run's band, trim, DAC code, vprop and phase. lock_err, spe and
+spur come from the settling run's 16 held cycles, power and TIE from the transistor run. The whole
+transistor lock from preset (`make loop`, bench `loopfull`, the loop bench's earlier form) runs 96
+closed cycles on transistors and reads every figure from them.
+
+Two-run figures: the clean-clone CI run of tree 20cec09 (2026-12-25, 8 cores). Whole-lock figures:
+`make loop` at tt, ss and ff on tree 985b4a0 (2026-12-25, one run each, under a load of 8 to 10;
+the blocks and the logic are those of 20cec09, and the loopfull bench is unchanged since), equal
+to the CI run of 11c9f76 to the digit printed. Schematic, both.
+
+| corner | form | lock_err ps (≤ 20) | spe ps (≤ 10) | spur dBc (≤ −35) | power mW (≤ 20) | tie_pp ps | gear at cycle | settle ns | held DAC code | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | two runs | 2.01 | 2.81 | −53.5 | 2.400 | 2.03 | 63 | 86.4 | 128.11 | 1172 |
+| tt | whole lock | 2.20 | 2.08 | −55.5 | 2.400 | 2.44 | 61 | 73.6 | 128.17 | 3120 |
+| ss | two runs | 3.48 | 2.54 | −54.6 | 1.758 | 2.39 | 54 | 89.6 | 148.94 | 1174 |
+| ss | whole lock | 3.18 | 3.10 | −54.9 | 1.758 | 1.61 | 60 | 70.4 | 149.06 | 3188 |
+| ff | two runs | 1.34 | 1.61 | −58.8 | 3.253 | 1.32 | 59 | 80.0 | 109.56 | 1173 |
+| ff | whole lock | 1.62 | 1.43 | −58.8 | 3.253 | 1.47 | 59 | 80.0 | 109.56 | 3373 |
+
+The two forms hold the same DAC code within 0.12 LSB and the same power to the digit; lock_err
+differs by up to 0.3 ps, spe by up to 0.7 ps, spur by up to 2 dB and TIE by up to 0.8 ps, each
+far inside its limit in both forms. No run was made to bound that difference by its noise (16
+held cycles in the settling run, ten cycles of TIE in the transistor run against 16 in the whole
+lock). At the two crossings that CI runs, the two runs gave lock_err 2.50 / 3.47 ps, spe 3.45 /
+2.60 ps, spur −51.8 / −52.5 dBc, power 2.415 / 1.731 mW and TIE 2.03 / 1.51 ps (ff hot, ss with
+R and C −20 %; CI run of 20cec09, 897 and 900 s of CPU), against the whole lock's figures in the
+table above this section.
+
 ## Band step with the loop closed (make bandstep)
 
 `make bandstep` runs benches/bandstep.py three times side by side (one ngspice thread each, each in

@@ -33,6 +33,18 @@ band_overlap_ss_cold, −88.04 % at wire 1 and 2 (at least 20); fault_flow by fl
 −1.7514 ns (at least 0). The check took 728 s of wall time after the spec items, the four reruns
 side by side.
 
+In the clean-clone `.ci/run` of tree 20cec09 (2026-12-25, 8 cores; the ring bench as one plain
+deck a setting, the model bench's shorter runs, the logic's band-step table read through one port
+and fault_logic's patch moved to that line, the flow's router settings), the four were caught
+again: fault_logic by logic_bench, 56 (at most 0); fault_circuit_model by jitter, 4.60875 ps at ss;
+fault_circuit by band_overlap_ss_cold, −87.91 % at wire 1 and 2; fault_flow by flow_setup,
+−1.7081 ns. The check took 588 s of wall time; the reruns' CPU as their benches printed it:
+fault_flow 1179 s, fault_circuit_model 413 s, fault_circuit 98 + 97 s of ngspice, fault_logic a
+rebuild of the model and one logic bench run (not printed). In the clean-clone run of tree 8bf5e5c
+before it, fault_logic's patch no longer applied (its hunk named the two preset lines that the
+table's one read port replaced) and the faults check failed; the patch now plants the same slip
+in the one line that computes both presets.
+
 Chosen rows. The jitter row is the model bench's only row at one corner (ss), so its fault costs
 one model bench run where the bandwidth, peaking, lock and relock rows would cost three; the bias's
 noise is most of the ring's (design failures, bias), and its copy into the nbias diode is a place
