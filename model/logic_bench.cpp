@@ -158,16 +158,15 @@ struct Trace {
     }
 };
 
-// Gear-downs (F = f_fine to f_lock on a long run in lock: the lock detector's coarse rising with
-// the band unchanged) from index `from`.
+// Gear-downs (the integral gear's ladder in lock stepping F down by two on a long run, design
+// review K10) from index `from`.
 int gear_downs(const Trace& tr, std::size_t from) {
     int n = 0;
-    for (std::size_t k = std::max<std::size_t>(from, 1); k < tr.c.size(); ++k)
-        n += !tr.c[k - 1].coarse && tr.c[k].coarse && tr.c[k].lock && tr.c[k].band == tr.c[k - 1].band;
+    for (std::size_t k = std::max<std::size_t>(from, 1); k < tr.c.size(); ++k) n += tr.c[k].ladder > tr.c[k - 1].ladder;
     return n;
 }
 // F = f_fine (9 by default): locked, the gear shifted and not stepped down
-bool at_fine(const Cycle& c) { return c.lock && c.gear && !c.coarse; }
+bool at_fine(const Cycle& c) { return c.lock && c.gear && !c.coarse && c.ladder == 0; }
 
 std::unique_ptr<Loop> new_loop(const Params& p, double offset_hz = 0) {
     auto loop = std::make_unique<Loop>(p, Logic::ctrl);
@@ -287,7 +286,7 @@ void r1_target(Ledger& lg, const Corner& k, int ratio, double frac, double hold)
     // a long run at F = 9 steps the gear down to F = 7 and is not a loss (design review C5, E1)
     const int downs = gear_downs(tr, from);
     lg.check(tr.lock_drops(from) == 0, name + "/no_false_loss",
-             fmt("%.0f loss(es) in %.0f us after lock; longest run of one sign %.0f cycles; %.0f gear-down(s) to F = 7",
+             fmt("%.0f loss(es) in %.0f us after lock; longest run of one sign %.0f cycles; %.0f gear-down(s)",
                  tr.lock_drops(from), hold * 1e6, double(run), downs));
 }
 
@@ -785,7 +784,7 @@ void e1_supply(Ledger& lg, const Corner& k, double dv, unsigned seed) {
     const auto after = acc_mean(tr, t0 + 25e-6, t0 + 40e-6);
     const int drops = tr.lock_drops(from);
     lg.check(drops == 0 && tr.c.back().lock && fine, name + "/keeps_lock",
-             fmt("at F = f_fine before the step %.0f; %.0f loss(es); %.0f gear-down(s) to F = 7; ", fine, drops, gear_downs(tr, from)) +
+             fmt("at F = f_fine before the step %.0f; %.0f loss(es); %.0f gear-down(s); ", fine, drops, gear_downs(tr, from)) +
                  fmt("longest run %.0f; peak |phase error| %.1f ps", double(tr.longest_run(from)), peak_phase(tr, from) * 1e12));
     check_moved(lg, name, k.p, dv, band0, before, tr.c.back().band, after);
 }
@@ -913,11 +912,11 @@ void c6_ref_stop(Ledger& lg, const Corner& k) {
              fmt("after a write to CMD: ref_lost %.0f, lock %.0f", st2 >> 9 & 1, tr.c.back().lock));
 }
 
-// B3: supply steps of ±5 and ±35 mV at the corner's pushing, after lock at 16. A long run at
-// F = 9 now steps the gear down to F = 7 instead of dropping lock (design review C5, E1), and F = 7's
-// run limit of 544 cycles then lets the accumulator travel about 4.3 LSB more (1.06 LSB at F = 9
-// first): a step of at most 4 LSB keeps lock (5 mV at tt and ff); a larger one (5 mV at ss: 7.5
-// LSB; 35 mV everywhere) loses it within 2 x 545 cycles and regains it without a band search. A
+// B3: supply steps of ±5 and ±35 mV at the corner's pushing, after lock at 16. A long run in lock
+// steps the integral gear down (F = 9 -> 7 -> 5 -> 3, 33 cycles each) instead of dropping lock
+// (design review C5, E1, K10), and F = 3's run limit of 64 cycles lets the accumulator travel about
+// 8 LSB more: a step of at most 4 LSB keeps lock here (the K10 cases below hold ±5 mV at every
+// corner); 35 mV at tt and ss loses it within about 170 cycles and regains it without a band search. A
 // rail reached while lock is low may step the band by the open loop's reach (64 cycles at a rail);
 // while locked the band steps with the loop closed. And the ring moved by the intended LSB (C7).
 void b3_supply(Ledger& lg, const Corner& k, double dv) {
@@ -938,11 +937,90 @@ void b3_supply(Ledger& lg, const Corner& k, double dv) {
                  (drops ? fmt(", back %.3f us after the step", (t_back - d.t0) * 1e6) : std::string()));
     if (intended <= 4)
         lg.check(drops == 0, name + "/keeps_lock",
-                 fmt("%.1f LSB: %.0f loss(es), %.0f gear-down(s) to F = 7", intended, drops, gear_downs(d.tr, d.from)));
+                 fmt("%.1f LSB: %.0f loss(es), %.0f gear-down(s)", intended, drops, gear_downs(d.tr, d.from)));
     lg.check(!d.tr.state_seen(kStSearch, d.from) && (rail || !d.tr.state_seen(kStReach, d.from)), name + "/no_recalibration",
              rail ? "a rail was reached (band step allowed, no band search)" : "no band search or reach after the step");
     check_moved(lg, name, k.p, dv, d.pt.band, acc_mean(d.tr, d.t0 - 1.6e-6, d.t0), end.band,
                 acc_mean(d.tr, end.t - 5e-6, end.t));
+}
+
+// K10, K16: a supply step of dv at the corner's pushing, after lock at 16 (F = 9). The phase is
+// the detector's fb - ref each cycle; its settled mean is taken over the last 2 us of an 8 us run.
+// Printed: the largest |phase - mean| after the step, and the recovery: the time from the step to
+// the last cycle with lock low or |phase - mean| over 5 ps (a run that ends outside counts the
+// whole run). The ±5 mV cases check no loss and recovery within 1 us; ±10 mV is printed only.
+// supply_step_recover_us, the row's figure, is the worst recovery of the ±5 mV steps, a loss of
+// lock counting as the whole run (8 us).
+struct Recovery {
+    bool ran = false;
+    int drops = 0, downs = 0, band = 0;
+    double peak_ps = 0, recover_us = 0, before_ps = 0;
+};
+constexpr double kRunUs = 8;  // the run after the step, us
+Recovery supply_recovery(const Corner& k, double dv) {
+    Recovery r;
+    constexpr double kRun = kRunUs * 1e-6, kMean = 2e-6, kBand = 5e-12;
+    Disturbed d = after_lock(k.p, [&](Loop& l, double t) { l.supply_step(t, dv); }, kRun);
+    if (!d.ran) return r;
+    const Trace& tr = d.tr;
+    double s = 0;
+    int n = 0;
+    for (std::size_t i = tr.at(d.t0 + kRun - kMean); i < tr.c.size(); ++i)
+        if (!std::isnan(tr.c[i].err_s)) s += tr.c[i].err_s, ++n;
+    if (n == 0) return r;
+    const double mean = s / n;
+    double last_bad = d.t0;
+    for (std::size_t i = d.from; i < tr.c.size(); ++i) {
+        const Cycle& c = tr.c[i];
+        const bool bad = !c.lock || std::isnan(c.err_s) || std::fabs(c.err_s - mean) > kBand;
+        if (!std::isnan(c.err_s)) r.peak_ps = std::max(r.peak_ps, std::fabs(c.err_s - mean) * 1e12);
+        if (bad) last_bad = c.t;
+    }
+    // the spread before the step, about the mean after it (the phase settles where it was)
+    for (std::size_t i = tr.at(d.t0 - kMean); i < d.from; ++i)
+        if (!std::isnan(tr.c[i].err_s)) r.before_ps = std::max(r.before_ps, std::fabs(tr.c[i].err_s - mean) * 1e12);
+    r.recover_us = (last_bad - d.t0) * 1e6;
+    r.drops = tr.lock_drops(d.from);
+    r.band = d.pt.band;
+    r.downs = gear_downs(tr, d.from);
+    r.ran = true;
+    return r;
+}
+
+struct SupplyFigs {
+    std::vector<std::pair<std::string, double>> figs;
+    double worst5 = 0;
+    bool complete = true;
+};
+
+void k10_supply(Ledger& lg, const Corner& k, double dv, SupplyFigs& sf) {
+    const std::string sign = dv > 0 ? "p" : "m";
+    const std::string name = "k10/" + k.name + fmt("/%+.0fmV", dv * 1e3);
+    const Recovery r = supply_recovery(k, dv);
+    const bool five = std::fabs(dv) < 7e-3;
+    const std::string key = "supply_" + k.name + "_" + sign + fmt("%.0f", std::fabs(dv) * 1e3);
+    if (!r.ran) {
+        sf.complete = false;
+        lg.check(false, name, "no lock before the step, or no phase after it");
+        return;
+    }
+    const double lsb = std::fabs(k.p.push_hz_per_v * dv) / lsb_hz(k.p, LegArray{}, r.band);
+    const std::string what = fmt("%+.1f MHz (%.1f LSB): %.0f loss(es), %.0f gear-down(s); ", k.p.push_hz_per_v * dv * 1e-6, lsb,
+                                 r.drops, r.downs) +
+                             fmt("largest phase offset %.1f ps, back within 5 ps of its mean %.3f us after the step ", r.peak_ps,
+                                 r.recover_us) +
+                             fmt("(%.1f ps before it)", r.before_ps);
+    sf.figs.push_back({key + "_peak_ps", r.peak_ps});
+    sf.figs.push_back({key + "_recover_us", r.recover_us});
+    sf.figs.push_back({key + "_losses", r.drops});
+    if (five) {
+        // the row's figure: a loss of lock is no recovery, so it counts the whole run
+        sf.worst5 = std::max(sf.worst5, r.drops ? kRunUs : r.recover_us);
+        lg.check(r.drops == 0, name + "/no_loss", what);
+        lg.check(r.drops == 0 && r.recover_us <= 1.0, name + "/recovers_1us", what);
+    } else {
+        std::fprintf(stderr, "     %s: %s\n", name.c_str(), what.c_str());
+    }
 }
 
 // S1: the ring driven to the nearer rail by a frequency offset (design review C7: an offset, not a
@@ -1137,6 +1215,7 @@ int main(int argc, char** argv) {
     // while working; a run with it prints `partial = 1` and is no figure for the bench
     auto on = [&](const char* g) { return only.empty() || only == g; };
     Ledger lg;
+    SupplyFigs supply;
     int could_not_run = 0;
     try {
         lg.listed = read_listed(misses_file);
@@ -1178,6 +1257,11 @@ int main(int argc, char** argv) {
             std::fprintf(stderr, "-- supply steps at the measured pushing (B3)\n");
             for (const auto& k : ks)
                 for (double dv : {5e-3, -5e-3, 35e-3, -35e-3}) b3_supply(lg, k, dv);
+        }
+        if (on("k10")) {
+            std::fprintf(stderr, "-- supply steps of ±5 and ±10 mV in lock: no loss, phase back within 5 ps in 1 us (K10, K16)\n");
+            for (const auto& k : ks)
+                for (double dv : {5e-3, -5e-3, 10e-3, -10e-3}) k10_supply(lg, k, dv, supply);
         }
         if (on("b4")) {
             std::fprintf(stderr, "-- temperature drift through a rail (B4)\n");
@@ -1244,6 +1328,11 @@ int main(int argc, char** argv) {
     std::fprintf(stderr, "logic_bench: %d checks, %zu missed: %zu listed, %zu failures\n", lg.checks, lg.misses.size(),
                  listed, failed);
     std::printf("failures = %zu\nchecks = %d\nlisted_misses = %zu\n", failed + could_not_run, lg.checks, listed);
+    // the supply-step figures (K10): the worst recovery of the ±5 mV steps, then each case's
+    if (on("k10") && supply.complete && !could_not_run) {
+        std::printf("supply_step_recover_us = %.4f\n", supply.worst5);
+        for (const auto& f : supply.figs) std::printf("%s = %.4f\n", f.first.c_str(), f.second);
+    }
     if (!only.empty()) std::printf("partial = 1\n");
     return could_not_run;
 }

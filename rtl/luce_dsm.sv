@@ -49,6 +49,14 @@
 // reset, and the model, which starts at the load, dither alike. rst_n sets the same values and
 // DAC mid-code.
 //
+// Two candidates (design review K2): the StrongARM's decision, retimed on ref's falling edge, only
+// selects. luce_accum works out the accumulator's next value for each decision (acc0 for 0, acc1
+// for 1) from the state that ref's rising edge stored, and this block works out the code and the
+// error register for each, also from the rising edge; sel (the retimed decision) then picks one
+// pair at the register's input. So the half-cycle path from the falling edge is a 2:1 mux, and
+// the adders and the quantiser have the whole reference period, at any reference duty; the codes
+// are the same, cycle for cycle, as with the decision fed through (tests/rtl/tb_luce_ipath.sv).
+//
 // The LFSR (x^16 + x^14 + x^13 + x^11 + 1, a Fibonacci register) steps 16 times a cycle, so each
 // cycle's dither comes from 16 new bits: one step a cycle would make D(k+1) = 2·D(k) mod 1 plus
 // one bit, a dither correlated from cycle to cycle. 16 is prime to the period 65535, so the
@@ -64,7 +72,9 @@ module luce_dsm #(
     input  logic          rst_n,       // asynchronous reset, active low
     input  logic          load,        // 1: this edge stores the accumulator's preset: reload r, LFSR
     input  logic          hold,        // 1: loop open (accumulator held): no dither, LFSR stands
-    input  logic [FB+7:0] acc,         // 8.FB value to be represented (luce_accum's acc_nxt)
+    input  logic [FB+7:0] acc0,        // 8.FB value to be represented if sel = 0 (luce_accum's acc_nxt0)
+    input  logic [FB+7:0] acc1,        // the same if sel = 1 (acc_nxt1)
+    input  logic          sel,         // the retimed decision: picks acc1's code and error
     output logic [7:0]    dac          // DAC code, its mean equal to acc (up to 255.0)
 );
 
@@ -87,41 +97,46 @@ module luce_dsm #(
         return v;
     endfunction
 
+    // One edge of the delta-sigma for the value x: the code m + c and the next R, from this edge's
+    // R (er) and dither term dd.
+    //   x_q = x limited to 255.0, h = x_q + 1/2 (integer part m, fraction G = g + 1/2),
+    //   t = R + G + (D + 5/8) + 9/8 = u + D + 7/2 in (1, 6): its integer part k = floor(u + D + 1/2) + 3,
+    //   c + 3 = k limited to 2..4, and at the rails to 3 on the side with no code,
+    //   the next R = R + G + 5/2 - (c + 3), in (1/8, 19/8).
+    function automatic logic [FB+9:0] dsm_next(input logic [FB+1:0] er, input logic [FB:0] dd,
+                                               input logic [W-1:0] x);
+        logic [W-1:0]  x_q, h;
+        logic [7:0]    m;
+        /* verilator lint_off UNUSEDSIGNAL */
+        logic [FB+2:0] t, e_n;    // t's integer part used; e_n's top bit is 0
+        /* verilator lint_on UNUSEDSIGNAL */
+        logic [2:0]    k, kc;
+        x_q = (x[W-1:FB] == 8'hFF) ? X_TOP : x;
+        h   = x_q + W'(HALF);
+        m   = h[W-1:FB];
+        t   = (FB+3)'(er) + (FB+3)'(h[FB-1:0]) + (FB+3)'(dd) + K_T;
+        k   = t[FB+2:FB];
+        kc  = (k < 3'd2) ? 3'd2 : (k > 3'd4) ? 3'd4 : k;
+        if (m == 8'd0 && kc < 3'd3)   kc = 3'd3;     // lower rail: no code -1
+        if (m == 8'd255 && kc > 3'd3) kc = 3'd3;     // upper rail: no code 256
+        e_n = (FB+3)'(er) + (FB+3)'(h[FB-1:0]) + ONE + ONE + HALF - {kc, FB'(0)};
+        return {m + {5'd0, kc} - 8'd3, e_n[FB+1:0]};  // code, next R (top bit of e_n is 0)
+    endfunction
+
     logic [FB+1:0] err;          // R = r + 5/4
     logic [15:0]   lfsr;
     logic [FB+1:0] err_use;      // R for this edge: R_LOAD at a load
     logic [15:0]   lfsr_use;     // LFSR for this edge: SEED at a load
     logic [FB-1:0] d;            // the LFSR's word U in [0, 1)
     logic [FB:0]   dd;           // D + 5/8 = 5/4 U in [0, 5/4); 1/8 (D = -1/2) while held
-    logic [W-1:0]  x_q;          // acc, limited to 255.0
-    logic [W-1:0]  h;            // x_q + 1/2: integer part m, fraction G = g + 1/2
-    logic [7:0]    m;            // the nearest code
-    logic [2:0]    k;            // floor(u + D + 1/2) + 3, 1..5
-    logic [2:0]    k_lo;         // c + 3 with c limited to -1..+1
-    logic [2:0]    kc;           // c + 3, 2..4, limited at the rails
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [FB+2:0] t;            // R + G + (D + 5/8) + 9/8 = u + D + 7/2, in (1, 6) (its integer part used)
-    logic [FB+2:0] err_nxt;      // R + G + 5/2 - kc = the next R, in (1/8, 19/8) (top bit 0)
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic [FB+9:0] nx0, nx1;     // {code, next R} for each candidate
 
     assign err_use  = load ? R_LOAD : err;
     assign lfsr_use = load ? SEED : lfsr;
-    assign x_q      = (acc[W-1:FB] == 8'hFF) ? X_TOP : acc;
-    assign h        = x_q + W'(HALF);
-    assign m        = h[W-1:FB];
     assign d        = lfsr_use[15 -: FB];
     assign dd       = hold ? D_HOLD : (FB+1)'(d) + (FB+1)'(d >> 2);
-    assign t        = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + (FB+3)'(dd) + K_T;
-    assign k        = t[FB+2:FB];
-    assign k_lo     = (k < 3'd2) ? 3'd2 : (k > 3'd4) ? 3'd4 : k;
-
-    always_comb begin
-        kc = k_lo;
-        if (m == 8'd0 && kc < 3'd3)   kc = 3'd3;     // lower rail: no code -1
-        if (m == 8'd255 && kc > 3'd3) kc = 3'd3;     // upper rail: no code 256
-    end
-
-    assign err_nxt = (FB+3)'(err_use) + (FB+3)'(h[FB-1:0]) + ONE + ONE + HALF - {kc, FB'(0)};
+    assign nx0      = dsm_next(err_use, dd, acc0);
+    assign nx1      = dsm_next(err_use, dd, acc1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -129,9 +144,8 @@ module luce_dsm #(
             lfsr <= SEED;
             dac  <= DAC_MID;
         end else begin
-            err  <= err_nxt[FB+1:0];
+            {dac, err} <= sel ? nx1 : nx0;
             lfsr <= hold ? lfsr_use : lfsr16(lfsr_use);
-            dac  <= m + {5'd0, kc} - 8'd3;
         end
     end
 

@@ -3,15 +3,21 @@
 // Lock, judged at the end of each free window of N_LOCKWIN cycles: the DAC's integer code spanned
 // <= 3, at least two bang-bang reversals, no rail, the count was N_LOCKWIN +- 1 (and the current
 // run is within the loss limit).
-// Loss, while locked: a window count off by >= 3, or a run of one sign longer than 2^(F+2) + 32,
-// F being the integral step in use (luce_accum's f_now: 2, f_lock or, in lock, f_fine), with two
-// exceptions (design review C5, E1, C4):
-//   at F = f_fine (above f_lock) the limit is f_lock's, and a run past it is not a loss: it sets
-//   coarse, which steps the gear down to F = f_lock (the control top's fine = lock && !coarse) and
-//   restarts the run; a run past f_lock's limit then loses lock. The limit 2^(F+2) + 32 is a
-//   travel of about 4 LSB at any F, and F = 9 slews too slowly to follow a 1 mV supply step
-//   within 4 LSB; a 35 mV step at ss loses lock within 2 x 545 cycles. coarse clears at the next
-//   good window (F = f_fine again), on a loss and while the loop is open;
+// Loss, while locked: a window count off by >= 3 (a lost count), a rail within a window (no lock
+// is declared over it; the sequencer steps the band there), or a run of one sign that the
+// integral path's lowest gear cannot follow: longer than 2^(F+2) + 32 cycles at that gear, a
+// travel of about 4 LSB more at any F (design review C5, E1, K10, K16):
+//   in lock at F = f_fine (lock and not coarse) a run of one sign is a phase offset that the
+//   integral path is still taking up, not a loss: a run past R_DOWN cycles pulses gdown, which
+//   steps luce_accum's ladder down by two (F = 9 -> 7 -> 5 -> 3 -> 2 with the defaults), and
+//   restarts the run; the ladder returns to F = f_fine when the run ends (luce_accum). Only at the
+//   ladder's bottom (g_low) does a run past 2^(F+2) + 32 lose lock (48 cycles at F = 2, 12 LSB).
+//   R_DOWN = 32 lies above the longest run seen in lock at F = 9 (25 cycles, logic bench), and the
+//   ladder reaches F = 3 in about 100 cycles, so a ±5 mV supply step at ss (8 LSB) is taken up well
+//   inside 1 us (logic bench, cases k10);
+//   with coarse (a band step, F = f_lock) the limit is 2^(f_lock+2) + 32 and a run past it loses
+//   lock. coarse clears at the next good window (F = f_fine again), on a loss and while the loop
+//   is open;
 //   through a band step with the loop closed (bstep: the sequencer loads the new band's preset
 //   at F = 2 and holds wide until the gear shifts) the limit is 4 E + 32, E being the largest
 //   error expected of the preset: E_NEW LSB for a step that the sequencer has not learned yet,
@@ -30,7 +36,8 @@ module luce_lockdet #(
     parameter int N_LOCKWIN = 64,   // window, ref cycles (luce_fcount's free windows)
     parameter int F_MAX     = 10,   // the largest F (luce_accum's FB): the run counter's width
     parameter int E_NEW     = 96,   // LSB: the largest error of a band step's first preset
-    parameter int E_LEARNED = 16    // LSB: the largest error of a learned band step's preset
+    parameter int E_LEARNED = 16,   // LSB: the largest error of a learned band step's preset
+    parameter int R_DOWN    = 32    // cycles: a run in lock that steps the integral gear down
 ) (
     input  logic        clk,        // ref
     input  logic        rst_n,      // asynchronous reset, active low
@@ -39,7 +46,7 @@ module luce_lockdet #(
     input  logic        bb_q,       // retimed decision
     input  logic        rail,       // accumulator at 0 or 0xFFFF
     input  logic [3:0]  f,          // the integral step in use, 2^-f LSB (at most F_MAX)
-    input  logic [2:0]  f_lock,     // F after the gear shift: above it, a long run steps down
+    input  logic        g_low,      // luce_accum: no lower gear, a long run is a loss
     input  logic        bstep,      // one-cycle pulse: a band step's preset loads at the next edge
     input  logic        wide,       // a band step's F = 2 is running (until the gear shifts)
     input  logic        learned,    // that band step's size was learned
@@ -47,7 +54,8 @@ module luce_lockdet #(
     input  logic [15:0] win_count,  // its fb count
     output logic        lock,
     output logic        loss,       // one-cycle pulse: lock lost
-    output logic        coarse,     // 1: F stepped down from f_fine to f_lock (long run or band step)
+    output logic        coarse,     // 1: F = f_lock after a band step
+    output logic        gdown,      // one-cycle pulse: a long run in lock, step the gear down
     output logic        settled     // one-cycle pulse: a good window ended while locked
 );
 
@@ -64,17 +72,17 @@ module luce_lockdet #(
     // ---- run of one sign ----
     localparam int RW = F_MAX + 3;  // holds 2^(F_MAX+2) + 32 and one more
     logic [RW-1:0] run;         // cycles of the same sign, saturating
-    logic [RW-1:0] run_max;     // 2^(F+2) + 32: 48 at F = 2, 544 at F = 7 (and at F = 9)
-    logic [3:0]    f_lim;       // the F whose limit applies: f, at most f_lock
-    logic          fine_now;    // F above f_lock: a long run steps down instead of losing lock
+    logic [RW-1:0] run_max;     // the limit of the run in progress
+    logic          ladder;      // in lock at F = f_fine above the ladder's bottom: a long run steps down
 
     localparam logic [RW-1:0] RUN_NEW     = RW'(4 * E_NEW + 32);       // 416 at E = 96
     localparam logic [RW-1:0] RUN_LEARNED = RW'(4 * E_LEARNED + 32);   // 96 at E = 16
+    localparam logic [RW-1:0] RUN_DOWN    = RW'(R_DOWN);
 
-    assign fine_now = (f > {1'b0, f_lock});
-    assign f_lim    = fine_now ? {1'b0, f_lock} : f;
-    assign run_max  = !wide   ? (RW'(4) << f_lim) + RW'(32)
-                    : learned ? RUN_LEARNED : RUN_NEW;
+    assign ladder  = lock && !coarse && !wide && !g_low;
+    assign run_max = wide    ? (learned ? RUN_LEARNED : RUN_NEW)
+                   : ladder  ? RUN_DOWN
+                   : (RW'(4) << f) + RW'(32);
 
     // ---- window verdicts ----
     logic [15:0] err;           // |count - N_LOCKWIN|
@@ -97,9 +105,11 @@ module luce_lockdet #(
             lock      <= 1'b0;
             loss      <= 1'b0;
             coarse    <= 1'b0;
+            gdown     <= 1'b0;
             settled   <= 1'b0;
         end else begin
             loss    <= 1'b0;
+            gdown   <= 1'b0;
             settled <= 1'b0;
             if (!en) begin
                 cmin      <= 8'hFF;
@@ -130,14 +140,14 @@ module luce_lockdet #(
                 end
                 // verdicts
                 // the cycle of bstep starts a new run under the step's limit: no run verdict
-                if (lock && ((win_done && bad) || (run > run_max && !bstep && (wide || !fine_now)))) begin
+                if (lock && ((win_done && bad) || (run > run_max && !bstep && !ladder))) begin
                     lock   <= 1'b0;
                     loss   <= 1'b1;
                     coarse <= 1'b0;
                 end else if (lock && bstep) begin
                     coarse <= 1'b1;
-                end else if (lock && run > run_max) begin      // at F = f_fine: step down
-                    coarse <= 1'b1;
+                end else if (lock && run > run_max) begin      // the ladder: step the gear down
+                    gdown  <= 1'b1;
                     run    <= RW'(1);
                 end else if (win_done && good) begin
                     lock    <= 1'b1;

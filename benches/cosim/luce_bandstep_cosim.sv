@@ -96,6 +96,8 @@ module luce_bandstep_cosim (
         .f_lock  (f_lock),
         .fine    (1'b0),
         .f_fine  (4'd9),
+        .gdown   (1'b0),      // no lock detector: no ladder
+        .g_low   (),
         .dac     (dac),
         .acc     (acc),
         .f_now   (f_now),

@@ -30,6 +30,8 @@ public:
     // luce_ctrl: the lock detector's coarse (F stepped down from f_fine to f_lock), and luce_seq's
     // band-step table (8.8 LSB) with its learned bits; luce_ipath has no coarse and throws for the table
     virtual bool coarse() = 0;
+    // luce_ctrl: the integral gear's ladder in lock (steps of two below f_fine); luce_ipath has none
+    virtual int ladder() { return 0; }
     virtual std::uint16_t step(int pair) = 0;
     virtual bool step_learned(int pair) = 0;
     virtual void set_step(int pair, std::uint16_t v, bool learned) = 0;

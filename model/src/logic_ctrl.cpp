@@ -93,6 +93,7 @@ public:
     // Internal state, as Verilator keeps it in the model's root (no public signals: with them,
     // Verilator 5.046 deadlocks when two models are destroyed); a renamed signal fails the build.
     bool coarse() override { return top_->rootp->luce_ctrl__DOT__coarse; }
+    int ladder() override { return top_->rootp->luce_ctrl__DOT__u_ipath__DOT__u_acc__DOT__dn; }
     std::uint16_t step(int pair) override { return top_->rootp->luce_ctrl__DOT__u_seq__DOT__step_tab[check(pair)]; }
     bool step_learned(int pair) override { return top_->rootp->luce_ctrl__DOT__u_seq__DOT__step_ok >> check(pair) & 1; }
     void set_step(int pair, std::uint16_t v, bool learned) override {

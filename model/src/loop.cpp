@@ -506,6 +506,7 @@ struct Loop::Impl {
             cyc.count = logic->read(0xB);
             cyc.gear = (cyc.status >> 6) & 1;
             cyc.coarse = logic->coarse();
+            cyc.ladder = logic->ladder();
         }
         cyc_open = false;
         ++emitted;

@@ -182,23 +182,35 @@ module tb_luce_ctrl;
     logic [7:0]  ld_code = 8'd100;
     logic [3:0]  ld_f = 4'd7;          // F after the gear shift (f_lock, or f_fine in lock)
     logic [15:0] ld_count = 16'd64;
-    wire         ld_lock, ld_loss, ld_coarse, ld_settled;
-    int          ld_losses = 0, ld_coarses = 0;
-    logic        ld_coarse_q = 1'b0;
+    wire         ld_lock, ld_loss, ld_coarse, ld_gdown, ld_settled;
+    int          ld_losses = 0, ld_coarses = 0, ld_downs = 0;
+    logic        ld_coarse_q = 1'b0, ld_bbq_q = 1'b0;
+    logic [2:0]  ld_dn = 3'd0;         // the ladder's steps, as luce_accum takes them from gdown
+    logic [3:0]  ld_fl;                // F on the ladder: ld_f - 2 ld_dn, at least 3
+    logic        ld_glow;              // no lower gear
 
-    // F as the integral path gives it: 2 before the gear shift, f_lock (7) while coarse
+    // F as the integral path gives it: 2 before the gear shift, f_lock (7) while coarse, and in
+    // lock the ladder from ld_f down by two at each gdown to F = 3 (this bench's bottom; luce_accum's
+    // F_LOW is 2), back to ld_f here at any reversal (luce_accum waits for the second; the lock
+    // detector alone is tested)
+    assign ld_fl   = (ld_f <= 4'd3) ? ld_f : (int'(ld_f) - 2 * int'(ld_dn) < 3) ? 4'd3 : ld_f - {ld_dn, 1'b0};
+    assign ld_glow = !ld_gear || ld_coarse || !ld_lock || ld_fl <= 4'd3;
     luce_lockdet #(.N_LOCKWIN(64)) u_ld (
         .clk(clk), .rst_n(fc_rst_n), .en(ld_en), .code(ld_code), .bb_q(ld_bbq), .rail(ld_rail),
-        .f(!ld_gear ? 4'd2 : (ld_coarse && ld_f > 4'd7) ? 4'd7 : ld_f), .f_lock(3'd7),
+        .f(!ld_gear ? 4'd2 : ld_coarse ? 4'd7 : ld_fl), .g_low(ld_glow),
         .bstep(ld_bstep), .wide(ld_wide), .learned(ld_learned), .win_done(ld_done),
-        .win_count(ld_count), .lock(ld_lock), .loss(ld_loss), .coarse(ld_coarse),
+        .win_count(ld_count), .lock(ld_lock), .loss(ld_loss), .coarse(ld_coarse), .gdown(ld_gdown),
         .settled(ld_settled)
     );
 
     always @(posedge clk) begin
         if (ld_loss) ld_losses++;
         if (ld_coarse && !ld_coarse_q) ld_coarses++;
+        if (ld_gdown) ld_downs++;
         ld_coarse_q <= ld_coarse;
+        ld_bbq_q <= ld_bbq;
+        if (ld_bbq != ld_bbq_q || !ld_lock) ld_dn <= 3'd0;
+        else if (ld_gdown && !ld_glow) ld_dn <= ld_dn + 3'd1;
     end
 
     // One window of 64 cycles: the code spans 'span' (base, base + span alternately at the
@@ -232,14 +244,14 @@ module tb_luce_ctrl;
         check(ld_lock == want, $sformatf("lockdet: %s -> lock %b, want %b", what, ld_lock, want));
     endtask
 
-    // a run of L cycles of one sign after a reversal, then a flip; loss iff L > limit; a step
-    // down to F = 7 (coarse) counted when want_coarse
-    task automatic ld_run(input int L, input bit want_loss, input string what, input bit want_coarse = 0);
-        int n0, c0;
+    // a run of L cycles of one sign after a reversal, then a flip; loss iff L > limit; the ladder's
+    // steps down (gdown) counted against want_downs
+    task automatic ld_run(input int L, input bit want_loss, input string what, input int want_downs = 0);
+        int n0, d0;
         ld_fresh();
         check(ld_lock == 1'b1, $sformatf("lockdet: locked before the run test (%s)", what));
         n0 = ld_losses;
-        c0 = ld_coarses;
+        d0 = ld_downs;
         ld_bbq = ~ld_bbq;              // reversal: run = 1
         tick();
         repeat (L - 1) tick();
@@ -247,9 +259,8 @@ module tb_luce_ctrl;
         repeat (3) tick();
         check((ld_losses > n0) == want_loss && ld_lock == !want_loss,
               $sformatf("lockdet: %s: loss %0d, lock %b", what, ld_losses - n0, ld_lock));
-        check((ld_coarses > c0) == want_coarse,
-              $sformatf("lockdet: %s: stepped down to F = 7 %0d times, want %0d", what,
-                        ld_coarses - c0, want_coarse));
+        check(ld_downs - d0 == want_downs,
+              $sformatf("lockdet: %s: stepped down %0d times, want %0d", what, ld_downs - d0, want_downs));
     endtask
 
     task automatic test_lockdet();
@@ -283,33 +294,29 @@ module tb_luce_ctrl;
         ld_gear = 1'b0;
         ld_run(48, 0, "F = 2, run 48");
         ld_run(49, 1, "F = 2, run 49");
-        ld_gear = 1'b1; ld_f = 4'd7;
-        ld_run(544, 0, "F = 7, run 544");
-        ld_run(545, 1, "F = 7, run 545");
-        ld_f = 4'd5;
-        ld_run(160, 0, "F = 5, run 160");
-        ld_run(161, 1, "F = 5, run 161");
-        // F = f_fine (9, 10) above f_lock = 7: a run past 544 steps down to F = 7 and restarts
-        // the run; a run past 544 at F = 7 then loses lock: 2 x 545 cycles (design review E1)
+        // in lock a run of one sign is an offset that the integral path is taking up: past 32
+        // cycles it steps the gear down by two (gdown) and restarts, F = 9 -> 7 -> 5 -> 3, and
+        // only at F = 3 does a run past 2^(3+2) + 32 = 64 lose lock (design review K10, K16): 3 x 33
+        // cycles down the ladder, then 64 at F = 3
+        ld_gear = 1'b1; ld_f = 4'd9;
+        ld_run(32, 0, "F = 9, run 32");
+        ld_run(33, 0, "F = 9, run 33: down to F = 7, lock kept", 1);
+        ld_run(66, 0, "F = 9, run 66: down to F = 5", 2);
+        ld_run(99, 0, "F = 9, run 99: down to F = 3", 3);
+        ld_run(163, 0, "F = 9, run 163: F = 3 for 64", 3);
+        ld_run(164, 1, "F = 9, run 164: lost at F = 3", 3);
+        ld_f = 4'd7;                   // f_fine = 7: 7 -> 5 -> 3
+        ld_run(66, 0, "F = 7, run 66: down to F = 3", 2);
+        ld_run(131, 1, "F = 7, run 131: lost at F = 3", 2);
+        ld_f = 4'd3;                   // f_fine at the ladder's bottom: no step, 2^5 + 32
+        ld_run(64, 0, "F = 3, run 64");
+        ld_run(65, 1, "F = 3, run 65");
         ld_f = 4'd9;
-        ld_run(544, 0, "F = 9, run 544");
-        ld_run(545, 0, "F = 9, run 545: down to F = 7, lock kept", 1);
-        ld_run(1089, 0, "F = 9, run 1089: down to F = 7, lock kept", 1);
-        ld_run(1090, 1, "F = 9, run 1090: lost at F = 7", 1);
-        ld_f = 4'd10;
-        ld_run(1089, 0, "F = 10, run 1089", 1);
-        ld_run(1090, 1, "F = 10, run 1090", 1);
-        // after a step down the next good window brings F = f_fine back
-        ld_f = 4'd9;
-        ld_run(600, 0, "F = 9, run 600", 1);
-        check(ld_coarse, "lockdet: coarse holds after the run");
-        ld_window(0, 4, 0, 64);
-        check(!ld_coarse && ld_lock, "lockdet: a good window clears coarse (F = 9 again)");
         // a band step: the run restarts, coarse is set, the limit is 4 E + 32 at F = 2
         ld_fresh();
         n0 = ld_losses;
         ld_bbq = ~ld_bbq; tick();
-        repeat (200) tick();           // a run of 200 at F = 9 so far
+        repeat (20) tick();            // a run of 20 at F = 9 so far
         ld_gear = 1'b0; ld_wide = 1'b1; ld_learned = 1'b0;
         ld_bstep = 1'b1; tick(); ld_bstep = 1'b0;
         check(ld_coarse && ld_lock, "lockdet: a band step sets coarse and keeps lock");
@@ -904,29 +911,42 @@ module tb_luce_ctrl;
         repeat (2) tick();
         wait_lock(3000, got);
 
-        // ---------------- a long run at F = 9 (design review C5, E1) ----------------
+        // ---------------- a long run in lock: the integral gear's ladder (design review C5, E1, K10,
+        // K16): F = 9 -> 7 -> 5 -> 3 -> 2 each 33 cycles of one sign, loss only past 48 at F = 2, and
+        // F = 9 again at the run's second reversal ----------------
         restart_cmd();
         wait_lock(3000, got);
         repeat (300) tick();
-        check(dut.f_now == 4'd9, "E1: locked at F = 9");
+        check(dut.f_now == 4'd9, "K10: locked at F = 9");
         bb_mode = 1;                                       // one sign from here
         t0 = cyc;
-        for (int k = 0; k < 600 && dut.f_now == 4'd9; k++) tick();
-        check(dut.f_now == 4'd7 && lock && cyc - t0 >= 545 && cyc - t0 <= 548,
-              $sformatf("E1: down to F = 7 after %0d cycles, lock %b", cyc - t0, lock));
-        for (int k = 0; k < 600 && lock; k++) tick();
+        for (int k = 0; k < 100 && dut.f_now == 4'd9; k++) tick();
+        check(dut.f_now == 4'd7 && lock && cyc - t0 >= 33 && cyc - t0 <= 37,
+              $sformatf("K10: down to F = 7 after %0d cycles, lock %b", cyc - t0, lock));
+        for (int k = 0; k < 100 && dut.f_now == 4'd7; k++) tick();
+        check(dut.f_now == 4'd5 && lock && cyc - t0 >= 66 && cyc - t0 <= 70,
+              $sformatf("K10: down to F = 5 after %0d cycles, lock %b", cyc - t0, lock));
+        for (int k = 0; k < 100 && dut.f_now == 4'd5; k++) tick();
+        check(dut.f_now == 4'd3 && lock && cyc - t0 >= 99 && cyc - t0 <= 103,
+              $sformatf("K10: down to F = 3 after %0d cycles, lock %b", cyc - t0, lock));
+        for (int k = 0; k < 100 && dut.f_now == 4'd3; k++) tick();
+        check(dut.f_now == 4'd2 && lock && cyc - t0 >= 132 && cyc - t0 <= 136,
+              $sformatf("K10: down to F = 2 after %0d cycles, lock %b", cyc - t0, lock));
+        for (int k = 0; k < 200 && lock; k++) tick();
         tick();
-        check(!lock && st() == S_RELOCK && cyc - t0 >= 1090 && cyc - t0 <= 1095,
-              $sformatf("E1: lock lost %0d cycles after the run began (2 x 545)", cyc - t0));
+        check(!lock && st() == S_RELOCK && cyc - t0 >= 181 && cyc - t0 <= 186,
+              $sformatf("K10: lock lost %0d cycles after the run began (4 x 33 down the ladder, 48 at F = 2)", cyc - t0));
         bb_mode = 0;
         wait_lock(3000, got);
         repeat (300) tick();
         bb_mode = 1;
-        repeat (700) tick();                               // past 545: F = 7, not past 2 x 545
-        check(lock && dut.f_now == 4'd7, "E1: a run of 700 keeps lock at F = 7");
+        repeat (120) tick();                               // F = 3 from about 100: inside its 64
+        check(lock && dut.f_now == 4'd3, "K10: a run of 120 keeps lock at F = 3");
         bb_mode = 0;
-        for (int k = 0; k < 200 && dut.f_now != 4'd9; k++) tick();
-        check(lock && dut.f_now == 4'd9, "E1: a good window brings F = 9 back");
+        tick();
+        check(lock && dut.f_now == 4'd3, "K16: the run's first reversal keeps F = 3");
+        for (int k = 0; k < 10 && dut.f_now != 4'd9; k++) tick();
+        check(lock && dut.f_now == 4'd9, "K16: the second reversal brings F = 9 back");
 
         // ---------------- the reference stops and returns (design review C6) ----------------
         m = ctrl_trips;

@@ -43,6 +43,8 @@ module tb_luce_ipath;
     logic [2:0]  f_lock = 3'd7;
     logic        fine = 1'b0;
     logic [3:0]  f_fine = 4'd9;
+    logic        gdown = 1'b0;      // no lock detector: the ladder stays at f_fine
+    wire         g_low;
     logic        preset_gear = 1'b0;
     logic        regear = 1'b0;
     wire  [7:0]  dac;
@@ -52,7 +54,7 @@ module tb_luce_ipath;
 
     luce_ipath dut (
         .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .preset(preset),
-        .preset_gear(preset_gear), .regear(regear), .f_lock(f_lock), .fine(fine), .f_fine(f_fine),
+        .preset_gear(preset_gear), .regear(regear), .f_lock(f_lock), .fine(fine), .f_fine(f_fine), .gdown(gdown), .g_low(g_low),
         .dac(dac), .acc(acc), .f_now(f_now), .bb_q(bb_q), .gear(gear), .rail_lo(rail_lo), .rail_hi(rail_hi)
     );
 
@@ -65,7 +67,8 @@ module tb_luce_ipath;
     logic        d_hold = 1'b0;
     wire  [7:0]  d_dac;
 
-    luce_dsm #(.FB(10)) dsm1 (.clk(clk), .rst_n(rst_n), .load(d_load), .hold(d_hold), .acc(d_acc), .dac(d_dac));
+    luce_dsm #(.FB(10)) dsm1 (.clk(clk), .rst_n(rst_n), .load(d_load), .hold(d_hold), .acc0(d_acc), .acc1(d_acc),
+                              .sel(1'b0), .dac(d_dac));
 
     // delta-sigma cases: integer codes and fractions in 1/256 LSB
     int lo_list[3] = '{0, 100, 254};
@@ -158,7 +161,9 @@ module tb_luce_ipath;
     int   r6_moves = 0;
     time  t_rise = 0;
     always @(posedge clk) t_rise = $time;
-    always @(dut.u_acc.acc_nxt) begin
+    // the value that the next rising edge stores: the retimed decision's pick of the two candidates
+    wire [17:0] acc_pick = dut.u_acc.bb_q ? dut.u_acc.acc_nxt1 : dut.u_acc.acc_nxt0;
+    always @(acc_pick) begin
         if (r6_watch && ($time - t_rise) > 0 && ($time - t_rise) < T/2) begin
             r6_moves++;
             $display("FAIL: adder input moved %0t ps after the rising edge", $time - t_rise);

@@ -124,7 +124,8 @@ struct Cycle {
     int band = 0, trim = 0, dac = 0;
     bool open = true, lock = false, cal_fail = false, gear = false;
     bool coarse = false;    // luce_ctrl, when watch_regs: the lock detector stepped F down from
-                            // f_fine to f_lock (a long run in lock, or a band step)
+                            // f_fine to f_lock (a band step)
+    int ladder = 0;         // luce_ctrl, when watch_regs: the integral gear's steps down in lock
     std::uint16_t acc = 0;  // accumulator (luce_ipath: its port; luce_ctrl: when watch_regs)
     std::uint16_t status = 0, count = 0;  // luce_ctrl's STATUS and COUNT, when watch_regs
 };
