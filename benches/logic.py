@@ -11,8 +11,12 @@
 
 Prints `failures = N` (failed checks of the logic bench that its list of known misses,
 tests/cases/model/logic_misses.txt, does not name), `listed_misses = N` (those it names, printed
-with their reasons on stderr), `checks = N` (the logic bench's checks) and `unknown_outputs = N`
-(outputs left unknown after reset). Exits
+with their reasons on stderr), `checks = N` (the logic bench's checks), `unknown_outputs = N`
+(outputs left unknown after reset), and the supply-step figures of the logic bench (design
+review K10): `supply_step_recover_us` (the worst time, after a ±5 mV supply step at tt, ss and
+ff, until the phase stays within ±5 ps of its mean with lock held; a loss counts the whole 8 us
+run) and for each corner and step of ±5 and ±10 mV its largest phase offset, recovery and
+losses (`supply_CORNER_p5_peak_ps`, `..._recover_us`, `..._losses`; m for minus). Exits
 non-zero when either could not run (a build that fails, a crash, a missing file or a missing
 figure), never with a figure of zero in its place.
   python3 benches/logic.py [--params-dir DIR]
@@ -43,6 +47,22 @@ def figure(text, name):
     return int(m[-1]) if m else None
 
 
+SUPPLY_CASES = [f"supply_{c}_{s}{mv}" for c in ("tt", "ss", "ff") for mv in (5, 10) for s in ("p", "m")]
+
+
+def supply_figures(text):
+    """The supply-step figures {name: value}, or None when any is missing or garbled."""
+    names = ["supply_step_recover_us"] + [f"{c}_{k}" for c in SUPPLY_CASES
+                                          for k in ("peak_ps", "recover_us", "losses")]
+    out = {}
+    for name in names:
+        m = re.findall(rf"^{name} = (-?\d+(?:\.\d+)?)\s*$", text, re.M)
+        if not m:
+            return None
+        out[name] = float(m[-1])
+    return out
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--params-dir", help="folder of params_{tt,ss,ff}.txt (default tests/cases/model)")
@@ -54,7 +74,7 @@ def main():
                  "-S", "model", "-B", BUILD])
     if rc == 0:
         rc, _ = run(["cmake", "--build", BUILD, "--target", "logic_bench", "-j", "2"])
-    failures = listed = checks = None
+    failures = listed = checks = supply = None
     if rc != 0:
         step("the build failed")
     else:
@@ -66,7 +86,10 @@ def main():
         failures = figure(out, "failures")
         listed = figure(out, "listed_misses")
         checks = figure(out, "checks")
-        if rc != 0 or failures is None or listed is None or checks is None:
+        supply = supply_figures(out)
+        if supply is None:
+            step("the logic bench printed no complete set of supply-step figures")
+        if rc != 0 or failures is None or listed is None or checks is None or supply is None:
             step(f"the logic bench could not run (exit {rc})")
             failures = None
 
@@ -85,6 +108,8 @@ def main():
         print(f"failures = {failures}")
         print(f"listed_misses = {listed}")
         print(f"checks = {checks}")
+        for name, v in supply.items():
+            print(f"{name} = {v:.4f}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
     return 0 if ok else 1

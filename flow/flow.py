@@ -7,8 +7,11 @@ own folder ($SIGNOFF_DIR/flow, or the folder given) up to the final report, whic
 the routed design in openroad with one library corner loaded at a time, slow then fast, the
 project's SDC with propagated clocks and a 5 % derate early and late. Prints
 route_violations, setup_slack_ns and hold_slack_ns (the worst of both corners), each corner's
-worst slacks, the cell count and area, and the flow's CPU. Any failed step, missing report or
-unread line exits non-zero.
+worst slacks, the cell count and area, and the flow's CPU. The SDC holds fb's Gray bus into ref's
+domain to 1500 ps less an allowance for fb's clock-tree skew (data path only); the routed fb
+tree's latency spread (report_clock_latency) is printed as fb_skew_ps, and the allowance less
+that spread, when it is the smaller, is the worst setup slack (the bus's bits would then spread
+past 1500 ps). Any failed step, missing report or unread line exits non-zero.
 
 Usage: python3 flow/flow.py [RUN_FOLDER]
 """
@@ -49,6 +52,7 @@ report_checks -path_delay max -fields {{slew cap}} -digits 1
 report_checks -path_delay min -fields {{slew cap}} -digits 1
 report_check_types -max_slew -max_capacitance -violators
 puts "luce setup [expr {{[sta::worst_slack_cmd max] * 1.0e9}}]"
+report_clock_latency -clock fb -digits 1
 puts "luce hold [expr {{[sta::worst_slack_cmd min] * 1.0e9}}]"
 set n 0
 set a 0.0
@@ -141,6 +145,7 @@ def main():
         libs[name] = m.group(1).split()
 
     slack = {}
+    fb_skew = {}
     cells = area = None
     for corner, name in (("slow", "SLOW_LIB_FILES"), ("fast", "FAST_LIB_FILES")):
         tcl = os.path.join(run_dir, f"sta_{corner}.tcl")
@@ -153,6 +158,11 @@ def main():
         for bad in ("[ERROR", "Error:"):
             if bad in text:
                 fail(f"{log} reports an error")
+        # fb's latency spread over its sinks: the largest 'skew' line of report_clock_latency
+        skews = re.findall(r"^\s+(-?\d+(?:\.\d+)?) skew\s*$", text, re.M)
+        if not skews:
+            fail(f"no fb clock latency report in {log}")
+        fb_skew[corner] = max(float(x) for x in skews)
         vals = {}
         for k in ("setup", "hold", "cells", "area"):
             m = re.search(rf"^luce {k} (\S+)$", text, re.M)
@@ -167,7 +177,14 @@ def main():
         slack[corner] = (vals["setup"], vals["hold"])
         cells, area = int(vals["cells"]), vals["area"]
         print(f"flow: {corner}: worst setup slack {vals['setup']:.4f} ns, worst hold slack "
-              f"{vals['hold']:.4f} ns (5 % derate, log {log})")
+              f"{vals['hold']:.4f} ns, fb tree skew {fb_skew[corner]:.1f} ps (5 % derate, log {log})")
+
+    # the SDC's allowance for fb's launch skew on the Gray bus
+    m = re.search(r"^set fb_launch_skew (\S+)", open(SDC).read(), re.M)
+    if not m:
+        fail(f"no fb_launch_skew in {SDC}")
+    allowance = float(m.group(1))
+    skew_margin_ns = (allowance - max(fb_skew.values())) / 1000.0
 
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.2f}")
@@ -175,9 +192,11 @@ def main():
     print(f"setup_fast_ns = {slack['fast'][0]:.4f}")
     print(f"hold_slow_ns = {slack['slow'][1]:.4f}")
     print(f"hold_fast_ns = {slack['fast'][1]:.4f}")
+    print(f"fb_skew_ps = {max(fb_skew.values()):.1f}")
+    print(f"gray_skew_margin_ns = {skew_margin_ns:.4f}")
     print(f"flow_cpu_s = {cpu:.0f}")
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {min(s[0] for s in slack.values()):.4f}")
+    print(f"setup_slack_ns = {min([s[0] for s in slack.values()] + [skew_margin_ns]):.4f}")
     print(f"hold_slack_ns = {min(s[1] for s in slack.values()):.4f}")
 
 

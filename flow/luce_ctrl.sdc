@@ -3,13 +3,31 @@
 # propagated. Ports and leaf pins only: sign-off reads the layout flat.
 
 set ref_period 3200.0   ;# ref, 312.5 MHz
-# fb at its fastest: the ring's highest band at the fast crossing (ff, 125 C, 0.665 V) is about
-# 6.3 GHz, 525 MHz at N = 12; the period is taken 12 % shorter (588 MHz, a ring at 7.06 GHz)
+# ref's duty: the specification gives the reference none, and a crystal buffer gives 45 to 55 %.
+# The waveform states the middle, 50 %; the half-cycle paths (launched on one edge of ref and
+# captured on the other) then take an uncertainty of 5 % of the period more in each direction, so
+# that each is timed in the shorter phase that the range allows, 45 % (1440 ps): rise to fall is
+# the high phase (short at 45 % duty), fall to rise the low phase (short at 55 %). Hold on those
+# paths takes the same, for the edge that moves the other way.
+set ref_duty_min 0.45
+set ref_duty_max 0.55
+set ref_high [expr {$ref_period / 2.0}]
+set ref_duty_unc [expr {$ref_high - $ref_duty_min * $ref_period}]   ;# 160 ps
+if {[expr {$ref_duty_max * $ref_period - $ref_high}] > $ref_duty_unc} {
+    error "luce_ctrl.sdc: the duty range is not centred on the waveform"
+}
+# fb at its fastest: the ring's highest band in the factorial's worst trial (ff, 125 C, 0.735 V,
+# doc/doe.md) is 6.805 GHz, 567 MHz at N = 12 (1763 ps); the period is taken 3.7 % shorter
 set fb_period 1700.0
 
-create_clock -name ref -period $ref_period [get_ports clk]
+set clk_unc 20.0
+create_clock -name ref -period $ref_period -waveform [list 0.0 $ref_high] [get_ports clk]
 create_clock -name fb  -period $fb_period  [get_ports fb]
-set_clock_uncertainty 20 [all_clocks]
+set_clock_uncertainty $clk_unc [all_clocks]
+set_clock_uncertainty -rise_from [get_clocks ref] -fall_to [get_clocks ref] \
+    [expr {$clk_unc + $ref_duty_unc}]
+set_clock_uncertainty -fall_from [get_clocks ref] -rise_to [get_clocks ref] \
+    [expr {$clk_unc + $ref_duty_unc}]
 # the 5 % derate that sign-off reads the routed logic with, early and late, so that the flow
 # repairs against it too
 set_timing_derate -early 0.95
@@ -21,12 +39,18 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # ref and fb are asynchronous. Every path between them is a synchronised crossing: fb's Gray count
 # into ref's two flops (luce_fcount), ref's Gray count and the acknowledge and closed bits into
 # fb's two flops and the request back into ref's (luce_refwd), the reset's release into fb's own
-# two-flop release, and the watchdog's lost bit gating the lock flag (a status level). Each is
-# held to one period of its destination clock, data path only (the clocks' latencies left out),
-# so that a Gray word moves one bit at a time at its synchroniser. OpenSTA spells SDC's
-# -datapath_only as -ignore_clock_latency.
+# two-flop release, and the watchdog's lost bit gating the lock flag (a status level). A Gray
+# word's bits must reach their first flops within one period of the clock that launches them
+# (the word's fastest change), so that a sample mixes at most two adjacent words. OpenSTA spells
+# SDC's -datapath_only as -ignore_clock_latency: data path only, so the launch tree's skew is
+# budgeted here and checked on the routed design (flow/flow.py reads fb's latency spread).
+#   ref -> fb: ref's 3-bit Gray count changes every 3200 ps; held to fb's period, 1700 ps.
+#   fb -> ref: fb's Gray count changes every fb period (1700 ps at the fastest): held to 1500 ps
+#   with the fb tree's skew, 1500 - fb_launch_skew of data path.
+set fb_launch_skew 100.0
 set_max_delay -ignore_clock_latency -from [get_clocks ref] -to [get_clocks fb]  $fb_period
-set_max_delay -ignore_clock_latency -from [get_clocks fb]  -to [get_clocks ref] $ref_period
+set_max_delay -ignore_clock_latency -from [get_clocks fb]  -to [get_clocks ref] \
+    [expr {1500.0 - $fb_launch_skew}]
 # their edges are unrelated, so no hold relation between them holds: the first flop of each
 # synchroniser takes the sample, early or late
 set_false_path -hold -from [get_clocks ref] -to [get_clocks fb]
@@ -40,7 +64,8 @@ set_load 2.0 [all_outputs]   ;# a kit inverter's gate and its wire at each pin
 set_false_path -from [get_ports rst_n]
 
 # bb: the StrongARM's decision, 30 to 150 ps after ref rises as it settles; it is retimed on ref's
-# falling edge (luce_accum), so it has half a period less 150 ps
+# falling edge (luce_accum), so it has the high phase (1440 ps at 45 % duty) less 150 ps; the
+# retimed decision then only selects between next states worked out from the rising edge
 set_input_delay -clock ref -max 150 [get_ports bb]
 set_input_delay -clock ref -min 30  [get_ports bb]
 

@@ -957,34 +957,83 @@ struct Recovery {
     double peak_ps = 0, recover_us = 0, before_ps = 0;
 };
 constexpr double kRunUs = 8;  // the run after the step, us
-Recovery supply_recovery(const Corner& k, double dv) {
-    Recovery r;
-    constexpr double kRun = kRunUs * 1e-6, kMean = 2e-6, kBand = 5e-12;
-    Disturbed d = after_lock(k.p, [&](Loop& l, double t) { l.supply_step(t, dv); }, kRun);
-    if (!d.ran) return r;
-    const Trace& tr = d.tr;
+
+// The recovery measure on cycles [from, end) of a trace, the step at t0, the mean over the last
+// `mean_s` of the trace: peak |phase - mean|, the time from t0 to the last cycle with lock low,
+// no phase or |phase - mean| over `band` (0 when none), and the spread before `from` over `mean_s`.
+// Returns false when the mean has no cycle with a phase.
+bool recovery_of(const Trace& tr, std::size_t from, double t0, double mean_s, double band, Recovery& r) {
+    if (tr.c.empty() || from >= tr.c.size()) return false;
     double s = 0;
     int n = 0;
-    for (std::size_t i = tr.at(d.t0 + kRun - kMean); i < tr.c.size(); ++i)
+    for (std::size_t i = tr.at(tr.c.back().t - mean_s); i < tr.c.size(); ++i)
         if (!std::isnan(tr.c[i].err_s)) s += tr.c[i].err_s, ++n;
-    if (n == 0) return r;
+    if (n == 0) return false;
     const double mean = s / n;
-    double last_bad = d.t0;
-    for (std::size_t i = d.from; i < tr.c.size(); ++i) {
+    double last_bad = t0;
+    r.peak_ps = r.before_ps = 0;
+    for (std::size_t i = from; i < tr.c.size(); ++i) {
         const Cycle& c = tr.c[i];
-        const bool bad = !c.lock || std::isnan(c.err_s) || std::fabs(c.err_s - mean) > kBand;
+        const bool bad = !c.lock || std::isnan(c.err_s) || std::fabs(c.err_s - mean) > band;
         if (!std::isnan(c.err_s)) r.peak_ps = std::max(r.peak_ps, std::fabs(c.err_s - mean) * 1e12);
         if (bad) last_bad = c.t;
     }
     // the spread before the step, about the mean after it (the phase settles where it was)
-    for (std::size_t i = tr.at(d.t0 - kMean); i < d.from; ++i)
+    for (std::size_t i = tr.at(t0 - mean_s); i < from; ++i)
         if (!std::isnan(tr.c[i].err_s)) r.before_ps = std::max(r.before_ps, std::fabs(tr.c[i].err_s - mean) * 1e12);
-    r.recover_us = (last_bad - d.t0) * 1e6;
-    r.drops = tr.lock_drops(d.from);
+    r.recover_us = (last_bad - t0) * 1e6;
+    r.drops = tr.lock_drops(from);
+    return true;
+}
+
+Recovery supply_recovery(const Corner& k, double dv) {
+    Recovery r;
+    Disturbed d = after_lock(k.p, [&](Loop& l, double t) { l.supply_step(t, dv); }, kRunUs * 1e-6);
+    if (!d.ran || !recovery_of(d.tr, d.from, d.t0, 2e-6, 5e-12, r)) return r;
     r.band = d.pt.band;
-    r.downs = gear_downs(tr, d.from);
+    r.downs = gear_downs(d.tr, d.from);
     r.ran = true;
     return r;
+}
+
+// recovery_of on made-up traces with known answers (logic_bench --selftest): a phase that decays
+// from 40.5 ps to its mean of 3 ps by 1 ps a cycle from cycle 100, the step at cycle 100; the same
+// with the lock low for cycles 120-199 (recovery at cycle 199, one loss) and with the decay in
+// the other sign; a trace with no phase in its last 2 us fails. Returns the number of misses.
+int recovery_selftest() {
+    int bad = 0;
+    auto make = [](double sign, int low_from, int low_to, bool phase) {
+        Trace tr;
+        for (int k = 0; k < 3000; ++k) {
+            Cycle c;
+            c.k = k;
+            c.t = k * 3.2e-9;
+            c.lock = !(k >= low_from && k < low_to);
+            const double e = k < 100 ? 3.0 : 3.0 + sign * std::max(0.0, 37.5 - (k - 100));
+            c.err_s = phase ? e * 1e-12 : std::nan("");
+            tr.add(c);
+        }
+        return tr;
+    };
+    auto expect = [&](bool ok, const char* what) {
+        std::fprintf(stderr, "%s recovery selftest: %s\n", ok ? "ok  " : "MISS", what);
+        bad += !ok;
+    };
+    for (double sign : {1.0, -1.0}) {
+        Recovery r;
+        Trace tr = make(sign, 0, 0, true);
+        // 3 + 37.5 - (k - 100) is 5.5 ps off the mean at k = 132, 4.5 at 133: the last cycle outside is 132
+        const bool ok = recovery_of(tr, 100, 100 * 3.2e-9, 2e-6, 5e-12, r);
+        expect(ok && std::fabs(r.peak_ps - 37.5) < 1e-6 && std::fabs(r.recover_us - 32 * 3.2e-3) < 1e-9 && r.drops == 0,
+               sign > 0 ? "decay from +37.5 ps: peak 37.5 ps, back at 32 cycles" : "decay from -37.5 ps: peak 37.5 ps, back at 32 cycles");
+        Recovery q;
+        Trace lo = make(sign, 120, 200, true);
+        const bool ok2 = recovery_of(lo, 100, 100 * 3.2e-9, 2e-6, 5e-12, q);
+        expect(ok2 && std::fabs(q.recover_us - 99 * 3.2e-3) < 1e-9 && q.drops == 1, "lock low for cycles 120-199: back at 99 cycles, one loss");
+    }
+    Recovery z;
+    expect(!recovery_of(make(1, 0, 0, false), 100, 100 * 3.2e-9, 2e-6, 5e-12, z), "no phase: no measure");
+    return bad;
 }
 
 struct SupplyFigs {
@@ -1200,12 +1249,17 @@ int main(int argc, char** argv) {
     std::string dir = MODEL_CASES_DIR, dac_file, misses_file, only;
     for (int i = 1; i < argc; ++i) {
         const std::string a = argv[i];
+        if (a == "--selftest") {
+            const int bad = recovery_selftest();
+            std::printf("selftest_misses = %d\n", bad);
+            return bad ? 1 : 0;
+        }
         if (a == "--params-dir" && i + 1 < argc) dir = argv[++i];
         else if (a == "--dac-table" && i + 1 < argc) dac_file = argv[++i];
         else if (a == "--misses" && i + 1 < argc) misses_file = argv[++i];
         else if (a == "--only" && i + 1 < argc) only = argv[++i];
         else {
-            std::fprintf(stderr, "usage: logic_bench [--params-dir DIR] [--dac-table FILE] [--misses FILE] [--only GROUP]\n");
+            std::fprintf(stderr, "usage: logic_bench [--params-dir DIR] [--dac-table FILE] [--misses FILE] [--only GROUP] | --selftest\n");
             return 2;
         }
     }

@@ -4,6 +4,8 @@ Makefile and for openroad (no flow is run): the worst slack of the slow and fast
 in both orders, and the router's violation count; a missing tool folder, a failed step, a missing
 result, an unreadable or incomplete router report, an empty Liberty list, and a missing or
 garbled line of the timing report must each end the bench with a non-zero exit and its reason.
+fb's clock-tree skew: the largest of report_clock_latency's skew lines, in both orders, and past
+the SDC's allowance (100 ps) it sets the worst setup slack; a report without it fails.
 Run: python3 tests/py/test_flow.py (plain unittest)."""
 import json
 import os
@@ -38,8 +40,16 @@ case "$LUCE_LIBS" in *slow*) printf '%b' "$FAKE_SLOW" ;; *) printf '%b' "$FAKE_F
 """
 
 
-def lines(setup, hold):
-    return f"luce setup {setup}\\nluce hold {hold}\\nluce cells 6230\\nluce area 826.34\\n"
+def latency(rise, fall):
+    """report_clock_latency's two sections for fb, with these skews (ps)."""
+    sec = ("rise -> rise" if rise is not None else "") + "\\n    min     max\\n" \
+          f"    0.0     0.0 source latency\\n---------------\\n   40.0    70.0 latency\\n           {rise} skew\\n\\n"
+    return "Clock fb\\n" + sec + f"fall -> fall\\n    min     max\\n---------------\\n           {fall} skew\\n"
+
+
+def lines(setup, hold, skew=(31.5, 18.0)):
+    return (f"luce setup {setup}\\n" + (latency(*skew) if skew else "") +
+            f"luce hold {hold}\\nluce cells 6230\\nluce area 826.34\\n")
 
 
 class FlowReading(unittest.TestCase):
@@ -97,6 +107,23 @@ class FlowReading(unittest.TestCase):
         self.assertAlmostEqual(self.figure(out, "setup_slack_ns"), -0.12)
         self.assertAlmostEqual(self.figure(out, "hold_slack_ns"), -0.004)
 
+    def test_fb_skew_read(self):
+        rc, out = self.flow(slow=lines(0.30, 0.05, (18.0, 42.5)), fast=lines(0.30, 0.05, (12.0, 9.0)))
+        self.assertEqual(rc, 0, out)
+        self.assertAlmostEqual(self.figure(out, "fb_skew_ps"), 42.5)
+        self.assertAlmostEqual(self.figure(out, "gray_skew_margin_ns"), 0.0575)
+        self.assertAlmostEqual(self.figure(out, "setup_slack_ns"), 0.0575)   # under 0.30
+        rc, out = self.flow(slow=lines(0.30, 0.05, (9.0, 12.0)), fast=lines(0.30, 0.05, (42.5, 18.0)))
+        self.assertAlmostEqual(self.figure(out, "fb_skew_ps"), 42.5)
+
+    def test_fb_skew_past_its_allowance(self):
+        rc, out = self.flow(fast=lines(0.1941, 0.0191, (130.0, 20.0)))
+        self.assertEqual(rc, 0, out)
+        self.assertAlmostEqual(self.figure(out, "setup_slack_ns"), -0.030)
+
+    def test_no_latency_report(self):
+        self.assert_fails("no fb clock latency report", slow=lines(0.1, 0.1, None))
+
     def test_violations_read(self):
         rc, out = self.flow(route=json.dumps({"detailedroute__route__drc_errors": 7}))
         self.assertEqual(rc, 0, out)
@@ -129,7 +156,7 @@ class FlowReading(unittest.TestCase):
         self.assert_fails("SLOW_LIB_FILES", slow_libs="")
 
     def test_missing_line(self):
-        self.assert_fails("no 'hold' line", slow="luce setup 0.1\\nluce cells 1\\nluce area 1\\n")
+        self.assert_fails("no 'hold' line", slow="luce setup 0.1\\n" + latency(20.0, 10.0) + "luce cells 1\\nluce area 1\\n")
 
     def test_garbled_line(self):
         self.assert_fails("unreadable 'setup' line", fast=lines("nan-ish", 0.05))

@@ -15,7 +15,7 @@ for tool in iverilog vvp; do
 done
 
 src=("$root/rtl/luce_accum.sv" "$root/rtl/luce_dsm.sv" "$root/rtl/luce_ipath.sv"
-     "$root/tests/rtl/tb_luce_ipath.sv")
+     "$root/tests/cases/rtl/luce_ipath_prev.sv" "$root/tests/rtl/tb_luce_ipath.sv")
 
 iverilog -g2012 -Wall -s tb_luce_ipath -o "$out/tb_luce_ipath.vvp" "${src[@]}" \
     >"$out/iverilog.log" 2>&1 || { cat "$out/iverilog.log" >&2; echo "run.sh: build failed" >&2; exit 2; }

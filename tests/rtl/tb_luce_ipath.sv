@@ -25,6 +25,14 @@
 // by two, m - 1 -> m + 1); and 3000 cycles of fixed-seed random decisions, holds and loads
 // against a cycle model of the accumulator and the dithered delta-sigma.
 //
+// The decision's next states (design review K2): luce_ipath works out the accumulator and the
+// delta-sigma for both decisions from ref's rising edge and the retimed decision only selects.
+// luce_ipath_prev (tests/cases/rtl/luce_ipath_prev.sv, the path as it was, the decision fed
+// through) runs beside it on the same inputs through the whole bench, and every cycle's DAC code,
+// accumulator and gear must agree (the ladder idle: gdown low); and a case of 40000 cycles of
+// fixed-seed random decisions, StrongARM delays of 20-200 ps, F from 2 to 10, regears, holds and
+// loads next to carries (127/128, 63/64, 0 and 255) does the same.
+//
 // Prints "FAIL: ..." for each failed check, "unknown outputs after reset: N" and, last,
 // "N passed, N failed".
 
@@ -59,6 +67,31 @@ module tb_luce_ipath;
     );
 
     always #(T/2) clk = ~clk;
+
+    // the path as it was (the decision fed through), on the same inputs: same codes every cycle
+    wire [7:0]  p_dac;
+    wire [15:0] p_acc;
+    wire [3:0]  p_f_now;
+    wire        p_bb_q, p_gear, p_rail_lo, p_rail_hi;
+    luce_ipath_prev prev (
+        .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .preset(preset),
+        .preset_gear(preset_gear), .regear(regear), .f_lock(f_lock), .fine(fine), .f_fine(f_fine),
+        .dac(p_dac), .acc(p_acc), .f_now(p_f_now), .bb_q(p_bb_q), .gear(p_gear), .rail_lo(p_rail_lo),
+        .rail_hi(p_rail_hi)
+    );
+    int prev_cycles = 0, prev_diff = 0;
+    always @(posedge clk) begin
+        #1;
+        if (rst_n === 1'b1) begin
+            prev_cycles++;
+            if (dac !== p_dac || acc !== p_acc || gear !== p_gear || f_now !== p_f_now) begin
+                prev_diff++;
+                if (prev_diff <= 5)
+                    $display("FAIL: K2: dac %0d acc %h gear %b F %0d, as it was %0d %h %b %0d", dac, acc, gear,
+                             f_now, p_dac, p_acc, p_gear, p_f_now);
+            end
+        end
+    end
 
     // luce_dsm alone, for the delta-sigma's cases at a constant value with the loop closed (in
     // luce_ipath an accumulator that is not held moves every cycle)
@@ -600,12 +633,58 @@ module tb_luce_ipath;
             check(mism == 0, $sformatf("random run: %0d cycles differ from the cycle model", mism));
         end
 
+        // ================= K2: the decision only selects; codes as the path as it was =================
+        begin
+            int seed, c0, d0, carries, r, k;
+            int near[6] = '{16'h7FF0, 16'h8008, 16'h3FF8, 16'h4004, 16'h0010, 16'hFFE0};
+            logic [7:0] last_dac;
+            seed = 20261225;
+            rst_n = 1'b0; hold = 1'b0; load = 1'b0; regear = 1'b0; bb = 1'b0; f_lock = 3'd7;
+            fine = 1'b0; f_fine = 4'd9; preset_gear = 1'b0;
+            tick();
+            rst_n = 1'b1;
+            c0 = prev_cycles; d0 = prev_diff; carries = 0;
+            last_dac = dac;
+            for (k = 0; k < 40000; k++) begin
+                // the StrongARM's delay, 20-200 ps after the rising edge
+                @(posedge clk);
+                #(20 + $urandom(seed) % 181);
+                seed = seed + 1;
+                r = $urandom(seed) % 1024; seed = seed + 1;
+                // runs of one sign (a drift through codes) and dithering, in stretches of 256 cycles
+                if ((k / 256) % 3 == 0) bb = (r < 700) ? ((k / 768) % 2 == 0) : ~bb;
+                else bb = r[0];
+                r = $urandom(seed) % 4096; seed = seed + 1;
+                load = (r < 6); hold = (r >= 6 && r < 40); regear = (r >= 40 && r < 46);
+                preset = 16'(near[$urandom(seed) % 6]); seed = seed + 1;
+                preset_gear = r[0];
+                if (r >= 46 && r < 60) begin
+                    f_lock = 3'(2 + $urandom(seed) % 6); seed = seed + 1;
+                    f_fine = 4'($urandom(seed) % 16); seed = seed + 1;
+                    fine = ($urandom(seed) % 4) != 0; seed = seed + 1;
+                end
+                if ((dac >= 8'd128) != (last_dac >= 8'd128) || (dac >= 8'd64) != (last_dac >= 8'd64)) carries++;
+                last_dac = dac;
+            end
+            load = 1'b0; hold = 1'b0; regear = 1'b0;
+            repeat (2) tick();
+            check(prev_diff == d0 && prev_cycles - c0 >= 40000,
+                  $sformatf("K2: %0d random cycles (%0d code carries over 63/64 or 127/128): %0d differ from the path as it was",
+                            prev_cycles - c0, carries, prev_diff - d0));
+            check(carries >= 100, $sformatf("K2: the random run crossed the carries %0d times", carries));
+            $display("K2: %0d random cycles, %0d code carries over 63/64 or 127/128, %0d differ from the path as it was",
+                     prev_cycles - c0, carries, prev_diff - d0);
+        end
+        $display("K2: the whole bench, %0d cycles, %0d differ from the path as it was", prev_cycles, prev_diff);
+        check(prev_diff == 0 && prev_cycles > 400000,
+              $sformatf("K2: the whole bench, %0d cycles: %0d differ from the path as it was", prev_cycles, prev_diff));
+
         $display("%0d passed, %0d failed", npass, nfail);
         $finish;
     end
 
     initial begin : watchdog
-        #(T * 800000);
+        #(T * 1000000);
         $display("FAIL: watchdog, bench did not finish");
         $display("%0d passed, %0d failed", npass, nfail + 1);
         $finish;

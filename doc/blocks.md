@@ -225,26 +225,41 @@ names ports only (sign-off reads the layout flat). The bench's figures are in th
 
 - **ref** (`clk`): 312.5 MHz, 3200 ps; 20 ps uncertainty on both clocks; a 5 % derate early and
   late, in the SDC so that the flow repairs against what the bench reads.
-- **fb**: its own clock at its fastest: the ring's highest band at the fast crossing (ff, 125 °C,
-  0.665 V) is about 6.3 GHz, 525 MHz at N = 12 ([crossings](crossings.md)); the period is 1700 ps
-  (588 MHz, a ring at 7.06 GHz), 12 % shorter, which also covers the earlier ring's 6.76 GHz.
+- **ref's duty**: the specification gives the reference none; a crystal buffer gives 45–55 %, the
+  range Luce accepts (datasheet). The waveform states the middle, `{0 1600}`; the half-cycle paths
+  (launched on one edge of ref, captured on the other) take 160 ps (5 % of the period) more
+  uncertainty in each direction (`set_clock_uncertainty -rise_from ref -fall_to ref` and
+  `-fall_from ref -rise_to ref`, 180 ps with the 20), so each is timed in the shorter phase that
+  the range allows, 1440 ps: rise to fall is the high phase, short at 45 % duty; fall to rise the
+  low phase, short at 55 %. Hold on those paths takes the same, for the edge that moves the other
+  way. A waveform alone covers one end of the range only.
+- **fb**: its own clock at its fastest: the ring's highest band in the factorial's worst trial
+  (ff, 125 °C, 0.735 V; [the ring's factorial](doe.md), Worst trial) is 6.805 GHz, 567 MHz at
+  N = 12 (1763 ps); the period is 1700 ps (588 MHz, a ring at 7.06 GHz), 3.7 % shorter.
 - **ref ↔ fb**: asynchronous. Every path between them is a synchronised crossing: fb's Gray count
   into ref's two flops (`luce_fcount`), ref's 3-bit Gray count and the acknowledge and `closed`
   into fb's two flops and the request back into ref's (`luce_refwd`), the reset's release into
   fb's own two-flop release, and the watchdog's `lost` gating the lock flag (a status level, read
-  at `lock` and in STATUS). Each direction has a `set_max_delay` of one destination period, data
-  path only (OpenSTA's `-ignore_clock_latency`, SDC's `-datapath_only`), so that a Gray word's
-  bits reach their first flops within one period of each other and the word moves one bit at a
-  time; the hold relation between the two clocks is cut (`set_false_path -hold`), since their
-  edges are unrelated and the first flop of each synchroniser takes its sample early or late. No
+  at `lock` and in STATUS). A Gray word's bits must reach their first flops within one period of
+  the clock that launches it (the word changes at most once a launch period), so that a sample
+  mixes at most two adjacent words; one period of the destination covers that only from ref to fb.
+  So: ref → fb is held to fb's period, 1700 ps (ref's word changes every 3200 ps); fb → ref to
+  1500 ps, under fb's fastest period, with the launch clock's skew: `set_max_delay` of 1400 ps of
+  data path (OpenSTA's `-ignore_clock_latency`, SDC's `-datapath_only`) and 100 ps for fb's tree
+  (`fb_launch_skew`), which the flow bench checks on the routed design (its fb latency spread,
+  `fb_skew_ps`; the allowance less the spread counts as setup slack when it is smaller). The hold
+  relation between the two clocks is cut (`set_false_path -hold`), since their edges are
+  unrelated and the first flop of each synchroniser takes its sample early or late. No
   `set_clock_groups`: like a false path, an asynchronous clock group outranks a max delay in SDC's
   precedence, and would leave the crossings untimed.
 - **bb**: the StrongARM's decision, an input 30 (min) to 150 ps (max) after ref rises, as it
-  settles; it is retimed on ref's falling edge (`luce_accum`, design review R6), so it has half a
-  period less 150 ps to that flop, and the flop's output has the other half through the
-  accumulator and the delta-sigma into the DAC register. With regular-threshold cells alone this
-  half-period path missed setup at the slow corner (design failures), which is why the
-  low-threshold cells are open to the repair.
+  settles; it is retimed on ref's falling edge (`luce_accum`, design review R6), so it has the
+  high phase less 150 ps to that flop (1440 ps at 45 % duty). The retimed decision only selects
+  (design review K2): `luce_accum` works out the next accumulator for each decision, and
+  `luce_dsm` the code and error register for each, from the rising edge, so the half-cycle path
+  from the falling edge to the DAC register is a 2:1 multiplexer. Before, the decision ran through
+  the accumulator's adder and the delta-sigma in half a period and closed by 22 ps at the slow
+  corner with 50 % duty assumed (design failures).
 - **rst_n**: asserted asynchronously and released on ref through two flops (`luce_ctrl`), so the
   port is a false path; the released reset is timed inside as recovery and removal on ref, and
   into fb's domain as one of the crossings above.

@@ -970,3 +970,33 @@ reference runs below), all schematic.
   negative base's magnitude, so the fit's cubic term in vprop - vbref kept its sign below vbref.
   Fix: the powers written out as products; the fit's points and the deck's reading checked on the
   same vprop (4.5925 GHz at vbref - 103 mV, the transistor ring 4.5928).
+
+## Lock through supply steps and the decision's half period (design review K2, K8, K10, K16)
+
+- **A 5 mV supply step at ss lost lock** (logic bench, model: 12.7 MHz, 8.1 LSB; lock back after
+  3.74–3.95 µs; at tt the phase took 2.84–2.87 µs to come back within 5 ps of its mean). Cause:
+  the integral path at F = 9, then F = 7 after 544 cycles, slewed far slower than the
+  proportional path's offset grew, and the run of one sign past F = 7's limit was declared a loss
+  while the count still read the loop on frequency. Holding a lower gear in lock instead would
+  peak the jitter transfer. Fix: in lock a run past 32 cycles steps the gear down by two each 33
+  cycles (F = 9 → 7 → 5 → 3 → 2) only while the run lasts; the run's second reversal loads the
+  midpoint of its two reversal values and returns F = 9; loss only past F = 2's limit (logic bench
+  cases k10: no loss, back within 5 ps in 0.40–0.50 µs).
+- **The ladder's bottom at F = 3 lost lock at ±10 mV at tt** (8.8 LSB: about 1.3 LSB down the
+  ladder to F = 3, then 8 LSB in F = 3's 64 cycles). Fix: the ladder goes on to F = 2 (48 cycles,
+  12 LSB); ±10 mV at ss (16.2 LSB) still loses lock and relocks, 0.88 µs after the step (printed,
+  no row).
+- **The decision's half-period path assumed 50 % duty** (design review K2): the retimed decision
+  ran through the accumulator's multiplexer, the delta-sigma's adders and quantiser into the DAC
+  register in the low phase, 22 ps of slack at slow, and the SDC's clock had no waveform. Fix: the
+  next accumulator and the delta-sigma's code and error are worked out for both decisions from the
+  rising edge, and the decision only selects at the registers' inputs; the SDC states 50 % and
+  times every half-cycle path in 45 % of the period. The Icarus bench runs the path as it was
+  beside the new one: the same codes on every cycle.
+- **The fb → ref Gray bus was held to ref's period** (design review K8), 3.2 ns, longer than fb's
+  1.7–1.9 ns, so its bits could skew by more than one fb period and a sample mix counts two or more
+  apart; and fb's period was stated from a 6.3 GHz ring. Fix: 1400 ps of data path plus 100 ps for
+  fb's tree skew, which the flow bench reads on the routed design; fb's period from the
+  factorial's fastest ring, 6.805 GHz at N = 12, with 3.7 % margin.
+- **The flow fault's patch no longer applied** to the rewritten SDC. Fix: the patch made again
+  against it (the same two max delays left out).

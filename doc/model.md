@@ -430,13 +430,14 @@ GROUP` runs one group while working.
 | top band at ss, reaching 5.10 GHz at code 255 | no cal_fail, lock in band 15; the search and reach counts printed | R4 |
 | ratio 16 → 12 while locked, tt | lock drops within 20 ns, returns within 8 µs at N = 12 with the window count 64 ± 1; each window's count, state, lock and DAC printed for 20 µs | R8 |
 | a ring offset ramped at 1 LSB/µs to 20 LSB past the nearer rail, each corner (an offset, not a supply step of many volts: C7) | one band step toward the rail with the loop closed while locked: no loss of lock, no open cycle, no band search or reach | S1, C4 |
-| supply steps ±5 and ±35 mV at `push_hz_per_v`, each corner | lock at the end, no cal_fail, no band search (and no reach unless a rail was met); no loss for a step of 4 LSB or less (F = 9 steps down to F = 7 on a long run); the ring moved by the intended LSB (within 20 %) | B3, C5, C7 |
-| temperature drift of 2 LSB/µs through a rail and 60 LSB on, each corner | band step, lock at the end, no cal_fail, no band search (losses on the way expected: F = 7 cannot take up F = 9's lag within its own 544 cycles) | B4 |
+| supply steps ±5 and ±35 mV at `push_hz_per_v`, each corner | lock at the end, no cal_fail, no band search (and no reach unless a rail was met); no loss for a step of 4 LSB or less (the gear's ladder in lock, F = 9 → 2 on a long run); the ring moved by the intended LSB (within 20 %) | B3, C5, C7 |
+| supply steps ±5 and ±10 mV at `push_hz_per_v` after lock at 16, each corner, 8 µs | ±5 mV: no loss, and the phase within ±5 ps of its mean over the run's last 2 µs from at most 1 µs after the step (`supply_step_recover_us`, a row); the largest phase offset, recovery and losses of each case printed (±10 mV printed only) | K10, K16 |
+| temperature drift of 2 LSB/µs through a rail and 60 LSB on, each corner | band step, lock at the end, no cal_fail, no band search (losses on the way expected where the ladder's F = 2 cannot take up the lag) | B4 |
 | temperature drift of 0.4 LSB/µs (the slew that F = 9 follows) to the rail, each corner | held to the rail without loss (`held_to_rail`), band step with the loop closed, no loss, no open cycle, no reach, lock at the end | B4, C4 |
 | band steps with the loop closed, each corner, the band legs at 0, ±1, ±3 σ of the 7 → 8 step (their most likely combination for it); a temperature drift at 0.4 LSB/µs up through 7 → 8 and down through 8 → 7, and back and forth ±(overlap + 5 LSB) around the step (first-fill, then learned entries) | per step: open cycles 0, lock kept, no band search or reach, peak phase error within the design's bound (φ(E) = E·LSB·T_ref/(kvp·Icp·(R + Rref)), E = 64 LSB first fill, 16 learned); preset error, longest run, cycles back within 5 ps and the entry learned printed | C4, E2 |
 | tt, band 9 → 10, the table's entry set to the ring's true step (as if learned) | as above; the transistor comparison's model figure | C4 |
-| supply steps ±0.5, ±1, ±2 mV and DAC carries of 0 and −0.3 LSB drifted through at 0.05 LSB/µs, in lock at F = 9, each corner, noiseless and two noise seeds | lock kept (gear-downs to F = 7 counted); the ring moved by the intended LSB (within 20 % and four standard errors) | E1, C7 |
-| a 35 mV supply step at ss, both signs | lock low within 1100 cycles; the ring moved by the intended LSB | C5, C7 |
+| supply steps ±0.5, ±1, ±2 mV and DAC carries of 0 and −0.3 LSB drifted through at 0.05 LSB/µs, in lock at F = 9, each corner, noiseless and two noise seeds | lock kept (the ladder's gear-downs counted); the ring moved by the intended LSB (within 20 % and four standard errors) | E1, C7 |
+| a 35 mV supply step at ss, both signs | lock low within 1100 cycles (about 180 with the ladder); the ring moved by the intended LSB | C5, C7 |
 | the reference stops after lock and returns 3 µs later, each corner | lock low within 20 ns of ref's last edge and held low; calibration restarts and lock returns within 8 µs; STATUS.ref_lost reads 1, and 0 after a write to CMD | C6 |
 | the worst mismatch seed's DAC table (`tests/cases/model/dac_worst_seed.txt`, written by `benches/dacmm.py --write-worst` at tt; the bench can't run without it), tt, locked 3 LSB below the largest fold's shadow, then the ring slowed at 0.5 LSB/µs by the fold's depth and 8 LSB more, through the fold in lock (F = 9) | the fold crossed, no loss of lock, lock at the end | B5 |
 | 12 random starts: corner, ratio, ring offset ±100 MHz, StrongARM offset from `sabb_sigma_s`, first write 10–110 ns | lock within 8 µs of the write, held 5 µs | — |

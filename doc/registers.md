@@ -135,12 +135,16 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
    accumulator never sat at a rail, the count was 64 ± 1, and the current run of one sign is
    within the loss limit below (so lock is never declared while loss holds).
 7. **Loss** (while locked): a window count off by ≥ 3 (|count − 64| ≥ 3), or a run of one sign
-   longer than 2^(F+2) + 32 cycles (48 at F = 2, 544 at F = 7), F being the step in use. At
-   F = fine (9) the limit is F = f's, 544, and a run past it is not a loss: it steps the gear down
-   to F = f and restarts the run (design review E1: the limit is a travel of about 4 LSB at any F,
-   and F = 9 slews too slowly to follow a 1 mV supply step within it); a run past 544 at F = f
-   then loses lock, 2 × 545 cycles (3.5 µs) after the run began. The next good lock window brings
-   F = fine back. Loss returns F to 2 (regear, the accumulator kept) and the loop relocks without
+   that the integral path's lowest gear cannot follow. In lock at F = fine (9) a run of one sign
+   is an offset that the integral path is still taking up (a supply step moves the ring by several
+   LSB at once), not a loss: each 33 cycles of one sign step the gear down by two, F = 9 → 7 → 5
+   → 3 → 2, and the run goes on at the faster slew; the run's first reversal ends the slewing and
+   its second loads the accumulator with the midpoint of the two reversal values and returns
+   F = fine (design review K10, K16: held lower, F = 7 or 5 would peak the jitter transfer). Only
+   at F = 2 does a run past 2^(2+2) + 32 = 48 cycles lose lock, about 180 cycles after the run
+   began (a travel of about 16 LSB down the ladder). Outside lock at F = fine (F = f after a band
+   step, F = 2 in acquisition) the limit is 2^(F+2) + 32 cycles (48 at F = 2, 544 at F = 7).
+   Loss returns F to 2 (regear, the accumulator kept) and the loop relocks without
    a new calibration (state 9). Only when lock does not come within N_RELOCK = 1024 cycles
    (3.3 µs) of closing or of a loss does calibration restart from state 1.
 8. **Band step while locked** (state 8): the accumulator at 0 or 0xFFFF for N_RAIL_LK = 16
@@ -217,12 +221,12 @@ bias, the segmented DAC and the pump with matched windows. Lock time is that of 
 since lock is declared before the third gear; the worst relock after a ratio write is 4.52 µs (tt),
 5.25 µs (ss), 5.46 µs (ff).
 
-What the fine step costs. In lock the integral path slews at most 2^−9 LSB a cycle, 0.61 LSB/µs
-(2.4 LSB/µs at F = 7). A longer run of one sign than F = 7 would allow (544 cycles) steps the
-gear down to F = 7 with lock kept ([Sequence](#sequence), step 7), so a disturbance that F = 9
-cannot follow is taken up at F = 7's slew, and lock is lost only when F = 7 cannot follow
-either, 2 × 545 cycles after the run began. If you need F = 7's behaviour throughout, write
-fine = 0: F then stays at f in lock.
+What the fine step costs. In lock the integral path slews 2^−9 LSB a cycle, 0.61 LSB/µs. A run
+of one sign longer than 32 cycles steps the gear down by two each 33 cycles, to F = 2 (78 LSB/µs),
+with lock kept ([Sequence](#sequence), step 7), and the run's end brings F = fine back with the
+midpoint load: a disturbance that F = 9 cannot follow is taken up at the ladder's slew, and lock
+is lost only when F = 2 cannot follow either. If you need F = 7's behaviour throughout, write
+fine = 0: F then stays at f in lock (the ladder runs only at F = fine).
 
 ## Lock-time budget
 
