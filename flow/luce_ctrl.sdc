@@ -13,7 +13,7 @@ set ref_duty_min 0.45
 set ref_duty_max 0.55
 set ref_high [expr {$ref_period / 2.0}]
 set ref_duty_unc [expr {$ref_high - $ref_duty_min * $ref_period}]   ;# 160 ps
-if {[expr {$ref_duty_max * $ref_period - $ref_high}] > $ref_duty_unc} {
+if {abs($ref_duty_max * $ref_period - $ref_high - $ref_duty_unc) > 0.01} {
     error "luce_ctrl.sdc: the duty range is not centred on the waveform"
 }
 # fb at its fastest: the ring's highest band in the factorial's worst trial (ff, 125 C, 0.735 V,
@@ -46,11 +46,14 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # budgeted here and checked on the routed design (flow/flow.py reads fb's latency spread).
 #   ref -> fb: ref's 3-bit Gray count changes every 3200 ps; held to fb's period, 1700 ps.
 #   fb -> ref: fb's Gray count changes every fb period (1700 ps at the fastest): held to 1500 ps
-#   with the fb tree's skew, 1500 - fb_launch_skew of data path.
+#   with the fb tree's skew, 1500 - fb_launch_skew of data path (the request into ref's flops
+#   too). The watchdog's lost bit reaches the lock flag and the register read as a status level,
+#   no Gray word: fb to the output ports keeps ref's period, as before.
 set fb_launch_skew 100.0
 set_max_delay -ignore_clock_latency -from [get_clocks ref] -to [get_clocks fb]  $fb_period
 set_max_delay -ignore_clock_latency -from [get_clocks fb]  -to [get_clocks ref] \
     [expr {1500.0 - $fb_launch_skew}]
+set_max_delay -ignore_clock_latency -from [get_clocks fb]  -to [all_outputs] $ref_period
 # their edges are unrelated, so no hold relation between them holds: the first flop of each
 # synchroniser takes the sample, early or late
 set_false_path -hold -from [get_clocks ref] -to [get_clocks fb]

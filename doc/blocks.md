@@ -226,7 +226,7 @@ names ports only (sign-off reads the layout flat). The bench's figures are in th
 - **ref** (`clk`): 312.5 MHz, 3200 ps; 20 ps uncertainty on both clocks; a 5 % derate early and
   late, in the SDC so that the flow repairs against what the bench reads.
 - **ref's duty**: the specification gives the reference none; a crystal buffer gives 45–55 %, the
-  range Luce accepts (datasheet). The waveform states the middle, `{0 1600}`; the half-cycle paths
+  range Luce accepts. The waveform states the middle, `{0 1600}`; the half-cycle paths
   (launched on one edge of ref, captured on the other) take 160 ps (5 % of the period) more
   uncertainty in each direction (`set_clock_uncertainty -rise_from ref -fall_to ref` and
   `-fall_from ref -rise_to ref`, 180 ps with the 20), so each is timed in the shorter phase that
@@ -247,7 +247,9 @@ names ports only (sign-off reads the layout flat). The bench's figures are in th
   1500 ps, under fb's fastest period, with the launch clock's skew: `set_max_delay` of 1400 ps of
   data path (OpenSTA's `-ignore_clock_latency`, SDC's `-datapath_only`) and 100 ps for fb's tree
   (`fb_launch_skew`), which the flow bench checks on the routed design (its fb latency spread,
-  `fb_skew_ps`; the allowance less the spread counts as setup slack when it is smaller). The hold
+  `fb_skew_ps`; the allowance less the spread counts as setup slack when it is smaller); the
+  request into ref's flops shares that bound. The watchdog's `lost` reaches `lock` and the register
+  read as a status level, no Gray word, so fb to the output ports keeps ref's period. The hold
   relation between the two clocks is cut (`set_false_path -hold`), since their edges are
   unrelated and the first flop of each synchroniser takes its sample early or late. No
   `set_clock_groups`: like a false path, an asynchronous clock group outranks a max delay in SDC's

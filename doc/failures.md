@@ -1000,3 +1000,10 @@ reference runs below), all schematic.
   factorial's fastest ring, 6.805 GHz at N = 12, with 3.7 % margin.
 - **The flow fault's patch no longer applied** to the rewritten SDC. Fix: the patch made again
   against it (the same two max delays left out).
+- **The SDC's duty check stopped the flow at synthesis**: it compared 0.55 · 3200 − 1600 with
+  160 exactly, and the product's rounding put it 2·10⁻¹³ above. Fix: the check allows 0.01 ps.
+- **The first flow with the 1.5 ns bus missed setup by 349 ps at slow** (276 ps at fast): the
+  fb → ref max delay also bound the watchdog's `lost` bit to the `lock` port, whose output delay
+  is half a period, so it had −200 ps. Cause: the bound was set clock to clock, while only the
+  Gray bus (and the request) land in ref's flops. Fix: fb to the output ports keeps ref's period,
+  as before (a status level).
