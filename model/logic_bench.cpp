@@ -913,10 +913,11 @@ void c6_ref_stop(Ledger& lg, const Corner& k) {
 }
 
 // B3: supply steps of ±5 and ±35 mV at the corner's pushing, after lock at 16. A long run in lock
-// steps the integral gear down (F = 9 -> 7 -> 5 -> 3, 33 cycles each) instead of dropping lock
-// (design review C5, E1, K10), and F = 3's run limit of 64 cycles lets the accumulator travel about
-// 8 LSB more: a step of at most 4 LSB keeps lock here (the K10 cases below hold ±5 mV at every
-// corner); 35 mV at tt and ss loses it within about 170 cycles and regains it without a band search. A
+// steps the integral gear down (F = 9 -> 7 after 97 cycles, then -> 5 -> 3 -> 2 each 33 more)
+// instead of dropping lock (design review C5, E1, K10), and F = 2's run limit of 48 cycles lets the
+// accumulator travel 12 LSB more: a step of at most 4 LSB keeps lock here (the K10 cases below hold
+// ±5 mV at every corner); 35 mV at tt and ss loses it within about 250 cycles and regains it
+// without a band search. A
 // rail reached while lock is low may step the band by the open loop's reach (64 cycles at a rail);
 // while locked the band steps with the loop closed. And the ring moved by the intended LSB (C7).
 void b3_supply(Ledger& lg, const Corner& k, double dv) {

@@ -27,8 +27,8 @@
 // The ladder in lock (design review K10, K16). A supply step moves the ring by several LSB at
 // once; the proportional path holds the offset as a phase error and the decision keeps one sign
 // until the accumulator has taken the step up, which F = 9 (1/512 LSB a cycle) does in thousands of
-// cycles. So while `fine` is 1 each gdown pulse (luce_lockdet: a run of one sign past its short
-// limit) steps F down by two, F = f_fine -> f_fine - 2 -> ... -> F_LOW, and the run goes on at the
+// cycles. So while `fine` is 1 each gdown pulse (luce_lockdet: a run of one sign past 96 cycles,
+// then each 32 more) steps F down by two, F = f_fine -> f_fine - 2 -> ... -> F_LOW, and the run goes on at the
 // faster slew. Holding a lower gear in lock would peak the jitter transfer (zeta 2.38, 1.19, 0.59
 // at F = 9, 7, 5), so the ladder lasts only while the run does: the first reversal after a step
 // down ends the slewing (the accumulator now lies past the settled code by the loop's lag), the
@@ -79,6 +79,7 @@ module luce_accum #(
     output logic [15:0]   acc,         // 8.8: the accumulator's top 16 bits
     output logic [3:0]    f_now,       // F in use (lock detection's run limit)
     output logic          g_low,       // 1: no lower gear (the ladder's bottom, or not fine)
+    output logic          g_top,       // 1: no step down taken (dn = 0)
     output logic          bb_q,        // decision retimed on the falling edge (for lock detection)
     output logic          gear,        // 1 once F = f_lock (or f_fine)
     output logic          rail_lo,     // accumulator at its lower limit, 0
@@ -113,6 +114,7 @@ module luce_accum #(
     assign f_fin = (f_top <= F_BOT) ? f_top : (f_lad[4] || f_lad[3:0] < F_BOT) ? F_BOT : f_lad[3:0];
     assign f_now = !gear ? F_ACQ : !fine ? {1'b0, f_lock} : f_fin;
     assign g_low = !gear || !fine || f_fin <= F_BOT;
+    assign g_top = (dn == 3'd0);
 
     // ---- step size, both directions ----
     logic [W-1:0] step;     // 2^(FB-F) counts = 2^-F LSB

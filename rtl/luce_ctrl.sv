@@ -57,7 +57,7 @@ module luce_ctrl #(
     logic        settled, coarse, bstep, bs_wide, bs_learned, wd_lost, ref_back;
     logic [8:0]  cnt_win;
     logic        hold, load, regear, bb_q, gear, rail_lo, rail_hi;
-    logic        gdown, g_low;   // the integral gear's ladder in lock (luce_lockdet, luce_accum)
+    logic        gdown, g_low, g_top;   // the integral gear's ladder in lock (luce_lockdet, luce_accum)
 
     assign lock = det_lock && closed && !wd_lost;
 
@@ -98,7 +98,7 @@ module luce_ctrl #(
 
     luce_lockdet #(.N_LOCKWIN(N_LOCKWIN), .F_MAX(FB)) u_lockdet (
         .clk(clk), .rst_n(rst_q_n), .en(closed), .code(acc[15:8]), .bb_q(bb_q),
-        .rail(rail_lo || rail_hi), .f(f_now), .g_low(g_low), .bstep(bstep), .wide(bs_wide),
+        .rail(rail_lo || rail_hi), .f(f_now), .g_low(g_low), .g_top(g_top), .bstep(bstep), .wide(bs_wide),
         .learned(bs_learned), .win_done(cnt_done), .win_count(count), .lock(det_lock),
         .loss(loss), .coarse(coarse), .gdown(gdown), .settled(settled)
     );
@@ -106,7 +106,7 @@ module luce_ctrl #(
     luce_ipath #(.FB(FB)) u_ipath (
         .clk(clk), .rst_n(rst_q_n), .bb(bb), .hold(hold), .load(load), .preset(preset),
         .preset_gear(1'b0), .regear(regear), .f_lock(f_lock), .fine(det_lock && closed && !coarse), .f_fine(f_fine),
-        .gdown(gdown), .f_now(f_now), .g_low(g_low), .dac(dac), .acc(acc),
+        .gdown(gdown), .f_now(f_now), .g_low(g_low), .g_top(g_top), .dac(dac), .acc(acc),
         .bb_q(bb_q), .gear(gear), .rail_lo(rail_lo), .rail_hi(rail_hi)
     );
 

@@ -32,6 +32,7 @@ module luce_ipath #(
     output logic [15:0] acc,       // the accumulator's top 16 bits, 8.8 (status, lock detection)
     output logic [3:0]  f_now,     // F in use (lock detection's run limit)
     output logic        g_low,     // 1: no lower gear (a long run is a loss)
+    output logic        g_top,     // 1: no step down taken (the first step's longer run applies)
     output logic        bb_q,      // retimed decision (lock detection: reversals, run length)
     output logic        gear,      // 1 once the gear has shifted (F = f_lock, or f_fine)
     output logic        rail_lo,   // accumulator at 0
@@ -58,6 +59,7 @@ module luce_ipath #(
         .acc     (acc),
         .f_now   (f_now),
         .g_low   (g_low),
+        .g_top   (g_top),
         .bb_q    (bb_q),
         .gear    (gear),
         .rail_lo (rail_lo),

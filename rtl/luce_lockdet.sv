@@ -8,13 +8,16 @@
 // integral path's lowest gear cannot follow: longer than 2^(F+2) + 32 cycles at that gear, a
 // travel of about 4 LSB more at any F (design review C5, E1, K10, K16):
 //   in lock at F = f_fine (lock and not coarse) a run of one sign is a phase offset that the
-//   integral path is still taking up, not a loss: a run past R_DOWN cycles pulses gdown, which
-//   steps luce_accum's ladder down by two (F = 9 -> 7 -> 5 -> 3 -> 2 with the defaults), and
-//   restarts the run; the ladder returns to F = f_fine when the run ends (luce_accum). Only at the
-//   ladder's bottom (g_low) does a run past 2^(F+2) + 32 lose lock (48 cycles at F = 2, 12 LSB).
-//   R_DOWN = 32 lies above the longest run seen in lock at F = 9 (25 cycles, logic bench), and the
-//   ladder reaches F = 3 in about 100 cycles, so a ±5 mV supply step at ss (8 LSB) is taken up well
-//   inside 1 us (logic bench, cases k10);
+//   integral path is still taking up, not a loss: a run past R_FIRST cycles at F = f_fine, then
+//   each further R_DOWN, pulses gdown, which steps luce_accum's ladder down by two (F = 9 -> 7 ->
+//   5 -> 3 -> 2 with the defaults), and restarts the run; the ladder returns to F = f_fine when the
+//   run ends (luce_accum). Only at the ladder's bottom (g_low) does a run past 2^(F+2) + 32 lose
+//   lock (48 cycles at F = 2, 12 LSB). R_FIRST = 96: the reference's phase modulated by 10 ps
+//   makes runs of one sign of half its period, and a first step at 64 raised the jitter
+//   transfer's peaking at ss from 1.18 to 1.49 dB (at 32: 1.85 dB; luce_model bench, model), at 96
+//   it left it at 1.18; the longest run in lock without modulation is 25 (logic bench). R_DOWN =
+//   32 then reaches F = 3 in about 160 cycles, so a ±5 mV supply step at ss (8 LSB) is back within
+//   5 ps in about 0.7 us (logic bench, cases k10);
 //   with coarse (a band step, F = f_lock) the limit is 2^(f_lock+2) + 32 and a run past it loses
 //   lock. coarse clears at the next good window (F = f_fine again), on a loss and while the loop
 //   is open;
@@ -37,7 +40,8 @@ module luce_lockdet #(
     parameter int F_MAX     = 10,   // the largest F (luce_accum's FB): the run counter's width
     parameter int E_NEW     = 96,   // LSB: the largest error of a band step's first preset
     parameter int E_LEARNED = 16,   // LSB: the largest error of a learned band step's preset
-    parameter int R_DOWN    = 32    // cycles: a run in lock that steps the integral gear down
+    parameter int R_FIRST   = 96,   // cycles: a run in lock at F = f_fine that steps the gear down
+    parameter int R_DOWN    = 32    // cycles: a run that steps it further down
 ) (
     input  logic        clk,        // ref
     input  logic        rst_n,      // asynchronous reset, active low
@@ -47,6 +51,7 @@ module luce_lockdet #(
     input  logic        rail,       // accumulator at 0 or 0xFFFF
     input  logic [3:0]  f,          // the integral step in use, 2^-f LSB (at most F_MAX)
     input  logic        g_low,      // luce_accum: no lower gear, a long run is a loss
+    input  logic        g_top,      // luce_accum: no step down taken (F = f_fine)
     input  logic        bstep,      // one-cycle pulse: a band step's preset loads at the next edge
     input  logic        wide,       // a band step's F = 2 is running (until the gear shifts)
     input  logic        learned,    // that band step's size was learned
@@ -77,11 +82,12 @@ module luce_lockdet #(
 
     localparam logic [RW-1:0] RUN_NEW     = RW'(4 * E_NEW + 32);       // 416 at E = 96
     localparam logic [RW-1:0] RUN_LEARNED = RW'(4 * E_LEARNED + 32);   // 96 at E = 16
+    localparam logic [RW-1:0] RUN_FIRST   = RW'(R_FIRST);
     localparam logic [RW-1:0] RUN_DOWN    = RW'(R_DOWN);
 
     assign ladder  = lock && !coarse && !wide && !g_low;
     assign run_max = wide    ? (learned ? RUN_LEARNED : RUN_NEW)
-                   : ladder  ? RUN_DOWN
+                   : ladder  ? (g_top ? RUN_FIRST : RUN_DOWN)
                    : (RW'(4) << f) + RW'(32);
 
     // ---- window verdicts ----

@@ -98,6 +98,7 @@ module luce_bandstep_cosim (
         .f_fine  (4'd9),
         .gdown   (1'b0),      // no lock detector: no ladder
         .g_low   (),
+        .g_top   (),
         .dac     (dac),
         .acc     (acc),
         .f_now   (f_now),

@@ -197,7 +197,7 @@ module tb_luce_ctrl;
     assign ld_glow = !ld_gear || ld_coarse || !ld_lock || ld_fl <= 4'd3;
     luce_lockdet #(.N_LOCKWIN(64)) u_ld (
         .clk(clk), .rst_n(fc_rst_n), .en(ld_en), .code(ld_code), .bb_q(ld_bbq), .rail(ld_rail),
-        .f(!ld_gear ? 4'd2 : ld_coarse ? 4'd7 : ld_fl), .g_low(ld_glow),
+        .f(!ld_gear ? 4'd2 : ld_coarse ? 4'd7 : ld_fl), .g_low(ld_glow), .g_top(ld_dn == 3'd0),
         .bstep(ld_bstep), .wide(ld_wide), .learned(ld_learned), .win_done(ld_done),
         .win_count(ld_count), .lock(ld_lock), .loss(ld_loss), .coarse(ld_coarse), .gdown(ld_gdown),
         .settled(ld_settled)
@@ -294,20 +294,20 @@ module tb_luce_ctrl;
         ld_gear = 1'b0;
         ld_run(48, 0, "F = 2, run 48");
         ld_run(49, 1, "F = 2, run 49");
-        // in lock a run of one sign is an offset that the integral path is taking up: past 32
-        // cycles it steps the gear down by two (gdown) and restarts, F = 9 -> 7 -> 5 -> 3, and
-        // only at F = 3 does a run past 2^(3+2) + 32 = 64 lose lock (design review K10, K16): 3 x 33
-        // cycles down the ladder, then 64 at F = 3
+        // in lock a run of one sign is an offset that the integral path is taking up: past 96
+        // cycles, then each 32 more, it steps the gear down by two (gdown) and restarts, F = 9 ->
+        // 7 -> 5 -> 3, and only at F = 3 does a run past 2^(3+2) + 32 = 64 lose lock (design
+        // review K10, K16): 97 + 2 x 33 cycles down the ladder, then 64 at F = 3
         ld_gear = 1'b1; ld_f = 4'd9;
-        ld_run(32, 0, "F = 9, run 32");
-        ld_run(33, 0, "F = 9, run 33: down to F = 7, lock kept", 1);
-        ld_run(66, 0, "F = 9, run 66: down to F = 5", 2);
-        ld_run(99, 0, "F = 9, run 99: down to F = 3", 3);
-        ld_run(163, 0, "F = 9, run 163: F = 3 for 64", 3);
-        ld_run(164, 1, "F = 9, run 164: lost at F = 3", 3);
+        ld_run(96, 0, "F = 9, run 96");
+        ld_run(97, 0, "F = 9, run 97: down to F = 7, lock kept", 1);
+        ld_run(130, 0, "F = 9, run 130: down to F = 5", 2);
+        ld_run(163, 0, "F = 9, run 163: down to F = 3", 3);
+        ld_run(227, 0, "F = 9, run 227: F = 3 for 64", 3);
+        ld_run(228, 1, "F = 9, run 228: lost at F = 3", 3);
         ld_f = 4'd7;                   // f_fine = 7: 7 -> 5 -> 3
-        ld_run(66, 0, "F = 7, run 66: down to F = 3", 2);
-        ld_run(131, 1, "F = 7, run 131: lost at F = 3", 2);
+        ld_run(130, 0, "F = 7, run 130: down to F = 3", 2);
+        ld_run(195, 1, "F = 7, run 195: lost at F = 3", 2);
         ld_f = 4'd3;                   // f_fine at the ladder's bottom: no step, 2^5 + 32
         ld_run(64, 0, "F = 3, run 64");
         ld_run(65, 1, "F = 3, run 65");
@@ -912,7 +912,8 @@ module tb_luce_ctrl;
         wait_lock(3000, got);
 
         // ---------------- a long run in lock: the integral gear's ladder (design review C5, E1, K10,
-        // K16): F = 9 -> 7 -> 5 -> 3 -> 2 each 33 cycles of one sign, loss only past 48 at F = 2, and
+        // K16): F = 9 -> 7 after 97 cycles of one sign, -> 5 -> 3 -> 2 each 33 more, loss only past
+        // 48 at F = 2, and
         // F = 9 again at the run's second reversal ----------------
         restart_cmd();
         wait_lock(3000, got);
@@ -920,28 +921,28 @@ module tb_luce_ctrl;
         check(dut.f_now == 4'd9, "K10: locked at F = 9");
         bb_mode = 1;                                       // one sign from here
         t0 = cyc;
-        for (int k = 0; k < 100 && dut.f_now == 4'd9; k++) tick();
-        check(dut.f_now == 4'd7 && lock && cyc - t0 >= 33 && cyc - t0 <= 37,
+        for (int k = 0; k < 200 && dut.f_now == 4'd9; k++) tick();
+        check(dut.f_now == 4'd7 && lock && cyc - t0 >= 97 && cyc - t0 <= 101,
               $sformatf("K10: down to F = 7 after %0d cycles, lock %b", cyc - t0, lock));
         for (int k = 0; k < 100 && dut.f_now == 4'd7; k++) tick();
-        check(dut.f_now == 4'd5 && lock && cyc - t0 >= 66 && cyc - t0 <= 70,
+        check(dut.f_now == 4'd5 && lock && cyc - t0 >= 130 && cyc - t0 <= 134,
               $sformatf("K10: down to F = 5 after %0d cycles, lock %b", cyc - t0, lock));
         for (int k = 0; k < 100 && dut.f_now == 4'd5; k++) tick();
-        check(dut.f_now == 4'd3 && lock && cyc - t0 >= 99 && cyc - t0 <= 103,
+        check(dut.f_now == 4'd3 && lock && cyc - t0 >= 163 && cyc - t0 <= 167,
               $sformatf("K10: down to F = 3 after %0d cycles, lock %b", cyc - t0, lock));
         for (int k = 0; k < 100 && dut.f_now == 4'd3; k++) tick();
-        check(dut.f_now == 4'd2 && lock && cyc - t0 >= 132 && cyc - t0 <= 136,
+        check(dut.f_now == 4'd2 && lock && cyc - t0 >= 196 && cyc - t0 <= 200,
               $sformatf("K10: down to F = 2 after %0d cycles, lock %b", cyc - t0, lock));
         for (int k = 0; k < 200 && lock; k++) tick();
         tick();
-        check(!lock && st() == S_RELOCK && cyc - t0 >= 181 && cyc - t0 <= 186,
-              $sformatf("K10: lock lost %0d cycles after the run began (4 x 33 down the ladder, 48 at F = 2)", cyc - t0));
+        check(!lock && st() == S_RELOCK && cyc - t0 >= 245 && cyc - t0 <= 250,
+              $sformatf("K10: lock lost %0d cycles after the run began (97 + 3 x 33 down the ladder, 48 at F = 2)", cyc - t0));
         bb_mode = 0;
         wait_lock(3000, got);
         repeat (300) tick();
         bb_mode = 1;
-        repeat (120) tick();                               // F = 3 from about 100: inside its 64
-        check(lock && dut.f_now == 4'd3, "K10: a run of 120 keeps lock at F = 3");
+        repeat (180) tick();                               // F = 3 from about 164 to 196
+        check(lock && dut.f_now == 4'd3, "K10: a run of 180 keeps lock at F = 3");
         bb_mode = 0;
         tick();
         check(lock && dut.f_now == 4'd3, "K16: the run's first reversal keeps F = 3");

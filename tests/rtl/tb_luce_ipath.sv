@@ -52,7 +52,7 @@ module tb_luce_ipath;
     logic        fine = 1'b0;
     logic [3:0]  f_fine = 4'd9;
     logic        gdown = 1'b0;      // no lock detector: the ladder stays at f_fine
-    wire         g_low;
+    wire         g_low, g_top;
     logic        preset_gear = 1'b0;
     logic        regear = 1'b0;
     wire  [7:0]  dac;
@@ -62,7 +62,7 @@ module tb_luce_ipath;
 
     luce_ipath dut (
         .clk(clk), .rst_n(rst_n), .bb(bb), .hold(hold), .load(load), .preset(preset),
-        .preset_gear(preset_gear), .regear(regear), .f_lock(f_lock), .fine(fine), .f_fine(f_fine), .gdown(gdown), .g_low(g_low),
+        .preset_gear(preset_gear), .regear(regear), .f_lock(f_lock), .fine(fine), .f_fine(f_fine), .gdown(gdown), .g_low(g_low), .g_top(g_top),
         .dac(dac), .acc(acc), .f_now(f_now), .bb_q(bb_q), .gear(gear), .rail_lo(rail_lo), .rail_hi(rail_hi)
     );
 

@@ -978,10 +978,17 @@ reference runs below), all schematic.
   the integral path at F = 9, then F = 7 after 544 cycles, slewed far slower than the
   proportional path's offset grew, and the run of one sign past F = 7's limit was declared a loss
   while the count still read the loop on frequency. Holding a lower gear in lock instead would
-  peak the jitter transfer. Fix: in lock a run past 32 cycles steps the gear down by two each 33
-  cycles (F = 9 → 7 → 5 → 3 → 2) only while the run lasts; the run's second reversal loads the
-  midpoint of its two reversal values and returns F = 9; loss only past F = 2's limit (logic bench
-  cases k10: no loss, back within 5 ps in 0.40–0.50 µs).
+  peak the jitter transfer. Fix: in lock a long run steps the gear down by two (F = 9 → 7 → 5 → 3
+  → 2) only while the run lasts; the run's second reversal loads the midpoint of its two reversal
+  values and returns F = 9; loss only past F = 2's limit (logic bench cases k10: no loss, back
+  within 5 ps in 0.60–0.68 µs).
+- **The ladder taken after 32 cycles of one sign peaked the jitter transfer**: 1.855 dB at ss
+  (row 1.5; luce_model bench on the model bench's ss parameters, 10 ps of modulation at 1/2 LSB,
+  ratio 16). A reference phase modulated by 10 ps at 1–2 MHz gives runs of one sign of half its
+  period, 80–160 cycles, and the ladder stepped down in each. Returning at the first reversal with
+  no load was worse (2.05 dB), since the ladder's own engagement is the cause. Fix: the first step
+  waits 96 cycles (64: 1.49 dB; 96 and 128: 1.18 dB, unchanged from F = 9 alone), the next ones 32;
+  ±5 mV at ss then recovers in 0.68 µs (0.80 µs with 128).
 - **The ladder's bottom at F = 3 lost lock at ±10 mV at tt** (8.8 LSB: about 1.3 LSB down the
   ladder to F = 3, then 8 LSB in F = 3's 64 cycles). Fix: the ladder goes on to F = 2 (48 cycles,
   12 LSB); ±10 mV at ss (16.2 LSB) still loses lock and relocks, 0.88 µs after the step (printed,

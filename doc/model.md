@@ -437,7 +437,7 @@ GROUP` runs one group while working.
 | band steps with the loop closed, each corner, the band legs at 0, ±1, ±3 σ of the 7 → 8 step (their most likely combination for it); a temperature drift at 0.4 LSB/µs up through 7 → 8 and down through 8 → 7, and back and forth ±(overlap + 5 LSB) around the step (first-fill, then learned entries) | per step: open cycles 0, lock kept, no band search or reach, peak phase error within the design's bound (φ(E) = E·LSB·T_ref/(kvp·Icp·(R + Rref)), E = 64 LSB first fill, 16 learned); preset error, longest run, cycles back within 5 ps and the entry learned printed | C4, E2 |
 | tt, band 9 → 10, the table's entry set to the ring's true step (as if learned) | as above; the transistor comparison's model figure | C4 |
 | supply steps ±0.5, ±1, ±2 mV and DAC carries of 0 and −0.3 LSB drifted through at 0.05 LSB/µs, in lock at F = 9, each corner, noiseless and two noise seeds | lock kept (the ladder's gear-downs counted); the ring moved by the intended LSB (within 20 % and four standard errors) | E1, C7 |
-| a 35 mV supply step at ss, both signs | lock low within 1100 cycles (about 180 with the ladder); the ring moved by the intended LSB | C5, C7 |
+| a 35 mV supply step at ss, both signs | lock low within 1100 cycles (about 245 with the ladder); the ring moved by the intended LSB | C5, C7 |
 | the reference stops after lock and returns 3 µs later, each corner | lock low within 20 ns of ref's last edge and held low; calibration restarts and lock returns within 8 µs; STATUS.ref_lost reads 1, and 0 after a write to CMD | C6 |
 | the worst mismatch seed's DAC table (`tests/cases/model/dac_worst_seed.txt`, written by `benches/dacmm.py --write-worst` at tt; the bench can't run without it), tt, locked 3 LSB below the largest fold's shadow, then the ring slowed at 0.5 LSB/µs by the fold's depth and 8 LSB more, through the fold in lock (F = 9) | the fold crossed, no loss of lock, lock at the end | B5 |
 | 12 random starts: corner, ratio, ring offset ±100 MHz, StrongARM offset from `sabb_sigma_s`, first write 10–110 ns | lock within 8 µs of the write, held 5 µs | — |

@@ -137,11 +137,13 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
 7. **Loss** (while locked): a window count off by ≥ 3 (|count − 64| ≥ 3), or a run of one sign
    that the integral path's lowest gear cannot follow. In lock at F = fine (9) a run of one sign
    is an offset that the integral path is still taking up (a supply step moves the ring by several
-   LSB at once), not a loss: each 33 cycles of one sign step the gear down by two, F = 9 → 7 → 5
-   → 3 → 2, and the run goes on at the faster slew; the run's first reversal ends the slewing and
+   LSB at once), not a loss: 97 cycles of one sign, then each 33 more, step the gear down by two,
+   F = 9 → 7 → 5 → 3 → 2, and the run goes on at the faster slew (the first step waits longer
+   because a reference phase modulated by 10 ps gives runs of half its period, and a ladder
+   taken on them raised the jitter transfer's peaking); the run's first reversal ends the slewing and
    its second loads the accumulator with the midpoint of the two reversal values and returns
    F = fine (design review K10, K16: held lower, F = 7 or 5 would peak the jitter transfer). Only
-   at F = 2 does a run past 2^(2+2) + 32 = 48 cycles lose lock, about 180 cycles after the run
+   at F = 2 does a run past 2^(2+2) + 32 = 48 cycles lose lock, about 245 cycles after the run
    began (a travel of about 16 LSB down the ladder). Outside lock at F = fine (F = f after a band
    step, F = 2 in acquisition) the limit is 2^(F+2) + 32 cycles (48 at F = 2, 544 at F = 7).
    Loss returns F to 2 (regear, the accumulator kept) and the loop relocks without
@@ -222,7 +224,8 @@ since lock is declared before the third gear; the worst relock after a ratio wri
 5.25 µs (ss), 5.46 µs (ff).
 
 What the fine step costs. In lock the integral path slews 2^−9 LSB a cycle, 0.61 LSB/µs. A run
-of one sign longer than 32 cycles steps the gear down by two each 33 cycles, to F = 2 (78 LSB/µs),
+of one sign longer than 96 cycles steps the gear down by two, and again each 33 cycles, to F = 2
+(78 LSB/µs),
 with lock kept ([Sequence](#sequence), step 7), and the run's end brings F = fine back with the
 midpoint load: a disturbance that F = 9 cannot follow is taken up at the ladder's slew, and lock
 is lost only when F = 2 cannot follow either. If you need F = 7's behaviour throughout, write
