@@ -991,7 +991,7 @@ reference runs below), all schematic.
   ±5 mV at ss then recovers in 0.68 µs (0.80 µs with 128).
 - **The ladder's bottom at F = 3 lost lock at ±10 mV at tt** (8.8 LSB: about 1.3 LSB down the
   ladder to F = 3, then 8 LSB in F = 3's 64 cycles). Fix: the ladder goes on to F = 2 (48 cycles,
-  12 LSB); ±10 mV at ss (16.2 LSB) still loses lock and relocks, 0.88 µs after the step (printed,
+  12 LSB); ±10 mV at ss (16.2 LSB) still loses lock and relocks, back within 5 ps 1.08 µs after the step (printed,
   no row).
 - **The decision's half-period path assumed 50 % duty** (design review K2): the retimed decision
   ran through the accumulator's multiplexer, the delta-sigma's adders and quantiser into the DAC
