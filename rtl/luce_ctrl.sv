@@ -4,6 +4,11 @@
 // reference watchdog). rst_n asserts asynchronously and is released on ref's edge through two
 // flops; fb's domain releases on its own edge. lock is the lock detector's flag while the loop is
 // closed, dropped at once by the watchdog (fb's domain) when ref stops.
+//
+// A RATIO write (design review K7): the register takes the new ratio at the write's edge, but the
+// divider's select follows it only on the edge that opens the loop (the sequencer's restart, a
+// cycle later; while the loop is open it follows at once), and lock is low from the write's own
+// edge (the restart pulse gates it). The loop is never closed at a ratio it has not locked to.
 
 `timescale 1ps/1ps
 
@@ -51,6 +56,7 @@ module luce_ctrl #(
     logic [3:0]  band_ovr, trim_ovr, state;
     logic [7:0]  dac_ovr, reach0, reach255;
     logic [2:0]  f_lock;
+    logic [1:0]  ratio;
     logic [3:0]  f_fine, f_now;
     logic [15:0] trim_diff, count, acc, preset;
     logic        cnt_start, closed, cnt_done, det_lock, loss;
@@ -58,7 +64,13 @@ module luce_ctrl #(
     logic [8:0]  cnt_win;
     logic        hold, load, regear, bb_q, gear, rail_lo, rail_hi;
 
-    assign lock = det_lock && closed && !wd_lost;
+    assign lock = det_lock && closed && !wd_lost && !restart;
+
+    // the divider's select: the register's ratio on the edge that opens the loop, or while it is open
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n)             sel <= 2'd2;
+        else if (restart || open) sel <= ratio;
+    end
 
     luce_refwd u_refwd (
         .clk(clk), .rst_n(rst_q_n), .closed(closed), .fb(fb), .lost(wd_lost), .ref_back(ref_back)
@@ -66,7 +78,7 @@ module luce_ctrl #(
 
     luce_regs u_regs (
         .clk(clk), .rst_n(rst_q_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
-        .reg_rdata(reg_rdata), .ratio(sel), .band_ovr_en(band_ovr_en), .band_ovr(band_ovr),
+        .reg_rdata(reg_rdata), .ratio(ratio), .band_ovr_en(band_ovr_en), .band_ovr(band_ovr),
         .trim_ovr_en(trim_ovr_en), .trim_ovr(trim_ovr), .dac_ovr_en(dac_ovr_en),
         .dac_ovr(dac_ovr), .f_lock(f_lock), .f_fine(f_fine), .restart(restart), .state(state),
         .lock(lock), .cal_fail(cal_fail), .gear(gear), .rail(rail_lo || rail_hi), .band(band),

@@ -19,11 +19,26 @@
 // pair's step as the accumulator before the step minus its settled value (plus for a step down),
 // taken when it lies within STEP_MIN..STEP_MAX LSB; a step whose preset was too far off to keep
 // lock still learns, at the first good window after the relock in the new band (which needs no
-// calibration), so the pair's next step uses the learned size. Calibration fills every entry
-// with STEP_0:
-// the reach's counts resolve 25-28 LSB a count at W_REACH = 128 and cannot measure a step (design
-// review E2), so the first fill is the middle of the steps that the ring's tables give over
-// bands, corners and directions (103-143 LSB at tt, ss and ff: ring bench, schematic).
+// calibration), so the pair's next step uses the learned size; only a step into the band that the
+// pair's step went to learns (any other band move, a failure or a restart clears a pending learn:
+// design review K5).
+//
+// The first step's size (design review K11, K14): the reach's counts resolve 25-28 LSB a count at
+// W_REACH = 128 and cannot measure a step, so calibration reads it from the accumulator itself.
+// When the loop first shifts its gear in band b (F = 2's midpoint load: the settled code c_b), the
+// sequencer probes the neighbour toward the nearer rail (b + 1 when c_b >= 128, else b - 1) with
+// the loop closed and the lock detector off: preset c_b -+ STEP_0, F = 2, until that band's gear
+// shift gives its settled code c_n; the pair's entry is then |c_b - c_n|, marked measured, and
+// the loop goes back to band b at c_b and on to lock. A neighbour that cannot reach the target
+// (its accumulator rails: the step is larger than c_b, or than 255.996 - c_b going down) gives no
+// step, only a bound: the entry is the larger of STEP_0 and the bound, not marked measured. The
+// far direction's entries keep STEP_0, the middle of the steps that the ring's tables give over
+// bands, corners and directions (103-143 LSB at tt, ss and ff: ring bench, schematic), and are
+// learned in service.
+//
+// Edges (design review K4, K6): a loss of lock while locked is acted on before anything else (the
+// state leaves LOCKED whenever the lock detector's lock is low), and a closed-loop band step needs
+// lock; every failure parks the ring at band 0, DAC 0 (its slowest code), the loop open.
 
 `timescale 1ps/1ps
 
@@ -35,6 +50,7 @@ module luce_seq #(
     parameter int N_BIAS   = 32,    // bias settle after reset
     parameter int N_RELOCK = 1024,  // cycles allowed for (re)lock
     parameter int N_RAIL_LK = 16,   // cycles at a rail while locked before a band step
+    parameter int N_PROBE  = 512,   // the first step's probe gives up after this many cycles
     parameter logic [15:0] STEP_0   = 16'h7B00,   // 123.0 LSB: the table's first fill
     parameter logic [15:0] STEP_MIN = 16'h2000,   // 32.0 LSB: a learned step below is not kept
     parameter logic [15:0] STEP_MAX = 16'hF800    // 248.0 LSB: nor above (the steps lie within
@@ -91,10 +107,12 @@ module luce_seq #(
 
     localparam logic [3:0] S_BIAS = 4'd0, S_SEARCH = 4'd1, S_REACH = 4'd2, S_PRESET = 4'd3,
                            S_TRIM_UP = 4'd4, S_TRIM_DN = 4'd5, S_TRIM_SET = 4'd6,
-                           S_CLOSED = 4'd7, S_LOCKED = 4'd8, S_RELOCK = 4'd9, S_FAIL = 4'd15;
+                           S_CLOSED = 4'd7, S_LOCKED = 4'd8, S_RELOCK = 4'd9, S_PROBE = 4'd10,
+                           S_FAIL = 4'd15;
 
     localparam int TRIM_TGT = (16 * W_TRIM + 50) / 100;     // round(0.16 W_TRIM): 41 at 256
-    localparam int T_MAX    = (N_RELOCK > N_BIAS) ? N_RELOCK : N_BIAS;
+    localparam int T_MAX    = (N_RELOCK > N_BIAS) ? ((N_RELOCK > N_PROBE) ? N_RELOCK : N_PROBE)
+                            : ((N_BIAS > N_PROBE) ? N_BIAS : N_PROBE);
     localparam int TW       = $clog2(T_MAX + 1);
     localparam logic [15:0] W_S = 16'(W_SEARCH), W_R = 16'(W_REACH);
     localparam logic [15:0] DAC_LO = 16'h0000, DAC_MID = 16'h8000, DAC_HI = 16'hFF00;
@@ -122,12 +140,29 @@ module luce_seq #(
     logic [3:0]    bs_p;           // its pair
     logic [15:0]   bs_acc0;        // the accumulator before it
     logic          bs_learn;       // learn at the next settled window
+    logic [3:0]    bs_to;          // the band that the step went to: only there does it learn
     logic          gear_q;
     logic [3:0]    p_sel;          // the pair of a step toward the rail: band up, band - 1 down
     logic [15:0]   step_sel;       // its step, read once: a step goes one way at a time
     logic [16:0]   pre_sel;        // acc - step up, acc + step down, one bit wider
     logic [15:0]   learnt;         // the step that the settled window shows
     logic          learn_ok;
+
+    // ---- the first step's probe during calibration (design review K11, K14) ----
+    logic          probe_due;      // probe at the loop's first gear shift after calibration
+    logic          pr_up;          // the probe's direction: toward the nearer rail
+    logic [15:0]   pr_code;        // c_b: the settled code in the calibrated band
+    logic [3:0]    pr_p;           // the probed pair
+    logic [16:0]   pr_pre;         // c_b -+ STEP_0, one bit wider
+    logic [15:0]   pr_meas;        // |c_b - c_n|
+    logic [15:0]   pr_bound;       // the bound when the neighbour cannot reach: c_b, or 255.996 - c_b
+    logic          pr_ok;
+
+    assign pr_pre   = acc[15] ? {1'b0, acc} - {1'b0, STEP_0} : {1'b0, acc} + {1'b0, STEP_0};
+    assign pr_meas  = pr_up ? pr_code - acc : acc - pr_code;
+    assign pr_ok    = (pr_up ? (pr_code >= acc) : (acc >= pr_code))
+                   && pr_meas >= STEP_MIN && pr_meas <= STEP_MAX;
+    assign pr_bound = pr_up ? pr_code : DAC_HI + 16'h00FF - pr_code;
 
     assign p_sel    = rail_hi ? band : band - 4'd1;
     assign step_sel = step_tab[(p_sel > 4'd14) ? 4'd14 : p_sel];
@@ -227,9 +262,18 @@ module luce_seq #(
         rail_cnt <= '0;
     endtask
 
+    // every failure parks the ring at its slowest code, band 0 and DAC 0, the loop open (design
+    // review K6): never left at a fast code with the serializer's clock open loop
     task automatic fail();
         idle(S_FAIL);
-        cal_fail <= 1'b1;
+        cal_fail  <= 1'b1;
+        band      <= 4'd0;
+        load      <= 1'b1;
+        preset    <= DAC_LO;
+        bs_pend   <= 1'b0;
+        bs_wide   <= 1'b0;
+        bs_learn  <= 1'b0;
+        probe_due <= 1'b0;
     endtask
 
     task automatic trim_or_close(input logic [15:0] code);
@@ -252,6 +296,7 @@ module luce_seq #(
         bs_pend   <= 1'b0;
         bs_wide   <= 1'b0;
         bs_learn  <= 1'b0;
+        probe_due <= !band_ovr_en;
         rail_mode <= 1'b0;
         steps     <= 2'd0;
         dir_set   <= 1'b0;
@@ -268,8 +313,10 @@ module luce_seq #(
     endtask
 
     task automatic step_band(input logic up);
-        band    <= up ? band + 4'd1 : band - 4'd1;
-        dir_set <= 1'b1;
+        band     <= up ? band + 4'd1 : band - 4'd1;
+        bs_learn <= 1'b0;           // a pending learn is the last closed step's, not this band's
+        bs_wide  <= 1'b0;
+        dir_set  <= 1'b1;
         dir_up  <= up;
         rsub    <= 1'b0;
         measure(S_REACH, DAC_LO);
@@ -286,10 +333,41 @@ module luce_seq #(
         bs_up    <= up;
         bs_p     <= p_sel;
         bs_acc0  <= acc;
+        bs_to    <= up ? band + 4'd1 : band - 4'd1;
         bs_wide  <= 1'b1;
         bs_learned <= step_ok[p_sel];
         bs_learn <= 1'b1;
         rail_cnt <= '0;
+    endtask
+
+    // the probe: the neighbour toward the nearer rail, from the calibrated band's settled code (acc
+    // now); the loop stays closed, the lock detector off (closed low), the band moves as the preset
+    // loads
+    task automatic probe_start();
+        state     <= S_PROBE;
+        timer     <= '0;
+        closed    <= 1'b0;
+        probe_due <= 1'b0;
+        pr_up     <= acc[15];
+        pr_code   <= acc;
+        pr_p      <= acc[15] ? band : band - 4'd1;
+        load      <= 1'b1;
+        preset    <= acc[15] ? (pr_pre[16] ? 16'h0000 : pr_pre[15:0])
+                             : (pr_pre[16] ? 16'hFFFF : pr_pre[15:0]);
+        bs_pend   <= 1'b1;
+        bs_up     <= acc[15];
+    endtask
+
+    // back to the calibrated band at its settled code, the loop closed at F = 2, lock detection on
+    task automatic probe_end();
+        state    <= S_CLOSED;
+        timer    <= '0;
+        closed   <= 1'b1;
+        rail_cnt <= '0;
+        load     <= 1'b1;
+        preset   <= pr_code;
+        bs_pend  <= 1'b1;
+        bs_up    <= !pr_up;
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -336,8 +414,13 @@ module luce_seq #(
             bs_p       <= '0;
             bs_acc0    <= '0;
             bs_learn   <= 1'b0;
+            bs_to      <= '0;
             bs_wide    <= 1'b0;
             bs_learned <= 1'b0;
+            probe_due  <= 1'b0;
+            pr_up      <= 1'b0;
+            pr_code    <= '0;
+            pr_p       <= '0;
             bstep      <= 1'b0;
             gear_q     <= 1'b0;
         end else begin
@@ -354,7 +437,7 @@ module luce_seq #(
                 bs_pend <= 1'b0;
             end
             if (bs_wide && gear && !gear_q) bs_wide <= 1'b0;     // F = 2 is over
-            if (bs_learn && settled && !bs_wide) begin
+            if (bs_learn && settled && !bs_wide && band == bs_to) begin
                 bs_learn <= 1'b0;
                 if (learn_ok) begin
                     step_tab[bs_p] <= learnt;
@@ -377,6 +460,9 @@ module luce_seq #(
             end else begin
                 rail_cnt <= '0;
             end
+
+            // the loop's first gear shift after calibration: probe now (below) or never
+            if (state == S_CLOSED && gear && !gear_q) probe_due <= 1'b0;
 
             if ((restart || ref_back) && state != S_BIAS) begin
                 start_cal();
@@ -452,8 +538,40 @@ module luce_seq #(
                         close_loop(dac_pre);
                     end
 
+                    S_PROBE: begin
+                        timer <= timer + 1'b1;
+                        if (bs_pend) begin
+                            // the band moves at this edge
+                        end else if (gear && !gear_q) begin
+                            // the neighbour's settled code (its midpoint load): the pair's step
+                            if (pr_ok) begin
+                                step_tab[pr_p] <= pr_meas;
+                                step_ok[pr_p]  <= 1'b1;
+                            end
+                            probe_end();
+                        end else if (pr_up ? rail_lo : rail_hi) begin
+                            // the neighbour cannot reach the target: a bound only
+                            if (pr_bound > STEP_0 && pr_bound <= STEP_MAX) step_tab[pr_p] <= pr_bound;
+                            probe_end();
+                        end else if (timer == TW'(N_PROBE - 1)) begin
+                            probe_end();                // no settled code: the first fill stays
+                        end
+                    end
+
                     S_CLOSED, S_LOCKED, S_RELOCK: begin
-                        if (state == S_LOCKED && !bs_pend && rail_cnt == 7'(N_RAIL_LK - 1)
+                        if (state == S_LOCKED && (loss || !lock)) begin
+                            // lock lost (design review K4: before any band step; the detector's lock
+                            // is low from the loss pulse on): F back to 2, a pending learn waits
+                            // for relock
+                            regear   <= 1'b1;
+                            state    <= S_RELOCK;
+                            timer    <= '0;
+                            bs_wide  <= 1'b0;
+                        end else if (state == S_CLOSED && probe_due && gear && !gear_q && !rail_mode
+                                     && !(acc[15] && band == 4'd15) && !(!acc[15] && band == 4'd0)) begin
+                            // the loop's first gear shift after calibration: probe the neighbour
+                            probe_start();
+                        end else if (state == S_LOCKED && lock && !bs_pend && rail_cnt == 7'(N_RAIL_LK - 1)
                             && (rail_lo || rail_hi) && !band_ovr_en
                             && !(rail_hi && band == 4'd15) && !(rail_lo && band == 4'd0)) begin
                             // locked at a rail: one band toward it, the loop kept closed
@@ -474,19 +592,13 @@ module luce_seq #(
                                     else if (timer == TW'(N_RELOCK - 1)) start_cal();
                                     else timer <= timer + 1'b1;
                                 end
-                                default: begin                  // S_LOCKED
-                                    if (loss) begin       // a pending learn waits for relock
-                                        regear   <= 1'b1;
-                                        state    <= S_RELOCK;
-                                        timer    <= '0;
-                                        bs_wide  <= 1'b0;
-                                    end
-                                end
+                                default: ;                      // S_LOCKED, lock high
                             endcase
                         end
                     end
 
-                    default: fail();                            // S_FAIL: until a write or reset
+                    S_FAIL: ;                                   // parked until a write or reset
+                    default: fail();                            // states 11-14 are not used
                 endcase
             end
         end

@@ -22,7 +22,11 @@
 // learned preset 30 LSB off lost); a long run at F = 9 stepping down to F = 7 and losing lock at
 // 2 x 545 cycles; the reference watchdog alone (fb from 0.15x to 3.5x ref, loop open and closed)
 // and in luce_ctrl (ref stopped after lock: lock low within 20 ns, the restart when ref returns,
-// STATUS.ref_lost).
+// STATUS.ref_lost); the first band step's probe during calibration (design review K11, K14: the
+// neighbour's settled code with the bench's ring settling the accumulator, both directions, and
+// a neighbour that cannot reach the target); the logic's edges of the sixth review: a loss on the
+// cycle of a rail's band step (K4), a pending learn after a two-band move (K5), every failure
+// parked at band 0, DAC 0 (K6), lock and the divider's select at a RATIO write (K7).
 // Prints "FAIL: ..." for each failed check and, last, "N passed, N failed".
 
 `timescale 1ps/1fs
@@ -391,7 +395,7 @@ module tb_luce_ctrl;
 
     localparam logic [3:0] S_BIAS = 0, S_SEARCH = 1, S_REACH = 2, S_PRESET = 3, S_TRIM_UP = 4,
                            S_TRIM_DN = 5, S_TRIM_SET = 6, S_CLOSED = 7, S_LOCKED = 8,
-                           S_RELOCK = 9, S_FAIL = 15;
+                           S_RELOCK = 9, S_PROBE = 10, S_FAIL = 15;
 
     // ---- the made-up ring ----
     real step_b = 1.057;    // a band step
@@ -400,7 +404,10 @@ module tb_luce_ctrl;
     real kp     = 0.234;    // forced-pump gain: diff = 256 kp (6 + trim)/14 counts
     real err    = 0.0;      // loop closed: fb's frequency error
     int  bb_mode = 0;       // loop closed: 0 toggle, 1 stay 0 (ring slow), 2 stay 1 (ring fast),
-                            // 3 a bang-bang loop settling at code tgt (1 while acc >= tgt)
+                            // 3 a bang-bang loop settling at code tgt (1 while acc >= tgt),
+                            // 4 the made-up ring's own bang-bang (1 while f(band, acc) is over
+                            // the target): the accumulator settles where the band meets it
+    bit  fb_dead = 1'b0;    // a dead ring: fb stops
     logic [15:0] tgt = 16'h8000;
 
     function automatic real ratio_now();
@@ -416,8 +423,14 @@ module tb_luce_ctrl;
         return (step_b ** (real'(b) - pos)) * (span ** (real'(d) / 255.0 - 0.5));
     endfunction
 
+    // the same at the accumulator's 8.8 value (the delta-sigma's mean code)
+    function automatic real m_at_acc(input logic [3:0] b, input logic [15:0] a);
+        return (step_b ** (real'(b) - pos)) * (span ** (real'(a) / 65280.0 - 0.5));
+    endfunction
+
     always begin
-        #(real'(T) / (2.0 * ratio_now())) fb = ~fb;
+        if (fb_dead) #(T);
+        else #(real'(T) / (2.0 * ratio_now())) fb = ~fb;
     end
 
     always @(posedge clk) begin
@@ -426,6 +439,7 @@ module tb_luce_ctrl;
             0:       bb = ~bb;
             1:       bb = 1'b0;
             3:       bb = (dut.acc >= tgt);
+            4:       bb = (m_at_acc(band, dut.acc) > 1.0);
             default: bb = 1'b1;
         endcase
     end
@@ -479,7 +493,7 @@ module tb_luce_ctrl;
         if (ld) begin loaded_acc = dut.acc; load_cyc = cyc; end
         if (mon) begin
             // analog controls follow the state exactly
-            if (open != !(st() == S_CLOSED || st() == S_LOCKED || st() == S_RELOCK)
+            if (open != !(st() == S_CLOSED || st() == S_LOCKED || st() == S_RELOCK || st() == S_PROBE)
                 || fup != (st() == S_TRIM_UP) || fdn != (st() == S_TRIM_DN)
                 || half != (st() == S_TRIM_UP || st() == S_TRIM_DN)
                 || dut.hold != open || cal_fail != (st() == S_FAIL) || !bias_en) begin
@@ -507,7 +521,7 @@ module tb_luce_ctrl;
     logic        lock_q = 1'b0;
     always @(posedge clk) begin : bs_monitor
         #1;
-        if (dut.closed && band != band_q) begin
+        if (dut.closed && band != band_q && st() != S_CLOSED) begin   // not the probe's return
             bs_count++;
             bs_from = acc_q;
             bs_to = dut.acc;
@@ -517,6 +531,13 @@ module tb_luce_ctrl;
         band_q = band; acc_q = dut.acc; lock_q = lock;
     end
     always @(posedge dut.wd_lost) ctrl_trips++;
+    // the band in which calibration failed: the last band before the state became FAIL (which
+    // parks the ring at band 0)
+    logic [3:0]  band_failed = 4'd0;
+    always @(posedge clk) begin
+        #1;
+        if (st() != S_FAIL) band_failed = band;
+    end
     time t_lock_fall = 0;
     always @(negedge lock) t_lock_fall = $time;
 
@@ -586,6 +607,22 @@ module tb_luce_ctrl;
         ok = 1;
     endtask
 
+    // a failed calibration parks the ring at its slowest code: band 0, DAC 0, the loop open
+    // (design review K6)
+    task automatic check_parked(input string name);
+        repeat (3) tick();
+        check(st() == S_FAIL && cal_fail && open && band == 4'd0 && dac == 8'd0 && dut.acc == 16'h0000,
+              $sformatf("K6: %s: parked at band %0d, DAC %0d, acc %h, open %b, cal_fail %b", name, band, dac,
+                        dut.acc, open, cal_fail));
+    endtask
+
+    // the pair's entry back to the first fill, unmeasured: the band-step cases below test the
+    // first fill's preset and run limit, and calibration's probe has measured the pair
+    task automatic as_first_fill(input logic [3:0] p);
+        dut.u_seq.step_tab[p] = 16'h7B00;
+        dut.u_seq.step_ok[p] = 1'b0;
+    endtask
+
     task automatic restart_cmd();
         wr(4'h5, 16'h0001);
         tick();
@@ -633,9 +670,10 @@ module tb_luce_ctrl;
         check(got && lock, "first calibration: lock with the loop closed");
         $display("first lock %0d cycles after reset's release (%.2f us; logic alone, ideal loop)",
                  cyc - t0, real'(cyc - t0) * T * 1e-6);
-        check(trace.size() == 8 && trace[0] == S_SEARCH && trace[1] == S_REACH && trace[2] == S_PRESET
+        check(trace.size() == 10 && trace[0] == S_SEARCH && trace[1] == S_REACH && trace[2] == S_PRESET
               && trace[3] == S_TRIM_UP && trace[4] == S_TRIM_DN && trace[5] == S_TRIM_SET
-              && trace[6] == S_CLOSED && trace[7] == S_LOCKED,
+              && trace[6] == S_CLOSED && trace[7] == S_PROBE && trace[8] == S_CLOSED
+              && trace[9] == S_LOCKED,
               $sformatf("first calibration: state order (%0d states entered)", trace.size()));
         foreach (trace[k]) $display("first calibration: state %0d entered %0d cycles after release",
                                     trace[k], trace_cyc[k] - t0);
@@ -670,13 +708,24 @@ module tb_luce_ctrl;
         step_b = 1.10; span = 1.05; pos = 8.6;            // band gap: 8 too slow, 9 too fast
         restart_cmd();
         calibrate("band gap", 8, -1, 3000, -1, ok);
-        check(band == 4'd9, $sformatf("band gap: fails at band 9 (%0d), no turning back", band));
+        check(band_failed == 4'd9, $sformatf("band gap: fails at band 9 (%0d), no turning back", band_failed));
+        check_parked("band gap");
         step_b = 1.057; span = 1.0748; pos = -2.0;        // every band too fast
         restart_cmd();
         calibrate("below band 0", 0, -1, 3000, -1, ok);
+        check_parked("every band too fast");
         pos = 17.0;                                       // every band too slow
         restart_cmd();
         calibrate("above band 15", 15, -1, 3000, -1, ok);
+        check_parked("every band too slow");
+        pos = 8.3; fb_dead = 1'b1;                        // a dead ring: no fb edge at all
+        restart_cmd();
+        calibrate("dead ring", 15, -1, 3000, -1, ok);
+        check_parked("dead ring");
+        fb_dead = 1'b0;
+        pos = 17.0;
+        restart_cmd();
+        calibrate("above band 15 again", 15, -1, 3000, -1, ok);
         repeat (2000) tick();
         check(st() == S_FAIL && cal_fail && open, "cal_fail holds, loop open");
 
@@ -694,8 +743,13 @@ module tb_luce_ctrl;
         wait_lock(3000, got);
         check(got, "locked before the ratio write");
         wr(4'h0, 16'h0000);                                // N = 12
-        check(sel == 2'd0, "ratio write: sel = 00 at once");
+        // 100 ps after the edge that takes the write (design review K7): lock already low, the
+        // divider still at the ratio that the loop locked to
+        check(!lock && sel == 2'd2 && !open, $sformatf("K7: 100 ps after the RATIO write: lock %b, sel %b, open %b",
+              lock, sel, open));
         tick();
+        check(sel == 2'd0 && open, $sformatf("K7: the divider takes N = 12 on the edge that opens the loop (sel %b, open %b)",
+              sel, open));
         check(open && dut.hold && !lock && st() == S_SEARCH,
               $sformatf("ratio write: restart with the loop open (open %b, lock %b, state %0d)", open, lock, st()));
         wait_lock(3000, got);
@@ -722,7 +776,9 @@ module tb_luce_ctrl;
         check(v == 16'd0, "ratio 3 refused: RATIO reads 0");
         wr(4'h0, 16'h0002);
         rd(4'h8, v);
-        check(!v[8] && sel == 2'd2, "a valid ratio write clears bad_write");
+        check(!v[8] && !lock && sel == 2'd0, "a valid ratio write clears bad_write, lock low at once");
+        tick();
+        check(sel == 2'd2 && open, "the divider takes the valid ratio as the loop opens");
         wr(4'h8, 16'hFFFF);                                // read only: no effect, no restart
         tick();
         check(st() == S_SEARCH, "sequencer restarted by the valid write");
@@ -796,8 +852,9 @@ module tb_luce_ctrl;
         bb_mode = 1;
         t0 = cyc;
         for (int k = 0; k < 5000 && st() != S_FAIL; k++) tick();
-        check(st() == S_FAIL && band == 4'd11, $sformatf("rail high, target at band 12: fails at band %0d after %0d cycles",
-              band, cyc - t0));
+        check(st() == S_FAIL && band_failed == 4'd11, $sformatf("rail high, target at band 12: fails at band %0d after %0d cycles",
+              band_failed, cyc - t0));
+        check_parked("rail high, no band reaches");
         bb_mode = 0;
         // a rail low into a band gap: no turning back to the band that railed
         step_b = 1.10; span = 1.05; pos = 8.1;
@@ -807,7 +864,8 @@ module tb_luce_ctrl;
         pos = 7.6;                                         // band 8 bottoms at 7.75, band 7 tops at 7.25
         bb_mode = 2;
         for (int k = 0; k < 5000 && st() != S_FAIL; k++) tick();
-        check(st() == S_FAIL && band == 4'd7, $sformatf("rail low into a gap: fails at band %0d", band));
+        check(st() == S_FAIL && band_failed == 4'd7, $sformatf("rail low into a gap: fails at band %0d", band_failed));
+        check_parked("rail low into a gap");
         bb_mode = 0; step_b = 1.057; span = 1.0748;
         // rail at the top band
         pos = 15.3;
@@ -816,7 +874,8 @@ module tb_luce_ctrl;
         check(got && band == 4'd15, "locked in band 15");
         bb_mode = 1;
         for (int k = 0; k < 3000 && st() != S_FAIL; k++) tick();
-        check(st() == S_FAIL && band == 4'd15, "rail high at band 15: cal_fail");
+        check(st() == S_FAIL && band_failed == 4'd15, "rail high at band 15: cal_fail");
+        check_parked("rail high at band 15");
         bb_mode = 0;
 
 
@@ -827,6 +886,7 @@ module tb_luce_ctrl;
         repeat (300) tick();
         check(got && dut.f_now == 4'd9, $sformatf("band step: locked at F = %0d", dut.f_now));
         b0 = band;
+        as_first_fill(b0);
         // the loop has drifted to 255.5; the ring stays slow: F = 9 climbs to the rail in 256
         // cycles, 16 cycles there step the band up, the loop closed, lock kept
         dut.u_ipath.u_acc.a = 18'h3FE00;
@@ -872,6 +932,7 @@ module tb_luce_ctrl;
         wait_lock(3000, got);
         repeat (300) tick();
         b0 = band; m = lock_drops;
+        as_first_fill(b0);
         dut.u_ipath.u_acc.a = 18'h3FE00;
         bb_mode = 1;
         n = bs_count;
@@ -886,6 +947,7 @@ module tb_luce_ctrl;
         bb_mode = 0;
         wait_lock(3000, got);
         repeat (300) tick();
+        as_first_fill(band);
         dut.u_ipath.u_acc.a = 18'h3FE00;
         bb_mode = 1;
         n = bs_count;
@@ -990,6 +1052,117 @@ module tb_luce_ctrl;
         calibrate("overrides off", 5, 5, 3000, -1, ok);
         wait_lock(1000, got);
         check(got, "overrides off: lock");
+
+        // ---------------- the first band step's probe (design review K11, K14) ----------------
+        // The bench's ring settles the accumulator itself (bb_mode 4), so the probe's neighbour
+        // settles at that band's own code: a band step of 104.5 LSB (step_b 1.03) lets the
+        // neighbour reach the target, one of 196.3 LSB (1.057) does not from these codes.
+        wr(4'h3, 16'h0000);
+        begin : probe_cases
+            static real sbs_p[5]  = '{1.03, 1.03, 1.03, 1.057, 1.057};
+            static real poss_p[5] = '{8.69, 8.25, 7.928, 8.3,   7.6555};
+            int dirs_seen, p_p;
+            real want, code_b;
+            bit up_p, reach_p;
+            dirs_seen = 0;
+            foreach (sbs_p[i]) begin
+                step_b = sbs_p[i]; span = 1.0748; pos = poss_p[i];
+                bb_mode = 4;
+                restart_cmd();
+                trace.delete();
+                wait_state(S_PROBE, 3000, got);
+                b0 = band;
+                tick();
+                up_p = dut.u_seq.pr_up; p_p = dut.u_seq.pr_p; code_b = real'(dut.u_seq.pr_code) / 256.0;
+                want = 255.0 * $ln(step_b) / $ln(span);
+                reach_p = up_p ? (code_b - want >= 0.5) : (code_b + want <= 255.5);
+                wait_lock(3000, got);
+                v = dut.u_seq.step_tab[p_p];
+                $display("probe: step %.1f LSB, band %0d at %.2f, toward the %s rail: pair %0d reads %.2f LSB, measured %b (%s)",
+                         want, b0, code_b, up_p ? "upper" : "lower", p_p, real'(v) / 256.0, dut.u_seq.step_ok[p_p],
+                         reach_p ? "the neighbour reaches" : "the neighbour cannot reach");
+                check(got && band == b0 && seen(S_PROBE) && p_p == (up_p ? b0 : b0 - 1) && up_p == (code_b >= 128.0),
+                      $sformatf("probe %0d: locked back in band %0d (band %0d), pair %0d toward the nearer rail", i, b0, band, p_p));
+                if (reach_p) begin
+                    check(dut.u_seq.step_ok[p_p] && rabs(real'(v) / 256.0 - want) <= 1.0,
+                          $sformatf("probe %0d: the pair's step measured %.2f LSB, the ring's %.2f", i, real'(v) / 256.0, want));
+                    dirs_seen |= up_p ? 1 : 2;
+                end else begin
+                    check(!dut.u_seq.step_ok[p_p] && v == (up_p ? dut.u_seq.pr_code : 16'hFFFF - dut.u_seq.pr_code),
+                          $sformatf("probe %0d: no reach: the entry is the bound %.2f LSB, not marked measured", i,
+                                    real'(v) / 256.0));
+                    dirs_seen |= up_p ? 4 : 8;
+                end
+            end
+            check(dirs_seen == 15, $sformatf("probe: both directions measured and bounded (%b)", dirs_seen));
+        end
+        step_b = 1.057; span = 1.0748; pos = 8.3; bb_mode = 0;
+
+        // ---------------- K4: a loss of lock on the cycle of a rail's band step ----------------
+        restart_cmd();
+        wait_lock(3000, got);
+        repeat (300) tick();
+        b0 = band;
+        pos = 9.3;                                         // the ring has drifted slow
+        // A lock window whose count is off by 3 ends on the cycle whose edge would step the band
+        // at the rail: the lock detector's loss (at the window's end) and the sequencer's 16th
+        // cycle at the rail (the next edge) meet.
+        for (int k = 0; k < 200 && !dut.cnt_done; k++) tick();
+        err = 0.05;                                        // this window counts 67
+        repeat (46) tick();
+        bb_mode = 1;                                       // the ring slow: the accumulator climbs
+        repeat (3) tick();
+        dut.u_ipath.u_acc.a = 18'h3FFFF;                   // at the upper rail from the next edge
+        n = bs_count;
+        for (int k = 0; k < 20 && !dut.loss; k++) tick();
+        err = 0.0;
+        check(dut.loss && dut.u_seq.rail_cnt == 7'd15 && st() == S_LOCKED,
+              $sformatf("K4: the loss pulse on the rail step's cycle (loss %b, %0d cycles at the rail)", dut.loss,
+                        dut.u_seq.rail_cnt));
+        tick();
+        check(st() == S_RELOCK && !lock && bs_count == n && band == b0,
+              $sformatf("K4: loss on the rail step's cycle: state %0d (want %0d), band %0d -> %0d, lock %b", st(),
+                        S_RELOCK, b0, band, lock));
+        begin : k4_watch
+            int low_run, low_max;
+            low_run = 0; low_max = 0;
+            for (int k = 0; k < 3000 && st() != S_REACH; k++) begin
+                tick();
+                low_run = (st() == S_LOCKED && !lock) ? low_run + 1 : 0;
+                if (low_run > low_max) low_max = low_run;
+            end
+            check(low_max == 0 && st() == S_REACH && band == b0 + 4'd1,
+                  $sformatf("K4: never LOCKED with lock low (longest %0d cycles); the rail steps the band with the loop open (state %0d, band %0d)",
+                            low_max, st(), band));
+        end
+        bb_mode = 0;
+        wait_lock(3000, got);
+        check(got, "K4: relocked after the open step");
+
+        // ---------------- K5: a pending learn after a two-band move ----------------
+        pos = 8.3;
+        restart_cmd();
+        wait_lock(3000, got);
+        repeat (300) tick();
+        b0 = band;
+        as_first_fill(b0);
+        pos = 10.3;                                        // the ring has drifted two bands slow
+        dut.u_ipath.u_acc.a = 18'h3FE00;
+        bb_mode = 1;                                       // the closed step to b0 + 1 misses
+        n = bs_count;
+        for (int k = 0; k < 3000 && st() != S_REACH; k++) tick();
+        check(bs_count == n + 1 && st() == S_REACH && band == b0 + 4'd2,
+              $sformatf("K5: closed step, loss, rail, open step: band %0d -> %0d (%0d closed steps)", b0, band, bs_count - n));
+        tgt = 16'hA000; bb_mode = 3;                       // the loop settles at 160.0 in band b0 + 2
+        wait_lock(3000, got);
+        repeat (600) tick();
+        v = dut.u_seq.step_tab[b0];
+        check(got && lock && band == b0 + 4'd2 && !dut.u_seq.step_ok[b0] && v == 16'h7B00,
+              $sformatf("K5: pair %0d after the relock in band %0d: %h, learned %b (want 7b00, not learned)", b0, band, v,
+                        dut.u_seq.step_ok[b0]));
+        bb_mode = 0; tgt = 16'h8000; pos = 8.3;
+        restart_cmd();
+        wait_lock(3000, got);
 
         // ---------------- monitors ----------------
         check(viol_mode == 0, $sformatf("controls follow the state: %0d cycles wrong", viol_mode));
