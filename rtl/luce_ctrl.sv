@@ -96,7 +96,7 @@ module luce_ctrl #(
         .dac_ovr_en(dac_ovr_en), .dac_ovr(dac_ovr), .cnt_start(cnt_start), .cnt_win(cnt_win),
         .closed(closed), .cnt_done(cnt_done), .cnt(count), .lock(det_lock), .loss(loss),
         .settled(settled), .bstep(bstep), .bs_wide(bs_wide), .bs_learned(bs_learned),
-        .rail_lo(rail_lo), .rail_hi(rail_hi), .gear(gear), .acc(acc), .hold(hold), .load(load), .preset(preset),
+        .rail_lo(rail_lo), .rail_hi(rail_hi), .gear(gear), .bb_q(bb_q), .acc(acc), .hold(hold), .load(load), .preset(preset),
         .regear(regear), .bias_en(bias_en), .open(open), .fup(fup), .fdn(fdn), .half(half),
         .trim(trim), .band(band), .cal_fail(cal_fail), .state(state), .reach0(reach0),
         .reach255(reach255), .trim_diff(trim_diff)

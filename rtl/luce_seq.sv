@@ -30,11 +30,20 @@
 // the loop closed and the lock detector off: preset c_b -+ STEP_0, F = 2, until that band's gear
 // shift gives its settled code c_n; the pair's entry is then |c_b - c_n|, marked measured, and
 // the loop goes back to band b at c_b and on to lock. A neighbour that cannot reach the target
-// (its accumulator rails: the step is larger than c_b, or than 255.996 - c_b going down) gives no
-// step, only a bound: the entry is the larger of STEP_0 and the bound, not marked measured. The
-// far direction's entries keep STEP_0, the middle of the steps that the ring's tables give over
-// bands, corners and directions (103-143 LSB at tt, ss and ff: ring bench, schematic), and are
-// learned in service.
+// (its accumulator rails: the step s is larger than c_b, or than 255.996 - c_b going down; call
+// that distance c) cannot settle there. Its excess d = s - c is then timed with the loop open:
+// the neighbour at its rail code (DAC 0 going up, 255 going down) runs d LSB off the target, the
+// calibrated band at the same code c LSB off the other way, and each beats against ref with a
+// period of 1/(LSB share x LSB) cycles, which the StrongARM's retimed decision shows as one rise a
+// beat (a rise: a 1 after four 0s). So d = c x (4 beats of the calibrated band) / (4 x one beat of
+// the neighbour), on the sequencer's divider, and the entry is c + d, not marked measured (the
+// lock detector keeps the first fill's run limit for it). A neighbour beat that does not end
+// within 2 x SLIP_CAP cycles of the settle (d under about 10 LSB) is taken as twice its last half
+// beat (a rise to a fall or a fall to a rise: fb's duty is 50 % at N = 12 and 16, 3/7 or 4/7 at
+// 14); with no half beat either it is only bounded from below, by the cycles since its first rise
+// (2 x SLIP_CAP without one), and d is taken as half the bound that this gives. The far direction's entries keep STEP_0,
+// the middle of the steps that the ring's tables give over bands, corners and directions
+// (103-143 LSB at tt, ss and ff: ring bench, schematic), and are learned in service.
 //
 // Edges (design review K4, K6): a loss of lock while locked is acted on before anything else (the
 // state leaves LOCKED whenever the lock detector's lock is low), and a closed-loop band step needs
@@ -51,6 +60,7 @@ module luce_seq #(
     parameter int N_RELOCK = 1024,  // cycles allowed for (re)lock
     parameter int N_RAIL_LK = 16,   // cycles at a rail while locked before a band step
     parameter int N_PROBE  = 512,   // the first step's probe gives up after this many cycles
+    parameter int SLIP_CAP = 192,   // the longest beat timed (cycles): each wait and each beat
     parameter logic [15:0] STEP_0   = 16'h7B00,   // 123.0 LSB: the table's first fill
     parameter logic [15:0] STEP_MIN = 16'h2000,   // 32.0 LSB: a learned step below is not kept
     parameter logic [15:0] STEP_MAX = 16'hF800    // 248.0 LSB: nor above (the steps lie within
@@ -84,6 +94,7 @@ module luce_seq #(
     input  logic        rail_lo,
     input  logic        rail_hi,
     input  logic        gear,        // the integral path's gear has shifted
+    input  logic        bb_q,        // the retimed StrongARM decision (the probe's beat timing)
     input  logic [15:0] acc,         // the accumulator, 8.8
     output logic        hold,
     output logic        load,
@@ -108,7 +119,7 @@ module luce_seq #(
     localparam logic [3:0] S_BIAS = 4'd0, S_SEARCH = 4'd1, S_REACH = 4'd2, S_PRESET = 4'd3,
                            S_TRIM_UP = 4'd4, S_TRIM_DN = 4'd5, S_TRIM_SET = 4'd6,
                            S_CLOSED = 4'd7, S_LOCKED = 4'd8, S_RELOCK = 4'd9, S_PROBE = 4'd10,
-                           S_FAIL = 4'd15;
+                           S_SLIP = 4'd11, S_FAIL = 4'd15;
 
     localparam int TRIM_TGT = (16 * W_TRIM + 50) / 100;     // round(0.16 W_TRIM): 41 at 256
     localparam int T_MAX    = (N_RELOCK > N_BIAS) ? ((N_RELOCK > N_PROBE) ? N_RELOCK : N_PROBE)
@@ -183,6 +194,28 @@ module luce_seq #(
     assign dv_sh  = {dv_r, dv_n[23]};
     assign dv_ge  = (dv_sh >= {1'b0, dv_d});
     assign dv_q16 = (|dv_q[23:16]) ? 16'hFFFF : dv_q[15:0];
+
+    // ---- beat timing, when the neighbour cannot reach the target ----
+    localparam int SW = $clog2(2 * SLIP_CAP + 2);
+    logic          sl_ph;          // 0: the neighbour, 1: the calibrated band
+    logic          sl_run;         // the first rise was seen
+    logic          sl_div;         // waiting for the divider
+    logic [3:0]    sl_hist;        // the last four decisions
+    logic [2:0]    sl_n;           // rises since the first
+    logic [SW-1:0] sl_k;           // cycles since the first rise
+    logic [SW-1:0] kn;             // the neighbour's beat, or half of it when it is longer than
+    logic          kn_long;        // the time timed (kn_long)
+    logic          sl_fall;
+    logic          sl_tv;          // a rise or fall was seen
+    logic [TW-1:0] sl_tl;          // when
+    logic [SW-1:0] kh;             // the last half beat: a rise to a fall or a fall to a rise
+    logic          sl_rise;
+    logic [15:0]   sl_c;           // c: the calibrated band's distance to the rail code timed
+    logic [16:0]   sl_sum;         // c + d, one bit wider
+    assign sl_rise = bb_q && (sl_hist == 4'b0000);
+    assign sl_fall = !bb_q && (sl_hist == 4'b1111);
+    assign sl_c    = pr_up ? pr_code : DAC_HI - pr_code;    // DAC 0, or DAC 255 going down
+    assign sl_sum  = {1'b0, sl_c} + {1'b0, dv_q16};
 
     // ---- search: keep the band bit while the count is <= W (band not too fast) ----
     logic [3:0] bit_m, band_kept, band_try;
@@ -358,6 +391,25 @@ module luce_seq #(
         bs_up     <= acc[15];
     endtask
 
+    // a beat timing phase with the loop open: the band as it is, the DAC at the rail code that the
+    // probe ran into
+    task automatic slip_phase(input logic ph);
+        state   <= S_SLIP;
+        timer   <= '0;
+        sl_ph   <= ph;
+        sl_run  <= 1'b0;
+        sl_n    <= '0;
+        sl_k    <= '0;
+        sl_hist <= 4'b1111;
+        sl_tv   <= 1'b0;
+        kh      <= '0;
+        load    <= 1'b1;
+        preset  <= pr_up ? DAC_LO : DAC_HI;
+        hold    <= 1'b1;
+        open    <= 1'b1;
+        closed  <= 1'b0;
+    endtask
+
     // back to the calibrated band at its settled code, the loop closed at F = 2, lock detection on
     task automatic probe_end();
         state    <= S_CLOSED;
@@ -418,6 +470,17 @@ module luce_seq #(
             bs_wide    <= 1'b0;
             bs_learned <= 1'b0;
             probe_due  <= 1'b0;
+            sl_ph      <= 1'b0;
+            sl_run     <= 1'b0;
+            sl_div     <= 1'b0;
+            sl_hist    <= 4'b1111;
+            sl_n       <= '0;
+            sl_k       <= '0;
+            kn         <= '0;
+            kn_long    <= 1'b0;
+            sl_tv      <= 1'b0;
+            sl_tl      <= '0;
+            kh         <= '0;
             pr_up      <= 1'b0;
             pr_code    <= '0;
             pr_p       <= '0;
@@ -550,11 +613,61 @@ module luce_seq #(
                             end
                             probe_end();
                         end else if (pr_up ? rail_lo : rail_hi) begin
-                            // the neighbour cannot reach the target: a bound only
+                            // the neighbour cannot reach the target: the bound now, its excess
+                            // timed with the loop open
                             if (pr_bound > STEP_0 && pr_bound <= STEP_MAX) step_tab[pr_p] <= pr_bound;
-                            probe_end();
+                            kn      <= '0;
+                            kn_long <= 1'b0;
+                            sl_div  <= 1'b0;
+                            slip_phase(1'b0);
                         end else if (timer == TW'(N_PROBE - 1)) begin
                             probe_end();                // no settled code: the first fill stays
+                        end
+                    end
+
+                    S_SLIP: begin
+                        timer   <= timer + 1'b1;
+                        sl_hist <= {sl_hist[2:0], bb_q};
+                        if (sl_run && sl_k != '1) sl_k <= sl_k + 1'b1;
+                        if (timer >= TW'(N_SETTLE) && (sl_rise || sl_fall)) begin
+                            sl_tv <= 1'b1;
+                            sl_tl <= timer;
+                            if (sl_tv) kh <= SW'(timer - sl_tl);
+                        end
+                        if (sl_div) begin
+                            if (!dv_busy) begin         // the entry: c + d
+                                if (!sl_sum[16] && sl_sum[15:0] <= STEP_MAX) step_tab[pr_p] <= sl_sum[15:0];
+                                sl_div <= 1'b0;
+                                close_loop(pr_code);
+                            end
+                        end else if (timer >= TW'(N_SETTLE) && sl_rise && !sl_run) begin
+                            sl_run <= 1'b1;             // the first rise: the beat's start
+                            sl_k   <= SW'(1);
+                        end else if (timer >= TW'(N_SETTLE) && sl_rise && !sl_ph) begin
+                            kn      <= sl_k;            // the neighbour's beat: the calibrated band
+                            kn_long <= 1'b0;
+                            band  <= pr_up ? band - 4'd1 : band + 4'd1;
+                            slip_phase(1'b1);
+                        end else if (timer >= TW'(N_SETTLE) && sl_rise && sl_n != 3'd3) begin
+                            sl_n <= sl_n + 3'd1;
+                        end else if (timer >= TW'(N_SETTLE) && sl_rise) begin
+                            // four beats of the calibrated band: d = c x 4 beats / (4 x kn)
+                            if (sl_k <= SW'(255)) begin
+                                idle(S_SLIP);
+                                sl_div <= 1'b1;
+                                divide(24'(sl_c) * 24'(sl_k[7:0]), kn_long ? 16'(kn) << 3 : 16'(kn) << 2);
+                            end else begin
+                                close_loop(pr_code);    // too slow a beat: the bound stays
+                            end
+                        end else if (timer == TW'(N_SETTLE + 2 * SLIP_CAP)) begin
+                            if (!sl_ph) begin           // no beat within the cap: d is small
+                                kn      <= (kh != '0) ? kh : sl_run ? sl_k : SW'(2 * SLIP_CAP);
+                                kn_long <= 1'b1;
+                                band    <= pr_up ? band - 4'd1 : band + 4'd1;
+                                slip_phase(1'b1);
+                            end else begin
+                                close_loop(pr_code);    // no beat of the calibrated band: the bound
+                            end
                         end
                     end
 

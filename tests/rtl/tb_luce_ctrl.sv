@@ -24,7 +24,8 @@
 // and in luce_ctrl (ref stopped after lock: lock low within 20 ns, the restart when ref returns,
 // STATUS.ref_lost); the first band step's probe during calibration (design review K11, K14: the
 // neighbour's settled code with the bench's ring settling the accumulator, both directions, and
-// a neighbour that cannot reach the target); the logic's edges of the sixth review: a loss on the
+// a neighbour that cannot reach the target, whose excess the open ring's beats give); the logic's
+// edges of the sixth review: a loss on the
 // cycle of a rail's band step (K4), a pending learn after a two-band move (K5), every failure
 // parked at band 0, DAC 0 (K6), lock and the divider's select at a RATIO write (K7).
 // Prints "FAIL: ..." for each failed check and, last, "N passed, N failed".
@@ -395,7 +396,7 @@ module tb_luce_ctrl;
 
     localparam logic [3:0] S_BIAS = 0, S_SEARCH = 1, S_REACH = 2, S_PRESET = 3, S_TRIM_UP = 4,
                            S_TRIM_DN = 5, S_TRIM_SET = 6, S_CLOSED = 7, S_LOCKED = 8,
-                           S_RELOCK = 9, S_PROBE = 10, S_FAIL = 15;
+                           S_RELOCK = 9, S_PROBE = 10, S_SLIP = 11, S_FAIL = 15;
 
     // ---- the made-up ring ----
     real step_b = 1.057;    // a band step
@@ -406,7 +407,8 @@ module tb_luce_ctrl;
     int  bb_mode = 0;       // loop closed: 0 toggle, 1 stay 0 (ring slow), 2 stay 1 (ring fast),
                             // 3 a bang-bang loop settling at code tgt (1 while acc >= tgt),
                             // 4 the made-up ring's own bang-bang (1 while f(band, acc) is over
-                            // the target): the accumulator settles where the band meets it
+                            // the target): the accumulator settles where the band meets it; with
+                            // the loop open, fb's level at ref's edge (the beat of an open ring)
     bit  fb_dead = 1'b0;    // a dead ring: fb stops
     logic [15:0] tgt = 16'h8000;
 
@@ -433,13 +435,15 @@ module tb_luce_ctrl;
         else #(real'(T) / (2.0 * ratio_now())) fb = ~fb;
     end
 
-    always @(posedge clk) begin
+    always @(posedge clk) begin : decision
+        logic fb_edge;
+        fb_edge = fb;                       // fb's level at ref's rising edge: the StrongARM
         #(D);
         case (bb_mode)
             0:       bb = ~bb;
             1:       bb = 1'b0;
             3:       bb = (dut.acc >= tgt);
-            4:       bb = (m_at_acc(band, dut.acc) > 1.0);
+            4:       bb = open ? fb_edge : (m_at_acc(band, dut.acc) > 1.0);
             default: bb = 1'b1;
         endcase
     end
@@ -1059,10 +1063,10 @@ module tb_luce_ctrl;
         // neighbour reach the target, one of 196.3 LSB (1.057) does not from these codes.
         wr(4'h3, 16'h0000);
         begin : probe_cases
-            static real sbs_p[5]  = '{1.03, 1.03, 1.03, 1.057, 1.057};
-            static real poss_p[5] = '{8.69, 8.25, 7.928, 8.3,   7.6555};
+            static real sbs_p[6]  = '{1.03, 1.03, 1.03, 1.057, 1.057, 1.057};
+            static real poss_p[6] = '{8.69, 8.25, 7.928, 8.3,   7.6555, 8.1455};
             int dirs_seen, p_p;
-            real want, code_b;
+            real want, code_b, tol;
             bit up_p, reach_p;
             dirs_seen = 0;
             foreach (sbs_p[i]) begin
@@ -1088,9 +1092,15 @@ module tb_luce_ctrl;
                           $sformatf("probe %0d: the pair's step measured %.2f LSB, the ring's %.2f", i, real'(v) / 256.0, want));
                     dirs_seen |= up_p ? 1 : 2;
                 end else begin
-                    check(!dut.u_seq.step_ok[p_p] && v == (up_p ? dut.u_seq.pr_code : 16'hFFFF - dut.u_seq.pr_code),
-                          $sformatf("probe %0d: no reach: the entry is the bound %.2f LSB, not marked measured", i,
-                                    real'(v) / 256.0));
+                    // the excess timed by the beats with the loop open: within 2 LSB when a whole
+                    // beat was timed (this ring's LSB share falls 2 % over 150 LSB: its curve is
+                    // exponential); a beat longer than the time timed is taken from a half beat or,
+                    // with none, only bounded, below 1/(2 SLIP_CAP x LSB share), and half of that
+                    // is taken: within that half (4.6 LSB of this ring) and 1 LSB
+                    tol = dut.u_seq.kn_long ? 1.0 + 255.0 / (4.0 * real'(dut.u_seq.SLIP_CAP) * $ln(span)) : 2.0;
+                    check(!dut.u_seq.step_ok[p_p] && seen(S_SLIP) && rabs(real'(v) / 256.0 - want) <= tol,
+                          $sformatf("probe %0d: no reach: the beats give %.2f LSB (neighbour's beat %0d, half %b), the ring's %.2f, not marked measured",
+                                    i, real'(v) / 256.0, dut.u_seq.kn, dut.u_seq.kn_long, want));
                     dirs_seen |= up_p ? 4 : 8;
                 end
             end
