@@ -11,9 +11,12 @@
 
 Prints `failures = N` (failed checks of the logic bench that its list of known misses,
 tests/cases/model/logic_misses.txt, does not name), `listed_misses = N` (those it names, printed
-with their reasons on stderr), `checks = N` (the logic bench's checks) and `unknown_outputs = N`
-(outputs left unknown after reset). Exits
-non-zero when either could not run (a build that fails, a crash, a missing file or a missing
+with their reasons on stderr), `checks = N` (the logic bench's checks), `first_step_near_ps = X`
+and `first_step_far_ps = X` (the largest |phase error| of the first closed-loop band step after
+calibration toward the rail nearer to the calibrated code, whose step calibration measures, and
+toward the far one, learned in service: the band-step cases over the legs at 0, +-1 and +-3 sigma
+and the three corners' fits; model) and `unknown_outputs = N` (outputs left unknown after reset).
+Exits non-zero when either could not run (a build that fails, a crash, a missing file or a missing
 figure), never with a figure of zero in its place.
   python3 benches/logic.py [--params-dir DIR]
 """
@@ -43,6 +46,12 @@ def figure(text, name):
     return int(m[-1]) if m else None
 
 
+def figure_real(text, name):
+    """The value of `name = X` (a decimal number) in text, or None."""
+    m = re.findall(rf"^{name} = (-?\d+(?:\.\d+)?)\s*$", text, re.M)
+    return float(m[-1]) if m else None
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--params-dir", help="folder of params_{tt,ss,ff}.txt (default tests/cases/model)")
@@ -55,6 +64,7 @@ def main():
     if rc == 0:
         rc, _ = run(["cmake", "--build", BUILD, "--target", "logic_bench", "-j", "2"])
     failures = listed = checks = None
+    steps = {}
     if rc != 0:
         step("the build failed")
     else:
@@ -66,8 +76,10 @@ def main():
         failures = figure(out, "failures")
         listed = figure(out, "listed_misses")
         checks = figure(out, "checks")
-        if rc != 0 or failures is None or listed is None or checks is None:
-            step(f"the logic bench could not run (exit {rc})")
+        for side in ("near", "far"):
+            steps[side] = figure_real(out, f"first_step_{side}_ps")
+        if rc != 0 or failures is None or listed is None or checks is None or None in steps.values():
+            step(f"the logic bench could not run (exit {rc}), or a figure is missing")
             failures = None
 
     step("running the logic's Icarus reset test")
@@ -85,6 +97,8 @@ def main():
         print(f"failures = {failures}")
         print(f"listed_misses = {listed}")
         print(f"checks = {checks}")
+        for side in ("near", "far"):
+            print(f"first_step_{side}_ps = {steps[side]:.1f}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
     return 0 if ok else 1

@@ -10,7 +10,9 @@
 // drift through a rail (B4); band steps with the loop closed, the band legs at 0, ±1 and ±3 σ of
 // the 7 -> 8 step's mismatch, a drift to each rail and back and forth around the step (C4, E2),
 // and one step with the table's entry set to the ring's true step (the transistor comparison's
-// model figure); small supply steps and DAC carries in lock at F = 9, noiseless and with two
+// model figure); the first band step after calibration toward the rail nearer to the calibrated
+// code, whose step calibration measures, and toward the far one (K11, K14: the figures
+// first_step_near_ps and first_step_far_ps, the largest |phase error| over the legs and corners); small supply steps and DAC carries in lock at F = 9, noiseless and with two
 // noise seeds, each supply case checking that the ring moved by the intended LSB (E1, C5, C7); a
 // 35 mV step at ss losing lock within about 1100 cycles (C5); the reference stopping and coming
 // back (C6); the worst DAC fold (B5); random starts.
@@ -25,7 +27,8 @@
 // search or reach, the peak |phase error| within the bound of its entry (first fill or learned).
 //
 // stdout: `failures = N` (misses not on the list, and 1 when the bench could not run), `checks =
-// N`, `listed_misses = N`; `partial = 1` when --only ran one group of cases.
+// N`, `listed_misses = N`, `first_step_near_ps = X` and `first_step_far_ps = X` (ps, when every
+// case of the band-step group gave its step); `partial = 1` when --only ran one group of cases.
 //   logic_bench [--params-dir DIR] [--dac-table FILE] [--misses FILE] [--only GROUP]
 // Exit 0 when every case ran (whatever it found), 1 when one could not run, 2 on a bad option.
 #include <algorithm>
@@ -565,7 +568,8 @@ struct Placed {
     bool ok = false;
     std::string why;
 };
-void place(Placed& pl, const Params& p, const LegArray& e, int band, double code, const Noise& nz = {}) {
+void place(Placed& pl, const Params& p, const LegArray& e, int band, double code, const Noise& nz = {},
+           bool any_band = false) {
     pl.target = 16 * p.f_ref_hz;
     pl.d.c = pl.target - curve_hz(p, e, band, code);
     pl.loop = std::make_unique<Loop>(p, Logic::ctrl, nz);
@@ -579,7 +583,7 @@ void place(Placed& pl, const Params& p, const LegArray& e, int band, double code
     }
     pl.loop->run_until(pl.loop->now() + 3e-6, recorder(*pl.loop, pl.tr, pl.steps));
     pl.steps.clear();
-    if (pl.tr.c.back().band != band || !pl.tr.c.back().lock) {
+    if ((pl.tr.c.back().band != band && !any_band) || !pl.tr.c.back().lock) {
         pl.why = fmt("calibration chose band %.0f (lock %.0f), not band %.0f", pl.tr.c.back().band, pl.tr.c.back().lock, band);
         return;
     }
@@ -602,17 +606,62 @@ std::string legs_text(const Params& p, double n, const LegArray& e) {
            fmt("the 7 -> 8 step %.1f LSB (nominal %.1f), overlap %.1f LSB", step, nom, 255.996 - step);
 }
 
+// The first closed-loop band step after calibration (design review K11, K14): the largest |phase
+// error| over the cases whose drift goes toward the rail nearer to the calibrated code (the
+// direction whose step calibration measures) and over those toward the far rail (learned in
+// service; printed beside it), with the case that gave each. A case that gave no step leaves its
+// figure unknown: the figure is then not printed and the bench cannot run.
+struct FirstStep {
+    double peak[2] = {0, 0};  // [0] toward the nearer rail, [1] the far one
+    std::string worst[2];
+    int cases[2] = {0, 0}, missing[2] = {0, 0};
+    void add(bool near, const std::string& name, bool got, double pk) {
+        const int i = near ? 0 : 1;
+        ++cases[i];
+        if (!got) {
+            ++missing[i];
+            return;
+        }
+        if (pk >= peak[i]) peak[i] = pk, worst[i] = name;
+    }
+};
+FirstStep first_step;
+
+// The figure's own check: the worst case whichever order the cases come in, its name, a case with
+// no step counted as missing, a side with no case left empty.
+void first_step_selftest(Ledger& lg) {
+    FirstStep a, b, c;
+    a.add(true, "x", true, 10e-12), a.add(true, "y", true, 20e-12);
+    b.add(true, "y", true, 20e-12), b.add(true, "x", true, 10e-12);
+    c.add(false, "x", true, 10e-12), c.add(false, "y", false, 0);
+    const bool ok = a.peak[0] == 20e-12 && a.worst[0] == "y" && b.peak[0] == 20e-12 && b.worst[0] == "y" &&
+                    a.cases[1] == 0 && c.missing[1] == 1 && c.cases[1] == 2 && c.peak[1] == 10e-12;
+    lg.check(ok, "selftest/first_step", "the first step's figure: worst of 10 and 20 ps in both orders, a case without a step");
+}
+
 // (a) A temperature drift at the corner's drift_hz_per_c to a rail, up (band 7 -> 8) or down
-// (band 8 -> 7), 10 LSB past it at 0.4 LSB/us, then 15 us more.
-void bs_drift(Ledger& lg, const Corner& k, double n, bool up) {
-    const std::string name = "bs/" + k.name + fmt("/%+.0fs/", n) + (up ? "up" : "down");
+// (band 8 -> 7), 10 LSB past it at 0.4 LSB/us, then 15 us more. The loop is placed in band 7 at
+// code 160 going up (toward the nearer rail), in band 8 at 170 going down (toward the far one),
+// or, with `near_top7`, the target put at band 7's code 250 and calibration left to choose: band
+// 7, or band 8 when the reach steps up to it, and the drift goes toward the rail nearer to the
+// calibrated code (across the 7 -> 8 step from band 7, or from band 8 below mid-code).
+void bs_drift(Ledger& lg, const Corner& k, double n, bool up, bool near_top7 = false) {
+    const std::string name = "bs/" + k.name + fmt("/%+.0fs/", n) + (near_top7 ? "near" : up ? "up" : "down");
     const Params& p = k.p;
     const LegArray e = legs_7to8(p, n);
-    const int band = up ? 7 : 8;
+    int band = up ? 7 : 8;
+    const double code = near_top7 ? 250 : up ? 160 : 170;
+    bool near = (code >= 128) == up;
     Placed pl;
-    place(pl, p, e, band, up ? 160 : 170);
+    place(pl, p, e, near_top7 ? 7 : band, code, {}, near_top7);
+    if (near_top7 && pl.ok) {
+        band = pl.tr.c.back().band;
+        up = pl.tr.mean_acc(pl.tr.at(pl.loop->now() - 1e-6)) >= 128;
+        near = true;
+    }
     if (!pl.ok) {
         lg.check(false, name, "no lock to start from: " + pl.why);
+        first_step.add(near, name, false, 0);
         return;
     }
     Loop& loop = *pl.loop;
@@ -632,12 +681,16 @@ void bs_drift(Ledger& lg, const Corner& k, double n, bool up) {
     for (std::size_t i = from; i < pl.tr.c.size(); ++i) opened += pl.tr.c[i].open;
     if (pl.steps.size() != 1) {
         lg.check(false, name + "/one_step", fmt("%.0f band steps (one expected), %.0f open cycles", double(pl.steps.size()), opened));
-        if (pl.steps.empty()) return;
+        if (pl.steps.empty()) {
+            first_step.add(near, name, false, 0);
+            return;
+        }
     }
     const BandStep& s = pl.steps[0];
     auto g = [&](double t) { return pl.target - pl.d.at(t); };
     const StepFig f = step_figures(pl.tr, s, p, e, g, pl.tr.c.size());
     check_step(lg, name, s, f, loop.band_step(std::min(s.from, s.to)));
+    first_step.add(near, name, std::abs(s.to - s.from) == 1 && s.to - s.from == (up ? 1 : -1), f.peak);
 }
 
 // (b) Back and forth around the 7 -> 8 step: up to 5 LSB past band 7's top (a first-fill step
@@ -1185,10 +1238,12 @@ int main(int argc, char** argv) {
                 for (double rate : {2.0, 0.4}) b4_drift(lg, k, rate);
         }
         if (on("bs")) {
-            std::fprintf(stderr, "-- band steps with the loop closed, the band legs' mismatch (C4, E2)\n");
+            std::fprintf(stderr, "-- band steps with the loop closed, the band legs' mismatch (C4, E2, K11, K14)\n");
+            first_step_selftest(lg);
             for (const auto& k : ks)
                 for (double n : {0.0, 1.0, -1.0, 3.0, -3.0}) {
                     for (bool up : {true, false}) bs_drift(lg, k, n, up);
+                    bs_drift(lg, k, n, true, true);
                     bs_back_forth(lg, k, n);
                 }
             bs_true_step(lg, tt);
@@ -1244,6 +1299,14 @@ int main(int argc, char** argv) {
     std::fprintf(stderr, "logic_bench: %d checks, %zu missed: %zu listed, %zu failures\n", lg.checks, lg.misses.size(),
                  listed, failed);
     std::printf("failures = %zu\nchecks = %d\nlisted_misses = %zu\n", failed + could_not_run, lg.checks, listed);
+    // the first closed-loop band step after calibration (ps, model), when every case gave its step
+    const char* side[2] = {"near", "far"};
+    for (int i = 0; i < 2; ++i) {
+        if (first_step.cases[i] == 0) continue;
+        std::fprintf(stderr, "first band step toward the %s rail: %d cases, %d without a step; worst %.1f ps (%s)\n", side[i],
+                     first_step.cases[i], first_step.missing[i], first_step.peak[i] * 1e12, first_step.worst[i].c_str());
+        if (first_step.missing[i] == 0) std::printf("first_step_%s_ps = %.1f\n", side[i], first_step.peak[i] * 1e12);
+    }
     if (!only.empty()) std::printf("partial = 1\n");
     return could_not_run;
 }

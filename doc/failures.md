@@ -970,3 +970,35 @@ reference runs below), all schematic.
   negative base's magnitude, so the fit's cubic term in vprop - vbref kept its sign below vbref.
   Fix: the powers written out as products; the fit's points and the deck's reading checked on the
   same vprop (4.5925 GHz at vbref - 103 mV, the transistor ring 4.5928).
+
+## Control logic: the first band step and the sequencer's edges (design review K4–K7, K11, K14)
+
+- **The first closed-loop band step preset from a constant.** Calibration filled every entry of the
+  band-step table with 123 LSB; with the band legs at +3 sigma the 7 -> 8 step is 186.6 LSB at ff and
+  the first step up held up to 403.9 ps of phase error (logic bench, model, tree 20cec09). A reach
+  count cannot give the step (26 LSB a count at W = 128). Fix: at the loop's first gear shift after
+  calibration the sequencer probes the neighbour toward the nearer rail at F = 2 with the lock
+  detector off, and the pair's step is the difference of the two settled codes (the gear shift's
+  midpoint loads).
+- **The probed neighbour could not reach the target.** Where the calibrated code lies closer to the
+  rail than the pair's step (the step up larger than the code: tt and ff at +3 sigma from code 160,
+  ff at -1 sigma from band 8's 130), the neighbour's accumulator rails and no settled code exists;
+  the bound it gives left the first step 7–26 LSB off, 33–147 ps (logic bench, model). Fix: the
+  neighbour at its rail code and the calibrated band at the same code run open loop, and the
+  ratio of their beats against ref (the retimed decision's rises) gives the excess: 0.6 to 3.4 LSB
+  off, the worst first step toward the nearer rail 23.0 ps (ss, +3 sigma, a settled-code step).
+- **A loss on the cycle of a rail's band step was dropped** (K4). The band-step branch came first
+  and `if (loss)` lay in its else: the Icarus bench's window off by 3, ending on the rail's 16th
+  cycle, left the sequencer in LOCKED with lock low for its 3000 watched cycles while the band
+  stepped on to 14. Fix: LOCKED leaves on the lock detector's lock low before anything else, and a
+  closed band step needs lock.
+- **A band step learned after a two-band move** (K5). A closed step that missed, a loss, a rail and
+  an open step on: the pair learned 96 LSB from the relock two bands on (Icarus bench). Fix: any
+  other band move, a failure or a restart clears the pending learn, and a step learns only in the
+  band it went to.
+- **A failed calibration left the ring fast** (K6): at the failing band with the DAC at 255 (band
+  15 or 0, 9, 11 or 7 in the Icarus bench's failures). Fix: every failure loads band 0, DAC 0.
+- **Lock stayed high at a new ratio for a cycle** (K7): the divider's select followed the register
+  at the write's edge, the restart a cycle later. Fix: the select takes the ratio on the edge that
+  opens the loop, and the restart pulse gates lock from the write's edge (Icarus bench: lock low
+  and the select unchanged 100 ps after the write, the new select with the loop open an edge on).

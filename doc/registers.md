@@ -2,8 +2,9 @@
 
 `luce_ctrl` (rtl/) runs Luce from reset to lock. It counts fb against ref to choose the ring's
 band, checks that the DAC can reach the target from that band, trims the pump for the loop's gain,
-presets the DAC, closes the loop and watches lock; while locked it steps the band with the loop
-closed when a drift takes the DAC to a rail, and it drops lock when the reference stops. You
+presets the DAC, closes the loop, measures the step to the neighbouring band toward the nearer
+DAC rail and watches lock; while locked it steps the band with the loop closed when a drift takes
+the DAC to a rail, and it drops lock when the reference stops. You
 drive it through sixteen 16-bit registers. Everything runs on ref (312.5 MHz) except the fb edge
 counter, which runs on fb and crosses into ref as a Gray code, and the reference watchdog, which
 runs on fb and watches a Gray count of ref's edges.
@@ -23,10 +24,10 @@ runs on fb and watches a Gray count of ref's edges.
 | fup, fdn, half | out | 1 each | pump forced up / down, at half current, in the trim windows |
 | trim | out | 4 | pump trim: Icp = Icp8·(6 + trim)/14 |
 | band | out | 4 | ring band, higher is faster |
-| sel | out | 2 | divider: 00 N = 12, 01 N = 14, 10 N = 16 (the RATIO register) |
+| sel | out | 2 | divider: 00 N = 12, 01 N = 14, 10 N = 16: the RATIO register, taken on the edge that opens the loop after a write (see Restart) |
 | dac | out | 8 | DAC code from the integral path's dithered delta-sigma (luce_dsm): the accumulator's nearest code m, or m ± 1 (a 16-bit LFSR moves the quantiser's threshold by ±5/8 LSB, the error register keeps the undithered error, so the mean code is the accumulator's value; no dither while the loop is open; the LFSR and error register reload at each accumulator load: design review H3, H8) |
-| lock | out | 1 | locked (only while the loop is closed and ref runs) |
-| cal_fail | out | 1 | calibration found no band that reaches the target |
+| lock | out | 1 | locked (only while the loop is closed and ref runs; low from the edge that takes a write to 0x0–0x5) |
+| cal_fail | out | 1 | calibration found no band that reaches the target; the ring is parked at band 0, DAC 0 |
 | ref_lost | out | 1 | as STATUS.ref_lost |
 
 Every output to the analog blocks (bias_en, open, fup, fdn, half, trim, band, sel, dac) is a flop
@@ -69,7 +70,11 @@ Addresses 0x6, 0x7, 0xE and 0xF read 0. Writes to 0x6–0xF change nothing and r
 
 **Restart.** Any accepted write to 0x0–0x5 restarts the sequencer in the next cycle, with the
 new value in force, the loop open (open = 1, the accumulator held) and lock low, from state 1
-(or, with BAND_OVR on, from state 3). This is what a ratio change needs: at the new ratio the
+(or, with BAND_OVR on, from state 3). Lock falls on the edge that takes the write (the restart
+pulse gates it), and the divider's select takes a new RATIO only on the next edge, the one that
+opens the loop (while the loop is open, sel follows RATIO a cycle late): the loop is never closed
+at a ratio that it has not locked to, and lock is never high while the divider runs at a new
+ratio (design review K7). This is what a ratio change needs: at the new ratio the
 ring is off by up to 12 %, and a loop left closed would beat in short bang-bang runs that never
 trip the run-length loss. A write during bias settle (state 0) takes effect when calibration
 starts. A refused RATIO write (3) does not restart: nothing has changed.
@@ -85,17 +90,26 @@ starts. A refused RATIO write (3) does not restart: nothing has changed.
 | 4 | TRIM_UP | open | pump forced up at Icp/2, one window of W = 256 | 5 |
 | 5 | TRIM_DN | open | pump forced down at Icp/2, one window of W = 256 | 6 or 7 |
 | 6 | TRIM_SET | open | new trim code (24-cycle divider) | 7 |
-| 7 | CLOSED | closed | loop closed at F = 2 from the preset; waits for lock | 8; 1 (no lock); 2 or 15 (rail) |
+| 7 | CLOSED | closed | loop closed at F = 2 from the preset; at its first gear shift after calibration, the probe; waits for lock | 10; 8; 1 (no lock); 2 or 15 (rail) |
 | 8 | LOCKED | closed | locked; a rail steps the band with the loop closed and stays here | 9; 15 (rail at band 0 or 15) |
 | 9 | RELOCK | closed | lock lost: F back to 2, waiting for lock again | 8; 1 (no lock); 2 or 15 (rail) |
-| 15 | FAIL | open | cal_fail = 1, until a register write or reset | 1 |
+| 10 | PROBE | closed, lock detection off | the neighbouring band toward the nearer rail at F = 2: its settled code gives the pair's step | 7; 11 (the neighbour's accumulator rails) |
+| 11 | SLIP | open | the neighbour and the calibrated band at the rail code, their beats against ref timed | 7 |
+| 15 | FAIL | open | cal_fail = 1, the ring parked at band 0, DAC 0, until a register write or reset | 1 |
 
 In every state but 0, ref_back (the reference back after a stop) restarts from state 1 as a
 register write does.
 
-States 10–14 are not used; the sequencer treats them as FAIL. In states 1–6 the PFD is held
-(open = 1) and the accumulator holds a loaded code; fup and fdn are 1 only in states 4 and 5, and
-half in both.
+States 12–14 are not used; the sequencer treats them as FAIL. In states 1–6 and 11 the PFD is
+held (open = 1) and the accumulator holds a loaded code; fup and fdn are 1 only in states 4 and 5,
+and half in both. lock is low in states 10 and 11 (the lock detector is off).
+
+**Failure.** Every way into FAIL (no band reaches the target, a band gap, a dead ring, a rail with
+no band that way, BAND_OVR at a rail) parks the ring at its slowest code, band 0 and DAC 0, with
+the loop open, so the serializer's clock is never left open loop at a fast code (design review
+K6: before, the ring stayed at the band that failed with the DAC at 255, up to about 35 % over
+5 GHz at ff). REACH and STATUS still tell why: the reach counts are those of the band that
+failed.
 
 ## Sequence
 
@@ -129,6 +143,30 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
 5. **Close** (state 7): the accumulator is loaded with the preset at F = 2 (gear 0), hold and open
    go low. luce_ipath shifts to F = f after four bang-bang reversals, and steps at F = fine while
    lock is high ([Gears](#gears)).
+5a. **The first band step's size** (states 10 and 11; design review K11, K14). The reach's counts
+   resolve 25–28 LSB a count at W = 128 and cannot measure a band step (a preset δ LSB off holds
+   about 5.6·δ ps on the proportional path), so calibration reads it from the accumulator. At the
+   loop's first gear shift after calibration (not after a rail's band step, nor with BAND_OVR),
+   the accumulator holds the settled code c_b of the calibrated band b (the midpoint load). The
+   sequencer then probes the neighbour toward the nearer rail (b + 1 when c_b ≥ 128, else b − 1;
+   none at band 15 or 0) with the loop closed and the lock detector off (state 10): preset
+   c_b ∓ 123.0, F = 2, the band moving on the edge that loads it, until that band's gear shift
+   gives its settled code c_n. The pair's entry is |c_b − c_n|, marked learned, when it lies within
+   32–248 LSB. The loop then goes back to band b at c_b (state 7) and on to lock.
+   The neighbour cannot reach the target when the step is larger than c_b going up (or than
+   255.996 − c_b going down): its accumulator rails. The step is then c + d, c = c_b (255 − c_b
+   going down) and d the neighbour's excess beyond its rail code, timed with the loop open (state
+   11): the neighbour at DAC 0 (255 going down), then band b at the same code, each run open loop
+   and beat against ref, the retimed decision rising once a beat (a 1 after four 0s). A beat of
+   K cycles is a frequency offset of 1/K, so d = c × (four beats of band b) / (4 × the neighbour's
+   beat), on the sequencer's divider. A neighbour beat that does not end within 2 × 192 cycles of
+   the 16-cycle settle (d under about 10 LSB) is taken as twice its last half beat (fb's duty is
+   50 % at N = 12 and 16, 3/7 or 4/7 at 14), or, with no half beat, d as half the bound that the
+   time timed gives. Such an entry is not marked learned: its first step keeps the first fill's
+   run limit. The probe gives up after 512 cycles (the entry keeps 123.0).
+   The other entries keep 123.0 and are learned in service. The probe costs about 0.3–0.6 µs of
+   lock time (logic bench, model: cold starts 4.79–5.04 µs against 4.42–4.62 µs before); a timed
+   neighbour up to about 2 µs more (6.40 µs at ff, N = 12, the logic bench's random start 5).
 6. **Lock** (luce_lockdet, states 7–9): the counter runs back-to-back windows of N_LOCKWIN = 64
    cycles. At the end of a window, lock is declared when over that window the accumulator's
    integer code spanned ≤ 3, there were at least two reversals of the retimed decision, the
@@ -144,7 +182,11 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
    a new calibration (state 9). Only when lock does not come within N_RELOCK = 1024 cycles
    (3.3 µs) of closing or of a loss does calibration restart from state 1.
 8. **Band step while locked** (state 8): the accumulator at 0 or 0xFFFF for N_RAIL_LK = 16
-   cycles steps the band one toward the rail without opening the loop or dropping lock. On one
+   cycles steps the band one toward the rail without opening the loop or dropping lock. It needs
+   lock: a loss comes first, and in state 8 the sequencer leaves for state 9 whenever the lock
+   detector's lock is low, so a loss on the cycle of a band step is never dropped (design review
+   K4: before, the band-step branch was taken first and the loss lay in its else, holding state 8
+   with lock low). On one
    edge the sequencer raises load with the new band's preset; on the next the band output moves
    as the integral path loads it, so the band bits and the DAC's code change on the same
    reference edge. The preset keeps the frequency: acc − step[b] going up from band b, acc +
@@ -158,12 +200,14 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
    window, then F = fine. At that window the table learns the pair's step: the accumulator before
    the step minus its settled value (the other way for a step down), kept when it lies within
    32–248 LSB. A step whose preset was too far off to keep lock learns at the first good window
-   after the relock, which needs no calibration. Calibration fills every
-   entry with 123.0 LSB: the reach's counts resolve 25–28 LSB a count at W = 128 and cannot
-   measure a step (design review E2), so the first fill is the middle of the steps that the
-   ring's tables give over bands, corners and directions (103–143 LSB at tt, ss and ff: ring
-   bench, schematic, 2026-12-23). At band 0 or 15, or with BAND_OVR on, there is no band to step to: after 64
-   cycles at the rail, FAIL.
+   after the relock, which needs no calibration, but only in the band that the step went to: any
+   other band move (a rail's band step with the loop open, another closed step), a failure or a
+   restart clears the pending learn (design review K5: a closed step that missed, then a rail and
+   an open step on to the next band, had the pair learn from the relock two bands on).
+   Calibration fills every entry with 123.0 LSB, the middle of the steps that the ring's tables
+   give over bands, corners and directions (103–143 LSB at tt, ss and ff: ring bench, schematic,
+   2026-12-23), and measures the entry toward the nearer rail (step 5a). At band 0 or 15, or with
+   BAND_OVR on, there is no band to step to: after 64 cycles at the rail, FAIL.
 9. **Rail before lock** (states 7 and 9): the accumulator at 0 or 0xFFFF for 64 cycles steps the
    band one toward the rail (0xFFFF: band + 1), counts its reach with the loop open, presets and
    closes again, without a new search or trim. Its neighbour steps go only the same way (at most
@@ -239,9 +283,12 @@ reset's release:
 | trim, 2 × (16 + 256 + 2) | 548 | 1.75 µs |
 | trim divider | 25 | 0.08 µs |
 | **loop closed** | **1252** | **4.01 µs** |
-| lock declared (stand-in loop: first window of 64) | 67 | 0.21 µs |
+| first gear shift, the probe and back (stand-in loop: the neighbour settles at once) | 14 | 0.04 µs |
+| lock declared (stand-in loop: first window of 64) | 131 | 0.42 µs |
 
-The logic's own share is 4.01 µs to closing the loop. The architecture's lock-time budget
+The logic's own share is 4.01 µs to closing the loop. The probe's acquisition in the neighbour
+(the stand-in loop's takes none) and a timed neighbour's beats come from the loop model: see
+step 5a of [Sequence](#sequence). The architecture's lock-time budget
 (Luce — architecture and budgets, Lock-time budget; about 4.3 µs) adds to the windows the integral
 path's acquisition at F = 2 (≤ 28 LSB, ≤ 0.4 µs, not simulated here) and the gear shift
 and lock detection (about 0.3 µs), giving about 4.7 µs from reset, within the design's 5 µs. A
