@@ -985,7 +985,7 @@ reference runs below), all schematic.
   ff at -1 sigma from band 8's 130), the neighbour's accumulator rails and no settled code exists;
   the bound it gives left the first step 7–26 LSB off, 33–147 ps (logic bench, model). Fix: the
   neighbour at its rail code and the calibrated band at the same code run open loop, and the
-  ratio of their beats against ref (the retimed decision's rises) gives the excess: 0.6 to 3.4 LSB
+  ratio of their beats against ref (the retimed decision's rises) gives the excess: 0.7 to 3.4 LSB
   off, the worst first step toward the nearer rail 23.0 ps (ss, +3 sigma, a settled-code step).
 - **A loss on the cycle of a rail's band step was dropped** (K4). The band-step branch came first
   and `if (loss)` lay in its else: the Icarus bench's window off by 3, ending on the rail's 16th
