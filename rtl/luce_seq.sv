@@ -161,19 +161,15 @@ module luce_seq #(
 
     // ---- the first step's probe during calibration (design review K11, K14) ----
     logic          probe_due;      // probe at the loop's first gear shift after calibration
-    logic          pr_up;          // the probe's direction: toward the nearer rail
-    logic [15:0]   pr_code;        // c_b: the settled code in the calibrated band
-    logic [3:0]    pr_p;           // the probed pair
+    // The probe keeps its direction in bs_up, its pair in bs_p and c_b in bs_acc0: a probe and a
+    // closed-loop step's learn never overlap (a learn is pending only from a step while locked,
+    // and every way back to calibration clears it), so the learn's |bs_acc0 - acc| gives the
+    // probe's |c_b - c_n| too.
     logic [16:0]   pr_pre;         // c_b -+ STEP_0, one bit wider
-    logic [15:0]   pr_meas;        // |c_b - c_n|
     logic [15:0]   pr_bound;       // the bound when the neighbour cannot reach: c_b, or 255.996 - c_b
-    logic          pr_ok;
 
     assign pr_pre   = acc[15] ? {1'b0, acc} - {1'b0, STEP_0} : {1'b0, acc} + {1'b0, STEP_0};
-    assign pr_meas  = pr_up ? pr_code - acc : acc - pr_code;
-    assign pr_ok    = (pr_up ? (pr_code >= acc) : (acc >= pr_code))
-                   && pr_meas >= STEP_MIN && pr_meas <= STEP_MAX;
-    assign pr_bound = pr_up ? pr_code : DAC_HI + 16'h00FF - pr_code;
+    assign pr_bound = bs_up ? bs_acc0 : DAC_HI + 16'h00FF - bs_acc0;
 
     assign p_sel    = rail_hi ? band : band - 4'd1;
     assign step_sel = step_tab[(p_sel > 4'd14) ? 4'd14 : p_sel];
@@ -214,8 +210,28 @@ module luce_seq #(
     logic [16:0]   sl_sum;         // c + d, one bit wider
     assign sl_rise = bb_q && (sl_hist == 4'b0000);
     assign sl_fall = !bb_q && (sl_hist == 4'b1111);
-    assign sl_c    = pr_up ? pr_code : DAC_HI - pr_code;    // DAC 0, or DAC 255 going down
+    assign sl_c    = bs_up ? bs_acc0 : DAC_HI - bs_acc0;    // DAC 0, or DAC 255 going down
     assign sl_sum  = {1'b0, sl_c} + {1'b0, dv_q16};
+    // c x (cycles since the first rise) is summed in the idle divider's dividend, c added once a
+    // cycle as sl_k counts, so the four beats' product is ready at the fourth rise with no
+    // multiplier (sl_k <= 255 there: c x sl_k < 2^24)
+
+    // ---- the step table's one write port: a learn after a closed-loop step, or the probe's
+    // entry (its measured step, the bound, or c + d), always to pair bs_p ----
+    logic          tab_we;         // write step[bs_p]
+    logic          tab_ok;         // and mark it measured
+    logic [15:0]   tab_wd;
+    logic          pr_rail;        // the probed neighbour's accumulator at the rail it ran into
+    assign pr_rail = bs_up ? rail_lo : rail_hi;
+    assign tab_ok  = learn_ok
+                  && ((bs_learn && settled && !bs_wide && band == bs_to)
+                      || (state == S_PROBE && !bs_pend && gear && !gear_q));
+    assign tab_we  = tab_ok
+                  || (state == S_PROBE && !bs_pend && !(gear && !gear_q) && pr_rail
+                      && pr_bound > STEP_0 && pr_bound <= STEP_MAX)
+                  || (state == S_SLIP && sl_div && !dv_busy && !sl_sum[16] && sl_sum[15:0] <= STEP_MAX);
+    assign tab_wd  = (state == S_SLIP) ? sl_sum[15:0]
+                   : (state == S_PROBE && !(gear && !gear_q)) ? pr_bound : learnt;
 
     // ---- search: keep the band bit while the count is <= W (band not too fast) ----
     logic [3:0] bit_m, band_kept, band_try;
@@ -381,9 +397,8 @@ module luce_seq #(
         timer     <= '0;
         closed    <= 1'b0;
         probe_due <= 1'b0;
-        pr_up     <= acc[15];
-        pr_code   <= acc;
-        pr_p      <= acc[15] ? band : band - 4'd1;
+        bs_acc0   <= acc;
+        bs_p      <= acc[15] ? band : band - 4'd1;
         load      <= 1'b1;
         preset    <= acc[15] ? (pr_pre[16] ? 16'h0000 : pr_pre[15:0])
                              : (pr_pre[16] ? 16'hFFFF : pr_pre[15:0]);
@@ -404,7 +419,7 @@ module luce_seq #(
         sl_tv   <= 1'b0;
         kh      <= '0;
         load    <= 1'b1;
-        preset  <= pr_up ? DAC_LO : DAC_HI;
+        preset  <= bs_up ? DAC_LO : DAC_HI;
         hold    <= 1'b1;
         open    <= 1'b1;
         closed  <= 1'b0;
@@ -417,9 +432,9 @@ module luce_seq #(
         closed   <= 1'b1;
         rail_cnt <= '0;
         load     <= 1'b1;
-        preset   <= pr_code;
+        preset   <= bs_acc0;
         bs_pend  <= 1'b1;
-        bs_up    <= !pr_up;
+        bs_up    <= !bs_up;
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -481,9 +496,6 @@ module luce_seq #(
             sl_tv      <= 1'b0;
             sl_tl      <= '0;
             kh         <= '0;
-            pr_up      <= 1'b0;
-            pr_code    <= '0;
-            pr_p       <= '0;
             bstep      <= 1'b0;
             gear_q     <= 1'b0;
         end else begin
@@ -500,13 +512,9 @@ module luce_seq #(
                 bs_pend <= 1'b0;
             end
             if (bs_wide && gear && !gear_q) bs_wide <= 1'b0;     // F = 2 is over
-            if (bs_learn && settled && !bs_wide && band == bs_to) begin
-                bs_learn <= 1'b0;
-                if (learn_ok) begin
-                    step_tab[bs_p] <= learnt;
-                    step_ok[bs_p]  <= 1'b1;
-                end
-            end
+            if (bs_learn && settled && !bs_wide && band == bs_to) bs_learn <= 1'b0;
+            if (tab_we) step_tab[bs_p] <= tab_wd;       // start_cal's fill below comes after
+            if (tab_ok) step_ok[bs_p]  <= 1'b1;
 
             // divider step
             if (dv_busy) begin
@@ -607,15 +615,11 @@ module luce_seq #(
                             // the band moves at this edge
                         end else if (gear && !gear_q) begin
                             // the neighbour's settled code (its midpoint load): the pair's step
-                            if (pr_ok) begin
-                                step_tab[pr_p] <= pr_meas;
-                                step_ok[pr_p]  <= 1'b1;
-                            end
+                            // |c_b - c_n| when it lies within STEP_MIN..STEP_MAX (the write port)
                             probe_end();
-                        end else if (pr_up ? rail_lo : rail_hi) begin
-                            // the neighbour cannot reach the target: the bound now, its excess
-                            // timed with the loop open
-                            if (pr_bound > STEP_0 && pr_bound <= STEP_MAX) step_tab[pr_p] <= pr_bound;
+                        end else if (pr_rail) begin
+                            // the neighbour cannot reach the target: the bound now (the write
+                            // port, when it lies above STEP_0), its excess timed with the loop open
                             kn      <= '0;
                             kn_long <= 1'b0;
                             sl_div  <= 1'b0;
@@ -629,24 +633,25 @@ module luce_seq #(
                         timer   <= timer + 1'b1;
                         sl_hist <= {sl_hist[2:0], bb_q};
                         if (sl_run && sl_k != '1) sl_k <= sl_k + 1'b1;
+                        if (sl_run && !sl_div) dv_n <= dv_n + 24'(sl_c);   // c x sl_k
                         if (timer >= TW'(N_SETTLE) && (sl_rise || sl_fall)) begin
                             sl_tv <= 1'b1;
                             sl_tl <= timer;
                             if (sl_tv) kh <= SW'(timer - sl_tl);
                         end
                         if (sl_div) begin
-                            if (!dv_busy) begin         // the entry: c + d
-                                if (!sl_sum[16] && sl_sum[15:0] <= STEP_MAX) step_tab[pr_p] <= sl_sum[15:0];
+                            if (!dv_busy) begin         // the entry c + d (the write port)
                                 sl_div <= 1'b0;
-                                close_loop(pr_code);
+                                close_loop(bs_acc0);
                             end
                         end else if (timer >= TW'(N_SETTLE) && sl_rise && !sl_run) begin
                             sl_run <= 1'b1;             // the first rise: the beat's start
                             sl_k   <= SW'(1);
+                            dv_n   <= 24'(sl_c);
                         end else if (timer >= TW'(N_SETTLE) && sl_rise && !sl_ph) begin
                             kn      <= sl_k;            // the neighbour's beat: the calibrated band
                             kn_long <= 1'b0;
-                            band  <= pr_up ? band - 4'd1 : band + 4'd1;
+                            band  <= bs_up ? band - 4'd1 : band + 4'd1;
                             slip_phase(1'b1);
                         end else if (timer >= TW'(N_SETTLE) && sl_rise && sl_n != 3'd3) begin
                             sl_n <= sl_n + 3'd1;
@@ -655,18 +660,18 @@ module luce_seq #(
                             if (sl_k <= SW'(255)) begin
                                 idle(S_SLIP);
                                 sl_div <= 1'b1;
-                                divide(24'(sl_c) * 24'(sl_k[7:0]), kn_long ? 16'(kn) << 3 : 16'(kn) << 2);
+                                divide(dv_n, kn_long ? 16'(kn) << 3 : 16'(kn) << 2);
                             end else begin
-                                close_loop(pr_code);    // too slow a beat: the bound stays
+                                close_loop(bs_acc0);    // too slow a beat: the bound stays
                             end
                         end else if (timer == TW'(N_SETTLE + 2 * SLIP_CAP)) begin
                             if (!sl_ph) begin           // no beat within the cap: d is small
                                 kn      <= (kh != '0) ? kh : sl_run ? sl_k : SW'(2 * SLIP_CAP);
                                 kn_long <= 1'b1;
-                                band    <= pr_up ? band - 4'd1 : band + 4'd1;
+                                band    <= bs_up ? band - 4'd1 : band + 4'd1;
                                 slip_phase(1'b1);
                             end else begin
-                                close_loop(pr_code);    // no beat of the calibrated band: the bound
+                                close_loop(bs_acc0);    // no beat of the calibrated band: the bound
                             end
                         end
                     end

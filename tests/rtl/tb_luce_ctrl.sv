@@ -1077,7 +1077,7 @@ module tb_luce_ctrl;
                 wait_state(S_PROBE, 3000, got);
                 b0 = band;
                 tick();
-                up_p = dut.u_seq.pr_up; p_p = dut.u_seq.pr_p; code_b = real'(dut.u_seq.pr_code) / 256.0;
+                up_p = dut.u_seq.bs_up; p_p = dut.u_seq.bs_p; code_b = real'(dut.u_seq.bs_acc0) / 256.0;
                 want = 255.0 * $ln(step_b) / $ln(span);
                 reach_p = up_p ? (code_b - want >= 0.5) : (code_b + want <= 255.5);
                 wait_lock(3000, got);
