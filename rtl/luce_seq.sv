@@ -197,13 +197,13 @@ module luce_seq #(
     logic          sl_run;         // the first rise was seen
     logic          sl_div;         // waiting for the divider
     logic [3:0]    sl_hist;        // the last four decisions
-    logic [2:0]    sl_n;           // rises since the first
+    logic [1:0]    sl_n;           // rises since the first (three at most)
     logic [SW-1:0] sl_k;           // cycles since the first rise
     logic [SW-1:0] kn;             // the neighbour's beat, or half of it when it is longer than
     logic          kn_long;        // the time timed (kn_long)
     logic          sl_fall;
     logic          sl_tv;          // a rise or fall was seen
-    logic [TW-1:0] sl_tl;          // when
+    logic [SW-1:0] sl_dt;          // cycles since it (mod 2^SW: a half beat timed is < 2^SW)
     logic [SW-1:0] kh;             // the last half beat: a rise to a fall or a fall to a rise
     logic          sl_rise;
     logic [15:0]   sl_c;           // c: the calibrated band's distance to the rail code timed
@@ -494,7 +494,7 @@ module luce_seq #(
             kn         <= '0;
             kn_long    <= 1'b0;
             sl_tv      <= 1'b0;
-            sl_tl      <= '0;
+            sl_dt      <= '0;
             kh         <= '0;
             bstep      <= 1'b0;
             gear_q     <= 1'b0;
@@ -636,8 +636,10 @@ module luce_seq #(
                         if (sl_run && !sl_div) dv_n <= dv_n + 24'(sl_c);   // c x sl_k
                         if (timer >= TW'(N_SETTLE) && (sl_rise || sl_fall)) begin
                             sl_tv <= 1'b1;
-                            sl_tl <= timer;
-                            if (sl_tv) kh <= SW'(timer - sl_tl);
+                            sl_dt <= SW'(1);
+                            if (sl_tv) kh <= sl_dt;
+                        end else begin
+                            sl_dt <= sl_dt + 1'b1;
                         end
                         if (sl_div) begin
                             if (!dv_busy) begin         // the entry c + d (the write port)
@@ -653,8 +655,8 @@ module luce_seq #(
                             kn_long <= 1'b0;
                             band  <= bs_up ? band - 4'd1 : band + 4'd1;
                             slip_phase(1'b1);
-                        end else if (timer >= TW'(N_SETTLE) && sl_rise && sl_n != 3'd3) begin
-                            sl_n <= sl_n + 3'd1;
+                        end else if (timer >= TW'(N_SETTLE) && sl_rise && sl_n != 2'd3) begin
+                            sl_n <= sl_n + 2'd1;
                         end else if (timer >= TW'(N_SETTLE) && sl_rise) begin
                             // four beats of the calibrated band: d = c x 4 beats / (4 x kn)
                             if (sl_k <= SW'(255)) begin

@@ -159,7 +159,9 @@ counts fb's rising edges over W ref cycles. At the target the count is W (fb = r
    11): the neighbour at DAC 0 (255 going down), then band b at the same code, each run open loop
    and beat against ref, the retimed decision rising once a beat (a 1 after four 0s). A beat of
    K cycles is a frequency offset of 1/K, so d = c × (four beats of band b) / (4 × the neighbour's
-   beat), on the sequencer's divider. A neighbour beat that does not end within 2 × 192 cycles of
+   beat), on the sequencer's divider; the product c × (cycles since band b's first rise) is summed
+   in the divider's dividend, c once a cycle, so it is ready at the fourth rise with no multiplier.
+   A neighbour beat that does not end within 2 × 192 cycles of
    the 16-cycle settle (d under about 10 LSB) is taken as twice its last half beat (fb's duty is
    50 % at N = 12 and 16, 3/7 or 4/7 at 14), or, with no half beat, d as half the bound that the
    time timed gives. Such an entry is not marked learned: its first step keeps the first fill's
