@@ -987,6 +987,21 @@ reference runs below), all schematic.
   neighbour at its rail code and the calibrated band at the same code run open loop, and the
   ratio of their beats against ref (the retimed decision's rises) gives the excess: 0.7 to 3.4 LSB
   off, the worst first step toward the nearer rail 23.0 ps (ss, +3 sigma, a settled-code step).
+- **The probe took the logic from 5902 to 8582 cells** (flow bench, routed: 803.75 to 1103.7 µm²),
+  and the flow's CPU grows with the cells. The beat timing's c × (four beats) was a 16 × 8
+  multiply, and the band-step table took four writers (a learn, the probe's step, its bound and
+  its c + d), each a 16-bit mux on all 15 entries. Fix: the product summed in the idle divider's
+  dividend, c once a cycle as the beats are counted (ready at the fourth rise, no cycle added);
+  one write port into the table; the probe's direction, pair and code kept in the closed step's
+  registers (a probe and a learn never overlap); the half beat timed by a 9-bit counter. 7149
+  cells, 943.24 µm² (flow bench, tree a9a99e9); the Icarus bench's log and the logic bench's
+  figures are unchanged.
+- **The half-period path missed setup by 13.3 ps at slow** (flow bench, tree e37daa3: 6946 cells,
+  bb_q retimed on ref's falling edge through the accumulator and the delta-sigma into dac[6]),
+  with no change on that path: the sequencer's cells moved its placement and repair. The next
+  tree (a9a99e9: the half beat's counter and a two-bit rise count in the sequencer, nothing on
+  that path) met it by 37.7 ps, so the slack moved 51 ps between two netlists that differ only in
+  the sequencer. Fix owed: margin on the path itself.
 - **A loss on the cycle of a rail's band step was dropped** (K4). The band-step branch came first
   and `if (loss)` lay in its else: the Icarus bench's window off by 3, ending on the rail's 16th
   cycle, left the sequencer in LOCKED with lock low for its 3000 watched cycles while the band
