@@ -11,13 +11,17 @@
 
 Prints `failures = N` (failed checks of the logic bench that its list of known misses,
 tests/cases/model/logic_misses.txt, does not name), `listed_misses = N` (those it names, printed
-with their reasons on stderr), `checks = N` (the logic bench's checks), `unknown_outputs = N`
-(outputs left unknown after reset), and the supply-step figures of the logic bench (design
-review K10): `supply_step_recover_us` (the worst time, after a ±5 mV supply step at tt, ss and
-ff, until the phase stays within ±5 ps of its mean with lock held; a loss counts the whole 8 us
-run) and for each corner and step of ±5 and ±10 mV its largest phase offset, recovery and
-losses (`supply_CORNER_p5_peak_ps`, `..._recover_us`, `..._losses`; m for minus). Exits
-non-zero when either could not run (a build that fails, a crash, a missing file or a missing
+with their reasons on stderr), `checks = N` (the logic bench's checks), `first_step_near_ps = X`
+and `first_step_far_ps = X` (the largest |phase error| of the first closed-loop band step after
+calibration toward the rail nearer to the calibrated code, whose step calibration measures, and
+toward the far one, learned in service: the band-step cases over the legs at 0, +-1 and +-3 sigma
+and the three corners' fits; model), `unknown_outputs = N` (outputs left unknown after reset), and
+the supply-step figures of the logic bench (design review K10): `supply_step_recover_us` (the
+worst time, after a ±5 mV supply step at tt, ss and ff, until the phase stays within ±5 ps of its
+mean with lock held; a loss counts the whole 8 us run) and for each corner and step of ±5 and
+±10 mV its largest phase offset, recovery and losses (`supply_CORNER_p5_peak_ps`,
+`..._recover_us`, `..._losses`; m for minus). Exits non-zero when either could not run (a build
+that fails, a crash, a missing file or a missing
 figure), never with a figure of zero in its place.
   python3 benches/logic.py [--params-dir DIR]
 """
@@ -63,6 +67,12 @@ def supply_figures(text):
     return out
 
 
+def figure_real(text, name):
+    """The value of `name = X` (a decimal number) in text, or None."""
+    m = re.findall(rf"^{name} = (-?\d+(?:\.\d+)?)\s*$", text, re.M)
+    return float(m[-1]) if m else None
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--params-dir", help="folder of params_{tt,ss,ff}.txt (default tests/cases/model)")
@@ -75,6 +85,7 @@ def main():
     if rc == 0:
         rc, _ = run(["cmake", "--build", BUILD, "--target", "logic_bench", "-j", "2"])
     failures = listed = checks = supply = None
+    steps = {}
     if rc != 0:
         step("the build failed")
     else:
@@ -89,8 +100,11 @@ def main():
         supply = supply_figures(out)
         if supply is None:
             step("the logic bench printed no complete set of supply-step figures")
-        if rc != 0 or failures is None or listed is None or checks is None or supply is None:
-            step(f"the logic bench could not run (exit {rc})")
+        for side in ("near", "far"):
+            steps[side] = figure_real(out, f"first_step_{side}_ps")
+        if (rc != 0 or failures is None or listed is None or checks is None or supply is None
+                or None in steps.values()):
+            step(f"the logic bench could not run (exit {rc}), or a figure is missing")
             failures = None
 
     step("running the logic's Icarus reset test")
@@ -108,6 +122,8 @@ def main():
         print(f"failures = {failures}")
         print(f"listed_misses = {listed}")
         print(f"checks = {checks}")
+        for side in ("near", "far"):
+            print(f"first_step_{side}_ps = {steps[side]:.1f}")
         for name, v in supply.items():
             print(f"{name} = {v:.4f}")
     if unknown is not None:
