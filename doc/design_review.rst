@@ -632,8 +632,14 @@ against the recorded figures (K13 to K17). Rows marked "Not built yet" stand on
      - The StrongARM decision's path closes by 22 ps at slow in half a reference period, with 50 %
        duty assumed.
      - timing at the slow corner
-     - Not built yet (``logic_edges``).
-     - Flow bench with the reference's duty range in the SDC's waveform.
+     - The integral path works out the accumulator's and the delta-sigma's next state for both
+       decisions from ref's rising edge; the retimed decision only selects one at the registers.
+       The SDC states 50 % and adds uncertainty to the half-cycle paths so that each is timed in
+       45 % of the period, for setup and hold (a reference of 45-55 % duty).
+     - Flow bench with that SDC (the old RTL under it misses setup on the decision's path, the new
+       meets it); Icarus equivalence case in ``tb_luce_ipath`` (the old path, generated from the
+       earlier tree by ``tests/rtl/prev_ipath.sh``, beside the new over random decisions with
+       carries, code for code).
    * - K3
      - DAC and band bits reach the ring unaligned; a skew t at the 127/128 carry kicks the phase
        by about 0.038·t.
@@ -643,28 +649,39 @@ against the recorded figures (K13 to K17). Rows marked "Not built yet" stand on
    * - K4
      - A loss of lock on the cycle of a closed-loop band step is dropped.
      - lock never regained
-     - Not built yet (``logic_edges``).
-     - Icarus case: loss on the rail-step cycle.
+     - LOCKED acts on the lock detector's lock low before anything else, and a closed-loop band
+       step needs lock.
+     - Icarus case in ``tb_luce_ctrl``: a count off by three ends on the rail step's cycle (fails
+       on the earlier tree, held LOCKED with lock low).
    * - K5
      - A band step learns the wrong size after a two-band move.
      - lock lost at the next band step
-     - Not built yet (``logic_edges``).
-     - Icarus case of that sequence.
+     - Any other band move, a failure or a restart clears a pending learn, and a step learns only
+       in the band it went to.
+     - Icarus case in ``tb_luce_ctrl``: closed step missed, loss, rail, open step two bands on
+       (fails on the earlier tree).
    * - K6
      - A failed calibration parks the ring at DAC 255.
      - overclocked downstream logic
-     - Not built yet (``logic_edges``).
-     - Icarus cases of each failure.
+     - Every failure parks the ring at band 0, DAC 0; the register map says so.
+     - Icarus cases in ``tb_luce_ctrl``, one a failure: a gap between bands, every band too fast,
+       too slow, a dead ring, a rail with no band, a rail into a gap, a rail at band 15 (each fails
+       on the earlier tree).
    * - K7
      - A ratio write while locked leaves lock high for a cycle at the new ratio.
      - false lock for 3.2 ns
-     - Not built yet (``logic_edges``).
-     - Icarus case sampling lock after the write.
+     - Lock falls on the write's own edge; the divider's select takes the new ratio on the edge
+       that opens the loop, one edge after the write.
+     - Icarus case in ``tb_luce_ctrl`` sampling lock and the select 100 ps after a RATIO write
+       (fails on the earlier tree).
    * - K8
      - The fb → ref Gray bus is held to ref's period, longer than fb's; fb's period was stated
        from a slower ring than the factorial's fastest.
      - latent mis-count
-     - Not built yet (``logic_edges``).
+     - The SDC holds the Gray bus into ref's flops to 1.4 ns of data path plus 100 ps for fb's
+       tree skew (1.5 ns); fb to the output ports keeps ref's period (a status level). fb's
+       period is stated from the factorial's fastest ring at N = 12; the flow bench reads fb's
+       skew on the routed design and counts an overrun as setup slack.
      - Flow bench.
    * - K9
      - The output clock's duty follows the ring's asymmetric edges.
@@ -675,13 +692,18 @@ against the recorded figures (K13 to K17). Rows marked "Not built yet" stand on
    * - K10
      - A 5 mV supply step at ss loses lock.
      - lock flag drops on supply noise
-     - Not built yet (``supply_step``).
-     - Logic bench cases at ±5 and ±10 mV.
+     - A run of one sign in lock steps the integral gear down (F = 9 → 7 → 5 → 3 → 2, the first
+       step after 96 cycles, then every 33); lock is lost only when a run outlasts F = 2's limit,
+       on a lost count or at a rail.
+     - Logic bench cases ``k10`` at ±5 and ±10 mV at tt, ss and ff and the row
+       ``supply_step_recovery`` (fails on the earlier tree: a loss at ss).
    * - K11
      - The first closed-loop band step presets from a constant and jumps up to 404 ps.
      - phase hit in service
-     - Not built yet (``first_band_step``; ``bandstep``).
-     - Logic bench: first band step at ±3σ legs; ``make bandstep`` on the resized legs.
+     - Calibration measures the step toward the nearer rail (K14); the far direction is learned
+       in service and its first step still presets from the first fill (printed, no row).
+     - Logic bench's near cases and the row ``first_band_step``; ``make bandstep`` on the resized
+       legs (``bandstep``).
    * - K12
      - The bias block sets most of the ring's noise; the jitter row keeps 6.6 %.
      - margin of a binding row
@@ -690,8 +712,12 @@ against the recorded figures (K13 to K17). Rows marked "Not built yet" stand on
    * - K14
      - A first band step measured from reach counts cannot meet its bound.
      - row not achievable as planned
-     - Not built yet (``first_band_step``): the step read from the accumulator.
-     - Logic bench: both directions printed.
+     - At the first gear shift after calibration the sequencer tries the neighbour toward the
+       nearer rail closed at F = 2 and takes the difference of the two settled codes; a neighbour
+       that cannot reach the target gives the step from the two bands' beat periods against ref,
+       open loop at the rail code.
+     - Logic bench: ``first_step_near_ps`` (row) and ``first_step_far_ps`` printed; Icarus probe
+       cases in ``tb_luce_ctrl`` (both directions, neighbours that cannot reach).
    * - K15
      - The duty-cycle corrector cannot be judged by a settling run at every point.
      - row unjudgeable
@@ -700,8 +726,12 @@ against the recorded figures (K13 to K17). Rows marked "Not built yet" stand on
    * - K16
      - Holding a lower integral gear in lock peaks.
      - peaking in service
-     - Not built yet (``supply_step``).
-     - Logic bench supply-step cases.
+     - The lower gears hold only while the run lasts: the run's first reversal stops the
+       stepping, the second loads the midpoint of the two reversal values (C3's rule, which needs
+       both) and returns F to 9. A first step after 32 cycles peaked over the row at ss, so it
+       waits 96.
+     - Model bench's peaking at ss on the new logic; ``tb_luce_ctrl`` checks the return to
+       F = 9.
    * - K17
      - A retiming bank on ref's rising edge races the logic's launch.
      - hold race
