@@ -19,11 +19,35 @@
 // pair's step as the accumulator before the step minus its settled value (plus for a step down),
 // taken when it lies within STEP_MIN..STEP_MAX LSB; a step whose preset was too far off to keep
 // lock still learns, at the first good window after the relock in the new band (which needs no
-// calibration), so the pair's next step uses the learned size. Calibration fills every entry
-// with STEP_0:
-// the reach's counts resolve 25-28 LSB a count at W_REACH = 128 and cannot measure a step (design
-// review E2), so the first fill is the middle of the steps that the ring's tables give over
-// bands, corners and directions (103-143 LSB at tt, ss and ff: ring bench, schematic).
+// calibration), so the pair's next step uses the learned size; only a step into the band that the
+// pair's step went to learns (any other band move, a failure or a restart clears a pending learn:
+// design review K5).
+//
+// The first step's size (design review K11, K14): the reach's counts resolve 25-28 LSB a count at
+// W_REACH = 128 and cannot measure a step, so calibration reads it from the accumulator itself.
+// When the loop first shifts its gear in band b (F = 2's midpoint load: the settled code c_b), the
+// sequencer probes the neighbour toward the nearer rail (b + 1 when c_b >= 128, else b - 1) with
+// the loop closed and the lock detector off: preset c_b -+ STEP_0, F = 2, until that band's gear
+// shift gives its settled code c_n; the pair's entry is then |c_b - c_n|, marked measured, and
+// the loop goes back to band b at c_b and on to lock. A neighbour that cannot reach the target
+// (its accumulator rails: the step s is larger than c_b, or than 255.996 - c_b going down; call
+// that distance c) cannot settle there. Its excess d = s - c is then timed with the loop open:
+// the neighbour at its rail code (DAC 0 going up, 255 going down) runs d LSB off the target, the
+// calibrated band at the same code c LSB off the other way, and each beats against ref with a
+// period of 1/(LSB share x LSB) cycles, which the StrongARM's retimed decision shows as one rise a
+// beat (a rise: a 1 after four 0s). So d = c x (4 beats of the calibrated band) / (4 x one beat of
+// the neighbour), on the sequencer's divider, and the entry is c + d, not marked measured (the
+// lock detector keeps the first fill's run limit for it). A neighbour beat that does not end
+// within 2 x SLIP_CAP cycles of the settle (d under about 10 LSB) is taken as twice its last half
+// beat (a rise to a fall or a fall to a rise: fb's duty is 50 % at N = 12 and 16, 3/7 or 4/7 at
+// 14); with no half beat either it is only bounded from below, by the cycles since its first rise
+// (2 x SLIP_CAP without one), and d is taken as half the bound that this gives. The far direction's entries keep STEP_0,
+// the middle of the steps that the ring's tables give over bands, corners and directions
+// (103-143 LSB at tt, ss and ff: ring bench, schematic), and are learned in service.
+//
+// Edges (design review K4, K6): a loss of lock while locked is acted on before anything else (the
+// state leaves LOCKED whenever the lock detector's lock is low), and a closed-loop band step needs
+// lock; every failure parks the ring at band 0, DAC 0 (its slowest code), the loop open.
 
 `timescale 1ps/1ps
 
@@ -35,6 +59,8 @@ module luce_seq #(
     parameter int N_BIAS   = 32,    // bias settle after reset
     parameter int N_RELOCK = 1024,  // cycles allowed for (re)lock
     parameter int N_RAIL_LK = 16,   // cycles at a rail while locked before a band step
+    parameter int N_PROBE  = 512,   // the first step's probe gives up after this many cycles
+    parameter int SLIP_CAP = 192,   // the longest beat timed (cycles): each wait and each beat
     parameter logic [15:0] STEP_0   = 16'h7B00,   // 123.0 LSB: the table's first fill
     parameter logic [15:0] STEP_MIN = 16'h2000,   // 32.0 LSB: a learned step below is not kept
     parameter logic [15:0] STEP_MAX = 16'hF800    // 248.0 LSB: nor above (the steps lie within
@@ -68,6 +94,7 @@ module luce_seq #(
     input  logic        rail_lo,
     input  logic        rail_hi,
     input  logic        gear,        // the integral path's gear has shifted
+    input  logic        bb_q,        // the retimed StrongARM decision (the probe's beat timing)
     input  logic [15:0] acc,         // the accumulator, 8.8
     output logic        hold,
     output logic        load,
@@ -91,10 +118,12 @@ module luce_seq #(
 
     localparam logic [3:0] S_BIAS = 4'd0, S_SEARCH = 4'd1, S_REACH = 4'd2, S_PRESET = 4'd3,
                            S_TRIM_UP = 4'd4, S_TRIM_DN = 4'd5, S_TRIM_SET = 4'd6,
-                           S_CLOSED = 4'd7, S_LOCKED = 4'd8, S_RELOCK = 4'd9, S_FAIL = 4'd15;
+                           S_CLOSED = 4'd7, S_LOCKED = 4'd8, S_RELOCK = 4'd9, S_PROBE = 4'd10,
+                           S_SLIP = 4'd11, S_FAIL = 4'd15;
 
     localparam int TRIM_TGT = (16 * W_TRIM + 50) / 100;     // round(0.16 W_TRIM): 41 at 256
-    localparam int T_MAX    = (N_RELOCK > N_BIAS) ? N_RELOCK : N_BIAS;
+    localparam int T_MAX    = (N_RELOCK > N_BIAS) ? ((N_RELOCK > N_PROBE) ? N_RELOCK : N_PROBE)
+                            : ((N_BIAS > N_PROBE) ? N_BIAS : N_PROBE);
     localparam int TW       = $clog2(T_MAX + 1);
     localparam logic [15:0] W_S = 16'(W_SEARCH), W_R = 16'(W_REACH);
     localparam logic [15:0] DAC_LO = 16'h0000, DAC_MID = 16'h8000, DAC_HI = 16'hFF00;
@@ -122,12 +151,29 @@ module luce_seq #(
     logic [3:0]    bs_p;           // its pair
     logic [15:0]   bs_acc0;        // the accumulator before it
     logic          bs_learn;       // learn at the next settled window
+    logic [3:0]    bs_to;          // the band that the step went to: only there does it learn
     logic          gear_q;
     logic [3:0]    p_sel;          // the pair of a step toward the rail: band up, band - 1 down
     logic [15:0]   step_sel;       // its step, read once: a step goes one way at a time
     logic [16:0]   pre_sel;        // acc - step up, acc + step down, one bit wider
     logic [15:0]   learnt;         // the step that the settled window shows
     logic          learn_ok;
+
+    // ---- the first step's probe during calibration (design review K11, K14) ----
+    logic          probe_due;      // probe at the loop's first gear shift after calibration
+    logic          pr_up;          // the probe's direction: toward the nearer rail
+    logic [15:0]   pr_code;        // c_b: the settled code in the calibrated band
+    logic [3:0]    pr_p;           // the probed pair
+    logic [16:0]   pr_pre;         // c_b -+ STEP_0, one bit wider
+    logic [15:0]   pr_meas;        // |c_b - c_n|
+    logic [15:0]   pr_bound;       // the bound when the neighbour cannot reach: c_b, or 255.996 - c_b
+    logic          pr_ok;
+
+    assign pr_pre   = acc[15] ? {1'b0, acc} - {1'b0, STEP_0} : {1'b0, acc} + {1'b0, STEP_0};
+    assign pr_meas  = pr_up ? pr_code - acc : acc - pr_code;
+    assign pr_ok    = (pr_up ? (pr_code >= acc) : (acc >= pr_code))
+                   && pr_meas >= STEP_MIN && pr_meas <= STEP_MAX;
+    assign pr_bound = pr_up ? pr_code : DAC_HI + 16'h00FF - pr_code;
 
     assign p_sel    = rail_hi ? band : band - 4'd1;
     assign step_sel = step_tab[(p_sel > 4'd14) ? 4'd14 : p_sel];
@@ -148,6 +194,28 @@ module luce_seq #(
     assign dv_sh  = {dv_r, dv_n[23]};
     assign dv_ge  = (dv_sh >= {1'b0, dv_d});
     assign dv_q16 = (|dv_q[23:16]) ? 16'hFFFF : dv_q[15:0];
+
+    // ---- beat timing, when the neighbour cannot reach the target ----
+    localparam int SW = $clog2(2 * SLIP_CAP + 2);
+    logic          sl_ph;          // 0: the neighbour, 1: the calibrated band
+    logic          sl_run;         // the first rise was seen
+    logic          sl_div;         // waiting for the divider
+    logic [3:0]    sl_hist;        // the last four decisions
+    logic [2:0]    sl_n;           // rises since the first
+    logic [SW-1:0] sl_k;           // cycles since the first rise
+    logic [SW-1:0] kn;             // the neighbour's beat, or half of it when it is longer than
+    logic          kn_long;        // the time timed (kn_long)
+    logic          sl_fall;
+    logic          sl_tv;          // a rise or fall was seen
+    logic [TW-1:0] sl_tl;          // when
+    logic [SW-1:0] kh;             // the last half beat: a rise to a fall or a fall to a rise
+    logic          sl_rise;
+    logic [15:0]   sl_c;           // c: the calibrated band's distance to the rail code timed
+    logic [16:0]   sl_sum;         // c + d, one bit wider
+    assign sl_rise = bb_q && (sl_hist == 4'b0000);
+    assign sl_fall = !bb_q && (sl_hist == 4'b1111);
+    assign sl_c    = pr_up ? pr_code : DAC_HI - pr_code;    // DAC 0, or DAC 255 going down
+    assign sl_sum  = {1'b0, sl_c} + {1'b0, dv_q16};
 
     // ---- search: keep the band bit while the count is <= W (band not too fast) ----
     logic [3:0] bit_m, band_kept, band_try;
@@ -227,9 +295,18 @@ module luce_seq #(
         rail_cnt <= '0;
     endtask
 
+    // every failure parks the ring at its slowest code, band 0 and DAC 0, the loop open (design
+    // review K6): never left at a fast code with the serializer's clock open loop
     task automatic fail();
         idle(S_FAIL);
-        cal_fail <= 1'b1;
+        cal_fail  <= 1'b1;
+        band      <= 4'd0;
+        load      <= 1'b1;
+        preset    <= DAC_LO;
+        bs_pend   <= 1'b0;
+        bs_wide   <= 1'b0;
+        bs_learn  <= 1'b0;
+        probe_due <= 1'b0;
     endtask
 
     task automatic trim_or_close(input logic [15:0] code);
@@ -252,6 +329,7 @@ module luce_seq #(
         bs_pend   <= 1'b0;
         bs_wide   <= 1'b0;
         bs_learn  <= 1'b0;
+        probe_due <= !band_ovr_en;
         rail_mode <= 1'b0;
         steps     <= 2'd0;
         dir_set   <= 1'b0;
@@ -268,8 +346,10 @@ module luce_seq #(
     endtask
 
     task automatic step_band(input logic up);
-        band    <= up ? band + 4'd1 : band - 4'd1;
-        dir_set <= 1'b1;
+        band     <= up ? band + 4'd1 : band - 4'd1;
+        bs_learn <= 1'b0;           // a pending learn is the last closed step's, not this band's
+        bs_wide  <= 1'b0;
+        dir_set  <= 1'b1;
         dir_up  <= up;
         rsub    <= 1'b0;
         measure(S_REACH, DAC_LO);
@@ -286,10 +366,60 @@ module luce_seq #(
         bs_up    <= up;
         bs_p     <= p_sel;
         bs_acc0  <= acc;
+        bs_to    <= up ? band + 4'd1 : band - 4'd1;
         bs_wide  <= 1'b1;
         bs_learned <= step_ok[p_sel];
         bs_learn <= 1'b1;
         rail_cnt <= '0;
+    endtask
+
+    // the probe: the neighbour toward the nearer rail, from the calibrated band's settled code (acc
+    // now); the loop stays closed, the lock detector off (closed low), the band moves as the preset
+    // loads
+    task automatic probe_start();
+        state     <= S_PROBE;
+        timer     <= '0;
+        closed    <= 1'b0;
+        probe_due <= 1'b0;
+        pr_up     <= acc[15];
+        pr_code   <= acc;
+        pr_p      <= acc[15] ? band : band - 4'd1;
+        load      <= 1'b1;
+        preset    <= acc[15] ? (pr_pre[16] ? 16'h0000 : pr_pre[15:0])
+                             : (pr_pre[16] ? 16'hFFFF : pr_pre[15:0]);
+        bs_pend   <= 1'b1;
+        bs_up     <= acc[15];
+    endtask
+
+    // a beat timing phase with the loop open: the band as it is, the DAC at the rail code that the
+    // probe ran into
+    task automatic slip_phase(input logic ph);
+        state   <= S_SLIP;
+        timer   <= '0;
+        sl_ph   <= ph;
+        sl_run  <= 1'b0;
+        sl_n    <= '0;
+        sl_k    <= '0;
+        sl_hist <= 4'b1111;
+        sl_tv   <= 1'b0;
+        kh      <= '0;
+        load    <= 1'b1;
+        preset  <= pr_up ? DAC_LO : DAC_HI;
+        hold    <= 1'b1;
+        open    <= 1'b1;
+        closed  <= 1'b0;
+    endtask
+
+    // back to the calibrated band at its settled code, the loop closed at F = 2, lock detection on
+    task automatic probe_end();
+        state    <= S_CLOSED;
+        timer    <= '0;
+        closed   <= 1'b1;
+        rail_cnt <= '0;
+        load     <= 1'b1;
+        preset   <= pr_code;
+        bs_pend  <= 1'b1;
+        bs_up    <= !pr_up;
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -336,8 +466,24 @@ module luce_seq #(
             bs_p       <= '0;
             bs_acc0    <= '0;
             bs_learn   <= 1'b0;
+            bs_to      <= '0;
             bs_wide    <= 1'b0;
             bs_learned <= 1'b0;
+            probe_due  <= 1'b0;
+            sl_ph      <= 1'b0;
+            sl_run     <= 1'b0;
+            sl_div     <= 1'b0;
+            sl_hist    <= 4'b1111;
+            sl_n       <= '0;
+            sl_k       <= '0;
+            kn         <= '0;
+            kn_long    <= 1'b0;
+            sl_tv      <= 1'b0;
+            sl_tl      <= '0;
+            kh         <= '0;
+            pr_up      <= 1'b0;
+            pr_code    <= '0;
+            pr_p       <= '0;
             bstep      <= 1'b0;
             gear_q     <= 1'b0;
         end else begin
@@ -354,7 +500,7 @@ module luce_seq #(
                 bs_pend <= 1'b0;
             end
             if (bs_wide && gear && !gear_q) bs_wide <= 1'b0;     // F = 2 is over
-            if (bs_learn && settled && !bs_wide) begin
+            if (bs_learn && settled && !bs_wide && band == bs_to) begin
                 bs_learn <= 1'b0;
                 if (learn_ok) begin
                     step_tab[bs_p] <= learnt;
@@ -377,6 +523,9 @@ module luce_seq #(
             end else begin
                 rail_cnt <= '0;
             end
+
+            // the loop's first gear shift after calibration: probe now (below) or never
+            if (state == S_CLOSED && gear && !gear_q) probe_due <= 1'b0;
 
             if ((restart || ref_back) && state != S_BIAS) begin
                 start_cal();
@@ -452,8 +601,90 @@ module luce_seq #(
                         close_loop(dac_pre);
                     end
 
+                    S_PROBE: begin
+                        timer <= timer + 1'b1;
+                        if (bs_pend) begin
+                            // the band moves at this edge
+                        end else if (gear && !gear_q) begin
+                            // the neighbour's settled code (its midpoint load): the pair's step
+                            if (pr_ok) begin
+                                step_tab[pr_p] <= pr_meas;
+                                step_ok[pr_p]  <= 1'b1;
+                            end
+                            probe_end();
+                        end else if (pr_up ? rail_lo : rail_hi) begin
+                            // the neighbour cannot reach the target: the bound now, its excess
+                            // timed with the loop open
+                            if (pr_bound > STEP_0 && pr_bound <= STEP_MAX) step_tab[pr_p] <= pr_bound;
+                            kn      <= '0;
+                            kn_long <= 1'b0;
+                            sl_div  <= 1'b0;
+                            slip_phase(1'b0);
+                        end else if (timer == TW'(N_PROBE - 1)) begin
+                            probe_end();                // no settled code: the first fill stays
+                        end
+                    end
+
+                    S_SLIP: begin
+                        timer   <= timer + 1'b1;
+                        sl_hist <= {sl_hist[2:0], bb_q};
+                        if (sl_run && sl_k != '1) sl_k <= sl_k + 1'b1;
+                        if (timer >= TW'(N_SETTLE) && (sl_rise || sl_fall)) begin
+                            sl_tv <= 1'b1;
+                            sl_tl <= timer;
+                            if (sl_tv) kh <= SW'(timer - sl_tl);
+                        end
+                        if (sl_div) begin
+                            if (!dv_busy) begin         // the entry: c + d
+                                if (!sl_sum[16] && sl_sum[15:0] <= STEP_MAX) step_tab[pr_p] <= sl_sum[15:0];
+                                sl_div <= 1'b0;
+                                close_loop(pr_code);
+                            end
+                        end else if (timer >= TW'(N_SETTLE) && sl_rise && !sl_run) begin
+                            sl_run <= 1'b1;             // the first rise: the beat's start
+                            sl_k   <= SW'(1);
+                        end else if (timer >= TW'(N_SETTLE) && sl_rise && !sl_ph) begin
+                            kn      <= sl_k;            // the neighbour's beat: the calibrated band
+                            kn_long <= 1'b0;
+                            band  <= pr_up ? band - 4'd1 : band + 4'd1;
+                            slip_phase(1'b1);
+                        end else if (timer >= TW'(N_SETTLE) && sl_rise && sl_n != 3'd3) begin
+                            sl_n <= sl_n + 3'd1;
+                        end else if (timer >= TW'(N_SETTLE) && sl_rise) begin
+                            // four beats of the calibrated band: d = c x 4 beats / (4 x kn)
+                            if (sl_k <= SW'(255)) begin
+                                idle(S_SLIP);
+                                sl_div <= 1'b1;
+                                divide(24'(sl_c) * 24'(sl_k[7:0]), kn_long ? 16'(kn) << 3 : 16'(kn) << 2);
+                            end else begin
+                                close_loop(pr_code);    // too slow a beat: the bound stays
+                            end
+                        end else if (timer == TW'(N_SETTLE + 2 * SLIP_CAP)) begin
+                            if (!sl_ph) begin           // no beat within the cap: d is small
+                                kn      <= (kh != '0) ? kh : sl_run ? sl_k : SW'(2 * SLIP_CAP);
+                                kn_long <= 1'b1;
+                                band    <= pr_up ? band - 4'd1 : band + 4'd1;
+                                slip_phase(1'b1);
+                            end else begin
+                                close_loop(pr_code);    // no beat of the calibrated band: the bound
+                            end
+                        end
+                    end
+
                     S_CLOSED, S_LOCKED, S_RELOCK: begin
-                        if (state == S_LOCKED && !bs_pend && rail_cnt == 7'(N_RAIL_LK - 1)
+                        if (state == S_LOCKED && (loss || !lock)) begin
+                            // lock lost (design review K4: before any band step; the detector's lock
+                            // is low from the loss pulse on): F back to 2, a pending learn waits
+                            // for relock
+                            regear   <= 1'b1;
+                            state    <= S_RELOCK;
+                            timer    <= '0;
+                            bs_wide  <= 1'b0;
+                        end else if (state == S_CLOSED && probe_due && gear && !gear_q && !rail_mode
+                                     && !(acc[15] && band == 4'd15) && !(!acc[15] && band == 4'd0)) begin
+                            // the loop's first gear shift after calibration: probe the neighbour
+                            probe_start();
+                        end else if (state == S_LOCKED && lock && !bs_pend && rail_cnt == 7'(N_RAIL_LK - 1)
                             && (rail_lo || rail_hi) && !band_ovr_en
                             && !(rail_hi && band == 4'd15) && !(rail_lo && band == 4'd0)) begin
                             // locked at a rail: one band toward it, the loop kept closed
@@ -474,19 +705,13 @@ module luce_seq #(
                                     else if (timer == TW'(N_RELOCK - 1)) start_cal();
                                     else timer <= timer + 1'b1;
                                 end
-                                default: begin                  // S_LOCKED
-                                    if (loss) begin       // a pending learn waits for relock
-                                        regear   <= 1'b1;
-                                        state    <= S_RELOCK;
-                                        timer    <= '0;
-                                        bs_wide  <= 1'b0;
-                                    end
-                                end
+                                default: ;                      // S_LOCKED, lock high
                             endcase
                         end
                     end
 
-                    default: fail();                            // S_FAIL: until a write or reset
+                    S_FAIL: ;                                   // parked until a write or reset
+                    default: fail();                            // states 11-14 are not used
                 endcase
             end
         end
