@@ -8,8 +8,8 @@
 #   make check    unit tests (measurements, tables tool, logic, model), then `signoff run`
 #   make flow     the control logic through the kit's OpenROAD flow (the flow bench): routed timing at
 #                 the slow and fast libraries, the router's violations
-#   make bandstep the band step with the loop closed, on transistors: one bit at tt, 7 -> 8 and
-#                 8 -> 7 at ss, side by side (no row reads it)
+#   make bandstep the band step with the loop closed, on transistors: one bit at tt, 12 -> 11 and
+#                 11 -> 12 at ss, side by side (no row reads it)
 #   make wire2    every bench with corners at tt, ss and ff with wire loads as estimated and
 #                 doubled: each row's margin at both and every figure (build/wire2/wire2.md)
 #   make doe      the ring's factorial sizing: the ring bench's deck 320 times at tt (2^5 factorial
@@ -82,26 +82,34 @@ flow: $(CORNER_CONFIG)
 # The band step with the loop closed, on transistors (benches/bandstep.py), three runs side by
 # side, one ngspice thread each, each in its own folder (build/signoff/bandstep_TAG; its report in
 # build/bandstep_TAG.log, all three shown when the last ends):
-#   tt      the one-bit step at BANDSTEP_TEMP: BANDSTEP_TT_PAIR, 8 -> 9 forced (at 12 C band 9
-#           holds 5.0 GHz near DAC 0, band 8 in its upper half: the bench's sweep, its band pins
-#           driven by kit inverters as the logic drives them), or 'auto': the band holding 5.0 GHz
-#           nearest mid-code and its neighbour holding it near a DAC rail
-#   ss_7_8  bands 7 -> 8 at ss (all four band bits change), and
-#   ss_8_7  8 -> 7: the start forced (BANDSTEP_PAIR): the loop at the code that holds 5.0 GHz in
-#           the first band, the step loading the code that holds it in the second; at
-#           BANDSTEP_SS_AT, a setting where both bands hold 5.0 GHz (found with the bench's sweep)
+#   tt        the one-bit step at BANDSTEP_TEMP: BANDSTEP_TT_PAIR, 11 -> 10 forced (at 12 C band 11
+#             holds 5.0 GHz near DAC 0, band 10 in its middle: the bench's sweep, its band pins
+#             driven by kit inverters as the logic drives them), or 'auto': the band holding 5.0 GHz
+#             nearest mid-code and its neighbour holding it near a DAC rail
+#   ss_12_11  bands 12 -> 11 at ss (three band bits change) at BANDSTEP_SS_DOWN_AT, where band 12
+#             holds 5.0 GHz within the bench's RAIL_NEAR of DAC 0 and band 11 in its middle: the
+#             step a warming ring takes in service. No pair with more bits changing holds 5.0 GHz
+#             at ss in the specification's ranges (band 7 tops out below it)
+#   ss_11_12  11 -> 12 at BANDSTEP_SS_UP_AT, the temperature at which band 11 holds 5.0 GHz
+#             nearest its top at 0.665 V: at ss band 11 held it within RAIL_NEAR of DAC 255 at
+#             none of the temperatures swept, so this direction is forced, not met in service
+#   Both start forced (BANDSTEP_PAIR): the loop at the code that holds 5.0 GHz in the first band,
+#   the step loading the accumulator moved by the two bands' difference at 5.0 GHz (the bench's
+#   step_lsb, rounded), the aim of the step that calibration measures. The settings were found
+#   with the bench's sweep at tt and ss (doc/crossings.md, Band step with the loop closed).
 BANDSTEP_TEMP ?= 12
-BANDSTEP_TT_PAIR ?= 8:9
-BANDSTEP_SS_AT ?= vdd=0.70
-BANDSTEP_RUNS := tt ss_7_8 ss_8_7
+BANDSTEP_TT_PAIR ?= 11:10
+BANDSTEP_SS_DOWN_AT ?= temp=65
+BANDSTEP_SS_UP_AT ?= temp=10
+BANDSTEP_RUNS := tt ss_12_11 ss_11_12
 bandstep: build
 	@echo "make bandstep: $(BANDSTEP_RUNS) side by side (reports when all have ended)"
 	@BANDSTEP_PAIR=$(BANDSTEP_TT_PAIR) $(SIGNOFF) sim $(CONFIG) bandstep --corner tt --at temp=$(BANDSTEP_TEMP) -j 1 \
 	    --out $(BUILD)/signoff/bandstep_tt > $(BUILD)/bandstep_tt.log 2>&1 & p1=$$!; \
-	  BANDSTEP_PAIR=7:8 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss --at $(BANDSTEP_SS_AT) -j 1 \
-	    --out $(BUILD)/signoff/bandstep_ss_7_8 > $(BUILD)/bandstep_ss_7_8.log 2>&1 & p2=$$!; \
-	  BANDSTEP_PAIR=8:7 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss --at $(BANDSTEP_SS_AT) -j 1 \
-	    --out $(BUILD)/signoff/bandstep_ss_8_7 > $(BUILD)/bandstep_ss_8_7.log 2>&1 & p3=$$!; \
+	  BANDSTEP_PAIR=12:11 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss --at $(BANDSTEP_SS_DOWN_AT) -j 1 \
+	    --out $(BUILD)/signoff/bandstep_ss_12_11 > $(BUILD)/bandstep_ss_12_11.log 2>&1 & p2=$$!; \
+	  BANDSTEP_PAIR=11:12 $(SIGNOFF) sim $(CONFIG) bandstep --corner ss --at $(BANDSTEP_SS_UP_AT) -j 1 \
+	    --out $(BUILD)/signoff/bandstep_ss_11_12 > $(BUILD)/bandstep_ss_11_12.log 2>&1 & p3=$$!; \
 	  rc=0; for p in $$p1 $$p2 $$p3; do wait $$p || rc=1; done; \
 	  for r in $(BANDSTEP_RUNS); do echo "=== band step $$r"; cat $(BUILD)/bandstep_$$r.log; done; \
 	  exit $$rc

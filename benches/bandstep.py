@@ -18,16 +18,21 @@ no ideal switch.
      255: the rail band is the neighbour holding 5.0 GHz within RAIL_NEAR LSB of a DAC rail (none
      stops the bench, naming each neighbour's code). The temperature puts a band near its rail
      (make bandstep's BANDSTEP_TEMP, found with this sweep).
-   - BANDSTEP_PAIR = 'A:B' (make bandstep: 8:9 at tt and 12 C, one band bit; 7:8 and 8:7 at ss,
-     where all four band bits change): the step's start is forced, not found at a temperature. Bands A and B at
-     DAC 0 and 255 must both hold 5.0 GHz (else the bench stops, naming their reach); the loop
-     starts in band A at the code that holds 5.0 GHz there, wherever it lies, and the step loads
-     the code that holds 5.0 GHz in band B, as a learned table's entry would be.
-     At ss itself (0.665 V, 125 C) band 7 falls short of 5.0 GHz at DAC 255, and the supply is
-     the lever (the ring runs faster at a higher supply; at ss it is already at its hottest): the
-     bench's sweep of bands 7 and 8 at DAC 0 and 255 at ss, then at ss with 0.70 V, found both
-     holding it there (band 7 near its top, band 8 in its lower half), so make bandstep runs the
-     two at ss with vdd = 0.70 V (BANDSTEP_SS_AT); the figures are the bench's log's.
+   - BANDSTEP_PAIR = 'A:B' (make bandstep: 11:10 at tt and 12 C, one band bit; 12:11 and 11:12
+     at ss, where three band bits change): the step's start is forced, not found at a
+     temperature. Bands A and B at DAC 0 and 255 must both hold 5.0 GHz (else the bench stops,
+     naming their reach); the loop starts in band A at the code that holds 5.0 GHz there,
+     wherever it lies, and the step loads the accumulator moved by the two bands' difference at
+     5.0 GHz, the aim of the step that calibration measures from two settled codes.
+     At ss no pair with four bits changing holds 5.0 GHz in the specification's ranges (band 7
+     falls far short of it), and the lowest supply (0.665 V) slows the ring most. The bench's
+     sweep of bands 11 and 12 at DAC 0 and 255 at ss and 0.665 V, at -40, 10, 60, 65 and 125 C,
+     found the ring slowest at 10 C, faster both colder and hotter, and band 12 holding 5.0 GHz
+     within RAIL_NEAR of DAC 0 at 65 C (band 11 in its middle): the step 12 -> 11 that a warming
+     ring takes in service (make bandstep's BANDSTEP_SS_DOWN_AT). At none of those temperatures
+     does band 11 hold it within RAIL_NEAR of DAC 255: the step 11 -> 12 runs forced, at 10 C,
+     where band 11 holds it nearest its top (BANDSTEP_SS_UP_AT).
+     The figures are the bench's log's (doc/crossings.md, Band step with the loop closed).
    In both bands the code that gives 5.0 GHz is found to a fraction of a LSB (open-loop ring runs
    at whole codes, the target bracketed and interpolated); the band step is their difference
    (step_lsb), rounded to whole LSB for the logic (step_loaded_lsb), as a table entry would be.
@@ -38,7 +43,7 @@ no ideal switch.
    over the last 16 of them; acc_before, the DAC's mean code over them), then the step on the
    reference edge e[N_PRE] (the bench's step request rises half a cycle before it), then N_POST
    (80) closed cycles.
-3. Printed, TAG being CORNER_A_B (e.g. ss_7_8): the largest |phase error| after the step
+3. Printed, TAG being CORNER_A_B (e.g. ss_12_11): the largest |phase error| after the step
    (peak_ps_TAG, signed, and its cycle peak_cycle_TAG), the cycles from the step to the first
    cycle from which |phase error| stays within +-5 ps to the run's end (return_cycles_TAG;
    return_ns), the same against the last 16 cycles' mean (settle_rel_cycles), the code loaded at

@@ -180,44 +180,90 @@ table above this section.
 ## Band step with the loop closed (make bandstep)
 
 `make bandstep` runs benches/bandstep.py three times side by side (one ngspice thread each, each in
-its own folder): the one-bit step 8 → 9 at tt and 12 °C, and the multi-bit steps 7 → 8 and 8 → 7
-at ss with the supply at 0.70 V (at 0.665 V band 7 tops out at 4.965 GHz at DAC 255; at 0.70 V
-band 7 holds 5.0 GHz at code 223.9 and band 8 at 89.4, from the bench's own sweep). The loop
-bench's deck, its integral path (rtl/luce_ipath.sv in d_cosim) wrapped by
-benches/cosim/luce_bandstep_cosim.sv, which stands in for the sequencer: a band register clocked
-by ref and, on one reference edge, the band moved and the accumulator loaded with the new band's
-code that holds 5.0 GHz (from the bench's open-loop runs, rounded to whole LSB as a learned table
-entry), at F = 2. Band and DAC bits leave the logic's flops through d_cosim's bridge and one kit
+its own folder): the one-bit step 11 → 10 at tt and 12 °C, and the three-bit steps 12 → 11 at ss,
+65 °C and 11 → 12 at ss, 10 °C (both at the ss supply, 0.665 V). The loop bench's deck, its
+integral path (rtl/luce_ipath.sv in d_cosim) wrapped by benches/cosim/luce_bandstep_cosim.sv,
+which stands in for the sequencer: a band register clocked by ref and, on one reference edge,
+the band moved and the accumulator loaded with its own value moved by the band step, at F = 2.
+The step loaded is the bench's step_lsb, the difference of the two bands' codes that hold
+5.0 GHz (open-loop ring runs at whole codes, interpolated), rounded to whole LSB: the aim of the
+step that calibration now measures from two settled codes (doc/registers.md, Sequence, step 5a),
+whose error against it the logic bench gives as 0.7 to 3.4 LSB (model); a step off by that much
+was not run here. Band and DAC bits leave the logic's flops through d_cosim's bridge and one kit
 inverter each (INVx1) into the ring's pins, whose local drivers drive the switches' gates
-(ip/ring.sp). Runs of 2026-12-23 on the blocks with the DAC isolated from iint and the ring's
-local band drivers, before the band legs' resize (tree 7c8b6ee: legs of 10 fins a step at
-l=42n; schematic, on transistors, 2 ps step, each completed at its first step); crossing times
-after the step's reference edge. `make bandstep` has not been run on the resized legs (tree
-812ebe4): its three runs of about 2,200 CPU-seconds each, side by side, did not fit beside the
-crossings' runs on this machine's share of cores, so the band step on the current ring is still
-owed, and the figures below, their band pairs and codes included, are those of the earlier legs.
-Its settings were found on those legs: on the resized ring at ss (125 °C, 0.665 V, wire 1; ring
-bench, 2026-12-23, `signoff sim ... ring --corner ss`) band 7 spans 4.24–4.65 GHz and band 8
-4.42–4.82 GHz, so at 0.70 V neither is likely to hold 5.0 GHz, and the pairs and the supply of
-the ss steps are to be found again with the bench's sweep before the steps are run:
+(ip/ring.sp).
 
-| figure | tt 8 → 9, 12 °C | ss 7 → 8, 0.70 V | ss 8 → 7, 0.70 V |
+**The ss pair.** On the resized legs (25 fins a step at l=168n) no pair whose four band bits
+change holds 5.0 GHz at ss in the specification's ranges: band 7 falls far short of it, so the
+earlier 7 ↔ 8 steps at 0.70 V no longer happen. The next most bits change across 11 ↔ 12 (three).
+The bench's own sweep (`BANDSTEP_PAIR=11:12` or `12:11`, `signoff sim signoff/luce.toml
+bandstep --corner ss --at temp=T -j 1`, 2026-12-25, tree 0eb52d9, schematic; each open-loop ring
+run about 25 CPU-s), at 0.665 V, the supply that slows the ring most:
+
+| ss, 0.665 V | band 11 at DAC 0 / 255 (GHz) | band 12 at DAC 0 / 255 (GHz) | 5.0 GHz at code: band 11 / band 12 |
 |---|---|---|---|
-| largest phase error after the step (signed) | +5.26 ps (cycle 11) | +6.10 ps (cycle 31) | −12.61 ps (cycle 1) |
-| cycles to return within ±5 ps / within ±5 ps of the last 16 cycles' mean | 11 / 2 | 32 / 2 | 36 / 6 |
-| DAC code at the step | 161 → 3 | 224 → 89 | 89 → 224 |
-| preset error against the step learned from the run | −0.56 LSB | −0.19 LSB | −1.00 LSB |
-| gear shifts again (cycles after the step) | 35 | 37 | 43 |
-| band pins / switch gates / DAC bits cross vdd/2 | 14.3 / 22.9 / 13.1–19.3 ps | 13.9–15.0 / 27.9–53.7 / 13.5–22.1 ps | 13.9–15.0 / 26.0–75.6 / 12.7–21.7 ps |
-| CPU (step run / whole bench) | 1683 / 2055 s | 1808 / 2244 s | 1875 / 2311 s |
+| −40 °C | 4.7885 / 5.1522 | not run (the sweep stopped by hand) | — |
+| 10 °C | 4.7462 / 5.1054 | 4.9302 / 5.2859 | 179.78 / 49.71 |
+| 60 °C | 4.7916 / 5.1543 | 4.9670 / 5.3255 | about 146 / about 24 (interpolated between the rails; code 147 of band 11 ran at 5.0016 GHz) |
+| 65 °C | 4.7999 / 5.1637 | 4.9746 / 5.3340 | 139.59 / 17.85 |
+| 125 °C | 4.9336 / 5.3271 | 5.1005 / 5.4885 | 42.5 / none (band 12 above 5.0 GHz) |
 
-The 8 → 7 step's −12.6 ps: bit 3's leg switches off about 40 ps after the legs of bits 0–2 switch
-on, so for a moment every leg conducts and fb comes early; in 7 → 8 the old legs stop first and
-the new leg starts at 54 ps. Both lie far inside a learned entry's bound of about 90 ps, where a
-gate held by 200 fF alone had landed 124 ps early (design review H9). Bit 3's gate could be made
-to cross with the others (its first inverter sized to its 480-fin load): margin, not a miss. The
-preset here is a learned entry's kind of value, so the figures show the band switch itself, not
-a first fill's error (that is the logic bench's, on the model).
+The ring runs slowest near 10 °C and faster both colder and hotter. Band 12 holds 5.0 GHz within
+the bench's RAIL_NEAR (32 LSB) of DAC 0 from about 60 °C until its bottom passes 5.0 GHz
+(between 65 and 125 °C), with band 11 in its middle: the step
+12 → 11 that a warming ring takes in service, run at 65 °C (band 12 at code 17.85). Band 11 holds
+it at code 179.78 at best (10 °C), 75 LSB from DAC 255, at none of the temperatures swept within
+RAIL_NEAR of it; a higher supply runs the ring faster (at −40 °C band 11 holds 5.0 GHz near
+code 148 at 0.665 V, interpolated between its rails, and at code 78 at 0.735 V, the whole loop's
+run above). So at ss the step up across this pair does not happen in service; it was run forced, from band 11 where it holds 5.0 GHz nearest its top (10 °C). The
+sweeps at −40, 60 and 125 °C were stopped after their ring runs (125 °C by the bench itself:
+band 12 does not hold 5.0 GHz there).
+
+**Runs of 2026-12-25** (tree 0eb52d9, schematic, on transistors, 2 ps step, each completed at
+its first step; the two ss runs side by side, one ngspice thread each, `BANDSTEP_PAIR=12:11
+signoff sim signoff/luce.toml bandstep --corner ss --at temp=65 -j 1` and `BANDSTEP_PAIR=11:12
+... --at temp=10`, as make bandstep runs them). Crossing times after the step's reference edge.
+The tt column is the run of 2026-12-23 on the earlier legs (tree 7c8b6ee: 10 fins a step at
+l=42n); the tt step was not run on the resized legs, only its setting checked with the sweep
+(below).
+
+| figure | ss 12 → 11, 65 °C (in service) | ss 11 → 12, 10 °C (forced) | tt 8 → 9, 12 °C (earlier legs) |
+|---|---|---|---|
+| start: band, code holding 5.0 GHz; the other band's | 12, 17.85; 11, 139.59 | 11, 179.78; 12, 49.71 | — |
+| step_lsb (bench) / loaded | −121.74 / +122 | +130.07 / −130 | — |
+| DAC code at the step (code loaded) | 19 → 141 | 181 → 51 | 161 → 3 |
+| phase error over the 16 cycles before the step: mean / largest | −1.02 / 1.48 ps | −4.56 / 8.59 ps | — |
+| largest phase error after the step (signed) | +4.73 ps (cycle 14) | −7.56 ps (cycle 1) | +5.26 ps (cycle 11) |
+| cycles to return within ±5 ps / within ±5 ps of the last 16 cycles' mean | 0 / 0 (never outside ±5 ps) | 15 / 4 | 11 / 2 |
+| mean phase error over the last 16 cycles | +2.61 ps | +2.59 ps | — |
+| preset error against the step learned from the run | −1.25 LSB (learned −120.75) | −0.94 LSB (learned +130.94) | −0.56 LSB |
+| gear shifts again (cycles after the step) | 34 | 36 | 35 |
+| band pins / switch gates / DAC bits cross vdd/2 | 15.0–16.2 / 26.4–43.6 / 13.9–23.6 ps | 15.0–16.2 / 27.5–35.7 / 14.3–22.9 ps | 14.3 / 22.9 / 13.1–19.3 ps |
+| CPU (step run / whole bench) | 1412 / 1762 s | 1364 / 1734 s | 1683 / 2055 s |
+
+The 11 → 12 run entered the step with the loop not yet at rest in band 11 (−4.6 ps mean, 8.6 ps
+at most over the 16 cycles before it, 24 closed cycles after its start at code 180), and its
+preset was 0.94 LSB off the step learned from the run (about 5 ps held on the proportional
+path: doc/registers.md, Sequence, step 5a); what of its −7.6 ps in the step's first cycle is
+each of these, and what the legs' order (bits 0 and 1 off at 27.5 and 32.6 ps, bit 2 on at 35.7 ps), was not separated
+here. In 12 → 11 bits 0 and 1 switch on first and bit 2 off last (43.6 ps), and the error stays
+within ±5 ps throughout. Both lie far inside a learned entry's bound of about 90 ps, where a gate
+held by 200 fF alone had landed 124 ps early (design review H9).
+
+**The tt setting.** The earlier 8 → 9 at 12 °C no longer holds on the resized legs: the bench's
+sweep (`BANDSTEP_PAIR=8:9 signoff sim signoff/luce.toml bandstep --corner tt --at temp=12 -j 1`,
+2026-12-25, tree 0eb52d9) found band 8 at 4.3876–4.7809 GHz and band 9 at 4.5875–4.9749 GHz
+(DAC 0–255), neither holding 5.0 GHz, and stopped there. At the same temperature
+(`BANDSTEP_PAIR=11:10`, same tree and date, stopped by hand after the sweep) band 11 spans
+4.9775–5.3546 GHz and holds 5.0 GHz at code 15.03, within RAIL_NEAR of DAC 0, and band 10 spans
+4.7842–5.1661 GHz, holding it at code 143.30 (step_lsb −128.27, loaded +128): the one-bit step
+11 → 10 (1011 → 1010) of a warming ring, make bandstep's tt setting now. That step was not run
+on transistors here; the tt column above is the earlier legs' 8 → 9.
+
+**The earlier legs** (runs of 2026-12-23, tree 7c8b6ee, 0.70 V at ss, where band 7 then held
+5.0 GHz at code 223.9 and band 8 at 89.4): 7 → 8 peaked at +6.10 ps (cycle 31) and returned
+within ±5 ps in 32 cycles, 8 → 7 at −12.61 ps (cycle 1), 36 cycles, with bit 3's gate crossing
+54 ps (rising) and 76 ps (falling) after the edge; CPU 1808 / 2244 s and 1875 / 2311 s.
 
 ## The loop at the DAC's 127/128 carry (tt)
 

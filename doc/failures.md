@@ -620,6 +620,13 @@ phase, or G near 0.2 with the bandwidth's margin found elsewhere. The row stays 
   ps, fb early, in the step's first cycle). Not mended here: gates that cross together (bit 3's
   first inverter in proportion to its load, the off-going nmos as strong as the pmos) would
   take most of it.
+- **The band step's ss pair no longer held 5.0 GHz** (make bandstep, after the band legs' resize):
+  7 ↔ 8 at 0.70 V had been chosen on the earlier legs; on the resized ones band 7 falls far short
+  of 5.0 GHz at ss anywhere in the specification's ranges, so that step never happens in service
+  and the bench would stop at its sweep. Cause: settings found before the resize and not found
+  again. Fix: the pair found again with the bench's own sweep at ss, 0.665 V (12 → 11 at 65 °C,
+  where band 12 holds 5.0 GHz near DAC 0; 11 → 12 forced at 10 °C, band 11 never holding it near
+  DAC 255 at ss), and both steps run (doc/crossings.md, Band step with the loop closed).
 
 
 ## Crossings and wire loads doubled (make wire2)
