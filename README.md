@@ -24,8 +24,10 @@ Its loop is hybrid: a fast linear proportional path and a slow bang-bang integra
   returned to vbref with only a ripple capacitor; vprop drives a parallel starving device of the
   ring, so each reference cycle moves the feedback edge by G·e, G = Kvp·Icp·R/f_vco ≈ 0.16.
 - Integral path: a StrongARM samples fb at each reference edge; its decision, retimed on the
-  falling edge, steps an 8.10 accumulator (F = 2, then F = 7 after four reversals, F = 9 while
-  locked) whose fraction a first-order ΔΣ, its quantiser dithered by a 16-bit LFSR (±5/8 LSB,
+  falling edge, selects one of the next states that the accumulator and the ΔΣ worked out for
+  each decision from ref's rising edge; the 8.10 accumulator steps at F = 2, then F = 7 after
+  four reversals, F = 9 while locked, and a long run of one sign in lock steps it down (9 → 7 →
+  5 → 3 → 2) only while the run lasts; its fraction a first-order ΔΣ, its quantiser dithered by a 16-bit LFSR (±5/8 LSB,
   the error register keeping the undithered error), puts onto the 8-bit current DAC; the DAC
   sinks from the ring's starved node through an R·C low-pass that keeps the ring's ripple off its
   switches, so every code step in the ring is one LSB. The accumulator alone sets the steady
@@ -40,11 +42,17 @@ Its loop is hybrid: a fast linear proportional path and a slow bang-bang integra
   at DAC mid-code by counting fb over 64 reference cycles, the chosen band's reach at DAC 0 and
   255 (a neighbour while the target lies outside it), a two-sided pump trim at ±Icp/2 that sets
   G ≈ 0.16, the DAC preset by interpolation, then the loop closed at F = 2, the gear shift (which
-  loads the midpoint of the last two reversals) and lock. Loss of lock regears and relocks
-  without a new calibration; a DAC rail while locked steps the band with the loop closed, the new
-  band's code preset from a learned table of band steps; a run of one sign that F = 9 cannot
-  follow steps the gear down to F = 7 before lock is lost; a watchdog in fb's domain drops lock
-  when the reference stops and restarts calibration when it returns.
+  loads the midpoint of the last two reversals) and lock. Calibration then measures the band step
+  toward the nearer DAC rail: the neighbour band, closed at F = 2, settles, and the step is the
+  difference of the two settled codes (a neighbour that cannot reach the target gives it from the
+  two bands' beat periods against ref, open loop at the rail code). Loss of lock regears and
+  relocks without a new calibration; a DAC rail while locked steps the band with the loop closed,
+  the new band's code preset from the table of band steps (the measured one, then each step
+  learned in service); a run of one sign in lock steps the integral gear down while it lasts,
+  and its second reversal loads the midpoint and returns F to 9; lock is lost on a count off, at a
+  rail, or on a run that F = 2 cannot follow. A failed calibration parks the ring at band 0, DAC 0.
+  A watchdog in fb's domain drops lock when the reference stops and restarts calibration when it
+  returns. The logic is timed for a reference of 45 to 55 % duty.
   Registers: [doc/registers.md](doc/registers.md). The model and its parameter files:
   [doc/model.md](doc/model.md).
 
@@ -107,19 +115,27 @@ only the whole deck carries (every block's current, the ring's own edges).
 | model_settle ≤ 20 % (into ± 5 ps) | 6.14 | 1.77 | 9.78 | agree, model against schematic |
 | logic_bench: failed checks = 0 (552 checks, three corners' fits; no listed miss) | 0 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
-| flow_route: routing violations = 0; flow_setup, flow_hold ≥ 0 ns (worst of the slow and fast libraries, 5 % derate) | 0; 0.0339; 0.0187 | | | flow, routed logic (below) |
+| flow_route: routing violations = 0; flow_setup, flow_hold ≥ 0 ns (worst of the slow and fast libraries, 5 % derate) | 0; 0.0339; 0.0187 (tree 20cec09; tree 4f922f8 below) | | | flow, routed logic |
 
 The control logic through the kit's stock OpenROAD flow on the ASAP7 standard cells (the flow
-bench in the CI run of tree 20cec09, NUM_CORES = 3; the routed layout with the flow's extracted
-parasitics, read with one library corner at a time and a 5 % derate early and late; constraints in
-[doc/blocks.md](doc/blocks.md)):
+bench, `signoff sim build/corners/luce.toml flow --corner tt` on tree 4f922f8, 2026-12-25,
+NUM_CORES = 3: the sequencer's band-step probe and edges, the integral path's precomputed next
+states and gear ladder; the routed layout with the flow's extracted parasitics, read with one
+library corner at a time and a 5 % derate early and late; the SDC times every half-cycle path in
+45 % of ref's period and holds fb's Gray bus into ref's flops within 1.5 ns with fb's tree skew;
+constraints in [doc/blocks.md](doc/blocks.md)):
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.0339 | 0.1990 |
-| worst hold slack (ns) | 0.0626 | 0.0187 |
+| worst setup slack (ns) | 0.0312 | 0.2002 |
+| worst hold slack (ns) | 0.0636 | 0.0196 |
 | routing violations | 0 | |
-| standard cells; their area | 5902; 803.75 µm² | |
+| standard cells; their area | 7127; 951.80 µm² | |
+| fb's tree skew; left of the Gray bus's 100 ps allowance | 11.6 ps; 88.4 ps | |
+| flow bench CPU (user + sys, the whole flow, 3 threads) | 1208 s | |
+
+The CI run of tree 20cec09 (before the probe and the ladder, 50 % duty assumed) gave 5902 cells,
+803.75 µm², setup 0.0339 ns and hold 0.0187 ns; the probe's logic is most of the growth.
 
 The TIE stretch at tt read 1.40–1.70 ps on the blocks before the band legs' resize; why it rose
 was not run. In the CI run of tree 20cec09 the model bench's operating point dax_b10_c224 at ss
@@ -182,16 +198,27 @@ At the crossings (rows of the project's configuration): range_high keeps 16.3 % 
 +20 %, wire 2) and range_low 20.2 % (ss with R and C −20 %); every loop row there keeps 46 % or
 more ([doc/crossings.md](doc/crossings.md)).
 
-Holding lock (logic bench, `signoff sim build/corners/luce.toml logic` on tree 06c2f79, model; the
-band step on transistors is of the band legs before their resize):
+Holding lock (logic bench, `python3 benches/logic.py` on tree 94978d4 with the sequencer's band-step
+probe and the integral gear's ladder, 2026-12-25, model; 610 checks, 0 failures):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band step with the loop closed, first-fill preset (123.0 LSB): largest \|phase error\| over 0, ±1σ, ±3σ of the legs (its bound) | 263 ps (608) | 281 ps (685) | 404 ps (607) |
-| band step, learned preset: largest \|phase error\| (its bound) | 14.9 ps (106) | 23.0 ps (119) | 10.2 ps (105) |
-| band step on transistors (`make bandstep`; schematic; the legs before their resize, owed again) | +5.26 ps (8 → 9, 12 °C) | +6.10 ps (7 → 8), −12.61 ps (8 → 7), both at 0.70 V | |
-| 35 mV supply step at ss: lock lost after (cycles) | | 1092 (+35 mV), 1089 (−35 mV) | |
-| reference stops: lock low after (ns) | 14.08 | 14.05 | 14.12 |
+| first_band_step: the first closed-loop band step after calibration toward the nearer rail, largest \|phase error\| over 0, ±1σ, ±3σ of the legs and the three fits (row, ≤ 30 ps) | 19.3 ps (worst: ss, +3σ, up) | | |
+| the same toward the far rail, whose step is learned in service (printed, no row) | 303.7 ps (worst: ff, +3σ, down) | | |
+| supply_step_recovery: ±5 mV, the phase back within ±5 ps of its mean (row, ≤ 1 µs, worst) | 0.72 µs | | |
+| ±5 mV: largest phase offset; back within ±5 ps; losses | 28.4 ps; 0.61 / 0.69 µs; 0 | 55.5 ps; 0.67 / 0.72 µs; 0 | 3.4 ps; 0; 0 |
+| ±10 mV: largest phase offset; back within ±5 ps; losses | 57.1 ps; 0.68 µs; 0 | 111.6 ps; 1.08 µs; 1 each (relocks) | 6.2 ps; 0.35 / 0.36 µs; 0 |
+| 35 mV supply step at ss: lock lost after (cycles) | | 246 (+35 mV), 247 (−35 mV) | |
+
+Before the probe and the ladder (tree 06c2f79): the first band step from the first fill (123.0
+LSB) peaked at 263 / 281 / 404 ps at tt / ss / ff, a step from a learned entry at 14.9 / 23.0 /
+10.2 ps, a ±5 mV step at ss lost lock, and the 35 mV step at ss lost it after about 1090 cycles.
+
+Band steps on transistors (`make bandstep`, schematic, tree 0eb52d9, 2026-12-25; doc/crossings.md):
+at ss, 12 → 11 at 65 °C peaked at +4.73 ps and 11 → 12 at 10 °C at −7.56 ps, the preset moved by
+the two bands' difference at 5.0 GHz (the aim of the step that calibration measures). On the band
+legs before their resize: +5.26 ps (8 → 9 at tt, 12 °C), +6.10 and −12.61 ps (7 → 8 and 8 → 7 at
+ss, 0.70 V).
 
 Open cycles across every band step: 0.
 
@@ -236,9 +263,8 @@ results above). `make bench BENCH=ring CORNER=ss` runs one bench at one corner. 
 whole transistor lock from preset at one corner (bench loopfull, `benches/loop.py --full`; tt by
 default), about 52 to 56 CPU-minutes a corner by its runs on tree 985b4a0 (2026-12-25; doc/crossings.md sets its
 figures beside the two runs'); `make bandstep` three band steps
-with the loop closed on transistors side by side: 8 → 9 at tt, 7 → 8 and 8 → 7 at ss with the supply at
-0.70 V, each about 35 to 39 CPU-minutes; those pairs and supplies were chosen on the band legs
-before their resize and are owed again, `signoff/pending`).
+with the loop closed on transistors side by side: 11 → 10 at tt and 12 °C, 12 → 11 at ss and
+65 °C, 11 → 12 at ss and 10 °C, each about 29 CPU-minutes by the ss runs of 2026-12-25).
 `make wire2` runs every bench that has corners at tt, ss and ff with wire loads as estimated and
 doubled and writes each row's margin at both and every figure into `build/wire2/wire2.md` (about
 eight CPU-hours, summed from the benches' CPU in the runs of 2026-12-23; `WIRE2_RUNS="1:DIR"` takes the wire-1 figures from a `signoff run` of the same
