@@ -214,9 +214,10 @@ Before the probe and the ladder (tree 06c2f79): the first band step from the fir
 LSB) peaked at 263 / 281 / 404 ps at tt / ss / ff, a step from a learned entry at 14.9 / 23.0 /
 10.2 ps, a ±5 mV step at ss lost lock, and the 35 mV step at ss lost it after about 1090 cycles.
 
-Band steps on transistors (`make bandstep`, schematic, tree 0eb52d9, 2026-12-25; doc/crossings.md):
-at ss, 12 → 11 at 65 °C peaked at +4.73 ps and 11 → 12 at 10 °C at −7.56 ps, the preset moved by
-the two bands' difference at 5.0 GHz (the aim of the step that calibration measures). On the band
+Band steps on transistors (`make bandstep`'s three settings, schematic, tree 0eb52d9 and its bench,
+2026-12-25; doc/crossings.md): at ss, 12 → 11 at 65 °C peaked at +4.73 ps and 11 → 12 at 10 °C
+at −7.56 ps; at tt, 11 → 10 at 12 °C at +4.29 ps; each preset moved by the two bands' difference
+at 5.0 GHz (the aim of the step that calibration measures). On the band
 legs before their resize: +5.26 ps (8 → 9 at tt, 12 °C), +6.10 and −12.61 ps (7 → 8 and 8 → 7 at
 ss, 0.70 V).
 

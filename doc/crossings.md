@@ -257,8 +257,15 @@ sweep (`BANDSTEP_PAIR=8:9 signoff sim signoff/luce.toml bandstep --corner tt --a
 (`BANDSTEP_PAIR=11:10`, same tree and date, stopped by hand after the sweep) band 11 spans
 4.9775–5.3546 GHz and holds 5.0 GHz at code 15.03, within RAIL_NEAR of DAC 0, and band 10 spans
 4.7842–5.1661 GHz, holding it at code 143.30 (step_lsb −128.27, loaded +128): the one-bit step
-11 → 10 (1011 → 1010) of a warming ring, make bandstep's tt setting now. That step was not run
-on transistors here; the tt column above is the earlier legs' 8 → 9.
+11 → 10 (1011 → 1010) of a warming ring, make bandstep's tt setting now. Run on transistors
+(`BANDSTEP_PAIR=11:10 signoff sim signoff/luce.toml bandstep --corner tt --at temp=12 -j 1`,
+2026-12-25, tree 38c995b, which holds the bench and logic of 0eb52d9; schematic, 2 ps step,
+completed at its first step; beside a CI run on the same machine): the loop at code 15 in band
+11 (mean +1.20 ps, largest 2.41 ps over the 16 cycles before the step), code 144 loaded, the
+largest phase error after the step +4.29 ps (cycle 2), never outside ±5 ps (return 0 cycles),
+the step learned from the run −128 LSB (preset error 0), +1.84 ps mean over the last 16 cycles;
+one DAC bit changed at 18.6 ps and band bit 0's gate crossed vdd/2 at 23.6 ps after the edge; CPU
+1444 s for the step run, 1703 s for the bench. The tt column above is the earlier legs' 8 → 9.
 
 **The earlier legs** (runs of 2026-12-23, tree 7c8b6ee, 0.70 V at ss, where band 7 then held
 5.0 GHz at code 223.9 and band 8 at 89.4): 7 → 8 peaked at +6.10 ps (cycle 31) and returned
