@@ -72,7 +72,8 @@ the blocks with the DAC isolated from iint, the ring's local band drivers, its b
 `nmos_lvt` l=168n (25 fins a step) and the dithered delta-sigma:
 
 - ring, loop, model, agree, logic and flow at tt, ss and ff, and the ring's and the loop's
-  crossing rows: the clean-clone `.ci/run` of tree 20cec09 (2026-12-25, 8 cores; below);
+  crossing rows: the clean-clone `.ci/run` of tree 941c0a3 (2026-12-25, 8 cores; below), and of
+  tree 20cec09 before the logic's band-step probe and gear ladder;
 - the loop's two runs against the whole transistor lock (`make loop`), and the crossings (every
   block's bench and the whole loop at the four crossings): [doc/crossings.md](doc/crossings.md);
   wire loads doubled: [doc/wire2.md](doc/wire2.md);
@@ -84,7 +85,13 @@ The clean-clone `.ci/run` of tree 20cec09 (2026-12-25, CI=true, an empty HOME, a
 cores; another job shared the machine for about ten of its minutes) printed at its end "wall 53
 minutes (3206 s) on 8 cores; CPU 255.7 minutes (15340 s)": unit tests 1155 passed, 0 failed; lock
 PASS; spec 43 of 43 items passed (2352 s); faults 4 of 4 caught (588 s); last line SIGNOFF PASS
-luce. No transient stopped. The plan's 30 minutes and 200 CPU-minutes are not met
+luce. No transient stopped. The clean-clone `.ci/run` of tree 941c0a3 (2026-12-25, the same
+settings; the logic's band-step probe, edges and gear ladder, and make bandstep's new pairs) printed
+"wall 51 minutes (3077 s) on 8 cores; CPU 250.1 minutes (15007 s)": unit tests 1201 passed, 0
+failed; lock PASS; spec 45 of 45 items passed (2054 s); faults 4 of 4 caught (750 s); SIGNOFF PASS
+luce. Its ring, loop and agree figures equal those of 20cec09 to the digit printed; the model's
+and the logic's moved with the logic (the table gives 941c0a3's). Three helpers' design work
+shared the machine's last minutes of it. The plan's 30 minutes and 200 CPU-minutes are not met
 (`signoff/pending`, with each bench's budget). The loop bench runs the specification's two runs:
 lock_err, static phase error and spur come from the settling run (every block transistors but
 the ring and the two dividers, phase-domain models fitted at the corner by the bench's own ring
@@ -106,16 +113,24 @@ only the whole deck carries (every block's current, the ring's own edges).
 | ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −53.5 | −54.6 | −58.8 | loop, settling run |
 | power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.40 mW | 1.76 mW | 3.25 mW | loop, transistor run (schematic) |
 | tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 2.03 (stretch missed) | 2.39 | 1.32 | loop, transistor run (schematic) |
-| bandwidth 5–12 MHz after trim (every ratio, target position and amplitude: least / greatest) | 8.25 / 10.65 | 8.10 / 11.34 | 8.36 / 11.01 | model |
-| peaking ≤ 1.5 dB (worst over every ratio, a whole code, ¼ and ½ LSB from one and the 127/128 carry, 0.5, 2 and 10 ps) | 0.90 | 1.18 | 0.87 | model, noiseless |
+| bandwidth 5–12 MHz after trim (every ratio, target position and amplitude: least / greatest; tree 941c0a3) | 8.25 / 11.49 | 8.10 / 11.30 | 8.54 / 10.90 | model |
+| peaking ≤ 1.5 dB (worst over every ratio, a whole code, ¼ and ½ LSB from one and the 127/128 carry, 0.5, 2 and 10 ps; tree 941c0a3) | 0.88 | 1.37 | 0.84 | model, noiseless |
 | jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.36 | 3.73 | 2.87 | model, estimate |
-| lock_time ≤ 8 µs from reset (worst ratio) | 4.62 | 4.42 | 4.42 | model |
-| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 | 4.32 | 4.32 | 4.32 | model |
+| lock_time ≤ 8 µs from reset (worst ratio; tree 941c0a3, with the band-step probe) | 4.92 | 5.04 | 5.02 | model |
+| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 (tree 941c0a3) | 4.76 | 4.88 | 4.90 | model |
 | model_peak ≤ 20 %: phase step / frequency step | 0.05 / 6.99 | 1.24 / 4.07 | 0.35 / 4.49 | agree, model against schematic |
 | model_settle ≤ 20 % (into ± 5 ps) | 6.14 | 1.77 | 9.78 | agree, model against schematic |
-| logic_bench: failed checks = 0 (552 checks, three corners' fits; no listed miss) | 0 | | | logic, model |
+| logic_bench: failed checks = 0 (610 checks on tree 941c0a3, three corners' fits; no listed miss) | 0 | | | logic, model |
+| first_band_step ≤ 30 ps: the first closed-loop band step after calibration toward the nearer rail, legs at 0, ±1σ, ±3σ, three fits (tree 941c0a3) | 19.3 | | | logic, model |
+| supply_step_recovery ≤ 1 µs: ±5 mV at tt, ss and ff, the phase back within ±5 ps, no loss (tree 941c0a3) | 0.72 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
-| flow_route: routing violations = 0; flow_setup, flow_hold ≥ 0 ns (worst of the slow and fast libraries, 5 % derate) | 0; 0.0339; 0.0187 (tree 20cec09; tree 4f922f8 below) | | | flow, routed logic |
+| flow_route: routing violations = 0; flow_setup, flow_hold ≥ 0 ns (worst of the slow and fast libraries, 5 % derate; tree 941c0a3, the same as 4f922f8's below) | 0; 0.0312; 0.0196 | | | flow, routed logic |
+
+With the logic of tree 941c0a3 the model bench's peaking at ss rose from 1.18 dB (tree 20cec09)
+to 1.37 dB, bandwidth's greatest at tt from 10.65 to 11.49 MHz, and lock and relock times by
+0.3 to 0.6 µs (the probe's step in calibration); the integral path's gear ladder alone gave
+1.18 dB at ss (model bench on its branch). Which change of the sequencer moved peaking and
+bandwidth was not run. Both rows are met, with 9 % and 4 % of margin.
 
 The control logic through the kit's stock OpenROAD flow on the ASAP7 standard cells (the flow
 bench, `signoff sim build/corners/luce.toml flow --corner tt` on tree 4f922f8, 2026-12-25,
@@ -152,16 +167,20 @@ a load of 10 to 13, two ngspice at once in the model and agree benches); after: 
 run of tree 20cec09 above (8 cores, one ngspice at a time in every bench). The plan's budget is a
 first cut (the plan, Benches, CI economy).
 
-| bench (runs in CI) | before, CPU-minutes a run | after, CPU-minutes a run | the plan's budget |
-|---|---|---|---|
-| ring (14: three corners and four crossings, wire 1× and 2×) | 8–11 | 1.5–2.4 (27.5 in all) | 2.5 |
-| loop (5: three corners, two crossings) | 32.2 / 32.3 / 35.0 at tt, ss, ff (tree 11c9f76); 50 at each crossing | 19.5 at tt, ss, ff; 15.0 at the crossings | 12 |
-| model (3) | 20–24 | 8.9 / 8.9 / 9.6 | 5 |
-| agree (3) | 70–74 | 14.6 / 14.6 / 13.7 | 12 |
-| flow (1, 3 threads) | not finished (its time-out); 29.4 on tree 11c9f76 | 22.1 | 10 |
-| sabb (1, ff at 125 °C and 0.665 V) | not recorded | 7.9 | 3 |
-| faults' reruns (4) | not judged in full | about 32 (flow 19.7, model 6.9, ring 3.3, logic a rebuild and one run) | 25 |
-| the whole `.ci/run` | 150 minutes, unfinished | 53 minutes, 255.7 CPU-minutes | 30 minutes, 200 CPU-minutes |
+| bench (runs in CI) | before, CPU-minutes a run | after (20cec09), CPU-minutes a run | after (941c0a3) | the plan's budget |
+|---|---|---|---|---|
+| ring (14: three corners and four crossings, wire 1× and 2×) | 8–11 | 1.5–2.4 (27.5 in all) | 25.1 in all | 2.5 |
+| loop (5: three corners, two crossings) | 32.2 / 32.3 / 35.0 at tt, ss, ff (tree 11c9f76); 50 at each crossing | 19.5 at tt, ss, ff; 15.0 at the crossings | 16.1 / 16.0 / 16.5; 16.8 / 17.3 | 12 |
+| model (3) | 20–24 | 8.9 / 8.9 / 9.6 | 7.5 / 7.6 / 7.9 | 5 |
+| agree (3) | 70–74 | 14.6 / 14.6 / 13.7 | 11.9 / 11.7 / 13.1 | 12 |
+| flow (1, 3 threads) | not finished (its time-out); 29.4 on tree 11c9f76 | 22.1 | 24.3 (7127 cells against 5902) | 10 |
+| sabb (1, ff at 125 °C and 0.665 V) | not recorded | 7.9 | 8.4 | 3 |
+| faults' reruns (4) | not judged in full | about 32 (flow 19.7, model 6.9, ring 3.3, logic a rebuild and one run) | about 42 (flow 26.8, model 8.4, ring 4.4, logic) | 25 |
+| the whole `.ci/run` | 150 minutes, unfinished | 53 minutes, 255.7 CPU-minutes | 51 minutes, 250.1 CPU-minutes | 30 minutes, 200 CPU-minutes |
+
+The same bench's CPU moves with the machine's load by more than the two trees' differences in
+ring, loop, model and agree (the ring's, loop's and agree's figures did not move between the two
+trees).
 
 Margins of the binding rows, worst over each row's corners and both wire loads (generated by
 `tools/wire2.py` from the CI run above at wire 1 and the wire-2 runs of
