@@ -987,18 +987,12 @@ module tb_luce_ctrl;
         check(dut.f_now == 4'd9, "K10: locked at F = 9");
         bb_mode = 1;                                       // one sign from here
         t0 = cyc;
-        for (int k = 0; k < 200 && dut.f_now == 4'd9; k++) tick();
-        check(dut.f_now == 4'd7 && lock && cyc - t0 >= 97 && cyc - t0 <= 101,
-              $sformatf("K10: down to F = 7 after %0d cycles, lock %b", cyc - t0, lock));
-        for (int k = 0; k < 100 && dut.f_now == 4'd7; k++) tick();
-        check(dut.f_now == 4'd5 && lock && cyc - t0 >= 130 && cyc - t0 <= 134,
-              $sformatf("K10: down to F = 5 after %0d cycles, lock %b", cyc - t0, lock));
-        for (int k = 0; k < 100 && dut.f_now == 4'd5; k++) tick();
-        check(dut.f_now == 4'd3 && lock && cyc - t0 >= 163 && cyc - t0 <= 167,
-              $sformatf("K10: down to F = 3 after %0d cycles, lock %b", cyc - t0, lock));
-        for (int k = 0; k < 100 && dut.f_now == 4'd3; k++) tick();
-        check(dut.f_now == 4'd2 && lock && cyc - t0 >= 196 && cyc - t0 <= 200,
-              $sformatf("K10: down to F = 2 after %0d cycles, lock %b", cyc - t0, lock));
+        // each rung: the gear it leaves, the one it reaches, the cycles of the run by then (97..101 + 33 k)
+        for (int r = 0; r < 4; r++) begin
+            for (int k = 0; k < ((r == 0) ? 200 : 100) && dut.f_now == ((r == 0) ? 9 : 9 - 2 * r); k++) tick();
+            check(dut.f_now == ((r == 3) ? 2 : 7 - 2 * r) && lock && cyc - t0 >= 97 + 33 * r && cyc - t0 <= 101 + 33 * r,
+                  $sformatf("K10: down to F = %0d after %0d cycles, lock %b", (r == 3) ? 2 : 7 - 2 * r, cyc - t0, lock));
+        end
         for (int k = 0; k < 200 && lock; k++) tick();
         tick();
         check(!lock && st() == S_RELOCK && cyc - t0 >= 245 && cyc - t0 <= 250,
