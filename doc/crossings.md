@@ -202,7 +202,7 @@ run about 25 CPU-s), at 0.665 V, the supply that slows the ring most:
 
 | ss, 0.665 V | band 11 at DAC 0 / 255 (GHz) | band 12 at DAC 0 / 255 (GHz) | 5.0 GHz at code: band 11 / band 12 |
 |---|---|---|---|
-| −40 °C | 4.7885 / 5.1522 | not run (the sweep stopped by hand) | — |
+| −40 °C | 4.7885 / 5.1522 | not run (the sweep was stopped before it) | — |
 | 10 °C | 4.7462 / 5.1054 | 4.9302 / 5.2859 | 179.78 / 49.71 |
 | 60 °C | 4.7916 / 5.1543 | 4.9670 / 5.3255 | about 146 / about 24 (interpolated between the rails; code 147 of band 11 ran at 5.0016 GHz) |
 | 65 °C | 4.7999 / 5.1637 | 4.9746 / 5.3340 | 139.59 / 17.85 |
@@ -254,7 +254,7 @@ held by 200 fF alone had landed 124 ps early (design review H9).
 sweep (`BANDSTEP_PAIR=8:9 signoff sim signoff/luce.toml bandstep --corner tt --at temp=12 -j 1`,
 2026-12-25, tree 0eb52d9) found band 8 at 4.3876–4.7809 GHz and band 9 at 4.5875–4.9749 GHz
 (DAC 0–255), neither holding 5.0 GHz, and stopped there. At the same temperature
-(`BANDSTEP_PAIR=11:10`, same tree and date, stopped by hand after the sweep) band 11 spans
+(`BANDSTEP_PAIR=11:10`, same tree and date, stopped after the sweep) band 11 spans
 4.9775–5.3546 GHz and holds 5.0 GHz at code 15.03, within RAIL_NEAR of DAC 0, and band 10 spans
 4.7842–5.1661 GHz, holding it at code 143.30 (step_lsb −128.27, loaded +128): the one-bit step
 11 → 10 (1011 → 1010) of a warming ring, make bandstep's tt setting now. Run on transistors
