@@ -671,9 +671,11 @@ against the recorded figures (K13 to K17). Rows marked "Not built yet" stand on
      - A ratio write while locked leaves lock high for a cycle at the new ratio.
      - false lock for 3.2 ns
      - Lock falls on the write's own edge; the divider's select takes the new ratio on the edge
-       that opens the loop, one edge after the write.
-     - Icarus case in ``tb_luce_ctrl`` sampling lock and the select 100 ps after a RATIO write
-       (fails on the earlier tree).
+       that opens the loop, one edge after the write. Lock is one flop of ref's domain, so it
+       cannot pulse as the restart pulse ends.
+     - Icarus cases in ``tb_luce_ctrl``: lock and the select 100 ps after a RATIO write; lock's
+       rising edges from RATIO, CMD and F_LOCK writes to the relock (each fails on the earlier
+       tree).
    * - K8
      - The fb → ref Gray bus is held to ref's period, longer than fb's; fb's period was stated
        from a slower ring than the factorial's fastest.

@@ -2,13 +2,21 @@
 //
 // One clock, ref, plus fb's own domain inside luce_fcount (the counter) and luce_refwd (the
 // reference watchdog). rst_n asserts asynchronously and is released on ref's edge through two
-// flops; fb's domain releases on its own edge. lock is the lock detector's flag while the loop is
-// closed, dropped at once by the watchdog (fb's domain) when ref stops.
+// flops; fb's domain releases on its own edge.
 //
-// A RATIO write (design review K7): the register takes the new ratio at the write's edge, but the
-// divider's select follows it only on the edge that opens the loop (the sequencer's restart, a
-// cycle later; while the loop is open it follows at once), and lock is low from the write's own
-// edge (the restart pulse gates it). The loop is never closed at a ratio it has not locked to.
+// lock is one flop of ref's domain, ANDed only with the watchdog's lost (fb's domain), which
+// drops it at once when ref stops. The flop takes the lock detector's flag while the loop is
+// closed, one edge after both, and is cleared on the edge that takes a restarting write, while
+// the restart pulse lasts and on the watchdog's ref_back. No two of ref's flops that change on one
+// edge meet at the output, so it cannot pulse when restart ends on the edge that opens the loop
+// (design review K7). lost clears only after ref_back has cleared the flop (the handshake in
+// luce_refwd), and the flop stays low until the relock, so the AND cannot pulse either.
+//
+// A RATIO write (K7): the register takes the new ratio at the write's edge, but the divider's
+// select follows it only on the edge that opens the loop (the sequencer's restart, a cycle later;
+// while the loop is open it follows at once), and lock is low from the write's own edge. The loop
+// is never closed at a ratio it has not locked to, and lock is never high at a ratio it has not
+// locked to.
 
 `timescale 1ps/1ps
 
@@ -52,7 +60,7 @@ module luce_ctrl #(
     end
 
     // ---- nets ----
-    logic        restart, band_ovr_en, trim_ovr_en, dac_ovr_en;
+    logic        restart, restarting, band_ovr_en, trim_ovr_en, dac_ovr_en;
     logic [3:0]  band_ovr, trim_ovr, state;
     logic [7:0]  dac_ovr, reach0, reach255;
     logic [2:0]  f_lock;
@@ -65,7 +73,12 @@ module luce_ctrl #(
     logic        hold, load, regear, bb_q, gear, rail_lo, rail_hi;
     logic        gdown, g_low, g_top;   // the integral gear's ladder in lock (luce_lockdet, luce_accum)
 
-    assign lock = det_lock && closed && !wd_lost && !restart;
+    logic lock_q;
+    always_ff @(posedge clk or negedge rst_q_n) begin
+        if (!rst_q_n) lock_q <= 1'b0;
+        else          lock_q <= det_lock && closed && !restarting && !restart && !ref_back;
+    end
+    assign lock = lock_q && !wd_lost;
 
     // the divider's select: the register's ratio on the edge that opens the loop, or while it is open
     always_ff @(posedge clk or negedge rst_q_n) begin
@@ -81,7 +94,7 @@ module luce_ctrl #(
         .clk(clk), .rst_n(rst_q_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .ratio(ratio), .band_ovr_en(band_ovr_en), .band_ovr(band_ovr),
         .trim_ovr_en(trim_ovr_en), .trim_ovr(trim_ovr), .dac_ovr_en(dac_ovr_en),
-        .dac_ovr(dac_ovr), .f_lock(f_lock), .f_fine(f_fine), .restart(restart), .state(state),
+        .dac_ovr(dac_ovr), .f_lock(f_lock), .f_fine(f_fine), .restart(restart), .restarting(restarting), .state(state),
         .lock(lock), .cal_fail(cal_fail), .gear(gear), .rail(rail_lo || rail_hi), .band(band),
         .trim(trim), .acc(acc), .count(count), .reach0(reach0), .reach255(reach255),
         .trim_diff(trim_diff), .ref_back(ref_back), .ref_lost(ref_lost)

@@ -27,6 +27,7 @@ module luce_regs (
     output logic [2:0]  f_lock,
     output logic [3:0]  f_fine,
     output logic        restart,      // one-cycle pulse after an accepted write to 0x0..0x5
+    output logic        restarting,   // this edge takes an accepted write to 0x0..0x5 (restart's D)
     // status
     input  logic [3:0]  state,
     input  logic        lock,
@@ -58,6 +59,7 @@ module luce_regs (
 
     assign wr_ctl  = reg_we && (reg_addr <= A_CMD);
     assign refused = (reg_addr == A_RATIO) && (reg_wdata[1:0] == 2'd3);
+    assign restarting = wr_ctl && !refused;
 
     // ---- writes ----
     always_ff @(posedge clk or negedge rst_n) begin
@@ -76,8 +78,8 @@ module luce_regs (
             ref_lost    <= 1'b0;
         end else begin
             if (ref_back)                  ref_lost <= 1'b1;
-            else if (wr_ctl && !refused)   ref_lost <= 1'b0;
-            restart <= wr_ctl && !refused;
+            else if (restarting)           ref_lost <= 1'b0;
+            restart <= restarting;
             if (wr_ctl && refused) bad_write <= 1'b1;
             else if (wr_ctl)       bad_write <= 1'b0;
             if (reg_we) begin

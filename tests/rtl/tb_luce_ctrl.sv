@@ -27,7 +27,9 @@
 // a neighbour that cannot reach the target, whose excess the open ring's beats give); the logic's
 // edges of the sixth review: a loss on the
 // cycle of a rail's band step (K4), a pending learn after a two-band move (K5), every failure
-// parked at band 0, DAC 0 (K6), lock and the divider's select at a RATIO write (K7).
+// parked at band 0, DAC 0 (K6), lock and the divider's select at a RATIO write, and lock's
+// rising edges (zero-width ones too) from a RATIO, CMD or F_LOCK write made while locked to the
+// relock: one, the relock (K7).
 // Prints "FAIL: ..." for each failed check and, last, "N passed, N failed".
 
 `timescale 1ps/1fs
@@ -551,6 +553,8 @@ module tb_luce_ctrl;
     end
     time t_lock_fall = 0;
     always @(negedge lock) t_lock_fall = $time;
+    int lock_rises = 0;                 // every rising edge of lock, a zero-width one too
+    always @(posedge lock) lock_rises++;
 
     function automatic bit seen(input logic [3:0] s);
         foreach (trace[k]) if (trace[k] == s) return 1'b1;
@@ -774,6 +778,26 @@ module tb_luce_ctrl;
             else wr(4'(a), 16'h0001);
             tick();
             check(open && !lock && st() == S_SEARCH, $sformatf("write to 0x%0h restarts with the loop open", a));
+        end
+
+        // ---------------- lock's rising edges from a restarting write to the relock ----------------
+        // (design review K7, the edge after the write's): lock rises once, at the relock, and never
+        // on the edge that ends the restart pulse, where the divider already runs at the new ratio
+        begin : k7_rises
+            static logic [3:0]  wa[5]  = '{4'h0, 4'h0, 4'h0, 4'h5, 4'h4};
+            static logic [15:0] wd[5]  = '{16'h0001, 16'h0002, 16'h0000, 16'h0001, 16'h0097};
+            static string       wn[5]  = '{"RATIO N = 14", "RATIO N = 16", "RATIO N = 12", "CMD", "F_LOCK"};
+            int          n0, k;
+            for (int i = 0; i < 5; i++) begin
+                wait_lock(3000, got);
+                repeat (4) tick();
+                n0 = lock_rises;
+                wr(wa[i], wd[i]);
+                for (k = 0; k < 3000 && !(st() == S_LOCKED && lock); k++) tick();
+                check(lock && lock_rises == n0 + 1,
+                      $sformatf("K7: %s write while locked: lock rose %0d times up to the relock (want 1, the relock)",
+                                wn[i], lock_rises - n0));
+            end
         end
 
         // ---------------- refused ratio write ----------------

@@ -1068,3 +1068,14 @@ reference runs below), all schematic.
   at the write's edge, the restart a cycle later. Fix: the select takes the ratio on the edge that
   opens the loop, and the restart pulse gates lock from the write's edge (Icarus bench: lock low
   and the select unchanged 100 ps after the write, the new select with the loop open an edge on).
+- **Lock pulsed on the edge after a restarting write** (K7, its second edge): lock was
+  `det_lock && closed && !wd_lost && !restart`, and the restart pulse ends on the edge on which
+  closed falls, so in Icarus (zero delay) lock went 0 -> 1 -> 0 in one time step with the select
+  already at the new ratio, and in gates it would carry a runt whenever restart's path is the
+  faster; no constraint orders the two. The K7 case sampled lock 100 ps after the write and after
+  the next edge, never between. Found by counting lock's rising edges from a write made while
+  locked to the relock: two, not one, after each of three RATIO writes, a CMD and an F_LOCK write
+  (436 passed, 5 failed). Fix: lock is one flop of ref's domain, cleared on the edge that takes an
+  accepted write to 0x0-0x5, while the restart pulse lasts and on ref_back, ANDed only with the
+  watchdog's lost (which clears after ref_back has cleared the flop); 441 passed, 0 failed. The
+  flop rises and falls one reference edge after the lock detector's flag (3.2 ns).

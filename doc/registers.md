@@ -26,12 +26,13 @@ runs on fb and watches a Gray count of ref's edges.
 | band | out | 4 | ring band, higher is faster |
 | sel | out | 2 | divider: 00 N = 12, 01 N = 14, 10 N = 16: the RATIO register, taken on the edge that opens the loop after a write (see Restart) |
 | dac | out | 8 | DAC code from the integral path's dithered delta-sigma (luce_dsm): the accumulator's nearest code m, or m ± 1 (a 16-bit LFSR moves the quantiser's threshold by ±5/8 LSB, the error register keeps the undithered error, so the mean code is the accumulator's value; no dither while the loop is open; the LFSR and error register reload at each accumulator load: design review H3, H8) |
-| lock | out | 1 | locked (only while the loop is closed and ref runs; low from the edge that takes a write to 0x0–0x5) |
+| lock | out | 1 | locked: a flop that takes the lock detector's flag one edge later, only while the loop is closed; low from the edge that takes a write to 0x0–0x5 until the relock, and dropped at once by the watchdog when ref stops |
 | cal_fail | out | 1 | calibration found no band that reaches the target; the ring is parked at band 0, DAC 0 |
 | ref_lost | out | 1 | as STATUS.ref_lost |
 
 Every output to the analog blocks (bias_en, open, fup, fdn, half, trim, band, sel, dac) is a flop
-output. The parameters (window lengths and times below) are those of the table in
+output. lock is one flop of ref's domain gated only by the watchdog's lost (fb's domain), so it
+cannot pulse when two flops change on one edge (design review K7). The parameters (window lengths and times below) are those of the table in
 [Sequence](#sequence); `luce_ctrl` takes them as parameters with these defaults.
 
 ## Register map
@@ -70,8 +71,9 @@ Addresses 0x6, 0x7, 0xE and 0xF read 0. Writes to 0x6–0xF change nothing and r
 
 **Restart.** Any accepted write to 0x0–0x5 restarts the sequencer in the next cycle, with the
 new value in force, the loop open (open = 1, the accumulator held) and lock low, from state 1
-(or, with BAND_OVR on, from state 3). Lock falls on the edge that takes the write (the restart
-pulse gates it), and the divider's select takes a new RATIO only on the next edge, the one that
+(or, with BAND_OVR on, from state 3). Lock falls on the edge that takes the write (its flop is
+cleared by the write being taken, then by the restart pulse) and rises again only at the relock;
+the divider's select takes a new RATIO only on the next edge, the one that
 opens the loop (while the loop is open, sel follows RATIO a cycle late): the loop is never closed
 at a ratio that it has not locked to, and lock is never high while the divider runs at a new
 ratio (design review K7). This is what a ratio change needs: at the new ratio the
