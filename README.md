@@ -72,8 +72,8 @@ the blocks with the DAC isolated from iint, the ring's local band drivers, its b
 `nmos_lvt` l=168n (25 fins a step) and the dithered delta-sigma:
 
 - ring, loop, model, agree, logic and flow at tt, ss and ff, and the ring's and the loop's
-  crossing rows: the clean-clone `.ci/run` of tree 941c0a3 (2026-12-25, 8 cores; below), and of
-  tree 20cec09 before the logic's band-step probe and gear ladder;
+  crossing rows: the clean-clone `.ci/run` of tree f7048fd (2026-12-25, 8 cores; below), and of
+  trees 941c0a3 and 20cec09 before it;
 - the loop's two runs against the whole transistor lock (`make loop`), and the crossings (every
   block's bench and the whole loop at the four crossings): [doc/crossings.md](doc/crossings.md);
   wire loads doubled: [doc/wire2.md](doc/wire2.md);
@@ -90,8 +90,12 @@ settings; the logic's band-step probe, edges and gear ladder, and make bandstep'
 "wall 51 minutes (3077 s) on 8 cores; CPU 250.1 minutes (15007 s)": unit tests 1201 passed, 0
 failed; lock PASS; spec 45 of 45 items passed (2054 s); faults 4 of 4 caught (750 s); SIGNOFF PASS
 luce. Its ring, loop and agree figures equal those of 20cec09 to the digit printed; the model's
-and the logic's moved with the logic (the table gives 941c0a3's). Three helpers' design work
-shared the machine's last minutes of it. The plan's 30 minutes and 200 CPU-minutes are not met
+and the logic's moved with the logic. Three helpers' design work shared the machine's last
+minutes of it. The clean-clone `.ci/run` of tree f7048fd (2026-12-25, the same settings; the lock
+port from one flop of ref's domain) printed "wall 50 minutes (3029 s) on 8 cores; CPU 269.7
+minutes (16180 s)": unit tests 1206 passed, 0 failed; lock PASS; spec 45 of 45 items passed
+(2061 s); faults 4 of 4 caught (601 s); SIGNOFF PASS luce. Its ring, loop and agree figures equal
+941c0a3's to the digit printed; the table gives f7048fd's model, logic and flow figures. The plan's 30 minutes and 200 CPU-minutes are not met
 (`signoff/pending`, with each bench's budget). The loop bench runs the specification's two runs:
 lock_err, static phase error and spur come from the settling run (every block transistors but
 the ring and the two dividers, phase-domain models fitted at the corner by the bench's own ring
@@ -113,41 +117,49 @@ only the whole deck carries (every block's current, the ring's own edges).
 | ref_spur at 5.0 GHz ≤ −35 dBc (stretch −42) | −53.5 | −54.6 | −58.8 | loop, settling run |
 | power at 5.0 GHz into 30 fF ≤ 20 mW (tt) | 2.40 mW | 1.76 mW | 3.25 mW | loop, transistor run (schematic) |
 | tie_stretch: TIE p-p, noiseless ≤ 1.5 ps (stretch, tt) | 2.03 (stretch missed) | 2.39 | 1.32 | loop, transistor run (schematic) |
-| bandwidth 5–12 MHz after trim (every ratio, target position and amplitude: least / greatest; tree 941c0a3) | 8.25 / 11.49 | 8.10 / 11.30 | 8.54 / 10.90 | model |
-| peaking ≤ 1.5 dB (worst over every ratio, a whole code, ¼ and ½ LSB from one and the 127/128 carry, 0.5, 2 and 10 ps; tree 941c0a3) | 0.88 | 1.37 | 0.84 | model, noiseless |
+| bandwidth 5–12 MHz after trim (every ratio, target position and amplitude: least / greatest; tree f7048fd) | 8.25 / 11.36 | 8.07 / 11.20 | 8.54 / 10.81 | model |
+| peaking ≤ 1.5 dB (worst over every ratio, a whole code, ¼ and ½ LSB from one and the 127/128 carry, 0.5, 2 and 10 ps; tree f7048fd) | 0.89 | 1.41 | 0.85 | model, noiseless |
 | jitter ≤ 4 ps rms, 10 kHz–100 MHz, 5 GHz (row at ss) | 3.36 | 3.73 | 2.87 | model, estimate |
-| lock_time ≤ 8 µs from reset (worst ratio; tree 941c0a3, with the band-step probe) | 4.92 | 5.04 | 5.02 | model |
-| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 (tree 941c0a3) | 4.76 | 4.88 | 4.90 | model |
+| lock_time ≤ 8 µs from reset (worst ratio; tree f7048fd, with the band-step probe) | 4.93 | 5.04 | 5.02 | model |
+| relock_time ≤ 8 µs, worst of 16 → 12 → 14 → 16 (tree f7048fd) | 4.76 | 4.89 | 4.90 | model |
 | model_peak ≤ 20 %: phase step / frequency step | 0.05 / 6.99 | 1.24 / 4.07 | 0.35 / 4.49 | agree, model against schematic |
 | model_settle ≤ 20 % (into ± 5 ps) | 6.14 | 1.77 | 9.78 | agree, model against schematic |
-| logic_bench: failed checks = 0 (610 checks on tree 941c0a3, three corners' fits; no listed miss) | 0 | | | logic, model |
-| first_band_step ≤ 30 ps: the first closed-loop band step after calibration toward the nearer rail, legs at 0, ±1σ, ±3σ, three fits (tree 941c0a3) | 19.3 | | | logic, model |
-| supply_step_recovery ≤ 1 µs: ±5 mV at tt, ss and ff, the phase back within ±5 ps, no loss (tree 941c0a3) | 0.72 | | | logic, model |
+| logic_bench: failed checks = 0 (610 checks on tree f7048fd, three corners' fits; no listed miss) | 0 | | | logic, model |
+| first_band_step ≤ 30 ps: the first closed-loop band step after calibration toward the nearer rail, legs at 0, ±1σ, ±3σ, three fits (tree f7048fd) | 19.4 | | | logic, model |
+| supply_step_recovery ≤ 1 µs: ±5 mV at tt, ss and ff, the phase back within ±5 ps, no loss (tree f7048fd) | 0.72 | | | logic, model |
 | logic_reset: unknown outputs after reset = 0 | 0 | | | logic, Icarus |
-| flow_route: routing violations = 0; flow_setup, flow_hold ≥ 0 ns (worst of the slow and fast libraries, 5 % derate; tree 941c0a3, the same as 4f922f8's below) | 0; 0.0312; 0.0196 | | | flow, routed logic |
+| flow_route: routing violations = 0; flow_setup, flow_hold ≥ 0 ns (worst of the slow and fast libraries, 5 % derate; tree f7048fd, below) | 0; 0.0565; 0.0198 | | | flow, routed logic |
 
 With the logic of tree 941c0a3 the model bench's peaking at ss rose from 1.18 dB (tree 20cec09)
 to 1.37 dB, bandwidth's greatest at tt from 10.65 to 11.49 MHz, and lock and relock times by
 0.3 to 0.6 µs (the probe's step in calibration); the integral path's gear ladder alone gave
 1.18 dB at ss (model bench on its branch). Which change of the sequencer moved peaking and
-bandwidth was not run. Both rows are met, with 9 % and 4 % of margin.
+bandwidth was not run. With the lock port from one flop (tree f7048fd) peaking at ss read 1.41 dB
+and bandwidth's greatest 11.36 MHz at tt: the loop's logic is the same but for that flop, and the
+model bench times its windows from the lock port, which rises a reference cycle later; no run
+separated the two. Both rows are met, with 6 % and 5 % of margin.
 
 The control logic through the kit's stock OpenROAD flow on the ASAP7 standard cells (the flow
-bench, `signoff sim build/corners/luce.toml flow --corner tt` on tree 4f922f8, 2026-12-25,
-NUM_CORES = 3: the sequencer's band-step probe and edges, the integral path's precomputed next
-states and gear ladder; the routed layout with the flow's extracted parasitics, read with one
+bench in the clean-clone CI run of tree f7048fd, 2026-12-25, NUM_CORES = 3: the sequencer's
+band-step probe and edges, the integral path's precomputed next states and gear ladder, the lock
+port from one flop; the routed layout with the flow's extracted parasitics, read with one
 library corner at a time and a 5 % derate early and late; the SDC times every half-cycle path in
 45 % of ref's period and holds fb's Gray bus into ref's flops within 1.5 ns with fb's tree skew;
 constraints in [doc/blocks.md](doc/blocks.md)):
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.0312 | 0.2002 |
-| worst hold slack (ns) | 0.0636 | 0.0196 |
+| worst setup slack (ns) | 0.0565 | 0.2074 |
+| worst hold slack (ns) | 0.0638 | 0.0198 |
 | routing violations | 0 | |
-| standard cells; their area | 7127; 951.80 µm² | |
-| fb's tree skew; left of the Gray bus's 100 ps allowance | 11.6 ps; 88.4 ps | |
-| flow bench CPU (user + sys, the whole flow, 3 threads) | 1208 s | |
+| standard cells; their area | 7315; 960.71 µm² | |
+| fb's tree skew; left of the Gray bus's 100 ps allowance | 10.9 ps; 89.1 ps | |
+| flow bench CPU (user + sys, the whole flow, 3 threads) | 1340 s | |
+
+Tree 941c0a3, before the lock port's flop, gave 7127 cells, 951.80 µm², setup 0.0312 ns and hold
+0.0196 ns in its CI run. The flop and its gate are a few cells; synthesis gave 127 more (7312
+against 7185 before placement). Run alone on one machine the same afternoon, the flow took 1750 s
+of CPU on f7048fd against 1784 s on the tree before it.
 
 The CI run of tree 20cec09 (before the probe and the ladder, 50 % duty assumed) gave 5902 cells,
 803.75 µm², setup 0.0339 ns and hold 0.0187 ns; the probe's logic is most of the growth.
@@ -167,20 +179,21 @@ a load of 10 to 13, two ngspice at once in the model and agree benches); after: 
 run of tree 20cec09 above (8 cores, one ngspice at a time in every bench). The plan's budget is a
 first cut (the plan, Benches, CI economy).
 
-| bench (runs in CI) | before, CPU-minutes a run | after (20cec09), CPU-minutes a run | after (941c0a3) | the plan's budget |
-|---|---|---|---|---|
-| ring (14: three corners and four crossings, wire 1× and 2×) | 8–11 | 1.5–2.4 (27.5 in all) | 25.1 in all | 2.5 |
-| loop (5: three corners, two crossings) | 32.2 / 32.3 / 35.0 at tt, ss, ff (tree 11c9f76); 50 at each crossing | 19.5 at tt, ss, ff; 15.0 at the crossings | 16.1 / 16.0 / 16.5; 16.8 / 17.3 | 12 |
-| model (3) | 20–24 | 8.9 / 8.9 / 9.6 | 7.5 / 7.6 / 7.9 | 5 |
-| agree (3) | 70–74 | 14.6 / 14.6 / 13.7 | 11.9 / 11.7 / 13.1 | 12 |
-| flow (1, 3 threads) | not finished (its time-out); 29.4 on tree 11c9f76 | 22.1 | 24.3 (7127 cells against 5902) | 10 |
-| sabb (1, ff at 125 °C and 0.665 V) | not recorded | 7.9 | 8.4 | 3 |
-| faults' reruns (4) | not judged in full | about 32 (flow 19.7, model 6.9, ring 3.3, logic a rebuild and one run) | about 42 (flow 26.8, model 8.4, ring 4.4, logic) | 25 |
-| the whole `.ci/run` | 150 minutes, unfinished | 53 minutes, 255.7 CPU-minutes | 51 minutes, 250.1 CPU-minutes | 30 minutes, 200 CPU-minutes |
+| bench (runs in CI) | before, CPU-minutes a run | after (20cec09), CPU-minutes a run | after (941c0a3) | f7048fd | the plan's budget |
+|---|---|---|---|---|---|
+| ring (14: three corners and four crossings, wire 1× and 2×) | 8–11 | 1.5–2.4 (27.5 in all) | 25.1 in all | 27.9 in all (ngspice) | 2.5 |
+| loop (5: three corners, two crossings) | 32.2 / 32.3 / 35.0 at tt, ss, ff (tree 11c9f76); 50 at each crossing | 19.5 at tt, ss, ff; 15.0 at the crossings | 16.1 / 16.0 / 16.5; 16.8 / 17.3 | 21.9 / 21.3 / 21.2; 16.3 / 13.7 | 12 |
+| model (3) | 20–24 | 8.9 / 8.9 / 9.6 | 7.5 / 7.6 / 7.9 | 8.9 / 9.6 / 9.7 | 5 |
+| agree (3) | 70–74 | 14.6 / 14.6 / 13.7 | 11.9 / 11.7 / 13.1 | 16.8 / 16.5 / 13.8 | 12 |
+| flow (1, 3 threads) | not finished (its time-out); 29.4 on tree 11c9f76 | 22.1 | 24.3 (7127 cells against 5902) | 22.3 (7315 cells) | 10 |
+| sabb (1, ff at 125 °C and 0.665 V) | not recorded | 7.9 | 8.4 | 7.2 | 3 |
+| faults' reruns (4) | not judged in full | about 32 (flow 19.7, model 6.9, ring 3.3, logic a rebuild and one run) | about 42 (flow 26.8, model 8.4, ring 4.4, logic) | about 31 (flow 21.0, model 6.7, ring 3.3, logic) | 25 |
+| the whole `.ci/run` | 150 minutes, unfinished | 53 minutes, 255.7 CPU-minutes | 51 minutes, 250.1 CPU-minutes | 50 minutes, 269.7 CPU-minutes | 30 minutes, 200 CPU-minutes |
 
 The same bench's CPU moves with the machine's load by more than the two trees' differences in
 ring, loop, model and agree (the ring's, loop's and agree's figures did not move between the two
-trees).
+trees). Between the runs of 941c0a3 and f7048fd each bench's CPU moved by -15 to +42 %, the loop
+bench's by +37 % at tt, though no bench but model, logic and flow runs the changed lock port.
 
 Margins of the binding rows, worst over each row's corners and both wire loads (generated by
 `tools/wire2.py` from the CI run above at wire 1 and the wire-2 runs of
