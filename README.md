@@ -89,20 +89,21 @@ luce. No transient stopped. The clean-clone `.ci/run` of tree 941c0a3 (2026-12-2
 settings; the logic's band-step probe, edges and gear ladder, and make bandstep's new pairs) printed
 "wall 51 minutes (3077 s) on 8 cores; CPU 250.1 minutes (15007 s)": unit tests 1201 passed, 0
 failed; lock PASS; spec 45 of 45 items passed (2054 s); faults 4 of 4 caught (750 s); SIGNOFF PASS
-luce. Its ring, loop and agree figures equal those of 20cec09 to the digit printed; the model's
-and the logic's moved with the logic. Three helpers' design work shared the machine's last
-minutes of it. The clean-clone `.ci/run` of tree f7048fd (2026-12-25, the same settings; the lock
-port from one flop of ref's domain) printed "wall 50 minutes (3029 s) on 8 cores; CPU 269.7
-minutes (16180 s)": unit tests 1206 passed, 0 failed; lock PASS; spec 45 of 45 items passed
-(2061 s); faults 4 of 4 caught (601 s); SIGNOFF PASS luce. Its ring, loop and agree figures equal
-941c0a3's to the digit printed; the table gives f7048fd's model, logic and flow figures. The plan's 30 minutes and 200 CPU-minutes are not met
-(`signoff/pending`, with each bench's budget). The loop bench runs the specification's two runs:
-lock_err, static phase error and spur come from the settling run (every block transistors but
-the ring and the two dividers, phase-domain models fitted at the corner by the bench's own ring
-and divider runs; 16 held cycles after the gear shift), power and TIE from ten reference cycles of
-the whole transistor deck started in lock at the settled state. The settling run gives the held
-cycles that the rows read without the transistor ring's 2 ps steps; the transistor run gives what
-only the whole deck carries (every block's current, the ring's own edges).
+luce. Its ring, loop and agree figures equal those of 20cec09 to the digit printed; the model's and
+the logic's moved with the logic. Three helpers' design work shared the machine's last minutes of
+it. The clean-clone `.ci/run` of tree f7048fd (2026-12-25, the same settings; the lock port from
+one flop of ref's domain) printed "wall 50 minutes (3029 s) on 8 cores; CPU 269.7 minutes
+(16180 s)": unit tests 1206 passed, 0 failed; lock PASS; spec 45 of 45 items passed (2061 s); faults 4 of
+4 caught (601 s); SIGNOFF PASS luce. Its ring, loop and agree figures equal 941c0a3's to the digit
+printed; the table gives f7048fd's model, logic and flow figures. The plan's 30 minutes and 200
+CPU-minutes are not met (`signoff/pending`, with each bench's budget). The loop bench runs the
+specification's two runs: lock_err, static phase error and spur come from the settling run (every
+block transistors but the ring and the two dividers, phase-domain models fitted at the corner by
+the bench's own ring and divider runs; 16 held cycles after the gear shift), power and TIE from ten
+reference cycles of the whole transistor deck started in lock at the settled state. The settling
+run gives the held cycles that the rows read without the transistor ring's 2 ps steps; the
+transistor run gives what only the whole deck carries (every block's current, the ring's own
+edges).
 
 | row (limit) | tt | ss | ff | bench, source |
 |---|---|---|---|---|

@@ -32,8 +32,9 @@ runs on fb and watches a Gray count of ref's edges.
 
 Every output to the analog blocks (bias_en, open, fup, fdn, half, trim, band, sel, dac) is a flop
 output. lock is one flop of ref's domain gated only by the watchdog's lost (fb's domain), so it
-cannot pulse when two flops change on one edge (design review K7). The parameters (window lengths and times below) are those of the table in
-[Sequence](#sequence); `luce_ctrl` takes them as parameters with these defaults.
+cannot pulse when two flops change on one edge (design review K7). The parameters (window lengths
+and times below) are those of the table in [Sequence](#sequence); `luce_ctrl` takes them as
+parameters with these defaults.
 
 ## Register map
 
@@ -69,17 +70,17 @@ read as 0.
 
 Addresses 0x6, 0x7, 0xE and 0xF read 0. Writes to 0x6–0xF change nothing and restart nothing.
 
-**Restart.** Any accepted write to 0x0–0x5 restarts the sequencer in the next cycle, with the
-new value in force, the loop open (open = 1, the accumulator held) and lock low, from state 1
-(or, with BAND_OVR on, from state 3). Lock falls on the edge that takes the write (its flop is
-cleared by the write being taken, then by the restart pulse) and rises again only at the relock;
-the divider's select takes a new RATIO only on the next edge, the one that
-opens the loop (while the loop is open, sel follows RATIO a cycle late): the loop is never closed
-at a ratio that it has not locked to, and lock is never high while the divider runs at a new
-ratio (design review K7). This is what a ratio change needs: at the new ratio the
-ring is off by up to 12 %, and a loop left closed would beat in short bang-bang runs that never
-trip the run-length loss. A write during bias settle (state 0) takes effect when calibration
-starts. A refused RATIO write (3) does not restart: nothing has changed.
+**Restart.** Any accepted write to 0x0–0x5 restarts the sequencer in the next cycle, with the new
+value in force, the loop open (open = 1, the accumulator held) and lock low, from state 1 (or, with
+BAND_OVR on, from state 3). Lock falls on the edge that takes the write (its flop is cleared by the
+write being taken, then by the restart pulse) and rises again only at the relock; the divider's
+select takes a new RATIO only on the next edge, the one that opens the loop (while the loop is
+open, sel follows RATIO a cycle late): the loop is never closed at a ratio that it has not locked
+to, and lock is never high while the divider runs at a new ratio (design review K7). This is what a
+ratio change needs: at the new ratio the ring is off by up to 12 %, and a loop left closed would
+beat in short bang-bang runs that never trip the run-length loss. A write during bias settle (state
+0) takes effect when calibration starts. A refused RATIO write (3) does not restart: nothing has
+changed.
 
 ## States
 
