@@ -94,7 +94,8 @@ module luce_ctrl #(
         .clk(clk), .rst_n(rst_q_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
         .reg_rdata(reg_rdata), .ratio(ratio), .band_ovr_en(band_ovr_en), .band_ovr(band_ovr),
         .trim_ovr_en(trim_ovr_en), .trim_ovr(trim_ovr), .dac_ovr_en(dac_ovr_en),
-        .dac_ovr(dac_ovr), .f_lock(f_lock), .f_fine(f_fine), .restart(restart), .restarting(restarting), .state(state),
+        .dac_ovr(dac_ovr), .f_lock(f_lock), .f_fine(f_fine), .restart(restart),
+        .restarting(restarting), .state(state),
         .lock(lock), .cal_fail(cal_fail), .gear(gear), .rail(rail_lo || rail_hi), .band(band),
         .trim(trim), .acc(acc), .count(count), .reach0(reach0), .reach255(reach255),
         .trim_diff(trim_diff), .ref_back(ref_back), .ref_lost(ref_lost)
